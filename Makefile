@@ -1,0 +1,50 @@
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+cells := $(basename $(notdir $(wildcard xschem/*.sch)))
+netlists := $(cells:%=build/netlist/%.spice)
+
+.PHONY: all netlist rtl test signoff clean lock slice ripple
+
+all: netlist rtl
+
+netlist: $(netlists)
+
+# xschem exits 1 with no netlist where HOME has no .xschem, and parallel starts need the memory undo
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
+	@sed -i '/^\*\* sch_path:/d' $@
+	@grep -q '^\.subckt $*\b' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+rtl: build/rtl/loop_logic.vvp
+
+build/rtl/loop_logic.vvp: rtl/accum.sv benches/loop_logic.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s loop_logic -o $@ $^
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/polfrac.toml
+
+# the typical lock run on transistors, with its transient plotted
+lock: all
+	signoff sim signoff/polfrac.toml loop --corner tt
+	cp build/signoff/polfrac.sim.loop/spec/loop/tt/lock.png doc/lock_tt.png
+
+# a 50 ns slice of the whole transistor deck, timed on one thread at two corners
+slice: all
+	for corner in tt ss_hot; do \
+	    POLFRAC_LOOP_STOP_NS=50 POLFRAC_LOOP_SLICE=1 signoff sim signoff/polfrac.toml loop --corner $$corner | tee build/slice_$$corner.log; \
+	done
+
+# regulator rejection against ripple frequency
+ripple: all
+	signoff sim signoff/polfrac.toml ldo_ripple --corner tt
+
+clean:
+	rm -rf build

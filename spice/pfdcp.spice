@@ -1,0 +1,10 @@
+.subckt pfdcp refin div_in iref icp3 icp2 icp1 icp0 hold hsel1 hsel0 ref up dn rst sign vctrl vdd vss
+xrb refin ref vdd vss refbuf
+* one pulse cell on each detector input so both edges see the same shaping
+xpr ref refp vdd vss pulse
+xpd div_in divp vdd vss pulse
+xpfd refp divp up dn rst vdd vss pfd
+xbb up rst sign vdd vss bbpd
+xcp up dn iref icp3 icp2 icp1 icp0 hold hsel1 hsel0 vcp vdd vss cp
+xlf vcp vctrl vss lf
+.ends
