@@ -1,5 +1,177 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and the fix.
+Each entry is a failure met while designing, with its cause and the fix. All runs are schematic
+simulations at tt unless a corner is named.
 
+Oscillator
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - Top band at 6.9 GHz.
+     - The tank capacitance was undersized: 0.5 nH a side needs about 2.2 pF a side at 4.8 GHz.
+     - A fixed 34 um square cap_cmim on each side.
+   * - Band span of only 1.7 band steps.
+     - A varactor shortened to 0.35 um had too small a capacitance ratio.
+     - A larger varactor and coupling capacitor, giving 2.06 steps.
+   * - Uneven bank steps (50 MHz at bit 3 against about 40 MHz beside it).
+     - The smaller bits gave less than their binary weight.
+     - Each bit's capacitor area and switch width trimmed (bit 0 +6%, bit 1 +2%, bit 3 -1%).
+   * - Oscillator gain of 30 MHz/V at the bottom of the tuning window.
+     - A single 1.0 V gate bias put the varactor's capacitance step at vctrl 0.7 V.
+     - Two varactor halves on 0.755 V and 1.045 V gate biases.
+   * - The frequency measure failed in the low bands.
+     - Ten periods after 3 ns did not fit in a 5.5 ns run at 4.1 GHz.
+     - The run goes to 6 ns.
+
+Divider chain
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - Singular matrix at the resistor body node.
+     - The rppd body node sub! is local to each subcircuit and floated.
+     - Every rppd body is tied to vss, in every cell.
+   * - No DC operating point for the chain.
+     - The TSPC loops and the CML latch ring have no clean operating point with a mid-level clock.
+     - The chain's bench ramps its supplies from 0 V. The loop bench starts the chain from node
+       voltages taken at the end of a short power-up run of the chain alone.
+   * - VCE of 2.25 V and 1.67 V on current sinks.
+     - The reference and follower sinks had their collectors at high nodes.
+     - A series rppd in those collectors.
+   * - cmos2cml swing of only 0.17 V.
+     - A 2 um HV nmos starved the tail.
+     - 8 um width and 2.5 kOhm loads, for 0.4 V swing.
+   * - ngspice stopped with a time step too small in the HBT models at p edges.
+     - The PWL breakpoints of the p sources.
+     - Smooth tanh steps with no breakpoints in the bench.
+   * - LV MOS terminal pairs reach 1.53 V inside the TSPC cells (not fixed).
+     - Gate coupling pushes isolated stack and stage nodes about 0.3 V outside the rails.
+     - Open: extra node capacitance broke the divide-by-7 and divide-by-8 counts. A keeper or a
+       static-latch TSPC is needed. Listed as pending.
+
+Detector, pump and pulse shaper
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - A 200 uA single-finger source gave 12 uA.
+     - Single-finger kit MOS wider than about 10 um.
+     - Fingers of at most 5 um.
+   * - Dead zone from -65 to +90 ps.
+     - A 1 um NAND and a pass gate at the pump inputs swallowed pulses shorter than about 90 ps.
+     - A 4 um NAND drives the pmos switch directly and an inverter drives the nmos switch.
+   * - The held output rose to 0.34 V.
+     - A 0.5/1 um hold inverter arrived 60 to 80 ps late.
+     - A 1.5/3 um hold inverter, with a weak re-arm device.
+   * - Both latches stopped at the metastable level, about 0.72 V, giving no charge near zero phase.
+     - The NOR reset came before the race between the latches resolved.
+     - A cross-coupled nmos pair on the outputs and a slower NOR. The cost is a large charge step at
+       zero phase (step_ps), which is open.
+   * - Ties went to Dn.
+     - Only Up loads the error-sign flip-flop.
+     - A dummy gate load on Dn.
+   * - The error-sign flip-flop sampled 500 ps late.
+     - A delay chain of 0.5 um channels.
+     - 0.13 um channels.
+   * - No detector pulse from the divider path in the closed loop.
+     - The divider's output is high for one oscillator period, and the pulse cell ended its pulse
+       on a delayed copy of its input, which a 225 ps input never reached.
+     - The pulse cell ends its pulse from a delayed copy of its own output through a small latch
+       that the input's high level clears; both detector inputs still use the same cell.
+
+DTC
+---
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - Range 3.5 times too large (1195 ps).
+     - One smallest MIM per LSB made the unit far too heavy.
+     - A unit of 8 LSB, with the three lowest bits as fractions through series capacitors.
+   * - DNL of 2.6 LSB at mid code.
+     - One scaled switch per bit group does not load exactly n units when off.
+     - One switch per unit capacitor.
+   * - Errors on the lower bits.
+     - Delay per unit differs by up to ±8% between taps.
+     - Bits 5, 4 and 3 placed on taps measured near the average, with trimmed MIMs.
+   * - Fractional bits 5 to 9% light.
+     - They sat on the weak last tap.
+     - Moved to tap 5, with the series MIMs sized by simulation.
+
+Regulator and output buffer
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - Output pair VCE of 1.50 V in the buffer.
+     - The tail node dipped at every crossing of the bases.
+     - 1 pF on the tail node and the level shift cut to 0.22 V.
+   * - Input pair VCE of 1.47 V in the buffer.
+     - The same dip on the input tail.
+     - The base bias raised to 1.9 V.
+   * - Buffer rise time of 72 to 76 ps.
+     - The input pair saturated.
+     - First-stage swing cut to 0.35 V a side.
+   * - Bandgap stuck near zero current.
+     - The start-up sensed the bias branch, which was already running.
+     - The start-up senses va with an HV nmos against a weak pull-up.
+   * - Start-up chattered and stopped the transient.
+     - The start-up pulled the mirror gate directly.
+     - It lifts the amplifier output through a follower.
+   * - Supply rejection of 10 dB at 1 MHz.
+     - The 1 mm by 0.45 um pass device had gm ro of only 23.
+     - A 6 mm by 1 um pass device, a 1:25 mirror gate driver with cascode, and a PI error amplifier.
+   * - Rejection stuck near 20 to 25 dB.
+     - The driver cascode gate at 1.24 V left the driver in triode.
+     - A long bias diode lifts the cascode gate.
+   * - vreg drifted +0.23 V from -40 to 105 C.
+     - R2/R1 of 10.
+     - Ratio set to 5.9.
+   * - Start-up of 14 us.
+     - A 60 pF integrator settled slowly.
+     - A 15 pF integrator, with a 250 uA minimum load that keeps the loop stable at no load.
+
+Closed loop
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The transient's operating point failed with the whole loop.
+     - The divider chain has no operating point of its own (see above).
+     - The loop bench forces the chain's nodes at the operating point to the state that a short
+       power-up run of the chain reached, and releases them at the start of the transient.
+   * - The regulator output fell 0.25 V in the first 20 ns of the loop run.
+     - The enable came from the logic's output bridge, which is undefined at the operating point,
+       so the regulator began half disabled.
+     - Static register bits come from kit tie cells and the bridge's undefined level is low.
