@@ -58,7 +58,7 @@ while index < count
   end
   reset
   save v(in) v(out) v(vdd)
-  tran 1p 2.7n 0 1p
+  tran 1p 3.8n 0 1p
   let half = v(vdd)[0] / 2
   meas tran edge_delay trig v(in) val=$&half fall=1 targ v(out) val=$&half fall=1
   let const.delays[index] = edge_delay * 1e12

@@ -18,7 +18,7 @@ WORD_BITS = 24
 PUMP_CODE = 8
 
 # stop time a corner; the typical run is held to lock_tt, the others are bounded for CI's time
-STOP_NS = {"tt": 300, "ss_hot": 200, "ff_cold": 200}
+STOP_NS = {"tt": 400, "ss_hot": 200, "ff_cold": 200}
 STEP_PS = 4.0
 START_DELAY_NS = 1.0
 PROBE_NS = 16
@@ -30,11 +30,15 @@ LOGIC_SUPPLY_MW = 2.4
 BAND_GUESS = 7
 TUNING_POINTS = (0.45, 0.70)
 VCTRL_WINDOW = (0.30, 0.85)
+BAND_STEP_HZ = 45e6
 
 DIVIDER_A = 6.4e-3
 # the regulator's slow nodes: reference filter, integrator, pass gate and output
 REGULATOR_NODES = {"xldo.vr", "xldo.o1", "xldo.x", "xldo.xz", "xldo.g", "vreg"}
 PRESET_NODES = ["xtop.vctrl", "xtop.xpfdcp.vcp", "xtop.xpfdcp.xlf.z"]
+# the detector's latches idle, or the operating point may leave Up on until the first reset
+IDLE_LOW = ["xtop.up", "xtop.dn"]
+IDLE_HIGH = ["xtop.xpfdcp.xpfd.upb", "xtop.xpfdcp.xpfd.dnb"]
 # a varactor gate held off its bias at the operating point, so the tank starts at once
 KICK_NODE, KICK_V = "xvco.gatep_high", 0.25
 SAVED = ["v(xtop.xpfdcp.refp)", "v(xtop.xpfdcp.divp)", "v(xtop.vctrl)", "i(vvddh)", "i(vvdd)"]
@@ -202,9 +206,10 @@ def calibrate_band(settings, root, folder):
         vctrl = TUNING_POINTS[0] + (target - low) / slope
         if VCTRL_WINDOW[0] <= vctrl <= VCTRL_WINDOW[1]:
             return band, vctrl, slope
-        band += -1 if vctrl > VCTRL_WINDOW[1] else 1
-        if not 0 <= band <= 15:
-            break
+        # jump by the bands that the error spans; band 0 is the highest
+        centre = low + slope * (sum(VCTRL_WINDOW) / 2 - TUNING_POINTS[0])
+        jump = round((target - centre) / BAND_STEP_HZ) or (1 if target > centre else -1)
+        band = min(15, max(0, band - jump))
     raise SystemExit(f"loop: no band puts {target / 1e9:.4f} GHz inside vctrl {VCTRL_WINDOW}")
 
 
@@ -292,7 +297,7 @@ adrive [{digital}] [{driven}] logic_out
 * register bits that stay put during the run
 {ties}
 
-* divider state from its own start, regulator at full load, preset vctrl, and the tank's start offset
+* divider state from its own start, regulator at full load, preset vctrl, idle detector, tank start offset
 {initial_conditions(start)}
 .option method=trap klu
 .control
@@ -318,14 +323,14 @@ def reference_delay(settings, root, folder, start, band):
     return START_DELAY_NS + shift_ns % period_ns
 
 
-def analyse(vectors, vdd, vddh, stop_ns):
+def analyse(vectors, vdd, vddh):
     t = vectors["time"]
     level = vdd / 2
     reference = measure.crossings(t, vectors["v(xtop.xpfdcp.refp)"], level, "fall")
     divided = measure.crossings(t, vectors["v(xtop.xpfdcp.divp)"], level, "fall")
     period = 1 / REFERENCE_HZ
     paired, error = measure.phase_errors(reference, divided, period)
-    window = (stop_ns * 1e-9 - 20 * period, stop_ns * 1e-9)
+    window = (t[-1] - 20 * period, t[-1])
     power = measure.mean_power(t, vectors["i(vvddh)"], vddh, *window) + measure.mean_power(t, vectors["i(vvdd)"], vdd, *window)
     return {
         "residual_ps": measure.residual(error) * 1e12,
@@ -371,7 +376,8 @@ def main():
     band, vctrl, slope, gain = calibrate(settings, root, folder)
     (folder / "loop_logic.hex").write_text(logic_words(gain))
     start = (divider_state(settings, root, folder) | regulator_state(settings, root, folder, vctrl)
-             | kick(settings, root, folder, "xtop.") | dict.fromkeys(PRESET_NODES, vctrl))
+             | kick(settings, root, folder, "xtop.") | dict.fromkeys(PRESET_NODES, vctrl)
+             | dict.fromkeys(IDLE_LOW, 0.0) | dict.fromkeys(IDLE_HIGH, vdd))
 
     delay_ns = reference_delay(settings, root, folder, start, band)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -382,7 +388,7 @@ def main():
         print(f"cpu_s_per_cycle = {cpu / (stop_ns * 1e-9 * REFERENCE_HZ):.4g}")
         return 0
 
-    figures, trace = analyse(read_raw(folder / "loop.raw"), vdd, vddh, stop_ns)
+    figures, trace = analyse(read_raw(folder / "loop.raw"), vdd, vddh)
     figures |= {"band": band, "vctrl_preset_v": vctrl, "kvco_mhz_v": slope / 1e6, "dtc_gain": gain, "stop_ns": stop_ns, "cpu_s": cpu}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,0 +1,110 @@
+polfrac datasheet
+=================
+
+Design
+------
+
+polfrac is a type-II charge-pump fractional-N synthesiser for IHP SG13G2. An LC oscillator of
+cross-coupled npn13G2 transistors covers 4.08 to 4.84 GHz at tt in 16 bands of a binary cap_cmim
+bank, tuned within a band by MOS varactors on vctrl. The oscillator drives a two-stage CML output
+buffer and a divider chain of four 2/3 cells (two HBT CML cells, then two TSPC cells), which counts
+29, 30 or 31. A first-order accumulator, clocked by the 150 MHz reference, sets the modulus and
+a 10-bit DTC code each reference cycle. The DTC is an inverter chain with switched MIM loads; it delays
+the divider's edge by the accumulator's residue times a preset gain.
+
+Both detector inputs pass through the same pulse cell, which makes a low-going pulse of about 0.66 ns
+on each falling edge. The phase detector is a pair of negative-edge resettable ratioed latches, reset
+by a NOR of both inputs, with an inverter from each output that holds the other output below the pump
+switch's turn-on. A latch that stays set across a cycle slip gives frequency detection. An error-sign
+flip-flop samples Up on a delayed copy of the detector's reset. The pump steers a current of
+12.5 uA times (8 + code) with a replica amplifier; a hold input drives its output to 0.575 V, 0.43 V or
+0.73 V for calibration. The loop filter is rppd and cap_cmim: 6.3 kOhm with 95 pF, 7.3 pF, and a third
+pole of 3 kOhm and 1 pF.
+
+The regulator takes the 3.3 V rail to 2.5 V for the oscillator, CML cells, converters and output
+buffer. It has an sg13_hv_pmos pass device of 6 mm, a bandgap reference, a PI error amplifier and
+735 pF of output capacitance, and it supplies the pump's 20 uA reference as the bandgap voltage across
+an rppd of the loop resistor's type.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - refin
+     - in
+     - 150 MHz reference, 0 to 1.2 V with 50 ps edges from 50 ohm
+   * - outp, outn
+     - out
+     - CML clock, 250 fF a side
+   * - ref
+     - out
+     - buffered reference, the logic's clock
+   * - pre
+     - out
+     - count clock, the oscillator divided by 32 at modulus 28
+   * - sign
+     - out
+     - error sign, high when the reference leads
+   * - p1, p0
+     - in
+     - modulus bits: the divider counts 28 + 2 p1 + p0
+   * - code9 to code0
+     - in
+     - DTC code
+   * - band3 to band0
+     - in
+     - oscillator band, 0 the highest frequency
+   * - icp3 to icp0
+     - in
+     - pump current code
+   * - hold, hsel1, hsel0
+     - in
+     - pump output held at 0.575 V (00), 0.43 V (01) or 0.73 V (10)
+   * - en, pre_en
+     - in
+     - regulator enable, count clock enable
+   * - vddh, vdd, vss
+     - supply
+     - 3.3 V and 1.2 V, each 5% either way, and ground
+
+Modulus and code timing
+-----------------------
+
+A change of p1 or p0 applies to the divider period that starts at the next falling edge of the
+divider's output, and it must be settled 1 ns before that edge. The DTC code acts on that same next
+edge. The accumulator therefore registers, on each rising edge of the reference, the carry of the
+current addition as the modulus and the residue before the addition as the code, so that the code
+that delays an edge is the residue that the moduli up to that edge left. In lock the divider's edge
+is at the reference's falling edge, 3.33 ns after the update.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - word
+     - bits
+     - description
+   * - integer
+     - 5
+     - integer part of the divide value, 29 or 30
+   * - fraction
+     - 24
+     - fractional part, in steps of 8.9 Hz
+   * - DTC gain
+     - 10
+     - DTC codes per oscillator period
+
+The register port, band search, oscillator gain measurement, LMS calibration and lock detection are
+not built yet.
+
+Results
+-------
+
+RESULTS_TABLE
