@@ -6,7 +6,7 @@ PYTHON ?= python3
 cells := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(cells:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test signoff clean lock slice ripple
+.PHONY: all netlist rtl test signoff clean lock slice ripple plots stress
 
 all: netlist rtl
 
@@ -45,6 +45,14 @@ slice: all
 # regulator rejection against ripple frequency
 ripple: all
 	signoff sim signoff/polfrac.toml ldo_ripple --corner tt
+
+# tuning curves from the last sign-off run's vco benches
+plots:
+	$(PYTHON) polfrac/tuning.py build/signoff/polfrac/spec doc/tuning.png
+
+# the divider bench's VCE and LV MOS checks, written again from the cells' netlists
+stress: netlist
+	$(PYTHON) polfrac/stress.py benches/div.sp
 
 clean:
 	rm -rf build

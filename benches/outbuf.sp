@@ -1,9 +1,16 @@
 outbuf at 4.56 GHz into 250 fF a side
 .param vdd=1.2 vddh=3.3
-.param vreg=2.5 freq=4.56g amp=0.45
+.param vreg=2.5 freq=4.56g amp=0.45 rforce=1e9
 .option method=trap
-* the regulator output stands as a source here; vce is checked at its +3% value below
-vreg vreg 0 {vreg}
+* fed from the regulator, which also carries the oscillator and divider current and the pump reference
+vh vddh 0 {vddh}
+ven en 0 {vdd}
+xldo en iref vreg vddh 0 ldo
+xdiode iref iref 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+rrest vreg 0 260
+* vce is checked with vreg forced to the regulator's +3% value below
+vforce force 0 {vreg}
+rforce force vreg {rforce}
 * oscillator tank, common mode at vreg, 50 ohm a side
 vinp sp 0 dc {vreg} ac 1 sin({vreg} {amp} {freq} 0 0 0)
 vinn sn 0 sin({vreg} {amp} {freq} 0 0 180)
@@ -43,11 +50,12 @@ if tf > tr
   let rise_ps = 1e12*tf
 end
 let duty_pct = 100*(tdown - tup)/(tup2 - tup)
-meas tran ireg avg i(vreg) from=4n to=6n
-let current_ma = -1000*ireg
+meas tran ireg avg i(vh) from=4n to=6n
+let current_ma = -1000*ireg - 1000*v(vreg)[0]/260
 print swing_mvppd rise_ps duty_pct current_ma
 * vce at the regulator's +3%
 alterparam vreg=2.575
+alterparam rforce=0.01
 reset
 tran 2p 6n 0 2p
 let vce_input_v = vecmax(v(xdut.xn) - v(xdut.e1))

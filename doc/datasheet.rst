@@ -107,4 +107,98 @@ not built yet.
 Results
 -------
 
-RESULTS_TABLE
+Figures from the sign-off run of this revision, on schematics with estimated wire loads; the output
+buffer's rows from its bench run at each corner after it was moved onto the regulator. The worst of
+tt, ss_hot and ff_cold is given unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - figure
+     - source
+   * - vco_low_edge
+     - at most 4.35 GHz
+     - 4.283 GHz (ff_cold)
+     - vco bench, schematic
+   * - vco_high_edge
+     - at least 4.56 GHz
+     - 4.644 GHz (ss_hot)
+     - vco bench, schematic
+   * - vco_band_overlap
+     - at least 25%
+     - 45.9% (ss_hot)
+     - vco bench, schematic
+   * - vco_hbt_vce
+     - at most 1.4 V
+     - 0.936 V (ff_cold)
+     - vco bench, schematic
+   * - divider_max_input
+     - at least 5.0 GHz
+     - 6.0 GHz (ss_hot)
+     - div bench, schematic
+   * - divider_hbt_vce
+     - at most 1.4 V
+     - 1.376 V (ff_cold)
+     - div bench, schematic
+   * - output_swing
+     - at least 800 mVppd
+     - 943 mVppd (ss_hot)
+     - outbuf bench, schematic
+   * - output_rise
+     - at most 45 ps
+     - 39.6 ps (ss_hot)
+     - outbuf bench, schematic
+   * - output_duty
+     - 47 to 53%
+     - 50.0%
+     - outbuf bench, schematic
+   * - output_hbt_vce
+     - at most 1.4 V
+     - 1.248 V (ff_cold)
+     - outbuf bench, schematic
+   * - regulator_psrr
+     - at least 30 dB
+     - 31.1 dB (ss_hot)
+     - ldo bench, schematic
+   * - dtc_range
+     - at least 276 ps
+     - 296.4 ps (ff_cold)
+     - dtc bench, schematic
+   * - detector_dead_zone
+     - at most 1 ps
+     - 0 ps
+     - pfdcp bench, schematic
+   * - detector_tail_margin
+     - at least 50 mV
+     - 387 mV (ss_hot)
+     - pfdcp bench, schematic
+   * - detector_overlap
+     - at most 0.25
+     - 0.178 (ss_hot)
+     - pfdcp bench, schematic
+   * - static_phase_error
+     - at most 25 ps
+     - 5.5 ps (20 samples at tt)
+     - pfdcp_mc bench, schematic
+   * - lock_tt
+     - at most 25 ps
+     - 81.1 ps, unmet
+     - loop bench at tt, schematic, 400 ns run
+   * - lock
+     - at most 25 ps
+     - 81.1 ps at tt; ss_hot and ff_cold gave no figure
+     - loop bench, schematic
+   * - power
+     - at most 90 mW
+     - 59.0 mW (56.6 mW simulated, 2.4 mW logic budget)
+     - loop bench at tt, schematic
+   * - model rows, model_agreement, logic and flow rows
+     -
+     - not built
+     -
+
+.. image:: lock_tt.png
+
+.. image:: tuning.png

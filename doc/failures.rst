@@ -175,3 +175,28 @@ Closed loop
      - The enable came from the logic's output bridge, which is undefined at the operating point,
        so the regulator began half disabled.
      - Static register bits come from kit tie cells and the bridge's undefined level is low.
+   * - The divider counted 28 where the accumulator asked for 29, so the loop settled with the
+       divider 1.2 to 1.6 ns early (an average divide value of 29.33 on N = 29.6875).
+     - XSPICE's co-simulation model has a default output delay of 1 ns, which moved p to within
+       0.6 ns of the divider's edge, later than cell 1 can read p0.
+     - The logic's output delay is set to 10 ps. The hazard itself stays open: a phase error
+       beyond about 2.3 ns during acquisition still moves p into that window.
+   * - The accumulator never left its reset state in the loop run.
+     - Reset was released before the logic's first clock edge; with no edge during reset, the
+       registers stayed unknown and the bridge showed them as low.
+     - Reset now spans the first clock edge. The reset test of the logic is still to come.
+   * - vctrl jumped by 0.2 V in the first 10 ns of the loop run.
+     - The operating point left the detector's Up latch set, so the pump sourced current until
+       the first reset event.
+     - The detector's outputs start idle.
+   * - Calibration found no band at ss_hot and ff_cold.
+     - It stepped one band at a time and gave up after four, while those corners need up to five.
+     - It jumps by the number of band steps that the frequency error spans.
+   * - The DTC range was 274.8 ps at ff_cold, and its bench read a negative range at ss_hot.
+     - The taps were too strong for the fast corner's margin, and at ss_hot the full-scale edge fell
+       after the bench's 2.7 ns stop time.
+     - Tap inverters of 1.3/2.6 um (296.4 ps at ff_cold, dtc bench, schematic), and a 3.8 ns stop.
+   * - The output buffer's rows gave no figure in sign-off.
+     - Its bench fed vreg from a source and never used the corner's vdd.
+     - The bench runs the buffer from the regulator, enabled from vdd, and forces vreg to its +3%
+       value only for the VCE run.

@@ -227,7 +227,7 @@ rsource source in 50
 xdtc in {bits} out vdd 0 dtc
 xpulse out pulsed vdd 0 pulse
 .option method=trap
-.tran 0.5p 9n 0 0.5p
+.tran 0.5p 12n 0 0.5p
 .meas tran delay trig v(in) val={float(settings['vdd']) / 2} fall=2 targ v(out) val={float(settings['vdd']) / 2} fall=2
 .end
 """
@@ -318,9 +318,14 @@ def reference_delay(settings, root, folder, start, band):
     divided = measure.crossings(vectors["time"], vectors["v(xtop.xpfdcp.divp)"], level, "fall")
     if reference.size == 0 or divided.size == 0:
         raise SystemExit("loop: the short run gave no detector edges")
+    return aligned_delay(START_DELAY_NS, reference[-1], divided[-1])
+
+
+def aligned_delay(delay_ns, reference, divided):
+    """The reference delay that moves its edge at reference (s) to START_ERROR_PS before the divider's edge at divided (s)."""
     period_ns = 1e9 / REFERENCE_HZ
-    shift_ns = (divided[-1] - START_ERROR_PS * 1e-12 - reference[-1]) * 1e9
-    return START_DELAY_NS + shift_ns % period_ns
+    shift_ns = (divided - START_ERROR_PS * 1e-12 - reference) * 1e9
+    return delay_ns + shift_ns % period_ns
 
 
 def analyse(vectors, vdd, vddh):

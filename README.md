@@ -43,7 +43,50 @@ sweep, and `make signoff` runs the whole sign-off.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off run of this revision (`signoff run signoff/polfrac.toml` in a clean clone,
+2026-12-22), all on schematics with estimated wire loads; no block is drawn yet. The output buffer's
+rows come from `signoff sim signoff/polfrac.toml outbuf` at each corner, after its bench was moved onto
+the regulator. Worst is the worst of tt, ss_hot and ff_cold unless a corner is named.
+
+| row | limit | figure | source |
+|---|---|---|---|
+| vco_low_edge | at most 4.35 GHz | 4.283 GHz (ff_cold) | vco bench, schematic |
+| vco_high_edge | at least 4.56 GHz | 4.644 GHz (ss_hot) | vco bench, schematic |
+| vco_band_overlap | at least 25% | 45.9% (ss_hot) | vco bench, schematic |
+| vco_hbt_vce | at most 1.4 V | 0.936 V (ff_cold) | vco bench, schematic |
+| divider_max_input | at least 5.0 GHz | 6.0 GHz (ss_hot) | div bench, schematic |
+| divider_hbt_vce | at most 1.4 V | 1.376 V (ff_cold) | div bench, schematic |
+| output_swing | at least 800 mVppd | 943 mVppd (ss_hot) | outbuf bench, schematic |
+| output_rise | at most 45 ps | 39.6 ps (ss_hot) | outbuf bench, schematic |
+| output_duty | 47 to 53% | 50.0% | outbuf bench, schematic |
+| output_hbt_vce | at most 1.4 V | 1.248 V (ff_cold) | outbuf bench, schematic |
+| regulator_psrr | at least 30 dB | 31.1 dB (ss_hot) | ldo bench, schematic |
+| dtc_range | at least 276 ps | 296.4 ps (ff_cold) | dtc bench, schematic |
+| detector_dead_zone | at most 1 ps | 0 ps | pfdcp bench, schematic |
+| detector_tail_margin | at least 50 mV | 387 mV (ss_hot) | pfdcp bench, schematic |
+| detector_overlap | at most 0.25 | 0.178 (ss_hot) | pfdcp bench, schematic |
+| static_phase_error | at most 25 ps | 5.5 ps (20 samples at tt) | pfdcp_mc bench, schematic |
+| lock_tt | at most 25 ps | 81.1 ps, unmet | loop bench at tt, schematic, 400 ns run |
+| lock | at most 25 ps | 81.1 ps at tt; ss_hot and ff_cold gave no figure | loop bench, schematic |
+| power | at most 90 mW | 59.0 mW (56.6 mW simulated, 2.4 mW logic budget) | loop bench at tt, schematic |
+| model rows, model_agreement, logic and flow rows | | not built | |
+
+Other figures of the same run: DTC LSB 0.46 ps and INL 0.42 ps peak to peak at tt (0.68 ps at ss_hot);
+the detector's charge step at zero phase, 232 ps of equivalent phase at tt (182 to 319 ps over the
+corners); the error sign followed 12 of 12 steps of ±0.5, ±2 and ±20 ps at every corner; no point of
+the full-period sweep had the wrong sign; the divider's LV MOS terminals reach 1.53 V at tt and 1.61 V
+at ff_cold against the 1.32 V rating. The lock run at tt started 210 ps from lock, used band 7,
+vctrl 0.613 V, a measured oscillator gain of 162.5 MHz/V and a DTC gain of 491, and its transient took
+1766 s of one core for 400 ns, about 29 s a reference cycle. A settling run of 2 to 4 us would take 2.4 to
+4.8 hours at tt, so the full settling needs the behavioural run with ten transistor cycles that the
+plan provides (not built yet). `make slice` (not run for this revision) times a 50 ns slice at tt and
+ss_hot.
+
+The two plots are written by `make lock` and `make plots` from the runs named above.
+
+![lock transient at tt](doc/lock_tt.png)
+
+![tuning curves](doc/tuning.png)
 
 ## Notes on the closed-loop bench
 
