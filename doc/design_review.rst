@@ -154,3 +154,107 @@ Second review
      - Update the gain only in short runs beside each residue wrap, and sweep fractional offsets of
        100 kHz and below.
      - Not built: LMS in the logic and the model sweep (pending).
+
+Review of the first loop on transistors
+---------------------------------------
+
+The first loop on transistors was read as netlists, bench decks, its lock transient, the tuning curves
+and the figures of its own sign-off run. Its findings change the plan: a step at zero phase is not
+inherent to the detector.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - L1
+     - The whole transistor deck takes about 29 s of one core a reference cycle at tt, and settling
+       needs 2 to 4 us, so a 400 ns run ended at 81 ps, still settling. At ss_hot the alignment run
+       gave no detector edge and at ff_cold the transient's operating point failed.
+     - high
+     - Two runs at every corner: a settling run with a behavioural oscillator and divider fitted at
+       that corner and every other block on transistors, and ten reference cycles of the whole
+       transistor deck started in lock with a phase error.
+     - loop bench at tt, ss_hot and ff_cold: residual_ps from the settling run; count_errors,
+       sign_errors and power_mw from the ten-cycle run.
+   * - L2
+     - A cross-coupled pair on the detector's outputs lets only the first output pulse, for the whole
+       reset delay, so the charge curve steps by 232 ps of equivalent phase at zero: bang-bang gain, a
+       limit cycle in lock and DTC errors folded into spurs.
+     - high
+     - Linear through zero: near zero both latches set, both outputs pulse and the NOR resets them;
+       the hold takes over beyond the linear range.
+     - pfdcp bench at every corner: zero_jump_ps (row detector_zero_step) and the charge curve that
+       the model reads.
+   * - L3
+     - LV MOS terminal pairs inside the TSPC cells reach 1.53 V at tt and 1.61 V at ff_cold against
+       1.32 V, and no bench checked the oscillator's varactors and bank switches.
+     - high
+     - TSPC cells that keep their internal nodes within the rails, still counting to 5 GHz; the vco
+       bench prints its LV stress.
+     - div and vco benches at every corner: lv_vmax_v (rows divider_mos_stress and vco_mos_stress).
+   * - L4
+     - The regulator starts in 5.1 us against the 2 us of the lock-time budget.
+     - medium
+     - The sequencer waits a count set from the slowest corner's start-up, and the model's lock time
+       includes it.
+     - ldo bench prints startup_us at every corner; model lock_time_us from reset.
+   * - L5
+     - p must settle 1 ns before the divider's edge, so a phase error beyond about 2.3 ns during
+       acquisition loses modulus updates, which no model contained.
+     - medium
+     - The model carries the divider's modulus latency and this window.
+     - model lock_time_us from reset at every corner; logic bench cold starts.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - V1
+     - The sign flip-flop read Up at the delayed reset. With both outputs pulsing near zero, Up rises
+       in every cycle, so the sign flips only at the hold's onset and LMS sees a constant sign.
+     - high
+     - The flip-flop decides which output rose first.
+     - pfdcp bench at every corner and pfdcp_mc: sign_missed over alternating steps of ±0.5, ±2, ±10,
+       ±25 and ±50 ps (row error_sign); bbpd_errors in the ten-cycle run.
+   * - V2
+     - Block benches took about 25 minutes on 8 cores, and with the model and loop benches the whole
+       came to about 560 core-minutes against a 2-core machine's 120 minutes.
+     - high
+     - Coarse grids inside the benches, one transient stepping through phases or codes, time steps
+       set by edges, full-resolution curves as make targets; .ci/run prints its CPU time.
+     - .ci/run's printed CPU time; CPU time of each bench and corner in the README.
+   * - V3
+     - The hold and the NOR both drove the latch's set node, so a late hold still cleared a set latch
+       and no reset time met onset, overlap, tail and dead zone together.
+     - high
+     - A hold that only blocks setting, so the onset equals the hold's own delay; the tail measured
+       beyond the onset; the pump current from its DC currents.
+     - pfdcp bench at every corner: onset_ps (row detector_linear_range), tail_margin_mv.
+   * - V4
+     - The ten-cycle run took vctrl from the settling run's straight-line oscillator, so a 12 MHz
+       error drifts 18 ps a cycle and leaves the linear range while the count and sign rows still pass.
+     - medium
+     - vctrl from a secant search on the loaded transistor oscillator, within 0.5 MHz; the start
+       frequency error and the errors at cycles 1 and 10 printed; the sign judged against the corner's
+       zero-charge point.
+     - loop bench at every corner: start_error_mhz, error_cycle1_ps, error_cycle10_ps.
+   * - V5
+     - A short reset and hold pass the jump, dead-zone, overlap and tail rows with an onset of 8 ps;
+       at low vctrl the zero-charge point then sits on the step.
+     - medium
+     - Row detector_linear_range, and the model takes its offset from the corner's curve and pump
+       currents at the channel's vctrl.
+     - pfdcp onset_ps at every corner; model fractional sweep at both ends of the tuning window.
