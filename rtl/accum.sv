@@ -1,17 +1,19 @@
-module accum (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic [4:0]  int_word,
-    input  logic [23:0] frac_word,
-    input  logic [9:0]  gain,
-    output logic [1:0]  p,
-    output logic [9:0]  code,
-    output logic [23:0] residue
+module accum #(
+    parameter int GAIN_FRACTION = 0
+) (
+    input  logic                     clk,
+    input  logic                     rst_n,
+    input  logic [4:0]               int_word,
+    input  logic [23:0]              frac_word,
+    input  logic [9+GAIN_FRACTION:0] gain,
+    output logic [1:0]               p,
+    output logic [9:0]               code,
+    output logic [23:0]              residue
 );
 
-    logic [24:0] sum;
-    logic [4:0]  modulus;
-    logic [33:0] product;
+    logic [24:0]               sum;
+    logic [4:0]                modulus;
+    logic [33+GAIN_FRACTION:0] product;
 
     // p3 and p2 are tied high in the divider, so p is the modulus less 28 for moduli 28 to 31
 
@@ -31,7 +33,7 @@ module accum (
         end else begin
             residue <= sum[23:0];
             p <= modulus[1:0];
-            code <= product[33:24];
+            code <= product[33+GAIN_FRACTION:24+GAIN_FRACTION];
         end
     end
 

@@ -1,0 +1,198 @@
+module polfrac_logic (
+    input  logic        reference,
+    input  logic        rst_n,
+    input  logic        we,
+    input  logic [3:0]  addr,
+    input  logic [15:0] wdata,
+    output logic [15:0] rdata,
+    output logic        lock,
+    output logic        lol,
+    output logic        cal_done,
+    output logic        cal_fail,
+
+    output logic [1:0]  p,
+    output logic [9:0]  code,
+    output logic [3:0]  band,
+    output logic [3:0]  icp,
+    output logic        hold,
+    output logic [1:0]  hsel,
+    output logic        en,
+    output logic        pre_en,
+    output logic [4:0]  trim,
+
+    input  logic        sign,
+    input  logic        reset_event,
+    input  logic        count_clock,
+    input  logic [2:0]  prescaler
+);
+
+    localparam int GAIN_FRACTION = 4;
+
+    // reset release
+    logic reset_meta, reset_sync;
+
+    always_ff @(posedge reference or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta <= 1'b0;
+            reset_sync <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_sync <= reset_meta;
+        end
+    end
+
+    // registers
+    logic [4:0]  int_word;
+    logic [23:0] frac_word;
+    logic        channel_changed, run, regulator, lms_enable, trim_enable;
+    logic        band_override, icp_override;
+    logic [3:0]  band_forced, icp_forced;
+    logic [9:0]  gain_preset;
+    logic [15:0] regulator_wait, lock_timeout;
+    logic [9:0]  settle;
+    logic [7:0]  kvco_reference, reach;
+    logic [4:0]  run_length;
+    logic [3:0]  step, misses_for_loss;
+    logic        lol_clear;
+    logic [2:0]  state;
+    logic [3:0]  seq_band;
+    logic [3:0]  kvco_icp;
+    logic [9+GAIN_FRACTION:0] gain;
+    logic [11:0] count;
+    logic [7:0]  kvco_difference;
+    logic        locked, loss, rail;
+
+    regs registers (
+        .clk(reference), .rst_n(reset_sync),
+        .we(we), .addr(addr), .wdata(wdata), .rdata(rdata),
+        .int_word(int_word), .frac_word(frac_word), .channel_changed(channel_changed),
+        .run(run), .regulator(regulator), .lms_enable(lms_enable), .trim_enable(trim_enable),
+        .band_override(band_override), .icp_override(icp_override),
+        .band_forced(band_forced), .icp_forced(icp_forced), .gain_preset(gain_preset),
+        .regulator_wait(regulator_wait), .settle(settle), .kvco_reference(kvco_reference),
+        .reach(reach), .run_length(run_length), .step(step), .misses_for_loss(misses_for_loss),
+        .lock_timeout(lock_timeout),
+        .lock(lock), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail), .state(state),
+        .band(band), .icp(icp), .gain(gain), .count(count), .trim(trim),
+        .kvco_difference(kvco_difference), .lol_clear(lol_clear)
+    );
+
+    // target count, N times 64 with four fraction bits
+    logic [14:0] target;
+    assign target = {int_word, frac_word[23:14]};
+
+    // frequency count
+    logic count_start, count_done;
+    logic search_count_start, kvco_count_start, seq_count_start;
+
+    assign count_start = search_count_start | kvco_count_start | seq_count_start;
+
+    frequency_count counter (
+        .clk(reference), .rst_n(reset_sync), .start(count_start),
+        .count_clock(count_clock), .prescaler(prescaler),
+        .pre_en(pre_en), .done(count_done), .count(count)
+    );
+
+    // calibration
+    logic search_start, search_done, search_fail;
+    logic [3:0] search_band;
+    logic kvco_start, kvco_done, kvco_fail;
+    logic [1:0] kvco_hsel;
+    logic closed, gain_load, trim_clear;
+
+    band_search search (
+        .clk(reference), .rst_n(reset_sync), .start(search_start), .target(target), .reach(reach),
+        .count_start(search_count_start), .count_done(count_done), .count(count),
+        .band(search_band), .done(search_done), .fail(search_fail)
+    );
+
+    kvco gain_measure (
+        .clk(reference), .rst_n(reset_sync), .start(kvco_start), .settle(settle),
+        .reference(kvco_reference),
+        .count_start(kvco_count_start), .count_done(count_done), .count(count),
+        .hsel(kvco_hsel), .icp(kvco_icp), .difference(kvco_difference),
+        .done(kvco_done), .fail(kvco_fail)
+    );
+
+    seq sequencer (
+        .clk(reference), .rst_n(reset_sync),
+        .run(run), .regulator(regulator), .channel_changed(channel_changed),
+        .band_override(band_override), .band_forced(band_forced),
+        .regulator_wait(regulator_wait), .settle(settle), .lock_timeout(lock_timeout),
+        .target(target), .lol_clear(lol_clear),
+        .search_start(search_start), .search_done(search_done), .search_fail(search_fail),
+        .search_band(search_band),
+        .kvco_start(kvco_start), .kvco_done(kvco_done), .kvco_fail(kvco_fail),
+        .count_start(seq_count_start), .count_done(count_done), .count(count),
+        .locked(locked), .loss(loss), .rail(rail),
+        .state(state), .band(seq_band), .en(en), .closed(closed),
+        .gain_load(gain_load), .trim_clear(trim_clear),
+        .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail)
+    );
+
+    // accumulator
+    logic [1:0]  accum_p;
+    logic [9:0]  accum_code;
+    logic [23:0] residue;
+
+    accum #(.GAIN_FRACTION(GAIN_FRACTION)) accumulator (
+        .clk(reference), .rst_n(reset_sync), .int_word(int_word), .frac_word(frac_word),
+        .gain(gain), .p(accum_p), .code(accum_code), .residue(residue)
+    );
+
+    // The residue wraps where it jumps by more than one half: at a carry below a fraction
+    // of one half and at a missing carry above it.
+    logic carry, carry_before, wrap, high;
+    logic fraction_high;
+    logic [23:0] residue_before;
+
+    assign carry = accum_p != int_word[1:0];
+    assign fraction_high = frac_word[23] && frac_word[22:0] != '0;
+
+    // outputs change on the rising edge of ref, 3.33 ns before the detector's edges
+    always_ff @(posedge reference or negedge reset_sync) begin
+        if (!reset_sync) begin
+            p <= 2'd0;
+            code <= '0;
+            band <= 4'd8;
+            icp <= 4'd8;
+            hold <= 1'b1;
+            hsel <= 2'd0;
+            carry_before <= 1'b0;
+            residue_before <= '0;
+            wrap <= 1'b0;
+            high <= 1'b0;
+        end else begin
+            p <= closed ? accum_p : 2'd0;
+            code <= closed ? accum_code : 10'd0;
+            band <= state == 3'd1 ? search_band : seq_band;
+            icp <= icp_override ? icp_forced : kvco_icp;
+            hold <= !closed;
+            hsel <= state == 3'd2 ? kvco_hsel : 2'd0;
+            // the code leaving now is the residue before last, so its wrap and side lag once more
+            carry_before <= carry;
+            residue_before <= residue;
+            wrap <= closed && (carry_before ^ fraction_high);
+            high <= residue_before[23];
+        end
+    end
+
+    lms #(.FRACTION(GAIN_FRACTION)) gain_update (
+        .clk(reference), .rst_n(reset_sync), .load(gain_load), .preset(gain_preset),
+        .enable(closed && lms_enable), .sign(sign), .wrap(wrap), .high(high),
+        .run_length(run_length), .step(step), .gain(gain), .rail(rail)
+    );
+
+    offset_trim pump_trim (
+        .clk(reference), .rst_n(reset_sync), .clear(trim_clear), .enable(closed && trim_enable),
+        .sign(sign), .trim(trim)
+    );
+
+    lock_detect lock_detector (
+        .clk(reference), .rst_n(reset_sync), .enable(closed), .reset_event(reset_event),
+        .misses_for_loss(misses_for_loss), .lock(locked), .loss(loss)
+    );
+
+    assign lock = locked;
+
+endmodule
