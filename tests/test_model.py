@@ -1,0 +1,166 @@
+import math
+from dataclasses import asdict
+
+import numpy as np
+import pytest
+
+from polfrac.model import Blocks, Drive, Synthesiser
+
+
+def run(synthesiser, drive, cycles):
+    return [synthesiser.cycle(drive) for _ in range(cycles)]
+
+
+def accumulate(blocks, integer, fraction, gain, cycles, band, seed=1):
+    """The logic's first-order accumulator around the model, with a fixed DTC gain."""
+    synthesiser = Synthesiser(blocks, seed=seed)
+    residue, p, code = 0, 0, 0
+    errors = []
+    for _ in range(cycles):
+        errors.append(synthesiser.cycle(Drive(p=p, code=code, band=band)).phase_error_s)
+        total = residue + fraction
+        p, code, residue = integer - 28 + (total >> 24), (residue * gain) >> 24, total & (2 ** 24 - 1)
+    return np.array(errors)
+
+
+def test_nominal_covers_the_channels_with_rising_frequency():
+    blocks = Blocks.nominal()
+    assert blocks.frequency(15, 0.3) < 4.35e9 < 4.56e9 < blocks.frequency(0, 0.85)
+    assert all(blocks.kvco(band, 0.575) > 0 for band in range(16))
+    assert blocks.frequency(0, 0.575) > blocks.frequency(1, 0.575)
+    assert 120e6 < blocks.kvco(8, 0.575) < 200e6
+
+
+def test_integer_channel_locks_at_its_frequency():
+    blocks = Blocks.nominal()
+    observed = run(Synthesiser(blocks), Drive(p=2, band=6), 2500)
+    assert observed[-1].frequency_hz == pytest.approx(30 * 150e6, abs=1e3)
+    assert observed[-1].vctrl_v == pytest.approx(blocks.vctrl_for(6, 30 * 150e6), abs=1e-6)
+    assert all(item.reset_event for item in observed[-100:])
+    assert max(abs(item.phase_error_s) for item in observed[-100:]) < 1e-15
+
+
+def test_slow_oscillator_gives_sign_one_and_raises_vctrl():
+    blocks = Blocks.nominal()
+    synthesiser = Synthesiser(blocks)
+    # band 6 at mid-rail is below 30 times the reference
+    observed = run(synthesiser, Drive(p=2, band=6), 800)
+    ahead = [item for item in observed if item.reset_event][3:20]
+    assert ahead and all(item.sign == 1 and item.phase_error_s > 0 for item in ahead)
+    assert observed[-1].vctrl_v > blocks.hold_mid_v
+
+
+def test_fast_oscillator_gives_sign_zero_and_lowers_vctrl():
+    blocks = Blocks.nominal()
+    observed = run(Synthesiser(blocks), Drive(p=1, band=6), 800)
+    late = [item for item in observed if item.reset_event][3:20]
+    assert late and all(item.sign == 0 and item.phase_error_s < 0 for item in late)
+    assert observed[-1].vctrl_v < blocks.hold_mid_v
+
+
+def test_dtc_cancels_the_residue_and_a_wrong_gain_does_not():
+    blocks = Blocks.nominal()
+    fraction = round(0.6875 * 2 ** 24)
+    gain = round(1 / (29.6875 * 150e6) / 0.46e-12)
+    right = accumulate(blocks, 29, fraction, gain, 4000, 7)[-500:]
+    assert np.nanmax(np.abs(right)) < 0.5e-12
+    wrong = accumulate(blocks, 29, fraction, gain // 2, 4000, 7)[-500:]
+    assert np.nanmax(np.abs(wrong)) > 20e-12
+
+
+def test_oscillator_waits_for_the_regulator():
+    blocks = Blocks.nominal()
+    synthesiser = Synthesiser(blocks)
+    start = math.ceil(blocks.regulator_start_s * blocks.reference_hz)
+    observed = run(synthesiser, Drive(p=0, band=6, pre_en=True), start + 20)
+    assert all(item.frequency_hz == 0 and not item.count_edges_s for item in observed[:start - 1])
+    assert observed[-1].frequency_hz > 4e9 and observed[-1].reset_event
+
+
+def test_prescaler_counts_a_thirty_second_of_the_output():
+    blocks = Blocks.nominal()
+    synthesiser = Synthesiser(blocks)
+    run(synthesiser, Drive(p=0, band=6, hold=True), 1000)
+    observed = run(synthesiser, Drive(p=0, band=6, hold=True, pre_en=True), 256)
+    edges = sum(len(item.count_edges_s) for item in observed)
+    expected = blocks.frequency(6, blocks.hold_mid_v) / 32 * 256 / blocks.reference_hz
+    assert abs(edges - expected) <= 1
+    assert all(0 <= time < 1 / blocks.reference_hz for item in observed for time in item.count_edges_s)
+    frozen = run(synthesiser, Drive(p=0, band=6, hold=True, pre_en=False), 10)
+    assert len({item.prescaler_bits for item in frozen}) == 1 and not any(item.count_edges_s for item in frozen)
+
+
+def test_hold_drives_vctrl_to_the_selected_level():
+    blocks = Blocks.nominal()
+    synthesiser = Synthesiser(blocks)
+    for hsel, level in ((1, blocks.hold_low_v), (2, blocks.hold_high_v), (0, blocks.hold_mid_v)):
+        observed = run(synthesiser, Drive(p=0, band=6, hold=True, hsel=hsel), 1500)
+        assert observed[-1].vctrl_v == pytest.approx(level, abs=2e-3)
+
+
+def test_a_late_modulus_change_waits_one_period():
+    blocks = Blocks.nominal()
+    synthesiser = Synthesiser(blocks)
+    run(synthesiser, Drive(p=2, band=6), 2500)
+    # in lock the raw edge sits half a period less the DTC delay after the logic's clock
+    assert synthesiser.modulus == 30
+    synthesiser.cycle(Drive(p=1, band=6))
+    assert synthesiser.modulus == 29
+    narrow = Blocks.nominal()
+    narrow.modulus_window_s = 3.5e-9
+    late = Synthesiser(narrow)
+    run(late, Drive(p=2, band=6), 2500)
+    late.cycle(Drive(p=1, band=6))
+    assert late.modulus == 30
+    late.cycle(Drive(p=1, band=6))
+    assert late.modulus == 29
+
+
+def test_same_seed_same_run_and_noise_is_seeded():
+    blocks = Blocks.nominal()
+    blocks.input_jitter_s = 1e-12
+    first, again, other = (np.array([item.phase_error_s for item in run(Synthesiser(blocks, seed=seed), Drive(p=2, band=6), 1500)])
+                           for seed in (3, 3, 4))
+    assert np.array_equal(first, again, equal_nan=True)
+    assert not np.array_equal(first, other, equal_nan=True)
+
+
+def test_save_and_load_keep_every_value(tmp_path):
+    blocks = Blocks.nominal("tt")
+    blocks.leakage_a = np.array([1e-9, 2e-9, 3e-9])
+    blocks.save(tmp_path / "blocks.json")
+    loaded = Blocks.load(tmp_path / "blocks.json")
+    assert loaded.corner == "tt"
+    assert np.array_equal(loaded.vco_hz, blocks.vco_hz)
+    assert np.array_equal(loaded.leakage_a, blocks.leakage_a)
+    assert loaded.charge(3e-12) == blocks.charge(3e-12)
+
+
+def test_garbled_blocks_fail(tmp_path):
+    blocks = Blocks.nominal()
+    record = tmp_path / "blocks.json"
+    blocks.save(record)
+    text = record.read_text()
+    record.write_text(text.replace('"corner"', '"cornr"'))
+    with pytest.raises((ValueError, TypeError)):
+        Blocks.load(record)
+    with pytest.raises(ValueError):
+        Blocks(**{**asdict(Blocks.nominal()), "vco_hz": np.ones((15, 9))})
+    with pytest.raises(ValueError):
+        Blocks(**{**asdict(Blocks.nominal()), "charge_c": np.full(Blocks.nominal().charge_c.size, np.nan)})
+    with pytest.raises(ValueError):
+        Synthesiser(blocks).cycle(Drive(p=4))
+
+
+def test_charge_follows_the_pump_currents_at_the_channel():
+    blocks = Blocks.nominal()
+    assert blocks.charge(10e-12) == pytest.approx(2e-15)
+    assert blocks.charge(-10e-12) == pytest.approx(-2e-15)
+    assert blocks.charge(10e-12, icp=0) == pytest.approx(1e-15)
+    # beyond the curve the leading output runs on at its own current
+    assert blocks.charge(300e-12) - blocks.charge(200e-12) == pytest.approx(200e-6 * 100e-12)
+    blocks.pump_up_a = np.array([220e-6, 200e-6, 180e-6])
+    assert blocks.lock_phase(0.575) == pytest.approx(0, abs=1e-15)
+    # more up current at low vctrl: the loop settles where the reference lags a little
+    assert blocks.lock_phase(0.3) == pytest.approx(-20e-6 * 60e-12 / 200e-6, rel=0.05)
+    assert blocks.lock_phase(0.85) == pytest.approx(20e-6 * 60e-12 / 200e-6, rel=0.05)
