@@ -23,13 +23,14 @@ module kvco (
     logic [9:0]  timer;
     logic [11:0] low_count;
     logic [3:0]  candidate;
-    logic [11:0] product;
-    logic [11:0] target;
-    logic [11:0] error;
-    logic [11:0] best_error;
+    logic [12:0] product;
+    logic [12:0] target;
+    logic [12:0] error;
+    logic [12:0] best_error;
 
-    // Icp times KVCO stays constant: code 8 where the two counts differ by the reference
-    assign target = {1'b0, reference, 3'b000};
+    // The pump's current is (8 + code) / 16 of its value at code 8, and Icp times KVCO stays
+    // constant, so the code brings (8 + code) times the difference nearest 16 times the reference.
+    assign target = {1'b0, reference, 4'b0000};
     assign error = (product >= target) ? product - target : target - product;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -80,9 +81,9 @@ module kvco (
                                 state <= IDLE;
                             end else begin
                                 difference <= 8'(count - low_count);
-                                product <= count - low_count;
-                                candidate <= 4'd1;
-                                best_error <= 12'hfff;
+                                product <= {1'b0, count - low_count} << 3;
+                                candidate <= 4'd0;
+                                best_error <= '1;
                                 state <= SELECT;
                             end
                         end
@@ -94,7 +95,7 @@ module kvco (
                         best_error <= error;
                         icp <= candidate;
                     end
-                    product <= product + {4'b0000, difference};
+                    product <= product + {5'b00000, difference};
                     candidate <= candidate + 4'd1;
                     if (candidate == 4'd15) begin
                         done <= 1'b1;

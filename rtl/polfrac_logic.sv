@@ -28,18 +28,9 @@ module polfrac_logic (
 
     localparam int GAIN_FRACTION = 4;
 
-    // reset release
-    logic reset_meta, reset_sync;
-
-    always_ff @(posedge reference or negedge rst_n) begin
-        if (!rst_n) begin
-            reset_meta <= 1'b0;
-            reset_sync <= 1'b0;
-        end else begin
-            reset_meta <= 1'b1;
-            reset_sync <= reset_meta;
-        end
-    end
+    // rst_n is released synchronously to ref at the port, so it needs no synchroniser here
+    logic reset_sync;
+    assign reset_sync = rst_n;
 
     // registers
     logic [4:0]  int_word;

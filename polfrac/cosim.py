@@ -1,0 +1,152 @@
+import json
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
+TOP = "polfrac_logic"
+HARNESS = ROOT / "benches" / "logic"
+BUILD = ROOT / "build" / "rtl" / "logic"
+FRACTION_BITS = 24
+CYCLE_S = 1 / 150e6
+
+# register addresses, as in the register map
+INTEGER, FRACTION_HIGH, FRACTION_LOW, CONTROL = 0x0, 0x1, 0x2, 0x3
+OVERRIDE, GAIN_PRESET, REGULATOR_WAIT, SETTLE = 0x4, 0x5, 0x6, 0x7
+KVCO_REFERENCE, REACH, LOOP, LOCK_TIMEOUT = 0x8, 0x9, 0xA, 0xB
+STATUS, GAIN, COUNT, TRIM = 0xC, 0xD, 0xE, 0xF
+# run, regulator, LMS and trim on
+CONTROL_RUN = 0b1111
+
+
+def runner():
+    from cocotb_tools.runner import get_runner
+
+    return get_runner("icarus")
+
+
+def build(folder=BUILD):
+    """Compile the RTL for the harness; skipped when the simulation is newer than every source."""
+    folder = Path(folder)
+    runner().build(sources=SOURCES, hdl_toplevel=TOP, build_dir=folder, timescale=("1ps", "1ps"),
+                   build_args=["-Wall"], log_file=folder / "build.log")
+    return folder
+
+
+def fraction_word(fraction):
+    """The 24-bit fractional word from a word or from a fraction of one."""
+    if isinstance(fraction, float):
+        if not 0 <= fraction < 1:
+            raise ValueError(f"fraction {fraction} is not in [0, 1)")
+        return min(round(fraction * (1 << FRACTION_BITS)), (1 << FRACTION_BITS) - 1)
+    if not 0 <= fraction < 1 << FRACTION_BITS:
+        raise ValueError(f"fractional word {fraction} does not fit 24 bits")
+    return int(fraction)
+
+
+def channel_writes(integer, fraction):
+    word = fraction_word(fraction)
+    return [{"do": "write", "addr": FRACTION_HIGH, "data": word >> 8},
+            {"do": "write", "addr": FRACTION_LOW, "data": word & 0xFF},
+            {"do": "write", "addr": INTEGER, "data": int(integer)}]
+
+
+def gain_preset(blocks, integer, fraction):
+    """DTC gain for one oscillator period of the channel, from the DTC curve's mean step."""
+    hz = (integer + fraction_word(fraction) / (1 << FRACTION_BITS)) * blocks.reference_hz
+    codes = np.asarray(blocks.dtc_code, dtype=float)
+    delays = np.asarray(blocks.dtc_delay_s, dtype=float)
+    step = (delays[-1] - delays[0]) / (codes[-1] - codes[0])
+    return int(min(max(round(1 / hz / step), 1), 1022))
+
+
+def start_steps(blocks, integer, fraction, gain=None, registers=()):
+    steps = [{"do": "reset"}, *channel_writes(integer, fraction)]
+    preset = gain_preset(blocks, integer, fraction) if gain is None else int(gain)
+    steps.append({"do": "write", "addr": GAIN_PRESET, "data": preset})
+    for address, data in registers:
+        steps.append({"do": "write", "addr": address, "data": data})
+    steps.append({"do": "write", "addr": CONTROL, "data": CONTROL_RUN})
+    return steps
+
+
+def run(cases, folder, blocks=None, seed=1, model="polfrac.model"):
+    """Run cases in one Icarus session; each case is a name, its steps and optionally its own blocks file.
+
+    Returns each case's record with its trace, and the CPU seconds of the session.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    results = folder / "results.json"
+    if results.exists():
+        results.unlink()
+    if blocks is not None:
+        blocks.save(folder / "blocks.json")
+    config = {"folder": str(folder), "blocks": str(folder / "blocks.json"), "seed": seed, "model": model,
+              "cases": cases}
+    (folder / "config.json").write_text(json.dumps(config, indent=1))
+    simulation = build()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # the runner hands its own sys.path to the simulator's Python
+    for entry in (str(ROOT), str(HARNESS)):
+        if entry not in sys.path:
+            sys.path.insert(0, entry)
+    runner().test(test_module="logic_harness", hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=simulation, test_dir=folder,
+                  extra_env={"POLFRAC_COSIM_CONFIG": str(folder / "config.json")},
+                  results_xml=str(folder / "results.xml"), log_file=folder / "sim.log", timescale=("1ps", "1ps"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if not results.exists():
+        raise RuntimeError(f"the co-simulation wrote no results; see {folder / 'sim.log'}")
+    records = json.loads(results.read_text())
+    if len(records) != len(cases):
+        raise RuntimeError(f"the co-simulation finished {len(records)} of {len(cases)} cases; see {folder / 'sim.log'}")
+    for record in records:
+        with np.load(folder / f"{record['name']}.npz") as trace:
+            record["trace"] = {name: trace[name] for name in trace.files}
+    return records, cpu_s
+
+
+def lock_cycle(trace):
+    high = np.flatnonzero(trace["lock"])
+    return int(high[0]) if high.size else None
+
+
+def cold_start(blocks, integer, fraction, folder, seed=1, cycles=6000, gain=None):
+    """From reset to lock on one channel: lock time, flags, band and the phase error of each cycle."""
+    steps = start_steps(blocks, integer, fraction, gain)
+    steps.append({"do": "run", "cycles": cycles, "until": "lock"})
+    records, cpu_s = run([{"name": "cold_start", "steps": steps}], folder, blocks=blocks, seed=seed)
+    record = records[0]
+    if record["error"]:
+        raise RuntimeError(f"cold start: {record['error']}")
+    trace = record["trace"]
+    index = lock_cycle(trace)
+    return {
+        "lock_time_us": None if index is None else (index + 1) * CYCLE_S * 1e6,
+        "lock": index is not None,
+        "cal_done": bool(trace["cal_done"][-1]),
+        "cal_fail": bool(trace["cal_fail"][-1]),
+        "band": int(trace["band"][-1]),
+        "icp": int(trace["icp"][-1]),
+        "phase_error_s": trace["phase_error_s"],
+        "cycles": record["cycles"],
+        "cpu_s": cpu_s,
+    }
+
+
+def main(argv):
+    if argv[1:] == ["build"]:
+        build()
+        return 0
+    print("usage: python3 -m polfrac.cosim build")
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
