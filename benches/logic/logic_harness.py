@@ -32,7 +32,7 @@ class Bench:
         self.cycle_index = 0
         self.drop = 0
         self.trace = {name: [] for name in OUTPUTS + ("sign", "reset_event", "phase_error_s", "vctrl_v", "frequency_hz",
-                                                        "gain", "state", "edges")}
+                                                        "gain", "state", "wrap", "edges")}
         self.read_back = []
         self.marks = {}
         self.trim_field = "trim" in {item.name for item in dataclasses.fields(model.Drive)}
@@ -72,7 +72,7 @@ class Bench:
         dut.reference.value = 1
         await Timer(SAMPLE_PS, unit="ps")
         outputs = {name: value(getattr(dut, name)) for name in OUTPUTS}
-        internal = {"gain": value(dut.gain), "state": value(dut.state)}
+        internal = {"gain": value(dut.gain), "state": value(dut.state), "wrap": value(dut.wrap)}
         if self.writes:
             address, data = self.writes.pop(0)
             dut.we.value, dut.addr.value, dut.wdata.value = 1, address, data
@@ -118,6 +118,7 @@ class Bench:
         trace["edges"].append(edges)
         trace["gain"].append(internal["gain"])
         trace["state"].append(internal["state"])
+        trace["wrap"].append(internal["wrap"])
         self.cycle_index += 1
         return outputs
 
@@ -132,10 +133,12 @@ class Bench:
                 return True
         return False
 
-    def shift_band(self, band, hz):
-        """Move one band's tuning curve, as a drift of the oscillator would."""
+    def shift_band(self, band, hz, flat=False):
+        """Move one band's tuning curve, as a drift of the oscillator would; flat leaves it no tuning range."""
         band = self.trace["band"][-1] if band is None else band
         vco_hz = np.array(self.synth.blocks.vco_hz, dtype=float)
+        if flat:
+            vco_hz[band] = self.synth.blocks.frequency(band, self.synth.blocks.hold_mid_v)
         vco_hz[band] += hz
         self.synth.blocks = dataclasses.replace(self.synth.blocks, vco_hz=vco_hz)
         return band
@@ -156,7 +159,7 @@ async def play(bench, steps, record):
         elif action == "read":
             await read_addresses(bench, step["addr"])
         elif action == "shift_band":
-            band = bench.shift_band(step.get("band"), step["hz"])
+            band = bench.shift_band(step.get("band"), step["hz"], step.get("flat", False))
             record.setdefault("shifts", []).append([bench.cycle_index, band, step["hz"]])
         elif action == "drop_events":
             bench.drop = step["cycles"]
