@@ -18,6 +18,8 @@ START_CYCLES = 5000
 # a lock flag over a larger phase error than this is not lock
 LOCKED_PHASE_S = 100e-12
 FRACTION_ONE = 1 << cosim.FRACTION_BITS
+TRIM_WINDOW = 1024
+TRIM_RESIDUE_S = 3e-12
 # LMS holds the gain of a fractional channel within two codes, in sixteenths of a code
 GAIN_TOLERANCE = 32
 FRACTION_LIMIT = 0x666666
@@ -188,6 +190,27 @@ def check_failure(record, blocks):
     return problems
 
 
+def check_trim(record, blocks, steps_needed):
+    """The trim moves against a pump offset until the sign is balanced and the mean phase error gone."""
+    trace = record["trace"]
+    problems, lock = lock_problems(trace)
+    if lock is None:
+        return problems
+    problems += hold_problems(trace, lock)
+    trim = int(trace["trim"][-1])
+    trim = trim - 32 if trim >= 16 else trim
+    if not -steps_needed - 2 <= trim <= -steps_needed + 2:
+        problems.append(f"trim {trim}, not near {-steps_needed}")
+    tail = slice(len(trace["sign"]) - TRIM_WINDOW, None)
+    share = float(np.mean(trace["sign"][tail]))
+    if not 0.25 <= share <= 0.75:
+        problems.append(f"sign high in {share:.0%} of the last window")
+    mean = float(np.nanmean(trace["phase_error_s"][tail]))
+    if abs(mean) > TRIM_RESIDUE_S:
+        problems.append(f"mean phase error {mean * 1e12:.1f} ps after trim")
+    return problems
+
+
 def shifted(blocks, hz):
     return dataclasses.replace(blocks, vco_hz=np.asarray(blocks.vco_hz) + hz)
 
@@ -262,6 +285,14 @@ def plan(blocks, folder):
               {"do": "read", "addr": [cosim.STATUS]},
               {"do": "run", "cycles": 500}]
     cases.append(({"name": "refused_writes", "steps": steps}, lambda record: check_writes(record, blocks, 29, 0.7)))
+
+    # a pump that leaks 1 uA, which five trim steps of 0.2 uA cancel
+    leaking = dataclasses.replace(blocks, leakage_a=np.full(np.size(blocks.leakage_a), 1e-6), trim_step_a=0.2e-6)
+    leaking.save(folder / "leaking.json")
+    steps = cosim.start_steps(blocks, 29, 0.7)
+    steps.append({"do": "run", "cycles": START_CYCLES, "until": "lock", "then": 8 * TRIM_WINDOW})
+    cases.append(({"name": "pump_offset", "steps": steps, "blocks": str(folder / "leaking.json")},
+                  lambda record: check_trim(record, blocks, 5)))
 
     # an oscillator 500 MHz slow: no band reaches the channel
     slow = shifted(blocks, -500e6)

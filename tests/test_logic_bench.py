@@ -1,0 +1,128 @@
+import numpy as np
+import pytest
+
+from polfrac import cosim, logic_bench
+from polfrac.model import Blocks
+
+
+def trace(cycles, lock_at=None, missing=(), phase_s=0.0):
+    lock = np.zeros(cycles, dtype=int)
+    if lock_at is not None:
+        lock[lock_at:] = 1
+    events = np.ones(cycles, dtype=int)
+    events[list(missing)] = 0
+    return {"lock": lock, "reset_event": events, "phase_error_s": np.full(cycles, phase_s),
+            "lol": np.zeros(cycles, dtype=int), "cal_fail": np.zeros(cycles, dtype=int),
+            "cal_done": np.ones(cycles, dtype=int)}
+
+
+def test_clean_run_counts_back_to_the_last_miss():
+    events = [1, 0, 1, 1, 1, 0, 1, 1]
+    assert logic_bench.clean_run_before(events, 5) == 3
+    assert logic_bench.clean_run_before(events, 8) == 2
+    assert logic_bench.clean_run_before([1, 1, 1], 3) == 3
+
+
+def test_lock_after_four_clean_windows_passes():
+    record = trace(3000, lock_at=1025 + 500, missing=[499])
+    problems, lock = logic_bench.lock_problems(record)
+    assert problems == [] and lock == 1525
+
+
+def test_lock_one_window_early_is_caught():
+    record = trace(3000, lock_at=1525 - 256, missing=[499])
+    problems, _ = logic_bench.lock_problems(record)
+    assert any("768 cycles" in problem for problem in problems)
+
+
+def test_lock_time_limit_counts_from_the_start():
+    # 4500 cycles is 30.0 us; one cycle more is over the limit
+    assert logic_bench.lock_problems(trace(5000, lock_at=4499))[0] == []
+    late = logic_bench.lock_problems(trace(5000, lock_at=4500))[0]
+    assert late and "30.0" in late[0]
+    assert logic_bench.lock_problems(trace(6000, lock_at=4499 + 1000), start=1000)[0] == []
+    assert logic_bench.lock_problems(trace(6000, lock_at=4500 + 1000), start=1000)[0]
+
+
+def test_lock_on_a_large_phase_error_is_no_lock():
+    problems, _ = logic_bench.lock_problems(trace(3000, lock_at=2000, phase_s=150e-12))
+    assert any("150 ps" in problem for problem in problems)
+    problems, _ = logic_bench.lock_problems(trace(3000, lock_at=2000, phase_s=-150e-12))
+    assert any("150 ps" in problem for problem in problems)
+
+
+def test_no_lock_is_reported():
+    problems, lock = logic_bench.lock_problems(trace(3000))
+    assert problems == ["no lock"] and lock is None
+
+
+def test_hold_catches_a_dropped_lock_and_flags():
+    record = trace(3000, lock_at=1500)
+    assert logic_bench.hold_problems(record, 1500) == []
+    record["lock"][2000:2010] = 0
+    record["cal_fail"][2500] = 1
+    problems = logic_bench.hold_problems(record, 1500)
+    assert any("10 cycles" in problem for problem in problems) and "cal_fail" in problems
+
+
+def test_gain_updates_must_follow_a_wrap():
+    gain = np.full(100, 7800)
+    wrap = np.zeros(100, dtype=int)
+    wrap[[10, 60]] = 1
+    gain[15:] += 4
+    gain[70:] += 4
+    assert logic_bench.update_problems({"gain": gain, "wrap": wrap}) == []
+    gain[95:] += 4
+    problems = logic_bench.update_problems({"gain": gain, "wrap": wrap})
+    assert problems and "at cycle 95" in problems[0]
+
+
+def test_gain_change_before_the_start_is_ignored():
+    gain = np.array([0] * 5 + [7800] * 20)
+    assert logic_bench.update_problems({"gain": gain, "wrap": np.zeros(25, dtype=int)}, start=10) == []
+    assert logic_bench.update_problems({"gain": gain, "wrap": np.zeros(25, dtype=int)})
+
+
+def test_channel_words_for_a_frequency():
+    blocks = Blocks.nominal()
+    assert logic_bench.channel(4.455e9, blocks) == (29, round(0.7 * (1 << 24)))
+    assert logic_bench.channel(4.5e9, blocks) == (30, 0)
+
+
+def test_failure_case_needs_cal_fail_and_the_hold_at_centre():
+    record = {"trace": {"cal_fail": np.array([0, 1]), "lock": np.array([0, 0]), "cal_done": np.array([0, 0]),
+                        "hold": np.array([1, 1]), "hsel": np.array([0, 0])}}
+    assert logic_bench.check_failure(record, None) == []
+    record["trace"]["hsel"] = np.array([0, 2])
+    assert logic_bench.check_failure(record, None) == ["loop not held at the window centre"]
+    record["trace"]["cal_fail"] = np.array([0, 0])
+    assert "no cal_fail" in logic_bench.check_failure(record, None)
+
+
+def test_gain_preset_spans_one_period():
+    blocks = Blocks.nominal()
+    # 0.46 ps a code at 4.455 GHz
+    assert cosim.gain_preset(blocks, 29, 0.7) == 488
+    assert cosim.gain_preset(blocks, 30, 0) == 483
+    assert logic_bench.ideal_gain(blocks, 30, 0) == 16 * 483
+
+
+def test_fraction_word_from_fraction_or_word():
+    assert cosim.fraction_word(0.5) == 1 << 23
+    assert cosim.fraction_word(0x666666) == 0x666666
+    assert cosim.fraction_word(0.99999999999) == (1 << 24) - 1
+    with pytest.raises(ValueError):
+        cosim.fraction_word(1.5)
+    with pytest.raises(ValueError):
+        cosim.fraction_word(1 << 24)
+
+
+def test_channel_writes_stage_the_fraction_before_the_integer():
+    writes = cosim.channel_writes(30, 0x123456)
+    assert [(write["addr"], write["data"]) for write in writes] == [
+        (cosim.FRACTION_HIGH, 0x1234), (cosim.FRACTION_LOW, 0x56), (cosim.INTEGER, 30)]
+
+
+def test_lock_cycle_is_the_first_high():
+    assert cosim.lock_cycle({"lock": np.array([0, 0, 1, 0, 1])}) == 2
+    assert cosim.lock_cycle({"lock": np.zeros(4)}) is None
