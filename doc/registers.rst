@@ -1,0 +1,182 @@
+Logic and registers
+===================
+
+The logic is synthesisable SystemVerilog clocked on the rising edge of the square reference (150 MHz). It
+calibrates the loop from reset, runs the accumulator, tunes the DTC gain and the pump offset, and reports lock.
+Its only other clock is the prescaler output, which clocks a 10-bit counter that is read through a Gray-coded
+synchroniser.
+
+Design
+------
+
+After reset the regulator is enabled and the sequencer waits REGULATOR_WAIT reference cycles for it to start.
+When CONTROL.run is set, band search holds vctrl at the window centre (hold high, hsel centre) with p at 0, so
+that cells 1 and 2 divide by exactly 2. Each count opens the prescaler for 256 reference cycles. The count is
+eight times the counter's advance plus the change of the prescaler's three bits, which the prescaler holds
+while pre_en is low, so one count is f/4 over 256 cycles (2.34 MHz). The channel's count is N times 64.
+
+Band 0 is the highest band. The search sets band bits from the top and keeps a bit while the band's count still
+reaches the channel, which takes four counts and a fifth only when every trial misses. The two bands that
+bracket the channel have then been counted, and the nearer one is kept. A channel whose nearest band is more
+than REACH counts away ends in cal_fail with the loop held at the window centre.
+
+The oscillator gain is measured at the chosen band with two counts, one at each hold level after SETTLE
+cycles. The pump's current is (8 + icp) / 16 of its value at code 8, and the code is chosen so that the pump
+current times the count difference is closest to its value at code 8 with a difference of KVCO_REFERENCE. The
+loop then settles at the window centre and closes, and cal_done is set.
+
+The accumulator adds the fractional word to its 24-bit residue every cycle. The carry sets the modulus (p is
+the modulus less 28), and the DTC code is the residue before the addition times the gain, so both belong to
+the same divider edge. p and the code are registered outputs and change on the rising edge of the reference,
+3.33 ns before the detector's edges, while the divider reads p 1 ns before its own edge.
+
+Lock is declared when the detector's reset event has been seen in every cycle of four windows of 256 cycles.
+A missing event starts the windows again. Once locked, MISSES events missing without 256 clean cycles between
+them are a loss of lock, which sets lol. The first loss or lock timeout counts at the window centre, steps one
+band toward the channel and closes again. A second one starts a full search, and a third ends in cal_fail.
+
+Sign-sign LMS tunes the DTC gain from loop close. The residue wraps where it jumps by more than one half, which
+is at a carry for fractions up to one half and at a missing carry above. A run is a stretch of cycles with one
+sign, on one side of one half and without a wrap. The gain is updated once for the run that ends at a wrap and
+once for the run that starts there, each only if its sign held for RUN_LENGTH cycles (at most 20) or until the
+residue changed side. The gain is lowered when the sign is high above one half or low below it. Using both
+sides of each wrap cancels a static offset of the sign. On integer channels the residue never wraps and the
+gain holds its preset. The step is STEP sixteenths of a code and doubles for every two updates in one
+direction, up to 16 times. A gain that reaches either rail ends in cal_fail.
+
+The pump-offset trim counts high signs over windows of 1024 closed-loop cycles. It steps up by one when more
+than 768 are high and down by one when fewer than 256 are, within -16 to 15. A positive trim adds source
+current, since a sign that stays high means the loop settles with the reference ahead to balance an excess of
+sink current.
+
+A register write whose channel falls outside 29.0 to 30.4 is refused. The old channel stays, and
+STATUS.channel_error is set. A valid channel write restarts calibration from band search.
+
+Ports
+-----
+
+=================  =========  ================================================================================
+Port               Direction  Description
+=================  =========  ================================================================================
+reference          in         square reference, 150 MHz; every register's clock but the counter's
+rst_n              in         asynchronous reset, released synchronously to the reference
+we, addr[3:0]      in         register write enable and address
+wdata[15:0]        in         register write data, taken on the rising edge when we is high
+rdata[15:0]        out        read data of the address set in the previous cycle
+lock, lol          out        lock and sticky loss of lock
+cal_done           out        calibration finished and loop closed
+cal_fail           out        calibration cannot succeed; the loop is held at the window centre
+p[1:0]             out        divider modulus less 28
+code[9:0]          out        DTC code
+band[3:0]          out        oscillator band, 0 the highest
+icp[3:0]           out        pump current code
+hold, hsel[1:0]    out        pump hold and hold level (0 centre, 1 low, 2 high)
+en                 out        regulator enable
+pre_en             out        prescaler and count window enable
+trim[4:0]          out        pump-offset trim, two's complement
+sign               in         error sign, high when the reference led, valid at the rising edge
+reset_event        in         high when the detector's reset fired in the last period, valid at the rising edge
+count_clock        in         prescaler output
+prescaler[2:0]     in         prescaler state, read after the count window closes
+=================  =========  ================================================================================
+
+Register map
+------------
+
+Registers are 16 bits wide. Bits not listed read as zero and ignore writes. rdata is registered, so it shows
+the register addressed in the previous cycle.
+
+=======  ==============  ======  ===============  =======================================================
+Address  Name            Reset   Fields           Description
+=======  ==============  ======  ===============  =======================================================
+0x0      INTEGER         0x001D  [4:0] integer    integer word; a write takes the staged fraction with it
+                                                  as the new channel, or is refused
+0x1      FRACTION_HIGH   0x0000  [15:0] fraction  fractional word bits 23 to 8, staged until INTEGER is
+                                                  written; reads give the channel in use
+0x2      FRACTION_LOW    0x0000  [7:0] fraction   fractional word bits 7 to 0, staged as above
+0x3      CONTROL         0x000E  [0] run          start calibration and the loop
+                                 [1] regulator    regulator enable (en)
+                                 [2] lms          DTC gain updates
+                                 [3] trim         pump-offset trim updates
+                                 [4] band_force   use OVERRIDE.band and skip band search
+                                 [5] icp_force    use OVERRIDE.icp
+0x4      OVERRIDE        0x0088  [3:0] band       forced band
+                                 [7:4] icp        forced pump code
+0x5      GAIN_PRESET     0x01E3  [9:0] gain       DTC gain loaded at each calibration, codes per
+                                                  oscillator period
+0x6      REGULATOR_WAIT  0x04B0  [15:0] cycles    reference cycles from en to band search
+0x7      SETTLE          0x0040  [9:0] cycles     hold settling before each oscillator gain count and
+                                                  before the loop closes
+0x8      KVCO_REFERENCE  0x0016  [7:0] counts     count difference between the hold levels that takes
+                                                  pump code 8
+0x9      REACH           0x0014  [7:0] counts     largest count error of the chosen band at the window
+                                                  centre
+0xA      LOOP            0x0888  [4:0] run        LMS run length, 2 to 20 cycles
+                                 [8:5] step       LMS step in sixteenths of a code
+                                 [12:9] misses    missing reset events for loss of lock
+0xB      LOCK_TIMEOUT    0x1000  [15:0] cycles    cycles from loop close without lock before a relock
+0xC      STATUS          0x8800  [0] lock         lock
+                                 [1] lol          loss of lock, write 1 to clear
+                                 [2] cal_done     calibration done
+                                 [3] cal_fail     calibration failed
+                                 [4] error        refused channel write, write 1 to clear
+                                 [7:5] state      sequencer state
+                                 [11:8] band      band in use
+                                 [15:12] icp      pump code in use
+0xD      GAIN            0x0000  [13:0] gain      DTC gain in use, in sixteenths of a code
+0xE      COUNT           0x0000  [11:0] count     last count, f/4 edges in 256 cycles
+0xF      TRIM            0x0000  [4:0] trim       pump-offset trim, two's complement
+                                 [12:5] kvco      count difference of the last oscillator gain measurement
+=======  ==============  ======  ===============  =======================================================
+
+The reset of REGULATOR_WAIT is 8 us. The regulator started in 5.1 us at tt in its first cut, and the wait
+covers the slower corners. GAIN_PRESET's reset suits the DTC's first cut (0.46 ps a code) at the middle of the
+range. Host software should write the preset for the channel and corner before setting CONTROL.run.
+
+Sequencer states
+----------------
+
+=====  ========  ===================================================================
+State  Name      Activity
+=====  ========  ===================================================================
+0      idle      loop held at the window centre, regulator start-up
+1      search    band search
+2      kvco      oscillator gain counts at the hold levels
+3      centre    hold at the window centre before the loop closes
+4      closed    loop closed, waiting for lock
+5      locked    lock
+6      recount   count at the window centre after a loss of lock
+7      fail      cal_fail, loop held at the window centre
+=====  ========  ===================================================================
+
+Verification
+------------
+
+The logic bench (``python3 -m polfrac.logic_bench``) runs the RTL in Icarus under cocotb around the loop
+model with its nominal blocks, one reference period a call, and checks every case itself. The reset test
+(``python3 -m polfrac.logic_reset``) holds every input unknown or toggling through reset, then starts a
+calibration with the analog inputs toggling, and counts the output bits that are ever unknown after release.
+
+================  ===============================================================================
+Case              Checks
+================  ===============================================================================
+lowest, middle,   N = 29.0, 29.7 and 30.4: lock within 30 us after four clean windows, on a phase
+highest           error below 100 ps, then no loss over 1500 cycles and the gain within two codes
+n29_001 to        N = 29.001, 29.005 (preset 20% low), 29.999, 30.0 and 30.001: as above; the
+n30_001           gain does not move on integer channels and approaches one period elsewhere
+offset cases      100 kHz, 20 kHz and -50 kHz from an integer with the preset 10% high; at 100 kHz
+                  the gain error halves within 30000 cycles
+lms_middle        N = 29.7 with the preset 10% low: the gain reaches one period within two codes
+bands_00 to 16    17 channels from band 7's centre to band 6's in steps of 1/16 band: lock on one
+                  of the two bands with vctrl inside 0.30 to 0.85 V
+relock            the locked band's curve drops one band step and loses its tuning: loss of lock,
+                  then lock on the next higher band within 30 us
+refused_writes    N = 31, 30.4 plus one step and 28 are refused: the channel reads back unchanged,
+                  the error bit is set and clears, and lock holds
+pump_offset       a pump leakage of 1 uA with a 0.2 uA trim step: the trim settles near -5, the
+                  sign is balanced and the mean phase error is below 3 ps
+unreachable       an oscillator 500 MHz slow: cal_fail with the loop held at the window centre
+================  ===============================================================================
+
+Every gain update must follow a residue wrap within 22 cycles. The model's vctrl has no rail, so the relock
+case takes the band's tuning range away instead of moving the band beyond it.
