@@ -1,0 +1,450 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from polfrac import measure
+from polfrac.model import BANDS, DTC_CODES, PUMP_CODES, Blocks
+from polfrac.raw import read_raw
+
+REFERENCE_HZ = 150e6
+PERIOD = 1 / REFERENCE_HZ
+# the ldo bench's start-up at tt in the first cut, until the model bench measures it at each corner
+REGULATOR_START_S = 5.1e-6
+# cells 1 and 2 read p in the last input periods before the divider's edge (divider subcircuit)
+MODULUS_WINDOW_S = 1e-9
+DIVIDER_LATENCY = 1
+DIVIDER_A = 6.4e-3
+STEP_PS = 4.0
+
+VCO_BANDS = (0, 5, 10, 15)
+VCO_VCTRL = (0.3, 0.45, 0.65, 0.85)
+TABLE_VCTRL = np.linspace(0.25, 0.9, 14)
+PUMP_VCTRL = (0.3, 0.45, 0.575, 0.7, 0.85)
+CURVE_PS = np.concatenate([[-200, -150, -100, -70, -50, -40, -35, -30, -25, -20, -16, -13, -10, -8, -6],
+                           np.arange(-5, 5.25, 0.5), [6, 8, 10, 13, 16, 20, 25, 30, 35, 40, 50, 70, 100, 150, 200]])
+# a settling cycle at zero phase ahead of the sweep, so the pump's inner nodes start from a pulse
+SETTLING_CYCLES = 2
+CURVE_START_S = 1e-9
+# half a reference period a phase step: a pulse pair and its tails are over within 1.5 ns
+CURVE_PERIOD_S = PERIOD / 2
+# rising order, as the residue ramps in the loop: the switched plates keep a little of the last code
+DTC_CODES_MEASURED = (0, 1, 2, 4, 8, 16, 32, 64, 127, 128, 255, 256, 341, 511, 512, 682, 767, 896, 1023)
+DTC_PERIOD_S = 3.2e-9
+# high time as in the dtc bench; a high time of one oscillator period, as div has, loses the edge at long codes
+DTC_HIGH_S = 1.2e-9
+FILTER_HZ = (1e3, 1e5, 1e6, 1e7, 1e8)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    try:
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("corner", "dir", "header", "netlist", "vdd", "vddh")}
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run this bench through signoff") from None
+
+
+def ngspice(folder, name, text, minutes=10):
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice ran out of time on {name}") from None
+    (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^Error|simulation\(s\) aborted|run simulation\(s\) aborted", done.stdout + done.stderr):
+        raise BenchError(f"ngspice failed on {name}; see {Path(folder) / (name + '.log')}")
+    return done.stdout
+
+
+def printed(output, name):
+    """The value of a 'name = number' line; a missing or unreadable one is an error."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", output, re.I)
+    if len(found) != 1:
+        raise BenchError(f"{name}: {len(found)} values printed, one expected")
+    return float(found[0])
+
+
+def includes(settings):
+    return f".include {settings['header']}\n.include {settings['netlist']}"
+
+
+def vco_deck(settings, band, vctrl):
+    """Oscillator at one band and a held vctrl, loaded as in the loop: regulator, output buffer, divider input, wire."""
+    vdd = float(settings["vdd"])
+    levels = "\n".join(f"vb{bit} b{bit} 0 {vdd * (band >> bit & 1)}" for bit in range(3, -1, -1))
+    return f"""* oscillator at band {band}, vctrl {vctrl}
+{includes(settings)}
+vvddh vddh 0 {settings['vddh']}
+vvdd vdd 0 {vdd}
+ven en 0 {vdd}
+xldo en iref vreg vddh 0 ldo
+viref iref 0 0.5
+vtune vctrl 0 {vctrl}
+{levels}
+xvco vctrl b3 b2 b1 b0 tankp tankn vreg 0 vco
+xoutbuf tankp tankn outp outn vreg 0 outbuf
+cloadp outp 0 250f
+cloadn outn 0 250f
+rdivider vreg 0 {2.5 / DIVIDER_A:.1f}
+cdividerp tankp 0 3f
+cdividern tankn 0 3f
+cwiretankp tankp 0 40f
+cwiretankn tankn 0 40f
+.option method=trap
+.tran {STEP_PS}p 12n 0 {STEP_PS}p
+.meas tran first when v(tankp)=v(tankn) rise=20
+.meas tran last when v(tankp)=v(tankn) rise=40
+.end
+"""
+
+
+def band_table(points):
+    """The 16-band table from a few measured (band, vctrl, hz) points.
+
+    The bank and the varactor both sit across the tank, so 1/f^2 is mostly a sum of a part that follows
+    the band code and a part that follows vctrl, each a low-order polynomial; a cross term takes the
+    swing's change with band.
+    """
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 3 or not np.all(np.isfinite(points)) or np.any(points[:, 2] <= 0):
+        raise BenchError("band table points are (band, vctrl, hz) with a positive frequency")
+    bands, vctrl, hz = points.T
+    if np.unique(bands).size < 3 or np.unique(vctrl).size < 3:
+        raise BenchError("the band table needs three bands and three vctrl points at least")
+    centre = 0.575
+
+    def terms(band, volts):
+        columns = [np.ones_like(band), band, band ** 2, band * (volts - centre)]
+        return columns + [(volts - centre) ** power for power in range(1, min(4, np.unique(vctrl).size))]
+
+    basis = np.stack(terms(bands, vctrl), axis=1)
+    target = 1 / hz ** 2
+    weights, *_ = np.linalg.lstsq(basis, target, rcond=None)
+    fitted = 1 / np.sqrt(basis @ weights)
+    worst = np.max(np.abs(fitted / hz - 1))
+    if worst > 2e-3:
+        raise BenchError(f"the band fit misses a measured point by {worst * 100:.2f}%")
+    grid_band, grid_vctrl = np.meshgrid(np.arange(BANDS, dtype=float), TABLE_VCTRL, indexing="ij")
+    table = 1 / np.sqrt(np.tensordot(np.stack(terms(grid_band, grid_vctrl), axis=-1), weights, axes=1))
+    return TABLE_VCTRL.copy(), table, worst
+
+
+def measure_vco(settings, folder):
+    points = []
+    for band in VCO_BANDS:
+        for vctrl in VCO_VCTRL:
+            output = ngspice(folder, f"vco_b{band}_{vctrl:.3f}", vco_deck(settings, band, vctrl))
+            points.append((band, vctrl, 20 / (printed(output, "last") - printed(output, "first"))))
+    vctrl, table, worst = band_table(points)
+    return {"vco_vctrl": vctrl, "vco_hz": table}, {"vco_points": points, "vco_fit_error": worst}
+
+
+def curve_sources(vdd, phases):
+    """Reference and divider through 50 ohm, 50 ps edges, one falling edge each a period; the divider's moved by the phase."""
+    edge = 50e-12
+    reference, divided = [f"0 {vdd}"], [f"0 {vdd}"]
+    for index, phase in enumerate(phases):
+        base = CURVE_START_S + index * CURVE_PERIOD_S
+        for points, shift in ((reference, 0.0), (divided, phase)):
+            fall = base + shift
+            rise = fall + CURVE_PERIOD_S / 2
+            points.append(f"{fall:.6e} {vdd} {fall + edge:.6e} 0 {rise:.6e} 0 {rise + edge:.6e} {vdd}")
+    return reference, divided
+
+
+def charge_deck(settings, phases, hold_v):
+    vdd = float(settings["vdd"])
+    reference, divided = curve_sources(vdd, phases)
+    stop = CURVE_START_S + len(phases) * CURVE_PERIOD_S
+    return f"""* detector and pump charge against phase, vcp held
+{includes(settings)}
+vsupply vdd 0 {vdd}
+vref refsrc 0 pwl({' '.join(reference)})
+vdiv divsrc 0 pwl({' '.join(divided)})
+rref refsrc refin 50
+rdiv divsrc divin 50
+xpr refin refp vdd 0 pulse
+xpd divin divp vdd 0 pulse
+iref 0 iref 20u
+xpfd refp divp up dn rst vdd 0 pfd
+xbb up rst sign vdd 0 bbpd
+csign sign 0 5f
+xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
+xlf vcp vctrl 0 lf
+vhold vcp 0 {hold_v}
+.ic v(up)=0 v(dn)=0
+.option method=trap
+.control
+set filetype=binary
+tran 1p {stop:.6e} 0 10p
+write charge.raw v(refp) v(divp) v(up) v(dn) i(vhold)
+.endc
+.end
+"""
+
+
+def charge_curve(vectors, phases, vdd, leakage):
+    """Charge into the filter a period, its 150 MHz part, and the up output's width at zero phase."""
+    time, current = vectors["time"], vectors["i(vhold)"]
+    reference = measure.crossings(time, vectors["v(refp)"], vdd / 2, "fall")
+    divided = measure.crossings(time, vectors["v(divp)"], vdd / 2, "fall")
+    if reference.size != len(phases) or divided.size != len(phases):
+        raise BenchError(f"{reference.size} reference and {divided.size} divider edges at the detector, {len(phases)} expected")
+    charges, fundamentals = [], []
+    omega = 2 * np.pi * REFERENCE_HZ
+    for index, edge in enumerate(reference):
+        start, stop = edge - 0.8e-9, edge + CURVE_PERIOD_S - 0.8e-9
+        inside = (time >= start) & (time <= stop)
+        t, i = time[inside], current[inside] - leakage
+        charges.append(np.trapezoid(i, t))
+        fundamentals.append(np.trapezoid(i * np.exp(-1j * omega * (t - edge)), t))
+    up = vectors["v(up)"]
+    zero = int(np.argmin(np.abs(np.asarray(phases)[SETTLING_CYCLES:]))) + SETTLING_CYCLES
+    window = (time >= reference[zero] - 0.5e-9) & (time <= reference[zero] + 2e-9)
+    rising = measure.crossings(time[window], up[window], vdd / 2, "rise")
+    falling = measure.crossings(time[window], up[window], vdd / 2, "fall")
+    width = float(falling[0] - rising[0]) if rising.size and falling.size and falling[0] > rising[0] else 0.0
+    skew = divided - reference
+    return np.array(charges), np.array(fundamentals), width, skew
+
+
+def pump_deck(settings):
+    """DC currents against vcp for up, down and neither, each pump code, the hold levels and the hold's output resistance."""
+    vdd = float(settings["vdd"])
+    lines = []
+    for vcp in PUMP_VCTRL:
+        lines.append(f"alter vvcp dc={vcp}")
+        for name, up, down in (("off", 0, 0), ("up", vdd, 0), ("dn", 0, vdd)):
+            lines += [f"alter vup dc={up}", f"alter vdn dc={down}", "op", f"let x = i(vvcp)", f'echo "{name}_{vcp:.3f} = $&x"']
+    lines += ["alter vvcp dc=0.575", "alter vdn dc=0"]
+    for code in range(PUMP_CODES):
+        lines += [f"alter vi{bit} dc={vdd * (code >> bit & 1)}" for bit in range(4)]
+        lines += [f"alter vup dc={vdd}", "op", "let x = i(vvcp)", f'echo "code_up_{code} = $&x"']
+        lines += ["alter vup dc=0", f"alter vdn dc={vdd}", "op", "let x = i(vvcp)", f'echo "code_dn_{code} = $&x"', "alter vdn dc=0"]
+    control = "\n".join(lines)
+    return f"""* pump DC currents and hold levels
+{includes(settings)}
+vsupply vdd 0 {vdd}
+iref 0 iref 20u
+vup up 0 0
+vdn dn 0 0
+vi3 i3 0 {vdd}
+vi2 i2 0 0
+vi1 i1 0 0
+vi0 i0 0 0
+xcp up dn iref i3 i2 i1 i0 0 0 0 vcp vdd 0 cp
+vvcp vcp 0 0.575
+iref2 0 iref2 20u
+vhsel1 hs1 0 0
+vhsel0 hs0 0 0
+xhold 0 0 iref2 vdd 0 0 0 vdd hs1 hs0 vhcp vdd 0 cp
+xlf vhcp vhctrl 0 lf
+itest 0 vhcp 0
+.control
+{control}
+foreach setting 0 1 2
+  if $setting = 1
+    alter vhsel0 dc={vdd}
+  end
+  if $setting = 2
+    alter vhsel0 dc=0
+    alter vhsel1 dc={vdd}
+  end
+  op
+  let x = v(vhcp)
+  echo "hold_$setting = $&x"
+end
+alter vhsel1 dc=0
+alter itest dc=1u
+op
+let x = v(vhcp)
+echo "hold_loaded = $&x"
+.endc
+.end
+"""
+
+
+def measure_pump(settings, folder):
+    output = ngspice(folder, "pump", pump_deck(settings))
+    values = {}
+    off = np.array([printed(output, f"off_{vcp:.3f}") for vcp in PUMP_VCTRL])
+    up = np.array([printed(output, f"up_{vcp:.3f}") for vcp in PUMP_VCTRL]) - off
+    down = off - np.array([printed(output, f"dn_{vcp:.3f}") for vcp in PUMP_VCTRL])
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise BenchError("the pump's up or down current has the wrong sign")
+    # a source's current flows into its positive node: current out of the pump into vcp reads positive
+    centre = PUMP_VCTRL.index(0.575)
+    codes_up = np.array([printed(output, f"code_up_{code}") for code in range(PUMP_CODES)]) - off[centre]
+    codes_dn = off[centre] - np.array([printed(output, f"code_dn_{code}") for code in range(PUMP_CODES)])
+    scale = (codes_up + codes_dn) / (codes_up[8] + codes_dn[8])
+    if np.any(np.diff(scale) <= 0):
+        raise BenchError("the pump current does not rise with its code")
+    holds = [printed(output, f"hold_{setting}") for setting in range(3)]
+    loaded = printed(output, "hold_loaded")
+    values |= {
+        "pump_vctrl_v": np.array(PUMP_VCTRL), "pump_up_a": up, "pump_dn_a": down, "leakage_a": off,
+        "icp_up_a": float(up[centre]), "icp_dn_a": float(down[centre]), "pump_scale": scale,
+        "hold_mid_v": holds[0], "hold_low_v": holds[1], "hold_high_v": holds[2],
+        "hold_r_ohm": (loaded - holds[0]) / 1e-6,
+    }
+    return values
+
+
+def measure_charge(settings, folder, hold_v, leakage):
+    vdd = float(settings["vdd"])
+    phases = [0.0] * SETTLING_CYCLES + [float(value) * 1e-12 for value in CURVE_PS]
+    ngspice(folder, "charge", charge_deck(settings, phases, hold_v), minutes=15)
+    vectors = read_raw(Path(folder) / "charge.raw")
+    charges, fundamentals, width, skew = charge_curve(vectors, phases, vdd, leakage)
+    (Path(folder) / "charge.raw").unlink()
+    # phase at the detector is the pulse cells' output skew, which their own mismatch moves a little
+    sweep = slice(SETTLING_CYCLES, None)
+    order = np.argsort(skew[sweep])
+    return ({"charge_phase_s": skew[sweep][order], "charge_c": charges[sweep][order], "on_time_s": width},
+            {"charge_fundamental_c": fundamentals[sweep][order]})
+
+
+def dtc_deck(settings, codes):
+    vdd = float(settings["vdd"])
+    edge = 50e-12
+    clock = ["0 0"]
+    bits = {bit: [f"0 {vdd * (codes[0] >> bit & 1)}"] for bit in range(10)}
+    for index, code in enumerate(codes):
+        base = 0.1e-9 + index * DTC_PERIOD_S
+        fall = base + DTC_HIGH_S
+        clock.append(f"{base:.6e} 0 {base + edge:.6e} {vdd} {fall:.6e} {vdd} {fall + edge:.6e} 0")
+        if index + 1 < len(codes):
+            # the next code settles while the input is low, before the rising edge that sets the plates
+            change = fall + 1.2e-9
+            for bit in range(10):
+                bits[bit].append(f"{change:.6e} {vdd * (code >> bit & 1)} {change + edge:.6e} {vdd * (codes[index + 1] >> bit & 1)}")
+    sources = "\n".join(f"vc{bit} s{bit} 0 pwl({' '.join(bits[bit])})\nrc{bit} s{bit} c{bit} 50" for bit in range(10))
+    stop = 0.1e-9 + len(codes) * DTC_PERIOD_S
+    return f"""* dtc delay at several codes
+{includes(settings)}
+vsupply vdd 0 {vdd}
+vclock clock 0 pwl({' '.join(clock)})
+rclock clock in 50
+{sources}
+xdtc in {' '.join(f'c{bit}' for bit in range(9, -1, -1))} out vdd 0 dtc
+xpulse out pulsed vdd 0 pulse
+.option method=trap
+.control
+set filetype=binary
+tran 1p {stop:.6e} 0 5p
+write dtc.raw v(in) v(out)
+.endc
+.end
+"""
+
+
+def dtc_table(codes, delays):
+    """Delay at every code: the sum of each bit's own step, plus the measured interaction at codes of several bits."""
+    codes, delays = np.asarray(codes, dtype=int), np.asarray(delays, dtype=float)
+    known = dict(zip(codes.tolist(), delays.tolist()))
+    missing = [code for code in [0, *(1 << bit for bit in range(10))] if code not in known]
+    if missing:
+        raise BenchError(f"the DTC curve lacks codes {missing}")
+    steps = np.array([known[1 << bit] - known[0] for bit in range(10)])
+    every = np.arange(DTC_CODES)
+    bits = (every[:, None] >> np.arange(10)[None, :]) & 1
+    table = known[0] + bits @ steps
+    # the interaction is taken as zero at each bit alone, where the table is exact
+    anchors = sorted(known)
+    residue = [known[code] - table[code] for code in anchors]
+    table = table + np.interp(every, anchors, residue)
+    if np.any(np.diff(table) < -0.5 * np.mean(np.diff(table))):
+        raise BenchError("the DTC curve is not monotonic")
+    return every, table
+
+
+def measure_dtc(settings, folder):
+    vdd = float(settings["vdd"])
+    # the first period starts from the operating point's plates and is not used
+    codes = [0, *DTC_CODES_MEASURED]
+    ngspice(folder, "dtc", dtc_deck(settings, codes), minutes=15)
+    vectors = read_raw(Path(folder) / "dtc.raw")
+    inputs = measure.crossings(vectors["time"], vectors["v(in)"], vdd / 2, "fall")
+    outputs = measure.crossings(vectors["time"], vectors["v(out)"], vdd / 2, "fall")
+    if inputs.size != len(codes) or outputs.size != len(codes):
+        raise BenchError(f"{inputs.size} input and {outputs.size} output edges, {len(codes)} expected")
+    codes, delays = codes[1:], (outputs - inputs)[1:]
+    every, table = dtc_table(codes, delays)
+    (Path(folder) / "dtc.raw").unlink()
+    return {"dtc_code": every, "dtc_delay_s": table}, {"dtc_measured": dict(zip(codes, delays.tolist()))}
+
+
+def filter_deck(settings):
+    lines = []
+    for hz in FILTER_HZ:
+        lines += [f"ac lin 1 {hz:g} {hz:g}"]
+        for name, vector in (("i", "i(vsource)"), ("z", "v(xlf.z)"), ("c", "v(vctrl)")):
+            lines += [f"let x = real({vector})", f'echo "{name}_re_{hz:g} = $&x"',
+                      f"let x = imag({vector})", f'echo "{name}_im_{hz:g} = $&x"']
+    return f"""* loop filter at the corner
+{includes(settings)}
+vsource vcp 0 dc 0.575 ac 1
+xlf vcp vctrl 0 lf
+.control
+{chr(10).join(lines)}
+.endc
+.end
+"""
+
+
+def filter_values(table):
+    """R, C1, C2, R3, C3 from the filter's response to 1 V at vcp, at several frequencies.
+
+    The source's current is jw(C2 + C1 v_z + C3 v_ctrl), linear in the capacitors, and the voltages
+    across the resistors give R C1 and R3 C3.
+    """
+    rows, target, first, third = [], [], [], []
+    for hz, current, z, vctrl in table:
+        omega = 2 * np.pi * hz
+        # ngspice gives the current into the source's positive node, so the filter draws minus that
+        draw = -current
+        rows += [[(1j * omega * z).real, (1j * omega).real, (1j * omega * vctrl).real],
+                 [(1j * omega * z).imag, (1j * omega).imag, (1j * omega * vctrl).imag]]
+        target += [draw.real, draw.imag]
+        first.append(((1 - z) / (1j * omega * z)))
+        third.append(((1 - vctrl) / (1j * omega * vctrl)))
+    (c1, c2, c3), *_ = np.linalg.lstsq(np.array(rows), np.array(target), rcond=None)
+    r1c1 = float(np.median(np.real(first)))
+    r3c3 = float(np.median(np.real(third)))
+    if min(c1, c2, c3, r1c1, r3c3) <= 0:
+        raise BenchError("the loop filter fit gave a value that is not positive")
+    return {"r_ohm": r1c1 / c1, "c1_f": float(c1), "c2_f": float(c2), "r3_ohm": r3c3 / c3, "c3_f": float(c3)}
+
+
+def measure_filter(settings, folder):
+    output = ngspice(folder, "filter", filter_deck(settings))
+    table = []
+    for hz in FILTER_HZ:
+        table.append((hz, *(complex(printed(output, f"{name}_re_{hz:g}"), printed(output, f"{name}_im_{hz:g}")) for name in "izc")))
+    return filter_values(table)
+
+
+def measure_all(settings, folder):
+    """Every block at the corner; returns the Blocks and the bench's own extra figures."""
+    values = {"corner": settings["corner"], "reference_hz": REFERENCE_HZ, "divider_latency": DIVIDER_LATENCY,
+              "modulus_window_s": MODULUS_WINDOW_S, "regulator_start_s": REGULATOR_START_S}
+    extra = {}
+    values |= measure_filter(settings, folder)
+    values |= measure_pump(settings, folder)
+    centre = PUMP_VCTRL.index(0.575)
+    curve, more = measure_charge(settings, folder, values["hold_mid_v"], values["leakage_a"][centre])
+    values |= curve
+    extra |= more
+    dtc, more = measure_dtc(settings, folder)
+    values |= dtc
+    extra |= more
+    vco, more = measure_vco(settings, folder)
+    values |= vco
+    extra |= more
+    return Blocks(**values), extra
