@@ -133,6 +133,11 @@ The reset of REGULATOR_WAIT is 8 us. The regulator started in 5.1 us at tt in it
 covers the slower corners. GAIN_PRESET's reset suits the DTC's first cut (0.46 ps a code) at the middle of the
 range. Host software should write the preset for the channel and corner before setting CONTROL.run.
 
+KVCO_REFERENCE's reset is the count difference at 160 MHz/V with the first cut's hold levels (0.40 and
+0.75 V). The hold levels are not reached within SETTLE cycles, so the difference is taken from the mean
+vctrl of each count window, and the reference must be written again when the hold levels change. The
+co-simulation writes both the preset and the reference from the blocks of its corner.
+
 Sequencer states
 ----------------
 
@@ -176,6 +181,8 @@ refused_writes    N = 31, 30.4 plus one step and 28 are refused: the channel rea
 pump_offset       a pump leakage of 1 uA with a 0.2 uA trim step: the trim settles near -5, the
                   sign is balanced and the mean phase error is below 3 ps
 unreachable       an oscillator 500 MHz slow: cal_fail with the loop held at the window centre
+gain_rail         a DTC of 0.2 ps a code: the gain reaches its top rail and ends in cal_fail with
+                  the loop held at the window centre
 ================  ===============================================================================
 
 Every gain update must follow a residue wrap within 22 cycles. The model's vctrl has no rail, so the relock

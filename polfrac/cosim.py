@@ -22,6 +22,10 @@ KVCO_REFERENCE, REACH, LOOP, LOCK_TIMEOUT = 0x8, 0x9, 0xA, 0xB
 STATUS, GAIN, COUNT, TRIM = 0xC, 0xD, 0xE, 0xF
 # run, regulator, LMS and trim on
 CONTROL_RUN = 0b1111
+SETTLE_CYCLES = 64
+WINDOW_CYCLES = 256
+# the plan's first-cut oscillator gain, at which pump code 8 gives the loop's nominal bandwidth
+REFERENCE_KVCO_HZ_PER_V = 160e6
 
 
 def runner():
@@ -65,10 +69,38 @@ def gain_preset(blocks, integer, fraction):
     return int(min(max(round(1 / hz / step), 1), 1022))
 
 
-def start_steps(blocks, integer, fraction, gain=None, registers=()):
+def kvco_reference(blocks, settle=SETTLE_CYCLES):
+    """Count difference that the oscillator gain measurement gives at the reference gain.
+
+    The hold levels are not reached within the settling time, so the filter is run through the
+    measurement's schedule in hold and the mean vctrl of each count window is taken.
+    """
+    from polfrac.model import Drive, Synthesiser
+
+    synthesiser = Synthesiser(blocks)
+
+    def mean_vctrl(cycles, hsel):
+        drive = Drive(p=0, code=0, band=0, icp=8, hold=True, hsel=hsel, en=False, pre_en=False)
+        return float(np.mean([synthesiser.cycle(drive).vctrl_v for _ in range(cycles)]))
+
+    # settling, the count's start, its window and its end, as the sequencer runs them
+    mean_vctrl(200, 0)
+    mean_vctrl(settle + 6, 1)
+    low = mean_vctrl(WINDOW_CYCLES, 1)
+    mean_vctrl(6, 1)
+    mean_vctrl(settle + 6, 2)
+    high = mean_vctrl(WINDOW_CYCLES, 2)
+    count_hz = 4 * blocks.reference_hz / WINDOW_CYCLES
+    return int(min(max(round(REFERENCE_KVCO_HZ_PER_V * (high - low) / count_hz), 1), 255))
+
+
+def start_steps(blocks, integer, fraction, gain=None, registers=(), reference=None):
+    """Reset, the channel, the DTC gain preset and the oscillator gain reference for the blocks, then run."""
     steps = [{"do": "reset"}, *channel_writes(integer, fraction)]
     preset = gain_preset(blocks, integer, fraction) if gain is None else int(gain)
     steps.append({"do": "write", "addr": GAIN_PRESET, "data": preset})
+    reference = kvco_reference(blocks) if reference is None else int(reference)
+    steps.append({"do": "write", "addr": KVCO_REFERENCE, "data": reference})
     for address, data in registers:
         steps.append({"do": "write", "addr": address, "data": data})
     steps.append({"do": "write", "addr": CONTROL, "data": CONTROL_RUN})

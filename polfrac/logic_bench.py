@@ -178,13 +178,14 @@ def check_writes(record, blocks, integer, fraction):
     return problems
 
 
-def check_failure(record, blocks):
+def check_failure(record, blocks, ever_locked=False):
+    """cal_fail at the end with the loop held at the window centre; lock only where it may come first."""
     trace = record["trace"]
     problems = []
     if not trace["cal_fail"][-1]:
         problems.append("no cal_fail")
-    if np.any(trace["lock"]) or trace["cal_done"][-1]:
-        problems.append("lock or cal_done on a channel that no band reaches")
+    if (np.any(trace["lock"]) and not ever_locked) or trace["lock"][-1] or trace["cal_done"][-1]:
+        problems.append("lock or cal_done where calibration cannot succeed")
     if not (trace["hold"][-1] and trace["hsel"][-1] == 0):
         problems.append("loop not held at the window centre")
     return problems
@@ -218,9 +219,13 @@ def shifted(blocks, hz):
 def plan(blocks, folder):
     """Each case: its steps, and a check that returns its problems."""
     cases = []
+    reference = cosim.kvco_reference(blocks)
+
+    def start(integer, fraction, gain=None):
+        return cosim.start_steps(blocks, integer, fraction, gain, reference=reference)
 
     def cold(name, integer, fraction, gain=None, hold=HOLD_CYCLES, converge=False):
-        steps = cosim.start_steps(blocks, integer, fraction, gain)
+        steps = start(integer, fraction, gain)
         steps.append({"do": "run", "cycles": START_CYCLES, "until": "lock", "then": hold})
         case = {"name": name, "steps": steps}
         cases.append((case, lambda record: check_channel(record, blocks, integer, fraction, gain, converge)))
@@ -255,7 +260,7 @@ def plan(blocks, folder):
     bottom = blocks.frequency(lower, blocks.hold_mid_v)
     for step in range(17):
         integer, word = channel(bottom + (top - bottom) * step / 16, blocks)
-        steps = cosim.start_steps(blocks, integer, word)
+        steps = start(integer, word)
         steps.append({"do": "run", "cycles": START_CYCLES, "until": "lock", "then": 300})
         case = {"name": f"bands_{step:02d}", "steps": steps}
         cases.append((case, lambda record, integer=integer, word=word: check_bands(record, blocks, integer, word,
@@ -263,7 +268,7 @@ def plan(blocks, folder):
 
     # Loss of lock and relock after the chosen band's curve drops by one band step and loses its
     # tuning range, so that it no longer reaches the channel (the model's vctrl has no rail).
-    steps = cosim.start_steps(blocks, 29, 0.7)
+    steps = start(29, 0.7)
     steps += [{"do": "run", "cycles": START_CYCLES, "until": "lock", "then": 300},
               {"do": "shift_band", "hz": -(top - bottom), "flat": True},
               {"do": "run", "cycles": 2 * START_CYCLES, "until": "lol"},
@@ -271,7 +276,7 @@ def plan(blocks, folder):
     cases.append(({"name": "relock", "steps": steps}, lambda record: check_relock(record, blocks)))
 
     # refused writes: above 31, at 30.4 plus one step, below 29
-    steps = cosim.start_steps(blocks, 29, 0.7)
+    steps = start(29, 0.7)
     steps += [{"do": "run", "cycles": START_CYCLES, "until": "lock", "then": 100},
               {"do": "write", "addr": cosim.INTEGER, "data": 31},
               {"do": "write", "addr": cosim.FRACTION_HIGH, "data": (FRACTION_LIMIT + 1) >> 8},
@@ -289,7 +294,7 @@ def plan(blocks, folder):
     # a pump that leaks 1 uA, which five trim steps of 0.2 uA cancel
     leaking = dataclasses.replace(blocks, leakage_a=np.full(np.size(blocks.leakage_a), 1e-6), trim_step_a=0.2e-6)
     leaking.save(folder / "leaking.json")
-    steps = cosim.start_steps(blocks, 29, 0.7)
+    steps = start(29, 0.7)
     steps.append({"do": "run", "cycles": START_CYCLES, "until": "lock", "then": 8 * TRIM_WINDOW})
     cases.append(({"name": "pump_offset", "steps": steps, "blocks": str(folder / "leaking.json")},
                   lambda record: check_trim(record, blocks, 5)))
@@ -297,10 +302,18 @@ def plan(blocks, folder):
     # an oscillator 500 MHz slow: no band reaches the channel
     slow = shifted(blocks, -500e6)
     slow.save(folder / "slow.json")
-    steps = cosim.start_steps(blocks, 29, 0.7)
+    steps = start(29, 0.7)
     steps.append({"do": "run", "cycles": START_CYCLES, "until": "cal_fail", "then": 100})
     cases.append(({"name": "unreachable", "steps": steps, "blocks": str(folder / "slow.json")},
                   lambda record: check_failure(record, blocks)))
+
+    # a DTC of 0.2 ps a code, which needs a gain beyond the top rail
+    short = dataclasses.replace(blocks, dtc_delay_s=blocks.dtc_delay_s[0] + 0.2e-12 * np.asarray(blocks.dtc_code))
+    short.save(folder / "short_dtc.json")
+    steps = start(29, 0.7)
+    steps.append({"do": "run", "cycles": 2 * START_CYCLES, "until": "cal_fail", "then": 100})
+    cases.append(({"name": "gain_rail", "steps": steps, "blocks": str(folder / "short_dtc.json")},
+                  lambda record: check_failure(record, blocks, ever_locked=True)))
     return cases
 
 

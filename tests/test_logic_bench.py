@@ -1,3 +1,5 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -126,3 +128,21 @@ def test_channel_writes_stage_the_fraction_before_the_integer():
 def test_lock_cycle_is_the_first_high():
     assert cosim.lock_cycle({"lock": np.array([0, 0, 1, 0, 1])}) == 2
     assert cosim.lock_cycle({"lock": np.zeros(4)}) is None
+
+
+def test_failure_case_may_lock_first_only_where_allowed():
+    record = {"trace": {"cal_fail": np.array([0, 0, 1]), "lock": np.array([0, 1, 0]), "cal_done": np.array([0, 1, 0]),
+                        "hold": np.array([1, 0, 1]), "hsel": np.array([0, 0, 0])}}
+    assert logic_bench.check_failure(record, None, ever_locked=True) == []
+    assert logic_bench.check_failure(record, None)
+
+
+def test_kvco_reference_follows_the_hold_span():
+    blocks = Blocks.nominal()
+    nominal = cosim.kvco_reference(blocks)
+    # 160 MHz/V over the settled part of the 0.35 V span, in 2.34 MHz counts
+    assert nominal == 22
+    wide = cosim.kvco_reference(dataclasses.replace(blocks, hold_low_v=0.2, hold_high_v=0.95))
+    assert 2.0 < wide / nominal < 2.3
+    swapped = cosim.kvco_reference(dataclasses.replace(blocks, hold_low_v=0.75, hold_high_v=0.4))
+    assert swapped == 1
