@@ -34,11 +34,11 @@ def runner():
     return get_runner("icarus")
 
 
-def build(folder=BUILD):
-    """Compile the RTL for the harness; skipped when the simulation is newer than every source."""
+def build(folder=BUILD, always=False):
+    """Compile the RTL for the harness; skipped when the simulation is newer than every source, unless always."""
     folder = Path(folder)
     runner().build(sources=SOURCES, hdl_toplevel=TOP, build_dir=folder, timescale=("1ps", "1ps"),
-                   build_args=["-Wall"], log_file=folder / "build.log")
+                   build_args=["-Wall"], log_file=folder / "build.log", always=always)
     return folder
 
 
@@ -122,7 +122,8 @@ def run(cases, folder, blocks=None, seed=1, model="polfrac.model"):
     config = {"folder": str(folder), "blocks": str(folder / "blocks.json"), "seed": seed, "model": model,
               "cases": cases}
     (folder / "config.json").write_text(json.dumps(config, indent=1))
-    simulation = build()
+    # each run compiles its own copy, so that runs at several corners can share no files
+    simulation = build(folder / "sim", always=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     # the runner hands its own sys.path to the simulator's Python
     for entry in (str(ROOT), str(HARNESS)):
