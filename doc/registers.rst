@@ -50,7 +50,9 @@ current, since a sign that stays high means the loop settles with the reference 
 sink current.
 
 A register write whose channel falls outside 29.0 to 30.4 is refused. The old channel stays, and
-STATUS.channel_error is set. A valid channel write restarts calibration from band search.
+STATUS.channel_error is set. A valid channel write restarts calibration from band search, and the count,
+band search and oscillator gain state machines are held idle while the sequencer is idle or failed, so that a
+restart never picks up a count of the old calibration.
 
 Ports
 -----
@@ -176,6 +178,8 @@ bands_00 to 16    17 channels from band 7's centre to band 6's in steps of 1/16 
                   of the two bands with vctrl inside 0.30 to 0.85 V
 relock            the locked band's curve drops one band step and loses its tuning: loss of lock,
                   then lock on the next higher band within 30 us
+rewrite           N = 30.2 written during band search for 29.0: calibration starts again and
+                  locks on the new channel
 refused_writes    N = 31, 30.4 plus one step and 28 are refused: the channel reads back unchanged,
                   the error bit is set and clears, and lock holds
 pump_offset       a pump leakage of 1 uA with a 0.2 uA trim step: the trim settles near -5, the
@@ -185,5 +189,6 @@ gain_rail         a DTC of 0.2 ps a code: the gain reaches its top rail and ends
                   the loop held at the window centre
 ================  ===============================================================================
 
-Every gain update must follow a residue wrap within 22 cycles. The model's vctrl has no rail, so the relock
+Every locked case must also end with the oscillator within 0.1 MHz of its channel, and every gain update
+must follow a residue wrap within 22 cycles. The model's vctrl has no rail, so the relock
 case takes the band's tuning range away instead of moving the band beyond it.

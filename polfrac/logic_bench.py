@@ -18,6 +18,7 @@ START_CYCLES = 5000
 # a lock flag over a larger phase error than this is not lock
 LOCKED_PHASE_S = 100e-12
 FRACTION_ONE = 1 << cosim.FRACTION_BITS
+FREQUENCY_TOLERANCE_HZ = 0.1e6
 TRIM_WINDOW = 1024
 TRIM_RESIDUE_S = 3e-12
 # LMS holds the gain of a fractional channel within two codes, in sixteenths of a code
@@ -88,6 +89,13 @@ def settled_problems(trace, start):
     return [] if worst < LOCKED_PHASE_S else [f"phase error reaches {worst * 1e12:.0f} ps in lock"]
 
 
+def frequency_problems(trace, blocks, integer, fraction):
+    """The oscillator runs at the channel at the end."""
+    wanted = (integer + cosim.fraction_word(fraction) / FRACTION_ONE) * blocks.reference_hz
+    error = float(np.mean(trace["frequency_hz"][-64:])) - wanted
+    return [] if abs(error) < FREQUENCY_TOLERANCE_HZ else [f"oscillator {error / 1e6:+.2f} MHz off the channel"]
+
+
 def check_channel(record, blocks, integer, fraction, gain=None, converge=False):
     trace = record["trace"]
     problems, lock = lock_problems(trace)
@@ -95,6 +103,7 @@ def check_channel(record, blocks, integer, fraction, gain=None, converge=False):
         return problems
     problems += hold_problems(trace, lock)
     problems += settled_problems(trace, lock)
+    problems += frequency_problems(trace, blocks, integer, fraction)
     closed = first_high(np.isin(trace["state"], (4, 5)))
     final = trace["gain"][-1]
     if final <= 0 or final >= (1 << 14) - 1:
@@ -274,6 +283,12 @@ def plan(blocks, folder):
               {"do": "run", "cycles": 2 * START_CYCLES, "until": "lol"},
               {"do": "run", "cycles": START_CYCLES, "until": "lock", "then": 300}]
     cases.append(({"name": "relock", "steps": steps}, lambda record: check_relock(record, blocks)))
+
+    # a new channel written during band search
+    steps = start(29, 0)
+    steps += [{"do": "run", "cycles": 1600}, *cosim.channel_writes(30, 0.2),
+              {"do": "run", "cycles": START_CYCLES, "until": "lock", "then": 300}]
+    cases.append(({"name": "rewrite", "steps": steps}, lambda record: check_channel(record, blocks, 30, 0.2)))
 
     # refused writes: above 31, at 30.4 plus one step, below 29
     steps = start(29, 0.7)

@@ -2,6 +2,7 @@ module band_search (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
+    input  logic        abort,
     input  logic [14:0] target,
     input  logic [7:0]  reach,
     output logic        count_start,
@@ -47,6 +48,10 @@ module band_search (
             count_start <= 1'b0;
             done <= 1'b0;
             fail <= 1'b0;
+        end else if (abort) begin
+            state <= IDLE;
+            count_start <= 1'b0;
+            done <= 1'b0;
         end else begin
             count_start <= 1'b0;
             done <= 1'b0;

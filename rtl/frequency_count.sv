@@ -2,6 +2,7 @@ module frequency_count (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
+    input  logic        abort,
     input  logic        count_clock,
     input  logic [2:0]  prescaler,
     output logic        pre_en,
@@ -75,6 +76,11 @@ module frequency_count (
             pre_en <= 1'b0;
             done <= 1'b0;
             count <= '0;
+        end else if (abort) begin
+            state <= IDLE;
+            timer <= '0;
+            pre_en <= 1'b0;
+            done <= 1'b0;
         end else begin
             done <= 1'b0;
             case (state)

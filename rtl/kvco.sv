@@ -2,6 +2,7 @@ module kvco (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
+    input  logic        abort,
     input  logic [9:0]  settle,
     input  logic [7:0]  reference,
     output logic        count_start,
@@ -47,6 +48,11 @@ module kvco (
             count_start <= 1'b0;
             done <= 1'b0;
             fail <= 1'b0;
+        end else if (abort) begin
+            state <= IDLE;
+            hsel <= CENTRE;
+            count_start <= 1'b0;
+            done <= 1'b0;
         end else begin
             count_start <= 1'b0;
             done <= 1'b0;

@@ -74,12 +74,16 @@ module polfrac_logic (
 
     // frequency count
     logic count_start, count_done;
+    logic abort;
+
+    // the calibration's own state machines are held idle while the sequencer is idle or failed
+    assign abort = state == 3'd0 || state == 3'd7;
     logic search_count_start, kvco_count_start, seq_count_start;
 
     assign count_start = search_count_start | kvco_count_start | seq_count_start;
 
     frequency_count counter (
-        .clk(reference), .rst_n(reset_sync), .start(count_start),
+        .clk(reference), .rst_n(reset_sync), .start(count_start), .abort(abort),
         .count_clock(count_clock), .prescaler(prescaler),
         .pre_en(pre_en), .done(count_done), .count(count)
     );
@@ -92,13 +96,13 @@ module polfrac_logic (
     logic closed, gain_load, trim_clear;
 
     band_search search (
-        .clk(reference), .rst_n(reset_sync), .start(search_start), .target(target), .reach(reach),
+        .clk(reference), .rst_n(reset_sync), .start(search_start), .abort(abort), .target(target), .reach(reach),
         .count_start(search_count_start), .count_done(count_done), .count(count),
         .band(search_band), .done(search_done), .fail(search_fail)
     );
 
     kvco gain_measure (
-        .clk(reference), .rst_n(reset_sync), .start(kvco_start), .settle(settle),
+        .clk(reference), .rst_n(reset_sync), .start(kvco_start), .abort(abort), .settle(settle),
         .reference(kvco_reference),
         .count_start(kvco_count_start), .count_done(count_done), .count(count),
         .hsel(kvco_hsel), .icp(kvco_icp), .difference(kvco_difference),
