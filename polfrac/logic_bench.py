@@ -59,8 +59,11 @@ def lock_problems(trace, start=0, limit_us=LOCK_LIMIT_US):
     time_us = (lock - start + 1) * cosim.CYCLE_S * 1e6
     if time_us > limit_us:
         problems.append(f"lock after {time_us:.1f} us")
-    # the flag rises one period after the window's last event was sampled
-    clean = clean_run_before(trace["reset_event"], lock - 1)
+    # events count from the loop's close; the flag shows in the period after the last one counted
+    clean = clean_run_before(trace["reset_event"], lock)
+    if "state" in trace:
+        opened = np.flatnonzero(~np.isin(np.asarray(trace["state"][:lock]), (4, 5)))
+        clean = min(clean, lock - (int(opened[-1]) + 1 if opened.size else 0))
     if clean < LOCK_CYCLES:
         problems.append(f"lock after {clean} cycles with a reset event, not {LOCK_CYCLES}")
     phase = np.asarray(trace["phase_error_s"][max(lock - 64, 0):lock])

@@ -26,15 +26,25 @@ def test_clean_run_counts_back_to_the_last_miss():
 
 
 def test_lock_after_four_clean_windows_passes():
-    record = trace(3000, lock_at=1025 + 500, missing=[499])
+    record = trace(3000, lock_at=1024 + 500, missing=[499])
     problems, lock = logic_bench.lock_problems(record)
-    assert problems == [] and lock == 1525
+    assert problems == [] and lock == 1524
 
 
 def test_lock_one_window_early_is_caught():
-    record = trace(3000, lock_at=1525 - 256, missing=[499])
+    record = trace(3000, lock_at=1524 - 256, missing=[499])
     problems, _ = logic_bench.lock_problems(record)
     assert any("768 cycles" in problem for problem in problems)
+
+
+def test_clean_events_count_from_the_loop_close():
+    record = trace(3000, lock_at=1600 + 768)
+    record["state"] = np.where(np.arange(3000) < 1600, 2, 4)
+    problems, _ = logic_bench.lock_problems(record)
+    assert any("768 cycles" in problem for problem in problems)
+    record["lock"][:] = 0
+    record["lock"][1600 + 1024:] = 1
+    assert logic_bench.lock_problems(record)[0] == []
 
 
 def test_lock_time_limit_counts_from_the_start():
