@@ -12,7 +12,8 @@ module frequency_count (
 
     localparam int WINDOW = 256;
 
-    // count clock domain
+    // Count clock domain. Its reset ends at no fixed time against the count clock, which can
+    // lose the first edge; only differences of the count are used, so that does no harm.
     logic [9:0] edges;
     logic [9:0] edges_gray;
     logic [9:0] edges_next;

@@ -172,6 +172,7 @@ module polfrac_logic (
         end
     end
 
+    // sign and reset_event settle after the detector's edges, half a period before they are sampled
     lms #(.FRACTION(GAIN_FRACTION)) gain_update (
         .clk(reference), .rst_n(reset_sync), .load(gain_load), .preset(gain_preset),
         .enable(closed && lms_enable), .sign(sign), .wrap(wrap), .high(high),
