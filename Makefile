@@ -19,11 +19,20 @@ build/netlist/%.spice: xschem/%.sch
 	@sed -i '/^\*\* sch_path:/d' $@
 	@grep -q '^\.subckt $*\b' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-rtl: build/rtl/loop_logic.vvp
+rtl: build/rtl/loop_logic.vvp build/rtl/polfrac_logic.vvp build/rtl/logic_reset.vvp
 
 build/rtl/loop_logic.vvp: rtl/accum.sv benches/loop_logic.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s loop_logic -o $@ $^
+
+# the whole logic, as the logic bench compiles it, and its reset test
+build/rtl/polfrac_logic.vvp: $(wildcard rtl/*.sv)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s polfrac_logic -o $@ $^
+
+build/rtl/logic_reset.vvp: $(wildcard rtl/*.sv) benches/logic_reset.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s logic_reset -o $@ $^
 
 test: all
 	$(PYTHON) -m pytest -q tests
