@@ -20,8 +20,8 @@ REGULATOR_LOAD_A = 16.5e-3
 # noise sweeps run beyond the band, so that the grid is interpolated and never extrapolated
 SWEEP_HZ = (5e3, 1e8)
 SWEEP_PER_DECADE = 10
-# edge noise is folded from up to here; a stage's node noise is far down by then
-EDGE_SWEEP_HZ = (5e3, 2e11)
+# edge noise is folded from the sweep and a power-law tail beyond it
+EDGE_SWEEP_HZ = (5e3, 1e11)
 
 # oscillator measurements
 SETTLE_NS = 10
@@ -198,14 +198,14 @@ set filetype=binary
 op
 print i(vout)
 noise v(sense) vup {sweep()}
-setplot noise1
+setplot previous
 write pump_on.raw
 alter vup dc=0
 alter vdn dc=0
 op
 print i(vout)
 noise v(sense) vup {sweep()}
-setplot noise3
+setplot previous
 write pump_off.raw
 .endc
 """
@@ -228,9 +228,572 @@ rbias bias vcp 1g noisy=0
 set num_threads=1
 set filetype=binary
 noise v(vctrl) vbias {sweep()}
-setplot noise1
+setplot previous
 write filter.raw
 .endc
 """
     simulate(setting, "filter", body)
     return spectrum(Path(setting["dir"]) / "noise" / "filter.raw", frequencies)
+
+
+# oscillator
+
+def tank(setting, band, vctrl):
+    """The oscillator at one band and a held vctrl, loaded as in the top, from an ideal vreg."""
+    vdd = float(setting["vdd"])
+    levels = "\n".join(f"vb{bit} b{bit} 0 {vdd * (band >> bit & 1)}" for bit in range(3, -1, -1))
+    return f"""vvreg vreg 0 2.5
+vtune vctrl 0 {vctrl}
+{levels}
+xvco vctrl b3 b2 b1 b0 tankp tankn vreg 0 vco
+xoutbuf tankp tankn outp outn vreg 0 outbuf
+cloadp outp 0 250f
+cloadn outn 0 250f
+* divider input and wire, as in the top
+cdividerp tankp 0 3f
+cdividern tankn 0 3f
+cwiretankp tankp 0 40f
+cwiretankn tankn 0 40f
+"""
+
+
+def transient(setting, name, body, stop_s, step_s):
+    from polfrac.raw import read_raw
+
+    text = f"""{body}
+.option method=trap
+.control
+set num_threads=1
+set filetype=binary
+tran {step_s:.6g} {stop_s:.6g} 0 {step_s:.6g}
+write {name}.raw v(tankp) v(tankn)
+.endc
+"""
+    simulate(setting, name, text, minutes=10)
+    path = Path(setting["dir"]) / "noise" / f"{name}.raw"
+    try:
+        vectors = read_raw(path)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"noise: {error}") from None
+    return vectors["time"], vectors["v(tankp)"] - vectors["v(tankn)"], vectors
+
+
+def impulse_sensitivity(t, v, kick_times, charges, settle_cycles=3, trend=2):
+    """Phase within the cycle (0 to 1 from the rising zero crossing of v) and phase step per coulomb of each kick.
+
+    The rising zero crossings are fitted by a slow polynomial trend of the given degree plus a step at each kick.
+    Kicks of alternating sign keep the steps apart from the trend, which takes up the slow settling of the
+    varactor bias and any AM to FM tail; crossings within settle_cycles of a kick are left out."""
+    from polfrac import measure
+
+    try:
+        crossings = measure.crossings(t, v, 0.0, "rise")
+    except ValueError as error:
+        raise SimulationError(f"noise: the oscillator waveform is unreadable: {error}") from None
+    kicks = np.asarray(kick_times, dtype=float)
+    charges = np.broadcast_to(np.asarray(charges, dtype=float), kicks.shape)
+    if kicks.size < 2 or not np.all(np.isfinite(kicks)) or np.any(np.diff(kicks) <= 0) or np.any(charges == 0):
+        raise SimulationError("noise: an ISF needs two kicks or more, in time order, each with a charge")
+    before = crossings[crossings < kicks[0]]
+    if before.size < 8:
+        raise SimulationError(f"noise: {before.size} oscillator cycles before the first kick, 8 needed")
+    period = float(np.median(np.diff(before[-8:])))
+    used = crossings[crossings >= before[-8]]
+    cycles = np.rint((used - used[0]) / period)
+    if np.any(np.diff(cycles) != 1) or used[-1] < kicks[-1]:
+        raise SimulationError("noise: the oscillator skipped a cycle or stopped during the kicks")
+
+    after = used[:, None] > kicks[None, :]
+    since = np.where(after, used[:, None] - kicks[None, :], np.inf).min(axis=1)
+    keep = since > settle_cycles * period
+    counts = np.bincount(after.sum(axis=1)[keep], minlength=kicks.size + 1)
+    if np.any(counts < 2):
+        raise SimulationError("noise: a kick has fewer than two settled cycles after it")
+    scale = cycles / cycles[-1]
+    slow = np.column_stack([scale ** power for power in range(trend + 1)])
+    design = np.column_stack([slow, -after.astype(float) * period / (2 * np.pi)])
+    solution = np.linalg.lstsq(design[keep], used[keep], rcond=None)[0]
+    steps = solution[trend + 1:]
+
+    previous = used[np.searchsorted(used, kicks) - 1]
+    phases = ((kicks - previous) / period) % 1.0
+    return phases, steps / charges
+
+
+def fourier_fit(phases, values, harmonics=HARMONICS):
+    """Coefficients of a Fourier series in the phase (0 to 1) by least squares: a0, then a_k and b_k."""
+    phases, values = np.asarray(phases, float), np.asarray(values, float)
+    if phases.size < 2 * harmonics + 1:
+        raise SimulationError(f"noise: {phases.size} points cannot fit {harmonics} harmonics")
+    return np.linalg.lstsq(fourier_basis(phases, harmonics), values, rcond=None)[0]
+
+
+def fourier_basis(phases, harmonics):
+    angle = 2 * np.pi * np.asarray(phases, float)[:, None] * np.arange(1, harmonics + 1)[None, :]
+    return np.column_stack([np.ones(angle.shape[0]), np.cos(angle), np.sin(angle)])
+
+
+def fourier_value(coefficients, phases):
+    harmonics = (len(coefficients) - 1) // 2
+    return fourier_basis(phases, harmonics) @ coefficients
+
+
+def kick_source(times, charges, width_s=KICK_WIDTH_S):
+    """Triangular current pulses from tankn into tankp, each carrying its charge."""
+    points = ["0 0"]
+    for time, charge in zip(times, charges):
+        points += [f"{time - width_s / 2:.6e} 0", f"{time:.6e} {2 * charge / width_s:.6e}", f"{time + width_s / 2:.6e} 0"]
+    return "ikick tankn tankp pwl(" + "\n+ ".join(" ".join(points[index:index + 6]) for index in range(0, len(points), 6)) + ")"
+
+
+def flicker(name):
+    lowered = name.lower()
+    return any(mark in lowered for mark in ("1/f", "1overf", "flicker"))
+
+
+def oscillator(setting, frequencies, band, vctrl, kvco_hz_v=None):
+    """Free-running phase noise of the oscillator in rad^2/Hz, one-sided, against offset.
+
+    The ISF comes from KICKS small charge kicks between the tank nodes in one transient, each at another point
+    of the cycle. The device noise comes from .noise with the tank nodes held at BIAS_POINTS voltages of one
+    settled cycle, as the differential current into the holding sources; the white part is read at the carrier
+    and the flicker generators at the offset. They are combined as in Hajimiri and Lee, "A general theory of phase
+    noise in electrical oscillators": the white part by the cycle mean of ISF squared times density, and each
+    flicker generator by the square of the cycle mean of ISF times its amplitude. The varactor gates' bias noise
+    moves the frequency as vctrl does, with the opposite sign, and is added through kvco_hz_v; without one, the
+    gain is measured from a second settled run 50 mV higher."""
+    start = "istart tankn tankp pulse(0 200u 10p 10p 10p 50p 1)"
+    body = tank(setting, band, vctrl) + start
+    guess = 1 / 4.5e9
+    t, v, vectors = transient(setting, "oscillator_settle", body, SETTLE_NS * 1e-9, guess / STEPS_PER_CYCLE)
+    from polfrac import measure
+
+    crossings = measure.crossings(t, v, 0.0, "rise")
+    if crossings.size < 20:
+        raise SimulationError(f"noise: the oscillator made {crossings.size} cycles in {SETTLE_NS} ns")
+    period = float(np.mean(np.diff(crossings[-8:])))
+    carrier = 1 / period
+    if kvco_hz_v is None:
+        higher = tank(setting, band, vctrl + 0.05) + start
+        t_high, v_high, _ = transient(setting, "oscillator_gain", higher, SETTLE_NS * 1e-9, guess / STEPS_PER_CYCLE)
+        faster = measure.crossings(t_high, v_high, 0.0, "rise")
+        if faster.size < 20:
+            raise SimulationError("noise: the oscillator stopped 50 mV up")
+        kvco_hz_v = (1 / float(np.mean(np.diff(faster[-8:]))) - carrier) / 0.05
+    phases = np.arange(BIAS_POINTS) / BIAS_POINTS
+    moments = crossings[-2] + phases * period
+    held = [(float(np.interp(moment, t, vectors["v(tankp)"])), float(np.interp(moment, t, vectors["v(tankn)"])))
+            for moment in moments]
+
+    kicks = SETTLE_NS * 1e-9 + np.arange(KICKS) * (KICK_SPACING + 1 / KICKS) * period
+    stop = kicks[-1] + (KICK_SPACING + 1) * period
+    charges = KICK_CHARGE_C * (1 - 2 * (np.arange(KICKS) % 2))
+    t, v, _ = transient(setting, "oscillator_isf", body + "\n" + kick_source(kicks, charges), stop, period / STEPS_PER_CYCLE)
+    kick_phases, sensitivity = impulse_sensitivity(t, v, kicks, charges)
+    coefficients = fourier_fit(kick_phases, sensitivity)
+    at_bias = fourier_value(coefficients, phases)
+
+    runs = []
+    for index, (positive, negative) in enumerate(held):
+        runs.append(f"alter vhp dc={positive:.6f}\nalter vhn dc={negative:.6f}\n"
+                    f"noise v(sense) vhp dec {SWEEP_PER_DECADE} {SWEEP_HZ[0]:.6g} {carrier * 1.2:.6g} 1\n"
+                    f"setplot previous\nwrite oscillator_bias{index}.raw\n")
+    gates = " ".join(f"xvco.{gate} 0" for gate in ("gatep_low", "gatep_high", "gaten_low", "gaten_high"))
+    text = f"""{tank(setting, band, vctrl).replace(f'vtune vctrl 0 {vctrl}', f'vtune vctrl 0 dc {vctrl} ac 1')}
+vhp tankp 0 dc {held[0][0]:.6f} ac 1
+vhn tankn 0 dc {held[0][1]:.6f}
+* differential current into the holding sources, through a 1 ohm transresistance
+hp half 0 vhp 0.5
+hn sense half vhn -0.5
+egate gates 0 poly(4) {gates} 0 0.25 0.25 0.25 0.25
+.control
+set num_threads=1
+set filetype=binary
+{''.join(runs)}noise v(gates) vtune {sweep()}
+setplot previous
+write oscillator_gates.raw
+.endc
+"""
+    simulate(setting, "oscillator_bias", text)
+    folder = Path(setting["dir"]) / "noise"
+
+    white = np.zeros(BIAS_POINTS)
+    generators = {}
+    for index in range(BIAS_POINTS):
+        vectors = read_spectra(folder / f"oscillator_bias{index}.raw")
+        known = vectors.get("frequency")
+        if known is None or "onoise_spectrum" not in vectors:
+            raise SimulationError(f"noise: oscillator_bias{index}.raw is not a noise spectrum")
+        white[index] = resample(known, vectors["onoise_spectrum"] ** 2, np.array([carrier]))[0]
+        for name, values in vectors.items():
+            if name.startswith("onoise_") and flicker(name):
+                generators.setdefault(name, np.zeros((BIAS_POINTS, frequencies.size)))[index] = resample(known, values ** 2, frequencies)
+    if not generators:
+        raise SimulationError("noise: the oscillator's .noise lists no flicker generator")
+
+    offset = 2 * np.pi * frequencies
+    density = np.mean(at_bias ** 2 * white) * np.ones_like(frequencies)
+    for amplitude in generators.values():
+        density += np.mean(at_bias[:, None] * np.sqrt(amplitude), axis=0) ** 2
+    phase = density / offset ** 2
+    tuning = kvco_hz_v ** 2 * spectrum(folder / "oscillator_gates.raw", frequencies) / frequencies ** 2
+    notes = {"carrier_hz": carrier, "kvco_hz_v": kvco_hz_v, "isf_mean_rad_c": coefficients[0], "isf_rms_rad_c": float(np.sqrt(np.mean(sensitivity ** 2))),
+             "white_a2_hz": float(np.mean(white)), "tuning_rad2": tuning}
+    return phase + tuning, notes
+
+
+# reference path and DTC
+
+def edge_circuit(setting, code, vctrl, divider_delay_s, part="both"):
+    """Reference buffer and pulse cell, DTC and pulse cell, into the detector and pump, fed through 50 ohm with
+    50 ps edges; the reference's rising edge at 1 ns and the divider's falling edge at divider_delay_s both reach
+    the detector as falling edges. The reference starts at mid-rail, the mean of its square wave, and falls at
+    0.2 ns, so that the AC-coupled buffer sees the swing about its self-bias that it has in steady state and
+    its pulse cell is armed. One part alone drives the detector with the other input held idle, for .noise."""
+    vdd = float(setting["vdd"])
+    bits = " ".join(f"c{bit}" for bit in range(9, -1, -1))
+    levels = "\n".join(f"vc{bit} c{bit} 0 {vdd * (code >> bit & 1)}" for bit in range(9, -1, -1))
+    reference = f"""vreference rsource 0 pwl(0 {vdd / 2} 0.2n {vdd / 2} 0.25n 0 1n 0 1.05n {vdd})
+rreference rsource refin 50
+xrb refin ref vdd 0 refbuf
+xpr ref refp vdd 0 pulse
+* the logic's clock tree and the wire, as in the top
+cclock ref 0 40f
+cwireref ref 0 10f
+"""
+    divider = f"""vdivider dsource 0 pwl(0 {vdd} {divider_delay_s:.6e} {vdd} {divider_delay_s + 50e-12:.6e} 0)
+rdivider dsource div 50
+{levels}
+xdtc div {bits} delayed vdd 0 dtc
+xpd delayed divp vdd 0 pulse
+cwiredelayed delayed 0 5f
+cwirediv div 0 5f
+"""
+    pump = f"""xbb up rst sign vdd 0 bbpd
+csign sign 0 5f
+iref 0 iref 20u
+xcp up dn iref 0 0 0 {vdd} 0 0 0 vcp vdd 0 cp
+vpump vcp 0 {vctrl}
+"""
+    if part == "reference":
+        return f"vvdd vdd 0 {vdd}\n{reference}videle divp 0 {vdd}\nxpfd refp divp up dn rst vdd 0 pfd\n"
+    if part == "dtc":
+        return f"vvdd vdd 0 {vdd}\n{divider}videle refp 0 {vdd}\nxpfd refp divp up dn rst vdd 0 pfd\n"
+    return f"vvdd vdd 0 {vdd}\n{reference}{divider}xpfd refp divp up dn rst vdd 0 pfd\n{pump}"
+
+
+PATH_NODES = ["refin", "div"] + [node for node, _ in REFERENCE_PATH + DTC_PATH] + ["up", "dn"]
+
+
+def edge_run(setting, name, code, vctrl, divider_delay_s):
+    from polfrac.raw import read_raw
+
+    saved = " ".join(f"v({node})" for node in PATH_NODES)
+    text = f"""{edge_circuit(setting, code, vctrl, divider_delay_s)}
+.ic v(up)=0 v(dn)=0
+.option method=trap
+.control
+set num_threads=1
+set filetype=binary
+tran 2p 3.2n 0 2p
+write {name}.raw {saved}
+.endc
+"""
+    simulate(setting, name, text)
+    try:
+        return read_raw(Path(setting["dir"]) / "noise" / f"{name}.raw")
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"noise: {error}") from None
+
+
+def follow(vectors, path, source, edge, level, after=0.0):
+    """Time and slope at each node of a path, following the source's first edge after a time node by node."""
+    from polfrac import measure
+
+    t = vectors["time"]
+    try:
+        start = measure.crossings(t, vectors[f"v({source})"], level, edge)
+        start = start[start > after]
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"noise: no edge at {source}: {error}") from None
+    if start.size == 0:
+        raise SimulationError(f"noise: no {edge} edge at {source}")
+    moment, found = start[0], []
+    for node, _ in path:
+        v = vectors[f"v({node})"]
+        above = v > level
+        # a node may start to move before its driver reaches mid-rail
+        index = np.nonzero((above[:-1] != above[1:]) & (t[1:] > moment - 50e-12))[0]
+        if index.size == 0:
+            raise SimulationError(f"noise: the edge stops before {node}")
+        at = index[0]
+        slope = (v[at + 1] - v[at]) / (t[at + 1] - t[at])
+        moment = t[at] + (level - v[at]) / slope
+        found.append((node, moment, abs(slope), "rise" if slope > 0 else "fall"))
+    return found
+
+
+def pulse_width(vectors, node, level, after):
+    from polfrac import measure
+
+    t, v = vectors["time"], vectors[f"v({node})"]
+    rises, falls = measure.crossings(t, v, level, "rise"), measure.crossings(t, v, level, "fall")
+    rises = rises[rises > after]
+    if rises.size == 0:
+        raise SimulationError(f"noise: {node} did not pulse")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise SimulationError(f"noise: {node} rose and stayed high")
+    return falls[0] - rises[0]
+
+
+def edges(setting, code=DTC_CODE, vctrl=0.575):
+    """Slopes along both paths and the detector's overlap (mean width of up and dn) with the edges aligned."""
+    level = float(setting["vdd"]) / 2
+    guess = 1e-9 + 25e-12
+    probe = edge_run(setting, "edges_probe", code, vctrl, guess)
+    reference = follow(probe, REFERENCE_PATH, "refin", "rise", level, 0.6e-9)
+    divided = follow(probe, DTC_PATH, "div", "fall", level)
+    # both detector inputs fall together when the divider's edge leads by the difference of the path delays
+    delay = guess + reference[-1][1] - divided[-1][1]
+    aligned = edge_run(setting, "edges", code, vctrl, delay)
+    reference = follow(aligned, REFERENCE_PATH, "refin", "rise", level, 0.6e-9)
+    divided = follow(aligned, DTC_PATH, "div", "fall", level)
+    for path in (reference, divided):
+        if path[-1][3] != "fall":
+            raise SimulationError(f"noise: {path[-1][0]} rises where the detector needs a falling edge")
+    error = divided[-1][1] - reference[-1][1]
+    widths = [pulse_width(aligned, node, level, min(reference[-1][1], divided[-1][1]) - 50e-12) for node in ("up", "dn")]
+    return {"reference": reference, "dtc": divided, "phase_error_s": error, "on_time_s": float(np.mean(widths)),
+            "up_s": widths[0], "dn_s": widths[1]}
+
+
+def folded(known_hz, density, frequencies, aperture_s=0.0, rate=REFERENCE_HZ):
+    """One-sided density of a stationary noise read once a period of rate through an aperture of aperture_s: the sum
+    of its aliases, each weighted by sinc squared of frequency times aperture."""
+    known_hz, density = np.asarray(known_hz, float), np.asarray(density, float)
+    if known_hz.size < 2 or np.any(np.diff(known_hz) <= 0) or np.any(density < 0) or frequencies.min() < known_hz[0]:
+        raise SimulationError("noise: a spectrum to fold is not on a rising grid that covers the band")
+    multiples = np.arange(-int(known_hz[-1] // rate) - 1, int(known_hz[-1] // rate) + 2)
+    shifted = np.abs(frequencies[:, None] + multiples[None, :] * rate)
+    inside = (shifted >= known_hz[0]) & (shifted <= known_hz[-1])
+    values = np.zeros(shifted.shape)
+    values[inside] = np.exp(np.interp(np.log(shifted[inside]), np.log(known_hz), np.log(np.maximum(density, 1e-300))))
+    total = (values * np.sinc(shifted * aperture_s) ** 2).sum(axis=1)
+
+    # beyond the sweep the density follows its last decade's power law under the aperture's envelope,
+    # and that part folds to a flat density
+    decade = known_hz >= known_hz[-1] / 10
+    exponent = np.polyfit(np.log(known_hz[decade]), np.log(np.maximum(density[decade], 1e-300)), 1)[0]
+    top = known_hz[-1]
+    if aperture_s > 0:
+        if exponent >= 1:
+            raise SimulationError(f"noise: a node's noise rises as f^{exponent:.2f} at the end of its sweep")
+        tail = density[-1] * top / (np.pi * top * aperture_s) ** 2 / (1 - exponent)
+    else:
+        if exponent > -1.2:
+            raise SimulationError(f"noise: a node's noise falls as f^{exponent:.2f} at the end of its sweep, too slowly to bound")
+        tail = density[-1] * top / (-exponent - 1)
+    return total + 2 * tail / rate
+
+
+def edge_noise(setting, frequencies, path, slopes, name, code=DTC_CODE, vctrl=0.575):
+    """Sampled edge-time density of a path in s^2/Hz: each node's noise voltage, with its driver held so that the
+    node sits at mid-rail, over the square of its slope in the aligned run, folded at the reference rate.
+
+    An edge averages the noise over its own transition, so each node's density is read through an aperture of
+    vdd over its slope. The bias point has the stage's full small-signal gain, which an edge does not dwell at,
+    so the low-frequency part is an upper bound."""
+    vdd = float(setting["vdd"])
+    holds, steps = [], []
+    for index, (node, driver) in enumerate(path):
+        holds.append(f"vhold{index} hold{index} 0 dc {vdd / 2} ac 1\nrhold{index} hold{index} {driver} 1e12 noisy=0")
+        extra = HELD.get(node, {})
+        for number, (held, level) in enumerate(extra.items()):
+            holds.append(f"vheld{index}_{number} held{index}_{number} 0 {vdd if level == 'vdd' else 0}\n"
+                         f"rheld{index}_{number} held{index}_{number} {held} 1e12 noisy=0")
+        close = "".join(f"alter rheld{index}_{number} = 1e-3\n" for number in range(len(extra)))
+        reopen = "".join(f"alter rheld{index}_{number} = 1e12\n" for number in range(len(extra)))
+        steps.append(f"""alter rhold{index} = 1e-3
+{close}dc vhold{index} 0 {vdd} 25m
+meas dc coarse when v({node})={vdd / 2}
+let lower = coarse - 30m
+let upper = coarse + 30m
+set lower = "$&lower"
+set upper = "$&upper"
+dc vhold{index} $lower $upper 0.5m
+meas dc fine when v({node})={vdd / 2}
+set fine = "$&fine"
+alter vhold{index} dc = $fine
+op
+let bias{index} = v({node})
+print bias{index}
+noise v({node}) vhold{index} {sweep(*EDGE_SWEEP_HZ)}
+setplot previous
+write {name}{index}.raw
+alter rhold{index} = 1e12
+{reopen}""")
+    text = f"""{edge_circuit(setting, code, vctrl, 1e-9, name)}
+{chr(10).join(holds)}
+.control
+set num_threads=1
+set filetype=binary
+{''.join(steps)}.endc
+"""
+    output = simulate(setting, name, text)
+    folder = Path(setting["dir"]) / "noise"
+    total = np.zeros_like(frequencies)
+    contributions = {}
+    for index, (node, _) in enumerate(path):
+        bias = printed(output, f"bias{index}")
+        if abs(bias - vdd / 2) > 0.02 * vdd:
+            raise SimulationError(f"noise: {node} sits at {bias:.3f} V, not mid-rail, at its bias point")
+        vectors = read_spectra(folder / f"{name}{index}.raw")
+        if "frequency" not in vectors or "onoise_spectrum" not in vectors:
+            raise SimulationError(f"noise: {name}{index}.raw is not a noise spectrum")
+        timing = vectors["onoise_spectrum"] ** 2 / slopes[node] ** 2
+        contributions[node] = folded(vectors["frequency"], timing, frequencies, vdd / slopes[node])
+        total += contributions[node]
+    return total, contributions
+
+
+def measure_sources(setting, band, vctrl, kvco_hz_v=None, code=DTC_CODE, frequencies=None):
+    """Every source at the corner of the run, for the channel's band and vctrl and a DTC code."""
+    frequencies = grid() if frequencies is None else np.asarray(frequencies, float)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    timing = edges(setting, code, vctrl)
+    pump_a2, duty = pump(setting, frequencies, vctrl, timing["on_time_s"])
+    filter_v2 = loop_filter(setting, frequencies, vctrl)
+    reference_s2, _ = edge_noise(setting, frequencies, REFERENCE_PATH, {node: slope for node, _, slope, _ in timing["reference"]},
+                                 "reference", code, vctrl)
+    dtc_s2, _ = edge_noise(setting, frequencies, DTC_PATH, {node: slope for node, _, slope, _ in timing["dtc"]}, "dtc", code, vctrl)
+    oscillator_rad2, notes = oscillator(setting, frequencies, band, vctrl, kvco_hz_v)
+    notes = {key: value for key, value in notes.items() if key != "tuning_rad2"} | {
+        "pump_duty": duty, "overlap_s": timing["on_time_s"], "up_s": timing["up_s"], "dn_s": timing["dn_s"],
+        "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started}
+    return Sources(setting["corner"], frequencies, pump_a2, filter_v2, reference_s2, dtc_s2, oscillator_rad2, notes)
+
+
+# closed loop
+
+SOURCES = ("reference", "dtc", "pump", "filter", "oscillator")
+
+
+@dataclass
+class Estimate:
+    """Output phase noise by source (one-sided rad^2/Hz) and the jitter that each integrates to over the band."""
+    corner: str
+    frequency_hz: np.ndarray
+    phase_rad2: dict
+    jitter_ps: dict
+    output_hz: float
+
+    def figures(self):
+        return {"jitter_ps": self.jitter_ps["total"]} | {f"jitter_{name}_ps": self.jitter_ps[name] for name in SOURCES}
+
+
+def open_loop(frequencies, pump_a, r_ohm, c1_f, c2_f, kvco_hz_v, division, r3_ohm=0.0, c3_f=0.0):
+    """Loop gain of the charge-pump loop, with the optional third pole R3 C3 after the filter."""
+    s = 2j * np.pi * np.asarray(frequencies, float)
+    admittance = s * c2_f + 1 / (r_ohm + 1 / (s * c1_f))
+    if r3_ohm > 0 and c3_f > 0:
+        admittance = admittance + 1 / (r3_ohm + 1 / (s * c3_f))
+        impedance = 1 / admittance / (1 + s * r3_ohm * c3_f)
+    else:
+        impedance = 1 / admittance
+    return pump_a * impedance * kvco_hz_v / (s * division)
+
+
+def band_power(frequencies, density, band=BAND_HZ):
+    """Integral of a one-sided density over the band, exact for a power law between grid points."""
+    frequencies, density = np.asarray(frequencies, float), np.asarray(density, float)
+    if frequencies.ndim != 1 or frequencies.shape != density.shape or frequencies.size < 2:
+        raise ValueError("frequency and density must be equal one-dimensional arrays of two points or more")
+    if np.any(np.diff(frequencies) <= 0) or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise ValueError("a density must be finite and not negative on a rising grid")
+    low, high = band
+    if frequencies[0] > low * (1 + 1e-9) or frequencies[-1] < high * (1 - 1e-9):
+        raise ValueError(f"the grid covers {frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz, not the band")
+    inside = (frequencies > low) & (frequencies < high)
+    edges = np.array([low, high])
+    positive = density > 0
+    if np.all(positive):
+        ends = np.exp(np.interp(np.log(edges), np.log(frequencies), np.log(density)))
+    else:
+        ends = np.interp(edges, frequencies, density)
+    f = np.concatenate([[low], frequencies[inside], [high]])
+    value = np.concatenate([[ends[0]], density[inside], [ends[1]]])
+    total = 0.0
+    for start, stop, first, last in zip(f[:-1], f[1:], value[:-1], value[1:]):
+        if first > 0 and last > 0 and not np.isclose(first, last, rtol=1e-12):
+            exponent = np.log(last / first) / np.log(stop / start)
+            if np.isclose(exponent, -1):
+                total += first * start * np.log(stop / start)
+            else:
+                total += first * start / (exponent + 1) * ((stop / start) ** (exponent + 1) - 1)
+        else:
+            total += (first + last) / 2 * (stop - start)
+    return total
+
+
+def integrate(sources, pump_a, r_ohm, c1_f, c2_f, kvco_hz_v, division, reference_hz=REFERENCE_HZ, r3_ohm=0.0, c3_f=0.0,
+              band=BAND_HZ):
+    """Closed-loop output phase noise by source and the rms jitter in ps that each gives over the band."""
+    f = np.asarray(sources.frequency_hz, float)
+    loop = open_loop(f, pump_a, r_ohm, c1_f, c2_f, kvco_hz_v, division, r3_ohm, c3_f)
+    tracking = np.abs(loop / (1 + loop)) ** 2
+    rejection = np.abs(1 / (1 + loop)) ** 2
+    output = division * reference_hz
+    phase = {
+        "reference": (2 * np.pi * output) ** 2 * tracking * sources.reference_s2,
+        "dtc": (2 * np.pi * output) ** 2 * tracking * sources.dtc_s2,
+        "pump": (2 * np.pi * division / pump_a) ** 2 * tracking * sources.pump_a2,
+        "filter": (kvco_hz_v / f) ** 2 * rejection * sources.filter_v2,
+        "oscillator": rejection * sources.oscillator_rad2,
+    }
+    phase["total"] = sum(phase[name] for name in SOURCES)
+    jitter = {name: float(np.sqrt(band_power(f, density, band)) / (2 * np.pi * output) * 1e12) for name, density in phase.items()}
+    return Estimate(sources.corner, f, phase, jitter, output)
+
+
+def plot(path, estimate):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=90)
+    for name in (*SOURCES, "total"):
+        level = 10 * np.log10(np.maximum(estimate.phase_rad2[name], 1e-30) / 2)
+        axes.semilogx(estimate.frequency_hz, level, label=f"{name} ({estimate.jitter_ps[name]:.3f} ps)",
+                      linewidth=2 if name == "total" else 1)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"Phase noise at {estimate.corner}, {estimate.output_hz / 1e9:.3f} GHz: model estimate", fontsize=10)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+# first-cut loop of the architecture, for a run of this module alone
+NOMINAL = {"pump_a": 200e-6, "r_ohm": 6.3e3, "c1_f": 95e-12, "c2_f": 7.3e-12, "division": 29.6875, "r3_ohm": 3e3, "c3_f": 1e-12}
+
+
+def main(arguments):
+    band = int(arguments[0]) if arguments else 7
+    vctrl = float(arguments[1]) if len(arguments) > 1 else 0.55
+    setting = settings()
+    sources = measure_sources(setting, band, vctrl)
+    estimate = integrate(sources, kvco_hz_v=sources.notes["kvco_hz_v"], **NOMINAL)
+    for name, value in (estimate.figures() | sources.notes).items():
+        print(f"{name} = {float(value):.6g}")
+    plot(Path(setting["dir"]) / "noise.png", estimate)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except SimulationError as error:
+        sys.exit(str(error))
