@@ -589,7 +589,8 @@ def folded(known_hz, density, frequencies, aperture_s=0.0, rate=REFERENCE_HZ):
     if aperture_s > 0:
         if exponent >= 1:
             raise SimulationError(f"noise: a node's noise rises as f^{exponent:.2f} at the end of its sweep")
-        tail = density[-1] * top / (np.pi * top * aperture_s) ** 2 / (1 - exponent)
+        # sinc squared averages half its envelope
+        tail = density[-1] * top / (np.pi * top * aperture_s) ** 2 / (1 - exponent) / 2
     else:
         if exponent > -1.2:
             raise SimulationError(f"noise: a node's noise falls as f^{exponent:.2f} at the end of its sweep, too slowly to bound")
@@ -657,12 +658,13 @@ set filetype=binary
     return total, contributions
 
 
-def measure_sources(setting, band, vctrl, kvco_hz_v=None, code=DTC_CODE, frequencies=None):
-    """Every source at the corner of the run, for the channel's band and vctrl and a DTC code."""
+def measure_sources(setting, band, vctrl, kvco_hz_v=None, code=DTC_CODE, frequencies=None, on_time_s=None):
+    """Every source at the corner of the run, for the channel's band and vctrl and a DTC code. The pump's on-time
+    is the detector's overlap in the aligned edge run unless one is given (the charge-curve bench has its own)."""
     frequencies = grid() if frequencies is None else np.asarray(frequencies, float)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     timing = edges(setting, code, vctrl)
-    pump_a2, duty = pump(setting, frequencies, vctrl, timing["on_time_s"])
+    pump_a2, duty = pump(setting, frequencies, vctrl, timing["on_time_s"] if on_time_s is None else on_time_s)
     filter_v2 = loop_filter(setting, frequencies, vctrl)
     reference_s2, _ = edge_noise(setting, frequencies, REFERENCE_PATH, {node: slope for node, _, slope, _ in timing["reference"]},
                                  "reference", code, vctrl)
@@ -672,6 +674,19 @@ def measure_sources(setting, band, vctrl, kvco_hz_v=None, code=DTC_CODE, frequen
         "pump_duty": duty, "overlap_s": timing["on_time_s"], "up_s": timing["up_s"], "dn_s": timing["dn_s"],
         "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started}
     return Sources(setting["corner"], frequencies, pump_a2, filter_v2, reference_s2, dtc_s2, oscillator_rad2, notes)
+
+
+def time_domain(sources, offset_hz=10e6):
+    """Coefficients for the edge-by-edge model: vco_jitter_c_s, the oscillator's timing variance per second of run
+    from its density at offset_hz (in its 1/f^2 region, where L(f) = f0^2 c / f^2), and input_jitter_s, the rms
+    edge jitter of the reference path and the DTC together from their sampled density at the top of the band.
+    Flicker is left out of both."""
+    f = np.asarray(sources.frequency_hz, float)
+    carrier = sources.notes["carrier_hz"]
+    level = np.exp(np.interp(np.log(offset_hz), np.log(f), np.log(sources.oscillator_rad2)))
+    edge = sources.reference_s2[-1] + sources.dtc_s2[-1]
+    return {"vco_jitter_c_s": float(level * offset_hz ** 2 / (2 * carrier ** 2)),
+            "input_jitter_s": float(np.sqrt(edge * REFERENCE_HZ / 2))}
 
 
 # closed loop
@@ -725,9 +740,9 @@ def band_power(frequencies, density, band=BAND_HZ):
     value = np.concatenate([[ends[0]], density[inside], [ends[1]]])
     total = 0.0
     for start, stop, first, last in zip(f[:-1], f[1:], value[:-1], value[1:]):
-        if first > 0 and last > 0 and not np.isclose(first, last, rtol=1e-12):
+        if first > 0 and last > 0 and not np.isclose(first, last, rtol=1e-12, atol=0):
             exponent = np.log(last / first) / np.log(stop / start)
-            if np.isclose(exponent, -1):
+            if np.isclose(exponent, -1, rtol=0, atol=1e-9):
                 total += first * start * np.log(stop / start)
             else:
                 total += first * start / (exponent + 1) * ((stop / start) ** (exponent + 1) - 1)

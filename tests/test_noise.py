@@ -1,0 +1,262 @@
+import os
+import stat
+
+import numpy as np
+import pytest
+
+from polfrac import noise
+
+BAND = noise.BAND_HZ[1] - noise.BAND_HZ[0]
+OUTPUT_HZ = 29.6875 * 150e6
+
+
+def sources(**densities):
+    f = noise.grid()
+    zero = np.zeros_like(f)
+    values = {name: densities.get(name, zero) for name in ("pump_a2", "filter_v2", "reference_s2", "dtc_s2", "oscillator_rad2")}
+    return noise.Sources("test", f, **values, notes={"carrier_hz": OUTPUT_HZ})
+
+
+def loop(**changes):
+    values = dict(noise.NOMINAL, kvco_hz_v=160e6)
+    values.update(changes)
+    return values
+
+
+# band integration
+
+def test_flat_density_integrates_over_the_band():
+    f = noise.grid()
+    assert noise.band_power(f, np.full(f.size, 3e-13)) == pytest.approx(3e-13 * BAND, rel=1e-9)
+
+
+def test_band_edges_cut_a_wider_grid():
+    f = np.geomspace(1e3, 1e9, 37)
+    assert noise.band_power(f, np.full(f.size, 2e-12)) == pytest.approx(2e-12 * BAND, rel=1e-9)
+    f = np.concatenate([np.geomspace(1e3, 9.99e3, 5), np.geomspace(*noise.BAND_HZ, 30), np.geomspace(75.01e6, 1e9, 5)])
+    inside = (f >= noise.BAND_HZ[0]) & (f <= noise.BAND_HZ[1])
+    assert noise.band_power(f, np.where(inside, 1.0, 1e6)) == pytest.approx(BAND, rel=1e-9)
+
+
+def test_power_law_is_exact_on_a_coarse_grid():
+    f = np.geomspace(*noise.BAND_HZ, 5)
+    low, high = noise.BAND_HZ
+    assert noise.band_power(f, 1e-3 / f ** 2) == pytest.approx(1e-3 * (1 / low - 1 / high), rel=1e-9)
+    assert noise.band_power(f, 1e-9 / f) == pytest.approx(1e-9 * np.log(high / low), rel=1e-9)
+
+
+@pytest.mark.parametrize("f", [np.geomspace(1e4, 50e6, 20), np.geomspace(20e3, 75e6, 20)])
+def test_a_grid_short_of_the_band_is_refused(f):
+    with pytest.raises(ValueError):
+        noise.band_power(f, np.ones(f.size))
+
+
+@pytest.mark.parametrize("density", [np.full(161, np.nan), np.full(161, -1.0), np.ones(160)])
+def test_a_garbled_density_is_refused(density):
+    with pytest.raises(ValueError):
+        noise.band_power(noise.grid(), density)
+
+
+# closed loop
+
+def test_free_oscillator_noise_gives_the_closed_form_jitter():
+    level = 1e-12
+    estimate = noise.integrate(sources(oscillator_rad2=np.full(161, level)), **loop(pump_a=1e-15))
+    expected = np.sqrt(level * BAND) / (2 * np.pi * OUTPUT_HZ) * 1e12
+    assert estimate.jitter_ps["oscillator"] == pytest.approx(expected, rel=1e-3)
+    assert estimate.jitter_ps["total"] == pytest.approx(expected, rel=1e-3)
+    assert estimate.jitter_ps["pump"] == 0
+
+
+def test_a_factor_of_two_in_level_shows():
+    single = noise.integrate(sources(oscillator_rad2=np.full(161, 1e-12)), **loop(pump_a=1e-15))
+    double = noise.integrate(sources(oscillator_rad2=np.full(161, 2e-12)), **loop(pump_a=1e-15))
+    assert double.jitter_ps["total"] / single.jitter_ps["total"] == pytest.approx(np.sqrt(2), rel=1e-9)
+
+
+def test_tracked_edge_noise_gives_its_own_rms():
+    level = 1e-30
+    estimate = noise.integrate(sources(reference_s2=np.full(161, level)), **loop(pump_a=1e3, r3_ohm=0, c3_f=0))
+    assert estimate.jitter_ps["reference"] == pytest.approx(np.sqrt(level * BAND) * 1e12, rel=0.01)
+    assert estimate.jitter_ps["dtc"] == 0
+
+
+def test_pump_noise_in_band_and_filter_noise_beyond():
+    current, voltage = 1e-22, 1e-16
+    estimate = noise.integrate(sources(pump_a2=np.full(161, current), filter_v2=np.full(161, voltage)), **loop())
+    f = estimate.frequency_hz
+    assert estimate.phase_rad2["pump"][0] == pytest.approx((2 * np.pi * 29.6875 / 200e-6) ** 2 * current, rel=0.01)
+    assert estimate.phase_rad2["filter"][-1] == pytest.approx((160e6 / f[-1]) ** 2 * voltage, rel=0.01)
+    # the loop removes the filter's noise in band, and the pump's beyond it
+    assert estimate.phase_rad2["filter"][0] < 0.01 * (160e6 / f[0]) ** 2 * voltage
+    assert estimate.phase_rad2["pump"][-1] < 0.01 * (2 * np.pi * 29.6875 / 200e-6) ** 2 * current
+
+
+def test_loop_gain_crosses_unity_near_the_bandwidth():
+    f = np.geomspace(1e5, 1e7, 2001)
+    gain = np.abs(noise.open_loop(f, 200e-6, 6.3e3, 95e-12, 7.3e-12, 160e6, 29.6875))
+    crossing = f[np.argmin(np.abs(gain - 1))]
+    assert 0.5e6 < crossing < 2e6
+
+
+def test_time_domain_coefficient_of_a_white_frequency_noise():
+    c = 2e-19
+    level = 2 * OUTPUT_HZ ** 2 * c / noise.grid() ** 2
+    assert noise.time_domain(sources(oscillator_rad2=level))["vco_jitter_c_s"] == pytest.approx(c, rel=1e-6)
+
+
+# folding of edge noise
+
+def test_folding_a_wide_lorentzian_gives_its_power_over_half_the_rate():
+    corner = 20e9
+    known = np.geomspace(5e3, 1e12, 400)
+    density = 1e-30 / (1 + (known / corner) ** 2)
+    total = noise.folded(known, density, noise.grid(5))
+    assert total == pytest.approx(np.full(5, 2 * 1e-30 * corner * np.pi / 2 / noise.REFERENCE_HZ), rel=0.01)
+
+
+def test_folding_through_an_aperture_bounds_white_noise():
+    aperture = 20e-12
+    known = np.geomspace(5e3, 1e12, 400)
+    total = noise.folded(known, np.full(known.size, 1e-30), noise.grid(5), aperture)
+    assert total == pytest.approx(np.full(5, 1e-30 / aperture / noise.REFERENCE_HZ), rel=0.02)
+
+
+def test_folding_refuses_noise_that_never_falls():
+    known = np.geomspace(5e3, 1e11, 100)
+    with pytest.raises(noise.SimulationError):
+        noise.folded(known, np.full(known.size, 1e-30), noise.grid(5))
+
+
+# impulse sensitivity
+
+def kicked_wave(gamma, charges, drift=0.0, period=220e-12, q_max=0.4e-12):
+    kicks = 10e-9 + np.arange(len(charges)) * (8 + 1 / len(charges)) * period
+    t = np.arange(0, kicks[-1] + 8 * period, period / 200)
+    phase = drift * (t / t[-1]) ** 2
+    true = []
+    for moment, charge in zip(kicks, charges):
+        theta = (moment / period + np.interp(moment, t, phase) / (2 * np.pi)) % 1
+        true.append(theta)
+        phase = phase + (t > moment) * gamma(theta) * charge / q_max
+    return t, np.sin(2 * np.pi * t / period + phase), kicks, np.array(true)
+
+
+def gamma(theta):
+    return -np.sin(2 * np.pi * theta + 0.3) + 0.2 + 0.1 * np.cos(4 * np.pi * theta)
+
+
+def test_isf_of_a_known_waveform():
+    charges = 4e-15 * (1 - 2 * (np.arange(32) % 2))
+    t, v, kicks, true = kicked_wave(gamma, charges, drift=0.3)
+    phases, sensitivity = noise.impulse_sensitivity(t, v, kicks, charges)
+    assert phases == pytest.approx(true, abs=1e-3)
+    assert sensitivity * 0.4e-12 == pytest.approx(gamma(true), abs=0.01)
+    coefficients = noise.fourier_fit(phases, sensitivity * 0.4e-12)
+    assert coefficients[0] == pytest.approx(0.2, abs=0.005)
+    assert noise.fourier_value(coefficients, np.array([0.25]))[0] == pytest.approx(gamma(0.25), abs=0.01)
+
+
+def test_isf_sign_follows_the_charge():
+    charges = 4e-15 * (1 - 2 * (np.arange(32) % 2))
+    t, v, kicks, _ = kicked_wave(gamma, charges)
+    _, right = noise.impulse_sensitivity(t, v, kicks, charges)
+    _, swapped = noise.impulse_sensitivity(t, v, kicks, -charges)
+    assert swapped == pytest.approx(-right)
+    assert np.mean(right) > 0
+
+
+@pytest.mark.parametrize("garble", ["nan", "stopped", "late"])
+def test_isf_refuses_a_garbled_waveform(garble):
+    charges = 4e-15 * (1 - 2 * (np.arange(32) % 2))
+    t, v, kicks, _ = kicked_wave(gamma, charges)
+    if garble == "nan":
+        v[5000] = np.nan
+    elif garble == "stopped":
+        v[t > kicks[10]] = 0.5
+    else:
+        kicks = kicks - 9.5e-9
+    with pytest.raises(noise.SimulationError):
+        noise.impulse_sensitivity(t, v, kicks, charges)
+
+
+# ngspice output
+
+def write_raw(path, names, table, flags="real", declared=None):
+    lines = ["Title: test", "Date: today", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
+             f"No. Variables: {declared or len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+
+
+def spectrum_table():
+    f = np.geomspace(1e3, 1e9, 7)
+    return f, np.column_stack([f, np.full(7, 2e-9), np.full(7, 1e-9), np.full(7, 3e-9)])
+
+
+def test_spectra_keep_generator_names_whole(tmp_path):
+    f, table = spectrum_table()
+    write_raw(tmp_path / "a.raw", ["frequency", "onoise_q.x1_ic shot noise", "onoise_q.x1_1/f noise", "onoise_spectrum"], table)
+    vectors = noise.read_spectra(tmp_path / "a.raw")
+    assert vectors["onoise_q.x1_1/f noise"] == pytest.approx(np.full(7, 1e-9))
+    assert noise.flicker("onoise_q.x1_1/f noise") and not noise.flicker("onoise_q.x1_ic shot noise")
+    assert noise.spectrum(tmp_path / "a.raw", np.array([1e4, 1e6])) == pytest.approx([9e-18, 9e-18])
+
+
+@pytest.mark.parametrize("garble", ["missing", "short", "count", "complex", "nan", "text"])
+def test_garbled_spectra_raise(tmp_path, garble):
+    f, table = spectrum_table()
+    path = tmp_path / "b.raw"
+    names = ["frequency", "a", "b", "onoise_spectrum"]
+    if garble == "missing":
+        path = tmp_path / "none.raw"
+    elif garble == "short":
+        write_raw(path, names, table)
+        path.write_bytes(path.read_bytes()[:-8])
+    elif garble == "count":
+        write_raw(path, names, table, declared=5)
+    elif garble == "complex":
+        write_raw(path, names, table, flags="complex")
+    elif garble == "nan":
+        table[3, 3] = np.nan
+        write_raw(path, names, table)
+    else:
+        path.write_text("Title: test\nNo. Variables: 2\nValues:\n0 1\n")
+    with pytest.raises(noise.SimulationError):
+        noise.read_spectra(path)
+
+
+def test_a_spectrum_short_of_the_grid_raises(tmp_path):
+    f, table = spectrum_table()
+    write_raw(tmp_path / "c.raw", ["frequency", "a", "b", "onoise_spectrum"], table)
+    with pytest.raises(noise.SimulationError):
+        noise.spectrum(tmp_path / "c.raw", np.array([1e4, 1e10]))
+
+
+def test_printed_values_are_found_or_refused():
+    assert noise.printed("bias3 = 6.0000465344e-01\n", "bias3") == pytest.approx(0.60000465344)
+    with pytest.raises(noise.SimulationError):
+        noise.printed("bias3 = 6.0000465344e-01\n", "bias4")
+    with pytest.raises(noise.SimulationError):
+        noise.printed("bias3 = nan\n", "bias3")
+
+
+@pytest.mark.parametrize("script", ["echo 'Error: no such vector'", "echo 'doAnalyses: Too many iterations'; "
+                                    "echo 'noise simulation(s) aborted'", "exit 1"])
+def test_a_failed_ngspice_raises(tmp_path, monkeypatch, script):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(f"#!/bin/sh\n{script}\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    setting = {"dir": str(tmp_path), "header": "header.spice", "netlist": "cells.spice"}
+    with pytest.raises(noise.SimulationError):
+        noise.simulate(setting, "deck", "* nothing")
+
+
+def test_settings_need_the_run_variables(monkeypatch):
+    for name in ("CORNER", "DIR", "HEADER", "NETLIST", "VDD", "VDDH"):
+        monkeypatch.setenv(f"SIGNOFF_{name}", "x")
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(noise.SimulationError):
+        noise.settings()
