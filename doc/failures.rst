@@ -200,3 +200,39 @@ Closed loop
      - Its bench fed vreg from a source and never used the corner's vdd.
      - The bench runs the buffer from the regulator, enabled from vdd, and forces vreg to its +3%
        value only for the VCE run.
+
+Noise estimate
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - .noise stopped with "Too many iterations without convergence" after an operating point that
+       had converged.
+     - The input source of .noise had no AC value.
+     - Every .noise input source carries ac 1.
+   * - The second and later .noise runs of a deck wrote the integrated noise instead of the spectrum.
+     - ngspice numbers its plots unevenly once dc and op plots come between, so a plot named by
+       number was missing.
+     - Each spectrum is written after setplot previous, which is the spectrum of the last .noise.
+   * - The oscillator's ISF had a mean of 35% of its rms value.
+     - The varactor gates' bias network still settled after 10 ns (time constants of tens of ns),
+       so the period drifted under the kicks, and kicks of one sign cannot be told from that drift.
+     - Kicks alternate in sign and the fit takes a slow quadratic trend; the mean fell to 1%.
+   * - The first reference edge of the edge-noise run was slow (1.1 V/ns at the first inverter).
+     - The AC-coupled reference buffer starts at its self-bias, so a single low pulse only returned
+       its input to the threshold.
+     - The reference starts at mid-rail, the mean of its square wave, and falls before the edge
+       that is measured, which gives the swing of steady state.
+   * - The DTC taps' noise fell only as f^-0.9 up to 100 GHz, so its folded sum did not converge.
+     - The switch resistance of the tap capacitors stays in the node's noise above the tap's pole.
+     - Each node's density is read through an aperture of vdd over its slope, since an edge
+       averages faster noise over its own transition.
+   * - The oscillator's transient failed at ss_hot.
+     - The deck was judged failed on ngspice's warning of a singular matrix during the operating
+       point, from which gmin stepping recovers.
+     - Only ngspice's errors and aborted analyses fail a noise deck.

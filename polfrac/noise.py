@@ -41,7 +41,7 @@ DTC_PATH = [("xdtc.head", "div"), *((f"xdtc.tap{tap}", "xdtc.head" if tap == 1 e
 HELD = {"refp": {"xpr.qb": "vdd"}, "divp": {"xpd.qb": "vdd"}}
 
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
-                    r"no such command|singular matrix|Unable to open|interrupted due to error|^Undefined parameter")
+                    r"no such command|Unable to open|interrupted due to error|^Undefined parameter")
 
 
 class SimulationError(RuntimeError):
