@@ -658,13 +658,14 @@ set filetype=binary
     return total, contributions
 
 
-def measure_sources(setting, band, vctrl, kvco_hz_v=None, code=DTC_CODE, frequencies=None, on_time_s=None):
+def measure_sources(setting, band, vctrl, kvco_hz_v=None, code=DTC_CODE, frequencies=None, on_time_s=None,
+                    pump_code=PUMP_CODE):
     """Every source at the corner of the run, for the channel's band and vctrl and a DTC code. The pump's on-time
     is the detector's overlap in the aligned edge run unless one is given (the charge-curve bench has its own)."""
     frequencies = grid() if frequencies is None else np.asarray(frequencies, float)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     timing = edges(setting, code, vctrl)
-    pump_a2, duty = pump(setting, frequencies, vctrl, timing["on_time_s"] if on_time_s is None else on_time_s)
+    pump_a2, duty = pump(setting, frequencies, vctrl, timing["on_time_s"] if on_time_s is None else on_time_s, pump_code)
     filter_v2 = loop_filter(setting, frequencies, vctrl)
     reference_s2, _ = edge_noise(setting, frequencies, REFERENCE_PATH, {node: slope for node, _, slope, _ in timing["reference"]},
                                  "reference", code, vctrl)
@@ -769,6 +770,14 @@ def integrate(sources, pump_a, r_ohm, c1_f, c2_f, kvco_hz_v, division, reference
     phase["total"] = sum(phase[name] for name in SOURCES)
     jitter = {name: float(np.sqrt(band_power(f, density, band)) / (2 * np.pi * output) * 1e12) for name, density in phase.items()}
     return Estimate(sources.corner, f, phase, jitter, output)
+
+
+def integrate_blocks(sources, blocks, band, vctrl, division, pump_code=PUMP_CODE, band_hz=BAND_HZ):
+    """As integrate, with the loop taken from the model's Blocks of the same corner: the mean of the pump's up and
+    down currents scaled to the pump code, the filter, and the oscillator gain at the band and vctrl."""
+    pump_a = (blocks.icp_up_a + blocks.icp_dn_a) / 2 * float(blocks.pump_scale[pump_code])
+    return integrate(sources, pump_a, blocks.r_ohm, blocks.c1_f, blocks.c2_f, blocks.kvco(band, vctrl), division,
+                     blocks.reference_hz, blocks.r3_ohm, blocks.c3_f, band_hz)
 
 
 def plot(path, estimate):

@@ -92,6 +92,20 @@ def test_pump_noise_in_band_and_filter_noise_beyond():
     assert estimate.phase_rad2["pump"][-1] < 0.01 * (2 * np.pi * 29.6875 / 200e-6) ** 2 * current
 
 
+def test_loop_from_blocks_matches_the_same_loop_by_hand():
+    class Blocks:
+        icp_up_a, icp_dn_a, pump_scale = 190e-6, 210e-6, (8 + np.arange(16)) / 16
+        r_ohm, c1_f, c2_f, r3_ohm, c3_f, reference_hz = 6.3e3, 95e-12, 7.3e-12, 3e3, 1e-12, 150e6
+
+        def kvco(self, band, vctrl):
+            return 1e8 + 1e7 * band + 1e8 * vctrl
+
+    measured = sources(pump_a2=np.full(161, 1e-22), oscillator_rad2=1e-2 / noise.grid() ** 2)
+    by_blocks = noise.integrate_blocks(measured, Blocks(), 3, 0.5, 29.5, pump_code=12)
+    by_hand = noise.integrate(measured, 200e-6 * 20 / 16, 6.3e3, 95e-12, 7.3e-12, 1.8e8, 29.5, 150e6, 3e3, 1e-12)
+    assert by_blocks.jitter_ps == pytest.approx(by_hand.jitter_ps)
+
+
 def test_loop_gain_crosses_unity_near_the_bandwidth():
     f = np.geomspace(1e5, 1e7, 2001)
     gain = np.abs(noise.open_loop(f, 200e-6, 6.3e3, 95e-12, 7.3e-12, 160e6, 29.6875))
