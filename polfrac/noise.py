@@ -10,7 +10,6 @@ import numpy as np
 
 BAND_HZ = (10e3, 75e6)
 REFERENCE_HZ = 150e6
-BOLTZMANN = 1.380649e-23
 
 PUMP_CODE = 8
 DTC_CODE = 512
@@ -50,7 +49,10 @@ class SimulationError(RuntimeError):
 
 @dataclass
 class Sources:
-    """Noise sources at one corner, each a one-sided density on frequency_hz, referred to where it enters the loop."""
+    """Noise sources at one corner, each a one-sided density on frequency_hz, referred to where it enters the loop:
+    the pump's output current, the filter's open-circuit voltage at vctrl, the sampled edge times of the reference
+    path and of the DTC path at the detector, and the free-running oscillator's phase. ngspice's devices are silent
+    in transient, so these are estimates from .noise and simulated sensitivities, not noise seen in a run."""
     corner: str
     frequency_hz: np.ndarray
     pump_a2: np.ndarray
@@ -243,7 +245,7 @@ def tank(setting, band, vctrl):
     vdd = float(setting["vdd"])
     levels = "\n".join(f"vb{bit} b{bit} 0 {vdd * (band >> bit & 1)}" for bit in range(3, -1, -1))
     return f"""vvreg vreg 0 2.5
-vtune vctrl 0 {vctrl}
+vtune vctrl 0 dc {vctrl} ac 1
 {levels}
 xvco vctrl b3 b2 b1 b0 tankp tankn vreg 0 vco
 xoutbuf tankp tankn outp outn vreg 0 outbuf
@@ -399,7 +401,7 @@ def oscillator(setting, frequencies, band, vctrl, kvco_hz_v=None):
                     f"noise v(sense) vhp dec {SWEEP_PER_DECADE} {SWEEP_HZ[0]:.6g} {carrier * 1.2:.6g} 1\n"
                     f"setplot previous\nwrite oscillator_bias{index}.raw\n")
     gates = " ".join(f"xvco.{gate} 0" for gate in ("gatep_low", "gatep_high", "gaten_low", "gaten_high"))
-    text = f"""{tank(setting, band, vctrl).replace(f'vtune vctrl 0 {vctrl}', f'vtune vctrl 0 dc {vctrl} ac 1')}
+    text = f"""{tank(setting, band, vctrl)}
 vhp tankp 0 dc {held[0][0]:.6f} ac 1
 vhn tankn 0 dc {held[0][1]:.6f}
 * differential current into the holding sources, through a 1 ohm transresistance
