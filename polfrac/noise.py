@@ -600,17 +600,30 @@ def folded(known_hz, density, frequencies, aperture_s=0.0, rate=REFERENCE_HZ):
     return total + 2 * tail / rate
 
 
-def edge_noise(setting, frequencies, path, slopes, name, code=DTC_CODE, vctrl=0.575):
-    """Sampled edge-time density of a path in s^2/Hz: each node's noise voltage, with its driver held so that the
-    node sits at mid-rail, over the square of its slope in the aligned run, folded at the reference rate.
+def charge_density(known_hz, current_a2, capacitance_f, slope_v_s, vdd, frequencies):
+    """Sampled edge-time density from a node's noise current: a charge q on the node during the transition
+    (vdd over slope long) moves the crossing by q / (C slope)."""
+    aperture = vdd / slope_v_s
+    return folded(known_hz, np.asarray(current_a2, float) * (aperture / (capacitance_f * slope_v_s)) ** 2, frequencies, aperture)
 
-    An edge averages the noise over its own transition, so each node's density is read through an aperture of
-    vdd over its slope. The bias point has the stage's full small-signal gain, which an edge does not dwell at,
-    so the low-frequency part is an upper bound."""
+
+def edge_noise(setting, frequencies, path, slopes, name, code=DTC_CODE, vctrl=0.575):
+    """Sampled edge-time density of a path in s^2/Hz, by two estimates, each node's contribution folded at the
+    reference rate through an aperture of vdd over its slope, since an edge averages faster noise over its own
+    transition. The driver of each node is held so that the node sits at mid-rail.
+
+    The voltage estimate is the node's noise voltage there over the square of its slope in the aligned run. The
+    bias point has the stage's full small-signal gain, which an edge passes in a few tens of ps, so that estimate
+    is an upper bound at low offsets. The charge estimate takes the node's short-circuit noise current there (the
+    node held at mid-rail as well) and the crossing's sensitivity to charge on the node, one over capacitance
+    times slope, for the transition's duration: its density is the current's times (aperture / (C slope))^2,
+    with C from the held node's susceptance at 1 GHz. The charge estimate is returned as the source."""
     vdd = float(setting["vdd"])
     holds, steps = [], []
     for index, (node, driver) in enumerate(path):
-        holds.append(f"vhold{index} hold{index} 0 dc {vdd / 2} ac 1\nrhold{index} hold{index} {driver} 1e12 noisy=0")
+        holds.append(f"vhold{index} hold{index} 0 dc {vdd / 2} ac 1\nrhold{index} hold{index} {driver} 1e12 noisy=0\n"
+                     f"vnode{index} fixed{index} 0 dc {vdd / 2} ac 0\nrnode{index} fixed{index} {node} 1e12 noisy=0\n"
+                     f"hsense{index} sense{index} 0 vnode{index} 1")
         extra = HELD.get(node, {})
         for number, (held, level) in enumerate(extra.items()):
             holds.append(f"vheld{index}_{number} held{index}_{number} 0 {vdd if level == 'vdd' else 0}\n"
@@ -624,7 +637,7 @@ let lower = coarse - 30m
 let upper = coarse + 30m
 set lower = "$&lower"
 set upper = "$&upper"
-dc vhold{index} $lower $upper 0.5m
+dc vhold{index} $lower $upper 1m
 meas dc fine when v({node})={vdd / 2}
 set fine = "$&fine"
 alter vhold{index} dc = $fine
@@ -634,6 +647,17 @@ print bias{index}
 noise v({node}) vhold{index} {sweep(*EDGE_SWEEP_HZ)}
 setplot previous
 write {name}{index}.raw
+alter rnode{index} = 1e-3
+noise v(sense{index}) vhold{index} {sweep(*EDGE_SWEEP_HZ)}
+setplot previous
+write {name}{index}_current.raw
+alter vhold{index} ac = 0
+alter vnode{index} ac = 1
+ac lin 1 1g 1g
+let capacitance{index} = -imag(i(vnode{index})) / (2 * pi * 1e9)
+print capacitance{index}
+alter vnode{index} ac = 0
+alter rnode{index} = 1e12
 alter rhold{index} = 1e12
 {reopen}""")
     text = f"""{edge_circuit(setting, code, vctrl, 1e-9, name)}
@@ -645,19 +669,28 @@ set filetype=binary
 """
     output = simulate(setting, name, text)
     folder = Path(setting["dir"]) / "noise"
-    total = np.zeros_like(frequencies)
-    contributions = {}
+    charge, voltage = np.zeros_like(frequencies), np.zeros_like(frequencies)
+    nodes = {}
     for index, (node, _) in enumerate(path):
         bias = printed(output, f"bias{index}")
         if abs(bias - vdd / 2) > 0.02 * vdd:
             raise SimulationError(f"noise: {node} sits at {bias:.3f} V, not mid-rail, at its bias point")
-        vectors = read_spectra(folder / f"{name}{index}.raw")
-        if "frequency" not in vectors or "onoise_spectrum" not in vectors:
-            raise SimulationError(f"noise: {name}{index}.raw is not a noise spectrum")
-        timing = vectors["onoise_spectrum"] ** 2 / slopes[node] ** 2
-        contributions[node] = folded(vectors["frequency"], timing, frequencies, vdd / slopes[node])
-        total += contributions[node]
-    return total, contributions
+        capacitance = printed(output, f"capacitance{index}")
+        if not 0 < capacitance < 10e-12:
+            raise SimulationError(f"noise: {node} reads {capacitance:.3g} F at its bias point")
+        slope, aperture = slopes[node], vdd / slopes[node]
+        spectra = []
+        for suffix in ("", "_current"):
+            vectors = read_spectra(folder / f"{name}{index}{suffix}.raw")
+            if "frequency" not in vectors or "onoise_spectrum" not in vectors:
+                raise SimulationError(f"noise: {name}{index}{suffix}.raw is not a noise spectrum")
+            spectra.append((vectors["frequency"], vectors["onoise_spectrum"] ** 2))
+        by_voltage = folded(spectra[0][0], spectra[0][1] / slope ** 2, frequencies, aperture)
+        by_charge = charge_density(spectra[1][0], spectra[1][1], capacitance, slope, vdd, frequencies)
+        nodes[node] = {"capacitance_f": capacitance, "charge_s2": by_charge, "voltage_s2": by_voltage}
+        charge += by_charge
+        voltage += by_voltage
+    return charge, voltage, nodes
 
 
 def measure_sources(setting, band, vctrl, kvco_hz_v=None, code=DTC_CODE, frequencies=None, on_time_s=None,
@@ -669,14 +702,23 @@ def measure_sources(setting, band, vctrl, kvco_hz_v=None, code=DTC_CODE, frequen
     timing = edges(setting, code, vctrl)
     pump_a2, duty = pump(setting, frequencies, vctrl, timing["on_time_s"] if on_time_s is None else on_time_s, pump_code)
     filter_v2 = loop_filter(setting, frequencies, vctrl)
-    reference_s2, _ = edge_noise(setting, frequencies, REFERENCE_PATH, {node: slope for node, _, slope, _ in timing["reference"]},
-                                 "reference", code, vctrl)
-    dtc_s2, _ = edge_noise(setting, frequencies, DTC_PATH, {node: slope for node, _, slope, _ in timing["dtc"]}, "dtc", code, vctrl)
+    reference_s2, reference_bound, _ = edge_noise(setting, frequencies, REFERENCE_PATH,
+                                                  {node: slope for node, _, slope, _ in timing["reference"]}, "reference", code, vctrl)
+    dtc_s2, dtc_bound, _ = edge_noise(setting, frequencies, DTC_PATH, {node: slope for node, _, slope, _ in timing["dtc"]},
+                                      "dtc", code, vctrl)
     oscillator_rad2, notes = oscillator(setting, frequencies, band, vctrl, kvco_hz_v)
     notes = {key: value for key, value in notes.items() if key != "tuning_rad2"} | {
         "pump_duty": duty, "overlap_s": timing["on_time_s"], "up_s": timing["up_s"], "dn_s": timing["dn_s"],
+        "reference_voltage_s2": reference_bound, "dtc_voltage_s2": dtc_bound,
         "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started}
     return Sources(setting["corner"], frequencies, pump_a2, filter_v2, reference_s2, dtc_s2, oscillator_rad2, notes)
+
+
+def voltage_bound(sources):
+    """The same sources with the edge paths' voltage-over-slope estimates, an upper bound at low offsets."""
+    from dataclasses import replace
+
+    return replace(sources, reference_s2=sources.notes["reference_voltage_s2"], dtc_s2=sources.notes["dtc_voltage_s2"])
 
 
 def time_domain(sources, offset_hz=10e6):
@@ -812,8 +854,12 @@ def main(arguments):
     setting = settings()
     sources = measure_sources(setting, band, vctrl)
     estimate = integrate(sources, kvco_hz_v=sources.notes["kvco_hz_v"], **NOMINAL)
-    for name, value in (estimate.figures() | sources.notes).items():
-        print(f"{name} = {float(value):.6g}")
+    bound = integrate(voltage_bound(sources), kvco_hz_v=sources.notes["kvco_hz_v"], **NOMINAL)
+    figures = estimate.figures() | {"jitter_bound_ps": bound.jitter_ps["total"], "jitter_reference_bound_ps": bound.jitter_ps["reference"],
+                                    "jitter_dtc_bound_ps": bound.jitter_ps["dtc"]}
+    for name, value in (figures | sources.notes).items():
+        if np.ndim(value) == 0:
+            print(f"{name} = {float(value):.6g}")
     plot(Path(setting["dir"]) / "noise.png", estimate)
     return 0
 

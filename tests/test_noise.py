@@ -136,6 +136,17 @@ def test_folding_through_an_aperture_bounds_white_noise():
     assert total == pytest.approx(np.full(5, 1e-30 / aperture / noise.REFERENCE_HZ), rel=0.02)
 
 
+def test_white_current_on_an_edge_gives_its_closed_form_jitter():
+    # (S/2) times the transition time over (C slope)^2 is the variance, flat over half the rate when sampled
+    current, capacitance, slope, vdd = 1e-22, 40e-15, 10e9, 1.2
+    known = np.geomspace(5e3, 1e12, 400)
+    total = noise.charge_density(known, np.full(known.size, current), capacitance, slope, vdd, noise.grid(5))
+    variance = current / 2 * (vdd / slope) / (capacitance * slope) ** 2
+    assert total == pytest.approx(np.full(5, 2 * variance / noise.REFERENCE_HZ), rel=0.02)
+    doubled = noise.charge_density(known, np.full(known.size, current), 2 * capacitance, slope, vdd, noise.grid(5))
+    assert doubled == pytest.approx(total / 4, rel=1e-9)
+
+
 def test_folding_refuses_noise_that_never_falls():
     known = np.geomspace(5e3, 1e11, 100)
     with pytest.raises(noise.SimulationError):
