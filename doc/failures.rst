@@ -236,3 +236,10 @@ Noise estimate
      - The deck was judged failed on ngspice's warning of a singular matrix during the operating
        point, from which gmin stepping recovers.
      - Only ngspice's errors and aborted analyses fail a noise deck.
+   * - The DTC path gave 0.33 ps of the 0.57 ps total at tt, nearly all of it flicker below 1 MHz.
+     - The node's noise voltage at mid-rail over its slope counts the stage's full small-signal gain
+       (30 kohm at a DTC tap), which an edge passes in about 100 ps. A DC current of 2 uA into tap 3
+       moved its edge by 567 fs, so the estimate was about 100 times too high in power there.
+     - The edge noise is the node's short-circuit noise current times the crossing's sensitivity to
+       charge, transition time over C times slope (316 fs/uA at tap 3 against 283 fs/uA from the DC
+       current); the voltage estimate is kept as an upper bound.
