@@ -714,6 +714,23 @@ def measure_sources(setting, band, vctrl, kvco_hz_v=None, code=DTC_CODE, frequen
     return Sources(setting["corner"], frequencies, pump_a2, filter_v2, reference_s2, dtc_s2, oscillator_rad2, notes)
 
 
+def dtc_code_for(blocks, output_hz):
+    """The DTC code that delays by half an output period more than code 0, the mean of the residue's span."""
+    delays, codes = np.asarray(blocks.dtc_delay_s, float), np.asarray(blocks.dtc_code, float)
+    if delays.size < 2 or np.any(np.diff(delays) <= 0):
+        raise ValueError("the DTC curve must rise with its code")
+    code = np.interp(delays[0] + 0.5 / output_hz, delays, codes)
+    return int(np.clip(np.rint(code), 0, 1023))
+
+
+def sources(setting, blocks, channel, frequencies=None):
+    """Every source for a channel of the model (its band, vctrl and pump code, the oscillator gain and the pump's
+    on-time from the model's Blocks of the same corner), with the DTC at the mean of the residue's span."""
+    on_time = blocks.on_time_s if getattr(blocks, "on_time_s", 0) > 0 else None
+    return measure_sources(setting, channel.band, channel.vctrl, channel.kvco(blocks), dtc_code_for(blocks, channel.output_hz),
+                           frequencies, on_time, channel.icp)
+
+
 def voltage_bound(sources):
     """The same sources with the edge paths' voltage-over-slope estimates, an upper bound at low offsets."""
     from dataclasses import replace

@@ -106,6 +106,18 @@ def test_loop_from_blocks_matches_the_same_loop_by_hand():
     assert by_blocks.jitter_ps == pytest.approx(by_hand.jitter_ps)
 
 
+def test_dtc_code_at_half_an_output_period():
+    class Blocks:
+        dtc_code = np.arange(1024)
+        dtc_delay_s = 60e-12 + 0.46e-12 * np.arange(1024)
+
+    assert noise.dtc_code_for(Blocks(), 4.5e9) == 242
+    assert noise.dtc_code_for(Blocks(), 4.35e9) == 250
+    Blocks.dtc_delay_s = Blocks.dtc_delay_s[::-1]
+    with pytest.raises(ValueError):
+        noise.dtc_code_for(Blocks(), 4.5e9)
+
+
 def test_loop_gain_crosses_unity_near_the_bandwidth():
     f = np.geomspace(1e5, 1e7, 2001)
     gain = np.abs(noise.open_loop(f, 200e-6, 6.3e3, 95e-12, 7.3e-12, 160e6, 29.6875))
