@@ -258,6 +258,7 @@ class Observation:
     vctrl_v: float
     phase_error_s: float
     frequency_hz: float
+    output_cycles: float = 0.0
 
 
 class Synthesiser:
@@ -273,6 +274,8 @@ class Synthesiser:
     edges (seven a divider period, the last one p input cycles late) while pre_en is high, holds its
     state while pre_en is low, and its output rises on the count from 3 to 4. phase_error_s is the
     pair completed in the period, or nan; sign holds its last value when no pair completes.
+    output_cycles counts the oscillator's cycles from the start, so its output phase is 2 pi times
+    output_cycles less the channel frequency times the time.
     """
 
     def __init__(self, blocks, seed=1):
@@ -288,6 +291,7 @@ class Synthesiser:
         self.enabled_at = None
         # divider: cycles into its period, its modulus and the p values it can read
         self.cycles = float(self.random.integers(0, BASE_MODULUS))
+        self.counted = -self.cycles
         self.modulus = BASE_MODULUS
         self.p_now, self.p_before = 0, 0
         self.code_now, self.code_before = 0, 0
@@ -374,6 +378,7 @@ class Synthesiser:
         # the new period's modulus is the p held modulus_window_s before this edge
         p = self.p_now if self.time - self.blocks.modulus_window_s >= self.changed_at else self.p_before
         code = self.code_now if self.time - self.blocks.modulus_window_s >= self.changed_at else self.code_before
+        self.counted += self.cycles
         self.cycles = 0.0
         self.modulus = BASE_MODULUS + p
         self._cell2(start)
@@ -469,4 +474,5 @@ class Synthesiser:
             vctrl_v=self.vctrl,
             phase_error_s=self.completed[-1] if self.completed else float("nan"),
             frequency_hz=blocks.frequency(drive.band, self.vctrl) if self.running else 0.0,
+            output_cycles=self.counted + self.cycles,
         )

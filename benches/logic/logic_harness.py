@@ -32,7 +32,7 @@ class Bench:
         self.cycle_index = 0
         self.drop = 0
         self.trace = {name: [] for name in OUTPUTS + ("sign", "reset_event", "phase_error_s", "vctrl_v", "frequency_hz",
-                                                        "gain", "state", "wrap", "edges")}
+                                                        "gain", "state", "wrap", "edges", "output_cycles")}
         self.read_back = []
         self.marks = {}
         self.trim_field = "trim" in {item.name for item in dataclasses.fields(model.Drive)}
@@ -115,6 +115,7 @@ class Bench:
         trace["phase_error_s"].append(float(observation.phase_error_s))
         trace["vctrl_v"].append(float(observation.vctrl_v))
         trace["frequency_hz"].append(float(observation.frequency_hz))
+        trace["output_cycles"].append(float(getattr(observation, "output_cycles", np.nan)))
         trace["edges"].append(edges)
         trace["gain"].append(internal["gain"])
         trace["state"].append(internal["state"])
