@@ -25,7 +25,8 @@ LOCK_CYCLES = 6000
 NEAR_INTEGER = (29.0031, 29.9969, 30.0031)
 # fractional offsets of 100 kHz and below, above and below an integer
 SMALL_OFFSETS_HZ = ((30, 100e3), (30, -100e3))
-WINDOW_END_N = 30.0031
+WINDOW_END_V = (0.31, 0.84)
+MIDDLE_N = 29.6875
 LOCK_CHANNELS = ((29, 0.0), (29, 0.6875), (30, 0.4))
 BANDWIDTH_LIMITS_HZ = (1e3, 1e9)
 CONTROL_BAND_OVERRIDE = 1 << 4
@@ -118,19 +119,15 @@ def band_edges(blocks, levels, reference):
     return found
 
 
-def window_bands(blocks, hz):
-    """Bands that put a channel nearest each end of the tuning window, inside it."""
-    reach = {}
-    for band in range(BANDS):
-        try:
-            vctrl = blocks.vctrl_for(band, hz)
-        except ValueError:
-            continue
-        if WINDOW_V[0] <= vctrl <= WINDOW_V[1]:
-            reach[band] = vctrl
-    if not reach:
-        raise BenchError(f"no band reaches {hz / 1e9:.4f} GHz inside the window")
-    return min(reach, key=reach.get), max(reach, key=reach.get)
+def window_ends(blocks, band):
+    """Channels of a band just inside each end of the tuning window, to a ten-thousandth of the reference."""
+    ends = []
+    for vctrl in WINDOW_END_V:
+        division = round(blocks.frequency(band, vctrl) / blocks.reference_hz, 4)
+        if not LOWEST_HZ <= division * blocks.reference_hz <= HIGHEST_HZ:
+            raise BenchError(f"band {band} at {vctrl} V runs outside the channels")
+        ends.append(division)
+    return ends
 
 
 def words(division):
@@ -235,10 +232,11 @@ def sweep_cases(blocks, reference, folder):
         add(f"n{division:.4f}", division, quiet)
     for integer, offset in SMALL_OFFSETS_HZ:
         add(f"offset{offset / 1e3:+.0f}k", integer + offset / blocks.reference_hz, quiet)
-    low, high = window_bands(blocks, WINDOW_END_N * blocks.reference_hz)
-    for end, band in (("low", low), ("high", high)):
+    # the middle channel's band, forced, at each end of the window, with the mismatch either way
+    band = search_band(blocks, MIDDLE_N * blocks.reference_hz)
+    for end, division in zip(("low", "high"), window_ends(blocks, band)):
         for sign, offset in (("plus", MISMATCH_OFFSET_S), ("minus", -MISMATCH_OFFSET_S)):
-            add(f"{end}_{sign}", WINDOW_END_N, with_mismatch(quiet, offset), band)
+            add(f"{end}_{sign}", division, with_mismatch(quiet, offset), band)
     return sweep
 
 
@@ -387,7 +385,7 @@ def main():
     say("measure_cpu_s", cpu_seconds() - started)
     levels = hold_levels(blocks)
     reference = cosim.kvco_reference(blocks)
-    middle = channel(blocks, 29.6875 * blocks.reference_hz, levels, reference)
+    middle = channel(blocks, MIDDLE_N * blocks.reference_hz, levels, reference)
 
     mark = cpu_seconds()
     spread = jitter(settings, blocks, middle, folder, problems)
