@@ -6,7 +6,7 @@ PYTHON ?= python3
 cells := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(cells:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test signoff clean lock slice ripple plots stress
+.PHONY: all netlist rtl test signoff clean lock slice ripple plots stress noise
 
 all: netlist rtl
 
@@ -54,6 +54,11 @@ slice: all
 # regulator rejection against ripple frequency
 ripple: all
 	signoff sim signoff/polfrac.toml ldo_ripple --corner tt
+
+# phase noise by source at tt, from the model bench's jitter estimate
+noise: all
+	signoff sim signoff/polfrac.toml model --corner tt
+	cp build/signoff/polfrac.sim.model/spec/model/tt/noise.png doc/noise_tt.png
 
 # tuning curves from the last sign-off run's vco benches
 plots:
