@@ -243,3 +243,34 @@ Noise estimate
      - The edge noise is the node's short-circuit noise current times the crossing's sensitivity to
        charge, transition time over C times slope (316 fs/uA at tap 3 against 283 fs/uA from the DC
        current); the voltage estimate is kept as an upper bound.
+
+Loop model
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - Fractional spur of -26.2 dBc at tt, the largest tone near 12 MHz on every channel of the
+       sweep, and a phase error of 3 to 5 ps rms in lock (model bench, blocks on schematics).
+     - The detector's charge curve climbs by about 85 fC, 0.4 ns of equivalent phase, between
+       -5 and +0.4 ps, so the detector acts as a bang-bang detector and the loop holds a limit
+       cycle of about ±7 ps at 11 to 12 MHz. The DTC and LMS are not the cause: LMS holds the gain
+       within a quarter of a code of one oscillator period.
+     - A detector that is linear through zero (review finding L2). With the measured curve
+       replaced by a linear one and every other block as measured, the same sweep gives -45.9 dBc at
+       tt, so the row stays pending until the detector's redesign lands.
+   * - Bandwidth of 10.8 to 14.4 MHz and a margin of -1.4 to +0.8 degrees at tt, at the ends of
+       every band (model bench).
+     - The same step: over the in-lock errors of a few ps the curve's gain is 10 to 15 times the
+       pump current, and the unity-gain frequency lands on the limit cycle.
+     - The linear detector; with the linear curve substituted the model gives 0.88 to 1.03 MHz and
+       57 degrees at tt.
+   * - The first sweep's window-end channels sat at 0.52 and 0.77 V.
+     - N = 30.0031 was forced into the bands nearest each end, but bands are about 0.25 V of
+       vctrl apart, so no band put it near 0.30 or 0.85 V.
+     - The window-end channels are the middle channel's band at 0.31 and 0.84 V, with their own
+       fractional words.

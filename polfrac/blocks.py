@@ -11,8 +11,10 @@ from polfrac.raw import read_raw
 
 REFERENCE_HZ = 150e6
 PERIOD = 1 / REFERENCE_HZ
-# the ldo bench's start-up at tt in the first cut, until the model bench measures it at each corner
-REGULATOR_START_S = 5.1e-6
+# full regulator load: oscillator, CML cells and converters, output buffer
+REGULATOR_LOAD_A = 16.5e-3
+REGULATOR_ENABLE_S = 0.2e-6
+REGULATOR_STOP_S = 20e-6
 # cells 1 and 2 read p in the last input periods before the divider's edge (divider subcircuit)
 MODULUS_WINDOW_S = 1e-9
 DIVIDER_LATENCY = 1
@@ -430,11 +432,42 @@ def measure_filter(settings, folder):
     return filter_values(table)
 
 
+def regulator_deck(settings):
+    """The regulator from its enable, the rail already up, at full load and with the pump's reference input."""
+    vdd = float(settings["vdd"])
+    return f"""* regulator start-up from its enable
+{includes(settings)}
+vvddh vddh 0 {settings['vddh']}
+ven en 0 pwl(0 0 {REGULATOR_ENABLE_S:.6e} 0 {REGULATOR_ENABLE_S + 50e-12:.6e} {vdd})
+xldo en iref vreg vddh 0 ldo
+xreference iref iref 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+rload vreg 0 {2.5 / REGULATOR_LOAD_A:.2f}
+.option method=trap
+.control
+tran 5n {REGULATOR_STOP_S:.6e} 0 5n
+let final = v(vreg)[length(v(vreg)) - 1]
+echo "final = $&final"
+meas tran ready when v(vreg)=0.99*final rise=1
+.endc
+.end
+"""
+
+
+def measure_regulator(settings, folder):
+    """Start-up of the regulator: from its enable to 99% of vreg's final value."""
+    output = ngspice(folder, "regulator", regulator_deck(settings))
+    final, ready = printed(output, "final"), printed(output, "ready")
+    if not 2.0 < final < 3.0 or not REGULATOR_ENABLE_S < ready < REGULATOR_STOP_S:
+        raise BenchError(f"the regulator reached {final:.3f} V, 99% of it at {ready * 1e6:.2f} us")
+    return {"regulator_start_s": ready - REGULATOR_ENABLE_S}
+
+
 def measure_all(settings, folder):
     """Every block at the corner; returns the Blocks and the bench's own extra figures."""
     values = {"corner": settings["corner"], "reference_hz": REFERENCE_HZ, "divider_latency": DIVIDER_LATENCY,
-              "modulus_window_s": MODULUS_WINDOW_S, "regulator_start_s": REGULATOR_START_S}
+              "modulus_window_s": MODULUS_WINDOW_S}
     extra = {}
+    values |= measure_regulator(settings, folder)
     values |= measure_filter(settings, folder)
     values |= measure_pump(settings, folder)
     centre = PUMP_VCTRL.index(0.575)

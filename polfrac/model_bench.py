@@ -291,16 +291,16 @@ def jitter(settings, blocks, middle, folder, problems):
     return estimate.jitter_ps["total"] * 1e-12
 
 
-def logic_runs(blocks, reference, folder, problems):
+def logic_runs(blocks, reference, folder, problems, lock_channels=LOCK_CHANNELS):
     """Lock from reset and the fractional sweep in Icarus; prints lock_time_us and frac_spur_dbc, returns the
     in-lock errors of each sweep run about their mean."""
     sweep = sweep_cases(blocks, reference, folder)
-    cases = [lock_case(blocks, integer, fraction, reference) for integer, fraction in LOCK_CHANNELS]
+    cases = [lock_case(blocks, integer, fraction, reference) for integer, fraction in lock_channels]
     cases += [item["case"] for item in sweep]
     records, _ = cosim.run(cases, folder / "cosim", blocks=blocks)
 
     times = {}
-    for record, (integer, fraction) in zip(records[:len(LOCK_CHANNELS)], LOCK_CHANNELS):
+    for record, (integer, fraction) in zip(records[:len(lock_channels)], lock_channels):
         trace = record["trace"]
         index = cosim.lock_cycle(trace)
         name = f"N {integer + fraction:.4f}"
@@ -309,13 +309,13 @@ def logic_runs(blocks, reference, folder, problems):
             continue
         times[name] = (index + 1) * cosim.CYCLE_S * 1e6
         print(f"lock from reset at {name}: {times[name]:.2f} us, band {int(trace['band'][index])}, icp {int(trace['icp'][index])}")
-    if len(times) == len(LOCK_CHANNELS):
+    if len(times) == len(lock_channels):
         name, value = figures.worst(times)
         print(f"lock time, worst at {name}, regulator start-up of {blocks.regulator_start_s * 1e6:.1f} us in the model")
         say("lock_time_us", value)
 
     spurs, deviations = {}, {"integer": np.zeros(1)}
-    for record, item in zip(records[len(LOCK_CHANNELS):], sweep):
+    for record, item in zip(records[len(lock_channels):], sweep):
         try:
             level, offset, errors, state = spur_of(record, item, blocks)
         except (BenchError, ValueError) as error:
