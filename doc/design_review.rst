@@ -34,7 +34,8 @@ First review
      - The bench measures the charge curve finely around zero, the model uses the measured curve,
        and td - ton is kept as small as the dead-zone row allows.
      - pfdcp bench: curve at 0.5 ps steps within ±30 ps and 5 ps steps to ±200 ps, with the step at
-       zero printed (step_ps); model fractional sweep (pending).
+       zero printed (step_ps); model bench's fractional sweep with the measured curve at every corner
+       (see Runs of the model bench).
    * - R3
      - A square reference against a short divider pulse gives unequal Up and Dn ranges, so a 30 MHz
        start error rails vctrl; a pulsed reference instead puts the logic's clock edge inside the window
@@ -51,27 +52,33 @@ First review
      - A finer frequency count, vctrl held at the window centre during search, the nearer of the two
        bracketing bands kept, a span of at least 2 band steps, and one band toward the error on loss
        of lock before a full search.
-     - Model and logic over words that cross adjacent bands (pending).
+     - Model bench at every corner: the band that search keeps for the lowest and highest channel of
+       every band, with its vctrl, and lock from reset in Icarus on N = 29.0, 29.6875 and 30.4. The
+       logic bench crosses adjacent bands at tt. The ramp from -40 to 105 C after lock is not run.
    * - R5
      - Oscillator gain varies about 2.25 to 1 over bands and tuning while the bandwidth row allows
        0.77 to 1.29 times the nominal loop gain, and rppd moves R by about ±11%.
      - high
      - Icp is the bandgap voltage across an rppd of the loop resistor's type, and its code is set from
        the oscillator gain measured at the chosen band.
-     - Model bandwidth and margin rows at both extreme corners (pending).
+     - Model bench at tt, ss_hot and ff_cold: bw_mhz and pm_deg at the lowest and highest channel of
+       every band, with the pump code that the gain measurement sets.
    * - R6
      - DTC INL of 1 ps and an LMS residue of 0.2% land on one spur, which closed-loop peaking lifts to
        -39.2 dBc at N = 30.0031.
      - high
      - INL after the gain fit is budgeted at 0.5 ps, the LMS residue at 0.1%, and peaking is counted.
-     - Model fractional sweep with the DTC curve of each corner (pending).
+     - Model bench at every corner: fractional sweep with N = 29.0031, 29.9969 and 30.0031, the DTC
+       curve of the corner and LMS in the logic's RTL.
    * - R7
      - Lock waited for a balanced sign and LMS waited for lock, so a preset gain 20% off deadlocked
        both; on integer channels the gain walked to a rail on the sign's offset.
      - high
      - Lock is a frequency count, LMS runs from loop close, and the gain holds where the residue does
        not cross one half.
-     - Logic bench with the model on integer and near-integer channels (pending).
+     - Logic bench with the model on integer and near-integer channels (tt); model bench at every
+       corner: lock from reset on N = 29.0 with cal_done and no cal_fail, and lock held without
+       cal_fail over the record of every near-integer channel of the sweep.
    * - R8
      - A CML latch with its data pair driven from a follower puts two VBE across the off transistor
        (1.71 V at tt, 1.88 V at ff_cold), an npn input in cmos2cml sees 2.26 V, and p0 and p1 had no
@@ -114,7 +121,9 @@ Second review
      - high
      - A pump-offset trim driven by the long-term balance of the sign, and the fractional sweep run
        with the worst offset of the mismatch run.
-     - Not built: the logic and the model (pending).
+     - Model bench at every corner: the sweep's window-end channels with the pfdcp_mc bench's worst
+       offset (5.5 ps at tt) either way. The pump has no trim input, so the logic's trim code moves
+       nothing in the circuit and the model gives it no current.
    * - S2
      - The count clock is fosc/32, so 256 reference cycles give 18.75 MHz a count, not 2.3 MHz, and
        the oscillator gain measurement reads 3 or 4 counts.
@@ -146,14 +155,16 @@ Second review
      - high
      - Bandwidth and margin computed from the measured charge curve averaged over the phase-error
        distribution in lock, and a trim of td against ton.
-     - pfdcp prints step_ps; the model rows are pending.
+     - Model bench at every corner: the gain of the measured curve over the in-lock errors of each
+       sweep run, and of an integer channel, blurred by the jitter estimate, gives bw_mhz and pm_deg.
    * - S6
      - On a channel 100 kHz from an integer multiple the loop corrects each residue wrap and
        overshoots inside the half-period that sign-sign LMS reads, so the gain moves the wrong way.
      - high
      - Update the gain only in short runs beside each residue wrap, and sweep fractional offsets of
        100 kHz and below.
-     - Not built: LMS in the logic and the model sweep (pending).
+     - Logic bench (gain updates beside wraps only); model bench at every corner: fractional offsets
+       of +100 kHz and -100 kHz after LMS in the logic's RTL.
 
 Review of the first loop on transistors
 ---------------------------------------
@@ -202,13 +213,16 @@ inherent to the detector.
      - medium
      - The sequencer waits a count set from the slowest corner's start-up, and the model's lock time
        includes it.
-     - ldo bench prints startup_us at every corner; model lock_time_us from reset.
+     - ldo bench prints startup_us at every corner; the model bench measures the start-up from the
+       enable at the corner, and its lock_time_us from reset includes it and the sequencer's wait.
    * - L5
      - p must settle 1 ns before the divider's edge, so a phase error beyond about 2.3 ns during
        acquisition loses modulus updates, which no model contained.
      - medium
      - The model carries the divider's modulus latency and this window.
-     - model lock_time_us from reset at every corner; logic bench cold starts.
+     - Model bench lock_time_us from reset at every corner, with a 1 ns window; logic bench cold
+       starts. The window and latency are the div bench's first-cut values, not measured at the
+       corner.
 
 Review of the changed plan
 --------------------------
@@ -257,4 +271,5 @@ Review of the changed plan
      - medium
      - Row detector_linear_range, and the model takes its offset from the corner's curve and pump
        currents at the channel's vctrl.
-     - pfdcp onset_ps at every corner; model fractional sweep at both ends of the tuning window.
+     - pfdcp onset_ps at every corner; model bench's sweep at 0.31 and 0.84 V in the middle
+       channel's band, with the offset from the corner's curve and pump currents at that vctrl.

@@ -138,18 +138,29 @@ class Blocks:
         return cls(**record)
 
     def frequency(self, band, vctrl):
-        return float(np.polyval(self._fits[band], vctrl))
+        """Frequency on the fitted curve; beyond the measured vctrl range it holds the end value.
+
+        A cubic fit run far past its points can give any frequency, and a loop that has lost lock
+        drives vctrl there, so the curve is held flat outside the table, as a varactor saturates.
+        """
+        low, high = self.vco_vctrl[0], self.vco_vctrl[-1]
+        return float(np.polyval(self._fits[band], min(max(vctrl, low), high)))
 
     def kvco(self, band, vctrl):
-        """Oscillator gain in Hz/V."""
+        """Oscillator gain in Hz/V, zero beyond the measured vctrl range."""
+        if not self.vco_vctrl[0] <= vctrl <= self.vco_vctrl[-1]:
+            return 0.0
         return float(np.polyval(self._slopes[band], vctrl))
 
     def vctrl_for(self, band, hz):
         """The vctrl at which a band runs at hz, by Newton's method on the fitted curve."""
         vctrl = self.hold_mid_v
         for _ in range(30):
-            step = (self.frequency(band, vctrl) - hz) / self.kvco(band, vctrl)
-            vctrl -= step
+            slope = self.kvco(band, vctrl)
+            if slope <= 0:
+                break
+            step = (self.frequency(band, vctrl) - hz) / slope
+            vctrl = min(max(vctrl - step, self.vco_vctrl[0]), self.vco_vctrl[-1])
             if abs(step) < 1e-9:
                 return vctrl
         raise ValueError(f"band {band} does not reach {hz / 1e9:.4f} GHz")

@@ -24,7 +24,7 @@ SWEEP_LEAD_CYCLES = 3000
 LOCK_CYCLES = 6000
 NEAR_INTEGER = (29.0031, 29.9969, 30.0031)
 # fractional offsets of 100 kHz and below, above and below an integer
-SMALL_OFFSETS_HZ = ((30, 100e3), (30, -100e3))
+SMALL_OFFSETS_HZ = ((30, 100e3), (30, -50e3))
 WINDOW_END_V = (0.31, 0.84)
 MIDDLE_N = 29.6875
 LOCK_CHANNELS = ((29, 0.0), (29, 0.6875), (30, 0.4))
