@@ -194,11 +194,37 @@ tt, ss_hot and ff_cold is given unless a corner is named.
      - at most 90 mW
      - 59.0 mW (56.6 mW simulated, 2.4 mW logic budget)
      - loop bench at tt, schematic
-   * - model rows, model_agreement, logic and flow rows
+   * - reference_spur
+     - at most -42 dBc
+     - -106.3 dBc (ff_cold)
+     - model bench, schematic blocks
+   * - jitter
+     - at most 1.5 ps rms
+     - 0.531 ps (ss_hot), an estimate from .noise and the oscillator's sensitivity
+     - model bench, schematic blocks
+   * - fractional_spur
+     - at most -40 dBc
+     - -17.3 dBc (ss_hot), unmet: the detector's step at zero holds a limit cycle
+     - model bench with the RTL, schematic blocks
+   * - lock_time
+     - at most 30 us
+     - 28.77 us (ss_hot)
+     - model bench with the RTL, schematic blocks
+   * - loop_bandwidth
+     - 0.8 to 1.25 MHz
+     - 8.58 to 18.02 MHz, unmet for the same reason
+     - model bench, schematic blocks
+   * - phase_margin
+     - at least 50 deg
+     - -7.8 deg (ss_hot), unmet for the same reason
+     - model bench, schematic blocks
+   * - model_agreement, logic and flow rows
      -
-     - not built
+     - not in this run
      -
 
 .. image:: lock_tt.png
 
 .. image:: tuning.png
+
+.. image:: noise_tt.png

@@ -274,3 +274,11 @@ Loop model
        vctrl apart, so no band put it near 0.30 or 0.85 V.
      - The window-end channels are the middle channel's band at 0.31 and 0.84 V, with their own
        fractional words.
+   * - The co-simulation of the sweep's low window-end channel at ss_hot ran for minutes on one
+       reference period.
+     - During acquisition from the hold level the loop drove vctrl to -0.9 V, where the cubic fit
+       of the tuning curve gave an oscillator far above its range, with millions of divider edges in
+       a period. The model has no pump compliance, so vctrl can leave the rails while out of lock.
+     - The tuning curve is held flat beyond its measured vctrl range (0.25 to 0.9 V), with zero
+       gain there. The channel then locks at 0.31 V. vctrl still passes the rails during acquisition,
+       which the circuit cannot do, so acquisition in the model is only an estimate there.

@@ -44,7 +44,8 @@ sweep, and `make signoff` runs the whole sign-off.
 ## Results
 
 Figures from the sign-off run of this revision (`signoff run signoff/polfrac.toml` in a clean clone,
-2026-12-22), all on schematics with estimated wire loads; no block is drawn yet. The output buffer's
+2026-12-22), all on schematics with estimated wire loads; no block is drawn yet. The model rows come
+from `signoff sim signoff/polfrac.toml model` at each corner. The output buffer's
 rows come from `signoff sim signoff/polfrac.toml outbuf` at each corner, after its bench was moved onto
 the regulator. Worst is the worst of tt, ss_hot and ff_cold unless a corner is named.
 
@@ -69,7 +70,13 @@ the regulator. Worst is the worst of tt, ss_hot and ff_cold unless a corner is n
 | lock_tt | at most 25 ps | 81.1 ps, unmet | loop bench at tt, schematic, 400 ns run |
 | lock | at most 25 ps | 81.1 ps at tt; ss_hot and ff_cold gave no figure | loop bench, schematic |
 | power | at most 90 mW | 59.0 mW (56.6 mW simulated, 2.4 mW logic budget) | loop bench at tt, schematic |
-| model rows, model_agreement, logic and flow rows | | not built | |
+| reference_spur | at most -42 dBc | -106.3 dBc (ff_cold) | model bench, schematic blocks |
+| jitter | at most 1.5 ps rms | 0.531 ps (ss_hot), an estimate | model bench, schematic blocks |
+| fractional_spur | at most -40 dBc | -17.3 dBc (ss_hot), unmet | model bench, schematic blocks |
+| lock_time | at most 30 us | 28.77 us (ss_hot) | model bench with the RTL, schematic blocks |
+| loop_bandwidth | 0.8 to 1.25 MHz | 8.58 to 18.02 MHz, unmet | model bench, schematic blocks |
+| phase_margin | at least 50 deg | -7.8 deg (ss_hot), unmet | model bench, schematic blocks |
+| model_agreement, logic and flow rows | | not in this run | |
 
 Other figures of the same run: DTC LSB 0.46 ps and INL 0.42 ps peak to peak at tt (0.68 ps at ss_hot);
 the detector's charge step at zero phase, 232 ps of equivalent phase at tt (182 to 319 ps over the
@@ -97,3 +104,37 @@ from a 10 ns power-up run of the chain alone; the regulator's slow nodes come fr
 at full load. A 16 ns run then places the reference 150 ps ahead of the divider at the detector, and
 the lock run follows. The logic's power is not simulated: `power_mw` adds the 2.4 mW of the logic's
 budget to the simulated power of both rails, until the flow gives a figure.
+
+## Notes on the model bench
+
+The model bench (`python3 -m polfrac.model_bench`, bench `model`) measures every block at the corner
+through the sign-off netlist: the loop filter, the pump's DC currents, about 50 points of the charge
+curve, 19 DTC codes including each bit, 16 oscillator points fitted to all bands, and the regulator's
+start-up from its enable. It then prints its rows as below.
+
+| figure | run |
+|---|---|
+| jitter_ps | the noise estimate at N = 29.6875 (pump, resistor, reference path and DTC from .noise, the oscillator from its impulse sensitivity), through the closed loop with the pump code that the logic sets; an estimate, not noise seen in a run |
+| lock_time_us | the RTL in Icarus around the model from reset on N = 29.0, 29.6875 and 30.4, regulator start-up, band search and gain measurement included; the worst |
+| frac_spur_dbc | nine channels in the same Icarus session: N = 29.0031, 29.9969 and 30.0031, offsets of +100 kHz and -50 kHz from N = 30, and the middle channel's band forced to 0.31 and 0.84 V with the mismatch run's worst offset (5.5 ps, pfdcp_mc at tt) either way; after 3000 periods of calibration, lock and LMS in the RTL, the largest tone at the accumulator's offsets in the output phase over 4096 to 16384 periods |
+| bw_mhz, pm_deg | the lowest and highest channel of every band, with the band and pump code that the logic chooses; the curve's gain over the in-lock errors of each sweep run and of an integer channel, blurred by the jitter estimate; the lowest and highest bandwidth are both printed |
+| ref_spur_dbc | the charge curve's 150 MHz component at the lock point of the same channels, with the mismatch offset either way and the currents' change with vctrl, through the filter and the oscillator gain |
+
+The sweep's runs start with the regulator settled, since the spur does not depend on it. The model
+takes band search's choice as the band nearest the channel at the window centre and the pump code by
+the gain measurement's rule. On the three cold-start channels at each corner the bands agree with
+the RTL's; the pump codes agree in eight of nine, and at N = 30.4 at ss_hot the RTL set 5 where the
+rule gives 4. The pump has
+no trim input, so the logic's offset trim moves nothing and the model gives it no current.
+
+CPU seconds of one core a corner (the bench's own count, ngspice and Icarus included):
+
+| corner | blocks | noise | logic | total |
+|---|---|---|---|---|
+| tt | 131 | 83 | 66 | 280 |
+| ss_hot | 131 | 79 | 56 | 267 |
+| ff_cold | 133 | 76 | 58 | 267 |
+
+`make noise` runs the bench at tt and copies its plot of phase noise by source.
+
+![phase noise by source at tt, model estimate](doc/noise_tt.png)
