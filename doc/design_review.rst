@@ -273,3 +273,80 @@ Review of the changed plan
        currents at the channel's vctrl.
      - pfdcp onset_ps at every corner; model bench's sweep at 0.31 and 0.84 V in the middle
        channel's band, with the offset from the corner's curve and pump currents at that vctrl.
+
+Runs of the model bench
+-----------------------
+
+``signoff sim signoff/polfrac.toml model --corner CORNER`` at each corner, on schematics with
+estimated wire loads; the blocks are measured at the corner and the figures come from the model with
+the logic's RTL in Icarus. The detector is the first cut's, whose charge curve steps near zero phase
+(finding L2), and that step sets the fractional spur, bandwidth and margin below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - run (finding)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - lock from reset on N = 29.0, 29.6875 and 30.4, worst (R4, R7, L4, L5)
+     - 26.99 us
+     - 28.77 us
+     - 26.99 us
+   * - regulator start-up from enable, in that lock time (L4)
+     - 4.6 us
+     - 5.9 us
+     - 3.5 us
+   * - vctrl at the lowest and highest channel of every band (R4)
+     - 0.466 to 0.697 V
+     - 0.413 to 0.677 V
+     - 0.519 to 0.722 V
+   * - bandwidth at the ends of every band, over the in-lock errors (R5, S5)
+     - 10.90 to 13.88 MHz
+     - 8.58 to 15.27 MHz
+     - 13.63 to 18.02 MHz
+   * - least phase margin (R5, S5)
+     - -0.5 deg
+     - -7.8 deg
+     - -1.6 deg
+   * - worst fractional spur after LMS (R2, R6, S1, S6, V5)
+     - -23.4 dBc
+     - -17.3 dBc
+     - -29.4 dBc
+   * - worst reference spur, mismatch offset either way
+     - -107.3 dBc
+     - -106.8 dBc
+     - -106.3 dBc
+
+The sweep's largest tones sit at 9 to 15 MHz on every channel, where the bandwidth computed from the
+curve's gain in lock also lands: the loop holds a limit cycle of 2 to 9 ps rms at the detector. With
+the measured curve replaced by one that is linear through zero (``python3 -m polfrac.model_study``
+on the same run's blocks, a model study and not a sign-off figure) the other findings' runs read as
+in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - model study, linear detector
+     - tt
+     - ss_hot
+     - ff_cold
+   * - worst fractional spur after LMS (R2, R6, S1, S6, V5)
+     - -45.9 dBc
+     - -44.6 dBc
+     - -48.0 dBc
+   * - bandwidth at the ends of every band (R5, S5)
+     - 0.88 to 1.03 MHz
+     - 0.91 to 1.12 MHz
+     - 0.89 to 1.07 MHz
+   * - least phase margin (R5, S5)
+     - 57.1 deg
+     - 55.1 deg
+     - 56.6 deg
+
+The study's curve is Icp times the phase error within ±30 ps, with a 60 ps reset step beyond, at the
+corner's measured pump currents, and the in-lock errors are blurred by the jitter estimate at tt
+(0.46 ps). With the mismatch offset the low window-end channel locks at -18.5 ps at tt, inside the
+30 ps linear range that row detector_linear_range asks for.

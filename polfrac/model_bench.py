@@ -333,8 +333,9 @@ def logic_runs(blocks, reference, folder, problems, lock_channels=LOCK_CHANNELS)
     return deviations
 
 
-def loop_figures(blocks, extra, levels, reference, deviations, spread, problems):
-    """Bandwidth, margin and reference spur at the ends of every band; prints bw_mhz, pm_deg and ref_spur_dbc."""
+def loop_figures(blocks, extra, levels, reference, deviations, spread, problems, spurs=True):
+    """Bandwidth, margin and, where spurs, reference spur at the ends of every band; prints bw_mhz, pm_deg and
+    ref_spur_dbc."""
     edges = band_edges(blocks, levels, reference)
     fundamentals = extra.get("charge_fundamental_c")
     low_bw, high_bw, margins, references = {}, {}, {}, {}
@@ -346,15 +347,16 @@ def loop_figures(blocks, extra, levels, reference, deviations, spread, problems)
                 low_bw[name] = min(item[0] for item in found) / 1e6
                 high_bw[name] = max(item[0] for item in found) / 1e6
                 margins[name] = min(item[1] for item in found)
-            if fundamentals is None:
+            if spurs and fundamentals is None:
                 raise BenchError("the charge curve has no fundamental at the reference")
-            references[name] = max(reference_spur(blocks, np.asarray(fundamentals), target, offset)
-                                   for offset in (0.0, MISMATCH_OFFSET_S, -MISMATCH_OFFSET_S))
+            if spurs:
+                references[name] = max(reference_spur(blocks, np.asarray(fundamentals), target, offset)
+                                       for offset in (0.0, MISMATCH_OFFSET_S, -MISMATCH_OFFSET_S))
         except (BenchError, ValueError) as error:
             problems.append(f"{name}: {error}")
         if name in margins:
-            print(f"loop at {name}: {low_bw[name]:.3f} to {high_bw[name]:.3f} MHz, margin {margins[name]:.1f} deg, "
-                  f"reference spur {references.get(name, float('nan')):.1f} dBc")
+            print(f"loop at {name}: {low_bw[name]:.3f} to {high_bw[name]:.3f} MHz, margin {margins[name]:.1f} deg"
+                  + (f", reference spur {references[name]:.1f} dBc" if name in references else ""))
     if spread is None:
         problems.append("bandwidth and margin need the jitter estimate's spread")
     elif edges and len(margins) == len(edges):
@@ -367,7 +369,7 @@ def loop_figures(blocks, extra, levels, reference, deviations, spread, problems)
         name, value = figures.worst(margins, larger=False)
         print(f"least margin at {name}")
         say("pm_deg", value)
-    if edges and len(references) == len(edges):
+    if spurs and edges and len(references) == len(edges):
         name, value = figures.worst(references)
         print(f"reference spur, worst at {name}, with the mismatch run's offset either way")
         say("ref_spur_dbc", value)

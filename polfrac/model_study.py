@@ -44,8 +44,8 @@ def main(arguments):
     levels = bench.hold_levels(blocks)
     reference = cosim.kvco_reference(blocks)
     deviations = bench.logic_runs(blocks, reference, folder, problems, ((29, bench.MIDDLE_N - 29),))
-    extra = {"charge_fundamental_c": np.asarray(blocks.charge_c, complex)}
-    bench.loop_figures(blocks, extra, levels, reference, deviations, SPREAD_S, problems)
+    # the target curve has no measured waveform, so the study gives no reference spur
+    bench.loop_figures(blocks, {}, levels, reference, deviations, SPREAD_S, problems, spurs=False)
     for problem in problems:
         print(f"error: {problem}")
     return 1 if problems else 0
