@@ -77,3 +77,12 @@ def test_bandwidth_of_the_linear_first_cut(blocks):
     # out beyond the linear range the reset step adds gain, and the crossing moves up
     wide, _, more = bench.bandwidth(blocks, target, [-40e-12, 40e-12], 2e-12)
     assert more > 1.5 * gain and wide > 1.2 * unity
+
+
+def test_tuning_curve_is_held_beyond_its_points(blocks):
+    low, high = blocks.vco_vctrl[0], blocks.vco_vctrl[-1]
+    assert blocks.frequency(7, low - 5.0) == blocks.frequency(7, low)
+    assert blocks.frequency(7, high + 5.0) == blocks.frequency(7, high)
+    assert blocks.kvco(7, high + 0.1) == 0.0 and blocks.kvco(7, 0.575) > 0
+    with pytest.raises(ValueError):
+        blocks.vctrl_for(7, blocks.frequency(7, high) + 50e6)
