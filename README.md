@@ -135,6 +135,15 @@ CPU seconds of one core a corner (the bench's own count, ngspice and Icarus incl
 | ss_hot | 131 | 79 | 56 | 267 |
 | ff_cold | 133 | 76 | 58 | 267 |
 
+The circuit fault that moves a model row (`dtc_bit9_capacitors`) draws the eight bit-9 unit
+capacitors at the DTC's first tap 2.3 um long instead of 1.15 um. On a patched copy the DTC steps by
+32.3 ps from code 511 to 512 at tt instead of 1.0 ps, and the model bench at tt gives -24.1 dBc
+(-23.4 dBc without the fault), with the near-integer channels' largest tones moved from the limit
+cycle near 12 MHz to their fractional offsets at -24.1 to -24.5 dBc (-27.1 to -31.0 dBc without it).
+The worst figure hardly moves because the detector's limit cycle already sets it, so the fault is not
+counted as caught until the detector is linear. With the linear curve of the model study the same
+fault DTC curve gives -22.5 dBc against -45.9 dBc at tt.
+
 `make noise` runs the bench at tt and copies its plot of phase noise by source.
 
 ![phase noise by source at tt, model estimate](doc/noise_tt.png)
