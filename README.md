@@ -116,7 +116,7 @@ start-up from its enable. It then prints its rows as below.
 |---|---|
 | jitter_ps | the noise estimate at N = 29.6875 (pump, resistor, reference path and DTC from .noise, the oscillator from its impulse sensitivity), through the closed loop with the pump code that the logic sets; an estimate, not noise seen in a run |
 | lock_time_us | the RTL in Icarus around the model from reset on N = 29.0, 29.6875 and 30.4, regulator start-up, band search and gain measurement included; the worst |
-| frac_spur_dbc | nine channels in the same Icarus session: N = 29.0031, 29.9969 and 30.0031, offsets of +100 kHz and -50 kHz from N = 30, and the middle channel's band forced to 0.31 and 0.84 V with the mismatch run's worst offset (5.5 ps, pfdcp_mc at tt) either way; after 3000 periods of calibration, lock and LMS in the RTL, the largest tone at the accumulator's offsets in the output phase over 4096 to 16384 periods |
+| frac_spur_dbc | nine channels in one Icarus run: N = 29.0031, 29.9969 and 30.0031, offsets of +100 kHz and -50 kHz from N = 30, and the middle channel's band forced to 0.31 and 0.84 V with the mismatch run's worst offset (5.5 ps, pfdcp_mc at tt) either way; after 3000 periods of calibration, lock and LMS in the RTL, the largest tone at the accumulator's offsets in the output phase over 4096 to 16384 periods |
 | bw_mhz, pm_deg | the lowest and highest channel of every band, with the band and pump code that the logic chooses; the curve's gain over the in-lock errors of each sweep run and of an integer channel, blurred by the jitter estimate; the lowest and highest bandwidth are both printed |
 | ref_spur_dbc | the charge curve's 150 MHz component at the lock point of the same channels, with the mismatch offset either way and the currents' change with vctrl, through the filter and the oscillator gain |
 
