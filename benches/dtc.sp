@@ -1,5 +1,4 @@
 dtc range, gain and linearity
-.param vdd=1.2
 .param b9=0 b8=0 b7=0 b6=0 b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
 .option method=trap
 

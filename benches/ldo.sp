@@ -1,5 +1,4 @@
 regulator at full load: rejection, regulation, reference current, dropout and start-up
-.param vdd=1.2 vddh=3.3
 .param iload=17m
 .option method=trap
 * dc and ac from the rail value; the transient ramps the rail from 0 in 1 us

@@ -1,5 +1,4 @@
 regulator rejection of the 3.3 V rail against frequency, at full load
-.param vdd=1.2 vddh=3.3
 .param iload=17m
 .option method=trap
 vh vddh 0 dc {vddh} ac 1

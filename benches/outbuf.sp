@@ -1,5 +1,4 @@
 outbuf at 4.56 GHz into 250 fF a side
-.param vdd=1.2 vddh=3.3
 .param vreg=2.5 freq=4.56g amp=0.45 rforce=1e9
 .option method=trap
 * fed from the regulator, which also carries the oscillator and divider current and the pump reference

@@ -1,5 +1,4 @@
 vco tuning over bands and control voltage
-.param vdd=1.2 vddh=3.3
 .param vreg=2.5 band=0 vc=0.3
 .option method=trap
 
