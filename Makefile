@@ -6,7 +6,7 @@ PYTHON ?= python3
 cells := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(cells:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test signoff clean lock slice ripple plots stress
+.PHONY: all netlist rtl test signoff clean lock slice ripple plots stress dtc_curve crossings
 
 all: netlist rtl
 
@@ -59,9 +59,16 @@ ripple: all
 plots:
 	$(PYTHON) polfrac/tuning.py build/signoff/polfrac/spec doc/tuning.png
 
-# the divider bench's VCE and LV MOS checks, written again from the cells' netlists
+# the divider and oscillator benches' VCE and LV MOS checks, written again from the cells' netlists
 stress: netlist
 	$(PYTHON) polfrac/stress.py benches/div.sp
+	$(PYTHON) polfrac/stress.py benches/vco.sp
 
 clean:
 	rm -rf build
+
+# the DTC's full curve at tt, 54 codes and each bit, recorded in doc
+dtc_curve: netlist
+	signoff sim signoff/polfrac.toml dtc -D dtc_deck=dtc_curve --corner tt --out build/dtc_curve | tee build/dtc_curve.log
+	cp build/dtc_curve/spec/dtc/tt/dtc_curve.csv doc/dtc_curve_tt.csv
+	grep -E '^(range_ps|delay0_ps|lsb_ps|inl_pp_ps|dnl_max_lsb|current_ma|current_max_ma) =' build/dtc_curve/spec/dtc/tt/run.log > doc/dtc_curve_tt.txt

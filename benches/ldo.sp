@@ -3,7 +3,9 @@ regulator at full load: rejection, regulation, reference current, dropout and st
 .option method=trap
 * dc and ac from the rail value; the transient ramps the rail from 0 in 1 us
 vh vddh 0 dc {vddh} ac 1 pwl(0 0 1u {vddh})
-ve en 0 {vdd}
+* enable from the logic at 2 us, once the rail is up, 50 ps edge through 50 ohm
+ve ens 0 dc {vdd} pwl(0 0 2u 0 2.00005u {vdd})
+ren ens en 50
 xdut en iref vreg vddh 0 ldo
 * the pump's input, a diode-connected nmos of 4u/1u, through a current probe
 vi iref irefd 0
@@ -40,8 +42,9 @@ print vreg_noload_v load_reg_mv iq_ma
 alterparam iload=17m
 reset
 tran 5n 20u 0 5n
-meas tran tstart when v(vreg)=0.99*$vfull rise=1
-let startup_us = 1e6*tstart
+* start-up from enable, the interval that the sequencer's regulator wait must cover
+meas tran tstart when v(vreg)=0.99*$vfull rise=1 td=2u
+let startup_us = 1e6*(tstart - 2.000025e-6)
 * overshoot that the hbt blocks would see
 meas tran startup_peak_v max v(vreg)
 print startup_us

@@ -64,11 +64,20 @@ def rewrite(deck, lines):
     deck.write_text(text[:start] + "\n".join(lines) + text[stop:])
 
 
-def generated(root):
+# the block under test in each bench: subcircuit, instance and the nodes it is connected to
+BENCHES = {
+    "div": ("divider", "xdiv", ["inp", "inn", "p1", "p0", "en", "div", "pre", "vreg", "vdd", "0"]),
+    "vco": ("vco", "xvco", ["vctrl", "band3", "band2", "band1", "band0", "outp", "outn", "vreg", "0"]),
+}
+
+
+def generated(root, bench="div"):
+    top, instance, nodes = BENCHES[bench]
     cells = subcircuits([path.read_text() for path in sorted((root / "build" / "netlist").glob("*.spice"))]
                         + [(root / "spice" / "divider.spice").read_text()])
-    return checks(cells, "divider", "xdiv", ["inp", "inn", "p1", "p0", "en", "div", "pre", "vreg", "vdd", "0"])
+    return checks(cells, top, instance, nodes)
 
 
 if __name__ == "__main__":
-    rewrite(Path(sys.argv[1]), generated(Path.cwd()))
+    deck = Path(sys.argv[1])
+    rewrite(deck, generated(Path.cwd(), deck.stem))

@@ -41,3 +41,14 @@ def test_divider_bench_holds_the_generated_checks():
     text = (ROOT / "benches" / "div.sp").read_text()
     start, stop = text.index(stress.BEGIN), text.index(stress.END) + len(stress.END)
     assert text[start:stop].split("\n") == stress.generated(ROOT)
+
+
+def test_oscillator_bench_holds_the_generated_checks():
+    text = (ROOT / "benches" / "vco.sp").read_text()
+    start, stop = text.index(stress.BEGIN), text.index(stress.END) + len(stress.END)
+    assert text[start:stop].split("\n") == stress.generated(ROOT, "vco")
+
+
+def test_unknown_bench_is_refused():
+    with pytest.raises(KeyError):
+        stress.generated(ROOT, "pfdcp")
