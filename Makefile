@@ -72,3 +72,15 @@ dtc_curve: netlist
 	signoff sim signoff/polfrac.toml dtc -D dtc_deck=dtc_curve --corner tt --out build/dtc_curve | tee build/dtc_curve.log
 	cp build/dtc_curve/spec/dtc/tt/dtc_curve.csv doc/dtc_curve_tt.csv
 	grep -E '^(range_ps|delay0_ps|lsb_ps|inl_pp_ps|dnl_max_lsb|current_ma|current_max_ma) =' build/dtc_curve/spec/dtc/tt/run.log > doc/dtc_curve_tt.txt
+
+# each block's shortest bench at corners outside the specification's three; figures in build/crossings
+crossings: netlist
+	@mkdir -p build/crossings
+	@rm -f build/crossings/figures.txt
+	for corner in ss_cold ff_hot_low ss_passive_fast ff_passive_slow; do \
+	    for bench in vco div dtc ldo outbuf; do \
+	        signoff sim signoff/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	            | grep "^$$bench $$corner:" >> build/crossings/figures.txt; \
+	    done; \
+	done
+	cat build/crossings/figures.txt
