@@ -56,10 +56,36 @@ Divider chain
    * - ngspice stopped with a time step too small in the HBT models at p edges.
      - The PWL breakpoints of the p sources.
      - Smooth tanh steps with no breakpoints in the bench.
-   * - LV MOS terminal pairs reach 1.53 V inside the TSPC cells (not fixed).
-     - Gate coupling pushes isolated stack and stage nodes about 0.3 V outside the rails.
-     - Open: extra node capacitance broke the divide-by-7 and divide-by-8 counts. A keeper or a
-       static-latch TSPC is needed. Listed as pending.
+   * - LV MOS terminal pairs reach 1.53 V at tt and 1.61 V at ff_cold inside the TSPC cells.
+     - Gate coupling pushes the isolated stack and stage nodes of the dynamic latches about 0.3 V
+       outside the rails.
+     - First attempt: extra node capacitance, which broke the divide-by-7 and divide-by-8 counts.
+       The cells were then redrawn as static pass-gate latches (next entries).
+   * - Static pass-gate latches: 1.44 V at ff_cold and no divider edge at ss_hot (div bench, one
+       input frequency, 5 GHz).
+     - The clock's inverse lagged the clock by an inverter, so the closing pass gate coupled the
+       whole clock step into the stored node before the feedback gate opened. At ss_hot the modulus
+       reached cell 2 about 90 ps later than with the dynamic cells, outside its window.
+     - modout taken from the latch node through one inverter, which restored the count at ss_hot.
+       The clock pair comes from an inverter and an always-on pass gate of about the same delay, and
+       the pass gates have equal n and p widths, so the coupling cancels: 1.313 V at tt, 1.247 V at
+       ss_hot, 1.376 V at ff_cold (kept).
+   * - 1.376 V at ff_cold remains (divider_mos_stress, pending).
+     - At ff_cold (1.26 V) the rating leaves 60 mV. Lightly loaded inverters driven by 25 ps
+       edges (feedback inverters, the clock inverse, cell 4's unloaded out) bump 80 to 110 mV
+       outside the rails through their gate-drain overlap; gear integration and a 0.5 ps step give
+       the same figures.
+     - Third attempt: latches whose weak keeper drives the stored node, matched clock pairs in the
+       prescaler and on modin: 1.352 V at ff_cold, and the first divider edge came early enough for
+       the VCE window to catch the bias settling (1.47 V at tt). Fourth attempt: a local rail in each
+       cell through an rppd with a bleed and a MIM decoupling capacitor: 1.312 V at ff_cold (every
+       cell pair within 1.31 V), but at ss_hot the rail's 3 to 9% drop delays cell 4's modout by about
+       160 ps and the chain miscounts at 5 GHz. Not fixed.
+   * - Corner supplies were never applied in the block benches.
+     - Each deck set .param vdd=1.2 vddh=3.3 after the corner's header, and the later value won, so
+       ss_hot and ff_cold ran at 1.2 V and 3.3 V.
+     - The decks take vdd and vddh from the corner (vco, div, dtc, ldo, ldo_ripple, outbuf). The
+       pfdcp decks still set them.
 
 Detector, pump and pulse shaper
 -------------------------------
@@ -156,6 +182,12 @@ Regulator and output buffer
    * - Start-up of 14 us.
      - A 60 pF integrator settled slowly.
      - A 15 pF integrator, with a 250 uA minimum load that keeps the loop stable at no load.
+   * - Start-up from enable of 5.51 us at ss_hot (4.36 us at tt, 3.44 us at ff_cold), against the
+       2 us of the lock-time budget.
+     - The 15 pF reference filter on the 61 kOhm reference resistor settles with a 0.92 us time
+       constant.
+     - Halving the filter to 7.4 pF gave 4.30 us at ss_hot but only 29.9 dB of rejection there, so the
+       filter stays; the sequencer's 8 us wait covers the slowest corner.
 
 Closed loop
 -----------
