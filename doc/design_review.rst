@@ -258,3 +258,37 @@ Review of the changed plan
      - Row detector_linear_range, and the model takes its offset from the corner's curve and pump
        currents at the channel's vctrl.
      - pfdcp onset_ps at every corner; model fractional sweep at both ends of the tuning window.
+
+Covering runs of the block benches
+----------------------------------
+
+Runs of ``signoff sim signoff/polfrac.toml BENCH --corner X`` at tt, ss_hot and ff_cold on the
+schematics of this revision, with each corner's vdd and vddh applied (earlier decks overrode them
+with 1.2 V and 3.3 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 70
+
+   * - id
+     - run
+     - result
+   * - L3
+     - div bench, 5.0, 6.0 and 6.5 GHz, p0 and p1 toggling; vco bench, bands 0 and 15 at vctrl 0.30
+       and 0.85 V with vreg at +3%
+     - Static pass-gate divider cells: lv_vmax_v 1.313 V (tt), 1.247 V (ss_hot), 1.376 V (ff_cold),
+       so divider_mos_stress is still missed at ff_cold (pending). Oscillator: lv_vmax_v 1.208 V,
+       1.149 V and 1.268 V, the largest being a bank switch's gate at vdd; vco_mos_stress met.
+   * - L4
+     - ldo bench, start-up from enable at 2 us with the rail already up
+     - startup_us 4.36 (tt), 5.51 (ss_hot), 3.44 (ff_cold), within the sequencer's 8 us wait at the
+       slowest corner; psrr_db 39.2, 31.1 and 42.7 dB.
+   * - R8
+     - div bench at every corner with vreg at +3%: VCE of every npn13G2 in cells 1 and 2 and the
+       converters, every LV MOS terminal pair, while p0 and p1 toggle
+     - vce_max_v 1.390 V (tt), 1.295 V (ss_hot), 1.377 V (ff_cold); LV pairs as in L3. Outside the
+       three corners, ss at -40 C gives 1.464 V (see Crossed corners).
+   * - R9
+     - vco bench at every corner, all 15 adjacent band pairs
+     - overlap_pct 51.4% (tt), 45.9% (ss_hot), 56.3% (ff_cold); fmin 4.088, 3.916, 4.283 GHz; fmax
+       4.842, 4.644, 5.057 GHz.

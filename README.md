@@ -39,7 +39,8 @@ means that every failing item stands in `signoff/pending`.
 
 Other targets: `make netlist` and `make rtl` build the netlists and the logic, `make slice` times a
 50 ns slice of the whole transistor deck at tt and ss_hot, `make ripple` runs the regulator's ripple
-sweep, and `make signoff` runs the whole sign-off.
+sweep, `make dtc_curve` records the DTC's 54-code curve at tt in `doc/dtc_curve_tt.csv`, `make crossings`
+runs the block benches at crossed corners (Crossed corners, in the documents), and `make signoff` runs the whole sign-off.
 
 ## Results
 
@@ -54,14 +55,16 @@ the regulator. Worst is the worst of tt, ss_hot and ff_cold unless a corner is n
 | vco_high_edge | at least 4.56 GHz | 4.644 GHz (ss_hot) | vco bench, schematic |
 | vco_band_overlap | at least 25% | 45.9% (ss_hot) | vco bench, schematic |
 | vco_hbt_vce | at most 1.4 V | 0.936 V (ff_cold) | vco bench, schematic |
+| vco_mos_stress | at most 1.32 V | 1.268 V (ff_cold) | vco bench, schematic |
 | divider_max_input | at least 5.0 GHz | 6.0 GHz (ss_hot) | div bench, schematic |
-| divider_hbt_vce | at most 1.4 V | 1.376 V (ff_cold) | div bench, schematic |
+| divider_hbt_vce | at most 1.4 V | 1.390 V (tt) | div bench, schematic |
+| divider_mos_stress | at most 1.32 V | 1.376 V (ff_cold), unmet; 1.313 V at tt | div bench, schematic |
 | output_swing | at least 800 mVppd | 943 mVppd (ss_hot) | outbuf bench, schematic |
 | output_rise | at most 45 ps | 39.6 ps (ss_hot) | outbuf bench, schematic |
 | output_duty | 47 to 53% | 50.0% | outbuf bench, schematic |
 | output_hbt_vce | at most 1.4 V | 1.248 V (ff_cold) | outbuf bench, schematic |
 | regulator_psrr | at least 30 dB | 31.1 dB (ss_hot) | ldo bench, schematic |
-| dtc_range | at least 276 ps | 296.4 ps (ff_cold) | dtc bench, schematic |
+| dtc_range | at least 276 ps | 296.2 ps (ff_cold) | dtc bench, schematic |
 | detector_dead_zone | at most 1 ps | 0 ps | pfdcp bench, schematic |
 | detector_tail_margin | at least 50 mV | 387 mV (ss_hot) | pfdcp bench, schematic |
 | detector_overlap | at most 0.25 | 0.178 (ss_hot) | pfdcp bench, schematic |
@@ -74,8 +77,8 @@ the regulator. Worst is the worst of tt, ss_hot and ff_cold unless a corner is n
 Other figures of the same run: DTC LSB 0.46 ps and INL 0.42 ps peak to peak at tt (0.68 ps at ss_hot);
 the detector's charge step at zero phase, 232 ps of equivalent phase at tt (182 to 319 ps over the
 corners); the error sign followed 12 of 12 steps of ±0.5, ±2 and ±20 ps at every corner; no point of
-the full-period sweep had the wrong sign; the divider's LV MOS terminals reach 1.53 V at tt and 1.61 V
-at ff_cold against the 1.32 V rating. The lock run at tt started 210 ps from lock, used band 7,
+the full-period sweep had the wrong sign; the divider's LV MOS terminals reach 1.376 V at ff_cold
+against the 1.32 V rating (1.313 V at tt). The lock run at tt started 210 ps from lock, used band 7,
 vctrl 0.613 V, a measured oscillator gain of 162.5 MHz/V and a DTC gain of 491, and its transient took
 1766 s of one core for 400 ns, about 29 s a reference cycle. A settling run of 2 to 4 us would take 2.4 to
 4.8 hours at tt, so the full settling needs the behavioural run with ten transistor cycles that the
@@ -87,6 +90,23 @@ The two plots are written by `make lock` and `make plots` from the runs named ab
 ![lock transient at tt](doc/lock_tt.png)
 
 ![tuning curves](doc/tuning.png)
+
+## Block bench run times
+
+The rows of the oscillator, divider, DTC, regulator and output buffer above come from
+`signoff sim signoff/polfrac.toml BENCH --corner X`, one at a time, with each corner's vdd and vddh
+applied. CPU seconds of one core:
+
+| bench | tt | ss_hot | ff_cold | bound |
+|---|---|---|---|---|
+| vco | 19.1 | 19.4 | 20.3 | 240 |
+| div | 198.9 | 155.2 | 226.0 | 240 |
+| dtc | 6.9 | 6.9 | 6.5 | 120 |
+| ldo | 2.9 | 3.1 | 3.5 | 60 |
+| ldo_ripple | 1.1 | 1.1 | 1.2 | 60 |
+| outbuf | 4.4 | 4.6 | 5.0 | 60 |
+
+`make dtc_curve` (54 codes and each bit, one transient a code) took 90 s at tt.
 
 ## Notes on the closed-loop bench
 
