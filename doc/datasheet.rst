@@ -7,7 +7,7 @@ Design
 polfrac is a type-II charge-pump fractional-N synthesiser for IHP SG13G2. An LC oscillator of
 cross-coupled npn13G2 transistors covers 4.08 to 4.84 GHz at tt in 16 bands of a binary cap_cmim
 bank, tuned within a band by MOS varactors on vctrl. The oscillator drives a two-stage CML output
-buffer and a divider chain of four 2/3 cells (two HBT CML cells, then two TSPC cells), which counts
+buffer and a divider chain of four 2/3 cells (two HBT CML cells, then two static CMOS cells), which counts
 29, 30 or 31. A first-order accumulator, clocked by the 150 MHz reference, sets the modulus and
 a 10-bit DTC code each reference cycle. The DTC is an inverter chain with switched MIM loads; it delays
 the divider's edge by the accumulator's residue times a preset gain.
@@ -108,7 +108,9 @@ Results
 -------
 
 Figures from the sign-off run of this revision, on schematics with estimated wire loads; the output
-buffer's rows from its bench run at each corner after it was moved onto the regulator. The worst of
+buffer's rows from its bench run at each corner after it was moved onto the regulator. The rows of
+the oscillator, divider, DTC, regulator and output buffer come from their benches run one corner at a
+time with each corner's supplies applied. The worst of
 tt, ss_hot and ff_cold is given unless a corner is named.
 
 .. list-table::
@@ -134,13 +136,21 @@ tt, ss_hot and ff_cold is given unless a corner is named.
      - at most 1.4 V
      - 0.936 V (ff_cold)
      - vco bench, schematic
+   * - vco_mos_stress
+     - at most 1.32 V
+     - 1.268 V (ff_cold)
+     - vco bench, schematic
    * - divider_max_input
      - at least 5.0 GHz
      - 6.0 GHz (ss_hot)
      - div bench, schematic
    * - divider_hbt_vce
      - at most 1.4 V
-     - 1.376 V (ff_cold)
+     - 1.390 V (tt)
+     - div bench, schematic
+   * - divider_mos_stress
+     - at most 1.32 V
+     - 1.376 V (ff_cold), unmet; 1.313 V at tt
      - div bench, schematic
    * - output_swing
      - at least 800 mVppd
@@ -164,7 +174,7 @@ tt, ss_hot and ff_cold is given unless a corner is named.
      - ldo bench, schematic
    * - dtc_range
      - at least 276 ps
-     - 296.4 ps (ff_cold)
+     - 296.2 ps (ff_cold)
      - dtc bench, schematic
    * - detector_dead_zone
      - at most 1 ps

@@ -15,7 +15,7 @@ xc1 ckp ckn m1p m1n p0p p0n o1p o1n divp divn vreg vss div23_cml
 xc2 o1p o1n m2p m2n p1p p1n o2p o2n m1p m1n vreg vss div23_cml
 * cell 2 to cell 3 and the prescaler
 xk2 o2p o2n c3 vreg vdd vss cml2cmos
-* cells 3 and 4, tspc from vdd, p2 and p3 held high
+* cells 3 and 4, static cmos from vdd, p2 and p3 held high
 xc3 c3 m4 vdd o3 m3 vdd vss div23_tspc
 xc4 o3 vdd vdd o4 m4 vdd vss div23_tspc
 * cell 3 mod-out, p1 and p0 into cml
