@@ -79,8 +79,9 @@ crossings: netlist
 	@rm -f build/crossings/figures.txt
 	for corner in ss_cold ff_hot_low ss_passive_fast ff_passive_slow; do \
 	    for bench in vco div dtc ldo outbuf; do \
-	        signoff sim signoff/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
-	            | grep "^$$bench $$corner:" >> build/crossings/figures.txt; \
+	        signoff sim signoff/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner > /dev/null; \
+	        grep -E '^[a-z][a-z0-9_]* += ' build/crossings/$$bench.$$corner/spec/$$bench/$$corner/run.log \
+	            | sed "s/^/$$bench $$corner /" >> build/crossings/figures.txt; \
 	    done; \
 	done
 	cat build/crossings/figures.txt

@@ -1,0 +1,155 @@
+Crossed corners
+===============
+
+The blocks' benches are also run at four corners outside the specification's three, which cross
+process, temperature, supply and passives. These runs judge no row; their figures are compared here with
+the rows' limits. They are schematic simulations with estimated wire loads.
+
+Command::
+
+    make crossings
+
+It runs ``signoff sim signoff/crossings.toml BENCH --corner X`` for vco, div, dtc, ldo and outbuf at
+each corner and collects the printed figures in ``build/crossings/figures.txt``. The whole takes about
+16 minutes of one core, most of it in the divider bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - temperature
+     - vdd, vddh
+     - rppd, cap_cmim
+     - npn13G2
+   * - ss_cold
+     - ss
+     - -40 C
+     - 1.2 V, 3.3 V
+     - typical
+     - wcs
+   * - ff_hot_low
+     - ff
+     - 105 C
+     - 1.14 V, 3.135 V
+     - typical
+     - bcs
+   * - ss_passive_fast
+     - ss
+     - 27 C
+     - 1.2 V, 3.3 V
+     - bcs
+     - wcs
+   * - ff_passive_slow
+     - ff
+     - 27 C
+     - 1.2 V, 3.3 V
+     - wcs
+     - bcs
+
+Results of the run of this revision (figures that miss a row's limit in bold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ss_cold
+     - ff_hot_low
+     - ss_passive_fast
+     - ff_passive_slow
+   * - vco fmin_ghz
+     - at most 4.35
+     - 4.097
+     - 4.083
+     - 4.290
+     - 3.913
+   * - vco fmax_ghz
+     - at least 4.56
+     - 4.850
+     - 4.824
+     - 5.047
+     - 4.652
+   * - vco overlap_pct
+     - at least 25
+     - 48.9
+     - 50.4
+     - 50.0
+     - 50.9
+   * - vco vce_max_v
+     - at most 1.4
+     - 0.939
+     - 0.803
+     - 0.943
+     - 0.856
+   * - vco lv_vmax_v
+     - at most 1.32
+     - 1.208
+     - 1.150
+     - 1.210
+     - 1.207
+   * - div fmax_ghz
+     - at least 5.0
+     - 6.5
+     - 6.5
+     - 6.0
+     - 6.5
+   * - div vce_max_v
+     - at most 1.4
+     - **1.464**
+     - 1.291
+     - 1.345
+     - **1.401**
+   * - div lv_vmax_v
+     - at most 1.32
+     - **1.349**
+     - 1.234
+     - **1.329**
+     - 1.306
+   * - dtc range_ps
+     - at least 276
+     - 572.9
+     - 421.1
+     - 531.0
+     - 412.4
+   * - ldo psrr_db
+     - at least 30
+     - 40.9
+     - 33.6
+     - 37.8
+     - 40.3
+   * - ldo startup_us
+     - within the 8 us wait
+     - 4.32
+     - 4.48
+     - 3.57
+     - 5.23
+   * - outbuf swing_mvppd
+     - at least 800
+     - 942
+     - 957
+     - 966
+     - 939
+   * - outbuf rise_ps
+     - at most 45
+     - 37.2
+     - 34.5
+     - 33.4
+     - 38.5
+   * - outbuf duty_pct
+     - 47 to 53
+     - 50.0
+     - 50.0
+     - 50.0
+     - 50.0
+   * - outbuf vce_max_v
+     - at most 1.4
+     - 1.279
+     - 1.141
+     - 1.234
+     - 1.183
+
+The divider misses at three crossings. Its VCE peaks in the clock followers of cell 1 (1.39 V at
+5 GHz at ss_cold, 1.46 V over the bench's sweep to 6.5 GHz), and its LV stress is that of the static
+CMOS cells (Design failures, Divider chain). Both stand in the pending list as crossings_divider. The
+modulus latency is 1 at every crossing.
