@@ -149,7 +149,7 @@ Results of the run of this revision (figures that miss a row's limit in bold):
      - 1.234
      - 1.183
 
-The divider misses at three crossings. Its VCE peaks in the clock followers of cell 1 (1.39 V at
-5 GHz at ss_cold, 1.46 V over the bench's sweep to 6.5 GHz), and its LV stress is that of the static
-CMOS cells (Design failures, Divider chain). Both stand in the pending list as crossings_divider. The
+The divider misses at three crossings. At ss_cold its VCE at 5 GHz alone is 1.39 V, largest in the
+clock followers of cell 1; the 1.46 V comes from the bench's sweep up to 6.5 GHz. Its LV stress is that
+of the static CMOS cells (Design failures, Divider chain). Both stand in the pending list as crossings_divider. The
 modulus latency is 1 at every crossing.
