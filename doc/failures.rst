@@ -144,6 +144,11 @@ DTC
    * - Fractional bits 5 to 9% light.
      - They sat on the weak last tap.
      - Moved to tap 5, with the series MIMs sized by simulation.
+   * - The code-stepping range bench read 665 ps at ss_hot against 752 ps from the 54-code curve.
+     - The code changed 1.05 ns after the input's falling edge, before the full-scale output edge,
+       which comes 1.49 ns after it at ss_hot.
+     - 4 ns cycles with the change 2.2 ns after the falling edge (752.1 ps at ss_hot, 471.0 ps at tt,
+       as the curve), and no figure when the edge comes later.
 
 Regulator and output buffer
 ---------------------------
