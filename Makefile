@@ -6,7 +6,7 @@ PYTHON ?= python3
 cells := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(cells:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test signoff clean lock slice ripple plots stress noise
+.PHONY: all netlist rtl test signoff clean lock slice ripple plots stress noise dtc_curve crossings
 
 all: netlist rtl
 
@@ -64,9 +64,29 @@ noise: all
 plots:
 	$(PYTHON) polfrac/tuning.py build/signoff/polfrac/spec doc/tuning.png
 
-# the divider bench's VCE and LV MOS checks, written again from the cells' netlists
+# the divider and oscillator benches' VCE and LV MOS checks, written again from the cells' netlists
 stress: netlist
 	$(PYTHON) polfrac/stress.py benches/div.sp
+	$(PYTHON) polfrac/stress.py benches/vco.sp
 
 clean:
 	rm -rf build
+
+# the DTC's full curve at tt, 54 codes and each bit, recorded in doc
+dtc_curve: netlist
+	signoff sim signoff/polfrac.toml dtc -D dtc_deck=dtc_curve --corner tt --out build/dtc_curve | tee build/dtc_curve.log
+	cp build/dtc_curve/spec/dtc/tt/dtc_curve.csv doc/dtc_curve_tt.csv
+	grep -E '^(range_ps|delay0_ps|lsb_ps|inl_pp_ps|dnl_max_lsb|current_ma|current_max_ma) =' build/dtc_curve/spec/dtc/tt/run.log > doc/dtc_curve_tt.txt
+
+# each block's shortest bench at corners outside the specification's three; figures in build/crossings
+crossings: netlist
+	@mkdir -p build/crossings
+	@rm -f build/crossings/figures.txt
+	for corner in ss_cold ff_hot_low ss_passive_fast ff_passive_slow; do \
+	    for bench in vco div dtc ldo outbuf; do \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner > /dev/null; \
+	        grep -E '^[a-z][a-z0-9_]* += ' build/crossings/$$bench.$$corner/spec/$$bench/$$corner/run.log \
+	            | sed "s/^/$$bench $$corner /" >> build/crossings/figures.txt; \
+	    done; \
+	done
+	cat build/crossings/figures.txt
