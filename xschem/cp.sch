@@ -344,10 +344,10 @@ C {lab_pin.sym} 540 2000 0 0 {name=l248 lab=vss}
 T {dn output switch, on while bd is high} 560 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 2000 0 0 {name=ND l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1970 0 0 {name=l249 lab=dump}
-C {lab_pin.sym} 820 2000 0 0 {name=l250 lab=ad}
+C {lab_pin.sym} 820 2000 0 0 {name=l250 lab=cd}
 C {lab_pin.sym} 860 2030 0 0 {name=l251 lab=sd}
 C {lab_pin.sym} 860 2000 0 0 {name=l252 lab=vss}
-T {dn dump switch} 880 1940 0 0 0.2 0.2 {}
+T {dn dump switch, one stage after the output switch as on the up side} 880 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2000 0 0 {name=AN0 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1970 0 0 {name=l253 lab=tn}
 C {lab_pin.sym} 1140 2000 0 0 {name=l254 lab=iref}
@@ -540,3 +540,14 @@ C {lab_pin.sym} 1500 3230 0 0 {name=l391 lab=dump}
 C {lab_pin.sym} 1460 3200 0 0 {name=l392 lab=holdb}
 C {lab_pin.sym} 1500 3170 0 0 {name=l393 lab=vcp}
 C {lab_pin.sym} 1500 3200 0 0 {name=l394 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3400 0 0 {name=G3dp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3430 0 0 {name=l395 lab=cd}
+C {lab_pin.sym} 180 3400 0 0 {name=l396 lab=bd}
+C {lab_pin.sym} 220 3370 0 0 {name=l397 lab=vdd}
+C {lab_pin.sym} 220 3400 0 0 {name=l398 lab=vdd}
+T {delayed dump gate: the dn switch makes before it breaks, so sd's droop goes to dump, not vcp} 240 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3400 0 0 {name=G3dn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3370 0 0 {name=l399 lab=cd}
+C {lab_pin.sym} 500 3400 0 0 {name=l400 lab=bd}
+C {lab_pin.sym} 540 3430 0 0 {name=l401 lab=vss}
+C {lab_pin.sym} 540 3400 0 0 {name=l402 lab=vss}
