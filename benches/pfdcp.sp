@@ -1,317 +1,377 @@
 pfdcp detector and pump
 
-.param vdd=1.2 vddh=3.3
-.param per=6.6667n tr=50p t0=0.3n ph=0 r1=0 part=0 hs1=0 hs0=0
-.param tref={t0+max(-ph,0)} tdiv={t0+max(ph,0)}
+.param vdd=1.2 vddh=3.3 part=0
 .option method=trap
 
-* supplies, one a group so that power is read apart
-vsup vdd 0 {vdd}
-vpfd vdd_pfd 0 {vdd}
-vbuf vdd_buf 0 {vdd}
-
-* reference and divider edges through 50 ohm, the falling edge counts
-vref refsrc 0 PULSE({vdd} 0 {tref} {tr} {tr} {per/2-tr} {per})
-vdiv divsrc 0 PWL(0 {vdd}
-+ {tdiv+0*per+r1*0p} {vdd} {tdiv+0*per+r1*0p+tr} 0 {tdiv+0*per+r1*0p+per/2} 0 {tdiv+0*per+r1*0p+per/2+tr} {vdd}
-+ {tdiv+1*per+r1*0p} {vdd} {tdiv+1*per+r1*0p+tr} 0 {tdiv+1*per+r1*0p+per/2} 0 {tdiv+1*per+r1*0p+per/2+tr} {vdd}
-+ {tdiv+2*per+r1*0.5p} {vdd} {tdiv+2*per+r1*0.5p+tr} 0 {tdiv+2*per+r1*0.5p+per/2} 0 {tdiv+2*per+r1*0.5p+per/2+tr} {vdd}
-+ {tdiv+3*per+r1*-0.5p} {vdd} {tdiv+3*per+r1*-0.5p+tr} 0 {tdiv+3*per+r1*-0.5p+per/2} 0 {tdiv+3*per+r1*-0.5p+per/2+tr} {vdd}
-+ {tdiv+4*per+r1*0.5p} {vdd} {tdiv+4*per+r1*0.5p+tr} 0 {tdiv+4*per+r1*0.5p+per/2} 0 {tdiv+4*per+r1*0.5p+per/2+tr} {vdd}
-+ {tdiv+5*per+r1*-0.5p} {vdd} {tdiv+5*per+r1*-0.5p+tr} 0 {tdiv+5*per+r1*-0.5p+per/2} 0 {tdiv+5*per+r1*-0.5p+per/2+tr} {vdd}
-+ {tdiv+6*per+r1*2p} {vdd} {tdiv+6*per+r1*2p+tr} 0 {tdiv+6*per+r1*2p+per/2} 0 {tdiv+6*per+r1*2p+per/2+tr} {vdd}
-+ {tdiv+7*per+r1*-2p} {vdd} {tdiv+7*per+r1*-2p+tr} 0 {tdiv+7*per+r1*-2p+per/2} 0 {tdiv+7*per+r1*-2p+per/2+tr} {vdd}
-+ {tdiv+8*per+r1*2p} {vdd} {tdiv+8*per+r1*2p+tr} 0 {tdiv+8*per+r1*2p+per/2} 0 {tdiv+8*per+r1*2p+per/2+tr} {vdd}
-+ {tdiv+9*per+r1*-2p} {vdd} {tdiv+9*per+r1*-2p+tr} 0 {tdiv+9*per+r1*-2p+per/2} 0 {tdiv+9*per+r1*-2p+per/2+tr} {vdd}
-+ {tdiv+10*per+r1*20p} {vdd} {tdiv+10*per+r1*20p+tr} 0 {tdiv+10*per+r1*20p+per/2} 0 {tdiv+10*per+r1*20p+per/2+tr} {vdd}
-+ {tdiv+11*per+r1*-20p} {vdd} {tdiv+11*per+r1*-20p+tr} 0 {tdiv+11*per+r1*-20p+per/2} 0 {tdiv+11*per+r1*-20p+per/2+tr} {vdd}
-+ {tdiv+12*per+r1*20p} {vdd} {tdiv+12*per+r1*20p+tr} 0 {tdiv+12*per+r1*20p+per/2} 0 {tdiv+12*per+r1*20p+per/2+tr} {vdd}
-+ {tdiv+13*per+r1*-20p} {vdd} {tdiv+13*per+r1*-20p+tr} 0 {tdiv+13*per+r1*-20p+per/2} 0 {tdiv+13*per+r1*-20p+per/2+tr} {vdd})
-rref refsrc refin 50
-rdiv divsrc divin 50
-xpr refin refp vdd_pfd 0 pulse
-xpd divin divp vdd_pfd 0 pulse
-
-* the pump's reference current comes from the regulator, a current source stands in
-iref 0 iref 20u
+vsupply vdd 0 {vdd}
 
 .if (part == 0)
-* detector under test with bbpd, pump and filter, vcp held at the window centre
-xpfd refp divp up dn rst vdd_pfd 0 pfd
-xbb up rst sign vdd_pfd 0 bbpd
+* charge curve and sign steps, vcp held at the window centre
+vref refsrc 0 pwl(
++ 0 {vdd}
++ 1.8000n {vdd} 1.8500n 0 2.8000n 0 2.8500n {vdd}
++ 4.3000n {vdd} 4.3500n 0 5.3000n 0 5.3500n {vdd}
++ 6.8000n {vdd} 6.8500n 0 7.8000n 0 7.8500n {vdd}
++ 9.3000n {vdd} 9.3500n 0 10.3000n 0 10.3500n {vdd}
++ 11.8000n {vdd} 11.8500n 0 12.8000n 0 12.8500n {vdd}
++ 14.3000n {vdd} 14.3500n 0 15.3000n 0 15.3500n {vdd}
++ 16.8000n {vdd} 16.8500n 0 17.8000n 0 17.8500n {vdd}
++ 19.3000n {vdd} 19.3500n 0 20.3000n 0 20.3500n {vdd}
++ 21.8000n {vdd} 21.8500n 0 22.8000n 0 22.8500n {vdd}
++ 24.3000n {vdd} 24.3500n 0 25.3000n 0 25.3500n {vdd}
++ 26.8000n {vdd} 26.8500n 0 27.8000n 0 27.8500n {vdd}
++ 29.3000n {vdd} 29.3500n 0 30.3000n 0 30.3500n {vdd}
++ 31.8000n {vdd} 31.8500n 0 32.8000n 0 32.8500n {vdd}
++ 34.3000n {vdd} 34.3500n 0 35.3000n 0 35.3500n {vdd}
++ 36.8000n {vdd} 36.8500n 0 37.8000n 0 37.8500n {vdd}
++ 39.3000n {vdd} 39.3500n 0 40.3000n 0 40.3500n {vdd}
++ 41.8000n {vdd} 41.8500n 0 42.8000n 0 42.8500n {vdd}
++ 44.3000n {vdd} 44.3500n 0 45.3000n 0 45.3500n {vdd}
++ 46.8000n {vdd} 46.8500n 0 47.8000n 0 47.8500n {vdd}
++ 49.3000n {vdd} 49.3500n 0 50.3000n 0 50.3500n {vdd}
++ 51.8000n {vdd} 51.8500n 0 52.8000n 0 52.8500n {vdd}
++ 54.3000n {vdd} 54.3500n 0 55.3000n 0 55.3500n {vdd}
++ 56.8000n {vdd} 56.8500n 0 57.8000n 0 57.8500n {vdd}
++ 59.3000n {vdd} 59.3500n 0 60.3000n 0 60.3500n {vdd}
++ 61.8000n {vdd} 61.8500n 0 62.8000n 0 62.8500n {vdd}
++ 64.3000n {vdd} 64.3500n 0 65.3000n 0 65.3500n {vdd}
++ 66.8000n {vdd} 66.8500n 0 67.8000n 0 67.8500n {vdd}
++ 69.3000n {vdd} 69.3500n 0 70.3000n 0 70.3500n {vdd}
++ 71.8000n {vdd} 71.8500n 0 72.8000n 0 72.8500n {vdd}
++ 74.3000n {vdd} 74.3500n 0 75.3000n 0 75.3500n {vdd}
++ 76.8000n {vdd} 76.8500n 0 77.8000n 0 77.8500n {vdd}
++ 79.3000n {vdd} 79.3500n 0 80.3000n 0 80.3500n {vdd}
++ 81.8000n {vdd} 81.8500n 0 82.8000n 0 82.8500n {vdd}
++ 84.3000n {vdd} 84.3500n 0 85.3000n 0 85.3500n {vdd}
++ 86.8000n {vdd} 86.8500n 0 87.8000n 0 87.8500n {vdd}
++ 89.3000n {vdd} 89.3500n 0 90.3000n 0 90.3500n {vdd}
++ 91.8000n {vdd} 91.8500n 0 92.8000n 0 92.8500n {vdd}
++ 94.3000n {vdd} 94.3500n 0 95.3000n 0 95.3500n {vdd}
++ 96.8000n {vdd} 96.8500n 0 97.8000n 0 97.8500n {vdd}
++ 99.3000n {vdd} 99.3500n 0 100.3000n 0 100.3500n {vdd}
++ 101.8000n {vdd} 101.8500n 0 102.8000n 0 102.8500n {vdd}
++ 104.3000n {vdd} 104.3500n 0 105.3000n 0 105.3500n {vdd}
++ 106.8000n {vdd} 106.8500n 0 107.8000n 0 107.8500n {vdd}
++ 109.3000n {vdd} 109.3500n 0 110.3000n 0 110.3500n {vdd}
++ 111.8000n {vdd} 111.8500n 0 112.8000n 0 112.8500n {vdd}
++ 114.3000n {vdd} 114.3500n 0 115.3000n 0 115.3500n {vdd}
++ 116.8000n {vdd} 116.8500n 0 117.8000n 0 117.8500n {vdd}
++ 119.3000n {vdd} 119.3500n 0 120.3000n 0 120.3500n {vdd}
++ 121.8000n {vdd} 121.8500n 0 122.8000n 0 122.8500n {vdd}
++ 124.3000n {vdd} 124.3500n 0 125.3000n 0 125.3500n {vdd}
++ 126.8000n {vdd} 126.8500n 0 127.8000n 0 127.8500n {vdd}
++ 129.3000n {vdd} 129.3500n 0 130.3000n 0 130.3500n {vdd}
++ 131.8000n {vdd} 131.8500n 0 132.8000n 0 132.8500n {vdd}
++ 134.3000n {vdd} 134.3500n 0 135.3000n 0 135.3500n {vdd}
++ 136.8000n {vdd} 136.8500n 0 137.8000n 0 137.8500n {vdd}
++ 139.3000n {vdd} 139.3500n 0 140.3000n 0 140.3500n {vdd}
++ 141.8000n {vdd} 141.8500n 0 142.8000n 0 142.8500n {vdd}
++ 144.3000n {vdd} 144.3500n 0 145.3000n 0 145.3500n {vdd}
++ 146.8000n {vdd} 146.8500n 0 147.8000n 0 147.8500n {vdd}
++ 149.3000n {vdd} 149.3500n 0 150.3000n 0 150.3500n {vdd}
++ 151.8000n {vdd} 151.8500n 0 152.8000n 0 152.8500n {vdd}
++ 154.3000n {vdd} 154.3500n 0 155.3000n 0 155.3500n {vdd}
++ 156.8000n {vdd} 156.8500n 0 157.8000n 0 157.8500n {vdd}
++ 159.3000n {vdd} 159.3500n 0 160.3000n 0 160.3500n {vdd}
++ 161.8000n {vdd} 161.8500n 0 162.8000n 0 162.8500n {vdd}
++ )
+vdiv divsrc 0 pwl(
++ 0 {vdd}
++ 1.8000n {vdd} 1.8500n 0 2.8000n 0 2.8500n {vdd}
++ 4.3000n {vdd} 4.3500n 0 5.3000n 0 5.3500n {vdd}
++ 6.5000n {vdd} 6.5500n 0 7.5000n 0 7.5500n {vdd}
++ 9.0500n {vdd} 9.1000n 0 10.0500n 0 10.1000n {vdd}
++ 11.5800n {vdd} 11.6300n 0 12.5800n 0 12.6300n {vdd}
++ 14.1000n {vdd} 14.1500n 0 15.1000n 0 15.1500n {vdd}
++ 16.6200n {vdd} 16.6700n 0 17.6200n 0 17.6700n {vdd}
++ 19.1400n {vdd} 19.1900n 0 20.1400n 0 20.1900n {vdd}
++ 21.6600n {vdd} 21.7100n 0 22.6600n 0 22.7100n {vdd}
++ 24.1800n {vdd} 24.2300n 0 25.1800n 0 25.2300n {vdd}
++ 26.7000n {vdd} 26.7500n 0 27.7000n 0 27.7500n {vdd}
++ 29.2300n {vdd} 29.2800n 0 30.2300n 0 30.2800n {vdd}
++ 31.7500n {vdd} 31.8000n 0 32.7500n 0 32.8000n {vdd}
++ 34.2700n {vdd} 34.3200n 0 35.2700n 0 35.3200n {vdd}
++ 36.7800n {vdd} 36.8300n 0 37.7800n 0 37.8300n {vdd}
++ 39.2880n {vdd} 39.3380n 0 40.2880n 0 40.3380n {vdd}
++ 41.7920n {vdd} 41.8420n 0 42.7920n 0 42.8420n {vdd}
++ 44.2940n {vdd} 44.3440n 0 45.2940n 0 45.3440n {vdd}
++ 46.7950n {vdd} 46.8450n 0 47.7950n 0 47.8450n {vdd}
++ 49.2955n {vdd} 49.3455n 0 50.2955n 0 50.3455n {vdd}
++ 51.7960n {vdd} 51.8460n 0 52.7960n 0 52.8460n {vdd}
++ 54.2965n {vdd} 54.3465n 0 55.2965n 0 55.3465n {vdd}
++ 56.7970n {vdd} 56.8470n 0 57.7970n 0 57.8470n {vdd}
++ 59.2975n {vdd} 59.3475n 0 60.2975n 0 60.3475n {vdd}
++ 61.7980n {vdd} 61.8480n 0 62.7980n 0 62.8480n {vdd}
++ 64.2985n {vdd} 64.3485n 0 65.2985n 0 65.3485n {vdd}
++ 66.7990n {vdd} 66.8490n 0 67.7990n 0 67.8490n {vdd}
++ 69.2995n {vdd} 69.3495n 0 70.2995n 0 70.3495n {vdd}
++ 71.8000n {vdd} 71.8500n 0 72.8000n 0 72.8500n {vdd}
++ 74.3005n {vdd} 74.3505n 0 75.3005n 0 75.3505n {vdd}
++ 76.8010n {vdd} 76.8510n 0 77.8010n 0 77.8510n {vdd}
++ 79.3015n {vdd} 79.3515n 0 80.3015n 0 80.3515n {vdd}
++ 81.8020n {vdd} 81.8520n 0 82.8020n 0 82.8520n {vdd}
++ 84.3025n {vdd} 84.3525n 0 85.3025n 0 85.3525n {vdd}
++ 86.8030n {vdd} 86.8530n 0 87.8030n 0 87.8530n {vdd}
++ 89.3035n {vdd} 89.3535n 0 90.3035n 0 90.3535n {vdd}
++ 91.8040n {vdd} 91.8540n 0 92.8040n 0 92.8540n {vdd}
++ 94.3045n {vdd} 94.3545n 0 95.3045n 0 95.3545n {vdd}
++ 96.8050n {vdd} 96.8550n 0 97.8050n 0 97.8550n {vdd}
++ 99.3060n {vdd} 99.3560n 0 100.3060n 0 100.3560n {vdd}
++ 101.8080n {vdd} 101.8580n 0 102.8080n 0 102.8580n {vdd}
++ 104.3120n {vdd} 104.3620n 0 105.3120n 0 105.3620n {vdd}
++ 106.8200n {vdd} 106.8700n 0 107.8200n 0 107.8700n {vdd}
++ 109.3300n {vdd} 109.3800n 0 110.3300n 0 110.3800n {vdd}
++ 111.8500n {vdd} 111.9000n 0 112.8500n 0 112.9000n {vdd}
++ 114.3700n {vdd} 114.4200n 0 115.3700n 0 115.4200n {vdd}
++ 116.9000n {vdd} 116.9500n 0 117.9000n 0 117.9500n {vdd}
++ 119.4200n {vdd} 119.4700n 0 120.4200n 0 120.4700n {vdd}
++ 121.9400n {vdd} 121.9900n 0 122.9400n 0 122.9900n {vdd}
++ 124.4600n {vdd} 124.5100n 0 125.4600n 0 125.5100n {vdd}
++ 126.9800n {vdd} 127.0300n 0 127.9800n 0 128.0300n {vdd}
++ 129.5000n {vdd} 129.5500n 0 130.5000n 0 130.5500n {vdd}
++ 132.0200n {vdd} 132.0700n 0 133.0200n 0 133.0700n {vdd}
++ 134.5500n {vdd} 134.6000n 0 135.5500n 0 135.6000n {vdd}
++ 137.1000n {vdd} 137.1500n 0 138.1000n 0 138.1500n {vdd}
++ 139.2995n {vdd} 139.3495n 0 140.2995n 0 140.3495n {vdd}
++ 141.8005n {vdd} 141.8505n 0 142.8005n 0 142.8505n {vdd}
++ 144.2980n {vdd} 144.3480n 0 145.2980n 0 145.3480n {vdd}
++ 146.8020n {vdd} 146.8520n 0 147.8020n 0 147.8520n {vdd}
++ 149.2900n {vdd} 149.3400n 0 150.2900n 0 150.3400n {vdd}
++ 151.8100n {vdd} 151.8600n 0 152.8100n 0 152.8600n {vdd}
++ 154.2750n {vdd} 154.3250n 0 155.2750n 0 155.3250n {vdd}
++ 156.8250n {vdd} 156.8750n 0 157.8250n 0 157.8750n {vdd}
++ 159.2500n {vdd} 159.3000n 0 160.2500n 0 160.3000n {vdd}
++ 161.8500n {vdd} 161.9000n 0 162.8500n 0 162.9000n {vdd}
++ )
+rref refsrc refin 50
+rdiv divsrc divin 50
+xpr refin refp vdd 0 pulse
+xpd divin divp vdd 0 pulse
+iref 0 iref 20u
+xpfd refp divp up dn rst vdd 0 pfd
+xbb up dn rst sign vdd 0 bbpd
 * sign drives one flip-flop input of the logic
 csign sign 0 5f
-xcp up dn iref vdd_pfd 0 0 0 0 0 0 vcp vdd_pfd 0 cp
+xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
 xlf vcp vctrl 0 lf
 vhold vcp 0 0.575
+.ic v(up)=0 v(dn)=0
 * reference buffer, loaded by a pulse cell input and the logic clock tree
 rbuf refsrc bufin 50
-xrb bufin refbuf vdd_buf 0 refbuf
+xrb bufin refbuf vdd 0 refbuf
 cbuf refbuf 0 40f
-.ic v(up)=0 v(dn)=0
 .endif
 
 .if (part == 1)
-* flip-flop-and-and detector on the same pump
-xff refp divp up dn vdd_pfd 0 pfd_ffand
-xcp up dn iref vdd_pfd 0 0 0 0 0 0 vcp vdd_pfd 0 cp
+* a full period of phase error, a clearing slot ahead of each point
+vref refsrc 0 pwl(
++ 0 {vdd}
++ 1.8000n {vdd} 1.8500n 0 2.8000n 0 2.8500n {vdd}
++ 4.3000n {vdd} 4.3500n 0 5.3000n 0 5.3500n {vdd}
++ 6.8000n {vdd} 6.8500n 0 7.8000n 0 7.8500n {vdd}
++ 11.9000n {vdd} 11.9500n 0 12.9000n 0 12.9500n {vdd}
++ 15.9667n {vdd} 16.0167n 0 16.9667n 0 17.0167n {vdd}
++ 21.0667n {vdd} 21.1167n 0 22.0667n 0 22.1167n {vdd}
++ 25.1333n {vdd} 25.1833n 0 26.1333n 0 26.1833n {vdd}
++ 30.2333n {vdd} 30.2833n 0 31.2333n 0 31.2833n {vdd}
++ 34.3000n {vdd} 34.3500n 0 35.3000n 0 35.3500n {vdd}
++ 39.4000n {vdd} 39.4500n 0 40.4000n 0 40.4500n {vdd}
++ 43.4667n {vdd} 43.5167n 0 44.4667n 0 44.5167n {vdd}
++ 48.5667n {vdd} 48.6167n 0 49.5667n 0 49.6167n {vdd}
++ 52.6333n {vdd} 52.6833n 0 53.6333n 0 53.6833n {vdd}
++ 57.7333n {vdd} 57.7833n 0 58.7333n 0 58.7833n {vdd}
++ 61.8000n {vdd} 61.8500n 0 62.8000n 0 62.8500n {vdd}
++ 66.9000n {vdd} 66.9500n 0 67.9000n 0 67.9500n {vdd}
++ 70.9667n {vdd} 71.0167n 0 71.9667n 0 72.0167n {vdd}
++ 76.0667n {vdd} 76.1167n 0 77.0667n 0 77.1167n {vdd}
++ 80.1333n {vdd} 80.1833n 0 81.1333n 0 81.1833n {vdd}
++ 85.2333n {vdd} 85.2833n 0 86.2333n 0 86.2833n {vdd}
++ 89.3000n {vdd} 89.3500n 0 90.3000n 0 90.3500n {vdd}
++ 94.4000n {vdd} 94.4500n 0 95.4000n 0 95.4500n {vdd}
++ 98.4667n {vdd} 98.5167n 0 99.4667n 0 99.5167n {vdd}
++ 103.5667n {vdd} 103.6167n 0 104.5667n 0 104.6167n {vdd}
++ 107.6333n {vdd} 107.6833n 0 108.6333n 0 108.6833n {vdd}
++ 112.7333n {vdd} 112.7833n 0 113.7333n 0 113.7833n {vdd}
++ 116.8000n {vdd} 116.8500n 0 117.8000n 0 117.8500n {vdd}
++ 121.9000n {vdd} 121.9500n 0 122.9000n 0 122.9500n {vdd}
++ 125.9667n {vdd} 126.0167n 0 126.9667n 0 127.0167n {vdd}
++ 131.0667n {vdd} 131.1167n 0 132.0667n 0 132.1167n {vdd}
++ 135.1333n {vdd} 135.1833n 0 136.1333n 0 136.1833n {vdd}
++ 140.2333n {vdd} 140.2833n 0 141.2333n 0 141.2833n {vdd}
++ 144.3000n {vdd} 144.3500n 0 145.3000n 0 145.3500n {vdd}
++ 149.4000n {vdd} 149.4500n 0 150.4000n 0 150.4500n {vdd}
++ 153.4667n {vdd} 153.5167n 0 154.4667n 0 154.5167n {vdd}
++ 158.5667n {vdd} 158.6167n 0 159.5667n 0 159.6167n {vdd}
++ 162.6333n {vdd} 162.6833n 0 163.6333n 0 163.6833n {vdd}
++ 167.7333n {vdd} 167.7833n 0 168.7333n 0 168.7833n {vdd}
++ 171.8000n {vdd} 171.8500n 0 172.8000n 0 172.8500n {vdd}
++ 176.9000n {vdd} 176.9500n 0 177.9000n 0 177.9500n {vdd}
++ 180.9667n {vdd} 181.0167n 0 181.9667n 0 182.0167n {vdd}
++ 186.0667n {vdd} 186.1167n 0 187.0667n 0 187.1167n {vdd}
++ 190.1333n {vdd} 190.1833n 0 191.1333n 0 191.1833n {vdd}
++ 195.2333n {vdd} 195.2833n 0 196.2333n 0 196.2833n {vdd}
++ 199.3000n {vdd} 199.3500n 0 200.3000n 0 200.3500n {vdd}
++ 204.4000n {vdd} 204.4500n 0 205.4000n 0 205.4500n {vdd}
++ 208.4667n {vdd} 208.5167n 0 209.4667n 0 209.5167n {vdd}
++ 213.5667n {vdd} 213.6167n 0 214.5667n 0 214.6167n {vdd}
++ 217.6333n {vdd} 217.6833n 0 218.6333n 0 218.6833n {vdd}
++ 222.7333n {vdd} 222.7833n 0 223.7333n 0 223.7833n {vdd}
++ 226.8000n {vdd} 226.8500n 0 227.8000n 0 227.8500n {vdd}
++ 231.9000n {vdd} 231.9500n 0 232.9000n 0 232.9500n {vdd}
++ 235.9667n {vdd} 236.0167n 0 236.9667n 0 237.0167n {vdd}
++ 241.0667n {vdd} 241.1167n 0 242.0667n 0 242.1167n {vdd}
++ )
+vdiv divsrc 0 pwl(
++ 0 {vdd}
++ 1.8000n {vdd} 1.8500n 0 2.8000n 0 2.8500n {vdd}
++ 4.3000n {vdd} 4.3500n 0 5.3000n 0 5.3500n {vdd}
++ 6.8000n {vdd} 6.8500n 0 7.8000n 0 7.8500n {vdd}
++ 8.6500n {vdd} 8.7000n 0 9.6500n 0 9.7000n {vdd}
++ 15.9667n {vdd} 16.0167n 0 16.9667n 0 17.0167n {vdd}
++ 18.0667n {vdd} 18.1167n 0 19.0667n 0 19.1167n {vdd}
++ 25.1333n {vdd} 25.1833n 0 26.1333n 0 26.1833n {vdd}
++ 27.4833n {vdd} 27.5333n 0 28.4833n 0 28.5333n {vdd}
++ 34.3000n {vdd} 34.3500n 0 35.3000n 0 35.3500n {vdd}
++ 36.9000n {vdd} 36.9500n 0 37.9000n 0 37.9500n {vdd}
++ 43.4667n {vdd} 43.5167n 0 44.4667n 0 44.5167n {vdd}
++ 46.3167n {vdd} 46.3667n 0 47.3167n 0 47.3667n {vdd}
++ 52.6333n {vdd} 52.6833n 0 53.6333n 0 53.6833n {vdd}
++ 55.7333n {vdd} 55.7833n 0 56.7333n 0 56.7833n {vdd}
++ 61.8000n {vdd} 61.8500n 0 62.8000n 0 62.8500n {vdd}
++ 65.1500n {vdd} 65.2000n 0 66.1500n 0 66.2000n {vdd}
++ 70.9667n {vdd} 71.0167n 0 71.9667n 0 72.0167n {vdd}
++ 74.5667n {vdd} 74.6167n 0 75.5667n 0 75.6167n {vdd}
++ 80.1333n {vdd} 80.1833n 0 81.1333n 0 81.1833n {vdd}
++ 83.9833n {vdd} 84.0333n 0 84.9833n 0 85.0333n {vdd}
++ 89.3000n {vdd} 89.3500n 0 90.3000n 0 90.3500n {vdd}
++ 93.4000n {vdd} 93.4500n 0 94.4000n 0 94.4500n {vdd}
++ 98.4667n {vdd} 98.5167n 0 99.4667n 0 99.5167n {vdd}
++ 102.8167n {vdd} 102.8667n 0 103.8167n 0 103.8667n {vdd}
++ 107.6333n {vdd} 107.6833n 0 108.6333n 0 108.6833n {vdd}
++ 112.2333n {vdd} 112.2833n 0 113.2333n 0 113.2833n {vdd}
++ 116.8000n {vdd} 116.8500n 0 117.8000n 0 117.8500n {vdd}
++ 121.6500n {vdd} 121.7000n 0 122.6500n 0 122.7000n {vdd}
++ 125.9667n {vdd} 126.0167n 0 126.9667n 0 127.0167n {vdd}
++ 131.3167n {vdd} 131.3667n 0 132.3167n 0 132.3667n {vdd}
++ 135.1333n {vdd} 135.1833n 0 136.1333n 0 136.1833n {vdd}
++ 140.7333n {vdd} 140.7833n 0 141.7333n 0 141.7833n {vdd}
++ 144.3000n {vdd} 144.3500n 0 145.3000n 0 145.3500n {vdd}
++ 150.1500n {vdd} 150.2000n 0 151.1500n 0 151.2000n {vdd}
++ 153.4667n {vdd} 153.5167n 0 154.4667n 0 154.5167n {vdd}
++ 159.5667n {vdd} 159.6167n 0 160.5667n 0 160.6167n {vdd}
++ 162.6333n {vdd} 162.6833n 0 163.6333n 0 163.6833n {vdd}
++ 168.9833n {vdd} 169.0333n 0 169.9833n 0 170.0333n {vdd}
++ 171.8000n {vdd} 171.8500n 0 172.8000n 0 172.8500n {vdd}
++ 178.4000n {vdd} 178.4500n 0 179.4000n 0 179.4500n {vdd}
++ 180.9667n {vdd} 181.0167n 0 181.9667n 0 182.0167n {vdd}
++ 187.8167n {vdd} 187.8667n 0 188.8167n 0 188.8667n {vdd}
++ 190.1333n {vdd} 190.1833n 0 191.1333n 0 191.1833n {vdd}
++ 197.2333n {vdd} 197.2833n 0 198.2333n 0 198.2833n {vdd}
++ 199.3000n {vdd} 199.3500n 0 200.3000n 0 200.3500n {vdd}
++ 206.6500n {vdd} 206.7000n 0 207.6500n 0 207.7000n {vdd}
++ 208.4667n {vdd} 208.5167n 0 209.4667n 0 209.5167n {vdd}
++ 216.0667n {vdd} 216.1167n 0 217.0667n 0 217.1167n {vdd}
++ 217.6333n {vdd} 217.6833n 0 218.6333n 0 218.6833n {vdd}
++ 225.4833n {vdd} 225.5333n 0 226.4833n 0 226.5333n {vdd}
++ 226.8000n {vdd} 226.8500n 0 227.8000n 0 227.8500n {vdd}
++ 234.9000n {vdd} 234.9500n 0 235.9000n 0 235.9500n {vdd}
++ 235.9667n {vdd} 236.0167n 0 236.9667n 0 237.0167n {vdd}
++ 244.3167n {vdd} 244.3667n 0 245.3167n 0 245.3667n {vdd}
++ )
+rref refsrc refin 50
+rdiv divsrc divin 50
+xpr refin refp vdd 0 pulse
+xpd divin divp vdd 0 pulse
+iref 0 iref 20u
+xpfd refp divp up dn rst vdd 0 pfd
+xbb up dn rst sign vdd 0 bbpd
+* sign drives one flip-flop input of the logic
+csign sign 0 5f
+xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
+xlf vcp vctrl 0 lf
 vhold vcp 0 0.575
 .ic v(up)=0 v(dn)=0
 .endif
 
 .if (part == 2)
-* pump alone, up and dn swept in dc for the switch turn-on
+* the flip-flop-and-and detector on the same pump, at zero phase
+vref refsrc 0 pwl(
++ 0 {vdd}
++ 1.8000n {vdd} 1.8500n 0 2.8000n 0 2.8500n {vdd}
++ 4.3000n {vdd} 4.3500n 0 5.3000n 0 5.3500n {vdd}
++ 6.8000n {vdd} 6.8500n 0 7.8000n 0 7.8500n {vdd}
++ )
+vdiv divsrc 0 pwl(
++ 0 {vdd}
++ 1.8000n {vdd} 1.8500n 0 2.8000n 0 2.8500n {vdd}
++ 4.3000n {vdd} 4.3500n 0 5.3000n 0 5.3500n {vdd}
++ 6.8000n {vdd} 6.8500n 0 7.8000n 0 7.8500n {vdd}
++ )
+rref refsrc refin 50
+rdiv divsrc divin 50
+xpr refin refp vdd 0 pulse
+xpd divin divp vdd 0 pulse
+iref 0 iref 20u
+xff refp divp up dn vdd 0 pfd_ffand
+xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
+vhold vcp 0 0.575
+.ic v(up)=0 v(dn)=0
+.endif
+
+.if (part == 3)
+* pump alone, up and dn driven in dc
+iref 0 iref 20u
 xcp usw dsw iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
 vhold vcp 0 0.575
 vusw usw 0 0
 vdsw dsw 0 0
 .endif
 
-.if (part == 3)
-* pump in hold on its filter, vcp driven to the selected level
-xcp 0 0 iref vdd 0 0 0 vdd hsel1 hsel0 vcp vdd 0 cp
-xlf vcp vctrl 0 lf
-vhsel1 hsel1 0 {hs1*vdd}
-vhsel0 hsel0 0 {hs0*vdd}
-.endif
-
 .control
 set num_threads=1
-
-* measure lines go to a log so that only the figures print
-* switch turn-on, 10% of the pump current
-alterparam part=2
-reset
-dc vusw 0 1.2 0.002
-let iu = i(vhold)[length(i(vhold))-1]
-let thr = 0.1*iu
-meas dc ton_up find v(usw) when i(vhold)=$&thr >> measures.log
-set iu = "$&iu"
-set tonu = "$&ton_up"
-alter vusw dc=0
-dc vdsw 0 1.2 0.002
-let id = i(vhold)[length(i(vhold))-1]
-let thr = 0.1*id
-meas dc ton_dn find v(dsw) when i(vhold)=$&thr >> measures.log
-set id = "$&id"
-set tond = "$&ton_dn"
-
-* output current at both ends of the compliance window
-alter vdsw dc=0
-alter vusw dc=1.2
-alter vhold dc=0.3
-op
-let x = i(vhold)*1e6
-set iu030 = "$&x"
-alter vhold dc=0.85
-op
-let x = i(vhold)*1e6
-set iu085 = "$&x"
-alter vusw dc=0
-alter vdsw dc=1.2
-op
-let x = -i(vhold)*1e6
-set id085 = "$&x"
-alter vhold dc=0.3
-op
-let x = -i(vhold)*1e6
-set id030 = "$&x"
-echo "icp_up_030_ua = $iu030"
-echo "icp_up_085_ua = $iu085"
-echo "icp_dn_030_ua = $id030"
-echo "icp_dn_085_ua = $id085"
-destroy all
-
-* hold levels, 00 centre, 01 low, 10 high
+set filetype=binary
+* pump currents and switch turn-on, 10% of the pump current, from dc
 alterparam part=3
 reset
 op
-let vh = v(vcp)
-echo "hold_mid_v = $&vh"
-alterparam hs0=1
-reset
+let vd = v(vdd)
+let x = i(vhold)
+echo "off_a = $&x" > pump.txt
+alter vusw dc=$&vd
 op
-let vh = v(vcp)
-echo "hold_low_v = $&vh"
-alterparam hs0=0
-alterparam hs1=1
-reset
+let x = i(vhold)
+echo "up_a = $&x" >> pump.txt
+alter vusw dc=0
+alter vdsw dc=$&vd
 op
-let vh = v(vcp)
-echo "hold_high_v = $&vh"
-alterparam hs1=0
+let x = i(vhold)
+echo "dn_a = $&x" >> pump.txt
+alter vdsw dc=0
+dc vusw 0 $&vd 0.002
+let thr = 0.1*i(vhold)[length(i(vhold))-1]
+meas dc ton_up find v(usw) when i(vhold)=$&thr
+echo "ton_up_v = $&ton_up" >> pump.txt
+alter vusw dc=0
+dc vdsw 0 $&vd 0.002
+let thr = 0.1*i(vhold)[length(i(vhold))-1]
+meas dc ton_dn find v(dsw) when i(vhold)=$&thr
+echo "ton_dn_v = $&ton_dn" >> pump.txt
 destroy all
-setplot const
-
-* charge curve, integrated over the edges and reset with the pump quiet outside
+* one transient through the curve and the sign steps; 5 ps steps hold the 0.5 ps grid to 0.1 ps
 alterparam part=0
-let phs = vector(189)
-let qs = vector(189)
-let n = 0
-let p = -200
-while p < 200.1
-  let phv = p*1e-12
-  let ts = 0.3e-9 + abs(phv) + 0.9e-9
-  let wb = ts - 0.05e-9
-  set phv = "$&phv"
-  set ts = "$&ts"
-  set wb = "$&wb"
-  alterparam ph = $phv
-  reset
-  tran 1p $ts 0 5p
-  meas tran qq integ i(vhold) from=0.05n to=$wb >> measures.log
-  set qv = "$&qq"
-  destroy all
-  setplot const
-  let phs[n] = p
-  let qs[n] = $qv
-  let n = n + 1
-  if (p > -30.1) & (p < 29.9)
-    let p = p + 0.5
-  else
-    let p = p + 5
-  end
-end
-
-* curve for the loop model
-echo "phase_ps,charge_pc,current_ua" > pfdcp_curve.csv
-let k = 0
-while k < 189
-  let qpc = qs[k]*1e12
-  let iua = qs[k]/6.6667e-9*1e6
-  let phk = phs[k]
-  echo "$&phk,$&qpc,$&iua" >> pfdcp_curve.csv
-  let k = k + 1
-end
-
-* pump current from the slopes beyond the step, 100 to 200 ps both sides
-let icp = ((qs[188] - qs[168]) + (qs[20] - qs[0]))/200e-12
-let icp_ua = icp*1e6
-echo "icp_ua = $&icp_ua"
-
-* dead zone, widest interval about zero moving less than half of icp times its width
-let dz = 0
-let a = 34
-while a < 95
-  let b = 94
-  while b < 155
-    let w = (phs[b] - phs[a])*1e-12
-    if (w > 0) & (abs(qs[b] - qs[a]) < 0.5*icp*w) & (w*1e12 > dz)
-      let dz = w*1e12
-    end
-    let b = b + 1
-  end
-  let a = a + 1
-end
-echo "dead_zone_ps = $&dz"
-
-* step beyond the linear part, from the charges at 30 ps either side
-let step = ((qs[154]/icp - 30e-12) - (qs[34]/icp + 30e-12))/2*1e12
-echo "step_ps = $&step"
-
-* held tails at 100 ps either side, overlap and power at zero
-alterparam ph = 100p
 reset
-tran 1p 1.6n 0 5p
-meas tran tl max v(dn) from=0.05n to=1.5n >> measures.log
-set tl_dn = "$&tl"
+tran 1p 163.5000n 0 5p
+write curve.raw v(refp) v(divp) v(up) v(dn) v(sign) i(vhold)
 destroy all
-alterparam ph = -100p
+* the full period needs only the charge's sign
+alterparam part=1
 reset
-tran 1p 1.6n 0 5p
-meas tran tl max v(up) from=0.05n to=1.5n >> measures.log
-set tl_up = "$&tl"
+tran 1p 244.3333n 0 20p
+write sweep.raw v(refp) v(divp) i(vhold)
 destroy all
-setplot const
-let mu = ($tonu - $tl_up)*1000
-let md = ($tond - $tl_dn)*1000
-let margin = mu
-if md < mu
-  let margin = md
-end
-echo "tail_up_v = $tl_up"
-echo "tail_dn_v = $tl_dn"
-echo "ton_up_v = $tonu"
-echo "ton_dn_v = $tond"
-echo "tail_margin_mv = $&margin"
-
-* overlap above turn-on at zero phase, then the comparison detector, same pump
-alterparam ph = 0
+alterparam part=2
 reset
-tran 1p 7n 0 5p
-let both = (v(up) gt $tonu) & (v(dn) gt $tond)
-meas tran ov integ both from=0.05n to=1.5n >> measures.log
-meas tran ipfd avg i(vpfd) from=0.05n to=6.7167n >> measures.log
-meas tran ibuf avg i(vbuf) from=0.05n to=6.7167n >> measures.log
-set ov_pfd = "$&ov"
-let pw = -(ipfd + ibuf)*1000
-set pw = "$&pw"
-destroy all
-alterparam part = 1
-reset
-tran 1p 1.6n 0 5p
-let both = (v(up) gt $tonu) & (v(dn) gt $tond)
-meas tran ov integ both from=0.05n to=1.5n >> measures.log
-set ov_ff = "$&ov"
-destroy all
-setplot const
-let ovr = $ov_pfd/$ov_ff
-let ovp = $ov_pfd*1e12
-let ovf = $ov_ff*1e12
-echo "overlap_pfd_ps = $&ovp"
-echo "overlap_ffand_ps = $&ovf"
-echo "overlap_ratio = $&ovr"
-echo "power = $pw"
-
-* sign after alternate steps of 0.5, 2 and 20 ps, read before the next edge
-let expect = vector(12)
-compose expect values 1 0 1 0 1 0 1 0 1 0 1 0
-alterparam part = 0
-alterparam ph = 0
-alterparam r1 = 1
-reset
-tran 1p 94n 0 5p
-let good = 0
-let k = 0
-while k < 12
-  let tk = 0.3e-9 + (k + 2)*6.6667e-9 + 3e-9
-  meas tran sv find v(sign) at=$&tk >> measures.log
-  if ((sv gt 0.6) & (expect[k] gt 0.5)) | ((sv lt 0.6) & (expect[k] lt 0.5))
-    let good = good + 1
-  end
-  let k = k + 1
-end
-set good = "$&good"
-destroy all
-setplot const
-echo "sign_followed = $good"
-echo "sign_steps = 12"
-
-* sign of the charge over a full period of phase error, first cycle after the leading edge
-alterparam r1 = 0
-let wrong = 0
-let p = -3250
-while p < 3251
-  if abs(p) > 1
-    let phv = p*1e-12
-    let ts = 0.3e-9 + abs(phv) + 0.9e-9
-    let wb = ts - 0.05e-9
-    set phv = "$&phv"
-    set ts = "$&ts"
-    set wb = "$&wb"
-    alterparam ph = $phv
-    reset
-    tran 1p $ts 0 5p
-    meas tran qq integ i(vhold) from=0.05n to=$wb >> measures.log
-    set qv = "$&qq"
-    destroy all
-    setplot const
-    if ($qv*p) le 0
-      let wrong = wrong + 1
-    end
-  end
-  let p = p + 250
-end
-echo "wrong_sign_points = $&wrong"
+tran 1p 8.5000n 0 5p
+write ffand.raw v(up) v(dn)
 .endc
 .end

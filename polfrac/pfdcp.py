@@ -11,24 +11,28 @@ from polfrac.raw import read_raw
 PERIOD = 1 / 150e6
 EDGE_S = 50e-12
 START_S = 1e-9
-# half a reference period a phase step: a pulse pair and its tails are over within 1.5 ns
-SLOT_S = PERIOD / 2
+# a phase step each 2.5 ns: a pulse pair and the pump's tails are over within 1.5 ns
+SLOT_S = 2.5e-9
 # inputs low this long after each falling edge, so that a full-period step still leaves them high between edges
 LOW_S = 1e-9
 SETTLING = (0.0, 0.0)
-CURVE_PS = (-200, -150, -100, -70, -50, -45, -40, -36, -33, -30, -27, -24, -20, -16, -12, -9, -7, -6,
+# the onset lies between 100 and 250 ps over the corners, so the grid is denser there
+CURVE_PS = (-300, -250, -220, -200, -180, -160, -140, -120, -100, -70, -50, -30, -20, -12, -8, -6,
             *np.arange(-5, 5.25, 0.5).tolist(),
-            6, 7, 9, 12, 16, 20, 24, 27, 30, 33, 36, 40, 45, 50, 70, 100, 150, 200)
+            6, 8, 12, 20, 30, 50, 70, 100, 120, 140, 160, 180, 200, 220, 250, 300)
 # each flips the sign of the last
 SIGN_PS = (-0.5, 0.5, -2, 2, -10, 10, -25, 25, -50, 50)
 # a full period of phase error; a zero-phase slot ahead of each clears a latch left set by the last
 SWEEP_PS = tuple(p for p in range(-3250, 3251, 250) if p != 0)
 SWEEP_SLOT_S = PERIOD
 SWEEP_EDGE_S = 3.4e-9
+# the tail is judged from this far past the onset, where the held output's block is complete
+TAIL_BEYOND_S = 20e-12
 # the fine curve of the curve target
 FINE_PS = (*range(-200, -30, 5), *np.arange(-30, 30.25, 0.5).tolist(), *range(35, 201, 5))
 # the mismatch run: enough points about zero to place the crossing, then the sign steps
-MC_PS = (-40, -25, -15, -10, -6, -4, -2, -1, 0, 1, 2, 4, 6, 10, 15, 25, 40)
+MC_PS = (-40, -20, -10, -5, 0, 5, 10, 20, 40)
+MC_STEP = "5p"
 
 
 class FigureError(RuntimeError):
@@ -121,39 +125,37 @@ def lagging_peaks(phases, up_peaks, dn_peaks):
     return np.where(phases > 0, dn_peaks, up_peaks)
 
 
-def onset(phases, lagging, turn_on):
-    """Smallest phase error, on either side, at which the lagging output's peak stays below turn-on.
+def onset(phases, above):
+    """Smallest phase error, either side, at which the lagging output's peak no longer reaches its switch's turn-on.
 
-    The crossing is interpolated between the last grid point that still pulses and the first that does not;
-    a side on which the lagging output pulses out to the grid's end, or never pulses, is an error."""
-    phases, lagging = np.asarray(phases, dtype=float), np.asarray(lagging, dtype=float)
-    if phases.shape != lagging.shape or phases.size < 4 or not np.all(np.diff(phases) > 0):
+    above is the lagging peak less the turn-on at each point; the crossing is interpolated between the last point
+    that still pulses and the first that does not. A side that pulses to the grid's end, or not at all, is an error."""
+    phases, above = np.asarray(phases, dtype=float), np.asarray(above, dtype=float)
+    if phases.shape != above.shape or phases.size < 4 or not np.all(np.diff(phases) > 0):
         raise FigureError("onset needs a rising phase grid with a peak at each point")
     sides = []
     for sign in (1, -1):
         keep = sign * phases > 0
-        p, v = sign * phases[keep], lagging[keep]
+        p, v = sign * phases[keep], above[keep]
         order = np.argsort(p)
         p, v = p[order], v[order]
-        below = v < turn_on
+        below = v < 0
         if below[0]:
             raise FigureError("the lagging output does not pulse at the smallest phase error")
         if not np.any(below):
             raise FigureError("the lagging output still pulses at the grid's end")
         k = int(np.argmax(below))
-        share = (v[k - 1] - turn_on) / (v[k - 1] - v[k])
-        sides.append(p[k - 1] + share * (p[k] - p[k - 1]))
+        sides.append(p[k - 1] + v[k - 1] / (v[k - 1] - v[k]) * (p[k] - p[k - 1]))
     return min(sides)
 
 
-def tail(phases, lagging, turn_on, onset_s, beyond):
-    """Highest lagging-output peak at phase errors at least beyond past the onset, and its margin to turn-on."""
-    phases, lagging = np.asarray(phases, dtype=float), np.asarray(lagging, dtype=float)
+def tail_margin(phases, above, onset_s, beyond=TAIL_BEYOND_S):
+    """Least margin of the held output's peak below turn-on, over the points at least beyond past the onset."""
+    phases, above = np.asarray(phases, dtype=float), np.asarray(above, dtype=float)
     keep = np.abs(phases) >= onset_s + beyond
-    if np.count_nonzero(keep & (phases > 0)) == 0 or np.count_nonzero(keep & (phases < 0)) == 0:
+    if not (np.any(keep & (phases > 0)) and np.any(keep & (phases < 0))):
         raise FigureError("no grid point beyond the onset on one side")
-    worst = float(np.max(lagging[keep]))
-    return worst, turn_on - worst
+    return float(np.min(-above[keep]))
 
 
 def zero_jump(phases, charge, icp):
@@ -203,13 +205,30 @@ def sign_missed(time, sign, slots, vdd):
     return missed
 
 
+def above_intervals(time, wave, level):
+    """Intervals during which a waveform stands above level, from interpolated crossings."""
+    rise = measure.crossings(time, wave, level, "rise")
+    fall = measure.crossings(time, wave, level, "fall")
+    if wave[0] > level:
+        rise = np.concatenate([[time[0]], rise])
+    if wave[-1] > level:
+        fall = np.concatenate([fall, [time[-1]]])
+    if rise.size != fall.size or np.any(fall < rise):
+        raise FigureError("unpaired crossings")
+    return list(zip(rise, fall))
+
+
 def overlap(time, up, dn, turn_on_up, turn_on_dn, start, stop):
     """Time within the window for which both outputs stand above their switches' turn-on."""
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 3:
         raise FigureError("the overlap window holds no samples")
-    both = (up[inside] > turn_on_up) & (dn[inside] > turn_on_dn)
-    return float(np.trapezoid(both.astype(float), time[inside]))
+    t = time[inside]
+    total = 0.0
+    for a0, a1 in above_intervals(t, up[inside], turn_on_up):
+        for b0, b1 in above_intervals(t, dn[inside], turn_on_dn):
+            total += max(0.0, min(a1, b1) - max(a0, b0))
+    return total
 
 
 def zero_crossing(phases, charge):
@@ -225,3 +244,236 @@ def zero_crossing(phases, charge):
 def select(slots, values, kind):
     keep = [index for index, slot in enumerate(slots) if slot[0] == kind]
     return [slots[index] for index in keep], np.asarray(values)[keep]
+
+
+DEVICES = """xpr refin refp vdd 0 pulse
+xpd divin divp vdd 0 pulse
+iref 0 iref 20u"""
+
+UNDER_TEST = """xpfd refp divp up dn rst vdd 0 pfd
+xbb up dn rst sign vdd 0 bbpd
+* sign drives one flip-flop input of the logic
+csign sign 0 5f
+xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
+xlf vcp vctrl 0 lf
+vhold vcp 0 0.575
+.ic v(up)=0 v(dn)=0"""
+
+
+def deck(title, parts, control):
+    """A deck of parts chosen by the parameter part, each with its own sources."""
+    lines = [title, "", ".param vdd=1.2 vddh=3.3 part=0", ".option method=trap", "", "vsupply vdd 0 {vdd}", ""]
+    for number, (comment, body) in enumerate(parts):
+        lines += [f".if (part == {number})", f"* {comment}", body, ".endif", ""]
+    lines += [".control", "set num_threads=1", "set filetype=binary", control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def clocked(slots):
+    return deck_sources(slots) + "\nrref refsrc refin 50\nrdiv divsrc divin 50\n" + DEVICES
+
+
+def bench_deck():
+    main, sweep = schedule(sweep=()), schedule(curve=(), sign=(), sweep=SWEEP_PS)
+    zero = schedule(curve=(0,), sign=(), sweep=())
+    parts = [
+        ("charge curve and sign steps, vcp held at the window centre", clocked(main) + "\n" + UNDER_TEST + """
+* reference buffer, loaded by a pulse cell input and the logic clock tree
+rbuf refsrc bufin 50
+xrb bufin refbuf vdd 0 refbuf
+cbuf refbuf 0 40f"""),
+        ("a full period of phase error, a clearing slot ahead of each point", clocked(sweep) + "\n" + UNDER_TEST),
+        ("the flip-flop-and-and detector on the same pump, at zero phase", clocked(zero) + """
+xff refp divp up dn vdd 0 pfd_ffand
+xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
+vhold vcp 0 0.575
+.ic v(up)=0 v(dn)=0"""),
+        ("pump alone, up and dn driven in dc", """iref 0 iref 20u
+xcp usw dsw iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
+vhold vcp 0 0.575
+vusw usw 0 0
+vdsw dsw 0 0"""),
+    ]
+    control = f"""* pump currents and switch turn-on, 10% of the pump current, from dc
+alterparam part=3
+reset
+op
+let vd = v(vdd)
+let x = i(vhold)
+echo "off_a = $&x" > pump.txt
+alter vusw dc=$&vd
+op
+let x = i(vhold)
+echo "up_a = $&x" >> pump.txt
+alter vusw dc=0
+alter vdsw dc=$&vd
+op
+let x = i(vhold)
+echo "dn_a = $&x" >> pump.txt
+alter vdsw dc=0
+dc vusw 0 $&vd 0.002
+let thr = 0.1*i(vhold)[length(i(vhold))-1]
+meas dc ton_up find v(usw) when i(vhold)=$&thr
+echo "ton_up_v = $&ton_up" >> pump.txt
+alter vusw dc=0
+dc vdsw 0 $&vd 0.002
+let thr = 0.1*i(vhold)[length(i(vhold))-1]
+meas dc ton_dn find v(dsw) when i(vhold)=$&thr
+echo "ton_dn_v = $&ton_dn" >> pump.txt
+destroy all
+* one transient through the curve and the sign steps; 5 ps steps hold the 0.5 ps grid to 0.1 ps
+alterparam part=0
+reset
+tran 1p {stop_time(main) * 1e9:.4f}n 0 5p
+write curve.raw v(refp) v(divp) v(up) v(dn) v(sign) i(vhold)
+destroy all
+* the full period needs only the charge's sign
+alterparam part=1
+reset
+tran 1p {stop_time(sweep) * 1e9:.4f}n 0 20p
+write sweep.raw v(refp) v(divp) i(vhold)
+destroy all
+alterparam part=2
+reset
+tran 1p {stop_time(zero) * 1e9:.4f}n 0 5p
+write ffand.raw v(up) v(dn)"""
+    return deck("pfdcp detector and pump", parts, control)
+
+
+def pump_values(text):
+    """Pump current, standing leakage and switch turn-on from the deck's dc lines."""
+    off, up, dn = (printed(text, name) for name in ("off_a", "up_a", "dn_a"))
+    if up - off <= 0 or off - dn <= 0:
+        raise FigureError("the pump's up or down current has the wrong sign")
+    return {"icp": (up - dn) / 2, "icp_up": up - off, "icp_dn": off - dn, "leakage": off,
+            "ton_up": printed(text, "ton_up_v"), "ton_dn": printed(text, "ton_dn_v")}
+
+
+def curve_figures(vectors, slots, pump, vdd):
+    """The rows of the detector-and-pump bench from the curve and sign transient."""
+    t = vectors["time"]
+    curve, _ = select(slots, slots, "curve")
+    phases = np.array([slot[2] for slot in curve])
+    charge = charges(t, vectors["i(vhold)"], curve, pump["leakage"])
+    up, dn = peaks(t, vectors["v(up)"], curve), peaks(t, vectors["v(dn)"], curve)
+    above = np.where(phases > 0, dn - pump["ton_dn"], up - pump["ton_up"])
+    start = onset(phases, above)
+    zero = [slot for slot in curve if slot[2] == 0]
+    if len(zero) != 1:
+        raise FigureError("no single zero-phase point")
+    signs, _ = select(slots, slots, "sign")
+    figures = {
+        "zero_jump_ps": zero_jump(phases, charge, pump["icp"]) * 1e12,
+        "onset_ps": start * 1e12,
+        "dead_zone_ps": dead_zone(phases, charge, pump["icp"]) * 1e12,
+        "tail_margin_mv": tail_margin(phases, above, start) * 1e3,
+        "sign_missed": sign_missed(t, vectors["v(sign)"], signs, vdd),
+        "sign_steps": len(signs),
+        "zero_charge_ps": zero_crossing(phases, charge) * 1e12,
+        "overlap_pfd_ps": overlap(t, vectors["v(up)"], vectors["v(dn)"], pump["ton_up"], pump["ton_dn"],
+                                  zero[0][3], zero[0][4]) * 1e12,
+    }
+    return figures, np.column_stack([phases * 1e12, charge * 1e12, charge / pump["icp"] * 1e12])
+
+
+def sweep_wrong(vectors, slots, leakage):
+    """Points of the full-period sweep whose net charge has the wrong sign."""
+    sweep, _ = select(slots, slots, "sweep")
+    charge = charges(vectors["time"], vectors["i(vhold)"], sweep, leakage)
+    return int(sum(1 for slot, q in zip(sweep, charge) if q * slot[2] <= 0))
+
+
+def ffand_overlap(vectors, slots, pump):
+    zero = [slot for slot in slots if slot[0] == "curve"]
+    if len(zero) != 1:
+        raise FigureError("the comparison run holds one zero-phase point")
+    return overlap(vectors["time"], vectors["v(up)"], vectors["v(dn)"], pump["ton_up"], pump["ton_dn"],
+                   zero[0][3], zero[0][4])
+
+
+def bench_figures(folder, vdd):
+    folder = Path(folder)
+    pump = pump_values((folder / "pump.txt").read_text())
+    figures, table = curve_figures(read_raw(folder / "curve.raw"), schedule(sweep=()), pump, vdd)
+    figures["wrong_sign_points"] = sweep_wrong(read_raw(folder / "sweep.raw"), schedule(curve=(), sign=(), sweep=SWEEP_PS),
+                                               pump["leakage"])
+    ffand = ffand_overlap(read_raw(folder / "ffand.raw"), schedule(curve=(0,), sign=(), sweep=()), pump)
+    if ffand <= 0:
+        raise FigureError("the comparison detector shows no overlap")
+    figures["overlap_ffand_ps"] = ffand * 1e12
+    figures["overlap_ratio"] = figures["overlap_pfd_ps"] / figures["overlap_ffand_ps"]
+    figures["icp_ua"] = pump["icp"] * 1e6
+    figures["ton_up_v"], figures["ton_dn_v"] = pump["ton_up"], pump["ton_dn"]
+    np.savetxt(folder / "pfdcp_curve.csv", table, delimiter=",", header="phase_ps,charge_pc,charge_over_icp_ps", comments="")
+    return figures
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("deck", "mc_deck", "figures", "mc_figures"):
+        raise SystemExit("usage: python3 -m polfrac.pfdcp deck|mc_deck|figures|mc_figures")
+    if argv[1] == "deck":
+        sys.stdout.write(bench_deck())
+        return
+    if argv[1] == "mc_deck":
+        sys.stdout.write(mc_deck())
+        return
+    try:
+        folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set; run this through signoff") from None
+    figures = bench_figures(folder, vdd) if argv[1] == "figures" else mc_figures(folder, vdd)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+
+def mc_deck():
+    slots = schedule(curve=MC_PS, sweep=())
+    parts = [
+        ("charge about zero and the sign steps, vcp held at the window centre", clocked(slots) + "\n" + UNDER_TEST),
+        ("pump alone, up and dn driven in dc", """iref 0 iref 20u
+xcp usw dsw iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
+vhold vcp 0 0.575
+vusw usw 0 0
+vdsw dsw 0 0"""),
+    ]
+    control = f"""alterparam part=1
+reset
+op
+let vd = v(vdd)
+let x = i(vhold)
+echo "off_a = $&x" > pump.txt
+alter vusw dc=$&vd
+op
+let x = i(vhold)
+echo "up_a = $&x" >> pump.txt
+alter vusw dc=0
+alter vdsw dc=$&vd
+op
+let x = i(vhold)
+echo "dn_a = $&x" >> pump.txt
+destroy all
+alterparam part=0
+reset
+tran 1p {stop_time(slots) * 1e9:.4f}n 0 {MC_STEP}
+write mc.raw v(sign) i(vhold)"""
+    return deck("pfdcp_mc static phase error and sign with mismatch", parts, control)
+
+
+def mc_figures(folder, vdd):
+    folder = Path(folder)
+    text = (folder / "pump.txt").read_text()
+    off, up, dn = (printed(text, name) for name in ("off_a", "up_a", "dn_a"))
+    slots = schedule(curve=MC_PS, sweep=())
+    vectors = read_raw(folder / "mc.raw")
+    curve, _ = select(slots, slots, "curve")
+    charge = charges(vectors["time"], vectors["i(vhold)"], curve, off)
+    crossing = zero_crossing([slot[2] for slot in curve], charge)
+    signs, _ = select(slots, slots, "sign")
+    return {"static_error_ps": abs(crossing) * 1e12, "zero_charge_ps": crossing * 1e12,
+            "sign_missed_mc": sign_missed(vectors["time"], vectors["v(sign)"], signs, vdd),
+            "icp_ua": (up - dn) / 2 * 1e6}
+
+
+if __name__ == "__main__":
+    main(sys.argv)
