@@ -173,7 +173,7 @@ xpr refin refp vdd 0 pulse
 xpd divin divp vdd 0 pulse
 iref 0 iref 20u
 xpfd refp divp up dn rst vdd 0 pfd
-xbb up rst sign vdd 0 bbpd
+xbb up dn rst sign vdd 0 bbpd
 csign sign 0 5f
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
 xlf vcp vctrl 0 lf
@@ -182,7 +182,7 @@ vhold vcp 0 {hold_v}
 .option method=trap
 .control
 set filetype=binary
-tran 1p {stop:.6e} 0 10p
+tran 1p {stop:.6e} 0 5p
 write charge.raw v(refp) v(divp) v(up) v(dn) i(vhold)
 .endc
 .end

@@ -471,7 +471,7 @@ xpd delayed divp vdd 0 pulse
 cwiredelayed delayed 0 5f
 cwirediv div 0 5f
 """
-    pump = f"""xbb up rst sign vdd 0 bbpd
+    pump = f"""xbb up dn rst sign vdd 0 bbpd
 csign sign 0 5f
 iref 0 iref 20u
 xcp up dn iref 0 0 0 {vdd} 0 0 0 vcp vdd 0 cp

@@ -4,7 +4,7 @@ xrb refin ref vdd vss refbuf
 xpr ref refp vdd vss pulse
 xpd div_in divp vdd vss pulse
 xpfd refp divp up dn rst vdd vss pfd
-xbb up rst sign vdd vss bbpd
+xbb up dn rst sign vdd vss bbpd
 xcp up dn iref icp3 icp2 icp1 icp0 hold hsel1 hsel0 vcp vdd vss cp
 xlf vcp vctrl vss lf
 .ends

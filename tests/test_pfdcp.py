@@ -1,0 +1,167 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from polfrac import pfdcp
+
+ROOT = Path(__file__).resolve().parents[1]
+PS = 1e-12
+
+
+def test_committed_decks_follow_the_schedule():
+    assert (ROOT / "benches" / "pfdcp.sp").read_text() == pfdcp.bench_deck()
+    assert (ROOT / "benches" / "pfdcp_mc.sp").read_text() == pfdcp.mc_deck()
+
+
+def test_schedule_has_the_rows_steps():
+    slots = pfdcp.schedule(sweep=())
+    signs = [slot[2] / PS for slot in slots if slot[0] == "sign"]
+    assert signs == [-0.5, 0.5, -2, 2, -10, 10, -25, 25, -50, 50]
+    curve = np.array([slot[2] / PS for slot in slots if slot[0] == "curve"])
+    assert np.all(np.diff(curve) > 0)
+    fine = curve[np.abs(curve) <= 5]
+    assert np.diff(fine) == pytest.approx(np.full(fine.size - 1, 0.5))
+    assert 45 <= curve.size <= 60
+
+
+def test_sources_move_only_the_divider():
+    slots = [("curve", 2e-9, 3e-12, 1e-9, 3.5e-9)]
+    points = pfdcp.sources(slots)
+    assert points["ref"][1].startswith("2.0000n {vdd} 2.0500n 0")
+    assert points["div"][1].startswith("2.0030n {vdd} 2.0530n 0")
+
+
+def test_charges_subtract_the_leakage():
+    t = np.linspace(0, 10e-9, 10001)
+    current = np.full_like(t, 3e-6)
+    slots = [("curve", 1.8e-9, 0.0, 1e-9, 3.5e-9), ("curve", 4.3e-9, 0.0, 3.5e-9, 6e-9)]
+    assert pfdcp.charges(t, current, slots, 1e-6) == pytest.approx([2e-6 * 2.5e-9] * 2, rel=1e-6)
+
+
+def test_charges_refuse_an_empty_window():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.charges(t, np.zeros_like(t), [("curve", 5e-9, 0.0, 4e-9, 6e-9)], 0.0)
+
+
+def grid():
+    return np.array([-100, -60, -40, -20, -5, 0, 5, 20, 40, 60, 100]) * PS
+
+
+@pytest.mark.parametrize("late, early", [(50, 30), (30, 50)])
+def test_onset_takes_the_nearer_side(late, early):
+    phases = grid()
+    # margin falls linearly to zero at late ps on the positive side and early ps on the negative side
+    above = np.where(phases > 0, 0.5 * (1 - phases / (late * PS)), 0.5 * (1 + phases / (early * PS)))
+    assert pfdcp.onset(phases, above) == pytest.approx(min(late, early) * PS)
+
+
+def test_onset_fails_where_the_lagging_output_always_pulses():
+    phases = grid()
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.onset(phases, np.full(phases.size, 0.3))
+
+
+def test_onset_fails_where_the_lagging_output_never_pulses():
+    phases = grid()
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.onset(phases, np.full(phases.size, -0.3))
+
+
+def test_onset_refuses_a_garbled_grid():
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.onset(grid()[::-1], np.zeros(grid().size))
+
+
+def test_tail_margin_is_the_worst_point_beyond_the_onset():
+    phases = grid()
+    above = np.array([-0.2, -0.1, -0.05, 0.1, 0.2, 0.3, 0.2, 0.1, -0.03, -0.3, -0.4])
+    assert pfdcp.tail_margin(phases, above, 30 * PS, 20 * PS) == pytest.approx(0.1)
+    assert pfdcp.tail_margin(phases, above[::-1], 30 * PS, 20 * PS) == pytest.approx(0.1)
+
+
+def test_tail_margin_needs_points_on_both_sides():
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.tail_margin(grid(), np.zeros(grid().size), 90 * PS, 20 * PS)
+
+
+def fine():
+    return np.arange(-5, 5.25, 0.5) * PS
+
+
+def test_zero_jump_of_a_linear_curve_is_nil():
+    phases = fine()
+    assert pfdcp.zero_jump(phases, 200e-6 * phases - 3e-15, 200e-6) == pytest.approx(0, abs=1e-16)
+
+
+def test_zero_jump_reads_a_step_in_picoseconds():
+    phases = fine()
+    charge = 200e-6 * (phases + np.sign(phases) * 5 * PS)
+    assert pfdcp.zero_jump(phases, charge, 200e-6) == pytest.approx(10 * PS)
+    # a pump current read twice too high halves the figure's step and takes off the 4 ps
+    assert pfdcp.zero_jump(phases, charge, 400e-6) == pytest.approx(3 * PS)
+
+
+def test_zero_jump_needs_both_points():
+    phases = fine()[fine() != 2 * PS]
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.zero_jump(phases, phases, 1e-4)
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.zero_jump(fine(), fine(), -1e-4)
+
+
+def test_dead_zone():
+    phases = fine()
+    assert pfdcp.dead_zone(phases, 1e-4 * phases, 1e-4) == 0
+    # flat within 1.4 ps either side: widths below 4 times 1.4 ps move less than half the pump current
+    flat = np.where(np.abs(phases) <= 1.4 * PS, 0.0, 1e-4 * (phases - np.sign(phases) * 1.4 * PS))
+    assert pfdcp.dead_zone(phases, flat, 1e-4) == pytest.approx(5.5 * PS)
+
+
+def test_sign_missed_counts_wrong_and_swapped_steps():
+    slots = [("sign", 0.8e-9 + k * 2.5e-9, p * PS, k * 2.5e-9, (k + 1) * 2.5e-9) for k, p in enumerate([-0.5, 0.5, -2, 2])]
+    t = np.linspace(0, 10e-9, 4001)
+    right = np.zeros_like(t)
+    for kind, edge, phase, start, stop in slots:
+        right[(t > edge + 0.5e-9) & (t <= stop + 0.8e-9)] = 1.2 if phase > 0 else 0.0
+    assert pfdcp.sign_missed(t, right, slots, 1.2) == 0
+    assert pfdcp.sign_missed(t, 1.2 - right, slots, 1.2) == 4
+    stuck = np.full_like(t, 1.2)
+    assert pfdcp.sign_missed(t, stuck, slots, 1.2) == 2
+
+
+def test_sign_missed_refuses_a_zero_step():
+    t = np.linspace(0, 3e-9, 31)
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.sign_missed(t, t, [("sign", 0.8e-9, 0.0, 0.0, 2.5e-9)], 1.2)
+
+
+def pulse(t, start, stop):
+    return np.where((t >= start) & (t <= stop), 1.2, 0.0)
+
+
+def test_overlap_of_two_pulses():
+    t = np.arange(0, 2e-9, 1e-12)
+    up, dn = pulse(t, 0.5e-9, 0.7e-9), pulse(t, 0.6e-9, 0.9e-9)
+    assert pfdcp.overlap(t, up, dn, 0.6, 0.6, 0, 2e-9) == pytest.approx(100e-12, abs=2e-12)
+    assert pfdcp.overlap(t, dn, up, 0.6, 0.6, 0, 2e-9) == pytest.approx(100e-12, abs=2e-12)
+    assert pfdcp.overlap(t, up, pulse(t, 1.0e-9, 1.2e-9), 0.6, 0.6, 0, 2e-9) == 0
+
+
+def test_zero_crossing():
+    phases = fine()
+    assert pfdcp.zero_crossing(phases, 1e-4 * (phases + 1.2 * PS)) == pytest.approx(-1.2 * PS)
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.zero_crossing(phases, phases ** 2 - (2 * PS) ** 2)
+
+
+def test_pump_values():
+    text = "off_a = 1e-9\nup_a = 2.1e-4\ndn_a = -2.0e-4\nton_up_v = 0.57\nton_dn_v = 0.58\n"
+    pump = pfdcp.pump_values(text)
+    assert pump["icp"] == pytest.approx(2.05e-4)
+    assert pump["icp_dn"] == pytest.approx(2.0e-4 + 1e-9)
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.pump_values(text.replace("up_a = 2.1e-4", "up_a = -2.1e-4"))
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.pump_values(text.replace("ton_dn_v = 0.58\n", ""))
