@@ -6,7 +6,7 @@ PYTHON ?= python3
 cells := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(cells:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test signoff clean lock slice ripple plots stress
+.PHONY: all netlist rtl test signoff clean lock slice ripple plots stress curve
 
 all: netlist rtl
 
@@ -62,6 +62,10 @@ plots:
 # the divider bench's VCE and LV MOS checks, written again from the cells' netlists
 stress: netlist
 	$(PYTHON) polfrac/stress.py benches/div.sp
+
+# the detector-and-pump charge curve at tt, 0.5 ps steps within 30 ps and 5 ps to 200 ps, from the schematic
+curve: netlist
+	$(PYTHON) -m polfrac.pfdcp curve
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from polfrac import measure
+from polfrac import measure, pfdcp
 from polfrac.model import BANDS, DTC_CODES, PUMP_CODES, Blocks
 from polfrac.raw import read_raw
 
@@ -23,8 +23,8 @@ VCO_BANDS = (0, 5, 10, 15)
 VCO_VCTRL = (0.3, 0.45, 0.65, 0.85)
 TABLE_VCTRL = np.linspace(0.25, 0.9, 14)
 PUMP_VCTRL = (0.3, 0.45, 0.575, 0.7, 0.85)
-CURVE_PS = np.concatenate([[-200, -150, -100, -70, -50, -40, -35, -30, -25, -20, -16, -13, -10, -8, -6],
-                           np.arange(-5, 5.25, 0.5), [6, 8, 10, 13, 16, 20, 25, 30, 35, 40, 50, 70, 100, 150, 200]])
+# the detector-and-pump bench's grid, which reaches past the hold's onset at every corner
+CURVE_PS = np.array(pfdcp.CURVE_PS, dtype=float)
 # a settling cycle at zero phase ahead of the sweep, so the pump's inner nodes start from a pulse
 SETTLING_CYCLES = 2
 CURVE_START_S = 1e-9

@@ -273,8 +273,9 @@ def clocked(slots):
     return deck_sources(slots) + "\nrref refsrc refin 50\nrdiv divsrc divin 50\n" + DEVICES
 
 
-def bench_deck():
-    main, sweep = schedule(sweep=()), schedule(curve=(), sign=(), sweep=SWEEP_PS)
+def bench_deck(curve=CURVE_PS, full=True):
+    """The bench's deck; with full false, only the pump and the curve, for the curve target."""
+    main, sweep = schedule(curve=curve, sweep=()), schedule(curve=(), sign=(), sweep=SWEEP_PS)
     zero = schedule(curve=(0,), sign=(), sweep=())
     parts = [
         ("charge curve and sign steps, vcp held at the window centre", clocked(main) + "\n" + UNDER_TEST + """
@@ -337,6 +338,8 @@ alterparam part=2
 reset
 tran 1p {stop_time(zero) * 1e9:.4f}n 0 5p
 write ffand.raw v(up) v(dn)"""
+    if not full:
+        control = control[:control.index("destroy all\n* the full period")]
     return deck("pfdcp detector and pump", parts, control)
 
 
@@ -408,9 +411,42 @@ def bench_figures(folder, vdd):
     return figures
 
 
+CURVE_FILE = "pfdcp_curve_tt.csv"
+
+
+def curve_target(root):
+    """The full-resolution curve at tt from the kit's typical models and the schematic netlists."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    folder = Path(root) / "build" / "curve"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = [f".lib {kit / 'models' / name}.lib {corner}" for name, corner in
+              (("cornerMOSlv", "mos_tt"), ("cornerMOShv", "mos_tt"), ("cornerRES", "res_typ"), ("cornerCAP", "cap_typ"),
+               ("cornerHBT", "hbt_typ"), ("cornerDIO", "dio_tt"))]
+    header += [".temp 27"] + [f".include {Path(root) / 'build' / 'netlist' / cell}.spice" for cell in ("pulse", "pfd", "bbpd", "cp", "lf", "refbuf")]
+    text = bench_deck(curve=FINE_PS, full=False)
+    title, rest = text.split("\n", 1)
+    (folder / "curve.sp").write_text(title + "\n" + "\n".join(header) + "\n" + rest)
+    (folder / ".spiceinit").write_text("".join(f"osdi '{kit / 'osdi' / name}'\n" for name in ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+    import subprocess
+    done = subprocess.run(["ngspice", "-b", "curve.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "curve.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):
+        raise SystemExit(f"ngspice failed; see {folder / 'curve.log'}")
+    pump = pump_values((folder / "pump.txt").read_text())
+    figures, table = curve_figures(read_raw(folder / "curve.raw"), schedule(curve=FINE_PS, sweep=()), pump, 1.2)
+    np.savetxt(folder / CURVE_FILE, table, delimiter=",", header="phase_ps,charge_pc,charge_over_icp_ps", comments="")
+    figures["icp_ua"] = pump["icp"] * 1e6
+    return figures
+
+
 def main(argv):
+    if len(argv) == 2 and argv[1] == "curve":
+        for name, value in curve_target(Path(__file__).resolve().parents[1]).items():
+            print(f"{name} = {value:.6g}")
+        print(f"curve written to build/curve/{CURVE_FILE}")
+        return
     if len(argv) != 2 or argv[1] not in ("deck", "mc_deck", "figures", "mc_figures"):
-        raise SystemExit("usage: python3 -m polfrac.pfdcp deck|mc_deck|figures|mc_figures")
+        raise SystemExit("usage: python3 -m polfrac.pfdcp deck|mc_deck|figures|mc_figures|curve")
     if argv[1] == "deck":
         sys.stdout.write(bench_deck())
         return
