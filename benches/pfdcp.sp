@@ -335,24 +335,25 @@ alterparam part=3
 reset
 op
 let vd = v(vdd)
+set vds = "$&vd"
 let x = i(vhold)
 echo "off_a = $&x" > pump.txt
-alter vusw dc=$&vd
+alter vusw dc=$vds
 op
 let x = i(vhold)
 echo "up_a = $&x" >> pump.txt
 alter vusw dc=0
-alter vdsw dc=$&vd
+alter vdsw dc=$vds
 op
 let x = i(vhold)
 echo "dn_a = $&x" >> pump.txt
 alter vdsw dc=0
-dc vusw 0 $&vd 0.002
+dc vusw 0 $vds 0.002
 let thr = 0.1*i(vhold)[length(i(vhold))-1]
 meas dc ton_up find v(usw) when i(vhold)=$&thr
 echo "ton_up_v = $&ton_up" >> pump.txt
 alter vusw dc=0
-dc vdsw 0 $&vd 0.002
+dc vdsw 0 $vds 0.002
 let thr = 0.1*i(vhold)[length(i(vhold))-1]
 meas dc ton_dn find v(dsw) when i(vhold)=$&thr
 echo "ton_dn_v = $&ton_dn" >> pump.txt

@@ -86,21 +86,22 @@ alterparam part=1
 reset
 op
 let vd = v(vdd)
+set vds = "$&vd"
 let x = i(vhold)
 echo "off_a = $&x" > pump.txt
-alter vusw dc=$&vd
+alter vusw dc=$vds
 op
 let x = i(vhold)
 echo "up_a = $&x" >> pump.txt
 alter vusw dc=0
-alter vdsw dc=$&vd
+alter vdsw dc=$vds
 op
 let x = i(vhold)
 echo "dn_a = $&x" >> pump.txt
 destroy all
 alterparam part=0
 reset
-tran 1p 53.5000n 0 5p
+tran 1p 53.5000n 0 20p
 write mc.raw v(sign) i(vhold)
 .endc
 .end

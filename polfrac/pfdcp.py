@@ -32,7 +32,8 @@ TAIL_BEYOND_S = 20e-12
 FINE_PS = (*range(-200, -30, 5), *np.arange(-30, 30.25, 0.5).tolist(), *range(35, 201, 5))
 # the mismatch run: enough points about zero to place the crossing, then the sign steps
 MC_PS = (-40, -20, -10, -5, 0, 5, 10, 20, 40)
-MC_STEP = "5p"
+# 20 ps steps keep twenty samples within five minutes of one core
+MC_STEP = "20p"
 
 
 class FigureError(RuntimeError):
@@ -300,24 +301,25 @@ alterparam part=3
 reset
 op
 let vd = v(vdd)
+set vds = "$&vd"
 let x = i(vhold)
 echo "off_a = $&x" > pump.txt
-alter vusw dc=$&vd
+alter vusw dc=$vds
 op
 let x = i(vhold)
 echo "up_a = $&x" >> pump.txt
 alter vusw dc=0
-alter vdsw dc=$&vd
+alter vdsw dc=$vds
 op
 let x = i(vhold)
 echo "dn_a = $&x" >> pump.txt
 alter vdsw dc=0
-dc vusw 0 $&vd 0.002
+dc vusw 0 $vds 0.002
 let thr = 0.1*i(vhold)[length(i(vhold))-1]
 meas dc ton_up find v(usw) when i(vhold)=$&thr
 echo "ton_up_v = $&ton_up" >> pump.txt
 alter vusw dc=0
-dc vdsw 0 $&vd 0.002
+dc vdsw 0 $vds 0.002
 let thr = 0.1*i(vhold)[length(i(vhold))-1]
 meas dc ton_dn find v(dsw) when i(vhold)=$&thr
 echo "ton_dn_v = $&ton_dn" >> pump.txt
@@ -477,14 +479,15 @@ vdsw dsw 0 0"""),
 reset
 op
 let vd = v(vdd)
+set vds = "$&vd"
 let x = i(vhold)
 echo "off_a = $&x" > pump.txt
-alter vusw dc=$&vd
+alter vusw dc=$vds
 op
 let x = i(vhold)
 echo "up_a = $&x" >> pump.txt
 alter vusw dc=0
-alter vdsw dc=$&vd
+alter vdsw dc=$vds
 op
 let x = i(vhold)
 echo "dn_a = $&x" >> pump.txt
