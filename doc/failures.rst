@@ -95,6 +95,42 @@ Detector, pump and pulse shaper
        on a delayed copy of its input, which a 225 ps input never reached.
      - The pulse cell ends its pulse from a delayed copy of its own output through a small latch
        that the input's high level clears; both detector inputs still use the same cell.
+   * - The charge curve stepped by 232 ps of equivalent phase at zero (bang-bang gain).
+     - The cross-coupled nmos pair let only the first output pulse, for the whole reset delay.
+     - The pair is gone. Near zero both latches set, both outputs pulse and a shared NOR resets both,
+       so the net charge follows the phase error (zero_jump_ps 1.28 ps at tt, pfdcp bench,
+       schematic).
+   * - With the linear detector the curve crossed zero 40 ps off (pfdcp bench at tt, schematic).
+     - The pump's dn side broke before it made: its dump switch opened one stage before its output
+       switch closed, sd sank while both were off, and the output switch then drew that charge from
+       vcp, 8.4 fC a pulse (a dn pulse of 200 ps read as 249 ps).
+     - The dn dump switch is driven one stage after the output switch, as on the up side; a 200 ps
+       pulse now reads 209 ps on both sides.
+   * - Both outputs gave runts of 0.14 V at zero phase, with a slope of 4.8 times the pump current.
+     - The shared NOR reset the latch nodes before they had risen.
+     - An inverter of delay between the NOR and the reset nodes, and a wider set stack.
+   * - Outputs stuck high for a whole cycle from 150 ps of phase error on.
+     - A static NOR released the reset as soon as the first input returned high, so the still-low
+       input set its latch again.
+     - Each side's reset node is set by the shared NOR and held until the side's own input
+       returns high.
+   * - The slope near zero was 1.3 to 1.6 times the pump current (zero_jump_ps 1.5 to 3 ps).
+     - The leading side's hold reached the lagging side's set stack during the reset, so the lagging
+       node fell faster than the leading one, and small output buffers had not settled within the
+       pulse.
+     - The set stack is blocked by a NAND of the other side's delayed set and the side's own reset,
+       so both stacks are off while they reset, whatever the hold's timing; the hold is two
+       inverters late; output buffers of 4/2 and 8/4 um.
+   * - The first bbpd on the linear detector missed the sign of steps up to 2 ps.
+     - Its request latches rose 70 ps after the outputs, the mutex then hung metastable, and the
+       clear came before it resolved.
+     - NAND request latches set from an input inverter, a threshold filter on the mutex, buffered
+       grants into the sign latch and a clear delayed by three inverters.
+   * - The sign of a -0.5 ps step is still missed at tt (sign_missed 1, pfdcp bench, schematic).
+     - The bbpd's requests reach the mutex about 0.6 ps earlier on the up side in the bench, though
+       the outputs cross at the same time within 0.1 ps and the bbpd alone resolves 0.2 ps either
+       way; the cause is not found yet.
+     - Open; the row stays pending.
 
 DTC
 ---
