@@ -24,8 +24,9 @@ First review
        sign sticks. LMS then drives the DTC gain to a rail and lock never comes.
      - high
      - The flip-flop samples Up on a delayed copy of the detector's reset, which occurs in every cycle.
-     - pfdcp bench at every corner: phase stepped by ±0.5, ±2 and ±20 ps in turn, with the count of
-       steps that the sign followed (sign_followed of sign_steps).
+     - pfdcp bench at tt, ss_hot and ff_cold: alternating steps of ±0.5, ±2, ±10, ±25 and ±50 ps
+       (sign_missed, row error_sign): 1, 1 and 0 missed, the -0.5 ps step at tt and ss_hot; pfdcp_mc
+       at tt: 0 to 3 missed over 20 samples (sign_missed_mc). Open.
    * - R2
      - The held output gives the charge curve a step of Icp (td - ton) at zero phase. A race between the
        latches can make it 10 to 20 ps, which raised the worst fractional spur to -38 dBc in an
@@ -33,8 +34,9 @@ First review
      - high
      - The bench measures the charge curve finely around zero, the model uses the measured curve,
        and td - ton is kept as small as the dead-zone row allows.
-     - pfdcp bench: curve at 0.5 ps steps within ±30 ps and 5 ps steps to ±200 ps, with the step at
-       zero printed (step_ps); model fractional sweep (pending).
+     - pfdcp bench at tt, ss_hot and ff_cold on a 53-point curve: zero_jump_ps 1.28, 0.93 and 1.90;
+       the full curve (0.5 ps within ±30 ps, 5 ps to ±200 ps) by make curve at tt; model fractional
+       sweep (pending).
    * - R3
      - A square reference against a short divider pulse gives unequal Up and Dn ranges, so a 30 MHz
        start error rails vctrl; a pulsed reference instead puts the logic's clock edge inside the window
@@ -42,8 +44,9 @@ First review
      - high
      - Both detector inputs are equal low-going pulses from two instances of one pulse cell, and the
        logic runs on the square reference, half a period from the detector's edges.
-     - pfdcp bench over a full reference period of phase error (wrong_sign_points); the transistor
-       loop with the accumulator driving p0, p1 and the DTC code.
+     - pfdcp bench over a full reference period of phase error in 250 ps steps, with the real pulse
+       cells (wrong_sign_points 0 at tt, ss_hot and ff_cold); the transistor loop with the
+       accumulator driving p0, p1 and the DTC code.
    * - R4
      - Band search counted at 8.5 MHz a count while a band spanned 1.4 steps, so about 30% of
        channels fell where vctrl left its window, and loss of lock searched into the same band.
@@ -188,8 +191,8 @@ inherent to the detector.
      - high
      - Linear through zero: near zero both latches set, both outputs pulse and the NOR resets them;
        the hold takes over beyond the linear range.
-     - pfdcp bench at every corner: zero_jump_ps (row detector_zero_step) and the charge curve that
-       the model reads.
+     - pfdcp bench at tt, ss_hot and ff_cold: zero_jump_ps 1.28, 0.93 and 1.90 ps (row
+       detector_zero_step, met), and the charge curve that the model reads.
    * - L3
      - LV MOS terminal pairs inside the TSPC cells reach 1.53 V at tt and 1.61 V at ff_cold against
        1.32 V, and no bench checked the oscillator's varactors and bank switches.
@@ -227,8 +230,9 @@ Review of the changed plan
        in every cycle, so the sign flips only at the hold's onset and LMS sees a constant sign.
      - high
      - The flip-flop decides which output rose first.
-     - pfdcp bench at every corner and pfdcp_mc: sign_missed over alternating steps of ±0.5, ±2, ±10,
-       ±25 and ±50 ps (row error_sign); bbpd_errors in the ten-cycle run.
+     - pfdcp bench at tt, ss_hot and ff_cold: sign_missed 1, 1 and 0 over alternating steps of ±0.5,
+       ±2, ±10, ±25 and ±50 ps (row error_sign, open: the -0.5 ps step); pfdcp_mc at tt: 0 to 3
+       (sign_missed_mc); bbpd_errors in the ten-cycle run (pending).
    * - V2
      - Block benches took about 25 minutes on 8 cores, and with the model and loop benches the whole
        came to about 560 core-minutes against a 2-core machine's 120 minutes.
@@ -242,7 +246,9 @@ Review of the changed plan
      - high
      - A hold that only blocks setting, so the onset equals the hold's own delay; the tail measured
        beyond the onset; the pump current from its DC currents.
-     - pfdcp bench at every corner: onset_ps (row detector_linear_range), tail_margin_mv.
+     - pfdcp bench at tt, ss_hot and ff_cold: onset_ps 149, 208 and 110 (row
+       detector_linear_range, met); tail_margin_mv 570, 537 and 607, judged 20 ps and more beyond
+       the onset; the pump current from its dc currents (icp_ua 210, 201 and 221).
    * - V4
      - The ten-cycle run took vctrl from the settling run's straight-line oscillator, so a 12 MHz
        error drifts 18 ps a cycle and leaves the linear range while the count and sign rows still pass.
@@ -257,4 +263,5 @@ Review of the changed plan
      - medium
      - Row detector_linear_range, and the model takes its offset from the corner's curve and pump
        currents at the channel's vctrl.
-     - pfdcp onset_ps at every corner; model fractional sweep at both ends of the tuning window.
+     - pfdcp onset_ps at tt, ss_hot and ff_cold: 149, 208 and 110 ps; model fractional sweep at
+       both ends of the tuning window (pending).
