@@ -24,7 +24,7 @@ First review
        sign sticks. LMS then drives the DTC gain to a rail and lock never comes.
      - high
      - The flip-flop samples Up on a delayed copy of the detector's reset, which occurs in every cycle.
-     - pfdcp bench at tt, ss_hot and ff_cold: alternating steps of ±0.5, ±2, ±10, ±25 and ±50 ps
+     - pfdcp bench at tt, ss_hot and ff_cold (schematic): alternating steps of ±0.5, ±2, ±10, ±25 and ±50 ps
        (sign_missed, row error_sign): 1, 1 and 0 missed, the -0.5 ps step at tt and ss_hot; pfdcp_mc
        at tt: 0 to 3 missed over 20 samples (sign_missed_mc). Open.
    * - R2
@@ -34,7 +34,7 @@ First review
      - high
      - The bench measures the charge curve finely around zero, the model uses the measured curve,
        and td - ton is kept as small as the dead-zone row allows.
-     - pfdcp bench at tt, ss_hot and ff_cold on a 53-point curve: zero_jump_ps 1.28, 0.93 and 1.90;
+     - pfdcp bench at tt, ss_hot and ff_cold (schematic) on a 53-point curve: zero_jump_ps 1.28, 0.93 and 1.90;
        the full curve (0.5 ps within ±30 ps, 5 ps to ±200 ps) by make curve at tt; model fractional
        sweep (pending).
    * - R3
@@ -191,7 +191,7 @@ inherent to the detector.
      - high
      - Linear through zero: near zero both latches set, both outputs pulse and the NOR resets them;
        the hold takes over beyond the linear range.
-     - pfdcp bench at tt, ss_hot and ff_cold: zero_jump_ps 1.28, 0.93 and 1.90 ps (row
+     - pfdcp bench at tt, ss_hot and ff_cold (schematic): zero_jump_ps 1.28, 0.93 and 1.90 ps (row
        detector_zero_step, met), and the charge curve that the model reads.
    * - L3
      - LV MOS terminal pairs inside the TSPC cells reach 1.53 V at tt and 1.61 V at ff_cold against
@@ -230,7 +230,7 @@ Review of the changed plan
        in every cycle, so the sign flips only at the hold's onset and LMS sees a constant sign.
      - high
      - The flip-flop decides which output rose first.
-     - pfdcp bench at tt, ss_hot and ff_cold: sign_missed 1, 1 and 0 over alternating steps of ±0.5,
+     - pfdcp bench at tt, ss_hot and ff_cold (schematic): sign_missed 1, 1 and 0 over alternating steps of ±0.5,
        ±2, ±10, ±25 and ±50 ps (row error_sign, open: the -0.5 ps step); pfdcp_mc at tt: 0 to 3
        (sign_missed_mc); bbpd_errors in the ten-cycle run (pending).
    * - V2
@@ -246,7 +246,7 @@ Review of the changed plan
      - high
      - A hold that only blocks setting, so the onset equals the hold's own delay; the tail measured
        beyond the onset; the pump current from its DC currents.
-     - pfdcp bench at tt, ss_hot and ff_cold: onset_ps 149, 208 and 110 (row
+     - pfdcp bench at tt, ss_hot and ff_cold (schematic): onset_ps 149, 208 and 110 (row
        detector_linear_range, met); tail_margin_mv 570, 537 and 607, judged 20 ps and more beyond
        the onset; the pump current from its dc currents (icp_ua 210, 201 and 221).
    * - V4

@@ -105,7 +105,7 @@ Detector, pump and pulse shaper
        switch closed, sd sank while both were off, and the output switch then drew that charge from
        vcp, 8.4 fC a pulse (a dn pulse of 200 ps read as 249 ps).
      - The dn dump switch is driven one stage after the output switch, as on the up side; a 200 ps
-       pulse now reads 209 ps on both sides.
+       pulse now reads 208 ps up and 210 ps dn (pump alone at tt, schematic).
    * - Both outputs gave runts of 0.14 V at zero phase, with a slope of 4.8 times the pump current.
      - The shared NOR reset the latch nodes before they had risen.
      - An inverter of delay between the NOR and the reset nodes, and a wider set stack.
