@@ -170,17 +170,29 @@ tt, ss_hot and ff_cold is given unless a corner is named.
      - at most 1 ps
      - 0 ps
      - pfdcp bench, schematic
+   * - detector_zero_step
+     - at most 2 ps
+     - 1.90 ps (ff_cold)
+     - pfdcp bench, schematic
+   * - detector_linear_range
+     - at least 30 ps
+     - 110 ps (ff_cold)
+     - pfdcp bench, schematic
+   * - error_sign
+     - at most 0
+     - 1 (tt, ss_hot), unmet
+     - pfdcp bench, schematic
    * - detector_tail_margin
      - at least 50 mV
-     - 387 mV (ss_hot)
+     - 537 mV (ss_hot)
      - pfdcp bench, schematic
    * - detector_overlap
      - at most 0.25
-     - 0.178 (ss_hot)
+     - 0.239 (ff_cold)
      - pfdcp bench, schematic
    * - static_phase_error
      - at most 25 ps
-     - 5.5 ps (20 samples at tt)
+     - 19.7 ps (20 samples at ss_hot)
      - pfdcp_mc bench, schematic
    * - lock_tt
      - at most 25 ps

@@ -63,9 +63,12 @@ the regulator. Worst is the worst of tt, ss_hot and ff_cold unless a corner is n
 | regulator_psrr | at least 30 dB | 31.1 dB (ss_hot) | ldo bench, schematic |
 | dtc_range | at least 276 ps | 296.4 ps (ff_cold) | dtc bench, schematic |
 | detector_dead_zone | at most 1 ps | 0 ps | pfdcp bench, schematic |
-| detector_tail_margin | at least 50 mV | 387 mV (ss_hot) | pfdcp bench, schematic |
-| detector_overlap | at most 0.25 | 0.178 (ss_hot) | pfdcp bench, schematic |
-| static_phase_error | at most 25 ps | 5.5 ps (20 samples at tt) | pfdcp_mc bench, schematic |
+| detector_zero_step | at most 2 ps | 1.90 ps (ff_cold) | pfdcp bench, schematic |
+| detector_linear_range | at least 30 ps | 110 ps (ff_cold) | pfdcp bench, schematic |
+| error_sign | at most 0 | 1 (tt, ss_hot), unmet | pfdcp bench, schematic |
+| detector_tail_margin | at least 50 mV | 537 mV (ss_hot) | pfdcp bench, schematic |
+| detector_overlap | at most 0.25 | 0.239 (ff_cold) | pfdcp bench, schematic |
+| static_phase_error | at most 25 ps | 19.7 ps (20 samples at ss_hot) | pfdcp_mc bench, schematic |
 | lock_tt | at most 25 ps | 81.1 ps, unmet | loop bench at tt, schematic, 400 ns run |
 | lock | at most 25 ps | 81.1 ps at tt; ss_hot and ff_cold gave no figure | loop bench, schematic |
 | power | at most 90 mW | 59.0 mW (56.6 mW simulated, 2.4 mW logic budget) | loop bench at tt, schematic |
