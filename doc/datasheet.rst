@@ -13,10 +13,15 @@ a 10-bit DTC code each reference cycle. The DTC is an inverter chain with switch
 the divider's edge by the accumulator's residue times a preset gain.
 
 Both detector inputs pass through the same pulse cell, which makes a low-going pulse of about 0.66 ns
-on each falling edge. The phase detector is a pair of negative-edge resettable ratioed latches, reset
-by a NOR of both inputs, with an inverter from each output that holds the other output below the pump
-switch's turn-on. A latch that stays set across a cycle slip gives frequency detection. An error-sign
-flip-flop samples Up on a delayed copy of the detector's reset. The pump steers a current of
+on each falling edge. The phase detector is a pair of negative-edge resettable ratioed latches with
+buffered outputs. A shared NOR of both inputs sets each side's reset node, which holds until that side's
+own input returns high. Near zero phase both latches set, both outputs pulse and the NOR resets them,
+so the net charge follows the phase error. A hold in series with each set stack, two inverters after
+the other side has set, only blocks the later latch from setting; it never clears a set latch, so the
+linear range ends at the hold's own delay (110 to 208 ps over the corners, pfdcp bench, schematic). A
+latch that stays set across a cycle slip gives frequency detection. The error-sign flip-flop latches a
+request from each output, lets a mutex decide which rose first, and holds that decision in a sign latch
+until the next one; the requests clear at a delayed copy of the detector's reset. The pump steers a current of
 12.5 uA times (8 + code) with a replica amplifier; a hold input drives its output to 0.575 V, 0.43 V or
 0.73 V for calibration. The loop filter is rppd and cap_cmim: 6.3 kOhm with 95 pF, 7.3 pF, and a third
 pole of 3 kOhm and 1 pF.

@@ -149,7 +149,7 @@ Second review
      - high
      - Bandwidth and margin computed from the measured charge curve averaged over the phase-error
        distribution in lock, and a trim of td against ton.
-     - pfdcp prints step_ps; the model rows are pending.
+     - pfdcp prints zero_jump_ps (row detector_zero_step); the model rows are pending.
    * - S6
      - On a channel 100 kHz from an integer multiple the loop corrects each residue wrap and
        overshoots inside the half-period that sign-sign LMS reads, so the gain moves the wrong way.

@@ -10,7 +10,7 @@ buffer run from an on-chip regulator fed by the 3.3 V rail; the CMOS blocks run 
 
 ```
  refin ─► refbuf ─ref──────────────────────────► pulse ─► pfd ─up/dn─► cp ─► lf ─vctrl─► vco ─► outbuf ─► outp/outn
-                 │                                         ▲  └─up, rst─► bbpd ─sign        │
+                 │                                         ▲  └─up/dn, rst─► bbpd ─sign     │
                  │ clk                                     │                                │
                  ▼                                         │                                │
  logic ──p1 p0──────────────────────► divider ─div─► dtc ─► pulse                           │
