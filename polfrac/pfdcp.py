@@ -424,7 +424,10 @@ def curve_target(root):
     header = [f".lib {kit / 'models' / name}.lib {corner}" for name, corner in
               (("cornerMOSlv", "mos_tt"), ("cornerMOShv", "mos_tt"), ("cornerRES", "res_typ"), ("cornerCAP", "cap_typ"),
                ("cornerHBT", "hbt_typ"), ("cornerDIO", "dio_tt"))]
-    header += [".temp 27"] + [f".include {Path(root) / 'build' / 'netlist' / cell}.spice" for cell in ("pulse", "pfd", "bbpd", "cp", "lf", "refbuf")]
+    # ngspice reads the comparison detector's part too, so its cells come in as well
+    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    header += [".temp 27", f".include {cells}"]
+    header += [f".include {Path(root) / 'build' / 'netlist' / cell}.spice" for cell in ("pulse", "pfd", "pfd_ffand", "bbpd", "cp", "lf", "refbuf")]
     text = bench_deck(curve=FINE_PS, full=False)
     title, rest = text.split("\n", 1)
     (folder / "curve.sp").write_text(title + "\n" + "\n".join(header) + "\n" + rest)
