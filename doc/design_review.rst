@@ -35,8 +35,8 @@ First review
      - The bench measures the charge curve finely around zero, the model uses the measured curve,
        and td - ton is kept as small as the dead-zone row allows.
      - pfdcp bench at tt, ss_hot and ff_cold (schematic) on a 53-point curve: zero_jump_ps 1.28, 0.93 and 1.90;
-       the full curve (0.5 ps within ±30 ps, 5 ps to ±200 ps) by make curve at tt; model fractional
-       sweep (pending).
+       the full curve (0.5 ps within ±30 ps, 5 ps to ±200 ps) is make curve at tt, which stops on a
+       time step too small so far (pending); model fractional sweep (pending).
    * - R3
      - A square reference against a short divider pulse gives unequal Up and Dn ranges, so a 30 MHz
        start error rails vctrl; a pulsed reference instead puts the logic's clock edge inside the window

@@ -131,6 +131,11 @@ Detector, pump and pulse shaper
        the outputs cross at the same time within 0.1 ps and the bbpd alone resolves 0.2 ps either
        way; the cause is not found yet.
      - Open; the row stays pending.
+   * - make curve stops with a time step too small on the held pump's source (at 282 ns, the
+       8 ps point, with 5 ps steps under trap and under gear; at 47 ns with 4 ps steps), so the
+       full-resolution curve has no result yet.
+     - Not found; the bench's own 53-point run of the same circuit completes at all three corners.
+     - Open.
 
 DTC
 ---
