@@ -91,6 +91,15 @@ The two plots are written by `make lock` and `make plots` from the runs named ab
 
 ![tuning curves](doc/tuning.png)
 
+## CPU time of the detector benches
+
+One core, `signoff sim -j 1 signoff/polfrac.toml BENCH --corner CORNER`, schematic.
+
+| bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| pfdcp (53-point curve, sign steps, full-period sweep, comparison detector) | 154 s | 159 s | 154 s |
+| pfdcp_mc (20 samples) | 298 s | 291 s | 276 s |
+
 ## Notes on the closed-loop bench
 
 The loop bench starts from preset codes and voltages. It first measures, at the corner, the oscillator
