@@ -6,7 +6,7 @@ PYTHON ?= python3
 cells := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(cells:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test signoff clean lock slice ripple plots stress noise dtc_curve crossings
+.PHONY: all netlist rtl test signoff clean lock slice ripple plots stress noise dtc_curve crossings curve
 
 all: netlist rtl
 
@@ -68,6 +68,10 @@ plots:
 stress: netlist
 	$(PYTHON) polfrac/stress.py benches/div.sp
 	$(PYTHON) polfrac/stress.py benches/vco.sp
+
+# the detector-and-pump charge curve at tt, 0.5 ps steps within 30 ps and 5 ps to 200 ps, from the schematic
+curve: netlist
+	$(PYTHON) -m polfrac.pfdcp curve
 
 clean:
 	rm -rf build

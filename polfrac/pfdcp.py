@@ -1,0 +1,521 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from polfrac import measure
+from polfrac.raw import read_raw
+
+PERIOD = 1 / 150e6
+EDGE_S = 50e-12
+START_S = 1e-9
+# a phase step each 2.5 ns: a pulse pair and the pump's tails are over within 1.5 ns
+SLOT_S = 2.5e-9
+# inputs low this long after each falling edge, so that a full-period step still leaves them high between edges
+LOW_S = 1e-9
+SETTLING = (0.0, 0.0)
+# the onset lies between 100 and 250 ps over the corners, so the grid is denser there
+CURVE_PS = (-300, -250, -220, -200, -180, -160, -140, -120, -100, -70, -50, -30, -20, -12, -8, -6,
+            *np.arange(-5, 5.25, 0.5).tolist(),
+            6, 8, 12, 20, 30, 50, 70, 100, 120, 140, 160, 180, 200, 220, 250, 300)
+# each flips the sign of the last
+SIGN_PS = (-0.5, 0.5, -2, 2, -10, 10, -25, 25, -50, 50)
+# a full period of phase error; a zero-phase slot ahead of each clears a latch left set by the last
+SWEEP_PS = tuple(p for p in range(-3250, 3251, 250) if p != 0)
+SWEEP_SLOT_S = PERIOD
+SWEEP_EDGE_S = 3.4e-9
+# the tail is judged from this far past the onset, where the held output's block is complete
+TAIL_BEYOND_S = 20e-12
+# the fine curve of the curve target
+FINE_PS = (*range(-200, -30, 5), *np.arange(-30, 30.25, 0.5).tolist(), *range(35, 201, 5))
+# the mismatch run: enough points about zero to place the crossing, then the sign steps
+MC_PS = (-40, -20, -10, -5, 0, 5, 10, 20, 40)
+# 20 ps steps keep twenty samples within five minutes of one core
+MC_STEP = "20p"
+
+
+class FigureError(RuntimeError):
+    pass
+
+
+def schedule(curve=CURVE_PS, sign=SIGN_PS, sweep=SWEEP_PS):
+    """Slots of the one transient: (kind, reference edge, phase, slot start, slot end), phase in seconds."""
+    slots, start = [], START_S
+    for kind, phases in (("settle", SETTLING), ("curve", curve), ("sign", sign)):
+        for phase in phases:
+            edge = start + 0.8e-9
+            slots.append((kind, edge, phase * 1e-12, start, start + SLOT_S))
+            start += SLOT_S
+    for phase in sweep:
+        slots.append(("clear", start + 0.8e-9, 0.0, start, start + SLOT_S))
+        start += SLOT_S
+        slots.append(("sweep", start + SWEEP_EDGE_S, phase * 1e-12, start, start + SWEEP_SLOT_S))
+        start += SWEEP_SLOT_S
+    return slots
+
+
+def sources(slots):
+    """PWL points of the reference and divider sources, each falling edge held low for LOW_S."""
+    lines = {}
+    for name, moved in (("ref", False), ("div", True)):
+        points = ["0 {vdd}"]
+        for kind, edge, phase, start, stop in slots:
+            fall = edge + (phase if moved else 0.0)
+            rise = fall + LOW_S
+            points.append(f"{fall * 1e9:.4f}n {{vdd}} {(fall + EDGE_S) * 1e9:.4f}n 0 "
+                          f"{rise * 1e9:.4f}n 0 {(rise + EDGE_S) * 1e9:.4f}n {{vdd}}")
+        lines[name] = points
+    return lines
+
+
+def deck_sources(slots, indent="+ "):
+    """The two sources as deck lines."""
+    text = []
+    for name in ("ref", "div"):
+        points = sources(slots)[name]
+        text.append(f"v{name} {name}src 0 pwl(")
+        text += [indent + point for point in points]
+        text.append(indent + ")")
+    return "\n".join(text)
+
+
+def stop_time(slots):
+    return slots[-1][4]
+
+
+def printed(text, name):
+    """The value of a 'name = number' line; a missing, repeated or unreadable one is an error."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", text, re.I)
+    if len(found) != 1:
+        raise FigureError(f"{name}: {len(found)} values printed, one expected")
+    return float(found[0])
+
+
+def charges(time, current, slots, leakage):
+    """Net charge into the filter in each slot's window, less the pump's standing leakage."""
+    out = []
+    for kind, edge, phase, start, stop in slots:
+        first, last = min(edge, edge + phase), max(edge, edge + phase)
+        if kind == "sweep":
+            lo, hi = first - 0.05e-9, last + 0.9e-9
+        else:
+            lo, hi = start, stop
+        inside = (time >= lo) & (time <= hi)
+        if np.count_nonzero(inside) < 3:
+            raise FigureError(f"no samples in the window at {phase * 1e12:g} ps")
+        out.append(np.trapezoid(current[inside] - leakage, time[inside]))
+    return np.array(out)
+
+
+def peaks(time, wave, slots):
+    """Highest value of a waveform within each slot."""
+    out = []
+    for kind, edge, phase, start, stop in slots:
+        inside = (time >= start) & (time <= stop)
+        if not np.any(inside):
+            raise FigureError("a slot holds no samples")
+        out.append(float(np.max(wave[inside])))
+    return np.array(out)
+
+
+def lagging_peaks(phases, up_peaks, dn_peaks):
+    """Peak of the later output at each phase: dn where the divider is late (positive phase), up otherwise."""
+    phases = np.asarray(phases, dtype=float)
+    return np.where(phases > 0, dn_peaks, up_peaks)
+
+
+def onset(phases, above):
+    """Smallest phase error, either side, at which the lagging output's peak no longer reaches its switch's turn-on.
+
+    above is the lagging peak less the turn-on at each point; the crossing is interpolated between the last point
+    that still pulses and the first that does not. A side that pulses to the grid's end, or not at all, is an error."""
+    phases, above = np.asarray(phases, dtype=float), np.asarray(above, dtype=float)
+    if phases.shape != above.shape or phases.size < 4 or not np.all(np.diff(phases) > 0):
+        raise FigureError("onset needs a rising phase grid with a peak at each point")
+    sides = []
+    for sign in (1, -1):
+        keep = sign * phases > 0
+        p, v = sign * phases[keep], above[keep]
+        order = np.argsort(p)
+        p, v = p[order], v[order]
+        below = v < 0
+        if below[0]:
+            raise FigureError("the lagging output does not pulse at the smallest phase error")
+        if not np.any(below):
+            raise FigureError("the lagging output still pulses at the grid's end")
+        k = int(np.argmax(below))
+        sides.append(p[k - 1] + v[k - 1] / (v[k - 1] - v[k]) * (p[k] - p[k - 1]))
+    return min(sides)
+
+
+def tail_margin(phases, above, onset_s, beyond=TAIL_BEYOND_S):
+    """Least margin of the held output's peak below turn-on, over the points at least beyond past the onset."""
+    phases, above = np.asarray(phases, dtype=float), np.asarray(above, dtype=float)
+    keep = np.abs(phases) >= onset_s + beyond
+    if not (np.any(keep & (phases > 0)) and np.any(keep & (phases < 0))):
+        raise FigureError("no grid point beyond the onset on one side")
+    return float(np.min(-above[keep]))
+
+
+def zero_jump(phases, charge, icp):
+    """Net charge at +2 ps less that at -2 ps, over the pump current, less the 4 ps between them."""
+    phases = np.asarray(phases, dtype=float)
+    if icp <= 0:
+        raise FigureError("the pump current must be positive")
+    at = {}
+    for target in (-2e-12, 2e-12):
+        hit = np.nonzero(np.abs(phases - target) < 1e-15)[0]
+        if hit.size != 1:
+            raise FigureError(f"no single grid point at {target * 1e12:g} ps")
+        at[target] = charge[hit[0]]
+    return (at[2e-12] - at[-2e-12]) / icp - 4e-12
+
+
+def dead_zone(phases, charge, icp):
+    """Widest interval about zero whose ends differ in charge by less than half of icp times its width."""
+    phases, charge = np.asarray(phases, dtype=float), np.asarray(charge, dtype=float)
+    if icp <= 0:
+        raise FigureError("the pump current must be positive")
+    left = np.nonzero(phases <= 0)[0]
+    right = np.nonzero(phases >= 0)[0]
+    if left.size == 0 or right.size == 0:
+        raise FigureError("the grid does not span zero")
+    widest = 0.0
+    for a in left:
+        for b in right:
+            width = phases[b] - phases[a]
+            if width > 0 and abs(charge[b] - charge[a]) < 0.5 * icp * width:
+                widest = max(widest, width)
+    return widest
+
+
+def sign_missed(time, sign, slots, vdd):
+    """Steps whose sign the flip-flop did not follow, read just before the next slot; 1 means the reference led."""
+    missed = 0
+    for kind, edge, phase, start, stop in slots:
+        if phase == 0:
+            raise FigureError("a sign step of zero has no right answer")
+        at = stop - 0.1e-9
+        if at < time[0] or at > time[-1]:
+            raise FigureError("a sign step lies outside the run")
+        level = float(np.interp(at, time, sign))
+        if (level > vdd / 2) != (phase > 0):
+            missed += 1
+    return missed
+
+
+def above_intervals(time, wave, level):
+    """Intervals during which a waveform stands above level, from interpolated crossings."""
+    rise = measure.crossings(time, wave, level, "rise")
+    fall = measure.crossings(time, wave, level, "fall")
+    if wave[0] > level:
+        rise = np.concatenate([[time[0]], rise])
+    if wave[-1] > level:
+        fall = np.concatenate([fall, [time[-1]]])
+    if rise.size != fall.size or np.any(fall < rise):
+        raise FigureError("unpaired crossings")
+    return list(zip(rise, fall))
+
+
+def overlap(time, up, dn, turn_on_up, turn_on_dn, start, stop):
+    """Time within the window for which both outputs stand above their switches' turn-on."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise FigureError("the overlap window holds no samples")
+    t = time[inside]
+    total = 0.0
+    for a0, a1 in above_intervals(t, up[inside], turn_on_up):
+        for b0, b1 in above_intervals(t, dn[inside], turn_on_dn):
+            total += max(0.0, min(a1, b1) - max(a0, b0))
+    return total
+
+
+def zero_crossing(phases, charge):
+    """Phase at which the net charge crosses zero, interpolated; one crossing expected."""
+    phases, charge = np.asarray(phases, dtype=float), np.asarray(charge, dtype=float)
+    change = np.nonzero(np.sign(charge[:-1]) != np.sign(charge[1:]))[0]
+    if change.size != 1:
+        raise FigureError(f"the charge crosses zero {change.size} times")
+    k = change[0]
+    return phases[k] - charge[k] * (phases[k + 1] - phases[k]) / (charge[k + 1] - charge[k])
+
+
+def select(slots, values, kind):
+    keep = [index for index, slot in enumerate(slots) if slot[0] == kind]
+    return [slots[index] for index in keep], np.asarray(values)[keep]
+
+
+DEVICES = """xpr refin refp vdd 0 pulse
+xpd divin divp vdd 0 pulse
+iref 0 iref 20u"""
+
+UNDER_TEST = """xpfd refp divp up dn rst vdd 0 pfd
+xbb up dn rst sign vdd 0 bbpd
+* sign drives one flip-flop input of the logic
+csign sign 0 5f
+xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
+xlf vcp vctrl 0 lf
+vhold vcp 0 0.575
+.ic v(up)=0 v(dn)=0"""
+
+
+def deck(title, parts, control):
+    """A deck of parts chosen by the parameter part, each with its own sources."""
+    lines = [title, "", ".param vdd=1.2 vddh=3.3 part=0", ".option method=trap", "", "vsupply vdd 0 {vdd}", ""]
+    for number, (comment, body) in enumerate(parts):
+        lines += [f".if (part == {number})", f"* {comment}", body, ".endif", ""]
+    lines += [".control", "set num_threads=1", "set filetype=binary", control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def clocked(slots):
+    return deck_sources(slots) + "\nrref refsrc refin 50\nrdiv divsrc divin 50\n" + DEVICES
+
+
+def bench_deck(curve=CURVE_PS, full=True):
+    """The bench's deck; with full false, only the pump and the curve, for the curve target."""
+    main, sweep = schedule(curve=curve, sweep=()), schedule(curve=(), sign=(), sweep=SWEEP_PS)
+    zero = schedule(curve=(0,), sign=(), sweep=())
+    parts = [
+        ("charge curve and sign steps, vcp held at the window centre", clocked(main) + "\n" + UNDER_TEST + """
+* reference buffer, loaded by a pulse cell input and the logic clock tree
+rbuf refsrc bufin 50
+xrb bufin refbuf vdd 0 refbuf
+cbuf refbuf 0 40f"""),
+        ("a full period of phase error, a clearing slot ahead of each point", clocked(sweep) + "\n" + UNDER_TEST),
+        ("the flip-flop-and-and detector on the same pump, at zero phase", clocked(zero) + """
+xff refp divp up dn vdd 0 pfd_ffand
+xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
+vhold vcp 0 0.575
+.ic v(up)=0 v(dn)=0"""),
+        ("pump alone, up and dn driven in dc", """iref 0 iref 20u
+xcp usw dsw iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
+vhold vcp 0 0.575
+vusw usw 0 0
+vdsw dsw 0 0"""),
+    ]
+    control = f"""* pump currents and switch turn-on, 10% of the pump current, from dc
+alterparam part=3
+reset
+op
+let vd = v(vdd)
+set vds = "$&vd"
+let x = i(vhold)
+echo "off_a = $&x" > pump.txt
+alter vusw dc=$vds
+op
+let x = i(vhold)
+echo "up_a = $&x" >> pump.txt
+alter vusw dc=0
+alter vdsw dc=$vds
+op
+let x = i(vhold)
+echo "dn_a = $&x" >> pump.txt
+alter vdsw dc=0
+dc vusw 0 $vds 0.002
+let thr = 0.1*i(vhold)[length(i(vhold))-1]
+meas dc ton_up find v(usw) when i(vhold)=$&thr
+echo "ton_up_v = $&ton_up" >> pump.txt
+alter vusw dc=0
+dc vdsw 0 $vds 0.002
+let thr = 0.1*i(vhold)[length(i(vhold))-1]
+meas dc ton_dn find v(dsw) when i(vhold)=$&thr
+echo "ton_dn_v = $&ton_dn" >> pump.txt
+destroy all
+* one transient through the curve and the sign steps; 5 ps steps hold the 0.5 ps grid to 0.1 ps
+alterparam part=0
+reset
+tran 1p {stop_time(main) * 1e9:.4f}n 0 5p
+write curve.raw v(refp) v(divp) v(up) v(dn) v(sign) i(vhold)
+destroy all
+* the full period needs only the charge's sign
+alterparam part=1
+reset
+tran 1p {stop_time(sweep) * 1e9:.4f}n 0 20p
+write sweep.raw v(refp) v(divp) i(vhold)
+destroy all
+alterparam part=2
+reset
+tran 1p {stop_time(zero) * 1e9:.4f}n 0 5p
+write ffand.raw v(up) v(dn)"""
+    if not full:
+        control = control[:control.index("destroy all\n* the full period")]
+    return deck("pfdcp detector and pump", parts, control)
+
+
+def pump_values(text):
+    """Pump current, standing leakage and switch turn-on from the deck's dc lines."""
+    off, up, dn = (printed(text, name) for name in ("off_a", "up_a", "dn_a"))
+    if up - off <= 0 or off - dn <= 0:
+        raise FigureError("the pump's up or down current has the wrong sign")
+    return {"icp": (up - dn) / 2, "icp_up": up - off, "icp_dn": off - dn, "leakage": off,
+            "ton_up": printed(text, "ton_up_v"), "ton_dn": printed(text, "ton_dn_v")}
+
+
+def curve_figures(vectors, slots, pump, vdd):
+    """The rows of the detector-and-pump bench from the curve and sign transient."""
+    t = vectors["time"]
+    curve, _ = select(slots, slots, "curve")
+    phases = np.array([slot[2] for slot in curve])
+    charge = charges(t, vectors["i(vhold)"], curve, pump["leakage"])
+    up, dn = peaks(t, vectors["v(up)"], curve), peaks(t, vectors["v(dn)"], curve)
+    above = np.where(phases > 0, dn - pump["ton_dn"], up - pump["ton_up"])
+    start = onset(phases, above)
+    zero = [slot for slot in curve if slot[2] == 0]
+    if len(zero) != 1:
+        raise FigureError("no single zero-phase point")
+    signs, _ = select(slots, slots, "sign")
+    figures = {
+        "zero_jump_ps": zero_jump(phases, charge, pump["icp"]) * 1e12,
+        "onset_ps": start * 1e12,
+        "dead_zone_ps": dead_zone(phases, charge, pump["icp"]) * 1e12,
+        "tail_margin_mv": tail_margin(phases, above, start) * 1e3,
+        "sign_missed": sign_missed(t, vectors["v(sign)"], signs, vdd),
+        "sign_steps": len(signs),
+        "zero_charge_ps": zero_crossing(phases, charge) * 1e12,
+        "overlap_pfd_ps": overlap(t, vectors["v(up)"], vectors["v(dn)"], pump["ton_up"], pump["ton_dn"],
+                                  zero[0][3], zero[0][4]) * 1e12,
+    }
+    return figures, np.column_stack([phases * 1e12, charge * 1e12, charge / pump["icp"] * 1e12])
+
+
+def sweep_wrong(vectors, slots, leakage):
+    """Points of the full-period sweep whose net charge has the wrong sign."""
+    sweep, _ = select(slots, slots, "sweep")
+    charge = charges(vectors["time"], vectors["i(vhold)"], sweep, leakage)
+    return int(sum(1 for slot, q in zip(sweep, charge) if q * slot[2] <= 0))
+
+
+def ffand_overlap(vectors, slots, pump):
+    zero = [slot for slot in slots if slot[0] == "curve"]
+    if len(zero) != 1:
+        raise FigureError("the comparison run holds one zero-phase point")
+    return overlap(vectors["time"], vectors["v(up)"], vectors["v(dn)"], pump["ton_up"], pump["ton_dn"],
+                   zero[0][3], zero[0][4])
+
+
+def bench_figures(folder, vdd):
+    folder = Path(folder)
+    pump = pump_values((folder / "pump.txt").read_text())
+    figures, table = curve_figures(read_raw(folder / "curve.raw"), schedule(sweep=()), pump, vdd)
+    figures["wrong_sign_points"] = sweep_wrong(read_raw(folder / "sweep.raw"), schedule(curve=(), sign=(), sweep=SWEEP_PS),
+                                               pump["leakage"])
+    ffand = ffand_overlap(read_raw(folder / "ffand.raw"), schedule(curve=(0,), sign=(), sweep=()), pump)
+    if ffand <= 0:
+        raise FigureError("the comparison detector shows no overlap")
+    figures["overlap_ffand_ps"] = ffand * 1e12
+    figures["overlap_ratio"] = figures["overlap_pfd_ps"] / figures["overlap_ffand_ps"]
+    figures["icp_ua"] = pump["icp"] * 1e6
+    figures["ton_up_v"], figures["ton_dn_v"] = pump["ton_up"], pump["ton_dn"]
+    np.savetxt(folder / "pfdcp_curve.csv", table, delimiter=",", header="phase_ps,charge_pc,charge_over_icp_ps", comments="")
+    return figures
+
+
+CURVE_FILE = "pfdcp_curve_tt.csv"
+
+
+def curve_target(root):
+    """The full-resolution curve at tt from the kit's typical models and the schematic netlists."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    folder = Path(root) / "build" / "curve"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = [f".lib {kit / 'models' / name}.lib {corner}" for name, corner in
+              (("cornerMOSlv", "mos_tt"), ("cornerMOShv", "mos_tt"), ("cornerRES", "res_typ"), ("cornerCAP", "cap_typ"),
+               ("cornerHBT", "hbt_typ"), ("cornerDIO", "dio_tt"))]
+    # ngspice reads the comparison detector's part too, so its cells come in as well
+    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    header += [".temp 27", f".include {cells}"]
+    header += [f".include {Path(root) / 'build' / 'netlist' / cell}.spice" for cell in ("pulse", "pfd", "pfd_ffand", "bbpd", "cp", "lf", "refbuf")]
+    text = bench_deck(curve=FINE_PS, full=False)
+    title, rest = text.split("\n", 1)
+    (folder / "curve.sp").write_text(title + "\n" + "\n".join(header) + "\n" + rest)
+    (folder / ".spiceinit").write_text("".join(f"osdi '{kit / 'osdi' / name}'\n" for name in ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+    import subprocess
+    done = subprocess.run(["ngspice", "-b", "curve.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "curve.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):
+        raise SystemExit(f"ngspice failed; see {folder / 'curve.log'}")
+    pump = pump_values((folder / "pump.txt").read_text())
+    figures, table = curve_figures(read_raw(folder / "curve.raw"), schedule(curve=FINE_PS, sweep=()), pump, 1.2)
+    np.savetxt(folder / CURVE_FILE, table, delimiter=",", header="phase_ps,charge_pc,charge_over_icp_ps", comments="")
+    figures["icp_ua"] = pump["icp"] * 1e6
+    return figures
+
+
+def main(argv):
+    if len(argv) == 2 and argv[1] == "curve":
+        for name, value in curve_target(Path(__file__).resolve().parents[1]).items():
+            print(f"{name} = {value:.6g}")
+        print(f"curve written to build/curve/{CURVE_FILE}")
+        return
+    if len(argv) != 2 or argv[1] not in ("deck", "mc_deck", "figures", "mc_figures"):
+        raise SystemExit("usage: python3 -m polfrac.pfdcp deck|mc_deck|figures|mc_figures|curve")
+    if argv[1] == "deck":
+        sys.stdout.write(bench_deck())
+        return
+    if argv[1] == "mc_deck":
+        sys.stdout.write(mc_deck())
+        return
+    try:
+        folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set; run this through signoff") from None
+    figures = bench_figures(folder, vdd) if argv[1] == "figures" else mc_figures(folder, vdd)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+
+def mc_deck():
+    slots = schedule(curve=MC_PS, sweep=())
+    parts = [
+        ("charge about zero and the sign steps, vcp held at the window centre", clocked(slots) + "\n" + UNDER_TEST),
+        ("pump alone, up and dn driven in dc", """iref 0 iref 20u
+xcp usw dsw iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
+vhold vcp 0 0.575
+vusw usw 0 0
+vdsw dsw 0 0"""),
+    ]
+    control = f"""alterparam part=1
+reset
+op
+let vd = v(vdd)
+set vds = "$&vd"
+let x = i(vhold)
+echo "off_a = $&x" > pump.txt
+alter vusw dc=$vds
+op
+let x = i(vhold)
+echo "up_a = $&x" >> pump.txt
+alter vusw dc=0
+alter vdsw dc=$vds
+op
+let x = i(vhold)
+echo "dn_a = $&x" >> pump.txt
+destroy all
+alterparam part=0
+reset
+tran 1p {stop_time(slots) * 1e9:.4f}n 0 {MC_STEP}
+write mc.raw v(sign) i(vhold)"""
+    return deck("pfdcp_mc static phase error and sign with mismatch", parts, control)
+
+
+def mc_figures(folder, vdd):
+    folder = Path(folder)
+    text = (folder / "pump.txt").read_text()
+    off, up, dn = (printed(text, name) for name in ("off_a", "up_a", "dn_a"))
+    slots = schedule(curve=MC_PS, sweep=())
+    vectors = read_raw(folder / "mc.raw")
+    curve, _ = select(slots, slots, "curve")
+    charge = charges(vectors["time"], vectors["i(vhold)"], curve, off)
+    crossing = zero_crossing([slot[2] for slot in curve], charge)
+    signs, _ = select(slots, slots, "sign")
+    return {"static_error_ps": abs(crossing) * 1e12, "zero_charge_ps": crossing * 1e12,
+            "sign_missed_mc": sign_missed(vectors["time"], vectors["v(sign)"], signs, vdd),
+            "icp_ua": (up - dn) / 2 * 1e6}
+
+
+if __name__ == "__main__":
+    main(sys.argv)
