@@ -8,22 +8,17 @@ from pathlib import Path
 
 import numpy as np
 
+from polfrac import blocks as block_benches
 from polfrac import measure
+from polfrac.model import BANDS, BASE_MODULUS, Blocks, Drive, Synthesiser
 from polfrac.raw import read_raw
 
 REFERENCE_HZ = 150e6
+PERIOD = 1 / REFERENCE_HZ
 INTEGER = 29
 FRACTION = 0xB00000
 WORD_BITS = 24
 PUMP_CODE = 8
-
-# stop time a corner; the typical run is held to lock_tt, the others are bounded for CI's time
-STOP_NS = {"tt": 400, "ss_hot": 200, "ff_cold": 200}
-STEP_PS = 4.0
-START_DELAY_NS = 1.0
-PROBE_NS = 16
-# the divider's edge this much after the reference's at the start of the run
-START_ERROR_PS = 150
 LOGIC_SUPPLY_MW = 2.4
 
 # band 0 is the highest; the channel sits near the middle of band 7 at tt
@@ -31,40 +26,80 @@ BAND_GUESS = 7
 TUNING_POINTS = (0.45, 0.70)
 VCTRL_WINDOW = (0.30, 0.85)
 BAND_STEP_HZ = 45e6
-
-DIVIDER_A = 6.4e-3
-# the regulator's slow nodes: reference filter, integrator, pass gate and output
-REGULATOR_NODES = {"xldo.vr", "xldo.o1", "xldo.x", "xldo.xz", "xldo.g", "vreg"}
-PRESET_NODES = ["xtop.vctrl", "xtop.xpfdcp.vcp", "xtop.xpfdcp.xlf.z"]
-# the detector's latches idle, or the operating point may leave Up on until the first reset
-IDLE_LOW = ["xtop.up", "xtop.dn"]
-IDLE_HIGH = ["xtop.xpfdcp.xpfd.upb", "xtop.xpfdcp.xpfd.dnb"]
-# a varactor gate held off its bias at the operating point, so the tank starts at once
+STEP_PS = 4.0
+# the varactor and bank bias nodes settle with time constants near 100 ns after the tank starts
+SETTLE_NS = 200
+# a varactor gate held off its settled bias at the start, so the tank starts at once
 KICK_NODE, KICK_V = "xvco.gatep_high", 0.25
-SAVED = ["v(xtop.xpfdcp.refp)", "v(xtop.xpfdcp.divp)", "v(xtop.vctrl)", "i(vvddh)", "i(vvdd)"]
+SECANT_HZ = 0.5e6
+SECANT_TRIES = 8
+# fit points either side of the channel's vctrl, for the behavioural oscillator
+FIT_SPAN_V = 0.12
+TABLE_SPAN_V = 0.3
+DIVIDER_A = 6.4e-3
+# the regulator's slow nodes: reference filter, integrator, pass gate
+REGULATOR_NODES = {"xldo.vr", "xldo.o1", "xldo.x", "xldo.xz", "xldo.g"}
+
+# chain run: p held at 0, as the logic's reset holds it; the loop starts from this run's state
+CHAIN_NS = 15
+CHAIN_RUNNING_NS = 3
+# leads of the p changes before the divider's edges in the modulus-window run, and the p values
+WINDOW_LEADS_NS = (1.6, 0.5, 1.2, 0.8)
+WINDOW_P = (1, 2, 1, 2)
+# each run's first divider edge, so that the reference can start from mid-rail half a period before
+FIRST_EDGE_NS = 5.5
+EDGE_PS = 50
+
+SETTLING_CYCLES = 150
+SETTLING_ERROR_PS = 150
+# the settling run's largest step: edges and the event queue set the rest
+SETTLING_STEP_PS = 20
+CYCLES = 10
+CYCLES_ERROR_PS = 30
+# phase errors nearer than this to the zero-charge point or to zero are not judged for sign
+GUARD_S = 2e-12
+PRESET_NODES = ["vctrl", "xpfdcp.vcp", "xpfdcp.xlf.z"]
+IDLE_LOW = ["up", "dn"]
+IDLE_HIGH = ["xpfdcp.xpfd.upb", "xpfdcp.xpfd.dnb"]
 
 DYNAMIC = ["p1", "p0", *(f"code{bit}" for bit in range(9, -1, -1))]
 STATIC = [*(f"band{bit}" for bit in range(3, -1, -1)), *(f"icp{bit}" for bit in range(3, -1, -1)), "hold", "hsel1", "hsel0", "en", "pre_en"]
+
+CPU = {}
+
+
+class LoopError(RuntimeError):
+    pass
 
 
 def environment():
     try:
         return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("corner", "dir", "header", "netlist", "vdd", "vddh")}
     except KeyError as missing:
-        raise SystemExit(f"loop: {missing} is not set; run this bench through signoff") from None
+        raise LoopError(f"{missing} is not set; run this bench through signoff") from None
 
 
 def channel_hz():
     return REFERENCE_HZ * (INTEGER + FRACTION / 2 ** WORD_BITS)
 
 
-def ngspice(folder, name, text, minutes):
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def ngspice(folder, name, text, minutes, part="blocks"):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    started = children_cpu()
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise LoopError(f"ngspice ran out of time on {name}") from None
+    CPU[part] = CPU.get(part, 0.0) + children_cpu() - started
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^Error|simulation\(s\) aborted", done.stdout):
-        raise SystemExit(f"loop: ngspice failed on {name}; see {folder / (name + '.log')}")
+    if done.returncode != 0 or re.search(r"(?m)^Error|simulation\(s\) aborted", done.stdout + done.stderr):
+        raise LoopError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
     return done.stdout
 
 
@@ -79,130 +114,91 @@ def includes(settings, root):
                       *(f".include {root / 'spice' / group}.spice" for group in ("divider", "pfdcp", "polfrac"))])
 
 
+def kit_cells():
+    return Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+
 def initial_conditions(nodes):
     return ".ic " + "\n+ ".join(f"v({node})={volts:.6g}" for node, volts in sorted(nodes.items()))
 
 
-def kick(settings, root, folder, prefix):
-    """The varactor gate's bias with the start offset; the bias is read from an operating point of the oscillator."""
-    text = f"""* oscillator bias
-{includes(settings, root)}
-vvreg vreg 0 2.5
-vtune vctrl 0 0.5
-xvco vctrl 0 0 0 0 tankp tankn vreg 0 vco
-.control
-op
-print v(xvco.biashigh)
-.endc
-.end
-"""
-    bias = measured(ngspice(folder, "kick", text, minutes=5), r"v\(xvco\.biashigh\)")
-    if bias is None:
-        raise SystemExit("loop: no varactor bias at the operating point")
-    return {f"{prefix}{KICK_NODE}": bias + KICK_V}
+def prefixed(nodes, prefix):
+    return {f"{prefix}{node}": volts for node, volts in nodes.items()}
 
 
-def divider_state(settings, root, folder):
-    """Node voltages of the divider chain after a short run from its supplies, which have no operating point of their own."""
-    vdd = settings["vdd"]
-    text = f"""* divider chain from power-up
-{includes(settings, root)}
-vvreg vreg 0 pwl(0 0 1n 2.5)
-vvdd vdd 0 pwl(0 0 1n {vdd})
-vinp sp 0 sin(2.5 0.3 {channel_hz():.6g} 0 0 0)
-vinn sn 0 sin(2.5 0.3 {channel_hz():.6g} 0 0 180)
-rsp sp inp 50
-rsn sn inn 50
-vp0 p0 0 pwl(0 0 1n {vdd})
-xdivider inp inn 0 p0 0 div pre vreg vdd 0 divider
-cdiv div 0 15f
-.option method=trap
-.control
-set filetype=binary
-tran {STEP_PS}p 10n 0 {STEP_PS}p
-write divider.raw
-.endc
-.end
-"""
-    ngspice(folder, "divider", text, minutes=10)
-    state = read_raw(folder / "divider.raw")
-    return {f"xtop.{name[2:-1]}": float(values[-1]) for name, values in state.items()
-            if name.startswith("v(xdivider.") and "#" not in name}
+# oscillator
 
-
-def regulator_state(settings, root, folder, vctrl):
-    """Node voltages of the regulator at full load, since a load that differs at the operating point leaves it far from regulation."""
-    text = f"""* regulator at full load
+def oscillator_deck(settings, root, band, vctrl, start, stop_ns, control):
+    """Oscillator at one band and a held vctrl, loaded as in the loop; vsense carries the regulator's load."""
+    vdd = float(settings["vdd"])
+    levels = "\n".join(f"vb{bit} b{bit} 0 {vdd * (band >> bit & 1)}" for bit in range(3, -1, -1))
+    return f"""* oscillator at band {band}, vctrl {vctrl:.4f}
 {includes(settings, root)}
 vvddh vddh 0 {settings['vddh']}
-ven en 0 {settings['vdd']}
+vvdd vdd 0 {vdd}
+ven en 0 {vdd}
 xldo en iref vreg vddh 0 ldo
 viref iref 0 0.5
-vtune vctrl 0 {vctrl}
-xvco vctrl 0 0 0 0 tankp tankn vreg 0 vco
-xoutbuf tankp tankn outp outn vreg 0 outbuf
-* the divider chain's current from vreg in its bench
-rdivider vreg 0 {2.5 / DIVIDER_A:.1f}
-.control
-set filetype=binary
-op
-write regulator.raw
-.endc
-.end
-"""
-    ngspice(folder, "regulator", text, minutes=5)
-    state = read_raw(folder / "regulator.raw")
-    return {f"xtop.{name[2:-1]}": float(values[0]) for name, values in state.items() if name[2:-1] in REGULATOR_NODES}
-
-
-def tank_frequency(settings, root, folder, band, vctrl, start):
-    """Oscillator frequency at one band and a held vctrl, loaded as in the loop."""
-    bits = " ".join(f"b{bit}" for bit in range(3, -1, -1))
-    levels = "\n".join(f"vb{bit} b{bit} 0 {float(settings['vdd']) * (band >> bit & 1)}" for bit in range(3, -1, -1))
-    name = f"tank_b{band}_{vctrl:.3f}"
-    text = f"""* oscillator at band {band}, vctrl {vctrl}
-{includes(settings, root)}
-vvddh vddh 0 {settings['vddh']}
-vvdd vdd 0 {settings['vdd']}
-ven en 0 {settings['vdd']}
-xldo en iref vreg vddh 0 ldo
-viref iref 0 0.5
-vtune vctrl 0 {vctrl}
+vsense vreg load 0
+vtune vctrl 0 {vctrl} ac 1
 {levels}
-xvco vctrl {bits} tankp tankn vreg 0 vco
-xoutbuf tankp tankn outp outn vreg 0 outbuf
+xvco vctrl b3 b2 b1 b0 tankp tankn load 0 vco
+xoutbuf tankp tankn outp outn load 0 outbuf
 cloadp outp 0 250f
 cloadn outn 0 250f
 * divider input and current, as its bench measured them, and the same wire as in the top
-rdivider vreg 0 {2.5 / DIVIDER_A:.1f}
+rdivider load 0 {2.5 / DIVIDER_A:.1f}
 cdividerp tankp 0 3f
 cdividern tankn 0 3f
 cwiretankp tankp 0 40f
 cwiretankn tankn 0 40f
-{initial_conditions(start)}
+{initial_conditions(start) if start else ''}
 .option method=trap
-.tran {STEP_PS}p 12n 0 {STEP_PS}p
-.meas tran first when v(tankp)=v(tankn) rise=20
-.meas tran last when v(tankp)=v(tankn) rise=40
+{control}
 .end
 """
-    output = ngspice(folder, name, text, minutes=10)
+
+
+def kick(settings, root, folder):
+    """The varactor gate's operating point with the start offset, for a tank whose slow nodes are not preset."""
+    control = ".control\nop\nprint v(xvco.biashigh)\n.endc"
+    output = ngspice(folder, "kick", oscillator_deck(settings, root, BAND_GUESS, 0.5, {}, 0, control), minutes=5)
+    bias = measured(output, r"v\(xvco\.biashigh\)")
+    if bias is None:
+        raise LoopError("no varactor bias at the operating point")
+    return {KICK_NODE: bias + KICK_V}
+
+
+def tuning_load(settings, root, folder, band, vctrl):
+    """Capacitance that the oscillator's tuning input presents at 1 MHz, at its operating point."""
+    control = ".control\nop\nac lin 1 1meg 1meg\nlet c = -imag(i(vtune)) / (2 * pi * 1e6)\nprint c\n.endc"
+    output = ngspice(folder, "tuning_load", oscillator_deck(settings, root, band, vctrl, {}, 0, control), minutes=5)
+    load = measured(output, "c")
+    if load is None or not 0 < load < 10e-12:
+        raise LoopError(f"the tuning input's capacitance reads {load}")
+    return load
+
+
+def tank_frequency(settings, root, folder, band, vctrl, start, part="blocks"):
+    """Frequency over tank periods 20 to 40 of a short run."""
+    control = (f".tran {STEP_PS}p 12n 0 {STEP_PS}p\n.meas tran first when v(tankp)=v(tankn) rise=20\n"
+               ".meas tran last when v(tankp)=v(tankn) rise=40")
+    output = ngspice(folder, f"tank_b{band}_{vctrl:.4f}", oscillator_deck(settings, root, band, vctrl, start, 12, control), minutes=10, part=part)
     first, last = measured(output, "first"), measured(output, "last")
     if first is None or last is None:
-        raise SystemExit(f"loop: the oscillator did not run at band {band}, vctrl {vctrl}")
+        raise LoopError(f"the oscillator did not run at band {band}, vctrl {vctrl:.4f}")
     return 20 / (last - first)
 
 
-def calibrate_band(settings, root, folder):
-    """The band and vctrl that put the channel inside the tuning window, from two held points a band."""
+def calibrate_band(settings, root, folder, start):
+    """The band that puts the channel inside the tuning window, from two points a band of a tank not yet settled."""
     target = channel_hz()
-    start = kick(settings, root, folder, "")
     band = BAND_GUESS
     for _ in range(4):
         low, high = (tank_frequency(settings, root, folder, band, volts, start) for volts in TUNING_POINTS)
         slope = (high - low) / (TUNING_POINTS[1] - TUNING_POINTS[0])
         if slope <= 0:
-            raise SystemExit(f"loop: the oscillator's frequency falls with vctrl at band {band}")
+            raise LoopError(f"the oscillator's frequency falls with vctrl at band {band}")
         vctrl = TUNING_POINTS[0] + (target - low) / slope
         if VCTRL_WINDOW[0] <= vctrl <= VCTRL_WINDOW[1]:
             return band, vctrl, slope
@@ -210,45 +206,196 @@ def calibrate_band(settings, root, folder):
         centre = low + slope * (sum(VCTRL_WINDOW) / 2 - TUNING_POINTS[0])
         jump = round((target - centre) / BAND_STEP_HZ) or (1 if target > centre else -1)
         band = min(15, max(0, band - jump))
-    raise SystemExit(f"loop: no band puts {target / 1e9:.4f} GHz inside vctrl {VCTRL_WINDOW}")
+    raise LoopError(f"no band puts {target / 1e9:.4f} GHz inside vctrl {VCTRL_WINDOW}")
 
 
-def dtc_delay(settings, root, folder, code):
-    """Delay from the falling edge of the DTC's input to the falling edge of its output, at one code."""
-    period_ns = 1e9 / REFERENCE_HZ
-    levels = "\n".join(f"vc{bit} c{bit} 0 {float(settings['vdd']) * (code >> bit & 1)}" for bit in range(9, -1, -1))
-    bits = " ".join(f"c{bit}" for bit in range(9, -1, -1))
-    text = f"""* dtc at code {code}
+def settle_tank(settings, root, folder, band, vctrl, start):
+    """Node voltages of the oscillator, regulator and buffer averaged over the last 5 ns of a long run, with its
+    settled frequency, regulator load and tank swing."""
+    control = f".control\nset filetype=binary\ntran {STEP_PS}p {SETTLE_NS}n 0 {STEP_PS}p\nwrite settle.raw all\n.endc"
+    ngspice(folder, "settle", oscillator_deck(settings, root, band, vctrl, start, SETTLE_NS, control), minutes=15)
+    vectors = read_raw(folder / "settle.raw")
+    (folder / "settle.raw").unlink()
+    t = vectors["time"]
+    end = t >= t[-1] - 5e-9
+    nodes = {name[2:-1]: float(np.mean(values[end])) for name, values in vectors.items()
+             if name.startswith("v(x") and "#" not in name and name[2:-1].split(".")[0] in ("xvco", "xldo")}
+    kept = {node: volts for node, volts in nodes.items() if node.startswith("xvco.") or node in REGULATOR_NODES}
+    kept["vreg"] = float(np.mean(vectors["v(vreg)"][end]))
+    edges = measure.crossings(t, vectors["v(tankp)"] - vectors["v(tankn)"], 0.0, "rise")
+    late = edges[edges > t[-1] - 20e-9]
+    if late.size < 20:
+        raise LoopError("the long oscillator run did not oscillate")
+    swing = float(np.max(vectors["v(tankp)"][end]) - np.min(vectors["v(tankp)"][end])) / 2
+    return {"nodes": kept, "frequency_hz": (late.size - 1) / (late[-1] - late[0]),
+            "load_a": float(np.mean(vectors["i(vsense)"][end])), "vreg_v": kept["vreg"], "swing_v": swing}
+
+
+def secant(measure_at, target, first, second, tolerance=SECANT_HZ, tries=SECANT_TRIES):
+    """vctrl at which measure_at(vctrl) is within tolerance of target, by the secant method; returns it and the points."""
+    points = [(first, measure_at(first))]
+    if abs(points[0][1] - target) <= tolerance:
+        return first, points
+    points.append((second, measure_at(second)))
+    for _ in range(tries):
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        if abs(f1 - target) <= tolerance:
+            return v1, points
+        if f1 == f0:
+            raise LoopError(f"the oscillator's frequency does not move between vctrl {v0:.4f} and {v1:.4f}")
+        step = (target - f1) * (v1 - v0) / (f1 - f0)
+        v2 = v1 + float(np.clip(step, -0.15, 0.15))
+        if not VCTRL_WINDOW[0] - 0.1 <= v2 <= VCTRL_WINDOW[1] + 0.1:
+            raise LoopError(f"the secant search left the tuning window at vctrl {v2:.4f}")
+        points.append((v2, measure_at(v2)))
+    if abs(points[-1][1] - target) <= tolerance:
+        return points[-1][0], points
+    raise LoopError(f"the secant search ended {(points[-1][1] - target) / 1e6:.2f} MHz from the channel")
+
+
+def oscillator_table(points, centre):
+    """A quadratic through the measured (vctrl, hz) points, tabulated about centre, with its largest misfit."""
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 2 or points.shape[0] < 3 or np.unique(points[:, 0]).size < 3:
+        raise LoopError("the oscillator fit needs three vctrl points at least")
+    fit = np.polyfit(points[:, 0] - centre, points[:, 1], 2)
+    misfit = float(np.max(np.abs(np.polyval(fit, points[:, 0] - centre) - points[:, 1])))
+    vctrl = centre + np.linspace(-TABLE_SPAN_V, TABLE_SPAN_V, 25)
+    hz = np.polyval(fit, vctrl - centre)
+    if np.any(np.diff(hz) <= 0):
+        raise LoopError("the fitted oscillator's frequency does not rise with vctrl over the table")
+    return vctrl, hz, misfit
+
+
+# divider chain
+
+def smooth_steps(vdd, levels, times, edge_s=23e-12):
+    """A B-source expression stepping through levels (0 or 1) at times, with tanh edges: pwl breakpoints stall the HBTs."""
+    terms = [f"{vdd * levels[0]:.4g}"]
+    for before, after, moment in zip(levels, levels[1:], times):
+        if after != before:
+            terms.append(f"{vdd * (after - before):+.4g}*0.5*(1+tanh((time-{moment:.6e})/{edge_s:.3e}))")
+    return "".join(terms)
+
+
+def chain_deck(settings, root, tank, p_levels, p_times, stop_ns, save):
+    vdd = float(settings["vdd"])
+    hz = channel_hz()
+    p1 = [level >> 1 & 1 for level in p_levels]
+    p0 = [level & 1 for level in p_levels]
+    return f"""* divider chain from power-up at the channel's frequency and the tank's swing
 {includes(settings, root)}
-vvdd vdd 0 {settings['vdd']}
-vsource source 0 pulse({settings['vdd']} 0 1n 50p 50p {period_ns / 2 - 0.05:.4f}n {period_ns:.4f}n)
-rsource source in 50
-{levels}
-xdtc in {bits} out vdd 0 dtc
-xpulse out pulsed vdd 0 pulse
+vvreg vreg 0 pwl(0 0 1n {tank['vreg_v']:.4f})
+vvdd vdd 0 pwl(0 0 1n {vdd})
+vinp sp 0 sin({tank['vreg_v']:.4f} {tank['swing_v']:.4f} {hz:.9g} 0 0 0)
+vinn sn 0 sin({tank['vreg_v']:.4f} {tank['swing_v']:.4f} {hz:.9g} 0 0 180)
+rsp sp inp 50
+rsn sn inn 50
+bp1 p1s 0 v = {smooth_steps(vdd, p1, p_times)}
+bp0 p0s 0 v = {smooth_steps(vdd, p0, p_times)}
+rp1 p1s p1 50
+rp0 p0s p0 50
+xdivider inp inn p1 p0 0 div pre vreg vdd 0 divider
+cdiv div 0 15f
 .option method=trap
-.tran 0.5p 12n 0 0.5p
-.meas tran delay trig v(in) val={float(settings['vdd']) / 2} fall=2 targ v(out) val={float(settings['vdd']) / 2} fall=2
+.control
+set filetype=binary
+tran {STEP_PS}p {stop_ns}n 0 {STEP_PS}p
+write chain.raw {save}
+.endc
 .end
 """
-    delay = measured(ngspice(folder, f"dtc_{code}", text, minutes=10), "delay")
-    if delay is None:
-        raise SystemExit(f"loop: no DTC delay at code {code}")
-    return delay
 
 
-def calibrate(settings, root, folder):
-    band, vctrl, slope = calibrate_band(settings, root, folder)
-    step = (dtc_delay(settings, root, folder, 1023) - dtc_delay(settings, root, folder, 0)) / 1023
-    gain = round(1 / channel_hz() / step)
-    if not 0 < gain < 1024:
-        raise SystemExit(f"loop: a DTC step of {step * 1e12:.3f} ps needs a gain of {gain}, outside ten bits")
-    return band, vctrl, slope, gain
+def divider_edges(vectors, vdd):
+    return measure.crossings(vectors["time"], vectors["v(div)"], vdd / 2, "fall")
 
+
+def divider_delay(edges, inputs, period):
+    """Delay from the input's rising crossing to the divider's falling edge, within one input period."""
+    if edges.size == 0 or inputs.size == 0:
+        raise LoopError("the chain run gave no edges")
+    place = np.searchsorted(inputs, edges) - 1
+    if np.any(place < 0):
+        raise LoopError("a divider edge came before the first input edge")
+    delay = np.median(edges - inputs[place]) % period
+    return float(delay)
+
+
+def fall_time(t, v, vdd, edge):
+    """Full-swing fall time of the edge at time edge, from its 80% and 20% crossings."""
+    window = (t > edge - 0.3e-9) & (t < edge + 0.3e-9)
+    high = measure.crossings(t[window], v[window], 0.8 * vdd, "fall")
+    low = measure.crossings(t[window], v[window], 0.2 * vdd, "fall")
+    if high.size != 1 or low.size != 1:
+        raise LoopError("the divider's falling edge is not clean")
+    return float(low[0] - high[0]) / 0.6
+
+
+def measure_divider(settings, root, folder, tank):
+    """The chain's state for the transistor run, its delay, output fall time and modulus window."""
+    vdd = float(settings["vdd"])
+    hz = channel_hz()
+    period = 1 / hz
+    ngspice(folder, "chain", chain_deck(settings, root, tank, [0], [], CHAIN_NS, "all"), minutes=10)
+    vectors = read_raw(folder / "chain.raw")
+    t = vectors["time"]
+    edges = divider_edges(vectors, vdd)
+    edges = edges[edges > CHAIN_RUNNING_NS * 1e-9]
+    inputs = measure.crossings(t, vectors["v(inp)"] - vectors["v(inn)"], 0.0, "rise")
+    if edges.size < 2 or np.any(np.abs(np.diff(edges) * hz - BASE_MODULUS) > 0.1):
+        raise LoopError(f"the chain did not divide by {BASE_MODULUS} with p at 0")
+    delay = divider_delay(edges, inputs, period)
+    fall = fall_time(t, vectors["v(div)"], vdd, edges[-1])
+    # the loop starts from the chain's state FIRST_EDGE_NS before its last edge
+    moment = edges[-1] - FIRST_EDGE_NS * 1e-9
+    if moment < CHAIN_RUNNING_NS * 1e-9:
+        raise LoopError("the chain run is too short for its start state")
+    state = {f"xtop.{name[2:-1]}": float(np.interp(moment, t, values)) for name, values in vectors.items()
+             if name.startswith("v(xdivider.") and "#" not in name}
+    (folder / "chain.raw").unlink()
+
+    # p changes placed before predicted edges, then judged from the edges that came
+    times, predicted, p = [], edges[0], 0
+    for lead, after in zip(WINDOW_LEADS_NS, WINDOW_P):
+        while predicted - lead * 1e-9 < CHAIN_RUNNING_NS * 1e-9:
+            predicted += BASE_MODULUS * period
+        times.append(predicted - lead * 1e-9)
+        predicted += (BASE_MODULUS + (after if lead >= 1.0 else p)) * period
+        p = after
+    stop_ns = (predicted + (BASE_MODULUS + 3) * period) * 1e9 + 0.5
+    ngspice(folder, "window", chain_deck(settings, root, tank, [0, *WINDOW_P], times, stop_ns, "v(div) v(inp) v(inn)"), minutes=15)
+    vectors = read_raw(folder / "chain.raw")
+    (folder / "chain.raw").unlink()
+    edges = divider_edges(vectors, vdd)
+    leads, taken = [], []
+    levels = [0, *WINDOW_P]
+    for index, moment in enumerate(times):
+        after = edges[edges > moment]
+        if after.size < 2:
+            raise LoopError("the window run ended before the edges it judges")
+        count = round((after[1] - after[0]) * hz)
+        if count not in (BASE_MODULUS + levels[index], BASE_MODULUS + levels[index + 1]):
+            raise LoopError(f"the chain counted {count} after a change of p from {levels[index]} to {levels[index + 1]}")
+        leads.append(after[0] - moment)
+        taken.append(count == BASE_MODULUS + levels[index + 1])
+    try:
+        window = measure.modulus_window(leads, taken)
+    except ValueError as problem:
+        raise LoopError(f"modulus window: {problem}") from None
+    return {"state": state, "delay_s": delay, "fall_s": fall, "window_s": window, "leads": leads, "taken": taken}
+
+
+# logic and reference
 
 def logic_words(gain):
     """Words that the logic wrapper reads at start: integer, fraction, DTC gain."""
     return "\n".join(f"{word:06x}" for word in (INTEGER, FRACTION, gain)) + "\n"
+
+
+def divider_words(window_s, delay_s, count, modulus):
+    """Words that the behavioural divider reads at start: window and delay in ps, count and modulus."""
+    return "\n".join(f"{word:x}" for word in (round(window_s * 1e12), round(delay_s * 1e12), count, modulus)) + "\n"
 
 
 def register_bits(band):
@@ -257,108 +404,328 @@ def register_bits(band):
     return bits | {"hold": 0, "hsel1": 0, "hsel0": 0, "en": 1, "pre_en": 0}
 
 
-def loop_deck(settings, root, stop_ns, start, delay_ns, band):
-    """The closed loop from preset codes and voltages: the top, its supplies, reference, loads and the logic."""
-    period_ns = 1e9 / REFERENCE_HZ
-    kit_cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    controls = " ".join(DYNAMIC + STATIC)
+def reference_points(vdd, first_s, stop_s):
+    """The reference from mid-rail: a fall half a period before first_s (the logic's first clock), then a rise at
+    first_s (the detector's first edge) and a square wave after; 50 ps edges. With no first_s it stays at mid-rail."""
+    points = [(0.0, vdd / 2)]
+    edge = EDGE_PS * 1e-12
+    if first_s is not None:
+        moment, level = first_s - PERIOD / 2, 0.0
+        while moment < stop_s:
+            points += [(moment, points[-1][1]), (moment + edge, level)]
+            moment += PERIOD / 2
+            level = vdd - level
+    return " ".join(f"{moment:.6e} {level:.4g}" for moment, level in points)
+
+
+def reset_points(vdd, release_s):
+    """Low with a falling edge at the start, so the registers reset; released before the first clock, or never."""
+    points = [(0.0, 0.0), (50e-12, 0.0), (60e-12, vdd), (100e-12, vdd), (110e-12, 0.0)]
+    if release_s is not None:
+        points += [(release_s, 0.0), (release_s + 50e-12, vdd)]
+    return " ".join(f"{moment:.6e} {level:.4g}" for moment, level in points)
+
+
+def logic_lines(vdd, band, prefix, ties):
+    controls = DYNAMIC + ([name for name in STATIC if name in ties])
     digital = " ".join(f"d_{name}" for name in DYNAMIC)
     driven = " ".join(f"a_{name}" for name in DYNAMIC)
     buffers = "\n".join(f"xdrive_{name} {name} a_{name} vdd 0 sg13g2_buf_1" for name in DYNAMIC)
-    ties = "\n".join(f"xtie_{name} {name} vdd 0 sg13g2_tie{'hi' if value else 'lo'}" for name, value in register_bits(band).items())
-    vdd = float(settings["vdd"])
-    release_ns = delay_ns + period_ns * 3 / 4
-    return f"""* polfrac closed loop at {settings['corner']}
-{includes(settings, root)}
-.include {kit_cells}
-
-* supplies and reference
-vvddh vddh 0 {settings['vddh']}
-vvdd vdd 0 {vdd}
-vreference source 0 pulse(0 {vdd} {delay_ns:.4f}n 50p 50p {period_ns / 2 - 0.05:.4f}n {period_ns:.4f}n)
-rreference source refin 50
-
-xtop refin outp outn ref pre sign {controls} vddh vdd 0 polfrac
-cloadp outp 0 250f
-cloadn outn 0 250f
-
-* logic in Icarus, with kit buffers as its output drivers; XSPICE's default output delay is 1 ns
-* which moved p to within 0.6 ns of the divider's edge, too late for cell 1 to read it
-* reset spans the logic's first clock edge, since a reset with no clock edge leaves the registers unknown
-vreset reset 0 pwl(0 0 {release_ns:.4f}n 0 {release_ns + 0.05:.4f}n {vdd})
-asample [ref reset] [d_ref d_reset] logic_in
+    tied = "\n".join(f"xtie_{name} {name} vdd 0 sg13g2_tie{'hi' if value else 'lo'}"
+                     for name, value in register_bits(band).items() if name in ties)
+    return controls, f"""* logic in Icarus, with kit buffers as its output drivers; XSPICE's default output delay is 1 ns
+asample [{prefix}ref reset] [d_ref d_reset] logic_in
 .model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 alogic [d_ref d_reset] [{digital}] logic
 .model logic d_cosim simulation="ivlng" sim_args=["./loop_logic.vvp"] delay=10p
 adrive [{digital}] [{driven}] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=40p t_fall=40p
 {buffers}
+{tied}
+"""
 
-* register bits that stay put during the run
-{ties}
 
-* divider state from its own start, regulator at full load, preset vctrl, idle detector, tank start offset
+# the settling run
+
+def settling_deck(settings, root, band, tank, fit, divider, first_s, stop_s, release_s, load_f, start):
+    vdd = float(settings["vdd"])
+    ties = {"icp3", "icp2", "icp1", "icp0", "hold", "hsel1", "hsel0", "en"}
+    controls, logic = logic_lines(vdd, band, "", ties)
+    pumps = " ".join(f"icp{bit}" for bit in range(3, -1, -1))
+    codes = " ".join(f"code{bit}" for bit in range(9, -1, -1))
+    vctrl, hz = fit
+    # the dac's ramp puts its midpoint half a fall time after the event
+    delay = divider["delay_s"] - divider["fall_s"] / 2
+    while delay < 1e-12:
+        delay += 1 / channel_hz()
+    step = f"{SETTLING_STEP_PS}p" if stop_s > 50e-9 else f"{STEP_PS}p"
+    return f"""* settling run at {settings['corner']}: oscillator and divider behavioural, the rest on transistors
+{includes(settings, root)}
+.include {kit_cells()}
+vvddh vddh 0 {settings['vddh']}
+vvdd vdd 0 {vdd}
+vreference source 0 pwl({reference_points(vdd, first_s, stop_s)})
+rreference source refin 50
+vreset reset 0 pwl({reset_points(vdd, release_s)})
+
+* regulator with its pump reference, loaded by the oscillator, buffer and divider's current
+xldo en iref vreg vddh 0 ldo
+rload vreg 0 {tank['vreg_v'] / tank['load_a']:.2f}
+* DTC, detector and pump on transistors, with the top's wires
+xdtc div {codes} delayed vdd 0 dtc
+xpfdcp refin delayed iref {pumps} hold hsel1 hsel0 ref up dn rst sign vctrl vdd 0 pfdcp
+cwirediv div 0 5f
+cwiredelayed delayed 0 5f
+cwireref ref 0 10f
+cwirevctrl vctrl 0 20f
+* the oscillator's tuning input at 1 MHz
+cvcoload vctrl 0 {load_f:.4g}
+
+* oscillator: frequency against vctrl fitted to the transistor tank in band {band}
+aosc vctrl d_osc oscillator
+.model oscillator d_osc cntl_array=[{' '.join(f'{volts:.5f}' for volts in vctrl)}]
++ freq_array=[{' '.join(f'{value:.6e}' for value in hz)}]
++ duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13
+* divider: counts oscillator edges in Icarus, with the chain's delay, fall time and modulus window
+adivider [d_osc d_p1 d_p0] [d_div] divider
+.model divider d_cosim simulation="ivlng" sim_args=["./loop_divider.vvp"] delay={delay:.4e}
+adivout [d_div] [div] divider_out
+.model divider_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise={divider['fall_s']:.4e} t_fall={divider['fall_s']:.4e}
+
+{logic}
 {initial_conditions(start)}
-.option method=trap klu
+.option method=trap
 .control
 set filetype=binary
-tran {STEP_PS}p {stop_ns}n 0 {STEP_PS}p
-write loop.raw {' '.join(SAVED)}
+tran {step} {stop_s:.6e}
+write settling.raw v(xpfdcp.refp) v(xpfdcp.divp) v(vctrl) v(xpfdcp.vcp) v(xpfdcp.xlf.z) v(ref)
 .endc
 .end
 """
 
 
-def reference_delay(settings, root, folder, start, band):
-    """The reference's delay that puts its first detector edges the start error ahead of the divider's, from a short run."""
-    ngspice(folder, "probe", loop_deck(settings, root, PROBE_NS, start, START_DELAY_NS, band), minutes=15)
-    vectors = read_raw(folder / "loop.raw")
-    level = float(settings["vdd"]) / 2
-    reference = measure.crossings(vectors["time"], vectors["v(xtop.xpfdcp.refp)"], level, "fall")
-    divided = measure.crossings(vectors["time"], vectors["v(xtop.xpfdcp.divp)"], level, "fall")
-    if reference.size == 0 or divided.size == 0:
-        raise SystemExit("loop: the short run gave no detector edges")
-    return aligned_delay(START_DELAY_NS, reference[-1], divided[-1])
+def settling_start(settings, vctrl, tank):
+    vdd = float(settings["vdd"])
+    return (dict.fromkeys(PRESET_NODES, vctrl) | dict.fromkeys(IDLE_LOW, 0.0) | dict.fromkeys(IDLE_HIGH, vdd)
+            | {node: volts for node, volts in tank["nodes"].items() if node.startswith("xldo.") or node == "vreg"})
 
 
-def aligned_delay(delay_ns, reference, divided):
-    """The reference delay that moves its edge at reference (s) to START_ERROR_PS before the divider's edge at divided (s)."""
-    period_ns = 1e9 / REFERENCE_HZ
-    shift_ns = (divided - START_ERROR_PS * 1e-12 - reference) * 1e9
-    return delay_ns + shift_ns % period_ns
-
-
-def analyse(vectors, vdd, vddh):
+def first_edges(vectors, vdd, after=0.0):
     t = vectors["time"]
-    level = vdd / 2
-    reference = measure.crossings(t, vectors["v(xtop.xpfdcp.refp)"], level, "fall")
-    divided = measure.crossings(t, vectors["v(xtop.xpfdcp.divp)"], level, "fall")
-    period = 1 / REFERENCE_HZ
-    paired, error = measure.phase_errors(reference, divided, period)
-    window = (t[-1] - 20 * period, t[-1])
-    power = measure.mean_power(t, vectors["i(vvddh)"], vddh, *window) + measure.mean_power(t, vectors["i(vvdd)"], vdd, *window)
+    reference = measure.crossings(t, vectors[next(name for name in vectors if name.endswith("refp)"))], vdd / 2, "fall")
+    divided = measure.crossings(t, vectors[next(name for name in vectors if name.endswith("divp)"))], vdd / 2, "fall")
+    return reference[reference > after], divided[divided > after]
+
+
+def settling_run(settings, root, folder, band, tank, fit, divider, load_f, vctrl):
+    """The probe that places the reference, then the settling run from SETTLING_ERROR_PS."""
+    vdd = float(settings["vdd"])
+    start = settling_start(settings, vctrl, tank)
+    # the count puts the divider's first falling edge near FIRST_EDGE_NS
+    hz = float(np.interp(vctrl, *fit))
+    count = max(0, 30 - round(FIRST_EDGE_NS * 1e-9 * hz))
+    (folder / "loop_divider.hex").write_text(divider_words(divider["window_s"], divider["delay_s"], count, 30))
+    probe_first = 1e-9 + PERIOD / 2
+    probe_stop = max(probe_first, FIRST_EDGE_NS * 1e-9) + 2e-9
+    ngspice(folder, "settling_probe", settling_deck(settings, root, band, tank, fit, divider, probe_first, probe_stop, None, load_f, start),
+            minutes=10, part="settling")
+    reference, divided = first_edges(read_raw(folder / "settling.raw"), vdd)
+    if reference.size == 0 or divided.size == 0:
+        raise LoopError("the settling probe gave no detector edge")
+    path = reference[0] - (probe_first + EDGE_PS * 0.5e-12)
+    first = divided[0] - SETTLING_ERROR_PS * 1e-12 - path - EDGE_PS * 0.5e-12
+    if first - PERIOD / 2 < 0.5e-9:
+        raise LoopError(f"the divider's first edge at {divided[0] * 1e9:.2f} ns leaves no room for the reference's start")
+    stop = first + (SETTLING_CYCLES + 0.5) * PERIOD
+    release = first - PERIOD / 2 - 0.3e-9
+    ngspice(folder, "settling", settling_deck(settings, root, band, tank, fit, divider, first, stop, release, load_f, start),
+            minutes=30, part="settling")
+    vectors = read_raw(folder / "settling.raw")
+    (folder / "settling.raw").unlink()
+    reference, divided = first_edges(vectors, vdd, first - 1e-9)
+    paired, error = measure.phase_errors(reference, divided, PERIOD)
+    if paired.size < SETTLING_CYCLES - 2 or abs(paired[0] - reference[0]) > 1e-12:
+        raise LoopError(f"the settling run paired {paired.size} of {reference.size} reference edges")
+    t = vectors["time"]
+    begin = reference[0] - PERIOD / 2
+    state = [float(np.interp(begin, t, vectors[name])) for name in ("v(xpfdcp.xlf.z)", "v(xpfdcp.vcp)", "v(vctrl)")]
+    return {"paired": paired, "error": error, "path_s": path, "first_s": first, "state": state,
+            "t": t, "vctrl": vectors["v(vctrl)"]}
+
+
+# the model on the same step
+
+def model_blocks(settings, folder, band, fit, divider, load_f, wire_f=20e-15):
+    """Blocks at the corner for the model: filter, pump, charge curve and DTC measured here; the oscillator from the
+    fit of the band in use (every band row takes it, and only that band runs); the divider from the chain runs."""
+    values = {"corner": settings["corner"], "reference_hz": REFERENCE_HZ, "divider_latency": 1,
+              "modulus_window_s": divider["window_s"], "regulator_start_s": 0.0}
+    values |= block_benches.measure_filter(settings, folder)
+    # the oscillator's tuning input and the top's wire load vctrl beside the third pole's capacitor
+    values["c3_f"] += load_f + wire_f
+    values |= block_benches.measure_pump(settings, folder)
+    centre = block_benches.PUMP_VCTRL.index(0.575)
+    curve, _ = block_benches.measure_charge(settings, folder, values["hold_mid_v"], values["leakage_a"][centre])
+    values |= curve
+    dtc, _ = block_benches.measure_dtc(settings, folder)
+    values |= dtc
+    vctrl, hz = fit
+    grid = np.linspace(vctrl[0], vctrl[-1], 9)
+    values |= {"vco_vctrl": grid, "vco_hz": np.tile(np.interp(grid, vctrl, hz), (BANDS, 1))}
+    return Blocks(**values)
+
+
+def accumulator(count, gain):
+    """p and code of the accumulator's first count updates after reset, as rtl/accum.sv sets them."""
+    residue, outputs = 0, []
+    for _ in range(count):
+        total = residue + FRACTION
+        code = (residue * gain) >> WORD_BITS
+        residue = total & (2 ** WORD_BITS - 1)
+        outputs.append((INTEGER + (total >> WORD_BITS) - BASE_MODULUS, code))
+    return outputs
+
+
+def model_errors(blocks, band, state, first_error, count, gain):
+    """The model's phase errors from the settling run's start: its filter state and first error at the detector."""
+    synthesiser = Synthesiser(blocks, seed=1)
+    synthesiser.state = np.array(state, dtype=float)
+    synthesiser.enabled_at, synthesiser.running = 0.0, True
+    # the first raw divider edge, so that after the DTC at code 0 it meets the reference's edge at first_error
+    raw = synthesiser.period / 2 + first_error - blocks.dtc_delay(0)
+    synthesiser.modulus = 30
+    synthesiser.cycles = synthesiser.modulus - blocks.frequency(band, state[2]) * raw
+    if not 0 <= synthesiser.cycles < synthesiser.modulus:
+        raise LoopError("the model's divider cannot start at the settling run's first error")
+    errors = []
+    for p, code in accumulator(count, gain):
+        seen = synthesiser.cycle(Drive(p=p, code=code, band=band, icp=PUMP_CODE))
+        errors.append(seen.phase_error_s)
+    errors = np.array(errors)
+    if not np.all(np.isfinite(errors)):
+        raise LoopError(f"the model missed a detector pair in {np.count_nonzero(~np.isfinite(errors))} cycles")
+    return errors
+
+
+# the ten-cycle run on transistors
+
+def cycles_deck(settings, root, band, start, first_s, stop_s, release_s):
+    vdd = float(settings["vdd"])
+    controls, logic = logic_lines(vdd, band, "", set(STATIC))
+    saved = ["v(xtop.xpfdcp.refp)", "v(xtop.xpfdcp.divp)", "v(xtop.vctrl)", "v(xtop.xpfdcp.vcp)", "v(xtop.xpfdcp.xlf.z)",
+             "v(xtop.tankp)", "v(xtop.tankn)", "v(xtop.div)", "v(p1)", "v(p0)", "v(sign)", "i(vvddh)", "i(vvdd)"]
+    return f"""* ten-cycle run at {settings['corner']}: the whole transistor deck, started in lock
+{includes(settings, root)}
+.include {kit_cells()}
+vvddh vddh 0 {settings['vddh']}
+vvdd vdd 0 {vdd}
+vreference source 0 pwl({reference_points(vdd, first_s, stop_s)})
+rreference source refin 50
+vreset reset 0 pwl({reset_points(vdd, release_s)})
+
+xtop refin outp outn ref pre sign {' '.join(controls)} vddh vdd 0 polfrac
+cloadp outp 0 250f
+cloadn outn 0 250f
+
+{logic}
+* divider state from its own run, oscillator and regulator from the settled tank, preset vctrl, idle detector
+{initial_conditions(start)}
+.option method=trap klu
+.control
+set filetype=binary
+tran {STEP_PS}p {stop_s:.6e} 0 {STEP_PS}p
+write cycles.raw {' '.join(saved)}
+.endc
+.end
+"""
+
+
+def cycles_start(settings, vctrl, tank, divider):
+    vdd = float(settings["vdd"])
+    oscillator = prefixed(tank["nodes"], "xtop.")
+    oscillator[f"xtop.{KICK_NODE}"] += KICK_V
+    return (divider["state"] | oscillator | prefixed(dict.fromkeys(PRESET_NODES, vctrl), "xtop.")
+            | prefixed(dict.fromkeys(IDLE_LOW, 0.0), "xtop.") | prefixed(dict.fromkeys(IDLE_HIGH, vdd), "xtop."))
+
+
+def cycles_run(settings, root, folder, band, tank, divider, vctrl, path_s):
+    vdd = float(settings["vdd"])
+    start = cycles_start(settings, vctrl, tank, divider)
+    probe_stop = (FIRST_EDGE_NS + 2) * 1e-9
+    ngspice(folder, "cycles_probe", cycles_deck(settings, root, band, start, None, probe_stop, None), minutes=15, part="cycles")
+    _, divided = first_edges(read_raw(folder / "cycles.raw"), vdd, CHAIN_RUNNING_NS * 1e-9)
+    if divided.size == 0:
+        raise LoopError("the transistor probe gave no divider edge at the detector")
+    first = divided[0] - CYCLES_ERROR_PS * 1e-12 - path_s - EDGE_PS * 0.5e-12
+    if first - PERIOD / 2 < 0.5e-9:
+        raise LoopError(f"the divider's first edge at {divided[0] * 1e9:.2f} ns leaves no room for the reference's start")
+    stop = first + CYCLES * PERIOD + 0.5e-9
+    ngspice(folder, "cycles", cycles_deck(settings, root, band, start, first, stop, first - PERIOD / 2 - 0.3e-9),
+            minutes=40, part="cycles")
+    vectors = read_raw(folder / "cycles.raw")
+    (folder / "cycles.raw").unlink()
+    return vectors, first
+
+
+def analyse_cycles(vectors, first, vdd, vddh, blocks, vctrl):
+    t = vectors["time"]
+    reference, divided = first_edges(vectors, vdd, first - 1e-9)
+    paired, error = measure.phase_errors(reference, divided, PERIOD)
+    if paired.size < CYCLES or abs(paired[0] - reference[0]) > 1e-12:
+        raise LoopError(f"the ten-cycle run paired {paired.size} reference edges, {CYCLES} needed from the first")
+    paired, error = paired[:CYCLES], error[:CYCLES]
+    # counts: tank edges between divider edges, against 28 + p held at the period's first edge
+    edges = measure.crossings(t, vectors["v(xtop.div)"], vdd / 2, "fall")
+    edges = edges[edges > paired[0] - PERIOD / 2]
+    if edges.size < CYCLES + 1:
+        raise LoopError(f"{edges.size} divider edges in the ten-cycle run, {CYCLES + 1} needed")
+    edges = edges[:CYCLES + 1]
+    ticks = measure.crossings(t, vectors["v(xtop.tankp)"] - vectors["v(xtop.tankn)"], 0.0, "rise")
+    counts = measure.edge_counts(edges, ticks)
+    p = [2 * (np.interp(edge, t, vectors["v(p1)"]) > vdd / 2) + (np.interp(edge, t, vectors["v(p0)"]) > vdd / 2) for edge in edges[:-1]]
+    moduli = BASE_MODULUS + np.array(p, dtype=int)
+    # net charge from the filter's capacitors, each cycle from one midpoint between pairs to the next
+    charge = (blocks.c1_f * vectors["v(xtop.xpfdcp.xlf.z)"] + blocks.c2_f * vectors["v(xtop.xpfdcp.vcp)"]
+              + blocks.c3_f * vectors["v(xtop.vctrl)"])
+    bounds = np.append(paired - PERIOD / 2, paired[-1] + PERIOD / 2)
+    bounds[-1] = min(bounds[-1], t[-1])
+    charges = measure.cycle_charges(t, charge, bounds)
+    zero = blocks.lock_phase(vctrl)
+    wrong_sign, judged = measure.sign_errors(charges, error, zero, GUARD_S)
+    # the sign flip-flop after each pair's delayed reset
+    levels = np.interp(paired + 2.5e-9, t, vectors["v(sign)"])
+    wrong_bbpd, bbpd_judged = measure.bbpd_errors(levels, error, vdd / 2, GUARD_S)
+    window = (paired[0], t[-1])
+    power = (measure.mean_power(t, vectors["i(vvddh)"], vddh, *window) + measure.mean_power(t, vectors["i(vvdd)"], vdd, *window))
     return {
-        "residual_ps": measure.residual(error) * 1e12,
-        "initial_error_ps": float(np.max(np.abs(error[:3]))) * 1e12,
-        "mean_error_ps": float(np.mean(error[-20:])) * 1e12,
-        "cycles": int(paired.size),
+        "phase_cycle1_ps": error[0] * 1e12,
+        "phase_cycle10_ps": error[-1] * 1e12,
+        "count_errors": measure.count_errors(counts, moduli),
+        "sign_errors": wrong_sign,
+        "sign_judged": judged,
+        "zero_charge_ps": zero * 1e12,
+        "bbpd_errors": wrong_bbpd,
+        "bbpd_judged": bbpd_judged,
         "analog_power_mw": power * 1e3,
         "power_mw": power * 1e3 + LOGIC_SUPPLY_MW,
-    }, (paired, error, t, vectors["v(xtop.vctrl)"])
+    }, {"counts": counts.tolist(), "moduli": moduli.tolist(), "charges_fc": (charges * 1e15).round(2).tolist(),
+        "errors_ps": (error * 1e12).round(2).tolist()}
 
 
-def plot(path, trace):
+def plot(path, run, model, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    paired, error, t, vctrl = trace
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=90)
-    top.plot(paired * 1e6, error * 1e12, ".", markersize=3)
+    top.plot(run["paired"] * 1e6, run["error"] * 1e12, ".", markersize=3, label="settling run")
+    top.plot(run["paired"] * 1e6, model * 1e12, "-", linewidth=1, label="model")
     top.set_ylabel("phase error (ps)")
+    top.legend(fontsize=8)
     top.grid(True)
-    step = max(1, t.size // 4000)
-    bottom.plot(t[::step] * 1e6, vctrl[::step])
+    top.set_title(f"settling run at {corner}, schematic, behavioural oscillator and divider", fontsize=9)
+    step = max(1, run["t"].size // 4000)
+    bottom.plot(run["t"][::step] * 1e6, run["vctrl"][::step])
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(True)
@@ -370,39 +737,72 @@ def main():
     settings = environment()
     root = Path.cwd()
     folder = Path(settings["dir"])
-    stop_ns = float(os.environ.get("POLFRAC_LOOP_STOP_NS", STOP_NS.get(settings["corner"], 300)))
     vdd, vddh = float(settings["vdd"]), float(settings["vddh"])
+    target = channel_hz()
+    for name in ("loop_logic.vvp", "loop_divider.vvp"):
+        source = root / "build" / "rtl" / name
+        if not source.exists():
+            raise LoopError(f"build/rtl/{name} is missing; run make rtl")
+        shutil.copy(source, folder / name)
 
-    logic = root / "build" / "rtl" / "loop_logic.vvp"
-    if not logic.exists():
-        raise SystemExit("loop: build/rtl/loop_logic.vvp is missing; run make rtl")
-    shutil.copy(logic, folder / "loop_logic.vvp")
+    # oscillator: band, settled slow nodes, then a secant search with those nodes preset
+    band, guess, slope = calibrate_band(settings, root, folder, kick(settings, root, folder))
+    tank = settle_tank(settings, root, folder, band, guess, kick(settings, root, folder))
+    preset = tank["nodes"] | {KICK_NODE: tank["nodes"][KICK_NODE] + KICK_V}
+    first = float(np.clip(guess + (target - tank["frequency_hz"]) / slope, *VCTRL_WINDOW))
+    vctrl, points = secant(lambda volts: tank_frequency(settings, root, folder, band, volts, preset), target, first, first + 0.01)
+    start_error = dict(points)[vctrl] - target
+    points += [(volts, tank_frequency(settings, root, folder, band, volts, preset)) for volts in (vctrl - FIT_SPAN_V, vctrl + FIT_SPAN_V)]
+    fit_vctrl, fit_hz, misfit = oscillator_table(points, vctrl)
+    load_f = tuning_load(settings, root, folder, band, vctrl)
+    divider = measure_divider(settings, root, folder, tank)
 
-    band, vctrl, slope, gain = calibrate(settings, root, folder)
+    blocks = model_blocks(settings, folder, band, (fit_vctrl, fit_hz), divider, load_f)
+    step = (blocks.dtc_delay(1023) - blocks.dtc_delay(0)) / 1023
+    gain = round(1 / target / step)
+    if not 0 < gain < 1024:
+        raise LoopError(f"a DTC step of {step * 1e12:.3f} ps needs a gain of {gain}, outside ten bits")
     (folder / "loop_logic.hex").write_text(logic_words(gain))
-    start = (divider_state(settings, root, folder) | regulator_state(settings, root, folder, vctrl)
-             | kick(settings, root, folder, "xtop.") | dict.fromkeys(PRESET_NODES, vctrl)
-             | dict.fromkeys(IDLE_LOW, 0.0) | dict.fromkeys(IDLE_HIGH, vdd))
+    cpu_blocks = sum(CPU.values())
 
-    delay_ns = reference_delay(settings, root, folder, start, band)
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    ngspice(folder, "loop", loop_deck(settings, root, stop_ns, start, delay_ns, band), minutes=55)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-    if os.environ.get("POLFRAC_LOOP_SLICE"):
-        print(f"cpu_s = {cpu:.4g}")
-        print(f"cpu_s_per_cycle = {cpu / (stop_ns * 1e-9 * REFERENCE_HZ):.4g}")
-        return 0
+    settling = settling_run(settings, root, folder, band, tank, (fit_vctrl, fit_hz), divider, load_f, vctrl)
+    model = model_errors(blocks, band, settling["state"], settling["error"][0], settling["error"].size, gain)
+    figures = {
+        "residual_ps": measure.residual(settling["error"]) * 1e12,
+        "settling_initial_ps": settling["error"][0] * 1e12,
+        "settling_mean_ps": float(np.mean(settling["error"][-20:])) * 1e12,
+        "settling_cycles": settling["error"].size,
+        "agreement_pct": measure.agreement(model, settling["error"]),
+        "model_residual_ps": measure.residual(model) * 1e12,
+    }
+    plot(folder / "lock.png", settling, model, settings["corner"])
+    np.savetxt(folder / "step_response.txt", np.column_stack([settling["paired"], settling["error"], model]),
+               header="reference edge (s), settling run's phase error (s), model's phase error (s)")
 
-    figures, trace = analyse(read_raw(folder / "loop.raw"), vdd, vddh)
-    figures |= {"band": band, "vctrl_preset_v": vctrl, "kvco_mhz_v": slope / 1e6, "dtc_gain": gain, "stop_ns": stop_ns, "cpu_s": cpu}
+    vectors, first_s = cycles_run(settings, root, folder, band, tank, divider, vctrl, settling["path_s"])
+    cycles, detail = analyse_cycles(vectors, first_s, vdd, vddh, blocks, vctrl)
+    figures |= {"start_error_mhz": start_error / 1e6} | cycles
+    figures |= {
+        "band": band, "vctrl_v": vctrl, "settled_tank_mhz": tank["frequency_hz"] / 1e6, "oscillator_misfit_mhz": misfit / 1e6,
+        "kvco_mhz_v": float(np.interp(vctrl, fit_vctrl[1:], np.diff(fit_hz) / np.diff(fit_vctrl))) / 1e6,
+        "tuning_load_ff": load_f * 1e15, "divider_delay_ps": divider["delay_s"] * 1e12,
+        "modulus_window_ns": divider["window_s"] * 1e9, "dtc_gain": gain,
+        "cpu_s_blocks": cpu_blocks, "cpu_s_settling": CPU.get("settling", 0.0), "cpu_s_cycles": CPU.get("cycles", 0.0),
+        "cpu_s": sum(CPU.values()) + resource.getrusage(resource.RUSAGE_SELF).ru_utime,
+    }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    plot(folder / "lock.png", trace)
-    (folder / "loop.raw").unlink()
-    if figures["initial_error_ps"] < 100:
-        raise SystemExit(f"loop: the run started only {figures['initial_error_ps']:.1f} ps from lock, not 100 ps or more")
+    print(f"cycle detail: {detail}")
+    print(f"window leads (ns): {[round(lead * 1e9, 3) for lead in divider['leads']]}, taken {divider['taken']}")
+    if figures["settling_initial_ps"] < 100:
+        raise LoopError(f"the settling run started only {figures['settling_initial_ps']:.1f} ps from lock, not 100 ps or more")
+    if not 20 <= figures["phase_cycle1_ps"] <= 40:
+        raise LoopError(f"the ten-cycle run started {figures['phase_cycle1_ps']:.1f} ps from lock, not 20 to 40 ps")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except LoopError as problem:
+        sys.exit(f"loop: {problem}")

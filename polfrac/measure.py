@@ -58,3 +58,83 @@ def mean_power(t, current, volts, start, stop):
     times, values = t[inside], current[inside]
     # ngspice gives a source's current flowing into its positive node, so a load is negative
     return float(-volts * np.trapezoid(values, times) / (times[-1] - times[0]))
+
+
+def edge_counts(edges, ticks):
+    """Ticks (oscillator edges) in each span from one divider edge to the next."""
+    edges, ticks = np.asarray(edges, dtype=float), np.asarray(ticks, dtype=float)
+    if edges.ndim != 1 or ticks.ndim != 1 or edges.size < 2:
+        raise ValueError("two divider edges at least, and one-dimensional arrays")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(ticks))) or np.any(np.diff(edges) <= 0) or np.any(np.diff(ticks) < 0):
+        raise ValueError("edges must rise and hold numbers only")
+    if ticks.size == 0 or ticks[0] > edges[0] or ticks[-1] < edges[-1]:
+        raise ValueError("the oscillator's edges must span the divider's")
+    return np.diff(np.searchsorted(ticks, edges))
+
+
+def count_errors(counts, moduli):
+    """Periods whose count differs from the modulus set for them."""
+    counts, moduli = np.asarray(counts), np.asarray(moduli)
+    if counts.shape != moduli.shape or counts.size == 0:
+        raise ValueError("one modulus for each counted period")
+    return int(np.count_nonzero(counts != moduli))
+
+
+def cycle_charges(t, charge, bounds):
+    """Net charge in each span between successive bounds, from a waveform of the charge held."""
+    t, charge = _checked(t, charge)
+    bounds = np.asarray(bounds, dtype=float)
+    if bounds.size < 2 or np.any(np.diff(bounds) <= 0) or bounds[0] < t[0] or bounds[-1] > t[-1]:
+        raise ValueError("bounds must rise and lie inside the run")
+    return np.diff(np.interp(bounds, t, charge))
+
+
+def sign_errors(charges, errors, zero, guard=0.0):
+    """Cycles whose net charge has the wrong sign for the phase error against the zero-charge point.
+
+    A positive error (divider late) must give a positive charge; cycles within guard of the zero are not judged.
+    Returns the errors and the number judged.
+    """
+    charges, errors = np.asarray(charges, dtype=float), np.asarray(errors, dtype=float)
+    if charges.shape != errors.shape or charges.size == 0 or not (np.all(np.isfinite(charges)) and np.all(np.isfinite(errors))):
+        raise ValueError("one finite charge for each phase error")
+    judged = np.abs(errors - zero) >= guard
+    wrong = judged & (np.sign(charges) != np.sign(errors - zero))
+    return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))
+
+
+def bbpd_errors(levels, errors, threshold, guard=0.0):
+    """Cycles whose sign output disagrees with the phase error: high when the divider is late."""
+    levels, errors = np.asarray(levels, dtype=float), np.asarray(errors, dtype=float)
+    if levels.shape != errors.shape or levels.size == 0 or not (np.all(np.isfinite(levels)) and np.all(np.isfinite(errors))):
+        raise ValueError("one finite level for each phase error")
+    judged = np.abs(errors) >= guard
+    wrong = judged & ((levels > threshold) != (errors > 0))
+    return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))
+
+
+def agreement(model, run):
+    """Largest difference of two phase-error trajectories, as a percentage of the run's first error."""
+    model, run = np.asarray(model, dtype=float), np.asarray(run, dtype=float)
+    if model.shape != run.shape or model.size < 2 or not (np.all(np.isfinite(model)) and np.all(np.isfinite(run))):
+        raise ValueError("two finite trajectories of equal length")
+    if run[0] == 0:
+        raise ValueError("the run starts with no phase step")
+    return float(np.max(np.abs(model - run)) / abs(run[0]) * 100)
+
+
+def modulus_window(leads, taken):
+    """The shortest lead of a modulus change before the divider's edge that still acts on the next period.
+
+    leads are the times from each change of p to the next divider edge; taken says whether that edge's period
+    had the new modulus. Every miss must be shorter than every hit.
+    """
+    leads, taken = np.asarray(leads, dtype=float), np.asarray(taken, dtype=bool)
+    if leads.shape != taken.shape or leads.size == 0 or not np.all(np.isfinite(leads)):
+        raise ValueError("one finite lead for each outcome")
+    if not np.any(taken):
+        raise ValueError("no change acted on the next period")
+    hit = float(np.min(leads[taken]))
+    if np.any(leads[~taken] >= hit):
+        raise ValueError("a change missed with a longer lead than one that acted")
+    return hit

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from polfrac import loop
@@ -20,15 +21,6 @@ def test_measured_gives_none_for_a_failed_or_absent_measure():
     assert loop.measured(LOG, "period") is None
 
 
-def test_aligned_delay_puts_the_reference_ahead_by_the_start_error():
-    period_ns = 1e9 / loop.REFERENCE_HZ
-    error_ns = loop.START_ERROR_PS * 1e-3
-    # divider edge 2 ns after the reference edge: move the reference 2 ns less the start error later
-    assert loop.aligned_delay(1.0, 10e-9, 12e-9) == pytest.approx(1.0 + 2.0 - error_ns)
-    # divider edge 1 ns before the reference edge: wrap into one period rather than a negative delay
-    assert loop.aligned_delay(1.0, 10e-9, 9e-9) == pytest.approx(1.0 + period_ns - 1.0 - error_ns)
-
-
 def test_register_bits_follow_band_and_pump_code():
     bits = loop.register_bits(6)
     assert [bits[f"band{bit}"] for bit in range(3, -1, -1)] == [0, 1, 1, 0]
@@ -39,3 +31,61 @@ def test_register_bits_follow_band_and_pump_code():
 def test_logic_words_are_the_channel_and_gain():
     assert loop.logic_words(530).split() == ["00001d", "b00000", "000212"]
     assert loop.channel_hz() == pytest.approx(150e6 * 29.6875)
+
+
+def test_reference_starts_at_mid_rail_and_rises_at_the_first_edge():
+    text = loop.reference_points(1.2, 5e-9, 5e-9 + 1.5 * loop.PERIOD)
+    values = np.array(text.split(), dtype=float).reshape(-1, 2)
+    assert values[0].tolist() == [0.0, 0.6]
+    # the logic's first clock: a fall from mid-rail half a period ahead
+    assert values[1] == pytest.approx([5e-9 - loop.PERIOD / 2, 0.6])
+    assert values[2] == pytest.approx([5e-9 - loop.PERIOD / 2 + 50e-12, 0.0])
+    # the detector's first edge is the rise at 5 ns
+    assert values[3] == pytest.approx([5e-9, 0.0])
+    assert values[4] == pytest.approx([5.05e-9, 1.2])
+    assert np.all(np.diff(values[:, 0]) >= 0)
+    assert loop.reference_points(1.2, None, 1e-8) == "0.000000e+00 0.6"
+
+
+def test_reset_falls_at_the_start_and_releases_once():
+    values = np.array(loop.reset_points(1.2, 2e-9).split(), dtype=float).reshape(-1, 2)
+    assert values[-1] == pytest.approx([2.05e-9, 1.2])
+    assert values[-3, 1] == 0.0 and values[2, 1] == 1.2
+    assert loop.reset_points(1.2, None).split()[-1] == "0"
+
+
+def test_accumulator_follows_the_rtl():
+    outputs = loop.accumulator(16, 491)
+    # 11/16 of the updates carry, so the moduli average 29.6875
+    assert np.mean([28 + p for p, _ in outputs]) == pytest.approx(29.6875)
+    assert outputs[0] == (1, 0)
+    # second update: the code is the first residue, 0xb00000, times the gain
+    assert outputs[1] == (2, (0xB00000 * 491) >> 24)
+
+
+def test_secant_finds_a_line_and_refuses_a_flat_curve():
+    line = lambda volts: 4.4e9 + 160e6 * (volts - 0.5)
+    volts, points = loop.secant(line, 4.43e9, 0.6, 0.61)
+    assert abs(line(volts) - 4.43e9) <= loop.SECANT_HZ
+    assert len(points) <= 3
+    with pytest.raises(loop.LoopError):
+        loop.secant(lambda volts: 4.4e9, 4.45e9, 0.6, 0.61)
+
+
+def test_oscillator_table_rises_and_fits():
+    points = [(volts, 4.4e9 + 160e6 * (volts - 0.5) - 50e6 * (volts - 0.5) ** 2) for volts in (0.4, 0.5, 0.55, 0.62)]
+    vctrl, hz, misfit = loop.oscillator_table(points, 0.5)
+    assert misfit < 1.0
+    assert np.interp(0.5, vctrl, hz) == pytest.approx(4.4e9, abs=2e5)
+    with pytest.raises(loop.LoopError):
+        loop.oscillator_table(points[:2], 0.5)
+
+
+def test_smooth_steps_hold_the_levels():
+    text = loop.smooth_steps(1.2, [0, 1, 1, 0], [1e-9, 2e-9, 3e-9])
+    assert text.startswith("0")
+    assert text.count("tanh") == 2 and "+1.2*" in text and "-1.2*" in text
+
+
+def test_divider_words():
+    assert loop.divider_words(1.2e-9, 80e-12, 6, 30).split() == ["4b0", "50", "6", "1e"]

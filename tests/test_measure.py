@@ -90,3 +90,82 @@ def test_mean_power_refuses_a_window_outside_the_run():
     t = np.linspace(0, 1e-6, 11)
     with pytest.raises(ValueError):
         measure.mean_power(t, np.zeros(11), 1.2, 0.5e-6, 2e-6)
+
+
+def test_edge_counts_of_a_known_divider():
+    ticks = np.arange(200) * 1.0
+    edges = np.array([3.5, 32.5, 62.5, 91.5])
+    assert measure.edge_counts(edges, ticks).tolist() == [29, 30, 29]
+
+
+@pytest.mark.parametrize("edges, ticks", [
+    ([3.5], np.arange(10.0)),
+    ([3.5, 2.5], np.arange(10.0)),
+    ([3.5, 20.5], np.arange(10.0)),
+    ([3.5, np.nan], np.arange(10.0)),
+])
+def test_edge_counts_refuse_garbled_input(edges, ticks):
+    with pytest.raises(ValueError):
+        measure.edge_counts(edges, ticks)
+
+
+def test_count_errors_catch_a_wrong_period_in_either_order():
+    assert measure.count_errors([29, 30, 29], [29, 30, 29]) == 0
+    assert measure.count_errors([29, 30, 29], [30, 29, 29]) == 2
+    assert measure.count_errors([28, 30], [29, 30]) == 1
+    with pytest.raises(ValueError):
+        measure.count_errors([29, 30], [29])
+
+
+def test_cycle_charges_of_a_ramp():
+    t = np.linspace(0, 10, 101)
+    charge = 2.0 * t
+    assert measure.cycle_charges(t, charge, [1, 3, 7]) == pytest.approx([4.0, 8.0])
+    with pytest.raises(ValueError):
+        measure.cycle_charges(t, charge, [1, 12])
+    with pytest.raises(ValueError):
+        measure.cycle_charges(t, charge, [3, 1])
+
+
+def test_sign_errors_against_the_zero_charge_point():
+    errors = np.array([30e-12, 25e-12, -10e-12, 4e-12])
+    # zero charge at 5 ps: 4 ps must pump down, so its negative charge is right
+    right = np.array([1e-15, 1e-15, -1e-15, -0.1e-15])
+    assert measure.sign_errors(right, errors, 5e-12) == (0, 4)
+    assert measure.sign_errors(-right, errors, 5e-12) == (4, 4)
+    # judged against zero phase instead, the 4 ps cycle reads wrong
+    assert measure.sign_errors(right, errors, 0.0) == (1, 4)
+    # within the guard a cycle is not judged
+    assert measure.sign_errors(right, errors, 5e-12, guard=2e-12) == (0, 3)
+    with pytest.raises(ValueError):
+        measure.sign_errors(right[:3], errors, 0.0)
+
+
+def test_bbpd_errors_catch_a_swapped_sign():
+    errors = np.array([30e-12, -20e-12, 10e-12])
+    assert measure.bbpd_errors([1.2, 0.0, 1.1], errors, 0.6) == (0, 3)
+    assert measure.bbpd_errors([0.0, 1.2, 0.1], errors, 0.6) == (3, 3)
+    assert measure.bbpd_errors([1.2, 1.2, 1.2], errors, 0.6) == (1, 3)
+    with pytest.raises(ValueError):
+        measure.bbpd_errors([1.2, np.nan, 1.2], errors, 0.6)
+
+
+def test_agreement_is_the_largest_gap_over_the_first_step():
+    run = np.array([150e-12, 100e-12, 50e-12, 10e-12])
+    model = np.array([150e-12, 110e-12, 50e-12, 40e-12])
+    assert measure.agreement(model, run) == pytest.approx(20.0)
+    assert measure.agreement(run, model) == pytest.approx(20.0)
+    assert measure.agreement(-model, -run) == pytest.approx(20.0)
+    with pytest.raises(ValueError):
+        measure.agreement(model[:3], run)
+    with pytest.raises(ValueError):
+        measure.agreement(model, np.array([0.0, 1.0, 2.0, 3.0]))
+
+
+def test_modulus_window_brackets_hits_and_misses():
+    assert measure.modulus_window([1.6e-9, 0.5e-9, 1.2e-9, 0.8e-9], [True, False, True, False]) == pytest.approx(1.2e-9)
+    assert measure.modulus_window([0.8e-9, 1.2e-9], [True, True]) == pytest.approx(0.8e-9)
+    with pytest.raises(ValueError):
+        measure.modulus_window([1.6e-9, 0.5e-9], [False, True])
+    with pytest.raises(ValueError):
+        measure.modulus_window([1.0e-9], [False])
