@@ -19,16 +19,16 @@ build/netlist/%.spice: xschem/%.sch
 	@sed -i '/^\*\* sch_path:/d' $@
 	@grep -q '^\.subckt $*\b' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-rtl: build/rtl/loop_logic.vvp build/rtl/loop_divider.vvp build/rtl/polfrac_logic.vvp build/rtl/logic_reset.vvp
+rtl: build/rtl/loop_logic.vvp build/rtl/loop_settling.vvp build/rtl/polfrac_logic.vvp build/rtl/logic_reset.vvp
 
 build/rtl/loop_logic.vvp: rtl/accum.sv benches/loop_logic.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s loop_logic -o $@ $^
 
-# the settling run's behavioural divider
-build/rtl/loop_divider.vvp: benches/loop_divider.sv
+# the settling run's logic and behavioural divider
+build/rtl/loop_settling.vvp: rtl/accum.sv benches/loop_logic.sv benches/loop_divider.sv benches/loop_settling.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -s loop_divider -o $@ $^
+	iverilog -g2012 -s loop_settling -o $@ $^
 
 # the whole logic, as the logic bench compiles it, and its reset test
 build/rtl/polfrac_logic.vvp: $(wildcard rtl/*.sv)

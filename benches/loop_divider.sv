@@ -1,10 +1,10 @@
-`timescale 1ps/1ps
+`timescale 1ps/1fs
 
 module loop_divider (
     input  logic osc,
     input  logic p1,
     input  logic p0,
-    output logic div
+    output logic armed
 );
 
     // settings from the run folder: modulus window (ps), output delay (ps), count and modulus at start
@@ -13,7 +13,7 @@ module loop_divider (
     integer modulus;
     logic [1:0] p_now;
     logic [1:0] p_before;
-    time changed;
+    realtime changed;
 
     initial begin
         $readmemh("loop_divider.hex", settings);
@@ -22,27 +22,30 @@ module loop_divider (
         p_now = 2'd0;
         p_before = 2'd0;
         changed = 0;
-        div = 1'b0;
+        armed = 1'b0;
     end
 
     // both bits change in one step; an unknown p before the logic's reset reads as 0, as the reset sets it
     always @(p1, p0) begin
-        if ($time != changed)
+        if ($realtime != changed)
             p_before = p_now;
         p_now = $isunknown({p1, p0}) ? 2'd0 : {p1, p0};
-        changed = $time;
+        changed = $realtime;
     end
 
-    // div is high for the last oscillator period of a count; its falling edge is the detector's
+    // armed spans the count's second last oscillator period; a flip-flop outside, clocked by the oscillator
+    // itself, turns it into div, high for the last period, so that div's edges keep the oscillator's timing
+    // when ngspice steps back in time after Icarus has moved on
     always @(posedge osc) begin
         count = count + 1;
+        if (count == modulus - 2)
+            armed = 1'b1;
         if (count == modulus - 1)
-            div <= 1'b1;
+            armed = 1'b0;
         if (count >= modulus) begin
-            div <= 1'b0;
             count = 0;
             // the new period takes p as held a window before the output edge, which leaves after the delay
-            if ($time + settings[1] >= changed + settings[0])
+            if ($realtime + settings[1] >= changed + settings[0])
                 modulus = 28 + p_now;
             else
                 modulus = 28 + p_before;

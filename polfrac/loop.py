@@ -44,7 +44,7 @@ REGULATOR_NODES = {"xldo.vr", "xldo.o1", "xldo.x", "xldo.xz", "xldo.g"}
 CHAIN_NS = 15
 CHAIN_RUNNING_NS = 3
 # leads of the p changes before the divider's edges in the modulus-window run, and the p values
-WINDOW_LEADS_NS = (1.6, 0.5, 1.2, 0.8)
+WINDOW_LEADS_NS = (1.2, 0.2, 0.8, 0.4)
 WINDOW_P = (1, 2, 1, 2)
 # each run's first divider edge, so that the reference can start from mid-rail half a period before
 FIRST_EDGE_NS = 5.5
@@ -53,11 +53,13 @@ EDGE_PS = 50
 SETTLING_CYCLES = 150
 SETTLING_ERROR_PS = 150
 # the settling run's largest step: edges and the event queue set the rest
-SETTLING_STEP_PS = 20
+SETTLING_STEP_PS = 100
 CYCLES = 10
 CYCLES_ERROR_PS = 30
 # phase errors nearer than this to the zero-charge point or to zero are not judged for sign
 GUARD_S = 2e-12
+CURVE_PS = (-200, -120, -80, -60, -45, -35, -28, -22, -17, -13, -10, -7, -5, -4, -3, -2, -1, -0.5, 0, 0.5, 1, 2, 3, 4, 5,
+            7, 10, 13, 17, 22, 28, 35, 45, 60, 80, 120, 200)
 PRESET_NODES = ["vctrl", "xpfdcp.vcp", "xpfdcp.xlf.z"]
 IDLE_LOW = ["up", "dn"]
 IDLE_HIGH = ["xpfdcp.xpfd.upb", "xpfdcp.xpfd.dnb"]
@@ -66,6 +68,7 @@ DYNAMIC = ["p1", "p0", *(f"code{bit}" for bit in range(9, -1, -1))]
 STATIC = [*(f"band{bit}" for bit in range(3, -1, -1)), *(f"icp{bit}" for bit in range(3, -1, -1)), "hold", "hsel1", "hsel0", "en", "pre_en"]
 
 CPU = {}
+REVERSALS = {}
 
 
 class LoopError(RuntimeError):
@@ -98,7 +101,12 @@ def ngspice(folder, name, text, minutes, part="blocks"):
         raise LoopError(f"ngspice ran out of time on {name}") from None
     CPU[part] = CPU.get(part, 0.0) + children_cpu() - started
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^Error|simulation\(s\) aborted", done.stdout + done.stderr):
+    # Icarus cannot step back when ngspice rejects an analog step after it has moved on; it takes the inputs
+    # late by at most that step, which the divider's count tolerates and the oscillator-clocked flip-flop retimes
+    reversal = re.compile(r"(?m)^Error: time reversal \(.*\) in Icarus Shim VPI!\n?")
+    REVERSALS[name] = len(reversal.findall(done.stderr))
+    text = reversal.sub("", done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^Error|simulation\(s\) aborted", text):
         raise LoopError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
     return done.stdout
 
@@ -361,7 +369,7 @@ def measure_divider(settings, root, folder, tank):
         while predicted - lead * 1e-9 < CHAIN_RUNNING_NS * 1e-9:
             predicted += BASE_MODULUS * period
         times.append(predicted - lead * 1e-9)
-        predicted += (BASE_MODULUS + (after if lead >= 1.0 else p)) * period
+        predicted += (BASE_MODULUS + (after if lead >= 0.5 else p)) * period
         p = after
     stop_ns = (predicted + (BASE_MODULUS + 3) * period) * 1e9 + 0.5
     ngspice(folder, "window", chain_deck(settings, root, tank, [0, *WINDOW_P], times, stop_ns, "v(div) v(inp) v(inn)"), minutes=15)
@@ -426,18 +434,24 @@ def reset_points(vdd, release_s):
     return " ".join(f"{moment:.6e} {level:.4g}" for moment, level in points)
 
 
-def logic_lines(vdd, band, prefix, ties):
-    controls = DYNAMIC + ([name for name in STATIC if name in ties])
+def logic_lines(vdd, band, ties, settling=False):
+    """The logic in Icarus with kit buffers as its output drivers, and tie cells for the static bits in ties.
+
+    Icarus runs once a process, so the settling run's divider shares the logic's co-simulation."""
+    controls = DYNAMIC + [name for name in STATIC if name in ties]
     digital = " ".join(f"d_{name}" for name in DYNAMIC)
     driven = " ".join(f"a_{name}" for name in DYNAMIC)
     buffers = "\n".join(f"xdrive_{name} {name} a_{name} vdd 0 sg13g2_buf_1" for name in DYNAMIC)
     tied = "\n".join(f"xtie_{name} {name} vdd 0 sg13g2_tie{'hi' if value else 'lo'}"
                      for name, value in register_bits(band).items() if name in ties)
-    return controls, f"""* logic in Icarus, with kit buffers as its output drivers; XSPICE's default output delay is 1 ns
-asample [{prefix}ref reset] [d_ref d_reset] logic_in
+    inputs, outputs, program = "d_ref d_reset", digital, "loop_logic.vvp"
+    if settling:
+        inputs, outputs, program = "d_ref d_reset d_osc", f"{digital} d_armed", "loop_settling.vvp"
+    return controls, f"""* XSPICE's default output delay of 1 ns moved p into the divider's window, so the logic's is 10 ps
+asample [ref reset] [d_ref d_reset] logic_in
 .model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
-alogic [d_ref d_reset] [{digital}] logic
-.model logic d_cosim simulation="ivlng" sim_args=["./loop_logic.vvp"] delay=10p
+alogic [{inputs}] [{outputs}] logic
+.model logic d_cosim simulation="ivlng" sim_args=["./{program}"] delay=10p
 adrive [{digital}] [{driven}] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=40p t_fall=40p
 {buffers}
@@ -450,7 +464,7 @@ adrive [{digital}] [{driven}] logic_out
 def settling_deck(settings, root, band, tank, fit, divider, first_s, stop_s, release_s, load_f, start):
     vdd = float(settings["vdd"])
     ties = {"icp3", "icp2", "icp1", "icp0", "hold", "hsel1", "hsel0", "en"}
-    controls, logic = logic_lines(vdd, band, "", ties)
+    controls, logic = logic_lines(vdd, band, ties, settling=True)
     pumps = " ".join(f"icp{bit}" for bit in range(3, -1, -1))
     codes = " ".join(f"code{bit}" for bit in range(9, -1, -1))
     vctrl, hz = fit
@@ -486,15 +500,17 @@ aosc vctrl d_osc oscillator
 .model oscillator d_osc cntl_array=[{' '.join(f'{volts:.5f}' for volts in vctrl)}]
 + freq_array=[{' '.join(f'{value:.6e}' for value in hz)}]
 + duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13
-* divider: counts oscillator edges in Icarus, with the chain's delay, fall time and modulus window
-adivider [d_osc d_p1 d_p0] [d_div] divider
-.model divider d_cosim simulation="ivlng" sim_args=["./loop_divider.vvp"] delay={delay:.4e}
+* divider: counts oscillator edges in the logic's co-simulation, with the chain's modulus window; a flip-flop on
+* the oscillator's edges gives the chain's delay, and the bridge its fall time
+aretime d_armed d_osc null null d_div null retime
+.model retime d_dff clk_delay={delay:.4e} rise_delay=1e-13 fall_delay=1e-13
 adivout [d_div] [div] divider_out
 .model divider_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise={divider['fall_s']:.4e} t_fall={divider['fall_s']:.4e}
 
 {logic}
 {initial_conditions(start)}
-.option method=trap
+* XSPICE cuts trtol to 1 where code models run; 7 is SPICE's own value and the settling run needs no tighter
+.option method=trap xtrtol=7
 .control
 set filetype=binary
 tran {step} {stop_s:.6e}
@@ -565,14 +581,25 @@ def model_blocks(settings, folder, band, fit, divider, load_f, wire_f=20e-15):
     values["c3_f"] += load_f + wire_f
     values |= block_benches.measure_pump(settings, folder)
     centre = block_benches.PUMP_VCTRL.index(0.575)
-    curve, _ = block_benches.measure_charge(settings, folder, values["hold_mid_v"], values["leakage_a"][centre])
-    values |= curve
+    values |= charge_curve(settings, folder, values["hold_mid_v"], values["leakage_a"][centre])
     dtc, _ = block_benches.measure_dtc(settings, folder)
     values |= dtc
     vctrl, hz = fit
     grid = np.linspace(vctrl[0], vctrl[-1], 9)
     values |= {"vco_vctrl": grid, "vco_hz": np.tile(np.interp(grid, vctrl, hz), (BANDS, 1))}
     return Blocks(**values)
+
+
+def charge_curve(settings, folder, hold_v, leakage):
+    """The detector-and-pump charge curve on a coarser grid than the model bench's, fine only within 5 ps of zero."""
+    phases = [0.0] * block_benches.SETTLING_CYCLES + [value * 1e-12 for value in CURVE_PS]
+    ngspice(folder, "charge", block_benches.charge_deck(settings, phases, hold_v), minutes=15)
+    vectors = read_raw(folder / "charge.raw")
+    (folder / "charge.raw").unlink()
+    charges, _, width, skew = block_benches.charge_curve(vectors, phases, float(settings["vdd"]), leakage)
+    sweep = slice(block_benches.SETTLING_CYCLES, None)
+    order = np.argsort(skew[sweep])
+    return {"charge_phase_s": skew[sweep][order], "charge_c": charges[sweep][order], "on_time_s": width}
 
 
 def accumulator(count, gain):
@@ -611,7 +638,7 @@ def model_errors(blocks, band, state, first_error, count, gain):
 
 def cycles_deck(settings, root, band, start, first_s, stop_s, release_s):
     vdd = float(settings["vdd"])
-    controls, logic = logic_lines(vdd, band, "", set(STATIC))
+    controls, logic = logic_lines(vdd, band, set(STATIC))
     saved = ["v(xtop.xpfdcp.refp)", "v(xtop.xpfdcp.divp)", "v(xtop.vctrl)", "v(xtop.xpfdcp.vcp)", "v(xtop.xpfdcp.xlf.z)",
              "v(xtop.tankp)", "v(xtop.tankn)", "v(xtop.div)", "v(p1)", "v(p0)", "v(sign)", "i(vvddh)", "i(vvdd)"]
     return f"""* ten-cycle run at {settings['corner']}: the whole transistor deck, started in lock
@@ -739,7 +766,7 @@ def main():
     folder = Path(settings["dir"])
     vdd, vddh = float(settings["vdd"]), float(settings["vddh"])
     target = channel_hz()
-    for name in ("loop_logic.vvp", "loop_divider.vvp"):
+    for name in ("loop_logic.vvp", "loop_settling.vvp"):
         source = root / "build" / "rtl" / name
         if not source.exists():
             raise LoopError(f"build/rtl/{name} is missing; run make rtl")
@@ -787,6 +814,7 @@ def main():
         "kvco_mhz_v": float(np.interp(vctrl, fit_vctrl[1:], np.diff(fit_hz) / np.diff(fit_vctrl))) / 1e6,
         "tuning_load_ff": load_f * 1e15, "divider_delay_ps": divider["delay_s"] * 1e12,
         "modulus_window_ns": divider["window_s"] * 1e9, "dtc_gain": gain,
+        "icarus_reversals": REVERSALS.get("settling", 0),
         "cpu_s_blocks": cpu_blocks, "cpu_s_settling": CPU.get("settling", 0.0), "cpu_s_cycles": CPU.get("cycles", 0.0),
         "cpu_s": sum(CPU.values()) + resource.getrusage(resource.RUSAGE_SELF).ru_utime,
     }
