@@ -6,7 +6,7 @@ PYTHON ?= python3
 cells := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(cells:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test signoff clean lock slice ripple plots stress
+.PHONY: all netlist rtl test signoff clean lock ripple plots stress
 
 all: netlist rtl
 
@@ -45,16 +45,10 @@ test: all
 signoff: all
 	signoff run signoff/polfrac.toml
 
-# the typical lock run on transistors, with its transient plotted
+# the loop bench at tt, with the settling run's transient plotted
 lock: all
 	signoff sim signoff/polfrac.toml loop --corner tt
 	cp build/signoff/polfrac.sim.loop/spec/loop/tt/lock.png doc/lock_tt.png
-
-# a 50 ns slice of the whole transistor deck, timed on one thread at two corners
-slice: all
-	for corner in tt ss_hot; do \
-	    POLFRAC_LOOP_STOP_NS=50 POLFRAC_LOOP_SLICE=1 signoff sim signoff/polfrac.toml loop --corner $$corner | tee build/slice_$$corner.log; \
-	done
 
 # regulator rejection against ripple frequency
 ripple: all

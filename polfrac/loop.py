@@ -43,6 +43,7 @@ REGULATOR_NODES = {"xldo.vr", "xldo.o1", "xldo.x", "xldo.xz", "xldo.g"}
 # chain run: p held at 0, as the logic's reset holds it; the loop starts from this run's state
 CHAIN_NS = 15
 CHAIN_RUNNING_NS = 3
+CHAIN_INPUT_NODES = {"xdivider.ckp", "xdivider.ckn", "xdivider.vb"}
 # leads of the p changes before the divider's edges in the modulus-window run, and the p values
 WINDOW_LEADS_NS = (1.2, 0.2, 0.8, 0.4)
 WINDOW_P = (1, 2, 1, 2)
@@ -228,15 +229,17 @@ def settle_tank(settings, root, folder, band, vctrl, start):
     end = t >= t[-1] - 5e-9
     nodes = {name[2:-1]: float(np.mean(values[end])) for name, values in vectors.items()
              if name.startswith("v(x") and "#" not in name and name[2:-1].split(".")[0] in ("xvco", "xldo")}
-    kept = {node: volts for node, volts in nodes.items() if node.startswith("xvco.") or node in REGULATOR_NODES}
-    kept["vreg"] = float(np.mean(vectors["v(vreg)"][end]))
+    # the oscillator's own nets, less those on its DC path (coils and tail), whose averages disagree with the
+    # inductors' DC current at the operating point and stalled the HBTs at the start
+    kept = {node: volts for node, volts in nodes.items() if node in REGULATOR_NODES
+            or (node.count(".") == 1 and node.startswith("xvco.") and node not in ("xvco.coilp", "xvco.coiln", "xvco.tail"))}
     edges = measure.crossings(t, vectors["v(tankp)"] - vectors["v(tankn)"], 0.0, "rise")
     late = edges[edges > t[-1] - 20e-9]
     if late.size < 20:
         raise LoopError("the long oscillator run did not oscillate")
     swing = float(np.max(vectors["v(tankp)"][end]) - np.min(vectors["v(tankp)"][end])) / 2
     return {"nodes": kept, "frequency_hz": (late.size - 1) / (late[-1] - late[0]),
-            "load_a": float(np.mean(vectors["i(vsense)"][end])), "vreg_v": kept["vreg"], "swing_v": swing}
+            "load_a": float(np.mean(vectors["i(vsense)"][end])), "vreg_v": float(np.mean(vectors["v(vreg)"][end])), "swing_v": swing}
 
 
 def secant(measure_at, target, first, second, tolerance=SECANT_HZ, tries=SECANT_TRIES):
@@ -359,8 +362,10 @@ def measure_divider(settings, root, folder, tank):
     moment = edges[-1] - FIRST_EDGE_NS * 1e-9
     if moment < CHAIN_RUNNING_NS * 1e-9:
         raise LoopError("the chain run is too short for its start state")
+    # the input's coupling and bias nodes start from the operating point: forced to the sine's instant, they
+    # stalled the oscillator's HBTs at the start
     state = {f"xtop.{name[2:-1]}": float(np.interp(moment, t, values)) for name, values in vectors.items()
-             if name.startswith("v(xdivider.") and "#" not in name}
+             if name.startswith("v(xdivider.") and "#" not in name and name[2:-1] not in CHAIN_INPUT_NODES}
     (folder / "chain.raw").unlink()
 
     # p changes placed before predicted edges, then judged from the edges that came
@@ -523,7 +528,7 @@ write settling.raw v(xpfdcp.refp) v(xpfdcp.divp) v(vctrl) v(xpfdcp.vcp) v(xpfdcp
 def settling_start(settings, vctrl, tank):
     vdd = float(settings["vdd"])
     return (dict.fromkeys(PRESET_NODES, vctrl) | dict.fromkeys(IDLE_LOW, 0.0) | dict.fromkeys(IDLE_HIGH, vdd)
-            | {node: volts for node, volts in tank["nodes"].items() if node.startswith("xldo.") or node == "vreg"})
+            | {node: volts for node, volts in tank["nodes"].items() if node.startswith("xldo.")} | {"vreg": tank["vreg_v"]})
 
 
 def first_edges(vectors, vdd, after=0.0):
