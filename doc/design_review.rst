@@ -93,7 +93,8 @@ First review
      - medium
      - A 50 ns slice of the whole transistor deck is timed first; a behavioural settling run with ten
        transistor cycles serves wherever the extrapolation passes 25 minutes.
-     - ``make slice`` records CPU seconds per reference cycle at tt and ss_hot.
+     - Loop bench at every corner: cpu_s_settling, cpu_s_cycles and cpu_s (the 50 ns slice is no longer
+       run: the whole deck's 29 s a cycle at tt set the two-run plan).
 
 Second review
 -------------

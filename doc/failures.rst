@@ -201,6 +201,35 @@ Closed loop
      - The bench runs the buffer from the regulator, enabled from vdd, and forces vreg to its +3%
        value only for the VCE run.
 
+   * - The preset vctrl was about 12 MHz off the loop's own, so a 400 ns run ended still settling.
+     - The oscillator was measured over 4.5 to 9 ns of a 12 ns run, while its varactor and bank bias
+       nodes settle with time constants near 100 ns: at tt the frequency rises from 4451 to 4469 MHz
+       over 300 ns at a held vctrl.
+     - A 200 ns run at the band gives the settled slow nodes; short runs with them preset drift
+       0.02 MHz/ns, and the secant search and the ten-cycle run start from them.
+   * - A second co-simulation in the settling deck stopped with "This VVP simulation has already run".
+     - Icarus runs once a process, so the logic and a divider cannot each have their own.
+     - One Verilog top holds the accumulator wrapper and the behavioural divider.
+   * - The settling run printed about 100 "time reversal" errors from the Icarus shim.
+     - When ngspice rejects an analog step after Icarus has moved on, Icarus cannot step back and takes the
+       oscillator's edge up to a few ps late, which moved the divider's output edge with it.
+     - Icarus only counts and arms; a flip-flop clocked by the oscillator gives div its edge, so a late
+       count cannot move it. The bench prints the count of reversals.
+   * - The settling run took 346 s at tt.
+     - XSPICE cuts trtol to 1 where code models run, so the transistor edges took many more steps.
+     - SPICE's own trtol of 7 (xtrtol), which cut the run by about 28%.
+   * - The ten-cycle run stopped with a time step too small in the oscillator's HBTs at its start.
+     - Presets of the coil and tail nodes from transient averages disagreed with the inductors' DC current
+       at the operating point, and the divider chain's input nodes were forced to the sine's instant.
+     - Only the oscillator's slow bias nodes and the regulator's slow nodes are preset; the DC-path and the
+       chain's input coupling and bias nodes start from the operating point.
+   * - At ss_hot the 16 ns alignment run gave no detector edge; at ff_cold the operating point failed
+       with the regulator's forced nodes.
+     - The preset came from a tank 18 MHz off its settled frequency and a regulator operating point of a
+       different load; a divider edge had to arrive within 16 ns of an unsettled start.
+     - The reference now starts from mid-rail and is placed from the first divider edge of a short run
+       of the same deck, and the regulator's slow nodes come from the settled tank run at full load.
+
 Noise estimate
 --------------
 

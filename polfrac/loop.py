@@ -50,6 +50,8 @@ WINDOW_P = (1, 2, 1, 2)
 # each run's first divider edge, so that the reference can start from mid-rail half a period before
 FIRST_EDGE_NS = 5.5
 EDGE_PS = 50
+REFERENCE_START_S = 40e-12
+DTC_PULSES = 5
 
 SETTLING_CYCLES = 150
 SETTLING_ERROR_PS = 150
@@ -399,6 +401,48 @@ def measure_divider(settings, root, folder, tank):
     return {"state": state, "delay_s": delay, "fall_s": fall, "window_s": window, "leads": leads, "taken": taken}
 
 
+def dtc_state(settings, root, folder, divider):
+    """The DTC's node voltages with its input low, after a few divider pulses at code 0.
+
+    At the operating point the plates of bits that are off sit at 0 V; the first falling taps then pull them
+    below ground, which turns their switches on backwards, and at ss_hot the first two one-period pulses from
+    the divider did not pass. Their periodic state is preset instead."""
+    vdd = float(settings["vdd"])
+    high = 1 / channel_hz()
+    edge = divider["fall_s"]
+    points = ["0 0"]
+    for index in range(DTC_PULSES):
+        rise = 1e-9 + index * PERIOD
+        points.append(f"{rise:.6e} 0 {rise + edge:.6e} {vdd} {rise + high:.6e} {vdd} {rise + high + edge:.6e} 0")
+    stop = 1e-9 + DTC_PULSES * PERIOD
+    codes = " ".join(f"code{bit}" for bit in range(9, -1, -1))
+    text = f"""* dtc from its operating point through divider pulses at code 0
+{includes(settings, root)}
+vvdd vdd 0 {vdd}
+vdiv div 0 pwl({' '.join(points)})
+{chr(10).join(f'vcode{bit} code{bit} 0 0' for bit in range(10))}
+xdtc div {codes} delayed vdd 0 dtc
+cwiredelayed delayed 0 5f
+xpd delayed divp vdd 0 pulse
+.option method=trap
+.control
+set filetype=binary
+tran 1p {stop:.6e} 0 5p
+write dtc_state.raw all
+.endc
+.end
+"""
+    ngspice(folder, "dtc_state", text, minutes=10)
+    vectors = read_raw(folder / "dtc_state.raw")
+    (folder / "dtc_state.raw").unlink()
+    t = vectors["time"]
+    outputs = measure.crossings(t, vectors["v(delayed)"], vdd / 2, "fall")
+    if outputs.size < 2:
+        raise LoopError(f"the DTC passed {outputs.size} of {DTC_PULSES} divider pulses from its operating point")
+    return {name[2:-1]: float(values[-1]) for name, values in vectors.items()
+            if name.startswith("v(xdtc.") and name.count(".") == 1}
+
+
 # logic and reference
 
 def logic_words(gain):
@@ -418,12 +462,15 @@ def register_bits(band):
 
 
 def reference_points(vdd, first_s, stop_s):
-    """The reference from mid-rail: a fall half a period before first_s (the logic's first clock), then a rise at
-    first_s (the detector's first edge) and a square wave after; 50 ps edges. With no first_s it stays at mid-rail."""
-    points = [(0.0, vdd / 2)]
+    """The reference from mid-rail, the mean of its square wave, falling at once (the logic's first clock), then
+    rising at first_s (the detector's first edge) into a square wave; 50 ps edges. With no first_s it stays low.
+
+    The AC-coupled reference buffer sits at its switching point at the operating point; left there, it resolved
+    into a false detector edge within 0.4 ns."""
     edge = EDGE_PS * 1e-12
+    points = [(0.0, vdd / 2), (REFERENCE_START_S, vdd / 2), (REFERENCE_START_S + edge, 0.0)]
     if first_s is not None:
-        moment, level = first_s - PERIOD / 2, 0.0
+        moment, level = first_s, vdd
         while moment < stop_s:
             points += [(moment, points[-1][1]), (moment + edge, level)]
             moment += PERIOD / 2
@@ -431,11 +478,10 @@ def reference_points(vdd, first_s, stop_s):
     return " ".join(f"{moment:.6e} {level:.4g}" for moment, level in points)
 
 
-def reset_points(vdd, release_s):
-    """Low with a falling edge at the start, so the registers reset; released before the first clock, or never."""
-    points = [(0.0, 0.0), (50e-12, 0.0), (60e-12, vdd), (100e-12, vdd), (110e-12, 0.0)]
-    if release_s is not None:
-        points += [(release_s, 0.0), (release_s + 50e-12, vdd)]
+def reset_points(vdd):
+    """High at the operating point, then a falling edge so that the registers reset, released before the
+    logic's first clock from the reference's first fall."""
+    points = [(0.0, vdd), (10e-12, vdd), (15e-12, 0.0), (25e-12, 0.0), (30e-12, vdd)]
     return " ".join(f"{moment:.6e} {level:.4g}" for moment, level in points)
 
 
@@ -466,7 +512,7 @@ adrive [{digital}] [{driven}] logic_out
 
 # the settling run
 
-def settling_deck(settings, root, band, tank, fit, divider, first_s, stop_s, release_s, load_f, start):
+def settling_deck(settings, root, band, tank, fit, divider, first_s, stop_s, load_f, start):
     vdd = float(settings["vdd"])
     ties = {"icp3", "icp2", "icp1", "icp0", "hold", "hsel1", "hsel0", "en"}
     controls, logic = logic_lines(vdd, band, ties, settling=True)
@@ -485,7 +531,7 @@ vvddh vddh 0 {settings['vddh']}
 vvdd vdd 0 {vdd}
 vreference source 0 pwl({reference_points(vdd, first_s, stop_s)})
 rreference source refin 50
-vreset reset 0 pwl({reset_points(vdd, release_s)})
+vreset reset 0 pwl({reset_points(vdd)})
 
 * regulator with its pump reference, loaded by the oscillator, buffer and divider's current
 xldo en iref vreg vddh 0 ldo
@@ -525,9 +571,9 @@ write settling.raw v(xpfdcp.refp) v(xpfdcp.divp) v(vctrl) v(xpfdcp.vcp) v(xpfdcp
 """
 
 
-def settling_start(settings, vctrl, tank):
+def settling_start(settings, vctrl, tank, dtc):
     vdd = float(settings["vdd"])
-    return (dict.fromkeys(PRESET_NODES, vctrl) | dict.fromkeys(IDLE_LOW, 0.0) | dict.fromkeys(IDLE_HIGH, vdd)
+    return (dtc | dict.fromkeys(PRESET_NODES, vctrl) | dict.fromkeys(IDLE_LOW, 0.0) | dict.fromkeys(IDLE_HIGH, vdd)
             | {node: volts for node, volts in tank["nodes"].items() if node.startswith("xldo.")} | {"vreg": tank["vreg_v"]})
 
 
@@ -538,28 +584,28 @@ def first_edges(vectors, vdd, after=0.0):
     return reference[reference > after], divided[divided > after]
 
 
-def settling_run(settings, root, folder, band, tank, fit, divider, load_f, vctrl):
+def settling_run(settings, root, folder, band, tank, fit, divider, load_f, vctrl, dtc):
     """The probe that places the reference, then the settling run from SETTLING_ERROR_PS."""
     vdd = float(settings["vdd"])
-    start = settling_start(settings, vctrl, tank)
+    start = settling_start(settings, vctrl, tank, dtc)
     # the count puts the divider's first falling edge near FIRST_EDGE_NS
     hz = float(np.interp(vctrl, *fit))
     count = max(0, 30 - round(FIRST_EDGE_NS * 1e-9 * hz))
     (folder / "loop_divider.hex").write_text(divider_words(divider["window_s"], divider["delay_s"], count, 30))
-    probe_first = 1e-9 + PERIOD / 2
-    probe_stop = max(probe_first, FIRST_EDGE_NS * 1e-9) + 2e-9
-    ngspice(folder, "settling_probe", settling_deck(settings, root, band, tank, fit, divider, probe_first, probe_stop, None, load_f, start),
+    # the probe's first reference edge near the run's, so that the reference buffer's coupling has settled alike
+    probe_first = FIRST_EDGE_NS * 1e-9 + 0.3e-9
+    probe_stop = probe_first + 2e-9
+    ngspice(folder, "settling_probe", settling_deck(settings, root, band, tank, fit, divider, probe_first, probe_stop, load_f, start),
             minutes=10, part="settling")
     reference, divided = first_edges(read_raw(folder / "settling.raw"), vdd)
     if reference.size == 0 or divided.size == 0:
         raise LoopError("the settling probe gave no detector edge")
     path = reference[0] - (probe_first + EDGE_PS * 0.5e-12)
     first = divided[0] - SETTLING_ERROR_PS * 1e-12 - path - EDGE_PS * 0.5e-12
-    if first - PERIOD / 2 < 0.5e-9:
+    if first < REFERENCE_START_S + 1e-9:
         raise LoopError(f"the divider's first edge at {divided[0] * 1e9:.2f} ns leaves no room for the reference's start")
     stop = first + (SETTLING_CYCLES + 0.5) * PERIOD
-    release = first - PERIOD / 2 - 0.3e-9
-    ngspice(folder, "settling", settling_deck(settings, root, band, tank, fit, divider, first, stop, release, load_f, start),
+    ngspice(folder, "settling", settling_deck(settings, root, band, tank, fit, divider, first, stop, load_f, start),
             minutes=30, part="settling")
     vectors = read_raw(folder / "settling.raw")
     (folder / "settling.raw").unlink()
@@ -641,7 +687,7 @@ def model_errors(blocks, band, state, first_error, count, gain):
 
 # the ten-cycle run on transistors
 
-def cycles_deck(settings, root, band, start, first_s, stop_s, release_s):
+def cycles_deck(settings, root, band, start, first_s, stop_s):
     vdd = float(settings["vdd"])
     controls, logic = logic_lines(vdd, band, set(STATIC))
     saved = ["v(xtop.xpfdcp.refp)", "v(xtop.xpfdcp.divp)", "v(xtop.vctrl)", "v(xtop.xpfdcp.vcp)", "v(xtop.xpfdcp.xlf.z)",
@@ -653,7 +699,7 @@ vvddh vddh 0 {settings['vddh']}
 vvdd vdd 0 {vdd}
 vreference source 0 pwl({reference_points(vdd, first_s, stop_s)})
 rreference source refin 50
-vreset reset 0 pwl({reset_points(vdd, release_s)})
+vreset reset 0 pwl({reset_points(vdd)})
 
 xtop refin outp outn ref pre sign {' '.join(controls)} vddh vdd 0 polfrac
 cloadp outp 0 250f
@@ -672,27 +718,27 @@ write cycles.raw {' '.join(saved)}
 """
 
 
-def cycles_start(settings, vctrl, tank, divider):
+def cycles_start(settings, vctrl, tank, divider, dtc):
     vdd = float(settings["vdd"])
     oscillator = prefixed(tank["nodes"], "xtop.")
     oscillator[f"xtop.{KICK_NODE}"] += KICK_V
-    return (divider["state"] | oscillator | prefixed(dict.fromkeys(PRESET_NODES, vctrl), "xtop.")
+    return (divider["state"] | prefixed(dtc, "xtop.") | oscillator | prefixed(dict.fromkeys(PRESET_NODES, vctrl), "xtop.")
             | prefixed(dict.fromkeys(IDLE_LOW, 0.0), "xtop.") | prefixed(dict.fromkeys(IDLE_HIGH, vdd), "xtop."))
 
 
-def cycles_run(settings, root, folder, band, tank, divider, vctrl, path_s):
+def cycles_run(settings, root, folder, band, tank, divider, vctrl, path_s, dtc):
     vdd = float(settings["vdd"])
-    start = cycles_start(settings, vctrl, tank, divider)
+    start = cycles_start(settings, vctrl, tank, divider, dtc)
     probe_stop = (FIRST_EDGE_NS + 2) * 1e-9
-    ngspice(folder, "cycles_probe", cycles_deck(settings, root, band, start, None, probe_stop, None), minutes=15, part="cycles")
+    ngspice(folder, "cycles_probe", cycles_deck(settings, root, band, start, None, probe_stop), minutes=15, part="cycles")
     _, divided = first_edges(read_raw(folder / "cycles.raw"), vdd, CHAIN_RUNNING_NS * 1e-9)
     if divided.size == 0:
         raise LoopError("the transistor probe gave no divider edge at the detector")
     first = divided[0] - CYCLES_ERROR_PS * 1e-12 - path_s - EDGE_PS * 0.5e-12
-    if first - PERIOD / 2 < 0.5e-9:
+    if first < REFERENCE_START_S + 1e-9:
         raise LoopError(f"the divider's first edge at {divided[0] * 1e9:.2f} ns leaves no room for the reference's start")
     stop = first + CYCLES * PERIOD + 0.5e-9
-    ngspice(folder, "cycles", cycles_deck(settings, root, band, start, first, stop, first - PERIOD / 2 - 0.3e-9),
+    ngspice(folder, "cycles", cycles_deck(settings, root, band, start, first, stop),
             minutes=40, part="cycles")
     vectors = read_raw(folder / "cycles.raw")
     (folder / "cycles.raw").unlink()
@@ -797,7 +843,8 @@ def main():
     (folder / "loop_logic.hex").write_text(logic_words(gain))
     cpu_blocks = sum(CPU.values())
 
-    settling = settling_run(settings, root, folder, band, tank, (fit_vctrl, fit_hz), divider, load_f, vctrl)
+    dtc = dtc_state(settings, root, folder, divider)
+    settling = settling_run(settings, root, folder, band, tank, (fit_vctrl, fit_hz), divider, load_f, vctrl, dtc)
     model = model_errors(blocks, band, settling["state"], settling["error"][0], settling["error"].size, gain)
     figures = {
         "residual_ps": measure.residual(settling["error"]) * 1e12,
@@ -811,7 +858,7 @@ def main():
     np.savetxt(folder / "step_response.txt", np.column_stack([settling["paired"], settling["error"], model]),
                header="reference edge (s), settling run's phase error (s), model's phase error (s)")
 
-    vectors, first_s = cycles_run(settings, root, folder, band, tank, divider, vctrl, settling["path_s"])
+    vectors, first_s = cycles_run(settings, root, folder, band, tank, divider, vctrl, settling["path_s"], dtc)
     cycles, detail = analyse_cycles(vectors, first_s, vdd, vddh, blocks, vctrl)
     figures |= {"start_error_mhz": start_error / 1e6} | cycles
     figures |= {

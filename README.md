@@ -33,13 +33,12 @@ means that every failing item stands in `signoff/pending`.
 
 ## Use
 
-    make lock     # the closed loop on transistors at tt, on N = 29.6875; prints residual_ps and
-                  # writes doc/lock_tt.png
+    make lock     # the loop bench at tt, on N = 29.6875: settling run, ten-cycle transistor run and
+                  # the model's agreement; writes doc/lock_tt.png (the settling run)
     make test     # unit tests of the measurement code (the command that .ci/run calls)
 
-Other targets: `make netlist` and `make rtl` build the netlists and the logic, `make slice` times a
-50 ns slice of the whole transistor deck at tt and ss_hot, `make ripple` runs the regulator's ripple
-sweep, and `make signoff` runs the whole sign-off.
+Other targets: `make netlist` and `make rtl` build the netlists and the logic, `make ripple` runs the
+regulator's ripple sweep, and `make signoff` runs the whole sign-off.
 
 ## Results
 
@@ -90,10 +89,48 @@ The two plots are written by `make lock` and `make plots` from the runs named ab
 
 ## Notes on the closed-loop bench
 
-The loop bench starts from preset codes and voltages. It first measures, at the corner, the oscillator
-frequency at two held tuning voltages of a band and the DTC's full-scale delay, and sets the band,
-vctrl and DTC gain from them. The divider chain has no DC operating point, so its node voltages come
-from a 10 ns power-up run of the chain alone; the regulator's slow nodes come from its operating point
-at full load. A 16 ns run then places the reference 150 ps ahead of the divider at the detector, and
-the lock run follows. The logic's power is not simulated: `power_mw` adds the 2.4 mW of the logic's
-budget to the simulated power of both rails, until the flow gives a figure.
+The loop bench (`signoff sim signoff/polfrac.toml loop --corner X`, `python3 -m polfrac.loop`) makes two
+runs at each corner, because the whole transistor deck costs about 29 s of one core a reference cycle and
+settling takes about 1 us.
+
+Before the runs it measures, at the corner:
+
+- the oscillator, loaded as in the loop (regulator, output buffer into 250 fF, divider input and current,
+  wires): a band from two short runs, then a 200 ns run at that band, since the varactor and bank bias
+  nodes settle with time constants near 100 ns and a 12 ns run reads about 18 MHz low at tt. Short runs
+  with those nodes preset then give a secant search for the vctrl within 0.5 MHz of the channel, and two
+  more points 0.12 V either side for the settling run's fitted curve;
+- the tuning input's capacitance at 1 MHz (about 0.34 pF at tt), which loads vctrl in the settling run and
+  is added to the third pole's capacitor in the model;
+- the divider chain at the channel's frequency and the tank's swing: its delay from the input's crossing
+  to div, its fall time, and its modulus window from p changes placed 0.2 to 1.2 ns before its edges (the
+  shortest lead that still set the next period's modulus); the same run gives the chain's state;
+- the loop filter, the pump's DC currents, the detector-and-pump charge curve on 37 points (fine only
+  within 5 ps of zero) and the DTC curve, which set the model's blocks and the DTC gain.
+
+The settling run has a behavioural oscillator (XSPICE `d_osc`, the fitted curve of the band in use) and
+divider (a counter in the logic's Icarus co-simulation, whose output is retimed by a flip-flop clocked by
+the oscillator, with the chain's delay, fall time and modulus window); every other block is on
+transistors: refbuf, both pulse cells, pfd, bbpd, cp, lf, dtc, and the regulator with its pump reference,
+loaded by the oscillator's measured current. The accumulator runs through `d_cosim`. It starts at the found
+vctrl with the divider 150 ps late at the detector, on N = 29.6875, and runs 150 reference cycles; its time
+step is set by the edges and the event queue, with a 100 ps ceiling. `residual_ps` is the largest phase
+error at the detector over its last 20 cycles.
+
+The ten-cycle run is the whole transistor deck for ten reference cycles, started at the same vctrl with the
+oscillator's slow nodes at their settled values, the divider chain in the state of its own run, and the
+reference placed 30 ps ahead of the divider's first edge at the detector (a short run of the same deck
+finds that edge). It prints `start_error_mhz` (the secant's last point against the channel),
+`phase_cycle1_ps` and `phase_cycle10_ps`, `count_errors` (periods whose count of tank cycles differs from
+28 + p held at the period's first edge), `sign_errors` (cycles whose net charge into the filter, from its
+capacitors' voltages, has the wrong sign against the corner's zero-charge point from its charge curve),
+`bbpd_errors` (the sign output 2.5 ns after the pair against the error's sign) and `power_mw`.
+
+`agreement_pct` compares the model (`polfrac/model.py` with the blocks measured above) with the settling
+run on the same phase step: the model starts from the run's filter voltages and first phase error, with
+the accumulator's sequence, and the figure is the largest difference between the two phase-error
+trajectories over the 150 cycles, as a percentage of the first error.
+
+The logic's power is not simulated: `power_mw` adds the 2.4 mW of the logic's budget to the simulated
+power of both rails in the ten-cycle run, until the flow gives a figure. `cpu_s_blocks`,
+`cpu_s_settling` and `cpu_s_cycles` give the CPU time of each part, and `cpu_s` the whole bench.
