@@ -50,13 +50,16 @@ WINDOW_P = (1, 2, 1, 2)
 # each run's first divider edge, so that the reference can start from mid-rail half a period before
 FIRST_EDGE_NS = 5.5
 EDGE_PS = 50
-REFERENCE_START_S = 40e-12
+RESET_S = 0.5e-9
+# the reference buffer's coupled input as in a square wave's high half, so that it starts resolved: left at
+# its switching point by the operating point, it gave a false detector edge within 0.4 ns
+REFERENCE_INPUT = "xpfdcp.xrb.a"
 DTC_PULSES = 5
 
 SETTLING_CYCLES = 150
 SETTLING_ERROR_PS = 150
 # the settling run's largest step: edges and the event queue set the rest
-SETTLING_STEP_PS = 100
+SETTLING_STEP_PS = 50
 CYCLES = 10
 CYCLES_ERROR_PS = 30
 # phase errors nearer than this to the zero-charge point or to zero are not judged for sign
@@ -462,15 +465,12 @@ def register_bits(band):
 
 
 def reference_points(vdd, first_s, stop_s):
-    """The reference from mid-rail, the mean of its square wave, falling at once (the logic's first clock), then
-    rising at first_s (the detector's first edge) into a square wave; 50 ps edges. With no first_s it stays low.
-
-    The AC-coupled reference buffer sits at its switching point at the operating point; left there, it resolved
-    into a false detector edge within 0.4 ns."""
+    """The reference: high from the start, a fall half a period before first_s (the logic's first clock), a rise
+    at first_s (the detector's first edge) and a square wave after; 50 ps edges. With no first_s it stays high."""
     edge = EDGE_PS * 1e-12
-    points = [(0.0, vdd / 2), (REFERENCE_START_S, vdd / 2), (REFERENCE_START_S + edge, 0.0)]
+    points = [(0.0, vdd)]
     if first_s is not None:
-        moment, level = first_s, vdd
+        moment, level = first_s - PERIOD / 2, 0.0
         while moment < stop_s:
             points += [(moment, points[-1][1]), (moment + edge, level)]
             moment += PERIOD / 2
@@ -478,11 +478,10 @@ def reference_points(vdd, first_s, stop_s):
     return " ".join(f"{moment:.6e} {level:.4g}" for moment, level in points)
 
 
-def reset_points(vdd):
-    """High at the operating point, then a falling edge so that the registers reset, released before the
-    logic's first clock from the reference's first fall."""
-    points = [(0.0, vdd), (10e-12, vdd), (15e-12, 0.0), (25e-12, 0.0), (30e-12, vdd)]
-    return " ".join(f"{moment:.6e} {level:.4g}" for moment, level in points)
+def reset_expression(vdd):
+    """High at the operating point, then a falling edge so that the registers reset, and a release before the
+    logic's first clock; smooth steps, since breakpoints in the first nanosecond stalled the oscillator's start."""
+    return smooth_steps(vdd, [1, 0, 1], [RESET_S, RESET_S + 0.1e-9], 10e-12)
 
 
 def logic_lines(vdd, band, ties, settling=False):
@@ -531,7 +530,7 @@ vvddh vddh 0 {settings['vddh']}
 vvdd vdd 0 {vdd}
 vreference source 0 pwl({reference_points(vdd, first_s, stop_s)})
 rreference source refin 50
-vreset reset 0 pwl({reset_points(vdd)})
+breset reset 0 v = {reset_expression(vdd)}
 
 * regulator with its pump reference, loaded by the oscillator, buffer and divider's current
 xldo en iref vreg vddh 0 ldo
@@ -573,7 +572,7 @@ write settling.raw v(xpfdcp.refp) v(xpfdcp.divp) v(vctrl) v(xpfdcp.vcp) v(xpfdcp
 
 def settling_start(settings, vctrl, tank, dtc):
     vdd = float(settings["vdd"])
-    return (dtc | dict.fromkeys(PRESET_NODES, vctrl) | dict.fromkeys(IDLE_LOW, 0.0) | dict.fromkeys(IDLE_HIGH, vdd)
+    return (dtc | {REFERENCE_INPUT: vdd} | dict.fromkeys(PRESET_NODES, vctrl) | dict.fromkeys(IDLE_LOW, 0.0) | dict.fromkeys(IDLE_HIGH, vdd)
             | {node: volts for node, volts in tank["nodes"].items() if node.startswith("xldo.")} | {"vreg": tank["vreg_v"]})
 
 
@@ -602,7 +601,7 @@ def settling_run(settings, root, folder, band, tank, fit, divider, load_f, vctrl
         raise LoopError("the settling probe gave no detector edge")
     path = reference[0] - (probe_first + EDGE_PS * 0.5e-12)
     first = divided[0] - SETTLING_ERROR_PS * 1e-12 - path - EDGE_PS * 0.5e-12
-    if first < REFERENCE_START_S + 1e-9:
+    if first - PERIOD / 2 < RESET_S + 0.3e-9:
         raise LoopError(f"the divider's first edge at {divided[0] * 1e9:.2f} ns leaves no room for the reference's start")
     stop = first + (SETTLING_CYCLES + 0.5) * PERIOD
     ngspice(folder, "settling", settling_deck(settings, root, band, tank, fit, divider, first, stop, load_f, start),
@@ -613,6 +612,10 @@ def settling_run(settings, root, folder, band, tank, fit, divider, load_f, vctrl
     paired, error = measure.phase_errors(reference, divided, PERIOD)
     if paired.size < SETTLING_CYCLES - 2 or abs(paired[0] - reference[0]) > 1e-12:
         raise LoopError(f"the settling run paired {paired.size} of {reference.size} reference edges")
+    # a lost or extra oscillator edge moves the error by a whole tank period from one cycle to the next
+    slips = np.count_nonzero(np.abs(np.diff(error)) > 0.5 / channel_hz())
+    if slips:
+        raise LoopError(f"the behavioural divider slipped {slips} times in the settling run")
     t = vectors["time"]
     begin = reference[0] - PERIOD / 2
     state = [float(np.interp(begin, t, vectors[name])) for name in ("v(xpfdcp.xlf.z)", "v(xpfdcp.vcp)", "v(vctrl)")]
@@ -699,7 +702,7 @@ vvddh vddh 0 {settings['vddh']}
 vvdd vdd 0 {vdd}
 vreference source 0 pwl({reference_points(vdd, first_s, stop_s)})
 rreference source refin 50
-vreset reset 0 pwl({reset_points(vdd)})
+breset reset 0 v = {reset_expression(vdd)}
 
 xtop refin outp outn ref pre sign {' '.join(controls)} vddh vdd 0 polfrac
 cloadp outp 0 250f
@@ -722,7 +725,7 @@ def cycles_start(settings, vctrl, tank, divider, dtc):
     vdd = float(settings["vdd"])
     oscillator = prefixed(tank["nodes"], "xtop.")
     oscillator[f"xtop.{KICK_NODE}"] += KICK_V
-    return (divider["state"] | prefixed(dtc, "xtop.") | oscillator | prefixed(dict.fromkeys(PRESET_NODES, vctrl), "xtop.")
+    return (divider["state"] | prefixed(dtc | {REFERENCE_INPUT: vdd}, "xtop.") | oscillator | prefixed(dict.fromkeys(PRESET_NODES, vctrl), "xtop.")
             | prefixed(dict.fromkeys(IDLE_LOW, 0.0), "xtop.") | prefixed(dict.fromkeys(IDLE_HIGH, vdd), "xtop."))
 
 
@@ -735,7 +738,7 @@ def cycles_run(settings, root, folder, band, tank, divider, vctrl, path_s, dtc):
     if divided.size == 0:
         raise LoopError("the transistor probe gave no divider edge at the detector")
     first = divided[0] - CYCLES_ERROR_PS * 1e-12 - path_s - EDGE_PS * 0.5e-12
-    if first < REFERENCE_START_S + 1e-9:
+    if first - PERIOD / 2 < RESET_S + 0.3e-9:
         raise LoopError(f"the divider's first edge at {divided[0] * 1e9:.2f} ns leaves no room for the reference's start")
     stop = first + CYCLES * PERIOD + 0.5e-9
     ngspice(folder, "cycles", cycles_deck(settings, root, band, start, first, stop),

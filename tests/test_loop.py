@@ -33,24 +33,22 @@ def test_logic_words_are_the_channel_and_gain():
     assert loop.channel_hz() == pytest.approx(150e6 * 29.6875)
 
 
-def test_reference_starts_at_mid_rail_falls_at_once_and_rises_at_the_first_edge():
+def test_reference_falls_half_a_period_before_the_first_edge():
     text = loop.reference_points(1.2, 5e-9, 5e-9 + 1.2 * loop.PERIOD)
     values = np.array(text.split(), dtype=float).reshape(-1, 2)
-    assert values[0].tolist() == [0.0, 0.6]
-    # the logic's first clock: a fall from mid-rail at the start
-    assert values[2] == pytest.approx([loop.REFERENCE_START_S + 50e-12, 0.0])
-    # the detector's first edge is the rise at 5 ns, then a fall half a period later
+    assert values[0].tolist() == [0.0, 1.2]
+    # the logic's first clock: a fall half a period ahead
+    assert values[2] == pytest.approx([5e-9 - loop.PERIOD / 2 + 50e-12, 0.0])
+    # the detector's first edge is the rise at 5 ns
     assert values[3] == pytest.approx([5e-9, 0.0])
     assert values[4] == pytest.approx([5.05e-9, 1.2])
-    assert values[6] == pytest.approx([5e-9 + loop.PERIOD / 2 + 50e-12, 0.0])
     assert np.all(np.diff(values[:, 0]) >= 0)
-    assert np.array(loop.reference_points(1.2, None, 1e-8).split(), dtype=float)[-1] == 0.0
+    assert loop.reference_points(1.2, None, 1e-8) == "0.000000e+00 1.2"
 
 
-def test_reset_falls_at_the_start_and_releases_before_the_first_clock():
-    values = np.array(loop.reset_points(1.2).split(), dtype=float).reshape(-1, 2)
-    assert values[0, 1] == 1.2 and values[2, 1] == 0.0
-    assert values[-1, 1] == 1.2 and values[-1, 0] < loop.REFERENCE_START_S
+def test_reset_steps_down_and_up():
+    text = loop.reset_expression(1.2)
+    assert text.startswith("1.2") and text.count("tanh") == 2 and "-1.2*" in text and "+1.2*" in text
 
 
 def test_accumulator_follows_the_rtl():
