@@ -56,10 +56,10 @@ RESET_S = 0.5e-9
 REFERENCE_INPUT = "xpfdcp.xrb.a"
 DTC_PULSES = 5
 
-SETTLING_CYCLES = 150
+SETTLING_CYCLES = 130
 SETTLING_ERROR_PS = 150
 # the settling run's largest step: edges and the event queue set the rest
-SETTLING_STEP_PS = 50
+SETTLING_STEP_PS = 100
 CYCLES = 10
 CYCLES_ERROR_PS = 30
 # phase errors nearer than this to the zero-charge point or to zero are not judged for sign
@@ -559,8 +559,8 @@ adivout [d_div] [div] divider_out
 
 {logic}
 {initial_conditions(start)}
-* XSPICE cuts trtol to 1 where code models run; 7 is SPICE's own value and the settling run needs no tighter
-.option method=trap xtrtol=7
+* XSPICE cuts trtol to 1 where code models run; with SPICE's own 7 the behavioural divider lost oscillator edges
+.option method=trap
 .control
 set filetype=binary
 tran {step} {stop_s:.6e}
