@@ -215,9 +215,22 @@ Closed loop
        oscillator's edge up to a few ps late, which moved the divider's output edge with it.
      - Icarus only counts and arms; a flip-flop clocked by the oscillator gives div its edge, so a late
        count cannot move it. The bench prints the count of reversals.
-   * - The settling run took 346 s at tt.
-     - XSPICE cuts trtol to 1 where code models run, so the transistor edges took many more steps.
-     - SPICE's own trtol of 7 (xtrtol), which cut the run by about 28%.
+   * - The settling run took 346 s of the bench's 900 s at tt.
+     - XSPICE cuts trtol to 1 where code models run, so the transistor edges take many small steps.
+     - SPICE's own trtol of 7 cut it by 28%, but the behavioural divider then lost an oscillator edge
+       now and then (a whole tank period in the phase error), at a 100 ps and at a 50 ps ceiling alike.
+       The run keeps XSPICE's trtol and runs 130 cycles; it fails on any such slip.
+   * - At ss_hot the settling run's first two divider pulses never left the DTC.
+     - At the operating point the plates of bits that are off sit at 0 V; the first falling taps pull
+       them below ground, which turns their switches on backwards and slows the taps past a pulse one
+       oscillator period wide. After two pulses the plates reach their periodic level.
+     - Both runs start the DTC from its state after five divider pulses of a short run of its own.
+   * - A false detector edge 0.4 ns into the run pumped up for a whole period, and the ten-cycle run
+       drifted from +28 to -128 ps as the oscillator ran 19 MHz fast.
+     - The reference buffer's coupled input sits at its switching point at the operating point and
+       resolved either way.
+     - The reference starts high with the buffer's input preset to its high half's level, and its first
+       fall, half a period before the detector's first edge, is the logic's first clock.
    * - The ten-cycle run stopped with a time step too small in the oscillator's HBTs at its start.
      - Presets of the coil and tail nodes from transient averages disagreed with the inductors' DC current
        at the operating point, and the divider chain's input nodes were forced to the sine's instant.
@@ -225,10 +238,10 @@ Closed loop
        chain's input coupling and bias nodes start from the operating point.
    * - At ss_hot the 16 ns alignment run gave no detector edge; at ff_cold the operating point failed
        with the regulator's forced nodes.
-     - The preset came from a tank 18 MHz off its settled frequency and a regulator operating point of a
-       different load; a divider edge had to arrive within 16 ns of an unsettled start.
-     - The reference now starts from mid-rail and is placed from the first divider edge of a short run
-       of the same deck, and the regulator's slow nodes come from the settled tank run at full load.
+     - At ss_hot the DTC swallowed the first divider pulses from its operating point (above); at
+       ff_cold the regulator's nodes came from an operating point of a different load.
+     - The DTC's periodic state is preset; the regulator's slow nodes come from the settled tank run at
+       full load, and the reference is placed from the first divider edge of a short run of each deck.
 
 Noise estimate
 --------------

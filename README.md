@@ -113,9 +113,16 @@ divider (a counter in the logic's Icarus co-simulation, whose output is retimed 
 the oscillator, with the chain's delay, fall time and modulus window); every other block is on
 transistors: refbuf, both pulse cells, pfd, bbpd, cp, lf, dtc, and the regulator with its pump reference,
 loaded by the oscillator's measured current. The accumulator runs through `d_cosim`. It starts at the found
-vctrl with the divider 150 ps late at the detector, on N = 29.6875, and runs 150 reference cycles; its time
-step is set by the edges and the event queue, with a 100 ps ceiling. `residual_ps` is the largest phase
-error at the detector over its last 20 cycles.
+vctrl with the divider 150 ps late at the detector, on N = 29.6875, and runs 130 reference cycles; its time
+step is set by the edges and the event queue, with a 100 ps ceiling and XSPICE's trtol of 1 (with SPICE's
+7 the divider lost oscillator edges; the run fails on any slip of a tank period). `residual_ps` is the
+largest phase error at the detector over its last 20 cycles.
+
+Both runs start the DTC from its state after five divider pulses at code 0, and the reference high with its
+buffer's coupled input preset to that half's level: the operating point leaves the DTC's off plates at 0 V,
+which swallowed the first pulses at ss_hot, and the buffer at its switching point, which gave a false
+detector edge. The reference's first fall, half a period before the detector's first edge, is the logic's
+first clock, so the accumulator sets p and the code for the first paired edge.
 
 The ten-cycle run is the whole transistor deck for ten reference cycles, started at the same vctrl with the
 oscillator's slow nodes at their settled values, the divider chain in the state of its own run, and the
@@ -129,7 +136,7 @@ capacitors' voltages, has the wrong sign against the corner's zero-charge point 
 `agreement_pct` compares the model (`polfrac/model.py` with the blocks measured above) with the settling
 run on the same phase step: the model starts from the run's filter voltages and first phase error, with
 the accumulator's sequence, and the figure is the largest difference between the two phase-error
-trajectories over the 150 cycles, as a percentage of the first error.
+trajectories over the 130 cycles, as a percentage of the first error.
 
 The logic's power is not simulated: `power_mw` adds the 2.4 mW of the logic's budget to the simulated
 power of both rails in the ten-cycle run, until the flow gives a figure. `cpu_s_blocks`,
