@@ -243,6 +243,16 @@ Closed loop
      - The DTC's periodic state is preset; the regulator's slow nodes come from the settled tank run at
        full load, and the reference is placed from the first divider edge of a short run of each deck.
 
+   * - At ff_cold the ten-cycle run stops with a time step too small in the oscillator's HBTs at about
+       30 ps (not fixed).
+     - Not found. Without the regulator's preset nodes the operating point fails; with them the start
+       fails whether or not the oscillator's or the divider's nodes are preset, with a kick of 0.1 or
+       0.25 V, with gear integration and with a 1 ps step. It starts only when both the reference
+       buffer's input and the idle detector are left to the operating point, which at tt gave the false
+       detector edge above, so the fault looks numerical rather than a node of the oscillator. The short
+       oscillator runs at ff_cold start from the same presets and run.
+     - Open: the ten-cycle rows have no figure at ff_cold and stand in the pending list.
+
 Noise estimate
 --------------
 
