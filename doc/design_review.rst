@@ -180,8 +180,11 @@ inherent to the detector.
      - Two runs at every corner: a settling run with a behavioural oscillator and divider fitted at
        that corner and every other block on transistors, and ten reference cycles of the whole
        transistor deck started in lock with a phase error.
-     - loop bench at tt, ss_hot and ff_cold: residual_ps from the settling run; count_errors,
-       sign_errors and power_mw from the ten-cycle run.
+     - Loop bench (``signoff sim signoff/polfrac.toml loop --corner X``, schematic): residual_ps from
+       the settling run, 24.2 ps at tt and 8.5 ps at ff_cold; count_errors 0 and sign_errors 0 from the
+       ten-cycle run at tt, power_mw 59.2 at tt. Open at ss_hot, where the DTC swallows the divider's
+       one-period pulses, and for the ten-cycle run at ff_cold, whose start fails (Design failures,
+       closed loop).
    * - L2
      - A cross-coupled pair on the detector's outputs lets only the first output pulse, for the whole
        reset delay, so the charge curve steps by 232 ps of equivalent phase at zero: bang-bang gain, a
@@ -251,7 +254,9 @@ Review of the changed plan
      - vctrl from a secant search on the loaded transistor oscillator, within 0.5 MHz; the start
        frequency error and the errors at cycles 1 and 10 printed; the sign judged against the corner's
        zero-charge point.
-     - loop bench at every corner: start_error_mhz, error_cycle1_ps, error_cycle10_ps.
+     - Loop bench at every corner: start_error_mhz (0.04 MHz at tt, 0.13 MHz at ff_cold),
+       phase_cycle1_ps and phase_cycle10_ps (29.4 and -7.4 ps at tt), zero_charge_ps (-2.0 ps at tt),
+       with the oscillator's slow bias nodes preset from a 200 ns run.
    * - V5
      - A short reset and hold pass the jump, dead-zone, overlap and tail rows with an onset of 8 ps;
        at low vctrl the zero-charge point then sits on the step.

@@ -257,8 +257,9 @@ Closed loop
        131 cycles paired), and vctrl runs to 1.1 V (not fixed).
      - The DTC passes no pulse one oscillator period wide (225 ps, as the divider's chain gives) at
        codes of 128 and above at ss_hot, and 3 of 5 at code 0; pulses of 450 ps pass at every code
-       (a DTC run of five pulses a code, ss_hot, schematic). The dtc bench feeds 1.2 ns pulses, so it
-       never showed this.
+       (a DTC run of five pulses a code, ss_hot, schematic). The ten-cycle run on transistors shows the
+       same: 11 divider edges, one at the detector. The dtc bench feeds 1.2 ns pulses, so it never
+       showed this.
      - Open: div must stay high for two oscillator periods or more, or the DTC's taps must pass a
        225 ps pulse at ss_hot. The lock rows stand in the pending list at ss_hot.
 

@@ -65,21 +65,40 @@ the regulator. Worst is the worst of tt, ss_hot and ff_cold unless a corner is n
 | detector_tail_margin | at least 50 mV | 387 mV (ss_hot) | pfdcp bench, schematic |
 | detector_overlap | at most 0.25 | 0.178 (ss_hot) | pfdcp bench, schematic |
 | static_phase_error | at most 25 ps | 5.5 ps (20 samples at tt) | pfdcp_mc bench, schematic |
-| lock_tt | at most 25 ps | 81.1 ps, unmet | loop bench at tt, schematic, 400 ns run |
-| lock | at most 25 ps | 81.1 ps at tt; ss_hot and ff_cold gave no figure | loop bench, schematic |
-| power | at most 90 mW | 59.0 mW (56.6 mW simulated, 2.4 mW logic budget) | loop bench at tt, schematic |
-| model rows, model_agreement, logic and flow rows | | not built | |
+| lock_tt | at most 25 ps | 24.2 ps | loop bench at tt, settling run, schematic (behavioural oscillator and divider) |
+| lock | at most 25 ps | 24.2 ps (tt), 8.5 ps (ff_cold); no figure at ss_hot, unmet | loop bench, settling run, schematic |
+| lock_cycles_count | 0 | 0 at tt; no figure at ss_hot and ff_cold, unmet | loop bench, ten-cycle run, schematic |
+| lock_cycles_sign | 0 | 0 at tt; no figure at ss_hot and ff_cold, unmet | loop bench, ten-cycle run, schematic |
+| model_agreement | at most 20% | 18.1% (tt), 8.8% (ff_cold); no figure at ss_hot | loop bench, model against the settling run |
+| power | at most 90 mW | 59.2 mW (56.8 mW simulated, 2.4 mW logic budget) | loop bench at tt, ten-cycle run, schematic |
+| model rows, logic and flow rows | | see the model and logic benches | |
 
 Other figures of the same run: DTC LSB 0.46 ps and INL 0.42 ps peak to peak at tt (0.68 ps at ss_hot);
 the detector's charge step at zero phase, 232 ps of equivalent phase at tt (182 to 319 ps over the
 corners); the error sign followed 12 of 12 steps of ±0.5, ±2 and ±20 ps at every corner; no point of
 the full-period sweep had the wrong sign; the divider's LV MOS terminals reach 1.53 V at tt and 1.61 V
-at ff_cold against the 1.32 V rating. The lock run at tt started 210 ps from lock, used band 7,
-vctrl 0.613 V, a measured oscillator gain of 162.5 MHz/V and a DTC gain of 491, and its transient took
-1766 s of one core for 400 ns, about 29 s a reference cycle. A settling run of 2 to 4 us would take 2.4 to
-4.8 hours at tt, so the full settling needs the behavioural run with ten transistor cycles that the
-plan provides (not built yet). `make slice` (not run for this revision) times a 50 ns slice at tt and
-ss_hot.
+at ff_cold against the 1.32 V rating.
+
+The loop rows come from `signoff sim signoff/polfrac.toml loop --corner X` (schematic, 2026-12-22), whose
+figures name their run:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, vctrl | 7, 0.544 V | 3, 0.565 V | 12, 0.549 V |
+| start_error_mhz (secant) | 0.04 | -0.02 | 0.13 |
+| settling run: residual_ps, from | 24.2, from 153.1 ps | no figure: 5 of 131 cycles paired | 8.5, from 152.4 ps |
+| agreement_pct (model) | 18.1 | no figure | 8.8 |
+| ten-cycle run: phase_cycle1_ps, phase_cycle10_ps | 29.4, -7.4 | no figure: 1 of 10 cycles paired | start fails |
+| count_errors, sign_errors, bbpd_errors | 0, 0, 0 | no figure | no figure |
+| power_mw | 59.2 | no figure | no figure |
+| cpu_s: blocks, settling, ten-cycle, whole bench | 164, 308, 389, 874 | 175, 239, 329, 755 | 196, 317, 16, 542 |
+
+At tt the settling run stays within 25 ps from cycle 30 on and ends in a 16-cycle pattern of up to 24 ps,
+against the model's 9 ps from the same measured curves; the detector's step at zero (row
+detector_zero_step, pending) is the likely cause. At ss_hot the DTC swallows the divider's one-period
+pulses: in the ten-cycle run on transistors all 11 divider edges came, and only the first reached the
+detector. At ff_cold the ten-cycle run's start fails. Both are in the design failures of the closed loop. The 400 ns run of the whole deck (1766 s of one core, about 29 s a
+reference cycle) set the two-run plan.
 
 The two plots are written by `make lock` and `make plots` from the runs named above.
 
