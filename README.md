@@ -134,8 +134,10 @@ transistors: refbuf, both pulse cells, pfd, bbpd, cp, lf, dtc, and the regulator
 loaded by the oscillator's measured current. The accumulator runs through `d_cosim`. It starts at the found
 vctrl with the divider 150 ps late at the detector, on N = 29.6875, and runs 130 reference cycles; its time
 step is set by the edges and the event queue, with a 100 ps ceiling and XSPICE's trtol of 1 (with SPICE's
-7 the divider lost oscillator edges; the run fails on any slip of a tank period). `residual_ps` is the
-largest phase error at the detector over its last 20 cycles.
+7 the divider lost oscillator edges; the run fails on any slip of a tank period). `icarus_reversals`
+counts the times that Icarus could not step back after a rejected analog step (0 at tt and ff_cold, 77 at
+ss_hot); the flip-flop keeps div's edges on the oscillator's own timing when that happens.
+`residual_ps` is the largest phase error at the detector over its last 20 cycles.
 
 Both runs start the DTC from its state after five divider pulses at code 0, and the reference high with its
 buffer's coupled input preset to that half's level: the operating point leaves the DTC's off plates at 0 V,
