@@ -6,7 +6,7 @@ PYTHON ?= python3
 cells := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(cells:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test signoff clean lock slice ripple plots stress noise dtc_curve crossings curve
+.PHONY: all netlist rtl test signoff clean lock ripple plots stress noise dtc_curve crossings curve
 
 all: netlist rtl
 
@@ -19,11 +19,16 @@ build/netlist/%.spice: xschem/%.sch
 	@sed -i '/^\*\* sch_path:/d' $@
 	@grep -q '^\.subckt $*\b' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-rtl: build/rtl/loop_logic.vvp build/rtl/polfrac_logic.vvp build/rtl/logic_reset.vvp
+rtl: build/rtl/loop_logic.vvp build/rtl/loop_settling.vvp build/rtl/polfrac_logic.vvp build/rtl/logic_reset.vvp
 
 build/rtl/loop_logic.vvp: rtl/accum.sv benches/loop_logic.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s loop_logic -o $@ $^
+
+# the settling run's logic and behavioural divider
+build/rtl/loop_settling.vvp: rtl/accum.sv benches/loop_logic.sv benches/loop_divider.sv benches/loop_settling.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s loop_settling -o $@ $^
 
 # the whole logic, as the logic bench compiles it, and its reset test
 build/rtl/polfrac_logic.vvp: $(wildcard rtl/*.sv)
@@ -40,16 +45,10 @@ test: all
 signoff: all
 	signoff run signoff/polfrac.toml
 
-# the typical lock run on transistors, with its transient plotted
+# the loop bench at tt, with the settling run's transient plotted
 lock: all
 	signoff sim signoff/polfrac.toml loop --corner tt
 	cp build/signoff/polfrac.sim.loop/spec/loop/tt/lock.png doc/lock_tt.png
-
-# a 50 ns slice of the whole transistor deck, timed on one thread at two corners
-slice: all
-	for corner in tt ss_hot; do \
-	    POLFRAC_LOOP_STOP_NS=50 POLFRAC_LOOP_SLICE=1 signoff sim signoff/polfrac.toml loop --corner $$corner | tee build/slice_$$corner.log; \
-	done
 
 # regulator rejection against ripple frequency
 ripple: all

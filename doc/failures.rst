@@ -279,6 +279,68 @@ Closed loop
      - The bench runs the buffer from the regulator, enabled from vdd, and forces vreg to its +3%
        value only for the VCE run.
 
+   * - The preset vctrl was about 12 MHz off the loop's own, so a 400 ns run ended still settling.
+     - The oscillator was measured over 4.5 to 9 ns of a 12 ns run, while its varactor and bank bias
+       nodes settle with time constants near 100 ns: at tt the frequency rises from 4451 to 4469 MHz
+       over 300 ns at a held vctrl.
+     - A 200 ns run at the band gives the settled slow nodes; short runs with them preset drift
+       0.02 MHz/ns, and the secant search and the ten-cycle run start from them.
+   * - A second co-simulation in the settling deck stopped with "This VVP simulation has already run".
+     - Icarus runs once a process, so the logic and a divider cannot each have their own.
+     - One Verilog top holds the accumulator wrapper and the behavioural divider.
+   * - The settling run printed about 100 "time reversal" errors from the Icarus shim.
+     - When ngspice rejects an analog step after Icarus has moved on, Icarus cannot step back and takes the
+       oscillator's edge up to a few ps late, which moved the divider's output edge with it.
+     - Icarus only counts and arms; a flip-flop clocked by the oscillator gives div its edge, so a late
+       count cannot move it. The bench prints the count of reversals.
+   * - The settling run took 346 s of the bench's 900 s at tt.
+     - XSPICE cuts trtol to 1 where code models run, so the transistor edges take many small steps.
+     - SPICE's own trtol of 7 cut it by 28%, but the behavioural divider then lost an oscillator edge
+       now and then (a whole tank period in the phase error), at a 100 ps and at a 50 ps ceiling alike.
+       The run keeps XSPICE's trtol and runs 130 cycles; it fails on any such slip.
+   * - At ss_hot the settling run's first two divider pulses never left the DTC.
+     - At the operating point the plates of bits that are off sit at 0 V; the first falling taps pull
+       them below ground, which turns their switches on backwards and slows the taps past a pulse one
+       oscillator period wide. After two pulses the plates reach their periodic level.
+     - Both runs start the DTC from its state after five divider pulses of a short run of its own.
+   * - A false detector edge 0.4 ns into the run pumped up for a whole period, and the ten-cycle run
+       drifted from +28 to -128 ps as the oscillator ran 19 MHz fast.
+     - The reference buffer's coupled input sits at its switching point at the operating point and
+       resolved either way.
+     - The reference starts high with the buffer's input preset to its high half's level, and its first
+       fall, half a period before the detector's first edge, is the logic's first clock.
+   * - The ten-cycle run stopped with a time step too small in the oscillator's HBTs at its start.
+     - Presets of the coil and tail nodes from transient averages disagreed with the inductors' DC current
+       at the operating point, and the divider chain's input nodes were forced to the sine's instant.
+     - Only the oscillator's slow bias nodes and the regulator's slow nodes are preset; the DC-path and the
+       chain's input coupling and bias nodes start from the operating point.
+   * - At ss_hot the 16 ns alignment run gave no detector edge; at ff_cold the operating point failed
+       with the regulator's forced nodes.
+     - At ss_hot the DTC swallowed the first divider pulses from its operating point (above); at
+       ff_cold the regulator's nodes came from an operating point of a different load.
+     - The DTC's periodic state is preset; the regulator's slow nodes come from the settled tank run at
+       full load, and the reference is placed from the first divider edge of a short run of each deck.
+
+   * - At ff_cold the ten-cycle run stops with a time step too small in the oscillator's HBTs at about
+       30 ps (not fixed).
+     - Not found. Without the regulator's preset nodes the operating point fails; with them the start
+       fails whether or not the oscillator's or the divider's nodes are preset, with a kick of 0.1 or
+       0.25 V, with gear integration and with a 1 ps step. It starts only when both the reference
+       buffer's input and the idle detector are left to the operating point, which at tt gave the false
+       detector edge above, so the fault looks numerical rather than a node of the oscillator. The short
+       oscillator runs at ff_cold start from the same presets and run.
+     - Open: the ten-cycle rows have no figure at ff_cold and stand in the pending list.
+
+   * - At ss_hot the settling run's divider pulses stop reaching the detector after the first (5 of
+       131 cycles paired), and vctrl runs to 1.1 V (not fixed).
+     - The DTC passes no pulse one oscillator period wide (225 ps, as the divider's chain gives) at
+       codes of 128 and above at ss_hot, and 3 of 5 at code 0; pulses of 450 ps pass at every code
+       (a DTC run of five pulses a code, ss_hot, schematic). The ten-cycle run on transistors shows the
+       same: 11 divider edges, one at the detector. The dtc bench feeds 1.2 ns pulses, so it never
+       showed this.
+     - Open: div must stay high for two oscillator periods or more, or the DTC's taps must pass a
+       225 ps pulse at ss_hot. The lock rows stand in the pending list at ss_hot.
+
 Noise estimate
 --------------
 

@@ -33,14 +33,16 @@ means that every failing item stands in `signoff/pending`.
 
 ## Use
 
-    make lock     # the closed loop on transistors at tt, on N = 29.6875; prints residual_ps and
-                  # writes doc/lock_tt.png
+    make lock     # the loop bench at tt, on N = 29.6875: settling run, ten-cycle transistor run and
+                  # the model's agreement; writes doc/lock_tt.png (the settling run)
     make test     # unit tests of the measurement code (the command that .ci/run calls)
 
 Other targets: `make netlist` and `make rtl` build the netlists and the logic, `make slice` times a
 50 ns slice of the whole transistor deck at tt and ss_hot, `make ripple` runs the regulator's ripple
 sweep, `make dtc_curve` records the DTC's 54-code curve at tt in `doc/dtc_curve_tt.csv`, `make crossings`
 runs the block benches at crossed corners (Crossed corners, in the documents), and `make signoff` runs the whole sign-off.
+Other targets: `make netlist` and `make rtl` build the netlists and the logic, `make ripple` runs the
+regulator's ripple sweep, and `make signoff` runs the whole sign-off.
 
 ## Results
 
@@ -83,6 +85,16 @@ the regulator. Worst is the worst of tt, ss_hot and ff_cold unless a corner is n
 | loop_bandwidth | 0.8 to 1.25 MHz | 8.58 to 18.02 MHz, unmet | model bench, schematic blocks |
 | phase_margin | at least 50 deg | -7.8 deg (ss_hot), unmet | model bench, schematic blocks |
 | model_agreement, logic and flow rows | | not in this run | |
+| detector_tail_margin | at least 50 mV | 387 mV (ss_hot) | pfdcp bench, schematic |
+| detector_overlap | at most 0.25 | 0.178 (ss_hot) | pfdcp bench, schematic |
+| static_phase_error | at most 25 ps | 5.5 ps (20 samples at tt) | pfdcp_mc bench, schematic |
+| lock_tt | at most 25 ps | 24.2 ps | loop bench at tt, settling run, schematic (behavioural oscillator and divider) |
+| lock | at most 25 ps | 24.2 ps (tt), 8.5 ps (ff_cold); no figure at ss_hot, unmet | loop bench, settling run, schematic |
+| lock_cycles_count | 0 | 0 at tt; no figure at ss_hot and ff_cold, unmet | loop bench, ten-cycle run, schematic |
+| lock_cycles_sign | 0 | 0 at tt; no figure at ss_hot and ff_cold, unmet | loop bench, ten-cycle run, schematic |
+| model_agreement | at most 20% | 18.1% (tt), 8.8% (ff_cold); no figure at ss_hot | loop bench, model against the settling run |
+| power | at most 90 mW | 59.2 mW (56.8 mW simulated, 2.4 mW logic budget) | loop bench at tt, ten-cycle run, schematic |
+| model rows, logic and flow rows | | see the model and logic benches | |
 
 Other figures of the same run: DTC LSB 0.46 ps and INL 0.42 ps peak to peak at tt (0.68 ps at ss_hot);
 the detector's charge step at zero phase, 232 ps of equivalent phase at tt (182 to 319 ps over the
@@ -94,6 +106,29 @@ vctrl 0.613 V, a measured oscillator gain of 162.5 MHz/V and a DTC gain of 491, 
 4.8 hours at tt, so the full settling needs the behavioural run with ten transistor cycles that the
 plan provides (not built yet). `make slice` (not run for this revision) times a 50 ns slice at tt and
 ss_hot.
+the full-period sweep had the wrong sign; the divider's LV MOS terminals reach 1.53 V at tt and 1.61 V
+at ff_cold against the 1.32 V rating.
+
+The loop rows come from `signoff sim signoff/polfrac.toml loop --corner X` (schematic, 2026-12-22), whose
+figures name their run:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, vctrl | 7, 0.544 V | 3, 0.565 V | 12, 0.549 V |
+| start_error_mhz (secant) | 0.04 | -0.02 | 0.13 |
+| settling run: residual_ps, from | 24.2, from 153.1 ps | no figure: 5 of 131 cycles paired | 8.5, from 152.4 ps |
+| agreement_pct (model) | 18.1 | no figure | 8.8 |
+| ten-cycle run: phase_cycle1_ps, phase_cycle10_ps | 29.4, -7.4 | no figure: 1 of 10 cycles paired | start fails |
+| count_errors, sign_errors, bbpd_errors | 0, 0, 0 | no figure | no figure |
+| power_mw | 59.2 | no figure | no figure |
+| cpu_s: blocks, settling, ten-cycle, whole bench | 164, 308, 389, 874 | 175, 239, 329, 755 | 196, 317, 16, 542 |
+
+At tt the settling run stays within 25 ps from cycle 30 on and ends in a 16-cycle pattern of up to 24 ps,
+against the model's 9 ps from the same measured curves; the detector's step at zero (row
+detector_zero_step, pending) is the likely cause. At ss_hot the DTC swallows the divider's one-period
+pulses: in the ten-cycle run on transistors all 11 divider edges came, and only the first reached the
+detector. At ff_cold the ten-cycle run's start fails. Both are in the design failures of the closed loop. The 400 ns run of the whole deck (1766 s of one core, about 29 s a
+reference cycle) set the two-run plan.
 
 The two plots are written by `make lock` and `make plots` from the runs named above.
 
@@ -179,3 +214,57 @@ fault DTC curve gives -22.5 dBc against -45.9 dBc at tt.
 `make noise` runs the bench at tt and copies its plot of phase noise by source.
 
 ![phase noise by source at tt, model estimate](doc/noise_tt.png)
+The loop bench (`signoff sim signoff/polfrac.toml loop --corner X`, `python3 -m polfrac.loop`) makes two
+runs at each corner, because the whole transistor deck costs about 29 s of one core a reference cycle and
+settling takes about 1 us.
+
+Before the runs it measures, at the corner:
+
+- the oscillator, loaded as in the loop (regulator, output buffer into 250 fF, divider input and current,
+  wires): a band from two short runs, then a 200 ns run at that band, since the varactor and bank bias
+  nodes settle with time constants near 100 ns and a 12 ns run reads about 18 MHz low at tt. Short runs
+  with those nodes preset then give a secant search for the vctrl within 0.5 MHz of the channel, and two
+  more points 0.12 V either side for the settling run's fitted curve;
+- the tuning input's capacitance at 1 MHz (about 0.34 pF at tt), which loads vctrl in the settling run and
+  is added to the third pole's capacitor in the model;
+- the divider chain at the channel's frequency and the tank's swing: its delay from the input's crossing
+  to div, its fall time, and its modulus window from p changes placed 0.2 to 1.2 ns before its edges (the
+  shortest lead that still set the next period's modulus); the same run gives the chain's state;
+- the loop filter, the pump's DC currents, the detector-and-pump charge curve on 37 points (fine only
+  within 5 ps of zero) and the DTC curve, which set the model's blocks and the DTC gain.
+
+The settling run has a behavioural oscillator (XSPICE `d_osc`, the fitted curve of the band in use) and
+divider (a counter in the logic's Icarus co-simulation, whose output is retimed by a flip-flop clocked by
+the oscillator, with the chain's delay, fall time and modulus window); every other block is on
+transistors: refbuf, both pulse cells, pfd, bbpd, cp, lf, dtc, and the regulator with its pump reference,
+loaded by the oscillator's measured current. The accumulator runs through `d_cosim`. It starts at the found
+vctrl with the divider 150 ps late at the detector, on N = 29.6875, and runs 130 reference cycles; its time
+step is set by the edges and the event queue, with a 100 ps ceiling and XSPICE's trtol of 1 (with SPICE's
+7 the divider lost oscillator edges; the run fails on any slip of a tank period). `icarus_reversals`
+counts the times that Icarus could not step back after a rejected analog step (0 at tt and ff_cold, 77 at
+ss_hot); the flip-flop keeps div's edges on the oscillator's own timing when that happens.
+`residual_ps` is the largest phase error at the detector over its last 20 cycles.
+
+Both runs start the DTC from its state after five divider pulses at code 0, and the reference high with its
+buffer's coupled input preset to that half's level: the operating point leaves the DTC's off plates at 0 V,
+which swallowed the first pulses at ss_hot, and the buffer at its switching point, which gave a false
+detector edge. The reference's first fall, half a period before the detector's first edge, is the logic's
+first clock, so the accumulator sets p and the code for the first paired edge.
+
+The ten-cycle run is the whole transistor deck for ten reference cycles, started at the same vctrl with the
+oscillator's slow nodes at their settled values, the divider chain in the state of its own run, and the
+reference placed 30 ps ahead of the divider's first edge at the detector (a short run of the same deck
+finds that edge). It prints `start_error_mhz` (the secant's last point against the channel),
+`phase_cycle1_ps` and `phase_cycle10_ps`, `count_errors` (periods whose count of tank cycles differs from
+28 + p held at the period's first edge), `sign_errors` (cycles whose net charge into the filter, from its
+capacitors' voltages, has the wrong sign against the corner's zero-charge point from its charge curve),
+`bbpd_errors` (the sign output 2.5 ns after the pair against the error's sign) and `power_mw`.
+
+`agreement_pct` compares the model (`polfrac/model.py` with the blocks measured above) with the settling
+run on the same phase step: the model starts from the run's filter voltages and first phase error, with
+the accumulator's sequence, and the figure is the largest difference between the two phase-error
+trajectories over the 130 cycles, as a percentage of the first error.
+
+The logic's power is not simulated: `power_mw` adds the 2.4 mW of the logic's budget to the simulated
+power of both rails in the ten-cycle run, until the flow gives a figure. `cpu_s_blocks`,
+`cpu_s_settling` and `cpu_s_cycles` give the CPU time of each part, and `cpu_s` the whole bench.
