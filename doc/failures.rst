@@ -422,3 +422,10 @@ Loop model
      - The tuning curve is held flat beyond its measured vctrl range (0.25 to 0.9 V), with zero
        gain there. The channel then locks at 0.31 V. vctrl still passes the rails during acquisition,
        which the circuit cannot do, so acquisition in the model is only an estimate there.
+   * - Bandwidth of 1.20 to 1.37 MHz at tt, 1.20 to 1.46 MHz at ss_hot and 1.26 to 1.57 MHz at
+       ff_cold, with the linear detector (model bench, blocks on schematics).
+     - The linear detector's charge curve rises by 1.32 times the pump's DC current per unit of
+       phase at tt, because the two outputs' widths differ by more than the phase error. The pump
+       code was chosen for a detector gain of exactly Icp.
+     - The oscillator gain reference that the pump code aims at is divided by the detector's
+       gain, the slope of the corner's curve within 10 ps of zero over the pump's DC current.

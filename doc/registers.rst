@@ -109,7 +109,7 @@ Address  Name            Reset   Fields           Description
 0x6      REGULATOR_WAIT  0x04B0  [15:0] cycles    reference cycles from en to band search
 0x7      SETTLE          0x0040  [9:0] cycles     hold settling before each oscillator gain count and
                                                   before the loop closes
-0x8      KVCO_REFERENCE  0x0016  [7:0] counts     count difference between the hold levels that takes
+0x8      KVCO_REFERENCE  0x0015  [7:0] counts     count difference between the hold levels that takes
                                                   pump code 8
 0x9      REACH           0x0014  [7:0] counts     largest count error of the chosen band at the window
                                                   centre
@@ -135,10 +135,13 @@ The reset of REGULATOR_WAIT is 8 us. The regulator started in 5.1 us at tt in it
 covers the slower corners. GAIN_PRESET's reset suits the DTC's first cut (0.46 ps a code) at the middle of the
 range. Host software should write the preset for the channel and corner before setting CONTROL.run.
 
-KVCO_REFERENCE's reset is the count difference at 160 MHz/V with the first cut's hold levels (0.40 and
+KVCO_REFERENCE's reset is the count difference at 152 MHz/V with the first cut's hold levels (0.40 and
 0.75 V). The hold levels are not reached within SETTLE cycles, so the difference is taken from the mean
 vctrl of each count window, and the reference must be written again when the hold levels change. The
-co-simulation writes both the preset and the reference from the blocks of its corner.
+reset assumes a detector whose charge per unit of phase equals the pump current. The schematic detector's is
+1.32 times the pump current at tt, so the reference is divided by that gain. The co-simulation writes both
+the preset and the reference from the blocks of its corner, the gain taken from the corner's charge curve
+within 10 ps of zero.
 
 Sequencer states
 ----------------

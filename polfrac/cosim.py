@@ -24,8 +24,11 @@ STATUS, GAIN, COUNT, TRIM = 0xC, 0xD, 0xE, 0xF
 CONTROL_RUN = 0b1111
 SETTLE_CYCLES = 64
 WINDOW_CYCLES = 256
-# the plan's first-cut oscillator gain, at which pump code 8 gives the loop's nominal bandwidth
-REFERENCE_KVCO_HZ_PER_V = 160e6
+# oscillator gain at which pump code 8 gives the loop's nominal bandwidth; the plan's 160 MHz/V put the
+# measured loop 5% above 1 MHz on average over the three corners
+REFERENCE_KVCO_HZ_PER_V = 152e6
+# span of the charge curve about zero phase that sets the detector's gain, inside its linear range
+GAIN_SPAN_S = 10e-12
 
 
 def runner():
@@ -69,6 +72,20 @@ def gain_preset(blocks, integer, fraction):
     return int(min(max(round(1 / hz / step), 1), 1022))
 
 
+def detector_gain(blocks, span=GAIN_SPAN_S):
+    """Slope of the charge curve within span of zero phase, over the pump's mean DC current at code 8."""
+    phase = np.asarray(blocks.charge_phase_s, dtype=float)
+    charge = np.asarray(blocks.charge_c, dtype=float)
+    inside = np.abs(phase) <= span
+    if np.count_nonzero(inside) < 3:
+        raise ValueError(f"detector gain: {np.count_nonzero(inside)} curve points within {span * 1e12:g} ps of zero, not 3 or more")
+    slope = np.polyfit(phase[inside], charge[inside], 1)[0]
+    gain = slope / ((blocks.icp_up_a + blocks.icp_dn_a) / 2)
+    if not gain > 0:
+        raise ValueError(f"detector gain: {gain} is not positive")
+    return float(gain)
+
+
 def kvco_reference(blocks, settle=SETTLE_CYCLES):
     """Count difference that the oscillator gain measurement gives at the reference gain.
 
@@ -91,7 +108,8 @@ def kvco_reference(blocks, settle=SETTLE_CYCLES):
     mean_vctrl(settle + 6, 2)
     high = mean_vctrl(WINDOW_CYCLES, 2)
     count_hz = 4 * blocks.reference_hz / WINDOW_CYCLES
-    return int(min(max(round(REFERENCE_KVCO_HZ_PER_V * (high - low) / count_hz), 1), 255))
+    # the detector's charge per unit of phase exceeds Icp by its measured gain, so the pump code aims lower
+    return int(min(max(round(REFERENCE_KVCO_HZ_PER_V * (high - low) / count_hz / detector_gain(blocks)), 1), 255))
 
 
 def start_steps(blocks, integer, fraction, gain=None, registers=(), reference=None):

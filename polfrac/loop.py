@@ -64,11 +64,12 @@ CYCLES = 10
 CYCLES_ERROR_PS = 30
 # phase errors nearer than this to the zero-charge point or to zero are not judged for sign
 GUARD_S = 2e-12
+CHARGE_TANK_PERIODS = 8
 CURVE_PS = (-200, -120, -80, -60, -45, -35, -28, -22, -17, -13, -10, -7, -5, -4, -3, -2, -1, -0.5, 0, 0.5, 1, 2, 3, 4, 5,
             7, 10, 13, 17, 22, 28, 35, 45, 60, 80, 120, 200)
 PRESET_NODES = ["vctrl", "xpfdcp.vcp", "xpfdcp.xlf.z"]
-IDLE_LOW = ["up", "dn"]
-IDLE_HIGH = ["xpfdcp.xpfd.upb", "xpfdcp.xpfd.dnb"]
+IDLE_LOW = ["up", "dn", "xpfdcp.xpfd.xu", "xpfdcp.xpfd.xd"]
+IDLE_HIGH = ["xpfdcp.xpfd.xub", "xpfdcp.xpfd.xdb"]
 
 DYNAMIC = ["p1", "p0", *(f"code{bit}" for bit in range(9, -1, -1))]
 STATIC = [*(f"band{bit}" for bit in range(3, -1, -1)), *(f"icp{bit}" for bit in range(3, -1, -1)), "hold", "hsel1", "hsel0", "en", "pre_en"]
@@ -768,9 +769,11 @@ def analyse_cycles(vectors, first, vdd, vddh, blocks, vctrl):
     # net charge from the filter's capacitors, each cycle from one midpoint between pairs to the next
     charge = (blocks.c1_f * vectors["v(xtop.xpfdcp.xlf.z)"] + blocks.c2_f * vectors["v(xtop.xpfdcp.vcp)"]
               + blocks.c3_f * vectors["v(xtop.vctrl)"])
+    # the varactor couples the tank onto the filter, so the charge is averaged over whole tank periods
+    width = CHARGE_TANK_PERIODS * float(np.median(np.diff(ticks)))
     bounds = np.append(paired - PERIOD / 2, paired[-1] + PERIOD / 2)
-    bounds[-1] = min(bounds[-1], t[-1])
-    charges = measure.cycle_charges(t, charge, bounds)
+    bounds[-1] = min(bounds[-1], t[-1] - width / 2)
+    charges = measure.cycle_charges(t, charge, bounds, width)
     zero = blocks.lock_phase(vctrl)
     wrong_sign, judged = measure.sign_errors(charges, error, zero, GUARD_S)
     # the sign flip-flop after each pair's delayed reset

@@ -80,13 +80,24 @@ def count_errors(counts, moduli):
     return int(np.count_nonzero(counts != moduli))
 
 
-def cycle_charges(t, charge, bounds):
-    """Net charge in each span between successive bounds, from a waveform of the charge held."""
+def cycle_charges(t, charge, bounds, width=0.0):
+    """Net charge in each span between successive bounds, from a waveform of the charge held.
+
+    With a width, the charge at each bound is its mean over a window of that width centred there, which
+    removes a ripple whose period divides the width.
+    """
     t, charge = _checked(t, charge)
     bounds = np.asarray(bounds, dtype=float)
-    if bounds.size < 2 or np.any(np.diff(bounds) <= 0) or bounds[0] < t[0] or bounds[-1] > t[-1]:
-        raise ValueError("bounds must rise and lie inside the run")
-    return np.diff(np.interp(bounds, t, charge))
+    if not width >= 0:
+        raise ValueError(f"the window's width must not be negative, not {width}")
+    if (bounds.size < 2 or np.any(np.diff(bounds) <= 0) or bounds[0] - width / 2 < t[0]
+            or bounds[-1] + width / 2 > t[-1]):
+        raise ValueError("bounds must rise and lie inside the run, with their windows")
+    if width == 0:
+        return np.diff(np.interp(bounds, t, charge))
+    area = np.concatenate([[0.0], np.cumsum(np.diff(t) * (charge[1:] + charge[:-1]) / 2)])
+    means = (np.interp(bounds + width / 2, t, area) - np.interp(bounds - width / 2, t, area)) / width
+    return np.diff(means)
 
 
 def sign_errors(charges, errors, zero, guard=0.0):

@@ -491,8 +491,10 @@ def edge_run(setting, name, code, vctrl, divider_delay_s):
     from polfrac.raw import read_raw
 
     saved = " ".join(f"v({node})" for node in PATH_NODES)
+    vdd = float(setting["vdd"])
+    # both latches idle, or the operating point may leave one set until the first reset
     text = f"""{edge_circuit(setting, code, vctrl, divider_delay_s)}
-.ic v(up)=0 v(dn)=0
+.ic v(up)=0 v(dn)=0 v(xpfd.xu)=0 v(xpfd.xd)=0 v(xpfd.xub)={vdd} v(xpfd.xdb)={vdd}
 .option method=trap
 .control
 set num_threads=1

@@ -93,7 +93,7 @@ module regs (
             gain_preset <= 10'd483;
             regulator_wait <= REGULATOR_WAIT_RESET;
             settle <= 10'd64;
-            kvco_reference <= 8'd22;
+            kvco_reference <= 8'd21;
             reach <= 8'd20;
             run_length <= 5'd8;
             step <= 4'd4;

@@ -150,9 +150,29 @@ def test_failure_case_may_lock_first_only_where_allowed():
 def test_kvco_reference_follows_the_hold_span():
     blocks = Blocks.nominal()
     nominal = cosim.kvco_reference(blocks)
-    # 160 MHz/V over the settled part of the 0.35 V span, in 2.34 MHz counts
-    assert nominal == 22
+    # 152 MHz/V over the settled part of the 0.35 V span, in 2.34 MHz counts
+    assert nominal == 21
     wide = cosim.kvco_reference(dataclasses.replace(blocks, hold_low_v=0.2, hold_high_v=0.95))
     assert 2.0 < wide / nominal < 2.3
     swapped = cosim.kvco_reference(dataclasses.replace(blocks, hold_low_v=0.75, hold_high_v=0.4))
     assert swapped == 1
+
+
+def test_detector_gain_is_the_curve_slope_over_the_pump_current():
+    blocks = Blocks.nominal()
+    assert cosim.detector_gain(blocks) == pytest.approx(1.0, rel=1e-6)
+    steep = dataclasses.replace(blocks, charge_c=1.3 * np.asarray(blocks.charge_c))
+    assert cosim.detector_gain(steep) == pytest.approx(1.3, rel=1e-6)
+    assert cosim.kvco_reference(steep) == round(cosim.kvco_reference(blocks) / 1.3)
+    weak_up = dataclasses.replace(blocks, icp_up_a=2 * blocks.icp_up_a)
+    assert cosim.detector_gain(weak_up) == pytest.approx(2 / 3, rel=1e-6)
+
+
+def test_detector_gain_refuses_a_sparse_or_falling_curve():
+    blocks = Blocks.nominal()
+    sparse = dataclasses.replace(blocks, charge_phase_s=np.array([-50e-12, 0.0, 50e-12]), charge_c=np.array([-1e-14, 0.0, 1e-14]))
+    with pytest.raises(ValueError):
+        cosim.detector_gain(sparse)
+    falling = dataclasses.replace(blocks, charge_c=-np.asarray(blocks.charge_c))
+    with pytest.raises(ValueError):
+        cosim.detector_gain(falling)

@@ -127,6 +127,21 @@ def test_cycle_charges_of_a_ramp():
         measure.cycle_charges(t, charge, [3, 1])
 
 
+def test_cycle_charges_ignore_a_ripple_within_the_window():
+    t = np.linspace(0, 20, 20001)
+    period = 0.25
+    charge = 2.0 * t + 0.5 * np.sin(2 * np.pi * t / period + 0.3)
+    # bounds at unequal phases of the ripple: the instant values carry it, the window means do not
+    bounds = [3.0, 7.125, 12.05]
+    assert measure.cycle_charges(t, charge, bounds, width=4 * period) == pytest.approx([8.25, 9.85], abs=1e-4)
+    instant = measure.cycle_charges(t, charge, bounds)
+    assert abs(instant[0] - 8.25) > 0.1
+    with pytest.raises(ValueError):
+        measure.cycle_charges(t, charge, [0.2, 5.0], width=1.0)
+    with pytest.raises(ValueError):
+        measure.cycle_charges(t, charge, [3.0, 7.0], width=-1.0)
+
+
 def test_sign_errors_against_the_zero_charge_point():
     errors = np.array([30e-12, 25e-12, -10e-12, 4e-12])
     # zero charge at 5 ps: 4 ps must pump down, so its negative charge is right
