@@ -1,6 +1,6 @@
 pfdcp detector and pump
 
-.param vdd=1.2 vddh=3.3 part=0
+.param part=0
 .option method=trap
 
 vsupply vdd 0 {vdd}

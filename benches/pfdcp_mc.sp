@@ -1,6 +1,6 @@
 pfdcp_mc static phase error and sign with mismatch
 
-.param vdd=1.2 vddh=3.3 part=0
+.param part=0
 .option method=trap
 
 vsupply vdd 0 {vdd}

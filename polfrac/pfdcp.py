@@ -263,7 +263,8 @@ vhold vcp 0 0.575
 
 def deck(title, parts, control):
     """A deck of parts chosen by the parameter part, each with its own sources."""
-    lines = [title, "", ".param vdd=1.2 vddh=3.3 part=0", ".option method=trap", "", "vsupply vdd 0 {vdd}", ""]
+    # vdd comes from the corner's header, so the deck sets only its part
+    lines = [title, "", ".param part=0", ".option method=trap", "", "vsupply vdd 0 {vdd}", ""]
     for number, (comment, body) in enumerate(parts):
         lines += [f".if (part == {number})", f"* {comment}", body, ".endif", ""]
     lines += [".control", "set num_threads=1", "set filetype=binary", control, ".endc", ".end", ""]
@@ -426,7 +427,7 @@ def curve_target(root):
                ("cornerHBT", "hbt_typ"), ("cornerDIO", "dio_tt"))]
     # ngspice reads the comparison detector's part too, so its cells come in as well
     cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    header += [".temp 27", f".include {cells}"]
+    header += [".temp 27", ".param vdd=1.2 vddh=3.3", f".include {cells}"]
     header += [f".include {Path(root) / 'build' / 'netlist' / cell}.spice" for cell in ("pulse", "pfd", "pfd_ffand", "bbpd", "cp", "lf", "refbuf")]
     text = bench_deck(curve=FINE_PS, full=False)
     title, rest = text.split("\n", 1)
