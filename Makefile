@@ -86,7 +86,7 @@ crossings: netlist
 	@mkdir -p build/crossings
 	@rm -f build/crossings/figures.txt
 	for corner in ss_cold ff_hot_low ss_passive_fast ff_passive_slow; do \
-	    for bench in vco div dtc ldo outbuf; do \
+	    for bench in vco div dtc ldo outbuf pfdcp; do \
 	        signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner > /dev/null; \
 	        grep -E '^[a-z][a-z0-9_]* += ' build/crossings/$$bench.$$corner/spec/$$bench/$$corner/run.log \
 	            | sed "s/^/$$bench $$corner /" >> build/crossings/figures.txt; \
