@@ -349,6 +349,26 @@ def fall_time(t, v, vdd, edge):
     return float(low[0] - high[0]) / 0.6
 
 
+def chain_state(vectors, moment):
+    """The divider's node voltages at moment, named as in the top, for presets.
+
+    The input's coupling and bias nodes start from the operating point, and so do the kit capacitors' inner
+    plates (node 1, 55 mohm from the outer terminal): a plate preset forces the net outside it. The input
+    coupling plates at the sine's instant held the tank 0.35 V apart against its 1.2 ohm coils at the operating
+    point, so the coils started with 140 mA and the oscillator's HBTs stalled at ff_cold; the supply filter's
+    plate forced vreg to the chain run's level."""
+    t = vectors["time"]
+    state = {}
+    for name, values in vectors.items():
+        if not name.startswith("v(xdivider.") or "#" in name:
+            continue
+        node = name[2:-1]
+        if node in CHAIN_INPUT_NODES or node.rsplit(".", 1)[-1] == "1":
+            continue
+        state[f"xtop.{node}"] = float(np.interp(moment, t, values))
+    return state
+
+
 def measure_divider(settings, root, folder, tank):
     """The chain's state for the transistor run, its delay, output fall time and modulus window."""
     vdd = float(settings["vdd"])
@@ -368,10 +388,7 @@ def measure_divider(settings, root, folder, tank):
     moment = edges[-1] - FIRST_EDGE_NS * 1e-9
     if moment < CHAIN_RUNNING_NS * 1e-9:
         raise LoopError("the chain run is too short for its start state")
-    # the input's coupling and bias nodes start from the operating point: forced to the sine's instant, they
-    # stalled the oscillator's HBTs at the start
-    state = {f"xtop.{name[2:-1]}": float(np.interp(moment, t, values)) for name, values in vectors.items()
-             if name.startswith("v(xdivider.") and "#" not in name and name[2:-1] not in CHAIN_INPUT_NODES}
+    state = chain_state(vectors, moment)
     (folder / "chain.raw").unlink()
 
     # p changes placed before predicted edges, then judged from the edges that came
