@@ -86,3 +86,18 @@ def test_smooth_steps_hold_the_levels():
 
 def test_divider_words():
     assert loop.divider_words(1.2e-9, 80e-12, 6, 30).split() == ["4b0", "50", "6", "1e"]
+
+
+def test_chain_state_interpolates_and_leaves_plates_and_input_to_the_operating_point():
+    t = np.array([0.0, 1e-9, 2e-9])
+    ramp = np.array([0.0, 1.0, 2.0])
+    vectors = {"time": t, "v(xdivider.o1p)": ramp, "v(xdivider.xc1.nb)": 2 - ramp, "v(xdivider.xcinp.1)": ramp,
+               "v(xdivider.xc1.xcvr.1)": ramp, "v(xdivider.ckp)": ramp, "v(xdivider.xc1.xqt1.t)": ramp,
+               "v(tankp)": ramp, "i(xdivider#branch)": ramp}
+    state = loop.chain_state(vectors, 1.5e-9)
+    assert state == pytest.approx({"xtop.xdivider.o1p": 1.5, "xtop.xdivider.xc1.nb": 0.5, "xtop.xdivider.xc1.xqt1.t": 1.5})
+
+
+def test_chain_state_needs_the_time():
+    with pytest.raises(KeyError):
+        loop.chain_state({"v(xdivider.o1p)": np.zeros(3)}, 0.0)
