@@ -67,8 +67,9 @@ GUARD_S = 2e-12
 CURVE_PS = (-200, -120, -80, -60, -45, -35, -28, -22, -17, -13, -10, -7, -5, -4, -3, -2, -1, -0.5, 0, 0.5, 1, 2, 3, 4, 5,
             7, 10, 13, 17, 22, 28, 35, 45, 60, 80, 120, 200)
 PRESET_NODES = ["vctrl", "xpfdcp.vcp", "xpfdcp.xlf.z"]
-IDLE_LOW = ["up", "dn"]
-IDLE_HIGH = ["xpfdcp.xpfd.upb", "xpfdcp.xpfd.dnb"]
+# the detector's set latches and their buffers, idle
+IDLE_LOW = ["up", "dn", "xpfdcp.xpfd.xu", "xpfdcp.xpfd.xd"]
+IDLE_HIGH = ["xpfdcp.xpfd.xub", "xpfdcp.xpfd.xdb"]
 
 DYNAMIC = ["p1", "p0", *(f"code{bit}" for bit in range(9, -1, -1))]
 STATIC = [*(f"band{bit}" for bit in range(3, -1, -1)), *(f"icp{bit}" for bit in range(3, -1, -1)), "hold", "hsel1", "hsel0", "en", "pre_en"]
@@ -113,7 +114,8 @@ def ngspice(folder, name, text, minutes, part="blocks"):
     reversal = re.compile(r"(?m)^Error: time reversal \(.*\) in Icarus Shim VPI!\n?")
     REVERSALS[name] = len(reversal.findall(done.stderr))
     text = reversal.sub("", done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^Error|simulation\(s\) aborted", text):
+    # ngspice drops a preset on a missing node with only a warning, so a renamed node would start unset
+    if done.returncode != 0 or re.search(r"(?m)^Error|simulation\(s\) aborted|^Warning : IC on non-existent node", text):
         raise LoopError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
     return done.stdout
 
