@@ -246,8 +246,25 @@ def settle_tank(settings, root, folder, band, vctrl, start):
     if late.size < 20:
         raise LoopError("the long oscillator run did not oscillate")
     swing = float(np.max(vectors["v(tankp)"][end]) - np.min(vectors["v(tankp)"][end])) / 2
-    return {"nodes": kept, "frequency_hz": (late.size - 1) / (late[-1] - late[0]),
+    start = tank_start(vectors["v(xvco.coilp)"][end], vectors["v(xvco.coiln)"][end])
+    return {"nodes": kept, "start": start, "frequency_hz": (late.size - 1) / (late[-1] - late[0]),
             "load_a": float(np.mean(vectors["i(vsense)"][end])), "vreg_v": float(np.mean(vectors["v(vreg)"][end])), "swing_v": swing}
+
+
+def tank_start(coilp, coiln):
+    """Tank presets for a start at a rising zero crossing, from the coils' inner nodes over whole periods or more.
+
+    There the coils carry their peak current, which the operating point can only hold as a differential across
+    their resistance; the coil nodes' differential swing is that resistance's drop at the peak."""
+    coilp, coiln = np.asarray(coilp, dtype=float), np.asarray(coiln, dtype=float)
+    if coilp.size < 2 or coilp.shape != coiln.shape or not np.all(np.isfinite(coilp + coiln)):
+        raise LoopError("no coil voltages for the tank's start")
+    drop = coiln - coilp
+    peak = float(np.max(drop) - np.min(drop)) / 2
+    if peak <= 0:
+        raise LoopError("the coils carry no swing")
+    middle = float(np.mean(coilp + coiln)) / 2
+    return {"tankp": middle - peak / 2, "tankn": middle + peak / 2}
 
 
 def secant(measure_at, target, first, second, tolerance=SECANT_HZ, tries=SECANT_TRIES):
@@ -357,8 +374,8 @@ def chain_state(vectors, moment):
     The input's coupling and bias nodes start from the operating point, and so do the kit capacitors' inner
     plates (node 1, 55 mohm from the outer terminal): a plate preset forces the net outside it. The input
     coupling plates at the sine's instant held the tank 0.35 V apart against its 1.2 ohm coils at the operating
-    point, so the coils started with 140 mA and the oscillator's HBTs stalled at ff_cold; the supply filter's
-    plate forced vreg to the chain run's level."""
+    point, so the coils started with 140 mA, seven times their peak, and the oscillator's HBTs stalled at
+    ff_cold; the supply filter's plate forced vreg to the chain run's level."""
     t = vectors["time"]
     state = {}
     for name, values in vectors.items():
@@ -386,11 +403,12 @@ def measure_divider(settings, root, folder, tank):
         raise LoopError(f"the chain did not divide by {BASE_MODULUS} with p at 0")
     delay = divider_delay(edges, inputs, period)
     fall = fall_time(t, vectors["v(div)"], vdd, edges[-1])
-    # the loop starts from the chain's state FIRST_EDGE_NS before its last edge
-    moment = edges[-1] - FIRST_EDGE_NS * 1e-9
-    if moment < CHAIN_RUNNING_NS * 1e-9:
+    # the loop starts from the chain's state at the input's rising zero crossing FIRST_EDGE_NS or more before
+    # its last edge, the tank's phase at the start
+    rising = inputs[inputs <= edges[-1] - FIRST_EDGE_NS * 1e-9]
+    if rising.size == 0 or rising[-1] < CHAIN_RUNNING_NS * 1e-9:
         raise LoopError("the chain run is too short for its start state")
-    state = chain_state(vectors, moment)
+    state = chain_state(vectors, rising[-1])
     (folder / "chain.raw").unlink()
 
     # p changes placed before predicted edges, then judged from the edges that came
@@ -744,7 +762,9 @@ write cycles.raw {' '.join(saved)}
 
 def cycles_start(settings, vctrl, tank, divider, dtc):
     vdd = float(settings["vdd"])
-    oscillator = prefixed(tank["nodes"], "xtop.")
+    # the tank at full swing: started from its bias alone it took 1 ns to grow, while the chain's first stage
+    # ran free at about 10 GHz and the first divider edge came 2 ns early
+    oscillator = prefixed(tank["nodes"] | tank["start"], "xtop.")
     oscillator[f"xtop.{KICK_NODE}"] += KICK_V
     return (divider["state"] | prefixed(dtc | {REFERENCE_INPUT: vdd}, "xtop.") | oscillator | prefixed(dict.fromkeys(PRESET_NODES, vctrl), "xtop.")
             | prefixed(dict.fromkeys(IDLE_LOW, 0.0), "xtop.") | prefixed(dict.fromkeys(IDLE_HIGH, vdd), "xtop."))

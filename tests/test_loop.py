@@ -101,3 +101,23 @@ def test_chain_state_interpolates_and_leaves_plates_and_input_to_the_operating_p
 def test_chain_state_needs_the_time():
     with pytest.raises(KeyError):
         loop.chain_state({"v(xdivider.o1p)": np.zeros(3)}, 0.0)
+
+
+def test_tank_start_holds_the_peak_drop_across_the_coils():
+    phase = np.linspace(0, 6 * np.pi, 601)
+    coilp = 2.45 + 0.02 * np.sin(phase)
+    coiln = 2.45 - 0.02 * np.sin(phase)
+    start = loop.tank_start(coilp, coiln)
+    # a drop of 40 mV at the peak, tankp low so that the differential rises
+    assert start["tankn"] - start["tankp"] == pytest.approx(0.04, rel=1e-3)
+    assert (start["tankp"] + start["tankn"]) / 2 == pytest.approx(2.45, abs=1e-4)
+    assert start["tankp"] < start["tankn"]
+
+
+def test_tank_start_refuses_missing_or_still_coils():
+    with pytest.raises(loop.LoopError):
+        loop.tank_start([], [])
+    with pytest.raises(loop.LoopError):
+        loop.tank_start(np.full(5, 2.4), np.full(5, 2.4))
+    with pytest.raises(loop.LoopError):
+        loop.tank_start([2.4, np.nan], [2.4, 2.5])
