@@ -321,15 +321,22 @@ Closed loop
      - The DTC's periodic state is preset; the regulator's slow nodes come from the settled tank run at
        full load, and the reference is placed from the first divider edge of a short run of each deck.
 
-   * - At ff_cold the ten-cycle run stops with a time step too small in the oscillator's HBTs at about
-       30 ps (not fixed).
-     - Not found. Without the regulator's preset nodes the operating point fails; with them the start
-       fails whether or not the oscillator's or the divider's nodes are preset, with a kick of 0.1 or
-       0.25 V, with gear integration and with a 1 ps step. It starts only when both the reference
-       buffer's input and the idle detector are left to the operating point, which at tt gave the false
-       detector edge above, so the fault looks numerical rather than a node of the oscillator. The short
-       oscillator runs at ff_cold start from the same presets and run.
-     - Open: the ten-cycle rows have no figure at ff_cold and stand in the pending list.
+   * - At ff_cold the ten-cycle run stopped with a time step too small in the oscillator's HBTs at
+       about 30 ps.
+     - The divider's start state held the inner plates (node 1, 55 mohm behind the terminal) of its input
+       coupling capacitors at the chain run's sine instant, so the operating point forced the tank 0.35 V
+       apart against its 1.2 ohm coils: they started with 140 mA, seven times the oscillator's peak current
+       (the tt run's operating point showed the same). A supply filter plate also forced vreg.
+     - The divider's state leaves every capacitor's inner plate to the operating point.
+   * - With the tank no longer forced, the ten-cycle run's first divider edge came 2 ns early at ff_cold,
+       too early for the reference's start.
+     - The tank grew from its bias for 1 ns; meanwhile the chain's first stage ran free at about 10 GHz.
+     - The tank starts at full swing at a rising zero crossing, where the coils carry their peak current:
+       the presets hold the coils' peak drop (from the settled tank run) across the tank, and the divider's
+       state is taken at the chain run's matching crossing. The first edge then comes at 5.4 ns as placed.
+   * - The idle detector presets of both runs were ignored.
+     - They named the earlier detector's nodes, which ngspice drops with only a warning.
+     - They name the linear detector's set latches and buffers, and a preset on a missing node fails the run.
 
    * - At ss_hot the settling run's divider pulses stop reaching the detector after the first (5 of
        131 cycles paired), and vctrl runs to 1.1 V (not fixed).
