@@ -327,13 +327,21 @@ Closed loop
        coupling capacitors at the chain run's sine instant, so the operating point forced the tank 0.35 V
        apart against its 1.2 ohm coils: they started with 140 mA, seven times the oscillator's peak current
        (the tt run's operating point showed the same). A supply filter plate also forced vreg.
-     - The divider's state leaves every capacitor's inner plate to the operating point.
+     - The divider's state leaves every capacitor's inner plate to the operating point. The run now
+       starts at ff_cold: 29.2 ps in the first cycle, 14.7 ps in the tenth, no count or bbpd error
+       (29.0 and 27.9 ps at tt; loop bench, schematic).
    * - With the tank no longer forced, the ten-cycle run's first divider edge came 2 ns early at ff_cold,
        too early for the reference's start.
      - The tank grew from its bias for 1 ns; meanwhile the chain's first stage ran free at about 10 GHz.
      - The tank starts at full swing at a rising zero crossing, where the coils carry their peak current:
        the presets hold the coils' peak drop (from the settled tank run) across the tank, and the divider's
        state is taken at the chain run's matching crossing. The first edge then comes at 5.4 ns as placed.
+   * - The ten-cycle run gives charges of the wrong sign in 3 of 10 cycles at tt and 4 at ff_cold, all
+       with errors of 15 to 32 ps (not fixed).
+     - Probably the charge measure: vctrl carries 10 mV peak to peak of the tank's swing through the
+       varactors (ff_cold, before the first detector edge), and each cycle's charge is read from
+       instantaneous capacitor voltages.
+     - Open: averaging over a tank period at each bound is still to be tried.
    * - The idle detector presets of both runs were ignored.
      - They named the earlier detector's nodes, which ngspice drops with only a warning.
      - They name the linear detector's set latches and buffers, and a preset on a missing node fails the run.
