@@ -337,7 +337,7 @@ Closed loop
        the presets hold the coils' peak drop (from the settled tank run) across the tank, and the divider's
        state is taken at the chain run's matching crossing. The first edge then comes at 5.4 ns as placed.
    * - The ten-cycle run gives charges of the wrong sign in 3 of 10 cycles at tt and 4 at ff_cold, all
-       with errors of 15 to 32 ps (not fixed).
+       at errors of 23 to 30 ps (not fixed).
      - Probably the charge measure: vctrl carries 10 mV peak to peak of the tank's swing through the
        varactors (ff_cold, before the first detector edge), and each cycle's charge is read from
        instantaneous capacitor voltages.
