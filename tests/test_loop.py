@@ -86,3 +86,38 @@ def test_smooth_steps_hold_the_levels():
 
 def test_divider_words():
     assert loop.divider_words(1.2e-9, 80e-12, 6, 30).split() == ["4b0", "50", "6", "1e"]
+
+
+def test_chain_state_interpolates_and_leaves_plates_and_input_to_the_operating_point():
+    t = np.array([0.0, 1e-9, 2e-9])
+    ramp = np.array([0.0, 1.0, 2.0])
+    vectors = {"time": t, "v(xdivider.o1p)": ramp, "v(xdivider.xc1.nb)": 2 - ramp, "v(xdivider.xcinp.1)": ramp,
+               "v(xdivider.xc1.xcvr.1)": ramp, "v(xdivider.ckp)": ramp, "v(xdivider.xc1.xqt1.t)": ramp,
+               "v(tankp)": ramp, "i(xdivider#branch)": ramp}
+    state = loop.chain_state(vectors, 1.5e-9)
+    assert state == pytest.approx({"xtop.xdivider.o1p": 1.5, "xtop.xdivider.xc1.nb": 0.5, "xtop.xdivider.xc1.xqt1.t": 1.5})
+
+
+def test_chain_state_needs_the_time():
+    with pytest.raises(KeyError):
+        loop.chain_state({"v(xdivider.o1p)": np.zeros(3)}, 0.0)
+
+
+def test_tank_start_holds_the_peak_drop_across_the_coils():
+    phase = np.linspace(0, 6 * np.pi, 601)
+    coilp = 2.45 + 0.02 * np.sin(phase)
+    coiln = 2.45 - 0.02 * np.sin(phase)
+    start = loop.tank_start(coilp, coiln)
+    # a drop of 40 mV at the peak, tankp low so that the differential rises
+    assert start["tankn"] - start["tankp"] == pytest.approx(0.04, rel=1e-3)
+    assert (start["tankp"] + start["tankn"]) / 2 == pytest.approx(2.45, abs=1e-4)
+    assert start["tankp"] < start["tankn"]
+
+
+def test_tank_start_refuses_missing_or_still_coils():
+    with pytest.raises(loop.LoopError):
+        loop.tank_start([], [])
+    with pytest.raises(loop.LoopError):
+        loop.tank_start(np.full(5, 2.4), np.full(5, 2.4))
+    with pytest.raises(loop.LoopError):
+        loop.tank_start([2.4, np.nan], [2.4, 2.5])
