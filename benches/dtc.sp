@@ -5,8 +5,9 @@ xdut in code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 out vdd vss 
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* a 4 ns cycle a code: the rising edge sets the floating plates, the falling edge 1.2 ns later is measured
-vclock clock 0 pulse(0 {vdd} 0.1n 50p 50p 1.15n 4n)
+* a 4 ns cycle a code: the rising edge sets the floating plates, the falling edge 0.65 ns later is measured;
+* the divider's stretch stage keeps div high for 0.74 ns at ss_hot and longer at the faster corners
+vclock clock 0 pulse(0 {vdd} 0.65n 50p 50p 0.6n 4n)
 rclock clock in 50
 
 * codes from logic outputs, changed 2.15 ns after a falling edge, after the longest delay (1.5 ns at ss_hot):

@@ -33,12 +33,13 @@ module loop_divider (
         changed = $realtime;
     end
 
-    // armed spans the count's second last oscillator period; a flip-flop outside, clocked by the oscillator
-    // itself, turns it into div, high for the last period, so that div's edges keep the oscillator's timing
-    // when ngspice steps back in time after Icarus has moved on
+    // armed spans the count's fourth to second last oscillator periods; a flip-flop outside, clocked by the
+    // oscillator itself, turns it into div, high for the last three periods as the chain's stretch stage
+    // gives at least, so that div's edges keep the oscillator's timing when ngspice steps back in time after
+    // Icarus has moved on
     always @(posedge osc) begin
         count = count + 1;
-        if (count == modulus - 2)
+        if (count == modulus - 4)
             armed = 1'b1;
         if (count == modulus - 1)
             armed = 1'b0;

@@ -55,6 +55,8 @@ RESET_S = 0.5e-9
 # its switching point by the operating point, it gave a false detector edge within 0.4 ns
 REFERENCE_INPUT = "xpfdcp.xrb.a"
 DTC_PULSES = 5
+# div's high time in oscillator periods, at least as the chain's stretch stage gives, and as the behavioural divider has
+DIVIDER_HIGH_PERIODS = 3
 
 SETTLING_CYCLES = 130
 SETTLING_ERROR_PS = 150
@@ -411,7 +413,7 @@ def dtc_state(settings, root, folder, divider):
     below ground, which turns their switches on backwards, and at ss_hot the first two one-period pulses from
     the divider did not pass. Their periodic state is preset instead."""
     vdd = float(settings["vdd"])
-    high = 1 / channel_hz()
+    high = DIVIDER_HIGH_PERIODS / channel_hz()
     edge = divider["fall_s"]
     points = ["0 0"]
     for index in range(DTC_PULSES):

@@ -22,8 +22,11 @@ xc4 o3 vdd vdd o4 m4 vdd vss div23_tspc
 xm2 m3 m2p m2n vdd vreg vss cmos2cml
 xp1 p1 p1p p1n vdd vreg vss cmos2cml
 xp0 p0 p0p p0n vdd vreg vss cmos2cml
-* chain output from cell 1 mod-out: div is high for one input period, and its falling edge,
+* chain output from cell 1 mod-out: narrow is high for one input period, and its falling edge,
 * the one the detector uses, comes one latch delay after an input edge
-xk1 divp divn div vreg vdd vss cml2cmos
+xk1 divp divn narrow vreg vdd vss cml2cmos
+* the dtc swallows a pulse one input period wide at long codes, so div rises with cell 3's mod-out,
+* about four input periods early and after the code has changed, and falls with narrow
+xs narrow m3 m4 div vdd vss stretch
 xpre c3 pre_en pre vdd vss prescaler
 .ends
