@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * a 4 ns cycle a code: the rising edge sets the floating plates, the falling edge 0.65 ns later is measured;
-* the divider's stretch stage keeps div high for 0.74 ns at ss_hot and longer at the faster corners
+* the divider's stretch stage keeps div high for 0.68 ns at ss_hot and longer at the faster corners
 vclock clock 0 pulse(0 {vdd} 0.65n 50p 50p 0.6n 4n)
 rclock clock in 50
 

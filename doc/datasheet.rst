@@ -8,7 +8,9 @@ polfrac is a type-II charge-pump fractional-N synthesiser for IHP SG13G2. An LC 
 cross-coupled npn13G2 transistors covers 4.08 to 4.84 GHz at tt in 16 bands of a binary cap_cmim
 bank, tuned within a band by MOS varactors on vctrl. The oscillator drives a two-stage CML output
 buffer and a divider chain of four 2/3 cells (two HBT CML cells, then two static CMOS cells), which counts
-29, 30 or 31. A first-order accumulator, clocked by the 150 MHz reference, sets the modulus and
+29, 30 or 31. The chain's output rises with the third cell's mod-out, three or more oscillator periods early,
+and falls with the first cell's, so that its falling edge keeps the first cell's timing and the DTC passes
+it at every code. A first-order accumulator, clocked by the 150 MHz reference, sets the modulus and
 a 10-bit DTC code each reference cycle. The DTC is an inverter chain with switched MIM loads; it delays
 the divider's edge by the accumulator's residue times a preset gain.
 

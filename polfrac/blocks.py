@@ -35,8 +35,8 @@ CURVE_PERIOD_S = PERIOD / 2
 # rising order, as the residue ramps in the loop: the switched plates keep a little of the last code
 DTC_CODES_MEASURED = (0, 1, 2, 4, 8, 16, 32, 64, 127, 128, 255, 256, 341, 511, 512, 682, 767, 896, 1023)
 DTC_PERIOD_S = 3.2e-9
-# high time as in the dtc bench, under div's own; a high time of one oscillator period loses the edge at long codes
-DTC_HIGH_S = 0.65e-9
+# high time as in the dtc bench; a high time of one oscillator period, as div has, loses the edge at long codes
+DTC_HIGH_S = 1.2e-9
 FILTER_HZ = (1e3, 1e5, 1e6, 1e7, 1e8)
 
 

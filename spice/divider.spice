@@ -27,6 +27,6 @@ xp0 p0 p0p p0n vdd vreg vss cmos2cml
 xk1 divp divn narrow vreg vdd vss cml2cmos
 * the dtc swallows a pulse one input period wide at long codes, so div rises with cell 3's mod-out,
 * about four input periods early and after the code has changed, and falls with narrow
-xs narrow m3 m4 div vdd vss stretch
+xs narrow m3 div vdd vss stretch
 xpre c3 pre_en pre vdd vss prescaler
 .ends
