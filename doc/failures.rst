@@ -332,14 +332,27 @@ Closed loop
      - Open: the ten-cycle rows have no figure at ff_cold and stand in the pending list.
 
    * - At ss_hot the settling run's divider pulses stop reaching the detector after the first (5 of
-       131 cycles paired), and vctrl runs to 1.1 V (not fixed).
+       131 cycles paired), and vctrl runs to 1.1 V.
      - The DTC passes no pulse one oscillator period wide (225 ps, as the divider's chain gives) at
        codes of 128 and above at ss_hot, and 3 of 5 at code 0; pulses of 450 ps pass at every code
        (a DTC run of five pulses a code, ss_hot, schematic). The ten-cycle run on transistors shows the
-       same: 11 divider edges, one at the detector. The dtc bench feeds 1.2 ns pulses, so it never
+       same: 11 divider edges, one at the detector. The dtc bench fed 1.2 ns pulses, so it never
        showed this.
-     - Open: div must stay high for two oscillator periods or more, or the DTC's taps must pass a
-       225 ps pulse at ss_hot. The lock rows stand in the pending list at ss_hot.
+     - A static CMOS stretch stage after cell 1's converter: div rises with cell 3's mod-out and falls
+       with cell 1's, through a NOR and an inverter (122 ps at ss_hot). A latch blocks the set from
+       when cell 1's pulse rises until cell 3's mod-out falls, which at 5 GHz comes after that pulse
+       falls. div is high for 0.68 ns at ss_hot and 4.45 GHz. The rising edge comes after the code
+       change, so it still sets the floating plates before the measured edge; a self-timed release
+       after the falling edge would not. The dtc bench feeds 0.65 ns (all 36 pulses of 12 codes pass at
+       ss_hot, schematic), and the settling run's behavioural divider holds div high for three periods.
+   * - With the stretch stage, divider_mos_stress reads 1.344 V at ss_hot (1.247 V before) and 1.545 V
+       at ff_cold (1.376 V before), and fmax at ss_hot falls from 6.0 to 5.0 GHz (not fixed).
+     - Inner nodes of the stage's series stacks float at a rail and are kicked past it by gate
+       coupling: at ff_cold the NOR3's inner node reaches 1.54 V and the AOI's -0.26 V. At 6 GHz the
+       block arrives after cell 1's pulse ends at ss_hot.
+     - Tried: in next to vdd in each pull-up, so that inner nodes discharge before the later inputs
+       switch, and 3 fF MIMs on setb and used: still 1.44 V and -0.27 V at ff_cold, and the MIMs cut
+       div's high time to 0.36 ns at ss_hot and 5 GHz. Open.
 
 Noise estimate
 --------------
