@@ -345,8 +345,8 @@ Closed loop
        change, so it still sets the floating plates before the measured edge; a self-timed release
        after the falling edge would not. The dtc bench feeds 0.65 ns (all 36 pulses of 12 codes pass at
        ss_hot, schematic), and the settling run's behavioural divider holds div high for three periods.
-       Loop bench at ss_hot (schematic): the settling run pairs its reference edges, and the ten-cycle
-       run gives count_errors 0 and sign_errors 1 of 10.
+       Loop bench at ss_hot (schematic): residual 3.54 ps over 131 settling cycles, agreement 17.7%,
+       count_errors 0 and sign_errors 1 of 10 in the ten-cycle run.
    * - With the stretch stage, divider_mos_stress reads 1.344 V at ss_hot (1.247 V before) and 1.545 V
        at ff_cold (1.376 V before), and fmax at ss_hot falls from 6.0 to 5.0 GHz (not fixed).
      - Inner nodes of the stage's series stacks float at a rail and are kicked past it by gate
