@@ -149,7 +149,64 @@ Results of the run of this revision (figures that miss a row's limit in bold):
      - 1.234
      - 1.183
 
-The divider misses at three crossings. At ss_cold its VCE at 5 GHz alone is 1.39 V, largest in the
+The detector-and-pump bench (``signoff sim -j 1 benches/crossings.toml pfdcp --corner X``, about
+160 s of one core a corner) gave the figures below at the same four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ss_cold
+     - ff_hot_low
+     - ss_passive_fast
+     - ff_passive_slow
+   * - pfdcp dead_zone_ps
+     - at most 1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - pfdcp zero_jump_ps
+     - at most 2
+     - 1.28
+     - 1.48
+     - 1.16
+     - 1.68
+   * - pfdcp onset_ps
+     - at least 30
+     - 170.2
+     - 137.3
+     - 178.3
+     - 125.4
+   * - pfdcp sign_missed
+     - at most 0
+     - **1**
+     - 0
+     - **1**
+     - 0
+   * - pfdcp tail_margin_mv
+     - at least 50
+     - 574
+     - 539
+     - 562
+     - 572
+   * - pfdcp overlap_ratio
+     - at most 0.25
+     - 0.210
+     - 0.242
+     - 0.224
+     - 0.240
+   * - pfdcp wrong_sign_points (full-period sweep)
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+
+The bbpd misses the -0.5 ps step at both slow crossings, as it does at tt and ss_hot (row error_sign,
+pending). The divider's figures above were run before the stretch stage was added to the chain's
+output and have not been run again since. The divider misses at three crossings. At ss_cold its VCE at 5 GHz alone is 1.39 V, largest in the
 clock followers of cell 1; the 1.46 V comes from the bench's sweep up to 6.5 GHz. Its LV stress is that
 of the static CMOS cells (Design failures, Divider chain). Both stand in the pending list as crossings_divider. The
 modulus latency is 1 at every crossing.

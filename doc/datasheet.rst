@@ -92,24 +92,42 @@ is at the reference's falling edge, 3.33 ns after the update.
 Registers
 ---------
 
+The logic is clocked by the square reference and holds the register port, the start-up sequencer,
+band search by frequency count, the oscillator gain measurement that sets the pump code, the
+accumulator, sign-sign LMS on the DTC gain, the pump-offset trim and lock detection. Its sixteen
+registers are listed in the document Logic and registers, section Registers. The main ones are below.
+
 .. list-table::
    :header-rows: 1
 
-   * - word
-     - bits
+   * - register
+     - address
      - description
-   * - integer
-     - 5
-     - integer part of the divide value, 29 or 30
-   * - fraction
-     - 24
-     - fractional part, in steps of 8.9 Hz
-   * - DTC gain
-     - 10
-     - DTC codes per oscillator period
+   * - INTEGER, FRACTION_HIGH, FRACTION_LOW
+     - 0x0 to 0x2
+     - channel, N = 29.0 to 30.4 with a 24-bit fraction (8.9 Hz steps); a write outside that range is refused
+   * - CONTROL
+     - 0x3
+     - run, regulator enable, LMS and trim updates, forced band and pump code
+   * - GAIN_PRESET
+     - 0x5
+     - DTC gain loaded at each calibration, codes per oscillator period
+   * - KVCO_REFERENCE
+     - 0x8
+     - count difference between the hold levels that takes pump code 8
+   * - STATUS
+     - 0xC
+     - lock, loss of lock, cal_done, cal_fail, refused write, sequencer state, band and pump code in use
 
-The register port, band search, oscillator gain measurement, LMS calibration and lock detection are
-not built yet.
+Loop gain
+---------
+
+The pump code is chosen after band search from two frequency counts at the pump's hold levels, so that
+Icp times the oscillator gain stays near its design value over bands and corners. The detector's charge
+per unit of phase is 1.32 times the pump's DC current at tt, because its two outputs' widths differ by
+more than the phase error, so the reference that the code aims at is divided by that gain. The model
+bench gives a bandwidth of 0.835 to 1.143 MHz and at least 54.8 degrees of margin over the lowest and
+highest channel of every band at tt, ss_hot and ff_cold (model, blocks on schematics).
 
 Results
 -------

@@ -86,8 +86,8 @@ def detector_gain(blocks, span=GAIN_SPAN_S):
     return float(gain)
 
 
-def kvco_reference(blocks, settle=SETTLE_CYCLES):
-    """Count difference that the oscillator gain measurement gives at the reference gain.
+def hold_levels(blocks, settle=SETTLE_CYCLES):
+    """Mean vctrl of the two count windows of the oscillator gain measurement.
 
     The hold levels are not reached within the settling time, so the filter is run through the
     measurement's schedule in hold and the mean vctrl of each count window is taken.
@@ -107,6 +107,12 @@ def kvco_reference(blocks, settle=SETTLE_CYCLES):
     mean_vctrl(6, 1)
     mean_vctrl(settle + 6, 2)
     high = mean_vctrl(WINDOW_CYCLES, 2)
+    return low, high
+
+
+def kvco_reference(blocks, settle=SETTLE_CYCLES):
+    """Count difference that the oscillator gain measurement gives at the reference gain."""
+    low, high = hold_levels(blocks, settle)
     count_hz = 4 * blocks.reference_hz / WINDOW_CYCLES
     # the detector's charge per unit of phase exceeds Icp by its measured gain, so the pump code aims lower
     return int(min(max(round(REFERENCE_KVCO_HZ_PER_V * (high - low) / count_hz / detector_gain(blocks)), 1), 255))

@@ -551,6 +551,17 @@ adrive [{digital}] [{driven}] logic_out
 
 # the settling run
 
+def supplies_and_reference(settings, root, vdd, first_s, stop_s):
+    """Models, cells, both rails, the reference through 50 ohm and the logic's reset, for both runs."""
+    return f"""{includes(settings, root)}
+.include {kit_cells()}
+vvddh vddh 0 {settings['vddh']}
+vvdd vdd 0 {vdd}
+vreference source 0 pwl({reference_points(vdd, first_s, stop_s)})
+rreference source refin 50
+breset reset 0 v = {reset_expression(vdd)}"""
+
+
 def settling_deck(settings, root, band, tank, fit, divider, first_s, stop_s, load_f, start):
     vdd = float(settings["vdd"])
     ties = {"icp3", "icp2", "icp1", "icp0", "hold", "hsel1", "hsel0", "en"}
@@ -564,13 +575,7 @@ def settling_deck(settings, root, band, tank, fit, divider, first_s, stop_s, loa
         delay += 1 / channel_hz()
     step = f"{SETTLING_STEP_PS}p" if stop_s > 50e-9 else f"{STEP_PS}p"
     return f"""* settling run at {settings['corner']}: oscillator and divider behavioural, the rest on transistors
-{includes(settings, root)}
-.include {kit_cells()}
-vvddh vddh 0 {settings['vddh']}
-vvdd vdd 0 {vdd}
-vreference source 0 pwl({reference_points(vdd, first_s, stop_s)})
-rreference source refin 50
-breset reset 0 v = {reset_expression(vdd)}
+{supplies_and_reference(settings, root, vdd, first_s, stop_s)}
 
 * regulator with its pump reference, loaded by the oscillator, buffer and divider's current
 xldo en iref vreg vddh 0 ldo
@@ -738,13 +743,7 @@ def cycles_deck(settings, root, band, start, first_s, stop_s):
     saved = ["v(xtop.xpfdcp.refp)", "v(xtop.xpfdcp.divp)", "v(xtop.vctrl)", "v(xtop.xpfdcp.vcp)", "v(xtop.xpfdcp.xlf.z)",
              "v(xtop.tankp)", "v(xtop.tankn)", "v(xtop.div)", "v(p1)", "v(p0)", "v(sign)", "i(vvddh)", "i(vvdd)"]
     return f"""* ten-cycle run at {settings['corner']}: the whole transistor deck, started in lock
-{includes(settings, root)}
-.include {kit_cells()}
-vvddh vddh 0 {settings['vddh']}
-vvdd vdd 0 {vdd}
-vreference source 0 pwl({reference_points(vdd, first_s, stop_s)})
-rreference source refin 50
-breset reset 0 v = {reset_expression(vdd)}
+{supplies_and_reference(settings, root, vdd, first_s, stop_s)}
 
 xtop refin outp outn ref pre sign {' '.join(controls)} vddh vdd 0 polfrac
 cloadp outp 0 250f

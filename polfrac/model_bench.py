@@ -54,25 +54,6 @@ def search_band(blocks, hz):
     return int(np.argmin([abs(blocks.frequency(band, blocks.hold_mid_v) - hz) for band in range(BANDS)]))
 
 
-def hold_levels(blocks, settle=cosim.SETTLE_CYCLES):
-    """Mean vctrl of the two count windows of the oscillator gain measurement, as cosim.kvco_reference runs them."""
-    from polfrac.model import Drive, Synthesiser
-
-    synthesiser = Synthesiser(blocks)
-
-    def mean_vctrl(cycles, hsel):
-        drive = Drive(p=0, code=0, band=0, icp=8, hold=True, hsel=hsel, en=False, pre_en=False)
-        return float(np.mean([synthesiser.cycle(drive).vctrl_v for _ in range(cycles)]))
-
-    mean_vctrl(200, 0)
-    mean_vctrl(settle + 6, 1)
-    low = mean_vctrl(cosim.WINDOW_CYCLES, 1)
-    mean_vctrl(6, 1)
-    mean_vctrl(settle + 6, 2)
-    high = mean_vctrl(cosim.WINDOW_CYCLES, 2)
-    return low, high
-
-
 def pump_code(blocks, band, levels, reference):
     """The pump code that the gain measurement sets: (8 + code) times the count difference nearest 16 times the reference."""
     count_hz = 4 * blocks.reference_hz / cosim.WINDOW_CYCLES
@@ -385,7 +366,7 @@ def main():
     blocks, extra = measured.measure_all(settings, folder)
     blocks.save(folder / "blocks.json")
     say("measure_cpu_s", cpu_seconds() - started)
-    levels = hold_levels(blocks)
+    levels = cosim.hold_levels(blocks)
     reference = cosim.kvco_reference(blocks)
     middle = channel(blocks, MIDDLE_N * blocks.reference_hz, levels, reference)
 

@@ -41,7 +41,7 @@ def main(arguments):
     print(f"model study at {blocks.corner}: blocks from {arguments[0]}, DTC from {arguments[-1]}, "
           "detector linear through zero with its onset at 30 ps")
     problems = []
-    levels = bench.hold_levels(blocks)
+    levels = cosim.hold_levels(blocks)
     reference = cosim.kvco_reference(blocks)
     deviations = bench.logic_runs(blocks, reference, folder, problems, ((29, bench.MIDDLE_N - 29),))
     # the target curve has no measured waveform, so the study gives no reference spur

@@ -275,6 +275,26 @@ def clocked(slots):
     return deck_sources(slots) + "\nrref refsrc refin 50\nrdiv divsrc divin 50\n" + DEVICES
 
 
+def pump_control(part):
+    """ngspice commands that write the pump's DC currents, off and with each switch on, to pump.txt."""
+    return f"alterparam part={part}\n" + """reset
+op
+let vd = v(vdd)
+set vds = "$&vd"
+let x = i(vhold)
+echo "off_a = $&x" > pump.txt
+alter vusw dc=$vds
+op
+let x = i(vhold)
+echo "up_a = $&x" >> pump.txt
+alter vusw dc=0
+alter vdsw dc=$vds
+op
+let x = i(vhold)
+echo "dn_a = $&x" >> pump.txt
+"""
+
+
 def bench_deck(curve=CURVE_PS, full=True):
     """The bench's deck; with full false, only the pump and the curve, for the curve target."""
     main, sweep = schedule(curve=curve, sweep=()), schedule(curve=(), sign=(), sweep=SWEEP_PS)
@@ -298,23 +318,7 @@ vusw usw 0 0
 vdsw dsw 0 0"""),
     ]
     control = f"""* pump currents and switch turn-on, 10% of the pump current, from dc
-alterparam part=3
-reset
-op
-let vd = v(vdd)
-set vds = "$&vd"
-let x = i(vhold)
-echo "off_a = $&x" > pump.txt
-alter vusw dc=$vds
-op
-let x = i(vhold)
-echo "up_a = $&x" >> pump.txt
-alter vusw dc=0
-alter vdsw dc=$vds
-op
-let x = i(vhold)
-echo "dn_a = $&x" >> pump.txt
-alter vdsw dc=0
+{pump_control(3)}alter vdsw dc=0
 dc vusw 0 $vds 0.002
 let thr = 0.1*i(vhold)[length(i(vhold))-1]
 meas dc ton_up find v(usw) when i(vhold)=$&thr
@@ -479,23 +483,7 @@ vhold vcp 0 0.575
 vusw usw 0 0
 vdsw dsw 0 0"""),
     ]
-    control = f"""alterparam part=1
-reset
-op
-let vd = v(vdd)
-set vds = "$&vd"
-let x = i(vhold)
-echo "off_a = $&x" > pump.txt
-alter vusw dc=$vds
-op
-let x = i(vhold)
-echo "up_a = $&x" >> pump.txt
-alter vusw dc=0
-alter vdsw dc=$vds
-op
-let x = i(vhold)
-echo "dn_a = $&x" >> pump.txt
-destroy all
+    control = f"""{pump_control(1)}destroy all
 alterparam part=0
 reset
 tran 1p {stop_time(slots) * 1e9:.4f}n 0 {MC_STEP}
