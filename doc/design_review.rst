@@ -294,10 +294,10 @@ Review of the changed plan
 Runs of the model bench
 -----------------------
 
-``signoff sim signoff/polfrac.toml model --corner CORNER`` at each corner, on schematics with
+``signoff sim -j 1 signoff/polfrac.toml model --corner CORNER`` at each corner, on schematics with
 estimated wire loads; the blocks are measured at the corner and the figures come from the model with
-the logic's RTL in Icarus. The detector is the first cut's, whose charge curve steps near zero phase
-(finding L2), and that step sets the fractional spur, bandwidth and margin below.
+the logic's RTL in Icarus. The detector is linear through zero (finding L2), and the pump code aims at
+the oscillator gain reference divided by the detector's measured gain.
 
 .. list-table::
    :header-rows: 1
@@ -320,53 +320,30 @@ the logic's RTL in Icarus. The detector is the first cut's, whose charge curve s
      - 0.413 to 0.677 V
      - 0.519 to 0.722 V
    * - bandwidth at the ends of every band, over the in-lock errors (R5, S5)
-     - 10.90 to 13.88 MHz
-     - 8.58 to 15.27 MHz
-     - 13.63 to 18.02 MHz
+     - 0.961 to 1.104 MHz
+     - 0.942 to 1.143 MHz
+     - 0.835 to 1.066 MHz
    * - least phase margin (R5, S5)
-     - -0.5 deg
-     - -7.8 deg
-     - -1.6 deg
+     - 56.8 deg
+     - 54.8 deg
+     - 56.1 deg
    * - worst fractional spur after LMS (R2, R6, S1, S6, V5)
-     - -23.4 dBc
-     - -17.3 dBc
-     - -29.4 dBc
+     - -46.0 dBc
+     - -44.5 dBc
+     - -47.6 dBc
    * - worst reference spur, mismatch offset either way
-     - -107.3 dBc
-     - -106.8 dBc
-     - -106.3 dBc
+     - -106.1 dBc
+     - -104.0 dBc
+     - -109.2 dBc
+   * - jitter estimate, 10 kHz to 75 MHz
+     - 0.418 ps
+     - 0.476 ps
+     - 0.387 ps
 
-The sweep's largest tones sit at 9 to 15 MHz on every channel, where the bandwidth computed from the
-curve's gain in lock also lands: the loop holds a limit cycle of 2 to 9 ps rms at the detector. With
-the measured curve replaced by one that is linear through zero (``python3 -m polfrac.model_study``
-on the same run's blocks, a model study and not a sign-off figure) the other findings' runs read as
-in the next table.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 24 24 24
-
-   * - model study, linear detector
-     - tt
-     - ss_hot
-     - ff_cold
-   * - worst fractional spur after LMS (R2, R6, S1, S6, V5)
-     - -45.9 dBc
-     - -44.6 dBc
-     - -48.0 dBc
-   * - bandwidth at the ends of every band (R5, S5)
-     - 0.88 to 1.03 MHz
-     - 0.91 to 1.12 MHz
-     - 0.89 to 1.07 MHz
-   * - least phase margin (R5, S5)
-     - 57.1 deg
-     - 55.1 deg
-     - 56.6 deg
-
-The study's curve is Icp times the phase error within ±30 ps, with a 60 ps reset step beyond, at the
-corner's measured pump currents, and the in-lock errors are blurred by the jitter estimate at tt
-(0.46 ps). With the mismatch offset the low window-end channel locks at -18.5 ps at tt, inside the
-30 ps linear range that row detector_linear_range asks for.
+With the first cut's detector, whose curve stepped near zero, the same bench gave -23.4 dBc, 10.9 to
+13.9 MHz and -0.5 degrees at tt, the loop holding a limit cycle near 12 MHz (Design failures, Loop
+model). The first runs with the linear detector gave 1.20 to 1.57 MHz over the corners, because the
+detector's gain is 1.32 times the pump current; the runs above have the pump code aimed for it.
 
 Covering runs of the block benches
 ----------------------------------

@@ -55,4 +55,146 @@ or not built yet with its figure and reason. `.ci/run` builds everything, runs t
 | `make stress` | the divider and oscillator benches' VCE and LV MOS checks, written again from the netlists |
 | `make plots` | tuning curves from the last sign-off run |
 
-@@RESULTS@@
+## Results
+
+Every figure below is from a schematic simulation with estimated wire loads; no block is drawn yet. The
+runs are `signoff sim -j 1 signoff/polfrac.toml BENCH --corner CORNER` on this revision at tt, ss_hot and
+ff_cold, and the worst of the three is given with its corner. A model figure comes from the loop model
+with every block measured on transistors at the corner; a loop figure names its run.
+
+| row | limit | figure | source |
+|---|---|---|---|
+| vco_low_edge | at most 4.35 GHz | 4.283 GHz (ff_cold) | vco bench, schematic |
+| vco_high_edge | at least 4.56 GHz | 4.644 GHz (ss_hot) | vco bench, schematic |
+| vco_band_overlap | at least 25% | 45.9% (ss_hot) | vco bench, schematic |
+| vco_hbt_vce | at most 1.4 V | 0.936 V (ff_cold) | vco bench, schematic |
+| vco_mos_stress | at most 1.32 V | 1.268 V (ff_cold) | vco bench, schematic |
+| divider_max_input | at least 5.0 GHz | 5.0 GHz (ss_hot) | div bench, schematic |
+| divider_hbt_vce | at most 1.4 V | 1.385 V (tt) | div bench, schematic |
+| divider_mos_stress | at most 1.32 V | 1.545 V (ff_cold), unmet; 1.479 V at tt, 1.344 V at ss_hot | div bench, schematic |
+| output_swing | at least 800 mVppd | 943 mVppd (ss_hot) | outbuf bench, schematic |
+| output_rise | at most 45 ps | 39.6 ps (ss_hot) | outbuf bench, schematic |
+| output_duty | 47 to 53% | 50.0% | outbuf bench, schematic |
+| output_hbt_vce | at most 1.4 V | 1.248 V (ff_cold) | outbuf bench, schematic |
+| regulator_psrr | at least 30 dB | 31.1 dB (ss_hot) | ldo bench, schematic |
+| dtc_range | at least 276 ps | 296.3 ps (ff_cold) | dtc bench, schematic |
+| detector_dead_zone | at most 1 ps | 0 ps | pfdcp bench, schematic |
+| detector_zero_step | at most 2 ps | 1.90 ps (ff_cold) | pfdcp bench, schematic |
+| detector_linear_range | at least 30 ps | 110 ps (ff_cold) | pfdcp bench, schematic |
+| error_sign | at most 0 | 1 (tt and ss_hot, the -0.5 ps step), unmet | pfdcp bench, schematic |
+| detector_tail_margin | at least 50 mV | 537 mV (ss_hot) | pfdcp bench, schematic |
+| detector_overlap | at most 0.25 | 0.239 (ff_cold) | pfdcp bench, schematic |
+| static_phase_error | at most 25 ps | 19.7 ps (ss_hot, worst of 20 samples) | pfdcp_mc bench, schematic |
+| reference_spur | at most -42 dBc | -104.0 dBc (ss_hot) | model bench, model |
+| jitter | at most 1.5 ps rms | 0.476 ps (ss_hot), an estimate | model bench, model |
+| fractional_spur | at most -40 dBc | -44.5 dBc (ss_hot) | model bench, model with the RTL's LMS |
+| lock_time | at most 30 us | 28.77 us (ss_hot) | model bench, model with the RTL |
+| loop_bandwidth | 0.8 to 1.25 MHz | 0.835 (ff_cold) to 1.143 MHz (ss_hot) | model bench, model |
+| phase_margin | at least 50 deg | 54.8 deg (ss_hot) | model bench, model |
+| lock_tt | at most 25 ps | 7.04 ps | loop bench at tt, settling run, schematic (behavioural oscillator and divider) |
+| lock | at most 25 ps | 7.71 ps (ff_cold) | loop bench, settling run, schematic |
+| lock_cycles_count | 0 | 0 | loop bench, ten-cycle run, schematic |
+| lock_cycles_sign | 0 | 0 | loop bench, ten-cycle run, schematic |
+| model_agreement | at most 20% | 14.1% (ss_hot) | loop bench, model against the settling run |
+| power | at most 90 mW | 59.1 mW at tt (56.7 mW simulated, 2.4 mW logic budget) | loop bench at tt, ten-cycle run, schematic |
+| logic_bench | 0 failures | 0 of 35 cases | logic bench, RTL in Icarus around the model |
+| logic_reset | 0 unknown outputs | 0 | reset test, RTL in Icarus |
+| flow rows | | not built | |
+
+Both stretch rows, which gate nothing, are met in the model: -104.0 dBc against -45 dBc and 0.476 ps
+against 1.1 ps. Rows not met, and parts not built, stand in
+`signoff/pending` with their figures and reasons; .ci/run prints that list.
+
+The loop bench's figures at each corner (`signoff sim -j 1 signoff/polfrac.toml loop --corner X`,
+schematic):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| start_error_mhz, from the secant search | 0.04 | -0.02 | 0.13 |
+| settling run: residual_ps | 7.04 | 3.41 | 7.71 |
+| agreement_pct, model against the settling run | 6.4 | 14.1 | 6.2 |
+| ten-cycle run: phase_cycle1_ps, phase_cycle10_ps | 29.3, 29.7 | 29.3, 58.1 | 29.0, 15.4 |
+| count_errors, sign_errors, bbpd_errors of 10 cycles | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| power_mw, ten-cycle run with the logic's budget | 59.1 | 52.1 | 67.8 |
+
+![lock transient at tt, settling run](doc/lock_tt.png)
+
+![tuning curves](doc/tuning.png)
+
+![phase noise by source at tt, model estimate](doc/noise_tt.png)
+
+## Run time
+
+CPU seconds of one core for each bench and corner, from the runs above (`cpu_s` where the bench prints
+it, else the ngspice process). `.ci/run` prints its own total at the end, against 200 core-minutes.
+
+| bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vco | 19 | 19 | 20 |
+| div | 199, before the stretch stage | 110 | 301 |
+| dtc | 6 | 7 | 6 |
+| ldo, ldo_ripple, outbuf | 8 | 9 | 10 |
+| pfdcp | 154 | 159 | 154 |
+| pfdcp_mc (20 samples) | 298 | 291 | 276 |
+| model | 367 | 403 | 379 |
+| loop (blocks, settling run, ten-cycle run) | 1115 (229, 418, 452) | 1024 (255, 391, 364) | 1318 (263, 434, 606) |
+| logic, logic_reset (no corner) | 128 and 2 | | |
+
+The whole transistor deck costs about 29 s of one core a reference cycle at tt (a 400 ns run took 1766 s), so
+the loop bench settles on a behavioural oscillator and divider and runs the whole deck for ten cycles only.
+The three faults rerun their rows at every corner: the model bench, the ldo bench and the logic bench.
+
+## Notes on the closed-loop bench
+
+The loop bench (`python3 -m polfrac.loop`, bench `loop`) makes two runs at each corner. Before them it
+measures, at the corner, the oscillator loaded as in the loop (a band from two short runs, then a 200 ns
+run at that band, since the varactor and bank bias nodes settle with time constants near 100 ns), a
+secant search for the vctrl within 0.5 MHz of the channel N = 29.6875, the tuning input's capacitance,
+the divider chain's delay, fall time and modulus window, and the filter, pump, a 37-point charge curve
+and the DTC curve, which set the model's blocks and the DTC gain.
+
+The settling run has a behavioural oscillator (XSPICE `d_osc` on the fitted curve of the band in use) and
+divider (a counter in the logic's Icarus co-simulation, retimed by a flip-flop clocked by the oscillator,
+with the chain's delay, fall time and modulus window). Every other block is on transistors: refbuf, both
+pulse cells, pfd, bbpd, cp, lf, dtc, and the regulator with its pump reference. The accumulator runs
+through `d_cosim`. The run starts at the found vctrl with the divider 150 ps late at the detector and runs
+130 reference cycles, with its time step set by the edges (a 100 ps ceiling). `residual_ps` is the largest
+phase error at the detector over its last 20 cycles.
+
+The ten-cycle run is the whole transistor deck for ten reference cycles, started at the same vctrl with
+the tank at its settled swing, the divider chain in the state of its own run at the matching crossing of
+its input, and the reference 30 ps ahead of the divider's first edge at the detector. `count_errors`
+counts periods whose count of tank cycles differs from 28 + p held at the period's first edge.
+`sign_errors` counts cycles whose net charge into the filter has the wrong sign against the corner's
+zero-charge point from its charge curve; the charge is read from the filter capacitors' voltages, each
+averaged over eight tank periods, because the varactors couple about 10 mV of the tank onto vctrl.
+`bbpd_errors` reads the sign output 2.5 ns after each pair. `power_mw` is the simulated power of both
+rails in this run plus the logic's budget of 2.4 mW, since the logic's power is not simulated until the
+flow gives a figure.
+
+`agreement_pct` compares the model (`polfrac/model.py` with the blocks measured above) with the settling
+run on the same phase step: the model starts from the run's filter voltages and first phase error, with
+the accumulator's sequence, and the figure is the largest difference between the two phase-error
+trajectories over the 130 cycles, as a percentage of the first error.
+
+## Notes on the model bench
+
+The model bench (`python3 -m polfrac.model_bench`, bench `model`) measures every block at the corner
+through the sign-off netlist: the loop filter, the pump's DC currents, about 50 points of the charge
+curve, 19 DTC codes including each bit, 16 oscillator points fitted to all bands, and the regulator's
+start-up from its enable. The pump code follows the logic's rule, aiming Icp times the oscillator gain at
+a reference divided by the detector's gain (the charge curve's slope within 10 ps of zero over the pump
+current, 1.32 at tt).
+
+| figure | run |
+|---|---|
+| jitter_ps | the noise estimate at N = 29.6875 (pump, resistor, reference path and DTC from .noise, the oscillator from its impulse sensitivity), through the closed loop with the pump code that the logic sets; an estimate, not noise seen in a run |
+| lock_time_us | the RTL in Icarus around the model from reset on N = 29.0, 29.6875 and 30.4, regulator start-up, band search and gain measurement included; the worst |
+| frac_spur_dbc | nine channels in one Icarus run: N = 29.0031, 29.9969 and 30.0031, offsets of +100 kHz and -50 kHz from N = 30, and the middle channel's band forced to 0.31 and 0.84 V with the mismatch run's worst offset either way; after calibration, lock and LMS in the RTL, the largest tone in the output phase over 4096 to 16384 periods |
+| bw_mhz, pm_deg | the lowest and highest channel of every band, with the band and pump code that the logic chooses and the curve's gain over the in-lock errors; the lowest and highest bandwidth are both printed |
+| ref_spur_dbc | the charge curve's 150 MHz component at the lock point of the same channels, with the mismatch offset either way, through the filter and the oscillator gain |
+
+The pump has no trim input, so the logic's offset trim moves nothing and the model gives it no current.
+The circuit fault that moves a model row (`dtc_bit9_capacitors`) draws the eight bit-9 unit capacitors at
+the DTC's first tap 2.3 um long instead of 1.15 um, so the DTC steps by 32.3 ps from code 511 to 512 at tt
+instead of 1.0 ps, which the fractional spur row must catch.
