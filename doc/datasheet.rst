@@ -132,11 +132,11 @@ highest channel of every band at tt, ss_hot and ff_cold (model, blocks on schema
 Results
 -------
 
-Figures from the sign-off run of this revision, on schematics with estimated wire loads; the output
-buffer's rows from its bench run at each corner after it was moved onto the regulator. The rows of
-the oscillator, divider, DTC, regulator and output buffer come from their benches run one corner at a
-time with each corner's supplies applied. The worst of
-tt, ss_hot and ff_cold is given unless a corner is named.
+Every figure is from a schematic simulation with estimated wire loads; no block is drawn yet. The runs
+are the benches of the sign-off configuration at tt, ss_hot and ff_cold, one at a time, on this
+revision, and the worst of the three is given with its corner. A model figure comes from the loop model
+with every block measured on transistors at the corner. Rows not met stand in the pending list with
+their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -167,15 +167,15 @@ tt, ss_hot and ff_cold is given unless a corner is named.
      - vco bench, schematic
    * - divider_max_input
      - at least 5.0 GHz
-     - 6.0 GHz (ss_hot)
+     - 5.0 GHz (ss_hot)
      - div bench, schematic
    * - divider_hbt_vce
      - at most 1.4 V
-     - 1.390 V (tt)
+     - 1.385 V (tt)
      - div bench, schematic
    * - divider_mos_stress
      - at most 1.32 V
-     - 1.376 V (ff_cold), unmet; 1.313 V at tt
+     - 1.545 V (ff_cold), unmet; 1.479 V at tt, 1.344 V at ss_hot
      - div bench, schematic
    * - output_swing
      - at least 800 mVppd
@@ -199,7 +199,7 @@ tt, ss_hot and ff_cold is given unless a corner is named.
      - ldo bench, schematic
    * - dtc_range
      - at least 276 ps
-     - 296.2 ps (ff_cold)
+     - 296.3 ps (ff_cold)
      - dtc bench, schematic
    * - detector_dead_zone
      - at most 1 ps
@@ -215,7 +215,7 @@ tt, ss_hot and ff_cold is given unless a corner is named.
      - pfdcp bench, schematic
    * - error_sign
      - at most 0
-     - 1 (tt, ss_hot), unmet
+     - 1 (tt and ss_hot, the -0.5 ps step), unmet
      - pfdcp bench, schematic
    * - detector_tail_margin
      - at least 50 mV
@@ -227,47 +227,67 @@ tt, ss_hot and ff_cold is given unless a corner is named.
      - pfdcp bench, schematic
    * - static_phase_error
      - at most 25 ps
-     - 19.7 ps (20 samples at ss_hot)
+     - 19.7 ps (ss_hot, worst of 20 samples)
      - pfdcp_mc bench, schematic
-   * - lock_tt
-     - at most 25 ps
-     - 81.1 ps, unmet
-     - loop bench at tt, schematic, 400 ns run
-   * - lock
-     - at most 25 ps
-     - 81.1 ps at tt; ss_hot and ff_cold gave no figure
-     - loop bench, schematic
-   * - power
-     - at most 90 mW
-     - 59.0 mW (56.6 mW simulated, 2.4 mW logic budget)
-     - loop bench at tt, schematic
    * - reference_spur
      - at most -42 dBc
-     - -106.3 dBc (ff_cold)
-     - model bench, schematic blocks
+     - -104.0 dBc (ss_hot)
+     - model bench, model
    * - jitter
      - at most 1.5 ps rms
-     - 0.531 ps (ss_hot), an estimate from .noise and the oscillator's sensitivity
-     - model bench, schematic blocks
+     - 0.476 ps (ss_hot), an estimate
+     - model bench, model
    * - fractional_spur
      - at most -40 dBc
-     - -17.3 dBc (ss_hot), unmet: the detector's step at zero holds a limit cycle
-     - model bench with the RTL, schematic blocks
+     - -44.5 dBc (ss_hot)
+     - model bench, model with the RTL's LMS
    * - lock_time
      - at most 30 us
      - 28.77 us (ss_hot)
-     - model bench with the RTL, schematic blocks
+     - model bench, model with the RTL
    * - loop_bandwidth
      - 0.8 to 1.25 MHz
-     - 8.58 to 18.02 MHz, unmet for the same reason
-     - model bench, schematic blocks
+     - 0.835 (ff_cold) to 1.143 MHz (ss_hot)
+     - model bench, model
    * - phase_margin
      - at least 50 deg
-     - -7.8 deg (ss_hot), unmet for the same reason
-     - model bench, schematic blocks
-   * - model_agreement, logic and flow rows
+     - 54.8 deg (ss_hot)
+     - model bench, model
+   * - lock_tt
+     - at most 25 ps
+     - 7.04 ps
+     - loop bench at tt, settling run, schematic (behavioural oscillator and divider)
+   * - lock
+     - at most 25 ps
+     - 7.71 ps (ff_cold)
+     - loop bench, settling run, schematic
+   * - lock_cycles_count
+     - 0
+     - 0
+     - loop bench, ten-cycle run, schematic
+   * - lock_cycles_sign
+     - 0
+     - 0
+     - loop bench, ten-cycle run, schematic
+   * - model_agreement
+     - at most 20%
+     - 14.1% (ss_hot)
+     - loop bench, model against the settling run
+   * - power
+     - at most 90 mW
+     - 59.1 mW at tt (56.7 mW simulated, 2.4 mW logic budget)
+     - loop bench at tt, ten-cycle run, schematic
+   * - logic_bench
+     - 0 failures
+     - 0 of 35 cases
+     - logic bench, RTL in Icarus around the model
+   * - logic_reset
+     - 0 unknown outputs
+     - 0
+     - reset test, RTL in Icarus
+   * - flow rows
      -
-     - not in this run
+     - not built
      -
 
 .. image:: lock_tt.png

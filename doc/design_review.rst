@@ -199,11 +199,11 @@ inherent to the detector.
      - Two runs at every corner: a settling run with a behavioural oscillator and divider fitted at
        that corner and every other block on transistors, and ten reference cycles of the whole
        transistor deck started in lock with a phase error.
-     - Loop bench (``signoff sim signoff/polfrac.toml loop --corner X``, schematic): residual_ps from
-       the settling run, 24.2 ps at tt and 8.5 ps at ff_cold; count_errors 0 and sign_errors 0 from the
-       ten-cycle run at tt, power_mw 59.2 at tt. Open at ss_hot, where the DTC swallows the divider's
-       one-period pulses, and for the ten-cycle run at ff_cold, whose start fails (Design failures,
-       closed loop).
+     - Loop bench (``signoff sim -j 1 signoff/polfrac.toml loop --corner X``, schematic): residual_ps
+       from the settling run 7.04, 3.41 and 7.71 ps at tt, ss_hot and ff_cold; count_errors,
+       sign_errors and bbpd_errors 0 of 10 from the ten-cycle run at every corner; power_mw 59.1 at
+       tt. The ss_hot run needed the divider's output stretched before the DTC, which had swallowed
+       one-period pulses, and the ff_cold run a start at full tank swing (Design failures, closed loop).
    * - L2
      - A cross-coupled pair on the detector's outputs lets only the first output pulse, for the whole
        reset delay, so the charge curve steps by 232 ps of equivalent phase at zero: bang-bang gain, a
@@ -255,7 +255,7 @@ Review of the changed plan
      - The flip-flop decides which output rose first.
      - pfdcp bench at tt, ss_hot and ff_cold (schematic): sign_missed 1, 1 and 0 over alternating steps of ±0.5,
        ±2, ±10, ±25 and ±50 ps (row error_sign, open: the -0.5 ps step); pfdcp_mc at tt: 0 to 3
-       (sign_missed_mc); bbpd_errors in the ten-cycle run (pending).
+       (sign_missed_mc); bbpd_errors 0 of 10 in the ten-cycle run at every corner.
    * - V2
      - Block benches took about 25 minutes on 8 cores, and with the model and loop benches the whole
        came to about 560 core-minutes against a 2-core machine's 120 minutes.
@@ -279,9 +279,10 @@ Review of the changed plan
      - vctrl from a secant search on the loaded transistor oscillator, within 0.5 MHz; the start
        frequency error and the errors at cycles 1 and 10 printed; the sign judged against the corner's
        zero-charge point.
-     - Loop bench at every corner: start_error_mhz (0.04 MHz at tt, 0.13 MHz at ff_cold),
-       phase_cycle1_ps and phase_cycle10_ps (29.4 and -7.4 ps at tt), zero_charge_ps (-2.0 ps at tt),
-       with the oscillator's slow bias nodes preset from a 200 ns run.
+     - Loop bench at every corner: start_error_mhz (0.04, -0.02 and 0.13 MHz at tt, ss_hot and
+       ff_cold), phase_cycle1_ps and phase_cycle10_ps (29.3 and 29.7 ps at tt, 29.3 and 58.1 ps at
+       ss_hot, 29.0 and 15.4 ps at ff_cold), with the oscillator's slow bias nodes preset from a 200 ns
+       run; the sign is judged against the corner's zero-charge point.
    * - V5
      - A short reset and hold pass the jump, dead-zone, overlap and tail rows with an onset of 8 ps;
        at low vctrl the zero-charge point then sits on the step.

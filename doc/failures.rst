@@ -336,12 +336,14 @@ Closed loop
      - The tank starts at full swing at a rising zero crossing, where the coils carry their peak current:
        the presets hold the coils' peak drop (from the settled tank run) across the tank, and the divider's
        state is taken at the chain run's matching crossing. The first edge then comes at 5.4 ns as placed.
-   * - The ten-cycle run gives charges of the wrong sign in 3 of 10 cycles at tt and 4 at ff_cold, all
-       at errors of 23 to 30 ps (not fixed).
-     - Probably the charge measure: vctrl carries 10 mV peak to peak of the tank's swing through the
-       varactors (ff_cold, before the first detector edge), and each cycle's charge is read from
-       instantaneous capacitor voltages.
-     - Open: averaging over a tank period at each bound is still to be tried.
+   * - The ten-cycle run gave charges of the wrong sign in 3 of 10 cycles at tt and 4 at ff_cold, all
+       at errors of 23 to 30 ps, with charges swinging ±12 fC from cycle to cycle in step with the
+       modulus pattern.
+     - The charge measure: vctrl carries about 10 mV peak to peak of the tank's swing through the
+       varactors, and each cycle's charge was read from instantaneous capacitor voltages, at a tank
+       phase that moves with the fraction.
+     - Each bound's charge is the mean over eight tank periods. The loop bench then gives no wrong sign
+       at tt, ss_hot or ff_cold (charges of 0.9 to 11 fC, rising with the error).
    * - The idle detector presets of both runs were ignored.
      - They named the earlier detector's nodes, which ngspice drops with only a warning.
      - They name the linear detector's set latches and buffers, and a preset on a missing node fails the run.
