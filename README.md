@@ -127,6 +127,9 @@ schematic):
 
 CPU seconds of one core for each bench and corner, from the runs above (`cpu_s` where the bench prints
 it, else the ngspice process). `.ci/run` prints its own total at the end, against 200 core-minutes.
+`.ci/run` in a clean clone of this revision with an empty HOME took 39.6 minutes on 8 cores and 135.8
+core-minutes. Both configurations ended SIGNOFF OPEN, with every failing item in the pending list, and
+all three faults were caught.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
