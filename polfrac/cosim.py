@@ -132,9 +132,9 @@ def start_steps(blocks, integer, fraction, gain=None, registers=(), reference=No
 
 
 def run(cases, folder, blocks=None, seed=1, model="polfrac.model"):
-    """Run cases in one Icarus session; each case is a name, its steps and optionally its own blocks file.
+    """Run cases in one Icarus process; each case is a name, its steps and optionally its own blocks file.
 
-    Returns each case's record with its trace, and the CPU seconds of the session.
+    Returns each case's record with its trace, and the CPU seconds of that process.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)

@@ -12,6 +12,14 @@ def _checked(t, v):
     return t, v
 
 
+def _paired(first, second, least, message):
+    """Two finite arrays of one shape and at least least values each, or a ValueError with message."""
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if first.shape != second.shape or first.size < least or not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise ValueError(message)
+    return first, second
+
+
 def crossings(t, v, level, edge):
     """Times at which v crosses level, rising or falling, by linear interpolation."""
     t, v = _checked(t, v)
@@ -106,9 +114,7 @@ def sign_errors(charges, errors, zero, guard=0.0):
     A positive error (divider late) must give a positive charge; cycles within guard of the zero are not judged.
     Returns the errors and the number judged.
     """
-    charges, errors = np.asarray(charges, dtype=float), np.asarray(errors, dtype=float)
-    if charges.shape != errors.shape or charges.size == 0 or not (np.all(np.isfinite(charges)) and np.all(np.isfinite(errors))):
-        raise ValueError("one finite charge for each phase error")
+    charges, errors = _paired(charges, errors, 1, "one finite charge for each phase error")
     judged = np.abs(errors - zero) >= guard
     wrong = judged & (np.sign(charges) != np.sign(errors - zero))
     return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))
@@ -116,9 +122,7 @@ def sign_errors(charges, errors, zero, guard=0.0):
 
 def bbpd_errors(levels, errors, threshold, guard=0.0):
     """Cycles whose sign output disagrees with the phase error: high when the divider is late."""
-    levels, errors = np.asarray(levels, dtype=float), np.asarray(errors, dtype=float)
-    if levels.shape != errors.shape or levels.size == 0 or not (np.all(np.isfinite(levels)) and np.all(np.isfinite(errors))):
-        raise ValueError("one finite level for each phase error")
+    levels, errors = _paired(levels, errors, 1, "one finite level for each phase error")
     judged = np.abs(errors) >= guard
     wrong = judged & ((levels > threshold) != (errors > 0))
     return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))
@@ -126,9 +130,7 @@ def bbpd_errors(levels, errors, threshold, guard=0.0):
 
 def agreement(model, run):
     """Largest difference of two phase-error trajectories, as a percentage of the run's first error."""
-    model, run = np.asarray(model, dtype=float), np.asarray(run, dtype=float)
-    if model.shape != run.shape or model.size < 2 or not (np.all(np.isfinite(model)) and np.all(np.isfinite(run))):
-        raise ValueError("two finite trajectories of equal length")
+    model, run = _paired(model, run, 2, "two finite trajectories of equal length")
     if run[0] == 0:
         raise ValueError("the run starts with no phase step")
     return float(np.max(np.abs(model - run)) / abs(run[0]) * 100)
