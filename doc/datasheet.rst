@@ -132,9 +132,9 @@ highest channel of every band at tt, ss_hot and ff_cold (model, blocks on schema
 Results
 -------
 
-Every figure is from a schematic simulation with estimated wire loads; no block is drawn yet. The runs
-are the benches of the sign-off configuration at tt, ss_hot and ff_cold, one at a time, on this
-revision, and the worst of the three is given with its corner. A model figure comes from the loop model
+Every figure is from a schematic simulation with estimated wire loads; no block is drawn yet. The
+figures are those of the sign-off run in CI on a clean clone of revision 7af03b5, over tt, ss_hot and
+ff_cold, and the worst of the three is given with its corner. A model figure comes from the loop model
 with every block measured on transistors at the corner. Rows not met stand in the pending list with
 their reasons.
 
@@ -227,7 +227,7 @@ their reasons.
      - pfdcp bench, schematic
    * - static_phase_error
      - at most 25 ps
-     - 19.7 ps (ss_hot, worst of 20 samples)
+     - 14.5 ps (worst of 20 samples at each corner)
      - pfdcp_mc bench, schematic
    * - reference_spur
      - at most -42 dBc

@@ -58,8 +58,11 @@ or not built yet with its figure and reason. `.ci/run` builds everything, runs t
 ## Results
 
 Every figure below is from a schematic simulation with estimated wire loads; no block is drawn yet. The
-runs are `signoff sim -j 1 signoff/polfrac.toml BENCH --corner CORNER` on this revision at tt, ss_hot and
-ff_cold, and the worst of the three is given with its corner. A model figure comes from the loop model
+row figures are those of `signoff run signoff/polfrac.toml` in `.ci/run` on a clean clone of revision
+7af03b5, which gave the same worst figures as the runs of `signoff sim -j 1 signoff/polfrac.toml BENCH
+--corner CORNER` at tt, ss_hot and ff_cold that the tables below break down by corner. The worst of the
+three is given with its corner. The per-corner figures of the vco, outbuf, ldo and pfdcp_mc benches come
+from runs made before the last merges, whose worst figures the sign-off run repeated. A model figure comes from the loop model
 with every block measured on transistors at the corner; a loop figure names its run.
 
 | row | limit | figure | source |
@@ -84,7 +87,7 @@ with every block measured on transistors at the corner; a loop figure names its 
 | error_sign | at most 0 | 1 (tt and ss_hot, the -0.5 ps step), unmet | pfdcp bench, schematic |
 | detector_tail_margin | at least 50 mV | 537 mV (ss_hot) | pfdcp bench, schematic |
 | detector_overlap | at most 0.25 | 0.239 (ff_cold) | pfdcp bench, schematic |
-| static_phase_error | at most 25 ps | 19.7 ps (ss_hot, worst of 20 samples) | pfdcp_mc bench, schematic |
+| static_phase_error | at most 25 ps | 14.5 ps (worst of 20 samples at each corner) | pfdcp_mc bench, schematic |
 | reference_spur | at most -42 dBc | -104.0 dBc (ss_hot) | model bench, model |
 | jitter | at most 1.5 ps rms | 0.476 ps (ss_hot), an estimate | model bench, model |
 | fractional_spur | at most -40 dBc | -44.5 dBc (ss_hot) | model bench, model with the RTL's LMS |
