@@ -1,3 +1,4 @@
+PYTHON_EXE ?= python3
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -6,9 +7,9 @@ PYTHON ?= python3
 cells := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(cells:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test signoff clean lock ripple plots stress noise dtc_curve crossings curve
+.PHONY: all netlist rtl test signoff clean lock ripple plots stress noise dtc_curve crossings curve layout layout_plot
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(netlists)
 
@@ -18,6 +19,22 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
 	@sed -i '/^\*\* sch_path:/d' $@
 	@grep -q '^\.subckt $*\b' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+drawn := pfd cp
+
+layout: $(drawn:%=build/layout/%.gds)
+
+# magic writes the generated device cells beside the top cell, so each cell is drawn in its own folder
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1
+	@test -s build/layout/$*/$*.gds || { echo "magic wrote no $*.gds; see build/layout/$*/magic.log"; exit 1; }
+	cp build/layout/$*/$*.gds $@
+
+# the drawn cells for the README, from their GDS
+layout_plot: layout
+	$(PYTHON_EXE) polfrac/layout_plot.py build/layout doc/layout.png $(drawn)
 
 rtl: build/rtl/loop_logic.vvp build/rtl/loop_settling.vvp build/rtl/polfrac_logic.vvp build/rtl/logic_reset.vvp
 
