@@ -32,6 +32,8 @@ TAIL_BEYOND_S = 20e-12
 FINE_PS = (*range(-200, -30, 5), *np.arange(-30, 30.25, 0.5).tolist(), *range(35, 201, 5))
 # the mismatch run: enough points about zero to place the crossing, then the sign steps
 MC_PS = (-40, -20, -10, -5, 0, 5, 10, 20, 40)
+# the drawn pair's short run: the dead zone alone, on a grid that resolves half a picosecond about zero
+DEAD_ZONE_PS = (-10, -5, -3, -2, -1.5, -1, -0.5, 0, 0.5, 1, 1.5, 2, 3, 5, 10)
 # 20 ps steps keep twenty samples within five minutes of one core
 MC_STEP = "20p"
 
@@ -260,6 +262,12 @@ xlf vcp vctrl 0 lf
 vhold vcp 0 0.575
 .ic v(up)=0 v(dn)=0"""
 
+PUMP_ALONE = """iref 0 iref 20u
+xcp usw dsw iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
+vhold vcp 0 0.575
+vusw usw 0 0
+vdsw dsw 0 0"""
+
 
 def deck(title, parts, control):
     """A deck of parts chosen by the parameter part, each with its own sources."""
@@ -311,11 +319,7 @@ xff refp divp up dn vdd 0 pfd_ffand
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
 vhold vcp 0 0.575
 .ic v(up)=0 v(dn)=0"""),
-        ("pump alone, up and dn driven in dc", """iref 0 iref 20u
-xcp usw dsw iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
-vhold vcp 0 0.575
-vusw usw 0 0
-vdsw dsw 0 0"""),
+        ("pump alone, up and dn driven in dc", PUMP_ALONE),
     ]
     control = f"""* pump currents and switch turn-on, 10% of the pump current, from dc
 {pump_control(3)}alter vdsw dc=0
@@ -350,13 +354,15 @@ write ffand.raw v(up) v(dn)"""
     return deck("pfdcp detector and pump", parts, control)
 
 
-def pump_values(text):
-    """Pump current, standing leakage and switch turn-on from the deck's dc lines."""
+def pump_values(text, turn_on=True):
+    """Pump current, standing leakage and, where the deck swept them, the switches' turn-on."""
     off, up, dn = (printed(text, name) for name in ("off_a", "up_a", "dn_a"))
     if up - off <= 0 or off - dn <= 0:
         raise FigureError("the pump's up or down current has the wrong sign")
-    return {"icp": (up - dn) / 2, "icp_up": up - off, "icp_dn": off - dn, "leakage": off,
-            "ton_up": printed(text, "ton_up_v"), "ton_dn": printed(text, "ton_dn_v")}
+    values = {"icp": (up - dn) / 2, "icp_up": up - off, "icp_dn": off - dn, "leakage": off}
+    if turn_on:
+        values.update(ton_up=printed(text, "ton_up_v"), ton_dn=printed(text, "ton_dn_v"))
+    return values
 
 
 def curve_figures(vectors, slots, pump, vdd):
@@ -455,19 +461,20 @@ def main(argv):
             print(f"{name} = {value:.6g}")
         print(f"curve written to build/curve/{CURVE_FILE}")
         return
-    if len(argv) != 2 or argv[1] not in ("deck", "mc_deck", "figures", "mc_figures"):
-        raise SystemExit("usage: python3 -m polfrac.pfdcp deck|mc_deck|figures|mc_figures|curve")
+    commands = ("deck", "mc_deck", "dead_zone_deck", "figures", "mc_figures", "dead_zone_figures")
+    if len(argv) != 2 or argv[1] not in commands:
+        raise SystemExit(f"usage: python3 -m polfrac.pfdcp {'|'.join(commands)}|curve")
     if argv[1] == "deck":
         sys.stdout.write(bench_deck())
         return
-    if argv[1] == "mc_deck":
-        sys.stdout.write(mc_deck())
+    if argv[1] in ("mc_deck", "dead_zone_deck"):
+        sys.stdout.write(mc_deck() if argv[1] == "mc_deck" else dead_zone_deck())
         return
     try:
         folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         raise SystemExit(f"{missing} is not set; run this through signoff") from None
-    figures = bench_figures(folder, vdd) if argv[1] == "figures" else mc_figures(folder, vdd)
+    figures = {"figures": bench_figures, "mc_figures": mc_figures, "dead_zone_figures": dead_zone_figures}[argv[1]](folder, vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -477,11 +484,7 @@ def mc_deck():
     slots = schedule(curve=MC_PS, sweep=())
     parts = [
         ("charge about zero and the sign steps, vcp held at the window centre", clocked(slots) + "\n" + UNDER_TEST),
-        ("pump alone, up and dn driven in dc", """iref 0 iref 20u
-xcp usw dsw iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
-vhold vcp 0 0.575
-vusw usw 0 0
-vdsw dsw 0 0"""),
+        ("pump alone, up and dn driven in dc", PUMP_ALONE),
     ]
     control = f"""{pump_control(1)}destroy all
 alterparam part=0
@@ -493,17 +496,43 @@ write mc.raw v(sign) i(vhold)"""
 
 def mc_figures(folder, vdd):
     folder = Path(folder)
-    text = (folder / "pump.txt").read_text()
-    off, up, dn = (printed(text, name) for name in ("off_a", "up_a", "dn_a"))
+    pump = pump_values((folder / "pump.txt").read_text(), turn_on=False)
     slots = schedule(curve=MC_PS, sweep=())
     vectors = read_raw(folder / "mc.raw")
     curve, _ = select(slots, slots, "curve")
-    charge = charges(vectors["time"], vectors["i(vhold)"], curve, off)
+    charge = charges(vectors["time"], vectors["i(vhold)"], curve, pump["leakage"])
     crossing = zero_crossing([slot[2] for slot in curve], charge)
     signs, _ = select(slots, slots, "sign")
     return {"static_error_ps": abs(crossing) * 1e12, "zero_charge_ps": crossing * 1e12,
             "sign_missed_mc": sign_missed(vectors["time"], vectors["v(sign)"], signs, vdd),
-            "icp_ua": (up - dn) / 2 * 1e6}
+            "icp_ua": pump["icp"] * 1e6}
+
+
+def dead_zone_deck():
+    slots = schedule(curve=DEAD_ZONE_PS, sign=(), sweep=())
+    parts = [
+        ("charge about zero, vcp held at the window centre", clocked(slots) + "\n" + UNDER_TEST),
+        ("pump alone, up and dn driven in dc", PUMP_ALONE),
+    ]
+    control = f"""{pump_control(1)}destroy all
+alterparam part=0
+reset
+tran 1p {stop_time(slots) * 1e9:.4f}n 0 5p
+write dead_zone.raw i(vhold)"""
+    return deck("pfdcp dead zone of the drawn detector and pump", parts, control)
+
+
+def dead_zone_figures(folder, vdd):
+    folder = Path(folder)
+    pump = pump_values((folder / "pump.txt").read_text(), turn_on=False)
+    slots = schedule(curve=DEAD_ZONE_PS, sign=(), sweep=())
+    vectors = read_raw(folder / "dead_zone.raw")
+    curve, _ = select(slots, slots, "curve")
+    phases = np.array([slot[2] for slot in curve])
+    charge = charges(vectors["time"], vectors["i(vhold)"], curve, pump["leakage"])
+    return {"dead_zone_ps": dead_zone(phases, charge, pump["icp"]) * 1e12,
+            "zero_jump_ps": zero_jump(phases, charge, pump["icp"]) * 1e12,
+            "icp_ua": pump["icp"] * 1e6}
 
 
 if __name__ == "__main__":

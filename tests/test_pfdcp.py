@@ -165,3 +165,47 @@ def test_pump_values():
         pfdcp.pump_values(text.replace("up_a = 2.1e-4", "up_a = -2.1e-4"))
     with pytest.raises(pfdcp.FigureError):
         pfdcp.pump_values(text.replace("ton_dn_v = 0.58\n", ""))
+
+
+def dead_zone_run(folder, charge_of, leakage=2e-6, icp=2e-4):
+    """pump.txt and a raw file whose slots each carry charge_of(phase), over a standing leakage."""
+    from test_raw import write_raw
+    (folder / "pump.txt").write_text(f"off_a = {leakage}\nup_a = {leakage + icp}\ndn_a = {leakage - icp}\n")
+    slots = pfdcp.schedule(curve=pfdcp.DEAD_ZONE_PS, sign=(), sweep=())
+    time = np.arange(0, pfdcp.stop_time(slots) + 0.5 * PS, PS)
+    current = np.full_like(time, leakage)
+    for kind, edge, phase, start, stop in slots:
+        if kind == "curve":
+            pulse = (time >= edge) & (time < edge + 100 * PS)
+            current[pulse] += charge_of(phase) / (100 * PS)
+    write_raw(folder / "dead_zone.raw", ["time", "i(vhold)"], np.column_stack([time, current]))
+    return icp
+
+
+def test_committed_dead_zone_deck_follows_the_grid():
+    assert (ROOT / "benches" / "dead_zone.sp").read_text() == pfdcp.dead_zone_deck()
+    assert 0 in pfdcp.DEAD_ZONE_PS and 0.5 in pfdcp.DEAD_ZONE_PS and -0.5 in pfdcp.DEAD_ZONE_PS
+
+
+def test_dead_zone_figures_of_a_linear_pump(tmp_path):
+    icp = dead_zone_run(tmp_path, lambda phase: 2e-4 * (phase - 1.5 * PS))
+    figures = pfdcp.dead_zone_figures(tmp_path, 1.2)
+    assert figures["dead_zone_ps"] == 0
+    assert figures["icp_ua"] == pytest.approx(icp * 1e6)
+    assert figures["zero_jump_ps"] == pytest.approx(0, abs=0.01)
+
+
+def test_dead_zone_figures_of_a_flat_middle(tmp_path):
+    # flat within 1.2 ps either side; -3 to 1.5 ps (and its mirror) moves 2.1 ps of charge in 4.5 ps
+    flat = 1.2 * PS
+    dead_zone_run(tmp_path, lambda phase: 0.0 if abs(phase) <= flat else 2e-4 * (phase - np.sign(phase) * flat))
+    assert pfdcp.dead_zone_figures(tmp_path, 1.2)["dead_zone_ps"] == pytest.approx(4.5)
+
+
+def test_dead_zone_figures_need_the_pump_and_the_run(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        pfdcp.dead_zone_figures(tmp_path, 1.2)
+    dead_zone_run(tmp_path, lambda phase: 2e-4 * phase)
+    (tmp_path / "pump.txt").write_text("off_a = 1e-6\nup_a = 2e-4\n")
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.dead_zone_figures(tmp_path, 1.2)
