@@ -48,3 +48,13 @@ proc finish {cell} {
     gds write $cell.gds
     quit -noprompt
 }
+
+# a kit device centred on x with the top (n) or bottom (s) of its cell at y
+proc device_edge {name type x y edge args} {
+    device $name $type $x $y {*}$args
+    select cell $name
+    set bounds [box values]
+    set current [expr {$edge eq "n" ? [lindex $bounds 3] : [lindex $bounds 1]}]
+    move 0um [expr {$y - $current}]um
+    select clear
+}

@@ -1,0 +1,221 @@
+source [file join [file dirname [info script]] common.tcl]
+cellname rename (UNNAMED) pfd
+load pfd
+
+# The up latch is drawn at negative x and drawn again with x negated for the dn latch; the reset
+# logic sits on x = 0. Sources and drains of a row go to the channel on one side and gates to the
+# channel between the two rows of a tier. Nets cross channels on metal4 links.
+set half 13.2
+set top 0
+set bottom -23.4
+array set rail {vdd_c0 -0.3 vdd_c4 -23.1 vss_c2u -12.45 vss_c2l -12.45}
+
+# row: type, side of sources and drains (1 up), diffusion edge on that side, their channel, gate channel
+array set row {
+    t1p {sg13_lv_pmos 1 -2.6 c0 c1}
+    t1n {sg13_lv_nmos -1 -10.65 c2u c1}
+    t2n {sg13_lv_nmos 1 -13.65 c2l c3}
+    t2p {sg13_lv_pmos -1 -21.35 c4 c3}
+}
+
+# each up-side net and its dn-side twin
+set twins {ref div rib dib refi divi su sd xu xd xub xdb up dn h1u h1d h2u h2d rsu rsd rsub rsdb
+    hu hd gu3 gd3 ra rb}
+foreach {u d} $twins {set twin($u) $d; set twin($d) $u}
+proc twin {net} {
+    global twin
+    if {[info exists twin($net)]} {return $twin($net)}
+    return $net
+}
+
+# metal3 tracks; `track` sets a net and its twin, `single` one net
+proc single {channel y args} {
+    foreach net $args {set ::track_y($channel,$net) $y}
+}
+proc track {channel y args} {
+    foreach net $args {single $channel $y $net [twin $net]}
+}
+track c0 -1.0 rnb rsu rsub hu refi
+track c0 -1.55 rnor rib
+track c0 -2.1 ra
+track c1 -5.9 rnb rsu rsub rib ref
+single c1 -6.45 refi
+single c1 -7.0 divi
+track c1 -7.55 rnor
+single c1 -8.1 h2u
+single c1 -8.65 h2d
+track c2u -11.2 rnor hu rib
+track c2u -11.75 rnb rsu rsub gu3 refi
+track c2l -13.15 up rst xub xu h1u h2u
+track c3 -16.45 rsu rnb h1u
+track c3 -17.0 xub
+track c3 -17.55 refi xu
+track c3 -18.1 hu
+track c4 -21.85 up rst xu h1u
+track c4 -22.4 xub su h2u
+
+# a terminal on metal2 taken to its rail or to its net's track
+proc connect {x y net channel} {
+    global rail track_y reach
+    if {$net in {vdd vss}} {
+        wire metal2 $x $y $x $rail(${net}_$channel)
+        return
+    }
+    set ty $track_y($channel,$net)
+    wire metal2 $x $y $x $ty
+    via via2 $x $ty
+    lappend reach($channel,$net) $x
+}
+
+# a device of the up side with nets a (even diffusion strips, outermost first), gate g and b (odd);
+# mirror draws the dn side's twin at -x
+proc mos {name rw x w nf a g b {mirror 0} {l 0.13}} {
+    global row
+    lassign $row($rw) type side edge sd_channel gate_channel
+    set keeper [expr {$l > 0.2}]
+    set pitch [expr {$keeper ? 0.94 : 0.51}]
+    # the dogbone keeper's cell reaches a little further past its gate contact
+    set reach_gate [expr {$keeper ? ($type eq "sg13_lv_pmos" ? 0.385 : 0.38) : 0.37}]
+    set gate_offset [expr {$w / 2.0 + ($keeper ? 0.23 : 0.22)}]
+    if {$mirror} {
+        set x [expr {-$x}]
+        set name ${name}_dn
+        foreach var {a g b} {set $var [twin [set $var]]}
+    }
+    set contacts [expr {$side > 0 ? {topc 0 botc 1} : {topc 1 botc 0}}]
+    set y_cell [expr {$edge - $side * ($w + $reach_gate)}]
+    device_edge $name $type $x $y_cell [expr {$side > 0 ? "s" : "n"}] \
+        w $w l $l nf $nf guard 0 {*}$contacts
+    set yc [expr {$edge - $side * $w / 2.0}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set offset [expr {($k - $nf / 2.0) * $pitch * ($mirror ? -1 : 1)}]
+        connect [expr {$x + $offset}] $yc [expr {$k % 2 ? $b : $a}] $sd_channel
+    }
+    set yg [expr {$yc - $side * $gate_offset}]
+    # fingers' gate contacts joined
+    if {$nf > 1} {
+        set span [expr {($nf - 1) / 2.0 * $pitch}]
+        wire metal1 [expr {$x - $span}] $yg [expr {$x + $span}] $yg
+        wire metal2 [expr {$x - $span}] $yg [expr {$x + $span}] $yg
+    }
+    connect $x $yg $g $gate_channel
+}
+
+# a metal4 link of one net through the given channels, with its twin at -x
+proc link {net x channels {to ""}} {
+    global track_y reach
+    set ys {}
+    foreach channel $channels {
+        set y $track_y($channel,$net)
+        via via3 $x $y
+        lappend reach($channel,$net) $x
+        lappend ys $y
+    }
+    if {$to ne ""} {lappend ys $to}
+    wire metal4 $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys]
+}
+proc link_pair {net x channels {to ""}} {
+    link $net $x $channels $to
+    set track_net [twin $net]
+    link $track_net [expr {-$x}] $channels $to
+}
+
+# name, row, x, w, fingers, nets a g b: the up side, drawn twice
+set devices {
+    {I1rp t1p -10.1 1.5 1 vdd ref rib}
+    {I2rp t1p -8.65 2.5 2 refi rib vdd}
+    {G1u t1p -7.2 1 1 vdd h2d hu}
+    {G2u t1p -6.0 1 1 hu rsub vdd}
+    {Qup t1p -4.8 1 1 rsub rsu vdd}
+    {Rup t1p -3.6 2 1 rsu rnb vdd}
+    {R1a t1p -2.4 1 1 vdd refi ra}
+    {R1b t1p -1.2 1 1 ra divi rnor}
+    {I1rn t1n -10.1 0.75 1 vss ref rib}
+    {I2rn t1n -8.65 1.25 2 refi rib vss}
+    {G3u t1n -7.2 1 1 hu h2d gu3}
+    {G4u t1n -6.0 1 1 gu3 rsub vss}
+    {Qun t1n -4.8 0.5 1 rsub rsu vss}
+    {Run t1n -3.6 0.5 1 rsu refi vss}
+    {R3 t1n -2.4 1 1 vss refi rnor}
+    {H2un t2n -11.7 0.5 1 h2u h1u vss}
+    {H1un t2n -10.5 0.5 1 h1u xub vss}
+    {N2u t2n -7.4 1.5 2 xu rsu vss}
+    {B1un t2n -4.2 2 1 vss xu xub}
+    {B2un t2n -1.9 2 2 up xub vss}
+    {H2up t2p -11.7 1 1 h2u h1u vdd}
+    {H1up t2p -10.5 1 1 h1u xub vdd}
+    {PAu t2p -9.05 2.5 2 vdd hu su}
+    {PBu t2p -7.4 2.5 2 xu refi su}
+    {B1up t2p -4.2 2 2 xub xu vdd}
+    {B2up t2p -1.9 2 4 up xub vdd}
+}
+# weak keepers, l 0.5 so the set path overrides them
+set keepers {
+    {Kun t2n -5.75 0.15 1 xu xub vss}
+    {Kup t2p -5.75 0.15 1 xu xub vdd}
+}
+foreach mirror {0 1} {
+    foreach d $devices {mos {*}$d $mirror}
+    foreach d $keepers {mos {*}$d $mirror 0.5}
+}
+
+# shared reset, on the axis
+mos D1p t1p 0 1.5 1 rnb rnor vdd
+mos D1n t1n 0 0.75 1 rnb rnor vss
+mos E1p t2p 0 1 1 rst rnb vdd
+mos E1n t2n 0 0.5 1 rst rnb vss
+
+link_pair rnor -0.6 {c0 c1 c2u}
+link_pair rnb -1.2 {c0 c1 c2u c3}
+link_pair rsu -4.2 {c0 c1 c2u c3}
+link_pair rsub -5.4 {c0 c1 c2u}
+link_pair hu -6.6 {c0 c2u c3}
+link_pair refi -7.9 {c0 c1 c2u c3}
+link_pair rib -9.5 {c0 c1 c2u}
+link_pair h2u -12.3 {c1 c2l c4}
+link_pair up -1.9 {c2l c4} $bottom
+link_pair xub -3.3 {c2l c3 c4}
+link_pair xu -5.4 {c2l c3 c4}
+link_pair h1u -11.1 {c2l c3 c4}
+link rst 0 {c2l c4} $top
+
+# inputs from the cell's sides
+lappend reach(c1,ref) [expr {-$half + 0.1}]
+lappend reach(c1,div) [expr {$half - 0.1}]
+
+foreach key [array names reach] {
+    lassign [split $key ,] channel net
+    set xs $reach($key)
+    wire metal3 [tcl::mathfunc::min {*}$xs] $track_y($key) [tcl::mathfunc::max {*}$xs] $track_y($key)
+}
+
+# rails, with taps under them
+foreach {net y} {vdd -0.3 vss -12.45 vdd -23.1} {
+    shape metal2 -$half [expr {$y - 0.3}] $half [expr {$y + 0.3}]
+    shape metal1 [expr {-$half + 0.2}] [expr {$y - 0.2}] [expr {$half - 0.2}] [expr {$y + 0.2}]
+    shape via1 [expr {-$half + 0.3}] [expr {$y - 0.1}] [expr {$half - 0.3}] [expr {$y + 0.1}]
+    set tap [expr {$net eq "vdd" ? "nsubdiff" : "psubdiff"}]
+    shape $tap [expr {-$half + 0.2}] [expr {$y - 0.2}] [expr {$half - 0.2}] [expr {$y + 0.2}]
+    shape ${tap}cont [expr {-$half + 0.3}] [expr {$y - 0.1}] [expr {$half - 0.3}] [expr {$y + 0.1}]
+}
+shape nwell -$half -5.45 $half $top
+shape nwell -$half $bottom $half -18.5
+
+# the two vdd rails joined at both sides
+foreach x [list [expr {-$half + 0.3}] [expr {$half - 0.3}]] {
+    foreach y {-0.3 -23.1} {
+        via via2 $x $y
+        via via3 $x $y
+    }
+    wire metal4 $x -0.3 $x -23.1
+}
+
+port_label ref metal3 -$half -6.0 [expr {-$half + 0.3}] -5.8
+port_label div metal3 [expr {$half - 0.3}] -6.0 $half -5.8
+port_label up metal4 -2.0 $bottom -1.8 [expr {$bottom + 0.3}]
+port_label dn metal4 1.8 $bottom 2.0 [expr {$bottom + 0.3}]
+port_label rst metal4 -0.1 [expr {$top - 0.3}] 0.1 $top
+port_label vdd metal2 -$half -0.6 $half $top
+port_label vss metal2 -$half -12.75 $half -12.15
+
+finish pfd
