@@ -1,0 +1,439 @@
+source [file join [file dirname [info script]] common.tcl]
+cellname rename (UNNAMED) cp
+load cp
+
+# Devices sit in rows between channels. A row sends its gates to the channel on one side and its
+# diffusion strips to the other; each terminal drops a metal2 stub to its net's metal3 track, and
+# metal4 links join a net's tracks in different channels.
+
+set pitch 0.55
+set stubs {}
+
+# tracks of a channel, bottom up, from y0
+proc channel {name y0 nets} {
+    global track pitch
+    set y $y0
+    foreach net $nets {
+        set track($name,$net) $y
+        set y [expr {$y + $pitch}]
+    }
+    return [expr {$y - $pitch}]
+}
+
+# a terminal at x y (metal1) reaches its net's track in channel ch
+proc tap {ch net x y} {
+    global track span stubs
+    if {![info exists track($ch,$net)]} {
+        puts "CPERROR no track $net in $ch"
+        return
+    }
+    set ty $track($ch,$net)
+    via via1 $x $y
+    wire metal2 $x $y $x $ty
+    via via2 $x $ty
+    lappend stubs [list $x [expr {min($y, $ty)}] [expr {max($y, $ty)}] $ch $net]
+    lappend span($ch,$net) $x
+}
+
+# a transistor: w per finger; strips and gates are net lists (nf + 1 and nf);
+# side up sends gates to channel gch above and strips to sch below; side down the reverse;
+# edge is the y of the diffusion edge on the gate side, so a row's gate contacts line up
+proc fet {name type x edge w l strips gates side sch gch {local {}}} {
+    set nf [llength $gates]
+    if {$side eq "up"} {
+        set y [expr {$edge - $w / 2.0}]
+        set s 1
+        set contacts {topc 1 botc 0}
+    } else {
+        set y [expr {$edge + $w / 2.0}]
+        set s -1
+        set contacts {topc 0 botc 1}
+    }
+    box 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf {*}$contacts \
+        viasrc 0 viadrn 0 viagate 0 guard 0 doports 0
+    select cell $name
+    set b [box values]
+    set cx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
+    set ext [expr {$type eq "pmos" ? 0.31 : 0.18}]
+    if {$side eq "up"} {
+        set cy [expr {[lindex $b 1] + $ext + $w / 2.0}]
+    } else {
+        set cy [expr {[lindex $b 3] - $ext - $w / 2.0}]
+    }
+    move [format %.3f [expr {$x - $cx}]]um [format %.3f [expr {$y - $cy}]]um
+    select clear
+    set p [expr {$l + 0.38}]
+    set ys [expr {$y - $s * max($w / 2.0 - 0.15, 0.05)}]
+    set i 0
+    foreach net $strips {
+        if {[lsearch $local $net] < 0} {
+            tap $sch $net [expr {$x + ($i - $nf / 2.0) * $p}] $ys
+        }
+        incr i
+    }
+    set yg [expr {$y + $s * ($w / 2.0 + 0.27)}]
+    set i 0
+    foreach net $gates {
+        tap $gch $net [expr {$x + ($i - $nf / 2.0 + 0.5) * $p}] $yg
+        incr i
+    }
+    return [expr {$x + $nf * $p / 2.0 + 0.15}]
+}
+
+# a substrate or well tap strip with its contacts
+proc tapstrip {type x1 y1 x2 y2} {
+    set diff [dict get {p psubdiff n nsubdiff} $type]
+    set cont [dict get {p psc n nsc} $type]
+    shape $diff $x1 $y1 $x2 $y2
+    shape metal1 [expr {$x1 + 0.02}] [expr {$y1 + 0.02}] [expr {$x2 - 0.02}] [expr {$y2 - 0.02}]
+    shape $cont [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+}
+
+proc ring {type x1 y1 x2 y2 {t 0.36}} {
+    tapstrip $type $x1 $y1 $x2 [expr {$y1 + $t}]
+    tapstrip $type $x1 [expr {$y2 - $t}] $x2 $y2
+    tapstrip $type $x1 [expr {$y1 + $t}] [expr {$x1 + $t}] [expr {$y2 - $t}]
+    tapstrip $type [expr {$x2 - $t}] [expr {$y1 + $t}] $x2 [expr {$y2 - $t}]
+}
+
+# metal4 link at x joining a net's tracks in the channels given
+proc link {net x chans} {
+    global track span
+    set ys {}
+    foreach ch $chans {
+        if {![info exists track($ch,$net)]} {
+            puts "CPERROR link: no track $net in $ch"
+            continue
+        }
+        set y $track($ch,$net)
+        via via3 $x $y
+        lappend ys $y
+        lappend span($ch,$net) $x
+    }
+    wire metal4 $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys]
+}
+
+proc draw_tracks {} {
+    global track span
+    foreach key [array names span] {
+        set xs $span($key)
+        wire metal3 [tcl::mathfunc::min {*}$xs] $track($key) [tcl::mathfunc::max {*}$xs] $track($key)
+    }
+    foreach key [array names track] {
+        if {![info exists span($key)]} { puts "CPERROR unused track $key" }
+    }
+}
+
+# report metal2 stubs closer than the via pitch that overlap in y
+proc check_stubs {} {
+    global stubs
+    set n [llength $stubs]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $stubs $i] xa a1 a2 cha neta
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $stubs $j] xb b1 b2 chb netb
+            if {$neta eq $netb} continue
+            if {abs($xa - $xb) < 0.505 && $a1 - 0.16 < $b2 && $b1 - 0.16 < $a2} {
+                puts "CPERROR stubs clash: $neta at $xa ($a1..$a2) and $netb at $xb ($b1..$b2)"
+            }
+        }
+    }
+}
+
+# common-centroid order of the pump's unit devices, half of 8 8 4 2 1 units and its mirror
+set half {A B C A B D A B E C A B A B C D A B A C B A B}
+set order [concat $half [lreverse $half]]
+set nsgate {A iref B gn3 C gn2 D gn1 E gn0}
+set psgate {A pbias B gp3 C gp2 D gp1 E gp0}
+
+# channel 0 and the sink row
+set top [channel C0 1.0 {vss sd iref pbias tn}]
+set r1edge [expr {$top + 2.6}]
+# channel 1: sink and source gates
+set c1 [expr {$r1edge + 1.6}]
+set top [channel C1 $c1 {vss iref gn3 gn2 gn1 gn0 vdd pbias gp3 gp2 gp1 gp0}]
+set x0 3.0
+set ns_gates {vss}
+set ns_strips {vss vss}
+set i 0
+foreach unit $order {
+    lappend ns_gates [dict get $nsgate $unit]
+    lappend ns_strips [expr {$i % 2 ? "vss" : "sd"}]
+    incr i
+}
+lappend ns_gates vss
+lappend ns_strips vss
+# sink units 1.25/1 (half of NS0), dummies at both ends
+set nsx [expr {$x0 + 24 * 1.38}]
+fet NS nmos $nsx $r1edge 1.25 1 $ns_strips $ns_gates up C0 C1
+# mirror: AN0 N0 N0 N1 N1 AN0 at 2/1
+set mx [expr {$nsx + 24 * 1.38 + 1.2 + 3 * 1.38 + 0.15}]
+fet MIR nmos $mx $r1edge 2 1 {tn vss iref vss pbias vss tn} {iref iref iref iref iref iref} up C0 C1
+set r1right [expr {$mx + 3 * 1.38 + 0.15}]
+ring p [expr {$x0 - 1.5}] [expr {$r1edge - 2.0 - 0.9}] [expr {$r1right + 1.2}] [expr {$r1edge + 1.0}]
+tap C0 vss [expr {$x0 - 1.32}] [expr {$r1edge - 2.72}]
+tap C0 vss [expr {$r1right + 1.02}] [expr {$r1edge - 2.72}]
+
+
+# source row: units 3.75/1 (half of PS0), offset half a pitch from the sink's gates
+set r2edge [expr {$top + 2.0}]
+set r2top [expr {$r2edge + 3.75 + 0.9}]
+set c2 [expr {$r2top + 1.0}]
+set top [channel C2 $c2 {su vdd pbias tp icp3b icp2b icp1b icp0b iref gn3 gn2 gn1 gn0 gp3 gp2 gp1 gp0
+    holdb hsel0b hsel1b smid smidb t40 tsel t575 t75 ain vcp rt dump xn xp}]
+set c2top $top
+set ps_gates {vdd}
+set ps_strips {vdd vdd}
+set i 0
+foreach unit $order {
+    lappend ps_gates [dict get $psgate $unit]
+    lappend ps_strips [expr {$i % 2 ? "vdd" : "su"}]
+    incr i
+}
+lappend ps_gates vdd
+lappend ps_strips vdd
+set psx [expr {$nsx + 0.69}]
+fet PS pmos $psx $r2edge 3.75 1 $ps_strips $ps_gates down C2 C1
+# bias: AP0 P1 P1 AP0 AP0 P1 P1 AP0 at 3/1
+set bx [expr {$mx + 0.69 + 1.38}]
+fet BIAS pmos $bx $r2edge 3 1 {tp vdd pbias vdd tp vdd pbias vdd tp} \
+    {pbias pbias pbias pbias pbias pbias pbias pbias} down C2 C1
+set r2right [expr {$bx + 4 * 1.38 + 0.15}]
+ring n [expr {$x0 - 1.5}] [expr {$r2edge - 1.0}] [expr {$r2right + 1.2}] $r2top
+shape nwell [expr {$x0 - 1.8}] [expr {$r2edge - 1.3}] [expr {$r2right + 1.5}] [expr {$r2top + 0.3}]
+set r2tie [expr {$r2top - 0.18}]
+
+# a row of devices placed left to right from the cursor
+proc row {type side edge sch gch x} {
+    global row_type row_side row_edge row_sch row_gch cursor
+    set row_type $type
+    set row_side $side
+    set row_edge $edge
+    set row_sch $sch
+    set row_gch $gch
+    set cursor $x
+}
+proc put {name w l strips gates {local {}} {type {}}} {
+    global row_type row_side row_edge row_sch row_gch cursor
+    if {$type eq {}} { set type $row_type }
+    set nf [llength $gates]
+    set x [expr {$cursor + $nf * ($l + 0.38) / 2.0 + 0.15}]
+    set right [fet $name $type $x $row_edge $w $l $strips $gates $row_side $row_sch $row_gch $local]
+    set cursor [expr {$right + 0.45}]
+    return $x
+}
+
+tap C2 vdd [expr {$x0 - 1.32}] $r2tie
+tap C2 vdd [expr {$r2right + 1.02}] $r2tie
+
+# switches, code and hold logic, replica amplifier: p row
+set r3edge [expr {$c2top + 4.0 + 2.2}]
+set c3 [expr {$r3edge + 1.3}]
+set top [channel C3 $c3 {icp3b icp2b icp1b icp0b hsel0b hsel1b smidb xn icp3 icp2 icp1 icp0
+    holdb hold hsel0 hsel1 smid ain dump xp}]
+set lx 2.0
+row pmos up $r3edge C2 C3 $lx
+foreach k {3 2 1 0} {
+    put MI${k}p 0.6 0.13 [list icp${k}b vdd] [list icp$k]
+    put NT${k}p 0.5 0.13 [list iref gn$k] [list icp${k}b]
+    put PT${k}p 0.5 0.13 [list pbias gp$k vdd] [list icp${k}b icp$k]
+}
+put MHp 1 0.13 {holdb vdd} {hold}
+put MS0p 0.6 0.13 {hsel0b vdd} {hsel0}
+put MS1p 0.6 0.13 {hsel1b vdd} {hsel1}
+put MNab 0.6 0.13 {vdd xm smid} {hsel1 hsel0} {xm}
+put MNep 0.6 0.13 {smidb vdd} {smid}
+put TS1p 1 0.13 {t40 tsel t575} {hsel0b smidb}
+put TS2p 1 0.13 {t75 tsel ain vcp} {hsel1b holdb hold}
+put HP 4 0.13 {rt vdd} {holdb}
+put TOp 4 0.13 {dump vcp dump} {holdb holdb}
+put AN34 4 0.5 {xn vdd dump} {xn xn}
+put AP12 2 0.5 {xp tp dump tp xp tp dump tp xp} {ain dump dump ain ain dump dump ain}
+set r3right $cursor
+set r3tap [expr {$r3edge - 4.0 - 0.9}]
+tapstrip n [expr {$lx - 1.5}] $r3tap [expr {$r3right + 0.5}] [expr {$r3tap + 0.36}]
+shape nwell [expr {$lx - 1.8}] [expr {$r3tap - 0.3}] [expr {$r3right + 0.8}] [expr {$r3edge + 0.5}]
+tap C2 vdd [expr {$lx - 1.2}] [expr {$r3tap + 0.18}]
+tap C2 vdd [expr {$r3right + 0.3}] [expr {$r3tap + 0.18}]
+
+
+# the same, n row
+set r4edge [expr {$top + 1.3}]
+set r4tap [expr {$r4edge + 4.0 + 0.6}]
+set c4 [expr {$r4tap + 1.3}]
+set top [channel C4 $c4 {icp3b icp2b icp1b icp0b iref gn3 gn2 gn1 gn0 pbias gp3 gp2 gp1 gp0
+    holdb hsel0b hsel1b smid smidb t40 tsel t575 t75 ain xn tn xp vss vcp dump ad vdd bd cd sd}]
+set c4top $top
+row nmos down $r4edge C4 C3 $lx
+foreach k {3 2 1 0} {
+    put MI${k}n 0.3 0.13 [list icp${k}b vss] [list icp$k]
+    put PT${k}n 0.5 0.13 [list pbias gp$k] [list icp$k]
+    put NT${k}n 0.5 0.13 [list vss gn$k iref] [list icp${k}b icp$k]
+}
+put MHn 0.5 0.13 {holdb vss} {hold}
+put MS0n 0.3 0.13 {hsel0b vss} {hsel0}
+put MS1n 0.3 0.13 {hsel1b vss} {hsel1}
+put MNcd 0.3 0.13 {vss smid vss} {hsel1 hsel0}
+put MNen 0.3 0.13 {smidb vss} {smid}
+put TS1n 0.5 0.13 {t40 tsel t575} {hsel0 smid}
+put TS2n 0.5 0.13 {vcp ain tsel t75} {holdb hold hsel1}
+put TOn 4 0.13 {dump vcp} {hold}
+put AN12 2 0.5 {xn tn dump tn xn} {ain dump dump ain}
+put AP34 2 0.5 {xp vss dump} {xp xp}
+set r4right $cursor
+tapstrip p [expr {$lx - 1.5}] $r4tap [expr {$r4right + 0.5}] [expr {$r4tap + 0.36}]
+
+tap C4 vss [expr {$lx - 1.2}] [expr {$r4tap + 0.18}]
+tap C4 vss [expr {$r4right + 0.3}] [expr {$r4tap + 0.18}]
+
+# dn gating, mirrored about the up and dn tracks by the up gating above
+set r5edge [expr {$c4top + 4.0 + 2.2}]
+set c5 [expr {$r5edge + 1.3}]
+set top [channel C5 $c5 {cd bd ad dn up au bu holdb}]
+set c5top $top
+row nmos up $r5edge C4 C5 $lx
+put G1dcd 4 0.13 {ad yd vss} {dn holdb} {yd}
+put G2dn 2 0.13 {bd vss} {ad}
+set r5n1 $cursor
+set cursor [expr {$cursor + 2.0}]
+set r5p0 $cursor
+put G1dab 4 0.13 {ad vdd ad} {dn holdb} {} pmos
+put G2dp 4 0.13 {bd vdd} {ad} {} pmos
+put G3dp 4 0.13 {cd vdd} {bd} {} pmos
+set r5p1 $cursor
+set cursor [expr {$cursor + 1.2}]
+set r5n2 $cursor
+put G3dn 2 0.13 {cd vss} {bd}
+put NOND 4 0.13 {vcp sd dump} {bd cd}
+set r5right $cursor
+set r5tap [expr {$r5edge - 4.0 - 0.9}]
+tapstrip p [expr {$lx - 1.5}] $r5tap [expr {$r5n1 - 0.2}] [expr {$r5tap + 0.36}]
+tapstrip n [expr {$r5p0 - 0.8}] $r5tap [expr {$r5p1 - 0.2}] [expr {$r5tap + 0.36}]
+tapstrip p [expr {$r5n2 + 0.2}] $r5tap [expr {$r5right + 0.5}] [expr {$r5tap + 0.36}]
+shape nwell [expr {$r5p0 - 1.0}] [expr {$r5tap - 0.3}] [expr {$r5p1 - 0.1}] [expr {$r5edge + 0.5}]
+tap C4 vss [expr {$lx - 1.2}] [expr {$r5tap + 0.18}]
+tap C4 vdd [expr {$r5p0 - 0.6}] [expr {$r5tap + 0.18}]
+tap C4 vss [expr {$r5right + 0.3}] [expr {$r5tap + 0.18}]
+
+
+set r6edge [expr {$c5top + 1.3}]
+set r6tap [expr {$r6edge + 4.0 + 0.6}]
+set c6 [expr {$r6tap + 1.3}]
+set top [channel C6 $c6 {au bu vdd dump su vcp vss t40 t575 t75 rt}]
+row nmos down $r6edge C6 C5 $lx
+put G1ucd 4 0.13 {au yu vss} {up holdb} {yu}
+put G2un 2 0.13 {bu vss} {au}
+set r6n1 $cursor
+set cursor [expr {$cursor + 2.0}]
+set r6p0 $cursor
+put G1uab 4 0.13 {au vdd au} {up holdb} {} pmos
+put G2up 4 0.13 {bu vdd} {au} {} pmos
+put POPD 4 0.13 {dump su vcp su dump} {bu au au bu} {} pmos
+set r6p1 $cursor
+tapstrip p [expr {$lx - 1.5}] $r6tap [expr {$r6n1 - 0.2}] [expr {$r6tap + 0.36}]
+tapstrip n [expr {$r6p0 - 0.8}] $r6tap [expr {$r6p1 + 0.5}] [expr {$r6tap + 0.36}]
+shape nwell [expr {$r6p0 - 1.0}] [expr {$r6edge - 0.5}] [expr {$r6p1 + 0.8}] [expr {$r6tap + 0.66}]
+tap C6 vss [expr {$lx - 1.2}] [expr {$r6tap + 0.18}]
+tap C6 vdd [expr {$r6p1 + 0.3}] [expr {$r6tap + 0.18}]
+
+# hold level ladder, rppd bars laid flat above channel 6
+proc resistor {name x1 y l} {
+    box 0 0 0 0
+    magic::gencell sg13g2::rppd $name w 0.5 l $l guard 0 bar 0
+    select cell $name
+    rotate 90
+    set b [box values]
+    move [format %.3f [expr {$x1 - [lindex $b 0]}]]um \
+        [format %.3f [expr {$y - ([lindex $b 1] + [lindex $b 3]) / 2.0}]]um
+    select clear
+    return [list [expr {$x1 + 0.15}] [expr {$x1 + $l + 0.71}]]
+}
+proc res_tap {net x y} {
+    global track span stubs
+    set ty $track(C6,$net)
+    wire metal2 $x $y $x $ty
+    via via2 $x $ty
+    lappend stubs [list $x $ty $y C6 $net]
+    lappend span(C6,$net) $x
+}
+set ry [expr {$top + 1.5}]
+lassign [resistor HR0 4.0 $ry 76.65] a b
+res_tap t40 $a $ry
+res_tap vss $b $ry
+set ry [expr {$ry + 1.6}]
+lassign [resistor HR1 6.0 $ry 33.38] a b
+res_tap t575 $a $ry
+res_tap t40 $b $ry
+lassign [resistor HR2 [expr {$b + 1.5}] $ry 33.38] a b
+res_tap t75 $a $ry
+res_tap t575 $b $ry
+set ry [expr {$ry + 1.6}]
+lassign [resistor HR3 2.0 $ry 86.27] a b
+res_tap t75 $a $ry
+res_tap rt $b $ry
+set ladder_top [expr {$ry + 1.0}]
+
+# links, one column right of the rows
+set xl [expr {max($r1right, $r2right, $r3right, $r4right, $r5right, $r6p1) + 2.5}]
+set chans {C0 C1 C2 C3 C4 C5 C6}
+set nets {}
+foreach key [lsort [array names track]] {
+    lassign [split $key ,] ch net
+    if {[lsearch $nets $net] < 0} { lappend nets $net }
+}
+foreach net $nets {
+    set on {}
+    foreach ch $chans {
+        if {[info exists track($ch,$net)]} { lappend on $ch }
+    }
+    if {[llength $on] > 1} {
+        link $net $xl $on
+        set link_x($net) $xl
+        set xl [expr {$xl + 0.5}]
+    }
+}
+
+# dump capacitor, 36.5 um square MIM; bottom plate vss
+set cx0 [expr {$xl + 3.0}]
+set cy0 $c1
+set side 36.5
+shape metal5 [expr {$cx0 - 0.6}] [expr {$cy0 - 0.6}] [expr {$cx0 + $side + 0.6}] [expr {$cy0 + $side + 0.6}]
+shape mimcap $cx0 $cy0 [expr {$cx0 + $side}] [expr {$cy0 + $side}]
+shape mimcc [expr {$cx0 + 0.2}] [expr {$cy0 + 0.2}] [expr {$cx0 + $side - 0.2}] [expr {$cy0 + $side - 0.2}]
+proc stack_to_m5 {x y} {
+    foreach dx {-0.3 0.3} {
+        foreach dy {-0.3 0.3} {
+            shape via4 [expr {$x + $dx - 0.1}] [expr {$y + $dy - 0.1}] [expr {$x + $dx + 0.1}] [expr {$y + $dy + 0.1}]
+        }
+    }
+    shape metal4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    shape metal5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+}
+set vy [expr {$cy0 + 3.0}]
+set vx $link_x(vss)
+wire metal4 $vx $track(C1,vss) $vx $vy
+stack_to_m5 $vx $vy
+wire metal5 $vx $vy [expr {$cx0 + 1.0}] $vy 1.2
+set dy [expr {$cy0 + $side - 3.0}]
+set dx $link_x(dump)
+stack_to_m5 $dx $dy
+wire metal4 $dx $track(C2,dump) $dx $dy
+shape via5 [expr {$dx - 0.6}] [expr {$dy - 0.6}] [expr {$dx + 0.6}] [expr {$dy + 0.6}]
+shape metal5 [expr {$dx - 0.8}] [expr {$dy - 0.8}] [expr {$dx + 0.8}] [expr {$dy + 0.8}]
+shape metal6 [expr {$dx - 1.1}] [expr {$dy - 1.1}] [expr {$dx + 1.1}] [expr {$dy + 1.1}]
+wire metal6 $dx $dy [expr {$cx0 + 2.0}] $dy 2.2
+
+# ports at the left edge
+foreach {ch net} {C5 up C5 dn C1 iref C3 icp3 C3 icp2 C3 icp1 C3 icp0 C3 hold C3 hsel1 C3 hsel0
+    C6 vcp C6 vdd C6 vss} {
+    lappend span($ch,$net) 0.3
+}
+draw_tracks
+check_stubs
+foreach {ch net} {C5 up C5 dn C1 iref C3 icp3 C3 icp2 C3 icp1 C3 icp0 C3 hold C3 hsel1 C3 hsel0
+    C6 vcp C6 vdd C6 vss} {
+    set y $track($ch,$net)
+    port_label $net metal3 0.2 [expr {$y - 0.1}] 1.2 [expr {$y + 0.1}]
+}
+finish cp
