@@ -66,10 +66,10 @@ def ngspice(folder, name, text, minutes=10):
 
 def printed(output, name):
     """The value of a 'name = number' line; a missing or unreadable one is an error."""
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", output, re.I)
+    found = measure.printed_values(output, name)
     if len(found) != 1:
         raise BenchError(f"{name}: {len(found)} values printed, one expected")
-    return float(found[0])
+    return found[0]
 
 
 def includes(settings):

@@ -1,4 +1,12 @@
+import re
+
 import numpy as np
+
+
+def printed_values(text, name):
+    """Every value that a run printed as 'name = number', in order."""
+    pattern = rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$"
+    return [float(value) for value in re.findall(pattern, text, re.I)]
 
 
 def _checked(t, v):

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from polfrac import measure
+
 BAND_HZ = (10e3, 75e6)
 REFERENCE_HZ = 150e6
 
@@ -94,10 +96,10 @@ def simulate(setting, name, body, minutes=5):
 
 def printed(output, name):
     """A value that ngspice printed as 'name = value'; a missing one raises."""
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", output, re.I)
+    found = measure.printed_values(output, name)
     if not found:
         raise SimulationError(f"noise: ngspice printed no value for {name}")
-    return float(found[-1])
+    return found[-1]
 
 
 def read_spectra(path):

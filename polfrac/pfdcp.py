@@ -89,10 +89,10 @@ def stop_time(slots):
 
 def printed(text, name):
     """The value of a 'name = number' line; a missing, repeated or unreadable one is an error."""
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", text, re.I)
+    found = measure.printed_values(text, name)
     if len(found) != 1:
         raise FigureError(f"{name}: {len(found)} values printed, one expected")
-    return float(found[0])
+    return found[0]
 
 
 def charges(time, current, slots, leakage):

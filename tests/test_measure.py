@@ -184,3 +184,9 @@ def test_modulus_window_brackets_hits_and_misses():
         measure.modulus_window([1.6e-9, 0.5e-9], [False, True])
     with pytest.raises(ValueError):
         measure.modulus_window([1.0e-9], [False])
+
+
+def test_printed_values_reads_each_line_in_order():
+    text = "run\nicp_a = 2.1e-4\n  icp_a=-3\nicp_ab = 7\nicp_a = garbled\n"
+    assert measure.printed_values(text, "icp_a") == [2.1e-4, -3.0]
+    assert measure.printed_values(text, "ton") == []
