@@ -74,9 +74,10 @@ proc mos {name rw x w nf a g b {mirror 0} {l 0.13}} {
     lassign $row($rw) type side edge sd_channel gate_channel
     set keeper [expr {$l > 0.2}]
     set pitch [expr {$keeper ? 0.94 : 0.51}]
-    # the dogbone keeper's cell reaches a little further past its gate contact
-    set reach_gate [expr {$keeper ? ($type eq "sg13_lv_pmos" ? 0.385 : 0.38) : 0.37}]
-    set gate_offset [expr {$w / 2.0 + ($keeper ? 0.23 : 0.22)}]
+    # gate contact further out on narrow devices, clear of the drain and source via stubs
+    set to_contact [expr {$keeper ? 0.35 : ($w < 1 ? 0.32 : 0.22)}]
+    set reach_gate [expr {$to_contact + 0.15}]
+    set gate_offset [expr {$w / 2.0 + $to_contact}]
     if {$mirror} {
         set x [expr {-$x}]
         set name ${name}_dn
@@ -85,18 +86,23 @@ proc mos {name rw x w nf a g b {mirror 0} {l 0.13}} {
     set contacts [expr {$side > 0 ? {topc 0 botc 1} : {topc 1 botc 0}}]
     set y_cell [expr {$edge - $side * ($w + $reach_gate)}]
     device_edge $name $type $x $y_cell [expr {$side > 0 ? "s" : "n"}] \
-        w $w l $l nf $nf guard 0 {*}$contacts
+        w $w l $l nf $nf guard 0 gate_to_polycont $to_contact {*}$contacts
     set yc [expr {$edge - $side * $w / 2.0}]
     for {set k 0} {$k <= $nf} {incr k} {
         set offset [expr {($k - $nf / 2.0) * $pitch * ($mirror ? -1 : 1)}]
         connect [expr {$x + $offset}] $yc [expr {$k % 2 ? $b : $a}] $sd_channel
+        # the keeper's contact pads are under metal1's least area
+        if {$keeper} {
+            shape metal1 [expr {$x + $offset - 0.15}] [expr {$yc + $side * 0.225}] \
+                [expr {$x + $offset + 0.15}] [expr {$yc - $side * 0.105}]
+        }
     }
     set yg [expr {$yc - $side * $gate_offset}]
     # fingers' gate contacts joined
     if {$nf > 1} {
         set span [expr {($nf - 1) / 2.0 * $pitch}]
-        wire metal1 [expr {$x - $span}] $yg [expr {$x + $span}] $yg
-        wire metal2 [expr {$x - $span}] $yg [expr {$x + $span}] $yg
+        wire metal1 [expr {$x - $span}] $yg [expr {$x + $span}] $yg 0.21
+        wire metal2 [expr {$x - $span}] $yg [expr {$x + $span}] $yg 0.29
     }
     connect $x $yg $g $gate_channel
 }
@@ -186,17 +192,18 @@ lappend reach(c1,div) [expr {$half - 0.1}]
 foreach key [array names reach] {
     lassign [split $key ,] channel net
     set xs $reach($key)
-    wire metal3 [tcl::mathfunc::min {*}$xs] $track_y($key) [tcl::mathfunc::max {*}$xs] $track_y($key)
+    wire metal3 [tcl::mathfunc::min {*}$xs] $track_y($key) [tcl::mathfunc::max {*}$xs] $track_y($key) 0.3
 }
 
 # rails, with taps under them
-foreach {net y} {vdd -0.3 vss -12.45 vdd -23.1} {
+# (well ties 0.25 um inside the cell edge, for the well's enclosure)
+foreach {net y y_tap} {vdd -0.3 -0.4 vss -12.45 -12.45 vdd -23.1 -23.0} {
     shape metal2 -$half [expr {$y - 0.3}] $half [expr {$y + 0.3}]
-    shape metal1 [expr {-$half + 0.2}] [expr {$y - 0.2}] [expr {$half - 0.2}] [expr {$y + 0.2}]
-    shape via1 [expr {-$half + 0.3}] [expr {$y - 0.1}] [expr {$half - 0.3}] [expr {$y + 0.1}]
+    shape metal1 [expr {-$half + 0.2}] [expr {$y_tap - 0.2}] [expr {$half - 0.2}] [expr {$y_tap + 0.2}]
+    shape via1 [expr {-$half + 0.3}] [expr {$y_tap - 0.1}] [expr {$half - 0.3}] [expr {$y_tap + 0.1}]
     set tap [expr {$net eq "vdd" ? "nsubdiff" : "psubdiff"}]
-    shape $tap [expr {-$half + 0.2}] [expr {$y - 0.2}] [expr {$half - 0.2}] [expr {$y + 0.2}]
-    shape ${tap}cont [expr {-$half + 0.3}] [expr {$y - 0.1}] [expr {$half - 0.3}] [expr {$y + 0.1}]
+    shape $tap [expr {-$half + 0.3}] [expr {$y_tap - 0.15}] [expr {$half - 0.3}] [expr {$y_tap + 0.15}]
+    shape ${tap}cont [expr {-$half + 0.4}] [expr {$y_tap - 0.08}] [expr {$half - 0.4}] [expr {$y_tap + 0.08}]
 }
 shape nwell -$half -5.45 $half $top
 shape nwell -$half $bottom $half -18.5
@@ -206,6 +213,7 @@ foreach x [list [expr {-$half + 0.3}] [expr {$half - 0.3}]] {
     foreach y {-0.3 -23.1} {
         via via2 $x $y
         via via3 $x $y
+        shape metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
     wire metal4 $x -0.3 $x -23.1
 }
