@@ -179,15 +179,15 @@ link_pair hu -6.6 {c0 c2u c3}
 link_pair refi -7.9 {c0 c1 c2u c3}
 link_pair rib -9.5 {c0 c1 c2u}
 link_pair h2u -12.3 {c1 c2l c4}
-link_pair up -1.9 {c2l c4} $bottom
+link_pair up -1.9 {c2l c4} [expr {$bottom + 0.1}]
 link_pair xub -3.3 {c2l c3 c4}
 link_pair xu -5.4 {c2l c3 c4}
 link_pair h1u -11.1 {c2l c3 c4}
-link rst 0 {c2l c4} $top
+link rst 0 {c2l c4} [expr {$top - 0.1}]
 
 # inputs from the cell's sides
-lappend reach(c1,ref) [expr {-$half + 0.1}]
-lappend reach(c1,div) [expr {$half - 0.1}]
+lappend reach(c1,ref) [expr {-$half + 0.15}]
+lappend reach(c1,div) [expr {$half - 0.15}]
 
 foreach key [array names reach] {
     lassign [split $key ,] channel net
