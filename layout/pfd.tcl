@@ -12,7 +12,7 @@ array set rail {vdd_c0 -0.3 vdd_c4 -23.1 vss_c2u -12.45 vss_c2l -12.45}
 
 # row: type, side of sources and drains (1 up), diffusion edge on that side, their channel, gate channel
 array set row {
-    t1p {sg13_lv_pmos 1 -2.6 c0 c1}
+    t1p {sg13_lv_pmos 1 -3.15 c0 c1}
     t1n {sg13_lv_nmos -1 -10.65 c2u c1}
     t2n {sg13_lv_nmos 1 -13.65 c2l c3}
     t2p {sg13_lv_pmos -1 -21.35 c4 c3}
@@ -37,10 +37,10 @@ proc track {channel y args} {
 }
 track c0 -1.0 rnb rsu rsub hu refi
 track c0 -1.55 rnor rib
-track c0 -2.1 ra
-track c1 -5.9 rnb rsu rsub rib ref
-single c1 -6.45 refi
-single c1 -7.0 divi
+single c0 -2.1 ra
+single c0 -2.65 rb
+track c1 -6.45 rnb rsu rsub rib ref
+track c1 -7.0 refi
 track c1 -7.55 rnor
 single c1 -8.1 h2u
 single c1 -8.65 h2d
@@ -135,7 +135,7 @@ set devices {
     {Qup t1p -4.8 1 1 rsub rsu vdd}
     {Rup t1p -3.6 2 1 rsu rnb vdd}
     {R1a t1p -2.4 1 1 vdd refi ra}
-    {R1b t1p -1.2 1 1 ra divi rnor}
+    {R2b t1p -1.2 1 1 rb refi rnor}
     {I1rn t1n -10.1 0.75 1 vss ref rib}
     {I2rn t1n -8.65 1.25 2 refi rib vss}
     {G3u t1n -7.2 1 1 hu h2d gu3}
@@ -205,7 +205,7 @@ foreach {net y y_tap} {vdd -0.3 -0.4 vss -12.45 -12.45 vdd -23.1 -23.0} {
     shape $tap [expr {-$half + 0.3}] [expr {$y_tap - 0.15}] [expr {$half - 0.3}] [expr {$y_tap + 0.15}]
     shape ${tap}cont [expr {-$half + 0.4}] [expr {$y_tap - 0.08}] [expr {$half - 0.4}] [expr {$y_tap + 0.08}]
 }
-shape nwell -$half -5.45 $half $top
+shape nwell -$half -6.0 $half $top
 shape nwell -$half $bottom $half -18.5
 
 # the two vdd rails joined at both sides
@@ -218,8 +218,9 @@ foreach x [list [expr {-$half + 0.3}] [expr {$half - 0.3}]] {
     wire metal4 $x -0.3 $x -23.1
 }
 
-port_label ref metal3 -$half -6.0 [expr {-$half + 0.3}] -5.8
-port_label div metal3 [expr {$half - 0.3}] -6.0 $half -5.8
+set y $track_y(c1,ref)
+port_label ref metal3 -$half [expr {$y - 0.15}] [expr {-$half + 0.3}] [expr {$y + 0.15}]
+port_label div metal3 [expr {$half - 0.3}] [expr {$y - 0.15}] $half [expr {$y + 0.15}]
 port_label up metal4 -2.0 $bottom -1.8 [expr {$bottom + 0.3}]
 port_label dn metal4 1.8 $bottom 2.0 [expr {$bottom + 0.3}]
 port_label rst metal4 -0.1 [expr {$top - 0.3}] 0.1 $top
