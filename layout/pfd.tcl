@@ -12,7 +12,7 @@ array set rail {vdd_c0 -0.3 vdd_c4 -23.1 vss_c2u -12.45 vss_c2l -12.45}
 
 # row: type, side of sources and drains (1 up), diffusion edge on that side, their channel, gate channel
 array set row {
-    t1p {sg13_lv_pmos 1 -2.6 c0 c1}
+    t1p {sg13_lv_pmos 1 -3.15 c0 c1}
     t1n {sg13_lv_nmos -1 -10.65 c2u c1}
     t2n {sg13_lv_nmos 1 -13.65 c2l c3}
     t2p {sg13_lv_pmos -1 -21.35 c4 c3}
@@ -37,10 +37,10 @@ proc track {channel y args} {
 }
 track c0 -1.0 rnb rsu rsub hu refi
 track c0 -1.55 rnor rib
-track c0 -2.1 ra
-track c1 -5.9 rnb rsu rsub rib ref
-single c1 -6.45 refi
-single c1 -7.0 divi
+single c0 -2.1 ra
+single c0 -2.65 rb
+track c1 -6.45 rnb rsu rsub rib ref
+track c1 -7.0 refi
 track c1 -7.55 rnor
 single c1 -8.1 h2u
 single c1 -8.65 h2d
@@ -74,9 +74,10 @@ proc mos {name rw x w nf a g b {mirror 0} {l 0.13}} {
     lassign $row($rw) type side edge sd_channel gate_channel
     set keeper [expr {$l > 0.2}]
     set pitch [expr {$keeper ? 0.94 : 0.51}]
-    # the dogbone keeper's cell reaches a little further past its gate contact
-    set reach_gate [expr {$keeper ? ($type eq "sg13_lv_pmos" ? 0.385 : 0.38) : 0.37}]
-    set gate_offset [expr {$w / 2.0 + ($keeper ? 0.23 : 0.22)}]
+    # gate contact further out on narrow devices, clear of the drain and source via stubs
+    set to_contact [expr {$keeper ? 0.35 : ($w < 1 ? 0.32 : 0.22)}]
+    set reach_gate [expr {$to_contact + 0.15}]
+    set gate_offset [expr {$w / 2.0 + $to_contact}]
     if {$mirror} {
         set x [expr {-$x}]
         set name ${name}_dn
@@ -85,18 +86,23 @@ proc mos {name rw x w nf a g b {mirror 0} {l 0.13}} {
     set contacts [expr {$side > 0 ? {topc 0 botc 1} : {topc 1 botc 0}}]
     set y_cell [expr {$edge - $side * ($w + $reach_gate)}]
     device_edge $name $type $x $y_cell [expr {$side > 0 ? "s" : "n"}] \
-        w $w l $l nf $nf guard 0 {*}$contacts
+        w $w l $l nf $nf guard 0 gate_to_polycont $to_contact {*}$contacts
     set yc [expr {$edge - $side * $w / 2.0}]
     for {set k 0} {$k <= $nf} {incr k} {
         set offset [expr {($k - $nf / 2.0) * $pitch * ($mirror ? -1 : 1)}]
         connect [expr {$x + $offset}] $yc [expr {$k % 2 ? $b : $a}] $sd_channel
+        # the keeper's contact pads are under metal1's least area
+        if {$keeper} {
+            shape metal1 [expr {$x + $offset - 0.15}] [expr {$yc + $side * 0.225}] \
+                [expr {$x + $offset + 0.15}] [expr {$yc - $side * 0.105}]
+        }
     }
     set yg [expr {$yc - $side * $gate_offset}]
     # fingers' gate contacts joined
     if {$nf > 1} {
         set span [expr {($nf - 1) / 2.0 * $pitch}]
-        wire metal1 [expr {$x - $span}] $yg [expr {$x + $span}] $yg
-        wire metal2 [expr {$x - $span}] $yg [expr {$x + $span}] $yg
+        wire metal1 [expr {$x - $span}] $yg [expr {$x + $span}] $yg 0.21
+        wire metal2 [expr {$x - $span}] $yg [expr {$x + $span}] $yg 0.29
     }
     connect $x $yg $g $gate_channel
 }
@@ -129,7 +135,7 @@ set devices {
     {Qup t1p -4.8 1 1 rsub rsu vdd}
     {Rup t1p -3.6 2 1 rsu rnb vdd}
     {R1a t1p -2.4 1 1 vdd refi ra}
-    {R1b t1p -1.2 1 1 ra divi rnor}
+    {R2b t1p -1.2 1 1 rb refi rnor}
     {I1rn t1n -10.1 0.75 1 vss ref rib}
     {I2rn t1n -8.65 1.25 2 refi rib vss}
     {G3u t1n -7.2 1 1 hu h2d gu3}
@@ -173,32 +179,33 @@ link_pair hu -6.6 {c0 c2u c3}
 link_pair refi -7.9 {c0 c1 c2u c3}
 link_pair rib -9.5 {c0 c1 c2u}
 link_pair h2u -12.3 {c1 c2l c4}
-link_pair up -1.9 {c2l c4} $bottom
+link_pair up -1.9 {c2l c4} [expr {$bottom + 0.1}]
 link_pair xub -3.3 {c2l c3 c4}
 link_pair xu -5.4 {c2l c3 c4}
 link_pair h1u -11.1 {c2l c3 c4}
-link rst 0 {c2l c4} $top
+link rst 0 {c2l c4} [expr {$top - 0.1}]
 
 # inputs from the cell's sides
-lappend reach(c1,ref) [expr {-$half + 0.1}]
-lappend reach(c1,div) [expr {$half - 0.1}]
+lappend reach(c1,ref) [expr {-$half + 0.15}]
+lappend reach(c1,div) [expr {$half - 0.15}]
 
 foreach key [array names reach] {
     lassign [split $key ,] channel net
     set xs $reach($key)
-    wire metal3 [tcl::mathfunc::min {*}$xs] $track_y($key) [tcl::mathfunc::max {*}$xs] $track_y($key)
+    wire metal3 [tcl::mathfunc::min {*}$xs] $track_y($key) [tcl::mathfunc::max {*}$xs] $track_y($key) 0.3
 }
 
 # rails, with taps under them
-foreach {net y} {vdd -0.3 vss -12.45 vdd -23.1} {
+# (well ties 0.25 um inside the cell edge, for the well's enclosure)
+foreach {net y y_tap} {vdd -0.3 -0.4 vss -12.45 -12.45 vdd -23.1 -23.0} {
     shape metal2 -$half [expr {$y - 0.3}] $half [expr {$y + 0.3}]
-    shape metal1 [expr {-$half + 0.2}] [expr {$y - 0.2}] [expr {$half - 0.2}] [expr {$y + 0.2}]
-    shape via1 [expr {-$half + 0.3}] [expr {$y - 0.1}] [expr {$half - 0.3}] [expr {$y + 0.1}]
+    shape metal1 [expr {-$half + 0.2}] [expr {$y_tap - 0.2}] [expr {$half - 0.2}] [expr {$y_tap + 0.2}]
+    shape via1 [expr {-$half + 0.3}] [expr {$y_tap - 0.1}] [expr {$half - 0.3}] [expr {$y_tap + 0.1}]
     set tap [expr {$net eq "vdd" ? "nsubdiff" : "psubdiff"}]
-    shape $tap [expr {-$half + 0.2}] [expr {$y - 0.2}] [expr {$half - 0.2}] [expr {$y + 0.2}]
-    shape ${tap}cont [expr {-$half + 0.3}] [expr {$y - 0.1}] [expr {$half - 0.3}] [expr {$y + 0.1}]
+    shape $tap [expr {-$half + 0.3}] [expr {$y_tap - 0.15}] [expr {$half - 0.3}] [expr {$y_tap + 0.15}]
+    shape ${tap}cont [expr {-$half + 0.4}] [expr {$y_tap - 0.08}] [expr {$half - 0.4}] [expr {$y_tap + 0.08}]
 }
-shape nwell -$half -5.45 $half $top
+shape nwell -$half -6.0 $half $top
 shape nwell -$half $bottom $half -18.5
 
 # the two vdd rails joined at both sides
@@ -206,12 +213,14 @@ foreach x [list [expr {-$half + 0.3}] [expr {$half - 0.3}]] {
     foreach y {-0.3 -23.1} {
         via via2 $x $y
         via via3 $x $y
+        shape metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
     wire metal4 $x -0.3 $x -23.1
 }
 
-port_label ref metal3 -$half -6.0 [expr {-$half + 0.3}] -5.8
-port_label div metal3 [expr {$half - 0.3}] -6.0 $half -5.8
+set y $track_y(c1,ref)
+port_label ref metal3 -$half [expr {$y - 0.15}] [expr {-$half + 0.3}] [expr {$y + 0.15}]
+port_label div metal3 [expr {$half - 0.3}] [expr {$y - 0.15}] $half [expr {$y + 0.15}]
 port_label up metal4 -2.0 $bottom -1.8 [expr {$bottom + 0.3}]
 port_label dn metal4 1.8 $bottom 2.0 [expr {$bottom + 0.3}]
 port_label rst metal4 -0.1 [expr {$top - 0.3}] 0.1 $top
