@@ -26,11 +26,12 @@ drawn := pfd cp
 layout: $(drawn:%=build/layout/%.gds)
 
 # magic writes the generated device cells beside the top cell, so each cell is drawn in its own folder
-build/layout/%.gds: layout/%.tcl layout/common.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/rppd_extblock.py
 	@rm -rf build/layout/$* && mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1
 	@test -s build/layout/$*/$*.gds || { echo "magic wrote no $*.gds; see build/layout/$*/magic.log"; exit 1; }
 	cp build/layout/$*/$*.gds $@
+	$(PYTHON_EXE) layout/rppd_extblock.py $@
 
 # the drawn cells for the README, from their GDS
 layout_plot: layout

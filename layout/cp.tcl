@@ -30,9 +30,25 @@ proc tap {ch net x y} {
     set ty $track($ch,$net)
     via via1 $x $y
     wire metal2 $x $y $x $ty
-    via via2 $x $ty
+    track_via $ch $net $x $ty
     lappend stubs [list $x [expr {min($y, $ty)}] [expr {max($y, $ty)}] $ch $net]
     lappend span($ch,$net) $x
+}
+
+# one via2 per place on a track: a stub within a via of another on the same track joins it in metal2
+proc track_via {ch net x y} {
+    global track_vias
+    if {[info exists track_vias($ch,$net)]} {
+        foreach other $track_vias($ch,$net) {
+            if {abs($other - $x) < 0.6} {
+                shape metal2 [expr {min($x, $other) - 0.15}] [expr {$y - 0.15}] \
+                    [expr {max($x, $other) + 0.15}] [expr {$y + 0.15}]
+                return
+            }
+        }
+    }
+    via via2 $x $y
+    lappend track_vias($ch,$net) $x
 }
 
 # a transistor: w per finger; strips and gates are net lists (nf + 1 and nf);
@@ -64,7 +80,7 @@ proc fet {name type x edge w l strips gates side sch gch {local {}}} {
     move [format %.3f [expr {$x - $cx}]]um [format %.3f [expr {$y - $cy}]]um
     select clear
     set p [expr {$l + 0.38}]
-    set ys [expr {$y - $s * max($w / 2.0 - 0.15, 0.05)}]
+    set ys [expr {$y - $s * max($w / 2.0 - 0.15, 0.1)}]
     set i 0
     foreach net $strips {
         if {[lsearch $local $net] < 0} {
@@ -95,6 +111,9 @@ proc ring {type x1 y1 x2 y2 {t 0.36}} {
     tapstrip $type $x1 [expr {$y2 - $t}] $x2 $y2
     tapstrip $type $x1 [expr {$y1 + $t}] [expr {$x1 + $t}] [expr {$y2 - $t}]
     tapstrip $type [expr {$x2 - $t}] [expr {$y1 + $t}] $x2 [expr {$y2 - $t}]
+    set i [expr {$t - 0.02}]
+    shape metal1 [expr {$x1 + 0.02}] [expr {$y1 + 0.02}] [expr {$x1 + $i}] [expr {$y2 - 0.02}]
+    shape metal1 [expr {$x2 - $i}] [expr {$y1 + 0.02}] [expr {$x2 - 0.02}] [expr {$y2 - 0.02}]
 }
 
 # metal4 link at x joining a net's tracks in the channels given
@@ -118,7 +137,11 @@ proc draw_tracks {} {
     global track span
     foreach key [array names span] {
         set xs $span($key)
-        wire metal3 [tcl::mathfunc::min {*}$xs] $track($key) [tcl::mathfunc::max {*}$xs] $track($key)
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set y $track($key)
+        wire metal3 $x1 $y [tcl::mathfunc::max {*}$xs] $y
+        box ${x1}um ${y}um ${x1}um ${y}um
+        label [lindex [split $key ,] 1] FreeSans 0.1um 0 0 0 c metal3
     }
     foreach key [array names track] {
         if {![info exists span($key)]} { puts "CPERROR unused track $key" }
@@ -311,7 +334,7 @@ set r5tap [expr {$r5edge - 4.0 - 0.9}]
 tapstrip p [expr {$lx - 1.5}] $r5tap [expr {$r5n1 - 0.2}] [expr {$r5tap + 0.36}]
 tapstrip n [expr {$r5p0 - 0.8}] $r5tap [expr {$r5p1 - 0.2}] [expr {$r5tap + 0.36}]
 tapstrip p [expr {$r5n2 + 0.2}] $r5tap [expr {$r5right + 0.5}] [expr {$r5tap + 0.36}]
-shape nwell [expr {$r5p0 - 1.0}] [expr {$r5tap - 0.3}] [expr {$r5p1 - 0.1}] [expr {$r5edge + 0.5}]
+shape nwell [expr {$r5p0 - 1.1}] [expr {$r5tap - 0.3}] [expr {$r5p1 - 0.1}] [expr {$r5edge + 0.5}]
 tap C4 vss [expr {$lx - 1.2}] [expr {$r5tap + 0.18}]
 tap C4 vdd [expr {$r5p0 - 0.6}] [expr {$r5tap + 0.18}]
 tap C4 vss [expr {$r5right + 0.3}] [expr {$r5tap + 0.18}]
@@ -333,7 +356,7 @@ put POPD 4 0.13 {dump su vcp su dump} {bu au au bu} {} pmos
 set r6p1 $cursor
 tapstrip p [expr {$lx - 1.5}] $r6tap [expr {$r6n1 - 0.2}] [expr {$r6tap + 0.36}]
 tapstrip n [expr {$r6p0 - 0.8}] $r6tap [expr {$r6p1 + 0.5}] [expr {$r6tap + 0.36}]
-shape nwell [expr {$r6p0 - 1.0}] [expr {$r6edge - 0.5}] [expr {$r6p1 + 0.8}] [expr {$r6tap + 0.66}]
+shape nwell [expr {$r6p0 - 1.1}] [expr {$r6edge - 0.5}] [expr {$r6p1 + 0.8}] [expr {$r6tap + 0.66}]
 tap C6 vss [expr {$lx - 1.2}] [expr {$r6tap + 0.18}]
 tap C6 vdd [expr {$r6p1 + 0.3}] [expr {$r6tap + 0.18}]
 
@@ -353,7 +376,7 @@ proc res_tap {net x y} {
     global track span stubs
     set ty $track(C6,$net)
     wire metal2 $x $y $x $ty
-    via via2 $x $ty
+    track_via C6 $net $x $ty
     lappend stubs [list $x $ty $y C6 $net]
     lappend span(C6,$net) $x
 }
@@ -401,28 +424,27 @@ set side 36.5
 shape metal5 [expr {$cx0 - 0.6}] [expr {$cy0 - 0.6}] [expr {$cx0 + $side + 0.6}] [expr {$cy0 + $side + 0.6}]
 shape mimcap $cx0 $cy0 [expr {$cx0 + $side}] [expr {$cy0 + $side}]
 shape mimcc [expr {$cx0 + 0.2}] [expr {$cy0 + 0.2}] [expr {$cx0 + $side - 0.2}] [expr {$cy0 + $side - 0.2}]
-proc stack_to_m5 {x y} {
-    foreach dx {-0.3 0.3} {
-        foreach dy {-0.3 0.3} {
-            shape via4 [expr {$x + $dx - 0.1}] [expr {$y + $dy - 0.1}] [expr {$x + $dx + 0.1}] [expr {$y + $dy + 0.1}]
-        }
+# via4 on a link, under a metal5 strap 1.2 um wide
+proc link_to_m5 {x y} {
+    foreach dy {-0.35 0.35} {
+        via via4 $x [expr {$y + $dy}]
     }
-    shape metal4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    shape metal5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
 }
 set vy [expr {$cy0 + 3.0}]
 set vx $link_x(vss)
 wire metal4 $vx $track(C1,vss) $vx $vy
-stack_to_m5 $vx $vy
+link_to_m5 $vx $vy
 wire metal5 $vx $vy [expr {$cx0 + 1.0}] $vy 1.2
 set dy [expr {$cy0 + $side - 3.0}]
 set dx $link_x(dump)
-stack_to_m5 $dx $dy
+set tx [expr {$xl + 1.0}]
 wire metal4 $dx $track(C2,dump) $dx $dy
-shape via5 [expr {$dx - 0.6}] [expr {$dy - 0.6}] [expr {$dx + 0.6}] [expr {$dy + 0.6}]
-shape metal5 [expr {$dx - 0.8}] [expr {$dy - 0.8}] [expr {$dx + 0.8}] [expr {$dy + 0.8}]
-shape metal6 [expr {$dx - 1.1}] [expr {$dy - 1.1}] [expr {$dx + 1.1}] [expr {$dy + 1.1}]
-wire metal6 $dx $dy [expr {$cx0 + 2.0}] $dy 2.2
+link_to_m5 $dx $dy
+wire metal5 $dx $dy $tx $dy 1.2
+shape via5 [expr {$tx - 0.6}] [expr {$dy - 0.6}] [expr {$tx + 0.6}] [expr {$dy + 0.6}]
+shape metal5 [expr {$tx - 0.8}] [expr {$dy - 0.8}] [expr {$tx + 0.8}] [expr {$dy + 0.8}]
+shape metal6 [expr {$tx - 1.1}] [expr {$dy - 1.1}] [expr {$tx + 1.1}] [expr {$dy + 1.1}]
+wire metal6 $tx $dy [expr {$cx0 + 2.0}] $dy 2.2
 
 # ports at the left edge
 foreach {ch net} {C5 up C5 dn C1 iref C3 icp3 C3 icp2 C3 icp1 C3 icp0 C3 hold C3 hsel1 C3 hsel0
