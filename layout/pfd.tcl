@@ -2,14 +2,17 @@ source [file join [file dirname [info script]] common.tcl]
 cellname rename (UNNAMED) pfd
 load pfd
 
-# The up latch is drawn at negative x and drawn again with x negated for the dn latch; the reset
-# logic sits on x = 0. Sources and drains of a row go to the channel on one side and gates to the
-# channel between the two rows of a tier. Nets cross channels on metal4 links.
 set half 13.2
 set top 0
 set bottom -23.4
-array set rail {vdd_c0 -0.3 vdd_c4 -23.1 vss_c2u -12.45 vss_c2l -12.45}
+# rails 0.6 um wide: vdd along both edges, vss across the middle
+set vdd_top [expr {$top - 0.3}]
+set vdd_bottom [expr {$bottom + 0.3}]
+set vss_middle -12.45
+array set rail [list vdd_c0 $vdd_top vdd_c4 $vdd_bottom vss_c2u $vss_middle vss_c2l $vss_middle]
 
+# Sources and drains of a row go to the channel on one side, gates to the channel between the two
+# rows of a tier; nets cross channels on metal4 links.
 # row: type, side of sources and drains (1 up), diffusion edge on that side, their channel, gate channel
 array set row {
     t1p {sg13_lv_pmos 1 -3.15 c0 c1}
@@ -126,35 +129,30 @@ proc link_pair {net x channels {to ""}} {
     link $track_net [expr {-$x}] $channels $to
 }
 
-# name, row, x, w, fingers, nets a g b: the up side, drawn twice
-set devices {
-    {I1rp t1p -10.1 1.5 1 vdd ref rib}
-    {I2rp t1p -8.65 2.5 2 refi rib vdd}
-    {G1u t1p -7.2 1 1 vdd h2d hu}
-    {G2u t1p -6.0 1 1 hu rsub vdd}
-    {Qup t1p -4.8 1 1 rsub rsu vdd}
-    {Rup t1p -3.6 2 1 rsu rnb vdd}
-    {R1a t1p -2.4 1 1 vdd refi ra}
-    {R2b t1p -1.2 1 1 rb refi rnor}
-    {I1rn t1n -10.1 0.75 1 vss ref rib}
-    {I2rn t1n -8.65 1.25 2 refi rib vss}
-    {G3u t1n -7.2 1 1 hu h2d gu3}
-    {G4u t1n -6.0 1 1 gu3 rsub vss}
-    {Qun t1n -4.8 0.5 1 rsub rsu vss}
-    {Run t1n -3.6 0.5 1 rsu refi vss}
-    {R3 t1n -2.4 1 1 vss refi rnor}
-    {H2un t2n -11.7 0.5 1 h2u h1u vss}
-    {H1un t2n -10.5 0.5 1 h1u xub vss}
-    {N2u t2n -7.4 1.5 2 xu rsu vss}
-    {B1un t2n -4.2 2 1 vss xu xub}
-    {B2un t2n -1.9 2 2 up xub vss}
-    {H2up t2p -11.7 1 1 h2u h1u vdd}
-    {H1up t2p -10.5 1 1 h1u xub vdd}
-    {PAu t2p -9.05 2.5 2 vdd hu su}
-    {PBu t2p -7.4 2.5 2 xu refi su}
-    {B1up t2p -4.2 2 2 xub xu vdd}
-    {B2up t2p -1.9 2 4 up xub vdd}
-}
+# The up side is drawn at negative x and again with x negated and nets twinned for the dn side.
+# name, row, x, w, fingers, nets a g b; fingers of 2.5 um or less keep each row low
+set devices {}
+# input buffers
+lappend devices {I1rp t1p -10.1 1.5 1 vdd ref rib} {I1rn t1n -10.1 0.75 1 vss ref rib}
+lappend devices {I2rp t1p -8.65 2.5 2 refi rib vdd} {I2rn t1n -8.65 1.25 2 refi rib vss}
+# hold nand, from the other side's delay
+lappend devices {G1u t1p -7.2 1 1 vdd h2d hu} {G3u t1n -7.2 1 1 hu h2d gu3}
+lappend devices {G2u t1p -6.0 1 1 hu rsub vdd} {G4u t1n -6.0 1 1 gu3 rsub vss}
+# reset inverter and reset driver
+lappend devices {Qup t1p -4.8 1 1 rsub rsu vdd} {Qun t1n -4.8 0.5 1 rsub rsu vss}
+lappend devices {Rup t1p -3.6 2 1 rsu rnb vdd} {Run t1n -3.6 0.5 1 rsu refi vss}
+# nor: each side holds the branches its own input drives
+lappend devices {R1a t1p -2.4 1 1 vdd refi ra} {R3 t1n -2.4 1 1 vss refi rnor}
+lappend devices {R2b t1p -1.2 1 1 rb refi rnor}
+# hold delay
+lappend devices {H2up t2p -11.7 1 1 h2u h1u vdd} {H2un t2n -11.7 0.5 1 h2u h1u vss}
+lappend devices {H1up t2p -10.5 1 1 h1u xub vdd} {H1un t2n -10.5 0.5 1 h1u xub vss}
+# latch
+lappend devices {PAu t2p -9.05 2.5 2 vdd hu su} {PBu t2p -7.4 2.5 2 xu refi su}
+lappend devices {N2u t2n -7.4 1.5 2 xu rsu vss}
+# output buffers, next to the axis
+lappend devices {B1up t2p -4.2 2 2 xub xu vdd} {B1un t2n -4.2 2 1 vss xu xub}
+lappend devices {B2up t2p -1.9 2 4 up xub vdd} {B2un t2n -1.9 2 2 up xub vss}
 # weak keepers, l 0.5 so the set path overrides them
 set keepers {
     {Kun t2n -5.75 0.15 1 xu xub vss}
@@ -179,7 +177,8 @@ link_pair hu -6.6 {c0 c2u c3}
 link_pair refi -7.9 {c0 c1 c2u c3}
 link_pair rib -9.5 {c0 c1 c2u}
 link_pair h2u -12.3 {c1 c2l c4}
-link_pair up -1.9 {c2l c4} [expr {$bottom + 0.1}]
+set out_x 1.9
+link_pair up -$out_x {c2l c4} [expr {$bottom + 0.1}]
 link_pair xub -3.3 {c2l c3 c4}
 link_pair xu -5.4 {c2l c3 c4}
 link_pair h1u -11.1 {c2l c3 c4}
@@ -195,9 +194,9 @@ foreach key [array names reach] {
     wire metal3 [tcl::mathfunc::min {*}$xs] $track_y($key) [tcl::mathfunc::max {*}$xs] $track_y($key) 0.3
 }
 
-# rails, with taps under them
-# (well ties 0.25 um inside the cell edge, for the well's enclosure)
-foreach {net y y_tap} {vdd -0.3 -0.4 vss -12.45 -12.45 vdd -23.1 -23.0} {
+# rails, with well ties 0.25 um inside the cell edge for the well's enclosure
+foreach {net y y_tap} [list vdd $vdd_top [expr {$vdd_top - 0.1}] vss $vss_middle $vss_middle \
+        vdd $vdd_bottom [expr {$vdd_bottom + 0.1}]] {
     shape metal2 -$half [expr {$y - 0.3}] $half [expr {$y + 0.3}]
     shape metal1 [expr {-$half + 0.2}] [expr {$y_tap - 0.2}] [expr {$half - 0.2}] [expr {$y_tap + 0.2}]
     shape via1 [expr {-$half + 0.3}] [expr {$y_tap - 0.1}] [expr {$half - 0.3}] [expr {$y_tap + 0.1}]
@@ -205,26 +204,29 @@ foreach {net y y_tap} {vdd -0.3 -0.4 vss -12.45 -12.45 vdd -23.1 -23.0} {
     shape $tap [expr {-$half + 0.3}] [expr {$y_tap - 0.15}] [expr {$half - 0.3}] [expr {$y_tap + 0.15}]
     shape ${tap}cont [expr {-$half + 0.4}] [expr {$y_tap - 0.08}] [expr {$half - 0.4}] [expr {$y_tap + 0.08}]
 }
+# wells 0.31 um past the widest pmos
 shape nwell -$half -6.0 $half $top
 shape nwell -$half $bottom $half -18.5
 
 # the two vdd rails joined at both sides
 foreach x [list [expr {-$half + 0.3}] [expr {$half - 0.3}]] {
-    foreach y {-0.3 -23.1} {
+    foreach y [list $vdd_top $vdd_bottom] {
         via via2 $x $y
         via via3 $x $y
         shape metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
-    wire metal4 $x -0.3 $x -23.1
+    wire metal4 $x $vdd_top $x $vdd_bottom
 }
 
 set y $track_y(c1,ref)
 port_label ref metal3 -$half [expr {$y - 0.15}] [expr {-$half + 0.3}] [expr {$y + 0.15}]
 port_label div metal3 [expr {$half - 0.3}] [expr {$y - 0.15}] $half [expr {$y + 0.15}]
-port_label up metal4 -2.0 $bottom -1.8 [expr {$bottom + 0.3}]
-port_label dn metal4 1.8 $bottom 2.0 [expr {$bottom + 0.3}]
+foreach {net x} [list up -$out_x dn $out_x] {
+    port_label $net metal4 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] [expr {$bottom + 0.3}]
+}
 port_label rst metal4 -0.1 [expr {$top - 0.3}] 0.1 $top
-port_label vdd metal2 -$half -0.6 $half $top
-port_label vss metal2 -$half -12.75 $half -12.15
+foreach {net y} [list vdd $vdd_top vss $vss_middle] {
+    port_label $net metal2 -$half [expr {$y - 0.3}] $half [expr {$y + 0.3}]
+}
 
 finish pfd
