@@ -12,8 +12,8 @@ set vss_middle -12.45
 array set rail [list vdd_c0 $vdd_top vdd_c4 $vdd_bottom vss_c2u $vss_middle vss_c2l $vss_middle]
 
 # Sources and drains of a row go to the channel on one side, gates to the channel between the two
-# rows of a tier; nets cross channels on metal4 links.
-# row: type, side of sources and drains (1 up), diffusion edge on that side, their channel, gate channel
+# rows of a tier, and nets cross channels on metal4 links. A row is its type, the side its sources and
+# drains face (1 up), its diffusion edge on that side, their channel and its gate channel.
 array set row {
     t1p {sg13_lv_pmos 1 -3.15 c0 c1}
     t1n {sg13_lv_nmos -1 -10.65 c2u c1}
@@ -94,7 +94,7 @@ proc mos {name rw x w nf a g b {mirror 0} {l 0.13}} {
     for {set k 0} {$k <= $nf} {incr k} {
         set offset [expr {($k - $nf / 2.0) * $pitch * ($mirror ? -1 : 1)}]
         connect [expr {$x + $offset}] $yc [expr {$k % 2 ? $b : $a}] $sd_channel
-        # the keeper's contact pads are under metal1's least area
+        # keeper contacts' metal1 grown to the least area
         if {$keeper} {
             shape metal1 [expr {$x + $offset - 0.15}] [expr {$yc + $side * 0.225}] \
                 [expr {$x + $offset + 0.15}] [expr {$yc - $side * 0.105}]
@@ -125,8 +125,7 @@ proc link {net x channels {to ""}} {
 }
 proc link_pair {net x channels {to ""}} {
     link $net $x $channels $to
-    set track_net [twin $net]
-    link $track_net [expr {-$x}] $channels $to
+    link [twin $net] [expr {-$x}] $channels $to
 }
 
 # The up side is drawn at negative x and again with x negated and nets twinned for the dn side.
