@@ -334,7 +334,7 @@ set r5tap [expr {$r5edge - 4.0 - 0.9}]
 tapstrip p [expr {$lx - 1.5}] $r5tap [expr {$r5n1 - 0.2}] [expr {$r5tap + 0.36}]
 tapstrip n [expr {$r5p0 - 0.8}] $r5tap [expr {$r5p1 - 0.2}] [expr {$r5tap + 0.36}]
 tapstrip p [expr {$r5n2 + 0.2}] $r5tap [expr {$r5right + 0.5}] [expr {$r5tap + 0.36}]
-shape nwell [expr {$r5p0 - 1.1}] [expr {$r5tap - 0.3}] [expr {$r5p1 - 0.1}] [expr {$r5edge + 0.5}]
+shape nwell [expr {$r5p0 - 1.1}] [expr {$r5tap - 0.3}] [expr {$r5p1 + 0.2}] [expr {$r5edge + 0.5}]
 tap C4 vss [expr {$lx - 1.2}] [expr {$r5tap + 0.18}]
 tap C4 vdd [expr {$r5p0 - 0.6}] [expr {$r5tap + 0.18}]
 tap C4 vss [expr {$r5right + 0.3}] [expr {$r5tap + 0.18}]
@@ -413,7 +413,7 @@ foreach net $nets {
     if {[llength $on] > 1} {
         link $net $xl $on
         set link_x($net) $xl
-        set xl [expr {$xl + 0.5}]
+        set xl [expr {$xl + 0.55}]
     }
 }
 
