@@ -118,7 +118,7 @@ proc ring {type x1 y1 x2 y2 {t 0.36}} {
 
 # metal4 link at x joining a net's tracks in the channels given
 proc link {net x chans} {
-    global track span
+    global track span track_vias
     set ys {}
     foreach ch $chans {
         if {![info exists track($ch,$net)]} {
@@ -127,6 +127,14 @@ proc link {net x chans} {
         }
         set y $track($ch,$net)
         via via3 $x $y
+        if {[info exists track_vias($ch,$net)]} {
+            foreach other $track_vias($ch,$net) {
+                if {abs($other - $x) < 0.6} {
+                    shape metal3 [expr {min($x, $other) - 0.15}] [expr {$y - 0.15}] \
+                        [expr {max($x, $other) + 0.15}] [expr {$y + 0.15}]
+                }
+            }
+        }
         lappend ys $y
         lappend span($ch,$net) $x
     }
@@ -138,8 +146,14 @@ proc draw_tracks {} {
     foreach key [array names span] {
         set xs $span($key)
         set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
         set y $track($key)
-        wire metal3 $x1 $y [tcl::mathfunc::max {*}$xs] $y
+        # metal3 area
+        if {$x2 - $x1 < 0.6} {
+            set x1 [expr {($x1 + $x2) / 2.0 - 0.3}]
+            set x2 [expr {$x1 + 0.6}]
+        }
+        wire metal3 $x1 $y $x2 $y
         box ${x1}um ${y}um ${x1}um ${y}um
         label [lindex [split $key ,] 1] FreeSans 0.1um 0 0 0 c metal3
     }
@@ -397,29 +411,25 @@ res_tap t75 $a $ry
 res_tap rt $b $ry
 set ladder_top [expr {$ry + 1.0}]
 
-# links, one column right of the rows
-set xl [expr {max($r1right, $r2right, $r3right, $r4right, $r5right, $r6p1) + 2.5}]
+# links at x, each near its net's taps
 set chans {C0 C1 C2 C3 C4 C5 C6}
-set nets {}
-foreach key [lsort [array names track]] {
-    lassign [split $key ,] ch net
-    if {[lsearch $nets $net] < 0} { lappend nets $net }
-}
-foreach net $nets {
+foreach {net x} {
+    ad 7.2 ain 35.9 au 8.2 bd 10.45 bu 9.7 cd 13.2 dump 45.0 gn0 17.4 gn1 20.3 gn2 27.85 gn3 34.6
+    gp0 17.95 gp1 21.2 gp2 28.55 gp3 35.3 holdb 19.3 hsel0b 23.3 hsel1b 21.85 icp0b 16.55 icp1b 12.25
+    icp2b 7.95 icp3b 3.65 iref 34.05 pbias 43.0 rt 59.0 sd 32.55 smid 25.1 smidb 24.3 su 31.85 t40 26.1
+    t575 27.15 t75 29.2 tn 52.35 tsel 30.8 vcp 29.75 vdd 22.7 vss 60.0 xn 33.1 xp 36.6
+} {
     set on {}
     foreach ch $chans {
         if {[info exists track($ch,$net)]} { lappend on $ch }
     }
-    if {[llength $on] > 1} {
-        link $net $xl $on
-        set link_x($net) $xl
-        set xl [expr {$xl + 0.55}]
-    }
+    link $net $x $on
+    set link_x($net) $x
 }
 
-# dump capacitor, 36.5 um square MIM; bottom plate vss
-set cx0 [expr {$xl + 3.0}]
-set cy0 $c1
+# dump capacitor, 36.5 um square MIM over the free end of channels 3 and 4; bottom plate vss
+set cx0 47.0
+set cy0 $c3
 set side 36.5
 shape metal5 [expr {$cx0 - 0.6}] [expr {$cy0 - 0.6}] [expr {$cx0 + $side + 0.6}] [expr {$cy0 + $side + 0.6}]
 shape mimcap $cx0 $cy0 [expr {$cx0 + $side}] [expr {$cy0 + $side}]
@@ -430,21 +440,17 @@ proc link_to_m5 {x y} {
         via via4 $x [expr {$y + $dy}]
     }
 }
-set vy [expr {$cy0 + 3.0}]
 set vx $link_x(vss)
-wire metal4 $vx $track(C1,vss) $vx $vy
-link_to_m5 $vx $vy
-wire metal5 $vx $vy [expr {$cx0 + 1.0}] $vy 1.2
-set dy [expr {$cy0 + $side - 3.0}]
+foreach vy [list [expr {$cy0 + 3.0}] [expr {$cy0 + $side - 3.0}]] {
+    link_to_m5 $vx $vy
+}
+set dy [expr {$cy0 + $side - 1.5}]
 set dx $link_x(dump)
-set tx [expr {$xl + 1.0}]
-wire metal4 $dx $track(C2,dump) $dx $dy
 link_to_m5 $dx $dy
-wire metal5 $dx $dy $tx $dy 1.2
-shape via5 [expr {$tx - 0.6}] [expr {$dy - 0.6}] [expr {$tx + 0.6}] [expr {$dy + 0.6}]
-shape metal5 [expr {$tx - 0.8}] [expr {$dy - 0.8}] [expr {$tx + 0.8}] [expr {$dy + 0.8}]
-shape metal6 [expr {$tx - 1.1}] [expr {$dy - 1.1}] [expr {$tx + 1.1}] [expr {$dy + 1.1}]
-wire metal6 $tx $dy [expr {$cx0 + 2.0}] $dy 2.2
+shape via5 [expr {$dx - 0.6}] [expr {$dy - 0.6}] [expr {$dx + 0.6}] [expr {$dy + 0.6}]
+shape metal5 [expr {$dx - 0.8}] [expr {$dy - 0.8}] [expr {$dx + 0.8}] [expr {$dy + 0.8}]
+shape metal6 [expr {$dx - 1.1}] [expr {$dy - 1.1}] [expr {$dx + 1.1}] [expr {$dy + 1.1}]
+wire metal6 $dx $dy [expr {$cx0 + 2.0}] $dy 2.2
 
 # ports at the left edge
 foreach {ch net} {C5 up C5 dn C1 iref C3 icp3 C3 icp2 C3 icp1 C3 icp0 C3 hold C3 hsel1 C3 hsel0
