@@ -9,12 +9,14 @@ load cp
 set pitch 0.55
 set stubs {}
 
-# tracks of a channel, bottom up, from y0
-proc channel {name y0 nets} {
+# tracks of a channel, bottom up, from y0; nets in braces share a track
+proc channel {name y0 groups} {
     global track pitch
     set y $y0
-    foreach net $nets {
-        set track($name,$net) $y
+    foreach group $groups {
+        foreach net $group {
+            set track($name,$net) $y
+        }
         set y [expr {$y + $pitch}]
     }
     return [expr {$y - $pitch}]
@@ -217,8 +219,8 @@ tap C0 vss [expr {$r1right + 1.02}] [expr {$r1edge - 2.72}]
 set r2edge [expr {$top + 2.0}]
 set r2top [expr {$r2edge + 3.75 + 0.9}]
 set c2 [expr {$r2top + 1.0}]
-set top [channel C2 $c2 {su vdd pbias tp icp3b icp2b icp1b icp0b iref gn3 gn2 gn1 gn0 gp3 gp2 gp1 gp0
-    holdb hsel0b hsel1b smid smidb t40 tsel t575 t75 ain vcp rt dump xn xp}]
+set top [channel C2 $c2 {su vdd pbias tp {icp3b gp3} {iref xp} gn3 {icp2b gp2 vcp xn} {gn2 ain}
+    {icp1b gp1 smid tsel} {gn1 hsel1b smidb t40 t75 rt} {icp0b gp0 hsel0b t575 dump} {gn0 holdb}}]
 set c2top $top
 set ps_gates {vdd}
 set ps_strips {vdd vdd}
@@ -299,8 +301,9 @@ tap C2 vdd [expr {$r3right + 0.3}] [expr {$r3tap + 0.18}]
 set r4edge [expr {$top + 1.3}]
 set r4tap [expr {$r4edge + 4.0 + 0.6}]
 set c4 [expr {$r4tap + 1.3}]
-set top [channel C4 $c4 {icp3b icp2b icp1b icp0b iref gn3 gn2 gn1 gn0 pbias gp3 gp2 gp1 gp0
-    holdb hsel0b hsel1b smid smidb t40 tsel t575 t75 ain xn tn xp vss vcp dump ad vdd bd cd sd}]
+set top [channel C4 $c4 {{icp3b gn3 xp} pbias gp3 iref {icp2b gn2 t75 xn} {gp2 tn}
+    {icp1b gn1 hsel1b smid tsel} {gp1 smidb t40 ain} {icp0b gn0 holdb hsel0b t575} gp0 vss vcp dump
+    {ad cd sd} bd vdd}]
 set c4top $top
 row nmos down $r4edge C4 C3 $lx
 foreach k {3 2 1 0} {
