@@ -25,7 +25,8 @@ drawn := pfd cp
 
 layout: $(drawn:%=build/layout/%.gds)
 
-# magic writes the generated device cells beside the top cell, so each cell is drawn in its own folder
+# magic writes the generated device cells beside the top cell, so each cell is drawn in its own folder;
+# magic leaves EXTBlock off rppd, which a KLayout step adds to the GDS
 build/layout/%.gds: layout/%.tcl layout/common.tcl layout/rppd_extblock.py
 	@rm -rf build/layout/$* && mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1

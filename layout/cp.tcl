@@ -2,12 +2,10 @@ source [file join [file dirname [info script]] common.tcl]
 cellname rename (UNNAMED) cp
 load cp
 
-# Devices sit in rows between channels. A row sends its gates to the channel on one side and its
-# diffusion strips to the other; each terminal drops a metal2 stub to its net's metal3 track, and
-# metal4 links join a net's tracks in different channels.
-
+# Each device row sends its gates to the channel on one side and its diffusion strips to the
+# other: metal2 stubs to metal3 tracks, and metal4 links join a net's tracks across channels.
+# Track pitch 0.55 um keeps via pads on neighbouring tracks 0.25 um apart.
 set pitch 0.55
-set stubs {}
 
 # tracks of a channel, bottom up, from y0; nets in braces share a track
 proc channel {name y0 groups} {
@@ -24,16 +22,14 @@ proc channel {name y0 groups} {
 
 # a terminal at x y (metal1) reaches its net's track in channel ch
 proc tap {ch net x y} {
-    global track span stubs
+    global track span
     if {![info exists track($ch,$net)]} {
-        puts "CPERROR no track $net in $ch"
-        return
+        error "no track $net in $ch"
     }
     set ty $track($ch,$net)
     via via1 $x $y
     wire metal2 $x $y $x $ty
     track_via $ch $net $x $ty
-    lappend stubs [list $x [expr {min($y, $ty)}] [expr {max($y, $ty)}] $ch $net]
     lappend span($ch,$net) $x
 }
 
@@ -73,6 +69,8 @@ proc fet {name type x edge w l strips gates side sch gch {local {}}} {
     select cell $name
     set b [box values]
     set cx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
+    # the generated cell reaches 0.31 um (nwell) or 0.18 um (poly end) past the diffusion on the side
+    # without gate contacts, which places its diffusion
     set ext [expr {$type eq "pmos" ? 0.31 : 0.18}]
     if {$side eq "up"} {
         set cy [expr {[lindex $b 1] + $ext + $w / 2.0}]
@@ -82,6 +80,8 @@ proc fet {name type x edge w l strips gates side sch gch {local {}}} {
     move [format %.3f [expr {$x - $cx}]]um [format %.3f [expr {$y - $cy}]]um
     select clear
     set p [expr {$l + 0.38}]
+    # strip vias at least 0.1 um off centre and gate vias 0.05 um out, so that on a 0.3 um device
+    # their pads keep metal2's 0.21 um
     set ys [expr {$y - $s * max($w / 2.0 - 0.15, 0.1)}]
     set i 0
     foreach net $strips {
@@ -108,6 +108,7 @@ proc tapstrip {type x1 y1 x2 y2} {
     shape $cont [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
 }
 
+# a tap ring, its metal1 joined at the corners
 proc ring {type x1 y1 x2 y2 {t 0.36}} {
     tapstrip $type $x1 $y1 $x2 [expr {$y1 + $t}]
     tapstrip $type $x1 [expr {$y2 - $t}] $x2 $y2
@@ -124,8 +125,7 @@ proc link {net x chans} {
     set ys {}
     foreach ch $chans {
         if {![info exists track($ch,$net)]} {
-            puts "CPERROR link: no track $net in $ch"
-            continue
+            error "no track $net in $ch"
         }
         set y $track($ch,$net)
         via via3 $x $y
@@ -143,6 +143,7 @@ proc link {net x chans} {
     wire metal4 $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys]
 }
 
+# tracks from their leftmost to rightmost via, each with its net's name
 proc draw_tracks {} {
     global track span
     foreach key [array names span] {
@@ -160,23 +161,56 @@ proc draw_tracks {} {
         label [lindex [split $key ,] 1] FreeSans 0.1um 0 0 0 c metal3
     }
     foreach key [array names track] {
-        if {![info exists span($key)]} { puts "CPERROR unused track $key" }
+        if {![info exists span($key)]} { error "nothing on track $key" }
     }
 }
 
-# report metal2 stubs closer than the via pitch that overlap in y
-proc check_stubs {} {
-    global stubs
-    set n [llength $stubs]
-    for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $stubs $i] xa a1 a2 cha neta
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            lassign [lindex $stubs $j] xb b1 b2 chb netb
-            if {$neta eq $netb} continue
-            if {abs($xa - $xb) < 0.505 && $a1 - 0.16 < $b2 && $b1 - 0.16 < $a2} {
-                puts "CPERROR stubs clash: $neta at $xa ($a1..$a2) and $netb at $xb ($b1..$b2)"
-            }
-        }
+# a row of devices placed left to right from the cursor
+proc row {type side edge sch gch x} {
+    global row_type row_side row_edge row_sch row_gch cursor
+    set row_type $type
+    set row_side $side
+    set row_edge $edge
+    set row_sch $sch
+    set row_gch $gch
+    set cursor $x
+}
+# the next device of the row, 0.45 um of diffusion space after the last
+proc put {name w l strips gates {local {}} {type {}}} {
+    global row_type row_side row_edge row_sch row_gch cursor
+    if {$type eq {}} { set type $row_type }
+    set nf [llength $gates]
+    set x [expr {$cursor + $nf * ($l + 0.38) / 2.0 + 0.15}]
+    set right [fet $name $type $x $row_edge $w $l $strips $gates $row_side $row_sch $row_gch $local]
+    set cursor [expr {$right + 0.45}]
+    return $x
+}
+
+# an rppd bar laid flat from x1, centred on y; returns its terminals' x
+proc resistor {name x1 y l} {
+    box 0 0 0 0
+    magic::gencell sg13g2::rppd $name w 0.5 l $l guard 0 bar 0
+    select cell $name
+    rotate 90
+    set b [box values]
+    move [format %.3f [expr {$x1 - [lindex $b 0]}]]um \
+        [format %.3f [expr {$y - ([lindex $b 1] + [lindex $b 3]) / 2.0}]]um
+    select clear
+    return [list [expr {$x1 + 0.15}] [expr {$x1 + $l + 0.71}]]
+}
+# a ladder end down to its track in channel 6
+proc res_tap {net x y} {
+    global track span
+    set ty $track(C6,$net)
+    wire metal2 $x $y $x $ty
+    track_via C6 $net $x $ty
+    lappend span(C6,$net) $x
+}
+
+# two via4 on a link, to metal5 above
+proc link_to_m5 {x y} {
+    foreach dy {-0.35 0.35} {
+        via via4 $x [expr {$y + $dy}]
     }
 }
 
@@ -189,7 +223,7 @@ set psgate {A pbias B gp3 C gp2 D gp1 E gp0}
 # channel 0 and the sink row
 set top [channel C0 1.0 {vss sd iref pbias tn}]
 set r1edge [expr {$top + 2.6}]
-# channel 1: sink and source gates
+# channel 1: sink and source gates, both arrays' dummies off
 set c1 [expr {$r1edge + 1.6}]
 set top [channel C1 $c1 {vss iref gn3 gn2 gn1 gn0 vdd pbias gp3 gp2 gp1 gp0}]
 set x0 3.0
@@ -243,30 +277,10 @@ ring n [expr {$x0 - 1.5}] [expr {$r2edge - 1.0}] [expr {$r2right + 1.2}] $r2top
 shape nwell [expr {$x0 - 1.8}] [expr {$r2edge - 1.3}] [expr {$r2right + 1.5}] [expr {$r2top + 0.3}]
 set r2tie [expr {$r2top - 0.18}]
 
-# a row of devices placed left to right from the cursor
-proc row {type side edge sch gch x} {
-    global row_type row_side row_edge row_sch row_gch cursor
-    set row_type $type
-    set row_side $side
-    set row_edge $edge
-    set row_sch $sch
-    set row_gch $gch
-    set cursor $x
-}
-proc put {name w l strips gates {local {}} {type {}}} {
-    global row_type row_side row_edge row_sch row_gch cursor
-    if {$type eq {}} { set type $row_type }
-    set nf [llength $gates]
-    set x [expr {$cursor + $nf * ($l + 0.38) / 2.0 + 0.15}]
-    set right [fet $name $type $x $row_edge $w $l $strips $gates $row_side $row_sch $row_gch $local]
-    set cursor [expr {$right + 0.45}]
-    return $x
-}
-
 tap C2 vdd [expr {$x0 - 1.32}] $r2tie
 tap C2 vdd [expr {$r2right + 1.02}] $r2tie
 
-# switches, code and hold logic, replica amplifier: p row
+# bit switches, code and hold logic, replica amplifier: p row
 set r3edge [expr {$c2top + 4.0 + 2.2}]
 set c3 [expr {$r3edge + 1.3}]
 set top [channel C3 $c3 {icp3b icp2b icp1b icp0b hsel0b hsel1b smidb xn icp3 icp2 icp1 icp0
@@ -297,7 +311,7 @@ tap C2 vdd [expr {$lx - 1.2}] [expr {$r3tap + 0.18}]
 tap C2 vdd [expr {$r3right + 0.3}] [expr {$r3tap + 0.18}]
 
 
-# the same, n row
+# the same, n row; n and p gates of one place mostly share a net, or the n row's track lies above
 set r4edge [expr {$top + 1.3}]
 set r4tap [expr {$r4edge + 4.0 + 0.6}]
 set c4 [expr {$r4tap + 1.3}]
@@ -330,6 +344,7 @@ tap C4 vss [expr {$r4right + 0.3}] [expr {$r4tap + 0.18}]
 # dn gating, mirrored about the up and dn tracks by the up gating above
 set r5edge [expr {$c4top + 4.0 + 2.2}]
 set c5 [expr {$r5edge + 1.3}]
+# up and dn side by side at the middle, so that their stubs are of one length
 set top [channel C5 $c5 {cd bd ad dn up au bu holdb}]
 set c5top $top
 row nmos up $r5edge C4 C5 $lx
@@ -357,6 +372,7 @@ tap C4 vdd [expr {$r5p0 - 0.6}] [expr {$r5tap + 0.18}]
 tap C4 vss [expr {$r5right + 0.3}] [expr {$r5tap + 0.18}]
 
 
+# up gating and output switches
 set r6edge [expr {$c5top + 1.3}]
 set r6tap [expr {$r6edge + 4.0 + 0.6}]
 set c6 [expr {$r6tap + 1.3}]
@@ -377,26 +393,7 @@ shape nwell [expr {$r6p0 - 1.1}] [expr {$r6edge - 0.5}] [expr {$r6p1 + 0.8}] [ex
 tap C6 vss [expr {$lx - 1.2}] [expr {$r6tap + 0.18}]
 tap C6 vdd [expr {$r6p1 + 0.3}] [expr {$r6tap + 0.18}]
 
-# hold level ladder, rppd bars laid flat above channel 6
-proc resistor {name x1 y l} {
-    box 0 0 0 0
-    magic::gencell sg13g2::rppd $name w 0.5 l $l guard 0 bar 0
-    select cell $name
-    rotate 90
-    set b [box values]
-    move [format %.3f [expr {$x1 - [lindex $b 0]}]]um \
-        [format %.3f [expr {$y - ([lindex $b 1] + [lindex $b 3]) / 2.0}]]um
-    select clear
-    return [list [expr {$x1 + 0.15}] [expr {$x1 + $l + 0.71}]]
-}
-proc res_tap {net x y} {
-    global track span stubs
-    set ty $track(C6,$net)
-    wire metal2 $x $y $x $ty
-    track_via C6 $net $x $ty
-    lappend stubs [list $x $ty $y C6 $net]
-    lappend span(C6,$net) $x
-}
+# hold level ladder above channel 6
 set ry [expr {$top + 1.5}]
 lassign [resistor HR0 4.0 $ry 76.65] a b
 res_tap t40 $a $ry
@@ -437,12 +434,6 @@ set side 36.5
 shape metal5 [expr {$cx0 - 0.6}] [expr {$cy0 - 0.6}] [expr {$cx0 + $side + 0.6}] [expr {$cy0 + $side + 0.6}]
 shape mimcap $cx0 $cy0 [expr {$cx0 + $side}] [expr {$cy0 + $side}]
 shape mimcc [expr {$cx0 + 0.2}] [expr {$cy0 + 0.2}] [expr {$cx0 + $side - 0.2}] [expr {$cy0 + $side - 0.2}]
-# via4 on a link, under a metal5 strap 1.2 um wide
-proc link_to_m5 {x y} {
-    foreach dy {-0.35 0.35} {
-        via via4 $x [expr {$y + $dy}]
-    }
-}
 set vx $link_x(vss)
 foreach vy [list [expr {$cy0 + 3.0}] [expr {$cy0 + $side - 3.0}]] {
     link_to_m5 $vx $vy
@@ -461,7 +452,6 @@ foreach {ch net} {C5 up C5 dn C1 iref C3 icp3 C3 icp2 C3 icp1 C3 icp0 C3 hold C3
     lappend span($ch,$net) 0.3
 }
 draw_tracks
-check_stubs
 foreach {ch net} {C5 up C5 dn C1 iref C3 icp3 C3 icp2 C3 icp1 C3 icp0 C3 hold C3 hsel1 C3 hsel0
     C6 vcp C6 vdd C6 vss} {
     set y $track($ch,$net)
