@@ -214,71 +214,67 @@ proc link_to_m5 {x y} {
     }
 }
 
-# common-centroid order of the pump's unit devices, half of 8 8 4 2 1 units and its mirror
-set half {A B C A B D A B E C A B A B C D A B A C B A B}
-set order [concat $half [lreverse $half]]
+# Unit fingers keep the schematic's finger widths (5 um, NS0 2.5 um, PS0 3.75 um, mirrors 4 um):
+# narrower units in the array than in its mirror change the copied current through the narrow
+# width effect.
 set nsgate {A iref B gn3 C gn2 D gn1 E gn0}
 set psgate {A pbias B gp3 C gp2 D gp1 E gp0}
+proc unit_gates {units names} {
+    lmap unit $units {dict get $names $unit}
+}
+proc alternate {a b n} {
+    set nets {}
+    for {set k 0} {$k <= $n} {incr k} {
+        lappend nets [expr {$k % 2 ? $b : $a}]
+    }
+    return $nets
+}
 
-# channel 0 and the sink row
+# channel 0 and the sink row: NS8 NS3 NS2 in common centroid about NS1 and NS0
 set top [channel C0 1.0 {vss sd iref pbias tn}]
-set r1edge [expr {$top + 2.6}]
+set r1edge [expr {$top + 6.6}]
 # channel 1: sink and source gates, both arrays' dummies off
 set c1 [expr {$r1edge + 1.6}]
 set top [channel C1 $c1 {vss iref gn3 gn2 gn1 gn0 vdd pbias gp3 gp2 gp1 gp0}]
 set x0 3.0
-set ns_gates {vss}
-set ns_strips {vss vss}
-set i 0
-foreach unit $order {
-    lappend ns_gates [dict get $nsgate $unit]
-    lappend ns_strips [expr {$i % 2 ? "vss" : "sd"}]
-    incr i
-}
-lappend ns_gates vss
-lappend ns_strips vss
-# sink units 1.25/1 (half of NS0), dummies at both ends
-set nsx [expr {$x0 + 24 * 1.38}]
-fet NS nmos $nsx $r1edge 1.25 1 $ns_strips $ns_gates up C0 C1
-# mirror: AN0 N0 N0 N1 N1 AN0 at 2/1
-set mx [expr {$nsx + 24 * 1.38 + 1.2 + 3 * 1.38 + 0.15}]
-fet MIR nmos $mx $r1edge 2 1 {tn vss iref vss pbias vss tn} {iref iref iref iref iref iref} up C0 C1
-set r1right [expr {$mx + 3 * 1.38 + 0.15}]
-ring p [expr {$x0 - 1.5}] [expr {$r1edge - 2.0 - 0.9}] [expr {$r1right + 1.2}] [expr {$r1edge + 1.0}]
-tap C0 vss [expr {$x0 - 1.32}] [expr {$r1edge - 2.72}]
-tap C0 vss [expr {$r1right + 1.02}] [expr {$r1edge - 2.72}]
+set half {A B C A B}
+row nmos up $r1edge C0 C1 $x0
+put NSdl 5 1 {vss vss} {vss}
+put NSl 5 1 [alternate vss sd 5] [unit_gates $half $nsgate]
+put NS1 5 1 {sd vss} {gn1}
+put NS0 2.5 1 {vss sd} {gn0}
+put NSr 5 1 [alternate sd vss 5] [unit_gates [lreverse $half] $nsgate]
+put NSdr 5 1 {vss vss} {vss}
+# mirrors
+put N01 4 1 {pbias vss iref} {iref iref}
+put AN0 4 1 {tn vss} {iref}
+set r1right $cursor
+ring p [expr {$x0 - 1.5}] [expr {$r1edge - 5.0 - 0.9}] [expr {$r1right + 0.75}] [expr {$r1edge + 1.0}]
+tap C0 vss [expr {$x0 - 1.32}] [expr {$r1edge - 5.72}]
+tap C0 vss [expr {$r1right + 0.57}] [expr {$r1edge - 5.72}]
 
-
-# source row: units 3.75/1 (half of PS0), offset half a pitch from the sink's gates
+# source row: PS8 PS3 PS2 PS1 in common centroid, PS0 split to both ends
 set r2edge [expr {$top + 2.0}]
-set r2top [expr {$r2edge + 3.75 + 0.9}]
+set r2top [expr {$r2edge + 5.0 + 0.9}]
 set c2 [expr {$r2top + 1.0}]
 set top [channel C2 $c2 {su vdd pbias tp {icp3b gp3} {iref xp} gn3 {icp2b gp2 vcp xn} {gn2 ain}
     {icp1b gp1 smid tsel} {gn1 hsel1b smidb t40 t75 rt} {icp0b gp0 hsel0b t575 dump} {gn0 holdb}}]
 set c2top $top
-set ps_gates {vdd}
-set ps_strips {vdd vdd}
-set i 0
-foreach unit $order {
-    lappend ps_gates [dict get $psgate $unit]
-    lappend ps_strips [expr {$i % 2 ? "vdd" : "su"}]
-    incr i
-}
-lappend ps_gates vdd
-lappend ps_strips vdd
-set psx [expr {$nsx + 0.69}]
-fet PS pmos $psx $r2edge 3.75 1 $ps_strips $ps_gates down C2 C1
-# bias: AP0 P1 P1 AP0 AP0 P1 P1 AP0 at 3/1
-set bx [expr {$mx + 0.69 + 1.38}]
-fet BIAS pmos $bx $r2edge 3 1 {tp vdd pbias vdd tp vdd pbias vdd tp} \
-    {pbias pbias pbias pbias pbias pbias pbias pbias} down C2 C1
-set r2right [expr {$bx + 4 * 1.38 + 0.15}]
-ring n [expr {$x0 - 1.5}] [expr {$r2edge - 1.0}] [expr {$r2right + 1.2}] $r2top
-shape nwell [expr {$x0 - 1.8}] [expr {$r2edge - 1.3}] [expr {$r2right + 1.5}] [expr {$r2top + 0.3}]
+set half {A B C A B D A B C A B A B C A B}
+row pmos down $r2edge C2 C1 $x0
+put PSdl 5 1 {vdd vdd} {vdd}
+put PS0l 3.75 1 {vdd su} {gp0}
+put PS 5 1 [alternate vdd su 33] [unit_gates [concat $half D [lreverse $half]] $psgate]
+put PS0r 3.75 1 {su vdd} {gp0}
+put PSdr 5 1 {vdd vdd} {vdd}
+# mirrors: AP0 P1 P1 AP0 AP0 P1
+put BIAS 4 1 {tp vdd pbias vdd tp vdd pbias} {pbias pbias pbias pbias pbias pbias}
+set r2right $cursor
+ring n [expr {$x0 - 1.5}] [expr {$r2edge - 1.0}] [expr {$r2right + 0.75}] $r2top
+shape nwell [expr {$x0 - 1.8}] [expr {$r2edge - 1.3}] [expr {$r2right + 1.05}] [expr {$r2top + 0.3}]
 set r2tie [expr {$r2top - 0.18}]
-
 tap C2 vdd [expr {$x0 - 1.32}] $r2tie
-tap C2 vdd [expr {$r2right + 1.02}] $r2tie
+tap C2 vdd [expr {$r2right + 0.57}] $r2tie
 
 # bit switches, code and hold logic, replica amplifier: p row
 set r3edge [expr {$c2top + 4.0 + 2.2}]
