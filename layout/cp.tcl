@@ -151,7 +151,7 @@ proc draw_tracks {} {
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [tcl::mathfunc::max {*}$xs]
         set y $track($key)
-        # metal3 area
+        # short tracks grow to metal3's least area
         if {$x2 - $x1 < 0.6} {
             set x1 [expr {($x1 + $x2) / 2.0 - 0.3}]
             set x2 [expr {$x1 + 0.6}]
