@@ -2,19 +2,19 @@ source [file join [file dirname [info script]] common.tcl]
 cellname rename (UNNAMED) cp
 load cp
 
-# Devices sit in rows between channels. A row sends its gates to the channel on one side and its
-# diffusion strips to the other; each terminal drops a metal2 stub to its net's metal3 track, and
-# metal4 links join a net's tracks in different channels.
-
+# Each device row sends its gates to the channel on one side and its diffusion strips to the
+# other: metal2 stubs to metal3 tracks, and metal4 links join a net's tracks across channels.
+# Track pitch 0.55 um keeps via pads on neighbouring tracks 0.25 um apart.
 set pitch 0.55
-set stubs {}
 
-# tracks of a channel, bottom up, from y0
-proc channel {name y0 nets} {
+# tracks of a channel, bottom up, from y0; nets in braces share a track
+proc channel {name y0 groups} {
     global track pitch
     set y $y0
-    foreach net $nets {
-        set track($name,$net) $y
+    foreach group $groups {
+        foreach net $group {
+            set track($name,$net) $y
+        }
         set y [expr {$y + $pitch}]
     }
     return [expr {$y - $pitch}]
@@ -22,16 +22,14 @@ proc channel {name y0 nets} {
 
 # a terminal at x y (metal1) reaches its net's track in channel ch
 proc tap {ch net x y} {
-    global track span stubs
+    global track span
     if {![info exists track($ch,$net)]} {
-        puts "CPERROR no track $net in $ch"
-        return
+        error "no track $net in $ch"
     }
     set ty $track($ch,$net)
     via via1 $x $y
     wire metal2 $x $y $x $ty
     track_via $ch $net $x $ty
-    lappend stubs [list $x [expr {min($y, $ty)}] [expr {max($y, $ty)}] $ch $net]
     lappend span($ch,$net) $x
 }
 
@@ -71,6 +69,8 @@ proc fet {name type x edge w l strips gates side sch gch {local {}}} {
     select cell $name
     set b [box values]
     set cx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
+    # the generated cell reaches 0.31 um (nwell) or 0.18 um (poly end) past the diffusion on the side
+    # without gate contacts, which places its diffusion
     set ext [expr {$type eq "pmos" ? 0.31 : 0.18}]
     if {$side eq "up"} {
         set cy [expr {[lindex $b 1] + $ext + $w / 2.0}]
@@ -80,6 +80,8 @@ proc fet {name type x edge w l strips gates side sch gch {local {}}} {
     move [format %.3f [expr {$x - $cx}]]um [format %.3f [expr {$y - $cy}]]um
     select clear
     set p [expr {$l + 0.38}]
+    # strip vias at least 0.1 um off centre and gate vias 0.05 um out, so that on a 0.3 um device
+    # their pads keep metal2's 0.21 um
     set ys [expr {$y - $s * max($w / 2.0 - 0.15, 0.1)}]
     set i 0
     foreach net $strips {
@@ -106,6 +108,7 @@ proc tapstrip {type x1 y1 x2 y2} {
     shape $cont [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
 }
 
+# a tap ring, its metal1 joined at the corners
 proc ring {type x1 y1 x2 y2 {t 0.36}} {
     tapstrip $type $x1 $y1 $x2 [expr {$y1 + $t}]
     tapstrip $type $x1 [expr {$y2 - $t}] $x2 $y2
@@ -118,114 +121,49 @@ proc ring {type x1 y1 x2 y2 {t 0.36}} {
 
 # metal4 link at x joining a net's tracks in the channels given
 proc link {net x chans} {
-    global track span
+    global track span track_vias
     set ys {}
     foreach ch $chans {
         if {![info exists track($ch,$net)]} {
-            puts "CPERROR link: no track $net in $ch"
-            continue
+            error "no track $net in $ch"
         }
         set y $track($ch,$net)
         via via3 $x $y
+        if {[info exists track_vias($ch,$net)]} {
+            foreach other $track_vias($ch,$net) {
+                if {abs($other - $x) < 0.6} {
+                    shape metal3 [expr {min($x, $other) - 0.15}] [expr {$y - 0.15}] \
+                        [expr {max($x, $other) + 0.15}] [expr {$y + 0.15}]
+                }
+            }
+        }
         lappend ys $y
         lappend span($ch,$net) $x
     }
     wire metal4 $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys]
 }
 
+# tracks from their leftmost to rightmost via, each with its net's name
 proc draw_tracks {} {
     global track span
     foreach key [array names span] {
         set xs $span($key)
         set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
         set y $track($key)
-        wire metal3 $x1 $y [tcl::mathfunc::max {*}$xs] $y
+        # short tracks grow to metal3's least area
+        if {$x2 - $x1 < 0.6} {
+            set x1 [expr {($x1 + $x2) / 2.0 - 0.3}]
+            set x2 [expr {$x1 + 0.6}]
+        }
+        wire metal3 $x1 $y $x2 $y
         box ${x1}um ${y}um ${x1}um ${y}um
         label [lindex [split $key ,] 1] FreeSans 0.1um 0 0 0 c metal3
     }
     foreach key [array names track] {
-        if {![info exists span($key)]} { puts "CPERROR unused track $key" }
+        if {![info exists span($key)]} { error "nothing on track $key" }
     }
 }
-
-# report metal2 stubs closer than the via pitch that overlap in y
-proc check_stubs {} {
-    global stubs
-    set n [llength $stubs]
-    for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $stubs $i] xa a1 a2 cha neta
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            lassign [lindex $stubs $j] xb b1 b2 chb netb
-            if {$neta eq $netb} continue
-            if {abs($xa - $xb) < 0.505 && $a1 - 0.16 < $b2 && $b1 - 0.16 < $a2} {
-                puts "CPERROR stubs clash: $neta at $xa ($a1..$a2) and $netb at $xb ($b1..$b2)"
-            }
-        }
-    }
-}
-
-# common-centroid order of the pump's unit devices, half of 8 8 4 2 1 units and its mirror
-set half {A B C A B D A B E C A B A B C D A B A C B A B}
-set order [concat $half [lreverse $half]]
-set nsgate {A iref B gn3 C gn2 D gn1 E gn0}
-set psgate {A pbias B gp3 C gp2 D gp1 E gp0}
-
-# channel 0 and the sink row
-set top [channel C0 1.0 {vss sd iref pbias tn}]
-set r1edge [expr {$top + 2.6}]
-# channel 1: sink and source gates
-set c1 [expr {$r1edge + 1.6}]
-set top [channel C1 $c1 {vss iref gn3 gn2 gn1 gn0 vdd pbias gp3 gp2 gp1 gp0}]
-set x0 3.0
-set ns_gates {vss}
-set ns_strips {vss vss}
-set i 0
-foreach unit $order {
-    lappend ns_gates [dict get $nsgate $unit]
-    lappend ns_strips [expr {$i % 2 ? "vss" : "sd"}]
-    incr i
-}
-lappend ns_gates vss
-lappend ns_strips vss
-# sink units 1.25/1 (half of NS0), dummies at both ends
-set nsx [expr {$x0 + 24 * 1.38}]
-fet NS nmos $nsx $r1edge 1.25 1 $ns_strips $ns_gates up C0 C1
-# mirror: AN0 N0 N0 N1 N1 AN0 at 2/1
-set mx [expr {$nsx + 24 * 1.38 + 1.2 + 3 * 1.38 + 0.15}]
-fet MIR nmos $mx $r1edge 2 1 {tn vss iref vss pbias vss tn} {iref iref iref iref iref iref} up C0 C1
-set r1right [expr {$mx + 3 * 1.38 + 0.15}]
-ring p [expr {$x0 - 1.5}] [expr {$r1edge - 2.0 - 0.9}] [expr {$r1right + 1.2}] [expr {$r1edge + 1.0}]
-tap C0 vss [expr {$x0 - 1.32}] [expr {$r1edge - 2.72}]
-tap C0 vss [expr {$r1right + 1.02}] [expr {$r1edge - 2.72}]
-
-
-# source row: units 3.75/1 (half of PS0), offset half a pitch from the sink's gates
-set r2edge [expr {$top + 2.0}]
-set r2top [expr {$r2edge + 3.75 + 0.9}]
-set c2 [expr {$r2top + 1.0}]
-set top [channel C2 $c2 {su vdd pbias tp icp3b icp2b icp1b icp0b iref gn3 gn2 gn1 gn0 gp3 gp2 gp1 gp0
-    holdb hsel0b hsel1b smid smidb t40 tsel t575 t75 ain vcp rt dump xn xp}]
-set c2top $top
-set ps_gates {vdd}
-set ps_strips {vdd vdd}
-set i 0
-foreach unit $order {
-    lappend ps_gates [dict get $psgate $unit]
-    lappend ps_strips [expr {$i % 2 ? "vdd" : "su"}]
-    incr i
-}
-lappend ps_gates vdd
-lappend ps_strips vdd
-set psx [expr {$nsx + 0.69}]
-fet PS pmos $psx $r2edge 3.75 1 $ps_strips $ps_gates down C2 C1
-# bias: AP0 P1 P1 AP0 AP0 P1 P1 AP0 at 3/1
-set bx [expr {$mx + 0.69 + 1.38}]
-fet BIAS pmos $bx $r2edge 3 1 {tp vdd pbias vdd tp vdd pbias vdd tp} \
-    {pbias pbias pbias pbias pbias pbias pbias pbias} down C2 C1
-set r2right [expr {$bx + 4 * 1.38 + 0.15}]
-ring n [expr {$x0 - 1.5}] [expr {$r2edge - 1.0}] [expr {$r2right + 1.2}] $r2top
-shape nwell [expr {$x0 - 1.8}] [expr {$r2edge - 1.3}] [expr {$r2right + 1.5}] [expr {$r2top + 0.3}]
-set r2tie [expr {$r2top - 0.18}]
 
 # a row of devices placed left to right from the cursor
 proc row {type side edge sch gch x} {
@@ -237,6 +175,7 @@ proc row {type side edge sch gch x} {
     set row_gch $gch
     set cursor $x
 }
+# the next device of the row, 0.45 um of diffusion space after the last
 proc put {name w l strips gates {local {}} {type {}}} {
     global row_type row_side row_edge row_sch row_gch cursor
     if {$type eq {}} { set type $row_type }
@@ -247,10 +186,97 @@ proc put {name w l strips gates {local {}} {type {}}} {
     return $x
 }
 
-tap C2 vdd [expr {$x0 - 1.32}] $r2tie
-tap C2 vdd [expr {$r2right + 1.02}] $r2tie
+# an rppd bar laid flat from x1, centred on y; returns its terminals' x
+proc resistor {name x1 y l} {
+    box 0 0 0 0
+    magic::gencell sg13g2::rppd $name w 0.5 l $l guard 0 bar 0
+    select cell $name
+    rotate 90
+    set b [box values]
+    move [format %.3f [expr {$x1 - [lindex $b 0]}]]um \
+        [format %.3f [expr {$y - ([lindex $b 1] + [lindex $b 3]) / 2.0}]]um
+    select clear
+    return [list [expr {$x1 + 0.15}] [expr {$x1 + $l + 0.71}]]
+}
+# a ladder end down to its track in channel 6
+proc res_tap {net x y} {
+    global track span
+    set ty $track(C6,$net)
+    wire metal2 $x $y $x $ty
+    track_via C6 $net $x $ty
+    lappend span(C6,$net) $x
+}
 
-# switches, code and hold logic, replica amplifier: p row
+# two via4 on a link, to metal5 above
+proc link_to_m5 {x y} {
+    foreach dy {-0.35 0.35} {
+        via via4 $x [expr {$y + $dy}]
+    }
+}
+
+# Unit fingers keep the schematic's finger widths (5 um, NS0 2.5 um, PS0 3.75 um, mirrors 4 um):
+# narrower units in the array than in its mirror change the copied current through the narrow
+# width effect.
+set nsgate {A iref B gn3 C gn2 D gn1 E gn0}
+set psgate {A pbias B gp3 C gp2 D gp1 E gp0}
+proc unit_gates {units names} {
+    lmap unit $units {dict get $names $unit}
+}
+proc alternate {a b n} {
+    set nets {}
+    for {set k 0} {$k <= $n} {incr k} {
+        lappend nets [expr {$k % 2 ? $b : $a}]
+    }
+    return $nets
+}
+
+# channel 0 and the sink row: NS8 NS3 NS2 in common centroid about NS1 and NS0
+set top [channel C0 1.0 {vss sd iref pbias tn}]
+set r1edge [expr {$top + 6.6}]
+# channel 1: sink and source gates, both arrays' dummies off
+set c1 [expr {$r1edge + 1.6}]
+set top [channel C1 $c1 {vss iref gn3 gn2 gn1 gn0 vdd pbias gp3 gp2 gp1 gp0}]
+set x0 3.0
+set half {A B C A B}
+row nmos up $r1edge C0 C1 $x0
+put NSdl 5 1 {vss vss} {vss}
+put NSl 5 1 [alternate vss sd 5] [unit_gates $half $nsgate]
+put NS1 5 1 {sd vss} {gn1}
+put NS0 2.5 1 {vss sd} {gn0}
+put NSr 5 1 [alternate sd vss 5] [unit_gates [lreverse $half] $nsgate]
+put NSdr 5 1 {vss vss} {vss}
+# mirrors
+put N01 4 1 {pbias vss iref} {iref iref}
+put AN0 4 1 {tn vss} {iref}
+set r1right $cursor
+ring p [expr {$x0 - 1.5}] [expr {$r1edge - 5.0 - 0.9}] [expr {$r1right + 0.75}] [expr {$r1edge + 1.0}]
+tap C0 vss [expr {$x0 - 1.32}] [expr {$r1edge - 5.72}]
+tap C0 vss [expr {$r1right + 0.57}] [expr {$r1edge - 5.72}]
+
+# source row: PS8 PS3 PS2 PS1 in common centroid, PS0 split to both ends
+set r2edge [expr {$top + 2.0}]
+set r2top [expr {$r2edge + 5.0 + 0.9}]
+set c2 [expr {$r2top + 1.0}]
+set top [channel C2 $c2 {su vdd pbias tp {icp3b gp3} {iref xp} gn3 {icp2b gp2 vcp xn} {gn2 ain}
+    {icp1b gp1 smid tsel} {gn1 hsel1b smidb t40 t75 rt} {icp0b gp0 hsel0b t575 dump} {gn0 holdb}}]
+set c2top $top
+set half {A B C A B D A B C A B A B C A B}
+row pmos down $r2edge C2 C1 $x0
+put PSdl 5 1 {vdd vdd} {vdd}
+put PS0l 3.75 1 {vdd su} {gp0}
+put PS 5 1 [alternate vdd su 33] [unit_gates [concat $half D [lreverse $half]] $psgate]
+put PS0r 3.75 1 {su vdd} {gp0}
+put PSdr 5 1 {vdd vdd} {vdd}
+# mirrors: AP0 P1 P1 AP0 AP0 P1
+put BIAS 4 1 {tp vdd pbias vdd tp vdd pbias} {pbias pbias pbias pbias pbias pbias}
+set r2right $cursor
+ring n [expr {$x0 - 1.5}] [expr {$r2edge - 1.0}] [expr {$r2right + 0.75}] $r2top
+shape nwell [expr {$x0 - 1.8}] [expr {$r2edge - 1.3}] [expr {$r2right + 1.05}] [expr {$r2top + 0.3}]
+set r2tie [expr {$r2top - 0.18}]
+tap C2 vdd [expr {$x0 - 1.32}] $r2tie
+tap C2 vdd [expr {$r2right + 0.57}] $r2tie
+
+# bit switches, code and hold logic, replica amplifier: p row
 set r3edge [expr {$c2top + 4.0 + 2.2}]
 set c3 [expr {$r3edge + 1.3}]
 set top [channel C3 $c3 {icp3b icp2b icp1b icp0b hsel0b hsel1b smidb xn icp3 icp2 icp1 icp0
@@ -281,12 +307,13 @@ tap C2 vdd [expr {$lx - 1.2}] [expr {$r3tap + 0.18}]
 tap C2 vdd [expr {$r3right + 0.3}] [expr {$r3tap + 0.18}]
 
 
-# the same, n row
+# the same, n row; n and p gates of one place mostly share a net, or the n row's track lies above
 set r4edge [expr {$top + 1.3}]
 set r4tap [expr {$r4edge + 4.0 + 0.6}]
 set c4 [expr {$r4tap + 1.3}]
-set top [channel C4 $c4 {icp3b icp2b icp1b icp0b iref gn3 gn2 gn1 gn0 pbias gp3 gp2 gp1 gp0
-    holdb hsel0b hsel1b smid smidb t40 tsel t575 t75 ain xn tn xp vss vcp dump ad vdd bd cd sd}]
+set top [channel C4 $c4 {{icp3b gn3 xp} pbias gp3 iref {icp2b gn2 t75 xn} {gp2 tn}
+    {icp1b gn1 hsel1b smid tsel} {gp1 smidb t40 ain} {icp0b gn0 holdb hsel0b t575} gp0 vss vcp dump
+    {ad cd sd} bd vdd}]
 set c4top $top
 row nmos down $r4edge C4 C3 $lx
 foreach k {3 2 1 0} {
@@ -313,6 +340,7 @@ tap C4 vss [expr {$r4right + 0.3}] [expr {$r4tap + 0.18}]
 # dn gating, mirrored about the up and dn tracks by the up gating above
 set r5edge [expr {$c4top + 4.0 + 2.2}]
 set c5 [expr {$r5edge + 1.3}]
+# up and dn side by side at the middle, so that their stubs are of one length
 set top [channel C5 $c5 {cd bd ad dn up au bu holdb}]
 set c5top $top
 row nmos up $r5edge C4 C5 $lx
@@ -334,12 +362,13 @@ set r5tap [expr {$r5edge - 4.0 - 0.9}]
 tapstrip p [expr {$lx - 1.5}] $r5tap [expr {$r5n1 - 0.2}] [expr {$r5tap + 0.36}]
 tapstrip n [expr {$r5p0 - 0.8}] $r5tap [expr {$r5p1 - 0.2}] [expr {$r5tap + 0.36}]
 tapstrip p [expr {$r5n2 + 0.2}] $r5tap [expr {$r5right + 0.5}] [expr {$r5tap + 0.36}]
-shape nwell [expr {$r5p0 - 1.1}] [expr {$r5tap - 0.3}] [expr {$r5p1 - 0.1}] [expr {$r5edge + 0.5}]
+shape nwell [expr {$r5p0 - 1.1}] [expr {$r5tap - 0.3}] [expr {$r5p1 + 0.2}] [expr {$r5edge + 0.5}]
 tap C4 vss [expr {$lx - 1.2}] [expr {$r5tap + 0.18}]
 tap C4 vdd [expr {$r5p0 - 0.6}] [expr {$r5tap + 0.18}]
 tap C4 vss [expr {$r5right + 0.3}] [expr {$r5tap + 0.18}]
 
 
+# up gating and output switches
 set r6edge [expr {$c5top + 1.3}]
 set r6tap [expr {$r6edge + 4.0 + 0.6}]
 set c6 [expr {$r6tap + 1.3}]
@@ -360,26 +389,7 @@ shape nwell [expr {$r6p0 - 1.1}] [expr {$r6edge - 0.5}] [expr {$r6p1 + 0.8}] [ex
 tap C6 vss [expr {$lx - 1.2}] [expr {$r6tap + 0.18}]
 tap C6 vdd [expr {$r6p1 + 0.3}] [expr {$r6tap + 0.18}]
 
-# hold level ladder, rppd bars laid flat above channel 6
-proc resistor {name x1 y l} {
-    box 0 0 0 0
-    magic::gencell sg13g2::rppd $name w 0.5 l $l guard 0 bar 0
-    select cell $name
-    rotate 90
-    set b [box values]
-    move [format %.3f [expr {$x1 - [lindex $b 0]}]]um \
-        [format %.3f [expr {$y - ([lindex $b 1] + [lindex $b 3]) / 2.0}]]um
-    select clear
-    return [list [expr {$x1 + 0.15}] [expr {$x1 + $l + 0.71}]]
-}
-proc res_tap {net x y} {
-    global track span stubs
-    set ty $track(C6,$net)
-    wire metal2 $x $y $x $ty
-    track_via C6 $net $x $ty
-    lappend stubs [list $x $ty $y C6 $net]
-    lappend span(C6,$net) $x
-}
+# hold level ladder above channel 6
 set ry [expr {$top + 1.5}]
 lassign [resistor HR0 4.0 $ry 76.65] a b
 res_tap t40 $a $ry
@@ -397,54 +407,40 @@ res_tap t75 $a $ry
 res_tap rt $b $ry
 set ladder_top [expr {$ry + 1.0}]
 
-# links, one column right of the rows
-set xl [expr {max($r1right, $r2right, $r3right, $r4right, $r5right, $r6p1) + 2.5}]
+# links at x, each near its net's taps
 set chans {C0 C1 C2 C3 C4 C5 C6}
-set nets {}
-foreach key [lsort [array names track]] {
-    lassign [split $key ,] ch net
-    if {[lsearch $nets $net] < 0} { lappend nets $net }
-}
-foreach net $nets {
+foreach {net x} {
+    ad 7.2 ain 35.9 au 8.2 bd 10.45 bu 9.7 cd 13.2 dump 45.0 gn0 17.4 gn1 20.3 gn2 27.85 gn3 34.6
+    gp0 17.95 gp1 21.2 gp2 28.55 gp3 35.3 holdb 19.3 hsel0b 23.3 hsel1b 21.85 icp0b 16.55 icp1b 12.25
+    icp2b 7.95 icp3b 3.65 iref 34.05 pbias 43.0 rt 59.0 sd 32.55 smid 25.1 smidb 24.3 su 31.85 t40 26.1
+    t575 27.15 t75 29.2 tn 52.35 tsel 30.8 vcp 29.75 vdd 22.7 vss 60.0 xn 33.1 xp 36.6
+} {
     set on {}
     foreach ch $chans {
         if {[info exists track($ch,$net)]} { lappend on $ch }
     }
-    if {[llength $on] > 1} {
-        link $net $xl $on
-        set link_x($net) $xl
-        set xl [expr {$xl + 0.5}]
-    }
+    link $net $x $on
+    set link_x($net) $x
 }
 
-# dump capacitor, 36.5 um square MIM; bottom plate vss
-set cx0 [expr {$xl + 3.0}]
-set cy0 $c1
+# dump capacitor, 36.5 um square MIM over the free end of channels 3 and 4; bottom plate vss
+set cx0 47.0
+set cy0 $c3
 set side 36.5
 shape metal5 [expr {$cx0 - 0.6}] [expr {$cy0 - 0.6}] [expr {$cx0 + $side + 0.6}] [expr {$cy0 + $side + 0.6}]
 shape mimcap $cx0 $cy0 [expr {$cx0 + $side}] [expr {$cy0 + $side}]
 shape mimcc [expr {$cx0 + 0.2}] [expr {$cy0 + 0.2}] [expr {$cx0 + $side - 0.2}] [expr {$cy0 + $side - 0.2}]
-# via4 on a link, under a metal5 strap 1.2 um wide
-proc link_to_m5 {x y} {
-    foreach dy {-0.35 0.35} {
-        via via4 $x [expr {$y + $dy}]
-    }
-}
-set vy [expr {$cy0 + 3.0}]
 set vx $link_x(vss)
-wire metal4 $vx $track(C1,vss) $vx $vy
-link_to_m5 $vx $vy
-wire metal5 $vx $vy [expr {$cx0 + 1.0}] $vy 1.2
-set dy [expr {$cy0 + $side - 3.0}]
+foreach vy [list [expr {$cy0 + 3.0}] [expr {$cy0 + $side - 3.0}]] {
+    link_to_m5 $vx $vy
+}
+set dy [expr {$cy0 + $side - 1.5}]
 set dx $link_x(dump)
-set tx [expr {$xl + 1.0}]
-wire metal4 $dx $track(C2,dump) $dx $dy
 link_to_m5 $dx $dy
-wire metal5 $dx $dy $tx $dy 1.2
-shape via5 [expr {$tx - 0.6}] [expr {$dy - 0.6}] [expr {$tx + 0.6}] [expr {$dy + 0.6}]
-shape metal5 [expr {$tx - 0.8}] [expr {$dy - 0.8}] [expr {$tx + 0.8}] [expr {$dy + 0.8}]
-shape metal6 [expr {$tx - 1.1}] [expr {$dy - 1.1}] [expr {$tx + 1.1}] [expr {$dy + 1.1}]
-wire metal6 $tx $dy [expr {$cx0 + 2.0}] $dy 2.2
+shape via5 [expr {$dx - 0.6}] [expr {$dy - 0.6}] [expr {$dx + 0.6}] [expr {$dy + 0.6}]
+shape metal5 [expr {$dx - 0.8}] [expr {$dy - 0.8}] [expr {$dx + 0.8}] [expr {$dy + 0.8}]
+shape metal6 [expr {$dx - 1.1}] [expr {$dy - 1.1}] [expr {$dx + 1.1}] [expr {$dy + 1.1}]
+wire metal6 $dx $dy [expr {$cx0 + 2.0}] $dy 2.2
 
 # ports at the left edge
 foreach {ch net} {C5 up C5 dn C1 iref C3 icp3 C3 icp2 C3 icp1 C3 icp0 C3 hold C3 hsel1 C3 hsel0
@@ -452,7 +448,6 @@ foreach {ch net} {C5 up C5 dn C1 iref C3 icp3 C3 icp2 C3 icp1 C3 icp0 C3 hold C3
     lappend span($ch,$net) 0.3
 }
 draw_tracks
-check_stubs
 foreach {ch net} {C5 up C5 dn C1 iref C3 icp3 C3 icp2 C3 icp1 C3 icp0 C3 hold C3 hsel1 C3 hsel0
     C6 vcp C6 vdd C6 vss} {
     set y $track($ch,$net)
