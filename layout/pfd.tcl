@@ -132,17 +132,17 @@ proc link_pair {net x channels {to ""}} {
 # name, row, x, w, fingers, nets a g b; fingers of 2.5 um or less keep each row low
 set devices {}
 # input buffers
-lappend devices {I1rp t1p -10.1 1.5 1 vdd ref rib} {I1rn t1n -10.1 0.75 1 vss ref rib}
-lappend devices {I2rp t1p -8.65 2.5 2 refi rib vdd} {I2rn t1n -8.65 1.25 2 refi rib vss}
+lappend devices {I1rp t1p -11.05 1.5 1 vdd ref rib} {I1rn t1n -11.05 0.75 1 vss ref rib}
+lappend devices {I2rp t1p -9.6 2.5 2 refi rib vdd} {I2rn t1n -9.6 1.25 2 refi rib vss}
 # hold nand, from the other side's delay
-lappend devices {G1u t1p -7.2 1 1 vdd h2d hu} {G3u t1n -7.2 1 1 hu h2d gu3}
-lappend devices {G2u t1p -6.0 1 1 hu rsub vdd} {G4u t1n -6.0 1 1 gu3 rsub vss}
+lappend devices {G1u t1p -8.15 1 1 vdd h2d hu} {G3u t1n -8.15 1 1 hu h2d gu3}
+lappend devices {G2u t1p -6.95 1 1 hu rsub vdd} {G4u t1n -6.95 1 1 gu3 rsub vss}
 # reset inverter and reset driver
-lappend devices {Qup t1p -4.8 1 1 rsub rsu vdd} {Qun t1n -4.8 0.5 1 rsub rsu vss}
-lappend devices {Rup t1p -3.6 2 1 rsu rnb vdd} {Run t1n -3.6 0.5 1 rsu refi vss}
+lappend devices {Qup t1p -5.75 1 1 rsub rsu vdd} {Qun t1n -5.75 0.5 1 rsub rsu vss}
+lappend devices {Rup t1p -4.3 2 2 rsu rnb vdd} {Run t1n -4.3 0.5 1 rsu refi vss}
 # nor: each side holds the branches its own input drives
-lappend devices {R1a t1p -2.4 1 1 vdd refi ra} {R3 t1n -2.4 1 1 vss refi rnor}
-lappend devices {R2b t1p -1.2 1 1 rb refi rnor}
+lappend devices {R1a t1p -2.85 2 1 vdd refi ra} {R3 t1n -2.85 2 1 vss refi rnor}
+lappend devices {R2b t1p -1.65 2 1 rb refi rnor}
 # hold delay
 lappend devices {H2up t2p -11.7 1 1 h2u h1u vdd} {H2un t2n -11.7 0.5 1 h2u h1u vss}
 lappend devices {H1up t2p -10.5 1 1 h1u xub vdd} {H1un t2n -10.5 0.5 1 h1u xub vss}
@@ -163,18 +163,18 @@ foreach mirror {0 1} {
 }
 
 # shared reset, on the axis
-mos D1p t1p 0 1.5 1 rnb rnor vdd
-mos D1n t1n 0 0.75 1 rnb rnor vss
+mos D1p t1p 0 1.5 2 rnb rnor vdd
+mos D1n t1n 0 1.5 1 rnb rnor vss
 mos E1p t2p 0 1 1 rst rnb vdd
 mos E1n t2n 0 0.5 1 rst rnb vss
 
 link_pair rnor -0.6 {c0 c1 c2u}
 link_pair rnb -1.2 {c0 c1 c2u c3}
-link_pair rsu -4.2 {c0 c1 c2u c3}
-link_pair rsub -5.4 {c0 c1 c2u}
-link_pair hu -6.6 {c0 c2u c3}
-link_pair refi -7.9 {c0 c1 c2u c3}
-link_pair rib -9.5 {c0 c1 c2u}
+link_pair rsu -4.85 {c0 c1 c2u c3}
+link_pair rsub -6.35 {c0 c1 c2u}
+link_pair hu -7.55 {c0 c2u c3}
+link_pair refi -8.85 {c0 c1 c2u c3}
+link_pair rib -10.45 {c0 c1 c2u}
 link_pair h2u -12.3 {c1 c2l c4}
 set out_x 1.9
 link_pair up -$out_x {c2l c4} [expr {$bottom + 0.1}]

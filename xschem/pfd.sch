@@ -251,60 +251,60 @@ C {lab_pin.sym} 1180 1370 0 0 {name=l181 lab=gd3}
 C {lab_pin.sym} 1140 1400 0 0 {name=l182 lab=rsdb}
 C {lab_pin.sym} 1180 1430 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} 1180 1400 0 0 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 1400 0 0 {name=R1a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 1400 0 0 {name=R1a l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 1430 0 0 {name=l185 lab=ra}
 C {lab_pin.sym} 1460 1400 0 0 {name=l186 lab=refi}
 C {lab_pin.sym} 1500 1370 0 0 {name=l187 lab=vdd}
 C {lab_pin.sym} 1500 1400 0 0 {name=l188 lab=vdd}
-T {shared nor, two stacks in opposite order so neither input is favoured} 1520 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=R1b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {shared nor, two stacks in opposite order so neither input is favoured; 2 um for its 11 fF of drawn wiring} 1520 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=R1b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1430 0 0 {name=l189 lab=rnor}
 C {lab_pin.sym} 1780 1400 0 0 {name=l190 lab=divi}
 C {lab_pin.sym} 1820 1370 0 0 {name=l191 lab=ra}
 C {lab_pin.sym} 1820 1400 0 0 {name=l192 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1600 0 0 {name=R2a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1600 0 0 {name=R2a l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1630 0 0 {name=l193 lab=rb}
 C {lab_pin.sym} 180 1600 0 0 {name=l194 lab=divi}
 C {lab_pin.sym} 220 1570 0 0 {name=l195 lab=vdd}
 C {lab_pin.sym} 220 1600 0 0 {name=l196 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1600 0 0 {name=R2b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1600 0 0 {name=R2b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1630 0 0 {name=l197 lab=rnor}
 C {lab_pin.sym} 500 1600 0 0 {name=l198 lab=refi}
 C {lab_pin.sym} 540 1570 0 0 {name=l199 lab=rb}
 C {lab_pin.sym} 540 1600 0 0 {name=l200 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1600 0 0 {name=R3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1600 0 0 {name=R3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1570 0 0 {name=l201 lab=rnor}
 C {lab_pin.sym} 820 1600 0 0 {name=l202 lab=refi}
 C {lab_pin.sym} 860 1630 0 0 {name=l203 lab=vss}
 C {lab_pin.sym} 860 1600 0 0 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1600 0 0 {name=R4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1600 0 0 {name=R4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1570 0 0 {name=l205 lab=rnor}
 C {lab_pin.sym} 1140 1600 0 0 {name=l206 lab=divi}
 C {lab_pin.sym} 1180 1630 0 0 {name=l207 lab=vss}
 C {lab_pin.sym} 1180 1600 0 0 {name=l208 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 1600 0 0 {name=D1p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 1600 0 0 {name=D1p l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 1630 0 0 {name=l209 lab=rnb}
 C {lab_pin.sym} 1460 1600 0 0 {name=l210 lab=rnor}
 C {lab_pin.sym} 1500 1570 0 0 {name=l211 lab=vdd}
 C {lab_pin.sym} 1500 1600 0 0 {name=l212 lab=vdd}
-T {sets the reset pulse: long enough for full pulses, short for the overlap row} 1520 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1600 0 0 {name=D1n l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sets the reset pulse: long enough for full pulses, short for the overlap row; sized with the drawn wiring} 1520 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1600 0 0 {name=D1n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1570 0 0 {name=l213 lab=rnb}
 C {lab_pin.sym} 1780 1600 0 0 {name=l214 lab=rnor}
 C {lab_pin.sym} 1820 1630 0 0 {name=l215 lab=vss}
 C {lab_pin.sym} 1820 1600 0 0 {name=l216 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1800 0 0 {name=Rup l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1800 0 0 {name=Rup l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1830 0 0 {name=l217 lab=rsu}
 C {lab_pin.sym} 180 1800 0 0 {name=l218 lab=rnb}
 C {lab_pin.sym} 220 1770 0 0 {name=l219 lab=vdd}
 C {lab_pin.sym} 220 1800 0 0 {name=l220 lab=vdd}
-T {reset node, held until the side's own input returns high} 240 1740 0 0 0.2 0.2 {}
+T {reset node, held until the side's own input returns high; pull-up 4 um for the drawn wiring} 240 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1800 0 0 {name=Run l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1770 0 0 {name=l221 lab=rsu}
 C {lab_pin.sym} 500 1800 0 0 {name=l222 lab=refi}
 C {lab_pin.sym} 540 1830 0 0 {name=l223 lab=vss}
 C {lab_pin.sym} 540 1800 0 0 {name=l224 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1800 0 0 {name=Rdp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1800 0 0 {name=Rdp l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1830 0 0 {name=l225 lab=rsd}
 C {lab_pin.sym} 820 1800 0 0 {name=l226 lab=rnb}
 C {lab_pin.sym} 860 1770 0 0 {name=l227 lab=vdd}
