@@ -461,3 +461,61 @@ Loop model
        code was chosen for a detector gain of exactly Icp.
      - The oscillator gain reference that the pump code aims at is divided by the detector's
        gain, the slope of the corner's curve within 10 ps of zero over the pump's DC current.
+
+Detector and pump layout
+------------------------
+
+Runs are of the drawn cells: DRC and LVS through `signoff run signoff/pfdcp.toml --only drc,lvs,pex`,
+and simulations of the extracted netlists (capacitance only) at tt unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - Metal2 spacing (M2.b) at every detector device narrower than 1 um; metal1 spacing and area
+       (M1.b, M1.d) at the keepers.
+     - The generator's gate contact sits 0.22 um past the channel, so its via stub comes within
+       0.21 um of the drain and source stubs on narrow devices. On the 0.15/0.5 um keepers the
+       contacts' metal1 is also under the least area.
+     - Gate contacts 0.32 um out on devices under 1 um and 0.35 um on the keepers; the keepers'
+       contact metal1 grown to 0.3 by 0.33 um.
+   * - Metal3 and metal2 notches of 0.05 um in the detector.
+     - Tracks 0.2 um wide under 0.3 um via pads, and finger gate bars thinner than the contact pads.
+     - Tracks 0.3 um wide; gate bars as tall as the pads.
+   * - NWell enclosure (NW.e) at the detector's well ties.
+     - Ties at the cell edge, inside the well's 0.24 um enclosure.
+     - Ties 0.25 um inside the cell edge.
+   * - refi loaded 4.8% more than divi in the first detector extraction.
+     - Each side's NOR stack took the other side's input, so both inputs crossed the axis on
+       different tracks.
+     - Each side holds the NOR branches its own input drives; the crossing moved to the stack's
+       inner nodes ra and rb.
+   * - Sink current 8% low on the extracted pump (-271.5 uA against -294.8 uA, code 15, DC).
+     - The first pump layout drew the sink units as 1.25 um fingers against 2 um mirror fingers, and
+       the narrow-width effect changed the copied current; the schematic gave the same error with
+       those fingers.
+     - The units and mirrors keep the schematic's finger widths (5 um, NS0 2.5 um, PS0 3.75 um,
+       mirrors 4 um); extracted and schematic DC currents then agree within 0.001%.
+   * - The pump's ain, holdb and dump nets shorted, and tn, vss and gn0.
+     - The dump capacitor's via stacks had 1.2 um metal4 pads on a column of metal4 links only
+       0.5 um apart.
+     - Two 0.3 um via4 pads on the link, with the metal5 strap above them.
+   * - The ladder's rppd resistors were not extracted (LVS: 0 rppd in the layout).
+     - Magic writes rppd without EXTBlock and reads a resistor back only where EXTBlock covers its
+       body.
+     - A KLayout step in the layout build copies each rppd cell's pSD to EXTBlock.
+   * - Metal2 spacing on the pump's 0.3 um devices.
+     - Gate and diffusion via pads came 0.19 um apart.
+     - The diffusion via sits at least 0.1 um off centre and the gate via 0.05 um further out.
+   * - Dead zone of 170 ps and a static charge offset of -66 ps with the first pump layout
+       (pfdcp bench, pump extracted, detector schematic).
+     - The switch drives ran on long parallel tracks beside their own inputs: au to bu 26 fF,
+       bd to cd 24 fF, ad to bd 14 fF. The Miller coupling held bu, bd and cd short of the rails
+       (cd swung only 0.72 to 1.40 V), so the dump switch never fully turned on and the pump's
+       gain near zero fell to a quarter.
+     - The pump redrawn in rows with each gating stage beside its switch; the largest coupling
+       between the switch drives is now au to bu, 2.6 fF, and equal up and dn pulses move the same charge
+       slope as the schematic (1.08 against 1.08 times Icp).

@@ -135,17 +135,17 @@ set devices {}
 lappend devices {I1rp t1p -11.05 1.5 1 vdd ref rib} {I1rn t1n -11.05 0.75 1 vss ref rib}
 lappend devices {I2rp t1p -9.6 2.5 2 refi rib vdd} {I2rn t1n -9.6 1.25 2 refi rib vss}
 # hold nand, from the other side's delay
-lappend devices {G1u t1p -8.15 1 1 vdd h2d hu} {G3u t1n -8.15 1 1 hu h2d gu3}
-lappend devices {G2u t1p -6.95 1 1 hu rsub vdd} {G4u t1n -6.95 1 1 gu3 rsub vss}
+lappend devices {G1u t1p -8.15 2 1 vdd h2d hu} {G3u t1n -8.15 1.5 1 hu h2d gu3}
+lappend devices {G2u t1p -6.95 2 1 hu rsub vdd} {G4u t1n -6.95 1.5 1 gu3 rsub vss}
 # reset inverter and reset driver
 lappend devices {Qup t1p -5.75 1 1 rsub rsu vdd} {Qun t1n -5.75 0.5 1 rsub rsu vss}
 lappend devices {Rup t1p -4.3 2 2 rsu rnb vdd} {Run t1n -4.3 0.5 1 rsu refi vss}
 # nor: each side holds the branches its own input drives
-lappend devices {R1a t1p -2.85 2 1 vdd refi ra} {R3 t1n -2.85 2 1 vss refi rnor}
-lappend devices {R2b t1p -1.65 2 1 rb refi rnor}
+lappend devices {R1a t1p -2.85 2.5 1 vdd refi ra} {R3 t1n -2.85 2.5 1 vss refi rnor}
+lappend devices {R2b t1p -1.65 2.5 1 rb refi rnor}
 # hold delay
-lappend devices {H2up t2p -11.7 1 1 h2u h1u vdd} {H2un t2n -11.7 0.5 1 h2u h1u vss}
-lappend devices {H1up t2p -10.5 1 1 h1u xub vdd} {H1un t2n -10.5 0.5 1 h1u xub vss}
+lappend devices {H2up t2p -11.7 2 1 h2u h1u vdd} {H2un t2n -11.7 1 1 h2u h1u vss}
+lappend devices {H1up t2p -10.5 2 1 h1u xub vdd} {H1un t2n -10.5 1 1 h1u xub vss}
 # latch
 lappend devices {PAu t2p -9.05 2.5 2 vdd hu su} {PBu t2p -7.4 2.5 2 xu refi su}
 lappend devices {N2u t2n -7.4 1.5 2 xu rsu vss}
@@ -163,8 +163,8 @@ foreach mirror {0 1} {
 }
 
 # shared reset, on the axis
-mos D1p t1p 0 1.5 2 rnb rnor vdd
-mos D1n t1n 0 1.5 1 rnb rnor vss
+mos D1p t1p 0 2.5 2 rnb rnor vdd
+mos D1n t1n 0 1.5 2 rnb rnor vss
 mos E1p t2p 0 1 1 rst rnb vdd
 mos E1n t2n 0 0.5 1 rst rnb vss
 

@@ -148,43 +148,43 @@ C {lab_pin.sym} 540 770 0 0 {name=l101 lab=dn}
 C {lab_pin.sym} 500 800 0 0 {name=l102 lab=xdb}
 C {lab_pin.sym} 540 830 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 540 800 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 800 0 0 {name=H1up l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 800 0 0 {name=H1up l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 830 0 0 {name=l105 lab=h1u}
 C {lab_pin.sym} 820 800 0 0 {name=l106 lab=xub}
 C {lab_pin.sym} 860 770 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 860 800 0 0 {name=l108 lab=vdd}
-T {hold delay, two inverters; the onset is this delay} 880 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 800 0 0 {name=H1un l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold delay, two inverters; the onset is this delay; 2 um for the drawn wiring across the axis} 880 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 800 0 0 {name=H1un l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 770 0 0 {name=l109 lab=h1u}
 C {lab_pin.sym} 1140 800 0 0 {name=l110 lab=xub}
 C {lab_pin.sym} 1180 830 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 1180 800 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 800 0 0 {name=H2up l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 800 0 0 {name=H2up l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 830 0 0 {name=l113 lab=h2u}
 C {lab_pin.sym} 1460 800 0 0 {name=l114 lab=h1u}
 C {lab_pin.sym} 1500 770 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 1500 800 0 0 {name=l116 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=H2un l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=H2un l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 770 0 0 {name=l117 lab=h2u}
 C {lab_pin.sym} 1780 800 0 0 {name=l118 lab=h1u}
 C {lab_pin.sym} 1820 830 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 1820 800 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=H1dp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=H1dp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1030 0 0 {name=l121 lab=h1d}
 C {lab_pin.sym} 180 1000 0 0 {name=l122 lab=xdb}
 C {lab_pin.sym} 220 970 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 220 1000 0 0 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1000 0 0 {name=H1dn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1000 0 0 {name=H1dn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 970 0 0 {name=l125 lab=h1d}
 C {lab_pin.sym} 500 1000 0 0 {name=l126 lab=xdb}
 C {lab_pin.sym} 540 1030 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 540 1000 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1000 0 0 {name=H2dp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1000 0 0 {name=H2dp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1030 0 0 {name=l129 lab=h2d}
 C {lab_pin.sym} 820 1000 0 0 {name=l130 lab=h1d}
 C {lab_pin.sym} 860 970 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 860 1000 0 0 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1000 0 0 {name=H2dn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1000 0 0 {name=H2dn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 970 0 0 {name=l133 lab=h2d}
 C {lab_pin.sym} 1140 1000 0 0 {name=l134 lab=h1d}
 C {lab_pin.sym} 1180 1030 0 0 {name=l135 lab=vss}
@@ -210,85 +210,85 @@ C {lab_pin.sym} 540 1170 0 0 {name=l149 lab=rsdb}
 C {lab_pin.sym} 500 1200 0 0 {name=l150 lab=rsd}
 C {lab_pin.sym} 540 1230 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 540 1200 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1200 0 0 {name=G1u l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1200 0 0 {name=G1u l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1230 0 0 {name=l153 lab=hu}
 C {lab_pin.sym} 820 1200 0 0 {name=l154 lab=h2d}
 C {lab_pin.sym} 860 1170 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 860 1200 0 0 {name=l156 lab=vdd}
-T {block: nand of the other side not set and the own reset idle} 880 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1200 0 0 {name=G2u l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {block: nand of the other side not set and the own reset idle; 2 um for the drawn wiring} 880 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1200 0 0 {name=G2u l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 1230 0 0 {name=l157 lab=hu}
 C {lab_pin.sym} 1140 1200 0 0 {name=l158 lab=rsub}
 C {lab_pin.sym} 1180 1170 0 0 {name=l159 lab=vdd}
 C {lab_pin.sym} 1180 1200 0 0 {name=l160 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1200 0 0 {name=G3u l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1200 0 0 {name=G3u l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 1170 0 0 {name=l161 lab=hu}
 C {lab_pin.sym} 1460 1200 0 0 {name=l162 lab=h2d}
 C {lab_pin.sym} 1500 1230 0 0 {name=l163 lab=gu3}
 C {lab_pin.sym} 1500 1200 0 0 {name=l164 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=G4u l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=G4u l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1170 0 0 {name=l165 lab=gu3}
 C {lab_pin.sym} 1780 1200 0 0 {name=l166 lab=rsub}
 C {lab_pin.sym} 1820 1230 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 1820 1200 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=G1d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=G1d l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1430 0 0 {name=l169 lab=hd}
 C {lab_pin.sym} 180 1400 0 0 {name=l170 lab=h2u}
 C {lab_pin.sym} 220 1370 0 0 {name=l171 lab=vdd}
 C {lab_pin.sym} 220 1400 0 0 {name=l172 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1400 0 0 {name=G2d l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1400 0 0 {name=G2d l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1430 0 0 {name=l173 lab=hd}
 C {lab_pin.sym} 500 1400 0 0 {name=l174 lab=rsdb}
 C {lab_pin.sym} 540 1370 0 0 {name=l175 lab=vdd}
 C {lab_pin.sym} 540 1400 0 0 {name=l176 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1400 0 0 {name=G3d l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1400 0 0 {name=G3d l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1370 0 0 {name=l177 lab=hd}
 C {lab_pin.sym} 820 1400 0 0 {name=l178 lab=h2u}
 C {lab_pin.sym} 860 1430 0 0 {name=l179 lab=gd3}
 C {lab_pin.sym} 860 1400 0 0 {name=l180 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1400 0 0 {name=G4d l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1400 0 0 {name=G4d l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1370 0 0 {name=l181 lab=gd3}
 C {lab_pin.sym} 1140 1400 0 0 {name=l182 lab=rsdb}
 C {lab_pin.sym} 1180 1430 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} 1180 1400 0 0 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 1400 0 0 {name=R1a l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 1400 0 0 {name=R1a l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 1430 0 0 {name=l185 lab=ra}
 C {lab_pin.sym} 1460 1400 0 0 {name=l186 lab=refi}
 C {lab_pin.sym} 1500 1370 0 0 {name=l187 lab=vdd}
 C {lab_pin.sym} 1500 1400 0 0 {name=l188 lab=vdd}
-T {shared nor, two stacks in opposite order so neither input is favoured; 2 um for its 11 fF of drawn wiring} 1520 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=R1b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {shared nor, two stacks in opposite order so neither input is favoured; 2.5 um for its 11 fF of drawn wiring} 1520 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=R1b l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1430 0 0 {name=l189 lab=rnor}
 C {lab_pin.sym} 1780 1400 0 0 {name=l190 lab=divi}
 C {lab_pin.sym} 1820 1370 0 0 {name=l191 lab=ra}
 C {lab_pin.sym} 1820 1400 0 0 {name=l192 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1600 0 0 {name=R2a l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1600 0 0 {name=R2a l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1630 0 0 {name=l193 lab=rb}
 C {lab_pin.sym} 180 1600 0 0 {name=l194 lab=divi}
 C {lab_pin.sym} 220 1570 0 0 {name=l195 lab=vdd}
 C {lab_pin.sym} 220 1600 0 0 {name=l196 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1600 0 0 {name=R2b l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1600 0 0 {name=R2b l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1630 0 0 {name=l197 lab=rnor}
 C {lab_pin.sym} 500 1600 0 0 {name=l198 lab=refi}
 C {lab_pin.sym} 540 1570 0 0 {name=l199 lab=rb}
 C {lab_pin.sym} 540 1600 0 0 {name=l200 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1600 0 0 {name=R3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1600 0 0 {name=R3 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1570 0 0 {name=l201 lab=rnor}
 C {lab_pin.sym} 820 1600 0 0 {name=l202 lab=refi}
 C {lab_pin.sym} 860 1630 0 0 {name=l203 lab=vss}
 C {lab_pin.sym} 860 1600 0 0 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1600 0 0 {name=R4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1600 0 0 {name=R4 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1570 0 0 {name=l205 lab=rnor}
 C {lab_pin.sym} 1140 1600 0 0 {name=l206 lab=divi}
 C {lab_pin.sym} 1180 1630 0 0 {name=l207 lab=vss}
 C {lab_pin.sym} 1180 1600 0 0 {name=l208 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 1600 0 0 {name=D1p l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 1600 0 0 {name=D1p l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 1630 0 0 {name=l209 lab=rnb}
 C {lab_pin.sym} 1460 1600 0 0 {name=l210 lab=rnor}
 C {lab_pin.sym} 1500 1570 0 0 {name=l211 lab=vdd}
 C {lab_pin.sym} 1500 1600 0 0 {name=l212 lab=vdd}
 T {sets the reset pulse: long enough for full pulses, short for the overlap row; sized with the drawn wiring} 1520 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1600 0 0 {name=D1n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1600 0 0 {name=D1n l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1570 0 0 {name=l213 lab=rnb}
 C {lab_pin.sym} 1780 1600 0 0 {name=l214 lab=rnor}
 C {lab_pin.sym} 1820 1630 0 0 {name=l215 lab=vss}
