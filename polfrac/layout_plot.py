@@ -8,7 +8,7 @@ import klayout.lay as lay
 
 PROPERTIES = Path("ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 # pixels a micrometre
-SCALE = 10
+SCALE = 6
 GAP_UM = 5.0
 
 
@@ -46,6 +46,7 @@ def main(argv):
         layout.write(str(combined))
         view = lay.LayoutView()
         view.set_config("background-color", "#ffffff")
+        view.set_config("text-visible", "false")
         view.load_layout(str(combined), True)
         view.load_layer_props(str(Path(os.environ["PDK_ROOT"]) / PROPERTIES))
         view.max_hier()
