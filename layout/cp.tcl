@@ -345,12 +345,12 @@ set top [channel C5 $c5 {cd bd ad dn up au bu holdb}]
 set c5top $top
 row nmos up $r5edge C4 C5 $lx
 put G1dcd 4 0.13 {ad yd vss} {dn holdb} {yd}
-put G2dn 2 0.13 {bd vss} {ad}
+put G2dn 1.5 0.13 {bd vss} {ad}
 set r5n1 $cursor
 set cursor [expr {$cursor + 2.0}]
 set r5p0 $cursor
 put G1dab 4 0.13 {ad vdd ad} {dn holdb} {} pmos
-put G2dp 4 0.13 {bd vdd} {ad} {} pmos
+put G2dp 3 0.13 {bd vdd} {ad} {} pmos
 put G3dp 4 0.13 {cd vdd} {bd} {} pmos
 set r5p1 $cursor
 set cursor [expr {$cursor + 1.2}]
@@ -374,12 +374,12 @@ set r6tap [expr {$r6edge + 4.0 + 0.6}]
 set c6 [expr {$r6tap + 1.3}]
 set top [channel C6 $c6 {au bu vdd dump su vcp vss t40 t575 t75 rt}]
 row nmos down $r6edge C6 C5 $lx
-put G1ucd 4 0.13 {au yu vss} {up holdb} {yu}
+put G1ucd 3 0.13 {au yu vss yu au} {up holdb holdb up} {yu}
 put G2un 2 0.13 {bu vss} {au}
 set r6n1 $cursor
 set cursor [expr {$cursor + 2.0}]
 set r6p0 $cursor
-put G1uab 4 0.13 {au vdd au} {up holdb} {} pmos
+put G1uab 3 0.13 {au vdd au vdd au} {up holdb holdb up} {} pmos
 put G2up 4 0.13 {bu vdd} {au} {} pmos
 put POPD 4 0.13 {dump su vcp su dump} {bu au au bu} {} pmos
 set r6p1 $cursor

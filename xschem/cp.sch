@@ -262,23 +262,23 @@ C {lab_pin.sym} 1500 1370 0 0 {name=l185 lab=holdb}
 C {lab_pin.sym} 1460 1400 0 0 {name=l186 lab=hold}
 C {lab_pin.sym} 1500 1430 0 0 {name=l187 lab=vss}
 C {lab_pin.sym} 1500 1400 0 0 {name=l188 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=G1ua l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=G1ua l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1430 0 0 {name=l189 lab=au}
 C {lab_pin.sym} 1780 1400 0 0 {name=l190 lab=up}
 C {lab_pin.sym} 1820 1370 0 0 {name=l191 lab=vdd}
 C {lab_pin.sym} 1820 1400 0 0 {name=l192 lab=vdd}
-T {nand with hold, both sides alike} 1840 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1600 0 0 {name=G1ub l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {nand with hold; the up side 6 um, so its drawn switch drive meets the down side's and the pump's offset stays near the schematic's} 1840 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1600 0 0 {name=G1ub l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1630 0 0 {name=l193 lab=au}
 C {lab_pin.sym} 180 1600 0 0 {name=l194 lab=holdb}
 C {lab_pin.sym} 220 1570 0 0 {name=l195 lab=vdd}
 C {lab_pin.sym} 220 1600 0 0 {name=l196 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1600 0 0 {name=G1uc l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1600 0 0 {name=G1uc l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1570 0 0 {name=l197 lab=au}
 C {lab_pin.sym} 500 1600 0 0 {name=l198 lab=up}
 C {lab_pin.sym} 540 1630 0 0 {name=l199 lab=yu}
 C {lab_pin.sym} 540 1600 0 0 {name=l200 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1600 0 0 {name=G1ud l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1600 0 0 {name=G1ud l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1570 0 0 {name=l201 lab=yu}
 C {lab_pin.sym} 820 1600 0 0 {name=l202 lab=holdb}
 C {lab_pin.sym} 860 1630 0 0 {name=l203 lab=vss}
@@ -314,12 +314,12 @@ C {lab_pin.sym} 860 1770 0 0 {name=l225 lab=yd}
 C {lab_pin.sym} 820 1800 0 0 {name=l226 lab=holdb}
 C {lab_pin.sym} 860 1830 0 0 {name=l227 lab=vss}
 C {lab_pin.sym} 860 1800 0 0 {name=l228 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1800 0 0 {name=G2dp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1800 0 0 {name=G2dp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 1830 0 0 {name=l229 lab=bd}
 C {lab_pin.sym} 1140 1800 0 0 {name=l230 lab=ad}
 C {lab_pin.sym} 1180 1770 0 0 {name=l231 lab=vdd}
 C {lab_pin.sym} 1180 1800 0 0 {name=l232 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1800 0 0 {name=G2dn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1800 0 0 {name=G2dn l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 1770 0 0 {name=l233 lab=bd}
 C {lab_pin.sym} 1460 1800 0 0 {name=l234 lab=ad}
 C {lab_pin.sym} 1500 1830 0 0 {name=l235 lab=vss}
@@ -551,3 +551,14 @@ C {lab_pin.sym} 540 3370 0 0 {name=l399 lab=cd}
 C {lab_pin.sym} 500 3400 0 0 {name=l400 lab=bd}
 C {lab_pin.sym} 540 3430 0 0 {name=l401 lab=vss}
 C {lab_pin.sym} 540 3400 0 0 {name=l402 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1600 0 0 {name=G1ue l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 1570 0 0 {name=l1001 lab=au}
+C {lab_pin.sym} 3980 1600 0 0 {name=l1002 lab=up}
+C {lab_pin.sym} 4020 1630 0 0 {name=l1003 lab=yu2}
+C {lab_pin.sym} 4020 1600 0 0 {name=l1004 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4320 1600 0 0 {name=G1uf l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4340 1570 0 0 {name=l1005 lab=yu2}
+C {lab_pin.sym} 4300 1600 0 0 {name=l1006 lab=holdb}
+C {lab_pin.sym} 4340 1630 0 0 {name=l1007 lab=vss}
+C {lab_pin.sym} 4340 1600 0 0 {name=l1008 lab=vss}
+T {the up nand's n stack drawn as two 3 um stacks side by side; with the down inverter at 3 and 1.5 um this balances the drawn switch drives} 4040 1540 0 0 0.2 0.2 {}
