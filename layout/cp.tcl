@@ -345,12 +345,12 @@ set top [channel C5 $c5 {cd bd ad dn up au bu holdb}]
 set c5top $top
 row nmos up $r5edge C4 C5 $lx
 put G1dcd 4 0.13 {ad yd vss} {dn holdb} {yd}
-put G2dn 1.5 0.13 {bd vss} {ad}
+put G2dn 1.75 0.13 {bd vss} {ad}
 set r5n1 $cursor
 set cursor [expr {$cursor + 2.0}]
 set r5p0 $cursor
 put G1dab 4 0.13 {ad vdd ad} {dn holdb} {} pmos
-put G2dp 3 0.13 {bd vdd} {ad} {} pmos
+put G2dp 3.5 0.13 {bd vdd} {ad} {} pmos
 put G3dp 4 0.13 {cd vdd} {bd} {} pmos
 set r5p1 $cursor
 set cursor [expr {$cursor + 1.2}]
