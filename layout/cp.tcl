@@ -345,12 +345,12 @@ set top [channel C5 $c5 {cd bd ad dn up au bu holdb}]
 set c5top $top
 row nmos up $r5edge C4 C5 $lx
 put G1dcd 4 0.13 {ad yd vss} {dn holdb} {yd}
-put G2dn 1.75 0.13 {bd vss} {ad}
+put G2dn 1.5 0.13 {bd vss} {ad}
 set r5n1 $cursor
 set cursor [expr {$cursor + 2.0}]
 set r5p0 $cursor
 put G1dab 4 0.13 {ad vdd ad} {dn holdb} {} pmos
-put G2dp 3.5 0.13 {bd vdd} {ad} {} pmos
+put G2dp 3 0.13 {bd vdd} {ad} {} pmos
 put G3dp 4 0.13 {cd vdd} {bd} {} pmos
 set r5p1 $cursor
 set cursor [expr {$cursor + 1.2}]
@@ -372,7 +372,7 @@ tap C4 vss [expr {$r5right + 0.3}] [expr {$r5tap + 0.18}]
 set r6edge [expr {$c5top + 1.3}]
 set r6tap [expr {$r6edge + 4.0 + 0.6}]
 set c6 [expr {$r6tap + 1.3}]
-set top [channel C6 $c6 {au bu vdd dump su vcp vss t40 t575 t75 rt}]
+set top [channel C6 $c6 {au bu vdd dump su vss vcp t40 t575 t75 rt}]
 row nmos down $r6edge C6 C5 $lx
 put G1ucd 3 0.13 {au yu vss yu au} {up holdb holdb up} {yu}
 put G2un 2 0.13 {bu vss} {au}

@@ -148,7 +148,7 @@ lappend devices {H2up t2p -11.7 2 1 h2u h1u vdd} {H2un t2n -11.7 1 1 h2u h1u vss
 lappend devices {H1up t2p -10.5 2 1 h1u xub vdd} {H1un t2n -10.5 1 1 h1u xub vss}
 # latch
 lappend devices {PAu t2p -9.05 2.5 2 vdd hu su} {PBu t2p -7.4 2.5 2 xu refi su}
-lappend devices {N2u t2n -7.4 2.5 2 xu rsu vss}
+lappend devices {N2u t2n -7.4 2 2 xu rsu vss}
 # output buffers, next to the axis
 lappend devices {B1up t2p -4.2 2 2 xub xu vdd} {B1un t2n -4.2 2 1 vss xu xub}
 lappend devices {B2up t2p -1.9 2 4 up xub vdd} {B2un t2n -1.9 2 2 up xub vss}

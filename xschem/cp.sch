@@ -314,12 +314,12 @@ C {lab_pin.sym} 860 1770 0 0 {name=l225 lab=yd}
 C {lab_pin.sym} 820 1800 0 0 {name=l226 lab=holdb}
 C {lab_pin.sym} 860 1830 0 0 {name=l227 lab=vss}
 C {lab_pin.sym} 860 1800 0 0 {name=l228 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1800 0 0 {name=G2dp l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1800 0 0 {name=G2dp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 1830 0 0 {name=l229 lab=bd}
 C {lab_pin.sym} 1140 1800 0 0 {name=l230 lab=ad}
 C {lab_pin.sym} 1180 1770 0 0 {name=l231 lab=vdd}
 C {lab_pin.sym} 1180 1800 0 0 {name=l232 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1800 0 0 {name=G2dn l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1800 0 0 {name=G2dn l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 1770 0 0 {name=l233 lab=bd}
 C {lab_pin.sym} 1460 1800 0 0 {name=l234 lab=ad}
 C {lab_pin.sym} 1500 1830 0 0 {name=l235 lab=vss}
@@ -561,4 +561,4 @@ C {lab_pin.sym} 4340 1570 0 0 {name=l1005 lab=yu2}
 C {lab_pin.sym} 4300 1600 0 0 {name=l1006 lab=holdb}
 C {lab_pin.sym} 4340 1630 0 0 {name=l1007 lab=vss}
 C {lab_pin.sym} 4340 1600 0 0 {name=l1008 lab=vss}
-T {the up nand's n stack drawn as two 3 um stacks side by side; with the down inverter at 3.5 and 1.75 um this balances the drawn switch drives} 4040 1540 0 0 0.2 0.2 {}
+T {the up nand's n stack drawn as two 3 um stacks side by side; with the down inverter at 3 and 1.5 um this balances the drawn switch drives} 4040 1540 0 0 0.2 0.2 {}

@@ -74,13 +74,13 @@ C {lab_pin.sym} 1820 230 0 0 {name=l45 lab=xd}
 C {lab_pin.sym} 1780 200 0 0 {name=l46 lab=divi}
 C {lab_pin.sym} 1820 170 0 0 {name=l47 lab=sd}
 C {lab_pin.sym} 1820 200 0 0 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=N2u l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=N2u l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l49 lab=xu}
 C {lab_pin.sym} 180 400 0 0 {name=l50 lab=rsu}
 C {lab_pin.sym} 220 430 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 220 400 0 0 {name=l52 lab=vss}
-T {reset, the set stack is blocked while it acts; 5 um sets the overlap with the drawn wiring} 240 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=N2d l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset, the set stack is blocked while it acts; 4 um sets the overlap with the drawn wiring} 240 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=N2d l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 370 0 0 {name=l53 lab=xd}
 C {lab_pin.sym} 500 400 0 0 {name=l54 lab=rsd}
 C {lab_pin.sym} 540 430 0 0 {name=l55 lab=vss}
