@@ -22,7 +22,8 @@ from an on-chip regulator fed by the 3.3 V rail; the CMOS blocks and the logic r
 
 Leaf cells are xschem schematics in `xschem/`. The divider chain (`spice/divider.spice`), the
 detector-and-pump group (`spice/pfdcp.spice`) and the top (`spice/polfrac.spice`) are SPICE
-subcircuits. The logic is SystemVerilog in `rtl/`. Benches are ngspice decks in `benches/` and command
+subcircuits. The detector and the pump are also drawn: one Magic Tcl
+script each in `layout/`, described in `doc/layout.rst`. The logic is SystemVerilog in `rtl/`. Benches are ngspice decks in `benches/` and command
 benches in `polfrac/`: the closed-loop bench `polfrac/loop.py`, the loop model `polfrac/model.py` and
 its bench `polfrac/model_bench.py`, and the logic's benches. The datasheet, the register map, the design
 review, the design failures and the crossed corners are in `doc/`.
@@ -30,8 +31,9 @@ review, the design failures and the crossed corners are in `doc/`.
 ## Tools
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with its XSPICE code models and
-the Icarus co-simulation library, xschem, Icarus Verilog, Python 3 with numpy, scipy, matplotlib,
-pytest and cocotb 2.1, and the sign-off command `signoff`. `signoff run signoff/polfrac.toml` judges every
+the Icarus co-simulation library, xschem, Icarus Verilog, Magic with the kit's Magic files (netgen and
+KLayout for signoff's DRC and LVS), Python 3 with numpy, scipy, matplotlib, pytest, cocotb 2.1 and the
+klayout module, and the sign-off command `signoff`. `signoff run signoff/polfrac.toml` judges every
 row of the specification; its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each row not met
 or not built yet with its figure and reason. `.ci/run` builds everything, runs the tests and runs
@@ -46,6 +48,8 @@ or not built yet with its figure and reason. `.ci/run` builds everything, runs t
 | target | what it does |
 |---|---|
 | `make netlist`, `make rtl` | netlists from the schematics, the logic for Icarus |
+| `make layout` | the drawn detector and pump, `build/layout/pfd.gds` and `cp.gds` |
+| `make layout_plot` | the layout picture `doc/layout.png`, from the GDS |
 | `make signoff` | the whole sign-off of `signoff/polfrac.toml` |
 | `make noise` | the model bench at tt, with its plot of phase noise by source (`doc/noise_tt.png`) |
 | `make curve` | the detector-and-pump charge curve at tt, 0.5 ps steps within 30 ps and 5 ps to 200 ps |
