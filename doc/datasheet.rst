@@ -132,11 +132,12 @@ highest channel of every band at tt, ss_hot and ff_cold (model, blocks on schema
 Results
 -------
 
-Every figure is from a schematic simulation with estimated wire loads; no block is drawn yet. The
-figures are those of the sign-off run in CI on a clean clone of revision 7af03b5, over tt, ss_hot and
-ff_cold, and the worst of the three is given with its corner. A model figure comes from the loop model
-with every block measured on transistors at the corner. Rows not met stand in the pending list with
-their reasons.
+The detector and the pump are drawn and simulated from their extracted netlists; every other block is a
+schematic with estimated wire loads. The detector rows are from ``signoff sim -j 1 signoff/polfrac.toml
+pfdcp --corner X`` (pfdcp_mc at ss_hot) on revision 9cb5bff, the worst of tt, ss_hot and ff_cold with its
+corner; the other rows are from the sign-off run in CI named in the README. A model figure comes from
+the loop model with every block measured on transistors at the corner, the detector and pump
+extracted. Rows not met stand in the pending list with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -203,32 +204,32 @@ their reasons.
      - dtc bench, schematic
    * - detector_dead_zone
      - at most 1 ps
-     - 0 ps
-     - pfdcp bench, schematic
+     - 0 ps at every corner
+     - pfdcp bench, extracted pfd and cp
    * - detector_zero_step
      - at most 2 ps
-     - 1.90 ps (ff_cold)
-     - pfdcp bench, schematic
+     - 1.82 ps (ff_cold)
+     - pfdcp bench, extracted pfd and cp
    * - detector_linear_range
      - at least 30 ps
-     - 110 ps (ff_cold)
-     - pfdcp bench, schematic
+     - 117 ps (ff_cold)
+     - pfdcp bench, extracted pfd and cp
    * - error_sign
      - at most 0
-     - 1 (tt and ss_hot, the -0.5 ps step), unmet
-     - pfdcp bench, schematic
+     - 2 at every corner (the +0.5 and +2 ps steps), unmet
+     - pfdcp bench, extracted pfd and cp
    * - detector_tail_margin
      - at least 50 mV
-     - 537 mV (ss_hot)
-     - pfdcp bench, schematic
+     - 534 mV (ss_hot)
+     - pfdcp bench, extracted pfd and cp
    * - detector_overlap
      - at most 0.25
-     - 0.239 (ff_cold)
-     - pfdcp bench, schematic
+     - 0.248 (ss_hot)
+     - pfdcp bench, extracted pfd and cp
    * - static_phase_error
      - at most 25 ps
-     - 14.5 ps (worst of 20 samples at each corner)
-     - pfdcp_mc bench, schematic
+     - 19.8 ps at ss_hot (worst of 20 samples)
+     - pfdcp_mc bench, extracted pfd and cp
    * - reference_spur
      - at most -42 dBc
      - -104.0 dBc (ss_hot)

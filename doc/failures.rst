@@ -519,3 +519,25 @@ and simulations of the extracted netlists (capacitance only) at tt unless a corn
      - The pump redrawn in rows with each gating stage beside its switch; the largest coupling
        between the switch drives is now au to bu, 2.6 fF, and equal up and dn pulses move the same charge
        slope as the schematic (1.08 against 1.08 times Icp).
+   * - Overlap of 239 ps against the comparison detector's 517 ps (0.46, row at most 0.25) and onset
+       of 227 ps at tt with the first drawn detector (pfdcp bench, detector extracted, pump schematic).
+     - The reset nets (rnor, rnb, refi) and the hold nets carry 5 to 12 fF of wiring each, against
+       about 1 fF of gates in the schematic, and they were driven by 0.5 to 1 um devices; the reset
+       chain from the inputs to the latch took 220 ps against 140 ps.
+     - The nor 2.5 um, its driver 5 and 3 um, the reset pull-ups 4 um and the hold path 2 um
+       (overlap ratio 0.278 at tt, 0.282 at ss_hot, 0.275 at ff_cold); then the reset pull-down
+       N2 from 3 to 4 um (0.244, 0.248, 0.240).
+   * - Static phase error of 25.8 ps at ss_hot (2 of 20 samples past 25 ps) with the redrawn pump
+       (pfdcp_mc bench, both cells extracted).
+     - Equal up and dn pulses left -8.7 ps times Icp of net charge at tt against -2.7 ps on the
+       schematic: the drawn dn switch drive (through the nand and one more inverter) ends later
+       than the up drive.
+     - The up nand 6 um, drawn as two 3 um n stacks, and the down inverter 3 and 1.5 um in place of
+       4 and 2 um (-1.0 ps times Icp): 19.8 ps at ss_hot. A down inverter of 3.5 and 1.75 um gave
+       27.9 ps. Moving vcp's track from beside su to beside vss cut their coupling from 5.5 to 3.4 fF
+       and moved the offset little.
+   * - Zero step of 2.19 ps at ff_cold (row at most 2 ps) after the pump's balance.
+     - The slower down inverter narrows the charge of the shortest pulses, and a 5 um reset
+       pull-down made the zero-phase pulses 83 ps wide at ff_cold.
+     - The reset pull-down 4 um: 1.82 ps at ff_cold, with the overlap ratio at 0.248 at ss_hot, both
+       within their rows with little margin.

@@ -88,7 +88,86 @@ exchanged, which LVS must refuse.
 Results
 -------
 
-RESULTS_TABLE
+The schematic column is the sign-off run in CI of revision 7af03b5, before the layout, with the
+detector's first sizes. The extracted column is ``signoff sim -j 1 signoff/polfrac.toml pfdcp --corner X``
+and ``pfdcp_mc`` at ss_hot, and ``signoff sim signoff/pfdcp.toml pfdcp`` for the dead-zone deck, on
+revision 9cb5bff, with the pulse cells, bbpd and filter from their schematics. Each cell is given with
+tt, ss_hot and ff_cold in that order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - schematic, before layout
+     - extracted
+   * - detector_dead_zone (pfdcp bench)
+     - at most 1 ps
+     - 0, 0, 0 ps
+     - 0, 0, 0 ps
+   * - detector_dead_zone (dead-zone deck of signoff/pfdcp.toml)
+     - at most 1 ps
+     - not run
+     - 0, 0, 0 ps
+   * - detector_zero_step
+     - at most 2 ps
+     - 1.28, 0.93, 1.90 ps
+     - 1.16, 0.68, 1.82 ps
+   * - detector_linear_range (onset)
+     - at least 30 ps
+     - 150, 208, 110 ps
+     - 167, 235, 117 ps
+   * - detector_tail_margin
+     - at least 50 mV
+     - 570, 537, 607 mV
+     - 568, 534, 603 mV
+   * - detector_overlap
+     - at most 0.25
+     - 0.235, 0.235, 0.239
+     - 0.244, 0.248, 0.240
+   * - error_sign (sign_missed of 10)
+     - 0
+     - 1, 1, 0
+     - 2, 2, 2 (pending)
+   * - static_phase_error, worst of 20 samples
+     - at most 25 ps
+     - 14.5 ps (worst corner)
+     - 19.8 ps at ss_hot; tt and ff_cold in the CI run
+   * - charge curve's slope within 10 ps of zero, over Icp
+     -
+     - 1.32 at tt
+     - in the model bench of the CI run
+   * - pump current Icp, code 0
+     -
+     - 210.3 uA at tt (dead-zone deck on the schematic, first layout revision)
+     - 210.3, 201.2, 221.1 uA
+   * - reference_spur, loop_bandwidth, phase_margin (model bench)
+     - at most -42 dBc; 0.8 to 1.25 MHz; at least 50 deg
+     - -106.1, -104.0, -109.2 dBc; 0.961 to 1.104, 0.942 to 1.143, 0.835 to 1.066 MHz; 56.8, 54.8, 56.1 deg
+     - in the CI run
+
+Area and wiring from ``signoff run signoff/pfdcp.toml --only drc,lvs,pex`` on the same revision:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area
+     - wiring capacitance
+     - DRC
+     - LVS
+   * - pfd
+     - 617.8 um2
+     - 158.6 fF
+     - no violation
+     - match, 60 devices, 7 ports
+   * - cp
+     - 8438.7 um2
+     - 705.0 fF
+     - no violation
+     - match, 105 devices, 13 ports
+
+The crossed corners (Crossed corners) were not run again on the extracted cells.
 
 Extraction changed the detector more than the pump. The first drawn detector nearly doubled its
 overlap (239 ps against 121 ps at tt) and moved the onset from 150 to 227 ps, because the reset and hold

@@ -390,21 +390,19 @@ tap C6 vss [expr {$lx - 1.2}] [expr {$r6tap + 0.18}]
 tap C6 vdd [expr {$r6p1 + 0.3}] [expr {$r6tap + 0.18}]
 
 # hold level ladder above channel 6
-set ry [expr {$top + 1.5}]
-lassign [resistor HR0 4.0 $ry 76.65] a b
-res_tap t40 $a $ry
-res_tap vss $b $ry
-set ry [expr {$ry + 1.6}]
-lassign [resistor HR1 6.0 $ry 33.38] a b
-res_tap t575 $a $ry
-res_tap t40 $b $ry
-lassign [resistor HR2 [expr {$b + 1.5}] $ry 33.38] a b
-res_tap t75 $a $ry
-res_tap t575 $b $ry
-set ry [expr {$ry + 1.6}]
-lassign [resistor HR3 2.0 $ry 86.27] a b
-res_tap t75 $a $ry
-res_tap rt $b $ry
+# name, start x (next: 1.5 um after the last), row, length, left and right nets
+foreach {name start row l left right} {
+    HR0 4.0 0 76.65 t40 vss
+    HR1 6.0 1 33.38 t575 t40
+    HR2 next 1 33.38 t75 t575
+    HR3 2.0 2 86.27 t75 rt
+} {
+    set ry [expr {$top + 1.5 + 1.6 * $row}]
+    if {$start eq "next"} {set start [expr {$b + 1.5}]}
+    lassign [resistor $name $start $ry $l] a b
+    res_tap $left $a $ry
+    res_tap $right $b $ry
+}
 set ladder_top [expr {$ry + 1.0}]
 
 # links at x, each near its net's taps

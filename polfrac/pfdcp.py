@@ -480,18 +480,21 @@ def main(argv):
 
 
 
-def mc_deck():
-    slots = schedule(curve=MC_PS, sweep=())
-    parts = [
-        ("charge about zero and the sign steps, vcp held at the window centre", clocked(slots) + "\n" + UNDER_TEST),
-        ("pump alone, up and dn driven in dc", PUMP_ALONE),
-    ]
+def short_deck(title, comment, slots, step, raw, saved):
+    """One transient of the detector and pump over the slots, after the pump's DC currents."""
+    parts = [(comment, clocked(slots) + "\n" + UNDER_TEST), ("pump alone, up and dn driven in dc", PUMP_ALONE)]
     control = f"""{pump_control(1)}destroy all
 alterparam part=0
 reset
-tran 1p {stop_time(slots) * 1e9:.4f}n 0 {MC_STEP}
-write mc.raw v(sign) i(vhold)"""
-    return deck("pfdcp_mc static phase error and sign with mismatch", parts, control)
+tran 1p {stop_time(slots) * 1e9:.4f}n 0 {step}
+write {raw} {saved}"""
+    return deck(title, parts, control)
+
+
+def mc_deck():
+    return short_deck("pfdcp_mc static phase error and sign with mismatch",
+                      "charge about zero and the sign steps, vcp held at the window centre",
+                      schedule(curve=MC_PS, sweep=()), MC_STEP, "mc.raw", "v(sign) i(vhold)")
 
 
 def mc_figures(folder, vdd):
@@ -509,17 +512,8 @@ def mc_figures(folder, vdd):
 
 
 def dead_zone_deck():
-    slots = schedule(curve=DEAD_ZONE_PS, sign=(), sweep=())
-    parts = [
-        ("charge about zero, vcp held at the window centre", clocked(slots) + "\n" + UNDER_TEST),
-        ("pump alone, up and dn driven in dc", PUMP_ALONE),
-    ]
-    control = f"""{pump_control(1)}destroy all
-alterparam part=0
-reset
-tran 1p {stop_time(slots) * 1e9:.4f}n 0 5p
-write dead_zone.raw i(vhold)"""
-    return deck("pfdcp dead zone of the drawn detector and pump", parts, control)
+    return short_deck("pfdcp dead zone of the drawn detector and pump", "charge about zero, vcp held at the window centre",
+                      schedule(curve=DEAD_ZONE_PS, sign=(), sweep=()), "5p", "dead_zone.raw", "i(vhold)")
 
 
 def dead_zone_figures(folder, vdd):

@@ -61,13 +61,13 @@ or not built yet with its figure and reason. `.ci/run` builds everything, runs t
 
 ## Results
 
-Every figure below is from a schematic simulation with estimated wire loads; no block is drawn yet. The
-row figures are those of `signoff run signoff/polfrac.toml` in `.ci/run` on a clean clone of revision
-7af03b5, which gave the same worst figures as the runs of `signoff sim -j 1 signoff/polfrac.toml BENCH
---corner CORNER` at tt, ss_hot and ff_cold that the tables below break down by corner. The worst of the
-three is given with its corner. The per-corner figures of the vco, outbuf, ldo and pfdcp_mc benches come
-from runs made before the last merges, whose worst figures the sign-off run repeated. A model figure comes from the loop model
-with every block measured on transistors at the corner; a loop figure names its run.
+The detector (pfd) and the pump (cp) are drawn, and every bench that uses them simulates their
+extracted netlists (capacitance only); every other block is a schematic with estimated wire loads. The
+detector rows below come from `signoff sim -j 1 signoff/polfrac.toml pfdcp --corner X` (and pfdcp_mc at
+ss_hot) on revision 9cb5bff, with the worst of tt, ss_hot and ff_cold given with its corner; the other
+rows are from the sign-off run in CI named under Run time. A model figure comes from the loop model with
+every block measured on transistors at the corner; a loop figure names its run. Schematic and extracted
+figures of the drawn cells stand side by side in `doc/layout.rst`.
 
 | row | limit | figure | source |
 |---|---|---|---|
@@ -85,13 +85,13 @@ with every block measured on transistors at the corner; a loop figure names its 
 | output_hbt_vce | at most 1.4 V | 1.248 V (ff_cold) | outbuf bench, schematic |
 | regulator_psrr | at least 30 dB | 31.1 dB (ss_hot) | ldo bench, schematic |
 | dtc_range | at least 276 ps | 296.3 ps (ff_cold) | dtc bench, schematic |
-| detector_dead_zone | at most 1 ps | 0 ps | pfdcp bench, schematic |
-| detector_zero_step | at most 2 ps | 1.90 ps (ff_cold) | pfdcp bench, schematic |
-| detector_linear_range | at least 30 ps | 110 ps (ff_cold) | pfdcp bench, schematic |
-| error_sign | at most 0 | 1 (tt and ss_hot, the -0.5 ps step), unmet | pfdcp bench, schematic |
-| detector_tail_margin | at least 50 mV | 537 mV (ss_hot) | pfdcp bench, schematic |
-| detector_overlap | at most 0.25 | 0.239 (ff_cold) | pfdcp bench, schematic |
-| static_phase_error | at most 25 ps | 14.5 ps (worst of 20 samples at each corner) | pfdcp_mc bench, schematic |
+| detector_dead_zone | at most 1 ps | 0 ps at every corner, also in the dead-zone deck of signoff/pfdcp.toml | pfdcp bench, extracted |
+| detector_zero_step | at most 2 ps | 1.82 ps (ff_cold) | pfdcp bench, extracted |
+| detector_linear_range | at least 30 ps | 117 ps (ff_cold) | pfdcp bench, extracted |
+| error_sign | at most 0 | 2 at every corner (the +0.5 and +2 ps steps), unmet | pfdcp bench, extracted |
+| detector_tail_margin | at least 50 mV | 534 mV (ss_hot) | pfdcp bench, extracted |
+| detector_overlap | at most 0.25 | 0.248 (ss_hot) | pfdcp bench, extracted |
+| static_phase_error | at most 25 ps | 19.8 ps at ss_hot (worst of 20 samples) | pfdcp_mc bench, extracted |
 | reference_spur | at most -42 dBc | -104.0 dBc (ss_hot) | model bench, model |
 | jitter | at most 1.5 ps rms | 0.476 ps (ss_hot), an estimate | model bench, model |
 | fractional_spur | at most -40 dBc | -44.5 dBc (ss_hot) | model bench, model with the RTL's LMS |
@@ -123,6 +123,8 @@ schematic):
 | ten-cycle run: phase_cycle1_ps, phase_cycle10_ps | 29.3, 29.7 | 29.3, 58.1 | 29.0, 15.4 |
 | count_errors, sign_errors, bbpd_errors of 10 cycles | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 | power_mw, ten-cycle run with the logic's budget | 59.1 | 52.1 | 67.8 |
+
+![the drawn detector (left) and pump (right)](doc/layout.png)
 
 ![lock transient at tt, settling run](doc/lock_tt.png)
 
