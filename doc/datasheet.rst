@@ -20,7 +20,7 @@ buffered outputs. A shared NOR of both inputs sets each side's reset node, which
 own input returns high. Near zero phase both latches set, both outputs pulse and the NOR resets them,
 so the net charge follows the phase error. A hold in series with each set stack, two inverters after
 the other side has set, only blocks the later latch from setting; it never clears a set latch, so the
-linear range ends at the hold's own delay (110 to 208 ps over the corners, pfdcp bench, schematic). A
+linear range ends at the hold's own delay (117 to 235 ps over the corners, pfdcp bench, extracted). A
 latch that stays set across a cycle slip gives frequency detection. The error-sign flip-flop latches a
 request from each output, lets a mutex decide which rose first, and holds that decision in a sign latch
 until the next one; the requests clear at a delayed copy of the detector's reset. The pump steers a current of
@@ -124,10 +124,12 @@ Loop gain
 
 The pump code is chosen after band search from two frequency counts at the pump's hold levels, so that
 Icp times the oscillator gain stays near its design value over bands and corners. The detector's charge
-per unit of phase is 1.32 times the pump's DC current at tt, because its two outputs' widths differ by
-more than the phase error, so the reference that the code aims at is divided by that gain. The model
-bench gives a bandwidth of 0.835 to 1.143 MHz and at least 54.8 degrees of margin over the lowest and
-highest channel of every band at tt, ss_hot and ff_cold (model, blocks on schematics).
+per unit of phase is 1.11 to 1.41 times the pump's DC current over the corners (1.24 at tt; the
+extracted pfdcp bench's curve within 10 ps of zero, CI sign-off run), because its two outputs' widths
+differ by more than the phase error, so the reference that the code aims at is divided by that gain.
+The model bench gives a bandwidth of 0.828 to 1.195 MHz and at least 54.3 degrees of margin over the
+lowest and highest channel of every band at tt, ss_hot and ff_cold (model, detector and pump
+extracted, other blocks on schematics, CI sign-off run).
 
 Results
 -------
@@ -228,19 +230,19 @@ extracted. Rows not met stand in the pending list with their reasons.
      - pfdcp bench, extracted pfd and cp
    * - static_phase_error
      - at most 25 ps
-     - 19.8 ps at ss_hot (worst of 20 samples)
+     - 14.2 ps at tt (worst of 20 samples, CI sign-off run); 19.8 ps at ss_hot (20 samples, signoff sim on 9cb5bff)
      - pfdcp_mc bench, extracted pfd and cp
    * - reference_spur
      - at most -42 dBc
-     - -104.0 dBc (ss_hot)
-     - model bench, model
+     - -100.4 dBc (ss_hot)
+     - model bench, model, detector and pump extracted
    * - jitter
      - at most 1.5 ps rms
-     - 0.476 ps (ss_hot), an estimate
-     - model bench, model
+     - 0.481 ps (ss_hot), an estimate
+     - model bench, model, detector and pump extracted
    * - fractional_spur
      - at most -40 dBc
-     - -44.5 dBc (ss_hot)
+     - -44.6 dBc (ss_hot)
      - model bench, model with the RTL's LMS
    * - lock_time
      - at most 30 us
@@ -248,36 +250,36 @@ extracted. Rows not met stand in the pending list with their reasons.
      - model bench, model with the RTL
    * - loop_bandwidth
      - 0.8 to 1.25 MHz
-     - 0.835 (ff_cold) to 1.143 MHz (ss_hot)
-     - model bench, model
+     - 0.828 (ff_cold) to 1.195 MHz (ss_hot)
+     - model bench, model, detector and pump extracted
    * - phase_margin
      - at least 50 deg
-     - 54.8 deg (ss_hot)
-     - model bench, model
+     - 54.3 deg (ss_hot)
+     - model bench, model, detector and pump extracted
    * - lock_tt
      - at most 25 ps
-     - 7.04 ps
-     - loop bench at tt, settling run, schematic (behavioural oscillator and divider)
+     - 8.05 ps
+     - loop bench at tt, settling run (behavioural oscillator and divider), detector and pump extracted
    * - lock
      - at most 25 ps
-     - 7.71 ps (ff_cold)
-     - loop bench, settling run, schematic
+     - 9.51 ps (ff_cold)
+     - loop bench, settling run, detector and pump extracted
    * - lock_cycles_count
      - 0
      - 0
-     - loop bench, ten-cycle run, schematic
+     - loop bench, ten-cycle run, detector and pump extracted
    * - lock_cycles_sign
      - 0
      - 0
-     - loop bench, ten-cycle run, schematic
+     - loop bench, ten-cycle run, detector and pump extracted
    * - model_agreement
      - at most 20%
-     - 14.1% (ss_hot)
+     - 9.0% (ss_hot)
      - loop bench, model against the settling run
    * - power
      - at most 90 mW
      - 59.1 mW at tt (56.7 mW simulated, 2.4 mW logic budget)
-     - loop bench at tt, ten-cycle run, schematic
+     - loop bench at tt, ten-cycle run, detector and pump extracted
    * - logic_bench
      - 0 failures
      - 0 of 35 cases
@@ -290,6 +292,8 @@ extracted. Rows not met stand in the pending list with their reasons.
      -
      - not built
      -
+
+.. image:: layout.png
 
 .. image:: lock_tt.png
 

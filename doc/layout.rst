@@ -131,12 +131,12 @@ tt, ss_hot and ff_cold in that order.
      - 2, 2, 2 (pending)
    * - static_phase_error, worst of 20 samples
      - at most 25 ps
-     - 14.5 ps (worst corner)
-     - 19.8 ps at ss_hot; tt and ff_cold in the CI run
+     - 14.5 ps
+     - 14.2 ps at tt (CI sign-off run of 8ec4eae); 19.8 ps at ss_hot
    * - charge curve's slope within 10 ps of zero, over Icp
      -
-     - 1.32 at tt
-     - in the model bench of the CI run
+     - 1.32 at tt (model bench's measure, pump code 8)
+     - 1.24, 1.11, 1.41 (pfdcp bench's curve at code 0, CI sign-off run of 8ec4eae)
    * - pump current Icp, code 0
      -
      - 210.3 uA at tt (dead-zone deck on the schematic, first layout revision)
@@ -144,7 +144,7 @@ tt, ss_hot and ff_cold in that order.
    * - reference_spur, loop_bandwidth, phase_margin (model bench)
      - at most -42 dBc; 0.8 to 1.25 MHz; at least 50 deg
      - -106.1, -104.0, -109.2 dBc; 0.961 to 1.104, 0.942 to 1.143, 0.835 to 1.066 MHz; 56.8, 54.8, 56.1 deg
-     - in the CI run
+     - -103.3, -100.4, -106.7 dBc; 0.938 to 1.080, 0.998 to 1.195, 0.828 to 1.056 MHz; 56.9, 54.3, 56.1 deg (CI sign-off run of 8ec4eae)
 
 Area and wiring from ``signoff run signoff/pfdcp.toml --only drc,lvs,pex`` on the same revision:
 

@@ -91,38 +91,37 @@ figures of the drawn cells stand side by side in `doc/layout.rst`.
 | error_sign | at most 0 | 2 at every corner (the +0.5 and +2 ps steps), unmet | pfdcp bench, extracted |
 | detector_tail_margin | at least 50 mV | 534 mV (ss_hot) | pfdcp bench, extracted |
 | detector_overlap | at most 0.25 | 0.248 (ss_hot) | pfdcp bench, extracted |
-| static_phase_error | at most 25 ps | 19.8 ps at ss_hot (worst of 20 samples) | pfdcp_mc bench, extracted |
-| reference_spur | at most -42 dBc | -104.0 dBc (ss_hot) | model bench, model |
-| jitter | at most 1.5 ps rms | 0.476 ps (ss_hot), an estimate | model bench, model |
-| fractional_spur | at most -40 dBc | -44.5 dBc (ss_hot) | model bench, model with the RTL's LMS |
+| static_phase_error | at most 25 ps | 14.2 ps at tt (worst of 20 samples, sign-off run); 19.8 ps at ss_hot (20 samples, `signoff sim` on 9cb5bff) | pfdcp_mc bench, extracted |
+| reference_spur | at most -42 dBc | -100.4 dBc (ss_hot) | model bench, model, detector and pump extracted |
+| jitter | at most 1.5 ps rms | 0.481 ps (ss_hot), an estimate | model bench, model, detector and pump extracted |
+| fractional_spur | at most -40 dBc | -44.6 dBc (ss_hot) | model bench, model with the RTL's LMS |
 | lock_time | at most 30 us | 28.77 us (ss_hot) | model bench, model with the RTL |
-| loop_bandwidth | 0.8 to 1.25 MHz | 0.835 (ff_cold) to 1.143 MHz (ss_hot) | model bench, model |
-| phase_margin | at least 50 deg | 54.8 deg (ss_hot) | model bench, model |
-| lock_tt | at most 25 ps | 7.04 ps | loop bench at tt, settling run, schematic (behavioural oscillator and divider) |
-| lock | at most 25 ps | 7.71 ps (ff_cold) | loop bench, settling run, schematic |
-| lock_cycles_count | 0 | 0 | loop bench, ten-cycle run, schematic |
-| lock_cycles_sign | 0 | 0 | loop bench, ten-cycle run, schematic |
-| model_agreement | at most 20% | 14.1% (ss_hot) | loop bench, model against the settling run |
-| power | at most 90 mW | 59.1 mW at tt (56.7 mW simulated, 2.4 mW logic budget) | loop bench at tt, ten-cycle run, schematic |
+| loop_bandwidth | 0.8 to 1.25 MHz | 0.828 (ff_cold) to 1.195 MHz (ss_hot) | model bench, model, detector and pump extracted |
+| phase_margin | at least 50 deg | 54.3 deg (ss_hot) | model bench, model, detector and pump extracted |
+| lock_tt | at most 25 ps | 8.05 ps | loop bench at tt, settling run (behavioural oscillator and divider), detector and pump extracted |
+| lock | at most 25 ps | 9.51 ps (ff_cold) | loop bench, settling run, detector and pump extracted |
+| lock_cycles_count | 0 | 0 | loop bench, ten-cycle run, detector and pump extracted |
+| lock_cycles_sign | 0 | 0 | loop bench, ten-cycle run, detector and pump extracted |
+| model_agreement | at most 20% | 9.0% (ss_hot) | loop bench, model against the settling run |
+| power | at most 90 mW | 59.1 mW at tt (56.7 mW simulated, 2.4 mW logic budget) | loop bench at tt, ten-cycle run, detector and pump extracted |
 | logic_bench | 0 failures | 0 of 35 cases | logic bench, RTL in Icarus around the model |
 | logic_reset | 0 unknown outputs | 0 | reset test, RTL in Icarus |
 | flow rows | | not built | |
 
-Both stretch rows, which gate nothing, are met in the model: -104.0 dBc against -45 dBc and 0.476 ps
+Both stretch rows, which gate nothing, are met in the model: -100.4 dBc against -45 dBc and 0.481 ps
 against 1.1 ps. Rows not met, and parts not built, stand in
 `signoff/pending` with their figures and reasons; .ci/run prints that list.
 
-The loop bench's figures at each corner (`signoff sim -j 1 signoff/polfrac.toml loop --corner X`,
-schematic):
+The loop bench's figures at each corner, from the sign-off run in CI (detector and pump extracted):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | start_error_mhz, from the secant search | 0.04 | -0.02 | 0.13 |
-| settling run: residual_ps | 7.04 | 3.41 | 7.71 |
-| agreement_pct, model against the settling run | 6.4 | 14.1 | 6.2 |
-| ten-cycle run: phase_cycle1_ps, phase_cycle10_ps | 29.3, 29.7 | 29.3, 58.1 | 29.0, 15.4 |
+| settling run: residual_ps | 8.05 | 3.56 | 9.51 |
+| agreement_pct, model against the settling run | 2.6 | 9.0 | 4.8 |
+| ten-cycle run: phase_cycle1_ps, phase_cycle10_ps | 29.2, 29.7 | 29.3, 58.4 | 29.0, 15.2 |
 | count_errors, sign_errors, bbpd_errors of 10 cycles | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| power_mw, ten-cycle run with the logic's budget | 59.1 | 52.1 | 67.8 |
+| power_mw, ten-cycle run with the logic's budget | 59.1 | 52.2 | 67.9 |
 
 ![the drawn detector (left) and pump (right)](doc/layout.png)
 
@@ -134,11 +133,15 @@ schematic):
 
 ## Run time
 
-CPU seconds of one core for each bench and corner, from the runs above (`cpu_s` where the bench prints
-it, else the ngspice process). `.ci/run` prints its own total at the end, against 200 core-minutes.
-`.ci/run` in a clean clone of this revision with an empty HOME took 39.6 minutes on 8 cores and 135.8
-core-minutes. Both configurations ended SIGNOFF OPEN, with every failing item in the pending list, and
-all three faults were caught.
+`.ci/run` in a clean clone of revision 8ec4eae with an empty HOME took about 45 minutes on 8 cores and
+148.8 core-minutes, against 200. signoff/pfdcp.toml ended SIGNOFF PASS (DRC, LVS, extraction, the
+dead-zone row at three corners and the layout fault); signoff/polfrac.toml ended SIGNOFF OPEN, with
+every failing item in the pending list, and all three of its faults were caught. The figures above
+without another run named are from that run.
+
+CPU seconds of one core for each bench and corner, as the benches print them (`cpu_s`); the model and
+loop rows are from the CI run above, the others from the earlier runs of the schematic blocks, which
+this change did not touch.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -146,10 +149,11 @@ all three faults were caught.
 | div | 199, before the stretch stage | 110 | 301 |
 | dtc | 6 | 7 | 6 |
 | ldo, ldo_ripple, outbuf | 8 | 9 | 10 |
-| pfdcp | 154 | 159 | 154 |
-| pfdcp_mc (20 samples) | 298 | 291 | 276 |
-| model | 367 | 403 | 379 |
-| loop (blocks, settling run, ten-cycle run) | 1115 (229, 418, 452) | 1024 (255, 391, 364) | 1318 (263, 434, 606) |
+| pfdcp (extracted) | not printed; about 250 s a corner by wall clock in `signoff sim -j 1` | | |
+| pfdcp_mc (20 samples) | not printed | | |
+| dead-zone deck of signoff/pfdcp.toml | about 30 s a corner by wall clock | | |
+| model | 392 | 412 | 398 |
+| loop (blocks, settling run, ten-cycle run) | 1243 (243, 465, 522) | 1184 (263, 451, 456) | 1468 (270, 489, 695) |
 | logic, logic_reset (no corner) | 128 and 2 | | |
 
 The whole transistor deck costs about 29 s of one core a reference cycle at tt (a 400 ns run took 1766 s), so
