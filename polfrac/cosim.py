@@ -72,6 +72,30 @@ def gain_preset(blocks, integer, fraction):
     return int(min(max(round(1 / hz / step), 1), 1022))
 
 
+def codes_per_period(blocks, integer, fraction, rounds=8):
+    """DTC codes in one oscillator period of the channel, from the curve's least-squares slope over those codes.
+
+    The slope is fitted over codes 0 to the span it gives, so the fit is repeated until the span holds.
+    """
+    hz = (integer + fraction_word(fraction) / (1 << FRACTION_BITS)) * blocks.reference_hz
+    codes = np.asarray(blocks.dtc_code, dtype=float)
+    delays = np.asarray(blocks.dtc_delay_s, dtype=float)
+    table = np.interp(np.arange(int(codes[-1]) + 1), codes, delays)
+    span = table.size - 1
+    for _ in range(rounds):
+        slope = np.polyfit(np.arange(span + 1), table[:span + 1], 1)[0]
+        if not slope > 0:
+            raise ValueError(f"codes per period: the DTC curve's slope {slope} is not positive")
+        codes_needed = 1 / hz / slope
+        if codes_needed > table.size - 1:
+            raise ValueError(f"codes per period: {codes_needed:.1f} codes, beyond the DTC's {table.size - 1}")
+        new_span = max(int(math.ceil(codes_needed)), 2)
+        if new_span == span:
+            break
+        span = new_span
+    return float(codes_needed)
+
+
 def detector_gain(blocks, span=GAIN_SPAN_S):
     """Slope of the charge curve within span of zero phase, over the pump's mean DC current at code 8."""
     phase = np.asarray(blocks.charge_phase_s, dtype=float)

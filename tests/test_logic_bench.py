@@ -176,3 +176,24 @@ def test_detector_gain_refuses_a_sparse_or_falling_curve():
     falling = dataclasses.replace(blocks, charge_c=-np.asarray(blocks.charge_c))
     with pytest.raises(ValueError):
         cosim.detector_gain(falling)
+
+
+def test_codes_per_period_of_a_linear_curve():
+    blocks = Blocks.nominal()
+    # 0.46 ps a code at 4.5 GHz
+    assert cosim.codes_per_period(blocks, 30, 0) == pytest.approx(1 / 4.5e9 / 0.46e-12, rel=1e-6)
+    assert cosim.codes_per_period(blocks, 29, 0.7) == pytest.approx(1 / (29.7 * 150e6) / 0.46e-12, rel=1e-6)
+
+
+def test_codes_per_period_fits_only_the_codes_in_use():
+    codes = np.arange(1024)
+    # steps of 0.4 ps up to code 600, then 1 ps: the fit over the first period's codes sees only the first slope
+    delays = np.where(codes <= 600, 0.4e-12 * codes, 0.4e-12 * 600 + 1e-12 * (codes - 600))
+    blocks = dataclasses.replace(Blocks.nominal(), dtc_code=codes, dtc_delay_s=delays)
+    assert cosim.codes_per_period(blocks, 30, 0) == pytest.approx(1 / 4.5e9 / 0.4e-12, rel=1e-3)
+
+
+def test_codes_per_period_refuses_a_flat_curve():
+    blocks = dataclasses.replace(Blocks.nominal(), dtc_code=np.arange(1024), dtc_delay_s=np.full(1024, 1e-10))
+    with pytest.raises(ValueError):
+        cosim.codes_per_period(blocks, 30, 0)
