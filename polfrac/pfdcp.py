@@ -208,6 +208,25 @@ def sign_missed(time, sign, slots, vdd):
     return missed
 
 
+def sign_threshold(phases, levels, vdd):
+    """Phase at which the sign turns from dn-first to up-first on a rising ramp of phase, in the phases' units.
+
+    The sign read after each step counts the steps below the threshold, so a step that a metastable
+    decision gets wrong moves the figure by one step, not to the ramp's end.
+    """
+    phases = np.asarray(phases, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if phases.size < 3 or phases.shape != levels.shape:
+        raise FigureError(f"sign threshold: {phases.size} ramp steps and {levels.size} sign readings")
+    steps = np.diff(phases)
+    if np.any(steps <= 0) or np.ptp(steps) > 1e-6 * np.max(steps):
+        raise FigureError("sign threshold: the ramp's phases must rise in equal steps")
+    high = levels > vdd / 2
+    if high[0] or not high[-1]:
+        raise FigureError(f"sign threshold: the ramp from {phases[0]:g} to {phases[-1]:g} does not cross the sign's threshold")
+    return float(phases[0] + (np.count_nonzero(~high) - 0.5) * steps[0])
+
+
 def above_intervals(time, wave, level):
     """Intervals during which a waveform stands above level, from interpolated crossings."""
     rise = measure.crossings(time, wave, level, "rise")

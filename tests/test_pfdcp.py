@@ -209,3 +209,30 @@ def test_dead_zone_figures_need_the_pump_and_the_run(tmp_path):
     (tmp_path / "pump.txt").write_text("off_a = 1e-6\nup_a = 2e-4\n")
     with pytest.raises(pfdcp.FigureError):
         pfdcp.dead_zone_figures(tmp_path, 1.2)
+
+
+def test_sign_threshold_of_a_clean_ramp():
+    phases = np.arange(-10, 10.5, 0.5)
+    levels = np.where(phases > 3.2, 1.2, 0.0)
+    # the flip lies between 3.0 and 3.5
+    assert pfdcp.sign_threshold(phases, levels, 1.2) == pytest.approx(3.25)
+    assert pfdcp.sign_threshold(phases, np.where(phases > -4.1, 1.2, 0.0), 1.2) == pytest.approx(-4.25)
+
+
+def test_sign_threshold_counts_a_wrong_step_as_one_step():
+    phases = np.arange(-10, 10.5, 0.5)
+    levels = np.where(phases > 3.2, 1.2, 0.0)
+    levels[5] = 1.2
+    assert pfdcp.sign_threshold(phases, levels, 1.2) == pytest.approx(2.75)
+
+
+def test_sign_threshold_needs_a_crossing_and_a_ramp():
+    phases = np.arange(-10, 10.5, 0.5)
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.sign_threshold(phases, np.full(phases.size, 1.2), 1.2)
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.sign_threshold(phases, np.where(phases > 0, 0.0, 1.2), 1.2)
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.sign_threshold(phases[::-1], np.where(phases[::-1] > 0, 1.2, 0.0), 1.2)
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.sign_threshold(phases, np.zeros(3), 1.2)
