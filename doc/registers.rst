@@ -23,7 +23,7 @@ than REACH counts away ends in cal_fail with the loop held at the window centre.
 The oscillator gain is measured at the chosen band with two counts, one at each hold level after SETTLE
 cycles. The pump's current is (8 + icp) / 16 of its value at code 8, and the code is chosen so that the pump
 current times the count difference is closest to its value at code 8 with a difference of KVCO_REFERENCE. The
-loop then settles at the window centre and closes, and cal_done is set.
+loop then settles at the window centre and closes.
 
 The accumulator adds the fractional word to its 24-bit residue every cycle. The carry sets the modulus (p is
 the modulus less 28), and the DTC code is the residue before the addition times the gain, so both belong to
@@ -34,25 +34,97 @@ Lock is declared when the detector's reset event has been seen in every cycle of
 A missing event starts the windows again. Once locked, MISSES events missing without 256 clean cycles between
 them are a loss of lock, which sets lol. The first loss or lock timeout counts at the window centre, steps one
 band toward the channel and closes again. A second one starts a full search, and a third ends in cal_fail.
+A loss of lock also clears cal_done, and the calibration below starts again once the loop has closed.
 
-Sign-sign LMS tunes the DTC gain from loop close. The residue wraps where it jumps by more than one half, which
-is at a carry for fractions up to one half and at a missing carry above. A run is a stretch of cycles with one
-sign, on one side of one half and without a wrap. The gain is updated once for the run that ends at a wrap and
-once for the run that starts there, each only if its sign held for RUN_LENGTH cycles (at most 20) or until the
-residue changed side. The gain is lowered when the sign is high above one half or low below it. Using both
-sides of each wrap cancels a static offset of the sign. On integer channels the residue never wraps and the
-gain holds its preset. The step is STEP sixteenths of a code and doubles for every two updates in one
-direction, up to 16 times. A gain that reaches either rail ends in cal_fail.
+Calibration
+-----------
 
-The pump-offset trim counts high signs over windows of 1024 closed-loop cycles. It steps up by one when more
-than 768 are high and down by one when fewer than 256 are, within -16 to 15. A positive trim adds source
-current, since a sign that stays high means the loop settles with the reference ahead to balance an excess of
-sink current.
+The loop does not calibrate itself: the DTC gain keeps its preset unless the error sign says otherwise,
+and the sign only carries information where the loop locks on the sign's threshold. So the logic moves
+the lock point onto the threshold with the pump-offset trim and tunes the gain around it. After each loop
+close:
 
-A register write whose channel falls outside 29.0 to 30.4 is refused. The old channel stays, and
-STATUS.channel_error is set. A valid channel write restarts calibration from band search, and the count,
-band search and oscillator gain state machines are held idle while the sequencer is idle or failed, so that a
-restart never picks up a count of the old calibration.
+=====  =====================  ===================================================================
+Step   Name                   Activity
+=====  =====================  ===================================================================
+1      coarse gain step       128 to 768 cycles after close, before lock: foreground pairs, stride
+                              32 codes, halving at each reversal
+2      trim search            from lock: binary search over six windows, then single steps until
+                              the first reversal
+3      fine gain step         once the trim has stopped: foreground pairs from 32 codes again,
+                              until four reversals at the finest stride or 2048 cycles
+4      background LMS         updates beside each residue wrap; the trim watches for drift
+=====  =====================  ===================================================================
+
+cal_done rises in the locked state once the trim has stopped and the background LMS is at its smallest
+stride (STEP sixteenths of a code). With the trim or LMS disabled in CONTROL, that part counts as done.
+cal_done then stays high while the background LMS and the trim's drift watch go on, until a loss of lock
+or a new channel.
+
+Offset trim
+~~~~~~~~~~~
+
+The trim is a seven-bit two's complement code, -64 to 63, on the pump trim cell. Code 0 adds no current,
+and a positive code sources current into vcp. That moves lock toward negative phase error, so a sign that
+is mostly high (the divider late) steps the code up. One code moves lock by 0.55 to 1 ps, and the range
+reaches at least 35 ps either way.
+
+The trim counts high signs over windows of 384 cycles: 128 cycles for the loop to settle after a step,
+then 256 counted. It starts from code 0 at lock with a binary search of 32, 16, 8, 4, 2 and 1 codes, which
+reaches -63 to 63. It then takes single steps in the sign's direction and stops at the first reversal, so
+that no limit cycle moves the lock point at the window rate. While stopped it keeps counting: a share
+outside 10 to 90% for two windows running (drift of the lock point after lock) resumes single steps,
+which stop again at the next reversal. The trim is frozen while a foreground gain step runs, because the
+step's alternation makes the sign's share meaningless. A loss of lock sets the code to 0, and the search
+starts again once the loop has relocked.
+
+The 10 to 90% band is a dead band only where the sign carries some noise. With a noiseless sign on an
+integer channel the share is 0 or 100% at any code, and the trim may resume by one code every few windows.
+
+Foreground gain step
+~~~~~~~~~~~~~~~~~~~~
+
+Every other divider edge is sent one oscillator period early: the modulus before it is one lower, the one
+after it one higher, and its DTC code is that of the residue plus one. If the gain is right the edge
+reaches the detector at the same time. Its error and the next, unshifted edge's error differ by the gain's
+error times the DTC step, times a factor between 0 and 2 that is positive on every channel. So where the
+two signs differ, the shifted edge's sign gives the gain's error: high means the gain is too large. Each
+such pair moves the gain by the stride, and pairs that straddle a gain change (four cycles) are skipped.
+
+An edge is shifted only where its code still fits ten bits and the modulus after it stays at 31 or below.
+At the fast corner 1023 codes span about 1.3 periods, so (r + 1) times the gain fits only for residues r
+below about 0.3; there shifts come in bursts while the residue passes low values. On a channel of 30.x a
+shift is skipped where the accumulator carries.
+
+The coarse run at loop close takes the gain from its preset to within about the lock point's offset from
+the threshold, so that the trim search sees a small sawtooth. It ends 256 cycles before the lock detector
+can declare lock, so that lock is declared on the smaller sawtooth. The fine run after the trim has
+stopped converges to within about the trim's residual. The foreground pairs also work on integer channels,
+where the background LMS sees no wraps.
+
+Background LMS
+~~~~~~~~~~~~~~
+
+Sign-sign LMS then tunes the gain beside each wrap. The residue wraps where it jumps by more than one half,
+which is at a carry for fractions up to one half and at a missing carry above. A run is a stretch of cycles
+with one sign, on one side of one half and without a wrap. The gain is updated once for the run that ends
+at a wrap and once for the run that starts there, each only if its sign held for RUN_LENGTH cycles (at most
+20) or until the residue changed side. The gain is lowered when the sign is high above one half or low
+below it. Using both sides of each wrap cancels a static offset of the sign. On integer channels the
+residue never wraps and the gain holds. The step is STEP sixteenths of a code and doubles for every two
+updates in one direction, up to 16 times. A gain that reaches either rail ends in cal_fail.
+
+Refused writes
+~~~~~~~~~~~~~~
+
+Every bit of a written channel word is checked. An INTEGER write is taken only if the whole 16-bit word is
+29, or 30 with a staged fraction of at most 0x666666 (30.4). A FRACTION_LOW write with any of bits 15 to 8
+set is refused and spoils the stage, so that the next INTEGER write is refused too until a valid
+FRACTION_LOW write. A channel write from the start of a calibration until cal_done or cal_fail is refused
+as well, so that a calibration is never disturbed half-way; the host writes a new channel after cal_done.
+A refused write leaves the old channel and sets STATUS.error. An accepted channel write restarts the
+calibration from band search, and the count, band search and oscillator gain state machines are held idle
+while the sequencer is idle or failed, so that a restart never picks up a count of the old calibration.
 
 Ports
 -----
@@ -75,7 +147,7 @@ icp[3:0]           out        pump current code
 hold, hsel[1:0]    out        pump hold and hold level (0 centre, 1 low, 2 high)
 en                 out        regulator enable
 pre_en             out        prescaler and count window enable
-trim[4:0]          out        pump-offset trim, two's complement
+trim[6:0]          out        pump-offset trim, two's complement; positive sources current into vcp
 sign               in         error sign, high when the reference led, valid at the rising edge
 reset_event        in         high when the detector's reset fired in the last period, valid at the rising edge
 count_clock        in         prescaler output
@@ -91,11 +163,13 @@ the register addressed in the previous cycle.
 =======  ==============  ======  ===============  =======================================================
 Address  Name            Reset   Fields           Description
 =======  ==============  ======  ===============  =======================================================
-0x0      INTEGER         0x001D  [4:0] integer    integer word; a write takes the staged fraction with it
-                                                  as the new channel, or is refused
+0x0      INTEGER         0x001D  [4:0] integer    integer word; a write of the whole word takes the
+                                                  staged fraction with it as the new channel, or is
+                                                  refused
 0x1      FRACTION_HIGH   0x0000  [15:0] fraction  fractional word bits 23 to 8, staged until INTEGER is
                                                   written; reads give the channel in use
-0x2      FRACTION_LOW    0x0000  [7:0] fraction   fractional word bits 7 to 0, staged as above
+0x2      FRACTION_LOW    0x0000  [7:0] fraction   fractional word bits 7 to 0, staged as above; a
+                                                  write with bits 15 to 8 set is refused
 0x3      CONTROL         0x000E  [0] run          start calibration and the loop
                                  [1] regulator    regulator enable (en)
                                  [2] lms          DTC gain updates
@@ -104,7 +178,7 @@ Address  Name            Reset   Fields           Description
                                  [5] icp_force    use OVERRIDE.icp
 0x4      OVERRIDE        0x0088  [3:0] band       forced band
                                  [7:4] icp        forced pump code
-0x5      GAIN_PRESET     0x01E3  [9:0] gain       DTC gain loaded at each calibration, codes per
+0x5      GAIN_PRESET     0x01B7  [9:0] gain       DTC gain loaded at each calibration, codes per
                                                   oscillator period
 0x6      REGULATOR_WAIT  0x04B0  [15:0] cycles    reference cycles from en to band search
 0x7      SETTLE          0x0040  [9:0] cycles     hold settling before each oscillator gain count and
@@ -127,21 +201,28 @@ Address  Name            Reset   Fields           Description
                                  [15:12] icp      pump code in use
 0xD      GAIN            0x0000  [13:0] gain      DTC gain in use, in sixteenths of a code
 0xE      COUNT           0x0000  [11:0] count     last count, f/4 edges in 256 cycles
-0xF      TRIM            0x0000  [4:0] trim       pump-offset trim, two's complement
-                                 [12:5] kvco      count difference of the last oscillator gain measurement
+0xF      TRIM            0x0000  [6:0] trim       pump-offset trim, two's complement
+                                 [14:7] kvco      count difference of the last oscillator gain measurement
 =======  ==============  ======  ===============  =======================================================
 
 The reset of REGULATOR_WAIT is 8 us. The regulator started in 5.1 us at tt in its first cut, and the wait
-covers the slower corners. GAIN_PRESET's reset suits the DTC's first cut (0.46 ps a code) at the middle of the
-range. Host software should write the preset for the channel and corner before setting CONTROL.run.
+covers the slower corners.
+
+GAIN_PRESET's reset, 439, is one value for every corner. The dtc bench gives 751, 471 and 296 ps over 1023
+codes at ss_hot, tt and ff_cold (schematic), so one period at mid-range (4.455 GHz) takes 306, 487 and 775
+codes. 439 is the harmonic mean of the slow and fast corners' figures: the gain starts 43% off at both,
+which gives the smallest worst relative error and so the smallest worst phase error before calibration
+(about 97 ps of sawtooth). At 439 the shifted code, (r + 1) times the gain, fits ten bits for every
+residue, so the coarse gain step shifts every other edge from the start at every corner. A host need not
+write the preset.
 
 KVCO_REFERENCE's reset is the count difference at 152 MHz/V with the first cut's hold levels (0.40 and
 0.75 V). The hold levels are not reached within SETTLE cycles, so the difference is taken from the mean
 vctrl of each count window, and the reference must be written again when the hold levels change. The
 reset assumes a detector whose charge per unit of phase equals the pump current. The schematic detector's is
-1.32 times the pump current at tt, so the reference is divided by that gain. The co-simulation writes both
-the preset and the reference from the blocks of its corner, the gain taken from the corner's charge curve
-within 10 ps of zero.
+1.32 times the pump current at tt, so the reference is divided by that gain. The co-simulation writes the
+reference from the blocks of its corner, the gain taken from the corner's charge curve within 10 ps of
+zero; it leaves GAIN_PRESET at its reset.
 
 Sequencer states
 ----------------

@@ -19,11 +19,20 @@ START_CYCLES = 5000
 LOCKED_PHASE_S = 100e-12
 FRACTION_ONE = 1 << cosim.FRACTION_BITS
 FREQUENCY_TOLERANCE_HZ = 0.1e6
-TRIM_WINDOW = 1024
-TRIM_RESIDUE_S = 3e-12
-# LMS holds the gain of a fractional channel within two codes, in sixteenths of a code
-GAIN_TOLERANCE = 32
+TRIM_WINDOW = 384
+TRIM_RESIDUE_S = 2e-12
+# the gain that LMS holds, against the corner's codes per oscillator period
+GAIN_ERROR_LIMIT = 0.005
 FRACTION_LIMIT = 0x666666
+# the calibration after lock: trim search, foreground gain step, background LMS at its finest stride
+CAL_CYCLES = 12000
+# cycles after the accepted write of the rewrite case before its relock is awaited
+REWRITE_DRAIN = 10
+# DTC steps that give the slow and fast corners' codes per period (dtc bench range over 1023 codes)
+SLOW_DTC_STEP_S = 751.11e-12 / 1023
+FAST_DTC_STEP_S = 296.25e-12 / 1023
+# trim step of the measured cell, in ps of lock point a code
+TRIM_STEP_S = 0.7e-12
 
 
 def channel(frequency_hz, blocks):
@@ -33,9 +42,17 @@ def channel(frequency_hz, blocks):
     return integer, min(round((ratio - integer) * FRACTION_ONE), FRACTION_ONE - 1)
 
 
-def ideal_gain(blocks, integer, fraction):
-    """The DTC gain in sixteenths of a code that spans one oscillator period."""
-    return 16 * cosim.gain_preset(blocks, integer, fraction)
+def gain_error(gain, blocks, integer, fraction):
+    """Relative gap between a gain in sixteenths of a code and the channel's codes per oscillator period."""
+    return gain / 16 / cosim.codes_per_period(blocks, integer, fraction) - 1
+
+
+def signed_trim(bits):
+    """The trim port's seven bits as two's complement."""
+    bits = int(bits)
+    if not 0 <= bits < 128:
+        raise ValueError(f"trim bits {bits} do not fit seven bits")
+    return bits - 128 if bits >= 64 else bits
 
 
 def first_high(values):
@@ -67,7 +84,9 @@ def lock_problems(trace, start=0, limit_us=LOCK_LIMIT_US):
     if clean < LOCK_CYCLES:
         problems.append(f"lock after {clean} cycles with a reset event, not {LOCK_CYCLES}")
     phase = np.asarray(trace["phase_error_s"][max(lock - 64, 0):lock])
-    if phase.size == 0 or not np.all(np.abs(phase) < LOCKED_PHASE_S):
+    if phase.size == 0:
+        problems.append("lock flag with no phase error before it")
+    elif not np.all(np.abs(phase) < LOCKED_PHASE_S):
         problems.append(f"lock flag over a phase error of {np.nanmax(np.abs(phase)) * 1e12:.0f} ps")
     return problems, lock
 
@@ -81,8 +100,6 @@ def hold_problems(trace, start):
         problems.append("loss of lock flagged")
     if np.any(trace["cal_fail"]):
         problems.append("cal_fail")
-    if not trace["cal_done"][-1]:
-        problems.append("no cal_done")
     return problems
 
 
@@ -99,7 +116,29 @@ def frequency_problems(trace, blocks, integer, fraction):
     return [] if abs(error) < FREQUENCY_TOLERANCE_HZ else [f"oscillator {error / 1e6:+.2f} MHz off the channel"]
 
 
-def check_channel(record, blocks, integer, fraction, gain=None, converge=False):
+def calibration_end(trace):
+    """First cycle after the foreground gain step, or None while it never ran."""
+    foreground = np.flatnonzero(np.asarray(trace.get("foreground", [])))
+    return int(foreground[-1]) + 1 if foreground.size else None
+
+
+def gain_problems(trace, blocks, integer, fraction):
+    """The gain within GAIN_ERROR_LIMIT of the codes per period when cal_done rises and at the end."""
+    done = first_high(trace["cal_done"])
+    if done is None:
+        return ["no cal_done"]
+    codes = cosim.codes_per_period(blocks, integer, fraction)
+    problems = []
+    if not np.all(trace["cal_done"][done:]):
+        problems.append(f"cal_done fell {int(np.sum(trace['cal_done'][done:] == 0))} cycles after it rose")
+    for label, index in (("at cal_done", done), ("at the end", -1)):
+        error = gain_error(trace["gain"][index], blocks, integer, fraction)
+        if abs(error) > GAIN_ERROR_LIMIT:
+            problems.append(f"gain {label} {trace['gain'][index] / 16:.1f}, {error:+.2%} off {codes:.1f}")
+    return problems
+
+
+def check_channel(record, blocks, integer, fraction, judge_gain=True):
     trace = record["trace"]
     problems, lock = lock_problems(trace)
     if lock is None:
@@ -107,24 +146,17 @@ def check_channel(record, blocks, integer, fraction, gain=None, converge=False):
     problems += hold_problems(trace, lock)
     problems += settled_problems(trace, lock)
     problems += frequency_problems(trace, blocks, integer, fraction)
-    closed = first_high(np.isin(trace["state"], (4, 5)))
     final = trace["gain"][-1]
     if final <= 0 or final >= (1 << 14) - 1:
         problems.append(f"gain at a rail ({final})")
-    if fraction == 0 and np.any(trace["gain"][closed:] != trace["gain"][closed]):
-        problems.append("gain moved on an integer channel")
-    problems += update_problems(trace, closed)
-    share = cosim.fraction_word(fraction) / FRACTION_ONE
-    if 0.01 < share < 0.99 and abs(final - ideal_gain(blocks, integer, fraction)) > GAIN_TOLERANCE:
-        problems.append(f"gain {final / 16:.1f} against {ideal_gain(blocks, integer, fraction) / 16:.1f}")
-    if gain is not None:
-        ideal = ideal_gain(blocks, integer, fraction)
-        start_error = abs(16 * gain - ideal)
-        end_error = abs(final - ideal)
-        # near-integer channels wrap once in hundreds of cycles, so there the gain need only approach
-        wanted = start_error / 2 if converge else start_error
-        if end_error > max(wanted, 16):
-            problems.append(f"gain {final / 16:.1f} against {ideal / 16:.1f} from a preset of {gain}")
+    background = calibration_end(trace)
+    if background is not None:
+        # the background LMS moves the gain only after wraps, and never on an integer channel
+        if fraction == 0 and np.any(trace["gain"][background:] != trace["gain"][background]):
+            problems.append("gain moved on an integer channel after the foreground step")
+        problems += update_problems(trace, background + RUN_REACH)
+    if judge_gain:
+        problems += gain_problems(trace, blocks, integer, fraction)
     return problems
 
 
@@ -138,7 +170,7 @@ def update_problems(trace, start=0):
 
 
 def check_bands(record, blocks, integer, fraction, bands):
-    problems = check_channel(record, blocks, integer, fraction)
+    problems = check_channel(record, blocks, integer, fraction, judge_gain=False)
     trace = record["trace"]
     band = int(trace["band"][-1])
     if band not in bands:
@@ -167,26 +199,57 @@ def check_relock(record, blocks):
     return problems
 
 
-def check_writes(record, blocks, integer, fraction):
+def check_writes(record, blocks, integer, fraction, refused):
+    """Each refused write sets the error bit and leaves the channel; lock and cal_done hold."""
     trace = record["trace"]
     problems, lock = lock_problems(trace)
     if lock is None:
         return problems
     problems += hold_problems(trace, lock)
-    reads = {address: data for address, data, _ in record["read_back"][:4]}
+    reads = record["read_back"]
     word = cosim.fraction_word(fraction)
     expected = {cosim.INTEGER: integer, cosim.FRACTION_HIGH: word >> 8, cosim.FRACTION_LOW: word & 0xFF}
-    for address, data in expected.items():
-        if reads.get(address) != data:
-            problems.append(f"register {address} reads {reads.get(address)}, not {data}")
-    status = reads.get(cosim.STATUS, 0)
-    if not status & 0x10:
-        problems.append("no channel error after refused writes")
-    after = record["read_back"][4][1]
-    if after & 0x10:
-        problems.append("channel error not cleared")
+    # after each refused write: INTEGER and STATUS, then at the end the three channel words
+    if len(reads) != 2 * refused + 3:
+        return problems + [f"{len(reads)} reads, not {2 * refused + 3}"]
+    missed = [index for index in range(refused) if not reads[2 * index + 1][1] & 0x10]
+    if missed:
+        problems.append(f"{len(missed)} of {refused} refused writes set no error bit, the first write {missed[0]}")
+    moved = [index for index in range(refused) if reads[2 * index][1] != integer]
+    if moved:
+        problems.append(f"integer word changed after {len(moved)} refused writes")
+    for address, data, _ in reads[-3:]:
+        if data != expected[address]:
+            problems.append(f"register {address} reads {data}, not {expected[address]}")
     if int(trace["band"][-1]) != int(trace["band"][lock]):
         problems.append("band moved after a refused write")
+    if np.any(np.asarray(trace["state"][lock:]) < 4):
+        problems.append("calibration restarted after a refused write")
+    return problems
+
+
+def check_rewrite(record, blocks, integer, fraction, new_integer, new_fraction):
+    """Writes during calibration are refused and leave it alone; the same write after cal_done is taken."""
+    trace = record["trace"]
+    writes = [cycle for cycle, address, _ in record["writes"] if address == cosim.INTEGER]
+    # the first channel write is the start's; two during calibration; one after cal_done
+    if len(writes) != 4:
+        return [f"{len(writes)} channel writes, not 4"]
+    # the accepted write is queued behind the status write and takes effect a few cycles later
+    accepted = writes[3]
+    first = {name: values[:accepted] for name, values in trace.items()}
+    problems = check_channel({"trace": first}, blocks, integer, fraction)
+    opened = np.flatnonzero(np.asarray(trace["state"][writes[1]:accepted]) == 0)
+    if opened.size:
+        problems.append(f"calibration restarted {int(opened[0])} cycles after a write during calibration")
+    status = [data for address, data, _ in record["read_back"] if address == cosim.STATUS]
+    if len(status) != 2 or not all(data & 0x10 for data in status):
+        problems.append(f"error bit after the writes during calibration: {status}")
+    second = {name: values[accepted + REWRITE_DRAIN:] for name, values in trace.items()}
+    lock, _ = lock_problems(second)
+    problems += [f"after the accepted write: {problem}" for problem in lock]
+    problems += [f"after the accepted write: {problem}"
+                 for problem in frequency_problems(second, blocks, new_integer, new_fraction)]
     return problems
 
 
@@ -203,24 +266,26 @@ def check_failure(record, blocks, ever_locked=False):
     return problems
 
 
-def check_trim(record, blocks, steps_needed):
-    """The trim moves against a pump offset until the sign is balanced and the mean phase error gone."""
+def check_trim(record, blocks, integer, fraction, threshold_s=0.0, steps_needed=None):
+    """The trim stops near the code that puts the mean phase error on the sign's threshold, and stays."""
     trace = record["trace"]
-    problems, lock = lock_problems(trace)
-    if lock is None:
+    problems = check_channel(record, blocks, integer, fraction)
+    done = first_high(trace["cal_done"])
+    if done is None:
         return problems
-    problems += hold_problems(trace, lock)
-    trim = int(trace["trim"][-1])
-    trim = trim - 32 if trim >= 16 else trim
-    if not -steps_needed - 2 <= trim <= -steps_needed + 2:
-        problems.append(f"trim {trim}, not near {-steps_needed}")
-    tail = slice(len(trace["sign"]) - TRIM_WINDOW, None)
-    share = float(np.mean(trace["sign"][tail]))
-    if not 0.25 <= share <= 0.75:
-        problems.append(f"sign high in {share:.0%} of the last window")
-    mean = float(np.nanmean(trace["phase_error_s"][tail]))
+    trim = np.array([signed_trim(bits) for bits in trace["trim"]])
+    if steps_needed is not None and not steps_needed - 2 <= trim[-1] <= steps_needed + 2:
+        problems.append(f"trim {trim[-1]}, not near {steps_needed}")
+    if abs(trim[-1]) >= 63:
+        problems.append(f"trim at its rail ({trim[-1]})")
+    # a trim that keeps stepping after cal_done is a limit cycle on the lock point
+    moves = int(np.count_nonzero(np.diff(trim[done:])))
+    if moves > 2:
+        problems.append(f"trim moved {moves} times after cal_done")
+    tail = slice(len(trace["sign"]) - 2 * TRIM_WINDOW, None)
+    mean = float(np.nanmean(trace["phase_error_s"][tail])) - threshold_s
     if abs(mean) > TRIM_RESIDUE_S:
-        problems.append(f"mean phase error {mean * 1e12:.1f} ps after trim")
+        problems.append(f"mean phase error {mean * 1e12:+.2f} ps from the sign's threshold after trim")
     return problems
 
 
@@ -228,43 +293,99 @@ def shifted(blocks, hz):
     return dataclasses.replace(blocks, vco_hz=np.asarray(blocks.vco_hz) + hz)
 
 
+def with_dtc_step(blocks, step_s):
+    """The blocks with a linear DTC of step_s a code from the same zero-code delay."""
+    codes = np.asarray(blocks.dtc_code, dtype=float)
+    return dataclasses.replace(blocks, dtc_delay_s=blocks.dtc_delay_s[0] + step_s * codes)
+
+
+def with_trim(blocks, trim_step_s=TRIM_STEP_S):
+    """The blocks with a trim of trim_step_s of lock point a code at pump code 8."""
+    icp = (blocks.icp_up_a + blocks.icp_dn_a) / 2
+    return dataclasses.replace(blocks, trim_step_a=trim_step_s * cosim.detector_gain(blocks) * icp * blocks.reference_hz)
+
+
+def with_offset(blocks, shift_s, offset_s, trim_step_s=TRIM_STEP_S):
+    """The charge curve moved by shift_s and a leakage that moves lock by offset_s more; a trim of trim_step_s a code."""
+    phase = np.asarray(blocks.charge_phase_s, dtype=float)
+    # both grids, so that the moved curve keeps its fine steps about its zero
+    moved = np.unique(np.concatenate([phase, phase + shift_s]))
+    charge = np.interp(moved - shift_s, phase, np.asarray(blocks.charge_c, dtype=float))
+    icp = (blocks.icp_up_a + blocks.icp_dn_a) / 2
+    slope = cosim.detector_gain(blocks) * icp * blocks.reference_hz
+    # lock sits where the pump's charge a period cancels leakage and trim
+    leakage = np.full(np.size(blocks.leakage_a), -offset_s * slope)
+    return dataclasses.replace(blocks, charge_phase_s=moved, charge_c=charge, leakage_a=leakage,
+                               trim_step_a=trim_step_s * slope)
+
+
 def plan(blocks, folder):
     """Each case: its steps, and a check that returns its problems."""
     cases = []
     reference = cosim.kvco_reference(blocks)
 
-    def start(integer, fraction, gain=None):
-        return cosim.start_steps(blocks, integer, fraction, gain, reference=reference)
+    def start(integer, fraction, gain=None, case_blocks=None):
+        return cosim.start_steps(case_blocks or blocks, integer, fraction, gain, reference=reference)
 
-    def cold(name, integer, fraction, gain=None, hold=HOLD_CYCLES, converge=False):
-        steps = start(integer, fraction, gain)
-        steps.append({"do": "run", "cycles": START_CYCLES, "until": "lock", "then": hold})
+    def saved(name, case_blocks):
+        path = folder / f"{name}.json"
+        case_blocks.save(path)
+        return str(path)
+
+    def calibrated(name, integer, fraction, gain=None, hold=HOLD_CYCLES, case_blocks=None, check=None):
+        """From reset to cal_done, then hold cycles more."""
+        steps = start(integer, fraction, gain, case_blocks)
+        steps.append({"do": "run", "cycles": START_CYCLES + CAL_CYCLES, "until": "cal_done", "then": hold})
         case = {"name": name, "steps": steps}
-        cases.append((case, lambda record: check_channel(record, blocks, integer, fraction, gain, converge)))
+        judged = case_blocks or blocks
+        if case_blocks is not None:
+            case["blocks"] = saved(name, case_blocks)
+        check = check or (lambda record: check_channel(record, judged, integer, fraction))
+        cases.append((case, check))
 
     def near(offset_hz, base):
         word = round(offset_hz / blocks.reference_hz * FRACTION_ONE)
         return (base, word) if word >= 0 else (base - 1, FRACTION_ONE + word)
 
-    # lowest, middle and highest channel
-    cold("lowest", 29, 0)
-    cold("middle", 29, 0.7)
-    cold("highest", 30, FRACTION_LIMIT)
+    # lowest, middle and highest channel, from the reset preset
+    calibrated("lowest", 29, 0)
+    calibrated("middle", 29, 0.7)
+    calibrated("highest", 30, FRACTION_LIMIT)
 
-    # integer and near-integer channels, one with the preset 20% low
-    cold("n29_001", 29, 0.001)
-    cold("n29_005", 29, 0.005, gain=round(0.8 * cosim.gain_preset(blocks, 29, 0.005)), hold=6000)
-    cold("n29_999", 29, 0.999)
-    cold("n30_000", 30, 0)
-    cold("n30_001", 30, 0.001)
-    # offsets of 100 kHz and below with the preset 10% high; the first runs long enough to converge
-    for offset, hold in ((100e3, 30000), (20e3, HOLD_CYCLES), (-50e3, HOLD_CYCLES)):
+    # integer and near-integer channels
+    calibrated("n29_001", 29, 0.001)
+    calibrated("n29_005", 29, 0.005)
+    calibrated("n29_999", 29, 0.999)
+    calibrated("n30_000", 30, 0)
+    calibrated("n30_001", 30, 0.001)
+    # offsets of 100 kHz and below; the first runs on to show that the gain holds
+    for offset, hold in ((100e3, 6000), (20e3, HOLD_CYCLES), (-50e3, HOLD_CYCLES)):
         integer, word = near(offset, 30 if offset < 0 else 29)
-        cold(f"offset_{int(offset / 1e3):+d}khz".replace("+", "p").replace("-", "m"), integer, word,
-             gain=round(1.1 * cosim.gain_preset(blocks, integer, word)), hold=hold, converge=hold > HOLD_CYCLES)
+        calibrated(f"offset_{int(offset / 1e3):+d}khz".replace("+", "p").replace("-", "m"), integer, word, hold=hold)
 
-    # the gain found by LMS from a preset 10% low
-    cold("lms_middle", 29, 0.7, gain=round(0.9 * cosim.gain_preset(blocks, 29, 0.7)), converge=True)
+    # a host's preset 20% below the nominal DTC's gain
+    calibrated("lms_middle", 29, 0.7, gain=390)
+
+    # DTC steps of the slow and fast corners: the reset preset is 43% off both
+    slow = with_dtc_step(blocks, SLOW_DTC_STEP_S)
+    fast = with_dtc_step(blocks, FAST_DTC_STEP_S)
+    calibrated("slow_dtc_middle", 29, 0.7, case_blocks=slow)
+    calibrated("slow_dtc_highest", 30, FRACTION_LIMIT, case_blocks=slow)
+    calibrated("fast_dtc_middle", 29, 0.7, case_blocks=fast)
+    calibrated("fast_dtc_n29_001", 29, 0.001, case_blocks=fast)
+
+    # lock before trim 25 ps beyond a curve moved by 8 ps, either way, with a trim step of 0.7 ps
+    threshold = getattr(blocks, "sign_threshold_s", 0.0)
+    for name, shift, offset in (("trim_plus", 8e-12, 25e-12), ("trim_minus", -8e-12, -25e-12)):
+        offset_blocks = with_offset(blocks, shift, offset)
+        needed = round((shift + offset - threshold) / TRIM_STEP_S)
+        calibrated(name, 29, 0.7, case_blocks=offset_blocks, hold=4 * TRIM_WINDOW,
+                   check=lambda record, case_blocks=offset_blocks, needed=needed:
+                   check_trim(record, case_blocks, 29, 0.7, threshold, needed))
+    offset_blocks = with_offset(slow, 8e-12, 25e-12)
+    calibrated("slow_dtc_trim_plus", 29, 0.3, case_blocks=offset_blocks, hold=4 * TRIM_WINDOW,
+               check=lambda record: check_trim(record, offset_blocks, 29, 0.3, threshold,
+                                               round((33e-12 - threshold) / TRIM_STEP_S)))
 
     # words across two adjacent bands in steps of 1/16 band, at the window centre
     upper, lower = 6, 7
@@ -287,50 +408,64 @@ def plan(blocks, folder):
               {"do": "run", "cycles": START_CYCLES, "until": "lock", "then": 300}]
     cases.append(({"name": "relock", "steps": steps}, lambda record: check_relock(record, blocks)))
 
-    # a new channel written during band search
+    # a new channel written during band search and again during the trim search, both refused;
+    # the same write after cal_done is taken
     steps = start(29, 0)
     steps += [{"do": "run", "cycles": 1600}, *cosim.channel_writes(30, 0.2),
+              {"do": "run", "cycles": START_CYCLES, "until": "lock", "then": 200}, *cosim.channel_writes(30, 0.2),
+              {"do": "run", "cycles": 4}, {"do": "read", "addr": [cosim.STATUS]},
+              {"do": "run", "cycles": CAL_CYCLES, "until": "cal_done", "then": 100},
+              {"do": "read", "addr": [cosim.STATUS]}, {"do": "write", "addr": cosim.STATUS, "data": 0x10},
+              *cosim.channel_writes(30, 0.2), {"do": "run", "cycles": REWRITE_DRAIN},
               {"do": "run", "cycles": START_CYCLES, "until": "lock", "then": 300}]
-    cases.append(({"name": "rewrite", "steps": steps}, lambda record: check_channel(record, blocks, 30, 0.2)))
+    cases.append(({"name": "rewrite", "steps": steps},
+                  lambda record: check_rewrite(record, blocks, 29, 0, 30, 0.2)))
 
-    # refused writes: above 31, at 30.4 plus one step, below 29
+    # refused writes after cal_done: every upper bit of the integer word, 61, 62, 0xFFFE, 31 and 28;
+    # 30.4 plus one step; each upper bit of the low fraction word, which also spoils the next integer write
+    word = cosim.fraction_word(0.7)
+    bad = [[{"do": "write", "addr": cosim.INTEGER, "data": data}]
+           for data in [29 | 1 << bit for bit in range(5, 16)] + [61, 62, 0xFFFE, 31, 28]]
+    bad.append([{"do": "write", "addr": cosim.FRACTION_HIGH, "data": (FRACTION_LIMIT + 1) >> 8},
+                {"do": "write", "addr": cosim.FRACTION_LOW, "data": (FRACTION_LIMIT + 1) & 0xFF},
+                {"do": "write", "addr": cosim.INTEGER, "data": 30}])
+    for bit in range(8, 16):
+        bad.append([{"do": "write", "addr": cosim.FRACTION_LOW, "data": 1 << bit | (word & 0xFF)}])
+        bad.append([{"do": "write", "addr": cosim.FRACTION_HIGH, "data": word >> 8},
+                    {"do": "write", "addr": cosim.INTEGER, "data": 29}])
+        bad.append([{"do": "write", "addr": cosim.FRACTION_LOW, "data": word & 0xFF},
+                    {"do": "write", "addr": cosim.FRACTION_LOW, "data": 1 << bit},
+                    {"do": "write", "addr": cosim.INTEGER, "data": 29}])
     steps = start(29, 0.7)
-    steps += [{"do": "run", "cycles": START_CYCLES, "until": "lock", "then": 100},
-              {"do": "write", "addr": cosim.INTEGER, "data": 31},
-              {"do": "write", "addr": cosim.FRACTION_HIGH, "data": (FRACTION_LIMIT + 1) >> 8},
-              {"do": "write", "addr": cosim.FRACTION_LOW, "data": (FRACTION_LIMIT + 1) & 0xFF},
-              {"do": "write", "addr": cosim.INTEGER, "data": 30},
-              {"do": "write", "addr": cosim.INTEGER, "data": 28},
+    steps.append({"do": "run", "cycles": START_CYCLES + CAL_CYCLES, "until": "cal_done", "then": 100})
+    # the harness takes one queued write a cycle, and a read must not move the address under a write
+    for writes in bad:
+        steps += [*writes, {"do": "run", "cycles": len(writes) + 2},
+                  {"do": "read", "addr": [cosim.INTEGER, cosim.STATUS]},
+                  {"do": "write", "addr": cosim.STATUS, "data": 0x10}, {"do": "run", "cycles": 2}]
+    steps += [{"do": "write", "addr": cosim.FRACTION_LOW, "data": word & 0xFF},
               {"do": "run", "cycles": 200},
-              {"do": "read", "addr": [cosim.INTEGER, cosim.FRACTION_HIGH, cosim.FRACTION_LOW, cosim.STATUS]},
-              {"do": "write", "addr": cosim.STATUS, "data": 0x10},
-              {"do": "run", "cycles": 2},
-              {"do": "read", "addr": [cosim.STATUS]},
-              {"do": "run", "cycles": 500}]
-    cases.append(({"name": "refused_writes", "steps": steps}, lambda record: check_writes(record, blocks, 29, 0.7)))
+              {"do": "read", "addr": [cosim.INTEGER, cosim.FRACTION_HIGH, cosim.FRACTION_LOW]}]
+    cases.append(({"name": "refused_writes", "steps": steps},
+                  lambda record, refused=len(bad): check_writes(record, blocks, 29, 0.7, refused)))
 
     # a pump that leaks 1 uA, which five trim steps of 0.2 uA cancel
     leaking = dataclasses.replace(blocks, leakage_a=np.full(np.size(blocks.leakage_a), 1e-6), trim_step_a=0.2e-6)
-    leaking.save(folder / "leaking.json")
-    steps = start(29, 0.7)
-    steps.append({"do": "run", "cycles": START_CYCLES, "until": "lock", "then": 8 * TRIM_WINDOW})
-    cases.append(({"name": "pump_offset", "steps": steps, "blocks": str(folder / "leaking.json")},
-                  lambda record: check_trim(record, blocks, 5)))
+    calibrated("pump_offset", 29, 0.7, case_blocks=leaking, hold=4 * TRIM_WINDOW,
+               check=lambda record: check_trim(record, leaking, 29, 0.7, threshold, -5))
 
     # an oscillator 500 MHz slow: no band reaches the channel
-    slow = shifted(blocks, -500e6)
-    slow.save(folder / "slow.json")
+    slow_oscillator = shifted(blocks, -500e6)
     steps = start(29, 0.7)
     steps.append({"do": "run", "cycles": START_CYCLES, "until": "cal_fail", "then": 100})
-    cases.append(({"name": "unreachable", "steps": steps, "blocks": str(folder / "slow.json")},
+    cases.append(({"name": "unreachable", "steps": steps, "blocks": saved("slow", slow_oscillator)},
                   lambda record: check_failure(record, blocks)))
 
     # a DTC of 0.2 ps a code, which needs a gain beyond the top rail
-    short = dataclasses.replace(blocks, dtc_delay_s=blocks.dtc_delay_s[0] + 0.2e-12 * np.asarray(blocks.dtc_code))
-    short.save(folder / "short_dtc.json")
+    short = with_dtc_step(blocks, 0.2e-12)
     steps = start(29, 0.7)
-    steps.append({"do": "run", "cycles": 2 * START_CYCLES, "until": "cal_fail", "then": 100})
-    cases.append(({"name": "gain_rail", "steps": steps, "blocks": str(folder / "short_dtc.json")},
+    steps.append({"do": "run", "cycles": START_CYCLES + CAL_CYCLES, "until": "cal_fail", "then": 100})
+    cases.append(({"name": "gain_rail", "steps": steps, "blocks": saved("short_dtc", short)},
                   lambda record: check_failure(record, blocks, ever_locked=True)))
     return cases
 
@@ -339,23 +474,31 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/logic_bench")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     started = time.process_time()
-    blocks = Blocks.nominal()
+    blocks = with_trim(Blocks.nominal())
     cases = plan(blocks, folder)
     if len(sys.argv) > 1:
         chosen = sys.argv[1].split(",")
         cases = [(case, check) for case, check in cases if any(case["name"].startswith(name) for name in chosen)]
     records, simulation_cpu_s = cosim.run([case for case, _ in cases], folder, blocks=blocks)
     failures = 0
+    misses = []
     for (case, check), record in zip(cases, records):
         problems = [record["error"]] if record["error"] else check(record)
-        lock = first_high(record["trace"]["lock"])
+        trace = record["trace"]
+        lock = first_high(trace["lock"])
         lock_us = "-" if lock is None else f"{(lock + 1) * cosim.CYCLE_S * 1e6:.1f} us"
-        verdict = "pass" if not problems else "FAIL: " + "; ".join(problems)
-        print(f"{case['name']:16s} lock {lock_us:>8s}  band {int(record['trace']['band'][-1]):2d}  "
-              f"icp {int(record['trace']['icp'][-1]):2d}  gain {record['trace']['gain'][-1] / 16:6.1f}  {verdict}")
+        done = first_high(trace["cal_done"])
+        done_cycles = "-" if done is None else str(done + 1)
+        verdict = "pass" if not problems else "MISS: " + "; ".join(problems)
+        print(f"{case['name']:18s} lock {lock_us:>8s}  cal_done {done_cycles:>6s}  band {int(trace['band'][-1]):2d}  "
+              f"icp {int(trace['icp'][-1]):2d}  trim {signed_trim(trace['trim'][-1]):+3d}  "
+              f"gain {trace['gain'][-1] / 16:6.1f}  {verdict}")
         failures += bool(problems)
+        if problems:
+            misses.append(case["name"])
     print(f"cases = {len(records)}")
     print(f"cpu_s = {simulation_cpu_s + time.process_time() - started:.1f}")
+    print(f"missed = {', '.join(misses) or 'none'}")
     print(f"failures = {failures}")
     return 0
 

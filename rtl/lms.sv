@@ -11,8 +11,13 @@ module lms #(
     input  logic                high,
     input  logic [4:0]          run_length,
     input  logic [3:0]          step,
+    input  logic                start,
+    input  logic                locked,
+    input  logic                shifted,
     output logic [9+FRACTION:0] gain,
-    output logic                rail
+    output logic                rail,
+    output logic                foreground,
+    output logic                fine
 );
 
     localparam logic [9+FRACTION:0] TOP = '1;
@@ -36,6 +41,50 @@ module lms #(
     logic [2:0] gear;
     logic [8:0] stride;
     logic [10+FRACTION:0] raised, lowered;
+    logic                 background;
+
+    // foreground gain step: a coarse run from loop close, before lock, and a fine run once the
+    // trim has stopped; then the background LMS
+    localparam logic [2:0] CLOSING = 3'd0;
+    localparam logic [2:0] COARSE = 3'd1;
+    localparam logic [2:0] TRIMMING = 3'd2;
+    localparam logic [2:0] FINE = 3'd3;
+    localparam logic [2:0] BACKGROUND = 3'd4;
+    localparam logic [2:0] FIRST_GEAR = 3'd7;
+    localparam logic [3:0] REVERSALS = 4'd4;
+    // a gain change reaches the detector three cycles later, so pairs that straddle it are skipped
+    localparam logic [2:0] BLANK = 3'd4;
+    // the coarse run ends 256 cycles before the lock detector's four windows can close
+    localparam logic [11:0] COARSE_START = 12'd128;
+    localparam logic [11:0] COARSE_END = 12'd768;
+    localparam logic [11:0] FINE_CYCLES = 12'd2047;
+
+    logic [2:0]  phase;
+    logic [2:0]  pair_gear;
+    logic [3:0]  reversals;
+    logic [11:0] timer;
+    logic [2:0]  blank;
+    logic        first_valid;
+    logic        first_sign;
+    logic        pair_update;
+    logic        pair_lower;
+    logic        pair_last_lower;
+    logic        pair_any;
+    logic [8+FRACTION:0] pair_stride;
+    logic [10+FRACTION:0] pair_raised, pair_lowered;
+
+    assign foreground = phase == COARSE || phase == FINE;
+    assign background = phase == BACKGROUND;
+    assign fine = background && gear == 3'd0;
+
+    // The pair is one divider edge shifted one oscillator period early (residue plus one) and
+    // the next edge unshifted: their errors differ by the gain's error times the DTC step, so a
+    // later shifted edge means the gain is high.
+    assign pair_update = foreground && !shifted && first_valid && blank == 3'd0 && sign != first_sign;
+    assign pair_lower = first_sign;
+    assign pair_stride = (9 + FRACTION)'({5'b0, step} << pair_gear);
+    assign pair_raised = {1'b0, gain} + (11 + FRACTION)'(pair_stride);
+    assign pair_lowered = {1'b0, gain} - (11 + FRACTION)'(pair_stride);
 
     assign limit = (run_length < 5'd2) ? 5'd2 : (run_length > 5'd20) ? 5'd20 : run_length;
     assign boundary = !valid || wrap || high != run_high || sign != run_sign;
@@ -71,13 +120,80 @@ module lms #(
             used <= 1'b0;
             last_lower <= 1'b0;
             streak <= '0;
+            phase <= CLOSING;
+            pair_gear <= FIRST_GEAR;
+            reversals <= '0;
+            timer <= '0;
+            blank <= '0;
+            first_valid <= 1'b0;
+            first_sign <= 1'b0;
+            pair_last_lower <= 1'b0;
+            pair_any <= 1'b0;
         end else if (load) begin
             gain <= {preset, {FRACTION{1'b0}}};
             rail <= 1'b0;
             valid <= 1'b0;
             streak <= '0;
+            timer <= '0;
+            phase <= CLOSING;
         end else if (!enable) begin
+            // a loss of lock opens the loop, and the next close starts the foreground again
             valid <= 1'b0;
+            first_valid <= 1'b0;
+            streak <= '0;
+            timer <= '0;
+            phase <= CLOSING;
+        end else if (phase == CLOSING || phase == TRIMMING) begin
+            valid <= 1'b0;
+            first_valid <= 1'b0;
+            pair_gear <= FIRST_GEAR;
+            reversals <= '0;
+            blank <= '0;
+            pair_any <= 1'b0;
+            if (phase == CLOSING) begin
+                timer <= timer + 12'd1;
+                if (timer == COARSE_START)
+                    phase <= COARSE;
+            end else begin
+                timer <= '0;
+                if (start && locked)
+                    phase <= FINE;
+            end
+        end else if (foreground) begin
+            // coarse to fine: the stride halves at each reversal, then four reversals at the finest
+            valid <= 1'b0;
+            timer <= timer + 12'd1;
+            if (blank != 3'd0)
+                blank <= blank - 3'd1;
+            if (shifted) begin
+                first_valid <= 1'b1;
+                first_sign <= sign;
+            end else
+                first_valid <= 1'b0;
+            if (pair_update) begin
+                blank <= BLANK;
+                pair_any <= 1'b1;
+                pair_last_lower <= pair_lower;
+                if (pair_any && pair_lower != pair_last_lower) begin
+                    if (pair_gear != 3'd0)
+                        pair_gear <= pair_gear - 3'd1;
+                    else
+                        reversals <= reversals + 4'd1;
+                end
+                if (pair_lower) begin
+                    gain <= pair_lowered[10+FRACTION] ? '0 : pair_lowered[9+FRACTION:0];
+                    rail <= pair_lowered[10+FRACTION] || pair_lowered[9+FRACTION:0] == '0;
+                end else begin
+                    gain <= pair_raised[10+FRACTION] ? TOP : pair_raised[9+FRACTION:0];
+                    rail <= pair_raised[10+FRACTION] || pair_raised[9+FRACTION:0] == TOP;
+                end
+            end
+            if (phase == COARSE && timer == COARSE_END)
+                phase <= TRIMMING;
+            if (phase == FINE && (timer == FINE_CYCLES || reversals == REVERSALS)) begin
+                phase <= BACKGROUND;
+                streak <= '0;
+            end
         end else begin
             if (update) begin
                 last_lower <= lower;

@@ -18,7 +18,7 @@ module polfrac_logic (
     output logic [1:0]  hsel,
     output logic        en,
     output logic        pre_en,
-    output logic [4:0]  trim,
+    output logic [6:0]  trim,
 
     input  logic        sign,
     input  logic        reset_event,
@@ -52,6 +52,8 @@ module polfrac_logic (
     logic [11:0] count;
     logic [7:0]  kvco_difference;
     logic        locked, loss, rail;
+    logic        calibrating, calibrated;
+    logic        foreground, lms_fine, trim_stopped;
 
     regs registers (
         .clk(reference), .rst_n(reset_sync),
@@ -65,8 +67,11 @@ module polfrac_logic (
         .lock_timeout(lock_timeout),
         .lock(lock), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail), .state(state),
         .band(band), .icp(icp), .gain(gain), .count(count), .trim(trim),
-        .kvco_difference(kvco_difference), .lol_clear(lol_clear)
+        .kvco_difference(kvco_difference), .calibrating(calibrating), .lol_clear(lol_clear)
     );
+
+    // a channel write is refused from the start of a calibration until cal_done or cal_fail
+    assign calibrating = state != 3'd0 && state != 3'd7 && !cal_done;
 
     // target count, N times 64 with four fraction bits
     logic [14:0] target;
@@ -119,7 +124,7 @@ module polfrac_logic (
         .search_band(search_band),
         .kvco_start(kvco_start), .kvco_done(kvco_done), .kvco_fail(kvco_fail),
         .count_start(seq_count_start), .count_done(count_done), .count(count),
-        .locked(locked), .loss(loss), .rail(rail),
+        .locked(locked), .loss(loss), .rail(rail), .calibrated(calibrated),
         .state(state), .band(seq_band), .en(en), .closed(closed),
         .gain_load(gain_load), .trim_clear(trim_clear),
         .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail)
@@ -129,11 +134,21 @@ module polfrac_logic (
     logic [1:0]  accum_p;
     logic [9:0]  accum_code;
     logic [23:0] residue;
+    logic [9:0]  accum_code_shift;
+    logic        shift_fits;
 
     accum #(.GAIN_FRACTION(GAIN_FRACTION)) accumulator (
         .clk(reference), .rst_n(reset_sync), .int_word(int_word), .frac_word(frac_word),
-        .gain(gain), .p(accum_p), .code(accum_code), .residue(residue)
+        .gain(gain), .p(accum_p), .code(accum_code), .residue(residue),
+        .code_shift(accum_code_shift), .shift_fits(shift_fits)
     );
+
+    // Foreground step: every other edge, where its code and the moduli fit, leaves one oscillator
+    // period early and the DTC adds that period back. At the fast corner (r + 1) times the gain fits
+    // ten bits only for residues below about 0.3, so shifts there come in bursts as the residue
+    // passes low values; the others keep their edge unshifted.
+    logic shift_next, shift_pending, shifted;
+    assign shift_next = foreground && !shift_pending && shift_fits;
 
     // The residue wraps where it jumps by more than one half: at a carry below a fraction
     // of one half and at a missing carry above it.
@@ -153,13 +168,18 @@ module polfrac_logic (
             icp <= 4'd8;
             hold <= 1'b1;
             hsel <= 2'd0;
+            shift_pending <= 1'b0;
+            shifted <= 1'b0;
             carry_before <= 1'b0;
             residue_before <= '0;
             wrap <= 1'b0;
             high <= 1'b0;
         end else begin
-            p <= closed ? accum_p : 2'd0;
-            code <= closed ? accum_code : 10'd0;
+            // a shifted edge takes one cycle from the period before it and gives it to the period after
+            p <= closed ? accum_p + 2'(shift_pending) - 2'(shift_next) : 2'd0;
+            code <= !closed ? 10'd0 : shift_pending ? accum_code_shift : accum_code;
+            shift_pending <= closed && shift_next;
+            shifted <= closed && shift_pending;
             band <= state == 3'd1 ? search_band : seq_band;
             icp <= icp_override ? icp_forced : kvco_icp;
             hold <= !closed;
@@ -176,13 +196,17 @@ module polfrac_logic (
     lms #(.FRACTION(GAIN_FRACTION)) gain_update (
         .clk(reference), .rst_n(reset_sync), .load(gain_load), .preset(gain_preset),
         .enable(closed && lms_enable), .sign(sign), .wrap(wrap), .high(high),
-        .run_length(run_length), .step(step), .gain(gain), .rail(rail)
+        .run_length(run_length), .step(step), .start(trim_stopped || !trim_enable), .locked(locked),
+        .shifted(shifted), .gain(gain), .rail(rail), .foreground(foreground), .fine(lms_fine)
     );
 
     offset_trim pump_trim (
         .clk(reference), .rst_n(reset_sync), .clear(trim_clear), .enable(closed && trim_enable),
-        .sign(sign), .trim(trim)
+        .locked(locked), .freeze(foreground), .sign(sign), .trim(trim), .stopped(trim_stopped)
     );
+
+    // cal_done waits for the trim to stop and LMS to reach its smallest stride
+    assign calibrated = (trim_stopped || !trim_enable) && (lms_fine || !lms_enable);
 
     lock_detect lock_detector (
         .clk(reference), .rst_n(reset_sync), .enable(closed), .reset_event(reset_event),

@@ -36,8 +36,9 @@ module regs (
     input  logic [3:0]  icp,
     input  logic [13:0] gain,
     input  logic [11:0] count,
-    input  logic [4:0]  trim,
+    input  logic [6:0]  trim,
     input  logic [7:0]  kvco_difference,
+    input  logic        calibrating,
     output logic        lol_clear
 );
 
@@ -62,15 +63,23 @@ module regs (
     localparam logic [23:0] FRACTION_LIMIT = 24'h666666;
 
     logic [23:0] frac_staged;
+    logic        staged_bad;
     logic        channel_error;
     logic        channel_valid;
+    logic        fraction_valid;
     logic [15:0] control_word;
 
     // the regulator wait covers the slowest corner's start-up of the regulator, 8 us against 5.1 us at tt
     localparam logic [15:0] REGULATOR_WAIT_RESET = 16'd1200;
 
-    assign channel_valid = (wdata[4:0] == 5'd29)
-                        || (wdata[4:0] == 5'd30 && frac_staged <= FRACTION_LIMIT);
+    // Harmonic mean of the slow and fast corners' codes per period at mid-range (306 and 775): the
+    // gain starts 43% off at both, which bounds the phase error before calibration to about 97 ps.
+    localparam logic [9:0] GAIN_PRESET_RESET = 10'd439;
+
+    // every bit of the written word is compared, so that no upper bit aliases onto 29 or 30
+    assign channel_valid = !calibrating && !staged_bad
+                        && (wdata == 16'd29 || (wdata == 16'd30 && frac_staged <= FRACTION_LIMIT));
+    assign fraction_valid = wdata[15:8] == 8'd0;
 
     assign control_word = {10'b0, icp_override, band_override, trim_enable, lms_enable, regulator, run};
 
@@ -79,6 +88,7 @@ module regs (
             int_word <= 5'd29;
             frac_word <= '0;
             frac_staged <= '0;
+            staged_bad <= 1'b0;
             channel_changed <= 1'b0;
             channel_error <= 1'b0;
             lol_clear <= 1'b0;
@@ -90,7 +100,7 @@ module regs (
             icp_override <= 1'b0;
             band_forced <= 4'd8;
             icp_forced <= 4'd8;
-            gain_preset <= 10'd483;
+            gain_preset <= GAIN_PRESET_RESET;
             regulator_wait <= REGULATOR_WAIT_RESET;
             settle <= 10'd64;
             kvco_reference <= 8'd21;
@@ -105,7 +115,8 @@ module regs (
             if (we) begin
                 case (addr)
                     INTEGER: begin
-                        // a channel outside 29.0 to 30.4 is refused and the old one stays
+                        // A channel outside 29.0 to 30.4, or any channel written while a calibration
+                        // runs, is refused and the old one stays.
                         if (channel_valid) begin
                             int_word <= wdata[4:0];
                             frac_word <= frac_staged;
@@ -114,7 +125,14 @@ module regs (
                             channel_error <= 1'b1;
                     end
                     FRACTION_HIGH: frac_staged[23:8] <= wdata;
-                    FRACTION_LOW: frac_staged[7:0] <= wdata[7:0];
+                    FRACTION_LOW: begin
+                        // a refused low word spoils the stage until a valid one is written
+                        if (fraction_valid)
+                            frac_staged[7:0] <= wdata[7:0];
+                        else
+                            channel_error <= 1'b1;
+                        staged_bad <= !fraction_valid;
+                    end
                     CONTROL: begin
                         run <= wdata[0];
                         regulator <= wdata[1];
@@ -171,7 +189,7 @@ module regs (
                 STATUS: rdata <= {icp, band, state, channel_error, cal_fail, cal_done, lol, lock};
                 GAIN: rdata <= {2'b0, gain};
                 COUNT: rdata <= {4'b0, count};
-                TRIM: rdata <= {3'b0, kvco_difference, trim};
+                TRIM: rdata <= {1'b0, kvco_difference, trim};
                 default: rdata <= '0;
             endcase
         end

@@ -27,6 +27,7 @@ module seq (
     input  logic        locked,
     input  logic        loss,
     input  logic        rail,
+    input  logic        calibrated,
 
     output logic [2:0]  state,
     output logic [3:0]  band,
@@ -140,7 +141,6 @@ module seq (
                         timer <= timer + 16'd1;
                         if (timer >= {6'b0, settle}) begin
                             timer <= '0;
-                            cal_done <= 1'b1;
                             state <= CLOSED;
                         end
                     end
@@ -151,9 +151,13 @@ module seq (
                         else if (state == CLOSED && locked) begin
                             failures <= '0;
                             state <= LOCKED;
-                        end else if ((state == CLOSED && timer >= lock_timeout) || loss) begin
+                        end else if (state == LOCKED && calibrated && !loss) begin
+                            cal_done <= 1'b1;
+                        end
+                        if (!rail && !(state == CLOSED && locked) && ((state == CLOSED && timer >= lock_timeout) || loss)) begin
                             // the first failure steps one band, the second searches again
                             lol <= lol | loss;
+                            cal_done <= 1'b0;
                             timer <= '0;
                             counting <= 1'b0;
                             failures <= failures + 2'd1;

@@ -111,12 +111,97 @@ def test_failure_case_needs_cal_fail_and_the_hold_at_centre():
     assert "no cal_fail" in logic_bench.check_failure(record, None)
 
 
-def test_gain_preset_spans_one_period():
+def test_gain_error_against_codes_per_period():
     blocks = Blocks.nominal()
-    # 0.46 ps a code at 4.455 GHz
-    assert cosim.gain_preset(blocks, 29, 0.7) == 488
-    assert cosim.gain_preset(blocks, 30, 0) == 483
-    assert logic_bench.ideal_gain(blocks, 30, 0) == 16 * 483
+    codes = cosim.codes_per_period(blocks, 30, 0)
+    assert logic_bench.gain_error(16 * codes, blocks, 30, 0) == pytest.approx(0.0, abs=1e-12)
+    assert logic_bench.gain_error(16 * codes * 1.01, blocks, 30, 0) == pytest.approx(0.01, rel=1e-9)
+    assert logic_bench.gain_error(16 * codes * 0.5, blocks, 30, 0) == pytest.approx(-0.5, rel=1e-9)
+
+
+def test_gain_judged_at_cal_done_and_at_the_end():
+    blocks = Blocks.nominal()
+    good = round(16 * cosim.codes_per_period(blocks, 29, 0.7))
+    trace = {"cal_done": np.array([0, 0, 1, 1, 1]), "gain": np.full(5, good)}
+    assert logic_bench.gain_problems(trace, blocks, 29, 0.7) == []
+    # 1% low when cal_done rises, right at the end
+    trace["gain"] = np.array([0, 0, round(good * 0.99), good, good])
+    problems = logic_bench.gain_problems(trace, blocks, 29, 0.7)
+    assert len(problems) == 1 and "at cal_done" in problems[0] and ", -0.99% off" in problems[0]
+    # right when cal_done rises, 1% high at the end
+    trace["gain"] = np.array([0, 0, good, good, round(good * 1.01)])
+    problems = logic_bench.gain_problems(trace, blocks, 29, 0.7)
+    assert len(problems) == 1 and "at the end" in problems[0] and ", +1.0" in problems[0]
+    trace["cal_done"] = np.zeros(5, dtype=int)
+    assert logic_bench.gain_problems(trace, blocks, 29, 0.7) == ["no cal_done"]
+
+
+def test_trim_bits_are_twos_complement():
+    assert logic_bench.signed_trim(0) == 0
+    assert logic_bench.signed_trim(63) == 63
+    assert logic_bench.signed_trim(64) == -64
+    assert logic_bench.signed_trim(127) == -1
+    assert logic_bench.signed_trim(0b1010011) == -45
+    with pytest.raises(ValueError):
+        logic_bench.signed_trim(128)
+    with pytest.raises(ValueError):
+        logic_bench.signed_trim(-1)
+
+
+def test_dtc_step_variants_give_the_corners_codes_per_period():
+    blocks = Blocks.nominal()
+    slow = logic_bench.with_dtc_step(blocks, logic_bench.SLOW_DTC_STEP_S)
+    fast = logic_bench.with_dtc_step(blocks, logic_bench.FAST_DTC_STEP_S)
+    # one period at 4.455 GHz over 0.734 and 0.290 ps a code
+    assert cosim.codes_per_period(slow, 29, 0.7) == pytest.approx(305.8, abs=0.5)
+    assert cosim.codes_per_period(fast, 29, 0.7) == pytest.approx(775.2, abs=0.5)
+    assert slow.dtc_delay_s[0] == blocks.dtc_delay_s[0]
+
+
+def test_offset_blocks_move_lock_and_the_trim_brings_it_back():
+    blocks = Blocks.nominal()
+    plus = logic_bench.with_offset(blocks, 8e-12, 25e-12)
+    assert plus.lock_phase(0.575) == pytest.approx(33e-12, abs=0.2e-12)
+    minus = logic_bench.with_offset(blocks, -8e-12, -25e-12)
+    assert minus.lock_phase(0.575) == pytest.approx(-33e-12, abs=0.2e-12)
+    # a positive code sources current into vcp and moves lock toward negative phase by 0.7 ps
+    assert plus.trim_step_a > 0
+    assert plus.lock_phase(0.575, trim_current=plus.trim_step_a) == pytest.approx(32.3e-12, abs=0.2e-12)
+    assert plus.lock_phase(0.575, trim_current=47 * plus.trim_step_a) == pytest.approx(0.1e-12, abs=0.3e-12)
+
+
+def trim_record(cycles=4000, done_at=1500, trim_bits=5, phase_s=0.3e-12):
+    record = trace(cycles, lock_at=1100, phase_s=phase_s)
+    record["state"] = np.full(cycles, 5)
+    record["state"][:50] = 3
+    record["cal_done"] = np.where(np.arange(cycles) >= done_at, 1, 0)
+    record.update({"trim": np.full(cycles, trim_bits), "sign": np.ones(cycles, dtype=int),
+                   "gain": np.full(cycles, round(16 * cosim.codes_per_period(Blocks.nominal(), 29, 0.7))),
+                   "wrap": np.zeros(cycles, dtype=int), "band": np.full(cycles, 7),
+                   "frequency_hz": np.full(cycles, 29.7 * 150e6)})
+    return {"trace": record}
+
+
+def test_trim_check_passes_a_settled_trim():
+    assert logic_bench.check_trim(trim_record(), Blocks.nominal(), 29, 0.7, steps_needed=5) == []
+
+
+def test_trim_check_catches_a_limit_cycle_an_offset_and_a_wrong_code():
+    blocks = Blocks.nominal()
+    record = trim_record()
+    record["trace"]["trim"][1500::200] = 6
+    problems = logic_bench.check_trim(record, blocks, 29, 0.7, steps_needed=5)
+    assert any("trim moved" in problem for problem in problems)
+    record = trim_record(phase_s=2.5e-12)
+    assert any("+2.50 ps" in problem for problem in logic_bench.check_trim(record, blocks, 29, 0.7))
+    record = trim_record(phase_s=-2.5e-12)
+    assert any("-2.50 ps" in problem for problem in logic_bench.check_trim(record, blocks, 29, 0.7))
+    # measured from the threshold, not from zero
+    record = trim_record(phase_s=2.5e-12)
+    assert logic_bench.check_trim(record, blocks, 29, 0.7, threshold_s=2e-12) == []
+    # code -5 (bits 123) where +5 is needed
+    record = trim_record(trim_bits=123)
+    assert any("trim -5, not near 5" in problem for problem in logic_bench.check_trim(record, blocks, 29, 0.7, steps_needed=5))
 
 
 def test_fraction_word_from_fraction_or_word():

@@ -22,6 +22,11 @@ def value(handle):
     return int(handle.value)
 
 
+def trim_value(bits):
+    """The trim port's seven bits as two's complement, -64 to 63."""
+    return bits - 128 if bits >= 64 else bits
+
+
 class Bench:
     def __init__(self, dut, model, blocks, seed):
         self.dut = dut
@@ -32,7 +37,8 @@ class Bench:
         self.cycle_index = 0
         self.drop = 0
         self.trace = {name: [] for name in OUTPUTS + ("sign", "reset_event", "phase_error_s", "vctrl_v", "frequency_hz",
-                                                        "gain", "state", "wrap", "edges", "output_cycles")}
+                                                        "gain", "state", "wrap", "foreground", "edges",
+                                                        "output_cycles")}
         self.read_back = []
         self.marks = {}
         self.trim_field = "trim" in {item.name for item in dataclasses.fields(model.Drive)}
@@ -72,7 +78,8 @@ class Bench:
         dut.reference.value = 1
         await Timer(SAMPLE_PS, unit="ps")
         outputs = {name: value(getattr(dut, name)) for name in OUTPUTS}
-        internal = {"gain": value(dut.gain), "state": value(dut.state), "wrap": value(dut.wrap)}
+        internal = {"gain": value(dut.gain), "state": value(dut.state), "wrap": value(dut.wrap),
+                    "foreground": value(dut.foreground)}
         if self.writes:
             address, data = self.writes.pop(0)
             dut.we.value, dut.addr.value, dut.wdata.value = 1, address, data
@@ -82,8 +89,7 @@ class Bench:
                      hold=bool(outputs["hold"]), hsel=outputs["hsel"], en=bool(outputs["en"]),
                      pre_en=bool(outputs["pre_en"]))
         if self.trim_field:
-            trim = outputs["trim"]
-            drive["trim"] = trim - 32 if trim >= 16 else trim
+            drive["trim"] = trim_value(outputs["trim"])
         observation = self.synth.cycle(self.model.Drive(**drive))
         event = bool(observation.reset_event) and self.drop == 0
         self.drop = max(self.drop - 1, 0)
@@ -120,6 +126,7 @@ class Bench:
         trace["gain"].append(internal["gain"])
         trace["state"].append(internal["state"])
         trace["wrap"].append(internal["wrap"])
+        trace["foreground"].append(internal["foreground"])
         self.cycle_index += 1
         return outputs
 
