@@ -63,15 +63,6 @@ def channel_writes(integer, fraction):
             {"do": "write", "addr": INTEGER, "data": int(integer)}]
 
 
-def gain_preset(blocks, integer, fraction):
-    """DTC gain for one oscillator period of the channel, from the DTC curve's mean step."""
-    hz = (integer + fraction_word(fraction) / (1 << FRACTION_BITS)) * blocks.reference_hz
-    codes = np.asarray(blocks.dtc_code, dtype=float)
-    delays = np.asarray(blocks.dtc_delay_s, dtype=float)
-    step = (delays[-1] - delays[0]) / (codes[-1] - codes[0])
-    return int(min(max(round(1 / hz / step), 1), 1022))
-
-
 def codes_per_period(blocks, integer, fraction, rounds=8):
     """DTC codes in one oscillator period of the channel, from the curve's least-squares slope over those codes.
 
@@ -143,10 +134,13 @@ def kvco_reference(blocks, settle=SETTLE_CYCLES):
 
 
 def start_steps(blocks, integer, fraction, gain=None, registers=(), reference=None):
-    """Reset, the channel, the DTC gain preset and the oscillator gain reference for the blocks, then run."""
+    """Reset, the channel and the oscillator gain reference for the blocks, then run.
+
+    LMS starts from the gain preset register's reset value unless a gain is given.
+    """
     steps = [{"do": "reset"}, *channel_writes(integer, fraction)]
-    preset = gain_preset(blocks, integer, fraction) if gain is None else int(gain)
-    steps.append({"do": "write", "addr": GAIN_PRESET, "data": preset})
+    if gain is not None:
+        steps.append({"do": "write", "addr": GAIN_PRESET, "data": int(gain)})
     reference = kvco_reference(blocks) if reference is None else int(reference)
     steps.append({"do": "write", "addr": KVCO_REFERENCE, "data": reference})
     for address, data in registers:
