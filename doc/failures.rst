@@ -541,3 +541,29 @@ and simulations of the extracted netlists (capacitance only) at tt unless a corn
        pull-down made the zero-phase pulses 83 ps wide at ff_cold.
      - The reset pull-down 4 um: 1.82 ps at ff_cold, with the overlap ratio at 0.248 at ss_hot, both
        within their rows with little margin.
+   * - Phase error of 130 ps in lock at the slow and fast DTC steps (logic bench, slow_dtc_middle and
+       fast_dtc_middle, model with the RTL), with the foreground gain step run only after the trim had
+       stopped.
+     - From the reset preset the gain is 43% off at both corners, so a shifted edge, with the residue
+       plus one, sits up to twice the sawtooth's 97 ps from the threshold while the loop re-centres.
+     - A coarse foreground run at loop close, before the lock detector can declare lock, takes the
+       gain to within about the lock point's offset; the fine run after the trim starts from there.
+       Both cases now stay below 100 ps in lock.
+   * - The trim stepped after cal_done in the trim cases: 46, 47, 46, 47 every three windows (logic
+       bench, trim_plus and trim_minus, model with the RTL, noiseless sign).
+     - A noiseless sign is 0 or 100% at the stop code, so the drift watch (share outside 10 to 90% for
+       two windows) resumed at once and stopped again at the next reversal: a limit cycle of one code.
+     - A resume that reverses at its first step goes back to the stop code and doubles the wait for
+       the next (2 to 64 windows); a resume that keeps going resets it.
+   * - Phase error of 171 ps in lock in the pump_offset case (logic bench, a 1 uA leakage with a trim
+       step of 0.2 uA, 6.7 ps a code), a listed miss.
+     - The binary search's first step of 32 codes moves lock by 213 ps with a step seven times the
+       interface's largest (1 ps a code).
+     - Not fixed: the case's trim step lies outside the trim cell's interface; it stays in the bench
+       as a listed miss.
+   * - The trim took three steps after cal_done in slow_dtc_trim_plus (45 to 48, 2.1 ps; logic bench,
+       model with the RTL), which the case allows only two.
+     - The search stops on the median of the sawtooth left by the coarse gain step; the fine gain step
+       then shrinks the sawtooth, the mean moves, and only the drift watch put the trim right, after
+       cal_done.
+     - The trim checks again when the fine gain step ends, and cal_done waits for it to stop.

@@ -52,8 +52,9 @@ Step   Name                   Activity
 2      trim search            from lock: binary search over six windows, then single steps until
                               the first reversal
 3      fine gain step         once the trim has stopped: foreground pairs from 32 codes again,
-                              until four reversals at the finest stride or 2048 cycles
-4      background LMS         updates beside each residue wrap; the trim watches for drift
+                              until four reversals at the finest stride or 1024 cycles
+4      trim check             single steps again if the sign's share lies outside 10 to 90%
+5      background LMS         updates beside each residue wrap; the trim watches for drift
 =====  =====================  ===================================================================
 
 cal_done rises in the locked state once the trim has stopped and the background LMS is at its smallest
@@ -69,17 +70,24 @@ and a positive code sources current into vcp. That moves lock toward negative ph
 is mostly high (the divider late) steps the code up. One code moves lock by 0.55 to 1 ps, and the range
 reaches at least 35 ps either way.
 
-The trim counts high signs over windows of 384 cycles: 128 cycles for the loop to settle after a step,
-then 256 counted. It starts from code 0 at lock with a binary search of 32, 16, 8, 4, 2 and 1 codes, which
+The trim counts high signs over windows of 192 cycles: 64 cycles for the loop to settle after a step,
+then 128 counted. It starts from code 0 at lock with a binary search of 32, 16, 8, 4, 2 and 1 codes, which
 reaches -63 to 63. It then takes single steps in the sign's direction and stops at the first reversal, so
 that no limit cycle moves the lock point at the window rate. While stopped it keeps counting: a share
 outside 10 to 90% for two windows running (drift of the lock point after lock) resumes single steps,
 which stop again at the next reversal. The trim is frozen while a foreground gain step runs, because the
-step's alternation makes the sign's share meaningless. A loss of lock sets the code to 0, and the search
+step's alternation makes the sign's share meaningless. After the fine gain step it checks once more,
+since the search balanced the median of a sawtooth that the gain step has since shrunk: a share outside
+10 to 90% resumes single steps, and cal_done waits for them to stop. A loss of lock sets the code to 0, and the search
 starts again once the loop has relocked.
 
-The 10 to 90% band is a dead band only where the sign carries some noise. With a noiseless sign on an
-integer channel the share is 0 or 100% at any code, and the trim may resume by one code every few windows.
+The 10 to 90% band is a dead band only where the sign carries some noise. A noiseless sign is 0 or 100%
+at any code, so the stop code always looks like drift. A resume that reverses at its first step therefore
+counts as a probe that found no drift: the code goes back to the stop code, and the next resume waits for
+twice as many windows outside the band (2, 4, 8, up to 64 windows). A resume that keeps going is drift,
+and the wait falls back to two windows. With a noiseless sign the trim thus leaves its stop code for one
+window at ever longer intervals, at most once in 64 windows (82 us), and never settles into a limit
+cycle at the window rate.
 
 Foreground gain step
 ~~~~~~~~~~~~~~~~~~~~
@@ -244,35 +252,56 @@ Verification
 ------------
 
 The logic bench (``python3 -m polfrac.logic_bench``) runs the RTL in Icarus under cocotb around the loop
-model with its nominal blocks, one reference period a call, and checks every case itself. The reset test
-(``python3 -m polfrac.logic_reset``) holds every input unknown or toggling through reset, then starts a
-calibration with the analog inputs toggling, and counts the output bits that are ever unknown after release.
+model, one reference period a call, and checks every case itself. Its blocks are the model's nominal ones
+with a trim of 0.7 ps a code, and LMS starts from GAIN_PRESET's reset in every case but lms_middle. The
+gain is judged against the channel's codes per oscillator period from the DTC curve's least-squares slope,
+which serves only for judging. A case that misses stays in the bench and is printed as a miss. The reset
+test (``python3 -m polfrac.logic_reset``) holds every input unknown or toggling through reset, then starts
+a calibration with the analog inputs toggling, and counts the output bits that are ever unknown after
+release.
 
-================  ===============================================================================
-Case              Checks
-================  ===============================================================================
-lowest, middle,   N = 29.0, 29.7 and 30.4: lock within 30 us after four clean windows, on a phase
-highest           error below 100 ps, then no loss over 1500 cycles and the gain within two codes
-n29_001 to        N = 29.001, 29.005 (preset 20% low), 29.999, 30.0 and 30.001: as above; the
-n30_001           gain does not move on integer channels and approaches one period elsewhere
-offset cases      100 kHz, 20 kHz and -50 kHz from an integer with the preset 10% high; at 100 kHz
-                  the gain error halves within 30000 cycles
-lms_middle        N = 29.7 with the preset 10% low: the gain reaches one period within two codes
-bands_00 to 16    17 channels from band 7's centre to band 6's in steps of 1/16 band: lock on one
-                  of the two bands with vctrl inside 0.30 to 0.85 V
-relock            the locked band's curve drops one band step and loses its tuning: loss of lock,
-                  then lock on the next higher band within 30 us
-rewrite           N = 30.2 written during band search for 29.0: calibration starts again and
-                  locks on the new channel
-refused_writes    N = 31, 30.4 plus one step and 28 are refused: the channel reads back unchanged,
-                  the error bit is set and clears, and lock holds
-pump_offset       a pump leakage of 1 uA with a 0.2 uA trim step: the trim settles near -5, the
-                  sign is balanced and the mean phase error is below 3 ps
-unreachable       an oscillator 500 MHz slow: cal_fail with the loop held at the window centre
-gain_rail         a DTC of 0.2 ps a code: the gain reaches its top rail and ends in cal_fail with
-                  the loop held at the window centre
-================  ===============================================================================
+==================  ===============================================================================
+Case                Checks
+==================  ===============================================================================
+lowest, middle,     N = 29.0, 29.7 and 30.4 from reset to cal_done, then 1000 cycles: lock within
+highest             30 us after four clean windows, on a phase error below 100 ps, no loss, and the
+                    gain within 0.5% of the codes per period at cal_done and at the end
+n29_001 to          N = 29.001, 29.005, 29.999, 30.0 and 30.001: as above; the background LMS moves
+n30_001             no gain on integer channels
+offset cases        100 kHz, 20 kHz and -50 kHz from an integer: as above, the first for 2000
+                    cycles after cal_done
+lms_middle          N = 29.7 with a host's preset of 390, 20% low: as above
+slow_dtc, fast_dtc  the DTC step of ss_hot (0.734 ps, 306 codes a period) at N = 29.7 and 30.4, and
+                    of ff_cold (0.290 ps, 775 codes) at N = 29.7 and 29.001: as above
+trim_plus,          a charge curve moved by 8 ps and a leakage that adds 25 ps, either way, at
+trim_minus          N = 29.7: the trim ends within two codes of the 33 ps it must cancel, the mean
+                    phase error over the last two windows lies within 2 ps of the sign's
+                    threshold, and after cal_done the trim takes at most two steps and its probes
+                    come ever further apart
+slow_dtc_trim_plus  the same at the slow DTC step and N = 29.3
+trim_drift          as trim_plus with up and down currents that part with vcp (70 ps/V of lock
+                    point); after cal_done the band's curve drifts down by 20 MHz over 2560 cycles:
+                    the trim follows and the mean phase error ends within 2 ps of the threshold
+bands_00 to 16      17 channels from band 7's centre to band 6's in steps of 1/16 band: lock on one
+                    of the two bands with vctrl inside 0.30 to 0.85 V
+relock              the locked band's curve drops one band step and loses its tuning: loss of lock,
+                    then lock on the next higher band within 30 us
+rewrite             N = 30.2 written during band search and again during the trim search for 29.0:
+                    both refused, with the error bit, and the calibration runs on undisturbed; the
+                    same write after cal_done is taken and the loop locks on 30.2
+refused_writes      after cal_done: INTEGER with each of bits 5 to 15 set on 29, and 61, 62,
+                    0xFFFE, 31 and 28; 30.4 plus one step; FRACTION_LOW with each of bits 8 to 15
+                    set, and the INTEGER write after it: every one refused with the error bit, the
+                    channel unchanged, lock and cal_done held
+pump_offset         a leakage of 1 uA with a trim of 0.2 uA (6.7 ps) a code: the trim settles near
+                    -5 as above; a listed miss, as the search's first step of 32 codes moves lock
+                    by 213 ps
+unreachable         an oscillator 500 MHz slow: cal_fail with the loop held at the window centre
+gain_rail           a DTC of 0.2 ps a code: the gain reaches its top rail and ends in cal_fail with
+                    the loop held at the window centre
+==================  ===============================================================================
 
-Every locked case must also end with the oscillator within 0.1 MHz of its channel, and every gain update
-must follow a residue wrap within 22 cycles. The model's vctrl has no rail, so the relock
-case takes the band's tuning range away instead of moving the band beyond it.
+Every locked case must also end with the oscillator within 0.1 MHz of its channel, and every background
+gain update must follow a residue wrap within 22 cycles. The model's vctrl has no rail, so the relock
+case takes the band's tuning range away instead of moving the band beyond it. The model's sign has no
+noise, so the trim cases show the drift watch's probes.

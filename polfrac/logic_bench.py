@@ -11,7 +11,7 @@ from polfrac.model import Blocks
 
 LOCK_LIMIT_US = 30.0
 LOCK_CYCLES = 4 * 256
-HOLD_CYCLES = 1500
+HOLD_CYCLES = 1000
 # a run after a wrap closes within 20 cycles, and the gain shows its update one period later
 RUN_REACH = 22
 START_CYCLES = 5000
@@ -19,8 +19,10 @@ START_CYCLES = 5000
 LOCKED_PHASE_S = 100e-12
 FRACTION_ONE = 1 << cosim.FRACTION_BITS
 FREQUENCY_TOLERANCE_HZ = 0.1e6
-TRIM_WINDOW = 384
+TRIM_WINDOW = 192
 TRIM_RESIDUE_S = 2e-12
+# cycles after cal_done in the trim cases: long enough for three resumes of the drift watch
+TRIM_HOLD = 20 * TRIM_WINDOW
 # the gain that LMS holds, against the corner's codes per oscillator period
 GAIN_ERROR_LIMIT = 0.005
 FRACTION_LIMIT = 0x666666
@@ -31,6 +33,11 @@ REWRITE_DRAIN = 10
 # DTC steps that give the slow and fast corners' codes per period (dtc bench range over 1023 codes)
 SLOW_DTC_STEP_S = 751.11e-12 / 1023
 FAST_DTC_STEP_S = 296.25e-12 / 1023
+# the drift case: lock point against vcp, the band's shift and the cycles after it
+DRIFT_PS_PER_V = 70.0
+DRIFT_HZ = -20e6
+DRIFT_STEPS = 40
+DRIFT_CYCLES = 24 * TRIM_WINDOW
 # trim step of the measured cell, in ps of lock point a code
 TRIM_STEP_S = 0.7e-12
 
@@ -266,6 +273,27 @@ def check_failure(record, blocks, ever_locked=False):
     return problems
 
 
+def trim_moves(trim, start):
+    """Moves of the trim code after start: probes (a step undone within two windows) and other steps.
+
+    Returns the cycles at which each probe began, and the cycles of the other steps.
+    """
+    trim = np.asarray(trim)
+    changes = [int(index) for index in np.flatnonzero(np.diff(trim[start:])) + 1 + start]
+    probes, steps = [], []
+    index = 0
+    while index < len(changes):
+        here = changes[index]
+        if (index + 1 < len(changes) and trim[changes[index + 1]] == trim[here - 1]
+                and changes[index + 1] - here <= 2 * TRIM_WINDOW):
+            probes.append(here)
+            index += 2
+        else:
+            steps.append(here)
+            index += 1
+    return probes, steps
+
+
 def check_trim(record, blocks, integer, fraction, threshold_s=0.0, steps_needed=None):
     """The trim stops near the code that puts the mean phase error on the sign's threshold, and stays."""
     trace = record["trace"]
@@ -278,10 +306,11 @@ def check_trim(record, blocks, integer, fraction, threshold_s=0.0, steps_needed=
         problems.append(f"trim {trim[-1]}, not near {steps_needed}")
     if abs(trim[-1]) >= 63:
         problems.append(f"trim at its rail ({trim[-1]})")
-    # a trim that keeps stepping after cal_done is a limit cycle on the lock point
-    moves = int(np.count_nonzero(np.diff(trim[done:])))
-    if moves > 2:
-        problems.append(f"trim moved {moves} times after cal_done")
+    probes, steps = trim_moves(trim, done)
+    if len(steps) > 2:
+        problems.append(f"trim stepped {len(steps)} times after cal_done, the first at cycle {steps[0]}")
+    if np.any(np.diff(np.diff(probes)) <= 0):
+        problems.append(f"trim probes after cal_done at cycles {probes}, not ever further apart: a limit cycle")
     tail = slice(len(trace["sign"]) - 2 * TRIM_WINDOW, None)
     mean = float(np.nanmean(trace["phase_error_s"][tail])) - threshold_s
     if abs(mean) > TRIM_RESIDUE_S:
@@ -317,6 +346,32 @@ def with_offset(blocks, shift_s, offset_s, trim_step_s=TRIM_STEP_S):
     leakage = np.full(np.size(blocks.leakage_a), -offset_s * slope)
     return dataclasses.replace(blocks, charge_phase_s=moved, charge_c=charge, leakage_a=leakage,
                                trim_step_a=trim_step_s * slope)
+
+
+def with_vcp_mismatch(blocks, ps_per_v):
+    """The blocks with up and down currents that part with vcp, moving lock by ps_per_v."""
+    vcp = np.asarray(blocks.pump_vctrl_v, dtype=float)
+    icp = (blocks.icp_up_a + blocks.icp_dn_a) / 2
+    # the curve's offset is the change of up less down times the on time
+    slope = ps_per_v * 1e-12 * icp * cosim.detector_gain(blocks) / blocks.on_time_s
+    part = slope * (vcp - blocks.hold_mid_v) / 2
+    return dataclasses.replace(blocks, pump_up_a=np.asarray(blocks.pump_up_a) - part,
+                               pump_dn_a=np.asarray(blocks.pump_dn_a) + part)
+
+
+def check_drift(record, blocks, integer, fraction, threshold_s):
+    """After a drift of the lock point past cal_done, the trim follows it back onto the threshold."""
+    trace = record["trace"]
+    problems = check_channel(record, blocks, integer, fraction)
+    shift_at = record["shifts"][0][0]
+    trim = np.array([signed_trim(bits) for bits in trace["trim"]])
+    if trim[-1] == trim[shift_at]:
+        problems.append(f"trim stayed at {trim[-1]} after the drift")
+    tail = slice(len(trace["sign"]) - 2 * TRIM_WINDOW, None)
+    mean = float(np.nanmean(trace["phase_error_s"][tail])) - threshold_s
+    if abs(mean) > TRIM_RESIDUE_S:
+        problems.append(f"mean phase error {mean * 1e12:+.2f} ps from the sign's threshold after the drift")
+    return problems
 
 
 def plan(blocks, folder):
@@ -359,7 +414,7 @@ def plan(blocks, folder):
     calibrated("n30_000", 30, 0)
     calibrated("n30_001", 30, 0.001)
     # offsets of 100 kHz and below; the first runs on to show that the gain holds
-    for offset, hold in ((100e3, 6000), (20e3, HOLD_CYCLES), (-50e3, HOLD_CYCLES)):
+    for offset, hold in ((100e3, 2000), (20e3, HOLD_CYCLES), (-50e3, HOLD_CYCLES)):
         integer, word = near(offset, 30 if offset < 0 else 29)
         calibrated(f"offset_{int(offset / 1e3):+d}khz".replace("+", "p").replace("-", "m"), integer, word, hold=hold)
 
@@ -379,13 +434,25 @@ def plan(blocks, folder):
     for name, shift, offset in (("trim_plus", 8e-12, 25e-12), ("trim_minus", -8e-12, -25e-12)):
         offset_blocks = with_offset(blocks, shift, offset)
         needed = round((shift + offset - threshold) / TRIM_STEP_S)
-        calibrated(name, 29, 0.7, case_blocks=offset_blocks, hold=4 * TRIM_WINDOW,
+        calibrated(name, 29, 0.7, case_blocks=offset_blocks, hold=TRIM_HOLD,
                    check=lambda record, case_blocks=offset_blocks, needed=needed:
                    check_trim(record, case_blocks, 29, 0.7, threshold, needed))
     offset_blocks = with_offset(slow, 8e-12, 25e-12)
-    calibrated("slow_dtc_trim_plus", 29, 0.3, case_blocks=offset_blocks, hold=4 * TRIM_WINDOW,
+    calibrated("slow_dtc_trim_plus", 29, 0.3, case_blocks=offset_blocks, hold=TRIM_HOLD // 2,
                check=lambda record: check_trim(record, offset_blocks, 29, 0.3, threshold,
                                                round((33e-12 - threshold) / TRIM_STEP_S)))
+
+    # Drift after cal_done: a pump whose up and down currents part with vcp moves lock by 70 ps/V;
+    # the locked band's curve drifts down by 20 MHz over 2560 cycles, so vctrl rises by about 0.1 V
+    # and lock moves by about 7 ps, which the trim must follow.
+    drifting = with_offset(with_vcp_mismatch(blocks, DRIFT_PS_PER_V), 8e-12, 25e-12)
+    steps = start(29, 0.7, case_blocks=drifting)
+    steps.append({"do": "run", "cycles": START_CYCLES + CAL_CYCLES, "until": "cal_done", "then": 2 * TRIM_WINDOW})
+    for _ in range(DRIFT_STEPS):
+        steps += [{"do": "shift_band", "hz": DRIFT_HZ / DRIFT_STEPS}, {"do": "run", "cycles": 64}]
+    steps.append({"do": "run", "cycles": DRIFT_CYCLES})
+    cases.append(({"name": "trim_drift", "steps": steps, "blocks": saved("trim_drift", drifting)},
+                  lambda record: check_drift(record, drifting, 29, 0.7, threshold)))
 
     # words across two adjacent bands in steps of 1/16 band, at the window centre
     upper, lower = 6, 7

@@ -57,7 +57,7 @@ module lms #(
     // the coarse run ends 256 cycles before the lock detector's four windows can close
     localparam logic [11:0] COARSE_START = 12'd128;
     localparam logic [11:0] COARSE_END = 12'd768;
-    localparam logic [11:0] FINE_CYCLES = 12'd2047;
+    localparam logic [11:0] FINE_CYCLES = 12'd1023;
 
     logic [2:0]  phase;
     logic [2:0]  pair_gear;

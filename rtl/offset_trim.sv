@@ -11,26 +11,31 @@ module offset_trim (
 );
 
     // each window lets the loop settle after a step, then counts high signs
-    localparam int SETTLE = 128;
-    localparam int COUNT = 256;
+    localparam int SETTLE = 64;
+    localparam int COUNT = 128;
     localparam int WINDOW = SETTLE + COUNT;
-    localparam logic [8:0] HALF = 9'd128;
+    localparam logic [8:0] HALF = 9'd64;
     // the sign's share outside 10 to 90% of the count
-    localparam logic [8:0] LOW_SHARE = 9'd26;
-    localparam logic [8:0] HIGH_SHARE = 9'd230;
+    localparam logic [8:0] LOW_SHARE = 9'd13;
+    localparam logic [8:0] HIGH_SHARE = 9'd115;
 
-    localparam logic [1:0] WAIT = 2'd0;
-    localparam logic [1:0] COARSE = 2'd1;
-    localparam logic [1:0] FINE = 2'd2;
-    localparam logic [1:0] STOP = 2'd3;
+    localparam logic [2:0] WAIT = 3'd0;
+    localparam logic [2:0] COARSE = 3'd1;
+    localparam logic [2:0] FINE = 3'd2;
+    localparam logic [2:0] STOP = 3'd3;
+    localparam logic [2:0] RECHECK = 3'd4;
 
-    logic [1:0] state;
+    logic [2:0] state;
+    logic       frozen;
     logic [8:0] timer;
     logic [8:0] ones;
     logic [8:0] total;
     logic [5:0] stride;
     logic       last_up;
-    logic       outside_before;
+    logic [6:0] outside_count;
+    logic [2:0] patience;
+    logic       probe;
+    logic [6:0] stop_code;
     logic       high;
     logic       outside;
     logic       up;
@@ -39,7 +44,7 @@ module offset_trim (
     assign total = ones + 9'(sign && timer >= 9'(SETTLE));
     assign high = total > HALF;
     assign outside = total < LOW_SHARE || total > HIGH_SHARE;
-    assign stopped = state == STOP;
+    assign stopped = state == STOP && !frozen && !freeze;
 
     // A sign mostly high means the divider is late; a positive code sources current into vcp and
     // moves lock toward negative phase, so a high share steps the code up.
@@ -54,18 +59,25 @@ module offset_trim (
             trim <= '0;
             stride <= 6'd32;
             last_up <= 1'b0;
-            outside_before <= 1'b0;
+            outside_count <= '0;
+            patience <= '0;
+            probe <= 1'b0;
+            stop_code <= '0;
+            frozen <= 1'b0;
         end else if (clear) begin
             state <= WAIT;
             timer <= '0;
             ones <= '0;
             trim <= '0;
             stride <= 6'd32;
-            outside_before <= 1'b0;
+            outside_count <= '0;
+            patience <= '0;
+            probe <= 1'b0;
         end else if (!enable || freeze) begin
             timer <= '0;
             ones <= '0;
-            outside_before <= 1'b0;
+            outside_count <= '0;
+            frozen <= freeze;
         end else if (!locked) begin
             // a loss of lock starts the search again once the loop has relocked
             state <= WAIT;
@@ -74,11 +86,18 @@ module offset_trim (
             if (state != WAIT)
                 trim <= '0;
             stride <= 6'd32;
-            outside_before <= 1'b0;
+            outside_count <= '0;
+            patience <= '0;
+            probe <= 1'b0;
         end else if (state == WAIT) begin
             state <= COARSE;
             timer <= '0;
             ones <= '0;
+        end else if (frozen) begin
+            // the gain step has changed the sawtooth whose median the trim balanced, so it checks again
+            frozen <= 1'b0;
+            if (state == STOP)
+                state <= RECHECK;
         end else begin
             timer <= timer + 9'd1;
             ones <= total;
@@ -96,21 +115,50 @@ module offset_trim (
                     end
                     FINE: begin
                         // stop at the first reversal, so that no limit cycle moves the lock point
-                        if (up != last_up)
+                        probe <= 1'b0;
+                        if (up != last_up) begin
                             state <= STOP;
-                        else if (stepped <= 8'sd63 && stepped >= -8'sd64)
-                            trim <= stepped[6:0];
-                        else
-                            state <= STOP;
+                            // A resume that reverses at once found no drift: the code goes back and
+                            // the next resume waits twice as long. A noiseless sign is always 0 or
+                            // 100% at the stop code, so without this the trim would cycle.
+                            if (probe) begin
+                                trim <= stop_code;
+                                if (patience != 3'd5)
+                                    patience <= patience + 3'd1;
+                            end
+                        end else begin
+                            if (probe)
+                                patience <= '0;
+                            if (stepped <= 8'sd63 && stepped >= -8'sd64)
+                                trim <= stepped[6:0];
+                            else
+                                state <= STOP;
+                        end
                         last_up <= up;
                     end
+                    RECHECK: begin
+                        // a share inside 10 to 90% needs no step; else a probe, as for drift
+                        if (!outside)
+                            state <= STOP;
+                        else if (stepped <= 8'sd63 && stepped >= -8'sd64) begin
+                            stop_code <= trim;
+                            probe <= 1'b1;
+                            last_up <= up;
+                            trim <= stepped[6:0];
+                            state <= FINE;
+                        end else
+                            state <= STOP;
+                    end
                     default: begin
-                        // drift after lock: two windows outside 10 to 90% resume single steps
-                        outside_before <= outside;
-                        if (outside && outside_before) begin
-                            outside_before <= 1'b0;
+                        // drift after lock: a share outside 10 to 90% for two windows running, or
+                        // for 4 to 64 after resumes that found no drift, resumes single steps
+                        outside_count <= outside ? outside_count + 7'd1 : 7'd0;
+                        if (outside && outside_count + 7'd1 >= 7'd2 << patience) begin
+                            outside_count <= '0;
                             last_up <= up;
                             if (stepped <= 8'sd63 && stepped >= -8'sd64) begin
+                                stop_code <= trim;
+                                probe <= 1'b1;
                                 trim <= stepped[6:0];
                                 state <= FINE;
                             end

@@ -191,7 +191,13 @@ def test_trim_check_catches_a_limit_cycle_an_offset_and_a_wrong_code():
     record = trim_record()
     record["trace"]["trim"][1500::200] = 6
     problems = logic_bench.check_trim(record, blocks, 29, 0.7, steps_needed=5)
-    assert any("trim moved" in problem for problem in problems)
+    assert any("limit cycle" in problem for problem in problems)
+    record = trim_record()
+    record["trace"]["trim"][1600:] = 6
+    record["trace"]["trim"][2400:] = 7
+    record["trace"]["trim"][3200:] = 6
+    problems = logic_bench.check_trim(record, blocks, 29, 0.7, steps_needed=5)
+    assert any("stepped 3 times" in problem for problem in problems)
     record = trim_record(phase_s=2.5e-12)
     assert any("+2.50 ps" in problem for problem in logic_bench.check_trim(record, blocks, 29, 0.7))
     record = trim_record(phase_s=-2.5e-12)
@@ -282,3 +288,33 @@ def test_codes_per_period_refuses_a_flat_curve():
     blocks = dataclasses.replace(Blocks.nominal(), dtc_code=np.arange(1024), dtc_delay_s=np.full(1024, 1e-10))
     with pytest.raises(ValueError):
         cosim.codes_per_period(blocks, 30, 0)
+
+
+def test_trim_moves_tell_probes_from_steps():
+    window = logic_bench.TRIM_WINDOW
+    trim = np.full(20 * window, 46)
+    # a probe to 47 for one window at 2 windows, then a step to 45 at 10 windows
+    trim[2 * window:3 * window] = 47
+    trim[10 * window:] = 45
+    probes, steps = logic_bench.trim_moves(trim, 0)
+    assert probes == [2 * window] and steps == [10 * window]
+    # a step away held for three windows is no probe
+    trim = np.full(20 * window, 46)
+    trim[2 * window:5 * window] = 47
+    assert logic_bench.trim_moves(trim, 0) == ([], [2 * window, 5 * window])
+    assert logic_bench.trim_moves(trim, 6 * window) == ([], [])
+
+
+def test_trim_check_catches_probes_at_a_steady_rate():
+    blocks = Blocks.nominal()
+    window = logic_bench.TRIM_WINDOW
+    record = trim_record(cycles=1500 + 20 * window)
+    # probes two, four and eight windows apart pass; every three windows is a limit cycle
+    for start in (1500 + 2 * window, 1500 + 6 * window, 1500 + 14 * window):
+        record["trace"]["trim"][start:start + window] = 6
+    assert logic_bench.check_trim(record, blocks, 29, 0.7, steps_needed=5) == []
+    record = trim_record(cycles=1500 + 20 * window)
+    for start in range(1500 + 2 * window, 1500 + 18 * window, 3 * window):
+        record["trace"]["trim"][start:start + window] = 6
+    problems = logic_bench.check_trim(record, blocks, 29, 0.7, steps_needed=5)
+    assert any("limit cycle" in problem for problem in problems)
