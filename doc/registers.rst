@@ -305,3 +305,45 @@ Every locked case must also end with the oscillator within 0.1 MHz of its channe
 gain update must follow a residue wrap within 22 cycles. The model's vctrl has no rail, so the relock
 case takes the band's tuning range away instead of moving the band beyond it. The model's sign has no
 noise, so the trim cases show the drift watch's probes.
+
+Results
+-------
+
+Logic bench on the model with the RTL, nominal blocks with a trim of 0.7 ps a code, LMS from GAIN_PRESET's
+reset (390 in lms_middle), commit 875b7e5. Gain errors are against the channel's codes per oscillator
+period; residual is the mean phase error over the last two trim windows, from the sign's threshold (0 ps
+in this model).
+
+==================  =======  ========  ========  =======  ========  ========  ====  ========
+Case                Lock us  cal_done  cal_done  Codes a  Gain at   Gain at   Trim  Residual
+                             cycles    us        period   cal_done  end                ps
+==================  =======  ========  ========  =======  ========  ========  ====  ========
+lowest              27.0     6303      42.0      499.8    +0.05%    +0.05%    0
+middle              27.0     6226      41.5      488.0    +0.06%    -0.05%    0
+highest             27.0     6806      45.4      476.7    -0.05%    -0.05%    0
+n29_001             27.0     6323      42.2      499.7    +0.05%    +0.05%    0
+n29_005             27.0     6165      41.1      499.7    +0.07%    -0.03%    0
+n29_999             27.0     6213      41.4      483.1    -0.07%    -0.02%    0
+n30_000             27.0     6401      42.7      483.1    +0.19%    +0.19%    0
+n30_001             27.0     6356      42.4      483.1    +0.04%    +0.04%    0
+offset_p100khz      27.0     6337      42.2      499.7    +0.05%    +0.05%    0
+offset_p20khz       27.0     6381      42.5      499.7    +0.00%    +0.00%    0
+offset_m50khz       27.0     6085      40.6      483.1    +0.03%    +0.03%    0
+lms_middle          27.0     6131      40.9      488.0    +0.11%    +0.11%    0
+slow_dtc_middle     27.0     6105      40.7      305.7    +0.09%    +0.01%    0
+slow_dtc_highest    27.0     6321      42.1      298.7    -0.14%    +0.11%    0
+fast_dtc_middle     27.0     6582      43.9      775.1    +0.02%    +0.02%    0
+fast_dtc_n29_001    27.0     7190      47.9      793.8    +0.12%    +0.09%    0
+trim_plus           27.0     6806      45.4      488.0    +0.06%    -0.10%    47    -0.43
+trim_minus          27.0     6998      46.7      488.0    -0.05%    -0.05%    -47   +0.43
+slow_dtc_trim_plus  27.0     6806      45.4      309.9    -0.05%    -0.05%    47    +0.10
+trim_drift          27.0     6806      45.4      488.0    +0.01%    -0.05%    61    -0.52
+refused_writes      27.0     6226      41.5      488.0    +0.06%    +0.01%    0
+pump_offset         27.0     5957      39.7      488.0    -0.05%    -0.15%    -5    0.00
+==================  =======  ========  ========  =======  ========  ========  ====  ========
+
+Every case passes but pump_offset, whose phase error reaches 171 ps in lock while the search takes its
+first step of 32 codes (213 ps at 6.7 ps a code); it stays in the bench as a listed miss. Lock rises at
+27.0 us in every locked case; the logic before this calibration gave 27.0 us too in lowest, middle,
+highest and n29_001 (the only cases run on it). The bench took 277 000 cycles and 209 s of CPU while the
+machine carried a load average of about 6 on 8 cores.

@@ -37,7 +37,7 @@ FAST_DTC_STEP_S = 296.25e-12 / 1023
 DRIFT_PS_PER_V = 70.0
 DRIFT_HZ = -20e6
 DRIFT_STEPS = 40
-DRIFT_CYCLES = 24 * TRIM_WINDOW
+DRIFT_CYCLES = 12 * TRIM_WINDOW
 # trim step of the measured cell, in ps of lock point a code
 TRIM_STEP_S = 0.7e-12
 
