@@ -310,7 +310,7 @@ Results
 -------
 
 Logic bench on the model with the RTL, nominal blocks with a trim of 0.7 ps a code, LMS from GAIN_PRESET's
-reset (390 in lms_middle), commit 875b7e5. Gain errors are against the channel's codes per oscillator
+reset (390 in lms_middle), commit 415df38. Gain errors are against the channel's codes per oscillator
 period; residual is the mean phase error over the last two trim windows, from the sign's threshold (0 ps
 in this model).
 
@@ -337,7 +337,7 @@ fast_dtc_n29_001    27.0     7190      47.9      793.8    +0.12%    +0.09%    0
 trim_plus           27.0     6806      45.4      488.0    +0.06%    -0.10%    47    -0.43
 trim_minus          27.0     6998      46.7      488.0    -0.05%    -0.05%    -47   +0.43
 slow_dtc_trim_plus  27.0     6806      45.4      309.9    -0.05%    -0.05%    47    +0.10
-trim_drift          27.0     6806      45.4      488.0    +0.01%    -0.05%    61    -0.52
+trim_drift          27.0     6806      45.4      488.0    +0.01%    -0.15%    61    -0.22
 refused_writes      27.0     6226      41.5      488.0    +0.06%    +0.01%    0
 pump_offset         27.0     5957      39.7      488.0    -0.05%    -0.15%    -5    0.00
 ==================  =======  ========  ========  =======  ========  ========  ====  ========
@@ -345,5 +345,5 @@ pump_offset         27.0     5957      39.7      488.0    -0.05%    -0.15%    -5
 Every case passes but pump_offset, whose phase error reaches 171 ps in lock while the search takes its
 first step of 32 codes (213 ps at 6.7 ps a code); it stays in the bench as a listed miss. Lock rises at
 27.0 us in every locked case; the logic before this calibration gave 27.0 us too in lowest, middle,
-highest and n29_001 (the only cases run on it). The bench took 277 000 cycles and 209 s of CPU while the
-machine carried a load average of about 6 on 8 cores.
+highest and n29_001 (the only cases run on it). The bench took 274 644 cycles and 190 s of CPU while the
+machine carried a load average of about 8 on 8 cores.
