@@ -129,7 +129,8 @@ Every bit of a written channel word is checked. An INTEGER write is taken only i
 29, or 30 with a staged fraction of at most 0x666666 (30.4). A FRACTION_LOW write with any of bits 15 to 8
 set is refused and spoils the stage, so that the next INTEGER write is refused too until a valid
 FRACTION_LOW write. A channel write from the start of a calibration until cal_done or cal_fail is refused
-as well, so that a calibration is never disturbed half-way; the host writes a new channel after cal_done.
+as well, so that a calibration is never disturbed half-way; the host writes a new channel after cal_done,
+or clears CONTROL.run first to abandon the calibration.
 A refused write leaves the old channel and sets STATUS.error. An accepted channel write restarts the
 calibration from band search, and the count, band search and oscillator gain state machines are held idle
 while the sequencer is idle or failed, so that a restart never picks up a count of the old calibration.
@@ -274,8 +275,8 @@ lms_middle          N = 29.7 with a host's preset of 390, 20% low: as above
 slow_dtc, fast_dtc  the DTC step of ss_hot (0.734 ps, 306 codes a period) at N = 29.7 and 30.4, and
                     of ff_cold (0.290 ps, 775 codes) at N = 29.7 and 29.001: as above
 trim_plus,          a charge curve moved by 8 ps and a leakage that adds 25 ps, either way, at
-trim_minus          N = 29.7: the trim ends within two codes of the 33 ps it must cancel, the mean
-                    phase error over the last two windows lies within 2 ps of the sign's
+trim_minus          N = 29.7: the trim ends within two codes and 10% of the 33 ps it must cancel,
+                    the mean phase error over the last two windows lies within 2 ps of the sign's
                     threshold, and after cal_done the trim takes at most two steps and its probes
                     come ever further apart
 slow_dtc_trim_plus  the same at the slow DTC step and N = 29.3

@@ -302,7 +302,9 @@ def check_trim(record, blocks, integer, fraction, threshold_s=0.0, steps_needed=
     if done is None:
         return problems
     trim = np.array([signed_trim(bits) for bits in trace["trim"]])
-    if steps_needed is not None and not steps_needed - 2 <= trim[-1] <= steps_needed + 2:
+    # the lock point a code moves with the pump code the logic chose, so the code is judged loosely and
+    # the residual below is the tight check
+    if steps_needed is not None and abs(trim[-1] - steps_needed) > 2 + 0.1 * abs(steps_needed):
         problems.append(f"trim {trim[-1]}, not near {steps_needed}")
     if abs(trim[-1]) >= 63:
         problems.append(f"trim at its rail ({trim[-1]})")
