@@ -74,6 +74,22 @@ vref refsrc 0 pwl(
 + 156.8000n {vdd} 156.8500n 0 157.8000n 0 157.8500n {vdd}
 + 159.3000n {vdd} 159.3500n 0 160.3000n 0 160.3500n {vdd}
 + 161.8000n {vdd} 161.8500n 0 162.8000n 0 162.8500n {vdd}
++ 164.3000n {vdd} 164.3500n 0 165.3000n 0 165.3500n {vdd}
++ 166.8000n {vdd} 166.8500n 0 167.8000n 0 167.8500n {vdd}
++ 169.3000n {vdd} 169.3500n 0 170.3000n 0 170.3500n {vdd}
++ 171.8000n {vdd} 171.8500n 0 172.8000n 0 172.8500n {vdd}
++ 174.3000n {vdd} 174.3500n 0 175.3000n 0 175.3500n {vdd}
++ 176.8000n {vdd} 176.8500n 0 177.8000n 0 177.8500n {vdd}
++ 179.3000n {vdd} 179.3500n 0 180.3000n 0 180.3500n {vdd}
++ 181.8000n {vdd} 181.8500n 0 182.8000n 0 182.8500n {vdd}
++ 184.3000n {vdd} 184.3500n 0 185.3000n 0 185.3500n {vdd}
++ 186.8000n {vdd} 186.8500n 0 187.8000n 0 187.8500n {vdd}
++ 189.3000n {vdd} 189.3500n 0 190.3000n 0 190.3500n {vdd}
++ 191.8000n {vdd} 191.8500n 0 192.8000n 0 192.8500n {vdd}
++ 194.3000n {vdd} 194.3500n 0 195.3000n 0 195.3500n {vdd}
++ 196.8000n {vdd} 196.8500n 0 197.8000n 0 197.8500n {vdd}
++ 199.3000n {vdd} 199.3500n 0 200.3000n 0 200.3500n {vdd}
++ 201.8000n {vdd} 201.8500n 0 202.8000n 0 202.8500n {vdd}
 + )
 vdiv divsrc 0 pwl(
 + 0 {vdd}
@@ -93,55 +109,71 @@ vdiv divsrc 0 pwl(
 + 34.2700n {vdd} 34.3200n 0 35.2700n 0 35.3200n {vdd}
 + 36.7800n {vdd} 36.8300n 0 37.7800n 0 37.8300n {vdd}
 + 39.2880n {vdd} 39.3380n 0 40.2880n 0 40.3380n {vdd}
-+ 41.7920n {vdd} 41.8420n 0 42.7920n 0 42.8420n {vdd}
-+ 44.2940n {vdd} 44.3440n 0 45.2940n 0 45.3440n {vdd}
-+ 46.7950n {vdd} 46.8450n 0 47.7950n 0 47.8450n {vdd}
-+ 49.2955n {vdd} 49.3455n 0 50.2955n 0 50.3455n {vdd}
-+ 51.7960n {vdd} 51.8460n 0 52.7960n 0 52.8460n {vdd}
-+ 54.2965n {vdd} 54.3465n 0 55.2965n 0 55.3465n {vdd}
-+ 56.7970n {vdd} 56.8470n 0 57.7970n 0 57.8470n {vdd}
-+ 59.2975n {vdd} 59.3475n 0 60.2975n 0 60.3475n {vdd}
-+ 61.7980n {vdd} 61.8480n 0 62.7980n 0 62.8480n {vdd}
-+ 64.2985n {vdd} 64.3485n 0 65.2985n 0 65.3485n {vdd}
-+ 66.7990n {vdd} 66.8490n 0 67.7990n 0 67.8490n {vdd}
-+ 69.2995n {vdd} 69.3495n 0 70.2995n 0 70.3495n {vdd}
-+ 71.8000n {vdd} 71.8500n 0 72.8000n 0 72.8500n {vdd}
-+ 74.3005n {vdd} 74.3505n 0 75.3005n 0 75.3505n {vdd}
-+ 76.8010n {vdd} 76.8510n 0 77.8010n 0 77.8510n {vdd}
-+ 79.3015n {vdd} 79.3515n 0 80.3015n 0 80.3515n {vdd}
-+ 81.8020n {vdd} 81.8520n 0 82.8020n 0 82.8520n {vdd}
-+ 84.3025n {vdd} 84.3525n 0 85.3025n 0 85.3525n {vdd}
-+ 86.8030n {vdd} 86.8530n 0 87.8030n 0 87.8530n {vdd}
-+ 89.3035n {vdd} 89.3535n 0 90.3035n 0 90.3535n {vdd}
-+ 91.8040n {vdd} 91.8540n 0 92.8040n 0 92.8540n {vdd}
-+ 94.3045n {vdd} 94.3545n 0 95.3045n 0 95.3545n {vdd}
-+ 96.8050n {vdd} 96.8550n 0 97.8050n 0 97.8550n {vdd}
-+ 99.3060n {vdd} 99.3560n 0 100.3060n 0 100.3560n {vdd}
-+ 101.8080n {vdd} 101.8580n 0 102.8080n 0 102.8580n {vdd}
-+ 104.3120n {vdd} 104.3620n 0 105.3120n 0 105.3620n {vdd}
-+ 106.8200n {vdd} 106.8700n 0 107.8200n 0 107.8700n {vdd}
-+ 109.3300n {vdd} 109.3800n 0 110.3300n 0 110.3800n {vdd}
-+ 111.8500n {vdd} 111.9000n 0 112.8500n 0 112.9000n {vdd}
-+ 114.3700n {vdd} 114.4200n 0 115.3700n 0 115.4200n {vdd}
-+ 116.9000n {vdd} 116.9500n 0 117.9000n 0 117.9500n {vdd}
-+ 119.4200n {vdd} 119.4700n 0 120.4200n 0 120.4700n {vdd}
-+ 121.9400n {vdd} 121.9900n 0 122.9400n 0 122.9900n {vdd}
-+ 124.4600n {vdd} 124.5100n 0 125.4600n 0 125.5100n {vdd}
-+ 126.9800n {vdd} 127.0300n 0 127.9800n 0 128.0300n {vdd}
-+ 129.5000n {vdd} 129.5500n 0 130.5000n 0 130.5500n {vdd}
-+ 132.0200n {vdd} 132.0700n 0 133.0200n 0 133.0700n {vdd}
-+ 134.5500n {vdd} 134.6000n 0 135.5500n 0 135.6000n {vdd}
-+ 137.1000n {vdd} 137.1500n 0 138.1000n 0 138.1500n {vdd}
-+ 139.2995n {vdd} 139.3495n 0 140.2995n 0 140.3495n {vdd}
-+ 141.8005n {vdd} 141.8505n 0 142.8005n 0 142.8505n {vdd}
-+ 144.2980n {vdd} 144.3480n 0 145.2980n 0 145.3480n {vdd}
-+ 146.8020n {vdd} 146.8520n 0 147.8020n 0 147.8520n {vdd}
-+ 149.2900n {vdd} 149.3400n 0 150.2900n 0 150.3400n {vdd}
-+ 151.8100n {vdd} 151.8600n 0 152.8100n 0 152.8600n {vdd}
-+ 154.2750n {vdd} 154.3250n 0 155.2750n 0 155.3250n {vdd}
-+ 156.8250n {vdd} 156.8750n 0 157.8250n 0 157.8750n {vdd}
-+ 159.2500n {vdd} 159.3000n 0 160.2500n 0 160.3000n {vdd}
-+ 161.8500n {vdd} 161.9000n 0 162.8500n 0 162.9000n {vdd}
++ 41.7900n {vdd} 41.8400n 0 42.7900n 0 42.8400n {vdd}
++ 44.2905n {vdd} 44.3405n 0 45.2905n 0 45.3405n {vdd}
++ 46.7910n {vdd} 46.8410n 0 47.7910n 0 47.8410n {vdd}
++ 49.2915n {vdd} 49.3415n 0 50.2915n 0 50.3415n {vdd}
++ 51.7920n {vdd} 51.8420n 0 52.7920n 0 52.8420n {vdd}
++ 54.2925n {vdd} 54.3425n 0 55.2925n 0 55.3425n {vdd}
++ 56.7930n {vdd} 56.8430n 0 57.7930n 0 57.8430n {vdd}
++ 59.2935n {vdd} 59.3435n 0 60.2935n 0 60.3435n {vdd}
++ 61.7940n {vdd} 61.8440n 0 62.7940n 0 62.8440n {vdd}
++ 64.2945n {vdd} 64.3445n 0 65.2945n 0 65.3445n {vdd}
++ 66.7950n {vdd} 66.8450n 0 67.7950n 0 67.8450n {vdd}
++ 69.2955n {vdd} 69.3455n 0 70.2955n 0 70.3455n {vdd}
++ 71.7960n {vdd} 71.8460n 0 72.7960n 0 72.8460n {vdd}
++ 74.2965n {vdd} 74.3465n 0 75.2965n 0 75.3465n {vdd}
++ 76.7970n {vdd} 76.8470n 0 77.7970n 0 77.8470n {vdd}
++ 79.2975n {vdd} 79.3475n 0 80.2975n 0 80.3475n {vdd}
++ 81.7980n {vdd} 81.8480n 0 82.7980n 0 82.8480n {vdd}
++ 84.2985n {vdd} 84.3485n 0 85.2985n 0 85.3485n {vdd}
++ 86.7990n {vdd} 86.8490n 0 87.7990n 0 87.8490n {vdd}
++ 89.2995n {vdd} 89.3495n 0 90.2995n 0 90.3495n {vdd}
++ 91.8000n {vdd} 91.8500n 0 92.8000n 0 92.8500n {vdd}
++ 94.3005n {vdd} 94.3505n 0 95.3005n 0 95.3505n {vdd}
++ 96.8010n {vdd} 96.8510n 0 97.8010n 0 97.8510n {vdd}
++ 99.3015n {vdd} 99.3515n 0 100.3015n 0 100.3515n {vdd}
++ 101.8020n {vdd} 101.8520n 0 102.8020n 0 102.8520n {vdd}
++ 104.3025n {vdd} 104.3525n 0 105.3025n 0 105.3525n {vdd}
++ 106.8030n {vdd} 106.8530n 0 107.8030n 0 107.8530n {vdd}
++ 109.3035n {vdd} 109.3535n 0 110.3035n 0 110.3535n {vdd}
++ 111.8040n {vdd} 111.8540n 0 112.8040n 0 112.8540n {vdd}
++ 114.3045n {vdd} 114.3545n 0 115.3045n 0 115.3545n {vdd}
++ 116.8050n {vdd} 116.8550n 0 117.8050n 0 117.8550n {vdd}
++ 119.3055n {vdd} 119.3555n 0 120.3055n 0 120.3555n {vdd}
++ 121.8060n {vdd} 121.8560n 0 122.8060n 0 122.8560n {vdd}
++ 124.3065n {vdd} 124.3565n 0 125.3065n 0 125.3565n {vdd}
++ 126.8070n {vdd} 126.8570n 0 127.8070n 0 127.8570n {vdd}
++ 129.3075n {vdd} 129.3575n 0 130.3075n 0 130.3575n {vdd}
++ 131.8080n {vdd} 131.8580n 0 132.8080n 0 132.8580n {vdd}
++ 134.3085n {vdd} 134.3585n 0 135.3085n 0 135.3585n {vdd}
++ 136.8090n {vdd} 136.8590n 0 137.8090n 0 137.8590n {vdd}
++ 139.3095n {vdd} 139.3595n 0 140.3095n 0 140.3595n {vdd}
++ 141.8100n {vdd} 141.8600n 0 142.8100n 0 142.8600n {vdd}
++ 144.3120n {vdd} 144.3620n 0 145.3120n 0 145.3620n {vdd}
++ 146.8200n {vdd} 146.8700n 0 147.8200n 0 147.8700n {vdd}
++ 149.3300n {vdd} 149.3800n 0 150.3300n 0 150.3800n {vdd}
++ 151.8500n {vdd} 151.9000n 0 152.8500n 0 152.9000n {vdd}
++ 154.3700n {vdd} 154.4200n 0 155.3700n 0 155.4200n {vdd}
++ 156.9000n {vdd} 156.9500n 0 157.9000n 0 157.9500n {vdd}
++ 159.4200n {vdd} 159.4700n 0 160.4200n 0 160.4700n {vdd}
++ 161.9400n {vdd} 161.9900n 0 162.9400n 0 162.9900n {vdd}
++ 164.4600n {vdd} 164.5100n 0 165.4600n 0 165.5100n {vdd}
++ 166.9800n {vdd} 167.0300n 0 167.9800n 0 168.0300n {vdd}
++ 169.5000n {vdd} 169.5500n 0 170.5000n 0 170.5500n {vdd}
++ 172.0200n {vdd} 172.0700n 0 173.0200n 0 173.0700n {vdd}
++ 174.5500n {vdd} 174.6000n 0 175.5500n 0 175.6000n {vdd}
++ 177.1000n {vdd} 177.1500n 0 178.1000n 0 178.1500n {vdd}
++ 179.2995n {vdd} 179.3495n 0 180.2995n 0 180.3495n {vdd}
++ 181.8005n {vdd} 181.8505n 0 182.8005n 0 182.8505n {vdd}
++ 184.2980n {vdd} 184.3480n 0 185.2980n 0 185.3480n {vdd}
++ 186.8020n {vdd} 186.8520n 0 187.8020n 0 187.8520n {vdd}
++ 189.2900n {vdd} 189.3400n 0 190.2900n 0 190.3400n {vdd}
++ 191.8100n {vdd} 191.8600n 0 192.8100n 0 192.8600n {vdd}
++ 194.2750n {vdd} 194.3250n 0 195.2750n 0 195.3250n {vdd}
++ 196.8250n {vdd} 196.8750n 0 197.8250n 0 197.8750n {vdd}
++ 199.2500n {vdd} 199.3000n 0 200.2500n 0 200.3000n {vdd}
++ 201.8500n {vdd} 201.9000n 0 202.8500n 0 202.9000n {vdd}
 + )
 rref refsrc refin 50
 rdiv divsrc divin 50
@@ -358,10 +390,10 @@ let thr = 0.1*i(vhold)[length(i(vhold))-1]
 meas dc ton_dn find v(dsw) when i(vhold)=$&thr
 echo "ton_dn_v = $&ton_dn" >> pump.txt
 destroy all
-* one transient through the curve and the sign steps; 5 ps steps hold the 0.5 ps grid to 0.1 ps
+* one transient through the curve, the sign's ramp and the sign steps; 5 ps steps hold the 0.5 ps grid to 0.1 ps
 alterparam part=0
 reset
-tran 1p 163.5000n 0 5p
+tran 1p 203.5000n 0 5p
 write curve.raw v(refp) v(divp) v(up) v(dn) v(sign) i(vhold)
 destroy all
 * the full period needs only the charge's sign

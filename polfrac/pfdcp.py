@@ -30,8 +30,15 @@ SWEEP_EDGE_S = 3.4e-9
 TAIL_BEYOND_S = 20e-12
 # the fine curve of the curve target
 FINE_PS = (*range(-200, -30, 5), *np.arange(-30, 30.25, 0.5).tolist(), *range(35, 201, 5))
-# the mismatch run: enough points about zero to place the crossing, then the sign steps
-MC_PS = (-40, -20, -10, -5, 0, 5, 10, 20, 40)
+# the sign's slow rising ramp, which also stands for the curve's points within its span
+RAMP_PS = tuple(np.arange(-10, 10.25, 0.5).tolist())
+# the mismatch run: one transient at each held vcp, the sign steps at the middle one doubling as its curve
+MC_VCP = (0.30, 0.575, 0.85)
+MC_SIGN_VCP = 0.575
+# the ends' zero charge lies from -13 to +38 ps without mismatch (T2); points about zero place it within 0.5 ps
+MC_END_PS = (-40, -15, 0, 15, 40, 70)
+# each transient starts from its own operating point, so one clearing slot is enough
+MC_SETTLING = (0.0,)
 # the drawn pair's short run: the dead zone alone, on a grid that resolves half a picosecond about zero
 DEAD_ZONE_PS = (-10, -5, -3, -2, -1.5, -1, -0.5, 0, 0.5, 1, 1.5, 2, 3, 5, 10)
 # 20 ps steps keep twenty samples within five minutes of one core
@@ -42,10 +49,20 @@ class FigureError(RuntimeError):
     pass
 
 
-def schedule(curve=CURVE_PS, sign=SIGN_PS, sweep=SWEEP_PS):
-    """Slots of the one transient: (kind, reference edge, phase, slot start, slot end), phase in seconds."""
+def schedule(curve=CURVE_PS, sign=SIGN_PS, sweep=SWEEP_PS, ramp=(), settle=SETTLING):
+    """Slots of the one transient: (kind, reference edge, phase, slot start, slot end), phase in seconds.
+
+    A ramp takes the place of the curve's points within its span, in the curve's rising order, so that
+    the ramp's slots serve the curve too.
+    """
     slots, start = [], START_S
-    for kind, phases in (("settle", SETTLING), ("curve", curve), ("sign", sign)):
+    if ramp:
+        below = [p for p in curve if p < min(ramp)]
+        above = [p for p in curve if p > max(ramp)]
+        blocks = (("settle", settle), ("curve", below), ("ramp", ramp), ("curve", above), ("sign", sign))
+    else:
+        blocks = (("settle", settle), ("curve", curve), ("sign", sign))
+    for kind, phases in blocks:
         for phase in phases:
             edge = start + 0.8e-9
             slots.append((kind, edge, phase * 1e-12, start, start + SLOT_S))
@@ -208,6 +225,20 @@ def sign_missed(time, sign, slots, vdd):
     return missed
 
 
+def ramp_threshold(time, sign, slots, vdd):
+    """Phase at which the sign flips on the schedule's rising ramp, each step read just before the next slot."""
+    ramp = [slot for slot in slots if slot[0] == "ramp"]
+    if not ramp:
+        raise FigureError("the schedule holds no ramp")
+    levels = []
+    for kind, edge, phase, start, stop in ramp:
+        at = stop - 0.1e-9
+        if at < time[0] or at > time[-1]:
+            raise FigureError("a ramp step lies outside the run")
+        levels.append(float(np.interp(at, time, sign)))
+    return sign_threshold([slot[2] for slot in ramp], levels, vdd)
+
+
 def sign_threshold(phases, levels, vdd):
     """Phase at which the sign turns from dn-first to up-first on a rising ramp of phase, in the phases' units.
 
@@ -324,7 +355,7 @@ echo "dn_a = $&x" >> pump.txt
 
 def bench_deck(curve=CURVE_PS, full=True):
     """The bench's deck; with full false, only the pump and the curve, for the curve target."""
-    main, sweep = schedule(curve=curve, sweep=()), schedule(curve=(), sign=(), sweep=SWEEP_PS)
+    main, sweep = schedule(curve=curve, sweep=(), ramp=RAMP_PS if full else ()), schedule(curve=(), sign=(), sweep=SWEEP_PS)
     zero = schedule(curve=(0,), sign=(), sweep=())
     parts = [
         ("charge curve and sign steps, vcp held at the window centre", clocked(main) + "\n" + UNDER_TEST + """
@@ -352,7 +383,7 @@ let thr = 0.1*i(vhold)[length(i(vhold))-1]
 meas dc ton_dn find v(dsw) when i(vhold)=$&thr
 echo "ton_dn_v = $&ton_dn" >> pump.txt
 destroy all
-* one transient through the curve and the sign steps; 5 ps steps hold the 0.5 ps grid to 0.1 ps
+* one transient through the curve, the sign's ramp and the sign steps; 5 ps steps hold the 0.5 ps grid to 0.1 ps
 alterparam part=0
 reset
 tran 1p {stop_time(main) * 1e9:.4f}n 0 5p
@@ -387,7 +418,7 @@ def pump_values(text, turn_on=True):
 def curve_figures(vectors, slots, pump, vdd):
     """The rows of the detector-and-pump bench from the curve and sign transient."""
     t = vectors["time"]
-    curve, _ = select(slots, slots, "curve")
+    curve = [slot for slot in slots if slot[0] in ("curve", "ramp")]
     phases = np.array([slot[2] for slot in curve])
     charge = charges(t, vectors["i(vhold)"], curve, pump["leakage"])
     up, dn = peaks(t, vectors["v(up)"], curve), peaks(t, vectors["v(dn)"], curve)
@@ -429,7 +460,10 @@ def ffand_overlap(vectors, slots, pump):
 def bench_figures(folder, vdd):
     folder = Path(folder)
     pump = pump_values((folder / "pump.txt").read_text())
-    figures, table = curve_figures(read_raw(folder / "curve.raw"), schedule(sweep=()), pump, vdd)
+    main = schedule(sweep=(), ramp=RAMP_PS)
+    vectors = read_raw(folder / "curve.raw")
+    figures, table = curve_figures(vectors, main, pump, vdd)
+    figures["sign_threshold_ps"] = ramp_threshold(vectors["time"], vectors["v(sign)"], main, vdd) * 1e12
     figures["wrong_sign_points"] = sweep_wrong(read_raw(folder / "sweep.raw"), schedule(curve=(), sign=(), sweep=SWEEP_PS),
                                                pump["leakage"])
     ffand = ffand_overlap(read_raw(folder / "ffand.raw"), schedule(curve=(0,), sign=(), sweep=()), pump)
@@ -510,24 +544,88 @@ write {raw} {saved}"""
     return deck(title, parts, control)
 
 
+def mc_schedule(level):
+    """Slots of the mismatch run's transient at one held vcp: the sign steps at the middle level, curve points at the ends."""
+    if level not in MC_VCP:
+        raise FigureError(f"vcp {level:g} V is not one of the mismatch run's levels")
+    if level == MC_SIGN_VCP:
+        return schedule(curve=(), sign=SIGN_PS, sweep=(), settle=MC_SETTLING)
+    return schedule(curve=MC_END_PS, sign=(), sweep=(), settle=MC_SETTLING)
+
+
+def level_name(level):
+    return f"{round(level * 1000)}mv"
+
+
 def mc_deck():
-    return short_deck("pfdcp_mc static phase error and sign with mismatch",
-                      "charge about zero and the sign steps, vcp held at the window centre",
-                      schedule(curve=MC_PS, sweep=()), MC_STEP, "mc.raw", "v(sign) i(vhold)")
+    ends, middle = mc_schedule(MC_VCP[0]), mc_schedule(MC_SIGN_VCP)
+    parts = [("charge at the ends of vcp", clocked(ends) + "\n" + UNDER_TEST),
+             ("sign steps and charge at the middle of vcp", clocked(middle) + "\n" + UNDER_TEST),
+             ("pump alone, up and dn driven in dc", PUMP_ALONE)]
+    leakage = "".join(f"""alter vhold dc={level}
+op
+let x = i(vhold)
+echo "off_a_{level_name(level)} = $&x" >> pump.txt
+""" for level in MC_VCP)
+    runs = ""
+    for level in MC_VCP:
+        part, slots = (1, middle) if level == MC_SIGN_VCP else (0, ends)
+        saved = "v(sign) i(vhold)" if level == MC_SIGN_VCP else "i(vhold)"
+        # each transient starts from the operating point at its own vcp, since a held vcp that steps settles slowly
+        runs += f"""destroy all
+alterparam part={part}
+reset
+alter vhold dc={level}
+tran 1p {stop_time(slots) * 1e9:.4f}n 0 {MC_STEP}
+write mc_{level_name(level)}.raw {saved}
+"""
+    control = f"""{pump_control(2)}* standing leakage at each held vcp
+alter vdsw dc=0
+{leakage}{runs}"""
+    return deck("pfdcp_mc static phase error and sign with mismatch", parts, control.rstrip("\n"))
+
+
+def level_crossing(time, current, slots, leakage):
+    """Zero-charge phase from the measured slots of one held vcp, taken in order of phase."""
+    points = sorted((slot for slot in slots if slot[0] in ("curve", "sign")), key=lambda slot: slot[2])
+    if len(points) < 2:
+        raise FigureError("fewer than two measured points")
+    charge = charges(time, current, points, leakage)
+    if not np.all(np.isfinite(charge)):
+        raise FigureError("the charge is not a number")
+    return zero_crossing([slot[2] for slot in points], charge)
+
+
+def worst_crossing(crossings):
+    """The vcp whose zero-charge phase lies farthest from zero, and that distance."""
+    if not crossings:
+        raise FigureError("no zero-charge phase to judge")
+    values = np.array(list(crossings.values()), dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise FigureError("a zero-charge phase is not a number")
+    level = max(crossings, key=lambda key: abs(crossings[key]))
+    return level, abs(crossings[level])
 
 
 def mc_figures(folder, vdd):
     folder = Path(folder)
-    pump = pump_values((folder / "pump.txt").read_text(), turn_on=False)
-    slots = schedule(curve=MC_PS, sweep=())
-    vectors = read_raw(folder / "mc.raw")
-    curve, _ = select(slots, slots, "curve")
-    charge = charges(vectors["time"], vectors["i(vhold)"], curve, pump["leakage"])
-    crossing = zero_crossing([slot[2] for slot in curve], charge)
-    signs, _ = select(slots, slots, "sign")
-    return {"static_error_ps": abs(crossing) * 1e12, "zero_charge_ps": crossing * 1e12,
-            "sign_missed_mc": sign_missed(vectors["time"], vectors["v(sign)"], signs, vdd),
-            "icp_ua": pump["icp"] * 1e6}
+    text = (folder / "pump.txt").read_text()
+    pump = pump_values(text, turn_on=False)
+    crossings, figures = {}, {}
+    for level in MC_VCP:
+        leakage = printed(text, f"off_a_{level_name(level)}")
+        vectors = read_raw(folder / f"mc_{level_name(level)}.raw")
+        slots = mc_schedule(level)
+        crossings[level] = level_crossing(vectors["time"], vectors["i(vhold)"], slots, leakage)
+        if level == MC_SIGN_VCP:
+            signs = [slot for slot in slots if slot[0] == "sign"]
+            figures["sign_missed_mc"] = sign_missed(vectors["time"], vectors["v(sign)"], signs, vdd)
+    level, worst = worst_crossing(crossings)
+    figures = {"static_error_ps": worst * 1e12, "static_error_vcp_v": level, **figures}
+    for held, crossing in crossings.items():
+        figures[f"zero_charge_{level_name(held)}_ps"] = crossing * 1e12
+    figures["icp_ua"] = pump["icp"] * 1e6
+    return figures
 
 
 def dead_zone_deck():

@@ -236,3 +236,157 @@ def test_sign_threshold_needs_a_crossing_and_a_ramp():
         pfdcp.sign_threshold(phases[::-1], np.where(phases[::-1] > 0, 1.2, 0.0), 1.2)
     with pytest.raises(pfdcp.FigureError):
         pfdcp.sign_threshold(phases, np.zeros(3), 1.2)
+
+
+def test_ramp_takes_the_place_of_the_curves_points_in_its_span():
+    slots = pfdcp.schedule(sweep=(), ramp=pfdcp.RAMP_PS)
+    ramp = [slot[2] / PS for slot in slots if slot[0] == "ramp"]
+    assert ramp == pytest.approx(np.arange(-10, 10.25, 0.5))
+    measured = [slot for slot in slots if slot[0] in ("curve", "ramp")]
+    phases = np.array([slot[2] / PS for slot in measured])
+    assert np.all(np.diff(phases) > 0)
+    assert [slot[0] for slot in measured if -10 <= slot[2] / PS <= 10] == ["ramp"] * len(ramp)
+    # the ramp starts from a step with dn first
+    first = [slot[0] for slot in measured].index("ramp")
+    assert measured[first - 1][2] < 0
+    assert np.count_nonzero(phases == 0) == 1
+    assert [slot[0] for slot in pfdcp.schedule(sweep=())].count("ramp") == 0
+
+
+def ramp_run(threshold_ps, vdd=1.2, high_below=False):
+    slots = pfdcp.schedule(sweep=(), ramp=pfdcp.RAMP_PS)
+    time = np.arange(0, pfdcp.stop_time(slots), 5 * PS)
+    sign = np.zeros_like(time)
+    level = 0.0
+    for kind, edge, phase, start, stop in slots:
+        if kind == "ramp":
+            level = vdd if (phase / PS > threshold_ps) != high_below else 0.0
+        # the flip-flop settles 300 ps after the edges
+        sign[time >= edge + 300 * PS] = level
+    return time, sign, slots
+
+
+@pytest.mark.parametrize("threshold", [3.2, -4.1, 0.1, 7.6])
+def test_ramp_threshold_reads_the_sign_after_each_step(threshold):
+    time, sign, slots = ramp_run(threshold)
+    found = pfdcp.ramp_threshold(time, sign, slots, 1.2) / PS
+    assert abs(found - threshold) <= 0.25
+    assert pfdcp.ramp_threshold(time, sign * 2, slots, 2.4) / PS == pytest.approx(found)
+
+
+def test_ramp_threshold_fails_on_a_reversed_sign_or_no_ramp():
+    time, sign, slots = ramp_run(2.0, high_below=True)
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.ramp_threshold(time, sign, slots, 1.2)
+    time, sign, slots = ramp_run(2.0)
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.ramp_threshold(time, sign, pfdcp.schedule(sweep=()), 1.2)
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.ramp_threshold(time[: time.size // 2], sign[: time.size // 2], slots, 1.2)
+
+
+def test_mc_schedules_hold_the_sign_steps_once():
+    middle = pfdcp.mc_schedule(0.575)
+    assert [slot[2] / PS for slot in middle if slot[0] == "sign"] == list(pfdcp.SIGN_PS)
+    assert [slot[0] for slot in middle].count("curve") == 0
+    for level in (0.30, 0.85):
+        slots = pfdcp.mc_schedule(level)
+        assert [slot[2] / PS for slot in slots if slot[0] == "curve"] == list(pfdcp.MC_END_PS)
+        assert [slot[0] for slot in slots].count("sign") == 0
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.mc_schedule(0.7)
+
+
+def test_committed_mc_deck_runs_one_transient_at_each_vcp():
+    text = pfdcp.mc_deck()
+    for level in pfdcp.MC_VCP:
+        assert text.count(f"alter vhold dc={level}\n") == 2
+        assert f"off_a_{pfdcp.level_name(level)}" in text and f"write mc_{pfdcp.level_name(level)}.raw" in text
+    assert text.count("\ntran ") == 3
+
+
+LEVEL_OFFSETS_PS = {0.30: -7.3, 0.575: 3.1, 0.85: 12.6}
+LEVEL_LEAKAGE_A = {0.30: 3e-6, 0.575: 1e-6, 0.85: -2e-6}
+
+
+def mc_run(folder, offsets=LEVEL_OFFSETS_PS, leakages=LEVEL_LEAKAGE_A, icp=2e-4, vdd=1.2, drop=None):
+    """pump.txt and a raw file at each vcp whose slots carry icp times the phase less the level's offset, over its leakage."""
+    from test_raw import write_raw
+    lines = [f"off_a = {leakages[0.575]}", f"up_a = {leakages[0.575] + icp}", f"dn_a = {leakages[0.575] - icp}"]
+    lines += [f"off_a_{pfdcp.level_name(level)} = {value}" for level, value in leakages.items() if level != drop]
+    (folder / "pump.txt").write_text("\n".join(lines) + "\n")
+    for level in pfdcp.MC_VCP:
+        slots = pfdcp.mc_schedule(level)
+        time = np.arange(0, pfdcp.stop_time(slots) + 0.5 * PS, PS)
+        current = np.full_like(time, leakages[level])
+        sign = np.zeros_like(time)
+        for kind, edge, phase, start, stop in slots:
+            if kind in ("curve", "sign"):
+                pulse = (time >= edge) & (time < edge + 100 * PS)
+                current[pulse] += icp * (phase - offsets[level] * PS) / (100 * PS)
+            if kind == "sign":
+                sign[time >= edge + 300 * PS] = vdd if phase > 0 else 0.0
+        write_raw(folder / f"mc_{pfdcp.level_name(level)}.raw", ["time", "v(sign)", "i(vhold)"],
+                  np.column_stack([time, sign, current]))
+
+
+def test_mc_figures_of_known_offsets(tmp_path):
+    mc_run(tmp_path)
+    figures = pfdcp.mc_figures(tmp_path, 1.2)
+    assert figures["static_error_ps"] == pytest.approx(12.6, abs=0.05)
+    assert figures["static_error_vcp_v"] == 0.85
+    assert figures["zero_charge_300mv_ps"] == pytest.approx(-7.3, abs=0.05)
+    assert figures["zero_charge_575mv_ps"] == pytest.approx(3.1, abs=0.05)
+    assert figures["sign_missed_mc"] == 0
+    assert figures["icp_ua"] == pytest.approx(200)
+
+
+def test_mc_figures_pick_the_worst_in_either_order(tmp_path):
+    mc_run(tmp_path, offsets={0.30: -14.7, 0.575: 3.1, 0.85: 12.6})
+    figures = pfdcp.mc_figures(tmp_path, 1.2)
+    assert figures["static_error_ps"] == pytest.approx(14.7, abs=0.05)
+    assert figures["static_error_vcp_v"] == 0.30
+    mc_run(tmp_path, offsets={0.30: -2.0, 0.575: -24.0, 0.85: 6.0})
+    figures = pfdcp.mc_figures(tmp_path, 1.2)
+    assert figures["static_error_ps"] == pytest.approx(24.0, abs=0.05)
+    assert figures["static_error_vcp_v"] == 0.575
+
+
+def test_mc_figures_use_each_levels_leakage(tmp_path):
+    # 2 uA over a 2.5 ns slot is 25 ps of charge at 200 uA, so a leakage taken at the wrong level shows
+    mc_run(tmp_path, leakages={0.30: 0.0, 0.575: 0.0, 0.85: 0.0})
+    even = pfdcp.mc_figures(tmp_path, 1.2)
+    mc_run(tmp_path)
+    leaky = pfdcp.mc_figures(tmp_path, 1.2)
+    for level in pfdcp.MC_VCP:
+        name = f"zero_charge_{pfdcp.level_name(level)}_ps"
+        assert leaky[name] == pytest.approx(even[name], abs=0.05)
+
+
+def test_mc_figures_fail_on_missing_or_garbled_input(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        pfdcp.mc_figures(tmp_path, 1.2)
+    mc_run(tmp_path, drop=0.85)
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.mc_figures(tmp_path, 1.2)
+    # an offset beyond the ends' grid leaves no crossing to find
+    mc_run(tmp_path, offsets={0.30: -7.3, 0.575: 3.1, 0.85: 90.0})
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.mc_figures(tmp_path, 1.2)
+    mc_run(tmp_path)
+    (tmp_path / "pump.txt").write_text((tmp_path / "pump.txt").read_text().replace("off_a_300mv = 3e-06", "off_a_300mv = three"))
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.mc_figures(tmp_path, 1.2)
+    mc_run(tmp_path)
+    (tmp_path / "mc_850mv.raw").unlink()
+    with pytest.raises(FileNotFoundError):
+        pfdcp.mc_figures(tmp_path, 1.2)
+
+
+def test_worst_crossing():
+    assert pfdcp.worst_crossing({0.3: -5e-12, 0.85: 4e-12}) == (0.3, pytest.approx(5e-12))
+    assert pfdcp.worst_crossing({0.3: 4e-12, 0.85: -5e-12}) == (0.85, pytest.approx(5e-12))
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.worst_crossing({})
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.worst_crossing({0.3: float("nan"), 0.85: 1e-12})

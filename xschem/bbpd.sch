@@ -15,8 +15,8 @@ C {lab_pin.sym} 220 30 0 0 {name=l1 lab=upb}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=up}
 C {lab_pin.sym} 220 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=vdd}
-T {input inverters, equal loads on up and dn} 240 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=Iun l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input inverters, equal loads on up and dn. The n device as wide as the p and the request latch's input halved make the inverter switch earlier in its edge: with 1u n and a 2u latch input the decision followed the edges' crossings near 0.8 of vdd, so up's slower edge moved it by 1.7 ps at tt} 240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=Iun l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l5 lab=upb}
 C {lab_pin.sym} 500 0 0 0 {name=l6 lab=up}
 C {lab_pin.sym} 540 30 0 0 {name=l7 lab=vss}
@@ -26,12 +26,12 @@ C {lab_pin.sym} 860 30 0 0 {name=l9 lab=dnb}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=dn}
 C {lab_pin.sym} 860 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 860 0 0 0 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 0 0 0 {name=Idn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 0 0 0 {name=Idn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -30 0 0 {name=l13 lab=dnb}
 C {lab_pin.sym} 1140 0 0 0 {name=l14 lab=dn}
 C {lab_pin.sym} 1180 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1180 0 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 0 0 0 {name=U1p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 0 0 0 {name=U1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 30 0 0 {name=l17 lab=ru}
 C {lab_pin.sym} 1460 0 0 0 {name=l18 lab=upb}
 C {lab_pin.sym} 1500 -30 0 0 {name=l19 lab=vdd}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 1820 30 0 0 {name=l21 lab=ru}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=uq}
 C {lab_pin.sym} 1820 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 1820 0 0 0 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=U1n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=U1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l25 lab=ru}
 C {lab_pin.sym} 180 200 0 0 {name=l26 lab=upb}
 C {lab_pin.sym} 220 230 0 0 {name=l27 lab=u1}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 1820 170 0 0 {name=l45 lab=u3}
 C {lab_pin.sym} 1780 200 0 0 {name=l46 lab=ru}
 C {lab_pin.sym} 1820 230 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1820 200 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=V1p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=V1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 430 0 0 {name=l49 lab=rd}
 C {lab_pin.sym} 180 400 0 0 {name=l50 lab=dnb}
 C {lab_pin.sym} 220 370 0 0 {name=l51 lab=vdd}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 540 430 0 0 {name=l53 lab=rd}
 C {lab_pin.sym} 500 400 0 0 {name=l54 lab=vq}
 C {lab_pin.sym} 540 370 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 540 400 0 0 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 400 0 0 {name=V1n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 400 0 0 {name=V1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 370 0 0 {name=l57 lab=rd}
 C {lab_pin.sym} 820 400 0 0 {name=l58 lab=dnb}
 C {lab_pin.sym} 860 430 0 0 {name=l59 lab=v1}
