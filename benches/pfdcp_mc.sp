@@ -9,23 +9,23 @@ vsupply vdd 0 {vdd}
 * charge at the ends of vcp
 vref refsrc 0 pwl(
 + 0 {vdd}
-+ 1.8000n {vdd} 1.8500n 0 2.8000n 0 2.8500n {vdd}
-+ 4.3000n {vdd} 4.3500n 0 5.3000n 0 5.3500n {vdd}
-+ 6.8000n {vdd} 6.8500n 0 7.8000n 0 7.8500n {vdd}
-+ 9.3000n {vdd} 9.3500n 0 10.3000n 0 10.3500n {vdd}
-+ 11.8000n {vdd} 11.8500n 0 12.8000n 0 12.8500n {vdd}
-+ 14.3000n {vdd} 14.3500n 0 15.3000n 0 15.3500n {vdd}
-+ 16.8000n {vdd} 16.8500n 0 17.8000n 0 17.8500n {vdd}
++ 1.5000n {vdd} 1.5500n 0 2.5000n 0 2.5500n {vdd}
++ 3.5000n {vdd} 3.5500n 0 4.5000n 0 4.5500n {vdd}
++ 5.5000n {vdd} 5.5500n 0 6.5000n 0 6.5500n {vdd}
++ 7.5000n {vdd} 7.5500n 0 8.5000n 0 8.5500n {vdd}
++ 9.5000n {vdd} 9.5500n 0 10.5000n 0 10.5500n {vdd}
++ 11.5000n {vdd} 11.5500n 0 12.5000n 0 12.5500n {vdd}
++ 13.5000n {vdd} 13.5500n 0 14.5000n 0 14.5500n {vdd}
 + )
 vdiv divsrc 0 pwl(
 + 0 {vdd}
-+ 1.8000n {vdd} 1.8500n 0 2.8000n 0 2.8500n {vdd}
-+ 4.2600n {vdd} 4.3100n 0 5.2600n 0 5.3100n {vdd}
-+ 6.7850n {vdd} 6.8350n 0 7.7850n 0 7.8350n {vdd}
-+ 9.3000n {vdd} 9.3500n 0 10.3000n 0 10.3500n {vdd}
-+ 11.8150n {vdd} 11.8650n 0 12.8150n 0 12.8650n {vdd}
-+ 14.3400n {vdd} 14.3900n 0 15.3400n 0 15.3900n {vdd}
-+ 16.8700n {vdd} 16.9200n 0 17.8700n 0 17.9200n {vdd}
++ 1.5000n {vdd} 1.5500n 0 2.5000n 0 2.5500n {vdd}
++ 3.4600n {vdd} 3.5100n 0 4.4600n 0 4.5100n {vdd}
++ 5.4850n {vdd} 5.5350n 0 6.4850n 0 6.5350n {vdd}
++ 7.5000n {vdd} 7.5500n 0 8.5000n 0 8.5500n {vdd}
++ 9.5150n {vdd} 9.5650n 0 10.5150n 0 10.5650n {vdd}
++ 11.5400n {vdd} 11.5900n 0 12.5400n 0 12.5900n {vdd}
++ 13.5700n {vdd} 13.6200n 0 14.5700n 0 14.6200n {vdd}
 + )
 rref refsrc refin 50
 rdiv divsrc divin 50
@@ -46,31 +46,31 @@ vhold vcp 0 0.575
 * sign steps and charge at the middle of vcp
 vref refsrc 0 pwl(
 + 0 {vdd}
-+ 1.8000n {vdd} 1.8500n 0 2.8000n 0 2.8500n {vdd}
-+ 4.3000n {vdd} 4.3500n 0 5.3000n 0 5.3500n {vdd}
-+ 6.8000n {vdd} 6.8500n 0 7.8000n 0 7.8500n {vdd}
-+ 9.3000n {vdd} 9.3500n 0 10.3000n 0 10.3500n {vdd}
-+ 11.8000n {vdd} 11.8500n 0 12.8000n 0 12.8500n {vdd}
-+ 14.3000n {vdd} 14.3500n 0 15.3000n 0 15.3500n {vdd}
-+ 16.8000n {vdd} 16.8500n 0 17.8000n 0 17.8500n {vdd}
-+ 19.3000n {vdd} 19.3500n 0 20.3000n 0 20.3500n {vdd}
-+ 21.8000n {vdd} 21.8500n 0 22.8000n 0 22.8500n {vdd}
-+ 24.3000n {vdd} 24.3500n 0 25.3000n 0 25.3500n {vdd}
-+ 26.8000n {vdd} 26.8500n 0 27.8000n 0 27.8500n {vdd}
++ 1.5000n {vdd} 1.5500n 0 2.5000n 0 2.5500n {vdd}
++ 3.5000n {vdd} 3.5500n 0 4.5000n 0 4.5500n {vdd}
++ 5.5000n {vdd} 5.5500n 0 6.5000n 0 6.5500n {vdd}
++ 7.5000n {vdd} 7.5500n 0 8.5000n 0 8.5500n {vdd}
++ 9.5000n {vdd} 9.5500n 0 10.5000n 0 10.5500n {vdd}
++ 11.5000n {vdd} 11.5500n 0 12.5000n 0 12.5500n {vdd}
++ 13.5000n {vdd} 13.5500n 0 14.5000n 0 14.5500n {vdd}
++ 15.5000n {vdd} 15.5500n 0 16.5000n 0 16.5500n {vdd}
++ 17.5000n {vdd} 17.5500n 0 18.5000n 0 18.5500n {vdd}
++ 19.5000n {vdd} 19.5500n 0 20.5000n 0 20.5500n {vdd}
++ 21.5000n {vdd} 21.5500n 0 22.5000n 0 22.5500n {vdd}
 + )
 vdiv divsrc 0 pwl(
 + 0 {vdd}
-+ 1.8000n {vdd} 1.8500n 0 2.8000n 0 2.8500n {vdd}
-+ 4.2995n {vdd} 4.3495n 0 5.2995n 0 5.3495n {vdd}
-+ 6.8005n {vdd} 6.8505n 0 7.8005n 0 7.8505n {vdd}
-+ 9.2980n {vdd} 9.3480n 0 10.2980n 0 10.3480n {vdd}
-+ 11.8020n {vdd} 11.8520n 0 12.8020n 0 12.8520n {vdd}
-+ 14.2900n {vdd} 14.3400n 0 15.2900n 0 15.3400n {vdd}
-+ 16.8100n {vdd} 16.8600n 0 17.8100n 0 17.8600n {vdd}
-+ 19.2750n {vdd} 19.3250n 0 20.2750n 0 20.3250n {vdd}
-+ 21.8250n {vdd} 21.8750n 0 22.8250n 0 22.8750n {vdd}
-+ 24.2500n {vdd} 24.3000n 0 25.2500n 0 25.3000n {vdd}
-+ 26.8500n {vdd} 26.9000n 0 27.8500n 0 27.9000n {vdd}
++ 1.5000n {vdd} 1.5500n 0 2.5000n 0 2.5500n {vdd}
++ 3.4995n {vdd} 3.5495n 0 4.4995n 0 4.5495n {vdd}
++ 5.5005n {vdd} 5.5505n 0 6.5005n 0 6.5505n {vdd}
++ 7.4980n {vdd} 7.5480n 0 8.4980n 0 8.5480n {vdd}
++ 9.5020n {vdd} 9.5520n 0 10.5020n 0 10.5520n {vdd}
++ 11.4900n {vdd} 11.5400n 0 12.4900n 0 12.5400n {vdd}
++ 13.5100n {vdd} 13.5600n 0 14.5100n 0 14.5600n {vdd}
++ 15.4750n {vdd} 15.5250n 0 16.4750n 0 16.5250n {vdd}
++ 17.5250n {vdd} 17.5750n 0 18.5250n 0 18.5750n {vdd}
++ 19.4500n {vdd} 19.5000n 0 20.4500n 0 20.5000n {vdd}
++ 21.5500n {vdd} 21.6000n 0 22.5500n 0 22.6000n {vdd}
 + )
 rref refsrc refin 50
 rdiv divsrc divin 50
@@ -133,19 +133,19 @@ destroy all
 alterparam part=0
 reset
 alter vhold dc=0.3
-tran 1p 18.5000n 0 20p
+tran 1p 15.0000n 0 15p
 write mc_300mv.raw i(vhold)
 destroy all
 alterparam part=1
 reset
 alter vhold dc=0.575
-tran 1p 28.5000n 0 20p
+tran 1p 23.0000n 0 15p
 write mc_575mv.raw v(sign) i(vhold)
 destroy all
 alterparam part=0
 reset
 alter vhold dc=0.85
-tran 1p 18.5000n 0 20p
+tran 1p 15.0000n 0 15p
 write mc_850mv.raw i(vhold)
 .endc
 .end

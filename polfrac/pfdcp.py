@@ -39,17 +39,20 @@ MC_SIGN_VCP = 0.575
 MC_END_PS = (-40, -15, 0, 15, 40, 70)
 # each transient starts from its own operating point, so one clearing slot is enough
 MC_SETTLING = (0.0,)
+# the charge lies within 1 ns of the edges, so the mismatch run's slots are shorter, the inputs still high 0.95 ns
+MC_SLOT_S = 2.0e-9
+MC_LEAD_S = 0.5e-9
 # the drawn pair's short run: the dead zone alone, on a grid that resolves half a picosecond about zero
 DEAD_ZONE_PS = (-10, -5, -3, -2, -1.5, -1, -0.5, 0, 0.5, 1, 1.5, 2, 3, 5, 10)
-# 20 ps steps keep twenty samples within five minutes of one core
-MC_STEP = "20p"
+# 20 ps steps moved the zero charge by up to 1.4 ps against 10 ps steps; 15 ps steps hold it to about 0.3 ps
+MC_STEP = "15p"
 
 
 class FigureError(RuntimeError):
     pass
 
 
-def schedule(curve=CURVE_PS, sign=SIGN_PS, sweep=SWEEP_PS, ramp=(), settle=SETTLING):
+def schedule(curve=CURVE_PS, sign=SIGN_PS, sweep=SWEEP_PS, ramp=(), settle=SETTLING, slot=SLOT_S, lead=0.8e-9):
     """Slots of the one transient: (kind, reference edge, phase, slot start, slot end), phase in seconds.
 
     A ramp takes the place of the curve's points within its span, in the curve's rising order, so that
@@ -64,9 +67,8 @@ def schedule(curve=CURVE_PS, sign=SIGN_PS, sweep=SWEEP_PS, ramp=(), settle=SETTL
         blocks = (("settle", settle), ("curve", curve), ("sign", sign))
     for kind, phases in blocks:
         for phase in phases:
-            edge = start + 0.8e-9
-            slots.append((kind, edge, phase * 1e-12, start, start + SLOT_S))
-            start += SLOT_S
+            slots.append((kind, start + lead, phase * 1e-12, start, start + slot))
+            start += slot
     for phase in sweep:
         slots.append(("clear", start + 0.8e-9, 0.0, start, start + SLOT_S))
         start += SLOT_S
@@ -549,8 +551,8 @@ def mc_schedule(level):
     if level not in MC_VCP:
         raise FigureError(f"vcp {level:g} V is not one of the mismatch run's levels")
     if level == MC_SIGN_VCP:
-        return schedule(curve=(), sign=SIGN_PS, sweep=(), settle=MC_SETTLING)
-    return schedule(curve=MC_END_PS, sign=(), sweep=(), settle=MC_SETTLING)
+        return schedule(curve=(), sign=SIGN_PS, sweep=(), settle=MC_SETTLING, slot=MC_SLOT_S, lead=MC_LEAD_S)
+    return schedule(curve=MC_END_PS, sign=(), sweep=(), settle=MC_SETTLING, slot=MC_SLOT_S, lead=MC_LEAD_S)
 
 
 def level_name(level):

@@ -390,3 +390,16 @@ def test_worst_crossing():
         pfdcp.worst_crossing({})
     with pytest.raises(pfdcp.FigureError):
         pfdcp.worst_crossing({0.3: float("nan"), 0.85: 1e-12})
+
+
+def test_mc_slots_are_short_and_leave_the_inputs_high_between_edges():
+    for level in pfdcp.MC_VCP:
+        slots = pfdcp.mc_schedule(level)
+        for kind, edge, phase, start, stop in slots:
+            assert stop - start == pytest.approx(2.0e-9)
+            assert edge - start == pytest.approx(0.5e-9)
+        for before, after in zip(slots, slots[1:]):
+            for moved in (False, True):
+                fall = before[1] + (before[2] if moved else 0.0)
+                again = after[1] + (after[2] if moved else 0.0)
+                assert again - (fall + pfdcp.LOW_S + pfdcp.EDGE_S) >= 0.8e-9
