@@ -541,3 +541,36 @@ and simulations of the extracted netlists (capacitance only) at tt unless a corn
        pull-down made the zero-phase pulses 83 ps wide at ff_cold.
      - The reset pull-down 4 um: 1.82 ps at ff_cold, with the overlap ratio at 0.248 at ss_hot, both
        within their rows with little margin.
+
+Error sign and mismatch run
+---------------------------
+
+The detector and pump are extracted in these runs; the sign circuit is a schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The sign flipped at +4.75 ps on a rising ramp of phase at tt, where up's and dn's mid-swing
+       crossings were equal at +3.0 ps (pfdcp bench's ramp, 0.5 ps steps).
+     - Fed with equal edges the sign circuit alone decides at 0 +- 0.05 ps at tt, ss_hot and ff_cold,
+       but up rises more slowly than dn (31.4 against 28.2 ps from 20 to 80%, the heavier pump gates),
+       and the decision followed the edges' crossings near 0.8 of vdd: the input inverters' 1 um n
+       devices and the 2 um request-latch inputs they drive switched them late in the edge.
+     - Input inverters of 2 um n and p, request-latch inputs of 1 um p and 0.5 um n. In the sign
+       circuit's own deck, with dn 2.4 ps faster than up, the lean fell from 1.15 to 0.71 ps; in the
+       bench the threshold is 4.25 ps at tt, 5.75 ps at ss_hot and 2.75 ps at ff_cold. error_sign
+       still misses the +0.5 and +2 ps steps until up and dn carry equal pump gates.
+   * - The mismatch run's charge crossed zero three times with vhold stepping between the three vcp
+       levels in one transient.
+     - After a step of vcp the pump's own nodes were still settling 15 ns later: the six points that
+       followed bent the curve by several ps times Icp, and so did the first sign steps after the next step.
+     - One transient at each vcp, each from its own operating point; the sign steps once, at 0.575 V.
+   * - The zero-charge phase moved by up to 1.4 ps between 20 and 10 ps maximum steps (one sample at
+       tt), and neighbouring points of a 2.5 ps grid scattered by 1.5 ps times Icp.
+     - Step control let 20 ps steps through the pump's pulses.
+     - 15 ps steps, paid for with 2 ns slots in place of 2.5 ns: the same sample's three zero-charge
+       phases came within 0.4 ps of those with 10 ps steps.

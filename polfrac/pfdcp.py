@@ -35,7 +35,8 @@ RAMP_PS = tuple(np.arange(-10, 10.25, 0.5).tolist())
 # the mismatch run: one transient at each held vcp, the sign steps at the middle one doubling as its curve
 MC_VCP = (0.30, 0.575, 0.85)
 MC_SIGN_VCP = 0.575
-# the ends' zero charge lies from -13 to +38 ps without mismatch (T2); points about zero place it within 0.5 ps
+# the ends' zero charge lies from -13 to +38 ps without mismatch (T2); on a measured curve, points 15 ps apart
+# about zero interpolate its crossing within 0.8 ps
 MC_END_PS = (-40, -15, 0, 15, 40, 70)
 # each transient starts from its own operating point, so one clearing slot is enough
 MC_SETTLING = (0.0,)
