@@ -541,3 +541,37 @@ and simulations of the extracted netlists (capacitance only) at tt unless a corn
        pull-down made the zero-phase pulses 83 ps wide at ff_cold.
      - The reset pull-down 4 um: 1.82 ps at ff_cold, with the overlap ratio at 0.248 at ss_hot, both
        within their rows with little margin.
+
+Offset trim
+-----------
+
+Runs are DC operating points of the trim beside the schematic pump, with 20 uA into iref, at pump codes
+0, 8 and 15 and vcp held at 0.30, 0.575 and 0.85 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - 53 nA a code at pump code 8 and tt, 1.36 to 1.57 ps of lock shift a code at the detector's
+       slope of 1.32 times Icp, against at most 1 ps.
+     - The 16 um scaling units gave 0.26 uA each, about 1.7 times what their W/L against the
+       1 um reference diode predicts, and the pmos diode had 80 units.
+     - A pmos diode of 128 units: 33 nA a code, 0.78 to 0.88 ps a code at that slope over
+       the three corners, vcp values and pump codes.
+   * - The sink side's code grew 18% from vcp 0.30 to 0.85 V (55 to 65 nA at tt), and 15% with
+       8 um sink units.
+     - In weak inversion the kit's nmos gains about 3% of current for each 100 mV of drain
+       voltage, even at 16 um, and the sink units' drains followed vcp.
+     - A cascode at vcn on every sink unit and on the nmos diode: the sink side now moves
+       below 1% over vcp.
+   * - Code 0 sank 0.57 nA at ss_hot (vcp 0.85 V, pump code 0, 3.7% of a code) after the cascodes
+       were steered by the sign bit.
+     - An idle sink unit's cascode, gate at 0 V and source near 0.15 V, had its drain at vcp
+       whenever the unit's own bit was clear, so its subthreshold leakage came from vcp. Gate
+       tunnelling through 0.5 um switches also gave 0.54 nA at vcp 0.30 V and ff_cold.
+     - The cascodes always on, and each unit steered at its drain by its bit gated with the
+       sign bit, so an idle cascode's drain sits at vdd; 0.3 by 0.13 um switches. Code 0 now
+       gives at most 0.033 nA at ss_hot and 0.002 nA at ff_cold.

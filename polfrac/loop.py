@@ -75,7 +75,8 @@ IDLE_LOW = ["up", "dn", "xpfdcp.xpfd.xu", "xpfdcp.xpfd.xd"]
 IDLE_HIGH = ["xpfdcp.xpfd.xub", "xpfdcp.xpfd.xdb"]
 
 DYNAMIC = ["p1", "p0", *(f"code{bit}" for bit in range(9, -1, -1))]
-STATIC = [*(f"band{bit}" for bit in range(3, -1, -1)), *(f"icp{bit}" for bit in range(3, -1, -1)), "hold", "hsel1", "hsel0", "en", "pre_en"]
+STATIC = [*(f"band{bit}" for bit in range(3, -1, -1)), *(f"icp{bit}" for bit in range(3, -1, -1)), "hold", "hsel1", "hsel0",
+          *(f"trim{bit}" for bit in range(6, -1, -1)), "en", "pre_en"]
 
 CPU = {}
 REVERSALS = {}
@@ -499,9 +500,9 @@ def divider_words(window_s, delay_s, count, modulus):
 
 
 def register_bits(band):
-    """Static register bits of the run: band, pump code, hold off, regulator on, count clock off."""
+    """Static register bits of the run: band, pump code, hold off, offset trim at 0, regulator on, count clock off."""
     bits = {f"band{bit}": band >> bit & 1 for bit in range(4)} | {f"icp{bit}": PUMP_CODE >> bit & 1 for bit in range(4)}
-    return bits | {"hold": 0, "hsel1": 0, "hsel0": 0, "en": 1, "pre_en": 0}
+    return bits | {"hold": 0, "hsel1": 0, "hsel0": 0} | {f"trim{bit}": 0 for bit in range(7)} | {"en": 1, "pre_en": 0}
 
 
 def reference_points(vdd, first_s, stop_s):
@@ -564,9 +565,10 @@ breset reset 0 v = {reset_expression(vdd)}"""
 
 def settling_deck(settings, root, band, tank, fit, divider, first_s, stop_s, load_f, start):
     vdd = float(settings["vdd"])
-    ties = {"icp3", "icp2", "icp1", "icp0", "hold", "hsel1", "hsel0", "en"}
+    ties = {"icp3", "icp2", "icp1", "icp0", "hold", "hsel1", "hsel0", "en", *(f"trim{bit}" for bit in range(7))}
     controls, logic = logic_lines(vdd, band, ties, settling=True)
     pumps = " ".join(f"icp{bit}" for bit in range(3, -1, -1))
+    trims = " ".join(f"trim{bit}" for bit in range(6, -1, -1))
     codes = " ".join(f"code{bit}" for bit in range(9, -1, -1))
     vctrl, hz = fit
     # the dac's ramp puts its midpoint half a fall time after the event
@@ -582,7 +584,7 @@ xldo en iref vreg vddh 0 ldo
 rload vreg 0 {tank['vreg_v'] / tank['load_a']:.2f}
 * DTC, detector and pump on transistors, with the top's wires
 xdtc div {codes} delayed vdd 0 dtc
-xpfdcp refin delayed iref {pumps} hold hsel1 hsel0 ref up dn rst sign vctrl vdd 0 pfdcp
+xpfdcp refin delayed iref {pumps} hold hsel1 hsel0 {trims} ref up dn rst sign vctrl vdd 0 pfdcp
 cwirediv div 0 5f
 cwiredelayed delayed 0 5f
 cwireref ref 0 10f

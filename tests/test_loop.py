@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from polfrac import loop
+
+ROOT = Path(__file__).resolve().parents[1]
 
 LOG = """Circuit: * dtc at code 0
 first               =   4.43514e-09
@@ -26,6 +30,14 @@ def test_register_bits_follow_band_and_pump_code():
     assert [bits[f"band{bit}"] for bit in range(3, -1, -1)] == [0, 1, 1, 0]
     assert [bits[f"icp{bit}"] for bit in range(3, -1, -1)] == [1, 0, 0, 0]
     assert bits["en"] == 1 and bits["hold"] == 0
+    assert [bits[f"trim{bit}"] for bit in range(6, -1, -1)] == [0] * 7
+
+
+def test_cycles_deck_controls_follow_the_top_ports():
+    top = (ROOT / "spice" / "polfrac.spice").read_text().replace("\n+", " ").split("\n")[0].split()
+    controls, logic = loop.logic_lines(1.2, 6, set(loop.STATIC))
+    assert top[top.index("sign") + 1:top.index("vddh")] == controls
+    assert "xtie_trim0 trim0 vdd 0 sg13g2_tielo" in logic
 
 
 def test_logic_words_are_the_channel_and_gain():
