@@ -153,6 +153,7 @@ xbb up dn rst sign vdd 0 bbpd
 * sign drives one flip-flop input of the logic
 csign sign 0 5f
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
+xtr iref vdd 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
 xlf vcp vctrl 0 lf
 vhold vcp 0 0.575
 .ic v(up)=0 v(dn)=0
@@ -288,6 +289,7 @@ xbb up dn rst sign vdd 0 bbpd
 * sign drives one flip-flop input of the logic
 csign sign 0 5f
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
+xtr iref vdd 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
 xlf vcp vctrl 0 lf
 vhold vcp 0 0.575
 .ic v(up)=0 v(dn)=0
@@ -314,6 +316,7 @@ xpd divin divp vdd 0 pulse
 iref 0 iref 20u
 xff refp divp up dn vdd 0 pfd_ffand
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
+xtr iref vdd 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
 vhold vcp 0 0.575
 .ic v(up)=0 v(dn)=0
 .endif
@@ -322,9 +325,19 @@ vhold vcp 0 0.575
 * pump alone, up and dn driven in dc
 iref 0 iref 20u
 xcp usw dsw iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
+* the trim's own current passes vtr
+xtr iref vdd 0 0 0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trimout vdd 0 cp_trim
+vtr vcp trimout 0
 vhold vcp 0 0.575
 vusw usw 0 0
 vdsw dsw 0 0
+vtrim6 trim6 0 0
+vtrim5 trim5 0 0
+vtrim4 trim4 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
 .endif
 
 .control
@@ -347,6 +360,200 @@ alter vdsw dc=$vds
 op
 let x = i(vhold)
 echo "dn_a = $&x" >> pump.txt
+echo "* offset trim" > trim.txt
+alter vusw dc=0
+alter vdsw dc=0
+alter vhold dc=0.3
+alter vusw dc=$vds
+op
+let x = i(vhold)
+echo "up_300mv_a = $&x" >> trim.txt
+alter vusw dc=0
+alter vdsw dc=$vds
+op
+let x = i(vhold)
+echo "dn_300mv_a = $&x" >> trim.txt
+alter vdsw dc=0
+alter vtrim0 dc=$vds
+alter vtrim1 dc=$vds
+alter vtrim2 dc=$vds
+alter vtrim3 dc=$vds
+alter vtrim4 dc=$vds
+alter vtrim5 dc=$vds
+alter vtrim6 dc=0
+op
+let x = -i(vtr)
+echo "trim_300mv_p63_a = $&x" >> trim.txt
+alter vtrim0 dc=0
+alter vtrim1 dc=0
+alter vtrim2 dc=0
+alter vtrim3 dc=0
+alter vtrim4 dc=0
+alter vtrim5 dc=0
+alter vtrim6 dc=$vds
+op
+let x = -i(vtr)
+echo "trim_300mv_m64_a = $&x" >> trim.txt
+alter vtrim0 dc=$vds
+alter vtrim1 dc=0
+alter vtrim2 dc=0
+alter vtrim3 dc=0
+alter vtrim4 dc=0
+alter vtrim5 dc=0
+alter vtrim6 dc=0
+op
+let x = -i(vtr)
+echo "trim_300mv_p1_a = $&x" >> trim.txt
+alter vtrim0 dc=$vds
+alter vtrim1 dc=$vds
+alter vtrim2 dc=$vds
+alter vtrim3 dc=$vds
+alter vtrim4 dc=$vds
+alter vtrim5 dc=$vds
+alter vtrim6 dc=$vds
+op
+let x = -i(vtr)
+echo "trim_300mv_m1_a = $&x" >> trim.txt
+alter vtrim0 dc=0
+alter vtrim1 dc=0
+alter vtrim2 dc=0
+alter vtrim3 dc=0
+alter vtrim4 dc=0
+alter vtrim5 dc=0
+alter vtrim6 dc=0
+op
+let x = -i(vtr)
+echo "trim_300mv_p0_a = $&x" >> trim.txt
+alter vhold dc=0.575
+alter vusw dc=$vds
+op
+let x = i(vhold)
+echo "up_575mv_a = $&x" >> trim.txt
+alter vusw dc=0
+alter vdsw dc=$vds
+op
+let x = i(vhold)
+echo "dn_575mv_a = $&x" >> trim.txt
+alter vdsw dc=0
+alter vtrim0 dc=$vds
+alter vtrim1 dc=$vds
+alter vtrim2 dc=$vds
+alter vtrim3 dc=$vds
+alter vtrim4 dc=$vds
+alter vtrim5 dc=$vds
+alter vtrim6 dc=0
+op
+let x = -i(vtr)
+echo "trim_575mv_p63_a = $&x" >> trim.txt
+alter vtrim0 dc=0
+alter vtrim1 dc=0
+alter vtrim2 dc=0
+alter vtrim3 dc=0
+alter vtrim4 dc=0
+alter vtrim5 dc=0
+alter vtrim6 dc=$vds
+op
+let x = -i(vtr)
+echo "trim_575mv_m64_a = $&x" >> trim.txt
+alter vtrim0 dc=$vds
+alter vtrim1 dc=0
+alter vtrim2 dc=0
+alter vtrim3 dc=0
+alter vtrim4 dc=0
+alter vtrim5 dc=0
+alter vtrim6 dc=0
+op
+let x = -i(vtr)
+echo "trim_575mv_p1_a = $&x" >> trim.txt
+alter vtrim0 dc=$vds
+alter vtrim1 dc=$vds
+alter vtrim2 dc=$vds
+alter vtrim3 dc=$vds
+alter vtrim4 dc=$vds
+alter vtrim5 dc=$vds
+alter vtrim6 dc=$vds
+op
+let x = -i(vtr)
+echo "trim_575mv_m1_a = $&x" >> trim.txt
+alter vtrim0 dc=0
+alter vtrim1 dc=0
+alter vtrim2 dc=0
+alter vtrim3 dc=0
+alter vtrim4 dc=0
+alter vtrim5 dc=0
+alter vtrim6 dc=0
+op
+let x = -i(vtr)
+echo "trim_575mv_p0_a = $&x" >> trim.txt
+alter vhold dc=0.85
+alter vusw dc=$vds
+op
+let x = i(vhold)
+echo "up_850mv_a = $&x" >> trim.txt
+alter vusw dc=0
+alter vdsw dc=$vds
+op
+let x = i(vhold)
+echo "dn_850mv_a = $&x" >> trim.txt
+alter vdsw dc=0
+alter vtrim0 dc=$vds
+alter vtrim1 dc=$vds
+alter vtrim2 dc=$vds
+alter vtrim3 dc=$vds
+alter vtrim4 dc=$vds
+alter vtrim5 dc=$vds
+alter vtrim6 dc=0
+op
+let x = -i(vtr)
+echo "trim_850mv_p63_a = $&x" >> trim.txt
+alter vtrim0 dc=0
+alter vtrim1 dc=0
+alter vtrim2 dc=0
+alter vtrim3 dc=0
+alter vtrim4 dc=0
+alter vtrim5 dc=0
+alter vtrim6 dc=$vds
+op
+let x = -i(vtr)
+echo "trim_850mv_m64_a = $&x" >> trim.txt
+alter vtrim0 dc=$vds
+alter vtrim1 dc=0
+alter vtrim2 dc=0
+alter vtrim3 dc=0
+alter vtrim4 dc=0
+alter vtrim5 dc=0
+alter vtrim6 dc=0
+op
+let x = -i(vtr)
+echo "trim_850mv_p1_a = $&x" >> trim.txt
+alter vtrim0 dc=$vds
+alter vtrim1 dc=$vds
+alter vtrim2 dc=$vds
+alter vtrim3 dc=$vds
+alter vtrim4 dc=$vds
+alter vtrim5 dc=$vds
+alter vtrim6 dc=$vds
+op
+let x = -i(vtr)
+echo "trim_850mv_m1_a = $&x" >> trim.txt
+alter vtrim0 dc=0
+alter vtrim1 dc=0
+alter vtrim2 dc=0
+alter vtrim3 dc=0
+alter vtrim4 dc=0
+alter vtrim5 dc=0
+alter vtrim6 dc=0
+op
+let x = -i(vtr)
+echo "trim_850mv_p0_a = $&x" >> trim.txt
+alter vtrim0 dc=0
+alter vtrim1 dc=0
+alter vtrim2 dc=0
+alter vtrim3 dc=0
+alter vtrim4 dc=0
+alter vtrim5 dc=0
+alter vtrim6 dc=0
+alter vhold dc=0.575
 alter vdsw dc=0
 dc vusw 0 $vds 0.002
 let thr = 0.1*i(vhold)[length(i(vhold))-1]

@@ -277,15 +277,20 @@ xbb up dn rst sign vdd 0 bbpd
 * sign drives one flip-flop input of the logic
 csign sign 0 5f
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
+xtr iref vdd 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
 xlf vcp vctrl 0 lf
 vhold vcp 0 0.575
 .ic v(up)=0 v(dn)=0"""
 
 PUMP_ALONE = """iref 0 iref 20u
 xcp usw dsw iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
+* the trim's own current passes vtr
+xtr iref vdd 0 0 0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trimout vdd 0 cp_trim
+vtr vcp trimout 0
 vhold vcp 0 0.575
 vusw usw 0 0
-vdsw dsw 0 0"""
+vdsw dsw 0 0
+""" + "\n".join(f"vtrim{bit} trim{bit} 0 0" for bit in range(6, -1, -1))
 
 
 def deck(title, parts, control):
@@ -322,6 +327,97 @@ echo "dn_a = $&x" >> pump.txt
 """
 
 
+# the trim's DC run: the range's ends and either side of zero, at both ends and the middle of the pump's range
+TRIM_VCP = (0.30, 0.575, 0.85)
+TRIM_CODES = (63, -64, 1, -1, 0)
+# the charge curve is measured at this vcp alone
+CURVE_VCP = 0.575
+# the curve's slope is fitted over its points this near the zero-charge point
+SLOPE_SPAN_S = 5e-12
+
+
+def trim_name(vcp, code):
+    return f"trim_{round(vcp * 1000)}mv_{'m' if code < 0 else 'p'}{abs(code)}_a"
+
+
+def trim_control(vcp=TRIM_VCP, codes=TRIM_CODES):
+    """ngspice commands that write the pump's currents and the trim's at each code, at each vcp, to trim.txt.
+
+    They follow pump_control, whose $vds they use, and leave the trim at 0 and vcp at the curve's value."""
+    lines = ['echo "* offset trim" > trim.txt', "alter vusw dc=0", "alter vdsw dc=0"]
+    for volts in vcp:
+        millivolts = round(volts * 1000)
+        lines.append(f"alter vhold dc={volts}")
+        for switch, name in (("vusw", "up"), ("vdsw", "dn")):
+            lines += [f"alter {switch} dc=$vds", "op", "let x = i(vhold)", f'echo "{name}_{millivolts}mv_a = $&x" >> trim.txt',
+                      f"alter {switch} dc=0"]
+        for code in codes:
+            lines += [f"alter vtrim{bit} dc={'$vds' if (code & 127) >> bit & 1 else 0}" for bit in range(7)]
+            lines += ["op", "let x = -i(vtr)", f'echo "{trim_name(volts, code)} = $&x" >> trim.txt']
+    lines += [f"alter vtrim{bit} dc=0" for bit in range(7)] + [f"alter vhold dc={CURVE_VCP}"]
+    return "\n".join(lines) + "\n"
+
+
+def trim_values(text, vcp=TRIM_VCP, codes=TRIM_CODES):
+    """The pump's current and the trim's current at each code, at each vcp, from trim.txt."""
+    values = {}
+    for volts in vcp:
+        millivolts = round(volts * 1000)
+        up, dn = printed(text, f"up_{millivolts}mv_a"), printed(text, f"dn_{millivolts}mv_a")
+        if up - dn <= 0:
+            raise FigureError(f"the pump's current at vcp {volts} V has the wrong sign")
+        values[volts] = {"icp": (up - dn) / 2, "trim": {code: printed(text, trim_name(volts, code)) for code in codes}}
+    return values
+
+
+def charge_slope(phases, charge, span=SLOPE_SPAN_S):
+    """Slope of the net charge against phase at its zero-charge point, fitted over the points within span of it."""
+    phases, charge = np.asarray(phases, dtype=float), np.asarray(charge, dtype=float)
+    zero = zero_crossing(phases, charge)
+    near = np.abs(phases - zero) <= span
+    if np.count_nonzero(near) < 4:
+        raise FigureError(f"{np.count_nonzero(near)} curve points within {span * 1e12:g} ps of the zero-charge point")
+    slope = np.polyfit(phases[near], charge[near], 1)[0]
+    if slope <= 0:
+        raise FigureError("the charge falls with phase at its zero-charge point")
+    return slope
+
+
+def trim_shifts(values, slope, period=PERIOD, curve_vcp=CURVE_VCP):
+    """Largest lock-point shift a code and the smaller reach of the range either way, in seconds, at each vcp.
+
+    The curve is measured at curve_vcp alone, so its slope at another vcp is scaled by the pump's current there."""
+    if curve_vcp not in values:
+        raise FigureError(f"no trim run at the curve's vcp of {curve_vcp} V")
+    shifts = {}
+    for volts, entry in values.items():
+        if 0 not in entry["trim"] or len(entry["trim"]) < 3:
+            raise FigureError(f"the trim run at vcp {volts} V needs code 0 and codes either side")
+        rise = {code: current - entry["trim"][0] for code, current in entry["trim"].items() if code}
+        for code, current in rise.items():
+            if current * code <= 0:
+                raise FigureError(f"code {code} moves the trim's current the wrong way at vcp {volts} V")
+        local = slope * entry["icp"] / values[curve_vcp]["icp"]
+        per_code = max(abs(current / code) for code, current in rise.items())
+        reach = min(rise[max(rise)], -rise[min(rise)])
+        shifts[volts] = (per_code * period / local, reach * period / local)
+    return shifts
+
+
+def trim_figures(text, phases, charge):
+    """The trim's figures from trim.txt and the charge curve at the curve's vcp."""
+    values = trim_values(text)
+    slope = charge_slope(phases, charge)
+    shifts = trim_shifts(values, slope)
+    centre = values[CURVE_VCP]
+    return {"trim_step_ps": max(step for step, reach in shifts.values()) * 1e12,
+            "trim_range_ps": min(reach for step, reach in shifts.values()) * 1e12,
+            "trim_step_na": (centre["trim"][max(centre["trim"])] - centre["trim"][min(centre["trim"])])
+            / (max(centre["trim"]) - min(centre["trim"])) * 1e9,
+            "trim_zero_na": max((entry["trim"][0] for entry in values.values()), key=abs) * 1e9,
+            "charge_slope_icp": slope / centre["icp"]}
+
+
 def bench_deck(curve=CURVE_PS, full=True):
     """The bench's deck; with full false, only the pump and the curve, for the curve target."""
     main, sweep = schedule(curve=curve, sweep=()), schedule(curve=(), sign=(), sweep=SWEEP_PS)
@@ -336,12 +432,13 @@ cbuf refbuf 0 40f"""),
         ("the flip-flop-and-and detector on the same pump, at zero phase", clocked(zero) + """
 xff refp divp up dn vdd 0 pfd_ffand
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
+xtr iref vdd 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
 vhold vcp 0 0.575
 .ic v(up)=0 v(dn)=0"""),
         ("pump alone, up and dn driven in dc", PUMP_ALONE),
     ]
     control = f"""* pump currents and switch turn-on, 10% of the pump current, from dc
-{pump_control(3)}alter vdsw dc=0
+{pump_control(3)}{trim_control()}alter vdsw dc=0
 dc vusw 0 $vds 0.002
 let thr = 0.1*i(vhold)[length(i(vhold))-1]
 meas dc ton_up find v(usw) when i(vhold)=$&thr
@@ -439,6 +536,7 @@ def bench_figures(folder, vdd):
     figures["overlap_ratio"] = figures["overlap_pfd_ps"] / figures["overlap_ffand_ps"]
     figures["icp_ua"] = pump["icp"] * 1e6
     figures["ton_up_v"], figures["ton_dn_v"] = pump["ton_up"], pump["ton_dn"]
+    figures.update(trim_figures((folder / "trim.txt").read_text(), table[:, 0] * 1e-12, table[:, 1] * 1e-12))
     np.savetxt(folder / "pfdcp_curve.csv", table, delimiter=",", header="phase_ps,charge_pc,charge_over_icp_ps", comments="")
     return figures
 
@@ -457,7 +555,7 @@ def curve_target(root):
     # ngspice reads the comparison detector's part too, so its cells come in as well
     cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     header += [".temp 27", ".param vdd=1.2 vddh=3.3", f".include {cells}"]
-    header += [f".include {Path(root) / 'build' / 'netlist' / cell}.spice" for cell in ("pulse", "pfd", "pfd_ffand", "bbpd", "cp", "lf", "refbuf")]
+    header += [f".include {Path(root) / 'build' / 'netlist' / cell}.spice" for cell in ("pulse", "pfd", "pfd_ffand", "bbpd", "cp", "cp_trim", "lf", "refbuf")]
     text = bench_deck(curve=FINE_PS, full=False)
     title, rest = text.split("\n", 1)
     (folder / "curve.sp").write_text(title + "\n" + "\n".join(header) + "\n" + rest)

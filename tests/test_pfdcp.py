@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -236,3 +237,113 @@ def test_sign_threshold_needs_a_crossing_and_a_ramp():
         pfdcp.sign_threshold(phases[::-1], np.where(phases[::-1] > 0, 1.2, 0.0), 1.2)
     with pytest.raises(pfdcp.FigureError):
         pfdcp.sign_threshold(phases, np.zeros(3), 1.2)
+
+
+def trim_text(per_code=33e-9, icp=2e-4, zero=0.02e-9, icp_at=None, per_code_at=None, skip=None, garble=None):
+    """trim.txt of a linear trim: per_code amperes a code over a standing zero, the pump's icp at each vcp."""
+    lines = ["* offset trim"]
+    for volts in pfdcp.TRIM_VCP:
+        millivolts = round(volts * 1000)
+        pump = (icp_at or {}).get(volts, icp)
+        step = (per_code_at or {}).get(volts, per_code)
+        lines += [f"up_{millivolts}mv_a = {pump + 1e-9:.6e}", f"dn_{millivolts}mv_a = {-pump + 1e-9:.6e}"]
+        for code in pfdcp.TRIM_CODES:
+            current = zero + code * (step(code) if callable(step) else step)
+            lines.append(f"{pfdcp.trim_name(volts, code)} = {current:.6e}")
+    text = "\n".join(line for line in lines if skip is None or not line.startswith(skip)) + "\n"
+    if garble:
+        text = text.replace(garble, garble.rsplit("=", 1)[0] + "= 3.1.4")
+    return text
+
+
+def linear_curve(slope=1.32 * 2e-4, zero=1.7 * PS):
+    phases = np.array(pfdcp.CURVE_PS, dtype=float) * PS
+    return phases, slope * (phases - zero)
+
+
+def test_trim_control_writes_what_trim_values_reads():
+    control = pfdcp.trim_control()
+    written = re.findall(r'echo "(\w+) = \$&x" >> trim\.txt', control)
+    needed = [f"{side}_{round(volts * 1000)}mv_a" for volts in pfdcp.TRIM_VCP for side in ("up", "dn")]
+    needed += [pfdcp.trim_name(volts, code) for volts in pfdcp.TRIM_VCP for code in pfdcp.TRIM_CODES]
+    assert sorted(written) == sorted(needed)
+    # code -64 sets the sign bit alone, -1 every bit
+    def bits(after, code):
+        block = control[control.index(pfdcp.trim_name(0.3, after)):control.index(pfdcp.trim_name(0.3, code))]
+        return [bit for bit in range(7) if f"alter vtrim{bit} dc=$vds" in block]
+    assert bits(63, -64) == [6] and bits(1, -1) == list(range(7)) and bits(-64, 1) == [0]
+    assert control.rstrip().endswith(f"alter vhold dc={pfdcp.CURVE_VCP}")
+
+
+def test_trim_figures_of_a_linear_trim():
+    phases, charge = linear_curve()
+    figures = pfdcp.trim_figures(trim_text(), phases, charge)
+    step = 33e-9 * pfdcp.PERIOD / (1.32 * 2e-4)
+    assert figures["trim_step_ps"] == pytest.approx(step / PS, rel=1e-3)
+    assert figures["trim_range_ps"] == pytest.approx(63 * step / PS, rel=1e-3)
+    assert figures["trim_step_na"] == pytest.approx(33, rel=1e-3)
+    assert figures["trim_zero_na"] == pytest.approx(0.02, rel=1e-3)
+    assert figures["charge_slope_icp"] == pytest.approx(1.32, rel=1e-3)
+
+
+def test_trim_figures_catch_a_factor_of_two():
+    phases, charge = linear_curve()
+    base = pfdcp.trim_figures(trim_text(), phases, charge)
+    double = pfdcp.trim_figures(trim_text(per_code=66e-9), phases, charge)
+    assert double["trim_step_ps"] == pytest.approx(2 * base["trim_step_ps"], rel=1e-3)
+    steep = pfdcp.trim_figures(trim_text(), *linear_curve(slope=2 * 1.32 * 2e-4))
+    assert steep["trim_step_ps"] == pytest.approx(base["trim_step_ps"] / 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("worst", [0.30, 0.85])
+def test_trim_figures_take_the_worst_vcp(worst):
+    phases, charge = linear_curve()
+    base = pfdcp.trim_figures(trim_text(), phases, charge)
+    # half the pump current at one end: the curve's slope there is half, so a code moves lock twice as far
+    figures = pfdcp.trim_figures(trim_text(icp_at={worst: 1e-4}), phases, charge)
+    assert figures["trim_step_ps"] == pytest.approx(2 * base["trim_step_ps"], rel=1e-3)
+    # a weaker trim at one end sets the range
+    figures = pfdcp.trim_figures(trim_text(per_code_at={worst: 22e-9}), phases, charge)
+    assert figures["trim_range_ps"] == pytest.approx(base["trim_range_ps"] * 22 / 33, rel=1e-3)
+    assert figures["trim_step_ps"] == pytest.approx(base["trim_step_ps"], rel=1e-3)
+
+
+@pytest.mark.parametrize("weak", ["source", "sink"])
+def test_trim_range_takes_the_weaker_side(weak):
+    phases, charge = linear_curve()
+    ratio = {"source": (0.5, 1.0), "sink": (1.0, 0.5)}[weak]
+    text = trim_text(per_code=lambda code: 33e-9 * (ratio[0] if code > 0 else ratio[1]))
+    figures = pfdcp.trim_figures(text, phases, charge)
+    step = 33e-9 * pfdcp.PERIOD / (1.32 * 2e-4) / PS
+    assert figures["trim_step_ps"] == pytest.approx(step, rel=1e-3)
+    assert figures["trim_range_ps"] == pytest.approx((31.5 if weak == "source" else 32) * step, rel=1e-3)
+
+
+def test_trim_step_takes_the_largest_code():
+    phases, charge = linear_curve()
+    # code 1 twice the average step: a wide lowest bit
+    text = trim_text(per_code=lambda code: 66e-9 if code == 1 else 33e-9)
+    assert pfdcp.trim_figures(text, phases, charge)["trim_step_ps"] == pytest.approx(
+        66e-9 * pfdcp.PERIOD / (1.32 * 2e-4) / PS, rel=1e-3)
+
+
+def test_trim_figures_refuse_missing_garbled_and_backward_values():
+    phases, charge = linear_curve()
+    for text in (trim_text(skip=pfdcp.trim_name(0.85, -64)), trim_text(skip="up_575mv_a"),
+                 trim_text(garble=f"{pfdcp.trim_name(0.3, 63)} = "), trim_text() + f"{pfdcp.trim_name(0.3, 0)} = 0\n",
+                 trim_text(per_code=-33e-9), ""):
+        with pytest.raises(pfdcp.FigureError):
+            pfdcp.trim_figures(text, phases, charge)
+
+
+def test_charge_slope_at_the_zero_charge_point():
+    phases = np.array(pfdcp.CURVE_PS, dtype=float) * PS
+    # steeper beyond 20 ps, as where the hold takes over: only the points near zero count
+    charge = 2e-4 * (phases - 3.2 * PS) + np.where(np.abs(phases) > 20 * PS, 5e-4 * (phases - np.sign(phases) * 20 * PS), 0)
+    assert pfdcp.charge_slope(phases, charge) == pytest.approx(2e-4, rel=1e-6)
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.charge_slope(phases, charge, span=0.2 * PS)
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.charge_slope(phases, -charge)
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.charge_slope(phases, np.abs(charge) + 1e-15)
