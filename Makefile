@@ -7,7 +7,7 @@ PYTHON ?= python3
 cells := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(cells:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test signoff clean lock ripple plots stress noise dtc_curve crossings curve layout layout_plot
+.PHONY: all netlist rtl test signoff clean lock ripple plots stress noise dtc_curve crossings curve layout layout_plot trim_codes
 
 all: netlist rtl layout
 
@@ -86,6 +86,10 @@ plots:
 stress: netlist
 	$(PYTHON) polfrac/stress.py benches/div.sp
 	$(PYTHON) polfrac/stress.py benches/vco.sp
+
+# the offset trim at every code, at each corner, pump codes 0, 8 and 15 and vcp 0.30, 0.575 and 0.85 V
+trim_codes: netlist
+	$(PYTHON) -m polfrac.trim_codes
 
 # the detector-and-pump charge curve at tt, 0.5 ps steps within 30 ps and 5 ps to 200 ps, from the schematic
 curve: netlist

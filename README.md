@@ -52,6 +52,7 @@ or not built yet with its figure and reason. `.ci/run` builds everything, runs t
 | `make layout_plot` | the layout picture `doc/layout.png`, from the GDS |
 | `make signoff` | the whole sign-off of `signoff/polfrac.toml` |
 | `make noise` | the model bench at tt, with its plot of phase noise by source (`doc/noise_tt.png`) |
+| `make trim_codes` | the offset trim's current at every code, at each corner, pump codes 0, 8 and 15 and vcp 0.30, 0.575 and 0.85 V |
 | `make curve` | the detector-and-pump charge curve at tt, 0.5 ps steps within 30 ps and 5 ps to 200 ps |
 | `make dtc_curve` | the DTC's curve at tt from 54 codes and each bit, into `doc/dtc_curve_tt.csv` |
 | `make ripple` | the regulator's rejection against ripple frequency |
