@@ -25,7 +25,12 @@ latch that stays set across a cycle slip gives frequency detection. The error-si
 request from each output, lets a mutex decide which rose first, and holds that decision in a sign latch
 until the next one; the requests clear at a delayed copy of the detector's reset. The pump steers a current of
 12.5 uA times (8 + code) with a replica amplifier; a hold input drives its output to 0.575 V, 0.43 V or
-0.73 V for calibration. The loop filter is rppd and cap_cmim: 6.3 kOhm with 95 pF, 7.3 pF, and a third
+0.73 V for calibration. An offset trim beside the pump adds a static current into vcp of about 1/6400 of
+the pump current a code (33 nA at pump code 8 and tt), over codes -64 to 63 in two's complement, a
+positive code sourcing. Its binary source units and cascoded sink units are steered between vcp and a
+return and never switched off, so code 0 gives at most 0.033 nA at every corner. One code moves the lock
+point by 0.79 to 0.81 ps over the corners, and the range reaches at least 47 ps either way (pfdcp bench,
+detector and pump extracted). The loop filter is rppd and cap_cmim: 6.3 kOhm with 95 pF, 7.3 pF, and a third
 pole of 3 kOhm and 1 pF.
 
 The regulator takes the 3.3 V rail to 2.5 V for the oscillator, CML cells, converters and output
@@ -72,6 +77,9 @@ Ports
    * - hold, hsel1, hsel0
      - in
      - pump output held at 0.575 V (00), 0.43 V (01) or 0.73 V (10)
+   * - trim6 to trim0
+     - in
+     - pump offset trim, two's complement; a positive code sources current into the pump's output
    * - en, pre_en
      - in
      - regulator enable, count clock enable
