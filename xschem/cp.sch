@@ -83,7 +83,7 @@ C {lab_pin.sym} 1820 200 0 0 {name=l48 lab=vss}
 T {8 fixed units, 100 ua} 1840 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=PS8 l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 430 0 0 {name=l49 lab=su}
-C {lab_pin.sym} 180 400 0 0 {name=l50 lab=pbias}
+C {lab_pin.sym} 180 400 0 0 {name=l50 lab=pset}
 C {lab_pin.sym} 220 370 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 220 400 0 0 {name=l52 lab=vdd}
 T {8 fixed units, 100 ua} 240 340 0 0 0.2 0.2 {}
@@ -115,12 +115,12 @@ C {lab_pin.sym} 1780 400 0 0 {name=l70 lab=gp3}
 C {lab_pin.sym} 1820 370 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 1820 400 0 0 {name=l72 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=PT3n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 570 0 0 {name=l73 lab=pbias}
+C {lab_pin.sym} 220 570 0 0 {name=l73 lab=pset}
 C {lab_pin.sym} 180 600 0 0 {name=l74 lab=icp3}
 C {lab_pin.sym} 220 630 0 0 {name=l75 lab=gp3}
 C {lab_pin.sym} 220 600 0 0 {name=l76 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=PT3p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 630 0 0 {name=l77 lab=pbias}
+C {lab_pin.sym} 540 630 0 0 {name=l77 lab=pset}
 C {lab_pin.sym} 500 600 0 0 {name=l78 lab=icp3b}
 C {lab_pin.sym} 540 570 0 0 {name=l79 lab=gp3}
 C {lab_pin.sym} 540 600 0 0 {name=l80 lab=vdd}
@@ -156,12 +156,12 @@ C {lab_pin.sym} 500 800 0 0 {name=l102 lab=gp2}
 C {lab_pin.sym} 540 770 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 540 800 0 0 {name=l104 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 800 0 0 {name=PT2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 770 0 0 {name=l105 lab=pbias}
+C {lab_pin.sym} 860 770 0 0 {name=l105 lab=pset}
 C {lab_pin.sym} 820 800 0 0 {name=l106 lab=icp2}
 C {lab_pin.sym} 860 830 0 0 {name=l107 lab=gp2}
 C {lab_pin.sym} 860 800 0 0 {name=l108 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 800 0 0 {name=PT2p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 830 0 0 {name=l109 lab=pbias}
+C {lab_pin.sym} 1180 830 0 0 {name=l109 lab=pset}
 C {lab_pin.sym} 1140 800 0 0 {name=l110 lab=icp2b}
 C {lab_pin.sym} 1180 770 0 0 {name=l111 lab=gp2}
 C {lab_pin.sym} 1180 800 0 0 {name=l112 lab=vdd}
@@ -197,12 +197,12 @@ C {lab_pin.sym} 1140 1000 0 0 {name=l134 lab=gp1}
 C {lab_pin.sym} 1180 970 0 0 {name=l135 lab=vdd}
 C {lab_pin.sym} 1180 1000 0 0 {name=l136 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1000 0 0 {name=PT1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1500 970 0 0 {name=l137 lab=pbias}
+C {lab_pin.sym} 1500 970 0 0 {name=l137 lab=pset}
 C {lab_pin.sym} 1460 1000 0 0 {name=l138 lab=icp1}
 C {lab_pin.sym} 1500 1030 0 0 {name=l139 lab=gp1}
 C {lab_pin.sym} 1500 1000 0 0 {name=l140 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=PT1p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1030 0 0 {name=l141 lab=pbias}
+C {lab_pin.sym} 1820 1030 0 0 {name=l141 lab=pset}
 C {lab_pin.sym} 1780 1000 0 0 {name=l142 lab=icp1b}
 C {lab_pin.sym} 1820 970 0 0 {name=l143 lab=gp1}
 C {lab_pin.sym} 1820 1000 0 0 {name=l144 lab=vdd}
@@ -211,12 +211,12 @@ C {lab_pin.sym} 220 1230 0 0 {name=l145 lab=gp1}
 C {lab_pin.sym} 180 1200 0 0 {name=l146 lab=icp1}
 C {lab_pin.sym} 220 1170 0 0 {name=l147 lab=vdd}
 C {lab_pin.sym} 220 1200 0 0 {name=l148 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1200 0 0 {name=NS0 l=1u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1200 0 0 {name=NS0 l=1u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1170 0 0 {name=l149 lab=sd}
 C {lab_pin.sym} 500 1200 0 0 {name=l150 lab=gn0}
 C {lab_pin.sym} 540 1230 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 540 1200 0 0 {name=l152 lab=vss}
-T {bit 0, 1 unit} 560 1140 0 0 0.2 0.2 {}
+T {bit 0, 1 unit; 2.8 um, since a 2.5 um finger carries 12% less a micron than the 5 um unit fingers} 560 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 1200 0 0 {name=NT0n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1170 0 0 {name=l153 lab=iref}
 C {lab_pin.sym} 820 1200 0 0 {name=l154 lab=icp0}
@@ -238,12 +238,12 @@ C {lab_pin.sym} 1780 1200 0 0 {name=l166 lab=gp0}
 C {lab_pin.sym} 1820 1170 0 0 {name=l167 lab=vdd}
 C {lab_pin.sym} 1820 1200 0 0 {name=l168 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1400 0 0 {name=PT0n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1370 0 0 {name=l169 lab=pbias}
+C {lab_pin.sym} 220 1370 0 0 {name=l169 lab=pset}
 C {lab_pin.sym} 180 1400 0 0 {name=l170 lab=icp0}
 C {lab_pin.sym} 220 1430 0 0 {name=l171 lab=gp0}
 C {lab_pin.sym} 220 1400 0 0 {name=l172 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1400 0 0 {name=PT0p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1430 0 0 {name=l173 lab=pbias}
+C {lab_pin.sym} 540 1430 0 0 {name=l173 lab=pset}
 C {lab_pin.sym} 500 1400 0 0 {name=l174 lab=icp0b}
 C {lab_pin.sym} 540 1370 0 0 {name=l175 lab=gp0}
 C {lab_pin.sym} 540 1400 0 0 {name=l176 lab=vdd}
@@ -263,18 +263,18 @@ C {lab_pin.sym} 1460 1400 0 0 {name=l186 lab=hold}
 C {lab_pin.sym} 1500 1430 0 0 {name=l187 lab=vss}
 C {lab_pin.sym} 1500 1400 0 0 {name=l188 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=G1ua l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1430 0 0 {name=l189 lab=au}
+C {lab_pin.sym} 1820 1430 0 0 {name=l189 lab=xu}
 C {lab_pin.sym} 1780 1400 0 0 {name=l190 lab=up}
 C {lab_pin.sym} 1820 1370 0 0 {name=l191 lab=vdd}
 C {lab_pin.sym} 1820 1400 0 0 {name=l192 lab=vdd}
-T {nand with hold; the up side 6 um, so its drawn switch drive meets the down side's and the pump's offset stays near the schematic's} 1840 1340 0 0 0.2 0.2 {}
+T {nand with hold, the same devices on up and dn so that both detector outputs see one load} 1840 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1600 0 0 {name=G1ub l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1630 0 0 {name=l193 lab=au}
+C {lab_pin.sym} 220 1630 0 0 {name=l193 lab=xu}
 C {lab_pin.sym} 180 1600 0 0 {name=l194 lab=holdb}
 C {lab_pin.sym} 220 1570 0 0 {name=l195 lab=vdd}
 C {lab_pin.sym} 220 1600 0 0 {name=l196 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1600 0 0 {name=G1uc l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1570 0 0 {name=l197 lab=au}
+C {lab_pin.sym} 540 1570 0 0 {name=l197 lab=xu}
 C {lab_pin.sym} 500 1600 0 0 {name=l198 lab=up}
 C {lab_pin.sym} 540 1630 0 0 {name=l199 lab=yu}
 C {lab_pin.sym} 540 1600 0 0 {name=l200 lab=vss}
@@ -283,66 +283,66 @@ C {lab_pin.sym} 860 1570 0 0 {name=l201 lab=yu}
 C {lab_pin.sym} 820 1600 0 0 {name=l202 lab=holdb}
 C {lab_pin.sym} 860 1630 0 0 {name=l203 lab=vss}
 C {lab_pin.sym} 860 1600 0 0 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1600 0 0 {name=G2up l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1600 0 0 {name=G2up l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 1630 0 0 {name=l205 lab=bu}
-C {lab_pin.sym} 1140 1600 0 0 {name=l206 lab=au}
+C {lab_pin.sym} 1140 1600 0 0 {name=l206 lab=xu}
 C {lab_pin.sym} 1180 1570 0 0 {name=l207 lab=vdd}
 C {lab_pin.sym} 1180 1600 0 0 {name=l208 lab=vdd}
-T {complement for the other switch} 1200 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1600 0 0 {name=G2un l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {up inverter to the dump switch} 1200 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1600 0 0 {name=G2un l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 1570 0 0 {name=l209 lab=bu}
-C {lab_pin.sym} 1460 1600 0 0 {name=l210 lab=au}
+C {lab_pin.sym} 1460 1600 0 0 {name=l210 lab=xu}
 C {lab_pin.sym} 1500 1630 0 0 {name=l211 lab=vss}
 C {lab_pin.sym} 1500 1600 0 0 {name=l212 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1600 0 0 {name=G1da l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1600 0 0 {name=G1da l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1630 0 0 {name=l213 lab=ad}
 C {lab_pin.sym} 1780 1600 0 0 {name=l214 lab=dn}
 C {lab_pin.sym} 1820 1570 0 0 {name=l215 lab=vdd}
 C {lab_pin.sym} 1820 1600 0 0 {name=l216 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1800 0 0 {name=G1db l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1800 0 0 {name=G1db l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1830 0 0 {name=l217 lab=ad}
 C {lab_pin.sym} 180 1800 0 0 {name=l218 lab=holdb}
 C {lab_pin.sym} 220 1770 0 0 {name=l219 lab=vdd}
 C {lab_pin.sym} 220 1800 0 0 {name=l220 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1800 0 0 {name=G1dc l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1800 0 0 {name=G1dc l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1770 0 0 {name=l221 lab=ad}
 C {lab_pin.sym} 500 1800 0 0 {name=l222 lab=dn}
 C {lab_pin.sym} 540 1830 0 0 {name=l223 lab=yd}
 C {lab_pin.sym} 540 1800 0 0 {name=l224 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1800 0 0 {name=G1dd l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1800 0 0 {name=G1dd l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1770 0 0 {name=l225 lab=yd}
 C {lab_pin.sym} 820 1800 0 0 {name=l226 lab=holdb}
 C {lab_pin.sym} 860 1830 0 0 {name=l227 lab=vss}
 C {lab_pin.sym} 860 1800 0 0 {name=l228 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1800 0 0 {name=G2dp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1800 0 0 {name=G2dp l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 1830 0 0 {name=l229 lab=bd}
 C {lab_pin.sym} 1140 1800 0 0 {name=l230 lab=ad}
 C {lab_pin.sym} 1180 1770 0 0 {name=l231 lab=vdd}
 C {lab_pin.sym} 1180 1800 0 0 {name=l232 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1800 0 0 {name=G2dn l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1800 0 0 {name=G2dn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 1770 0 0 {name=l233 lab=bd}
 C {lab_pin.sym} 1460 1800 0 0 {name=l234 lab=ad}
 C {lab_pin.sym} 1500 1830 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} 1500 1800 0 0 {name=l236 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1800 0 0 {name=PO l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1800 0 0 {name=PO l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1830 0 0 {name=l237 lab=vcp}
 C {lab_pin.sym} 1780 1800 0 0 {name=l238 lab=au}
 C {lab_pin.sym} 1820 1770 0 0 {name=l239 lab=su}
 C {lab_pin.sym} 1820 1800 0 0 {name=l240 lab=vdd}
-T {up output switch, on while au is low} 1840 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2000 0 0 {name=PD l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {up output switch, on while au is low; 16 um keeps its drop at code 15 clear of the source's headroom at vcp 0.85 V} 1840 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2000 0 0 {name=PD l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2030 0 0 {name=l241 lab=dump}
 C {lab_pin.sym} 180 2000 0 0 {name=l242 lab=bu}
 C {lab_pin.sym} 220 1970 0 0 {name=l243 lab=su}
 C {lab_pin.sym} 220 2000 0 0 {name=l244 lab=vdd}
 T {up dump switch} 240 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2000 0 0 {name=NO l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2000 0 0 {name=NO l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1970 0 0 {name=l245 lab=vcp}
 C {lab_pin.sym} 500 2000 0 0 {name=l246 lab=bd}
 C {lab_pin.sym} 540 2030 0 0 {name=l247 lab=sd}
 C {lab_pin.sym} 540 2000 0 0 {name=l248 lab=vss}
-T {dn output switch, on while bd is high} 560 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 2000 0 0 {name=ND l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dn output switch, on while bd is high; 16 um, since the sink's current follows its drain and the drop is the code's} 560 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2000 0 0 {name=ND l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1970 0 0 {name=l249 lab=dump}
 C {lab_pin.sym} 820 2000 0 0 {name=l250 lab=cd}
 C {lab_pin.sym} 860 2030 0 0 {name=l251 lab=sd}
@@ -540,19 +540,19 @@ C {lab_pin.sym} 1500 3230 0 0 {name=l391 lab=dump}
 C {lab_pin.sym} 1460 3200 0 0 {name=l392 lab=holdb}
 C {lab_pin.sym} 1500 3170 0 0 {name=l393 lab=vcp}
 C {lab_pin.sym} 1500 3200 0 0 {name=l394 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 3400 0 0 {name=G3dp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3400 0 0 {name=G3dp l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 3430 0 0 {name=l395 lab=cd}
 C {lab_pin.sym} 180 3400 0 0 {name=l396 lab=bd}
 C {lab_pin.sym} 220 3370 0 0 {name=l397 lab=vdd}
 C {lab_pin.sym} 220 3400 0 0 {name=l398 lab=vdd}
 T {delayed dump gate: the dn switch makes before it breaks, so sd's droop goes to dump, not vcp} 240 3340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 3400 0 0 {name=G3dn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3400 0 0 {name=G3dn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 3370 0 0 {name=l399 lab=cd}
 C {lab_pin.sym} 500 3400 0 0 {name=l400 lab=bd}
 C {lab_pin.sym} 540 3430 0 0 {name=l401 lab=vss}
 C {lab_pin.sym} 540 3400 0 0 {name=l402 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1600 0 0 {name=G1ue l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4020 1570 0 0 {name=l1001 lab=au}
+C {lab_pin.sym} 4020 1570 0 0 {name=l1001 lab=xu}
 C {lab_pin.sym} 3980 1600 0 0 {name=l1002 lab=up}
 C {lab_pin.sym} 4020 1630 0 0 {name=l1003 lab=yu2}
 C {lab_pin.sym} 4020 1600 0 0 {name=l1004 lab=vss}
@@ -561,4 +561,105 @@ C {lab_pin.sym} 4340 1570 0 0 {name=l1005 lab=yu2}
 C {lab_pin.sym} 4300 1600 0 0 {name=l1006 lab=holdb}
 C {lab_pin.sym} 4340 1630 0 0 {name=l1007 lab=vss}
 C {lab_pin.sym} 4340 1600 0 0 {name=l1008 lab=vss}
-T {the up nand's n stack drawn as two 3 um stacks side by side; with the down inverter at 3 and 1.5 um this balances the drawn switch drives} 4040 1540 0 0 0.2 0.2 {}
+T {the nand n stacks drawn as two 3 um stacks side by side} 4040 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 2000 0 0 {name=G1de l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 1970 0 0 {name=l2000 lab=ad}
+C {lab_pin.sym} 3980 2000 0 0 {name=l2001 lab=dn}
+C {lab_pin.sym} 4020 2030 0 0 {name=l2002 lab=yd2}
+C {lab_pin.sym} 4020 2000 0 0 {name=l2003 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4320 2000 0 0 {name=G1df l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4340 1970 0 0 {name=l2004 lab=yd2}
+C {lab_pin.sym} 4300 2000 0 0 {name=l2005 lab=holdb}
+C {lab_pin.sym} 4340 2030 0 0 {name=l2006 lab=vss}
+C {lab_pin.sym} 4340 2000 0 0 {name=l2007 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4640 2000 0 0 {name=G3up l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4660 2030 0 0 {name=l2008 lab=au}
+C {lab_pin.sym} 4620 2000 0 0 {name=l2009 lab=bu}
+C {lab_pin.sym} 4660 1970 0 0 {name=l2010 lab=vdd}
+C {lab_pin.sym} 4660 2000 0 0 {name=l2011 lab=vdd}
+T {up output switch driver, after two stages as on the dn side} 4680 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4960 2000 0 0 {name=G3un l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4980 1970 0 0 {name=l2012 lab=au}
+C {lab_pin.sym} 4940 2000 0 0 {name=l2013 lab=bu}
+C {lab_pin.sym} 4980 2030 0 0 {name=l2014 lab=vss}
+C {lab_pin.sym} 4980 2000 0 0 {name=l2015 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5280 2000 0 0 {name=RP l=1u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5300 2030 0 0 {name=l2016 lab=rs}
+C {lab_pin.sym} 5260 2000 0 0 {name=l2017 lab=pset}
+C {lab_pin.sym} 5300 1970 0 0 {name=l2018 lab=vdd}
+C {lab_pin.sym} 5300 2000 0 0 {name=l2019 lab=vdd}
+T {replica of two units, an up and a dn always on: the amplifier holds rx at vcp by pset, so up equals dn at every vcp} 5320 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 2000 0 0 {name=RPS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5620 2030 0 0 {name=l2020 lab=rx}
+C {lab_pin.sym} 5580 2000 0 0 {name=l2021 lab=vss}
+C {lab_pin.sym} 5620 1970 0 0 {name=l2022 lab=rs}
+C {lab_pin.sym} 5620 2000 0 0 {name=l2023 lab=vdd}
+T {up switch at code 8's current a micron} 5640 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 2200 0 0 {name=RNS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 2170 0 0 {name=l2024 lab=rx}
+C {lab_pin.sym} 3980 2200 0 0 {name=l2025 lab=vdd}
+C {lab_pin.sym} 4020 2230 0 0 {name=l2026 lab=rd}
+C {lab_pin.sym} 4020 2200 0 0 {name=l2027 lab=vss}
+T {dn switch at code 8's current a micron} 4040 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4320 2200 0 0 {name=RN l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4340 2170 0 0 {name=l2028 lab=rd}
+C {lab_pin.sym} 4300 2200 0 0 {name=l2029 lab=iref}
+C {lab_pin.sym} 4340 2230 0 0 {name=l2030 lab=vss}
+C {lab_pin.sym} 4340 2200 0 0 {name=l2031 lab=vss}
+T {two sink units, 5 um fingers as in the array} 4360 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4640 2200 0 0 {name=LN0 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4660 2170 0 0 {name=l2032 lab=ltn}
+C {lab_pin.sym} 4620 2200 0 0 {name=l2033 lab=iref}
+C {lab_pin.sym} 4660 2230 0 0 {name=l2034 lab=vss}
+C {lab_pin.sym} 4660 2200 0 0 {name=l2035 lab=vss}
+T {loop amplifier, nmos pair for the upper range} 4680 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4960 2200 0 0 {name=LN1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4980 2170 0 0 {name=l2036 lab=lxn}
+C {lab_pin.sym} 4940 2200 0 0 {name=l2037 lab=rx}
+C {lab_pin.sym} 4980 2230 0 0 {name=l2038 lab=ltn}
+C {lab_pin.sym} 4980 2200 0 0 {name=l2039 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5280 2200 0 0 {name=LN2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5300 2170 0 0 {name=l2040 lab=pset}
+C {lab_pin.sym} 5260 2200 0 0 {name=l2041 lab=vcp}
+C {lab_pin.sym} 5300 2230 0 0 {name=l2042 lab=ltn}
+C {lab_pin.sym} 5300 2200 0 0 {name=l2043 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 2200 0 0 {name=LN3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5620 2230 0 0 {name=l2044 lab=lxn}
+C {lab_pin.sym} 5580 2200 0 0 {name=l2045 lab=lxn}
+C {lab_pin.sym} 5620 2170 0 0 {name=l2046 lab=vdd}
+C {lab_pin.sym} 5620 2200 0 0 {name=l2047 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 2400 0 0 {name=LN4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 2430 0 0 {name=l2048 lab=pset}
+C {lab_pin.sym} 3980 2400 0 0 {name=l2049 lab=lxn}
+C {lab_pin.sym} 4020 2370 0 0 {name=l2050 lab=vdd}
+C {lab_pin.sym} 4020 2400 0 0 {name=l2051 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4320 2400 0 0 {name=LP0 l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4340 2430 0 0 {name=l2052 lab=ltp}
+C {lab_pin.sym} 4300 2400 0 0 {name=l2053 lab=pbias}
+C {lab_pin.sym} 4340 2370 0 0 {name=l2054 lab=vdd}
+C {lab_pin.sym} 4340 2400 0 0 {name=l2055 lab=vdd}
+T {pmos pair for the lower range} 4360 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4640 2400 0 0 {name=LP1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4660 2430 0 0 {name=l2056 lab=lxp}
+C {lab_pin.sym} 4620 2400 0 0 {name=l2057 lab=rx}
+C {lab_pin.sym} 4660 2370 0 0 {name=l2058 lab=ltp}
+C {lab_pin.sym} 4660 2400 0 0 {name=l2059 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 2400 0 0 {name=LP2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4980 2430 0 0 {name=l2060 lab=pset}
+C {lab_pin.sym} 4940 2400 0 0 {name=l2061 lab=vcp}
+C {lab_pin.sym} 4980 2370 0 0 {name=l2062 lab=ltp}
+C {lab_pin.sym} 4980 2400 0 0 {name=l2063 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5280 2400 0 0 {name=LP3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5300 2370 0 0 {name=l2064 lab=lxp}
+C {lab_pin.sym} 5260 2400 0 0 {name=l2065 lab=lxp}
+C {lab_pin.sym} 5300 2430 0 0 {name=l2066 lab=vss}
+C {lab_pin.sym} 5300 2400 0 0 {name=l2067 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 2400 0 0 {name=LP4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 2370 0 0 {name=l2068 lab=pset}
+C {lab_pin.sym} 5580 2400 0 0 {name=l2069 lab=lxp}
+C {lab_pin.sym} 5620 2430 0 0 {name=l2070 lab=vss}
+C {lab_pin.sym} 5620 2400 0 0 {name=l2071 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 4000 2800 0 0 {name=CC model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 4000 2770 0 0 {name=l2072 lab=pset}
+C {lab_pin.sym} 4000 2830 0 0 {name=l2073 lab=rx}
+T {0.6 pf across the replica source splits the poles of pset and rx; without it the loop rings} 4040 2740 0 0 0.2 0.2 {}
