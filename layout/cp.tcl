@@ -218,7 +218,7 @@ proc link_to_m5 {x y} {
 # narrower units in the array than in its mirror change the copied current through the narrow
 # width effect.
 set nsgate {A iref B gn3 C gn2 D gn1 E gn0}
-set psgate {A pbias B gp3 C gp2 D gp1 E gp0}
+set psgate {A pset B gp3 C gp2 D gp1 E gp0}
 proc unit_gates {units names} {
     lmap unit $units {dict get $names $unit}
 }
@@ -231,23 +231,26 @@ proc alternate {a b n} {
 }
 
 # channel 0 and the sink row: NS8 NS3 NS2 in common centroid about NS1 and NS0
-set top [channel C0 1.0 {vss sd iref pbias tn}]
+set top [channel C0 1.0 {vss sd iref pbias tn rd ltn}]
 set r1edge [expr {$top + 6.6}]
 # channel 1: sink and source gates, both arrays' dummies off
 set c1 [expr {$r1edge + 1.6}]
-set top [channel C1 $c1 {vss iref gn3 gn2 gn1 gn0 vdd pbias gp3 gp2 gp1 gp0}]
+set top [channel C1 $c1 {vss iref gn3 gn2 gn1 gn0 vdd pbias pset gp3 gp2 gp1 gp0}]
 set x0 3.0
 set half {A B C A B}
 row nmos up $r1edge C0 C1 $x0
 put NSdl 5 1 {vss vss} {vss}
 put NSl 5 1 [alternate vss sd 5] [unit_gates $half $nsgate]
 put NS1 5 1 {sd vss} {gn1}
-put NS0 2.5 1 {vss sd} {gn0}
+put NS0 2.8 1 {vss sd} {gn0}
 put NSr 5 1 [alternate sd vss 5] [unit_gates [lreverse $half] $nsgate]
 put NSdr 5 1 {vss vss} {vss}
 # mirrors
 put N01 4 1 {pbias vss iref} {iref iref}
 put AN0 4 1 {tn vss} {iref}
+# loop amplifier tail and the replica's sink
+put LN0 4 1 {ltn vss} {iref}
+put RN 5 1 {rd vss} {iref}
 set r1right $cursor
 ring p [expr {$x0 - 1.5}] [expr {$r1edge - 5.0 - 0.9}] [expr {$r1right + 0.75}] [expr {$r1edge + 1.0}]
 tap C0 vss [expr {$x0 - 1.32}] [expr {$r1edge - 5.72}]
@@ -258,7 +261,8 @@ set r2edge [expr {$top + 2.0}]
 set r2top [expr {$r2edge + 5.0 + 0.9}]
 set c2 [expr {$r2top + 1.0}]
 set top [channel C2 $c2 {su vdd pbias tp {icp3b gp3} {iref xp} gn3 {icp2b gp2 vcp xn} {gn2 ain}
-    {icp1b gp1 smid tsel} {gn1 hsel1b smidb t40 t75 rt} {icp0b gp0 hsel0b t575 dump} {gn0 holdb}}]
+    {icp1b gp1 smid tsel} {gn1 hsel1b smidb t40 t75 rt} {icp0b gp0 hsel0b t575 dump} {gn0 holdb}
+    pset rs rx ltp lxn lxp}]
 set c2top $top
 set half {A B C A B D A B C A B A B C A B}
 row pmos down $r2edge C2 C1 $x0
@@ -269,6 +273,9 @@ put PS0r 3.75 1 {su vdd} {gp0}
 put PSdr 5 1 {vdd vdd} {vdd}
 # mirrors: AP0 P1 P1 AP0 AP0 P1
 put BIAS 4 1 {tp vdd pbias vdd tp vdd pbias} {pbias pbias pbias pbias pbias pbias}
+# loop amplifier tail and the replica's source, 5 um fingers as in the array
+put LP0 4 1 {ltp vdd ltp vdd} {pbias pbias pbias}
+put RP 5 1 {rs vdd rs vdd} {pset pset pset}
 set r2right $cursor
 ring n [expr {$x0 - 1.5}] [expr {$r2edge - 1.0}] [expr {$r2right + 0.75}] $r2top
 shape nwell [expr {$x0 - 1.8}] [expr {$r2edge - 1.3}] [expr {$r2right + 1.05}] [expr {$r2top + 0.3}]
@@ -280,13 +287,13 @@ tap C2 vdd [expr {$r2right + 0.57}] $r2tie
 set r3edge [expr {$c2top + 4.0 + 2.2}]
 set c3 [expr {$r3edge + 1.3}]
 set top [channel C3 $c3 {icp3b icp2b icp1b icp0b hsel0b hsel1b smidb xn icp3 icp2 icp1 icp0
-    holdb hold hsel0 hsel1 smid ain dump xp}]
+    holdb hold hsel0 hsel1 smid ain dump xp vcp vss lxn lxp vdd rx}]
 set lx 2.0
 row pmos up $r3edge C2 C3 $lx
 foreach k {3 2 1 0} {
     put MI${k}p 0.6 0.13 [list icp${k}b vdd] [list icp$k]
     put NT${k}p 0.5 0.13 [list iref gn$k] [list icp${k}b]
-    put PT${k}p 0.5 0.13 [list pbias gp$k vdd] [list icp${k}b icp$k]
+    put PT${k}p 0.5 0.13 [list pset gp$k vdd] [list icp${k}b icp$k]
 }
 put MHp 1 0.13 {holdb vdd} {hold}
 put MS0p 0.6 0.13 {hsel0b vdd} {hsel0}
@@ -299,6 +306,10 @@ put HP 4 0.13 {rt vdd} {holdb}
 put TOp 4 0.13 {dump vcp dump} {holdb holdb}
 put AN34 4 0.5 {xn vdd dump} {xn xn}
 put AP12 2 0.5 {xp tp dump tp xp tp dump tp xp} {ain dump dump ain ain dump dump ain}
+# replica loop amplifier and the replica's up switch
+put LN34 4 0.5 {lxn vdd pset} {lxn lxn}
+put LP12 2 0.5 {lxp ltp pset ltp lxp ltp pset ltp lxp} {rx vcp vcp rx rx vcp vcp rx}
+put RPS 2 0.13 {rx rs} {vss}
 set r3right $cursor
 set r3tap [expr {$r3edge - 4.0 - 0.9}]
 tapstrip n [expr {$lx - 1.5}] $r3tap [expr {$r3right + 0.5}] [expr {$r3tap + 0.36}]
@@ -311,14 +322,14 @@ tap C2 vdd [expr {$r3right + 0.3}] [expr {$r3tap + 0.18}]
 set r4edge [expr {$top + 1.3}]
 set r4tap [expr {$r4edge + 4.0 + 0.6}]
 set c4 [expr {$r4tap + 1.3}]
-set top [channel C4 $c4 {{icp3b gn3 xp} pbias gp3 iref {icp2b gn2 t75 xn} {gp2 tn}
+set top [channel C4 $c4 {{icp3b gn3 xp} pset gp3 iref {icp2b gn2 t75 xn} {gp2 tn}
     {icp1b gn1 hsel1b smid tsel} {gp1 smidb t40 ain} {icp0b gn0 holdb hsel0b t575} gp0 vss vcp dump
-    {ad cd sd} bd vdd}]
+    {ad cd sd} bd vdd rx rd ltn lxn lxp}]
 set c4top $top
 row nmos down $r4edge C4 C3 $lx
 foreach k {3 2 1 0} {
     put MI${k}n 0.3 0.13 [list icp${k}b vss] [list icp$k]
-    put PT${k}n 0.5 0.13 [list pbias gp$k] [list icp$k]
+    put PT${k}n 0.5 0.13 [list pset gp$k] [list icp$k]
     put NT${k}n 0.5 0.13 [list vss gn$k iref] [list icp${k}b icp$k]
 }
 put MHn 0.5 0.13 {holdb vss} {hold}
@@ -331,6 +342,9 @@ put TS2n 0.5 0.13 {vcp ain tsel t75} {holdb hold hsel1}
 put TOn 4 0.13 {dump vcp} {hold}
 put AN12 2 0.5 {xn tn dump tn xn} {ain dump dump ain}
 put AP34 2 0.5 {xp vss dump} {xp xp}
+put LN12 2 0.5 {lxn ltn pset ltn lxn} {rx vcp vcp rx}
+put LP34 2 0.5 {lxp vss pset} {lxp lxp}
+put RNS 2 0.13 {rx rd} {vdd}
 set r4right $cursor
 tapstrip p [expr {$lx - 1.5}] $r4tap [expr {$r4right + 0.5}] [expr {$r4tap + 0.36}]
 
@@ -341,22 +355,22 @@ tap C4 vss [expr {$r4right + 0.3}] [expr {$r4tap + 0.18}]
 set r5edge [expr {$c4top + 4.0 + 2.2}]
 set c5 [expr {$r5edge + 1.3}]
 # up and dn side by side at the middle, so that their stubs are of one length
-set top [channel C5 $c5 {cd bd ad dn up au bu holdb}]
+set top [channel C5 $c5 {cd bd ad dn up au bu holdb xu}]
 set c5top $top
 row nmos up $r5edge C4 C5 $lx
-put G1dcd 4 0.13 {ad yd vss} {dn holdb} {yd}
-put G2dn 1.5 0.13 {bd vss} {ad}
+put G1dcd 3 0.13 {ad yd vss yd ad} {dn holdb holdb dn} {yd}
+put G2dn 2 0.13 {bd vss} {ad}
 set r5n1 $cursor
 set cursor [expr {$cursor + 2.0}]
 set r5p0 $cursor
-put G1dab 4 0.13 {ad vdd ad} {dn holdb} {} pmos
-put G2dp 3 0.13 {bd vdd} {ad} {} pmos
-put G3dp 4 0.13 {cd vdd} {bd} {} pmos
+put G1dab 3 0.13 {ad vdd ad vdd ad} {dn holdb holdb dn} {} pmos
+put G2dp 4 0.13 {bd vdd bd} {ad ad} {} pmos
+put G3dp 3 0.13 {cd vdd cd} {bd bd} {} pmos
 set r5p1 $cursor
 set cursor [expr {$cursor + 1.2}]
 set r5n2 $cursor
-put G3dn 2 0.13 {cd vss} {bd}
-put NOND 4 0.13 {vcp sd dump} {bd cd}
+put G3dn 3 0.13 {cd vss} {bd}
+put NOND 4 0.13 {vcp sd dump sd vcp sd dump sd vcp} {bd cd cd bd bd cd cd bd}
 set r5right $cursor
 set r5tap [expr {$r5edge - 4.0 - 0.9}]
 tapstrip p [expr {$lx - 1.5}] $r5tap [expr {$r5n1 - 0.2}] [expr {$r5tap + 0.36}]
@@ -372,16 +386,18 @@ tap C4 vss [expr {$r5right + 0.3}] [expr {$r5tap + 0.18}]
 set r6edge [expr {$c5top + 1.3}]
 set r6tap [expr {$r6edge + 4.0 + 0.6}]
 set c6 [expr {$r6tap + 1.3}]
-set top [channel C6 $c6 {au bu vdd dump su vss vcp t40 t575 t75 rt}]
+set top [channel C6 $c6 {xu au bu vdd dump su vss vcp t40 t575 t75 rt}]
 row nmos down $r6edge C6 C5 $lx
-put G1ucd 3 0.13 {au yu vss yu au} {up holdb holdb up} {yu}
-put G2un 2 0.13 {bu vss} {au}
+put G1ucd 3 0.13 {xu yu vss yu xu} {up holdb holdb up} {yu}
+put G2un 3 0.13 {bu vss} {xu}
+put G3un 3 0.13 {au vss au} {bu bu}
 set r6n1 $cursor
 set cursor [expr {$cursor + 2.0}]
 set r6p0 $cursor
-put G1uab 3 0.13 {au vdd au vdd au} {up holdb holdb up} {} pmos
-put G2up 4 0.13 {bu vdd} {au} {} pmos
-put POPD 4 0.13 {dump su vcp su dump} {bu au au bu} {} pmos
+put G1uab 3 0.13 {xu vdd xu vdd xu} {up holdb holdb up} {} pmos
+put G2up 3 0.13 {bu vdd bu} {xu xu} {} pmos
+put G3up 4 0.13 {au vdd au} {bu bu} {} pmos
+put POPD 4 0.13 {dump su vcp su dump su vcp su dump} {bu au au bu bu au au bu} {} pmos
 set r6p1 $cursor
 tapstrip p [expr {$lx - 1.5}] $r6tap [expr {$r6n1 - 0.2}] [expr {$r6tap + 0.36}]
 tapstrip n [expr {$r6p0 - 0.8}] $r6tap [expr {$r6p1 + 0.5}] [expr {$r6tap + 0.36}]
@@ -412,6 +428,7 @@ foreach {net x} {
     gp0 17.95 gp1 21.2 gp2 28.55 gp3 35.3 holdb 19.3 hsel0b 23.3 hsel1b 21.85 icp0b 16.55 icp1b 12.25
     icp2b 7.95 icp3b 3.65 iref 34.05 pbias 43.0 rt 59.0 sd 32.55 smid 25.1 smidb 24.3 su 31.85 t40 26.1
     t575 27.15 t75 29.2 tn 52.35 tsel 30.8 vcp 29.75 vdd 22.7 vss 60.0 xn 33.1 xp 36.6
+    pset 38.0 rx 39.0 rd 40.0 ltn 41.0 lxn 42.0 lxp 46.0 xu 11.6
 } {
     set on {}
     foreach ch $chans {
@@ -439,6 +456,28 @@ shape via5 [expr {$dx - 0.6}] [expr {$dy - 0.6}] [expr {$dx + 0.6}] [expr {$dy +
 shape metal5 [expr {$dx - 0.8}] [expr {$dy - 0.8}] [expr {$dx + 0.8}] [expr {$dy + 0.8}]
 shape metal6 [expr {$dx - 1.1}] [expr {$dy - 1.1}] [expr {$dx + 1.1}] [expr {$dy + 1.1}]
 wire metal6 $dx $dy [expr {$cx0 + 2.0}] $dy 2.2
+
+# replica loop capacitor, 20 um square MIM right of the dump capacitor; bottom plate pset, top plate rx
+set cx1 88.5
+set cy1 $c3
+set side1 20.0
+shape metal5 [expr {$cx1 - 0.6}] [expr {$cy1 - 0.6}] [expr {$cx1 + $side1 + 0.6}] [expr {$cy1 + $side1 + 0.6}]
+shape mimcap $cx1 $cy1 [expr {$cx1 + $side1}] [expr {$cy1 + $side1}]
+shape mimcc [expr {$cx1 + 0.2}] [expr {$cy1 + 0.2}] [expr {$cx1 + $side1 - 0.2}] [expr {$cy1 + $side1 - 0.2}]
+set px [expr {$cx1 + 3.0}]
+set py [expr {$cy1 + 3.0}]
+link pset $px {C2}
+wire metal4 $px $track(C2,pset) $px [expr {$py + 0.5}] 0.3
+link_to_m5 $px $py
+set rx_x [expr {$cx1 - 2.0}]
+set ry $track(C3,rx)
+link rx $rx_x {C3}
+wire metal4 $rx_x [expr {$ry - 0.5}] $rx_x [expr {$ry + 0.5}] 0.3
+link_to_m5 $rx_x $ry
+shape via5 [expr {$rx_x - 0.6}] [expr {$ry - 0.6}] [expr {$rx_x + 0.6}] [expr {$ry + 0.6}]
+shape metal5 [expr {$rx_x - 0.8}] [expr {$ry - 0.8}] [expr {$rx_x + 0.8}] [expr {$ry + 0.8}]
+shape metal6 [expr {$rx_x - 1.1}] [expr {$ry - 1.1}] [expr {$rx_x + 1.1}] [expr {$ry + 1.1}]
+wire metal6 $rx_x $ry [expr {$cx1 + 2.0}] $ry 2.2
 
 # ports at the left edge
 foreach {ch net} {C5 up C5 dn C1 iref C3 icp3 C3 icp2 C3 icp1 C3 icp0 C3 hold C3 hsel1 C3 hsel0

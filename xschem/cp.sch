@@ -660,6 +660,6 @@ C {lab_pin.sym} 5580 2400 0 0 {name=l2069 lab=lxp}
 C {lab_pin.sym} 5620 2430 0 0 {name=l2070 lab=vss}
 C {lab_pin.sym} 5620 2400 0 0 {name=l2071 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 4000 2800 0 0 {name=CC model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 4000 2770 0 0 {name=l2072 lab=pset}
-C {lab_pin.sym} 4000 2830 0 0 {name=l2073 lab=rx}
-T {0.6 pf across the replica source splits the poles of pset and rx; without it the loop rings} 4040 2740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4000 2770 0 0 {name=l2072 lab=rx}
+C {lab_pin.sym} 4000 2830 0 0 {name=l2073 lab=pset}
+T {0.6 pf across the replica source splits the poles of pset and rx; without it the loop rings. bottom plate on pset, the node that carries the larger capacitance} 4040 2740 0 0 0.2 0.2 {}
