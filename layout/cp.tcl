@@ -355,16 +355,16 @@ tap C4 vss [expr {$r4right + 0.3}] [expr {$r4tap + 0.18}]
 set r5edge [expr {$c4top + 4.0 + 2.2}]
 set c5 [expr {$r5edge + 1.3}]
 # up and dn side by side at the middle, so that their stubs are of one length
-set top [channel C5 $c5 {cd bd ad dn up au bu holdb xu}]
+set top [channel C5 $c5 {cd bd ad dn up au bu holdb xu wu}]
 set c5top $top
 row nmos up $r5edge C4 C5 $lx
 put G1dcd 3 0.13 {ad yd vss yd ad} {dn holdb holdb dn} {yd}
-put G2dn 2 0.13 {bd vss} {ad}
+put G2dn 4 0.13 {bd vss} {ad}
 set r5n1 $cursor
 set cursor [expr {$cursor + 2.0}]
 set r5p0 $cursor
 put G1dab 3 0.13 {ad vdd ad vdd ad} {dn holdb holdb dn} {} pmos
-put G2dp 4 0.13 {bd vdd bd} {ad ad} {} pmos
+put G2dp 3 0.13 {bd vdd bd} {ad ad} {} pmos
 put G3dp 3 0.13 {cd vdd cd} {bd bd} {} pmos
 set r5p1 $cursor
 set cursor [expr {$cursor + 1.2}]
@@ -386,17 +386,19 @@ tap C4 vss [expr {$r5right + 0.3}] [expr {$r5tap + 0.18}]
 set r6edge [expr {$c5top + 1.3}]
 set r6tap [expr {$r6edge + 4.0 + 0.6}]
 set c6 [expr {$r6tap + 1.3}]
-set top [channel C6 $c6 {xu au bu vdd dump su vss vcp t40 t575 t75 rt}]
+set top [channel C6 $c6 {xu wu au bu vdd dump su vss vcp t40 t575 t75 rt}]
 row nmos down $r6edge C6 C5 $lx
 put G1ucd 3 0.13 {xu yu vss yu xu} {up holdb holdb up} {yu}
-put G2un 3 0.13 {bu vss} {xu}
-put G3un 3 0.13 {au vss au} {bu bu}
+put G2un 2 0.13 {wu vss} {xu}
+put G3un 3 0.13 {au vss au} {wu wu}
+put G4un 3 0.13 {bu vss} {au}
 set r6n1 $cursor
 set cursor [expr {$cursor + 2.0}]
 set r6p0 $cursor
 put G1uab 3 0.13 {xu vdd xu vdd xu} {up holdb holdb up} {} pmos
-put G2up 3 0.13 {bu vdd bu} {xu xu} {} pmos
-put G3up 4 0.13 {au vdd au} {bu bu} {} pmos
+put G2up 4 0.13 {wu vdd} {xu} {} pmos
+put G3up 4 0.13 {au vdd au} {wu wu} {} pmos
+put G4up 3 0.13 {bu vdd bu} {au au} {} pmos
 put POPD 4 0.13 {dump su vcp su dump su vcp su dump} {bu au au bu bu au au bu} {} pmos
 set r6p1 $cursor
 tapstrip p [expr {$lx - 1.5}] $r6tap [expr {$r6n1 - 0.2}] [expr {$r6tap + 0.36}]
@@ -428,7 +430,7 @@ foreach {net x} {
     gp0 17.95 gp1 21.2 gp2 28.55 gp3 35.3 holdb 19.3 hsel0b 23.3 hsel1b 21.85 icp0b 16.55 icp1b 12.25
     icp2b 7.95 icp3b 3.65 iref 34.05 pbias 43.0 rt 59.0 sd 32.55 smid 25.1 smidb 24.3 su 31.85 t40 26.1
     t575 27.15 t75 29.2 tn 52.35 tsel 30.8 vcp 29.75 vdd 22.7 vss 60.0 xn 33.1 xp 36.6
-    pset 38.0 rx 39.0 rd 40.0 ltn 41.0 lxn 42.0 lxp 46.0 xu 11.6
+    pset 38.0 rx 39.0 rd 40.0 ltn 41.0 lxn 42.0 lxp 46.0 xu 11.6 wu 14.2
 } {
     set on {}
     foreach ch $chans {

@@ -283,14 +283,14 @@ C {lab_pin.sym} 860 1570 0 0 {name=l201 lab=yu}
 C {lab_pin.sym} 820 1600 0 0 {name=l202 lab=holdb}
 C {lab_pin.sym} 860 1630 0 0 {name=l203 lab=vss}
 C {lab_pin.sym} 860 1600 0 0 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1600 0 0 {name=G2up l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 1630 0 0 {name=l205 lab=bu}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1600 0 0 {name=G2up l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 1630 0 0 {name=l205 lab=wu}
 C {lab_pin.sym} 1140 1600 0 0 {name=l206 lab=xu}
 C {lab_pin.sym} 1180 1570 0 0 {name=l207 lab=vdd}
 C {lab_pin.sym} 1180 1600 0 0 {name=l208 lab=vdd}
-T {up inverter to the dump switch} 1200 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1600 0 0 {name=G2un l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1500 1570 0 0 {name=l209 lab=bu}
+T {up inverter, first of three to the switches} 1200 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1600 0 0 {name=G2un l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1500 1570 0 0 {name=l209 lab=wu}
 C {lab_pin.sym} 1460 1600 0 0 {name=l210 lab=xu}
 C {lab_pin.sym} 1500 1630 0 0 {name=l211 lab=vss}
 C {lab_pin.sym} 1500 1600 0 0 {name=l212 lab=vss}
@@ -314,12 +314,13 @@ C {lab_pin.sym} 860 1770 0 0 {name=l225 lab=yd}
 C {lab_pin.sym} 820 1800 0 0 {name=l226 lab=holdb}
 C {lab_pin.sym} 860 1830 0 0 {name=l227 lab=vss}
 C {lab_pin.sym} 860 1800 0 0 {name=l228 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1800 0 0 {name=G2dp l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1800 0 0 {name=G2dp l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 1830 0 0 {name=l229 lab=bd}
 C {lab_pin.sym} 1140 1800 0 0 {name=l230 lab=ad}
 C {lab_pin.sym} 1180 1770 0 0 {name=l231 lab=vdd}
 C {lab_pin.sym} 1180 1800 0 0 {name=l232 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1800 0 0 {name=G2dn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dn inverter; 6 and 4 um set the dn charge equal to the up charge on the extracted detector} 1200 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1800 0 0 {name=G2dn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 1770 0 0 {name=l233 lab=bd}
 C {lab_pin.sym} 1460 1800 0 0 {name=l234 lab=ad}
 C {lab_pin.sym} 1500 1830 0 0 {name=l235 lab=vss}
@@ -574,13 +575,13 @@ C {lab_pin.sym} 4340 2030 0 0 {name=l2006 lab=vss}
 C {lab_pin.sym} 4340 2000 0 0 {name=l2007 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4640 2000 0 0 {name=G3up l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4660 2030 0 0 {name=l2008 lab=au}
-C {lab_pin.sym} 4620 2000 0 0 {name=l2009 lab=bu}
+C {lab_pin.sym} 4620 2000 0 0 {name=l2009 lab=wu}
 C {lab_pin.sym} 4660 1970 0 0 {name=l2010 lab=vdd}
 C {lab_pin.sym} 4660 2000 0 0 {name=l2011 lab=vdd}
-T {up output switch driver, after two stages as on the dn side} 4680 1940 0 0 0.2 0.2 {}
+T {up output switch driver; the dump switch's driver follows it, so the up side makes before it breaks as the dn side does} 4680 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4960 2000 0 0 {name=G3un l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4980 1970 0 0 {name=l2012 lab=au}
-C {lab_pin.sym} 4940 2000 0 0 {name=l2013 lab=bu}
+C {lab_pin.sym} 4940 2000 0 0 {name=l2013 lab=wu}
 C {lab_pin.sym} 4980 2030 0 0 {name=l2014 lab=vss}
 C {lab_pin.sym} 4980 2000 0 0 {name=l2015 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5280 2000 0 0 {name=RP l=1u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -663,3 +664,14 @@ C {sg13g2_pr/cap_cmim.sym} 4000 2800 0 0 {name=CC model=cap_cmim w=20u l=20u m=1
 C {lab_pin.sym} 4000 2770 0 0 {name=l2072 lab=rx}
 C {lab_pin.sym} 4000 2830 0 0 {name=l2073 lab=pset}
 T {0.6 pf across the replica source splits the poles of pset and rx; without it the loop rings. bottom plate on pset, the node that carries the larger capacitance} 4040 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 3200 0 0 {name=G4up l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 3230 0 0 {name=l2100 lab=bu}
+C {lab_pin.sym} 3980 3200 0 0 {name=l2101 lab=au}
+C {lab_pin.sym} 4020 3170 0 0 {name=l2102 lab=vdd}
+C {lab_pin.sym} 4020 3200 0 0 {name=l2103 lab=vdd}
+T {up dump switch driver} 4040 3140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4320 3200 0 0 {name=G4un l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4340 3170 0 0 {name=l2104 lab=bu}
+C {lab_pin.sym} 4300 3200 0 0 {name=l2105 lab=au}
+C {lab_pin.sym} 4340 3230 0 0 {name=l2106 lab=vss}
+C {lab_pin.sym} 4340 3200 0 0 {name=l2107 lab=vss}
