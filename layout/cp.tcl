@@ -344,7 +344,7 @@ put AN12 2 0.5 {xn tn dump tn xn} {ain dump dump ain}
 put AP34 2 0.5 {xp vss dump} {xp xp}
 put LN12 2 0.5 {lxn ltn pset ltn lxn} {rx vcp vcp rx}
 put LP34 2 0.5 {lxp vss pset} {lxp lxp}
-put RNS 2 0.13 {rx rd} {vdd}
+put RNS 1.3 0.13 {rx rd} {vdd}
 set r4right $cursor
 tapstrip p [expr {$lx - 1.5}] $r4tap [expr {$r4right + 0.5}] [expr {$r4tap + 0.36}]
 
@@ -359,7 +359,7 @@ set top [channel C5 $c5 {cd bd ad dn up au bu holdb xu wu}]
 set c5top $top
 row nmos up $r5edge C4 C5 $lx
 put G1dcd 3 0.13 {ad yd vss yd ad} {dn holdb holdb dn} {yd}
-put G2dn 4 0.13 {bd vss} {ad}
+put G2dn 3 0.13 {bd vss} {ad}
 set r5n1 $cursor
 set cursor [expr {$cursor + 2.0}]
 set r5p0 $cursor
@@ -370,7 +370,7 @@ set r5p1 $cursor
 set cursor [expr {$cursor + 1.2}]
 set r5n2 $cursor
 put G3dn 3 0.13 {cd vss} {bd}
-put NOND 4 0.13 {vcp sd dump sd vcp sd dump sd vcp} {bd cd cd bd bd cd cd bd}
+put NOND 4 0.13 {vcp sd dump sd vcp} {bd cd cd bd}
 set r5right $cursor
 set r5tap [expr {$r5edge - 4.0 - 0.9}]
 tapstrip p [expr {$lx - 1.5}] $r5tap [expr {$r5n1 - 0.2}] [expr {$r5tap + 0.36}]

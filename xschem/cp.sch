@@ -319,8 +319,8 @@ C {lab_pin.sym} 1180 1830 0 0 {name=l229 lab=bd}
 C {lab_pin.sym} 1140 1800 0 0 {name=l230 lab=ad}
 C {lab_pin.sym} 1180 1770 0 0 {name=l231 lab=vdd}
 C {lab_pin.sym} 1180 1800 0 0 {name=l232 lab=vdd}
-T {dn inverter; 6 and 4 um set the dn charge equal to the up charge on the extracted detector} 1200 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1800 0 0 {name=G2dn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dn inverter; 6 and 3 um set the dn charge equal to the up charge on the extracted detector} 1200 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1800 0 0 {name=G2dn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 1770 0 0 {name=l233 lab=bd}
 C {lab_pin.sym} 1460 1800 0 0 {name=l234 lab=ad}
 C {lab_pin.sym} 1500 1830 0 0 {name=l235 lab=vss}
@@ -337,13 +337,13 @@ C {lab_pin.sym} 180 2000 0 0 {name=l242 lab=bu}
 C {lab_pin.sym} 220 1970 0 0 {name=l243 lab=su}
 C {lab_pin.sym} 220 2000 0 0 {name=l244 lab=vdd}
 T {up dump switch} 240 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2000 0 0 {name=NO l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2000 0 0 {name=NO l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1970 0 0 {name=l245 lab=vcp}
 C {lab_pin.sym} 500 2000 0 0 {name=l246 lab=bd}
 C {lab_pin.sym} 540 2030 0 0 {name=l247 lab=sd}
 C {lab_pin.sym} 540 2000 0 0 {name=l248 lab=vss}
-T {dn output switch, on while bd is high; 16 um, since the sink's current follows its drain and the drop is the code's} 560 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 2000 0 0 {name=ND l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dn output switch, on while bd is high; 8 um, since 16 um raised the extracted pair's slope near zero past the zero step row} 560 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2000 0 0 {name=ND l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1970 0 0 {name=l249 lab=dump}
 C {lab_pin.sym} 820 2000 0 0 {name=l250 lab=cd}
 C {lab_pin.sym} 860 2030 0 0 {name=l251 lab=sd}
@@ -596,12 +596,12 @@ C {lab_pin.sym} 5580 2000 0 0 {name=l2021 lab=vss}
 C {lab_pin.sym} 5620 1970 0 0 {name=l2022 lab=rs}
 C {lab_pin.sym} 5620 2000 0 0 {name=l2023 lab=vdd}
 T {up switch at code 8's current a micron} 5640 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 2200 0 0 {name=RNS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 2200 0 0 {name=RNS l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 2170 0 0 {name=l2024 lab=rx}
 C {lab_pin.sym} 3980 2200 0 0 {name=l2025 lab=vdd}
 C {lab_pin.sym} 4020 2230 0 0 {name=l2026 lab=rd}
 C {lab_pin.sym} 4020 2200 0 0 {name=l2027 lab=vss}
-T {dn switch at code 8's current a micron} 4040 2140 0 0 0.2 0.2 {}
+T {dn switch 1.3 um, matched to the array's switch drop near code 5, which centres the error over codes 0 to 15} 4040 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4320 2200 0 0 {name=RN l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4340 2170 0 0 {name=l2028 lab=rd}
 C {lab_pin.sym} 4300 2200 0 0 {name=l2029 lab=iref}
