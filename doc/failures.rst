@@ -541,3 +541,49 @@ and simulations of the extracted netlists (capacitance only) at tt unless a corn
        pull-down made the zero-phase pulses 83 ps wide at ff_cold.
      - The reset pull-down 4 um: 1.82 ps at ff_cold, with the overlap ratio at 0.248 at ss_hot, both
        within their rows with little margin.
+
+Pump sources and input load
+---------------------------
+
+Runs are of the pump alone in DC (up or dn held high, vcp stepped from 0.30 to 0.85 V, pump codes 0
+to 15) or of the detector and pump in the charge deck of the pfdcp bench's kind, as named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - Up 12 to 16% below dn at every vcp with the first replica (pump alone, schematic, three
+       corners).
+     - The replica was one unit, a 7.5 um pmos of two 3.75 um fingers and a 2.5 um nmos. A 2.5 um
+       finger carries 12% less current a micron than the array's 5 um fingers.
+     - A replica of two units with the array's finger width: 15/1 um (three 5 um fingers) and
+       5/1 um.
+   * - The replica loop oscillated: pset swung 0.62 to 0.71 V and rx 0.12 to 0.47 V at tt (pump
+       alone with pulses, schematic).
+     - pset carries every source gate (about 1.5 pF) and rx is a high-impedance node; their two
+       poles lie within a decade and the loop gain is about 50 dB.
+     - A 0.6 pF MIM from pset to rx across the replica source splits the poles; the loop settles
+       at all three corners at vcp 0.30 and 0.85 V.
+   * - Up and dn 8.6% apart at ss_hot, code 15, vcp 0.85 V with the 8 um up switches (pump alone,
+       schematic); 2.3% at code 0 with 4 um sink switches.
+     - The replica matches the array at one code. The switch drop at other codes changes the
+       sources' drain voltage; at code 15 and vcp 0.85 V the up source is near triode at 1.14 V.
+     - 16 um up switches; sink switches 8 um with the replica's sink switch at 1.3 um, matched to
+       the array's drop near code 5; bit 0's sink 2.8 um for its narrow finger. Worst 1.44%.
+   * - No net charge for up leading by 5 to 40 ps with a 24 um up switch driven from the nand (charge
+       deck, schematic pair, tt).
+     - The nand could not pull the switch's gate low within the detector's 55 ps pulses.
+     - The up switch driven through two inverters after the nand.
+   * - Net charge at zero phase of +26 ps times Icp at tt and +54 at ss_hot on the extracted pair;
+       dead zone 1.5 ps at ss_hot (signoff/pfdcp.toml).
+     - The up dump switch was driven one stage ahead of the up output switch, so both were off for a
+       stage and su charged toward vdd, then emptied into vcp.
+     - The up output switch on the third stage and the dump switch on a fourth, so the up side makes
+       before it breaks as the dn side does; the dn inverter resized to 6 and 3 um for equal charge.
+   * - Zero step of 2.12 ps at tt (row at most 2 ps) with 16 um sink switches (pfdcp bench, pfd and
+       cp extracted).
+     - The wide sink switches steepened the charge curve within 2 ps of zero.
+     - Sink switches 8 um (see above).

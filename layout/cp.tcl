@@ -355,7 +355,7 @@ tap C4 vss [expr {$r4right + 0.3}] [expr {$r4tap + 0.18}]
 set r5edge [expr {$c4top + 4.0 + 2.2}]
 set c5 [expr {$r5edge + 1.3}]
 # up and dn side by side at the middle, so that their stubs are of one length
-set top [channel C5 $c5 {cd bd ad dn up au bu holdb xu wu}]
+set top [channel C5 $c5 {vdd vss cd bd ad dn up au bu holdb xu wu}]
 set c5top $top
 row nmos up $r5edge C4 C5 $lx
 put G1dcd 3 0.13 {ad yd vss yd ad} {dn holdb holdb dn} {yd}
