@@ -586,4 +586,4 @@ to 15) or of the detector and pump in the charge deck of the pfdcp bench's kind,
    * - Zero step of 2.12 ps at tt (row at most 2 ps) with 16 um sink switches (pfdcp bench, pfd and
        cp extracted).
      - The wide sink switches steepened the charge curve within 2 ps of zero.
-     - Sink switches 8 um (see above).
+     - Sink switches 8 um (see above): 1.28, 0.29 and 1.38 ps at tt, ss_hot and ff_cold.

@@ -32,21 +32,28 @@ Detector, 26.4 by 23.4 um:
   ra and rb, the nor's inner nodes) lie on neighbouring tracks. Their wiring differs by 0.6 fF at most;
   every other pair of twins agrees within 0.1%.
 
-Pump, 89.1 by 94.7 um:
+Pump, 108.9 by 109.0 um:
 
 - Six device rows between seven channels of metal3 tracks.
 - The sink array is common-centroid, A B C A B, NS1, NS0, B A C B A (A = NS8, B = NS3, C = NS2), in
-  5/1 um units with a dummy at each end; its mirrors share the sink's p+ guard ring.
+  5/1 um units with a dummy at each end; its mirrors, the loop amplifier's tail and the replica's
+  two-unit sink (5/1 um) share the sink's p+ guard ring.
 - The source array is 33 units of 5/1 um, common-centroid about the central PS1 finger, with PS0's two
-  3.75 um fingers at the ends and a dummy beyond each; the bias devices follow, all in one n-well with
-  an n+ guard ring.
+  3.75 um fingers at the ends and a dummy beyond each; the bias devices, the loop amplifier's tail and
+  the replica's two-unit source (three 5/1 um fingers) follow, all in one n-well with an n+ guard ring.
 - Units keep the schematic's finger widths. Narrower units than their mirror's fingers copied 8% less
-  current through the narrow-width effect.
-- The replica amplifier's pairs are interdigitated A B B A.
+  current through the narrow-width effect, and a replica of narrower fingers than the array's set up
+  12 to 16% below dn.
+- The sources' gate, pset, comes from the replica loop: the replica's up and dn switches and the loop
+  amplifier sit at the right-hand end of the two logic rows, laid out as the dump buffer is, with the
+  pairs interdigitated A B B A.
 - up and dn enter on neighbouring tracks with nothing between them; the up gating row mirrors the dn
-  gating row about those tracks, so both inputs run 2.68 um of stub to their first gates.
-- The 36.5 um dump capacitor is a MIM over the free ends of two channels, and the hold ladder's rppd
-  bars lie along the top.
+  gating row about those tracks, and two rail tracks below dn balance the two tracks of the up side's
+  extra inverters above, so both inputs run 3.78 um of stub to their first gates, which are the same
+  devices on both sides.
+- The 36.5 um dump capacitor is a MIM over the free ends of two channels; the 20 um loop capacitor is a
+  MIM to its right, bottom plate on pset, top plate on rx through TopMetal1. The hold ladder's rppd bars
+  lie along the top.
 
 Ports
 -----
@@ -166,8 +173,106 @@ Area and wiring from ``signoff run signoff/pfdcp.toml --only drc,lvs,pex`` on th
      - 705.0 fF
      - no violation
      - match, 105 devices, 13 ports
+   * - cp, replica loop (3dcadde)
+     - 11870.1 um2
+     - 921.1 fF
+     - no violation
+     - match, 126 devices, 13 ports
 
 The crossed corners (Crossed corners) were not run again on the extracted cells.
+
+Pump sources and input load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump's sources were redesigned so that up and dn currents match over vcp 0.30 to 0.85 V, and its
+up and dn inputs were given the same devices. The figures below compare the pump of 9ac45df (before)
+with that of 3dcadde (after).
+
+Up and dn currents come from the pump alone in DC: iref 20 uA, up or dn held high, vcp held by a
+source and stepped from 0.30 to 0.85 V in 50 mV steps, at every pump code 0 to 15 (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - worst abs(up - dn) / Icp, tt, ss_hot, ff_cold
+     - 9.57, 11.70, 14.12%
+     - 1.34, 1.23, 1.44%
+   * - Icp at code 8, vcp 0.575 V, tt, ss_hot, ff_cold
+     - 210.5, 201.2, 221.5 uA
+     - 215.1, 207.4, 223.4 uA
+
+The zero-charge point is the phase at which the net charge of one detector event crosses zero, from
+nine phase steps of -40 to +40 ps at pump code 8, with vcp held at each value, on the extracted
+detector and the extracted pump (pulse cells, bbpd and filter from their schematics; no mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vcp
+     - before
+     - after
+   * - tt
+     - 0.30, 0.575, 0.85 V
+     - -9.3, +3.8, +10.9 ps
+     - +13.8, +4.1, -7.5 ps
+   * - ss_hot
+     - 0.30, 0.575, 0.85 V
+     - -5.9, +8.8, +36.3 ps
+     - +11.7, +2.9, -4.2 ps
+   * - ff_cold
+     - 0.30, 0.575, 0.85 V
+     - -12.7, +0.9, +1.8 ps
+     - +13.6, +5.3, -8.2 ps
+
+With both cells from their schematics the same runs give -1.1 to +1.8 ps before and +0.0 to +3.0 ps
+after over the nine cases: the schematic detector's pulses at zero phase are runts that barely turn
+the switches on, so the currents' mismatch hardly shows there.
+
+What is left of the zero point's movement with vcp is not the currents' mismatch but the switching:
+the up switch's gate drive falls and the dn switch's rises as vcp falls.
+
+The detector rows on the extracted pair with the new pump (``signoff sim -j 1 signoff/polfrac.toml
+pfdcp --corner X`` on 3dcadde):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt, ss_hot, ff_cold
+   * - detector_dead_zone (pfdcp bench)
+     - at most 1 ps
+     - 0, 0, 0 ps
+   * - detector_dead_zone (dead-zone deck of signoff/pfdcp.toml, 3dcadde)
+     - at most 1 ps
+     - 0, 0, 0 ps
+   * - detector_zero_step
+     - at most 2 ps
+     - 1.28, 0.29, 1.38 ps
+   * - detector_linear_range (onset)
+     - at least 30 ps
+     - 167, 234, 115 ps
+   * - detector_tail_margin
+     - at least 50 mV
+     - 570, 536, 605 mV
+   * - detector_overlap
+     - at most 0.25
+     - 0.232, 0.234, 0.230
+   * - error_sign (sign_missed of 10)
+     - 0
+     - 0, 0, 0
+   * - zero_charge_ps at vcp 0.575 V
+     -
+     - +4.48, +3.55, +5.80 ps
+   * - pump current Icp, code 8
+     -
+     - 214.5, 207.1, 222.2 uA
+
+The mismatch run (pfdcp_mc) was not run with the new pump.
 
 Extraction changed the detector more than the pump. The first drawn detector nearly doubled its
 overlap (239 ps against 121 ps at tt) and moved the onset from 150 to 227 ps, because the reset and hold

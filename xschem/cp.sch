@@ -34,7 +34,7 @@ C {lab_pin.sym} 860 30 0 0 {name=l9 lab=pbias}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=pbias}
 C {lab_pin.sym} 860 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 860 0 0 0 {name=l12 lab=vdd}
-T {pmos reference, 12.5 ua a unit at 7.5u} 880 -60 0 0 0.2 0.2 {}
+T {pmos reference for the amplifier tails; the sources take pset from the replica loop} 880 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 0 0 0 {name=MI0p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 30 0 0 {name=l13 lab=icp0b}
 C {lab_pin.sym} 1140 0 0 0 {name=l14 lab=icp0}
@@ -589,7 +589,7 @@ C {lab_pin.sym} 5300 2030 0 0 {name=l2016 lab=rs}
 C {lab_pin.sym} 5260 2000 0 0 {name=l2017 lab=pset}
 C {lab_pin.sym} 5300 1970 0 0 {name=l2018 lab=vdd}
 C {lab_pin.sym} 5300 2000 0 0 {name=l2019 lab=vdd}
-T {replica of two units, an up and a dn always on: the amplifier holds rx at vcp by pset, so up equals dn at every vcp} 5320 1940 0 0 0.2 0.2 {}
+T {replica of two units, an up and a dn always on: the amplifier holds rx at vcp by pset, so up equals dn at every vcp. chosen over a cascode, which leaves the sink no headroom at vcp 0.30 V nor the source at 0.85 V with vdd 1.14 V} 5320 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5600 2000 0 0 {name=RPS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 2030 0 0 {name=l2020 lab=rx}
 C {lab_pin.sym} 5580 2000 0 0 {name=l2021 lab=vss}
