@@ -203,6 +203,20 @@ source and stepped from 0.30 to 0.85 V in 50 mV steps, at every pump code 0 to 1
    * - Icp at code 8, vcp 0.575 V, tt, ss_hot, ff_cold
      - 210.5, 201.2, 221.5 uA
      - 215.1, 207.4, 223.4 uA
+   * - vcp in hold, hsel 00, 01, 10, tt
+     - 0.577, 0.434, 0.729 V
+     - 0.573, 0.408, 0.738 V
+   * - vcp in hold, hsel 00, 01, 10, ss_hot
+     - 0.540, 0.407, 0.678 V
+     - 0.543, 0.388, 0.698 V
+   * - vcp in hold, hsel 00, 01, 10, ff_cold
+     - 0.615, 0.465, 0.777 V
+     - 0.603, 0.429, 0.778 V
+
+In hold the dump buffer holds vcp at the ladder's tap against the difference of the two source
+currents, which both go to dump. Before, that difference was up to a tenth of Icp at the ends and
+pulled the levels in by up to 36 mV; with the currents matched the levels lie nearer the ladder's
+taps, and the spread between the 01 and 10 levels is 12 to 14% wider.
 
 The zero-charge point is the phase at which the net charge of one detector event crosses zero, from
 nine phase steps of -40 to +40 ps at pump code 8, with vcp held at each value, on the extracted
