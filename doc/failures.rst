@@ -641,7 +641,6 @@ Pump sources and input load
 Runs are of the pump alone in DC (up or dn held high, vcp stepped from 0.30 to 0.85 V, pump codes 0
 to 15) or of the detector and pump in the charge deck of the pfdcp bench's kind, as named.
 
-
 .. list-table::
    :header-rows: 1
    :widths: 30 35 35
