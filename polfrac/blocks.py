@@ -25,13 +25,27 @@ VCO_BANDS = (0, 5, 10, 15)
 VCO_VCTRL = (0.3, 0.45, 0.65, 0.85)
 TABLE_VCTRL = np.linspace(0.25, 0.9, 14)
 PUMP_VCTRL = (0.3, 0.45, 0.575, 0.7, 0.85)
-# the detector-and-pump bench's grid, which reaches past the hold's onset at every corner
-CURVE_PS = np.array(pfdcp.CURVE_PS, dtype=float)
+# the sign's threshold: a slow rising ramp in equal steps, which is also the curve's grid about zero
+THRESHOLD_PS = np.arange(-15, 15.25, 0.5)
+# beyond it the detector-and-pump bench's grid, which reaches past the hold's onset at every corner
+CURVE_PS = np.concatenate([[value for value in pfdcp.CURVE_PS if value < THRESHOLD_PS[0] - 1], THRESHOLD_PS,
+                           [value for value in pfdcp.CURVE_PS if value > THRESHOLD_PS[-1] + 1]]).astype(float)
+RAMP_FIRST = int(np.flatnonzero(CURVE_PS == THRESHOLD_PS[0])[0])
 # a settling cycle at zero phase ahead of the sweep, so the pump's inner nodes start from a pulse
 SETTLING_CYCLES = 2
 CURVE_START_S = 1e-9
 # half a reference period a phase step: a pulse pair and its tails are over within 1.5 ns
 CURVE_PERIOD_S = PERIOD / 2
+# the sign is read this long before the next pair, well after the last reset
+SIGN_READ_S = 0.2e-9
+# offset trim: codes beside code 0 at the lock vcp, the range's ends at the pump's output ends
+TRIM_CELL = "cp_trim"
+TRIM_BITS = 7
+TRIM_STEP_CODES = (1, -1, 63, -63)
+TRIM_END_CODES = (63, -63)
+TRIM_END_V = (0.30, 0.85)
+# the trim's current a code at pump code 8 where no cp_trim is in the netlist (shared interfaces)
+NOMINAL_TRIM_STEP_A = 40e-9
 # rising order, as the residue ramps in the loop: the switched plates keep a little of the last code
 DTC_CODES_MEASURED = (0, 1, 2, 4, 8, 16, 32, 64, 127, 128, 255, 256, 341, 511, 512, 682, 767, 896, 1023)
 DTC_PERIOD_S = 3.2e-9
@@ -160,10 +174,48 @@ def curve_sources(vdd, phases):
     return reference, divided
 
 
-def charge_deck(settings, phases, hold_v):
+def trim_bits(code):
+    """The trim word's bits, trim6 first, as two's complement."""
+    if not -(1 << TRIM_BITS - 1) <= code < 1 << TRIM_BITS - 1:
+        raise ValueError(f"trim code {code} does not fit {TRIM_BITS} bits")
+    word = code & ((1 << TRIM_BITS) - 1)
+    return [word >> bit & 1 for bit in range(TRIM_BITS - 1, -1, -1)]
+
+
+def trim_name(vcp, code):
+    return f"trim_{vcp * 1000:.0f}mv_{'p' if code >= 0 else 'm'}{abs(code)}"
+
+
+def trim_points(hold_v):
+    """(vcp, code) of each operating point after the transient: code 0 at each vcp, then the steps."""
+    points = []
+    for vcp in (hold_v, *TRIM_END_V):
+        codes = TRIM_STEP_CODES if vcp == hold_v else TRIM_END_CODES
+        points += [(vcp, 0)] + [(vcp, code) for code in codes]
+    return points
+
+
+def trim_control(vdd, hold_v):
+    """Operating points of the trim cell with vcp held: code 0 and its neighbours at each vcp."""
+    lines = []
+    for vcp, code in trim_points(hold_v):
+        lines.append(f"alter vhold dc={vcp}")
+        lines += [f"alter vtrim{TRIM_BITS - 1 - index} dc={vdd * bit}" for index, bit in enumerate(trim_bits(code))]
+        lines += ["op", "let x = i(vhold)", f'echo "{trim_name(vcp, code)} = $&x"']
+    return "\n".join(lines)
+
+
+def charge_deck(settings, phases, hold_v, trim=False):
+    """The curve's transient; with trim, a cp_trim at code 0 beside the pump and its operating points after."""
     vdd = float(settings["vdd"])
     reference, divided = curve_sources(vdd, phases)
     stop = CURVE_START_S + len(phases) * CURVE_PERIOD_S
+    trim_sources, trim_instance, trim_ops = "", "", ""
+    if trim:
+        trim_sources = "\n".join(f"vtrim{bit} trim{bit} 0 0" for bit in range(TRIM_BITS - 1, -1, -1)) + "\n"
+        ports = " ".join(f"trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
+        trim_instance = f"xtrim iref vdd 0 0 0 {ports} vcp vdd 0 {TRIM_CELL}\n"
+        trim_ops = trim_control(vdd, hold_v) + "\n"
     return f"""* detector and pump charge against phase, vcp held
 {includes(settings)}
 vsupply vdd 0 {vdd}
@@ -178,15 +230,15 @@ xpfd refp divp up dn rst vdd 0 pfd
 xbb up dn rst sign vdd 0 bbpd
 csign sign 0 5f
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
-xlf vcp vctrl 0 lf
+{trim_sources}{trim_instance}xlf vcp vctrl 0 lf
 vhold vcp 0 {hold_v}
 .ic v(up)=0 v(dn)=0
 .option method=trap
 .control
 set filetype=binary
 tran 1p {stop:.6e} 0 5p
-write charge.raw v(refp) v(divp) v(up) v(dn) i(vhold)
-.endc
+write charge.raw v(refp) v(divp) v(up) v(dn) v(sign) i(vhold)
+{trim_ops}.endc
 .end
 """
 
@@ -298,18 +350,84 @@ def measure_pump(settings, folder):
     return values
 
 
+def sign_levels(vectors, phases, first):
+    """The sign's level read before each pair from slot first on, after the pair of that slot."""
+    time = vectors["time"]
+    reference = measure.crossings(time, vectors["v(refp)"], float(np.max(vectors["v(refp)"])) / 2, "fall")
+    if reference.size != len(phases):
+        raise BenchError(f"{reference.size} reference edges at the detector, {len(phases)} expected")
+    moments = reference[first:] + CURVE_PERIOD_S - SIGN_READ_S
+    if moments[-1] > time[-1]:
+        raise BenchError("the last sign reading lies past the run's end")
+    return np.interp(moments, time, vectors["v(sign)"])
+
+
+def sign_threshold(ramp_s, skew_s, levels, vdd):
+    """The sign's threshold on the curve's phase axis: the ramp's threshold moved by the pulse cells' mean skew error."""
+    ramp_s, skew_s = np.asarray(ramp_s, dtype=float), np.asarray(skew_s, dtype=float)
+    if ramp_s.shape != skew_s.shape:
+        raise BenchError(f"{ramp_s.size} ramp steps and {skew_s.size} measured skews")
+    try:
+        threshold = pfdcp.sign_threshold(ramp_s * 1e12, levels, vdd) * 1e-12
+    except pfdcp.FigureError as error:
+        raise BenchError(str(error)) from None
+    return threshold + float(np.mean(skew_s - ramp_s))
+
+
+def trim_step(output, hold_v):
+    """Trim current a code at the held vcp from codes +-63, and the checks of its single steps and sign.
+
+    Returns the step in amperes (positive when a positive code sources into vcp), the single steps at
+    +1 and -1, and the step at each other vcp from its +-63 codes.
+    """
+    values = {(vcp, code): printed(output, trim_name(vcp, code)) for vcp, code in trim_points(hold_v)}
+    zero = values[(hold_v, 0)]
+    step = (values[(hold_v, 63)] - values[(hold_v, -63)]) / 126
+    singles = (values[(hold_v, 1)] - zero, zero - values[(hold_v, -1)])
+    if not step > 0:
+        raise BenchError(f"the trim's current a code is {step * 1e9:.2f} nA: a positive code must source into vcp")
+    for single in singles:
+        if not 0.5 * step < single < 2 * step:
+            raise BenchError(f"a single trim step of {single * 1e9:.2f} nA against {step * 1e9:.2f} nA a code over the range")
+    ends = {}
+    for vcp in sorted({vcp for vcp, _ in values if vcp != hold_v}):
+        ends[vcp] = (values[(vcp, 63)] - values[(vcp, -63)]) / 126
+        if not ends[vcp] > 0:
+            raise BenchError(f"the trim's current a code at vcp {vcp:.3f} V is {ends[vcp] * 1e9:.2f} nA")
+    return step, singles, ends
+
+
+def has_cell(settings, name):
+    """Whether the netlist defines a subcircuit."""
+    text = Path(settings["netlist"]).read_text()
+    return re.search(rf"(?mi)^\.subckt\s+{re.escape(name)}\s", text) is not None
+
+
 def measure_charge(settings, folder, hold_v, leakage):
     vdd = float(settings["vdd"])
     phases = [0.0] * SETTLING_CYCLES + [float(value) * 1e-12 for value in CURVE_PS]
-    ngspice(folder, "charge", charge_deck(settings, phases, hold_v), minutes=15)
+    trim = has_cell(settings, TRIM_CELL)
+    output = ngspice(folder, "charge", charge_deck(settings, phases, hold_v, trim), minutes=15)
     vectors = read_raw(Path(folder) / "charge.raw")
     charges, fundamentals, width, skew = charge_curve(vectors, phases, vdd, leakage)
+    ramp = slice(SETTLING_CYCLES + RAMP_FIRST, SETTLING_CYCLES + RAMP_FIRST + THRESHOLD_PS.size)
+    levels = sign_levels(vectors, phases, ramp.start)[:THRESHOLD_PS.size]
+    threshold = sign_threshold(np.asarray(phases[ramp]), skew[ramp], levels, vdd)
     (Path(folder) / "charge.raw").unlink()
     # phase at the detector is the pulse cells' output skew, which their own mismatch moves a little
     sweep = slice(SETTLING_CYCLES, None)
     order = np.argsort(skew[sweep])
-    return ({"charge_phase_s": skew[sweep][order], "charge_c": charges[sweep][order], "on_time_s": width},
-            {"charge_fundamental_c": fundamentals[sweep][order]})
+    values = {"charge_phase_s": skew[sweep][order], "charge_c": charges[sweep][order], "on_time_s": width,
+              "sign_threshold_s": threshold}
+    extra = {"charge_fundamental_c": fundamentals[sweep][order]}
+    if trim:
+        step, singles, ends = trim_step(output, hold_v)
+        values["trim_step_a"] = step
+        extra |= {"trim_singles_a": singles, "trim_ends_a": ends, "trim_measured": True}
+    else:
+        values["trim_step_a"] = NOMINAL_TRIM_STEP_A
+        extra["trim_measured"] = False
+    return values, extra
 
 
 def dtc_deck(settings, codes):

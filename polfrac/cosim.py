@@ -143,10 +143,13 @@ def kvco_reference(blocks, settle=SETTLE_CYCLES):
 
 
 def start_steps(blocks, integer, fraction, gain=None, registers=(), reference=None):
-    """Reset, the channel, the DTC gain preset and the oscillator gain reference for the blocks, then run."""
+    """Reset, the channel, the oscillator gain reference for the blocks, then run.
+
+    The DTC gain preset keeps its reset value unless a gain is given.
+    """
     steps = [{"do": "reset"}, *channel_writes(integer, fraction)]
-    preset = gain_preset(blocks, integer, fraction) if gain is None else int(gain)
-    steps.append({"do": "write", "addr": GAIN_PRESET, "data": preset})
+    if gain is not None:
+        steps.append({"do": "write", "addr": GAIN_PRESET, "data": int(gain)})
     reference = kvco_reference(blocks) if reference is None else int(reference)
     steps.append({"do": "write", "addr": KVCO_REFERENCE, "data": reference})
     for address, data in registers:

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 from dataclasses import dataclass, field, fields, asdict
@@ -12,6 +13,8 @@ BASE_MODULUS = 28
 # cells 3 and 4 divide cell 2's output by 7 with p3 and p2 high; the prescaler divides it by 8
 CELL2_EDGES = 7
 PRESCALER_STATES = 8
+# a drifting run renews its blocks at each 1/512 of the drift's span
+DRIFT_SHARE = 1 / 512
 
 
 @dataclass
@@ -23,6 +26,9 @@ class Blocks:
     pump_up_a and pump_dn_a give the pump's DC currents at code 8 against vcp (pump_vctrl_v), and
     on_time_s is how long each output conducts at zero phase, which turns a change of those currents
     into an offset of the curve. leakage_a is the pump's net current with both outputs off.
+    trim_step_a is the offset trim's current a code at pump code 8, positive into vcp for a positive
+    code. The error sign is 1 when the phase error exceeds sign_threshold_s, with sign_noise_s rms
+    of decision noise. drift, when set, blends these blocks into others over time (see Drift).
     """
 
     corner: str
@@ -54,8 +60,11 @@ class Blocks:
     on_time_s: float = 0.0
     hold_r_ohm: float = 2e3
     trim_step_a: float = 0.0
+    sign_threshold_s: float = 0.0
+    sign_noise_s: float = 0.0
     input_jitter_s: float = 0.0
     vco_jitter_c_s: float = 0.0
+    drift: dict = field(default_factory=dict)
 
     def __post_init__(self):
         for name in ("vco_vctrl", "vco_hz", "charge_phase_s", "charge_c", "pump_scale", "dtc_code", "dtc_delay_s",
@@ -90,6 +99,10 @@ class Blocks:
         values = [value for value in asdict(self).values() if isinstance(value, (float, np.ndarray))]
         if not all(np.all(np.isfinite(value)) for value in values):
             problems.append("a value is not a number")
+        if self.sign_noise_s < 0 or self.input_jitter_s < 0 or self.vco_jitter_c_s < 0:
+            problems.append("noise figures cannot be negative")
+        if self.drift and set(self.drift) != {"blocks", "start_s", "span_s", "vco_shift_hz"}:
+            problems.append(f"drift needs blocks, start_s, span_s and vco_shift_hz, not {sorted(self.drift)}")
         if problems:
             raise ValueError(f"blocks of {self.corner}: " + "; ".join(problems))
 
@@ -123,10 +136,20 @@ class Blocks:
             leakage_a=np.zeros(3), on_time_s=reset,
         )
 
+    def record(self):
+        """Every field, arrays as lists, as save writes them."""
+        def plain(value):
+            if isinstance(value, np.ndarray):
+                return value.tolist()
+            if isinstance(value, dict):
+                return {key: plain(item) for key, item in value.items()}
+            return value
+
+        return {name: plain(value) for name, value in asdict(self).items()}
+
     def save(self, path):
         """JSON, arrays as lists."""
-        record = {name: (value.tolist() if isinstance(value, np.ndarray) else value) for name, value in asdict(self).items()}
-        Path(path).write_text(json.dumps(record, indent=1))
+        Path(path).write_text(json.dumps(self.record(), indent=1))
 
     @classmethod
     def load(cls, path):
@@ -205,6 +228,32 @@ class Blocks:
         index = crossing[np.argmin(np.abs(grid[crossing]))]
         share = values[index] / (values[index] - values[index + 1])
         return float(grid[index] + share * (grid[index + 1] - grid[index]))
+
+
+def blend(first, second, share):
+    """Blocks a share of the way from first to second, value by value.
+
+    The second charge curve is read at the first's phases; counts, the corner's name and the first's
+    drift stay with the first.
+    """
+    if not 0 <= share <= 1:
+        raise ValueError(f"blend share {share} is not within 0 to 1")
+    values = {}
+    for item in fields(Blocks):
+        name = item.name
+        one, two = getattr(first, name), getattr(second, name)
+        if name == "charge_c":
+            two = np.interp(first.charge_phase_s, second.charge_phase_s, second.charge_c)
+        if name in ("corner", "divider_latency", "charge_phase_s", "drift"):
+            values[name] = one
+        elif isinstance(one, np.ndarray):
+            if np.shape(one) != np.shape(two):
+                raise ValueError(f"blend: {name} is {np.shape(one)} in one and {np.shape(two)} in the other")
+            values[name] = one + share * (two - one)
+        else:
+            values[name] = float(one + share * (two - one))
+    values["drift"] = {}
+    return Blocks(**values)
 
 
 class Filter:
@@ -292,6 +341,12 @@ class Synthesiser:
     def __init__(self, blocks, seed=1):
         self.blocks = blocks
         self.random = np.random.default_rng(seed)
+        self.drift = None
+        if blocks.drift:
+            target = dict(blocks.drift["blocks"], drift={})
+            self.drift = {"from": dataclasses.replace(blocks, drift={}), "to": Blocks(**target),
+                          "start_s": float(blocks.drift["start_s"]), "span_s": float(blocks.drift["span_s"]),
+                          "vco_shift_hz": float(blocks.drift["vco_shift_hz"]), "share": 0.0}
         self.filter = Filter(blocks)
         self.period = 1 / blocks.reference_hz
         self.time = 0.0
@@ -327,7 +382,7 @@ class Synthesiser:
             return self.filter.drive * level
         up, down, leakage = blocks.pump_currents(float(self.state[1]))
         scale = blocks.pump_scale[drive.icp] / blocks.pump_scale[8]
-        current = (leakage + drive.trim * blocks.trim_step_a) * self.powered
+        current = (leakage + drive.trim * blocks.trim_step_a * scale) * self.powered
         current += self.detector * (up if self.detector > 0 else down) * scale * self.powered
         return self.filter.pump * current
 
@@ -418,10 +473,27 @@ class Synthesiser:
         if self.mode == 0 and self.powered:
             self.state = self.state + self.filter.pump * rest
         self.detector = 0
-        self.sign = 1 if phase > 0 else 0
+        decided = phase
+        if blocks.sign_noise_s:
+            decided += blocks.sign_noise_s * self.random.standard_normal()
+        self.sign = 1 if decided > blocks.sign_threshold_s else 0
         self.completed.append(phase)
 
+    def _drifted(self):
+        """Blocks moved toward the drift's target, renewed each DRIFT_SHARE of the span."""
+        drift = self.drift
+        share = min(max((self.time - drift["start_s"]) / drift["span_s"], 0.0), 1.0)
+        if share - drift["share"] < DRIFT_SHARE and not (share == 1.0 and drift["share"] < 1.0):
+            return
+        drift["share"] = share
+        moved = blend(drift["from"], drift["to"], share)
+        moved = dataclasses.replace(moved, vco_hz=moved.vco_hz + share * drift["vco_shift_hz"])
+        self.blocks = moved
+        self.filter = Filter(moved)
+
     def cycle(self, drive):
+        if self.drift:
+            self._drifted()
         blocks = self.blocks
         start = self.time
         stop = start + self.period

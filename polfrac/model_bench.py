@@ -9,28 +9,40 @@ import numpy as np
 from polfrac import blocks as measured
 from polfrac import cosim, noise
 from polfrac import loop_figures as figures
-from polfrac.model import BANDS, PUMP_CODES
+from polfrac.model import BANDS, PUMP_CODES, Blocks
 
 LOWEST_HZ, HIGHEST_HZ = 4.35e9, 4.56e9
 WINDOW_V = (0.30, 0.85)
 CHANNEL_STEP_HZ = 0.25e6
-# worst static offset of the mismatch run: pfdcp_mc bench, 20 fixed-seed samples at tt, schematic (5.5 ps)
-MISMATCH_OFFSET_S = 5.5e-12
+# the reference spur's mismatch either way: static_phase_error's worst sample, pfdcp_mc bench at ss_hot, extracted
+MISMATCH_OFFSET_S = 19.8e-12
+# the sweep's window-end cases put the lock point before trim this far either side of the sign's threshold
+TRIM_OFFSET_S = 25e-12
 # the sweep's runs start with the regulator settled; the lock-time runs keep its measured start-up
 SWEEP_REGULATOR_S = 0.2e-6
 SWEEP_REGULATOR_CYCLES = 40
-# cycles from reset to the spur record: calibration, acquisition and LMS from the preset
+# cycles from reset to the spur record: the sweep's worst reset to cal_done with a margin
 SWEEP_LEAD_CYCLES = 3000
 LOCK_CYCLES = 6000
 NEAR_INTEGER = (29.0031, 29.9969, 30.0031)
 # fractional offsets of 100 kHz and below, above and below an integer
 SMALL_OFFSETS_HZ = ((30, 100e3), (30, -50e3))
 WINDOW_END_V = (0.31, 0.84)
+# a drift of one millisecond from tt to ss_hot after lock, across the window; its spur record follows
+DRIFT_S = 1e-3
+# the perturbation of tt for ss_hot where ss_hot's blocks are not to hand: the charge curve's zero moves
+# 35 ps a volt of vctrl (design review W2), the DTC's step by DRIFT_DTC_RATIO
+DRIFT_OFFSET_S_PER_V = 35e-12
+DRIFT_DTC_RATIO = 1.0
+# seq state IDLE, left when the regulator's wait is over
+IDLE_STATE = 0
 MIDDLE_N = 29.6875
 LOCK_CHANNELS = ((29, 0.0), (29, 0.6875), (30, 0.4))
 BANDWIDTH_LIMITS_HZ = (1e3, 1e9)
 CONTROL_BAND_OVERRIDE = 1 << 4
 FRACTION_ONE = 1 << cosim.FRACTION_BITS
+# the LMS gain register's fractional bits
+GAIN_FRACTION_BITS = 4
 
 
 class BenchError(RuntimeError):
@@ -124,6 +136,21 @@ def with_mismatch(blocks, offset_s):
     return dataclasses.replace(blocks, charge_c=np.asarray(blocks.charge_c) - icp * offset_s)
 
 
+def placed(blocks, vctrl, icp, target_s, rounds=40):
+    """The blocks with the charge curve shifted so that lock before trim sits at target_s at a vctrl and pump code.
+
+    The curve's slope exceeds Icp, so the shift is found by repeating the correction.
+    """
+    offset = 0.0
+    for _ in range(rounds):
+        moved = with_mismatch(blocks, offset)
+        error = target_s - lock_phase(moved, vctrl, icp)
+        if abs(error) < 0.01e-12:
+            return moved, offset
+        offset += error
+    raise BenchError(f"lock at {target_s * 1e12:.2f} ps: {error * 1e12:.3f} ps left after {rounds} rounds")
+
+
 def charge_curve(blocks, vctrl, icp):
     """The charge curve at the measured phases, at a vctrl and pump code."""
     phases = np.asarray(blocks.charge_phase_s, float)
@@ -177,6 +204,7 @@ def bandwidth(blocks, target, deviations, spread_s):
 # runs of the logic in Icarus
 
 def sweep_steps(blocks, division, reference, band=None, cycles=SWEEP_LEAD_CYCLES):
+    """Reset, the channel and a short regulator wait; the gain preset stays at the register's reset value."""
     integer, fraction = words(division)
     registers = [(cosim.REGULATOR_WAIT, SWEEP_REGULATOR_CYCLES)]
     steps = cosim.start_steps(blocks, integer, fraction, registers=registers, reference=reference)
@@ -194,18 +222,24 @@ def record_length(offset_hz, rate_hz):
     return 1 << max(12, math.ceil(math.log2(least)))
 
 
-def sweep_cases(blocks, reference, folder):
-    """Channels of the fractional sweep, each a case of the co-simulation with its own blocks."""
+def sweep_cases(blocks, reference, folder, levels=None):
+    """Channels of the fractional sweep, each a case of the co-simulation with its own blocks.
+
+    The window-end cases hold the middle channel's band at each end of the tuning window, with the lock
+    point before trim placed TRIM_OFFSET_S either side of the sign's threshold.
+    """
     sweep = []
     quiet = dataclasses.replace(blocks, regulator_start_s=SWEEP_REGULATOR_S)
+    levels = cosim.hold_levels(blocks) if levels is None else levels
 
-    def add(name, division, variant, band=None):
+    def add(name, division, variant, band=None, placed_at=None):
         fraction = division - int(division)
         offset = min(fraction, 1 - fraction) * blocks.reference_hz
         count = record_length(offset, blocks.reference_hz)
         path = Path(folder).resolve() / f"blocks_{name}.json"
         variant.save(path)
-        sweep.append({"name": name, "division": division, "record": count, "band": band,
+        sweep.append({"name": name, "division": division, "record": count, "band": band, "blocks": variant,
+                      "placed_at": placed_at,
                       "case": {"name": name, "blocks": str(path),
                                "steps": sweep_steps(variant, division, reference, band, SWEEP_LEAD_CYCLES + count)}})
 
@@ -213,12 +247,59 @@ def sweep_cases(blocks, reference, folder):
         add(f"n{division:.4f}", division, quiet)
     for integer, offset in SMALL_OFFSETS_HZ:
         add(f"offset{offset / 1e3:+.0f}k", integer + offset / blocks.reference_hz, quiet)
-    # the middle channel's band, forced, at each end of the window, with the mismatch either way
     band = search_band(blocks, MIDDLE_N * blocks.reference_hz)
     for end, division in zip(("low", "high"), window_ends(blocks, band)):
-        for sign, offset in (("plus", MISMATCH_OFFSET_S), ("minus", -MISMATCH_OFFSET_S)):
-            add(f"{end}_{sign}", division, with_mismatch(quiet, offset), band)
+        target = channel(blocks, division * blocks.reference_hz, levels, reference, band)
+        for sign, side in (("plus", 1), ("minus", -1)):
+            at = blocks.sign_threshold_s + side * TRIM_OFFSET_S
+            variant, _ = placed(quiet, target.vctrl, target.icp, at)
+            add(f"{end}_{sign}", division, variant, band, at)
     return sweep
+
+
+def signed_trim(raw, bits=measured.TRIM_BITS):
+    raw = int(raw)
+    return raw - (1 << bits) if raw >= 1 << bits - 1 else raw
+
+
+def first_high(values):
+    high = np.flatnonzero(np.asarray(values))
+    return int(high[0]) if high.size else None
+
+
+def gain_error_pct(gain_codes, codes):
+    """Gap between the gain that LMS holds and the codes in one oscillator period, in percent of the latter."""
+    if not codes > 0:
+        raise BenchError(f"codes per period {codes} is not positive")
+    return 100 * abs(gain_codes - codes) / codes
+
+
+def calibration_of(record, item):
+    """When cal_done rose, the gain error there and at the run's end, and the trim's residual over the record.
+
+    The residual is the mean in-lock phase error less the sign's threshold; a run whose cal_done never
+    rose, or rose inside the record, fails.
+    """
+    trace = record["trace"]
+    if record["error"]:
+        raise BenchError(f"{item['name']}: {record['error']}")
+    done = first_high(trace["cal_done"])
+    count = item["record"]
+    cycles = len(trace["cal_done"])
+    if done is None:
+        raise BenchError(f"{item['name']}: cal_done never rose in {cycles} cycles")
+    if done >= cycles - count:
+        raise BenchError(f"{item['name']}: cal_done rose at cycle {done}, after the lead of {cycles - count}")
+    integer, fraction = words(item["division"])
+    codes = cosim.codes_per_period(item["blocks"], integer, fraction)
+    gain = np.asarray(trace["gain"], float) / (1 << GAIN_FRACTION_BITS)
+    at_done, at_end = gain_error_pct(gain[done], codes), gain_error_pct(gain[-1], codes)
+    errors = np.asarray(trace["phase_error_s"][-count:], float)
+    if not np.all(np.isfinite(errors)):
+        raise BenchError(f"{item['name']}: a period of the record has no detector pair")
+    return {"cal_done": done, "active": first_high(np.asarray(trace["state"]) != IDLE_STATE), "codes": codes,
+            "gain_done": float(gain[done]), "gain_end": float(gain[-1]), "gain_error_pct": max(at_done, at_end),
+            "residual_s": float(np.mean(errors)) - item["blocks"].sign_threshold_s}
 
 
 def spur_of(record, item, blocks):
@@ -240,10 +321,10 @@ def spur_of(record, item, blocks):
     errors = np.asarray(trace["phase_error_s"][tail], float)
     if not np.all(np.isfinite(errors)):
         raise BenchError(f"{item['name']}: a period of the record has no detector pair")
-    gain = np.asarray(trace["gain"][tail]) / 16
+    gain = np.asarray(trace["gain"][tail]) / (1 << GAIN_FRACTION_BITS)
     return level, offset, errors, {"band": int(trace["band"][-1]), "icp": int(trace["icp"][-1]),
                                    "vctrl": float(np.mean(trace["vctrl_v"][tail])), "gain": float(np.mean(gain)),
-                                   "gain_span": float(np.ptp(gain)), "trim": int(trace["trim"][-1])}
+                                   "gain_span": float(np.ptp(gain)), "trim": signed_trim(trace["trim"][-1])}
 
 
 def lock_case(blocks, integer, fraction, reference):
@@ -255,13 +336,14 @@ def lock_case(blocks, integer, fraction, reference):
 # the bench
 
 def jitter(settings, blocks, middle, folder, problems):
-    """Jitter estimate at the middle channel; returns it in seconds, or None."""
+    """Jitter estimate at the middle channel; returns it in seconds and the time-domain noise figures, or None and {}."""
     try:
         sources = noise.sources(settings, blocks, middle)
         estimate = noise.integrate_blocks(sources, blocks, middle.band, middle.vctrl, middle.division, middle.icp)
-    except (noise.SimulationError, ValueError) as error:
+        coefficients = noise.time_domain(sources)
+    except (noise.SimulationError, ValueError, KeyError) as error:
         problems.append(f"jitter: {error}")
-        return None
+        return None, {}
     for name, value in estimate.jitter_ps.items():
         if name != "total":
             say(f"jitter_{name}_ps", value)
@@ -269,18 +351,31 @@ def jitter(settings, blocks, middle, folder, problems):
           "integrated 10 kHz to 75 MHz through the closed loop; ngspice's devices are silent in transient")
     say("jitter_ps", estimate.jitter_ps["total"])
     noise.plot(folder / "noise.png", estimate)
-    return estimate.jitter_ps["total"] * 1e-12
+    return estimate.jitter_ps["total"] * 1e-12, coefficients
 
 
-def logic_runs(blocks, reference, folder, problems, lock_channels=LOCK_CHANNELS):
-    """Lock from reset and the fractional sweep in Icarus; prints lock_time_us and frac_spur_dbc, returns the
-    in-lock errors of each sweep run about their mean."""
-    sweep = sweep_cases(blocks, reference, folder)
+def print_detector(blocks, extra):
+    """The sign's threshold and the trim's current a code, as the charge deck measured them."""
+    say("sign_threshold_ps", blocks.sign_threshold_s * 1e12)
+    if not extra.get("trim_measured"):
+        print(f"trim step: no {measured.TRIM_CELL} in the netlist; the nominal {blocks.trim_step_a * 1e9:.1f} nA a code is used")
+        return
+    say("trim_step_na", blocks.trim_step_a * 1e9)
+    for label, value in zip(("plus", "minus"), extra["trim_singles_a"]):
+        say(f"trim_single_{label}_na", value * 1e9)
+    for vcp, value in extra["trim_ends_a"].items():
+        say(f"trim_step_{vcp * 1000:.0f}mv_na", value * 1e9)
+
+
+def logic_runs(blocks, reference, folder, problems, lock_channels=LOCK_CHANNELS, levels=None):
+    """Lock from reset and the fractional sweep in Icarus; prints lock_time_us, frac_spur_dbc, lms_gain_error_pct,
+    trim_residual_ps and cal_time_us, returns the in-lock errors of each sweep run about their mean."""
+    sweep = sweep_cases(blocks, reference, folder, levels)
     cases = [lock_case(blocks, integer, fraction, reference) for integer, fraction in lock_channels]
     cases += [item["case"] for item in sweep]
     records, _ = cosim.run(cases, folder / "cosim", blocks=blocks)
 
-    times = {}
+    times, waits = {}, []
     for record, (integer, fraction) in zip(records[:len(lock_channels)], lock_channels):
         trace = record["trace"]
         index = cosim.lock_cycle(trace)
@@ -289,28 +384,58 @@ def logic_runs(blocks, reference, folder, problems, lock_channels=LOCK_CHANNELS)
             problems.append(f"lock from reset at {name}: no lock in {LOCK_CYCLES} cycles ({record['error']})")
             continue
         times[name] = (index + 1) * cosim.CYCLE_S * 1e6
+        active = first_high(np.asarray(trace["state"]) != IDLE_STATE)
+        if active is not None:
+            waits.append(active)
         print(f"lock from reset at {name}: {times[name]:.2f} us, band {int(trace['band'][index])}, icp {int(trace['icp'][index])}")
     if len(times) == len(lock_channels):
         name, value = figures.worst(times)
         print(f"lock time, worst at {name}, regulator start-up of {blocks.regulator_start_s * 1e6:.1f} us in the model")
         say("lock_time_us", value)
 
-    spurs, deviations = {}, {"integer": np.zeros(1)}
+    spurs, gains, residuals, cal_cycles, deviations = {}, {}, {}, {}, {"integer": np.zeros(1)}
     for record, item in zip(records[len(lock_channels):], sweep):
+        name = item["name"]
         try:
             level, offset, errors, state = spur_of(record, item, blocks)
+            calibration = calibration_of(record, item)
         except (BenchError, ValueError) as error:
-            problems.append(f"fractional spur: {error}")
+            problems.append(f"fractional sweep: {error}")
             continue
-        spurs[item["name"]] = level
-        deviations[item["name"]] = errors - np.mean(errors)
-        print(f"fractional spur {item['name']}: N {item['division']:.6f} {level:.2f} dBc at {offset / 1e3:.1f} kHz; "
+        spurs[name] = level
+        gains[name] = calibration["gain_error_pct"]
+        residuals[name] = abs(calibration["residual_s"]) * 1e12
+        if calibration["active"] is not None:
+            cal_cycles[name] = calibration["cal_done"] - calibration["active"]
+        deviations[name] = errors - np.mean(errors)
+        placed_at = "" if item["placed_at"] is None else f"; lock before trim {item['placed_at'] * 1e12:+.2f} ps"
+        print(f"fractional spur {name}: N {item['division']:.6f} {level:.2f} dBc at {offset / 1e3:.1f} kHz; "
               f"band {state['band']} vctrl {state['vctrl']:.3f} V icp {state['icp']} gain {state['gain']:.2f} "
               f"(span {state['gain_span']:.2f}) mean error {np.mean(errors) * 1e12:.2f} ps rms {np.std(errors) * 1e12:.2f} ps")
+        print(f"calibration {name}: cal_done at cycle {calibration['cal_done']}; gain {calibration['gain_done']:.2f} there, "
+              f"{calibration['gain_end']:.2f} at the end, against {calibration['codes']:.2f} codes a period "
+              f"({calibration['gain_error_pct']:.3f}%); trim {state['trim']}, residual {calibration['residual_s'] * 1e12:+.2f} ps"
+              + placed_at)
     if len(spurs) == len(sweep):
         name, value = figures.worst(spurs)
-        print(f"fractional spur, worst at {name}, after LMS in the logic's RTL, with the corner's DTC curve")
+        print(f"fractional spur, worst at {name}, after LMS from the reset preset in the logic's RTL, with the corner's DTC curve")
         say("frac_spur_dbc", value)
+        name, value = figures.worst(gains)
+        print(f"LMS gain error, worst at {name}, the worse of cal_done and the run's end")
+        say("lms_gain_error_pct", value)
+        name, value = figures.worst(residuals)
+        print(f"trim residual, worst at {name}: mean phase error in lock from the sign's threshold "
+              f"({blocks.sign_threshold_s * 1e12:+.2f} ps), trim step {blocks.trim_step_a * 1e9:.2f} nA at pump code 8")
+        say("trim_residual_ps", value)
+        if waits and len(cal_cycles) == len(sweep):
+            name, value = figures.worst(cal_cycles)
+            # the sweep waits SWEEP_REGULATOR_CYCLES for the regulator; the lock runs give the reset value's wait
+            wait = int(np.max(waits))
+            print(f"calibration time, worst at {name}: {value} cycles from the end of the regulator's wait, "
+                  f"{wait} cycles of wait at the register's reset value; the sweep's lead is {SWEEP_LEAD_CYCLES} cycles")
+            say("cal_time_us", (wait + value + 1) * cosim.CYCLE_S * 1e6)
+        else:
+            problems.append("cal_time_us: the lock runs gave no regulator wait, or a sweep run no start")
     return deviations
 
 
@@ -356,6 +481,80 @@ def loop_figures(blocks, extra, levels, reference, deviations, spread, problems,
         say("ref_spur_dbc", value)
 
 
+def perturbed(blocks, offset_s_per_v=DRIFT_OFFSET_S_PER_V, dtc_ratio=DRIFT_DTC_RATIO):
+    """ss_hot's blocks as a perturbation of tt's: the zero-charge point moved by offset_s_per_v a volt of vcp from the
+    hold centre, through the up and down currents that conduct for on_time_s, and the DTC's step times dtc_ratio."""
+    if not blocks.on_time_s > 0:
+        raise BenchError("the perturbation needs the outputs' on time at zero phase")
+    icp = (blocks.icp_up_a + blocks.icp_dn_a) / 2
+    slope = cosim.detector_gain(blocks) * icp
+    volts = np.asarray(blocks.pump_vctrl_v) - blocks.hold_mid_v
+    # charge that moves lock by offset_s_per_v * volts on a curve of that slope
+    difference = -slope * offset_s_per_v * volts / blocks.on_time_s
+    delays = np.asarray(blocks.dtc_delay_s)
+    return dataclasses.replace(blocks, corner=f"{blocks.corner} perturbed",
+                               pump_up_a=np.asarray(blocks.pump_up_a) + difference / 2,
+                               pump_dn_a=np.asarray(blocks.pump_dn_a) - difference / 2,
+                               dtc_delay_s=delays[0] + dtc_ratio * (delays - delays[0]))
+
+
+def drift_case(start, end, reference, folder, levels):
+    """Lock and calibrate on start's blocks at the low end of the middle band's window, then blend into end's
+    blocks over DRIFT_S while the oscillator moves so that vctrl crosses to the window's high end."""
+    band = search_band(start, MIDDLE_N * start.reference_hz)
+    division = window_ends(start, band)[0]
+    hz = division * start.reference_hz
+    shift = hz - end.frequency(band, WINDOW_END_V[1])
+    lead = SWEEP_LEAD_CYCLES
+    quiet = dataclasses.replace(start, regulator_start_s=SWEEP_REGULATOR_S)
+    drifting = dataclasses.replace(quiet, drift={"blocks": dataclasses.replace(end, regulator_start_s=SWEEP_REGULATOR_S).record(),
+                                                 "start_s": lead * cosim.CYCLE_S, "span_s": DRIFT_S,
+                                                 "vco_shift_hz": shift})
+    fraction = division - int(division)
+    count = record_length(min(fraction, 1 - fraction) * start.reference_hz, start.reference_hz)
+    cycles = lead + round(DRIFT_S / cosim.CYCLE_S) + count
+    path = Path(folder).resolve() / "blocks_drift.json"
+    drifting.save(path)
+    final = dataclasses.replace(end, vco_hz=np.asarray(end.vco_hz) + shift)
+    return {"name": "drift", "division": division, "record": count, "band": band, "blocks": final, "placed_at": None,
+            "start_vctrl": start.vctrl_for(band, hz), "end_vctrl": final.vctrl_for(band, hz),
+            "case": {"name": "drift", "blocks": str(path), "steps": sweep_steps(drifting, division, reference, band, cycles)}}
+
+
+def drift(arguments):
+    """The drift case from a model bench run's blocks at tt and, if given, at ss_hot; prints its figures."""
+    if len(arguments) not in (1, 2):
+        print("usage: python3 -m polfrac.model_bench drift TT_BLOCKS.json [SS_HOT_BLOCKS.json]")
+        return 2
+    started = cpu_seconds()
+    start = Blocks.load(arguments[0])
+    if len(arguments) == 2:
+        end = Blocks.load(arguments[1])
+        source = f"ss_hot's blocks from {arguments[1]}"
+    else:
+        end = perturbed(start)
+        source = (f"tt's blocks perturbed: {DRIFT_OFFSET_S_PER_V * 1e12:.0f} ps a volt of vcp, "
+                  f"DTC step times {DRIFT_DTC_RATIO:.3f}")
+    folder = (Path("build") / "drift").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    levels = cosim.hold_levels(start)
+    reference = cosim.kvco_reference(start)
+    item = drift_case(start, end, reference, folder, levels)
+    print(f"drift at N {item['division']:.6f}, band {item['band']}: lock and calibration on {start.corner} "
+          f"({arguments[0]}), then {DRIFT_S * 1e3:g} ms of blend into {source}; vctrl from {item['start_vctrl']:.3f} "
+          f"to {item['end_vctrl']:.3f} V")
+    records, _ = cosim.run([item["case"]], folder / "cosim", blocks=start)
+    level, offset, errors, state = spur_of(records[0], item, start)
+    calibration = calibration_of(records[0], item)
+    print(f"drift end: vctrl {state['vctrl']:.3f} V, gain {calibration['gain_end']:.2f} against {calibration['codes']:.2f} "
+          f"codes a period, trim {state['trim']}, mean error {np.mean(errors) * 1e12:.2f} ps, spur at {offset / 1e3:.1f} kHz")
+    say("drift_frac_spur_dbc", level)
+    say("drift_lms_gain_error_pct", gain_error_pct(calibration["gain_end"], calibration["codes"]))
+    say("drift_trim_residual_ps", abs(calibration["residual_s"]) * 1e12)
+    say("drift_cpu_s", cpu_seconds() - started)
+    return 0
+
+
 def main():
     started = cpu_seconds()
     settings = measured.environment()
@@ -366,16 +565,23 @@ def main():
     blocks, extra = measured.measure_all(settings, folder)
     blocks.save(folder / "blocks.json")
     say("measure_cpu_s", cpu_seconds() - started)
+    print_detector(blocks, extra)
     levels = cosim.hold_levels(blocks)
     reference = cosim.kvco_reference(blocks)
     middle = channel(blocks, MIDDLE_N * blocks.reference_hz, levels, reference)
 
     mark = cpu_seconds()
-    spread = jitter(settings, blocks, middle, folder, problems)
+    spread, coefficients = jitter(settings, blocks, middle, folder, problems)
     say("noise_cpu_s", cpu_seconds() - mark)
+    if coefficients:
+        # the logic runs carry the estimate's reference, DTC and oscillator noise, flicker left out
+        blocks = dataclasses.replace(blocks, **coefficients)
+        blocks.save(folder / "blocks.json")
+        print(f"logic runs with input jitter {blocks.input_jitter_s * 1e12:.3f} ps rms and oscillator "
+              f"{blocks.vco_jitter_c_s:.3g} s of variance a second; the sign adds no noise of its own (no figure)")
 
     mark = cpu_seconds()
-    deviations = logic_runs(blocks, reference, folder, problems)
+    deviations = logic_runs(blocks, reference, folder, problems, levels=levels)
     say("logic_cpu_s", cpu_seconds() - mark)
 
     loop_figures(blocks, extra, levels, reference, deviations, spread, problems)
@@ -387,6 +593,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(drift(sys.argv[2:]) if sys.argv[1:2] == ["drift"] else main())
     except (measured.BenchError, BenchError, noise.SimulationError) as error:
         sys.exit(f"model bench: {error}")

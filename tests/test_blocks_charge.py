@@ -37,3 +37,130 @@ def test_charge_curve_refuses_missing_edges():
     data = vectors(phases, [0.0] * 3)
     with pytest.raises(blocks.BenchError):
         blocks.charge_curve(data, phases + [0.0], 1.2, 0.0)
+
+
+def ramp_vectors(phases, threshold, vdd=1.2, flip=False):
+    """A run whose sign, after each pair, is high where the phase exceeds threshold (low there, with flip)."""
+    data = vectors(phases, [0.0] * len(phases), vdd)
+    t = data["time"]
+    sign = np.zeros_like(t)
+    for index, phase in enumerate(phases):
+        edge = blocks.CURVE_START_S + index * blocks.CURVE_PERIOD_S
+        high = (phase > threshold) != flip
+        sign[t >= edge + 0.5e-9] = vdd * high
+    data["v(sign)"] = sign
+    return data
+
+
+RAMP = [float(value) * 1e-12 for value in blocks.THRESHOLD_PS]
+
+
+def threshold_of(data, phases, first, skew=None):
+    levels = blocks.sign_levels(data, phases, first)
+    ramp = phases[first:]
+    return blocks.sign_threshold(ramp, ramp if skew is None else skew, levels, 1.2)
+
+
+def test_sign_threshold_reads_the_ramp_after_the_curve():
+    phases = [0.0, 0.0, -20e-12, 20e-12] + RAMP
+    for threshold in (3.2e-12, -6.6e-12):
+        found = threshold_of(ramp_vectors(phases, threshold), phases, 4)
+        assert found == pytest.approx(threshold, abs=0.26e-12)
+    # twice the threshold is told apart
+    assert threshold_of(ramp_vectors(phases, 6.4e-12), phases, 4) == pytest.approx(6.4e-12, abs=0.26e-12)
+
+
+def test_sign_threshold_moves_with_the_pulse_cells_skew():
+    phases = [0.0, 0.0] + RAMP
+    skew = np.asarray(RAMP) + 1.5e-12
+    assert threshold_of(ramp_vectors(phases, 3e-12), phases, 2, skew) == pytest.approx(4.5e-12, abs=0.26e-12)
+
+
+def test_sign_threshold_refuses_a_swapped_sign_and_a_ramp_that_misses():
+    phases = [0.0, 0.0] + RAMP
+    with pytest.raises(blocks.BenchError):
+        threshold_of(ramp_vectors(phases, 3e-12, flip=True), phases, 2)
+    with pytest.raises(blocks.BenchError):
+        threshold_of(ramp_vectors(phases, 40e-12), phases, 2)
+
+
+def test_sign_levels_refuse_missing_edges_and_a_missing_sign():
+    phases = [0.0, 0.0] + RAMP
+    data = ramp_vectors(phases, 0.0)
+    with pytest.raises(blocks.BenchError):
+        blocks.sign_levels(data, phases + [0.0], 2)
+    del data["v(sign)"]
+    with pytest.raises(KeyError):
+        blocks.sign_levels(data, phases, 2)
+
+
+def test_trim_bits_are_twos_complement():
+    assert blocks.trim_bits(0) == [0] * 7
+    assert blocks.trim_bits(1) == [0, 0, 0, 0, 0, 0, 1]
+    assert blocks.trim_bits(-1) == [1] * 7
+    assert blocks.trim_bits(63) == [0, 1, 1, 1, 1, 1, 1]
+    assert blocks.trim_bits(-63) == [1, 0, 0, 0, 0, 0, 1]
+    assert blocks.trim_bits(-64) == [1, 0, 0, 0, 0, 0, 0]
+    for code in (64, -65):
+        with pytest.raises(ValueError):
+            blocks.trim_bits(code)
+
+
+SETTINGS = {"vdd": "1.2", "header": "header.spice", "netlist": "cells.spice"}
+
+
+def test_charge_deck_places_the_trim_cell_beside_the_pump_only_when_asked():
+    plain = blocks.charge_deck(SETTINGS, [0.0, 0.0, 1e-12], 0.58)
+    assert "cp_trim" not in plain and "v(sign)" in plain
+    deck = blocks.charge_deck(SETTINGS, [0.0, 0.0, 1e-12], 0.58, trim=True)
+    assert "xtrim iref vdd 0 0 0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcp vdd 0 cp_trim" in deck
+    # the operating points follow the transient, each after its code and vcp
+    assert deck.index("tran 1p") < deck.index('echo "trim_580mv_p0')
+    assert deck.count("op\n") == len(blocks.trim_points(0.58))
+    assert 'echo "trim_850mv_m63 = $&x"' in deck and 'echo "trim_300mv_p63 = $&x"' in deck
+
+
+def trim_output(step, hold_v=0.58, single=None, ends=None, drop=None):
+    """ngspice's printout of the trim's operating points: code times step plus an offset at each vcp."""
+    lines = []
+    for vcp, code in blocks.trim_points(hold_v):
+        name = blocks.trim_name(vcp, code)
+        if name == drop:
+            continue
+        each = step if vcp == hold_v else (ends or {}).get(vcp, step)
+        value = 3e-12 + code * each
+        if single is not None and vcp == hold_v and code == 1:
+            value = 3e-12 + single
+        lines.append(f"{name} = {value:.9e}")
+    return "\n".join(lines)
+
+
+def test_trim_step_known_answer_and_the_ends():
+    step, singles, ends = blocks.trim_step(trim_output(40e-9, ends={0.30: 35e-9, 0.85: 45e-9}), 0.58)
+    assert step == pytest.approx(40e-9)
+    assert singles == pytest.approx((40e-9, 40e-9))
+    assert ends == {0.30: pytest.approx(35e-9), 0.85: pytest.approx(45e-9)}
+    assert blocks.trim_step(trim_output(80e-9), 0.58)[0] == pytest.approx(80e-9)
+
+
+def test_trim_step_refuses_a_swapped_sign_a_bad_single_step_and_missing_lines():
+    with pytest.raises(blocks.BenchError):
+        blocks.trim_step(trim_output(-40e-9), 0.58)
+    with pytest.raises(blocks.BenchError):
+        blocks.trim_step(trim_output(40e-9, single=80.5e-9), 0.58)
+    with pytest.raises(blocks.BenchError):
+        blocks.trim_step(trim_output(40e-9, ends={0.85: -40e-9}), 0.58)
+    with pytest.raises(blocks.BenchError):
+        blocks.trim_step(trim_output(40e-9, drop="trim_580mv_m63"), 0.58)
+    with pytest.raises(blocks.BenchError):
+        blocks.trim_step(trim_output(40e-9).replace("trim_300mv_p0 = 3", "trim_300mv_p0 = x3"), 0.58)
+
+
+def test_the_trim_cell_is_found_in_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cp up dn\n.ends\n.SUBCKT cp_trim iref vcp\n.ends\n")
+    assert blocks.has_cell({"netlist": netlist}, "cp_trim")
+    netlist.write_text(".subckt cp up dn\n.ends\n.subckt cp_trimmer a\n.ends\n")
+    assert not blocks.has_cell({"netlist": netlist}, "cp_trim")
+    with pytest.raises(FileNotFoundError):
+        blocks.has_cell({"netlist": tmp_path / "none.spice"}, "cp_trim")

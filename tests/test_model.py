@@ -4,7 +4,7 @@ from dataclasses import asdict
 import numpy as np
 import pytest
 
-from polfrac.model import Blocks, Drive, Synthesiser
+from polfrac.model import Blocks, Drive, Synthesiser, blend
 
 
 def run(synthesiser, drive, cycles):
@@ -164,3 +164,104 @@ def test_charge_follows_the_pump_currents_at_the_channel():
     # more up current at low vctrl: the loop settles where the reference lags a little
     assert blocks.lock_phase(0.3) == pytest.approx(-20e-6 * 60e-12 / 200e-6, rel=0.05)
     assert blocks.lock_phase(0.85) == pytest.approx(20e-6 * 60e-12 / 200e-6, rel=0.05)
+
+
+def signs_about(blocks, p, cycles=800):
+    observed = run(Synthesiser(blocks), Drive(p=p, band=6), cycles)
+    return [(item.phase_error_s, item.sign) for item in observed if item.reset_event][3:20]
+
+
+def test_sign_follows_the_measured_threshold():
+    blocks = Blocks.nominal()
+    # a slow oscillator gives phase errors of tens of ps; a threshold above them keeps the sign low
+    slow = signs_about(blocks, 2)
+    assert slow and all(sign == 1 for _, sign in slow)
+    above = Blocks(**{**asdict(blocks), "sign_threshold_s": max(phase for phase, _ in slow) + 1e-12})
+    assert all(sign == 0 for _, sign in signs_about(above, 2))
+    # a threshold below the fast oscillator's negative errors turns its sign high: the comparison is phi > threshold
+    fast = signs_about(blocks, 1)
+    below = Blocks(**{**asdict(blocks), "sign_threshold_s": min(phase for phase, _ in fast) - 1e-12})
+    assert all(sign == 1 for _, sign in signs_about(below, 1))
+
+
+def test_sign_noise_is_seeded_and_flips_a_near_decision():
+    blocks = Blocks.nominal()
+    slow = signs_about(blocks, 2)
+    near = Blocks(**{**asdict(blocks), "sign_threshold_s": float(np.median([phase for phase, _ in slow])),
+                     "sign_noise_s": 50e-12})
+    first, again = signs_about(near, 2), signs_about(near, 2)
+    assert first == again
+    assert {sign for _, sign in first} == {0, 1}
+    with pytest.raises(ValueError):
+        Blocks(**{**asdict(blocks), "sign_noise_s": -1e-12})
+
+
+def locked_vctrl(blocks, drive, cycles=2500):
+    return run(Synthesiser(blocks), drive, cycles)[-1]
+
+
+def test_trim_current_scales_with_the_pump_code_and_sources_into_vcp():
+    blocks = Blocks(**{**asdict(Blocks.nominal()), "trim_step_a": 40e-9})
+    synthesiser = Synthesiser(blocks)
+    synthesiser.running = False
+    expected = {}
+    for icp in (0, 8, 15):
+        for trim in (10, -10):
+            synthesiser.drive = Drive(icp=icp, trim=trim)
+            synthesiser.powered = 1.0
+            synthesiser.detector = 0
+            forcing = synthesiser._inputs()
+            expected[(icp, trim)] = forcing[1] * blocks.c2_f
+    assert expected[(8, 10)] == pytest.approx(400e-9)
+    assert expected[(8, -10)] == pytest.approx(-400e-9)
+    assert expected[(0, 10)] == pytest.approx(400e-9 * 8 / 16)
+    assert expected[(15, 10)] == pytest.approx(400e-9 * 23 / 16)
+
+
+def test_positive_trim_moves_lock_toward_negative_phase():
+    blocks = Blocks(**{**asdict(Blocks.nominal()), "trim_step_a": 40e-9})
+    errors = {}
+    for trim in (0, 20, -20):
+        observed = run(Synthesiser(blocks), Drive(p=2, band=6, trim=trim), 3000)
+        errors[trim] = np.mean([item.phase_error_s for item in observed[-200:]])
+    # 20 codes of 40 nA over 200 uA at 150 MHz is 26.7 ps of phase on the linear nominal curve
+    step = 20 * 40e-9 / 200e-6 / 150e6
+    assert errors[0] == pytest.approx(0, abs=0.05e-12)
+    assert errors[20] == pytest.approx(-step, rel=0.03)
+    assert errors[-20] == pytest.approx(step, rel=0.03)
+
+
+def test_blend_takes_each_value_a_share_of_the_way():
+    first = Blocks.nominal("tt")
+    second = Blocks(**{**asdict(first), "corner": "ss_hot", "dtc_delay_s": first.dtc_delay_s * 1.5, "r_ohm": 2 * first.r_ohm,
+                       "charge_c": first.charge_c + 1e-15})
+    half = blend(first, second, 0.5)
+    assert half.corner == "tt"
+    assert half.dtc_delay(1000) == pytest.approx(1.25 * first.dtc_delay(1000))
+    assert half.r_ohm == pytest.approx(1.5 * first.r_ohm)
+    assert half.charge(0.0) == pytest.approx(first.charge(0.0) + 0.5e-15)
+    assert blend(first, second, 0.0).dtc_delay(1000) == pytest.approx(first.dtc_delay(1000))
+    assert blend(first, second, 1.0).dtc_delay(1000) == pytest.approx(second.dtc_delay(1000))
+    with pytest.raises(ValueError):
+        blend(first, second, 1.5)
+    with pytest.raises(ValueError):
+        blend(first, Blocks(**{**asdict(first), "pump_vctrl_v": [0.3, 0.85], "pump_up_a": [2e-4, 2e-4],
+                                "pump_dn_a": [2e-4, 2e-4], "leakage_a": [0.0, 0.0]}), 0.5)
+
+
+def test_drift_moves_the_blocks_over_its_span(tmp_path):
+    first = Blocks.nominal("tt")
+    second = Blocks(**{**asdict(first), "corner": "ss_hot", "dtc_delay_s": first.dtc_delay_s * 1.2})
+    drifting = Blocks(**{**asdict(first), "drift": {"blocks": second.record(), "start_s": 100 / 150e6,
+                                                     "span_s": 400 / 150e6, "vco_shift_hz": -10e6}})
+    drifting.save(tmp_path / "drift.json")
+    synthesiser = Synthesiser(Blocks.load(tmp_path / "drift.json"))
+    run(synthesiser, Drive(p=2, band=6), 100)
+    assert synthesiser.blocks.dtc_delay(1000) == pytest.approx(first.dtc_delay(1000))
+    run(synthesiser, Drive(p=2, band=6), 200)
+    assert synthesiser.blocks.dtc_delay(1000) == pytest.approx(1.1 * first.dtc_delay(1000), rel=0.01)
+    run(synthesiser, Drive(p=2, band=6), 300)
+    assert synthesiser.blocks.dtc_delay(1000) == pytest.approx(second.dtc_delay(1000))
+    assert synthesiser.blocks.frequency(6, 0.5) == pytest.approx(first.frequency(6, 0.5) - 10e6, abs=1e3)
+    with pytest.raises(ValueError):
+        Blocks(**{**asdict(first), "drift": {"blocks": second.record(), "start_s": 0.0}})

@@ -86,3 +86,131 @@ def test_tuning_curve_is_held_beyond_its_points(blocks):
     assert blocks.kvco(7, high + 0.1) == 0.0 and blocks.kvco(7, 0.575) > 0
     with pytest.raises(ValueError):
         blocks.vctrl_for(7, blocks.frequency(7, high) + 50e6)
+
+
+def steep(blocks):
+    """The nominal blocks with a curve 1.4 times Icp through zero, as the drawn detector's."""
+    return dataclasses.replace(blocks, charge_c=1.4 * np.asarray(blocks.charge_c))
+
+
+@pytest.mark.parametrize("target", [25e-12, -25e-12, 30.2e-12, -19.8e-12])
+def test_lock_before_trim_is_placed_at_its_target(blocks, target):
+    curved = steep(blocks)
+    for vctrl, icp in ((0.31, 2), (0.84, 12)):
+        moved, offset = bench.placed(curved, vctrl, icp, target)
+        assert bench.lock_phase(moved, vctrl, icp) == pytest.approx(target, abs=0.02e-12)
+        # the offset is the charge a period over the mean Icp, larger than the lock's move on a steep curve
+        assert abs(offset) > abs(target) * 1.3
+
+
+def trace(cycles, done_at, gains, errors_s, record):
+    cal_done = np.zeros(cycles, int)
+    cal_done[done_at:] = 1
+    gain = np.full(cycles, gains[0] * 16.0)
+    gain[done_at] = gains[0] * 16
+    gain[done_at + 1:] = gains[1] * 16
+    errors = np.full(cycles, np.nan)
+    errors[-record:] = errors_s
+    state = np.full(cycles, 4)
+    state[:40] = 0
+    return {"error": None, "trace": {"cal_done": cal_done, "gain": gain, "phase_error_s": errors, "state": state}}
+
+
+def sweep_item(blocks, division=29.3, record=1000):
+    return {"name": "case", "division": division, "record": record, "blocks": blocks}
+
+
+def test_calibration_known_answer_and_the_worse_of_cal_done_and_the_end(blocks):
+    item = sweep_item(dataclasses.replace(blocks, sign_threshold_s=4e-12))
+    codes = bench.cosim.codes_per_period(blocks, 29, bench.words(29.3)[1])
+    # 1% off at cal_done, 0.2% at the end, then the other way round
+    for first, last, worst in ((1.01, 0.998, 1.0), (0.998, 1.01, 1.0), (1.02, 1.02, 2.0)):
+        found = bench.calibration_of(trace(5000, 2000, (first * codes, last * codes), 6.5e-12, 1000), item)
+        assert found["gain_error_pct"] == pytest.approx(worst, rel=1e-3)
+        assert found["cal_done"] == 2000 and found["active"] == 40
+        assert found["residual_s"] == pytest.approx(2.5e-12)
+    # the residual keeps its sign: a lock below the threshold reads negative
+    found = bench.calibration_of(trace(5000, 2000, (codes, codes), 1.5e-12, 1000), item)
+    assert found["residual_s"] == pytest.approx(-2.5e-12)
+    # half the gain is a 50% error, not a pass
+    found = bench.calibration_of(trace(5000, 2000, (codes / 2, codes / 2), 4e-12, 1000), item)
+    assert found["gain_error_pct"] == pytest.approx(50.0)
+
+
+def test_calibration_refuses_a_run_with_no_cal_done_or_a_late_one(blocks):
+    item = sweep_item(blocks)
+    codes = bench.cosim.codes_per_period(blocks, 29, bench.words(29.3)[1])
+    record = trace(5000, 2000, (codes, codes), 0.0, 1000)
+    record["trace"]["cal_done"][:] = 0
+    with pytest.raises(bench.BenchError):
+        bench.calibration_of(record, item)
+    with pytest.raises(bench.BenchError):
+        bench.calibration_of(trace(5000, 4500, (codes, codes), 0.0, 1000), item)
+    gap = trace(5000, 2000, (codes, codes), 0.0, 1000)
+    gap["trace"]["phase_error_s"][-3] = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.calibration_of(gap, item)
+    failed = trace(5000, 2000, (codes, codes), 0.0, 1000)
+    failed["error"] = "RuntimeError: stopped"
+    with pytest.raises(bench.BenchError):
+        bench.calibration_of(failed, item)
+
+
+def test_gain_error_and_signed_trim():
+    assert bench.gain_error_pct(490.0, 500.0) == pytest.approx(2.0)
+    assert bench.gain_error_pct(510.0, 500.0) == pytest.approx(2.0)
+    with pytest.raises(bench.BenchError):
+        bench.gain_error_pct(500.0, 0.0)
+    assert [bench.signed_trim(raw) for raw in (0, 1, 63, 64, 127)] == [0, 1, 63, -64, -1]
+
+
+def test_sweep_starts_from_the_reset_preset_and_places_the_window_ends(blocks, tmp_path):
+    curved = dataclasses.replace(steep(blocks), sign_threshold_s=5e-12)
+    levels = (0.45, 0.70)
+    sweep = bench.sweep_cases(curved, 20, tmp_path, levels)
+    for item in sweep:
+        assert not any(step.get("addr") == bench.cosim.GAIN_PRESET for step in item["case"]["steps"] if step["do"] == "write")
+    ends = {item["name"]: item for item in sweep if item["placed_at"] is not None}
+    assert sorted(ends) == ["high_minus", "high_plus", "low_minus", "low_plus"]
+    for name, item in ends.items():
+        assert item["placed_at"] == pytest.approx(5e-12 + (25e-12 if name.endswith("plus") else -25e-12))
+        target = bench.channel(curved, item["division"] * curved.reference_hz, levels, 20, item["band"])
+        loaded = Blocks.load(item["case"]["blocks"])
+        assert bench.lock_phase(loaded, target.vctrl, target.icp) == pytest.approx(item["placed_at"], abs=0.02e-12)
+    vctrls = sorted(bench.channel(curved, item["division"] * curved.reference_hz, levels, 20, item["band"]).vctrl
+                    for item in ends.values())
+    assert vctrls[0] == pytest.approx(bench.WINDOW_END_V[0], abs=0.01)
+    assert vctrls[-1] == pytest.approx(bench.WINDOW_END_V[1], abs=0.01)
+
+
+def test_start_steps_write_a_preset_only_when_given(blocks):
+    plain = bench.cosim.start_steps(blocks, 29, 0.5, reference=20)
+    assert not any(step.get("addr") == bench.cosim.GAIN_PRESET for step in plain)
+    given = bench.cosim.start_steps(blocks, 29, 0.5, gain=400, reference=20)
+    assert {"do": "write", "addr": bench.cosim.GAIN_PRESET, "data": 400} in given
+
+
+def test_perturbation_moves_lock_35_ps_a_volt_and_scales_the_dtc(blocks):
+    curved = steep(blocks)
+    moved = bench.perturbed(curved, 35e-12, 1.25)
+    for vctrl in (0.30, 0.85):
+        shift = bench.lock_phase(moved, vctrl, 8) - bench.lock_phase(curved, vctrl, 8)
+        assert shift == pytest.approx(35e-12 * (vctrl - blocks.hold_mid_v), rel=0.05)
+    assert bench.lock_phase(moved, blocks.hold_mid_v, 8) == pytest.approx(bench.lock_phase(curved, blocks.hold_mid_v, 8), abs=0.05e-12)
+    ratio = bench.cosim.codes_per_period(curved, 29, 0.5) / bench.cosim.codes_per_period(moved, 29, 0.5)
+    assert ratio == pytest.approx(1.25, rel=0.01)
+    # the other way round moves the other way
+    back = bench.perturbed(curved, -35e-12, 1.0)
+    assert bench.lock_phase(back, 0.85, 8) - bench.lock_phase(curved, 0.85, 8) == pytest.approx(-35e-12 * 0.275, rel=0.05)
+    with pytest.raises(bench.BenchError):
+        bench.perturbed(dataclasses.replace(curved, on_time_s=0.0))
+
+
+def test_drift_case_crosses_the_window(blocks, tmp_path):
+    end = bench.perturbed(steep(blocks), 35e-12, 1.1)
+    item = bench.drift_case(steep(blocks), end, 20, tmp_path, (0.45, 0.70))
+    assert item["start_vctrl"] == pytest.approx(bench.WINDOW_END_V[0], abs=0.01)
+    assert item["end_vctrl"] == pytest.approx(bench.WINDOW_END_V[1], abs=0.01)
+    loaded = Blocks.load(item["case"]["blocks"])
+    assert loaded.drift["span_s"] == bench.DRIFT_S
+    assert item["case"]["steps"][-1]["cycles"] == bench.SWEEP_LEAD_CYCLES + round(bench.DRIFT_S * 150e6) + item["record"]
