@@ -7,7 +7,7 @@ PYTHON ?= python3
 cells := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(cells:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test signoff clean lock ripple plots stress noise dtc_curve crossings curve layout layout_plot
+.PHONY: all netlist rtl test signoff clean lock ripple plots stress noise dtc_curve crossings curve layout layout_plot drift
 
 all: netlist rtl layout
 
@@ -72,6 +72,13 @@ lock: all
 # regulator rejection against ripple frequency
 ripple: all
 	signoff sim signoff/polfrac.toml ldo_ripple --corner tt
+
+# the drift case after lock, tt into ss_hot over 1 ms with vctrl across the window, from the model bench's
+# blocks at tt; ss_hot's own blocks where that run is to hand, else tt's perturbed
+DRIFT_START ?= build/model_tt/spec/model/tt/blocks.json
+DRIFT_END ?= $(wildcard build/model_ss_hot/spec/model/ss_hot/blocks.json)
+drift: rtl
+	$(PYTHON) -m polfrac.model_bench drift $(DRIFT_START) $(DRIFT_END)
 
 # phase noise by source at tt, from the model bench's jitter estimate
 noise: all

@@ -52,6 +52,7 @@ or not built yet with its figure and reason. `.ci/run` builds everything, runs t
 | `make layout_plot` | the layout picture `doc/layout.png`, from the GDS |
 | `make signoff` | the whole sign-off of `signoff/polfrac.toml` |
 | `make noise` | the model bench at tt, with its plot of phase noise by source (`doc/noise_tt.png`) |
+| `make drift` | the drift case after lock: tt blended into ss_hot over 1 ms with vctrl across the window, from the model bench's blocks; prints its spur, gain error and trim residual |
 | `make curve` | the detector-and-pump charge curve at tt, 0.5 ps steps within 30 ps and 5 ps to 200 ps |
 | `make dtc_curve` | the DTC's curve at tt from 54 codes and each bit, into `doc/dtc_curve_tt.csv` |
 | `make ripple` | the regulator's rejection against ripple frequency |
