@@ -21,8 +21,9 @@ TRIM_OFFSET_S = 25e-12
 # the sweep's runs start with the regulator settled; the lock-time runs keep its measured start-up
 SWEEP_REGULATOR_S = 0.2e-6
 SWEEP_REGULATOR_CYCLES = 40
-# cycles from reset to the spur record: the sweep's worst reset to cal_done with a margin
-SWEEP_LEAD_CYCLES = 3000
+# cycles from reset to the spur record: cal_done rose by cycle 7627 at worst over the sweep at tt (from the
+# reset preset, 40 cycles of regulator wait), and the lead keeps 30% beyond it
+SWEEP_LEAD_CYCLES = 10000
 LOCK_CYCLES = 6000
 NEAR_INTEGER = (29.0031, 29.9969, 30.0031)
 # fractional offsets of 100 kHz and below, above and below an integer
@@ -31,9 +32,10 @@ WINDOW_END_V = (0.31, 0.84)
 # a drift of one millisecond from tt to ss_hot after lock, across the window; its spur record follows
 DRIFT_S = 1e-3
 # the perturbation of tt for ss_hot where ss_hot's blocks are not to hand: the charge curve's zero moves
-# 35 ps a volt of vctrl (design review W2), the DTC's step by DRIFT_DTC_RATIO
+# 35 ps a volt of vctrl (design review W2), the DTC's step by the dtc bench's range at ss_hot over tt
+# (751.1 and 471.4 ps, schematic)
 DRIFT_OFFSET_S_PER_V = 35e-12
-DRIFT_DTC_RATIO = 1.0
+DRIFT_DTC_RATIO = 751.1 / 471.4
 # seq state IDLE, left when the regulator's wait is over
 IDLE_STATE = 0
 MIDDLE_N = 29.6875
@@ -431,7 +433,7 @@ def logic_runs(blocks, reference, folder, problems, lock_channels=LOCK_CHANNELS,
             name, value = figures.worst(cal_cycles)
             # the sweep waits SWEEP_REGULATOR_CYCLES for the regulator; the lock runs give the reset value's wait
             wait = int(np.max(waits))
-            print(f"calibration time, worst at {name}: {value} cycles from the end of the regulator's wait, "
+            print(f"calibration time, worst at {name}: {value:.0f} cycles from the end of the regulator's wait, "
                   f"{wait} cycles of wait at the register's reset value; the sweep's lead is {SWEEP_LEAD_CYCLES} cycles")
             say("cal_time_us", (wait + value + 1) * cosim.CYCLE_S * 1e6)
         else:

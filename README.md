@@ -197,9 +197,15 @@ trajectories over the 130 cycles, as a percentage of the first error.
 ## Notes on the model bench
 
 The model bench (`python3 -m polfrac.model_bench`, bench `model`) measures every block at the corner
-through the sign-off netlist: the loop filter, the pump's DC currents, about 50 points of the charge
+through the sign-off netlist: the loop filter, the pump's DC currents, about 90 points of the charge
 curve, 19 DTC codes including each bit, 16 oscillator points fitted to all bands, and the regulator's
-start-up from its enable. The pump code follows the logic's rule, aiming Icp times the oscillator gain at
+start-up from its enable. The charge curve's grid within 15 ps of zero is a rising ramp of 0.5 ps steps,
+on which the error sign's threshold is read in the same transient; after it, operating points of the
+trim cell beside the pump at codes 0, +-1 and +-63 give its current a code, with vcp held at the hold
+centre, 0.30 and 0.85 V. Until the netlist holds cp_trim, the bench uses the nominal 40 nA a code and
+says so. The model's sign is 1 when the phase error exceeds the measured threshold, the trim's current
+scales with the pump code as the pump's does, and the logic runs carry the noise estimate's reference,
+DTC and oscillator noise. The pump code follows the logic's rule, aiming Icp times the oscillator gain at
 a reference divided by the detector's gain (the charge curve's slope within 10 ps of zero over the pump
 current, 1.32 at tt).
 
@@ -207,11 +213,19 @@ current, 1.32 at tt).
 |---|---|
 | jitter_ps | the noise estimate at N = 29.6875 (pump, resistor, reference path and DTC from .noise, the oscillator from its impulse sensitivity), through the closed loop with the pump code that the logic sets; an estimate, not noise seen in a run |
 | lock_time_us | the RTL in Icarus around the model from reset on N = 29.0, 29.6875 and 30.4, regulator start-up, band search and gain measurement included; the worst |
-| frac_spur_dbc | nine channels in one Icarus run: N = 29.0031, 29.9969 and 30.0031, offsets of +100 kHz and -50 kHz from N = 30, and the middle channel's band forced to 0.31 and 0.84 V with the mismatch run's worst offset either way; after calibration, lock and LMS in the RTL, the largest tone in the output phase over 4096 to 16384 periods |
+| frac_spur_dbc | nine channels in one Icarus run, each from reset with LMS from the gain preset's reset value: N = 29.0031, 29.9969 and 30.0031, offsets of +100 kHz and -50 kHz from N = 30, and the middle channel's band forced to 0.31 and 0.84 V with the charge curve shifted so that lock before trim sits 25 ps either side of the sign's threshold; after a lead of 10000 cycles (calibration, trim and LMS in the RTL), the largest tone in the output phase over 4096 to 16384 periods |
+| lms_gain_error_pct | the same runs: the gap between the gain that LMS holds and the DTC curve's codes per oscillator period at the channel, read when cal_done rises and at the run's end, the worse of the two; the worst run |
+| trim_residual_ps | the same runs: the mean phase error over the record less the sign's threshold; the worst run |
+| cal_time_us | the same runs: cycles from the end of the regulator's wait to cal_done, plus the wait at the register's reset value (taken from the lock runs); the worst run |
 | bw_mhz, pm_deg | the lowest and highest channel of every band, with the band and pump code that the logic chooses and the curve's gain over the in-lock errors; the lowest and highest bandwidth are both printed |
-| ref_spur_dbc | the charge curve's 150 MHz component at the lock point of the same channels, with the mismatch offset either way, through the filter and the oscillator gain |
+| ref_spur_dbc | the charge curve's 150 MHz component at the lock point of the same channels, with the mismatch offset (19.8 ps, static_phase_error's worst at ss_hot) either way, through the filter and the oscillator gain |
 
-The pump has no trim input, so the logic's offset trim moves nothing and the model gives it no current.
+`make drift` runs the drift case of the design review's W2 from the model bench's blocks at tt: lock and
+calibration at the low end of the middle channel's window, then 1 ms in which the blocks blend from tt's
+into ss_hot's (the model's drift option) while the oscillator moves so that vctrl crosses to 0.84 V.
+Where no ss_hot run is to hand, ss_hot is tt perturbed: the charge curve's zero moved by 35 ps a volt of
+vcp from the hold centre, and the DTC's step times 1.593, the dtc bench's range at ss_hot over tt. It
+prints drift_frac_spur_dbc, drift_lms_gain_error_pct and drift_trim_residual_ps at the drift's end.
 The circuit fault that moves a model row (`dtc_bit9_capacitors`) draws the eight bit-9 unit capacitors at
 the DTC's first tap 2.3 um long instead of 1.15 um, so the DTC steps by 32.3 ps from code 511 to 512 at tt
 instead of 1.0 ps, which the fractional spur row must catch.
