@@ -25,12 +25,16 @@ VCO_BANDS = (0, 5, 10, 15)
 VCO_VCTRL = (0.3, 0.45, 0.65, 0.85)
 TABLE_VCTRL = np.linspace(0.25, 0.9, 14)
 PUMP_VCTRL = (0.3, 0.45, 0.575, 0.7, 0.85)
-# the sign's threshold: a slow rising ramp in equal steps, which is also the curve's grid about zero
+# the sign's threshold: a slow rising ramp in equal steps within the sweep, which holds every point of the
+# detector-and-pump bench's grid there
 THRESHOLD_PS = np.arange(-15, 15.25, 0.5)
-# beyond it the detector-and-pump bench's grid, which reaches past the hold's onset at every corner
-CURVE_PS = np.concatenate([[value for value in pfdcp.CURVE_PS if value < THRESHOLD_PS[0] - 1], THRESHOLD_PS,
+SWEEP_PS = np.concatenate([[value for value in pfdcp.CURVE_PS if value < THRESHOLD_PS[0] - 1], THRESHOLD_PS,
                            [value for value in pfdcp.CURVE_PS if value > THRESHOLD_PS[-1] + 1]]).astype(float)
-RAMP_FIRST = int(np.flatnonzero(CURVE_PS == THRESHOLD_PS[0])[0])
+RAMP_FIRST = int(np.flatnonzero(SWEEP_PS == THRESHOLD_PS[0])[0])
+# The curve keeps the detector bench's grid, which reaches past the hold's onset at every corner: the
+# detector gain is fitted within 10 ps of zero, and the ramp's even steps there would move it by 3%.
+CURVE_PS = np.array(pfdcp.CURVE_PS, dtype=float)
+CURVE_SLOTS = np.flatnonzero(np.isin(SWEEP_PS, CURVE_PS))
 # a settling cycle at zero phase ahead of the sweep, so the pump's inner nodes start from a pulse
 SETTLING_CYCLES = 2
 CURVE_START_S = 1e-9
@@ -405,7 +409,7 @@ def has_cell(settings, name):
 
 def measure_charge(settings, folder, hold_v, leakage):
     vdd = float(settings["vdd"])
-    phases = [0.0] * SETTLING_CYCLES + [float(value) * 1e-12 for value in CURVE_PS]
+    phases = [0.0] * SETTLING_CYCLES + [float(value) * 1e-12 for value in SWEEP_PS]
     trim = has_cell(settings, TRIM_CELL)
     output = ngspice(folder, "charge", charge_deck(settings, phases, hold_v, trim), minutes=15)
     vectors = read_raw(Path(folder) / "charge.raw")
@@ -415,7 +419,7 @@ def measure_charge(settings, folder, hold_v, leakage):
     threshold = sign_threshold(np.asarray(phases[ramp]), skew[ramp], levels, vdd)
     (Path(folder) / "charge.raw").unlink()
     # phase at the detector is the pulse cells' output skew, which their own mismatch moves a little
-    sweep = slice(SETTLING_CYCLES, None)
+    sweep = SETTLING_CYCLES + CURVE_SLOTS
     order = np.argsort(skew[sweep])
     values = {"charge_phase_s": skew[sweep][order], "charge_c": charges[sweep][order], "on_time_s": width,
               "sign_threshold_s": threshold}
