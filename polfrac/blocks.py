@@ -48,8 +48,6 @@ TRIM_BITS = 7
 TRIM_STEP_CODES = (1, -1, 63, -63)
 TRIM_END_CODES = (63, -63)
 TRIM_END_V = (0.30, 0.85)
-# the trim's current a code at pump code 8 where no cp_trim is in the netlist (shared interfaces)
-NOMINAL_TRIM_STEP_A = 40e-9
 # rising order, as the residue ramps in the loop: the switched plates keep a little of the last code
 DTC_CODES_MEASURED = (0, 1, 2, 4, 8, 16, 32, 64, 127, 128, 255, 256, 341, 511, 512, 682, 767, 896, 1023)
 DTC_PERIOD_S = 3.2e-9
@@ -410,8 +408,9 @@ def has_cell(settings, name):
 def measure_charge(settings, folder, hold_v, leakage):
     vdd = float(settings["vdd"])
     phases = [0.0] * SETTLING_CYCLES + [float(value) * 1e-12 for value in SWEEP_PS]
-    trim = has_cell(settings, TRIM_CELL)
-    output = ngspice(folder, "charge", charge_deck(settings, phases, hold_v, trim), minutes=15)
+    if not has_cell(settings, TRIM_CELL):
+        raise BenchError(f"the netlist has no {TRIM_CELL}, whose current a code the model needs")
+    output = ngspice(folder, "charge", charge_deck(settings, phases, hold_v, trim=True), minutes=15)
     vectors = read_raw(Path(folder) / "charge.raw")
     charges, fundamentals, width, skew = charge_curve(vectors, phases, vdd, leakage)
     ramp = slice(SETTLING_CYCLES + RAMP_FIRST, SETTLING_CYCLES + RAMP_FIRST + THRESHOLD_PS.size)
@@ -423,14 +422,9 @@ def measure_charge(settings, folder, hold_v, leakage):
     order = np.argsort(skew[sweep])
     values = {"charge_phase_s": skew[sweep][order], "charge_c": charges[sweep][order], "on_time_s": width,
               "sign_threshold_s": threshold}
-    extra = {"charge_fundamental_c": fundamentals[sweep][order]}
-    if trim:
-        step, singles, ends = trim_step(output, hold_v)
-        values["trim_step_a"] = step
-        extra |= {"trim_singles_a": singles, "trim_ends_a": ends, "trim_measured": True}
-    else:
-        values["trim_step_a"] = NOMINAL_TRIM_STEP_A
-        extra["trim_measured"] = False
+    step, singles, ends = trim_step(output, hold_v)
+    values["trim_step_a"] = step
+    extra = {"charge_fundamental_c": fundamentals[sweep][order], "trim_singles_a": singles, "trim_ends_a": ends}
     return values, extra
 
 

@@ -359,9 +359,6 @@ def jitter(settings, blocks, middle, folder, problems):
 def print_detector(blocks, extra):
     """The sign's threshold and the trim's current a code, as the charge deck measured them."""
     say("sign_threshold_ps", blocks.sign_threshold_s * 1e12)
-    if not extra.get("trim_measured"):
-        print(f"trim step: no {measured.TRIM_CELL} in the netlist; the nominal {blocks.trim_step_a * 1e9:.1f} nA a code is used")
-        return
     say("trim_step_na", blocks.trim_step_a * 1e9)
     for label, value in zip(("plus", "minus"), extra["trim_singles_a"]):
         say(f"trim_single_{label}_na", value * 1e9)

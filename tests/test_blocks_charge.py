@@ -164,3 +164,13 @@ def test_the_trim_cell_is_found_in_the_netlist(tmp_path):
     assert not blocks.has_cell({"netlist": netlist}, "cp_trim")
     with pytest.raises(FileNotFoundError):
         blocks.has_cell({"netlist": tmp_path / "none.spice"}, "cp_trim")
+
+
+def test_the_curve_keeps_the_detector_grid_and_the_ramp_its_even_steps():
+    from polfrac import pfdcp
+
+    assert np.array_equal(blocks.SWEEP_PS[blocks.CURVE_SLOTS], np.array(pfdcp.CURVE_PS, dtype=float))
+    ramp = blocks.SWEEP_PS[blocks.RAMP_FIRST:blocks.RAMP_FIRST + blocks.THRESHOLD_PS.size]
+    assert np.array_equal(ramp, blocks.THRESHOLD_PS)
+    assert np.all(np.diff(blocks.SWEEP_PS) > 0)
+    assert np.allclose(np.diff(ramp), 0.5)
