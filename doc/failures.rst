@@ -461,6 +461,13 @@ Loop model
        code was chosen for a detector gain of exactly Icp.
      - The oscillator gain reference that the pump code aims at is divided by the detector's
        gain, the slope of the corner's curve within 10 ps of zero over the pump's DC current.
+   * - Lowest bandwidth 0.844 MHz at tt against 0.938 MHz before, once the sign's threshold ramp
+       was read in the charge deck (model bench at tt, detector and pump extracted).
+     - The ramp's 0.5 ps steps from -15 to +15 ps had become the curve's grid, so the detector
+       gain's fit within 10 ps of zero weighed more points away from zero: 1.364 against 1.318,
+       which lowered the oscillator gain reference from 12 to 11 and the pump code by one.
+     - The curve keeps the detector bench's grid; the ramp's other points serve the sign's
+       threshold alone.
 
 Detector and pump layout
 ------------------------
