@@ -468,6 +468,12 @@ Loop model
        which lowered the oscillator gain reference from 12 to 11 and the pump code by one.
      - The curve keeps the detector bench's grid; the ramp's other points serve the sign's
        threshold alone.
+   * - The charge deck stopped at 191 ns with a time step too small at vcp's source once cp_trim
+       sat beside the pump, and its transient ran twice as long (model bench at tt).
+     - The trim cell's 128-unit mirrors and switches add many nodes to every time step of the
+       transient, though at code 0 they carry almost no current.
+     - The trim's operating points moved to the pump's DC deck, which holds vcp with a source: 11
+       points at pump code 8 after the pump's own, about 34 s more of one core at tt.
 
 Detector and pump layout
 ------------------------

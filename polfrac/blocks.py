@@ -42,12 +42,15 @@ CURVE_START_S = 1e-9
 CURVE_PERIOD_S = PERIOD / 2
 # the sign is read this long before the next pair, well after the last reset
 SIGN_READ_S = 0.2e-9
-# offset trim: codes beside code 0 at the lock vcp, the range's ends at the pump's output ends
+# Offset trim, in the pump deck after the pump's own points: codes beside code 0 at the hold centre, the
+# range's ends at the pump's output ends. In the charge deck its many units doubled the transient's time
+# and stopped it with a time step too small.
 TRIM_CELL = "cp_trim"
 TRIM_BITS = 7
 TRIM_STEP_CODES = (1, -1, 63, -63)
 TRIM_END_CODES = (63, -63)
 TRIM_END_V = (0.30, 0.85)
+TRIM_VCP = 0.575
 # rising order, as the residue ramps in the loop: the switched plates keep a little of the last code
 DTC_CODES_MEASURED = (0, 1, 2, 4, 8, 16, 32, 64, 127, 128, 255, 256, 341, 511, 512, 682, 767, 896, 1023)
 DTC_PERIOD_S = 3.2e-9
@@ -188,36 +191,30 @@ def trim_name(vcp, code):
     return f"trim_{vcp * 1000:.0f}mv_{'p' if code >= 0 else 'm'}{abs(code)}"
 
 
-def trim_points(hold_v):
-    """(vcp, code) of each operating point after the transient: code 0 at each vcp, then the steps."""
+def trim_points(centre=TRIM_VCP):
+    """(vcp, code) of each operating point: code 0 at each vcp, then the steps."""
     points = []
-    for vcp in (hold_v, *TRIM_END_V):
-        codes = TRIM_STEP_CODES if vcp == hold_v else TRIM_END_CODES
+    for vcp in (centre, *TRIM_END_V):
+        codes = TRIM_STEP_CODES if vcp == centre else TRIM_END_CODES
         points += [(vcp, 0)] + [(vcp, code) for code in codes]
     return points
 
 
-def trim_control(vdd, hold_v):
-    """Operating points of the trim cell with vcp held: code 0 and its neighbours at each vcp."""
+def trim_control(vdd, source, centre=TRIM_VCP):
+    """Operating points of the trim cell with vcp held by a source: code 0 and its neighbours at each vcp."""
     lines = []
-    for vcp, code in trim_points(hold_v):
-        lines.append(f"alter vhold dc={vcp}")
+    for vcp, code in trim_points(centre):
+        lines.append(f"alter {source} dc={vcp}")
         lines += [f"alter vtrim{TRIM_BITS - 1 - index} dc={vdd * bit}" for index, bit in enumerate(trim_bits(code))]
-        lines += ["op", "let x = i(vhold)", f'echo "{trim_name(vcp, code)} = $&x"']
+        lines += ["op", f"let x = i({source})", f'echo "{trim_name(vcp, code)} = $&x"']
+    lines += [f"alter vtrim{bit} dc=0" for bit in range(TRIM_BITS)]
     return "\n".join(lines)
 
 
-def charge_deck(settings, phases, hold_v, trim=False):
-    """The curve's transient; with trim, a cp_trim at code 0 beside the pump and its operating points after."""
+def charge_deck(settings, phases, hold_v):
     vdd = float(settings["vdd"])
     reference, divided = curve_sources(vdd, phases)
     stop = CURVE_START_S + len(phases) * CURVE_PERIOD_S
-    trim_sources, trim_instance, trim_ops = "", "", ""
-    if trim:
-        trim_sources = "\n".join(f"vtrim{bit} trim{bit} 0 0" for bit in range(TRIM_BITS - 1, -1, -1)) + "\n"
-        ports = " ".join(f"trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
-        trim_instance = f"xtrim iref vdd 0 0 0 {ports} vcp vdd 0 {TRIM_CELL}\n"
-        trim_ops = trim_control(vdd, hold_v) + "\n"
     return f"""* detector and pump charge against phase, vcp held
 {includes(settings)}
 vsupply vdd 0 {vdd}
@@ -232,7 +229,7 @@ xpfd refp divp up dn rst vdd 0 pfd
 xbb up dn rst sign vdd 0 bbpd
 csign sign 0 5f
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
-{trim_sources}{trim_instance}xlf vcp vctrl 0 lf
+xlf vcp vctrl 0 lf
 vhold vcp 0 {hold_v}
 .ic v(up)=0 v(dn)=0
 .option method=trap
@@ -240,7 +237,7 @@ vhold vcp 0 {hold_v}
 set filetype=binary
 tran 1p {stop:.6e} 0 5p
 write charge.raw v(refp) v(divp) v(up) v(dn) v(sign) i(vhold)
-{trim_ops}.endc
+.endc
 .end
 """
 
@@ -271,7 +268,8 @@ def charge_curve(vectors, phases, vdd, leakage):
 
 
 def pump_deck(settings):
-    """DC currents against vcp for up, down and neither, each pump code, the hold levels and the hold's output resistance."""
+    """DC currents against vcp for up, down and neither, each pump code, the trim's codes at pump code 8, the hold
+    levels and the hold's output resistance."""
     vdd = float(settings["vdd"])
     lines = []
     for vcp in PUMP_VCTRL:
@@ -283,7 +281,12 @@ def pump_deck(settings):
         lines += [f"alter vi{bit} dc={vdd * (code >> bit & 1)}" for bit in range(4)]
         lines += [f"alter vup dc={vdd}", "op", "let x = i(vvcp)", f'echo "code_up_{code} = $&x"']
         lines += ["alter vup dc=0", f"alter vdn dc={vdd}", "op", "let x = i(vvcp)", f'echo "code_dn_{code} = $&x"', "alter vdn dc=0"]
+    # the trim at pump code 8 with both outputs off
+    lines += [f"alter vi{bit} dc={vdd * (8 >> bit & 1)}" for bit in range(4)]
+    lines.append(trim_control(vdd, "vvcp"))
     control = "\n".join(lines)
+    trim_sources = "\n".join(f"vtrim{bit} trim{bit} 0 0" for bit in range(TRIM_BITS - 1, -1, -1))
+    trim_ports = " ".join(f"trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
     return f"""* pump DC currents and hold levels
 {includes(settings)}
 vsupply vdd 0 {vdd}
@@ -295,6 +298,8 @@ vi2 i2 0 0
 vi1 i1 0 0
 vi0 i0 0 0
 xcp up dn iref i3 i2 i1 i0 0 0 0 vcp vdd 0 cp
+{trim_sources}
+xtrim iref i3 i2 i1 i0 {trim_ports} vcp vdd 0 {TRIM_CELL}
 vvcp vcp 0 0.575
 iref2 0 iref2 20u
 vhsel1 hs1 0 0
@@ -326,7 +331,10 @@ echo "hold_loaded = $&x"
 """
 
 
-def measure_pump(settings, folder):
+def measure_pump(settings, folder, extra=None):
+    """The pump's and trim's figures as Blocks fields; the trim's single steps and ends go into extra where given."""
+    if not has_cell(settings, TRIM_CELL):
+        raise BenchError(f"the netlist has no {TRIM_CELL}, whose current a code the model needs")
     output = ngspice(folder, "pump", pump_deck(settings))
     values = {}
     off = np.array([printed(output, f"off_{vcp:.3f}") for vcp in PUMP_VCTRL])
@@ -349,6 +357,10 @@ def measure_pump(settings, folder):
         "hold_mid_v": holds[0], "hold_low_v": holds[1], "hold_high_v": holds[2],
         "hold_r_ohm": (loaded - holds[0]) / 1e-6,
     }
+    step, singles, ends = trim_step(output)
+    values["trim_step_a"] = step
+    if extra is not None:
+        extra |= {"trim_singles_a": singles, "trim_ends_a": ends}
     return values
 
 
@@ -376,23 +388,23 @@ def sign_threshold(ramp_s, skew_s, levels, vdd):
     return threshold + float(np.mean(skew_s - ramp_s))
 
 
-def trim_step(output, hold_v):
+def trim_step(output, centre=TRIM_VCP):
     """Trim current a code at the held vcp from codes +-63, and the checks of its single steps and sign.
 
-    Returns the step in amperes (positive when a positive code sources into vcp), the single steps at
-    +1 and -1, and the step at each other vcp from its +-63 codes.
+    Returns the step in amperes at the centre vcp (positive when a positive code sources into vcp), the
+    single steps at +1 and -1 there, and the step at each end vcp from its +-63 codes.
     """
-    values = {(vcp, code): printed(output, trim_name(vcp, code)) for vcp, code in trim_points(hold_v)}
-    zero = values[(hold_v, 0)]
-    step = (values[(hold_v, 63)] - values[(hold_v, -63)]) / 126
-    singles = (values[(hold_v, 1)] - zero, zero - values[(hold_v, -1)])
+    values = {(vcp, code): printed(output, trim_name(vcp, code)) for vcp, code in trim_points(centre)}
+    zero = values[(centre, 0)]
+    step = (values[(centre, 63)] - values[(centre, -63)]) / 126
+    singles = (values[(centre, 1)] - zero, zero - values[(centre, -1)])
     if not step > 0:
         raise BenchError(f"the trim's current a code is {step * 1e9:.2f} nA: a positive code must source into vcp")
     for single in singles:
         if not 0.5 * step < single < 2 * step:
             raise BenchError(f"a single trim step of {single * 1e9:.2f} nA against {step * 1e9:.2f} nA a code over the range")
     ends = {}
-    for vcp in sorted({vcp for vcp, _ in values if vcp != hold_v}):
+    for vcp in sorted({vcp for vcp, _ in values if vcp != centre}):
         ends[vcp] = (values[(vcp, 63)] - values[(vcp, -63)]) / 126
         if not ends[vcp] > 0:
             raise BenchError(f"the trim's current a code at vcp {vcp:.3f} V is {ends[vcp] * 1e9:.2f} nA")
@@ -408,9 +420,7 @@ def has_cell(settings, name):
 def measure_charge(settings, folder, hold_v, leakage):
     vdd = float(settings["vdd"])
     phases = [0.0] * SETTLING_CYCLES + [float(value) * 1e-12 for value in SWEEP_PS]
-    if not has_cell(settings, TRIM_CELL):
-        raise BenchError(f"the netlist has no {TRIM_CELL}, whose current a code the model needs")
-    output = ngspice(folder, "charge", charge_deck(settings, phases, hold_v, trim=True), minutes=15)
+    ngspice(folder, "charge", charge_deck(settings, phases, hold_v), minutes=15)
     vectors = read_raw(Path(folder) / "charge.raw")
     charges, fundamentals, width, skew = charge_curve(vectors, phases, vdd, leakage)
     ramp = slice(SETTLING_CYCLES + RAMP_FIRST, SETTLING_CYCLES + RAMP_FIRST + THRESHOLD_PS.size)
@@ -422,10 +432,7 @@ def measure_charge(settings, folder, hold_v, leakage):
     order = np.argsort(skew[sweep])
     values = {"charge_phase_s": skew[sweep][order], "charge_c": charges[sweep][order], "on_time_s": width,
               "sign_threshold_s": threshold}
-    step, singles, ends = trim_step(output, hold_v)
-    values["trim_step_a"] = step
-    extra = {"charge_fundamental_c": fundamentals[sweep][order], "trim_singles_a": singles, "trim_ends_a": ends}
-    return values, extra
+    return values, {"charge_fundamental_c": fundamentals[sweep][order]}
 
 
 def dtc_deck(settings, codes):
@@ -585,7 +592,7 @@ def measure_all(settings, folder):
     extra = {}
     values |= measure_regulator(settings, folder)
     values |= measure_filter(settings, folder)
-    values |= measure_pump(settings, folder)
+    values |= measure_pump(settings, folder, extra)
     centre = PUMP_VCTRL.index(0.575)
     curve, more = measure_charge(settings, folder, values["hold_mid_v"], values["leakage_a"][centre])
     values |= curve

@@ -109,51 +109,52 @@ def test_trim_bits_are_twos_complement():
 SETTINGS = {"vdd": "1.2", "header": "header.spice", "netlist": "cells.spice"}
 
 
-def test_charge_deck_places_the_trim_cell_beside_the_pump_only_when_asked():
-    plain = blocks.charge_deck(SETTINGS, [0.0, 0.0, 1e-12], 0.58)
-    assert "cp_trim" not in plain and "v(sign)" in plain
-    deck = blocks.charge_deck(SETTINGS, [0.0, 0.0, 1e-12], 0.58, trim=True)
-    assert "xtrim iref vdd 0 0 0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcp vdd 0 cp_trim" in deck
-    # the operating points follow the transient, each after its code and vcp
-    assert deck.index("tran 1p") < deck.index('echo "trim_580mv_p0')
-    assert deck.count("op\n") == len(blocks.trim_points(0.58))
-    assert 'echo "trim_850mv_m63 = $&x"' in deck and 'echo "trim_300mv_p63 = $&x"' in deck
+def test_pump_deck_places_the_trim_cell_beside_the_pump_and_steps_it_at_code_8():
+    deck = blocks.pump_deck(SETTINGS)
+    assert "xtrim iref i3 i2 i1 i0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcp vdd 0 cp_trim" in deck
+    trim = deck[deck.index('echo "code_dn_15'):deck.index("foreach")]
+    # pump code 8 again before the trim's points, and every point once
+    assert trim.index("alter vi3 dc=1.2") < trim.index('echo "trim_575mv_p0')
+    assert all(f"alter vi{bit} dc=0.0" in trim.split('echo "trim_575mv_p0')[0] for bit in range(3))
+    assert trim.count("op\n") == len(blocks.trim_points())
+    assert 'echo "trim_850mv_m63 = $&x"' in trim and 'echo "trim_300mv_p63 = $&x"' in trim
+    assert "cp_trim" not in blocks.charge_deck(SETTINGS, [0.0, 0.0, 1e-12], 0.58)
 
 
-def trim_output(step, hold_v=0.58, single=None, ends=None, drop=None):
+def trim_output(step, single=None, ends=None, drop=None):
     """ngspice's printout of the trim's operating points: code times step plus an offset at each vcp."""
     lines = []
-    for vcp, code in blocks.trim_points(hold_v):
+    for vcp, code in blocks.trim_points():
         name = blocks.trim_name(vcp, code)
         if name == drop:
             continue
-        each = step if vcp == hold_v else (ends or {}).get(vcp, step)
+        each = step if vcp == blocks.TRIM_VCP else (ends or {}).get(vcp, step)
         value = 3e-12 + code * each
-        if single is not None and vcp == hold_v and code == 1:
+        if single is not None and vcp == blocks.TRIM_VCP and code == 1:
             value = 3e-12 + single
         lines.append(f"{name} = {value:.9e}")
     return "\n".join(lines)
 
 
 def test_trim_step_known_answer_and_the_ends():
-    step, singles, ends = blocks.trim_step(trim_output(40e-9, ends={0.30: 35e-9, 0.85: 45e-9}), 0.58)
+    step, singles, ends = blocks.trim_step(trim_output(40e-9, ends={0.30: 35e-9, 0.85: 45e-9}))
     assert step == pytest.approx(40e-9)
     assert singles == pytest.approx((40e-9, 40e-9))
     assert ends == {0.30: pytest.approx(35e-9), 0.85: pytest.approx(45e-9)}
-    assert blocks.trim_step(trim_output(80e-9), 0.58)[0] == pytest.approx(80e-9)
+    assert blocks.trim_step(trim_output(80e-9))[0] == pytest.approx(80e-9)
 
 
 def test_trim_step_refuses_a_swapped_sign_a_bad_single_step_and_missing_lines():
     with pytest.raises(blocks.BenchError):
-        blocks.trim_step(trim_output(-40e-9), 0.58)
+        blocks.trim_step(trim_output(-40e-9))
     with pytest.raises(blocks.BenchError):
-        blocks.trim_step(trim_output(40e-9, single=80.5e-9), 0.58)
+        blocks.trim_step(trim_output(40e-9, single=80.5e-9))
     with pytest.raises(blocks.BenchError):
-        blocks.trim_step(trim_output(40e-9, ends={0.85: -40e-9}), 0.58)
+        blocks.trim_step(trim_output(40e-9, ends={0.85: -40e-9}))
     with pytest.raises(blocks.BenchError):
-        blocks.trim_step(trim_output(40e-9, drop="trim_580mv_m63"), 0.58)
+        blocks.trim_step(trim_output(40e-9, drop="trim_575mv_m63"))
     with pytest.raises(blocks.BenchError):
-        blocks.trim_step(trim_output(40e-9).replace("trim_300mv_p0 = 3", "trim_300mv_p0 = x3"), 0.58)
+        blocks.trim_step(trim_output(40e-9).replace("trim_300mv_p0 = 3", "trim_300mv_p0 = x3"))
 
 
 def test_the_trim_cell_is_found_in_the_netlist(tmp_path):

@@ -201,9 +201,9 @@ through the sign-off netlist: the loop filter, the pump's DC currents, about 90 
 curve, 19 DTC codes including each bit, 16 oscillator points fitted to all bands, and the regulator's
 start-up from its enable. Within 15 ps of zero the charge deck's phase steps form a rising ramp of
 0.5 ps, on which the error sign's threshold is read in the same transient; the curve itself keeps the
-detector bench's grid. After the transient, operating points of the trim cell beside the pump at codes
-0, +-1 and +-63 give its current a code, with vcp held at the hold centre, 0.30 and 0.85 V; the model
-takes the step from +-63 at the hold centre. The model's sign is 1 when the phase error exceeds the measured threshold, the trim's current
+detector bench's grid. In the pump's DC deck, operating points of the trim cell beside the pump at pump
+code 8 and trim codes 0, +-1 and +-63 give its current a code, with vcp held at 0.575, 0.30 and 0.85 V;
+the model takes the step from +-63 at 0.575 V. The model's sign is 1 when the phase error exceeds the measured threshold, the trim's current
 scales with the pump code as the pump's does, and the logic runs carry the noise estimate's reference,
 DTC and oscillator noise. The pump code follows the logic's rule, aiming Icp times the oscillator gain at
 a reference divided by the detector's gain (the charge curve's slope within 10 ps of zero over the pump
