@@ -1,7 +1,6 @@
-import dataclasses
 import json
 import math
-from dataclasses import dataclass, field, fields, asdict
+from dataclasses import asdict, dataclass, field, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -28,7 +27,7 @@ class Blocks:
     into an offset of the curve. leakage_a is the pump's net current with both outputs off.
     trim_step_a is the offset trim's current a code at pump code 8, positive into vcp for a positive
     code. The error sign is 1 when the phase error exceeds sign_threshold_s, with sign_noise_s rms
-    of decision noise. drift, when set, blends these blocks into others over time (see Drift).
+    of decision noise. drift, when set, blends these blocks into others over time, as the Synthesiser runs.
     """
 
     corner: str
@@ -335,7 +334,9 @@ class Synthesiser:
     state while pre_en is low, and its output rises on the count from 3 to 4. phase_error_s is the
     pair completed in the period, or nan; sign holds its last value when no pair completes.
     output_cycles counts the oscillator's cycles from the start, so its output phase is 2 pi times
-    output_cycles less the channel frequency times the time.
+    output_cycles less the channel frequency times the time. The sign is 1 when the pair's phase error
+    exceeds sign_threshold_s. With the blocks' drift set, the blocks blend toward the drift's target from
+    start_s over span_s, and every band's curve moves by vco_shift_hz over the same span.
     """
 
     def __init__(self, blocks, seed=1):
@@ -344,7 +345,7 @@ class Synthesiser:
         self.drift = None
         if blocks.drift:
             target = dict(blocks.drift["blocks"], drift={})
-            self.drift = {"from": dataclasses.replace(blocks, drift={}), "to": Blocks(**target),
+            self.drift = {"from": replace(blocks, drift={}), "to": Blocks(**target),
                           "start_s": float(blocks.drift["start_s"]), "span_s": float(blocks.drift["span_s"]),
                           "vco_shift_hz": float(blocks.drift["vco_shift_hz"]), "share": 0.0}
         self.filter = Filter(blocks)
@@ -487,7 +488,7 @@ class Synthesiser:
             return
         drift["share"] = share
         moved = blend(drift["from"], drift["to"], share)
-        moved = dataclasses.replace(moved, vco_hz=moved.vco_hz + share * drift["vco_shift_hz"])
+        moved = replace(moved, vco_hz=moved.vco_hz + share * drift["vco_shift_hz"])
         self.blocks = moved
         self.filter = Filter(moved)
 
