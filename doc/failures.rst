@@ -463,11 +463,14 @@ Loop model
        gain, the slope of the corner's curve within 10 ps of zero over the pump's DC current.
    * - Lowest bandwidth 0.844 MHz at tt against 0.938 MHz before, once the sign's threshold ramp
        was read in the charge deck (model bench at tt, detector and pump extracted).
-     - The ramp's 0.5 ps steps from -15 to +15 ps had become the curve's grid, so the detector
-       gain's fit within 10 ps of zero weighed more points away from zero: 1.364 against 1.318,
-       which lowered the oscillator gain reference from 12 to 11 and the pump code by one.
-     - The curve keeps the detector bench's grid; the ramp's other points serve the sign's
-       threshold alone.
+     - Within 15 ps of zero the deck now steps the phase by 0.5 ps, so each pair follows one of
+       almost the same phase, where the old grid's larger steps left more of the last pulse in
+       the pump's inner nodes: the curve at the same phases is 1 to 5% steeper (-4.56 against
+       -4.34 fC at -12 ps). The detector gain rose from 1.318 to 1.365, which lowered the
+       oscillator gain reference from 12 to 11 and the pump code by one.
+     - Open. The new curve is nearer the loop's slowly changing errors in lock, so it stays; the
+       bandwidth at ff_cold (0.828 MHz before) needs the model bench there, and the reference
+       gain (REFERENCE_KVCO_HZ_PER_V) may need centring again.
    * - The charge deck stopped at 191 ns with a time step too small at vcp's source once cp_trim
        sat beside the pump, and its transient ran twice as long (model bench at tt).
      - The trim cell's 128-unit mirrors and switches add many nodes to every time step of the

@@ -31,8 +31,7 @@ THRESHOLD_PS = np.arange(-15, 15.25, 0.5)
 SWEEP_PS = np.concatenate([[value for value in pfdcp.CURVE_PS if value < THRESHOLD_PS[0] - 1], THRESHOLD_PS,
                            [value for value in pfdcp.CURVE_PS if value > THRESHOLD_PS[-1] + 1]]).astype(float)
 RAMP_FIRST = int(np.flatnonzero(SWEEP_PS == THRESHOLD_PS[0])[0])
-# The curve keeps the detector bench's grid, which reaches past the hold's onset at every corner: the
-# detector gain is fitted within 10 ps of zero, and the ramp's even steps there would move it by 3%.
+# the curve keeps the detector bench's grid, which reaches past the hold's onset at every corner
 CURVE_PS = np.array(pfdcp.CURVE_PS, dtype=float)
 CURVE_SLOTS = np.flatnonzero(np.isin(SWEEP_PS, CURVE_PS))
 # a settling cycle at zero phase ahead of the sweep, so the pump's inner nodes start from a pulse
