@@ -21,8 +21,9 @@ TRIM_OFFSET_S = 25e-12
 # the sweep's runs start with the regulator settled; the lock-time runs keep its measured start-up
 SWEEP_REGULATOR_S = 0.2e-6
 SWEEP_REGULATOR_CYCLES = 40
-# cycles from reset to the spur record: cal_done rose by cycle 7627 at worst over the sweep at tt (from the
-# reset preset, 40 cycles of regulator wait), and the lead keeps 30% beyond it
+# cycles from reset to the spur record: cal_done rose by cycle 6658 at worst over the sweep at tt and ss_hot
+# (7627 with a 40 nA trim step at tt), from the reset preset with 40 cycles of regulator wait; the lead
+# keeps 30% beyond the larger
 SWEEP_LEAD_CYCLES = 10000
 LOCK_CYCLES = 6000
 NEAR_INTEGER = (29.0031, 29.9969, 30.0031)
