@@ -471,6 +471,20 @@ Loop model
      - Open. The new curve is nearer the loop's slowly changing errors in lock, so it stays; the
        bandwidth at ff_cold (0.828 MHz before) needs the model bench there, and the reference
        gain (REFERENCE_KVCO_HZ_PER_V) may need centring again.
+   * - The sweep from the reset preset stopped every run with cal_done after the record had begun
+       (model sweep at tt with the calibration's coarse gears).
+     - The lead of 3000 cycles was set for a preset computed from the DTC curve; from the reset
+       preset cal_done rose at cycles 4843 to 7627.
+     - The lead is 10000 cycles, 30% beyond the latest cal_done measured at tt and ss_hot.
+   * - lms_gain_error of 0.784% at tt (N = 29.99967) and 0.616% at ss_hot (N = 29.9969) against at
+       most 0.5% (model bench, detector and pump extracted, trim measured).
+     - Sign-sign LMS matches the two sides of each wrap, so it settles where the DTC's delay from
+       code 0 to the gain equals one oscillator period: 485.63 codes at tt and 305.73 at ss_hot.
+       The row's reference is the curve's best-fit slope over those codes, 484.20 and 304.13,
+       0.30% and 0.53% away, because the DTC's step shrinks toward its upper codes. At tt the
+       gain at cal_done (488.0) had also not settled.
+     - Open: a DTC with less curvature over codes 0 to 500, or cal_done only after LMS has held its
+       gain within a code for a window at its smallest stride.
    * - The charge deck stopped at 191 ns with a time step too small at vcp's source once cp_trim
        sat beside the pump, and its transient ran twice as long (model bench at tt).
      - The trim cell's 128-unit mirrors and switches add many nodes to every time step of the
