@@ -481,8 +481,9 @@ Loop model
      - Sign-sign LMS matches the two sides of each wrap, so it settles where the DTC's delay from
        code 0 to the gain equals one oscillator period: 485.63 codes at tt and 305.73 at ss_hot.
        The row's reference is the curve's best-fit slope over those codes, 484.20 and 304.13,
-       0.30% and 0.53% away, because the DTC's step shrinks toward its upper codes. At tt the
-       gain at cal_done (488.0) had also not settled.
+       0.30% and 0.53% away: the chord from code 0 and the best-fit line part by the DTC's
+       integral nonlinearity (its mean step over each 100 codes runs from 0.451 to 0.468 ps at
+       tt). At tt the gain at cal_done (488.0) had also not settled.
      - Open: a DTC with less curvature over codes 0 to 500, or cal_done only after LMS has held its
        gain within a code for a window at its smallest stride.
    * - The charge deck stopped at 191 ns with a time step too small at vcp's source once cp_trim
