@@ -229,7 +229,10 @@ xbb up dn rst sign vdd 0 bbpd
 csign sign 0 5f
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
 xlf vcp vctrl 0 lf
-vhold vcp 0 {hold_v}
+* an ohm between vcp and its source: with none the run stopped with a time step too small at 191 ns at
+* ff_cold, a pair of 6 ps on the ramp
+rhold vcp held 1
+vhold held 0 {hold_v}
 .ic v(up)=0 v(dn)=0
 .option method=trap
 .control
