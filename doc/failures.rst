@@ -486,123 +486,16 @@ Loop model
        tt). At tt the gain at cal_done (488.0) had also not settled.
      - Open: a DTC with less curvature over codes 0 to 500, or cal_done only after LMS has held its
        gain within a code for a window at its smallest stride.
-   * - The charge deck stopped at 191 ns with a time step too small at vcp's source once cp_trim
-       sat beside the pump, and its transient ran twice as long (model bench at tt).
+   * - The charge deck's transient ran twice as long once cp_trim sat beside the pump (model bench
+       at tt).
      - The trim cell's 128-unit mirrors and switches add many nodes to every time step of the
        transient, though at code 0 they carry almost no current.
      - The trim's operating points moved to the pump's DC deck, which holds vcp with a source: 11
-       points at pump code 8 after the pump's own, about 34 s more of one core at tt.
-
-Detector and pump layout
-------------------------
-
-Runs are of the drawn cells: DRC and LVS through `signoff run signoff/pfdcp.toml --only drc,lvs,pex`,
-and simulations of the extracted netlists (capacitance only) at tt unless a corner is named.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - failure
-     - cause
-     - fix
-   * - Metal2 spacing (M2.b) at every detector device narrower than 1 um; metal1 spacing and area
-       (M1.b, M1.d) at the keepers.
-     - The generator's gate contact sits 0.22 um past the channel, so its via stub comes within
-       0.21 um of the drain and source stubs on narrow devices. On the 0.15/0.5 um keepers the
-       contacts' metal1 is also under the least area.
-     - Gate contacts 0.32 um out on devices under 1 um and 0.35 um on the keepers; the keepers'
-       contact metal1 grown to 0.3 by 0.33 um.
-   * - Metal3 and metal2 notches of 0.05 um in the detector.
-     - Tracks 0.2 um wide under 0.3 um via pads, and finger gate bars thinner than the contact pads.
-     - Tracks 0.3 um wide; gate bars as tall as the pads.
-   * - NWell enclosure (NW.e) at the detector's well ties.
-     - Ties at the cell edge, inside the well's 0.24 um enclosure.
-     - Ties 0.25 um inside the cell edge.
-   * - refi loaded 4.8% more than divi in the first detector extraction.
-     - Each side's NOR stack took the other side's input, so both inputs crossed the axis on
-       different tracks.
-     - Each side holds the NOR branches its own input drives; the crossing moved to the stack's
-       inner nodes ra and rb.
-   * - Sink current 8% low on the extracted pump (-271.5 uA against -294.8 uA, code 15, DC).
-     - The first pump layout drew the sink units as 1.25 um fingers against 2 um mirror fingers, and
-       the narrow-width effect changed the copied current; the schematic gave the same error with
-       those fingers.
-     - The units and mirrors keep the schematic's finger widths (5 um, NS0 2.5 um, PS0 3.75 um,
-       mirrors 4 um); extracted and schematic DC currents then agree within 0.001%.
-   * - The pump's ain, holdb and dump nets shorted, and tn, vss and gn0.
-     - The dump capacitor's via stacks had 1.2 um metal4 pads on a column of metal4 links only
-       0.5 um apart.
-     - Two 0.3 um via4 pads on the link, with the metal5 strap above them.
-   * - The ladder's rppd resistors were not extracted (LVS: 0 rppd in the layout).
-     - Magic writes rppd without EXTBlock and reads a resistor back only where EXTBlock covers its
-       body.
-     - A KLayout step in the layout build copies each rppd cell's pSD to EXTBlock.
-   * - Metal2 spacing on the pump's 0.3 um devices.
-     - Gate and diffusion via pads came 0.19 um apart.
-     - The diffusion via sits at least 0.1 um off centre and the gate via 0.05 um further out.
-   * - Dead zone of 170 ps and a static charge offset of -66 ps with the first pump layout
-       (pfdcp bench, pump extracted, detector schematic).
-     - The switch drives ran on long parallel tracks beside their own inputs: au to bu 26 fF,
-       bd to cd 24 fF, ad to bd 14 fF. The Miller coupling held bu, bd and cd short of the rails
-       (cd swung only 0.72 to 1.40 V), so the dump switch never fully turned on and the pump's
-       gain near zero fell to a quarter.
-     - The pump redrawn in rows with each gating stage beside its switch; the largest coupling
-       between the switch drives is now au to bu, 2.6 fF, and equal up and dn pulses move the same charge
-       slope as the schematic (1.08 against 1.08 times Icp).
-   * - Overlap of 239 ps against the comparison detector's 517 ps (0.46, row at most 0.25) and onset
-       of 227 ps at tt with the first drawn detector (pfdcp bench, detector extracted, pump schematic).
-     - The reset nets (rnor, rnb, refi) and the hold nets carry 5 to 12 fF of wiring each, against
-       about 1 fF of gates in the schematic, and they were driven by 0.5 to 1 um devices; the reset
-       chain from the inputs to the latch took 220 ps against 140 ps.
-     - The nor 2.5 um, its driver 5 and 3 um, the reset pull-ups 4 um and the hold path 2 um
-       (overlap ratio 0.278 at tt, 0.282 at ss_hot, 0.275 at ff_cold); then the reset pull-down
-       N2 from 3 to 4 um (0.244, 0.248, 0.240).
-   * - Static phase error of 25.8 ps at ss_hot (2 of 20 samples past 25 ps) with the redrawn pump
-       (pfdcp_mc bench, both cells extracted).
-     - Equal up and dn pulses left -8.7 ps times Icp of net charge at tt against -2.7 ps on the
-       schematic: the drawn dn switch drive (through the nand and one more inverter) ends later
-       than the up drive.
-     - The up nand 6 um, drawn as two 3 um n stacks, and the down inverter 3 and 1.5 um in place of
-       4 and 2 um (-1.0 ps times Icp): 19.8 ps at ss_hot. A down inverter of 3.5 and 1.75 um gave
-       27.9 ps. Moving vcp's track from beside su to beside vss cut their coupling from 5.5 to 3.4 fF
-       and moved the offset little.
-   * - Zero step of 2.19 ps at ff_cold (row at most 2 ps) after the pump's balance.
-     - The slower down inverter narrows the charge of the shortest pulses, and a 5 um reset
-       pull-down made the zero-phase pulses 83 ps wide at ff_cold.
-     - The reset pull-down 4 um: 1.82 ps at ff_cold, with the overlap ratio at 0.248 at ss_hot, both
-       within their rows with little margin.
-
-Offset trim
------------
-
-Runs are DC operating points of the trim beside the schematic pump, with 20 uA into iref, at pump codes
-0, 8 and 15 and vcp held at 0.30, 0.575 and 0.85 V.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - failure
-     - cause
-     - fix
-   * - 53 nA a code at pump code 8 and tt, 1.36 to 1.57 ps of lock shift a code at the detector's
-       slope of 1.32 times Icp, against at most 1 ps.
-     - The 16 um scaling units gave 0.26 uA each, about 1.7 times what their W/L against the
-       1 um reference diode predicts, and the pmos diode had 80 units.
-     - A pmos diode of 128 units: 33 nA a code, 0.78 to 0.88 ps a code at that slope over
-       the three corners, vcp values and pump codes.
-   * - The sink side's code grew 18% from vcp 0.30 to 0.85 V (55 to 65 nA at tt), and 15% with
-       8 um sink units.
-     - In weak inversion the kit's nmos gains about 3% of current for each 100 mV of drain
-       voltage, even at 16 um, and the sink units' drains followed vcp.
-     - A cascode at vcn on every sink unit and on the nmos diode: the sink side now moves
-       below 1% over vcp.
-   * - Code 0 sank 0.57 nA at ss_hot (vcp 0.85 V, pump code 0, 3.7% of a code) after the cascodes
-       were steered by the sign bit.
-     - An idle sink unit's cascode, gate at 0 V and source near 0.15 V, had its drain at vcp
-       whenever the unit's own bit was clear, so its subthreshold leakage came from vcp. Gate
-       tunnelling through 0.5 um switches also gave 0.54 nA at vcp 0.30 V and ff_cold.
-     - The cascodes always on, and each unit steered at its drain by its bit gated with the
-       sign bit, so an idle cascode's drain sits at vdd; 0.3 by 0.13 um switches. Code 0 now
-       gives at most 0.033 nA at ss_hot and 0.002 nA at ff_cold.
+       points at pump code 8 after the pump's own, about 40 s more of one core at tt.
+   * - The charge deck stopped at 191 ns with a time step too small at vhold's branch, at tt with
+       cp_trim in the deck and at ff_cold without it (model bench).
+     - The pair of 6 ps on the threshold ramp, after one of 5.5 ps, with the ideal source straight
+       on vcp; the old grid's pair of 6 ps followed one of 5 ps and ran.
+     - One ohm between vcp and its source, which moves vcp by about 0.2 mV during a pulse: a run
+       to 195 ns at ff_cold then passed, as did one with a 4 ps largest step, which took 24% more
+       time points.
