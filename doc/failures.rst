@@ -475,7 +475,7 @@ Loop model
        (model sweep at tt with the calibration's coarse gears).
      - The lead of 3000 cycles was set for a preset computed from the DTC curve; from the reset
        preset cal_done rose at cycles 4843 to 7627.
-     - The lead is 10000 cycles, 30% beyond the latest cal_done measured at tt and ss_hot.
+     - The lead is 10000 cycles, 19% beyond the latest cal_done measured (8395 at ff_cold).
    * - lms_gain_error of 0.784% at tt (N = 29.99967) and 0.616% at ss_hot (N = 29.9969) against at
        most 0.5% (model bench, detector and pump extracted, trim measured).
      - Sign-sign LMS matches the two sides of each wrap, so it settles where the DTC's delay from
