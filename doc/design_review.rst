@@ -128,9 +128,9 @@ Second review
      - high
      - A pump-offset trim driven by the long-term balance of the sign, and the fractional sweep run
        with the worst offset of the mismatch run.
-     - Model bench at every corner: the sweep's window-end channels with the pfdcp_mc bench's worst
-       offset (5.5 ps at tt) either way. The pump has no trim input, so the logic's trim code moves
-       nothing in the circuit and the model gives it no current.
+     - Model bench at every corner: the sweep's window-end channels with lock before trim placed
+       25 ps either side of the sign's measured threshold, LMS from the reset preset, and the trim
+       cell's current a code measured beside the pump.
    * - S2
      - The count clock is fosc/32, so 256 reference cycles give 18.75 MHz a count, not 2.3 MHz, and
        the oscillator gain measurement reads 3 or 4 counts.

@@ -220,6 +220,20 @@ current, 1.32 at tt).
 | bw_mhz, pm_deg | the lowest and highest channel of every band, with the band and pump code that the logic chooses and the curve's gain over the in-lock errors; the lowest and highest bandwidth are both printed |
 | ref_spur_dbc | the charge curve's 150 MHz component at the lock point of the same channels, with the mismatch offset (19.8 ps, static_phase_error's worst at ss_hot) either way, through the filter and the oscillator gain |
 
+The calibration figures of the model bench at each corner, `signoff sim -j 1 signoff/polfrac.toml model
+--corner X` on revision 09c7cfe (detector and pump extracted, the trim cell and the other blocks
+schematics):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| sign_threshold_ps | 4.73 | 6.73 | 3.24 |
+| trim_step_na, pump code 8, vcp 0.575 V | 33.07 | 30.85 | 36.51 |
+| frac_spur_dbc, worst run | -45.77 (N = 29.99967) | -40.98 (N = 29.9969) | -47.92 (N = 29.99967) |
+| lms_gain_error_pct, worst run | 0.784 (N = 29.99967), unmet | 0.616 (N = 29.9969), unmet | 0.581 (N = 29.99967), unmet |
+| trim_residual_ps, worst run | 0.270 (window's high end) | 0.731 (window's low end) | 0.311 (window's low end) |
+| cal_time_us, worst run | 51.39 | 52.13 | 63.71 |
+| cpu_s | 627 | 604 | 626 |
+
 `make drift` runs the drift case of the design review's W2 from the model bench's blocks at tt: lock and
 calibration at the low end of the middle channel's window, then 1 ms in which the blocks blend from tt's
 into ss_hot's (the model's drift option) while the oscillator moves so that vctrl crosses to 0.84 V.
