@@ -21,10 +21,10 @@ TRIM_OFFSET_S = 25e-12
 # the sweep's runs start with the regulator settled; the lock-time runs keep its measured start-up
 SWEEP_REGULATOR_S = 0.2e-6
 SWEEP_REGULATOR_CYCLES = 40
-# cycles from reset to the spur record: over the sweep cal_done rose by cycle 6547 at tt, 6658 at ss_hot and
-# 8395 at ff_cold, from the reset preset with 40 cycles of regulator wait; the lead keeps 19% beyond the
-# latest, and a later cal_done fails the run
-SWEEP_LEAD_CYCLES = 10000
+# cycles from reset to the spur record: over the sweep cal_done rose by cycle 6144 at tt and 10609 at ss_hot
+# (window's high end, lock before trim 25 ps below the threshold), from the reset preset with 40 cycles of
+# regulator wait; the lead keeps 32% beyond the latest, and a later cal_done fails the run
+SWEEP_LEAD_CYCLES = 14000
 LOCK_CYCLES = 6000
 NEAR_INTEGER = (29.0031, 29.9969, 30.0031)
 # fractional offsets of 100 kHz and below, above and below an integer

@@ -214,7 +214,7 @@ current, 1.32 at tt).
 |---|---|
 | jitter_ps | the noise estimate at N = 29.6875 (pump, resistor, reference path and DTC from .noise, the oscillator from its impulse sensitivity), through the closed loop with the pump code that the logic sets; an estimate, not noise seen in a run |
 | lock_time_us | the RTL in Icarus around the model from reset on N = 29.0, 29.6875 and 30.4, regulator start-up, band search and gain measurement included; the worst |
-| frac_spur_dbc | nine channels in one Icarus run, each from reset with LMS from the gain preset's reset value: N = 29.0031, 29.9969 and 30.0031, offsets of +100 kHz and -50 kHz from N = 30, and the middle channel's band forced to 0.31 and 0.84 V with the charge curve shifted so that lock before trim sits 25 ps either side of the sign's threshold; after a lead of 10000 cycles (calibration, trim and LMS in the RTL), the largest tone in the output phase over 4096 to 16384 periods |
+| frac_spur_dbc | nine channels in one Icarus run, each from reset with LMS from the gain preset's reset value: N = 29.0031, 29.9969 and 30.0031, offsets of +100 kHz and -50 kHz from N = 30, and the middle channel's band forced to 0.31 and 0.84 V with the charge curve shifted so that lock before trim sits 25 ps either side of the sign's threshold; after a lead of 14000 cycles (calibration, trim and LMS in the RTL), the largest tone in the output phase over 4096 to 16384 periods |
 | lms_gain_error_pct | the same runs: the gap between the gain that LMS holds and the DTC curve's codes per oscillator period at the channel, read when cal_done rises and at the run's end, the worse of the two; the worst run |
 | trim_residual_ps | the same runs: the mean phase error over the record less the sign's threshold; the worst run |
 | cal_time_us | the same runs: cycles from the end of the regulator's wait to cal_done, plus the wait at the register's reset value (taken from the lock runs); the worst run |
