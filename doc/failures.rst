@@ -479,8 +479,9 @@ Loop model
    * - With the logic's later trim windows (64 settling and 128 counted cycles) cal_done rose at
        cycle 10609 at ss_hot (window's high end, lock before trim 25 ps below the threshold),
        after the lead of 10000.
-     - One run's trim resumed after the fine gain step and took longer to settle; the others rose
-       by cycle 6144.
+     - The trim's first coarse window read the sign mostly high and stepped to +32 where -29 was
+       needed, so the search ended at 0 and single steps of one code a window (192 cycles) took it
+       to -31 by cycle 9110; the other runs' cal_done rose by cycle 6144.
      - The lead is 14000 cycles.
    * - lms_gain_error of 0.784% at tt (N = 29.99967) and 0.616% at ss_hot (N = 29.9969) against at
        most 0.5% (model bench, detector and pump extracted, trim measured).
