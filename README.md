@@ -222,18 +222,22 @@ current, 1.32 at tt).
 | ref_spur_dbc | the charge curve's 150 MHz component at the lock point of the same channels, with the mismatch offset (19.8 ps, static_phase_error's worst at ss_hot) either way, through the filter and the oscillator gain |
 
 The calibration figures of the model bench at each corner, `signoff sim -j 1 signoff/polfrac.toml model
---corner X` on revision 09c7cfe (detector and pump extracted, the trim cell and the other blocks
-schematics):
+--corner X` (detector and pump extracted, the trim cell and the other blocks schematics), tt on
+revision 1cf298f with a lead of 10000 cycles, ss_hot and ff_cold on 89358f3 with 14000:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | sign_threshold_ps | 4.73 | 6.73 | 3.24 |
 | trim_step_na, pump code 8, vcp 0.575 V | 33.07 | 30.85 | 36.51 |
-| frac_spur_dbc, worst run | -45.77 (N = 29.99967) | -40.98 (N = 29.9969) | -47.92 (N = 29.99967) |
-| lms_gain_error_pct, worst run | 0.784 (N = 29.99967), unmet | 0.616 (N = 29.9969), unmet | 0.581 (N = 29.99967), unmet |
-| trim_residual_ps, worst run | 0.270 (window's high end) | 0.731 (window's low end) | 0.311 (window's low end) |
-| cal_time_us, worst run | 51.39 | 52.13 | 63.71 |
-| cpu_s | 627 | 604 | 626 |
+| frac_spur_dbc, worst run | -49.27 (N = 29.9969) | -40.45 (N = 29.0031) | -48.40 (N = 29.99967) |
+| lms_gain_error_pct, worst run | 0.367 (N = 29.0031) | 0.660 (N = 29.0031), unmet | 0.301 (N = 30.0031) |
+| trim_residual_ps, worst run | 0.612 (N = 30.0031) | 0.839 (window's low end) | 0.697 (N = 29.9969) |
+| cal_time_us, worst run | 43.43 | 78.47 | 55.61 |
+| cpu_s | 576 | 618 | 614 |
+
+The drift case, `make drift` with tt's blocks of that tt run and ss_hot's of that ss_hot run, ended at
+vctrl 0.840 V with drift_frac_spur_dbc -48.65, drift_lms_gain_error_pct 0.035 and
+drift_trim_residual_ps 0.14, in 96 s of one core.
 
 `make drift` runs the drift case of the design review's W2 from the model bench's blocks at tt: lock and
 calibration at the low end of the middle channel's window, then 1 ms in which the blocks blend from tt's
