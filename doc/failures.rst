@@ -461,6 +461,51 @@ Loop model
        code was chosen for a detector gain of exactly Icp.
      - The oscillator gain reference that the pump code aims at is divided by the detector's
        gain, the slope of the corner's curve within 10 ps of zero over the pump's DC current.
+   * - Lowest bandwidth 0.844 MHz at tt against 0.938 MHz before, once the sign's threshold ramp
+       was read in the charge deck (model bench at tt, detector and pump extracted).
+     - Within 15 ps of zero the deck now steps the phase by 0.5 ps, so each pair follows one of
+       almost the same phase, where the old grid's larger steps left more of the last pulse in
+       the pump's inner nodes: the curve at the same phases is 1 to 5% steeper (-4.56 against
+       -4.34 fC at -12 ps). The detector gain rose from 1.318 to 1.365, which lowered the
+       oscillator gain reference from 12 to 11 and the pump code by one.
+     - Open. The new curve is nearer the loop's slowly changing errors in lock, so it stays; the
+       bandwidth at ff_cold (0.828 MHz before) needs the model bench there, and the reference
+       gain (REFERENCE_KVCO_HZ_PER_V) may need centring again.
+   * - The sweep from the reset preset stopped every run with cal_done after the record had begun
+       (model sweep at tt with the calibration's coarse gears).
+     - The lead of 3000 cycles was set for a preset computed from the DTC curve; from the reset
+       preset cal_done rose at cycles 4843 to 7627.
+     - The lead is 10000 cycles, 19% beyond the latest cal_done measured (8395 at ff_cold).
+   * - With the logic's later trim windows (64 settling and 128 counted cycles) cal_done rose at
+       cycle 10609 at ss_hot (window's high end, lock before trim 25 ps below the threshold),
+       after the lead of 10000.
+     - The trim's first coarse window read the sign mostly high and stepped to +32 where -29 was
+       needed, so the search ended at 0 and single steps of one code a window (192 cycles) took it
+       to -31 by cycle 9110; the other runs' cal_done rose by cycle 6144.
+     - The lead is 14000 cycles.
+   * - lms_gain_error of 0.784% at tt (N = 29.99967) and 0.616% at ss_hot (N = 29.9969) against at
+       most 0.5% (model bench, detector and pump extracted, trim measured).
+     - Sign-sign LMS matches the two sides of each wrap, so it settles where the DTC's delay from
+       code 0 to the gain equals one oscillator period: 485.63 codes at tt and 305.73 at ss_hot.
+       The row's reference is the curve's best-fit slope over those codes, 484.20 and 304.13,
+       0.30% and 0.53% away: the chord from code 0 and the best-fit line part by the DTC's
+       integral nonlinearity (its mean step over each 100 codes runs from 0.451 to 0.468 ps at
+       tt). At tt the gain at cal_done (488.0) had also not settled.
+     - Open: a DTC with less curvature over codes 0 to 500, or cal_done only after LMS has held its
+       gain within a code for a window at its smallest stride.
+   * - The charge deck's transient ran twice as long once cp_trim sat beside the pump (model bench
+       at tt).
+     - The trim cell's 128-unit mirrors and switches add many nodes to every time step of the
+       transient, though at code 0 they carry almost no current.
+     - The trim's operating points moved to the pump's DC deck, which holds vcp with a source: 11
+       points at pump code 8 after the pump's own, about 40 s more of one core at tt.
+   * - The charge deck stopped at 191 ns with a time step too small at vhold's branch, at tt with
+       cp_trim in the deck and at ff_cold without it (model bench).
+     - The pair of 6 ps on the threshold ramp, after one of 5.5 ps, with the ideal source straight
+       on vcp; the old grid's pair of 6 ps followed one of 5 ps and ran.
+     - One ohm between vcp and its source, which moves vcp by about 0.2 mV during a pulse: a run
+       to 195 ns at ff_cold then passed, as did one with a 4 ps largest step, which took 24% more
+       time points.
 
 Detector and pump layout
 ------------------------
@@ -541,32 +586,6 @@ and simulations of the extracted netlists (capacitance only) at tt unless a corn
        pull-down made the zero-phase pulses 83 ps wide at ff_cold.
      - The reset pull-down 4 um: 1.82 ps at ff_cold, with the overlap ratio at 0.248 at ss_hot, both
        within their rows with little margin.
-   * - Phase error of 130 ps in lock at the slow and fast DTC steps (logic bench, slow_dtc_middle and
-       fast_dtc_middle, model with the RTL), with the foreground gain step run only after the trim had
-       stopped.
-     - From the reset preset the gain is 43% off at both corners, so a shifted edge, with the residue
-       plus one, sits up to twice the sawtooth's 97 ps from the threshold while the loop re-centres.
-     - A coarse foreground run at loop close, before the lock detector can declare lock, takes the
-       gain to within about the lock point's offset; the fine run after the trim starts from there.
-       Both cases now stay below 100 ps in lock.
-   * - The trim stepped after cal_done in the trim cases: 46, 47, 46, 47 every three windows (logic
-       bench, trim_plus and trim_minus, model with the RTL, noiseless sign).
-     - A noiseless sign is 0 or 100% at the stop code, so the drift watch (share outside 10 to 90% for
-       two windows) resumed at once and stopped again at the next reversal: a limit cycle of one code.
-     - A resume that reverses at its first step goes back to the stop code and doubles the wait for
-       the next (2 to 64 windows); a resume that keeps going resets it.
-   * - Phase error of 171 ps in lock in the pump_offset case (logic bench, a 1 uA leakage with a trim
-       step of 0.2 uA, 6.7 ps a code), a listed miss.
-     - The binary search's first step of 32 codes moves lock by 213 ps with a step seven times the
-       interface's largest (1 ps a code).
-     - Not fixed: the case's trim step lies outside the trim cell's interface; it stays in the bench
-       as a listed miss.
-   * - The trim took three steps after cal_done in slow_dtc_trim_plus (45 to 48, 2.1 ps; logic bench,
-       model with the RTL), which the case allows only two.
-     - The search stops on the median of the sawtooth left by the coarse gain step; the fine gain step
-       then shrinks the sawtooth, the mean moves, and only the drift watch put the trim right, after
-       cal_done.
-     - The trim checks again when the fine gain step ends, and cal_done waits for it to stop.
 
 Error sign and mismatch run
 ---------------------------
@@ -680,3 +699,42 @@ to 15) or of the detector and pump in the charge deck of the pfdcp bench's kind,
        cp extracted).
      - The wide sink switches steepened the charge curve within 2 ps of zero.
      - Sink switches 8 um (see above): 1.28, 0.29 and 1.38 ps at tt, ss_hot and ff_cold.
+
+Calibration logic
+-----------------
+
+Runs are of the logic bench, the RTL in Icarus around the model with the nominal blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - Phase error of 130 ps in lock at the slow and fast DTC steps (logic bench, slow_dtc_middle and
+       fast_dtc_middle, model with the RTL), with the foreground gain step run only after the trim had
+       stopped.
+     - From the reset preset the gain is 43% off at both corners, so a shifted edge, with the residue
+       plus one, sits up to twice the sawtooth's 97 ps from the threshold while the loop re-centres.
+     - A coarse foreground run at loop close, before the lock detector can declare lock, takes the
+       gain to within about the lock point's offset; the fine run after the trim starts from there.
+       Both cases now stay below 100 ps in lock.
+   * - The trim stepped after cal_done in the trim cases: 46, 47, 46, 47 every three windows (logic
+       bench, trim_plus and trim_minus, model with the RTL, noiseless sign).
+     - A noiseless sign is 0 or 100% at the stop code, so the drift watch (share outside 10 to 90% for
+       two windows) resumed at once and stopped again at the next reversal: a limit cycle of one code.
+     - A resume that reverses at its first step goes back to the stop code and doubles the wait for
+       the next (2 to 64 windows); a resume that keeps going resets it.
+   * - Phase error of 171 ps in lock in the pump_offset case (logic bench, a 1 uA leakage with a trim
+       step of 0.2 uA, 6.7 ps a code), a listed miss.
+     - The binary search's first step of 32 codes moves lock by 213 ps with a step seven times the
+       interface's largest (1 ps a code).
+     - Not fixed: the case's trim step lies outside the trim cell's interface; it stays in the bench
+       as a listed miss.
+   * - The trim took three steps after cal_done in slow_dtc_trim_plus (45 to 48, 2.1 ps; logic bench,
+       model with the RTL), which the case allows only two.
+     - The search stops on the median of the sawtooth left by the coarse gain step; the fine gain step
+       then shrinks the sawtooth, the mean moves, and only the drift watch put the trim right, after
+       cal_done.
+     - The trim checks again when the fine gain step ends, and cal_done waits for it to stop.

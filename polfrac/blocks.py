@@ -25,13 +25,31 @@ VCO_BANDS = (0, 5, 10, 15)
 VCO_VCTRL = (0.3, 0.45, 0.65, 0.85)
 TABLE_VCTRL = np.linspace(0.25, 0.9, 14)
 PUMP_VCTRL = (0.3, 0.45, 0.575, 0.7, 0.85)
-# the detector-and-pump bench's grid, which reaches past the hold's onset at every corner
+# the sign's threshold: a slow rising ramp in equal steps within the sweep, which holds every point of the
+# detector-and-pump bench's grid there
+THRESHOLD_PS = np.arange(-15, 15.25, 0.5)
+SWEEP_PS = np.concatenate([[value for value in pfdcp.CURVE_PS if value < THRESHOLD_PS[0] - 1], THRESHOLD_PS,
+                           [value for value in pfdcp.CURVE_PS if value > THRESHOLD_PS[-1] + 1]]).astype(float)
+RAMP_FIRST = int(np.flatnonzero(SWEEP_PS == THRESHOLD_PS[0])[0])
+# the curve keeps the detector bench's grid, which reaches past the hold's onset at every corner
 CURVE_PS = np.array(pfdcp.CURVE_PS, dtype=float)
+CURVE_SLOTS = np.flatnonzero(np.isin(SWEEP_PS, CURVE_PS))
 # a settling cycle at zero phase ahead of the sweep, so the pump's inner nodes start from a pulse
 SETTLING_CYCLES = 2
 CURVE_START_S = 1e-9
 # half a reference period a phase step: a pulse pair and its tails are over within 1.5 ns
 CURVE_PERIOD_S = PERIOD / 2
+# the sign is read this long before the next pair, well after the last reset
+SIGN_READ_S = 0.2e-9
+# Offset trim, in the pump deck after the pump's own points: codes beside code 0 at the hold centre, the
+# range's ends at the pump's output ends. In the charge deck its many units doubled the transient's time
+# and stopped it with a time step too small.
+TRIM_CELL = "cp_trim"
+TRIM_BITS = 7
+TRIM_STEP_CODES = (1, -1, 63, -63)
+TRIM_END_CODES = (63, -63)
+TRIM_END_V = (0.30, 0.85)
+TRIM_VCP = 0.575
 # rising order, as the residue ramps in the loop: the switched plates keep a little of the last code
 DTC_CODES_MEASURED = (0, 1, 2, 4, 8, 16, 32, 64, 127, 128, 255, 256, 341, 511, 512, 682, 767, 896, 1023)
 DTC_PERIOD_S = 3.2e-9
@@ -160,6 +178,38 @@ def curve_sources(vdd, phases):
     return reference, divided
 
 
+def trim_bits(code):
+    """The trim word's bits, trim6 first, as two's complement."""
+    if not -(1 << TRIM_BITS - 1) <= code < 1 << TRIM_BITS - 1:
+        raise ValueError(f"trim code {code} does not fit {TRIM_BITS} bits")
+    word = code & ((1 << TRIM_BITS) - 1)
+    return [word >> bit & 1 for bit in range(TRIM_BITS - 1, -1, -1)]
+
+
+def trim_name(vcp, code):
+    return f"trim_{vcp * 1000:.0f}mv_{'p' if code >= 0 else 'm'}{abs(code)}"
+
+
+def trim_points(centre=TRIM_VCP):
+    """(vcp, code) of each operating point: code 0 at each vcp, then the steps."""
+    points = []
+    for vcp in (centre, *TRIM_END_V):
+        codes = TRIM_STEP_CODES if vcp == centre else TRIM_END_CODES
+        points += [(vcp, 0)] + [(vcp, code) for code in codes]
+    return points
+
+
+def trim_control(vdd, source, centre=TRIM_VCP):
+    """Operating points of the trim cell with vcp held by a source: code 0 and its neighbours at each vcp."""
+    lines = []
+    for vcp, code in trim_points(centre):
+        lines.append(f"alter {source} dc={vcp}")
+        lines += [f"alter vtrim{TRIM_BITS - 1 - index} dc={vdd * bit}" for index, bit in enumerate(trim_bits(code))]
+        lines += ["op", f"let x = i({source})", f'echo "{trim_name(vcp, code)} = $&x"']
+    lines += [f"alter vtrim{bit} dc=0" for bit in range(TRIM_BITS)]
+    return "\n".join(lines)
+
+
 def charge_deck(settings, phases, hold_v):
     vdd = float(settings["vdd"])
     reference, divided = curve_sources(vdd, phases)
@@ -179,13 +229,16 @@ xbb up dn rst sign vdd 0 bbpd
 csign sign 0 5f
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
 xlf vcp vctrl 0 lf
-vhold vcp 0 {hold_v}
+* an ohm between vcp and its source: with none the run stopped with a time step too small at 191 ns at
+* ff_cold, a pair of 6 ps on the ramp
+rhold vcp held 1
+vhold held 0 {hold_v}
 .ic v(up)=0 v(dn)=0
 .option method=trap
 .control
 set filetype=binary
 tran 1p {stop:.6e} 0 5p
-write charge.raw v(refp) v(divp) v(up) v(dn) i(vhold)
+write charge.raw v(refp) v(divp) v(up) v(dn) v(sign) i(vhold)
 .endc
 .end
 """
@@ -217,7 +270,8 @@ def charge_curve(vectors, phases, vdd, leakage):
 
 
 def pump_deck(settings):
-    """DC currents against vcp for up, down and neither, each pump code, the hold levels and the hold's output resistance."""
+    """DC currents against vcp for up, down and neither, each pump code, the trim's codes at pump code 8, the hold
+    levels and the hold's output resistance."""
     vdd = float(settings["vdd"])
     lines = []
     for vcp in PUMP_VCTRL:
@@ -229,7 +283,12 @@ def pump_deck(settings):
         lines += [f"alter vi{bit} dc={vdd * (code >> bit & 1)}" for bit in range(4)]
         lines += [f"alter vup dc={vdd}", "op", "let x = i(vvcp)", f'echo "code_up_{code} = $&x"']
         lines += ["alter vup dc=0", f"alter vdn dc={vdd}", "op", "let x = i(vvcp)", f'echo "code_dn_{code} = $&x"', "alter vdn dc=0"]
+    # the trim at pump code 8 with both outputs off
+    lines += [f"alter vi{bit} dc={vdd * (8 >> bit & 1)}" for bit in range(4)]
+    lines.append(trim_control(vdd, "vvcp"))
     control = "\n".join(lines)
+    trim_sources = "\n".join(f"vtrim{bit} trim{bit} 0 0" for bit in range(TRIM_BITS - 1, -1, -1))
+    trim_ports = " ".join(f"trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
     return f"""* pump DC currents and hold levels
 {includes(settings)}
 vsupply vdd 0 {vdd}
@@ -241,6 +300,8 @@ vi2 i2 0 0
 vi1 i1 0 0
 vi0 i0 0 0
 xcp up dn iref i3 i2 i1 i0 0 0 0 vcp vdd 0 cp
+{trim_sources}
+xtrim iref i3 i2 i1 i0 {trim_ports} vcp vdd 0 {TRIM_CELL}
 vvcp vcp 0 0.575
 iref2 0 iref2 20u
 vhsel1 hs1 0 0
@@ -272,7 +333,10 @@ echo "hold_loaded = $&x"
 """
 
 
-def measure_pump(settings, folder):
+def measure_pump(settings, folder, extra=None):
+    """The pump's and trim's figures as Blocks fields; the trim's single steps and ends go into extra where given."""
+    if not has_cell(settings, TRIM_CELL):
+        raise BenchError(f"the netlist has no {TRIM_CELL}, whose current a code the model needs")
     output = ngspice(folder, "pump", pump_deck(settings))
     values = {}
     off = np.array([printed(output, f"off_{vcp:.3f}") for vcp in PUMP_VCTRL])
@@ -295,21 +359,82 @@ def measure_pump(settings, folder):
         "hold_mid_v": holds[0], "hold_low_v": holds[1], "hold_high_v": holds[2],
         "hold_r_ohm": (loaded - holds[0]) / 1e-6,
     }
+    step, singles, ends = trim_step(output)
+    values["trim_step_a"] = step
+    if extra is not None:
+        extra |= {"trim_singles_a": singles, "trim_ends_a": ends}
     return values
+
+
+def sign_levels(vectors, phases, first):
+    """The sign's level read before each pair from slot first on, after the pair of that slot."""
+    time = vectors["time"]
+    reference = measure.crossings(time, vectors["v(refp)"], float(np.max(vectors["v(refp)"])) / 2, "fall")
+    if reference.size != len(phases):
+        raise BenchError(f"{reference.size} reference edges at the detector, {len(phases)} expected")
+    moments = reference[first:] + CURVE_PERIOD_S - SIGN_READ_S
+    if moments[-1] > time[-1]:
+        raise BenchError("the last sign reading lies past the run's end")
+    return np.interp(moments, time, vectors["v(sign)"])
+
+
+def sign_threshold(ramp_s, skew_s, levels, vdd):
+    """The sign's threshold on the curve's phase axis: the ramp's threshold moved by the pulse cells' mean skew error."""
+    ramp_s, skew_s = np.asarray(ramp_s, dtype=float), np.asarray(skew_s, dtype=float)
+    if ramp_s.shape != skew_s.shape:
+        raise BenchError(f"{ramp_s.size} ramp steps and {skew_s.size} measured skews")
+    try:
+        threshold = pfdcp.sign_threshold(ramp_s * 1e12, levels, vdd) * 1e-12
+    except pfdcp.FigureError as error:
+        raise BenchError(str(error)) from None
+    return threshold + float(np.mean(skew_s - ramp_s))
+
+
+def trim_step(output, centre=TRIM_VCP):
+    """Trim current a code at the held vcp from codes +-63, and the checks of its single steps and sign.
+
+    Returns the step in amperes at the centre vcp (positive when a positive code sources into vcp), the
+    single steps at +1 and -1 there, and the step at each end vcp from its +-63 codes.
+    """
+    values = {(vcp, code): printed(output, trim_name(vcp, code)) for vcp, code in trim_points(centre)}
+    zero = values[(centre, 0)]
+    step = (values[(centre, 63)] - values[(centre, -63)]) / 126
+    singles = (values[(centre, 1)] - zero, zero - values[(centre, -1)])
+    if not step > 0:
+        raise BenchError(f"the trim's current a code is {step * 1e9:.2f} nA: a positive code must source into vcp")
+    for single in singles:
+        if not 0.5 * step < single < 2 * step:
+            raise BenchError(f"a single trim step of {single * 1e9:.2f} nA against {step * 1e9:.2f} nA a code over the range")
+    ends = {}
+    for vcp in sorted({vcp for vcp, _ in values if vcp != centre}):
+        ends[vcp] = (values[(vcp, 63)] - values[(vcp, -63)]) / 126
+        if not ends[vcp] > 0:
+            raise BenchError(f"the trim's current a code at vcp {vcp:.3f} V is {ends[vcp] * 1e9:.2f} nA")
+    return step, singles, ends
+
+
+def has_cell(settings, name):
+    """Whether the netlist defines a subcircuit."""
+    text = Path(settings["netlist"]).read_text()
+    return re.search(rf"(?mi)^\.subckt\s+{re.escape(name)}\s", text) is not None
 
 
 def measure_charge(settings, folder, hold_v, leakage):
     vdd = float(settings["vdd"])
-    phases = [0.0] * SETTLING_CYCLES + [float(value) * 1e-12 for value in CURVE_PS]
+    phases = [0.0] * SETTLING_CYCLES + [float(value) * 1e-12 for value in SWEEP_PS]
     ngspice(folder, "charge", charge_deck(settings, phases, hold_v), minutes=15)
     vectors = read_raw(Path(folder) / "charge.raw")
     charges, fundamentals, width, skew = charge_curve(vectors, phases, vdd, leakage)
+    ramp = slice(SETTLING_CYCLES + RAMP_FIRST, SETTLING_CYCLES + RAMP_FIRST + THRESHOLD_PS.size)
+    levels = sign_levels(vectors, phases, ramp.start)[:THRESHOLD_PS.size]
+    threshold = sign_threshold(np.asarray(phases[ramp]), skew[ramp], levels, vdd)
     (Path(folder) / "charge.raw").unlink()
     # phase at the detector is the pulse cells' output skew, which their own mismatch moves a little
-    sweep = slice(SETTLING_CYCLES, None)
+    sweep = SETTLING_CYCLES + CURVE_SLOTS
     order = np.argsort(skew[sweep])
-    return ({"charge_phase_s": skew[sweep][order], "charge_c": charges[sweep][order], "on_time_s": width},
-            {"charge_fundamental_c": fundamentals[sweep][order]})
+    values = {"charge_phase_s": skew[sweep][order], "charge_c": charges[sweep][order], "on_time_s": width,
+              "sign_threshold_s": threshold}
+    return values, {"charge_fundamental_c": fundamentals[sweep][order]}
 
 
 def dtc_deck(settings, codes):
@@ -469,7 +594,7 @@ def measure_all(settings, folder):
     extra = {}
     values |= measure_regulator(settings, folder)
     values |= measure_filter(settings, folder)
-    values |= measure_pump(settings, folder)
+    values |= measure_pump(settings, folder, extra)
     centre = PUMP_VCTRL.index(0.575)
     curve, more = measure_charge(settings, folder, values["hold_mid_v"], values["leakage_a"][centre])
     values |= curve
