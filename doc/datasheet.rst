@@ -12,7 +12,7 @@ buffer and a divider chain of four 2/3 cells (two HBT CML cells, then two static
 and falls with the first cell's, so that its falling edge keeps the first cell's timing and the DTC passes
 it at every code. A first-order accumulator, clocked by the 150 MHz reference, sets the modulus and
 a 10-bit DTC code each reference cycle. The DTC is an inverter chain with switched MIM loads; it delays
-the divider's edge by the accumulator's residue times a preset gain.
+the divider's edge by the accumulator's residue times a gain that LMS calibrates against the error sign.
 
 Both detector inputs pass through the same pulse cell, which makes a low-going pulse of about 0.66 ns
 on each falling edge. The phase detector is a pair of negative-edge resettable ratioed latches with
@@ -24,8 +24,12 @@ linear range ends at the hold's own delay (117 to 235 ps over the corners, pfdcp
 latch that stays set across a cycle slip gives frequency detection. The error-sign flip-flop latches a
 request from each output, lets a mutex decide which rose first, and holds that decision in a sign latch
 until the next one; the requests clear at a delayed copy of the detector's reset. The pump steers a current of
-12.5 uA times (8 + code) with a replica amplifier; a hold input drives its output to 0.575 V, 0.43 V or
-0.73 V for calibration. An offset trim beside the pump adds a static current into vcp of about 1/6400 of
+12.5 uA times (8 + code) with a replica amplifier that holds the dump node at vcp. Its source array is
+biased by a replica loop, an always-on copy of one up and one down unit whose middle node an amplifier
+holds at vcp, so the up current follows the down current over vcp 0.30 to 0.85 V (within 1.5% of Icp
+at every corner and code, pump alone in DC, schematic). Its up and dn inputs carry equal gates, so
+both detector outputs rise alike for the error sign. A hold input drives its output to about 0.575 V,
+0.41 V or 0.74 V for calibration. An offset trim beside the pump adds a static current into vcp of about 1/6400 of
 the pump current a code (33 nA at pump code 8 and tt), over codes -64 to 63 in two's complement, a
 positive code sourcing. Its binary source units and cascoded sink units are steered between vcp and a
 return and never switched off, so code 0 gives at most 0.033 nA at every corner. One code moves the lock

@@ -39,9 +39,9 @@ A loss of lock also clears cal_done, and the calibration below starts again once
 Calibration
 -----------
 
-The loop does not calibrate itself: the DTC gain keeps its preset unless the error sign says otherwise,
-and the sign only carries information where the loop locks on the sign's threshold. So the logic moves
-the lock point onto the threshold with the pump-offset trim and tunes the gain around it. After each loop
+The DTC gain is calibrated by the error sign, which only carries information where the loop locks on
+the sign's threshold. The logic therefore moves the lock point onto the threshold with the pump-offset
+trim and tunes the gain around it. After each loop
 close:
 
 =====  =====================  ===================================================================
