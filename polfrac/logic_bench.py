@@ -294,6 +294,15 @@ def trim_moves(trim, start):
     return probes, steps
 
 
+def residual_problems(trace, threshold_s, when):
+    """The mean phase error over the last two trim windows against the sign's threshold."""
+    tail = slice(len(trace["sign"]) - 2 * TRIM_WINDOW, None)
+    mean = float(np.nanmean(trace["phase_error_s"][tail])) - threshold_s
+    if abs(mean) > TRIM_RESIDUE_S:
+        return [f"mean phase error {mean * 1e12:+.2f} ps from the sign's threshold {when}"]
+    return []
+
+
 def check_trim(record, blocks, integer, fraction, threshold_s=0.0, steps_needed=None):
     """The trim stops near the code that puts the mean phase error on the sign's threshold, and stays."""
     trace = record["trace"]
@@ -313,11 +322,7 @@ def check_trim(record, blocks, integer, fraction, threshold_s=0.0, steps_needed=
         problems.append(f"trim stepped {len(steps)} times after cal_done, the first at cycle {steps[0]}")
     if np.any(np.diff(np.diff(probes)) <= 0):
         problems.append(f"trim probes after cal_done at cycles {probes}, not ever further apart: a limit cycle")
-    tail = slice(len(trace["sign"]) - 2 * TRIM_WINDOW, None)
-    mean = float(np.nanmean(trace["phase_error_s"][tail])) - threshold_s
-    if abs(mean) > TRIM_RESIDUE_S:
-        problems.append(f"mean phase error {mean * 1e12:+.2f} ps from the sign's threshold after trim")
-    return problems
+    return problems + residual_problems(trace, threshold_s, "after trim")
 
 
 def shifted(blocks, hz):
@@ -369,11 +374,7 @@ def check_drift(record, blocks, integer, fraction, threshold_s):
     trim = np.array([signed_trim(bits) for bits in trace["trim"]])
     if trim[-1] == trim[shift_at]:
         problems.append(f"trim stayed at {trim[-1]} after the drift")
-    tail = slice(len(trace["sign"]) - 2 * TRIM_WINDOW, None)
-    mean = float(np.nanmean(trace["phase_error_s"][tail])) - threshold_s
-    if abs(mean) > TRIM_RESIDUE_S:
-        problems.append(f"mean phase error {mean * 1e12:+.2f} ps from the sign's threshold after the drift")
-    return problems
+    return problems + residual_problems(trace, threshold_s, "after the drift")
 
 
 def plan(blocks, folder):
