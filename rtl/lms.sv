@@ -41,6 +41,16 @@ module lms #(
     logic [2:0] gear;
     logic [8:0] stride;
     logic [10+FRACTION:0] raised, lowered;
+
+    // the gain after a step, held at its rails, with the rail flag on top
+    function automatic logic [10+FRACTION:0] stepped(input logic down, input logic [10+FRACTION:0] below,
+                                                     input logic [10+FRACTION:0] above);
+        if (down)
+            return below[10+FRACTION] ? {1'b1, {(10 + FRACTION){1'b0}}}
+                                      : {below[9+FRACTION:0] == '0, below[9+FRACTION:0]};
+        return above[10+FRACTION] ? {1'b1, TOP} : {above[9+FRACTION:0] == TOP, above[9+FRACTION:0]};
+    endfunction
+
     logic                 background;
 
     // foreground gain step: a coarse run from loop close, before lock, and a fine run once the
@@ -180,13 +190,7 @@ module lms #(
                     else
                         reversals <= reversals + 4'd1;
                 end
-                if (pair_lower) begin
-                    gain <= pair_lowered[10+FRACTION] ? '0 : pair_lowered[9+FRACTION:0];
-                    rail <= pair_lowered[10+FRACTION] || pair_lowered[9+FRACTION:0] == '0;
-                end else begin
-                    gain <= pair_raised[10+FRACTION] ? TOP : pair_raised[9+FRACTION:0];
-                    rail <= pair_raised[10+FRACTION] || pair_raised[9+FRACTION:0] == TOP;
-                end
+                {rail, gain} <= stepped(pair_lower, pair_lowered, pair_raised);
             end
             if (phase == COARSE && timer == COARSE_END)
                 phase <= TRIMMING;
@@ -201,13 +205,7 @@ module lms #(
                     streak <= '0;
                 else if (streak != 4'd15)
                     streak <= streak + 4'd1;
-                if (lower) begin
-                    gain <= lowered[10+FRACTION] ? '0 : lowered[9+FRACTION:0];
-                    rail <= lowered[10+FRACTION] || lowered[9+FRACTION:0] == '0;
-                end else begin
-                    gain <= raised[10+FRACTION] ? TOP : raised[9+FRACTION:0];
-                    rail <= raised[10+FRACTION] || raised[9+FRACTION:0] == TOP;
-                end
+                {rail, gain} <= stepped(lower, lowered, raised);
             end
 
             if (boundary) begin
