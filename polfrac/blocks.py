@@ -309,6 +309,10 @@ vhsel0 hs0 0 0
 xhold 0 0 iref2 vdd 0 0 0 vdd hs1 hs0 vhcp vdd 0 cp
 xlf vhcp vhctrl 0 lf
 itest 0 vhcp 0
+* Every operating point here starts from scratch, and with the pump's replica loop direct Newton and
+* gmin stepping fail at the cold corner before source stepping succeeds; going straight to source
+* stepping gives the same points in a fifth of the time.
+.option gminsteps=0 noopiter
 .control
 {control}
 foreach setting 0 1 2
