@@ -699,6 +699,13 @@ to 15) or of the detector and pump in the charge deck of the pfdcp bench's kind,
        cp extracted).
      - The wide sink switches steepened the charge curve within 2 ps of zero.
      - Sink switches 8 um (see above): 1.28, 0.29 and 1.38 ps at tt, ss_hot and ff_cold.
+   * - The model and loop benches' pump DC deck took 580 s at ff_cold and 188 s at tt in a clean-clone
+       CI run, after the pump gained its replica loop.
+     - Every operating point of the deck starts afresh; at ff_cold direct Newton and then dynamic and
+       true gmin stepping failed on every point before source stepping found it, 9 s a point.
+     - The deck goes straight to source stepping (gminsteps=0, noopiter): the first three points at
+       ff_cold took 2.6 s in place of 27.8 s, and the first six at tt 6.9 s in place of 18.2 s, with the
+       same currents to five digits (leakage of a few pA aside).
 
 Calibration logic
 -----------------
