@@ -131,6 +131,27 @@ registers are listed in the document Logic and registers, section Registers. The
      - 0xC
      - lock, loss of lock, cal_done, cal_fail, refused write, sequencer state, band and pump code in use
 
+Calibration
+-----------
+
+After each loop close the logic first runs a coarse foreground step of the DTC gain, in which every other
+divider edge is sent one oscillator period early, so that each pair of edges shows the gain's error in
+the error sign. Once lock is declared the offset trim searches in binary steps of 32 to 1 codes, one
+window of the sign's share each, then takes single steps and stops at the first reversal, which puts the
+lock point on the sign's threshold. A fine foreground step follows, then background sign-sign LMS
+beside each residue wrap. cal_done rises once the trim has stopped and LMS is at its smallest stride.
+The trim resumes with single steps when the sign's share stays outside 10 to 90% for two windows, so
+drift after lock is followed without a loss of lock. LMS starts from GAIN_PRESET's reset value, 439, one
+value for every corner (the document Logic and registers, section Calibration).
+
+From that preset, and with lock before trim 25 ps either side of the threshold at both ends of the
+tuning window, cal_done comes at most 6826 reference cycles from reset at ff_cold (53.2 us with the
+regulator wait at its reset value), and the worst fractional spur of the sweep is -40.11 dBc at ss_hot
+(model bench with the RTL, sign-off run in CI named in the README). The gain LMS holds is within 0.39%
+of the DTC's codes a period at tt and 0.26% at ff_cold, but 0.63% at ss_hot, against 0.5%: sign-sign
+LMS settles on the DTC's chord over one period, which the DTC's nonlinearity sets apart from the
+curve's best-fit slope.
+
 Loop gain
 ---------
 
@@ -146,10 +167,9 @@ extracted, other blocks on schematics, CI sign-off run).
 Results
 -------
 
-The detector and the pump are drawn and simulated from their extracted netlists; every other block is a
-schematic with estimated wire loads. The detector rows are from ``signoff sim -j 1 signoff/polfrac.toml
-pfdcp --corner X`` (pfdcp_mc at ss_hot) on revision 9cb5bff, the worst of tt, ss_hot and ff_cold with its
-corner; the other rows are from the sign-off run in CI named in the README. A model figure comes from
+The detector and the pump are drawn and simulated from their extracted netlists; every other block,
+the trim cell among them, is a schematic with estimated wire loads. Every row is from the sign-off run in
+CI named in the README, the worst of tt, ss_hot and ff_cold with its corner. A model figure comes from
 the loop model with every block measured on transistors at the corner, the detector and pump
 extracted. Rows not met stand in the pending list with their reasons.
 
@@ -222,51 +242,59 @@ extracted. Rows not met stand in the pending list with their reasons.
      - pfdcp bench, extracted pfd and cp
    * - detector_zero_step
      - at most 2 ps
-     - 1.82 ps (ff_cold)
+     - 1.69 ps (ff_cold)
      - pfdcp bench, extracted pfd and cp
    * - detector_linear_range
      - at least 30 ps
-     - 117 ps (ff_cold)
+     - 115 ps (ff_cold)
      - pfdcp bench, extracted pfd and cp
    * - error_sign
      - at most 0
-     - 2 at every corner (the +0.5 and +2 ps steps), unmet
+     - 0 at every corner (sign threshold 0.25 ps at each)
      - pfdcp bench, extracted pfd and cp
    * - detector_tail_margin
      - at least 50 mV
-     - 534 mV (ss_hot)
+     - 537 mV (ss_hot)
      - pfdcp bench, extracted pfd and cp
    * - detector_overlap
      - at most 0.25
-     - 0.248 (ss_hot)
+     - 0.234 (ss_hot)
      - pfdcp bench, extracted pfd and cp
    * - static_phase_error
      - at most 25 ps
-     - 14.2 ps at tt (worst of 20 samples, CI sign-off run); 19.8 ps at ss_hot (20 samples, signoff sim on 9cb5bff)
+     - 28.8 ps (tt), unmet; 26.5 ps at ff_cold, 22.7 ps at ss_hot; worst of 20 samples at vcp 0.30, 0.575 and 0.85 V
      - pfdcp_mc bench, extracted pfd and cp
    * - reference_spur
      - at most -42 dBc
-     - -100.4 dBc (ss_hot)
+     - -95.2 dBc (ss_hot)
      - model bench, model, detector and pump extracted
    * - jitter
      - at most 1.5 ps rms
-     - 0.481 ps (ss_hot), an estimate
+     - 0.471 ps (ss_hot), an estimate
      - model bench, model, detector and pump extracted
    * - fractional_spur
      - at most -40 dBc
-     - -44.6 dBc (ss_hot)
+     - -40.11 dBc (ss_hot), from the reset preset with the trim acting
      - model bench, model with the RTL's LMS
+   * - lms_gain_error
+     - at most 0.5%
+     - 0.625% (ss_hot), unmet; 0.390% at tt, 0.257% at ff_cold
+     - model bench, model with the RTL
+   * - trim_residual
+     - at most 2 ps
+     - 0.783 ps (tt)
+     - model bench, model with the RTL, trim step measured on the pump
    * - lock_time
      - at most 30 us
      - 28.77 us (ss_hot)
      - model bench, model with the RTL
    * - loop_bandwidth
      - 0.8 to 1.25 MHz
-     - 0.828 (ff_cold) to 1.195 MHz (ss_hot)
+     - 1.492 MHz (tt), unmet; 0.905 (ff_cold) to 1.139 MHz (ss_hot) at the other corners
      - model bench, model, detector and pump extracted
    * - phase_margin
      - at least 50 deg
-     - 54.3 deg (ss_hot)
+     - 54.1 deg (tt)
      - model bench, model, detector and pump extracted
    * - lock_tt
      - at most 25 ps

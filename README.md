@@ -64,10 +64,9 @@ or not built yet with its figure and reason. `.ci/run` builds everything, runs t
 ## Results
 
 The detector (pfd) and the pump (cp) are drawn, and every bench that uses them simulates their
-extracted netlists (capacitance only); every other block is a schematic with estimated wire loads. The
-detector rows below come from `signoff sim -j 1 signoff/polfrac.toml pfdcp --corner X` (and pfdcp_mc at
-ss_hot) on revision 9cb5bff, with the worst of tt, ss_hot and ff_cold given with its corner; the other
-rows are from the sign-off run in CI named under Run time. A model figure comes from the loop model with
+extracted netlists (capacitance only); every other block, the trim cell cp_trim among them, is a
+schematic with estimated wire loads. Every row below is from the sign-off run in CI named under Run
+time, with the worst of tt, ss_hot and ff_cold given with its corner. A model figure comes from the loop model with
 every block measured on transistors at the corner; a loop figure names its run. Schematic and extracted
 figures of the drawn cells stand side by side in `doc/layout.rst`.
 
@@ -88,18 +87,20 @@ figures of the drawn cells stand side by side in `doc/layout.rst`.
 | regulator_psrr | at least 30 dB | 31.1 dB (ss_hot) | ldo bench, schematic |
 | dtc_range | at least 276 ps | 296.3 ps (ff_cold) | dtc bench, schematic |
 | detector_dead_zone | at most 1 ps | 0 ps at every corner, also in the dead-zone deck of signoff/pfdcp.toml | pfdcp bench, extracted |
-| detector_zero_step | at most 2 ps | 1.82 ps (ff_cold) | pfdcp bench, extracted |
-| detector_linear_range | at least 30 ps | 117 ps (ff_cold) | pfdcp bench, extracted |
-| error_sign | at most 0 | 2 at every corner (the +0.5 and +2 ps steps), unmet | pfdcp bench, extracted |
-| detector_tail_margin | at least 50 mV | 534 mV (ss_hot) | pfdcp bench, extracted |
-| detector_overlap | at most 0.25 | 0.248 (ss_hot) | pfdcp bench, extracted |
-| static_phase_error | at most 25 ps | 14.2 ps at tt (worst of 20 samples, sign-off run); 19.8 ps at ss_hot (20 samples, `signoff sim` on 9cb5bff) | pfdcp_mc bench, extracted |
-| reference_spur | at most -42 dBc | -100.4 dBc (ss_hot) | model bench, model, detector and pump extracted |
-| jitter | at most 1.5 ps rms | 0.481 ps (ss_hot), an estimate | model bench, model, detector and pump extracted |
-| fractional_spur | at most -40 dBc | -44.6 dBc (ss_hot) | model bench, model with the RTL's LMS |
+| detector_zero_step | at most 2 ps | 1.69 ps (ff_cold) | pfdcp bench, extracted |
+| detector_linear_range | at least 30 ps | 115 ps (ff_cold) | pfdcp bench, extracted |
+| error_sign | at most 0 | 0 at every corner (sign threshold 0.25 ps at each) | pfdcp bench, extracted |
+| detector_tail_margin | at least 50 mV | 537 mV (ss_hot) | pfdcp bench, extracted |
+| detector_overlap | at most 0.25 | 0.234 (ss_hot) | pfdcp bench, extracted |
+| static_phase_error | at most 25 ps | 28.8 ps (tt), unmet; 26.5 ps at ff_cold, 22.7 ps at ss_hot; worst of 20 samples at vcp 0.30, 0.575 and 0.85 V | pfdcp_mc bench, extracted |
+| reference_spur | at most -42 dBc | -95.2 dBc (ss_hot) | model bench, model, detector and pump extracted |
+| jitter | at most 1.5 ps rms | 0.471 ps (ss_hot), an estimate | model bench, model, detector and pump extracted |
+| fractional_spur | at most -40 dBc | -40.11 dBc (ss_hot, N = 30.0031) | model bench, model with the RTL from the reset preset, trim acting |
+| lms_gain_error | at most 0.5% | 0.625% (ss_hot), unmet; 0.390% at tt, 0.257% at ff_cold | model bench, model with the RTL |
+| trim_residual | at most 2 ps | 0.783 ps (tt) | model bench, model with the RTL, trim step measured on the pump |
 | lock_time | at most 30 us | 28.77 us (ss_hot) | model bench, model with the RTL |
-| loop_bandwidth | 0.8 to 1.25 MHz | 0.828 (ff_cold) to 1.195 MHz (ss_hot) | model bench, model, detector and pump extracted |
-| phase_margin | at least 50 deg | 54.3 deg (ss_hot) | model bench, model, detector and pump extracted |
+| loop_bandwidth | 0.8 to 1.25 MHz | 1.492 MHz (tt), unmet; 0.905 MHz (ff_cold) to 1.139 MHz (ss_hot) at the other corners | model bench, model, detector and pump extracted |
+| phase_margin | at least 50 deg | 54.1 deg (tt) | model bench, model, detector and pump extracted |
 | lock_tt | at most 25 ps | 8.05 ps | loop bench at tt, settling run (behavioural oscillator and divider), detector and pump extracted |
 | lock | at most 25 ps | 9.51 ps (ff_cold) | loop bench, settling run, detector and pump extracted |
 | lock_cycles_count | 0 | 0 | loop bench, ten-cycle run, detector and pump extracted |
@@ -110,7 +111,7 @@ figures of the drawn cells stand side by side in `doc/layout.rst`.
 | logic_reset | 0 unknown outputs | 0 | reset test, RTL in Icarus |
 | flow rows | | not built | |
 
-Both stretch rows, which gate nothing, are met in the model: -100.4 dBc against -45 dBc and 0.481 ps
+Both stretch rows, which gate nothing, are met in the model: -95.2 dBc against -45 dBc and 0.471 ps
 against 1.1 ps. Rows not met, and parts not built, stand in
 `signoff/pending` with their figures and reasons; .ci/run prints that list.
 
@@ -221,22 +222,27 @@ current, 1.32 at tt).
 | bw_mhz, pm_deg | the lowest and highest channel of every band, with the band and pump code that the logic chooses and the curve's gain over the in-lock errors; the lowest and highest bandwidth are both printed |
 | ref_spur_dbc | the charge curve's 150 MHz component at the lock point of the same channels, with the mismatch offset (19.8 ps, static_phase_error's worst at ss_hot) either way, through the filter and the oscillator gain |
 
-The calibration figures of the model bench at each corner, `signoff sim -j 1 signoff/polfrac.toml model
---corner X` (detector and pump extracted, the trim cell and the other blocks schematics), tt on
-revision 1cf298f with a lead of 10000 cycles, ss_hot and ff_cold on 89358f3 with 14000:
+The calibration figures of the model bench at each corner, from the sign-off run in CI named under Run
+time (detector and pump extracted, the trim cell and the other blocks schematics, the RTL in Icarus):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| sign_threshold_ps | 4.73 | 6.73 | 3.24 |
+| sign_threshold_ps | 0.23 | 0.23 | 0.24 |
 | trim_step_na, pump code 8, vcp 0.575 V | 33.07 | 30.85 | 36.51 |
-| frac_spur_dbc, worst run | -49.27 (N = 29.9969) | -40.45 (N = 29.0031) | -48.40 (N = 29.99967) |
-| lms_gain_error_pct, worst run | 0.367 (N = 29.0031) | 0.660 (N = 29.0031), unmet | 0.301 (N = 30.0031) |
-| trim_residual_ps, worst run | 0.612 (N = 30.0031) | 0.839 (window's low end) | 0.697 (N = 29.9969) |
-| cal_time_us, worst run | 43.43 | 78.47 | 55.61 |
-| cpu_s | 576 | 618 | 614 |
+| frac_spur_dbc, worst run | -46.09 (offset +100 kHz) | -40.11 (N = 30.0031) | -48.59 (offset -50 kHz) |
+| lms_gain_error_pct, worst run | 0.390 (window's low end, lock 25 ps below) | 0.625 (offset -50 kHz), unmet | 0.257 (offset -50 kHz) |
+| trim_residual_ps, worst run | 0.783 (window's low end, lock 25 ps below) | 0.173 (N = 29.0031) | 0.619 (window's low end, lock 25 ps above) |
+| latest cal_done, cycles from reset | 5666 | 6466 | 6826 |
+| cal_time_us, worst run | 45.5 | 50.8 | 53.2 |
+| cpu_s | 778 | 776 | 729 |
 
-The drift case, `make drift` with tt's blocks of that tt run and ss_hot's of that ss_hot run, ended at
-vctrl 0.840 V with drift_frac_spur_dbc -48.65, drift_lms_gain_error_pct 0.035 and
+From the register's reset preset, cal_done comes at most 6826 reference cycles from reset in the sweep's
+runs (ff_cold), whose regulator wait is shortened to 40 cycles; with the wait at its reset value that is
+53.2 us (cal_time_us). After it the worst fractional spur of the sweep is -40.11 dBc at ss_hot, which
+meets its row by 0.1 dB only.
+
+The drift case, `make drift` with tt's and ss_hot's blocks from runs on revision 89358f3 (the pump before
+its replica loop), ended at vctrl 0.840 V with drift_frac_spur_dbc -48.65, drift_lms_gain_error_pct 0.035 and
 drift_trim_residual_ps 0.14, in 96 s of one core.
 
 `make drift` runs the drift case of the design review's W2 from the model bench's blocks at tt: lock and
