@@ -322,7 +322,7 @@ extracted. Rows not met stand in the pending list with their reasons.
      - loop bench at tt, ten-cycle run, detector and pump extracted
    * - logic_bench
      - 0 failures
-     - 0 of 35 cases
+     - 0 of 43 cases, and one listed miss (pump_offset, in the pending list)
      - logic bench, RTL in Icarus around the model
    * - logic_reset
      - 0 unknown outputs

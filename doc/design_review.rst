@@ -382,3 +382,188 @@ with 1.2 V and 3.3 V).
 
      - pfdcp onset_ps at tt, ss_hot and ff_cold: 149, 208 and 110 ps; model fractional sweep at
        both ends of the tuning window (pending).
+
+Review of the drawn detector, the model and the calibration
+-----------------------------------------------------------
+
+The third review read the netlists, bench decks and sign-off logs of a clean-clone run, and made its
+own runs on the extracted detector and pump (the charge curve at vcp 0.30 and 0.85 V, the sign across a
+slow ramp) and on the model with the RTL (each corner's measured blocks, the gain preset moved, pump
+offsets of ±14.2 and ±19.8 ps, a trim step, out-of-range register writes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - T1
+     - In lock the error sign never toggled on the measured blocks: the charge curve's zero lay 1 to
+       8 ps from the sign's threshold at mid vcp and up to 32 ps at the window's ends, so sign-sign
+       LMS got no information and kept its preset. The sweep passed only because the bench computed
+       the preset from the DTC curve that the model ran; 10% low, the worst fractional spur was
+       -18.6 dBc at tt.
+     - high
+     - A signed trim current into vcp (cp_trim), driven by the logic's offset trim from the sign's
+       long-term balance, moves lock onto the sign's threshold. LMS starts from the register's reset
+       preset, one value for every corner. New rows lms_gain_error and trim_residual.
+     - Model bench at tt, ss_hot and ff_cold from the register's reset preset, with the RTL (clean-clone
+       CI run named in the README; detector and pump extracted): frac_spur_dbc -46.09, -40.11 and
+       -48.59 dBc (met); trim_residual_ps 0.78, 0.17 and 0.62 ps (met); lms_gain_error_pct 0.39, 0.63
+       and 0.26% (unmet at ss_hot, pending: the gain that sign-sign LMS holds is the DTC's chord over
+       one period, which its nonlinearity puts 0.3 to 0.5% from the best-fit slope the row judges).
+   * - T2
+     - The zero-charge point moved from -12.9 ps (ff_cold, vcp 0.30 V) to +38.4 ps (ss_hot, vcp
+       0.85 V) with no mismatch, because the sources' up and down currents differed by 8 to 13% at the
+       ends of the pump's range, and every bench held vcp at 0.575 V.
+     - high
+     - The source array is biased by a replica loop: an always-on copy of one up and one down unit
+       whose middle node an amplifier holds at vcp, so up follows down at every vcp. The mismatch run
+       holds vcp at 0.30, 0.575 and 0.85 V in one run a sample at every corner.
+     - pfdcp_mc at tt, ss_hot and ff_cold with vcp at 0.30, 0.575 and 0.85 V in one run a sample
+       (clean-clone CI run named in the README, extracted): worst 28.8, 22.7 and 26.5 ps, one sample
+       each over 25 ps at tt and ff_cold, at 0.85 V (open, pending). Pump alone in DC (schematic):
+       up within 1.3, 1.2 and 1.4% of dn over vcp and codes, against 9.6, 11.7 and 14.1% before.
+   * - T3
+     - The sign flipped at +4.85, +6.75 and +3.45 ps (tt, ss_hot, ff_cold) on a slow ramp: dn rose
+       3 ps before up because up drove the heavier pump gates, and the sign circuit added about 2 ps.
+     - high
+     - Equal gates on the pump's up and dn inputs (the same nand on both, equal drawn stubs), the pump's
+       own balance done after them; the sign circuit's input inverters and request-latch inputs sized
+       to switch near mid-edge.
+     - pfdcp bench at tt, ss_hot and ff_cold (same run, extracted): sign_missed 0, 0 and 0 (row
+       error_sign met), sign_threshold_ps 0.25 at each corner on a 0.5 ps ramp, against +4.85,
+       +6.75 and +3.45 ps before.
+   * - T4
+     - A trim step of 0.5 uA moved lock by about 17 ps, so the trim toggled by one step every window
+       and the worst fractional spur was -23.5 to -33 dBc.
+     - high
+     - A step of about 1 ps of lock point a code, scaled with the pump code, and a trim that stops
+       after a reversal.
+     - pfdcp bench (same run): trim_step_ps 0.78, 0.82 and 0.76 ps a code and trim_range_ps 43.9,
+       47.3 and 41.3 ps either way at tt, ss_hot and ff_cold; the logic stops the trim at its first reversal; model
+       bench trim_residual_ps as for T1, logic bench trim_plus, trim_minus and slow_dtc_trim_plus
+       (residuals within 0.5 ps, at most two steps after cal_done): pass.
+   * - T5
+     - The channel register compared only the low five bits of the integer word, so writes of 61, 62
+       and 0xFFFE were taken as channels 29 and 30 with no error bit.
+     - medium
+     - Every bit of the written word is checked against 29.0 to 30.4.
+     - Logic bench, refused_writes (every upper bit of the integer and fraction words, 61, 62,
+       0xFFFE) and rewrite (writes during calibration refused, the channel and calibration
+       undisturbed): both pass.
+   * - T6
+     - The divider's stretch stage switched three-high stacks at the oscillator's rate, kicking inner
+       nodes to 1.54 V and -0.26 V; the CML clock followers' resistor loads let VCE reach 1.385 V at
+       tt and 1.464 V at a crossed corner.
+     - high
+     - The stretch in CML in the regulated domain; follower loads that hold their drop.
+     - Not built: div bench at every corner and the crossings (pending, divider_mos_stress).
+   * - T7
+     - The DTC runs from the shared 1.2 V rail at 0.82 to 1.64 ps/mV, so 0.3 to 0.5 mV of ripple that
+       follows the fractional word spends the fractional spur's margin; the model had no supply path.
+     - medium
+     - The DTC's supply sensitivity measured and carried in the model; a local filtered rail where
+       the stated ripple would cost the spur row.
+     - Not built (pending).
+   * - T8
+     - The model's sign was the ideal sign of the phase, its time-domain runs carried no noise, the
+       modulus window was a constant 1 ns, vctrl had no rail and the spur was read once a reference
+       period, folding a 100 MHz tone onto 50 MHz.
+     - medium
+     - The sign against its measured threshold; the logic runs carry the noise estimate's reference, DTC and oscillator
+       noise; vcp's rail, the measured modulus window and unfolded tones stay open.
+     - Model bench at every corner: sign_threshold_ps 0.23, 0.23 and 0.24 ps read on the charge
+       deck's ramp and used by the model's sign. The vcp rail, the modulus window and the tones'
+       folding are not built (pending).
+   * - T9
+     - Lock from reset took 26.99 to 28.77 us of the 30 us row, nearly all fixed sequence.
+     - medium
+     - Sequence counts from the measured start-up with a stated margin; a shorter search and lock count.
+     - Not built (pending).
+   * - T10
+     - The model bench and the loop bench measured oscillator gains 25% apart at N = 29.6875, and the
+       agreement row could not see it, because the model and the settling run shared one curve.
+     - high
+     - One settled, fine-step oscillator gain about the lock point, used and printed by both benches.
+     - Not built (pending).
+   * - T11
+     - The settling run used pump code 8, not the logic's code, so lock and agreement judged a loop
+       20 to 40% faster than the bandwidth rows; 130 cycles left 8 to 12 ps.
+     - high
+     - The settling run at the logic's code, judged settled by two 20-cycle windows.
+     - Not built (pending).
+   * - T12
+     - The model bench fitted the filter without the oscillator's tuning load, drove the pump from an
+       ideal 20 uA, set the oscillator gain reference per corner and aimed the code at the slope at
+       zero; codes 0 to 4 of 15 were used.
+     - high
+     - The tuning load, the measured reference current, one reference for every corner, the code
+       aimed at the lock point and the code range centred.
+     - Not built (pending).
+   * - T13
+     - The ten-cycle run's charge measure treated the tuning input as a linear capacitor and reported
+       a wrong sign; the tank drifted apart from the loop; the sign was judged against 0 ps; one fit
+       point aborted on every run.
+     - medium
+     - The pump's charge from its own current, the tank settled, the sign judged against its
+       threshold, a failed point retried.
+     - Not built (pending).
+
+Review of the calibration plan
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - W1
+     - With ±25 ps on top of a curve whose own offset reaches +38 ps, a 30 nA step moved lock only
+       0.67 to 0.77 ps, so six bits reached about ±21 ps, the trim railed and LMS stalled.
+     - high
+     - The sweep's lock point before trim sits ±25 ps from the sign's threshold; the step is sized
+       from the slope at the lock point; seven bits reaching ±35 ps; the mismatch run at all three
+       corners.
+     - pfdcp bench: trim_range_ps 43.9, 47.3 and 41.3 ps at tt, ss_hot and ff_cold over vcp 0.30 to
+       0.85 V; model bench's window ends with lock before trim at the threshold ±25 ps: trims of +36,
+       -33, +36 and -32 codes at tt, trim_residual_ps as for T1; pfdcp_mc at three corners (T2).
+   * - W2
+     - A trim that stops for good after one reversal is blind to drift after lock: vctrl moving
+       across the window moves the zero-charge point by about 35 ps per volt, the sign stops toggling
+       and LMS goes blind while the DTC drifts.
+     - high
+     - The trim resumes with single steps when the sign's share stays outside 10 to 90% for two
+       windows, and stops again at the next reversal.
+     - Logic bench, trim_drift: passes. ``make drift`` at tt (model with the RTL, tt's blocks
+       blended into ss_hot's over 1 ms with vctrl from 0.31 to 0.84 V): drift_frac_spur_dbc -48.65,
+       drift_lms_gain_error_pct 0.035, drift_trim_residual_ps 0.14, on revision 89358f3 with the
+       pump before its replica loop; not run again since.
+   * - W3
+     - From one reset preset the gain is 40 to 59% off at ff_cold and ss_hot, and LMS at its largest
+       stride needs 93 us to 4.3 ms, while cal_done rose at about 27 us.
+     - high
+     - A foreground gain step at loop close, coarse-to-fine gears in the trim and LMS, cal_done only
+       once the trim has stopped and LMS is at its smallest stride.
+     - Model bench: cal_time_us 45.5, 50.8 and 53.2 us from reset at tt, ss_hot and ff_cold (the
+       latest cal_done at cycle 6826, ff_cold), lms_gain_error_pct as for T1; logic bench cases from
+       the reset preset at the slow and fast DTC steps: gain within 0.2% of codes_per_period.
+   * - W4
+     - A settling rule of "last 20 cycles within 2 ps of their mean" fires on the flat trough of an
+       undershoot.
+     - high
+     - Two consecutive 20-cycle windows within 2 ps of the lock point with means within 0.5 ps.
+     - Not built (pending).
+   * - W5
+     - The calibration and settling work adds about 45 to 75 core-minutes to a CI run of 142.
+     - high
+     - Threshold and trim step from the model bench's existing charge deck; coarse gears; three vcp
+       values in one mismatch run a sample; the trim's fault caught by the logic bench.
+     - @W5@

@@ -107,7 +107,7 @@ figures of the drawn cells stand side by side in `doc/layout.rst`.
 | lock_cycles_sign | 0 | 0 | loop bench, ten-cycle run, detector and pump extracted |
 | model_agreement | at most 20% | 9.0% (ss_hot) | loop bench, model against the settling run |
 | power | at most 90 mW | 59.1 mW at tt (56.7 mW simulated, 2.4 mW logic budget) | loop bench at tt, ten-cycle run, detector and pump extracted |
-| logic_bench | 0 failures | 0 of 35 cases | logic bench, RTL in Icarus around the model |
+| logic_bench | 0 failures | 0 of 43 cases, and one listed miss (pump_offset, in the pending list) | logic bench, RTL in Icarus around the model |
 | logic_reset | 0 unknown outputs | 0 | reset test, RTL in Icarus |
 | flow rows | | not built | |
 
