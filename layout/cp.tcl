@@ -219,6 +219,12 @@ proc link_to_m5 {x y} {
 # width effect.
 set nsgate {A iref B gn3 C gn2 D gn1 E gn0}
 set psgate {A pset B gp3 C gp2 D gp1 E gp0}
+proc mim_square {x y side} {
+    shape metal5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $side + 0.6}] [expr {$y + $side + 0.6}]
+    shape mimcap $x $y [expr {$x + $side}] [expr {$y + $side}]
+    shape mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $side - 0.2}] [expr {$y + $side - 0.2}]
+}
+
 proc unit_gates {units names} {
     lmap unit $units {dict get $names $unit}
 }
@@ -444,9 +450,7 @@ foreach {net x} {
 set cx0 47.0
 set cy0 $c3
 set side 36.5
-shape metal5 [expr {$cx0 - 0.6}] [expr {$cy0 - 0.6}] [expr {$cx0 + $side + 0.6}] [expr {$cy0 + $side + 0.6}]
-shape mimcap $cx0 $cy0 [expr {$cx0 + $side}] [expr {$cy0 + $side}]
-shape mimcc [expr {$cx0 + 0.2}] [expr {$cy0 + 0.2}] [expr {$cx0 + $side - 0.2}] [expr {$cy0 + $side - 0.2}]
+mim_square $cx0 $cy0 $side
 set vx $link_x(vss)
 foreach vy [list [expr {$cy0 + 3.0}] [expr {$cy0 + $side - 3.0}]] {
     link_to_m5 $vx $vy
@@ -463,9 +467,7 @@ wire metal6 $dx $dy [expr {$cx0 + 2.0}] $dy 2.2
 set cx1 88.5
 set cy1 $c3
 set side1 20.0
-shape metal5 [expr {$cx1 - 0.6}] [expr {$cy1 - 0.6}] [expr {$cx1 + $side1 + 0.6}] [expr {$cy1 + $side1 + 0.6}]
-shape mimcap $cx1 $cy1 [expr {$cx1 + $side1}] [expr {$cy1 + $side1}]
-shape mimcc [expr {$cx1 + 0.2}] [expr {$cy1 + 0.2}] [expr {$cx1 + $side1 - 0.2}] [expr {$cy1 + $side1 - 0.2}]
+mim_square $cx1 $cy1 $side1
 set px [expr {$cx1 + 3.0}]
 set py [expr {$cy1 + 3.0}]
 link pset $px {C2}
