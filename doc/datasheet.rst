@@ -298,11 +298,11 @@ extracted. Rows not met stand in the pending list with their reasons.
      - model bench, model, detector and pump extracted
    * - lock_tt
      - at most 25 ps
-     - 8.05 ps
+     - 4.51 ps
      - loop bench at tt, settling run (behavioural oscillator and divider), detector and pump extracted
    * - lock
      - at most 25 ps
-     - 9.51 ps (ff_cold)
+     - 4.83 ps (ss_hot)
      - loop bench, settling run, detector and pump extracted
    * - lock_cycles_count
      - 0
@@ -314,11 +314,11 @@ extracted. Rows not met stand in the pending list with their reasons.
      - loop bench, ten-cycle run, detector and pump extracted
    * - model_agreement
      - at most 20%
-     - 9.0% (ss_hot)
+     - 7.9% (ss_hot)
      - loop bench, model against the settling run
    * - power
      - at most 90 mW
-     - 59.1 mW at tt (56.7 mW simulated, 2.4 mW logic budget)
+     - 59.3 mW at tt (56.9 mW simulated, 2.4 mW logic budget)
      - loop bench at tt, ten-cycle run, detector and pump extracted
    * - logic_bench
      - 0 failures

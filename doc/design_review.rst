@@ -566,4 +566,8 @@ Review of the calibration plan
      - high
      - Threshold and trim step from the model bench's existing charge deck; coarse gears; three vcp
        values in one mismatch run a sample; the trim's fault caught by the logic bench.
-     - @W5@
+     - Not met: the clean-clone .ci/run of revision 5e39dab printed 300.9 core-minutes against 200
+       (pending). The threshold and trim step come from the model bench's own decks and the mismatch
+       run holds three vcp values in one run a sample, but the pump's replica loop and the trim cell
+       made the loop bench's settling and ten-cycle runs 1.5 to 2 times longer (2058, 1893 and 2393 s
+       of one core at tt, ss_hot and ff_cold) and the model bench's charge deck about three times.

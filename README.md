@@ -101,12 +101,12 @@ figures of the drawn cells stand side by side in `doc/layout.rst`.
 | lock_time | at most 30 us | 28.77 us (ss_hot) | model bench, model with the RTL |
 | loop_bandwidth | 0.8 to 1.25 MHz | 1.492 MHz (tt), unmet; 0.905 MHz (ff_cold) to 1.139 MHz (ss_hot) at the other corners | model bench, model, detector and pump extracted |
 | phase_margin | at least 50 deg | 54.1 deg (tt) | model bench, model, detector and pump extracted |
-| lock_tt | at most 25 ps | 8.05 ps | loop bench at tt, settling run (behavioural oscillator and divider), detector and pump extracted |
-| lock | at most 25 ps | 9.51 ps (ff_cold) | loop bench, settling run, detector and pump extracted |
+| lock_tt | at most 25 ps | 4.51 ps | loop bench at tt, settling run (behavioural oscillator and divider), detector and pump extracted |
+| lock | at most 25 ps | 4.83 ps (ss_hot) | loop bench, settling run, detector and pump extracted |
 | lock_cycles_count | 0 | 0 | loop bench, ten-cycle run, detector and pump extracted |
 | lock_cycles_sign | 0 | 0 | loop bench, ten-cycle run, detector and pump extracted |
-| model_agreement | at most 20% | 9.0% (ss_hot) | loop bench, model against the settling run |
-| power | at most 90 mW | 59.1 mW at tt (56.7 mW simulated, 2.4 mW logic budget) | loop bench at tt, ten-cycle run, detector and pump extracted |
+| model_agreement | at most 20% | 7.9% (ss_hot) | loop bench, model against the settling run |
+| power | at most 90 mW | 59.3 mW at tt (56.9 mW simulated, 2.4 mW logic budget) | loop bench at tt, ten-cycle run, detector and pump extracted |
 | logic_bench | 0 failures | 0 of 43 cases, and one listed miss (pump_offset, in the pending list) | logic bench, RTL in Icarus around the model |
 | logic_reset | 0 unknown outputs | 0 | reset test, RTL in Icarus |
 | flow rows | | not built | |
@@ -120,11 +120,11 @@ The loop bench's figures at each corner, from the sign-off run in CI (detector a
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | start_error_mhz, from the secant search | 0.04 | -0.02 | 0.13 |
-| settling run: residual_ps | 8.05 | 3.56 | 9.51 |
-| agreement_pct, model against the settling run | 2.6 | 9.0 | 4.8 |
-| ten-cycle run: phase_cycle1_ps, phase_cycle10_ps | 29.2, 29.7 | 29.3, 58.4 | 29.0, 15.2 |
+| settling run: residual_ps | 4.51 | 4.83 | 3.63 |
+| agreement_pct, model against the settling run | 3.2 | 7.9 | 6.4 |
+| ten-cycle run: phase_cycle1_ps, phase_cycle10_ps | 29.2, 29.5 | 29.3, 57.1 | 29.0, 15.9 |
 | count_errors, sign_errors, bbpd_errors of 10 cycles | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| power_mw, ten-cycle run with the logic's budget | 59.1 | 52.2 | 67.9 |
+| power_mw, ten-cycle run with the logic's budget | 59.3 | 52.3 | 68.1 |
 
 ![the drawn detector (left) and pump (right)](doc/layout.png)
 
@@ -136,15 +136,15 @@ The loop bench's figures at each corner, from the sign-off run in CI (detector a
 
 ## Run time
 
-`.ci/run` in a clean clone of revision 8ec4eae with an empty HOME took about 45 minutes on 8 cores and
-148.8 core-minutes, against 200. signoff/pfdcp.toml ended SIGNOFF PASS (DRC, LVS, extraction, the
-dead-zone row at three corners and the layout fault); signoff/polfrac.toml ended SIGNOFF OPEN, with
-every failing item in the pending list, and all three of its faults were caught. The figures above
-without another run named are from that run.
+`.ci/run` in a clean clone of revision 5e39dab with an empty HOME took about 81 minutes on 8 cores and
+300.9 core-minutes, against 200, so it misses its budget (listed in `signoff/pending`).
+signoff/pfdcp.toml ended SIGNOFF PASS (DRC, LVS, extraction, the dead-zone row at three corners and the
+layout fault). In signoff/polfrac.toml every failing item stood in the pending list but loop_bandwidth at
+tt, which was added to the list after the run (so that run ended SIGNOFF FAIL on that item alone), and
+all four of its faults were caught. The figures above without another run named are from that run.
 
-CPU seconds of one core for each bench and corner, as the benches print them (`cpu_s`); the model and
-loop rows are from the CI run above, the others from the earlier runs of the schematic blocks, which
-this change did not touch.
+CPU seconds of one core for each bench and corner, as the benches print them (`cpu_s`), from that run;
+the block rows are from earlier runs of the schematic blocks, which this change did not touch.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -152,12 +152,17 @@ this change did not touch.
 | div | 199, before the stretch stage | 110 | 301 |
 | dtc | 6 | 7 | 6 |
 | ldo, ldo_ripple, outbuf | 8 | 9 | 10 |
-| pfdcp (extracted) | not printed; about 250 s a corner by wall clock in `signoff sim -j 1` | | |
-| pfdcp_mc (20 samples) | not printed | | |
+| pfdcp (extracted) | not printed; about 490 to 520 s a corner by wall clock in the loaded CI run | | |
+| pfdcp_mc (20 samples, three vcp values each) | not printed; about 60 to 70 s a sample by wall clock in the loaded CI run | | |
 | dead-zone deck of signoff/pfdcp.toml | about 30 s a corner by wall clock | | |
-| model | 392 | 412 | 398 |
-| loop (blocks, settling run, ten-cycle run) | 1243 (243, 465, 522) | 1184 (263, 451, 456) | 1468 (270, 489, 695) |
-| logic, logic_reset (no corner) | 128 and 2 | | |
+| model | 778 | 776 | 729 |
+| loop (blocks, settling run, ten-cycle run) | 2058 (334, 900, 809) | 1893 (379, 873, 626) | 2393 (381, 918, 1077) |
+| logic, logic_reset (no corner) | 181 and 0.5 | | |
+
+The pump's replica loop and the trim cell made the loop bench's settling and ten-cycle runs about 1.5 to
+2 times longer than on revision 8ec4eae (465 and 522 s at tt), and the model bench's charge deck, with
+its threshold ramp, about three times longer. These and the mismatch run at three vcp values put CI over
+its budget.
 
 The whole transistor deck costs about 29 s of one core a reference cycle at tt (a 400 ns run took 1766 s), so
 the loop bench settles on a behavioural oscillator and divider and runs the whole deck for ten cycles only.
