@@ -473,16 +473,16 @@ Loop model
        gain (REFERENCE_KVCO_HZ_PER_V) may need centring again.
    * - The sweep from the reset preset stopped every run with cal_done after the record had begun
        (model sweep at tt with the calibration's coarse gears).
-     - The lead-in of 3000 cycles was set for a preset computed from the DTC curve; from the reset
+     - The run-in of 3000 cycles was set for a preset computed from the DTC curve; from the reset
        preset cal_done rose at cycles 4843 to 7627.
-     - The lead-in is 10000 cycles, 19% beyond the latest cal_done measured (8395 at ff_cold).
+     - The run-in is 10000 cycles, 19% beyond the latest cal_done measured (8395 at ff_cold).
    * - With the logic's later trim windows (64 settling and 128 counted cycles) cal_done rose at
        cycle 10609 at ss_hot (window's high end, lock before trim 25 ps below the threshold),
-       after the lead-in of 10000.
+       after the run-in of 10000.
      - The trim's first coarse window read the sign mostly high and stepped to +32 where -29 was
        needed, so the search ended at 0 and single steps of one code a window (192 cycles) took it
        to -31 by cycle 9110; the other runs' cal_done rose by cycle 6144.
-     - The lead-in is 14000 cycles.
+     - The run-in is 14000 cycles.
    * - lms_gain_error of 0.784% at tt (N = 29.99967) and 0.616% at ss_hot (N = 29.9969) against at
        most 0.5% (model bench, detector and pump extracted, trim measured).
      - Sign-sign LMS matches the two sides of each wrap, so it settles where the DTC's delay from

@@ -23,7 +23,7 @@ SWEEP_REGULATOR_S = 0.2e-6
 SWEEP_REGULATOR_CYCLES = 40
 # cycles from reset to the spur record: over the sweep cal_done rose by cycle 6144 at tt and 10609 at ss_hot
 # (window's high end, lock before trim 25 ps below the threshold), from the reset preset with 40 cycles of
-# regulator wait; the lead-in keeps 32% beyond the latest, and a later cal_done fails the run
+# regulator wait; the run-in keeps 32% beyond the latest, and a later cal_done fails the run
 SWEEP_LEAD_CYCLES = 14000
 LOCK_CYCLES = 6000
 NEAR_INTEGER = (29.0031, 29.9969, 30.0031)
@@ -292,7 +292,7 @@ def calibration_of(record, item):
     if done is None:
         raise BenchError(f"{item['name']}: cal_done never rose in {cycles} cycles")
     if done >= cycles - count:
-        raise BenchError(f"{item['name']}: cal_done rose at cycle {done}, after the lead-in of {cycles - count}")
+        raise BenchError(f"{item['name']}: cal_done rose at cycle {done}, after the run-in of {cycles - count}")
     integer, fraction = words(item["division"])
     codes = cosim.codes_per_period(item["blocks"], integer, fraction)
     gain = np.asarray(trace["gain"], float) / (1 << GAIN_FRACTION_BITS)
