@@ -42,6 +42,7 @@ IDLE_STATE = 0
 MIDDLE_N = 29.6875
 LOCK_CHANNELS = ((29, 0.0), (29, 0.6875), (30, 0.4))
 BANDWIDTH_LIMITS_HZ = (1e3, 1e9)
+CURVE_RESOLUTION_S = 2e-12
 CONTROL_BAND_OVERRIDE = 1 << 4
 FRACTION_ONE = 1 << cosim.FRACTION_BITS
 # the LMS gain register's fractional bits
@@ -191,10 +192,13 @@ def reference_spur(blocks, fundamentals, target, offset_s):
 
 
 def bandwidth(blocks, target, deviations, spread_s):
-    """Unity-gain frequency and margin at a channel with the curve's gain over in-lock errors about its lock point."""
+    """Unity-gain frequency and margin at a channel with the curve's gain over in-lock errors about the trimmed
+    lock point, the sign's threshold, where the offset trim holds the loop."""
     phases, charges = charge_curve(blocks, target.vctrl, target.icp)
-    centre = lock_phase(blocks, target.vctrl, target.icp)
-    gain = figures.detector_gain(centre + np.asarray(deviations), phases, charges, spread_s)
+    centre = blocks.sign_threshold_s
+    # the measured curve wiggles by about 0.5 ps times Icp over 2 to 3 ps (the charge deck's time steps
+    # against the edges), so no slope is read over a narrower spread than the curve resolves
+    gain = figures.detector_gain(centre + np.asarray(deviations), phases, charges, max(spread_s, CURVE_RESOLUTION_S))
 
     def loop(f):
         impedance = figures.filter_impedance(f, blocks.r_ohm, blocks.c1_f, blocks.c2_f, blocks.r3_ohm, blocks.c3_f)

@@ -79,6 +79,32 @@ def test_bandwidth_of_the_linear_first_cut(blocks):
     assert more > 1.5 * gain and wide > 1.2 * unity
 
 
+def test_bandwidth_reads_no_slope_from_a_wiggle_finer_than_the_curve_resolves(blocks):
+    target = bench.Channel(29.6875 * blocks.reference_hz, 7, blocks.vctrl_for(7, 29.6875 * blocks.reference_hz), 8)
+    phase = np.asarray(blocks.charge_phase_s)
+    fine = np.linspace(-30e-12, 30e-12, 121)
+    phase = np.union1d(phase, fine)
+    charge = np.interp(phase, blocks.charge_phase_s, blocks.charge_c)
+    icp = blocks.icp_up_a
+    # 0.5 ps times Icp of wiggle with a 2.5 ps period, as the drawn detector's curve at tt
+    wiggled = charge + 0.5e-12 * icp * np.sin(2 * np.pi * phase / 2.5e-12) * (np.abs(phase) < 30e-12)
+    rough = dataclasses.replace(blocks, charge_phase_s=phase, charge_c=wiggled)
+    _, _, gain = bench.bandwidth(rough, target, [0.0], 0.4e-12)
+    assert gain == pytest.approx(200e-6, rel=0.1)
+
+
+def test_bandwidth_reads_the_gain_at_the_sign_threshold(blocks):
+    target = bench.Channel(29.6875 * blocks.reference_hz, 7, blocks.vctrl_for(7, 29.6875 * blocks.reference_hz), 8)
+    phase = np.asarray(blocks.charge_phase_s)
+    charge = np.asarray(blocks.charge_c)
+    # twice the slope beyond +10 ps: the trim holds lock at the threshold, so that slope is the loop's
+    bent = np.where(phase > 10e-12, charge + (phase - 10e-12) * blocks.icp_up_a, charge)
+    for threshold, expected in ((20e-12, 400e-6), (-20e-12, 200e-6)):
+        moved = dataclasses.replace(blocks, charge_c=bent, sign_threshold_s=threshold)
+        _, _, gain = bench.bandwidth(moved, target, [0.0], 2e-12)
+        assert gain == pytest.approx(expected, rel=0.02)
+
+
 def test_tuning_curve_is_held_beyond_its_points(blocks):
     low, high = blocks.vco_vctrl[0], blocks.vco_vctrl[-1]
     assert blocks.frequency(7, low - 5.0) == blocks.frequency(7, low)
