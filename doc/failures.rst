@@ -506,6 +506,20 @@ Loop model
      - One ohm between vcp and its source, which moves vcp by about 0.2 mV during a pulse: a run
        to 195 ns at ff_cold then passed, as did one with a 4 ps largest step, which took 24% more
        time points.
+   * - Bandwidth of 1.096 to 1.492 MHz at tt against at most 1.25 MHz, with the redrawn pump and the
+       trim (clean-clone model bench of 5e39dab, detector and pump extracted); 0.93 to 1.14 MHz at
+       ss_hot and 0.905 to 1.03 MHz at ff_cold.
+     - The gain was read about the untrimmed zero-charge point over the in-lock errors blurred by
+       0.4 ps of jitter. At tt the measured curve wiggles by 0.46 ps times Icp rms about its line
+       within 12 ps of zero, with a period of 2 to 3 ps (the charge deck's time steps against the
+       edges; no device gives such a ripple), so a slope read over 0.4 ps ran from 0.6 to 2.3 times
+       Icp at neighbouring phases. The pump code being at 0 to 2 was not the cause: at code 0 the
+       same reading gave 1.37 MHz.
+     - The gain is read about the sign's threshold, where the trim holds the loop, and over no less
+       than 2 ps, the span the curve resolves. On the same run's blocks: 0.92 to 1.06 MHz at tt,
+       0.93 to 1.09 MHz at ss_hot and 0.89 to 1.05 MHz at ff_cold, margin at least 55.4 degrees
+       (deviations of 0, +-3 and +-6 ps). The codes still sit low in their range (0 to 2 at tt, 0 at
+       ff_cold), so a higher oscillator gain has no code below to go to.
 
 Detector and pump layout
 ------------------------
