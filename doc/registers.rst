@@ -54,11 +54,13 @@ Step   Name                   Activity
 3      fine gain step         once the trim has stopped: foreground pairs from 32 codes again,
                               until four reversals at the finest stride or 1024 cycles
 4      trim check             single steps again if the sign's share lies outside 10 to 90%
-5      background LMS         updates beside each residue wrap; the trim watches for drift
+5      background LMS         one step an epoch of 1024 cycles from sparse pairs; the trim
+                              watches for drift
 =====  =====================  ===================================================================
 
-cal_done rises in the locked state once the trim has stopped and the background LMS is at its smallest
-stride (STEP sixteenths of a code). With the trim or LMS disabled in CONTROL, that part counts as done.
+cal_done rises in the locked state once the trim has stopped and the background LMS has settled at its
+smallest stride (STEP sixteenths of a code): it has reversed its direction, or held its gain over a whole
+epoch. With the trim or LMS disabled in CONTROL, that part counts as done.
 cal_done then stays high while the background LMS and the trim's drift watch go on, until a loss of lock
 or a new channel.
 
@@ -107,20 +109,36 @@ shift is skipped where the accumulator carries.
 The coarse run at loop close takes the gain from its preset to within about the lock point's offset from
 the threshold, so that the trim search sees a small sawtooth. It ends 256 cycles before the lock detector
 can declare lock, so that lock is declared on the smaller sawtooth. The fine run after the trim has
-stopped converges to within about the trim's residual. The foreground pairs also work on integer channels,
-where the background LMS sees no wraps.
+stopped converges to within about the trim's residual. On a channel near an integer the residue hardly
+moves during the fine run, so its pairs measure the DTC at one place; the background LMS then averages
+over the residues in use.
 
 Background LMS
 ~~~~~~~~~~~~~~
 
-Sign-sign LMS then tunes the gain beside each wrap. The residue wraps where it jumps by more than one half,
-which is at a carry for fractions up to one half and at a missing carry above. A run is a stretch of cycles
-with one sign, on one side of one half and without a wrap. The gain is updated once for the run that ends
-at a wrap and once for the run that starts there, each only if its sign held for RUN_LENGTH cycles (at most
-20) or until the residue changed side. The gain is lowered when the sign is high above one half or low
-below it. Using both sides of each wrap cancels a static offset of the sign. On integer channels the
-residue never wraps and the gain holds. The step is STEP sixteenths of a code and doubles for every two
-updates in one direction, up to 16 times. A gain that reaches either rail ends in cal_fail.
+The background LMS uses the foreground's pairs, sparsely: one edge in every LOOP.interval (7 at reset)
+is shifted, where its residue is below one half and its code and the moduli fit. Each pair whose two
+signs differ is a vote, to lower the gain where the shifted edge's sign is high and to raise it where
+it is low. At the end of each epoch of 1024 cycles the gain takes one step in the direction of the
+votes' majority, and none on a tie. The step is STEP sixteenths of a code; it doubles for every two
+epochs in one direction, up to 16 times, and falls back to STEP at a reversal.
+
+Sign-sign LMS settles where its two kinds of vote balance. The pairs sample the DTC between the codes of
+r and r + 1 times the gain, so the balance lies near the curve's least-squares slope over the codes in
+use, within 0.25% at every corner's measured curve. An earlier rule compared the signs either side of
+each residue wrap; it balanced the DTC's delay from code 0 to the gain, one chord, which the curve's
+integral nonlinearity moved 0.30 to 0.53% from that slope (design failures, calibration logic). The
+epoch keeps the gain from following the DTC's local slope as the residue ramps slowly on channels near
+an integer: at 50 kHz from an integer an epoch spans a third of the ramp.
+
+At the fast corner (r + 1) times the gain fits ten bits only below a residue of about 0.3, so a channel
+whose residues stay above that for a long time, such as N = 29.3333, has no pairs. After 4096 cycles
+without a shifted edge, the two edges either side of each residue wrap stand in as the pair: the
+residue wraps where it jumps by more than one half, and the edge above one half carries the longer
+code, so its sign high votes to lower the gain. Such epochs last 256 cycles. These votes balance at the
+chord from code 0 to the gain. A DTC too short for one period drives the gain this way to its top rail,
+and a gain at either rail ends in cal_fail. On integer channels the pairs measure the DTC between codes
+0 and the gain.
 
 Refused writes
 ~~~~~~~~~~~~~~
@@ -196,7 +214,8 @@ Address  Name            Reset   Fields           Description
                                                   pump code 8
 0x9      REACH           0x0014  [7:0] counts     largest count error of the chosen band at the window
                                                   centre
-0xA      LOOP            0x0888  [4:0] run        LMS run length, 2 to 20 cycles
+0xA      LOOP            0x0887  [4:0] interval   cycles between background pairs' shifted edges, 2
+                                                  to 31
                                  [8:5] step       LMS step in sixteenths of a code
                                  [12:9] misses    missing reset events for loss of lock
 0xB      LOCK_TIMEOUT    0x1000  [15:0] cycles    cycles from loop close without lock before a relock
@@ -267,8 +286,8 @@ Case                Checks
 lowest, middle,     N = 29.0, 29.7 and 30.4 from reset to cal_done, then 1000 cycles: lock within
 highest             30 us after four clean windows, on a phase error below 100 ps, no loss, and the
                     gain within 0.5% of the codes per period at cal_done and at the end
-n29_001 to          N = 29.001, 29.005, 29.999, 30.0 and 30.001: as above; the background LMS moves
-n30_001             no gain on integer channels
+n29_001 to          N = 29.001, 29.005, 29.999, 30.0 and 30.001: as above
+n30_001
 offset cases        100 kHz, 20 kHz and -50 kHz from an integer: as above, the first for 2000
                     cycles after cal_done
 lms_middle          N = 29.7 with a host's preset of 390, 20% low: as above
@@ -302,8 +321,8 @@ gain_rail           a DTC of 0.2 ps a code: the gain reaches its top rail and en
                     the loop held at the window centre
 ==================  ===============================================================================
 
-Every locked case must also end with the oscillator within 0.1 MHz of its channel, and every background
-gain update must follow a residue wrap within 22 cycles. The model's vctrl has no rail, so the relock
+Every locked case must also end with the oscillator within 0.1 MHz of its channel, and its background
+gain updates must lie 256 cycles or more apart. The model's vctrl has no rail, so the relock
 case takes the band's tuning range away instead of moving the band beyond it. The model's sign has no
 noise, so the trim cases show the drift watch's probes.
 

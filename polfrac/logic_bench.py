@@ -12,8 +12,8 @@ from polfrac.model import Blocks
 LOCK_LIMIT_US = 30.0
 LOCK_CYCLES = 4 * 256
 HOLD_CYCLES = 1000
-# a run after a wrap closes within 20 cycles, and the gain shows its update one period later
-RUN_REACH = 22
+# the background LMS steps at most once an epoch, 256 cycles where no shifted edge fits
+EPOCH_CYCLES = 256
 START_CYCLES = 5000
 # a lock flag over a larger phase error than this is not lock
 LOCKED_PHASE_S = 100e-12
@@ -158,22 +158,18 @@ def check_channel(record, blocks, integer, fraction, judge_gain=True):
         problems.append(f"gain at a rail ({final})")
     background = calibration_end(trace)
     if background is not None:
-        # the background LMS moves the gain only after wraps, and never on an integer channel
-        if fraction == 0 and np.any(trace["gain"][background:] != trace["gain"][background]):
-            problems.append("gain moved on an integer channel after the foreground step")
-        problems += update_problems(trace, background + RUN_REACH)
+        # the background LMS moves the gain at most once an epoch
+        problems += update_problems(trace, background)
     if judge_gain:
         problems += gain_problems(trace, blocks, integer, fraction)
     return problems
 
 
-def update_problems(trace, start=0):
-    """Gain changes after start only within a run's reach after a residue wrap."""
+def update_problems(trace, start=0, epoch=EPOCH_CYCLES):
+    """Gain changes after start at least an epoch apart."""
     changes = np.flatnonzero(np.diff(np.asarray(trace["gain"][start:]))) + 1 + start
-    wraps = np.flatnonzero(np.asarray(trace["wrap"]))
-    stray = [int(index) for index in changes
-             if not np.any((wraps < index) & (wraps >= index - RUN_REACH))]
-    return [f"{len(stray)} gain updates away from a wrap, the first at cycle {stray[0]}"] if stray else []
+    close = [int(later) for earlier, later in zip(changes, changes[1:]) if later - earlier < epoch]
+    return [f"{len(close)} gain updates within an epoch of the one before, the first at cycle {close[0]}"] if close else []
 
 
 def check_bands(record, blocks, integer, fraction, bands):

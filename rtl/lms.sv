@@ -9,7 +9,7 @@ module lms #(
     input  logic                sign,
     input  logic                wrap,
     input  logic                high,
-    input  logic [4:0]          run_length,
+    input  logic [4:0]          interval,
     input  logic [3:0]          step,
     input  logic                start,
     input  logic                locked,
@@ -17,30 +17,11 @@ module lms #(
     output logic [9+FRACTION:0] gain,
     output logic                rail,
     output logic                foreground,
+    output logic                request,
     output logic                fine
 );
 
     localparam logic [9+FRACTION:0] TOP = '1;
-
-    // a run is a stretch of one sign on one side of one half, with no wrap inside
-    logic       valid;
-    logic       run_sign;
-    logic       run_high;
-    logic [4:0] length;
-    logic       from_wrap;
-    logic       bounded;
-    logic       used;
-    logic [4:0] limit;
-    logic       boundary;
-    logic       at_end;
-    logic       at_length;
-    logic       update;
-    logic       lower;
-    logic       last_lower;
-    logic [3:0] streak;
-    logic [2:0] gear;
-    logic [8:0] stride;
-    logic [10+FRACTION:0] raised, lowered;
 
     // the gain after a step, held at its rails, with the rail flag on top
     function automatic logic [10+FRACTION:0] stepped(input logic down, input logic [10+FRACTION:0] below,
@@ -51,10 +32,8 @@ module lms #(
         return above[10+FRACTION] ? {1'b1, TOP} : {above[9+FRACTION:0] == TOP, above[9+FRACTION:0]};
     endfunction
 
-    logic                 background;
-
     // foreground gain step: a coarse run from loop close, before lock, and a fine run once the
-    // trim has stopped; then the background LMS
+    // trim has stopped; then the background LMS, one step an epoch
     localparam logic [2:0] CLOSING = 3'd0;
     localparam logic [2:0] COARSE = 3'd1;
     localparam logic [2:0] TRIMMING = 3'd2;
@@ -68,6 +47,15 @@ module lms #(
     localparam logic [11:0] COARSE_START = 12'd128;
     localparam logic [11:0] COARSE_END = 12'd768;
     localparam logic [11:0] FINE_CYCLES = 12'd1023;
+    // An epoch ends at the first wrap after 1024 cycles, or at 4096, so that on a channel near an
+    // integer it spans whole ramps of the residue and its votes do not follow the DTC's local slope
+    // along the ramp. Wrap votes come only at wraps, so an epoch without shifted edges ends sooner.
+    localparam logic [11:0] EPOCH_CYCLES = 12'd1023;
+    localparam logic [11:0] LONGEST_EPOCH_CYCLES = 12'hFFF;
+    localparam logic [11:0] WRAP_EPOCH_CYCLES = 12'd255;
+    // Wrap votes stand in only after this long without a shifted edge, longer than the half ramp
+    // without one on a channel 20 kHz from an integer.
+    localparam logic [11:0] STARVED = 12'hFFF;
 
     logic [2:0]  phase;
     logic [2:0]  pair_gear;
@@ -76,59 +64,86 @@ module lms #(
     logic [2:0]  blank;
     logic        first_valid;
     logic        first_sign;
-    logic        pair_update;
+    logic        last_sign;
+    logic        last_high;
+    logic        background;
+    logic        pair_verdict;
     logic        pair_lower;
     logic        pair_last_lower;
     logic        pair_any;
-    logic [8+FRACTION:0] pair_stride;
-    logic [10+FRACTION:0] pair_raised, pair_lowered;
+    logic        wrap_verdict;
+    logic        wrap_lower;
+    logic        epoch_end;
+    logic        recent;
+    logic [11:0] since_shift;
+    logic [10:0] pair_votes;
+    logic [10:0] wrap_votes;
+    logic [10:0] votes;
+    logic        update;
+    logic        lower;
+    logic        last_lower;
+    logic        settled;
+    logic        moved;
+    logic        sampled;
+    logic [3:0]  streak;
+    logic [2:0]  gear;
+    logic [2:0]  used_gear;
+    logic [4:0]  spacing;
+    logic [4:0]  limit;
+    logic [8+FRACTION:0]  stride;
+    logic [10+FRACTION:0] raised, lowered;
 
     assign foreground = phase == COARSE || phase == FINE;
     assign background = phase == BACKGROUND;
-    assign fine = background && gear == 3'd0;
+    assign fine = background && gear == 3'd0 && settled;
+
+    // in the background one edge in every interval is shifted
+    assign limit = (interval < 5'd2) ? 5'd2 : interval;
+    assign request = foreground || (background && spacing == 5'd0);
 
     // The pair is one divider edge shifted one oscillator period early (residue plus one) and
     // the next edge unshifted: their errors differ by the gain's error times the DTC step, so a
     // later shifted edge means the gain is high.
-    assign pair_update = foreground && !shifted && first_valid && blank == 3'd0 && sign != first_sign;
+    assign pair_verdict = (foreground || background) && !shifted && first_valid && blank == 3'd0
+                       && sign != first_sign;
     assign pair_lower = first_sign;
-    assign pair_stride = (9 + FRACTION)'({5'b0, step} << pair_gear);
-    assign pair_raised = {1'b0, gain} + (11 + FRACTION)'(pair_stride);
-    assign pair_lowered = {1'b0, gain} - (11 + FRACTION)'(pair_stride);
 
-    assign limit = (run_length < 5'd2) ? 5'd2 : (run_length > 5'd20) ? 5'd20 : run_length;
-    assign boundary = !valid || wrap || high != run_high || sign != run_sign;
+    // Where no shifted edge fits (codes of (r + 1) times the gain beyond ten bits for every residue
+    // in use) the two edges either side of a wrap stand in for a pair: the edge above one half
+    // carries the longer code, so its sign high means the gain is high.
+    assign wrap_verdict = background && wrap && !shifted && !first_valid && blank == 3'd0
+                       && high != last_high && sign != last_sign;
+    assign wrap_lower = high ? sign : last_sign;
 
-    // The run before a wrap counts if it held its sign for the run length or since the side
-    // changed; the run after a wrap counts at the run length or where it meets the next side
-    // or wrap. The two sides of each wrap then cancel a static offset of the sign.
-    assign at_end = valid && !used && (wrap || (from_wrap && high != run_high))
-                 && (length >= limit || bounded);
-    assign at_length = !boundary && from_wrap && !used && length + 5'd1 >= limit;
-    assign update = at_end || at_length;
+    // one step an epoch, in the direction of the epoch's majority
+    assign recent = since_shift != STARVED;
+    assign epoch_end = background && (recent ? timer == LONGEST_EPOCH_CYCLES || (timer >= EPOCH_CYCLES && wrap)
+                                             : timer == WRAP_EPOCH_CYCLES);
+    assign votes = recent ? pair_votes : wrap_votes;
+    assign update = foreground ? pair_verdict : epoch_end && votes != '0;
+    assign lower = foreground ? pair_lower : votes[10];
 
-    // sign high with the residue above one half means the code is too long
-    assign lower = run_sign == run_high;
-
-    // The step doubles for every two updates in one direction, up to 16 times, and falls back at
-    // a reversal, so that near-integer channels with few wraps still reach the gain in time.
+    // The background step doubles for every two epochs in one direction, up to 16 times, so that a
+    // drift is followed in time; a reversal takes the smallest step.
     assign gear = (streak[3:1] > 3'd4) ? 3'd4 : streak[3:1];
-    assign stride = {5'b0, step} << gear;
+    assign used_gear = !background ? pair_gear : (moved && lower != last_lower) ? 3'd0 : gear;
+    assign stride = (9 + FRACTION)'({5'b0, step} << used_gear);
     assign raised = {1'b0, gain} + (11 + FRACTION)'(stride);
     assign lowered = {1'b0, gain} - (11 + FRACTION)'(stride);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            since_shift <= STARVED;
+        else if (shifted)
+            since_shift <= '0;
+        else if (since_shift != STARVED)
+            since_shift <= since_shift + 12'd1;
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             gain <= '0;
             rail <= 1'b0;
-            valid <= 1'b0;
-            run_sign <= 1'b0;
-            run_high <= 1'b0;
-            length <= '0;
-            from_wrap <= 1'b0;
-            bounded <= 1'b0;
-            used <= 1'b0;
-            last_lower <= 1'b0;
             streak <= '0;
             phase <= CLOSING;
             pair_gear <= FIRST_GEAR;
@@ -137,24 +152,32 @@ module lms #(
             blank <= '0;
             first_valid <= 1'b0;
             first_sign <= 1'b0;
+            last_sign <= 1'b0;
+            last_high <= 1'b0;
             pair_last_lower <= 1'b0;
             pair_any <= 1'b0;
+            last_lower <= 1'b0;
+            spacing <= '0;
+            pair_votes <= '0;
+            wrap_votes <= '0;
+            settled <= 1'b0;
+            moved <= 1'b0;
+            sampled <= 1'b0;
         end else if (load) begin
             gain <= {preset, {FRACTION{1'b0}}};
             rail <= 1'b0;
-            valid <= 1'b0;
             streak <= '0;
             timer <= '0;
+            settled <= 1'b0;
             phase <= CLOSING;
         end else if (!enable) begin
             // a loss of lock opens the loop, and the next close starts the foreground again
-            valid <= 1'b0;
             first_valid <= 1'b0;
             streak <= '0;
             timer <= '0;
+            settled <= 1'b0;
             phase <= CLOSING;
         end else if (phase == CLOSING || phase == TRIMMING) begin
-            valid <= 1'b0;
             first_valid <= 1'b0;
             pair_gear <= FIRST_GEAR;
             reversals <= '0;
@@ -169,9 +192,7 @@ module lms #(
                 if (start && locked)
                     phase <= FINE;
             end
-        end else if (foreground) begin
-            // coarse to fine: the stride halves at each reversal, then four reversals at the finest
-            valid <= 1'b0;
+        end else begin
             timer <= timer + 12'd1;
             if (blank != 3'd0)
                 blank <= blank - 3'd1;
@@ -180,8 +201,16 @@ module lms #(
                 first_sign <= sign;
             end else
                 first_valid <= 1'b0;
-            if (pair_update) begin
+            last_sign <= sign;
+            last_high <= high;
+
+            if (update) begin
                 blank <= BLANK;
+                {rail, gain} <= stepped(lower, lowered, raised);
+            end
+
+            if (foreground && pair_verdict) begin
+                // coarse to fine: the stride halves at each reversal, then four reversals at the finest
                 pair_any <= 1'b1;
                 pair_last_lower <= pair_lower;
                 if (pair_any && pair_lower != pair_last_lower) begin
@@ -190,37 +219,50 @@ module lms #(
                     else
                         reversals <= reversals + 4'd1;
                 end
-                {rail, gain} <= stepped(pair_lower, pair_lowered, pair_raised);
             end
+
+            if (background) begin
+                spacing <= (spacing + 5'd1 >= limit) ? 5'd0 : spacing + 5'd1;
+                if (epoch_end) begin
+                    timer <= '0;
+                    pair_votes <= '0;
+                    wrap_votes <= '0;
+                    sampled <= 1'b0;
+                    // settled once the gain has crossed its balance, or held over an epoch with pairs
+                    if (!update && sampled)
+                        settled <= 1'b1;
+                    else if (update) begin
+                        // the first background step only sets the direction
+                        moved <= 1'b1;
+                        last_lower <= lower;
+                        if (moved && lower != last_lower) begin
+                            streak <= '0;
+                            settled <= 1'b1;
+                        end else if (streak != 4'd15)
+                            streak <= streak + 4'd1;
+                    end
+                end else begin
+                    if (shifted)
+                        sampled <= 1'b1;
+                    if (pair_verdict)
+                        pair_votes <= pair_lower ? pair_votes - 11'd1 : pair_votes + 11'd1;
+                    if (wrap_verdict)
+                        wrap_votes <= wrap_lower ? wrap_votes - 11'd1 : wrap_votes + 11'd1;
+                end
+            end
+
             if (phase == COARSE && timer == COARSE_END)
                 phase <= TRIMMING;
             if (phase == FINE && (timer == FINE_CYCLES || reversals == REVERSALS)) begin
                 phase <= BACKGROUND;
                 streak <= '0;
-            end
-        end else begin
-            if (update) begin
-                last_lower <= lower;
-                if (lower != last_lower)
-                    streak <= '0;
-                else if (streak != 4'd15)
-                    streak <= streak + 4'd1;
-                {rail, gain} <= stepped(lower, lowered, raised);
-            end
-
-            if (boundary) begin
-                valid <= 1'b1;
-                run_sign <= sign;
-                run_high <= high;
-                length <= 5'd1;
-                from_wrap <= wrap;
-                bounded <= wrap || (valid && high != run_high);
-                used <= 1'b0;
-            end else begin
-                if (length != 5'd31)
-                    length <= length + 5'd1;
-                if (at_length)
-                    used <= 1'b1;
+                spacing <= '0;
+                timer <= '0;
+                pair_votes <= '0;
+                wrap_votes <= '0;
+                settled <= 1'b0;
+                moved <= 1'b0;
+                sampled <= 1'b0;
             end
         end
     end

@@ -42,7 +42,7 @@ module polfrac_logic (
     logic [15:0] regulator_wait, lock_timeout;
     logic [9:0]  settle;
     logic [7:0]  kvco_reference, reach;
-    logic [4:0]  run_length;
+    logic [4:0]  interval;
     logic [3:0]  step, misses_for_loss;
     logic        lol_clear;
     logic [2:0]  state;
@@ -63,7 +63,7 @@ module polfrac_logic (
         .band_override(band_override), .icp_override(icp_override),
         .band_forced(band_forced), .icp_forced(icp_forced), .gain_preset(gain_preset),
         .regulator_wait(regulator_wait), .settle(settle), .kvco_reference(kvco_reference),
-        .reach(reach), .run_length(run_length), .step(step), .misses_for_loss(misses_for_loss),
+        .reach(reach), .interval(interval), .step(step), .misses_for_loss(misses_for_loss),
         .lock_timeout(lock_timeout),
         .lock(lock), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail), .state(state),
         .band(band), .icp(icp), .gain(gain), .count(count), .trim(trim),
@@ -144,11 +144,12 @@ module polfrac_logic (
     );
 
     // Foreground step: every other edge, where its code and the moduli fit, leaves one oscillator
-    // period early and the DTC adds that period back. At the fast corner (r + 1) times the gain fits
-    // ten bits only for residues below about 0.3, so shifts there come in bursts as the residue
-    // passes low values; the others keep their edge unshifted.
-    logic shift_next, shift_pending, shifted;
-    assign shift_next = foreground && !shift_pending && shift_fits;
+    // period early and the DTC adds that period back; the background LMS asks for one such edge in
+    // every interval. At the fast corner (r + 1) times the gain fits ten bits only for residues
+    // below about 0.3, so shifts there come in bursts as the residue passes low values; the others
+    // keep their edge unshifted.
+    logic shift_next, shift_pending, shifted, shift_request;
+    assign shift_next = shift_request && !shift_pending && shift_fits;
 
     // The residue wraps where it jumps by more than one half: at a carry below a fraction
     // of one half and at a missing carry above it.
@@ -196,8 +197,9 @@ module polfrac_logic (
     lms #(.FRACTION(GAIN_FRACTION)) gain_update (
         .clk(reference), .rst_n(reset_sync), .load(gain_load), .preset(gain_preset),
         .enable(closed && lms_enable), .sign(sign), .wrap(wrap), .high(high),
-        .run_length(run_length), .step(step), .start(trim_stopped || !trim_enable), .locked(locked),
-        .shifted(shifted), .gain(gain), .rail(rail), .foreground(foreground), .fine(lms_fine)
+        .interval(interval), .step(step), .start(trim_stopped || !trim_enable), .locked(locked),
+        .shifted(shifted), .gain(gain), .rail(rail), .foreground(foreground), .request(shift_request),
+        .fine(lms_fine)
     );
 
     offset_trim pump_trim (
@@ -205,7 +207,7 @@ module polfrac_logic (
         .locked(locked), .freeze(foreground), .sign(sign), .trim(trim), .stopped(trim_stopped)
     );
 
-    // cal_done waits for the trim to stop and LMS to reach its smallest stride
+    // cal_done waits for the trim to stop and LMS to settle at its smallest stride
     assign calibrated = (trim_stopped || !trim_enable) && (lms_fine || !lms_enable);
 
     lock_detect lock_detector (

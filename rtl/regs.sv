@@ -22,7 +22,7 @@ module regs (
     output logic [9:0]  settle,
     output logic [7:0]  kvco_reference,
     output logic [7:0]  reach,
-    output logic [4:0]  run_length,
+    output logic [4:0]  interval,
     output logic [3:0]  step,
     output logic [3:0]  misses_for_loss,
     output logic [15:0] lock_timeout,
@@ -105,7 +105,7 @@ module regs (
             settle <= 10'd64;
             kvco_reference <= 8'd21;
             reach <= 8'd20;
-            run_length <= 5'd8;
+            interval <= 5'd7;
             step <= 4'd4;
             misses_for_loss <= 4'd4;
             lock_timeout <= 16'd4096;
@@ -151,7 +151,7 @@ module regs (
                     KVCO_REFERENCE: kvco_reference <= wdata[7:0];
                     REACH: reach <= wdata[7:0];
                     LOOP: begin
-                        run_length <= wdata[4:0];
+                        interval <= wdata[4:0];
                         step <= wdata[8:5];
                         misses_for_loss <= wdata[12:9];
                     end
@@ -184,7 +184,7 @@ module regs (
                 SETTLE: rdata <= {6'b0, settle};
                 KVCO_REFERENCE: rdata <= {8'b0, kvco_reference};
                 REACH: rdata <= {8'b0, reach};
-                LOOP: rdata <= {3'b0, misses_for_loss, step, run_length};
+                LOOP: rdata <= {3'b0, misses_for_loss, step, interval};
                 LOCK_TIMEOUT: rdata <= lock_timeout;
                 STATUS: rdata <= {icp, band, state, channel_error, cal_fail, cal_done, lol, lock};
                 GAIN: rdata <= {2'b0, gain};

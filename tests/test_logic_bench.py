@@ -77,22 +77,30 @@ def test_hold_catches_a_dropped_lock_and_flags():
     assert any("10 cycles" in problem for problem in problems) and "cal_fail" in problems
 
 
-def test_gain_updates_must_follow_a_wrap():
-    gain = np.full(100, 7800)
-    wrap = np.zeros(100, dtype=int)
-    wrap[[10, 60]] = 1
-    gain[15:] += 4
-    gain[70:] += 4
-    assert logic_bench.update_problems({"gain": gain, "wrap": wrap}) == []
-    gain[95:] += 4
-    problems = logic_bench.update_problems({"gain": gain, "wrap": wrap})
-    assert problems and "at cycle 95" in problems[0]
+def test_background_gain_updates_must_be_an_epoch_apart():
+    gain = np.full(2000, 7800)
+    gain[1000:] += 4
+    gain[1256:] -= 4
+    gain[1600:] -= 8
+    assert logic_bench.update_problems({"gain": gain}) == []
+    gain[1700:] += 4
+    problems = logic_bench.update_problems({"gain": gain})
+    assert problems and "at cycle 1700" in problems[0] and problems[0].startswith("1 ")
+    gain = np.full(2000, 7800)
+    gain[1000:] += 4
+    gain[1255:] += 4
+    assert "at cycle 1255" in logic_bench.update_problems({"gain": gain})[0]
 
 
 def test_gain_change_before_the_start_is_ignored():
-    gain = np.array([0] * 5 + [7800] * 20)
-    assert logic_bench.update_problems({"gain": gain, "wrap": np.zeros(25, dtype=int)}, start=10) == []
-    assert logic_bench.update_problems({"gain": gain, "wrap": np.zeros(25, dtype=int)})
+    gain = np.array([0] * 5 + [7800] * 20 + [7804] * 10)
+    assert logic_bench.update_problems({"gain": gain}, start=10) == []
+    assert logic_bench.update_problems({"gain": gain})
+
+
+def test_update_check_without_a_gain_trace_fails():
+    with pytest.raises(KeyError):
+        logic_bench.update_problems({"shifted": np.zeros(10, dtype=int)})
 
 
 def test_channel_words_for_a_frequency():
@@ -177,7 +185,7 @@ def trim_record(cycles=4000, done_at=1500, trim_bits=5, phase_s=0.3e-12):
     record["cal_done"] = np.where(np.arange(cycles) >= done_at, 1, 0)
     record.update({"trim": np.full(cycles, trim_bits), "sign": np.ones(cycles, dtype=int),
                    "gain": np.full(cycles, round(16 * cosim.codes_per_period(Blocks.nominal(), 29, 0.7))),
-                   "wrap": np.zeros(cycles, dtype=int), "band": np.full(cycles, 7),
+                   "shifted": np.zeros(cycles, dtype=int), "band": np.full(cycles, 7),
                    "frequency_hz": np.full(cycles, 29.7 * 150e6)})
     return {"trace": record}
 

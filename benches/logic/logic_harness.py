@@ -37,7 +37,7 @@ class Bench:
         self.cycle_index = 0
         self.drop = 0
         self.trace = {name: [] for name in OUTPUTS + ("sign", "reset_event", "phase_error_s", "vctrl_v", "frequency_hz",
-                                                        "gain", "state", "wrap", "foreground", "edges",
+                                                        "gain", "state", "shifted", "foreground", "edges",
                                                         "output_cycles")}
         self.read_back = []
         self.marks = {}
@@ -78,7 +78,7 @@ class Bench:
         dut.reference.value = 1
         await Timer(SAMPLE_PS, unit="ps")
         outputs = {name: value(getattr(dut, name)) for name in OUTPUTS}
-        internal = {"gain": value(dut.gain), "state": value(dut.state), "wrap": value(dut.wrap),
+        internal = {"gain": value(dut.gain), "state": value(dut.state), "shifted": value(dut.shifted),
                     "foreground": value(dut.foreground)}
         if self.writes:
             address, data = self.writes.pop(0)
@@ -125,7 +125,7 @@ class Bench:
         trace["edges"].append(edges)
         trace["gain"].append(internal["gain"])
         trace["state"].append(internal["state"])
-        trace["wrap"].append(internal["wrap"])
+        trace["shifted"].append(internal["shifted"])
         trace["foreground"].append(internal["foreground"])
         self.cycle_index += 1
         return outputs
