@@ -139,8 +139,9 @@ divider edge is sent one oscillator period early, so that each pair of edges sho
 the error sign. Once lock is declared the offset trim searches in binary steps of 32 to 1 codes, one
 window of the sign's share each, then takes single steps and stops at the first reversal, which puts the
 lock point on the sign's threshold. A fine foreground step follows, then background sign-sign LMS on
-one such pair in every seven edges, one step an epoch of 1024 cycles. cal_done rises once the trim has
-stopped and LMS has settled at its smallest stride.
+one such pair in every seven edges (on neighbouring edges at the fast corner), one step an epoch of
+1024 cycles or more. cal_done rises once the trim has stopped and LMS has settled at its smallest
+stride.
 The trim resumes with single steps when the sign's share stays outside 10 to 90% for two windows, so
 drift after lock is followed without a loss of lock. LMS starts from GAIN_PRESET's reset value, 439, one
 value for every corner (the document Logic and registers, section Calibration).

@@ -745,3 +745,43 @@ Runs are of the logic bench, the RTL in Icarus around the model with the nominal
        then shrinks the sawtooth, the mean moves, and only the drift watch put the trim right, after
        cal_done.
      - The trim checks again when the fine gain step ends, and cal_done waits for it to stop.
+   * - lms_gain_error of 0.361% at ss_hot (offset -50 kHz, 303.00 at cal_done against 304.10) and a
+       fractional spur of -41.12 dBc (offset +100 kHz), with the background LMS stepping the gain at
+       every sparse shifted pair whose signs differ (model sweep on the clean-clone run's ss_hot
+       blocks, detector and pump extracted, trim cell schematic).
+     - A step every hundred cycles or so let the gain follow the DTC's local slope along the residue's
+       ramp: 302.5 to 305.25 over each 3000-cycle ramp at -50 kHz, a span of 5 codes in the record.
+     - The pairs vote over an epoch and the gain takes one step an epoch.
+   * - lms_gain_error of 0.381% at tt (high_minus, 485.00 at cal_done against 483.16) and 0.361% at
+       ss_hot (offset -50 kHz, 303.00 at cal_done), epochs of 1024 cycles and cal_done at the first
+       reversal (model sweep on the clean-clone run's blocks; spur -48.10 and -46.25 dBc).
+     - At -50 kHz an epoch covers a third of the residue's ramp, so its majority still depends on the
+       part it covers, and a reversal came before the gain reached its balance.
+     - An epoch ends at the first residue wrap after 1024 cycles, so that it spans whole ramps.
+   * - lms_gain_error of 0.443% at ss_hot (offset -50 kHz, 302.75 at cal_done; low_plus 0.366% at the
+       end), with background pairs only at residues below one half (model sweep on the clean-clone
+       run's ss_hot blocks).
+     - Pairs from codes 0 to 1.5 times the gain moved the slow corner's balance to -0.2 to -0.37%
+       (analysis: -0.14 to -0.23%, against -0.07 to -0.10% with every residue); an epoch in the ramp's
+       upper half had no pairs and counted as held, so cal_done rose early.
+     - Pairs at every residue; an epoch counts as held only if it had votes to cast.
+   * - lms_gain_error of 0.545% at ff_cold (low_plus, N = 29.4396, 789.25 at the end against 784.97),
+       with shifted pairs at every gain and epochs aligned to wraps; 0.362% at tt (N = 29.9969) and
+       0.214% at ss_hot (N = 29.0031) (model sweep on the clean-clone run's blocks, lead 24000).
+     - At the fast corner a shifted edge fits ten bits only below a residue of about 0.3, so the pairs
+       see the DTC only from codes 0 to 1.3 times the gain, and the partner edge's own nonlinearity
+       adds to it: the balance lies 0.35 to 0.84% high on channels with fractions 0.25 to 0.7 (analysis
+       of the measured curve with 0.4 ps of noise).
+     - At 512 codes and above, where twice the gain no longer fits, neighbouring unshifted edges vote
+       instead; their balance lies within 0.2% of the slope at ff_cold on every fraction analysed.
+   * - cal_done at 0.77% (high_plus at ff_cold, 774.75 at cal_done against 768.86), and no cal_done in
+       32192 cycles at offset +100 kHz (model sweep on the clean-clone run's ff_cold blocks, neighbour
+       votes).
+     - The first background epoch carried the loop's recovery from the foreground's shifts, and the
+       step it took made the next, true step look like a reversal. On a ramp the neighbours' votes add
+       up to the wrap's alone, so ties are common, and a tie did not reset the stride's gear.
+     - The first epoch casts no vote; an epoch held with votes to cast resets the gear.
+   * - No cal_done on integer channels (logic bench lowest, n30_000 and rewrite).
+     - With no wraps every epoch ran to 4096 cycles, and the warm-up epoch, a first step and a reversal
+       took the calibration past the case's 17000 cycles.
+     - On an integer channel an epoch ends at its shortest length.

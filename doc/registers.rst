@@ -54,13 +54,13 @@ Step   Name                   Activity
 3      fine gain step         once the trim has stopped: foreground pairs from 32 codes again,
                               until four reversals at the finest stride or 1024 cycles
 4      trim check             single steps again if the sign's share lies outside 10 to 90%
-5      background LMS         one step an epoch of 1024 cycles from sparse pairs; the trim
-                              watches for drift
+5      background LMS         one step an epoch from sparse pairs, or from neighbouring edges
+                              at 512 codes and above; the trim watches for drift
 =====  =====================  ===================================================================
 
 cal_done rises in the locked state once the trim has stopped and the background LMS has settled at its
-smallest stride (STEP sixteenths of a code): it has reversed its direction, or held its gain over a whole
-epoch. With the trim or LMS disabled in CONTROL, that part counts as done.
+smallest stride (STEP sixteenths of a code): it has reversed its direction, or held its gain over an
+epoch that had votes to cast. With the trim or LMS disabled in CONTROL, that part counts as done.
 cal_done then stays high while the background LMS and the trim's drift watch go on, until a loss of lock
 or a new channel.
 
@@ -116,29 +116,38 @@ over the residues in use.
 Background LMS
 ~~~~~~~~~~~~~~
 
-The background LMS uses the foreground's pairs, sparsely: one edge in every LOOP.interval (7 at reset)
-is shifted, where its residue is below one half and its code and the moduli fit. Each pair whose two
-signs differ is a vote, to lower the gain where the shifted edge's sign is high and to raise it where
-it is low. At the end of each epoch of 1024 cycles the gain takes one step in the direction of the
-votes' majority, and none on a tie. The step is STEP sixteenths of a code; it doubles for every two
-epochs in one direction, up to 16 times, and falls back to STEP at a reversal.
+The background LMS counts votes over an epoch and then steps the gain once, in the direction of the
+majority, or not at all on a tie. An epoch ends at the first residue wrap after its shortest length, or
+after 4096 cycles, so that on a channel near an integer it spans whole ramps of the residue and the
+gain does not follow the DTC's local slope along the ramp; on an integer channel it ends at its shortest
+length. The first epoch after the fine gain step casts no vote, while the loop settles from the
+foreground's shifts. The step is STEP sixteenths of a code; it
+doubles for every two epochs in one direction, up to 16 times, and falls back to STEP at a reversal.
 
-Sign-sign LMS settles where its two kinds of vote balance. The pairs sample the DTC between the codes of
-r and r + 1 times the gain, so the balance lies near the curve's least-squares slope over the codes in
-use, within 0.25% at every corner's measured curve. An earlier rule compared the signs either side of
-each residue wrap; it balanced the DTC's delay from code 0 to the gain, one chord, which the curve's
-integral nonlinearity moved 0.30 to 0.53% from that slope (design failures, calibration logic). The
-epoch keeps the gain from following the DTC's local slope as the residue ramps slowly on channels near
-an integer: at 50 kHz from an integer an epoch spans a third of the ramp.
+=====================  ===============  ==============================================================
+Gain                   Shortest epoch   Votes
+=====================  ===============  ==============================================================
+below 512 codes        1024 cycles      one edge in every LOOP.interval (7 at reset) is shifted as in
+                                        the foreground; a pair whose signs differ votes to lower the
+                                        gain where the shifted edge's sign is high
+512 codes and above    256 cycles       two neighbouring unshifted edges whose signs differ vote to
+                                        lower the gain where the edge with the higher residue (the
+                                        longer code) has its sign high; none on integer channels
+=====================  ===============  ==============================================================
 
-At the fast corner (r + 1) times the gain fits ten bits only below a residue of about 0.3, so a channel
-whose residues stay above that for a long time, such as N = 29.3333, has no pairs. After 4096 cycles
-without a shifted edge, the two edges either side of each residue wrap stand in as the pair: the
-residue wraps where it jumps by more than one half, and the edge above one half carries the longer
-code, so its sign high votes to lower the gain. Such epochs last 256 cycles. These votes balance at the
-chord from code 0 to the gain. A DTC too short for one period drives the gain this way to its top rail,
-and a gain at either rail ends in cal_fail. On integer channels the pairs measure the DTC between codes
-0 and the gain.
+Sign-sign LMS settles where its votes balance. A shifted pair compares the DTC between the codes of r
+and r + 1 times the gain, so below 512 codes, where twice the gain fits ten bits, the pairs sample the
+curve over every residue in use. Above it, at the fast corner, a shifted edge fits only for residues
+below about 0.3, and pairs from there alone put the balance up to 0.8% off the curve's least-squares
+slope on channels such as N = 29.5 and 29.7. Neighbouring edges sample the curve between codes 0 and
+the gain only: on a channel far from an integer they compare its upper and lower parts, and near an
+integer their votes add up over a ramp to the chord from code 0 to the gain. At the fast corner that
+chord lies within 0.25% of the slope, at the slow corner 0.53% from it, which is why the shifted pairs
+serve below 512 codes.
+
+An earlier rule compared the signs either side of each residue wrap at every gain; it balanced at that
+chord at every corner (design failures, calibration logic). A DTC too short for one period drives the
+gain through the neighbours' votes to its top rail, and a gain at either rail ends in cal_fail.
 
 Refused writes
 ~~~~~~~~~~~~~~

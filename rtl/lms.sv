@@ -8,7 +8,8 @@ module lms #(
     input  logic                enable,
     input  logic                sign,
     input  logic                wrap,
-    input  logic                high,
+    input  logic                rise,
+    input  logic                fractional,
     input  logic [4:0]          interval,
     input  logic [3:0]          step,
     input  logic                start,
@@ -47,15 +48,12 @@ module lms #(
     localparam logic [11:0] COARSE_START = 12'd128;
     localparam logic [11:0] COARSE_END = 12'd768;
     localparam logic [11:0] FINE_CYCLES = 12'd1023;
-    // An epoch ends at the first wrap after 1024 cycles, or at 4096, so that on a channel near an
-    // integer it spans whole ramps of the residue and its votes do not follow the DTC's local slope
-    // along the ramp. Wrap votes come only at wraps, so an epoch without shifted edges ends sooner.
-    localparam logic [11:0] EPOCH_CYCLES = 12'd1023;
+    // An epoch ends at the first wrap after its shortest length, or at 4096 cycles, so that on a
+    // channel near an integer it spans whole ramps of the residue; an integer channel has no wraps.
+    // Shifted pairs come one in every interval, so their epochs are longer.
+    localparam logic [11:0] PAIR_EPOCH_CYCLES = 12'd1023;
+    localparam logic [11:0] NEIGHBOUR_EPOCH_CYCLES = 12'd255;
     localparam logic [11:0] LONGEST_EPOCH_CYCLES = 12'hFFF;
-    localparam logic [11:0] WRAP_EPOCH_CYCLES = 12'd255;
-    // Wrap votes stand in only after this long without a shifted edge, longer than the half ramp
-    // without one on a channel 20 kHz from an integer.
-    localparam logic [11:0] STARVED = 12'hFFF;
 
     logic [2:0]  phase;
     logic [2:0]  pair_gear;
@@ -65,26 +63,23 @@ module lms #(
     logic        first_valid;
     logic        first_sign;
     logic        last_sign;
-    logic        last_high;
     logic        background;
+    logic        wide;
     logic        pair_verdict;
     logic        pair_lower;
     logic        pair_last_lower;
     logic        pair_any;
-    logic        wrap_verdict;
-    logic        wrap_lower;
+    logic        neighbour_verdict;
+    logic        neighbour_lower;
     logic        epoch_end;
-    logic        recent;
-    logic [11:0] since_shift;
-    logic [10:0] pair_votes;
-    logic [10:0] wrap_votes;
-    logic [10:0] votes;
+    logic [12:0] votes;
     logic        update;
     logic        lower;
     logic        last_lower;
     logic        settled;
     logic        moved;
     logic        sampled;
+    logic        warm;
     logic [3:0]  streak;
     logic [2:0]  gear;
     logic [2:0]  used_gear;
@@ -97,9 +92,13 @@ module lms #(
     assign background = phase == BACKGROUND;
     assign fine = background && gear == 3'd0 && settled;
 
+    // Shifted edges reach every residue only while twice the gain fits ten bits; at a gain of 512
+    // codes or more (the fast corner) they fit only for low residues, and neighbouring edges serve.
+    assign wide = gain[9+FRACTION];
+
     // in the background one edge in every interval is shifted
     assign limit = (interval < 5'd2) ? 5'd2 : interval;
-    assign request = foreground || (background && spacing == 5'd0);
+    assign request = foreground || (background && !wide && spacing == 5'd0);
 
     // The pair is one divider edge shifted one oscillator period early (residue plus one) and
     // the next edge unshifted: their errors differ by the gain's error times the DTC step, so a
@@ -108,20 +107,17 @@ module lms #(
                        && sign != first_sign;
     assign pair_lower = first_sign;
 
-    // Where no shifted edge fits (codes of (r + 1) times the gain beyond ten bits for every residue
-    // in use) the two edges either side of a wrap stand in for a pair: the edge above one half
-    // carries the longer code, so its sign high means the gain is high.
-    assign wrap_verdict = background && wrap && !shifted && !first_valid && blank == 3'd0
-                       && high != last_high && sign != last_sign;
-    assign wrap_lower = high ? sign : last_sign;
+    // Two neighbouring unshifted edges differ in code by the residue's step times the gain: the
+    // edge with the higher residue carries the longer code, so its sign high means the gain is high.
+    assign neighbour_verdict = background && wide && fractional && !shifted && !first_valid && blank == 3'd0
+                            && sign != last_sign;
+    assign neighbour_lower = rise ? sign : last_sign;
 
     // one step an epoch, in the direction of the epoch's majority
-    assign recent = since_shift != STARVED;
-    assign epoch_end = background && (recent ? timer == LONGEST_EPOCH_CYCLES || (timer >= EPOCH_CYCLES && wrap)
-                                             : timer == WRAP_EPOCH_CYCLES);
-    assign votes = recent ? pair_votes : wrap_votes;
-    assign update = foreground ? pair_verdict : epoch_end && votes != '0;
-    assign lower = foreground ? pair_lower : votes[10];
+    assign epoch_end = background && timer >= (wide ? NEIGHBOUR_EPOCH_CYCLES : PAIR_EPOCH_CYCLES)
+                    && (wrap || !fractional || timer == LONGEST_EPOCH_CYCLES);
+    assign update = foreground ? pair_verdict : epoch_end && warm && votes != '0;
+    assign lower = foreground ? pair_lower : votes[12];
 
     // The background step doubles for every two epochs in one direction, up to 16 times, so that a
     // drift is followed in time; a reversal takes the smallest step.
@@ -130,15 +126,6 @@ module lms #(
     assign stride = (9 + FRACTION)'({5'b0, step} << used_gear);
     assign raised = {1'b0, gain} + (11 + FRACTION)'(stride);
     assign lowered = {1'b0, gain} - (11 + FRACTION)'(stride);
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            since_shift <= STARVED;
-        else if (shifted)
-            since_shift <= '0;
-        else if (since_shift != STARVED)
-            since_shift <= since_shift + 12'd1;
-    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -153,16 +140,15 @@ module lms #(
             first_valid <= 1'b0;
             first_sign <= 1'b0;
             last_sign <= 1'b0;
-            last_high <= 1'b0;
             pair_last_lower <= 1'b0;
             pair_any <= 1'b0;
             last_lower <= 1'b0;
             spacing <= '0;
-            pair_votes <= '0;
-            wrap_votes <= '0;
+            votes <= '0;
             settled <= 1'b0;
             moved <= 1'b0;
             sampled <= 1'b0;
+            warm <= 1'b0;
         end else if (load) begin
             gain <= {preset, {FRACTION{1'b0}}};
             rail <= 1'b0;
@@ -202,7 +188,6 @@ module lms #(
             end else
                 first_valid <= 1'b0;
             last_sign <= sign;
-            last_high <= high;
 
             if (update) begin
                 blank <= BLANK;
@@ -224,14 +209,16 @@ module lms #(
             if (background) begin
                 spacing <= (spacing + 5'd1 >= limit) ? 5'd0 : spacing + 5'd1;
                 if (epoch_end) begin
+                    // the first epoch only lets the loop settle from the foreground's shifts
                     timer <= '0;
-                    pair_votes <= '0;
-                    wrap_votes <= '0;
+                    votes <= '0;
                     sampled <= 1'b0;
-                    // settled once the gain has crossed its balance, or held over an epoch with pairs
-                    if (!update && sampled)
+                    warm <= 1'b1;
+                    // settled once the gain has crossed its balance, or held over an epoch with votes
+                    if (warm && !update && sampled) begin
+                        streak <= '0;
                         settled <= 1'b1;
-                    else if (update) begin
+                    end else if (update) begin
                         // the first background step only sets the direction
                         moved <= 1'b1;
                         last_lower <= lower;
@@ -242,12 +229,12 @@ module lms #(
                             streak <= streak + 4'd1;
                     end
                 end else begin
-                    if (shifted)
+                    if (wide ? fractional : shifted)
                         sampled <= 1'b1;
                     if (pair_verdict)
-                        pair_votes <= pair_lower ? pair_votes - 11'd1 : pair_votes + 11'd1;
-                    if (wrap_verdict)
-                        wrap_votes <= wrap_lower ? wrap_votes - 11'd1 : wrap_votes + 11'd1;
+                        votes <= pair_lower ? votes - 13'd1 : votes + 13'd1;
+                    else if (neighbour_verdict)
+                        votes <= neighbour_lower ? votes - 13'd1 : votes + 13'd1;
                 end
             end
 
@@ -258,11 +245,11 @@ module lms #(
                 streak <= '0;
                 spacing <= '0;
                 timer <= '0;
-                pair_votes <= '0;
-                wrap_votes <= '0;
+                votes <= '0;
                 settled <= 1'b0;
                 moved <= 1'b0;
                 sampled <= 1'b0;
+                warm <= 1'b0;
             end
         end
     end

@@ -152,10 +152,10 @@ module polfrac_logic (
     assign shift_next = shift_request && !shift_pending && shift_fits;
 
     // The residue wraps where it jumps by more than one half: at a carry below a fraction
-    // of one half and at a missing carry above it.
-    logic carry, carry_before, wrap, high;
+    // of one half and at a missing carry above it. It rises from one edge to the next where
+    // the accumulator does not carry.
+    logic carry, carry_before, wrap, rise;
     logic fraction_high;
-    logic [23:0] residue_before;
 
     assign carry = accum_p != int_word[1:0];
     assign fraction_high = frac_word[23] && frac_word[22:0] != '0;
@@ -172,9 +172,8 @@ module polfrac_logic (
             shift_pending <= 1'b0;
             shifted <= 1'b0;
             carry_before <= 1'b0;
-            residue_before <= '0;
             wrap <= 1'b0;
-            high <= 1'b0;
+            rise <= 1'b0;
         end else begin
             // a shifted edge takes one cycle from the period before it and gives it to the period after
             p <= closed ? accum_p + 2'(shift_pending) - 2'(shift_next) : 2'd0;
@@ -185,18 +184,17 @@ module polfrac_logic (
             icp <= icp_override ? icp_forced : kvco_icp;
             hold <= !closed;
             hsel <= state == 3'd2 ? kvco_hsel : 2'd0;
-            // the code leaving now is the residue before last, so its wrap and side lag once more
+            // the code leaving now is the residue before last, so its wrap and rise lag once more
             carry_before <= carry;
-            residue_before <= residue;
             wrap <= closed && (carry_before ^ fraction_high);
-            high <= residue_before[23];
+            rise <= !carry_before;
         end
     end
 
     // sign and reset_event settle after the detector's edges, half a period before they are sampled
     lms #(.FRACTION(GAIN_FRACTION)) gain_update (
         .clk(reference), .rst_n(reset_sync), .load(gain_load), .preset(gain_preset),
-        .enable(closed && lms_enable), .sign(sign), .wrap(wrap), .high(high),
+        .enable(closed && lms_enable), .sign(sign), .wrap(wrap), .rise(rise), .fractional(frac_word != '0),
         .interval(interval), .step(step), .start(trim_stopped || !trim_enable), .locked(locked),
         .shifted(shifted), .gain(gain), .rail(rail), .foreground(foreground), .request(shift_request),
         .fine(lms_fine)
