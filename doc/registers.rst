@@ -121,8 +121,8 @@ majority, or not at all on a tie. An epoch ends at the first residue wrap after 
 after 4096 cycles, so that on a channel near an integer it spans whole ramps of the residue and the
 gain does not follow the DTC's local slope along the ramp; on an integer channel it ends at its shortest
 length. The first epoch after the fine gain step casts no vote, while the loop settles from the
-foreground's shifts. The step is STEP sixteenths of a code; it
-doubles for every two epochs in one direction, up to 16 times, and falls back to STEP at a reversal.
+foreground's shifts. The step is STEP sixteenths of a code; it doubles for every two epochs in one
+direction, up to 16 times, and falls back to STEP at a reversal.
 
 =====================  ===============  ==============================================================
 Gain                   Shortest epoch   Votes
@@ -145,8 +145,22 @@ integer their votes add up over a ramp to the chord from code 0 to the gain. At 
 chord lies within 0.25% of the slope, at the slow corner 0.53% from it, which is why the shifted pairs
 serve below 512 codes.
 
-An earlier rule compared the signs either side of each residue wrap at every gain; it balanced at that
-chord at every corner (design failures, calibration logic). A DTC too short for one period drives the
+The balances below are from the clean-clone run's measured DTC curves, with each edge's error taken
+from the curve at its code, 0.4 ps rms of noise on each edge and the sign-sign balance found by
+bisection; the loop's tracking of slow ramps is left out. The wrap row covers four of the sweep's
+channels, the others twelve channel fractions from 0.03 to 0.97. Each figure is the gain's offset from
+the curve's least-squares slope over the codes in use.
+
+=============================================  ================  ================  ================
+Votes                                          tt                ss_hot            ff_cold
+=============================================  ================  ================  ================
+edges either side of a wrap (earlier rule)     +0.28 to +0.36%   +0.52 to +0.58%   -0.22 to +0.03%
+shifted pairs                                  -0.05 to +0.28%   -0.11 to +0.04%   +0.15 to +0.84%
+neighbouring edges                             -0.32 to +0.31%   -0.43 to +0.91%   -0.13 to +0.20%
+=============================================  ================  ================  ================
+
+The earlier rule compared the signs either side of each residue wrap at every gain; it balanced at the
+chord at every corner (design failures, loop model and calibration logic). A DTC too short for one period drives the
 gain through the neighbours' votes to its top rail, and a gain at either rail ends in cal_fail.
 
 Refused writes
@@ -339,7 +353,7 @@ Results
 -------
 
 Logic bench on the model with the RTL, nominal blocks with a trim of 0.7 ps a code, LMS from GAIN_PRESET's
-reset (390 in lms_middle), commit 415df38. Gain errors are against the channel's codes per oscillator
+reset (390 in lms_middle), commit dda7bac. Gain errors are against the channel's codes per oscillator
 period; residual is the mean phase error over the last two trim windows, from the sign's threshold (0 ps
 in this model).
 
@@ -347,32 +361,32 @@ in this model).
 Case                Lock us  cal_done  cal_done  Codes a  Gain at   Gain at   Trim  Residual
                              cycles    us        period   cal_done  end                ps
 ==================  =======  ========  ========  =======  ========  ========  ====  ========
-lowest              27.0     6303      42.0      499.8    +0.05%    +0.05%    0
-middle              27.0     6226      41.5      488.0    +0.06%    -0.05%    0
-highest             27.0     6806      45.4      476.7    -0.05%    -0.05%    0
-n29_001             27.0     6323      42.2      499.7    +0.05%    +0.05%    0
-n29_005             27.0     6165      41.1      499.7    +0.07%    -0.03%    0
-n29_999             27.0     6213      41.4      483.1    -0.07%    -0.02%    0
-n30_000             27.0     6401      42.7      483.1    +0.19%    +0.19%    0
-n30_001             27.0     6356      42.4      483.1    +0.04%    +0.04%    0
-offset_p100khz      27.0     6337      42.2      499.7    +0.05%    +0.05%    0
-offset_p20khz       27.0     6381      42.5      499.7    +0.00%    +0.00%    0
-offset_m50khz       27.0     6085      40.6      483.1    +0.03%    +0.03%    0
-lms_middle          27.0     6131      40.9      488.0    +0.11%    +0.11%    0
-slow_dtc_middle     27.0     6105      40.7      305.7    +0.09%    +0.01%    0
-slow_dtc_highest    27.0     6321      42.1      298.7    -0.14%    +0.11%    0
-fast_dtc_middle     27.0     6582      43.9      775.1    +0.02%    +0.02%    0
-fast_dtc_n29_001    27.0     7190      47.9      793.8    +0.12%    +0.09%    0
-trim_plus           27.0     6806      45.4      488.0    +0.06%    -0.10%    47    -0.43
-trim_minus          27.0     6998      46.7      488.0    -0.05%    -0.05%    -47   +0.43
-slow_dtc_trim_plus  27.0     6806      45.4      309.9    -0.05%    -0.05%    47    +0.10
-trim_drift          27.0     6806      45.4      488.0    +0.01%    -0.15%    61    -0.22
-refused_writes      27.0     6226      41.5      488.0    +0.06%    +0.01%    0
-pump_offset         27.0     5957      39.7      488.0    -0.05%    -0.15%    -5    0.00
+lowest              27.0     8980      59.9      499.8    +0.05%    +0.05%    0
+middle              27.0     10132     67.5      488.0    +0.01%    +0.01%    0
+highest             27.0     8664      57.8      476.7    +0.06%    +0.06%    0
+n29_001             27.0     14009     93.4      499.7    +0.00%    +0.00%    0
+n29_005             27.0     10609     70.7      499.7    +0.02%    +0.02%    0
+n29_999             27.0     14009     93.4      483.1    -0.02%    -0.02%    0
+n30_000             27.0     9088      60.6      483.1    +0.19%    +0.19%    0
+n30_001             27.0     12009     80.1      483.1    +0.04%    +0.04%    0
+offset_p100khz      27.0     10508     70.1      499.7    +0.05%    +0.00%    0
+offset_p20khz       27.0     15008     100.1     499.7    +0.00%    +0.00%    0
+offset_m50khz       27.0     15010     100.1     483.1    +0.03%    +0.03%    0
+lms_middle          27.0     9012      60.1      488.0    +0.01%    +0.01%    0
+slow_dtc_middle     27.0     8988      59.9      305.7    +0.01%    +0.01%    0
+slow_dtc_highest    27.0     11246     75.0      298.7    -0.06%    -0.06%    0
+fast_dtc_middle     27.0     7672      51.1      775.1    -0.02%    +0.02%    0
+fast_dtc_n29_001    27.0     8009      53.4      793.8    +0.15%    +0.15%    0
+trim_plus           27.0     10712     71.4      488.0    +0.01%    +0.06%    50    -0.33
+trim_minus          27.0     10072     67.1      488.0    -0.05%    -0.05%    -50   +0.34
+slow_dtc_trim_plus  27.0     9498      63.3      309.9    -0.13%    -0.21%    47    -0.26
+trim_drift          27.0     8868      59.1      488.0    +0.01%    +0.01%    63    +0.93
+refused_writes      27.0     10132     67.5      488.0    +0.01%    +0.01%    0
+pump_offset         27.0     8472      56.5      488.0    -0.20%    -0.20%    -5    -2.22
 ==================  =======  ========  ========  =======  ========  ========  ====  ========
 
-Every case passes but pump_offset, whose phase error reaches 171 ps in lock while the search takes its
+Every case passes but pump_offset, whose phase error reaches 155 ps in lock while the search takes its
 first step of 32 codes (213 ps at 6.7 ps a code); it stays in the bench as a listed miss. Lock rises at
-27.0 us in every locked case; the logic before this calibration gave 27.0 us too in lowest, middle,
-highest and n29_001 (the only cases run on it). The bench took 274 644 cycles and 190 s of CPU while the
-machine carried a load average of about 8 on 8 cores.
+27.0 us in every locked case. cal_done now waits for the background LMS to settle, so it rises later
+than with the wrap rule: up to 100.1 us on channels 20 and 50 kHz from an integer, whose residue ramps
+over 7500 and 3000 cycles. The bench took 188.7 s of CPU.
