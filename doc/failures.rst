@@ -785,3 +785,12 @@ Runs are of the logic bench, the RTL in Icarus around the model with the nominal
      - With no wraps every epoch ran to 4096 cycles, and the warm-up epoch, a first step and a reversal
        took the calibration past the case's 17000 cycles.
      - On an integer channel an epoch ends at its shortest length.
+   * - Kept: the wrap rule's lms_gain_error of 0.390, 0.625 and 0.257% at tt, ss_hot and ff_cold, with
+       the rule that replaced it.
+     - The earlier entries: the wrap rule balances at the chord from code 0, shifted pairs at the fast
+       corner see only low residues, per-pair steps follow the ramp.
+     - Shifted pairs below 512 codes, neighbouring edges above, one step an epoch aligned to wraps, cal_done
+       once LMS has settled. Model sweep on the clean-clone run's blocks, lead 24000: lms_gain_error
+       0.362% at tt (N = 29.9969), 0.204% at ss_hot (low_minus) and 0.257% at ff_cold (offset -50 kHz);
+       frac_spur -46.90, -45.78 and -49.47 dBc. Model bench at ss_hot (detector and pump extracted,
+       lead 28000): 0.204%, -45.16 dBc, trim_residual 0.50 ps, cal_time 147.8 us.
