@@ -54,11 +54,13 @@ Step   Name                   Activity
 3      fine gain step         once the trim has stopped: foreground pairs from 32 codes again,
                               until four reversals at the finest stride or 1024 cycles
 4      trim check             single steps again if the sign's share lies outside 10 to 90%
-5      background LMS         updates beside each residue wrap; the trim watches for drift
+5      background LMS         one step an epoch from sparse pairs, or from neighbouring edges
+                              at 512 codes and above; the trim watches for drift
 =====  =====================  ===================================================================
 
-cal_done rises in the locked state once the trim has stopped and the background LMS is at its smallest
-stride (STEP sixteenths of a code). With the trim or LMS disabled in CONTROL, that part counts as done.
+cal_done rises in the locked state once the trim has stopped and the background LMS has settled at its
+smallest stride (STEP sixteenths of a code): it has reversed its direction, or held its gain over an
+epoch that had votes to cast. With the trim or LMS disabled in CONTROL, that part counts as done.
 cal_done then stays high while the background LMS and the trim's drift watch go on, until a loss of lock
 or a new channel.
 
@@ -107,20 +109,59 @@ shift is skipped where the accumulator carries.
 The coarse run at loop close takes the gain from its preset to within about the lock point's offset from
 the threshold, so that the trim search sees a small sawtooth. It ends 256 cycles before the lock detector
 can declare lock, so that lock is declared on the smaller sawtooth. The fine run after the trim has
-stopped converges to within about the trim's residual. The foreground pairs also work on integer channels,
-where the background LMS sees no wraps.
+stopped converges to within about the trim's residual. On a channel near an integer the residue hardly
+moves during the fine run, so its pairs measure the DTC at one place; the background LMS then averages
+over the residues in use.
 
 Background LMS
 ~~~~~~~~~~~~~~
 
-Sign-sign LMS then tunes the gain beside each wrap. The residue wraps where it jumps by more than one half,
-which is at a carry for fractions up to one half and at a missing carry above. A run is a stretch of cycles
-with one sign, on one side of one half and without a wrap. The gain is updated once for the run that ends
-at a wrap and once for the run that starts there, each only if its sign held for RUN_LENGTH cycles (at most
-20) or until the residue changed side. The gain is lowered when the sign is high above one half or low
-below it. Using both sides of each wrap cancels a static offset of the sign. On integer channels the
-residue never wraps and the gain holds. The step is STEP sixteenths of a code and doubles for every two
-updates in one direction, up to 16 times. A gain that reaches either rail ends in cal_fail.
+The background LMS counts votes over an epoch and then steps the gain once, in the direction of the
+majority, or not at all on a tie. An epoch ends at the first residue wrap after its shortest length, or
+after 4096 cycles, so that on a channel near an integer it spans whole ramps of the residue and the
+gain does not follow the DTC's local slope along the ramp; on an integer channel it ends at its shortest
+length. The first epoch after the fine gain step casts no vote, while the loop settles from the
+foreground's shifts. The step is STEP sixteenths of a code; it doubles for every two epochs in one
+direction, up to 16 times, and falls back to STEP at a reversal.
+
+=====================  ===============  ==============================================================
+Gain                   Shortest epoch   Votes
+=====================  ===============  ==============================================================
+below 512 codes        1024 cycles      one edge in every LOOP.interval (7 at reset) is shifted as in
+                                        the foreground; a pair whose signs differ votes to lower the
+                                        gain where the shifted edge's sign is high
+512 codes and above    256 cycles       two neighbouring unshifted edges whose signs differ vote to
+                                        lower the gain where the edge with the higher residue (the
+                                        longer code) has its sign high; none on integer channels
+=====================  ===============  ==============================================================
+
+Sign-sign LMS settles where its votes balance. A shifted pair compares the DTC between the codes of r
+and r + 1 times the gain, so below 512 codes, where twice the gain fits ten bits, the pairs sample the
+curve over every residue in use. Above it, at the fast corner, a shifted edge fits only for residues
+below about 0.3, and pairs from there alone put the balance up to 0.8% off the curve's least-squares
+slope on channels such as N = 29.5 and 29.7. Neighbouring edges sample the curve between codes 0 and
+the gain only: on a channel far from an integer they compare its upper and lower parts, and near an
+integer their votes add up over a ramp to the chord from code 0 to the gain. At the fast corner that
+chord lies within 0.25% of the slope, at the slow corner 0.53% from it, which is why the shifted pairs
+serve below 512 codes.
+
+The balances below are from the clean-clone run's measured DTC curves, with each edge's error taken
+from the curve at its code, 0.4 ps rms of noise on each edge and the sign-sign balance found by
+bisection; the loop's tracking of slow ramps is left out. The wrap row covers four of the sweep's
+channels, the others twelve channel fractions from 0.03 to 0.97. Each figure is the gain's offset from
+the curve's least-squares slope over the codes in use.
+
+=============================================  ================  ================  ================
+Votes                                          tt                ss_hot            ff_cold
+=============================================  ================  ================  ================
+edges either side of a wrap (earlier rule)     +0.28 to +0.36%   +0.52 to +0.58%   -0.22 to +0.03%
+shifted pairs                                  -0.05 to +0.28%   -0.11 to +0.04%   +0.15 to +0.84%
+neighbouring edges                             -0.32 to +0.31%   -0.43 to +0.91%   -0.13 to +0.20%
+=============================================  ================  ================  ================
+
+The earlier rule compared the signs either side of each residue wrap at every gain; it balanced at the
+chord at every corner (design failures, loop model and calibration logic). A DTC too short for one period drives the
+gain through the neighbours' votes to its top rail, and a gain at either rail ends in cal_fail.
 
 Refused writes
 ~~~~~~~~~~~~~~
@@ -196,7 +237,8 @@ Address  Name            Reset   Fields           Description
                                                   pump code 8
 0x9      REACH           0x0014  [7:0] counts     largest count error of the chosen band at the window
                                                   centre
-0xA      LOOP            0x0888  [4:0] run        LMS run length, 2 to 20 cycles
+0xA      LOOP            0x0887  [4:0] interval   cycles between background pairs' shifted edges, 2
+                                                  to 31
                                  [8:5] step       LMS step in sixteenths of a code
                                  [12:9] misses    missing reset events for loss of lock
 0xB      LOCK_TIMEOUT    0x1000  [15:0] cycles    cycles from loop close without lock before a relock
@@ -267,8 +309,8 @@ Case                Checks
 lowest, middle,     N = 29.0, 29.7 and 30.4 from reset to cal_done, then 1000 cycles: lock within
 highest             30 us after four clean windows, on a phase error below 100 ps, no loss, and the
                     gain within 0.5% of the codes per period at cal_done and at the end
-n29_001 to          N = 29.001, 29.005, 29.999, 30.0 and 30.001: as above; the background LMS moves
-n30_001             no gain on integer channels
+n29_001 to          N = 29.001, 29.005, 29.999, 30.0 and 30.001: as above
+n30_001
 offset cases        100 kHz, 20 kHz and -50 kHz from an integer: as above, the first for 2000
                     cycles after cal_done
 lms_middle          N = 29.7 with a host's preset of 390, 20% low: as above
@@ -302,8 +344,8 @@ gain_rail           a DTC of 0.2 ps a code: the gain reaches its top rail and en
                     the loop held at the window centre
 ==================  ===============================================================================
 
-Every locked case must also end with the oscillator within 0.1 MHz of its channel, and every background
-gain update must follow a residue wrap within 22 cycles. The model's vctrl has no rail, so the relock
+Every locked case must also end with the oscillator within 0.1 MHz of its channel, and its background
+gain updates must lie 256 cycles or more apart. The model's vctrl has no rail, so the relock
 case takes the band's tuning range away instead of moving the band beyond it. The model's sign has no
 noise, so the trim cases show the drift watch's probes.
 
@@ -311,7 +353,7 @@ Results
 -------
 
 Logic bench on the model with the RTL, nominal blocks with a trim of 0.7 ps a code, LMS from GAIN_PRESET's
-reset (390 in lms_middle), commit 415df38. Gain errors are against the channel's codes per oscillator
+reset (390 in lms_middle), commit dda7bac. Gain errors are against the channel's codes per oscillator
 period; residual is the mean phase error over the last two trim windows, from the sign's threshold (0 ps
 in this model).
 
@@ -319,32 +361,32 @@ in this model).
 Case                Lock us  cal_done  cal_done  Codes a  Gain at   Gain at   Trim  Residual
                              cycles    us        period   cal_done  end                ps
 ==================  =======  ========  ========  =======  ========  ========  ====  ========
-lowest              27.0     6303      42.0      499.8    +0.05%    +0.05%    0
-middle              27.0     6226      41.5      488.0    +0.06%    -0.05%    0
-highest             27.0     6806      45.4      476.7    -0.05%    -0.05%    0
-n29_001             27.0     6323      42.2      499.7    +0.05%    +0.05%    0
-n29_005             27.0     6165      41.1      499.7    +0.07%    -0.03%    0
-n29_999             27.0     6213      41.4      483.1    -0.07%    -0.02%    0
-n30_000             27.0     6401      42.7      483.1    +0.19%    +0.19%    0
-n30_001             27.0     6356      42.4      483.1    +0.04%    +0.04%    0
-offset_p100khz      27.0     6337      42.2      499.7    +0.05%    +0.05%    0
-offset_p20khz       27.0     6381      42.5      499.7    +0.00%    +0.00%    0
-offset_m50khz       27.0     6085      40.6      483.1    +0.03%    +0.03%    0
-lms_middle          27.0     6131      40.9      488.0    +0.11%    +0.11%    0
-slow_dtc_middle     27.0     6105      40.7      305.7    +0.09%    +0.01%    0
-slow_dtc_highest    27.0     6321      42.1      298.7    -0.14%    +0.11%    0
-fast_dtc_middle     27.0     6582      43.9      775.1    +0.02%    +0.02%    0
-fast_dtc_n29_001    27.0     7190      47.9      793.8    +0.12%    +0.09%    0
-trim_plus           27.0     6806      45.4      488.0    +0.06%    -0.10%    47    -0.43
-trim_minus          27.0     6998      46.7      488.0    -0.05%    -0.05%    -47   +0.43
-slow_dtc_trim_plus  27.0     6806      45.4      309.9    -0.05%    -0.05%    47    +0.10
-trim_drift          27.0     6806      45.4      488.0    +0.01%    -0.15%    61    -0.22
-refused_writes      27.0     6226      41.5      488.0    +0.06%    +0.01%    0
-pump_offset         27.0     5957      39.7      488.0    -0.05%    -0.15%    -5    0.00
+lowest              27.0     8980      59.9      499.8    +0.05%    +0.05%    0
+middle              27.0     10132     67.5      488.0    +0.01%    +0.01%    0
+highest             27.0     8664      57.8      476.7    +0.06%    +0.06%    0
+n29_001             27.0     14009     93.4      499.7    +0.00%    +0.00%    0
+n29_005             27.0     10609     70.7      499.7    +0.02%    +0.02%    0
+n29_999             27.0     14009     93.4      483.1    -0.02%    -0.02%    0
+n30_000             27.0     9088      60.6      483.1    +0.19%    +0.19%    0
+n30_001             27.0     12009     80.1      483.1    +0.04%    +0.04%    0
+offset_p100khz      27.0     10508     70.1      499.7    +0.05%    +0.00%    0
+offset_p20khz       27.0     15008     100.1     499.7    +0.00%    +0.00%    0
+offset_m50khz       27.0     15010     100.1     483.1    +0.03%    +0.03%    0
+lms_middle          27.0     9012      60.1      488.0    +0.01%    +0.01%    0
+slow_dtc_middle     27.0     8988      59.9      305.7    +0.01%    +0.01%    0
+slow_dtc_highest    27.0     11246     75.0      298.7    -0.06%    -0.06%    0
+fast_dtc_middle     27.0     7672      51.1      775.1    -0.02%    +0.02%    0
+fast_dtc_n29_001    27.0     8009      53.4      793.8    +0.15%    +0.15%    0
+trim_plus           27.0     10712     71.4      488.0    +0.01%    +0.06%    50    -0.33
+trim_minus          27.0     10072     67.1      488.0    -0.05%    -0.05%    -50   +0.34
+slow_dtc_trim_plus  27.0     9498      63.3      309.9    -0.13%    -0.21%    47    -0.26
+trim_drift          27.0     8868      59.1      488.0    +0.01%    +0.01%    63    +0.93
+refused_writes      27.0     10132     67.5      488.0    +0.01%    +0.01%    0
+pump_offset         27.0     8472      56.5      488.0    -0.20%    -0.20%    -5    -2.22
 ==================  =======  ========  ========  =======  ========  ========  ====  ========
 
-Every case passes but pump_offset, whose phase error reaches 171 ps in lock while the search takes its
+Every case passes but pump_offset, whose phase error reaches 155 ps in lock while the search takes its
 first step of 32 codes (213 ps at 6.7 ps a code); it stays in the bench as a listed miss. Lock rises at
-27.0 us in every locked case; the logic before this calibration gave 27.0 us too in lowest, middle,
-highest and n29_001 (the only cases run on it). The bench took 274 644 cycles and 190 s of CPU while the
-machine carried a load average of about 8 on 8 cores.
+27.0 us in every locked case. cal_done now waits for the background LMS to settle, so it rises later
+than with the wrap rule: up to 100.1 us on channels 20 and 50 kHz from an integer, whose residue ramps
+over 7500 and 3000 cycles. The bench took 188.7 s of CPU.
