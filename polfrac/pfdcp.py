@@ -32,17 +32,27 @@ TAIL_BEYOND_S = 20e-12
 FINE_PS = (*range(-200, -30, 5), *np.arange(-30, 30.25, 0.5).tolist(), *range(35, 201, 5))
 # the sign's slow rising ramp, which also stands for the curve's points within its span
 RAMP_PS = tuple(np.arange(-10, 10.25, 0.5).tolist())
-# the mismatch run: one transient at each held vcp, the sign steps at the middle one doubling as its curve
+# the mismatch run: at each held vcp one transient whose divider phase is steered onto zero charge, slot by slot
 MC_VCP = (0.30, 0.575, 0.85)
-MC_SIGN_VCP = 0.575
-# the ends' zero charge lies from -13 to +38 ps without mismatch (T2); on a measured curve, points 15 ps apart
-# about zero interpolate its crossing within 0.8 ps
-MC_END_PS = (-40, -15, 0, 15, 40, 70)
-# each transient starts from its own operating point, so one clearing slot is enough
-MC_SETTLING = (0.0,)
-# the charge lies within 1 ns of the edges, so the mismatch run's slots are shorter, the inputs still high 0.95 ns
+# a slot's charge moves by about 0.2 ps for each picosecond by which the slot before it differed in phase, so the
+# zero is read between the last two slots, which the steering brings close together; the first slot clears the
+# latches that the operating point leaves, and its charge only aims the second
+MC_SLOTS = 5
+# the curve's slope at zero is 1.3 to 1.6 times the pump current of about 210 uA; it aims the second slot alone
+MC_SLOPE_GUESS = 1.4 * 210e-6
+MC_REACH_S = 60e-12
+# the last slot crosses zero by the secant's distance to it again, and by at least this
+MC_CROSS_S = 1.0e-12
+# the last two slots lie no wider apart than this, and the zero between them or no farther outside than the
+# charge's noise of about 0.05 ps, which is where the steering has already reached it
+MC_PAIR_S = 5e-12
+MC_OUTSIDE_S = 0.1e-12
 MC_SLOT_S = 2.0e-9
 MC_LEAD_S = 0.5e-9
+# the charge left 1.2 ns after the edges is below 0.03 ps near zero
+MC_TAIL_S = 1.2e-9
+# the run starts from its operating point, so the first edge needs no settling ahead of it
+MC_BEGIN_S = 0.0
 # the drawn pair's short run: the dead zone alone, on a grid that resolves half a picosecond about zero
 DEAD_ZONE_PS = (-10, -5, -3, -2, -1.5, -1, -0.5, 0, 0.5, 1, 1.5, 2, 3, 5, 10)
 # 20 ps steps moved the zero charge by up to 1.4 ps against 10 ps steps; 15 ps steps hold it to about 0.3 ps
@@ -53,13 +63,13 @@ class FigureError(RuntimeError):
     pass
 
 
-def schedule(curve=CURVE_PS, sign=SIGN_PS, sweep=SWEEP_PS, ramp=(), settle=SETTLING, slot=SLOT_S, lead=0.8e-9):
+def schedule(curve=CURVE_PS, sign=SIGN_PS, sweep=SWEEP_PS, ramp=(), settle=SETTLING, slot=SLOT_S, lead=0.8e-9, begin=START_S):
     """Slots of the one transient: (kind, reference edge, phase, slot start, slot end), phase in seconds.
 
     A ramp takes the place of the curve's points within its span, in the curve's rising order, so that
     the ramp's slots serve the curve too.
     """
-    slots, start = [], START_S
+    slots, start = [], begin
     if ramp:
         below = [p for p in curve if p < min(ramp)]
         above = [p for p in curve if p > max(ramp)]
@@ -78,25 +88,32 @@ def schedule(curve=CURVE_PS, sign=SIGN_PS, sweep=SWEEP_PS, ramp=(), settle=SETTL
     return slots
 
 
-def sources(slots):
-    """PWL points of the reference and divider sources, each falling edge held low for LOW_S."""
+def edges(slots, moved, low=LOW_S):
+    """Corners of one source's PWL after time zero, as (time, high) pairs, each falling edge held low for low."""
+    corners = []
+    for kind, edge, phase, start, stop in slots:
+        fall = edge + (phase if moved else 0.0)
+        rise = fall + low
+        corners.append(((fall, True), (fall + EDGE_S, False), (rise, False), (rise + EDGE_S, True)))
+    return corners
+
+
+def sources(slots, low=LOW_S):
+    """PWL points of the reference and divider sources, each falling edge held low for low."""
     lines = {}
     for name, moved in (("ref", False), ("div", True)):
         points = ["0 {vdd}"]
-        for kind, edge, phase, start, stop in slots:
-            fall = edge + (phase if moved else 0.0)
-            rise = fall + LOW_S
-            points.append(f"{fall * 1e9:.4f}n {{vdd}} {(fall + EDGE_S) * 1e9:.4f}n 0 "
-                          f"{rise * 1e9:.4f}n 0 {(rise + EDGE_S) * 1e9:.4f}n {{vdd}}")
+        for corners in edges(slots, moved, low):
+            points.append(" ".join(f"{time * 1e9:.4f}n {'{vdd}' if high else 0}" for time, high in corners))
         lines[name] = points
     return lines
 
 
-def deck_sources(slots, indent="+ "):
+def deck_sources(slots, indent="+ ", low=LOW_S):
     """The two sources as deck lines."""
     text = []
     for name in ("ref", "div"):
-        points = sources(slots)[name]
+        points = sources(slots, low)[name]
         text.append(f"v{name} {name}src 0 pwl(")
         text += [indent + point for point in points]
         text.append(indent + ")")
@@ -337,8 +354,8 @@ def deck(title, parts, control):
     return "\n".join(lines)
 
 
-def clocked(slots):
-    return deck_sources(slots) + "\nrref refsrc refin 50\nrdiv divsrc divin 50\n" + DEVICES
+def clocked(slots, low=LOW_S):
+    return deck_sources(slots, low=low) + "\nrref refsrc refin 50\nrdiv divsrc divin 50\n" + DEVICES
 
 
 def pump_control(part):
@@ -645,56 +662,139 @@ write {raw} {saved}"""
     return deck(title, parts, control)
 
 
-def mc_schedule(level):
-    """Slots of the mismatch run's transient at one held vcp: the sign steps at the middle level, curve points at the ends."""
-    if level not in MC_VCP:
-        raise FigureError(f"vcp {level:g} V is not one of the mismatch run's levels")
-    if level == MC_SIGN_VCP:
-        return schedule(curve=(), sign=SIGN_PS, sweep=(), settle=MC_SETTLING, slot=MC_SLOT_S, lead=MC_LEAD_S)
-    return schedule(curve=MC_END_PS, sign=(), sweep=(), settle=MC_SETTLING, slot=MC_SLOT_S, lead=MC_LEAD_S)
+def mc_schedule():
+    """Slots of the mismatch run's transient, the same at each vcp; the phases shown are the first guesses, all zero.
+
+    The last slot ends MC_TAIL_S after its edge, since no slot follows it."""
+    slots = schedule(curve=(0.0,) * (MC_SLOTS - 1), sign=(), sweep=(), settle=(0.0,), slot=MC_SLOT_S, lead=MC_LEAD_S,
+                     begin=MC_BEGIN_S)
+    kind, edge, phase, start, stop = slots[-1]
+    return slots[:-1] + [(kind, edge, phase, start, edge + MC_TAIL_S)]
 
 
 def level_name(level):
     return f"{round(level * 1000)}mv"
 
 
+# a mark in the divider's PWL, 0.25 ns into each slot and before its edge: ngspice sets a PWL corner as a time
+# point only when it reaches the corner before it, so an edge altered in after the last corner would fall between
+# time points; each mark is reached, and points the way to the edge that follows it
+MARK_S = 0.25e-9
+
+
+def divider_corners(slots, count):
+    """The divider's PWL over the first count slots, each fall at its slot's edge plus the phase in vector p<slot>,
+    and the mark of the slot after."""
+    values = ["0 $&vlevel"]
+    for index, (kind, edge, phase, start, stop) in enumerate(slots[:count]):
+        values += [f"{start + MARK_S:.4e} $&vlevel", f"$&fall{index} $&vlevel", f"$&low{index} 0", f"$&rise{index} 0",
+                   f"$&high{index} $&vlevel"]
+    values.append(f"{slots[count - 1][4] + MARK_S:.4e} $&vlevel")
+    return f"alter vdiv pwl = [ {' '.join(values)} ]"
+
+
+def corner_vectors(slots, index):
+    edge = slots[index][1]
+    return (f"let fall{index} = {edge:.4e} + p{index}\nlet low{index} = fall{index} + {EDGE_S:g}\n"
+            f"let rise{index} = fall{index} + {LOW_S:g}\nlet high{index} = rise{index} + {EDGE_S:g}\n")
+
+
+def limited(name):
+    return (f"if {name} > {MC_REACH_S:g}\nlet {name} = {MC_REACH_S:g}\nend\n"
+            f"if {name} < {-MC_REACH_S:g}\nlet {name} = {-MC_REACH_S:g}\nend\n")
+
+
+def secant(index):
+    """Control lines that set the slope s from slots index-1 and index, the guess where that is flat or backward."""
+    before = index - 1
+    return (f"let s = {MC_SLOPE_GUESS:g}\nif abs(p{index} - p{before}) > 1e-14\n"
+            f"let s = (q{index} - q{before}) / (p{index} - p{before})\nend\n"
+            f"if s < {MC_SLOPE_GUESS / 4:g}\nlet s = {MC_SLOPE_GUESS:g}\nend\n"
+            f"if s > {MC_SLOPE_GUESS * 4:g}\nlet s = {MC_SLOPE_GUESS:g}\nend\n")
+
+
+def steering(slots):
+    """Control lines run at the end of each slot but the last: the slot's charge, the next slot's phase, its edge."""
+    lines = ""
+    last = len(slots) - 1
+    for index, (kind, edge, phase, start, stop) in enumerate(slots[:-1]):
+        after = index + 1
+        # the charge to the stop, a few picoseconds past the slot's end, where the current has died away; meas's own
+        # integ disagreed with the trapezoid sum over the same points by up to 0.3 fC
+        lines += f"let charge = integ(i(vhold))\nlet total{index} = charge[length(charge) - 1]\n"
+        lines += f"let q{index} = total{index}\n" if index == 0 else f"let q{index} = total{index} - total{index - 1}\n"
+        if index == 0:
+            lines += f"let p1 = -q0 / {MC_SLOPE_GUESS:g}\n"
+        elif after < last:
+            lines += secant(index) + f"let p{after} = p{index} - q{index} / s\n"
+        else:
+            # the last slot steps over zero, so that the last two bracket it
+            lines += secant(index) + f"let p{after} = p{index} - 2 * q{index} / s\n"
+            lines += (f"if abs(p{after} - p{index}) < {MC_CROSS_S:g}\nlet p{after} = p{index} - {MC_CROSS_S:g}\n"
+                      f"if q{index} < 0\nlet p{after} = p{index} + {MC_CROSS_S:g}\nend\nend\n")
+        lines += limited(f"p{after}") + corner_vectors(slots, after) + divider_corners(slots, after + 1) + "\ndelete all\n"
+        if after < last:
+            lines += f"stop when v(clock) > {slots[after][4] * 1e9:.4f}\n"
+        lines += "resume\n"
+    return lines
+
+
 def mc_deck():
-    ends, middle = mc_schedule(MC_VCP[0]), mc_schedule(MC_SIGN_VCP)
-    parts = [("charge at the ends of vcp", clocked(ends) + "\n" + UNDER_TEST),
-             ("sign steps and charge at the middle of vcp", clocked(middle) + "\n" + UNDER_TEST),
-             ("pump alone, up and dn driven in dc", PUMP_ALONE)]
-    leakage = "".join(f"""alter vhold dc={level}
-op
-let x = i(vhold)
-echo "off_a_{level_name(level)} = $&x" >> pump.txt
-""" for level in MC_VCP)
+    """One circuit for the three held vcp, so that one sample's draw holds for all three."""
+    slots = mc_schedule()
+    # the loop filter is left out: with vcp held it carries no current, and it slows each operating point
+    circuit = UNDER_TEST.replace("xlf vcp vctrl 0 lf\n", "")
+    # the run's time in nanoseconds as a node: a stop on time itself is refused once an earlier run has passed it
+    timer = f"vclock clock 0 pwl(0 0 {stop_time(slots) * 1e9:.4f}n {stop_time(slots) * 1e9:.4f})"
+    parts = [("the detector and pump, vcp held", clocked(slots) + "\n" + circuit + "\n" + timer + "\n.csparam vlevel={vdd}")]
     runs = ""
     for level in MC_VCP:
-        part, slots = (1, middle) if level == MC_SIGN_VCP else (0, ends)
-        saved = "v(sign) i(vhold)" if level == MC_SIGN_VCP else "i(vhold)"
         # each transient starts from the operating point at its own vcp, since a held vcp that steps settles slowly
-        runs += f"""destroy all
-alterparam part={part}
-reset
-alter vhold dc={level}
+        runs += f"""alter vhold dc={level}
+let p0 = 0
+{corner_vectors(slots, 0)}{divider_corners(slots, 1)}
+delete all
+stop when v(clock) > {slots[0][4] * 1e9:.4f}
 tran 1p {stop_time(slots) * 1e9:.4f}n 0 {MC_STEP}
-write mc_{level_name(level)}.raw {saved}
+{steering(slots)}write mc_{level_name(level)}.raw i(vhold) v(refsrc) v(divsrc)
+destroy all
 """
-    control = f"""{pump_control(2)}* standing leakage at each held vcp
-alter vdsw dc=0
-{leakage}{runs}"""
-    return deck("pfdcp_mc static phase error and sign with mismatch", parts, control.rstrip("\n"))
+    return deck("pfdcp_mc static phase error with mismatch", parts, runs.rstrip("\n"))
 
 
-def level_crossing(time, current, slots, leakage):
-    """Zero-charge phase from the measured slots of one held vcp, taken in order of phase."""
-    points = sorted((slot for slot in slots if slot[0] in ("curve", "sign")), key=lambda slot: slot[2])
-    if len(points) < 2:
-        raise FigureError("fewer than two measured points")
-    charge = charges(time, current, points, leakage)
+def steered_points(vectors, slots, vdd):
+    """Phase and net charge of each slot: the phase from the two sources' falling edges, the charge less the
+    standing leakage at the operating point."""
+    time = vectors["time"]
+    falls = {name: measure.crossings(time, vectors[f"v({name}src)"], vdd / 2, "fall") for name in ("ref", "div")}
+    phases = []
+    for kind, edge, phase, start, stop in slots:
+        found = {name: values[(values >= start) & (values <= stop)] for name, values in falls.items()}
+        if any(values.size != 1 for values in found.values()):
+            raise FigureError(f"the slot from {start * 1e9:g} ns holds no single edge of each source")
+        phases.append(float(found["div"][0] - found["ref"][0]))
+    current = vectors["i(vhold)"]
+    charge = charges(time, current, slots, float(current[0]))
     if not np.all(np.isfinite(charge)):
         raise FigureError("the charge is not a number")
-    return zero_crossing([slot[2] for slot in points], charge)
+    return np.array(phases), charge
+
+
+def steered_zero(phases, charge, pair=MC_PAIR_S, outside=MC_OUTSIDE_S):
+    """Zero-charge phase on the line through the last two slots, which lie no wider apart than pair; a zero more
+    than outside beyond them is an error."""
+    if len(phases) < 2 or len(phases) != len(charge):
+        raise FigureError("fewer than two steered slots")
+    (first, second), (before, after) = phases[-2:], charge[-2:]
+    if abs(second - first) > pair:
+        raise FigureError(f"the last two slots lie {abs(second - first) * 1e12:.2f} ps apart")
+    if (after - before) * (second - first) <= 0:
+        raise FigureError("the charge does not rise with phase over the last two slots")
+    zero = first - before * (second - first) / (after - before)
+    if zero < min(first, second) - outside or zero > max(first, second) + outside:
+        raise FigureError(f"zero charge at {zero * 1e12:.2f} ps lies outside the last two slots, at {first * 1e12:.2f} "
+                          f"and {second * 1e12:.2f} ps")
+    return zero
 
 
 def worst_crossing(crossings):
@@ -710,22 +810,17 @@ def worst_crossing(crossings):
 
 def mc_figures(folder, vdd):
     folder = Path(folder)
-    text = (folder / "pump.txt").read_text()
-    pump = pump_values(text, turn_on=False)
-    crossings, figures = {}, {}
+    slots = mc_schedule()
+    crossings, gaps = {}, {}
     for level in MC_VCP:
-        leakage = printed(text, f"off_a_{level_name(level)}")
-        vectors = read_raw(folder / f"mc_{level_name(level)}.raw")
-        slots = mc_schedule(level)
-        crossings[level] = level_crossing(vectors["time"], vectors["i(vhold)"], slots, leakage)
-        if level == MC_SIGN_VCP:
-            signs = [slot for slot in slots if slot[0] == "sign"]
-            figures["sign_missed_mc"] = sign_missed(vectors["time"], vectors["v(sign)"], signs, vdd)
+        phases, charge = steered_points(read_raw(folder / f"mc_{level_name(level)}.raw"), slots, vdd)
+        crossings[level] = steered_zero(phases, charge)
+        gaps[level] = abs(phases[-1] - phases[-2])
     level, worst = worst_crossing(crossings)
-    figures = {"static_error_ps": worst * 1e12, "static_error_vcp_v": level, **figures}
+    figures = {"static_error_ps": worst * 1e12, "static_error_vcp_v": level}
     for held, crossing in crossings.items():
         figures[f"zero_charge_{level_name(held)}_ps"] = crossing * 1e12
-    figures["icp_ua"] = pump["icp"] * 1e6
+    figures["steered_pair_ps"] = max(gaps.values()) * 1e12
     return figures
 
 

@@ -286,102 +286,122 @@ def test_ramp_threshold_fails_on_a_reversed_sign_or_no_ramp():
         pfdcp.ramp_threshold(time[: time.size // 2], sign[: time.size // 2], slots, 1.2)
 
 
-def test_mc_schedules_hold_the_sign_steps_once():
-    middle = pfdcp.mc_schedule(0.575)
-    assert [slot[2] / PS for slot in middle if slot[0] == "sign"] == list(pfdcp.SIGN_PS)
-    assert [slot[0] for slot in middle].count("curve") == 0
-    for level in (0.30, 0.85):
-        slots = pfdcp.mc_schedule(level)
-        assert [slot[2] / PS for slot in slots if slot[0] == "curve"] == list(pfdcp.MC_END_PS)
-        assert [slot[0] for slot in slots].count("sign") == 0
-    with pytest.raises(pfdcp.FigureError):
-        pfdcp.mc_schedule(0.7)
-
-
-def test_committed_mc_deck_runs_one_transient_at_each_vcp():
+def test_mc_deck_steers_one_transient_at_each_vcp():
     text = pfdcp.mc_deck()
     for level in pfdcp.MC_VCP:
-        assert text.count(f"alter vhold dc={level}\n") == 2
-        assert f"off_a_{pfdcp.level_name(level)}" in text and f"write mc_{pfdcp.level_name(level)}.raw" in text
+        assert text.count(f"alter vhold dc={level}\n") == 1 and f"write mc_{pfdcp.level_name(level)}.raw" in text
     assert text.count("\ntran ") == 3
+    # a stop at the end of every slot but the last, and each followed by the next slot's edge
+    assert text.count("\nstop when v(clock) > ") == text.count("\nresume\n") == 3 * (pfdcp.MC_SLOTS - 1)
+    assert text.count("alter vdiv pwl") == 3 * pfdcp.MC_SLOTS
+    assert "xlf " not in text and "alterparam" not in text
 
 
-LEVEL_OFFSETS_PS = {0.30: -7.3, 0.575: 3.1, 0.85: 12.6}
-LEVEL_LEAKAGE_A = {0.30: 3e-6, 0.575: 1e-6, 0.85: -2e-6}
+def test_mc_slots_keep_the_period_and_the_inputs_high_between_edges():
+    slots = pfdcp.mc_schedule()
+    assert len(slots) == pfdcp.MC_SLOTS and slots[0][0] == "settle"
+    for before, after in zip(slots, slots[1:]):
+        assert after[1] - before[1] == pytest.approx(2.0e-9)
+        assert after[3] == pytest.approx(before[4])
+        # the mark lies after the stop and before the farthest early edge
+        assert after[3] < after[3] + pfdcp.MARK_S < after[1] - pfdcp.MC_REACH_S
+        assert after[1] - pfdcp.MC_REACH_S - (before[1] + pfdcp.MC_REACH_S + pfdcp.LOW_S + pfdcp.EDGE_S) >= 0.8e-9
+    assert slots[-1][4] - slots[-1][1] == pytest.approx(pfdcp.MC_TAIL_S)
 
 
-def mc_run(folder, offsets=LEVEL_OFFSETS_PS, leakages=LEVEL_LEAKAGE_A, icp=2e-4, vdd=1.2, drop=None):
-    """pump.txt and a raw file at each vcp whose slots carry icp times the phase less the level's offset, over its leakage."""
+STEERED_PS = {0.30: (0, 9.0, 11.5, 12.4, 13.4), 0.575: (0, -1.0, 2.0, 3.3, 2.3), 0.85: (0, -20.0, -13.0, -12.3, -11.3)}
+OFFSETS_PS = {0.30: 12.9, 0.575: 2.7, 0.85: -12.0}
+
+
+def steered_run(folder, offsets=OFFSETS_PS, steered=STEERED_PS, icp=2e-4, leakage=1e-6, vdd=1.2, swap=False):
+    """A raw file at each vcp: the sources' edges at the steered phases, and each slot's charge icp times the phase
+    less the level's offset, over a standing leakage."""
     from test_raw import write_raw
-    lines = [f"off_a = {leakages[0.575]}", f"up_a = {leakages[0.575] + icp}", f"dn_a = {leakages[0.575] - icp}"]
-    lines += [f"off_a_{pfdcp.level_name(level)} = {value}" for level, value in leakages.items() if level != drop]
-    (folder / "pump.txt").write_text("\n".join(lines) + "\n")
+    slots = pfdcp.mc_schedule()
+    time = np.arange(0, pfdcp.stop_time(slots) + 0.5 * PS, PS)
     for level in pfdcp.MC_VCP:
-        slots = pfdcp.mc_schedule(level)
-        time = np.arange(0, pfdcp.stop_time(slots) + 0.5 * PS, PS)
-        current = np.full_like(time, leakages[level])
-        sign = np.zeros_like(time)
-        for kind, edge, phase, start, stop in slots:
-            if kind in ("curve", "sign"):
-                pulse = (time >= edge) & (time < edge + 100 * PS)
-                current[pulse] += icp * (phase - offsets[level] * PS) / (100 * PS)
-            if kind == "sign":
-                sign[time >= edge + 300 * PS] = vdd if phase > 0 else 0.0
-        write_raw(folder / f"mc_{pfdcp.level_name(level)}.raw", ["time", "v(sign)", "i(vhold)"],
-                  np.column_stack([time, sign, current]))
+        current = np.full_like(time, leakage)
+        ref, div = np.full_like(time, vdd), np.full_like(time, vdd)
+        for (kind, edge, phase, start, stop), steer in zip(slots, steered[level]):
+            late = edge + steer * PS
+            for wave, fall in ((ref, edge), (div, late)):
+                wave -= vdd * np.clip((time - fall) / pfdcp.EDGE_S, 0, 1)
+                wave += vdd * np.clip((time - fall - pfdcp.LOW_S) / pfdcp.EDGE_S, 0, 1)
+            pulse = (time >= edge) & (time < edge + 100 * PS)
+            current[pulse] += icp * (steer - offsets[level]) * PS / (100 * PS)
+        if swap:
+            ref, div = div, ref
+        write_raw(folder / f"mc_{pfdcp.level_name(level)}.raw", ["time", "i(vhold)", "v(refsrc)", "v(divsrc)"],
+                  np.column_stack([time, current, ref, div]))
 
 
 def test_mc_figures_of_known_offsets(tmp_path):
-    mc_run(tmp_path)
+    steered_run(tmp_path)
     figures = pfdcp.mc_figures(tmp_path, 1.2)
-    assert figures["static_error_ps"] == pytest.approx(12.6, abs=0.05)
-    assert figures["static_error_vcp_v"] == 0.85
-    assert figures["zero_charge_300mv_ps"] == pytest.approx(-7.3, abs=0.05)
-    assert figures["zero_charge_575mv_ps"] == pytest.approx(3.1, abs=0.05)
-    assert figures["sign_missed_mc"] == 0
-    assert figures["icp_ua"] == pytest.approx(200)
+    assert figures["zero_charge_300mv_ps"] == pytest.approx(12.9, abs=0.02)
+    assert figures["zero_charge_575mv_ps"] == pytest.approx(2.7, abs=0.02)
+    assert figures["zero_charge_850mv_ps"] == pytest.approx(-12.0, abs=0.02)
+    assert figures["static_error_ps"] == pytest.approx(12.9, abs=0.02) and figures["static_error_vcp_v"] == 0.30
+    assert figures["steered_pair_ps"] == pytest.approx(1.0, abs=0.01)
 
 
 def test_mc_figures_pick_the_worst_in_either_order(tmp_path):
-    mc_run(tmp_path, offsets={0.30: -14.7, 0.575: 3.1, 0.85: 12.6})
+    steered = dict(STEERED_PS)
+    steered[0.85] = (0, -20.0, -14.0, -13.6, -12.6)
+    steered_run(tmp_path, offsets={0.30: 12.9, 0.575: 2.7, 0.85: -13.2}, steered=steered)
     figures = pfdcp.mc_figures(tmp_path, 1.2)
-    assert figures["static_error_ps"] == pytest.approx(14.7, abs=0.05)
-    assert figures["static_error_vcp_v"] == 0.30
-    mc_run(tmp_path, offsets={0.30: -2.0, 0.575: -24.0, 0.85: 6.0})
-    figures = pfdcp.mc_figures(tmp_path, 1.2)
-    assert figures["static_error_ps"] == pytest.approx(24.0, abs=0.05)
-    assert figures["static_error_vcp_v"] == 0.575
+    assert figures["static_error_ps"] == pytest.approx(13.2, abs=0.02) and figures["static_error_vcp_v"] == 0.85
 
 
-def test_mc_figures_use_each_levels_leakage(tmp_path):
-    # 2 uA over a 2.5 ns slot is 25 ps of charge at 200 uA, so a leakage taken at the wrong level shows
-    mc_run(tmp_path, leakages={0.30: 0.0, 0.575: 0.0, 0.85: 0.0})
-    even = pfdcp.mc_figures(tmp_path, 1.2)
-    mc_run(tmp_path)
-    leaky = pfdcp.mc_figures(tmp_path, 1.2)
-    for level in pfdcp.MC_VCP:
-        name = f"zero_charge_{pfdcp.level_name(level)}_ps"
-        assert leaky[name] == pytest.approx(even[name], abs=0.05)
+def test_mc_figures_hold_under_twice_the_current_and_any_leakage(tmp_path):
+    steered_run(tmp_path, icp=4e-4, leakage=-3e-6, vdd=1.26)
+    figures = pfdcp.mc_figures(tmp_path, 1.26)
+    assert figures["zero_charge_575mv_ps"] == pytest.approx(2.7, abs=0.02)
+
+
+def test_mc_figures_refuse_swapped_sources(tmp_path):
+    steered_run(tmp_path, swap=True)
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.mc_figures(tmp_path, 1.2)
+
+
+def test_mc_figures_refuse_a_zero_outside_the_last_two_slots(tmp_path):
+    steered_run(tmp_path, offsets={0.30: 12.9, 0.575: 4.0, 0.85: -12.0})
+    with pytest.raises(pfdcp.FigureError, match="outside"):
+        pfdcp.mc_figures(tmp_path, 1.2)
+
+
+def test_mc_figures_refuse_a_wide_last_pair(tmp_path):
+    steered = dict(STEERED_PS)
+    steered[0.85] = (0, -20.0, -13.0, -15.0, -9.0)
+    steered_run(tmp_path, steered=steered)
+    with pytest.raises(pfdcp.FigureError, match="apart"):
+        pfdcp.mc_figures(tmp_path, 1.2)
 
 
 def test_mc_figures_fail_on_missing_or_garbled_input(tmp_path):
     with pytest.raises(FileNotFoundError):
         pfdcp.mc_figures(tmp_path, 1.2)
-    mc_run(tmp_path, drop=0.85)
+    steered_run(tmp_path)
+    (tmp_path / "mc_850mv.raw").write_bytes(b"garbled")
+    with pytest.raises(Exception):
+        pfdcp.mc_figures(tmp_path, 1.2)
+    steered_run(tmp_path)
+    # a level from another supply puts no edge where one is due
     with pytest.raises(pfdcp.FigureError):
-        pfdcp.mc_figures(tmp_path, 1.2)
-    # an offset beyond the ends' grid leaves no crossing to find
-    mc_run(tmp_path, offsets={0.30: -7.3, 0.575: 3.1, 0.85: 90.0})
+        pfdcp.mc_figures(tmp_path, 3.3)
+
+
+def test_steered_zero():
+    assert pfdcp.steered_zero(np.array([0, 3.0, 4.0]) * PS, np.array([-9, -1.0, 1.0]) * 1e-16) == pytest.approx(3.5 * PS)
+    # just outside the pair, within the charge's noise
+    assert pfdcp.steered_zero(np.array([3.0, 4.0]) * PS, np.array([0.05, 1.05])) == pytest.approx(2.95 * PS)
     with pytest.raises(pfdcp.FigureError):
-        pfdcp.mc_figures(tmp_path, 1.2)
-    mc_run(tmp_path)
-    (tmp_path / "pump.txt").write_text((tmp_path / "pump.txt").read_text().replace("off_a_300mv = 3e-06", "off_a_300mv = three"))
+        pfdcp.steered_zero(np.array([3.0, 4.0]) * PS, np.array([0.5, 1.5]))
     with pytest.raises(pfdcp.FigureError):
-        pfdcp.mc_figures(tmp_path, 1.2)
-    mc_run(tmp_path)
-    (tmp_path / "mc_850mv.raw").unlink()
-    with pytest.raises(FileNotFoundError):
-        pfdcp.mc_figures(tmp_path, 1.2)
+        pfdcp.steered_zero(np.array([3.0, 4.0]) * PS, np.array([1.0, -1.0]))
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.steered_zero(np.array([4.0]) * PS, np.array([1.0]))
 
 
 def test_worst_crossing():
@@ -391,19 +411,6 @@ def test_worst_crossing():
         pfdcp.worst_crossing({})
     with pytest.raises(pfdcp.FigureError):
         pfdcp.worst_crossing({0.3: float("nan"), 0.85: 1e-12})
-
-
-def test_mc_slots_are_short_and_leave_the_inputs_high_between_edges():
-    for level in pfdcp.MC_VCP:
-        slots = pfdcp.mc_schedule(level)
-        for kind, edge, phase, start, stop in slots:
-            assert stop - start == pytest.approx(2.0e-9)
-            assert edge - start == pytest.approx(0.5e-9)
-        for before, after in zip(slots, slots[1:]):
-            for moved in (False, True):
-                fall = before[1] + (before[2] if moved else 0.0)
-                again = after[1] + (after[2] if moved else 0.0)
-                assert again - (fall + pfdcp.LOW_S + pfdcp.EDGE_S) >= 0.8e-9
 
 
 def trim_text(per_code=33e-9, icp=2e-4, zero=0.02e-9, icp_at=None, per_code_at=None, skip=None, garble=None):
