@@ -745,3 +745,44 @@ Runs are of the logic bench, the RTL in Icarus around the model with the nominal
        then shrinks the sawtooth, the mean moves, and only the drift watch put the trim right, after
        cal_done.
      - The trim checks again when the fine gain step ends, and cal_done waits for it to stop.
+
+Bench run time
+--------------
+
+The detector and pump are extracted; the runs are at tt with the mismatch models, sample 1 unless
+named, except where the bench is the detector-and-pump bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - With 1.5 ns slots and the inputs low for 0.6 ns, to save a quarter of the mismatch run, its
+       zero-charge phases moved by -0.1 to -0.4 ps and the charge at 40 ps by -0.8 ps times Icp
+       against 2 ns slots (samples 1 and 2).
+     - A slot's charge depends on the slot before: the pump's inner nodes have not recovered 1.5 ns
+       after a pulse, and the inputs' rise 0.6 ns after the fall came inside the 40 ps pulse's tail.
+     - Slots of 2 ns with the inputs low 1 ns, as before; the time is saved by fewer slots.
+   * - The fixed grid of the mismatch run (-40, -15, 0, 15, 40 and 70 ps in rising order) put the zero
+       at 13.1 ps at 0.30 V, where five slots held at 15 ps carried -0.03 to -0.15 ps times Icp, so the
+       zero lies near 15.1 ps.
+     - Each point followed a slot 15 to 30 ps away, and the charge of a slot moves with the phase of
+       the one before: at 0, -15 and 40 ps the grid's charges differed by 1.9, 3.9 and 2.8 ps times Icp
+       from a 5 ps grid's.
+     - The phase is steered onto the zero, and the zero read between the last two slots, 1 ps apart:
+       15.10 ps. Over the 20 samples at tt the ends' zeros moved by +0.0 to +2.7 ps from the grid's.
+   * - The steered edges, altered into the divider's PWL at a stop, fell between 15 ps time points, and
+       the steered zero came out 0.7 ps early (14.36 against 15.10 ps).
+     - ngspice makes a PWL corner a time point only when it reaches the corner before; after the last
+       corner of the old PWL none was due.
+     - A mark corner 0.25 ns into each slot, before its edge, in every PWL the run sets.
+   * - The steering aimed 1 to 2 ps off: meas's integ gave 6.5e-16 C for a slot whose trapezoid sum
+       over the same points was 3.8e-16 C.
+     - Not found; meas integ disagreed with the trapezoid sum on these points.
+     - The charge from the vector function integ, read at each stop.
+   * - The second and third vcp ran with no stop: ngspice refused "stop when time" after an earlier run
+       had passed that time ("would set breakpoint in the past").
+     - The check compares with the circuit's last time, which the earlier run left at its end.
+     - The stops test a clock node, a PWL source whose voltage is the run's time in nanoseconds.

@@ -30,8 +30,16 @@ SWEEP_EDGE_S = 3.4e-9
 TAIL_BEYOND_S = 20e-12
 # the fine curve of the curve target
 FINE_PS = (*range(-200, -30, 5), *np.arange(-30, 30.25, 0.5).tolist(), *range(35, 201, 5))
-# the sign's slow rising ramp, which also stands for the curve's points within its span
-RAMP_PS = tuple(np.arange(-10, 10.25, 0.5).tolist())
+# the sign's slow rising ramp, which also stands for the curve's points within its span; the sign flipped at +0.25 ps
+# at every corner (+2.75 to +6.75 ps in earlier designs), and the curve's slope is fitted within 5 ps of its zero,
+# which lies at +3.8 to +5.6 ps
+RAMP_PS = tuple(np.arange(-5, 10.25, 0.5).tolist())
+# the curve's points this far out feed only the onset, the tail and the charge's sign, and run in a transient of
+# their own at 20 ps steps; those within run with the ramp at 5 ps steps
+FAR_PS = 30
+FAR_STEP = "20p"
+# the sweep needs only the charge's sign, 250 ps of charge or more
+SWEEP_STEP = "50p"
 # the mismatch run: at each held vcp one transient whose divider phase is steered onto zero charge, slot by slot
 MC_VCP = (0.30, 0.575, 0.85)
 # a slot's charge moves by about 0.2 ps for each picosecond by which the slot before it differed in phase, so the
@@ -391,20 +399,34 @@ def trim_name(vcp, code):
     return f"trim_{round(vcp * 1000)}mv_{'m' if code < 0 else 'p'}{abs(code)}_a"
 
 
-def trim_control(vcp=TRIM_VCP, codes=TRIM_CODES):
-    """ngspice commands that write the pump's currents and the trim's at each code, at each vcp, to trim.txt.
+def trim_control(vcp=TRIM_VCP, codes=TRIM_CODES, part=3):
+    """ngspice commands that write the pump's DC currents at the curve's vcp to pump.txt, and the pump's currents and
+    the trim's at each code, at each vcp, to trim.txt.
 
-    They follow pump_control, whose $vds they use, and leave the trim at 0 and vcp at the curve's value."""
-    lines = ['echo "* offset trim" > trim.txt', "alter vusw dc=0", "alter vdsw dc=0"]
-    for volts in vcp:
-        millivolts = round(volts * 1000)
-        lines.append(f"alter vhold dc={volts}")
-        for switch, name in (("vusw", "up"), ("vdsw", "dn")):
-            lines += [f"alter {switch} dc=$vds", "op", "let x = i(vhold)", f'echo "{name}_{millivolts}mv_a = $&x" >> trim.txt',
-                      f"alter {switch} dc=0"]
-        for code in codes:
-            lines += [f"alter vtrim{bit} dc={'$vds' if (code & 127) >> bit & 1 else 0}" for bit in range(7)]
-            lines += ["op", "let x = -i(vtr)", f'echo "{trim_name(volts, code)} = $&x" >> trim.txt']
+    Each switch and each code takes one dc sweep of vcp, whose later points start from the one before instead of
+    from gmin stepping; the trim is left at 0 and vcp at the curve's value, with $vds set to the supply."""
+    step = vcp[1] - vcp[0]
+    if len(vcp) < 2 or any(abs(b - a - step) > 1e-9 for a, b in zip(vcp, vcp[1:])) or CURVE_VCP not in vcp:
+        raise ValueError("the trim's vcp values must be evenly spaced and hold the curve's")
+    sweep = f"dc vhold {vcp[0]:g} {vcp[-1] + step / 100:g} {step:g}"
+    centre = vcp.index(CURVE_VCP)
+    order = [0] + [code for code in codes if code != 0]
+    if 0 not in codes:
+        raise ValueError("the trim's codes must hold 0, which is also the pump's off state")
+    lines = [f"alterparam part={part}", "reset", 'echo "* offset trim" > trim.txt']
+    for code in order:
+        lines += [f"alter vtrim{bit} dc={'$vds' if (code & 127) >> bit & 1 else 0}" for bit in range(7)] if code else []
+        lines.append(sweep)
+        if code == 0:
+            lines += ["let vd = v(vdd)[0]", 'set vds = "$&vd"', f"let x = i(vhold)[{centre}]", 'echo "off_a = $&x" > pump.txt']
+        lines += [line for index, volts in enumerate(vcp)
+                  for line in (f"let x = -i(vtr)[{index}]", f'echo "{trim_name(volts, code)} = $&x" >> trim.txt')]
+        if code == 0:
+            for switch, name in (("vusw", "up"), ("vdsw", "dn")):
+                lines += [f"alter {switch} dc=$vds", sweep]
+                for index, volts in enumerate(vcp):
+                    lines += [f"let x = i(vhold)[{index}]", f'echo "{name}_{round(volts * 1000)}mv_a = $&x" >> trim.txt']
+                lines += [f"let x = i(vhold)[{centre}]", f'echo "{name}_a = $&x" >> pump.txt', f"alter {switch} dc=0"]
     lines += [f"alter vtrim{bit} dc=0" for bit in range(7)] + [f"alter vhold dc={CURVE_VCP}"]
     return "\n".join(lines) + "\n"
 
@@ -469,27 +491,66 @@ def trim_figures(text, phases, charge):
             "charge_slope_icp": slope / centre["icp"]}
 
 
+def bench_schedules(curve=CURVE_PS):
+    """The near transient (curve points within FAR_PS, the ramp and the sign steps), the far one (the rest, a
+    clearing slot between its two sides), the sweep and the comparison detector's zero."""
+    near = schedule(curve=[p for p in curve if abs(p) < FAR_PS], sweep=(), ramp=RAMP_PS)
+    below, above = tuple(p for p in curve if p <= -FAR_PS), tuple(p for p in curve if p >= FAR_PS)
+    far = schedule(curve=below + (0.0,) + above, sign=(), sweep=())
+    far = [("settle" if kind == "curve" and phase == 0 else kind, edge, phase, start, stop)
+           for kind, edge, phase, start, stop in far]
+    return near, far, schedule(curve=(), sign=(), sweep=SWEEP_PS), schedule(curve=(0,), sign=(), sweep=())
+
+
 def bench_deck(curve=CURVE_PS, full=True):
-    """The bench's deck; with full false, only the pump and the curve, for the curve target."""
-    main, sweep = schedule(curve=curve, sweep=(), ramp=RAMP_PS if full else ()), schedule(curve=(), sign=(), sweep=SWEEP_PS)
-    zero = schedule(curve=(0,), sign=(), sweep=())
-    parts = [
-        ("charge curve and sign steps, vcp held at the window centre", clocked(main) + "\n" + UNDER_TEST + """
+    """The bench's deck; with full false, only the pump and the curve in one transient, for the curve target."""
+    if full:
+        near, far, sweep, zero = bench_schedules(curve)
+    else:
+        near, far, sweep, zero = schedule(curve=curve, sweep=()), [], [], []
+    buffer = """
 * reference buffer, loaded by a pulse cell input and the logic clock tree
 rbuf refsrc bufin 50
 xrb bufin refbuf vdd 0 refbuf
-cbuf refbuf 0 40f"""),
-        ("a full period of phase error, a clearing slot ahead of each point", clocked(sweep) + "\n" + UNDER_TEST),
-        ("the flip-flop-and-and detector on the same pump, at zero phase", clocked(zero) + """
+cbuf refbuf 0 40f"""
+    parts = [("charge curve near zero and sign steps, vcp held at the window centre", clocked(near) + "\n" + UNDER_TEST + buffer)]
+    if full:
+        parts += [
+            ("the curve's far points", clocked(far) + "\n" + UNDER_TEST),
+            ("a full period of phase error, a clearing slot ahead of each point", clocked(sweep) + "\n" + UNDER_TEST),
+            ("the flip-flop-and-and detector on the same pump, at zero phase", clocked(zero) + """
 xff refp divp up dn vdd 0 pfd_ffand
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
 xtr iref vdd 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
 vhold vcp 0 0.575
-.ic v(up)=0 v(dn)=0"""),
-        ("pump alone, up and dn driven in dc", PUMP_ALONE),
-    ]
-    control = f"""* pump currents and switch turn-on, 10% of the pump current, from dc
-{pump_control(3)}{trim_control()}alter vdsw dc=0
+.ic v(up)=0 v(dn)=0""")]
+    parts.append(("pump alone, up and dn driven in dc", PUMP_ALONE))
+    # the deck loads part 0, so its transient runs first, with no reset
+    control = f"""* one transient through the curve near zero, the sign's ramp and the sign steps; with 5 ps steps the 0.5 ps grid's charge
+* ripples by about 0.5 ps times Icp, with a period of 5 ps in phase
+tran 1p {stop_time(near) * 1e9:.4f}n 0 5p
+write curve.raw v(refp) v(divp) v(up) v(dn) v(sign) i(vhold)
+destroy all
+"""
+    if full:
+        control += f"""alterparam part=1
+reset
+tran 1p {stop_time(far) * 1e9:.4f}n 0 {FAR_STEP}
+write far.raw v(up) v(dn) i(vhold)
+destroy all
+alterparam part=2
+reset
+tran 1p {stop_time(sweep) * 1e9:.4f}n 0 {SWEEP_STEP}
+write sweep.raw v(refp) v(divp) i(vhold)
+destroy all
+alterparam part=3
+reset
+tran 1p {stop_time(zero) * 1e9:.4f}n 0 5p
+write ffand.raw v(up) v(dn)
+destroy all
+"""
+    control += f"""* pump currents and switch turn-on, 10% of the pump current, from dc
+{trim_control(part=len(parts) - 1)}alter vdsw dc=0
 dc vusw 0 $vds 0.002
 let thr = 0.1*i(vhold)[length(i(vhold))-1]
 meas dc ton_up find v(usw) when i(vhold)=$&thr
@@ -498,26 +559,7 @@ alter vusw dc=0
 dc vdsw 0 $vds 0.002
 let thr = 0.1*i(vhold)[length(i(vhold))-1]
 meas dc ton_dn find v(dsw) when i(vhold)=$&thr
-echo "ton_dn_v = $&ton_dn" >> pump.txt
-destroy all
-* one transient through the curve, the sign's ramp and the sign steps; 5 ps steps hold the 0.5 ps grid to 0.1 ps
-alterparam part=0
-reset
-tran 1p {stop_time(main) * 1e9:.4f}n 0 5p
-write curve.raw v(refp) v(divp) v(up) v(dn) v(sign) i(vhold)
-destroy all
-* the full period needs only the charge's sign
-alterparam part=1
-reset
-tran 1p {stop_time(sweep) * 1e9:.4f}n 0 20p
-write sweep.raw v(refp) v(divp) i(vhold)
-destroy all
-alterparam part=2
-reset
-tran 1p {stop_time(zero) * 1e9:.4f}n 0 5p
-write ffand.raw v(up) v(dn)"""
-    if not full:
-        control = control[:control.index("destroy all\n* the full period")]
+echo "ton_dn_v = $&ton_dn" >> pump.txt"""
     return deck("pfdcp detector and pump", parts, control)
 
 
@@ -532,16 +574,24 @@ def pump_values(text, turn_on=True):
     return values
 
 
-def curve_figures(vectors, slots, pump, vdd):
-    """The rows of the detector-and-pump bench from the curve and sign transient."""
-    t = vectors["time"]
-    curve = [slot for slot in slots if slot[0] in ("curve", "ramp")]
-    phases = np.array([slot[2] for slot in curve])
-    charge = charges(t, vectors["i(vhold)"], curve, pump["leakage"])
-    up, dn = peaks(t, vectors["v(up)"], curve), peaks(t, vectors["v(dn)"], curve)
+def curve_figures(runs, pump, vdd):
+    """The rows of the detector-and-pump bench from the curve's transients, each a (vectors, slots) pair; the first
+    holds the zero-phase point and the sign steps."""
+    phases, charge, up, dn = [], [], [], []
+    for vectors, slots in runs:
+        t = vectors["time"]
+        curve = [slot for slot in slots if slot[0] in ("curve", "ramp")]
+        phases += [slot[2] for slot in curve]
+        charge += list(charges(t, vectors["i(vhold)"], curve, pump["leakage"]))
+        up += list(peaks(t, vectors["v(up)"], curve))
+        dn += list(peaks(t, vectors["v(dn)"], curve))
+    order = np.argsort(phases, kind="stable")
+    phases, charge, up, dn = (np.asarray(values)[order] for values in (phases, charge, up, dn))
     above = np.where(phases > 0, dn - pump["ton_dn"], up - pump["ton_up"])
     start = onset(phases, above)
-    zero = [slot for slot in curve if slot[2] == 0]
+    vectors, slots = runs[0]
+    t = vectors["time"]
+    zero = [slot for slot in slots if slot[0] in ("curve", "ramp") and slot[2] == 0]
     if len(zero) != 1:
         raise FigureError("no single zero-phase point")
     signs, _ = select(slots, slots, "sign")
@@ -577,13 +627,12 @@ def ffand_overlap(vectors, slots, pump):
 def bench_figures(folder, vdd):
     folder = Path(folder)
     pump = pump_values((folder / "pump.txt").read_text())
-    main = schedule(sweep=(), ramp=RAMP_PS)
+    near, far, sweep, zero = bench_schedules()
     vectors = read_raw(folder / "curve.raw")
-    figures, table = curve_figures(vectors, main, pump, vdd)
-    figures["sign_threshold_ps"] = ramp_threshold(vectors["time"], vectors["v(sign)"], main, vdd) * 1e12
-    figures["wrong_sign_points"] = sweep_wrong(read_raw(folder / "sweep.raw"), schedule(curve=(), sign=(), sweep=SWEEP_PS),
-                                               pump["leakage"])
-    ffand = ffand_overlap(read_raw(folder / "ffand.raw"), schedule(curve=(0,), sign=(), sweep=()), pump)
+    figures, table = curve_figures([(vectors, near), (read_raw(folder / "far.raw"), far)], pump, vdd)
+    figures["sign_threshold_ps"] = ramp_threshold(vectors["time"], vectors["v(sign)"], near, vdd) * 1e12
+    figures["wrong_sign_points"] = sweep_wrong(read_raw(folder / "sweep.raw"), sweep, pump["leakage"])
+    ffand = ffand_overlap(read_raw(folder / "ffand.raw"), zero, pump)
     if ffand <= 0:
         raise FigureError("the comparison detector shows no overlap")
     figures["overlap_ffand_ps"] = ffand * 1e12
@@ -620,7 +669,7 @@ def curve_target(root):
     if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):
         raise SystemExit(f"ngspice failed; see {folder / 'curve.log'}")
     pump = pump_values((folder / "pump.txt").read_text())
-    figures, table = curve_figures(read_raw(folder / "curve.raw"), schedule(curve=FINE_PS, sweep=()), pump, 1.2)
+    figures, table = curve_figures([(read_raw(folder / "curve.raw"), schedule(curve=FINE_PS, sweep=()))], pump, 1.2)
     np.savetxt(folder / CURVE_FILE, table, delimiter=",", header="phase_ps,charge_pc,charge_over_icp_ps", comments="")
     figures["icp_ua"] = pump["icp"] * 1e6
     return figures
