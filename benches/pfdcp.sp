@@ -49,15 +49,15 @@ vref refsrc 0 pwl(
 + 94.3000n {vdd} 94.3500n 0 95.3000n 0 95.3500n {vdd}
 + 96.8000n {vdd} 96.8500n 0 97.8000n 0 97.8500n {vdd}
 + 99.3000n {vdd} 99.3500n 0 100.3000n 0 100.3500n {vdd}
-+ 101.8000n {vdd} 101.8500n 0 102.8000n 0 102.8500n {vdd}
-+ 104.3000n {vdd} 104.3500n 0 105.3000n 0 105.3500n {vdd}
-+ 106.8000n {vdd} 106.8500n 0 107.8000n 0 107.8500n {vdd}
++ 101.3000n {vdd} 101.3500n 0 102.3000n 0 102.3500n {vdd}
++ 103.3000n {vdd} 103.3500n 0 104.3000n 0 104.3500n {vdd}
++ 105.3000n {vdd} 105.3500n 0 106.3000n 0 106.3500n {vdd}
++ 107.3000n {vdd} 107.3500n 0 108.3000n 0 108.3500n {vdd}
 + 109.3000n {vdd} 109.3500n 0 110.3000n 0 110.3500n {vdd}
-+ 111.8000n {vdd} 111.8500n 0 112.8000n 0 112.8500n {vdd}
-+ 114.3000n {vdd} 114.3500n 0 115.3000n 0 115.3500n {vdd}
-+ 116.8000n {vdd} 116.8500n 0 117.8000n 0 117.8500n {vdd}
-+ 119.3000n {vdd} 119.3500n 0 120.3000n 0 120.3500n {vdd}
-+ 121.8000n {vdd} 121.8500n 0 122.8000n 0 122.8500n {vdd}
++ 111.3000n {vdd} 111.3500n 0 112.3000n 0 112.3500n {vdd}
++ 113.3000n {vdd} 113.3500n 0 114.3000n 0 114.3500n {vdd}
++ 115.3000n {vdd} 115.3500n 0 116.3000n 0 116.3500n {vdd}
++ 117.3000n {vdd} 117.3500n 0 118.3000n 0 118.3500n {vdd}
 + )
 vdiv divsrc 0 pwl(
 + 0 {vdd}
@@ -101,15 +101,15 @@ vdiv divsrc 0 pwl(
 + 94.3120n {vdd} 94.3620n 0 95.3120n 0 95.3620n {vdd}
 + 96.8200n {vdd} 96.8700n 0 97.8200n 0 97.8700n {vdd}
 + 99.2995n {vdd} 99.3495n 0 100.2995n 0 100.3495n {vdd}
-+ 101.8005n {vdd} 101.8505n 0 102.8005n 0 102.8505n {vdd}
-+ 104.2980n {vdd} 104.3480n 0 105.2980n 0 105.3480n {vdd}
-+ 106.8020n {vdd} 106.8520n 0 107.8020n 0 107.8520n {vdd}
-+ 109.2900n {vdd} 109.3400n 0 110.2900n 0 110.3400n {vdd}
-+ 111.8100n {vdd} 111.8600n 0 112.8100n 0 112.8600n {vdd}
-+ 114.2750n {vdd} 114.3250n 0 115.2750n 0 115.3250n {vdd}
-+ 116.8250n {vdd} 116.8750n 0 117.8250n 0 117.8750n {vdd}
-+ 119.2500n {vdd} 119.3000n 0 120.2500n 0 120.3000n {vdd}
-+ 121.8500n {vdd} 121.9000n 0 122.8500n 0 122.9000n {vdd}
++ 101.3005n {vdd} 101.3505n 0 102.3005n 0 102.3505n {vdd}
++ 103.2980n {vdd} 103.3480n 0 104.2980n 0 104.3480n {vdd}
++ 105.3020n {vdd} 105.3520n 0 106.3020n 0 106.3520n {vdd}
++ 107.2900n {vdd} 107.3400n 0 108.2900n 0 108.3400n {vdd}
++ 109.3100n {vdd} 109.3600n 0 110.3100n 0 110.3600n {vdd}
++ 111.2750n {vdd} 111.3250n 0 112.2750n 0 112.3250n {vdd}
++ 113.3250n {vdd} 113.3750n 0 114.3250n 0 114.3750n {vdd}
++ 115.2500n {vdd} 115.3000n 0 116.2500n 0 116.3000n {vdd}
++ 117.3500n {vdd} 117.4000n 0 118.3500n 0 118.4000n {vdd}
 + )
 rref refsrc refin 50
 rdiv divsrc divin 50
@@ -216,114 +216,114 @@ vref refsrc 0 pwl(
 + 1.8000n {vdd} 1.8500n 0 2.8000n 0 2.8500n {vdd}
 + 4.3000n {vdd} 4.3500n 0 5.3000n 0 5.3500n {vdd}
 + 6.8000n {vdd} 6.8500n 0 7.8000n 0 7.8500n {vdd}
-+ 11.9000n {vdd} 11.9500n 0 12.9000n 0 12.9500n {vdd}
-+ 15.9667n {vdd} 16.0167n 0 16.9667n 0 17.0167n {vdd}
-+ 21.0667n {vdd} 21.1167n 0 22.0667n 0 22.1167n {vdd}
-+ 25.1333n {vdd} 25.1833n 0 26.1333n 0 26.1833n {vdd}
-+ 30.2333n {vdd} 30.2833n 0 31.2333n 0 31.2833n {vdd}
-+ 34.3000n {vdd} 34.3500n 0 35.3000n 0 35.3500n {vdd}
-+ 39.4000n {vdd} 39.4500n 0 40.4000n 0 40.4500n {vdd}
-+ 43.4667n {vdd} 43.5167n 0 44.4667n 0 44.5167n {vdd}
-+ 48.5667n {vdd} 48.6167n 0 49.5667n 0 49.6167n {vdd}
-+ 52.6333n {vdd} 52.6833n 0 53.6333n 0 53.6833n {vdd}
-+ 57.7333n {vdd} 57.7833n 0 58.7333n 0 58.7833n {vdd}
-+ 61.8000n {vdd} 61.8500n 0 62.8000n 0 62.8500n {vdd}
-+ 66.9000n {vdd} 66.9500n 0 67.9000n 0 67.9500n {vdd}
-+ 70.9667n {vdd} 71.0167n 0 71.9667n 0 72.0167n {vdd}
-+ 76.0667n {vdd} 76.1167n 0 77.0667n 0 77.1167n {vdd}
-+ 80.1333n {vdd} 80.1833n 0 81.1333n 0 81.1833n {vdd}
-+ 85.2333n {vdd} 85.2833n 0 86.2333n 0 86.2833n {vdd}
++ 12.0000n {vdd} 12.0500n 0 13.0000n 0 13.0500n {vdd}
++ 14.3000n {vdd} 14.3500n 0 15.3000n 0 15.3500n {vdd}
++ 19.2500n {vdd} 19.3000n 0 20.2500n 0 20.3000n {vdd}
++ 21.5500n {vdd} 21.6000n 0 22.5500n 0 22.6000n {vdd}
++ 26.2500n {vdd} 26.3000n 0 27.2500n 0 27.3000n {vdd}
++ 28.5500n {vdd} 28.6000n 0 29.5500n 0 29.6000n {vdd}
++ 33.0000n {vdd} 33.0500n 0 34.0000n 0 34.0500n {vdd}
++ 35.3000n {vdd} 35.3500n 0 36.3000n 0 36.3500n {vdd}
++ 39.5000n {vdd} 39.5500n 0 40.5000n 0 40.5500n {vdd}
++ 41.8000n {vdd} 41.8500n 0 42.8000n 0 42.8500n {vdd}
++ 45.7500n {vdd} 45.8000n 0 46.7500n 0 46.8000n {vdd}
++ 48.0500n {vdd} 48.1000n 0 49.0500n 0 49.1000n {vdd}
++ 51.7500n {vdd} 51.8000n 0 52.7500n 0 52.8000n {vdd}
++ 54.0500n {vdd} 54.1000n 0 55.0500n 0 55.1000n {vdd}
++ 57.5000n {vdd} 57.5500n 0 58.5000n 0 58.5500n {vdd}
++ 59.8000n {vdd} 59.8500n 0 60.8000n 0 60.8500n {vdd}
++ 63.0000n {vdd} 63.0500n 0 64.0000n 0 64.0500n {vdd}
++ 65.3000n {vdd} 65.3500n 0 66.3000n 0 66.3500n {vdd}
++ 68.2500n {vdd} 68.3000n 0 69.2500n 0 69.3000n {vdd}
++ 70.5500n {vdd} 70.6000n 0 71.5500n 0 71.6000n {vdd}
++ 73.2500n {vdd} 73.3000n 0 74.2500n 0 74.3000n {vdd}
++ 75.5500n {vdd} 75.6000n 0 76.5500n 0 76.6000n {vdd}
++ 78.0000n {vdd} 78.0500n 0 79.0000n 0 79.0500n {vdd}
++ 80.3000n {vdd} 80.3500n 0 81.3000n 0 81.3500n {vdd}
++ 82.5000n {vdd} 82.5500n 0 83.5000n 0 83.5500n {vdd}
++ 84.8000n {vdd} 84.8500n 0 85.8000n 0 85.8500n {vdd}
++ 86.7500n {vdd} 86.8000n 0 87.7500n 0 87.8000n {vdd}
 + 89.3000n {vdd} 89.3500n 0 90.3000n 0 90.3500n {vdd}
-+ 94.4000n {vdd} 94.4500n 0 95.4000n 0 95.4500n {vdd}
-+ 98.4667n {vdd} 98.5167n 0 99.4667n 0 99.5167n {vdd}
-+ 103.5667n {vdd} 103.6167n 0 104.5667n 0 104.6167n {vdd}
-+ 107.6333n {vdd} 107.6833n 0 108.6333n 0 108.6833n {vdd}
-+ 112.7333n {vdd} 112.7833n 0 113.7333n 0 113.7833n {vdd}
-+ 116.8000n {vdd} 116.8500n 0 117.8000n 0 117.8500n {vdd}
-+ 121.9000n {vdd} 121.9500n 0 122.9000n 0 122.9500n {vdd}
-+ 125.9667n {vdd} 126.0167n 0 126.9667n 0 127.0167n {vdd}
-+ 131.0667n {vdd} 131.1167n 0 132.0667n 0 132.1167n {vdd}
-+ 135.1333n {vdd} 135.1833n 0 136.1333n 0 136.1833n {vdd}
-+ 140.2333n {vdd} 140.2833n 0 141.2333n 0 141.2833n {vdd}
-+ 144.3000n {vdd} 144.3500n 0 145.3000n 0 145.3500n {vdd}
-+ 149.4000n {vdd} 149.4500n 0 150.4000n 0 150.4500n {vdd}
-+ 153.4667n {vdd} 153.5167n 0 154.4667n 0 154.5167n {vdd}
-+ 158.5667n {vdd} 158.6167n 0 159.5667n 0 159.6167n {vdd}
-+ 162.6333n {vdd} 162.6833n 0 163.6333n 0 163.6833n {vdd}
-+ 167.7333n {vdd} 167.7833n 0 168.7333n 0 168.7833n {vdd}
-+ 171.8000n {vdd} 171.8500n 0 172.8000n 0 172.8500n {vdd}
-+ 176.9000n {vdd} 176.9500n 0 177.9000n 0 177.9500n {vdd}
-+ 180.9667n {vdd} 181.0167n 0 181.9667n 0 182.0167n {vdd}
-+ 186.0667n {vdd} 186.1167n 0 187.0667n 0 187.1167n {vdd}
-+ 190.1333n {vdd} 190.1833n 0 191.1333n 0 191.1833n {vdd}
-+ 195.2333n {vdd} 195.2833n 0 196.2333n 0 196.2833n {vdd}
-+ 199.3000n {vdd} 199.3500n 0 200.3000n 0 200.3500n {vdd}
-+ 204.4000n {vdd} 204.4500n 0 205.4000n 0 205.4500n {vdd}
-+ 208.4667n {vdd} 208.5167n 0 209.4667n 0 209.5167n {vdd}
-+ 213.5667n {vdd} 213.6167n 0 214.5667n 0 214.6167n {vdd}
-+ 217.6333n {vdd} 217.6833n 0 218.6333n 0 218.6833n {vdd}
-+ 222.7333n {vdd} 222.7833n 0 223.7333n 0 223.7833n {vdd}
-+ 226.8000n {vdd} 226.8500n 0 227.8000n 0 227.8500n {vdd}
-+ 231.9000n {vdd} 231.9500n 0 232.9000n 0 232.9500n {vdd}
-+ 235.9667n {vdd} 236.0167n 0 236.9667n 0 237.0167n {vdd}
-+ 241.0667n {vdd} 241.1167n 0 242.0667n 0 242.1167n {vdd}
++ 91.2500n {vdd} 91.3000n 0 92.2500n 0 92.3000n {vdd}
++ 94.0500n {vdd} 94.1000n 0 95.0500n 0 95.1000n {vdd}
++ 96.0000n {vdd} 96.0500n 0 97.0000n 0 97.0500n {vdd}
++ 99.0500n {vdd} 99.1000n 0 100.0500n 0 100.1000n {vdd}
++ 101.0000n {vdd} 101.0500n 0 102.0000n 0 102.0500n {vdd}
++ 104.3000n {vdd} 104.3500n 0 105.3000n 0 105.3500n {vdd}
++ 106.2500n {vdd} 106.3000n 0 107.2500n 0 107.3000n {vdd}
++ 109.8000n {vdd} 109.8500n 0 110.8000n 0 110.8500n {vdd}
++ 111.7500n {vdd} 111.8000n 0 112.7500n 0 112.8000n {vdd}
++ 115.5500n {vdd} 115.6000n 0 116.5500n 0 116.6000n {vdd}
++ 117.5000n {vdd} 117.5500n 0 118.5000n 0 118.5500n {vdd}
++ 121.5500n {vdd} 121.6000n 0 122.5500n 0 122.6000n {vdd}
++ 123.5000n {vdd} 123.5500n 0 124.5000n 0 124.5500n {vdd}
++ 127.8000n {vdd} 127.8500n 0 128.8000n 0 128.8500n {vdd}
++ 129.7500n {vdd} 129.8000n 0 130.7500n 0 130.8000n {vdd}
++ 134.3000n {vdd} 134.3500n 0 135.3000n 0 135.3500n {vdd}
++ 136.2500n {vdd} 136.3000n 0 137.2500n 0 137.3000n {vdd}
++ 141.0500n {vdd} 141.1000n 0 142.0500n 0 142.1000n {vdd}
++ 143.0000n {vdd} 143.0500n 0 144.0000n 0 144.0500n {vdd}
++ 148.0500n {vdd} 148.1000n 0 149.0500n 0 149.1000n {vdd}
++ 150.0000n {vdd} 150.0500n 0 151.0000n 0 151.0500n {vdd}
++ 155.3000n {vdd} 155.3500n 0 156.3000n 0 156.3500n {vdd}
++ 157.2500n {vdd} 157.3000n 0 158.2500n 0 158.3000n {vdd}
 + )
 vdiv divsrc 0 pwl(
 + 0 {vdd}
 + 1.8000n {vdd} 1.8500n 0 2.8000n 0 2.8500n {vdd}
 + 4.3000n {vdd} 4.3500n 0 5.3000n 0 5.3500n {vdd}
 + 6.8000n {vdd} 6.8500n 0 7.8000n 0 7.8500n {vdd}
-+ 8.6500n {vdd} 8.7000n 0 9.6500n 0 9.7000n {vdd}
-+ 15.9667n {vdd} 16.0167n 0 16.9667n 0 17.0167n {vdd}
-+ 18.0667n {vdd} 18.1167n 0 19.0667n 0 19.1167n {vdd}
-+ 25.1333n {vdd} 25.1833n 0 26.1333n 0 26.1833n {vdd}
-+ 27.4833n {vdd} 27.5333n 0 28.4833n 0 28.5333n {vdd}
-+ 34.3000n {vdd} 34.3500n 0 35.3000n 0 35.3500n {vdd}
-+ 36.9000n {vdd} 36.9500n 0 37.9000n 0 37.9500n {vdd}
-+ 43.4667n {vdd} 43.5167n 0 44.4667n 0 44.5167n {vdd}
-+ 46.3167n {vdd} 46.3667n 0 47.3167n 0 47.3667n {vdd}
-+ 52.6333n {vdd} 52.6833n 0 53.6333n 0 53.6833n {vdd}
-+ 55.7333n {vdd} 55.7833n 0 56.7333n 0 56.7833n {vdd}
-+ 61.8000n {vdd} 61.8500n 0 62.8000n 0 62.8500n {vdd}
-+ 65.1500n {vdd} 65.2000n 0 66.1500n 0 66.2000n {vdd}
-+ 70.9667n {vdd} 71.0167n 0 71.9667n 0 72.0167n {vdd}
-+ 74.5667n {vdd} 74.6167n 0 75.5667n 0 75.6167n {vdd}
-+ 80.1333n {vdd} 80.1833n 0 81.1333n 0 81.1833n {vdd}
-+ 83.9833n {vdd} 84.0333n 0 84.9833n 0 85.0333n {vdd}
++ 8.7500n {vdd} 8.8000n 0 9.7500n 0 9.8000n {vdd}
++ 14.3000n {vdd} 14.3500n 0 15.3000n 0 15.3500n {vdd}
++ 16.2500n {vdd} 16.3000n 0 17.2500n 0 17.3000n {vdd}
++ 21.5500n {vdd} 21.6000n 0 22.5500n 0 22.6000n {vdd}
++ 23.5000n {vdd} 23.5500n 0 24.5000n 0 24.5500n {vdd}
++ 28.5500n {vdd} 28.6000n 0 29.5500n 0 29.6000n {vdd}
++ 30.5000n {vdd} 30.5500n 0 31.5000n 0 31.5500n {vdd}
++ 35.3000n {vdd} 35.3500n 0 36.3000n 0 36.3500n {vdd}
++ 37.2500n {vdd} 37.3000n 0 38.2500n 0 38.3000n {vdd}
++ 41.8000n {vdd} 41.8500n 0 42.8000n 0 42.8500n {vdd}
++ 43.7500n {vdd} 43.8000n 0 44.7500n 0 44.8000n {vdd}
++ 48.0500n {vdd} 48.1000n 0 49.0500n 0 49.1000n {vdd}
++ 50.0000n {vdd} 50.0500n 0 51.0000n 0 51.0500n {vdd}
++ 54.0500n {vdd} 54.1000n 0 55.0500n 0 55.1000n {vdd}
++ 56.0000n {vdd} 56.0500n 0 57.0000n 0 57.0500n {vdd}
++ 59.8000n {vdd} 59.8500n 0 60.8000n 0 60.8500n {vdd}
++ 61.7500n {vdd} 61.8000n 0 62.7500n 0 62.8000n {vdd}
++ 65.3000n {vdd} 65.3500n 0 66.3000n 0 66.3500n {vdd}
++ 67.2500n {vdd} 67.3000n 0 68.2500n 0 68.3000n {vdd}
++ 70.5500n {vdd} 70.6000n 0 71.5500n 0 71.6000n {vdd}
++ 72.5000n {vdd} 72.5500n 0 73.5000n 0 73.5500n {vdd}
++ 75.5500n {vdd} 75.6000n 0 76.5500n 0 76.6000n {vdd}
++ 77.5000n {vdd} 77.5500n 0 78.5000n 0 78.5500n {vdd}
++ 80.3000n {vdd} 80.3500n 0 81.3000n 0 81.3500n {vdd}
++ 82.2500n {vdd} 82.3000n 0 83.2500n 0 83.3000n {vdd}
++ 84.8000n {vdd} 84.8500n 0 85.8000n 0 85.8500n {vdd}
++ 87.0000n {vdd} 87.0500n 0 88.0000n 0 88.0500n {vdd}
 + 89.3000n {vdd} 89.3500n 0 90.3000n 0 90.3500n {vdd}
-+ 93.4000n {vdd} 93.4500n 0 94.4000n 0 94.4500n {vdd}
-+ 98.4667n {vdd} 98.5167n 0 99.4667n 0 99.5167n {vdd}
-+ 102.8167n {vdd} 102.8667n 0 103.8167n 0 103.8667n {vdd}
-+ 107.6333n {vdd} 107.6833n 0 108.6333n 0 108.6833n {vdd}
-+ 112.2333n {vdd} 112.2833n 0 113.2333n 0 113.2833n {vdd}
-+ 116.8000n {vdd} 116.8500n 0 117.8000n 0 117.8500n {vdd}
-+ 121.6500n {vdd} 121.7000n 0 122.6500n 0 122.7000n {vdd}
-+ 125.9667n {vdd} 126.0167n 0 126.9667n 0 127.0167n {vdd}
-+ 131.3167n {vdd} 131.3667n 0 132.3167n 0 132.3667n {vdd}
-+ 135.1333n {vdd} 135.1833n 0 136.1333n 0 136.1833n {vdd}
-+ 140.7333n {vdd} 140.7833n 0 141.7333n 0 141.7833n {vdd}
-+ 144.3000n {vdd} 144.3500n 0 145.3000n 0 145.3500n {vdd}
-+ 150.1500n {vdd} 150.2000n 0 151.1500n 0 151.2000n {vdd}
-+ 153.4667n {vdd} 153.5167n 0 154.4667n 0 154.5167n {vdd}
-+ 159.5667n {vdd} 159.6167n 0 160.5667n 0 160.6167n {vdd}
-+ 162.6333n {vdd} 162.6833n 0 163.6333n 0 163.6833n {vdd}
-+ 168.9833n {vdd} 169.0333n 0 169.9833n 0 170.0333n {vdd}
-+ 171.8000n {vdd} 171.8500n 0 172.8000n 0 172.8500n {vdd}
-+ 178.4000n {vdd} 178.4500n 0 179.4000n 0 179.4500n {vdd}
-+ 180.9667n {vdd} 181.0167n 0 181.9667n 0 182.0167n {vdd}
-+ 187.8167n {vdd} 187.8667n 0 188.8167n 0 188.8667n {vdd}
-+ 190.1333n {vdd} 190.1833n 0 191.1333n 0 191.1833n {vdd}
-+ 197.2333n {vdd} 197.2833n 0 198.2333n 0 198.2833n {vdd}
-+ 199.3000n {vdd} 199.3500n 0 200.3000n 0 200.3500n {vdd}
-+ 206.6500n {vdd} 206.7000n 0 207.6500n 0 207.7000n {vdd}
-+ 208.4667n {vdd} 208.5167n 0 209.4667n 0 209.5167n {vdd}
-+ 216.0667n {vdd} 216.1167n 0 217.0667n 0 217.1167n {vdd}
-+ 217.6333n {vdd} 217.6833n 0 218.6333n 0 218.6833n {vdd}
-+ 225.4833n {vdd} 225.5333n 0 226.4833n 0 226.5333n {vdd}
-+ 226.8000n {vdd} 226.8500n 0 227.8000n 0 227.8500n {vdd}
-+ 234.9000n {vdd} 234.9500n 0 235.9000n 0 235.9500n {vdd}
-+ 235.9667n {vdd} 236.0167n 0 236.9667n 0 237.0167n {vdd}
-+ 244.3167n {vdd} 244.3667n 0 245.3167n 0 245.3667n {vdd}
++ 91.7500n {vdd} 91.8000n 0 92.7500n 0 92.8000n {vdd}
++ 94.0500n {vdd} 94.1000n 0 95.0500n 0 95.1000n {vdd}
++ 96.7500n {vdd} 96.8000n 0 97.7500n 0 97.8000n {vdd}
++ 99.0500n {vdd} 99.1000n 0 100.0500n 0 100.1000n {vdd}
++ 102.0000n {vdd} 102.0500n 0 103.0000n 0 103.0500n {vdd}
++ 104.3000n {vdd} 104.3500n 0 105.3000n 0 105.3500n {vdd}
++ 107.5000n {vdd} 107.5500n 0 108.5000n 0 108.5500n {vdd}
++ 109.8000n {vdd} 109.8500n 0 110.8000n 0 110.8500n {vdd}
++ 113.2500n {vdd} 113.3000n 0 114.2500n 0 114.3000n {vdd}
++ 115.5500n {vdd} 115.6000n 0 116.5500n 0 116.6000n {vdd}
++ 119.2500n {vdd} 119.3000n 0 120.2500n 0 120.3000n {vdd}
++ 121.5500n {vdd} 121.6000n 0 122.5500n 0 122.6000n {vdd}
++ 125.5000n {vdd} 125.5500n 0 126.5000n 0 126.5500n {vdd}
++ 127.8000n {vdd} 127.8500n 0 128.8000n 0 128.8500n {vdd}
++ 132.0000n {vdd} 132.0500n 0 133.0000n 0 133.0500n {vdd}
++ 134.3000n {vdd} 134.3500n 0 135.3000n 0 135.3500n {vdd}
++ 138.7500n {vdd} 138.8000n 0 139.7500n 0 139.8000n {vdd}
++ 141.0500n {vdd} 141.1000n 0 142.0500n 0 142.1000n {vdd}
++ 145.7500n {vdd} 145.8000n 0 146.7500n 0 146.8000n {vdd}
++ 148.0500n {vdd} 148.1000n 0 149.0500n 0 149.1000n {vdd}
++ 153.0000n {vdd} 153.0500n 0 154.0000n 0 154.0500n {vdd}
++ 155.3000n {vdd} 155.3500n 0 156.3000n 0 156.3500n {vdd}
++ 160.5000n {vdd} 160.5500n 0 161.5000n 0 161.5500n {vdd}
 + )
 rref refsrc refin 50
 rdiv divsrc divin 50
@@ -391,7 +391,7 @@ set num_threads=1
 set filetype=binary
 * one transient through the curve near zero, the sign's ramp and the sign steps; with 5 ps steps the 0.5 ps grid's charge
 * ripples by about 0.5 ps times Icp, with a period of 5 ps in phase
-tran 1p 123.5000n 0 5p
+tran 1p 118.5000n 0 5p
 write curve.raw v(refp) v(divp) v(up) v(dn) v(sign) i(vhold)
 destroy all
 alterparam part=1
@@ -401,7 +401,7 @@ write far.raw v(up) v(dn) i(vhold)
 destroy all
 alterparam part=2
 reset
-tran 1p 244.3333n 0 50p
+tran 1p 162.0000n 0 80p
 write sweep.raw v(refp) v(divp) i(vhold)
 destroy all
 alterparam part=3

@@ -141,10 +141,10 @@ if s > 0.001176
 let s = 0.000294
 end
 let p4 = p3 - 2 * q3 / s
-if abs(p4 - p3) < 1e-12
-let p4 = p3 - 1e-12
+if abs(p4 - p3) < 2.5e-12
+let p4 = p3 - 2.5e-12
 if q3 < 0
-let p4 = p3 + 1e-12
+let p4 = p3 + 2.5e-12
 end
 end
 if p4 > 6e-11
@@ -260,10 +260,10 @@ if s > 0.001176
 let s = 0.000294
 end
 let p4 = p3 - 2 * q3 / s
-if abs(p4 - p3) < 1e-12
-let p4 = p3 - 1e-12
+if abs(p4 - p3) < 2.5e-12
+let p4 = p3 - 2.5e-12
 if q3 < 0
-let p4 = p3 + 1e-12
+let p4 = p3 + 2.5e-12
 end
 end
 if p4 > 6e-11
@@ -379,10 +379,10 @@ if s > 0.001176
 let s = 0.000294
 end
 let p4 = p3 - 2 * q3 / s
-if abs(p4 - p3) < 1e-12
-let p4 = p3 - 1e-12
+if abs(p4 - p3) < 2.5e-12
+let p4 = p3 - 2.5e-12
 if q3 < 0
-let p4 = p3 + 1e-12
+let p4 = p3 + 2.5e-12
 end
 end
 if p4 > 6e-11

@@ -786,3 +786,10 @@ named, except where the bench is the detector-and-pump bench.
        had passed that time ("would set breakpoint in the past").
      - The check compares with the circuit's last time, which the earlier run left at its end.
      - The stops test a clock node, a PWL source whose voltage is the run's time in nanoseconds.
+   * - Four of 20 samples at ff_cold gave no figure: over the last two slots, 1 ps apart, the charge fell
+       with phase or put the zero up to 2.3 ps outside them.
+     - With 15 ps steps a slot's charge ripples with its phase by up to about 2 ps times Icp at ff_cold
+       (one slot moved 8.1 ps times Icp for 3.2 ps of phase, the next 0.4 for 1.6); the same phase
+       twice gives the same charge, so it is the step control, not noise in time.
+     - The last slot steps at least 2.5 ps past the secant's zero, and the zero comes from a line fitted
+       to the last three slots, allowed 0.5 ps outside them.

@@ -24,8 +24,10 @@ CURVE_PS = (-300, -250, -220, -200, -180, -160, -140, -120, -100, -70, -50, -30,
 SIGN_PS = (-0.5, 0.5, -2, 2, -10, 10, -25, 25, -50, 50)
 # a full period of phase error; a zero-phase slot ahead of each clears a latch left set by the last
 SWEEP_PS = tuple(p for p in range(-3250, 3251, 250) if p != 0)
-SWEEP_SLOT_S = PERIOD
-SWEEP_EDGE_S = 3.4e-9
+# each point's slot holds its two edges, the earlier this far in and the later this far from the end; the
+# charge's window closes 0.9 ns after the later edge, and the inputs stay high 0.9 ns or more between edges
+SWEEP_LEAD_S = 0.25e-9
+SWEEP_TAIL_S = 1.5e-9
 # the tail is judged from this far past the onset, where the held output's block is complete
 TAIL_BEYOND_S = 20e-12
 # the fine curve of the curve target
@@ -38,23 +40,27 @@ RAMP_PS = tuple(np.arange(-5, 10.25, 0.5).tolist())
 # their own at 20 ps steps; those within run with the ramp at 5 ps steps
 FAR_PS = 30
 FAR_STEP = "20p"
-# the sweep needs only the charge's sign, 250 ps of charge or more
-SWEEP_STEP = "50p"
+# the sweep needs only the charge's sign, 250 ps of charge or more; 100 ps steps moved it by 5% or less
+SWEEP_STEP = "80p"
+# the sign steps, which come last and whose charge no figure reads, are read 1.1 ns after their edges
+SIGN_SLOT_S = 2.0e-9
 # the mismatch run: at each held vcp one transient whose divider phase is steered onto zero charge, slot by slot
 MC_VCP = (0.30, 0.575, 0.85)
-# a slot's charge moves by about 0.2 ps for each picosecond by which the slot before it differed in phase, so the
-# zero is read between the last two slots, which the steering brings close together; the first slot clears the
-# latches that the operating point leaves, and its charge only aims the second
+# the charge of a slot moves with the phase of the slots before it, so the zero is read from the last slots, which
+# the steering brings close together; the first slot clears the latches that the operating point leaves, and its
+# charge only aims the second
 MC_SLOTS = 5
 # the curve's slope at zero is 1.3 to 1.6 times the pump current of about 210 uA; it aims the second slot alone
 MC_SLOPE_GUESS = 1.4 * 210e-6
 MC_REACH_S = 60e-12
-# the last slot crosses zero by the secant's distance to it again, and by at least this
-MC_CROSS_S = 1.0e-12
-# the last two slots lie no wider apart than this, and the zero between them or no farther outside than the
-# charge's noise of about 0.05 ps, which is where the steering has already reached it
-MC_PAIR_S = 5e-12
-MC_OUTSIDE_S = 0.1e-12
+# with 15 ps steps a slot's charge ripples with its phase by up to about 2 ps times Icp at ff_cold, so the last
+# slot steps over zero by the secant's distance again and by at least this, and the zero is read on the line
+# fitted to the last MC_FIT slots, which lie no wider apart than MC_PAIR_S; a zero farther outside them than
+# MC_OUTSIDE_S is an error
+MC_CROSS_S = 2.5e-12
+MC_FIT = 3
+MC_PAIR_S = 8e-12
+MC_OUTSIDE_S = 0.5e-12
 MC_SLOT_S = 2.0e-9
 MC_LEAD_S = 0.5e-9
 # the charge left 1.2 ns after the edges is below 0.03 ps near zero
@@ -71,7 +77,8 @@ class FigureError(RuntimeError):
     pass
 
 
-def schedule(curve=CURVE_PS, sign=SIGN_PS, sweep=SWEEP_PS, ramp=(), settle=SETTLING, slot=SLOT_S, lead=0.8e-9, begin=START_S):
+def schedule(curve=CURVE_PS, sign=SIGN_PS, sweep=SWEEP_PS, ramp=(), settle=SETTLING, slot=SLOT_S, lead=0.8e-9, begin=START_S,
+             sign_slot=None):
     """Slots of the one transient: (kind, reference edge, phase, slot start, slot end), phase in seconds.
 
     A ramp takes the place of the curve's points within its span, in the curve's rising order, so that
@@ -85,14 +92,16 @@ def schedule(curve=CURVE_PS, sign=SIGN_PS, sweep=SWEEP_PS, ramp=(), settle=SETTL
     else:
         blocks = (("settle", settle), ("curve", curve), ("sign", sign))
     for kind, phases in blocks:
+        length = sign_slot if kind == "sign" and sign_slot else slot
         for phase in phases:
-            slots.append((kind, start + lead, phase * 1e-12, start, start + slot))
-            start += slot
+            slots.append((kind, start + lead, phase * 1e-12, start, start + length))
+            start += length
     for phase in sweep:
         slots.append(("clear", start + 0.8e-9, 0.0, start, start + SLOT_S))
         start += SLOT_S
-        slots.append(("sweep", start + SWEEP_EDGE_S, phase * 1e-12, start, start + SWEEP_SLOT_S))
-        start += SWEEP_SLOT_S
+        length = SWEEP_LEAD_S + abs(phase) * 1e-12 + SWEEP_TAIL_S
+        slots.append(("sweep", start + SWEEP_LEAD_S + max(0.0, -phase * 1e-12), phase * 1e-12, start, start + length))
+        start += length
     return slots
 
 
@@ -494,7 +503,7 @@ def trim_figures(text, phases, charge):
 def bench_schedules(curve=CURVE_PS):
     """The near transient (curve points within FAR_PS, the ramp and the sign steps), the far one (the rest, a
     clearing slot between its two sides), the sweep and the comparison detector's zero."""
-    near = schedule(curve=[p for p in curve if abs(p) < FAR_PS], sweep=(), ramp=RAMP_PS)
+    near = schedule(curve=[p for p in curve if abs(p) < FAR_PS], sweep=(), ramp=RAMP_PS, sign_slot=SIGN_SLOT_S)
     below, above = tuple(p for p in curve if p <= -FAR_PS), tuple(p for p in curve if p >= FAR_PS)
     far = schedule(curve=below + (0.0,) + above, sign=(), sweep=())
     far = [("settle" if kind == "curve" and phase == 0 else kind, edge, phase, start, stop)
@@ -829,20 +838,24 @@ def steered_points(vectors, slots, vdd):
     return np.array(phases), charge
 
 
-def steered_zero(phases, charge, pair=MC_PAIR_S, outside=MC_OUTSIDE_S):
-    """Zero-charge phase on the line through the last two slots, which lie no wider apart than pair; a zero more
+def steered_zero(phases, charge, fit=MC_FIT, pair=MC_PAIR_S, outside=MC_OUTSIDE_S):
+    """Zero-charge phase on the line fitted to the last fit slots, which lie no wider apart than pair; a zero more
     than outside beyond them is an error."""
-    if len(phases) < 2 or len(phases) != len(charge):
-        raise FigureError("fewer than two steered slots")
-    (first, second), (before, after) = phases[-2:], charge[-2:]
-    if abs(second - first) > pair:
-        raise FigureError(f"the last two slots lie {abs(second - first) * 1e12:.2f} ps apart")
-    if (after - before) * (second - first) <= 0:
-        raise FigureError("the charge does not rise with phase over the last two slots")
-    zero = first - before * (second - first) / (after - before)
-    if zero < min(first, second) - outside or zero > max(first, second) + outside:
-        raise FigureError(f"zero charge at {zero * 1e12:.2f} ps lies outside the last two slots, at {first * 1e12:.2f} "
-                          f"and {second * 1e12:.2f} ps")
+    phases, charge = np.asarray(phases, dtype=float), np.asarray(charge, dtype=float)
+    if len(phases) < fit or len(phases) != len(charge) or fit < 2:
+        raise FigureError(f"fewer than {fit} steered slots")
+    last, measured = phases[-fit:], charge[-fit:]
+    if np.ptp(last) > pair:
+        raise FigureError(f"the last {fit} slots span {np.ptp(last) * 1e12:.2f} ps")
+    if np.ptp(last) == 0:
+        raise FigureError(f"the last {fit} slots share one phase")
+    slope, intercept = np.polyfit(last, measured, 1)
+    if slope <= 0:
+        raise FigureError(f"the charge does not rise with phase over the last {fit} slots")
+    zero = -intercept / slope
+    if zero < last.min() - outside or zero > last.max() + outside:
+        raise FigureError(f"zero charge at {zero * 1e12:.2f} ps lies outside the last {fit} slots, from "
+                          f"{last.min() * 1e12:.2f} to {last.max() * 1e12:.2f} ps")
     return zero
 
 
@@ -864,12 +877,12 @@ def mc_figures(folder, vdd):
     for level in MC_VCP:
         phases, charge = steered_points(read_raw(folder / f"mc_{level_name(level)}.raw"), slots, vdd)
         crossings[level] = steered_zero(phases, charge)
-        gaps[level] = abs(phases[-1] - phases[-2])
+        gaps[level] = np.ptp(phases[-MC_FIT:])
     level, worst = worst_crossing(crossings)
     figures = {"static_error_ps": worst * 1e12, "static_error_vcp_v": level}
     for held, crossing in crossings.items():
         figures[f"zero_charge_{level_name(held)}_ps"] = crossing * 1e12
-    figures["steered_pair_ps"] = max(gaps.values()) * 1e12
+    figures["steered_span_ps"] = max(gaps.values()) * 1e12
     return figures
 
 

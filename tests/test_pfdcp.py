@@ -309,7 +309,7 @@ def test_mc_slots_keep_the_period_and_the_inputs_high_between_edges():
     assert slots[-1][4] - slots[-1][1] == pytest.approx(pfdcp.MC_TAIL_S)
 
 
-STEERED_PS = {0.30: (0, 9.0, 11.5, 12.4, 13.4), 0.575: (0, -1.0, 2.0, 3.3, 2.3), 0.85: (0, -20.0, -13.0, -12.3, -11.3)}
+STEERED_PS = {0.30: (0, 9.0, 11.5, 12.4, 14.9), 0.575: (0, -1.0, 2.0, 3.3, 0.8), 0.85: (0, -20.0, -13.0, -12.3, -9.8)}
 OFFSETS_PS = {0.30: 12.9, 0.575: 2.7, 0.85: -12.0}
 
 
@@ -342,12 +342,12 @@ def test_mc_figures_of_known_offsets(tmp_path):
     assert figures["zero_charge_575mv_ps"] == pytest.approx(2.7, abs=0.02)
     assert figures["zero_charge_850mv_ps"] == pytest.approx(-12.0, abs=0.02)
     assert figures["static_error_ps"] == pytest.approx(12.9, abs=0.02) and figures["static_error_vcp_v"] == 0.30
-    assert figures["steered_pair_ps"] == pytest.approx(1.0, abs=0.01)
+    assert figures["steered_span_ps"] == pytest.approx(3.4, abs=0.01)
 
 
 def test_mc_figures_pick_the_worst_in_either_order(tmp_path):
     steered = dict(STEERED_PS)
-    steered[0.85] = (0, -20.0, -14.0, -13.6, -12.6)
+    steered[0.85] = (0, -20.0, -14.0, -13.6, -11.1)
     steered_run(tmp_path, offsets={0.30: 12.9, 0.575: 2.7, 0.85: -13.2}, steered=steered)
     figures = pfdcp.mc_figures(tmp_path, 1.2)
     assert figures["static_error_ps"] == pytest.approx(13.2, abs=0.02) and figures["static_error_vcp_v"] == 0.85
@@ -373,9 +373,9 @@ def test_mc_figures_refuse_a_zero_outside_the_last_two_slots(tmp_path):
 
 def test_mc_figures_refuse_a_wide_last_pair(tmp_path):
     steered = dict(STEERED_PS)
-    steered[0.85] = (0, -20.0, -13.0, -15.0, -9.0)
+    steered[0.85] = (0, -20.0, -13.0, -15.0, -6.0)
     steered_run(tmp_path, steered=steered)
-    with pytest.raises(pfdcp.FigureError, match="apart"):
+    with pytest.raises(pfdcp.FigureError, match="span"):
         pfdcp.mc_figures(tmp_path, 1.2)
 
 
@@ -393,15 +393,20 @@ def test_mc_figures_fail_on_missing_or_garbled_input(tmp_path):
 
 
 def test_steered_zero():
-    assert pfdcp.steered_zero(np.array([0, 3.0, 4.0]) * PS, np.array([-9, -1.0, 1.0]) * 1e-16) == pytest.approx(3.5 * PS)
-    # just outside the pair, within the charge's noise
-    assert pfdcp.steered_zero(np.array([3.0, 4.0]) * PS, np.array([0.05, 1.05])) == pytest.approx(2.95 * PS)
+    phases = np.array([0, 3.0, 3.5, 4.0]) * PS
+    assert pfdcp.steered_zero(phases, 1e-4 * (phases - 3.6 * PS)) == pytest.approx(3.6 * PS)
+    # the line through the last three slots, however the first lies
+    assert pfdcp.steered_zero(phases, np.where(phases > 0, 1e-4 * (phases - 3.6 * PS), 5.0)) == pytest.approx(3.6 * PS)
+    # up to half a picosecond outside the slots, within the charge's ripple
+    assert pfdcp.steered_zero(phases, 1e-4 * (phases - 2.7 * PS)) == pytest.approx(2.7 * PS)
+    with pytest.raises(pfdcp.FigureError, match="outside"):
+        pfdcp.steered_zero(phases, 1e-4 * (phases - 2.4 * PS))
+    with pytest.raises(pfdcp.FigureError, match="rise"):
+        pfdcp.steered_zero(phases, -1e-4 * (phases - 3.6 * PS))
     with pytest.raises(pfdcp.FigureError):
-        pfdcp.steered_zero(np.array([3.0, 4.0]) * PS, np.array([0.5, 1.5]))
+        pfdcp.steered_zero(phases[-2:], 1e-4 * (phases[-2:] - 3.6 * PS))
     with pytest.raises(pfdcp.FigureError):
-        pfdcp.steered_zero(np.array([3.0, 4.0]) * PS, np.array([1.0, -1.0]))
-    with pytest.raises(pfdcp.FigureError):
-        pfdcp.steered_zero(np.array([4.0]) * PS, np.array([1.0]))
+        pfdcp.steered_zero(np.full(3, 3.0 * PS), np.array([-1.0, 0.0, 1.0]))
 
 
 def test_worst_crossing():
@@ -535,3 +540,49 @@ def test_bench_schedules_split_the_curve_and_keep_every_point():
     middle = [index for index, (kind, phase) in enumerate(kinds) if kind == "settle" and index >= len(pfdcp.SETTLING)]
     assert len(middle) == 1 and kinds[middle[0] - 1][1] < 0 < kinds[middle[0] + 1][1]
     assert [slot[2] / PS for slot in near if slot[0] == "sign"] == list(pfdcp.SIGN_PS)
+
+
+def test_sweep_slots_hold_both_edges_and_leave_the_inputs_high_between():
+    slots = pfdcp.schedule(curve=(), sign=(), sweep=pfdcp.SWEEP_PS)
+    sweep = [slot for slot in slots if slot[0] == "sweep"]
+    assert [slot[2] / PS for slot in sweep] == pytest.approx(pfdcp.SWEEP_PS)
+    for kind, edge, phase, start, stop in sweep:
+        first, last = min(edge, edge + phase), max(edge, edge + phase)
+        assert first - start == pytest.approx(pfdcp.SWEEP_LEAD_S) and stop - last == pytest.approx(pfdcp.SWEEP_TAIL_S)
+    for before, after in zip(slots, slots[1:]):
+        for moved in (False, True):
+            fall = before[1] + (before[2] if moved else 0.0)
+            again = after[1] + (after[2] if moved else 0.0)
+            assert again - (fall + pfdcp.LOW_S + pfdcp.EDGE_S) >= 0.85e-9
+
+
+def curve_run(slots, offset_ps=4.2, onset_ps=150.0, icp=2e-4, vdd=1.2, ton=0.6):
+    """Vectors of one curve transient: each slot's charge icp times the phase less the offset, the lagging output's
+    peak falling through turn-on at onset_ps, the sign following each step."""
+    time = np.arange(0, pfdcp.stop_time(slots) + 0.5 * PS, PS)
+    current, up, dn, sign = (np.zeros_like(time) for _ in range(4))
+    for kind, edge, phase, start, stop in slots:
+        pulse = (time >= edge) & (time < edge + 100 * PS)
+        current[pulse] += icp * (phase - offset_ps * PS) / (100 * PS)
+        lagging = ton + 0.5 * (1 - abs(phase) / (onset_ps * PS))
+        leading = ton + 0.5
+        up[pulse] = leading if phase >= 0 else lagging
+        dn[pulse] = lagging if phase >= 0 else leading
+        sign[time >= edge + 300 * PS] = vdd if phase > 0 else 0.0
+    return {"time": time, "i(vhold)": current, "v(up)": up, "v(dn)": dn, "v(sign)": sign}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_curve_figures_join_the_near_and_far_transients(swap):
+    near, far, sweep, zero = pfdcp.bench_schedules()
+    pump = {"icp": 2e-4, "leakage": 0.0, "ton_up": 0.6, "ton_dn": 0.6}
+    runs = [(curve_run(near), near), (curve_run(far), far)]
+    figures, table = pfdcp.curve_figures(runs, pump, 1.2)
+    assert figures["zero_charge_ps"] == pytest.approx(4.2, abs=0.01)
+    assert figures["onset_ps"] == pytest.approx(150.0, abs=0.01)
+    assert figures["zero_jump_ps"] == pytest.approx(0.0, abs=0.01) and figures["dead_zone_ps"] == 0
+    assert figures["sign_missed"] == 0 and figures["sign_steps"] == 10
+    assert np.all(np.diff(table[:, 0]) > 0) and table.shape[0] == len(set(pfdcp.CURVE_PS) | set(pfdcp.RAMP_PS))
+    # the far transient alone has no zero-phase point or sign steps
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.curve_figures(runs[::-1] if not swap else [runs[1]], pump, 1.2)
