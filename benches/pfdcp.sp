@@ -49,15 +49,15 @@ vref refsrc 0 pwl(
 + 94.3000n {vdd} 94.3500n 0 95.3000n 0 95.3500n {vdd}
 + 96.8000n {vdd} 96.8500n 0 97.8000n 0 97.8500n {vdd}
 + 99.3000n {vdd} 99.3500n 0 100.3000n 0 100.3500n {vdd}
-+ 101.3000n {vdd} 101.3500n 0 102.3000n 0 102.3500n {vdd}
-+ 103.3000n {vdd} 103.3500n 0 104.3000n 0 104.3500n {vdd}
-+ 105.3000n {vdd} 105.3500n 0 106.3000n 0 106.3500n {vdd}
-+ 107.3000n {vdd} 107.3500n 0 108.3000n 0 108.3500n {vdd}
++ 101.8000n {vdd} 101.8500n 0 102.8000n 0 102.8500n {vdd}
++ 104.3000n {vdd} 104.3500n 0 105.3000n 0 105.3500n {vdd}
++ 106.8000n {vdd} 106.8500n 0 107.8000n 0 107.8500n {vdd}
 + 109.3000n {vdd} 109.3500n 0 110.3000n 0 110.3500n {vdd}
-+ 111.3000n {vdd} 111.3500n 0 112.3000n 0 112.3500n {vdd}
-+ 113.3000n {vdd} 113.3500n 0 114.3000n 0 114.3500n {vdd}
-+ 115.3000n {vdd} 115.3500n 0 116.3000n 0 116.3500n {vdd}
-+ 117.3000n {vdd} 117.3500n 0 118.3000n 0 118.3500n {vdd}
++ 111.8000n {vdd} 111.8500n 0 112.8000n 0 112.8500n {vdd}
++ 114.3000n {vdd} 114.3500n 0 115.3000n 0 115.3500n {vdd}
++ 116.8000n {vdd} 116.8500n 0 117.8000n 0 117.8500n {vdd}
++ 119.3000n {vdd} 119.3500n 0 120.3000n 0 120.3500n {vdd}
++ 121.8000n {vdd} 121.8500n 0 122.8000n 0 122.8500n {vdd}
 + )
 vdiv divsrc 0 pwl(
 + 0 {vdd}
@@ -101,15 +101,15 @@ vdiv divsrc 0 pwl(
 + 94.3120n {vdd} 94.3620n 0 95.3120n 0 95.3620n {vdd}
 + 96.8200n {vdd} 96.8700n 0 97.8200n 0 97.8700n {vdd}
 + 99.2995n {vdd} 99.3495n 0 100.2995n 0 100.3495n {vdd}
-+ 101.3005n {vdd} 101.3505n 0 102.3005n 0 102.3505n {vdd}
-+ 103.2980n {vdd} 103.3480n 0 104.2980n 0 104.3480n {vdd}
-+ 105.3020n {vdd} 105.3520n 0 106.3020n 0 106.3520n {vdd}
-+ 107.2900n {vdd} 107.3400n 0 108.2900n 0 108.3400n {vdd}
-+ 109.3100n {vdd} 109.3600n 0 110.3100n 0 110.3600n {vdd}
-+ 111.2750n {vdd} 111.3250n 0 112.2750n 0 112.3250n {vdd}
-+ 113.3250n {vdd} 113.3750n 0 114.3250n 0 114.3750n {vdd}
-+ 115.2500n {vdd} 115.3000n 0 116.2500n 0 116.3000n {vdd}
-+ 117.3500n {vdd} 117.4000n 0 118.3500n 0 118.4000n {vdd}
++ 101.8005n {vdd} 101.8505n 0 102.8005n 0 102.8505n {vdd}
++ 104.2980n {vdd} 104.3480n 0 105.2980n 0 105.3480n {vdd}
++ 106.8020n {vdd} 106.8520n 0 107.8020n 0 107.8520n {vdd}
++ 109.2900n {vdd} 109.3400n 0 110.2900n 0 110.3400n {vdd}
++ 111.8100n {vdd} 111.8600n 0 112.8100n 0 112.8600n {vdd}
++ 114.2750n {vdd} 114.3250n 0 115.2750n 0 115.3250n {vdd}
++ 116.8250n {vdd} 116.8750n 0 117.8250n 0 117.8750n {vdd}
++ 119.2500n {vdd} 119.3000n 0 120.2500n 0 120.3000n {vdd}
++ 121.8500n {vdd} 121.9000n 0 122.8500n 0 122.9000n {vdd}
 + )
 rref refsrc refin 50
 rdiv divsrc divin 50
@@ -391,7 +391,7 @@ set num_threads=1
 set filetype=binary
 * one transient through the curve near zero, the sign's ramp and the sign steps; with 5 ps steps the 0.5 ps grid's charge
 * ripples by about 0.5 ps times Icp, with a period of 5 ps in phase
-tran 1p 118.5000n 0 5p
+tran 1p 123.5000n 0 5p
 write curve.raw v(refp) v(divp) v(up) v(dn) v(sign) i(vhold)
 destroy all
 alterparam part=1

@@ -793,3 +793,7 @@ named, except where the bench is the detector-and-pump bench.
        twice gives the same charge, so it is the step control, not noise in time.
      - The last slot steps at least 2.5 ps past the secant's zero, and the zero comes from a line fitted
        to the last three slots, allowed 0.5 ps outside them.
+   * - error_sign missed two of its ten steps at ss_hot (detector-and-pump bench) with the sign steps in
+       2 ns slots, read 1.1 ns after their edges, to save 7 s; 2.5 ns slots miss none.
+     - Not found in the time; at ss_hot the sign circuit needs longer between steps than 2 ns.
+     - The sign steps keep their 2.5 ns slots.

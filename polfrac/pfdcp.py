@@ -42,8 +42,6 @@ FAR_PS = 30
 FAR_STEP = "20p"
 # the sweep needs only the charge's sign, 250 ps of charge or more; 100 ps steps moved it by 5% or less
 SWEEP_STEP = "80p"
-# the sign steps, which come last and whose charge no figure reads, are read 1.1 ns after their edges
-SIGN_SLOT_S = 2.0e-9
 # the mismatch run: at each held vcp one transient whose divider phase is steered onto zero charge, slot by slot
 MC_VCP = (0.30, 0.575, 0.85)
 # the charge of a slot moves with the phase of the slots before it, so the zero is read from the last slots, which
@@ -77,8 +75,7 @@ class FigureError(RuntimeError):
     pass
 
 
-def schedule(curve=CURVE_PS, sign=SIGN_PS, sweep=SWEEP_PS, ramp=(), settle=SETTLING, slot=SLOT_S, lead=0.8e-9, begin=START_S,
-             sign_slot=None):
+def schedule(curve=CURVE_PS, sign=SIGN_PS, sweep=SWEEP_PS, ramp=(), settle=SETTLING, slot=SLOT_S, lead=0.8e-9, begin=START_S):
     """Slots of the one transient: (kind, reference edge, phase, slot start, slot end), phase in seconds.
 
     A ramp takes the place of the curve's points within its span, in the curve's rising order, so that
@@ -92,10 +89,9 @@ def schedule(curve=CURVE_PS, sign=SIGN_PS, sweep=SWEEP_PS, ramp=(), settle=SETTL
     else:
         blocks = (("settle", settle), ("curve", curve), ("sign", sign))
     for kind, phases in blocks:
-        length = sign_slot if kind == "sign" and sign_slot else slot
         for phase in phases:
-            slots.append((kind, start + lead, phase * 1e-12, start, start + length))
-            start += length
+            slots.append((kind, start + lead, phase * 1e-12, start, start + slot))
+            start += slot
     for phase in sweep:
         slots.append(("clear", start + 0.8e-9, 0.0, start, start + SLOT_S))
         start += SLOT_S
@@ -503,7 +499,7 @@ def trim_figures(text, phases, charge):
 def bench_schedules(curve=CURVE_PS):
     """The near transient (curve points within FAR_PS, the ramp and the sign steps), the far one (the rest, a
     clearing slot between its two sides), the sweep and the comparison detector's zero."""
-    near = schedule(curve=[p for p in curve if abs(p) < FAR_PS], sweep=(), ramp=RAMP_PS, sign_slot=SIGN_SLOT_S)
+    near = schedule(curve=[p for p in curve if abs(p) < FAR_PS], sweep=(), ramp=RAMP_PS)
     below, above = tuple(p for p in curve if p <= -FAR_PS), tuple(p for p in curve if p >= FAR_PS)
     far = schedule(curve=below + (0.0,) + above, sign=(), sweep=())
     far = [("settle" if kind == "curve" and phase == 0 else kind, edge, phase, start, stop)
