@@ -58,58 +58,100 @@ vref refsrc 0 pwl(
 + 116.8000n {vdd} 116.8500n 0 117.8000n 0 117.8500n {vdd}
 + 119.3000n {vdd} 119.3500n 0 120.3000n 0 120.3500n {vdd}
 + 121.8000n {vdd} 121.8500n 0 122.8000n 0 122.8500n {vdd}
++ 124.3000n {vdd} 124.3500n 0 125.3000n 0 125.3500n {vdd}
++ 126.8000n {vdd} 126.8500n 0 127.8000n 0 127.8500n {vdd}
++ 129.3000n {vdd} 129.3500n 0 130.3000n 0 130.3500n {vdd}
++ 131.8000n {vdd} 131.8500n 0 132.8000n 0 132.8500n {vdd}
++ 134.3000n {vdd} 134.3500n 0 135.3000n 0 135.3500n {vdd}
++ 136.8000n {vdd} 136.8500n 0 137.8000n 0 137.8500n {vdd}
++ 139.3000n {vdd} 139.3500n 0 140.3000n 0 140.3500n {vdd}
++ 141.8000n {vdd} 141.8500n 0 142.8000n 0 142.8500n {vdd}
++ 144.3000n {vdd} 144.3500n 0 145.3000n 0 145.3500n {vdd}
++ 146.8000n {vdd} 146.8500n 0 147.8000n 0 147.8500n {vdd}
++ 149.3000n {vdd} 149.3500n 0 150.3000n 0 150.3500n {vdd}
++ 151.8000n {vdd} 151.8500n 0 152.8000n 0 152.8500n {vdd}
++ 154.3000n {vdd} 154.3500n 0 155.3000n 0 155.3500n {vdd}
++ 156.8000n {vdd} 156.8500n 0 157.8000n 0 157.8500n {vdd}
++ 159.3000n {vdd} 159.3500n 0 160.3000n 0 160.3500n {vdd}
++ 161.8000n {vdd} 161.8500n 0 162.8000n 0 162.8500n {vdd}
++ 164.3000n {vdd} 164.3500n 0 165.3000n 0 165.3500n {vdd}
++ 166.8000n {vdd} 166.8500n 0 167.8000n 0 167.8500n {vdd}
++ 169.3000n {vdd} 169.3500n 0 170.3000n 0 170.3500n {vdd}
++ 171.8000n {vdd} 171.8500n 0 172.8000n 0 172.8500n {vdd}
++ 174.3000n {vdd} 174.3500n 0 175.3000n 0 175.3500n {vdd}
 + )
 vdiv divsrc 0 pwl(
 + 0 {vdd}
 + 1.8000n {vdd} 1.8500n 0 2.8000n 0 2.8500n {vdd}
 + 4.3000n {vdd} 4.3500n 0 5.3000n 0 5.3500n {vdd}
-+ 6.7800n {vdd} 6.8300n 0 7.7800n 0 7.8300n {vdd}
-+ 9.2880n {vdd} 9.3380n 0 10.2880n 0 10.3380n {vdd}
-+ 11.7920n {vdd} 11.8420n 0 12.7920n 0 12.8420n {vdd}
-+ 14.2940n {vdd} 14.3440n 0 15.2940n 0 15.3440n {vdd}
-+ 16.7950n {vdd} 16.8450n 0 17.7950n 0 17.8450n {vdd}
-+ 19.2955n {vdd} 19.3455n 0 20.2955n 0 20.3455n {vdd}
-+ 21.7960n {vdd} 21.8460n 0 22.7960n 0 22.8460n {vdd}
-+ 24.2965n {vdd} 24.3465n 0 25.2965n 0 25.3465n {vdd}
-+ 26.7970n {vdd} 26.8470n 0 27.7970n 0 27.8470n {vdd}
-+ 29.2975n {vdd} 29.3475n 0 30.2975n 0 30.3475n {vdd}
-+ 31.7980n {vdd} 31.8480n 0 32.7980n 0 32.8480n {vdd}
-+ 34.2985n {vdd} 34.3485n 0 35.2985n 0 35.3485n {vdd}
-+ 36.7990n {vdd} 36.8490n 0 37.7990n 0 37.8490n {vdd}
-+ 39.2995n {vdd} 39.3495n 0 40.2995n 0 40.3495n {vdd}
-+ 41.8000n {vdd} 41.8500n 0 42.8000n 0 42.8500n {vdd}
-+ 44.3005n {vdd} 44.3505n 0 45.3005n 0 45.3505n {vdd}
-+ 46.8010n {vdd} 46.8510n 0 47.8010n 0 47.8510n {vdd}
-+ 49.3015n {vdd} 49.3515n 0 50.3015n 0 50.3515n {vdd}
-+ 51.8020n {vdd} 51.8520n 0 52.8020n 0 52.8520n {vdd}
-+ 54.3025n {vdd} 54.3525n 0 55.3025n 0 55.3525n {vdd}
-+ 56.8030n {vdd} 56.8530n 0 57.8030n 0 57.8530n {vdd}
-+ 59.3035n {vdd} 59.3535n 0 60.3035n 0 60.3535n {vdd}
-+ 61.8040n {vdd} 61.8540n 0 62.8040n 0 62.8540n {vdd}
-+ 64.3045n {vdd} 64.3545n 0 65.3045n 0 65.3545n {vdd}
-+ 66.8050n {vdd} 66.8550n 0 67.8050n 0 67.8550n {vdd}
-+ 69.3055n {vdd} 69.3555n 0 70.3055n 0 70.3555n {vdd}
-+ 71.8060n {vdd} 71.8560n 0 72.8060n 0 72.8560n {vdd}
-+ 74.3065n {vdd} 74.3565n 0 75.3065n 0 75.3565n {vdd}
-+ 76.8070n {vdd} 76.8570n 0 77.8070n 0 77.8570n {vdd}
-+ 79.3075n {vdd} 79.3575n 0 80.3075n 0 80.3575n {vdd}
-+ 81.8080n {vdd} 81.8580n 0 82.8080n 0 82.8580n {vdd}
-+ 84.3085n {vdd} 84.3585n 0 85.3085n 0 85.3585n {vdd}
-+ 86.8090n {vdd} 86.8590n 0 87.8090n 0 87.8590n {vdd}
-+ 89.3095n {vdd} 89.3595n 0 90.3095n 0 90.3595n {vdd}
-+ 91.8100n {vdd} 91.8600n 0 92.8100n 0 92.8600n {vdd}
-+ 94.3120n {vdd} 94.3620n 0 95.3120n 0 95.3620n {vdd}
-+ 96.8200n {vdd} 96.8700n 0 97.8200n 0 97.8700n {vdd}
-+ 99.2995n {vdd} 99.3495n 0 100.2995n 0 100.3495n {vdd}
-+ 101.8005n {vdd} 101.8505n 0 102.8005n 0 102.8505n {vdd}
-+ 104.2980n {vdd} 104.3480n 0 105.2980n 0 105.3480n {vdd}
-+ 106.8020n {vdd} 106.8520n 0 107.8020n 0 107.8520n {vdd}
-+ 109.2900n {vdd} 109.3400n 0 110.2900n 0 110.3400n {vdd}
-+ 111.8100n {vdd} 111.8600n 0 112.8100n 0 112.8600n {vdd}
-+ 114.2750n {vdd} 114.3250n 0 115.2750n 0 115.3250n {vdd}
-+ 116.8250n {vdd} 116.8750n 0 117.8250n 0 117.8750n {vdd}
-+ 119.2500n {vdd} 119.3000n 0 120.2500n 0 120.3000n {vdd}
-+ 121.8500n {vdd} 121.9000n 0 122.8500n 0 122.9000n {vdd}
++ 6.5000n {vdd} 6.5500n 0 7.5000n 0 7.5500n {vdd}
++ 9.0500n {vdd} 9.1000n 0 10.0500n 0 10.1000n {vdd}
++ 11.5800n {vdd} 11.6300n 0 12.5800n 0 12.6300n {vdd}
++ 14.1000n {vdd} 14.1500n 0 15.1000n 0 15.1500n {vdd}
++ 16.6200n {vdd} 16.6700n 0 17.6200n 0 17.6700n {vdd}
++ 19.1400n {vdd} 19.1900n 0 20.1400n 0 20.1900n {vdd}
++ 21.6600n {vdd} 21.7100n 0 22.6600n 0 22.7100n {vdd}
++ 24.1800n {vdd} 24.2300n 0 25.1800n 0 25.2300n {vdd}
++ 26.7000n {vdd} 26.7500n 0 27.7000n 0 27.7500n {vdd}
++ 29.2300n {vdd} 29.2800n 0 30.2300n 0 30.2800n {vdd}
++ 31.7500n {vdd} 31.8000n 0 32.7500n 0 32.8000n {vdd}
++ 34.2700n {vdd} 34.3200n 0 35.2700n 0 35.3200n {vdd}
++ 36.7800n {vdd} 36.8300n 0 37.7800n 0 37.8300n {vdd}
++ 39.2880n {vdd} 39.3380n 0 40.2880n 0 40.3380n {vdd}
++ 41.7900n {vdd} 41.8400n 0 42.7900n 0 42.8400n {vdd}
++ 44.2905n {vdd} 44.3405n 0 45.2905n 0 45.3405n {vdd}
++ 46.7910n {vdd} 46.8410n 0 47.7910n 0 47.8410n {vdd}
++ 49.2915n {vdd} 49.3415n 0 50.2915n 0 50.3415n {vdd}
++ 51.7920n {vdd} 51.8420n 0 52.7920n 0 52.8420n {vdd}
++ 54.2925n {vdd} 54.3425n 0 55.2925n 0 55.3425n {vdd}
++ 56.7930n {vdd} 56.8430n 0 57.7930n 0 57.8430n {vdd}
++ 59.2935n {vdd} 59.3435n 0 60.2935n 0 60.3435n {vdd}
++ 61.7940n {vdd} 61.8440n 0 62.7940n 0 62.8440n {vdd}
++ 64.2945n {vdd} 64.3445n 0 65.2945n 0 65.3445n {vdd}
++ 66.7950n {vdd} 66.8450n 0 67.7950n 0 67.8450n {vdd}
++ 69.2955n {vdd} 69.3455n 0 70.2955n 0 70.3455n {vdd}
++ 71.7960n {vdd} 71.8460n 0 72.7960n 0 72.8460n {vdd}
++ 74.2965n {vdd} 74.3465n 0 75.2965n 0 75.3465n {vdd}
++ 76.7970n {vdd} 76.8470n 0 77.7970n 0 77.8470n {vdd}
++ 79.2975n {vdd} 79.3475n 0 80.2975n 0 80.3475n {vdd}
++ 81.7980n {vdd} 81.8480n 0 82.7980n 0 82.8480n {vdd}
++ 84.2985n {vdd} 84.3485n 0 85.2985n 0 85.3485n {vdd}
++ 86.7990n {vdd} 86.8490n 0 87.7990n 0 87.8490n {vdd}
++ 89.2995n {vdd} 89.3495n 0 90.2995n 0 90.3495n {vdd}
++ 91.8000n {vdd} 91.8500n 0 92.8000n 0 92.8500n {vdd}
++ 94.3005n {vdd} 94.3505n 0 95.3005n 0 95.3505n {vdd}
++ 96.8010n {vdd} 96.8510n 0 97.8010n 0 97.8510n {vdd}
++ 99.3015n {vdd} 99.3515n 0 100.3015n 0 100.3515n {vdd}
++ 101.8020n {vdd} 101.8520n 0 102.8020n 0 102.8520n {vdd}
++ 104.3025n {vdd} 104.3525n 0 105.3025n 0 105.3525n {vdd}
++ 106.8030n {vdd} 106.8530n 0 107.8030n 0 107.8530n {vdd}
++ 109.3035n {vdd} 109.3535n 0 110.3035n 0 110.3535n {vdd}
++ 111.8040n {vdd} 111.8540n 0 112.8040n 0 112.8540n {vdd}
++ 114.3045n {vdd} 114.3545n 0 115.3045n 0 115.3545n {vdd}
++ 116.8050n {vdd} 116.8550n 0 117.8050n 0 117.8550n {vdd}
++ 119.3055n {vdd} 119.3555n 0 120.3055n 0 120.3555n {vdd}
++ 121.8060n {vdd} 121.8560n 0 122.8060n 0 122.8560n {vdd}
++ 124.3065n {vdd} 124.3565n 0 125.3065n 0 125.3565n {vdd}
++ 126.8070n {vdd} 126.8570n 0 127.8070n 0 127.8570n {vdd}
++ 129.3075n {vdd} 129.3575n 0 130.3075n 0 130.3575n {vdd}
++ 131.8080n {vdd} 131.8580n 0 132.8080n 0 132.8580n {vdd}
++ 134.3085n {vdd} 134.3585n 0 135.3085n 0 135.3585n {vdd}
++ 136.8090n {vdd} 136.8590n 0 137.8090n 0 137.8590n {vdd}
++ 139.3095n {vdd} 139.3595n 0 140.3095n 0 140.3595n {vdd}
++ 141.8100n {vdd} 141.8600n 0 142.8100n 0 142.8600n {vdd}
++ 144.3120n {vdd} 144.3620n 0 145.3120n 0 145.3620n {vdd}
++ 146.8200n {vdd} 146.8700n 0 147.8200n 0 147.8700n {vdd}
++ 149.6000n {vdd} 149.6500n 0 150.6000n 0 150.6500n {vdd}
++ 151.7995n {vdd} 151.8495n 0 152.7995n 0 152.8495n {vdd}
++ 154.3005n {vdd} 154.3505n 0 155.3005n 0 155.3505n {vdd}
++ 156.7980n {vdd} 156.8480n 0 157.7980n 0 157.8480n {vdd}
++ 159.3020n {vdd} 159.3520n 0 160.3020n 0 160.3520n {vdd}
++ 161.7900n {vdd} 161.8400n 0 162.7900n 0 162.8400n {vdd}
++ 164.3100n {vdd} 164.3600n 0 165.3100n 0 165.3600n {vdd}
++ 166.7750n {vdd} 166.8250n 0 167.7750n 0 167.8250n {vdd}
++ 169.3250n {vdd} 169.3750n 0 170.3250n 0 170.3750n {vdd}
++ 171.7500n {vdd} 171.8000n 0 172.7500n 0 172.8000n {vdd}
++ 174.3500n {vdd} 174.4000n 0 175.3500n 0 175.4000n {vdd}
 + )
 rref refsrc refin 50
 rdiv divsrc divin 50
@@ -149,49 +191,23 @@ vref refsrc 0 pwl(
 + 29.3000n {vdd} 29.3500n 0 30.3000n 0 30.3500n {vdd}
 + 31.8000n {vdd} 31.8500n 0 32.8000n 0 32.8500n {vdd}
 + 34.3000n {vdd} 34.3500n 0 35.3000n 0 35.3500n {vdd}
-+ 36.8000n {vdd} 36.8500n 0 37.8000n 0 37.8500n {vdd}
-+ 39.3000n {vdd} 39.3500n 0 40.3000n 0 40.3500n {vdd}
-+ 41.8000n {vdd} 41.8500n 0 42.8000n 0 42.8500n {vdd}
-+ 44.3000n {vdd} 44.3500n 0 45.3000n 0 45.3500n {vdd}
-+ 46.8000n {vdd} 46.8500n 0 47.8000n 0 47.8500n {vdd}
-+ 49.3000n {vdd} 49.3500n 0 50.3000n 0 50.3500n {vdd}
-+ 51.8000n {vdd} 51.8500n 0 52.8000n 0 52.8500n {vdd}
-+ 54.3000n {vdd} 54.3500n 0 55.3000n 0 55.3500n {vdd}
-+ 56.8000n {vdd} 56.8500n 0 57.8000n 0 57.8500n {vdd}
-+ 59.3000n {vdd} 59.3500n 0 60.3000n 0 60.3500n {vdd}
-+ 61.8000n {vdd} 61.8500n 0 62.8000n 0 62.8500n {vdd}
-+ 64.3000n {vdd} 64.3500n 0 65.3000n 0 65.3500n {vdd}
-+ 66.8000n {vdd} 66.8500n 0 67.8000n 0 67.8500n {vdd}
 + )
 vdiv divsrc 0 pwl(
 + 0 {vdd}
 + 1.8000n {vdd} 1.8500n 0 2.8000n 0 2.8500n {vdd}
 + 4.3000n {vdd} 4.3500n 0 5.3000n 0 5.3500n {vdd}
-+ 6.5000n {vdd} 6.5500n 0 7.5000n 0 7.5500n {vdd}
-+ 9.0500n {vdd} 9.1000n 0 10.0500n 0 10.1000n {vdd}
-+ 11.5800n {vdd} 11.6300n 0 12.5800n 0 12.6300n {vdd}
-+ 14.1000n {vdd} 14.1500n 0 15.1000n 0 15.1500n {vdd}
-+ 16.6200n {vdd} 16.6700n 0 17.6200n 0 17.6700n {vdd}
-+ 19.1400n {vdd} 19.1900n 0 20.1400n 0 20.1900n {vdd}
-+ 21.6600n {vdd} 21.7100n 0 22.6600n 0 22.7100n {vdd}
-+ 24.1800n {vdd} 24.2300n 0 25.1800n 0 25.2300n {vdd}
-+ 26.7000n {vdd} 26.7500n 0 27.7000n 0 27.7500n {vdd}
-+ 29.2300n {vdd} 29.2800n 0 30.2300n 0 30.2800n {vdd}
-+ 31.7500n {vdd} 31.8000n 0 32.7500n 0 32.8000n {vdd}
-+ 34.2700n {vdd} 34.3200n 0 35.2700n 0 35.3200n {vdd}
-+ 36.8000n {vdd} 36.8500n 0 37.8000n 0 37.8500n {vdd}
-+ 39.3300n {vdd} 39.3800n 0 40.3300n 0 40.3800n {vdd}
-+ 41.8500n {vdd} 41.9000n 0 42.8500n 0 42.9000n {vdd}
-+ 44.3700n {vdd} 44.4200n 0 45.3700n 0 45.4200n {vdd}
-+ 46.9000n {vdd} 46.9500n 0 47.9000n 0 47.9500n {vdd}
-+ 49.4200n {vdd} 49.4700n 0 50.4200n 0 50.4700n {vdd}
-+ 51.9400n {vdd} 51.9900n 0 52.9400n 0 52.9900n {vdd}
-+ 54.4600n {vdd} 54.5100n 0 55.4600n 0 55.5100n {vdd}
-+ 56.9800n {vdd} 57.0300n 0 57.9800n 0 58.0300n {vdd}
-+ 59.5000n {vdd} 59.5500n 0 60.5000n 0 60.5500n {vdd}
-+ 62.0200n {vdd} 62.0700n 0 63.0200n 0 63.0700n {vdd}
-+ 64.5500n {vdd} 64.6000n 0 65.5500n 0 65.6000n {vdd}
-+ 67.1000n {vdd} 67.1500n 0 68.1000n 0 68.1500n {vdd}
++ 6.8300n {vdd} 6.8800n 0 7.8300n 0 7.8800n {vdd}
++ 9.3500n {vdd} 9.4000n 0 10.3500n 0 10.4000n {vdd}
++ 11.8700n {vdd} 11.9200n 0 12.8700n 0 12.9200n {vdd}
++ 14.4000n {vdd} 14.4500n 0 15.4000n 0 15.4500n {vdd}
++ 16.9200n {vdd} 16.9700n 0 17.9200n 0 17.9700n {vdd}
++ 19.4400n {vdd} 19.4900n 0 20.4400n 0 20.4900n {vdd}
++ 21.9600n {vdd} 22.0100n 0 22.9600n 0 23.0100n {vdd}
++ 24.4800n {vdd} 24.5300n 0 25.4800n 0 25.5300n {vdd}
++ 27.0000n {vdd} 27.0500n 0 28.0000n 0 28.0500n {vdd}
++ 29.5200n {vdd} 29.5700n 0 30.5200n 0 30.5700n {vdd}
++ 32.0500n {vdd} 32.1000n 0 33.0500n 0 33.1000n {vdd}
++ 34.6000n {vdd} 34.6500n 0 35.6000n 0 35.6500n {vdd}
 + )
 rref refsrc refin 50
 rdiv divsrc divin 50
@@ -391,12 +407,12 @@ set num_threads=1
 set filetype=binary
 * one transient through the curve near zero, the sign's ramp and the sign steps; with 5 ps steps the 0.5 ps grid's charge
 * ripples by about 0.5 ps times Icp, with a period of 5 ps in phase
-tran 1p 123.5000n 0 5p
+tran 1p 176.0000n 0 5p
 write curve.raw v(refp) v(divp) v(up) v(dn) v(sign) i(vhold)
 destroy all
 alterparam part=1
 reset
-tran 1p 68.5000n 0 20p
+tran 1p 36.0000n 0 20p
 write far.raw v(up) v(dn) i(vhold)
 destroy all
 alterparam part=2

@@ -797,3 +797,10 @@ named, except where the bench is the detector-and-pump bench.
        2 ns slots, read 1.1 ns after their edges, to save 7 s; 2.5 ns slots miss none.
      - Not found in the time; at ss_hot the sign circuit needs longer between steps than 2 ns.
      - The sign steps keep their 2.5 ns slots.
+   * - zero_jump_ps at ff_cold rose from 1.69 to 2.12 ps, over its row's 2 ps, and by 0.18 ps at tt, when
+       the detector-and-pump bench's near transient started at -20 ps and its ramp at -5 ps, with the far
+       points in a transient of their own.
+     - With 5 ps steps a point's charge ripples by about 0.5 ps times Icp with a period of 5 ps in phase,
+       and the ripple follows the slots ahead; the row's margin at ff_cold lies within it.
+     - The near transient runs the single curve transient's slots unchanged up to the first far point
+       (30 ps); only the points from 30 ps up run apart, at 20 ps steps.

@@ -286,7 +286,7 @@ pfdcp --corner X`` on 3dcadde):
      -
      - 214.5, 207.1, 222.2 uA
 
-The mismatch run (pfdcp_mc) was not run with the new pump.
+The mismatch run on the new pump is in polfrac, Notes on the mismatch run.
 
 Extraction changed the detector more than the pump. The first drawn detector nearly doubled its
 overlap (239 ps against 121 ps at tt) and moved the onset from 150 to 227 ps, because the reset and hold

@@ -32,12 +32,12 @@ SWEEP_TAIL_S = 1.5e-9
 TAIL_BEYOND_S = 20e-12
 # the fine curve of the curve target
 FINE_PS = (*range(-200, -30, 5), *np.arange(-30, 30.25, 0.5).tolist(), *range(35, 201, 5))
-# the sign's slow rising ramp, which also stands for the curve's points within its span; the sign flipped at +0.25 ps
-# at every corner (+2.75 to +6.75 ps in earlier designs), and the curve's slope is fitted within 5 ps of its zero,
-# which lies at +3.8 to +5.6 ps
-RAMP_PS = tuple(np.arange(-5, 10.25, 0.5).tolist())
-# the curve's points this far out feed only the onset, the tail and the charge's sign, and run in a transient of
-# their own at 20 ps steps; those within run with the ramp at 5 ps steps
+# the sign's slow rising ramp, which also stands for the curve's points within its span
+RAMP_PS = tuple(np.arange(-10, 10.25, 0.5).tolist())
+# the curve's points from this far above zero feed only the onset, the tail and the charge's sign, and run in a
+# transient of their own at 20 ps steps; the rest run as before, at 5 ps steps, since with 5 ps steps a point's
+# charge ripples by about 0.5 ps times Icp with the slots ahead of it, and fewer slots ahead of the ramp moved
+# zero_jump_ps at ff_cold from 1.69 to 2.12 ps
 FAR_PS = 30
 FAR_STEP = "20p"
 # the sweep needs only the charge's sign, 250 ps of charge or more; 100 ps steps moved it by 5% or less
@@ -192,6 +192,8 @@ def onset(phases, above):
         p, v = sign * phases[keep], above[keep]
         order = np.argsort(p)
         p, v = p[order], v[order]
+        if p.size == 0:
+            raise FigureError("onset needs points on both sides of zero")
         below = v < 0
         if below[0]:
             raise FigureError("the lagging output does not pulse at the smallest phase error")
@@ -497,13 +499,16 @@ def trim_figures(text, phases, charge):
 
 
 def bench_schedules(curve=CURVE_PS):
-    """The near transient (curve points within FAR_PS, the ramp and the sign steps), the far one (the rest, a
-    clearing slot between its two sides), the sweep and the comparison detector's zero."""
-    near = schedule(curve=[p for p in curve if abs(p) < FAR_PS], sweep=(), ramp=RAMP_PS)
-    below, above = tuple(p for p in curve if p <= -FAR_PS), tuple(p for p in curve if p >= FAR_PS)
-    far = schedule(curve=below + (0.0,) + above, sign=(), sweep=())
-    far = [("settle" if kind == "curve" and phase == 0 else kind, edge, phase, start, stop)
-           for kind, edge, phase, start, stop in far]
+    """The near transient (the curve below FAR_PS, the ramp and the sign steps, in the order of the full curve up to
+    FAR_PS), the far one (the rest), the sweep and the comparison detector's zero.
+
+    Ahead of the sign steps, where the full curve's last point stood, the near transient keeps a slot at that
+    phase whose charge is not read."""
+    above = [p for p in curve if p >= FAR_PS]
+    near = schedule(curve=[p for p in curve if p < FAR_PS] + [max(curve)], sweep=(), ramp=RAMP_PS)
+    near = [("settle" if kind == "curve" and phase * 1e12 >= FAR_PS else kind, edge, phase, start, stop)
+            for kind, edge, phase, start, stop in near]
+    far = schedule(curve=above, sign=(), sweep=())
     return near, far, schedule(curve=(), sign=(), sweep=SWEEP_PS), schedule(curve=(0,), sign=(), sweep=())
 
 

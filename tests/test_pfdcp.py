@@ -242,11 +242,11 @@ def test_sign_threshold_needs_a_crossing_and_a_ramp():
 def test_ramp_takes_the_place_of_the_curves_points_in_its_span():
     slots = pfdcp.schedule(sweep=(), ramp=pfdcp.RAMP_PS)
     ramp = [slot[2] / PS for slot in slots if slot[0] == "ramp"]
-    assert ramp == pytest.approx(np.arange(-5, 10.25, 0.5))
+    assert ramp == pytest.approx(np.arange(-10, 10.25, 0.5))
     measured = [slot for slot in slots if slot[0] in ("curve", "ramp")]
     phases = np.array([slot[2] / PS for slot in measured])
     assert np.all(np.diff(phases) > 0)
-    assert [slot[0] for slot in measured if -5 <= slot[2] / PS <= 10] == ["ramp"] * len(ramp)
+    assert [slot[0] for slot in measured if -10 <= slot[2] / PS <= 10] == ["ramp"] * len(ramp)
     # the ramp starts from a step with dn first
     first = [slot[0] for slot in measured].index("ramp")
     assert measured[first - 1][2] < 0
@@ -533,12 +533,13 @@ def test_bench_schedules_split_the_curve_and_keep_every_point():
     measured = [slot[2] / PS for slot in near + far if slot[0] in ("curve", "ramp")]
     expected = sorted(set(pfdcp.CURVE_PS) | set(pfdcp.RAMP_PS))
     assert sorted(measured) == pytest.approx(expected)
-    assert all(abs(slot[2] / PS) >= pfdcp.FAR_PS for slot in far if slot[0] == "curve")
-    assert all(abs(slot[2] / PS) < pfdcp.FAR_PS for slot in near if slot[0] in ("curve", "ramp"))
-    # a clearing slot at zero between the far points' two sides
-    kinds = [(slot[0], slot[2] / PS) for slot in far]
-    middle = [index for index, (kind, phase) in enumerate(kinds) if kind == "settle" and index >= len(pfdcp.SETTLING)]
-    assert len(middle) == 1 and kinds[middle[0] - 1][1] < 0 < kinds[middle[0] + 1][1]
+    assert all(slot[2] / PS >= pfdcp.FAR_PS for slot in far if slot[0] == "curve")
+    assert all(slot[2] / PS < pfdcp.FAR_PS for slot in near if slot[0] in ("curve", "ramp"))
+    # the near transient runs the full curve's slots up to the first far point, then that curve's last point, unread
+    full = pfdcp.schedule(sweep=(), ramp=pfdcp.RAMP_PS)
+    first = next(index for index, slot in enumerate(full) if slot[0] == "curve" and slot[2] / PS >= pfdcp.FAR_PS)
+    assert near[:first] == full[:first]
+    assert near[first][0] == "settle" and near[first][2] / PS == pytest.approx(max(pfdcp.CURVE_PS))
     assert [slot[2] / PS for slot in near if slot[0] == "sign"] == list(pfdcp.SIGN_PS)
 
 

@@ -92,7 +92,7 @@ figures of the drawn cells stand side by side in `doc/layout.rst`.
 | error_sign | at most 0 | 0 at every corner (sign threshold 0.25 ps at each) | pfdcp bench, extracted |
 | detector_tail_margin | at least 50 mV | 537 mV (ss_hot) | pfdcp bench, extracted |
 | detector_overlap | at most 0.25 | 0.234 (ss_hot) | pfdcp bench, extracted |
-| static_phase_error | at most 25 ps | 28.8 ps (tt), unmet; 26.5 ps at ff_cold, 22.7 ps at ss_hot; worst of 20 samples at vcp 0.30, 0.575 and 0.85 V | pfdcp_mc bench, extracted |
+| static_phase_error | at most 25 ps | 28.6 ps (tt, sample 17 at 0.85 V), unmet; 26.9 ps at ff_cold, unmet; 24.996 ps at ss_hot; worst of 20 samples at vcp 0.30, 0.575 and 0.85 V, steered runs outside CI (see Notes on the mismatch run) | pfdcp_mc bench, extracted |
 | reference_spur | at most -42 dBc | -95.2 dBc (ss_hot) | model bench, model, detector and pump extracted |
 | jitter | at most 1.5 ps rms | 0.471 ps (ss_hot), an estimate | model bench, model, detector and pump extracted |
 | fractional_spur | at most -40 dBc | -40.11 dBc (ss_hot, N = 30.0031) | model bench, model with the RTL from the reset preset, trim acting |
@@ -152,8 +152,8 @@ the block rows are from earlier runs of the schematic blocks, which this change 
 | div | 199, before the stretch stage | 110 | 301 |
 | dtc | 6 | 7 | 6 |
 | ldo, ldo_ripple, outbuf | 8 | 9 | 10 |
-| pfdcp (extracted) | not printed; about 490 to 520 s a corner by wall clock in the loaded CI run | | |
-| pfdcp_mc (20 samples, three vcp values each) | not printed; about 60 to 70 s a sample by wall clock in the loaded CI run | | |
+| pfdcp (extracted) | 297, with the near and far transients; 441 before on the same machine unloaded (about 490 to 520 s a corner by wall clock in the loaded CI run) | | |
+| pfdcp_mc (20 samples, three vcp values each) | 25.8 a sample, steered; 54.4 before on the same machine unloaded (about 60 to 70 s by wall clock in the loaded CI run) | 25.6 | FF_CPU |
 | dead-zone deck of signoff/pfdcp.toml | about 30 s a corner by wall clock | | |
 | model | 778 | 776 | 729 |
 | loop (blocks, settling run, ten-cycle run) | 2058 (334, 900, 809) | 1893 (379, 873, 626) | 2393 (381, 918, 1077) |
@@ -200,6 +200,74 @@ flow gives a figure.
 run on the same phase step: the model starts from the run's filter voltages and first phase error, with
 the accumulator's sequence, and the figure is the largest difference between the two phase-error
 trajectories over the 130 cycles, as a percentage of the first error.
+
+## Notes on the detector-and-pump bench
+
+The bench (`pfdcp`) runs four transients of the extracted detector and pump with vcp held at 0.575 V,
+then the pump alone in DC.
+
+| transient | slots, 2.5 ns each unless named | maximum step | figures |
+|---|---|---|---|
+| near | two at zero, -300 to -12 ps, the ramp of -10 to +10 ps in 0.5 ps steps, 12 and 20 ps, one at 300 ps that is not read, the ten sign steps | 5 ps | zero_jump_ps, dead_zone_ps, zero_charge_ps, charge_slope_icp, sign_threshold_ps, sign_missed, overlap_pfd_ps; onset_ps and tail_margin_mv with the far points |
+| far | two at zero, 30 to 300 ps | 20 ps | onset_ps, tail_margin_mv |
+| sweep | 26 points of -3.25 to +3.25 ns, each after a clearing slot at zero, each slot 1.75 ns longer than its phase | 80 ps | wrong_sign_points |
+| comparison | the flip-flop-and-AND detector at zero | 5 ps | overlap_ffand_ps, overlap_ratio |
+
+The near transient runs the same slots as the single curve transient before it, up to the first far point,
+so its figures are unchanged. That is needed: with 5 ps steps a point's charge ripples by about 0.5 ps
+times Icp with the slots ahead of it, and a near transient with fewer slots ahead of the ramp moved
+zero_jump_ps at ff_cold from 1.69 to 2.12 ps, over its row's 2 ps. The pump's currents and the trim's at
+each code come from one dc sweep of vcp (0.30, 0.575 and 0.85 V) for each switch and code, and give the
+same values as the 24 operating points before.
+
+## Notes on the mismatch run
+
+The mismatch run (`pfdcp_mc`) finds the zero-charge phase of the extracted detector and pump, with the
+kit's mismatch models, at vcp held at 0.30, 0.575 and 0.85 V. Each vcp is one transient of five slots
+2 ns apart, from that vcp's own operating point; one circuit serves all three, so a sample's draw holds
+for all three.
+
+| slot | divider phase |
+|---|---|
+| 1 | zero; clears the latches that the operating point leaves |
+| 2 | minus the first slot's charge over 1.4 times 210 uA |
+| 3, 4 | secant through the two slots before |
+| 5 | past zero by the secant's distance again, at least 2.5 ps |
+
+A stop after each slot reads its charge (the vector function integ of the held source's current) and
+alters the divider's PWL for the next; a mark corner 0.25 ns into each slot keeps the altered edge on a
+time point. The post reads the phases from the two sources' falling edges at half the supply and the
+charges from the held source's current less its value at the operating point, and takes the zero on the
+line fitted to the last three slots. With 15 ps steps a slot's charge ripples with its phase, by up to
+about 2 ps times Icp at ff_cold, which the fit and the last slot's wider step ride over. Three slots more
+than 8 ps apart, a charge that falls with phase, or a zero more than 0.5 ps outside the three fails the
+sample.
+
+| figure | meaning |
+|---|---|
+| zero_charge_300mv_ps, zero_charge_575mv_ps, zero_charge_850mv_ps | zero-charge phase at each vcp |
+| static_error_ps, static_error_vcp_v | the largest magnitude of the three, and its vcp |
+| steered_span_ps | widest span of the last three slots over the three vcp |
+
+A slot's charge moves with the phase of the slot before it. The fixed grid that came before (-40 to
+70 ps in rising order, each point after one 15 to 30 ps away) put the ends' zeros up to 2.7 ps below
+the steered ones (table below), while five slots held at one phase agree with the steered zero within
+0.1 ps (tt, sample 1, 0.30 V). Slots a reference period apart in place of 2 ns move the charge near zero
+by a further 0.2 to 0.4 ps times Icp, about 0.2 ps of phase, which the run leaves out. The middle vcp ran another draw than the ends before, so its figures are not
+comparable sample by sample. The loop filter, which carries no current with vcp held, the pump's DC
+currents and the sign steps are left out; the detector-and-pump bench keeps the sign steps, without
+mismatch.
+
+| corner | worst of 20 | sample, vcp | largest change of an end from the fixed grid |
+|---|---|---|---|
+| tt | 28.6 ps | 17, 0.85 V | +0.2 to +2.6 ps |
+| ss_hot | 24.996 ps | 20, 0.30 V | +1.0 to +2.4 ps |
+| ff_cold | 26.9 ps | 17, 0.85 V | -0.4 to +2.7 ps |
+
+The fixed grid's worst were 28.8, 22.7 and 26.5 ps. Per sample, static_error_ps moved by -1.3 to +2.6 ps at
+tt, -1.2 to +2.4 ps at ss_hot and -0.9 to +2.0 ps at ff_cold, where the worst vcp changed or the middle
+vcp's new draw set it. The runs are `signoff sim -j 1 signoff/polfrac.toml pfdcp_mc --corner X --samples
+20`, the default seed, detector and pump extracted, on the deck as committed with this section.
 
 ## Notes on the model bench
 
