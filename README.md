@@ -152,8 +152,8 @@ the block rows are from earlier runs of the schematic blocks, which this change 
 | div | 199, before the stretch stage | 110 | 301 |
 | dtc | 6 | 7 | 6 |
 | ldo, ldo_ripple, outbuf | 8 | 9 | 10 |
-| pfdcp (extracted) | 297, with the near and far transients; 441 before on the same machine unloaded (about 490 to 520 s a corner by wall clock in the loaded CI run) | | |
-| pfdcp_mc (20 samples, three vcp values each) | 25.8 a sample, steered; 54.4 before on the same machine unloaded (about 60 to 70 s by wall clock in the loaded CI run) | 25.6 | FF_CPU |
+| pfdcp (extracted) | 385 against 465 for the deck before, side by side on the shared machine (441 before, unloaded) | 344, one run on the loaded machine | 370, one run on the loaded machine |
+| pfdcp_mc (20 samples, three vcp values each) | 23.6 a sample against 50.1 before (sample 1, one after the other) | 24.5 against 49.9 | 25.1 against 48.6 |
 | dead-zone deck of signoff/pfdcp.toml | about 30 s a corner by wall clock | | |
 | model | 778 | 776 | 729 |
 | loop (blocks, settling run, ten-cycle run) | 2058 (334, 900, 809) | 1893 (379, 873, 626) | 2393 (381, 918, 1077) |
@@ -163,6 +163,12 @@ The pump's replica loop and the trim cell made the loop bench's settling and ten
 2 times longer than on revision 8ec4eae (465 and 522 s at tt), and the model bench's charge deck, with
 its threshold ramp, about three times longer. These and the mismatch run at three vcp values put CI over
 its budget.
+
+The pfdcp and pfdcp_mc rows are user CPU seconds of `signoff sim -j 1` or of ngspice on the bench's run.sp,
+with up to eight other simulations sharing the machine, so a single figure moves by 10 to 20%; the pairs
+were run together or one after the other. The detector-and-pump bench keeps the single curve transient's
+slots up to 30 ps (Notes on the detector-and-pump bench), so it misses the aim of 300 s a corner; its near
+transient alone costs about 290 s at tt on the loaded machine.
 
 The whole transistor deck costs about 29 s of one core a reference cycle at tt (a 400 ns run took 1766 s), so
 the loop bench settles on a behavioural oscillator and divider and runs the whole deck for ten cycles only.
