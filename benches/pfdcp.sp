@@ -6,7 +6,7 @@ pfdcp detector and pump
 vsupply vdd 0 {vdd}
 
 .if (part == 0)
-* charge curve near zero and sign steps, vcp held at the window centre
+* charge curve below 30 ps, the sign's ramp and the sign steps, vcp held at the window centre
 vref refsrc 0 pwl(
 + 0 {vdd}
 + 1.8000n {vdd} 1.8500n 0 2.8000n 0 2.8500n {vdd}
@@ -405,7 +405,7 @@ vtrim0 trim0 0 0
 .control
 set num_threads=1
 set filetype=binary
-* one transient through the curve near zero, the sign's ramp and the sign steps; with 5 ps steps the 0.5 ps grid's charge
+* one transient through the curve below 30 ps, the sign's ramp and the sign steps; with 5 ps steps the 0.5 ps grid's charge
 * ripples by about 0.5 ps times Icp, with a period of 5 ps in phase
 tran 1p 176.0000n 0 5p
 write curve.raw v(refp) v(divp) v(up) v(dn) v(sign) i(vhold)

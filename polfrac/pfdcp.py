@@ -523,7 +523,7 @@ def bench_deck(curve=CURVE_PS, full=True):
 rbuf refsrc bufin 50
 xrb bufin refbuf vdd 0 refbuf
 cbuf refbuf 0 40f"""
-    parts = [("charge curve near zero and sign steps, vcp held at the window centre", clocked(near) + "\n" + UNDER_TEST + buffer)]
+    parts = [(f"charge curve below {FAR_PS} ps, the sign's ramp and the sign steps, vcp held at the window centre", clocked(near) + "\n" + UNDER_TEST + buffer)]
     if full:
         parts += [
             ("the curve's far points", clocked(far) + "\n" + UNDER_TEST),
@@ -536,7 +536,7 @@ vhold vcp 0 0.575
 .ic v(up)=0 v(dn)=0""")]
     parts.append(("pump alone, up and dn driven in dc", PUMP_ALONE))
     # the deck loads part 0, so its transient runs first, with no reset
-    control = f"""* one transient through the curve near zero, the sign's ramp and the sign steps; with 5 ps steps the 0.5 ps grid's charge
+    control = f"""* one transient through the curve below {FAR_PS} ps, the sign's ramp and the sign steps; with 5 ps steps the 0.5 ps grid's charge
 * ripples by about 0.5 ps times Icp, with a period of 5 ps in phase
 tran 1p {stop_time(near) * 1e9:.4f}n 0 5p
 write curve.raw v(refp) v(divp) v(up) v(dn) v(sign) i(vhold)
@@ -787,7 +787,7 @@ def steering(slots):
         elif after < last:
             lines += secant(index) + f"let p{after} = p{index} - q{index} / s\n"
         else:
-            # the last slot steps over zero, so that the last two bracket it
+            # the last slot steps over zero, so that the fitted slots straddle it
             lines += secant(index) + f"let p{after} = p{index} - 2 * q{index} / s\n"
             lines += (f"if abs(p{after} - p{index}) < {MC_CROSS_S:g}\nlet p{after} = p{index} - {MC_CROSS_S:g}\n"
                       f"if q{index} < 0\nlet p{after} = p{index} + {MC_CROSS_S:g}\nend\nend\n")
