@@ -6,7 +6,7 @@ pfdcp detector and pump
 vsupply vdd 0 {vdd}
 
 .if (part == 0)
-* charge curve and sign steps, vcp held at the window centre
+* charge curve below 30 ps, the sign's ramp and the sign steps, vcp held at the window centre
 vref refsrc 0 pwl(
 + 0 {vdd}
 + 1.8000n {vdd} 1.8500n 0 2.8000n 0 2.8500n {vdd}
@@ -79,17 +79,6 @@ vref refsrc 0 pwl(
 + 169.3000n {vdd} 169.3500n 0 170.3000n 0 170.3500n {vdd}
 + 171.8000n {vdd} 171.8500n 0 172.8000n 0 172.8500n {vdd}
 + 174.3000n {vdd} 174.3500n 0 175.3000n 0 175.3500n {vdd}
-+ 176.8000n {vdd} 176.8500n 0 177.8000n 0 177.8500n {vdd}
-+ 179.3000n {vdd} 179.3500n 0 180.3000n 0 180.3500n {vdd}
-+ 181.8000n {vdd} 181.8500n 0 182.8000n 0 182.8500n {vdd}
-+ 184.3000n {vdd} 184.3500n 0 185.3000n 0 185.3500n {vdd}
-+ 186.8000n {vdd} 186.8500n 0 187.8000n 0 187.8500n {vdd}
-+ 189.3000n {vdd} 189.3500n 0 190.3000n 0 190.3500n {vdd}
-+ 191.8000n {vdd} 191.8500n 0 192.8000n 0 192.8500n {vdd}
-+ 194.3000n {vdd} 194.3500n 0 195.3000n 0 195.3500n {vdd}
-+ 196.8000n {vdd} 196.8500n 0 197.8000n 0 197.8500n {vdd}
-+ 199.3000n {vdd} 199.3500n 0 200.3000n 0 200.3500n {vdd}
-+ 201.8000n {vdd} 201.8500n 0 202.8000n 0 202.8500n {vdd}
 + )
 vdiv divsrc 0 pwl(
 + 0 {vdd}
@@ -152,28 +141,17 @@ vdiv divsrc 0 pwl(
 + 141.8100n {vdd} 141.8600n 0 142.8100n 0 142.8600n {vdd}
 + 144.3120n {vdd} 144.3620n 0 145.3120n 0 145.3620n {vdd}
 + 146.8200n {vdd} 146.8700n 0 147.8200n 0 147.8700n {vdd}
-+ 149.3300n {vdd} 149.3800n 0 150.3300n 0 150.3800n {vdd}
-+ 151.8500n {vdd} 151.9000n 0 152.8500n 0 152.9000n {vdd}
-+ 154.3700n {vdd} 154.4200n 0 155.3700n 0 155.4200n {vdd}
-+ 156.9000n {vdd} 156.9500n 0 157.9000n 0 157.9500n {vdd}
-+ 159.4200n {vdd} 159.4700n 0 160.4200n 0 160.4700n {vdd}
-+ 161.9400n {vdd} 161.9900n 0 162.9400n 0 162.9900n {vdd}
-+ 164.4600n {vdd} 164.5100n 0 165.4600n 0 165.5100n {vdd}
-+ 166.9800n {vdd} 167.0300n 0 167.9800n 0 168.0300n {vdd}
-+ 169.5000n {vdd} 169.5500n 0 170.5000n 0 170.5500n {vdd}
-+ 172.0200n {vdd} 172.0700n 0 173.0200n 0 173.0700n {vdd}
-+ 174.5500n {vdd} 174.6000n 0 175.5500n 0 175.6000n {vdd}
-+ 177.1000n {vdd} 177.1500n 0 178.1000n 0 178.1500n {vdd}
-+ 179.2995n {vdd} 179.3495n 0 180.2995n 0 180.3495n {vdd}
-+ 181.8005n {vdd} 181.8505n 0 182.8005n 0 182.8505n {vdd}
-+ 184.2980n {vdd} 184.3480n 0 185.2980n 0 185.3480n {vdd}
-+ 186.8020n {vdd} 186.8520n 0 187.8020n 0 187.8520n {vdd}
-+ 189.2900n {vdd} 189.3400n 0 190.2900n 0 190.3400n {vdd}
-+ 191.8100n {vdd} 191.8600n 0 192.8100n 0 192.8600n {vdd}
-+ 194.2750n {vdd} 194.3250n 0 195.2750n 0 195.3250n {vdd}
-+ 196.8250n {vdd} 196.8750n 0 197.8250n 0 197.8750n {vdd}
-+ 199.2500n {vdd} 199.3000n 0 200.2500n 0 200.3000n {vdd}
-+ 201.8500n {vdd} 201.9000n 0 202.8500n 0 202.9000n {vdd}
++ 149.6000n {vdd} 149.6500n 0 150.6000n 0 150.6500n {vdd}
++ 151.7995n {vdd} 151.8495n 0 152.7995n 0 152.8495n {vdd}
++ 154.3005n {vdd} 154.3505n 0 155.3005n 0 155.3505n {vdd}
++ 156.7980n {vdd} 156.8480n 0 157.7980n 0 157.8480n {vdd}
++ 159.3020n {vdd} 159.3520n 0 160.3020n 0 160.3520n {vdd}
++ 161.7900n {vdd} 161.8400n 0 162.7900n 0 162.8400n {vdd}
++ 164.3100n {vdd} 164.3600n 0 165.3100n 0 165.3600n {vdd}
++ 166.7750n {vdd} 166.8250n 0 167.7750n 0 167.8250n {vdd}
++ 169.3250n {vdd} 169.3750n 0 170.3250n 0 170.3750n {vdd}
++ 171.7500n {vdd} 171.8000n 0 172.7500n 0 172.8000n {vdd}
++ 174.3500n {vdd} 174.4000n 0 175.3500n 0 175.4000n {vdd}
 + )
 rref refsrc refin 50
 rdiv divsrc divin 50
@@ -196,120 +174,40 @@ cbuf refbuf 0 40f
 .endif
 
 .if (part == 1)
-* a full period of phase error, a clearing slot ahead of each point
+* the curve's far points
 vref refsrc 0 pwl(
 + 0 {vdd}
 + 1.8000n {vdd} 1.8500n 0 2.8000n 0 2.8500n {vdd}
 + 4.3000n {vdd} 4.3500n 0 5.3000n 0 5.3500n {vdd}
 + 6.8000n {vdd} 6.8500n 0 7.8000n 0 7.8500n {vdd}
-+ 11.9000n {vdd} 11.9500n 0 12.9000n 0 12.9500n {vdd}
-+ 15.9667n {vdd} 16.0167n 0 16.9667n 0 17.0167n {vdd}
-+ 21.0667n {vdd} 21.1167n 0 22.0667n 0 22.1167n {vdd}
-+ 25.1333n {vdd} 25.1833n 0 26.1333n 0 26.1833n {vdd}
-+ 30.2333n {vdd} 30.2833n 0 31.2333n 0 31.2833n {vdd}
++ 9.3000n {vdd} 9.3500n 0 10.3000n 0 10.3500n {vdd}
++ 11.8000n {vdd} 11.8500n 0 12.8000n 0 12.8500n {vdd}
++ 14.3000n {vdd} 14.3500n 0 15.3000n 0 15.3500n {vdd}
++ 16.8000n {vdd} 16.8500n 0 17.8000n 0 17.8500n {vdd}
++ 19.3000n {vdd} 19.3500n 0 20.3000n 0 20.3500n {vdd}
++ 21.8000n {vdd} 21.8500n 0 22.8000n 0 22.8500n {vdd}
++ 24.3000n {vdd} 24.3500n 0 25.3000n 0 25.3500n {vdd}
++ 26.8000n {vdd} 26.8500n 0 27.8000n 0 27.8500n {vdd}
++ 29.3000n {vdd} 29.3500n 0 30.3000n 0 30.3500n {vdd}
++ 31.8000n {vdd} 31.8500n 0 32.8000n 0 32.8500n {vdd}
 + 34.3000n {vdd} 34.3500n 0 35.3000n 0 35.3500n {vdd}
-+ 39.4000n {vdd} 39.4500n 0 40.4000n 0 40.4500n {vdd}
-+ 43.4667n {vdd} 43.5167n 0 44.4667n 0 44.5167n {vdd}
-+ 48.5667n {vdd} 48.6167n 0 49.5667n 0 49.6167n {vdd}
-+ 52.6333n {vdd} 52.6833n 0 53.6333n 0 53.6833n {vdd}
-+ 57.7333n {vdd} 57.7833n 0 58.7333n 0 58.7833n {vdd}
-+ 61.8000n {vdd} 61.8500n 0 62.8000n 0 62.8500n {vdd}
-+ 66.9000n {vdd} 66.9500n 0 67.9000n 0 67.9500n {vdd}
-+ 70.9667n {vdd} 71.0167n 0 71.9667n 0 72.0167n {vdd}
-+ 76.0667n {vdd} 76.1167n 0 77.0667n 0 77.1167n {vdd}
-+ 80.1333n {vdd} 80.1833n 0 81.1333n 0 81.1833n {vdd}
-+ 85.2333n {vdd} 85.2833n 0 86.2333n 0 86.2833n {vdd}
-+ 89.3000n {vdd} 89.3500n 0 90.3000n 0 90.3500n {vdd}
-+ 94.4000n {vdd} 94.4500n 0 95.4000n 0 95.4500n {vdd}
-+ 98.4667n {vdd} 98.5167n 0 99.4667n 0 99.5167n {vdd}
-+ 103.5667n {vdd} 103.6167n 0 104.5667n 0 104.6167n {vdd}
-+ 107.6333n {vdd} 107.6833n 0 108.6333n 0 108.6833n {vdd}
-+ 112.7333n {vdd} 112.7833n 0 113.7333n 0 113.7833n {vdd}
-+ 116.8000n {vdd} 116.8500n 0 117.8000n 0 117.8500n {vdd}
-+ 121.9000n {vdd} 121.9500n 0 122.9000n 0 122.9500n {vdd}
-+ 125.9667n {vdd} 126.0167n 0 126.9667n 0 127.0167n {vdd}
-+ 131.0667n {vdd} 131.1167n 0 132.0667n 0 132.1167n {vdd}
-+ 135.1333n {vdd} 135.1833n 0 136.1333n 0 136.1833n {vdd}
-+ 140.2333n {vdd} 140.2833n 0 141.2333n 0 141.2833n {vdd}
-+ 144.3000n {vdd} 144.3500n 0 145.3000n 0 145.3500n {vdd}
-+ 149.4000n {vdd} 149.4500n 0 150.4000n 0 150.4500n {vdd}
-+ 153.4667n {vdd} 153.5167n 0 154.4667n 0 154.5167n {vdd}
-+ 158.5667n {vdd} 158.6167n 0 159.5667n 0 159.6167n {vdd}
-+ 162.6333n {vdd} 162.6833n 0 163.6333n 0 163.6833n {vdd}
-+ 167.7333n {vdd} 167.7833n 0 168.7333n 0 168.7833n {vdd}
-+ 171.8000n {vdd} 171.8500n 0 172.8000n 0 172.8500n {vdd}
-+ 176.9000n {vdd} 176.9500n 0 177.9000n 0 177.9500n {vdd}
-+ 180.9667n {vdd} 181.0167n 0 181.9667n 0 182.0167n {vdd}
-+ 186.0667n {vdd} 186.1167n 0 187.0667n 0 187.1167n {vdd}
-+ 190.1333n {vdd} 190.1833n 0 191.1333n 0 191.1833n {vdd}
-+ 195.2333n {vdd} 195.2833n 0 196.2333n 0 196.2833n {vdd}
-+ 199.3000n {vdd} 199.3500n 0 200.3000n 0 200.3500n {vdd}
-+ 204.4000n {vdd} 204.4500n 0 205.4000n 0 205.4500n {vdd}
-+ 208.4667n {vdd} 208.5167n 0 209.4667n 0 209.5167n {vdd}
-+ 213.5667n {vdd} 213.6167n 0 214.5667n 0 214.6167n {vdd}
-+ 217.6333n {vdd} 217.6833n 0 218.6333n 0 218.6833n {vdd}
-+ 222.7333n {vdd} 222.7833n 0 223.7333n 0 223.7833n {vdd}
-+ 226.8000n {vdd} 226.8500n 0 227.8000n 0 227.8500n {vdd}
-+ 231.9000n {vdd} 231.9500n 0 232.9000n 0 232.9500n {vdd}
-+ 235.9667n {vdd} 236.0167n 0 236.9667n 0 237.0167n {vdd}
-+ 241.0667n {vdd} 241.1167n 0 242.0667n 0 242.1167n {vdd}
 + )
 vdiv divsrc 0 pwl(
 + 0 {vdd}
 + 1.8000n {vdd} 1.8500n 0 2.8000n 0 2.8500n {vdd}
 + 4.3000n {vdd} 4.3500n 0 5.3000n 0 5.3500n {vdd}
-+ 6.8000n {vdd} 6.8500n 0 7.8000n 0 7.8500n {vdd}
-+ 8.6500n {vdd} 8.7000n 0 9.6500n 0 9.7000n {vdd}
-+ 15.9667n {vdd} 16.0167n 0 16.9667n 0 17.0167n {vdd}
-+ 18.0667n {vdd} 18.1167n 0 19.0667n 0 19.1167n {vdd}
-+ 25.1333n {vdd} 25.1833n 0 26.1333n 0 26.1833n {vdd}
-+ 27.4833n {vdd} 27.5333n 0 28.4833n 0 28.5333n {vdd}
-+ 34.3000n {vdd} 34.3500n 0 35.3000n 0 35.3500n {vdd}
-+ 36.9000n {vdd} 36.9500n 0 37.9000n 0 37.9500n {vdd}
-+ 43.4667n {vdd} 43.5167n 0 44.4667n 0 44.5167n {vdd}
-+ 46.3167n {vdd} 46.3667n 0 47.3167n 0 47.3667n {vdd}
-+ 52.6333n {vdd} 52.6833n 0 53.6333n 0 53.6833n {vdd}
-+ 55.7333n {vdd} 55.7833n 0 56.7333n 0 56.7833n {vdd}
-+ 61.8000n {vdd} 61.8500n 0 62.8000n 0 62.8500n {vdd}
-+ 65.1500n {vdd} 65.2000n 0 66.1500n 0 66.2000n {vdd}
-+ 70.9667n {vdd} 71.0167n 0 71.9667n 0 72.0167n {vdd}
-+ 74.5667n {vdd} 74.6167n 0 75.5667n 0 75.6167n {vdd}
-+ 80.1333n {vdd} 80.1833n 0 81.1333n 0 81.1833n {vdd}
-+ 83.9833n {vdd} 84.0333n 0 84.9833n 0 85.0333n {vdd}
-+ 89.3000n {vdd} 89.3500n 0 90.3000n 0 90.3500n {vdd}
-+ 93.4000n {vdd} 93.4500n 0 94.4000n 0 94.4500n {vdd}
-+ 98.4667n {vdd} 98.5167n 0 99.4667n 0 99.5167n {vdd}
-+ 102.8167n {vdd} 102.8667n 0 103.8167n 0 103.8667n {vdd}
-+ 107.6333n {vdd} 107.6833n 0 108.6333n 0 108.6833n {vdd}
-+ 112.2333n {vdd} 112.2833n 0 113.2333n 0 113.2833n {vdd}
-+ 116.8000n {vdd} 116.8500n 0 117.8000n 0 117.8500n {vdd}
-+ 121.6500n {vdd} 121.7000n 0 122.6500n 0 122.7000n {vdd}
-+ 125.9667n {vdd} 126.0167n 0 126.9667n 0 127.0167n {vdd}
-+ 131.3167n {vdd} 131.3667n 0 132.3167n 0 132.3667n {vdd}
-+ 135.1333n {vdd} 135.1833n 0 136.1333n 0 136.1833n {vdd}
-+ 140.7333n {vdd} 140.7833n 0 141.7333n 0 141.7833n {vdd}
-+ 144.3000n {vdd} 144.3500n 0 145.3000n 0 145.3500n {vdd}
-+ 150.1500n {vdd} 150.2000n 0 151.1500n 0 151.2000n {vdd}
-+ 153.4667n {vdd} 153.5167n 0 154.4667n 0 154.5167n {vdd}
-+ 159.5667n {vdd} 159.6167n 0 160.5667n 0 160.6167n {vdd}
-+ 162.6333n {vdd} 162.6833n 0 163.6333n 0 163.6833n {vdd}
-+ 168.9833n {vdd} 169.0333n 0 169.9833n 0 170.0333n {vdd}
-+ 171.8000n {vdd} 171.8500n 0 172.8000n 0 172.8500n {vdd}
-+ 178.4000n {vdd} 178.4500n 0 179.4000n 0 179.4500n {vdd}
-+ 180.9667n {vdd} 181.0167n 0 181.9667n 0 182.0167n {vdd}
-+ 187.8167n {vdd} 187.8667n 0 188.8167n 0 188.8667n {vdd}
-+ 190.1333n {vdd} 190.1833n 0 191.1333n 0 191.1833n {vdd}
-+ 197.2333n {vdd} 197.2833n 0 198.2333n 0 198.2833n {vdd}
-+ 199.3000n {vdd} 199.3500n 0 200.3000n 0 200.3500n {vdd}
-+ 206.6500n {vdd} 206.7000n 0 207.6500n 0 207.7000n {vdd}
-+ 208.4667n {vdd} 208.5167n 0 209.4667n 0 209.5167n {vdd}
-+ 216.0667n {vdd} 216.1167n 0 217.0667n 0 217.1167n {vdd}
-+ 217.6333n {vdd} 217.6833n 0 218.6333n 0 218.6833n {vdd}
-+ 225.4833n {vdd} 225.5333n 0 226.4833n 0 226.5333n {vdd}
-+ 226.8000n {vdd} 226.8500n 0 227.8000n 0 227.8500n {vdd}
-+ 234.9000n {vdd} 234.9500n 0 235.9000n 0 235.9500n {vdd}
-+ 235.9667n {vdd} 236.0167n 0 236.9667n 0 237.0167n {vdd}
-+ 244.3167n {vdd} 244.3667n 0 245.3167n 0 245.3667n {vdd}
++ 6.8300n {vdd} 6.8800n 0 7.8300n 0 7.8800n {vdd}
++ 9.3500n {vdd} 9.4000n 0 10.3500n 0 10.4000n {vdd}
++ 11.8700n {vdd} 11.9200n 0 12.8700n 0 12.9200n {vdd}
++ 14.4000n {vdd} 14.4500n 0 15.4000n 0 15.4500n {vdd}
++ 16.9200n {vdd} 16.9700n 0 17.9200n 0 17.9700n {vdd}
++ 19.4400n {vdd} 19.4900n 0 20.4400n 0 20.4900n {vdd}
++ 21.9600n {vdd} 22.0100n 0 22.9600n 0 23.0100n {vdd}
++ 24.4800n {vdd} 24.5300n 0 25.4800n 0 25.5300n {vdd}
++ 27.0000n {vdd} 27.0500n 0 28.0000n 0 28.0500n {vdd}
++ 29.5200n {vdd} 29.5700n 0 30.5200n 0 30.5700n {vdd}
++ 32.0500n {vdd} 32.1000n 0 33.0500n 0 33.1000n {vdd}
++ 34.6000n {vdd} 34.6500n 0 35.6000n 0 35.6500n {vdd}
 + )
 rref refsrc refin 50
 rdiv divsrc divin 50
@@ -328,6 +226,138 @@ vhold vcp 0 0.575
 .endif
 
 .if (part == 2)
+* a full period of phase error, a clearing slot ahead of each point
+vref refsrc 0 pwl(
++ 0 {vdd}
++ 1.8000n {vdd} 1.8500n 0 2.8000n 0 2.8500n {vdd}
++ 4.3000n {vdd} 4.3500n 0 5.3000n 0 5.3500n {vdd}
++ 6.8000n {vdd} 6.8500n 0 7.8000n 0 7.8500n {vdd}
++ 12.0000n {vdd} 12.0500n 0 13.0000n 0 13.0500n {vdd}
++ 14.3000n {vdd} 14.3500n 0 15.3000n 0 15.3500n {vdd}
++ 19.2500n {vdd} 19.3000n 0 20.2500n 0 20.3000n {vdd}
++ 21.5500n {vdd} 21.6000n 0 22.5500n 0 22.6000n {vdd}
++ 26.2500n {vdd} 26.3000n 0 27.2500n 0 27.3000n {vdd}
++ 28.5500n {vdd} 28.6000n 0 29.5500n 0 29.6000n {vdd}
++ 33.0000n {vdd} 33.0500n 0 34.0000n 0 34.0500n {vdd}
++ 35.3000n {vdd} 35.3500n 0 36.3000n 0 36.3500n {vdd}
++ 39.5000n {vdd} 39.5500n 0 40.5000n 0 40.5500n {vdd}
++ 41.8000n {vdd} 41.8500n 0 42.8000n 0 42.8500n {vdd}
++ 45.7500n {vdd} 45.8000n 0 46.7500n 0 46.8000n {vdd}
++ 48.0500n {vdd} 48.1000n 0 49.0500n 0 49.1000n {vdd}
++ 51.7500n {vdd} 51.8000n 0 52.7500n 0 52.8000n {vdd}
++ 54.0500n {vdd} 54.1000n 0 55.0500n 0 55.1000n {vdd}
++ 57.5000n {vdd} 57.5500n 0 58.5000n 0 58.5500n {vdd}
++ 59.8000n {vdd} 59.8500n 0 60.8000n 0 60.8500n {vdd}
++ 63.0000n {vdd} 63.0500n 0 64.0000n 0 64.0500n {vdd}
++ 65.3000n {vdd} 65.3500n 0 66.3000n 0 66.3500n {vdd}
++ 68.2500n {vdd} 68.3000n 0 69.2500n 0 69.3000n {vdd}
++ 70.5500n {vdd} 70.6000n 0 71.5500n 0 71.6000n {vdd}
++ 73.2500n {vdd} 73.3000n 0 74.2500n 0 74.3000n {vdd}
++ 75.5500n {vdd} 75.6000n 0 76.5500n 0 76.6000n {vdd}
++ 78.0000n {vdd} 78.0500n 0 79.0000n 0 79.0500n {vdd}
++ 80.3000n {vdd} 80.3500n 0 81.3000n 0 81.3500n {vdd}
++ 82.5000n {vdd} 82.5500n 0 83.5000n 0 83.5500n {vdd}
++ 84.8000n {vdd} 84.8500n 0 85.8000n 0 85.8500n {vdd}
++ 86.7500n {vdd} 86.8000n 0 87.7500n 0 87.8000n {vdd}
++ 89.3000n {vdd} 89.3500n 0 90.3000n 0 90.3500n {vdd}
++ 91.2500n {vdd} 91.3000n 0 92.2500n 0 92.3000n {vdd}
++ 94.0500n {vdd} 94.1000n 0 95.0500n 0 95.1000n {vdd}
++ 96.0000n {vdd} 96.0500n 0 97.0000n 0 97.0500n {vdd}
++ 99.0500n {vdd} 99.1000n 0 100.0500n 0 100.1000n {vdd}
++ 101.0000n {vdd} 101.0500n 0 102.0000n 0 102.0500n {vdd}
++ 104.3000n {vdd} 104.3500n 0 105.3000n 0 105.3500n {vdd}
++ 106.2500n {vdd} 106.3000n 0 107.2500n 0 107.3000n {vdd}
++ 109.8000n {vdd} 109.8500n 0 110.8000n 0 110.8500n {vdd}
++ 111.7500n {vdd} 111.8000n 0 112.7500n 0 112.8000n {vdd}
++ 115.5500n {vdd} 115.6000n 0 116.5500n 0 116.6000n {vdd}
++ 117.5000n {vdd} 117.5500n 0 118.5000n 0 118.5500n {vdd}
++ 121.5500n {vdd} 121.6000n 0 122.5500n 0 122.6000n {vdd}
++ 123.5000n {vdd} 123.5500n 0 124.5000n 0 124.5500n {vdd}
++ 127.8000n {vdd} 127.8500n 0 128.8000n 0 128.8500n {vdd}
++ 129.7500n {vdd} 129.8000n 0 130.7500n 0 130.8000n {vdd}
++ 134.3000n {vdd} 134.3500n 0 135.3000n 0 135.3500n {vdd}
++ 136.2500n {vdd} 136.3000n 0 137.2500n 0 137.3000n {vdd}
++ 141.0500n {vdd} 141.1000n 0 142.0500n 0 142.1000n {vdd}
++ 143.0000n {vdd} 143.0500n 0 144.0000n 0 144.0500n {vdd}
++ 148.0500n {vdd} 148.1000n 0 149.0500n 0 149.1000n {vdd}
++ 150.0000n {vdd} 150.0500n 0 151.0000n 0 151.0500n {vdd}
++ 155.3000n {vdd} 155.3500n 0 156.3000n 0 156.3500n {vdd}
++ 157.2500n {vdd} 157.3000n 0 158.2500n 0 158.3000n {vdd}
++ )
+vdiv divsrc 0 pwl(
++ 0 {vdd}
++ 1.8000n {vdd} 1.8500n 0 2.8000n 0 2.8500n {vdd}
++ 4.3000n {vdd} 4.3500n 0 5.3000n 0 5.3500n {vdd}
++ 6.8000n {vdd} 6.8500n 0 7.8000n 0 7.8500n {vdd}
++ 8.7500n {vdd} 8.8000n 0 9.7500n 0 9.8000n {vdd}
++ 14.3000n {vdd} 14.3500n 0 15.3000n 0 15.3500n {vdd}
++ 16.2500n {vdd} 16.3000n 0 17.2500n 0 17.3000n {vdd}
++ 21.5500n {vdd} 21.6000n 0 22.5500n 0 22.6000n {vdd}
++ 23.5000n {vdd} 23.5500n 0 24.5000n 0 24.5500n {vdd}
++ 28.5500n {vdd} 28.6000n 0 29.5500n 0 29.6000n {vdd}
++ 30.5000n {vdd} 30.5500n 0 31.5000n 0 31.5500n {vdd}
++ 35.3000n {vdd} 35.3500n 0 36.3000n 0 36.3500n {vdd}
++ 37.2500n {vdd} 37.3000n 0 38.2500n 0 38.3000n {vdd}
++ 41.8000n {vdd} 41.8500n 0 42.8000n 0 42.8500n {vdd}
++ 43.7500n {vdd} 43.8000n 0 44.7500n 0 44.8000n {vdd}
++ 48.0500n {vdd} 48.1000n 0 49.0500n 0 49.1000n {vdd}
++ 50.0000n {vdd} 50.0500n 0 51.0000n 0 51.0500n {vdd}
++ 54.0500n {vdd} 54.1000n 0 55.0500n 0 55.1000n {vdd}
++ 56.0000n {vdd} 56.0500n 0 57.0000n 0 57.0500n {vdd}
++ 59.8000n {vdd} 59.8500n 0 60.8000n 0 60.8500n {vdd}
++ 61.7500n {vdd} 61.8000n 0 62.7500n 0 62.8000n {vdd}
++ 65.3000n {vdd} 65.3500n 0 66.3000n 0 66.3500n {vdd}
++ 67.2500n {vdd} 67.3000n 0 68.2500n 0 68.3000n {vdd}
++ 70.5500n {vdd} 70.6000n 0 71.5500n 0 71.6000n {vdd}
++ 72.5000n {vdd} 72.5500n 0 73.5000n 0 73.5500n {vdd}
++ 75.5500n {vdd} 75.6000n 0 76.5500n 0 76.6000n {vdd}
++ 77.5000n {vdd} 77.5500n 0 78.5000n 0 78.5500n {vdd}
++ 80.3000n {vdd} 80.3500n 0 81.3000n 0 81.3500n {vdd}
++ 82.2500n {vdd} 82.3000n 0 83.2500n 0 83.3000n {vdd}
++ 84.8000n {vdd} 84.8500n 0 85.8000n 0 85.8500n {vdd}
++ 87.0000n {vdd} 87.0500n 0 88.0000n 0 88.0500n {vdd}
++ 89.3000n {vdd} 89.3500n 0 90.3000n 0 90.3500n {vdd}
++ 91.7500n {vdd} 91.8000n 0 92.7500n 0 92.8000n {vdd}
++ 94.0500n {vdd} 94.1000n 0 95.0500n 0 95.1000n {vdd}
++ 96.7500n {vdd} 96.8000n 0 97.7500n 0 97.8000n {vdd}
++ 99.0500n {vdd} 99.1000n 0 100.0500n 0 100.1000n {vdd}
++ 102.0000n {vdd} 102.0500n 0 103.0000n 0 103.0500n {vdd}
++ 104.3000n {vdd} 104.3500n 0 105.3000n 0 105.3500n {vdd}
++ 107.5000n {vdd} 107.5500n 0 108.5000n 0 108.5500n {vdd}
++ 109.8000n {vdd} 109.8500n 0 110.8000n 0 110.8500n {vdd}
++ 113.2500n {vdd} 113.3000n 0 114.2500n 0 114.3000n {vdd}
++ 115.5500n {vdd} 115.6000n 0 116.5500n 0 116.6000n {vdd}
++ 119.2500n {vdd} 119.3000n 0 120.2500n 0 120.3000n {vdd}
++ 121.5500n {vdd} 121.6000n 0 122.5500n 0 122.6000n {vdd}
++ 125.5000n {vdd} 125.5500n 0 126.5000n 0 126.5500n {vdd}
++ 127.8000n {vdd} 127.8500n 0 128.8000n 0 128.8500n {vdd}
++ 132.0000n {vdd} 132.0500n 0 133.0000n 0 133.0500n {vdd}
++ 134.3000n {vdd} 134.3500n 0 135.3000n 0 135.3500n {vdd}
++ 138.7500n {vdd} 138.8000n 0 139.7500n 0 139.8000n {vdd}
++ 141.0500n {vdd} 141.1000n 0 142.0500n 0 142.1000n {vdd}
++ 145.7500n {vdd} 145.8000n 0 146.7500n 0 146.8000n {vdd}
++ 148.0500n {vdd} 148.1000n 0 149.0500n 0 149.1000n {vdd}
++ 153.0000n {vdd} 153.0500n 0 154.0000n 0 154.0500n {vdd}
++ 155.3000n {vdd} 155.3500n 0 156.3000n 0 156.3500n {vdd}
++ 160.5000n {vdd} 160.5500n 0 161.5000n 0 161.5500n {vdd}
++ )
+rref refsrc refin 50
+rdiv divsrc divin 50
+xpr refin refp vdd 0 pulse
+xpd divin divp vdd 0 pulse
+iref 0 iref 20u
+xpfd refp divp up dn rst vdd 0 pfd
+xbb up dn rst sign vdd 0 bbpd
+* sign drives one flip-flop input of the logic
+csign sign 0 5f
+xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
+xtr iref vdd 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
+xlf vcp vctrl 0 lf
+vhold vcp 0 0.575
+.ic v(up)=0 v(dn)=0
+.endif
+
+.if (part == 3)
 * the flip-flop-and-and detector on the same pump, at zero phase
 vref refsrc 0 pwl(
 + 0 {vdd}
@@ -353,7 +383,7 @@ vhold vcp 0 0.575
 .ic v(up)=0 v(dn)=0
 .endif
 
-.if (part == 3)
+.if (part == 4)
 * pump alone, up and dn driven in dc
 iref 0 iref 20u
 xcp usw dsw iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
@@ -375,158 +405,62 @@ vtrim0 trim0 0 0
 .control
 set num_threads=1
 set filetype=binary
-* pump currents and switch turn-on, 10% of the pump current, from dc
+* one transient through the curve below 30 ps, the sign's ramp and the sign steps; with 5 ps steps the 0.5 ps grid's charge
+* ripples by about 0.5 ps times Icp, with a period of 5 ps in phase
+tran 1p 176.0000n 0 5p
+write curve.raw v(refp) v(divp) v(up) v(dn) v(sign) i(vhold)
+destroy all
+alterparam part=1
+reset
+tran 1p 36.0000n 0 20p
+write far.raw v(up) v(dn) i(vhold)
+destroy all
+alterparam part=2
+reset
+tran 1p 162.0000n 0 80p
+write sweep.raw v(refp) v(divp) i(vhold)
+destroy all
 alterparam part=3
 reset
-op
-let vd = v(vdd)
+tran 1p 8.5000n 0 5p
+write ffand.raw v(up) v(dn)
+destroy all
+* pump currents and switch turn-on, 10% of the pump current, from dc
+alterparam part=4
+reset
+echo "* offset trim" > trim.txt
+dc vhold 0.3 0.85275 0.275
+let vd = v(vdd)[0]
 set vds = "$&vd"
-let x = i(vhold)
+let x = i(vhold)[1]
 echo "off_a = $&x" > pump.txt
+let x = -i(vtr)[0]
+echo "trim_300mv_p0_a = $&x" >> trim.txt
+let x = -i(vtr)[1]
+echo "trim_575mv_p0_a = $&x" >> trim.txt
+let x = -i(vtr)[2]
+echo "trim_850mv_p0_a = $&x" >> trim.txt
 alter vusw dc=$vds
-op
-let x = i(vhold)
+dc vhold 0.3 0.85275 0.275
+let x = i(vhold)[0]
+echo "up_300mv_a = $&x" >> trim.txt
+let x = i(vhold)[1]
+echo "up_575mv_a = $&x" >> trim.txt
+let x = i(vhold)[2]
+echo "up_850mv_a = $&x" >> trim.txt
+let x = i(vhold)[1]
 echo "up_a = $&x" >> pump.txt
 alter vusw dc=0
 alter vdsw dc=$vds
-op
-let x = i(vhold)
-echo "dn_a = $&x" >> pump.txt
-echo "* offset trim" > trim.txt
-alter vusw dc=0
-alter vdsw dc=0
-alter vhold dc=0.3
-alter vusw dc=$vds
-op
-let x = i(vhold)
-echo "up_300mv_a = $&x" >> trim.txt
-alter vusw dc=0
-alter vdsw dc=$vds
-op
-let x = i(vhold)
+dc vhold 0.3 0.85275 0.275
+let x = i(vhold)[0]
 echo "dn_300mv_a = $&x" >> trim.txt
-alter vdsw dc=0
-alter vtrim0 dc=$vds
-alter vtrim1 dc=$vds
-alter vtrim2 dc=$vds
-alter vtrim3 dc=$vds
-alter vtrim4 dc=$vds
-alter vtrim5 dc=$vds
-alter vtrim6 dc=0
-op
-let x = -i(vtr)
-echo "trim_300mv_p63_a = $&x" >> trim.txt
-alter vtrim0 dc=0
-alter vtrim1 dc=0
-alter vtrim2 dc=0
-alter vtrim3 dc=0
-alter vtrim4 dc=0
-alter vtrim5 dc=0
-alter vtrim6 dc=$vds
-op
-let x = -i(vtr)
-echo "trim_300mv_m64_a = $&x" >> trim.txt
-alter vtrim0 dc=$vds
-alter vtrim1 dc=0
-alter vtrim2 dc=0
-alter vtrim3 dc=0
-alter vtrim4 dc=0
-alter vtrim5 dc=0
-alter vtrim6 dc=0
-op
-let x = -i(vtr)
-echo "trim_300mv_p1_a = $&x" >> trim.txt
-alter vtrim0 dc=$vds
-alter vtrim1 dc=$vds
-alter vtrim2 dc=$vds
-alter vtrim3 dc=$vds
-alter vtrim4 dc=$vds
-alter vtrim5 dc=$vds
-alter vtrim6 dc=$vds
-op
-let x = -i(vtr)
-echo "trim_300mv_m1_a = $&x" >> trim.txt
-alter vtrim0 dc=0
-alter vtrim1 dc=0
-alter vtrim2 dc=0
-alter vtrim3 dc=0
-alter vtrim4 dc=0
-alter vtrim5 dc=0
-alter vtrim6 dc=0
-op
-let x = -i(vtr)
-echo "trim_300mv_p0_a = $&x" >> trim.txt
-alter vhold dc=0.575
-alter vusw dc=$vds
-op
-let x = i(vhold)
-echo "up_575mv_a = $&x" >> trim.txt
-alter vusw dc=0
-alter vdsw dc=$vds
-op
-let x = i(vhold)
+let x = i(vhold)[1]
 echo "dn_575mv_a = $&x" >> trim.txt
-alter vdsw dc=0
-alter vtrim0 dc=$vds
-alter vtrim1 dc=$vds
-alter vtrim2 dc=$vds
-alter vtrim3 dc=$vds
-alter vtrim4 dc=$vds
-alter vtrim5 dc=$vds
-alter vtrim6 dc=0
-op
-let x = -i(vtr)
-echo "trim_575mv_p63_a = $&x" >> trim.txt
-alter vtrim0 dc=0
-alter vtrim1 dc=0
-alter vtrim2 dc=0
-alter vtrim3 dc=0
-alter vtrim4 dc=0
-alter vtrim5 dc=0
-alter vtrim6 dc=$vds
-op
-let x = -i(vtr)
-echo "trim_575mv_m64_a = $&x" >> trim.txt
-alter vtrim0 dc=$vds
-alter vtrim1 dc=0
-alter vtrim2 dc=0
-alter vtrim3 dc=0
-alter vtrim4 dc=0
-alter vtrim5 dc=0
-alter vtrim6 dc=0
-op
-let x = -i(vtr)
-echo "trim_575mv_p1_a = $&x" >> trim.txt
-alter vtrim0 dc=$vds
-alter vtrim1 dc=$vds
-alter vtrim2 dc=$vds
-alter vtrim3 dc=$vds
-alter vtrim4 dc=$vds
-alter vtrim5 dc=$vds
-alter vtrim6 dc=$vds
-op
-let x = -i(vtr)
-echo "trim_575mv_m1_a = $&x" >> trim.txt
-alter vtrim0 dc=0
-alter vtrim1 dc=0
-alter vtrim2 dc=0
-alter vtrim3 dc=0
-alter vtrim4 dc=0
-alter vtrim5 dc=0
-alter vtrim6 dc=0
-op
-let x = -i(vtr)
-echo "trim_575mv_p0_a = $&x" >> trim.txt
-alter vhold dc=0.85
-alter vusw dc=$vds
-op
-let x = i(vhold)
-echo "up_850mv_a = $&x" >> trim.txt
-alter vusw dc=0
-alter vdsw dc=$vds
-op
-let x = i(vhold)
+let x = i(vhold)[2]
 echo "dn_850mv_a = $&x" >> trim.txt
+let x = i(vhold)[1]
+echo "dn_a = $&x" >> pump.txt
 alter vdsw dc=0
 alter vtrim0 dc=$vds
 alter vtrim1 dc=$vds
@@ -535,8 +469,12 @@ alter vtrim3 dc=$vds
 alter vtrim4 dc=$vds
 alter vtrim5 dc=$vds
 alter vtrim6 dc=0
-op
-let x = -i(vtr)
+dc vhold 0.3 0.85275 0.275
+let x = -i(vtr)[0]
+echo "trim_300mv_p63_a = $&x" >> trim.txt
+let x = -i(vtr)[1]
+echo "trim_575mv_p63_a = $&x" >> trim.txt
+let x = -i(vtr)[2]
 echo "trim_850mv_p63_a = $&x" >> trim.txt
 alter vtrim0 dc=0
 alter vtrim1 dc=0
@@ -545,8 +483,12 @@ alter vtrim3 dc=0
 alter vtrim4 dc=0
 alter vtrim5 dc=0
 alter vtrim6 dc=$vds
-op
-let x = -i(vtr)
+dc vhold 0.3 0.85275 0.275
+let x = -i(vtr)[0]
+echo "trim_300mv_m64_a = $&x" >> trim.txt
+let x = -i(vtr)[1]
+echo "trim_575mv_m64_a = $&x" >> trim.txt
+let x = -i(vtr)[2]
 echo "trim_850mv_m64_a = $&x" >> trim.txt
 alter vtrim0 dc=$vds
 alter vtrim1 dc=0
@@ -555,8 +497,12 @@ alter vtrim3 dc=0
 alter vtrim4 dc=0
 alter vtrim5 dc=0
 alter vtrim6 dc=0
-op
-let x = -i(vtr)
+dc vhold 0.3 0.85275 0.275
+let x = -i(vtr)[0]
+echo "trim_300mv_p1_a = $&x" >> trim.txt
+let x = -i(vtr)[1]
+echo "trim_575mv_p1_a = $&x" >> trim.txt
+let x = -i(vtr)[2]
 echo "trim_850mv_p1_a = $&x" >> trim.txt
 alter vtrim0 dc=$vds
 alter vtrim1 dc=$vds
@@ -565,19 +511,13 @@ alter vtrim3 dc=$vds
 alter vtrim4 dc=$vds
 alter vtrim5 dc=$vds
 alter vtrim6 dc=$vds
-op
-let x = -i(vtr)
+dc vhold 0.3 0.85275 0.275
+let x = -i(vtr)[0]
+echo "trim_300mv_m1_a = $&x" >> trim.txt
+let x = -i(vtr)[1]
+echo "trim_575mv_m1_a = $&x" >> trim.txt
+let x = -i(vtr)[2]
 echo "trim_850mv_m1_a = $&x" >> trim.txt
-alter vtrim0 dc=0
-alter vtrim1 dc=0
-alter vtrim2 dc=0
-alter vtrim3 dc=0
-alter vtrim4 dc=0
-alter vtrim5 dc=0
-alter vtrim6 dc=0
-op
-let x = -i(vtr)
-echo "trim_850mv_p0_a = $&x" >> trim.txt
 alter vtrim0 dc=0
 alter vtrim1 dc=0
 alter vtrim2 dc=0
@@ -596,22 +536,5 @@ dc vdsw 0 $vds 0.002
 let thr = 0.1*i(vhold)[length(i(vhold))-1]
 meas dc ton_dn find v(dsw) when i(vhold)=$&thr
 echo "ton_dn_v = $&ton_dn" >> pump.txt
-destroy all
-* one transient through the curve, the sign's ramp and the sign steps; 5 ps steps hold the 0.5 ps grid to 0.1 ps
-alterparam part=0
-reset
-tran 1p 203.5000n 0 5p
-write curve.raw v(refp) v(divp) v(up) v(dn) v(sign) i(vhold)
-destroy all
-* the full period needs only the charge's sign
-alterparam part=1
-reset
-tran 1p 244.3333n 0 20p
-write sweep.raw v(refp) v(divp) i(vhold)
-destroy all
-alterparam part=2
-reset
-tran 1p 8.5000n 0 5p
-write ffand.raw v(up) v(dn)
 .endc
 .end

@@ -808,3 +808,62 @@ Runs are of the logic bench, the RTL in Icarus around the model with the nominal
        0.362% at tt (N = 29.9969), 0.204% at ss_hot (low_minus) and 0.257% at ff_cold (offset -50 kHz);
        frac_spur -46.90, -45.78 and -49.47 dBc. Model bench at ss_hot (detector and pump extracted,
        lead 28000): 0.204%, -45.16 dBc, trim_residual 0.50 ps, cal_time 147.8 us.
+
+Bench run time
+--------------
+
+The detector and pump are extracted; the runs are at tt with the mismatch models, sample 1 unless
+named, except where the bench is the detector-and-pump bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - With 1.5 ns slots and the inputs low for 0.6 ns, to save a quarter of the mismatch run, its
+       zero-charge phases moved by -0.1 to -0.4 ps and the charge at 40 ps by -0.8 ps times Icp
+       against 2 ns slots (samples 1 and 2).
+     - A slot's charge depends on the slot before: the pump's inner nodes have not recovered 1.5 ns
+       after a pulse, and the inputs' rise 0.6 ns after the fall came inside the 40 ps pulse's tail.
+     - Slots of 2 ns with the inputs low 1 ns, as before; the time is saved by fewer slots.
+   * - The fixed grid of the mismatch run (-40, -15, 0, 15, 40 and 70 ps in rising order) put the zero
+       at 13.1 ps at 0.30 V, where five slots held at 15 ps carried -0.03 to -0.15 ps times Icp, so the
+       zero lies near 15.1 ps.
+     - Each point followed a slot 15 to 30 ps away, and the charge of a slot moves with the phase of
+       the one before: at 0, -15 and 40 ps the grid's charges differed by 1.9, 3.9 and 2.8 ps times Icp
+       from a 5 ps grid's.
+     - The phase is steered onto the zero, and the zero read between the last two slots, 1 ps apart:
+       15.10 ps. Over the 20 samples at tt the ends' zeros moved by +0.0 to +2.7 ps from the grid's.
+   * - The steered edges, altered into the divider's PWL at a stop, fell between 15 ps time points, and
+       the steered zero came out 0.7 ps early (14.36 against 15.10 ps).
+     - ngspice makes a PWL corner a time point only when it reaches the corner before; after the last
+       corner of the old PWL none was due.
+     - A mark corner 0.25 ns into each slot, before its edge, in every PWL the run sets.
+   * - The steering aimed 1 to 2 ps off: meas's integ gave 6.5e-16 C for a slot whose trapezoid sum
+       over the same points was 3.8e-16 C.
+     - Not found; meas integ disagreed with the trapezoid sum on these points.
+     - The charge from the vector function integ, read at each stop.
+   * - The second and third vcp ran with no stop: ngspice refused "stop when time" after an earlier run
+       had passed that time ("would set breakpoint in the past").
+     - The check compares with the circuit's last time, which the earlier run left at its end.
+     - The stops test a clock node, a PWL source whose voltage is the run's time in nanoseconds.
+   * - Four of 20 samples at ff_cold gave no figure: over the last two slots, 1 ps apart, the charge fell
+       with phase or put the zero up to 2.3 ps outside them.
+     - With 15 ps steps a slot's charge ripples with its phase by up to about 2 ps times Icp at ff_cold
+       (one slot moved 8.1 ps times Icp for 3.2 ps of phase, the next 0.4 for 1.6); the same phase
+       twice gives the same charge, so it is the step control, not noise in time.
+     - The last slot steps at least 2.5 ps past the secant's zero, and the zero comes from a line fitted
+       to the last three slots, allowed 0.5 ps outside them.
+   * - error_sign missed two of its ten steps at ss_hot (detector-and-pump bench) with the sign steps in
+       2 ns slots, read 1.1 ns after their edges, to save 7 s; 2.5 ns slots miss none.
+     - Not found in the time; at ss_hot the sign circuit needs longer between steps than 2 ns.
+     - The sign steps keep their 2.5 ns slots.
+   * - zero_jump_ps at ff_cold rose from 1.69 to 2.12 ps, over its row's 2 ps, and by 0.18 ps at tt, when
+       the detector-and-pump bench's near transient started at -20 ps and its ramp at -5 ps, with the far
+       points in a transient of their own.
+     - With 5 ps steps a point's charge ripples by about 0.5 ps times Icp with a period of 5 ps in phase,
+       and the ripple follows the slots ahead; the row's margin at ff_cold lies within it.
+     - The near transient runs the single curve transient's slots unchanged up to the first far point
+       (30 ps); only the points from 30 ps up run apart, at 20 ps steps.

@@ -24,25 +24,47 @@ CURVE_PS = (-300, -250, -220, -200, -180, -160, -140, -120, -100, -70, -50, -30,
 SIGN_PS = (-0.5, 0.5, -2, 2, -10, 10, -25, 25, -50, 50)
 # a full period of phase error; a zero-phase slot ahead of each clears a latch left set by the last
 SWEEP_PS = tuple(p for p in range(-3250, 3251, 250) if p != 0)
-SWEEP_SLOT_S = PERIOD
-SWEEP_EDGE_S = 3.4e-9
+# each point's slot holds its two edges, the earlier this far in and the later this far from the end; the
+# charge's window closes 0.9 ns after the later edge, and the inputs stay high 0.9 ns or more between edges
+SWEEP_LEAD_S = 0.25e-9
+SWEEP_TAIL_S = 1.5e-9
 # the tail is judged from this far past the onset, where the held output's block is complete
 TAIL_BEYOND_S = 20e-12
 # the fine curve of the curve target
 FINE_PS = (*range(-200, -30, 5), *np.arange(-30, 30.25, 0.5).tolist(), *range(35, 201, 5))
 # the sign's slow rising ramp, which also stands for the curve's points within its span
 RAMP_PS = tuple(np.arange(-10, 10.25, 0.5).tolist())
-# the mismatch run: one transient at each held vcp, the sign steps at the middle one doubling as its curve
+# the curve's points from this far above zero feed only the onset, the tail and the charge's sign, and run in a
+# transient of their own at 20 ps steps; the rest run as before, at 5 ps steps, since with 5 ps steps a point's
+# charge ripples by about 0.5 ps times Icp with the slots ahead of it, and fewer slots ahead of the ramp moved
+# zero_jump_ps at ff_cold from 1.69 to 2.12 ps
+FAR_PS = 30
+FAR_STEP = "20p"
+# the sweep needs only the charge's sign, 250 ps of charge or more; 100 ps steps moved it by 5% or less
+SWEEP_STEP = "80p"
+# the mismatch run: at each held vcp one transient whose divider phase is steered onto zero charge, slot by slot
 MC_VCP = (0.30, 0.575, 0.85)
-MC_SIGN_VCP = 0.575
-# the ends' zero charge lies from -13 to +38 ps without mismatch (T2); on a measured curve, points 15 ps apart
-# about zero interpolate its crossing within 0.8 ps
-MC_END_PS = (-40, -15, 0, 15, 40, 70)
-# each transient starts from its own operating point, so one clearing slot is enough
-MC_SETTLING = (0.0,)
-# the charge lies within 1 ns of the edges, so the mismatch run's slots are shorter, the inputs still high 0.95 ns
+# the charge of a slot moves with the phase of the slots before it, so the zero is read from the last slots, which
+# the steering brings close together; the first slot clears the latches that the operating point leaves, and its
+# charge only aims the second
+MC_SLOTS = 5
+# the curve's slope at zero is 1.3 to 1.6 times the pump current of about 210 uA; it aims the second slot alone
+MC_SLOPE_GUESS = 1.4 * 210e-6
+MC_REACH_S = 60e-12
+# with 15 ps steps a slot's charge ripples with its phase by up to about 2 ps times Icp at ff_cold, so the last
+# slot steps over zero by the secant's distance again and by at least this, and the zero is read on the line
+# fitted to the last MC_FIT slots, which lie no wider apart than MC_PAIR_S; a zero farther outside them than
+# MC_OUTSIDE_S is an error
+MC_CROSS_S = 2.5e-12
+MC_FIT = 3
+MC_PAIR_S = 8e-12
+MC_OUTSIDE_S = 0.5e-12
 MC_SLOT_S = 2.0e-9
 MC_LEAD_S = 0.5e-9
+# the charge left 1.2 ns after the edges is below 0.03 ps near zero
+MC_TAIL_S = 1.2e-9
+# the run starts from its operating point, so the first edge needs no settling ahead of it
+MC_BEGIN_S = 0.0
 # the drawn pair's short run: the dead zone alone, on a grid that resolves half a picosecond about zero
 DEAD_ZONE_PS = (-10, -5, -3, -2, -1.5, -1, -0.5, 0, 0.5, 1, 1.5, 2, 3, 5, 10)
 # 20 ps steps moved the zero charge by up to 1.4 ps against 10 ps steps; 15 ps steps hold it to about 0.3 ps
@@ -53,13 +75,13 @@ class FigureError(RuntimeError):
     pass
 
 
-def schedule(curve=CURVE_PS, sign=SIGN_PS, sweep=SWEEP_PS, ramp=(), settle=SETTLING, slot=SLOT_S, lead=0.8e-9):
+def schedule(curve=CURVE_PS, sign=SIGN_PS, sweep=SWEEP_PS, ramp=(), settle=SETTLING, slot=SLOT_S, lead=0.8e-9, begin=START_S):
     """Slots of the one transient: (kind, reference edge, phase, slot start, slot end), phase in seconds.
 
     A ramp takes the place of the curve's points within its span, in the curve's rising order, so that
     the ramp's slots serve the curve too.
     """
-    slots, start = [], START_S
+    slots, start = [], begin
     if ramp:
         below = [p for p in curve if p < min(ramp)]
         above = [p for p in curve if p > max(ramp)]
@@ -73,30 +95,38 @@ def schedule(curve=CURVE_PS, sign=SIGN_PS, sweep=SWEEP_PS, ramp=(), settle=SETTL
     for phase in sweep:
         slots.append(("clear", start + 0.8e-9, 0.0, start, start + SLOT_S))
         start += SLOT_S
-        slots.append(("sweep", start + SWEEP_EDGE_S, phase * 1e-12, start, start + SWEEP_SLOT_S))
-        start += SWEEP_SLOT_S
+        length = SWEEP_LEAD_S + abs(phase) * 1e-12 + SWEEP_TAIL_S
+        slots.append(("sweep", start + SWEEP_LEAD_S + max(0.0, -phase * 1e-12), phase * 1e-12, start, start + length))
+        start += length
     return slots
 
 
-def sources(slots):
-    """PWL points of the reference and divider sources, each falling edge held low for LOW_S."""
+def edges(slots, moved, low=LOW_S):
+    """Corners of one source's PWL after time zero, as (time, high) pairs, each falling edge held low for low."""
+    corners = []
+    for kind, edge, phase, start, stop in slots:
+        fall = edge + (phase if moved else 0.0)
+        rise = fall + low
+        corners.append(((fall, True), (fall + EDGE_S, False), (rise, False), (rise + EDGE_S, True)))
+    return corners
+
+
+def sources(slots, low=LOW_S):
+    """PWL points of the reference and divider sources, each falling edge held low for low."""
     lines = {}
     for name, moved in (("ref", False), ("div", True)):
         points = ["0 {vdd}"]
-        for kind, edge, phase, start, stop in slots:
-            fall = edge + (phase if moved else 0.0)
-            rise = fall + LOW_S
-            points.append(f"{fall * 1e9:.4f}n {{vdd}} {(fall + EDGE_S) * 1e9:.4f}n 0 "
-                          f"{rise * 1e9:.4f}n 0 {(rise + EDGE_S) * 1e9:.4f}n {{vdd}}")
+        for corners in edges(slots, moved, low):
+            points.append(" ".join(f"{time * 1e9:.4f}n {'{vdd}' if high else 0}" for time, high in corners))
         lines[name] = points
     return lines
 
 
-def deck_sources(slots, indent="+ "):
+def deck_sources(slots, indent="+ ", low=LOW_S):
     """The two sources as deck lines."""
     text = []
     for name in ("ref", "div"):
-        points = sources(slots)[name]
+        points = sources(slots, low)[name]
         text.append(f"v{name} {name}src 0 pwl(")
         text += [indent + point for point in points]
         text.append(indent + ")")
@@ -162,6 +192,8 @@ def onset(phases, above):
         p, v = sign * phases[keep], above[keep]
         order = np.argsort(p)
         p, v = p[order], v[order]
+        if p.size == 0:
+            raise FigureError("onset needs points on both sides of zero")
         below = v < 0
         if below[0]:
             raise FigureError("the lagging output does not pulse at the smallest phase error")
@@ -337,8 +369,8 @@ def deck(title, parts, control):
     return "\n".join(lines)
 
 
-def clocked(slots):
-    return deck_sources(slots) + "\nrref refsrc refin 50\nrdiv divsrc divin 50\n" + DEVICES
+def clocked(slots, low=LOW_S):
+    return deck_sources(slots, low=low) + "\nrref refsrc refin 50\nrdiv divsrc divin 50\n" + DEVICES
 
 
 def pump_control(part):
@@ -374,20 +406,34 @@ def trim_name(vcp, code):
     return f"trim_{round(vcp * 1000)}mv_{'m' if code < 0 else 'p'}{abs(code)}_a"
 
 
-def trim_control(vcp=TRIM_VCP, codes=TRIM_CODES):
-    """ngspice commands that write the pump's currents and the trim's at each code, at each vcp, to trim.txt.
+def trim_control(vcp=TRIM_VCP, codes=TRIM_CODES, part=3):
+    """ngspice commands that write the pump's DC currents at the curve's vcp to pump.txt, and the pump's currents and
+    the trim's at each code, at each vcp, to trim.txt.
 
-    They follow pump_control, whose $vds they use, and leave the trim at 0 and vcp at the curve's value."""
-    lines = ['echo "* offset trim" > trim.txt', "alter vusw dc=0", "alter vdsw dc=0"]
-    for volts in vcp:
-        millivolts = round(volts * 1000)
-        lines.append(f"alter vhold dc={volts}")
-        for switch, name in (("vusw", "up"), ("vdsw", "dn")):
-            lines += [f"alter {switch} dc=$vds", "op", "let x = i(vhold)", f'echo "{name}_{millivolts}mv_a = $&x" >> trim.txt',
-                      f"alter {switch} dc=0"]
-        for code in codes:
-            lines += [f"alter vtrim{bit} dc={'$vds' if (code & 127) >> bit & 1 else 0}" for bit in range(7)]
-            lines += ["op", "let x = -i(vtr)", f'echo "{trim_name(volts, code)} = $&x" >> trim.txt']
+    Each switch and each code takes one dc sweep of vcp, whose later points start from the one before instead of
+    from gmin stepping; the trim is left at 0 and vcp at the curve's value, with $vds set to the supply."""
+    step = vcp[1] - vcp[0]
+    if len(vcp) < 2 or any(abs(b - a - step) > 1e-9 for a, b in zip(vcp, vcp[1:])) or CURVE_VCP not in vcp:
+        raise ValueError("the trim's vcp values must be evenly spaced and hold the curve's")
+    sweep = f"dc vhold {vcp[0]:g} {vcp[-1] + step / 100:g} {step:g}"
+    centre = vcp.index(CURVE_VCP)
+    order = [0] + [code for code in codes if code != 0]
+    if 0 not in codes:
+        raise ValueError("the trim's codes must hold 0, which is also the pump's off state")
+    lines = [f"alterparam part={part}", "reset", 'echo "* offset trim" > trim.txt']
+    for code in order:
+        lines += [f"alter vtrim{bit} dc={'$vds' if (code & 127) >> bit & 1 else 0}" for bit in range(7)] if code else []
+        lines.append(sweep)
+        if code == 0:
+            lines += ["let vd = v(vdd)[0]", 'set vds = "$&vd"', f"let x = i(vhold)[{centre}]", 'echo "off_a = $&x" > pump.txt']
+        lines += [line for index, volts in enumerate(vcp)
+                  for line in (f"let x = -i(vtr)[{index}]", f'echo "{trim_name(volts, code)} = $&x" >> trim.txt')]
+        if code == 0:
+            for switch, name in (("vusw", "up"), ("vdsw", "dn")):
+                lines += [f"alter {switch} dc=$vds", sweep]
+                for index, volts in enumerate(vcp):
+                    lines += [f"let x = i(vhold)[{index}]", f'echo "{name}_{round(volts * 1000)}mv_a = $&x" >> trim.txt']
+                lines += [f"let x = i(vhold)[{centre}]", f'echo "{name}_a = $&x" >> pump.txt', f"alter {switch} dc=0"]
     lines += [f"alter vtrim{bit} dc=0" for bit in range(7)] + [f"alter vhold dc={CURVE_VCP}"]
     return "\n".join(lines) + "\n"
 
@@ -452,27 +498,69 @@ def trim_figures(text, phases, charge):
             "charge_slope_icp": slope / centre["icp"]}
 
 
+def bench_schedules(curve=CURVE_PS):
+    """The near transient (the curve below FAR_PS, the ramp and the sign steps, in the order of the full curve up to
+    FAR_PS), the far one (the rest), the sweep and the comparison detector's zero.
+
+    Ahead of the sign steps, where the full curve's last point stood, the near transient keeps a slot at that
+    phase whose charge is not read."""
+    above = [p for p in curve if p >= FAR_PS]
+    near = schedule(curve=[p for p in curve if p < FAR_PS] + [max(curve)], sweep=(), ramp=RAMP_PS)
+    near = [("settle" if kind == "curve" and phase * 1e12 >= FAR_PS else kind, edge, phase, start, stop)
+            for kind, edge, phase, start, stop in near]
+    far = schedule(curve=above, sign=(), sweep=())
+    return near, far, schedule(curve=(), sign=(), sweep=SWEEP_PS), schedule(curve=(0,), sign=(), sweep=())
+
+
 def bench_deck(curve=CURVE_PS, full=True):
-    """The bench's deck; with full false, only the pump and the curve, for the curve target."""
-    main, sweep = schedule(curve=curve, sweep=(), ramp=RAMP_PS if full else ()), schedule(curve=(), sign=(), sweep=SWEEP_PS)
-    zero = schedule(curve=(0,), sign=(), sweep=())
-    parts = [
-        ("charge curve and sign steps, vcp held at the window centre", clocked(main) + "\n" + UNDER_TEST + """
+    """The bench's deck; with full false, only the pump and the curve in one transient, for the curve target."""
+    if full:
+        near, far, sweep, zero = bench_schedules(curve)
+    else:
+        near, far, sweep, zero = schedule(curve=curve, sweep=()), [], [], []
+    buffer = """
 * reference buffer, loaded by a pulse cell input and the logic clock tree
 rbuf refsrc bufin 50
 xrb bufin refbuf vdd 0 refbuf
-cbuf refbuf 0 40f"""),
-        ("a full period of phase error, a clearing slot ahead of each point", clocked(sweep) + "\n" + UNDER_TEST),
-        ("the flip-flop-and-and detector on the same pump, at zero phase", clocked(zero) + """
+cbuf refbuf 0 40f"""
+    parts = [(f"charge curve below {FAR_PS} ps, the sign's ramp and the sign steps, vcp held at the window centre", clocked(near) + "\n" + UNDER_TEST + buffer)]
+    if full:
+        parts += [
+            ("the curve's far points", clocked(far) + "\n" + UNDER_TEST),
+            ("a full period of phase error, a clearing slot ahead of each point", clocked(sweep) + "\n" + UNDER_TEST),
+            ("the flip-flop-and-and detector on the same pump, at zero phase", clocked(zero) + """
 xff refp divp up dn vdd 0 pfd_ffand
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
 xtr iref vdd 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
 vhold vcp 0 0.575
-.ic v(up)=0 v(dn)=0"""),
-        ("pump alone, up and dn driven in dc", PUMP_ALONE),
-    ]
-    control = f"""* pump currents and switch turn-on, 10% of the pump current, from dc
-{pump_control(3)}{trim_control()}alter vdsw dc=0
+.ic v(up)=0 v(dn)=0""")]
+    parts.append(("pump alone, up and dn driven in dc", PUMP_ALONE))
+    # the deck loads part 0, so its transient runs first, with no reset
+    control = f"""* one transient through the curve below {FAR_PS} ps, the sign's ramp and the sign steps; with 5 ps steps the 0.5 ps grid's charge
+* ripples by about 0.5 ps times Icp, with a period of 5 ps in phase
+tran 1p {stop_time(near) * 1e9:.4f}n 0 5p
+write curve.raw v(refp) v(divp) v(up) v(dn) v(sign) i(vhold)
+destroy all
+"""
+    if full:
+        control += f"""alterparam part=1
+reset
+tran 1p {stop_time(far) * 1e9:.4f}n 0 {FAR_STEP}
+write far.raw v(up) v(dn) i(vhold)
+destroy all
+alterparam part=2
+reset
+tran 1p {stop_time(sweep) * 1e9:.4f}n 0 {SWEEP_STEP}
+write sweep.raw v(refp) v(divp) i(vhold)
+destroy all
+alterparam part=3
+reset
+tran 1p {stop_time(zero) * 1e9:.4f}n 0 5p
+write ffand.raw v(up) v(dn)
+destroy all
+"""
+    control += f"""* pump currents and switch turn-on, 10% of the pump current, from dc
+{trim_control(part=len(parts) - 1)}alter vdsw dc=0
 dc vusw 0 $vds 0.002
 let thr = 0.1*i(vhold)[length(i(vhold))-1]
 meas dc ton_up find v(usw) when i(vhold)=$&thr
@@ -481,26 +569,7 @@ alter vusw dc=0
 dc vdsw 0 $vds 0.002
 let thr = 0.1*i(vhold)[length(i(vhold))-1]
 meas dc ton_dn find v(dsw) when i(vhold)=$&thr
-echo "ton_dn_v = $&ton_dn" >> pump.txt
-destroy all
-* one transient through the curve, the sign's ramp and the sign steps; 5 ps steps hold the 0.5 ps grid to 0.1 ps
-alterparam part=0
-reset
-tran 1p {stop_time(main) * 1e9:.4f}n 0 5p
-write curve.raw v(refp) v(divp) v(up) v(dn) v(sign) i(vhold)
-destroy all
-* the full period needs only the charge's sign
-alterparam part=1
-reset
-tran 1p {stop_time(sweep) * 1e9:.4f}n 0 20p
-write sweep.raw v(refp) v(divp) i(vhold)
-destroy all
-alterparam part=2
-reset
-tran 1p {stop_time(zero) * 1e9:.4f}n 0 5p
-write ffand.raw v(up) v(dn)"""
-    if not full:
-        control = control[:control.index("destroy all\n* the full period")]
+echo "ton_dn_v = $&ton_dn" >> pump.txt"""
     return deck("pfdcp detector and pump", parts, control)
 
 
@@ -515,16 +584,24 @@ def pump_values(text, turn_on=True):
     return values
 
 
-def curve_figures(vectors, slots, pump, vdd):
-    """The rows of the detector-and-pump bench from the curve and sign transient."""
-    t = vectors["time"]
-    curve = [slot for slot in slots if slot[0] in ("curve", "ramp")]
-    phases = np.array([slot[2] for slot in curve])
-    charge = charges(t, vectors["i(vhold)"], curve, pump["leakage"])
-    up, dn = peaks(t, vectors["v(up)"], curve), peaks(t, vectors["v(dn)"], curve)
+def curve_figures(runs, pump, vdd):
+    """The rows of the detector-and-pump bench from the curve's transients, each a (vectors, slots) pair; the first
+    holds the zero-phase point and the sign steps."""
+    phases, charge, up, dn = [], [], [], []
+    for vectors, slots in runs:
+        t = vectors["time"]
+        curve = [slot for slot in slots if slot[0] in ("curve", "ramp")]
+        phases += [slot[2] for slot in curve]
+        charge += list(charges(t, vectors["i(vhold)"], curve, pump["leakage"]))
+        up += list(peaks(t, vectors["v(up)"], curve))
+        dn += list(peaks(t, vectors["v(dn)"], curve))
+    order = np.argsort(phases, kind="stable")
+    phases, charge, up, dn = (np.asarray(values)[order] for values in (phases, charge, up, dn))
     above = np.where(phases > 0, dn - pump["ton_dn"], up - pump["ton_up"])
     start = onset(phases, above)
-    zero = [slot for slot in curve if slot[2] == 0]
+    vectors, slots = runs[0]
+    t = vectors["time"]
+    zero = [slot for slot in slots if slot[0] in ("curve", "ramp") and slot[2] == 0]
     if len(zero) != 1:
         raise FigureError("no single zero-phase point")
     signs, _ = select(slots, slots, "sign")
@@ -560,13 +637,12 @@ def ffand_overlap(vectors, slots, pump):
 def bench_figures(folder, vdd):
     folder = Path(folder)
     pump = pump_values((folder / "pump.txt").read_text())
-    main = schedule(sweep=(), ramp=RAMP_PS)
+    near, far, sweep, zero = bench_schedules()
     vectors = read_raw(folder / "curve.raw")
-    figures, table = curve_figures(vectors, main, pump, vdd)
-    figures["sign_threshold_ps"] = ramp_threshold(vectors["time"], vectors["v(sign)"], main, vdd) * 1e12
-    figures["wrong_sign_points"] = sweep_wrong(read_raw(folder / "sweep.raw"), schedule(curve=(), sign=(), sweep=SWEEP_PS),
-                                               pump["leakage"])
-    ffand = ffand_overlap(read_raw(folder / "ffand.raw"), schedule(curve=(0,), sign=(), sweep=()), pump)
+    figures, table = curve_figures([(vectors, near), (read_raw(folder / "far.raw"), far)], pump, vdd)
+    figures["sign_threshold_ps"] = ramp_threshold(vectors["time"], vectors["v(sign)"], near, vdd) * 1e12
+    figures["wrong_sign_points"] = sweep_wrong(read_raw(folder / "sweep.raw"), sweep, pump["leakage"])
+    ffand = ffand_overlap(read_raw(folder / "ffand.raw"), zero, pump)
     if ffand <= 0:
         raise FigureError("the comparison detector shows no overlap")
     figures["overlap_ffand_ps"] = ffand * 1e12
@@ -603,7 +679,7 @@ def curve_target(root):
     if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):
         raise SystemExit(f"ngspice failed; see {folder / 'curve.log'}")
     pump = pump_values((folder / "pump.txt").read_text())
-    figures, table = curve_figures(read_raw(folder / "curve.raw"), schedule(curve=FINE_PS, sweep=()), pump, 1.2)
+    figures, table = curve_figures([(read_raw(folder / "curve.raw"), schedule(curve=FINE_PS, sweep=()))], pump, 1.2)
     np.savetxt(folder / CURVE_FILE, table, delimiter=",", header="phase_ps,charge_pc,charge_over_icp_ps", comments="")
     figures["icp_ua"] = pump["icp"] * 1e6
     return figures
@@ -645,56 +721,143 @@ write {raw} {saved}"""
     return deck(title, parts, control)
 
 
-def mc_schedule(level):
-    """Slots of the mismatch run's transient at one held vcp: the sign steps at the middle level, curve points at the ends."""
-    if level not in MC_VCP:
-        raise FigureError(f"vcp {level:g} V is not one of the mismatch run's levels")
-    if level == MC_SIGN_VCP:
-        return schedule(curve=(), sign=SIGN_PS, sweep=(), settle=MC_SETTLING, slot=MC_SLOT_S, lead=MC_LEAD_S)
-    return schedule(curve=MC_END_PS, sign=(), sweep=(), settle=MC_SETTLING, slot=MC_SLOT_S, lead=MC_LEAD_S)
+def mc_schedule():
+    """Slots of the mismatch run's transient, the same at each vcp; the phases shown are the first guesses, all zero.
+
+    The last slot ends MC_TAIL_S after its edge, since no slot follows it."""
+    slots = schedule(curve=(0.0,) * (MC_SLOTS - 1), sign=(), sweep=(), settle=(0.0,), slot=MC_SLOT_S, lead=MC_LEAD_S,
+                     begin=MC_BEGIN_S)
+    kind, edge, phase, start, stop = slots[-1]
+    return slots[:-1] + [(kind, edge, phase, start, edge + MC_TAIL_S)]
 
 
 def level_name(level):
     return f"{round(level * 1000)}mv"
 
 
+# a mark in the divider's PWL, 0.25 ns into each slot and before its edge: ngspice sets a PWL corner as a time
+# point only when it reaches the corner before it, so an edge altered in after the last corner would fall between
+# time points; each mark is reached, and points the way to the edge that follows it
+MARK_S = 0.25e-9
+
+
+def divider_corners(slots, count):
+    """The divider's PWL over the first count slots, each fall at its slot's edge plus the phase in vector p<slot>,
+    and the mark of the slot after."""
+    values = ["0 $&vlevel"]
+    for index, (kind, edge, phase, start, stop) in enumerate(slots[:count]):
+        values += [f"{start + MARK_S:.4e} $&vlevel", f"$&fall{index} $&vlevel", f"$&low{index} 0", f"$&rise{index} 0",
+                   f"$&high{index} $&vlevel"]
+    values.append(f"{slots[count - 1][4] + MARK_S:.4e} $&vlevel")
+    return f"alter vdiv pwl = [ {' '.join(values)} ]"
+
+
+def corner_vectors(slots, index):
+    edge = slots[index][1]
+    return (f"let fall{index} = {edge:.4e} + p{index}\nlet low{index} = fall{index} + {EDGE_S:g}\n"
+            f"let rise{index} = fall{index} + {LOW_S:g}\nlet high{index} = rise{index} + {EDGE_S:g}\n")
+
+
+def limited(name):
+    return (f"if {name} > {MC_REACH_S:g}\nlet {name} = {MC_REACH_S:g}\nend\n"
+            f"if {name} < {-MC_REACH_S:g}\nlet {name} = {-MC_REACH_S:g}\nend\n")
+
+
+def secant(index):
+    """Control lines that set the slope s from slots index-1 and index, the guess where that is flat or backward."""
+    before = index - 1
+    return (f"let s = {MC_SLOPE_GUESS:g}\nif abs(p{index} - p{before}) > 1e-14\n"
+            f"let s = (q{index} - q{before}) / (p{index} - p{before})\nend\n"
+            f"if s < {MC_SLOPE_GUESS / 4:g}\nlet s = {MC_SLOPE_GUESS:g}\nend\n"
+            f"if s > {MC_SLOPE_GUESS * 4:g}\nlet s = {MC_SLOPE_GUESS:g}\nend\n")
+
+
+def steering(slots):
+    """Control lines run at the end of each slot but the last: the slot's charge, the next slot's phase, its edge."""
+    lines = ""
+    last = len(slots) - 1
+    for index, (kind, edge, phase, start, stop) in enumerate(slots[:-1]):
+        after = index + 1
+        # the charge to the stop, a few picoseconds past the slot's end, where the current has died away; meas's own
+        # integ disagreed with the trapezoid sum over the same points by up to 0.3 fC
+        lines += f"let charge = integ(i(vhold))\nlet total{index} = charge[length(charge) - 1]\n"
+        lines += f"let q{index} = total{index}\n" if index == 0 else f"let q{index} = total{index} - total{index - 1}\n"
+        if index == 0:
+            lines += f"let p1 = -q0 / {MC_SLOPE_GUESS:g}\n"
+        elif after < last:
+            lines += secant(index) + f"let p{after} = p{index} - q{index} / s\n"
+        else:
+            # the last slot steps over zero, so that the fitted slots straddle it
+            lines += secant(index) + f"let p{after} = p{index} - 2 * q{index} / s\n"
+            lines += (f"if abs(p{after} - p{index}) < {MC_CROSS_S:g}\nlet p{after} = p{index} - {MC_CROSS_S:g}\n"
+                      f"if q{index} < 0\nlet p{after} = p{index} + {MC_CROSS_S:g}\nend\nend\n")
+        lines += limited(f"p{after}") + corner_vectors(slots, after) + divider_corners(slots, after + 1) + "\ndelete all\n"
+        if after < last:
+            lines += f"stop when v(clock) > {slots[after][4] * 1e9:.4f}\n"
+        lines += "resume\n"
+    return lines
+
+
 def mc_deck():
-    ends, middle = mc_schedule(MC_VCP[0]), mc_schedule(MC_SIGN_VCP)
-    parts = [("charge at the ends of vcp", clocked(ends) + "\n" + UNDER_TEST),
-             ("sign steps and charge at the middle of vcp", clocked(middle) + "\n" + UNDER_TEST),
-             ("pump alone, up and dn driven in dc", PUMP_ALONE)]
-    leakage = "".join(f"""alter vhold dc={level}
-op
-let x = i(vhold)
-echo "off_a_{level_name(level)} = $&x" >> pump.txt
-""" for level in MC_VCP)
+    """One circuit for the three held vcp, so that one sample's draw holds for all three."""
+    slots = mc_schedule()
+    # the loop filter is left out: with vcp held it carries no current, and it slows each operating point
+    circuit = UNDER_TEST.replace("xlf vcp vctrl 0 lf\n", "")
+    # the run's time in nanoseconds as a node: a stop on time itself is refused once an earlier run has passed it
+    timer = f"vclock clock 0 pwl(0 0 {stop_time(slots) * 1e9:.4f}n {stop_time(slots) * 1e9:.4f})"
+    parts = [("the detector and pump, vcp held", clocked(slots) + "\n" + circuit + "\n" + timer + "\n.csparam vlevel={vdd}")]
     runs = ""
     for level in MC_VCP:
-        part, slots = (1, middle) if level == MC_SIGN_VCP else (0, ends)
-        saved = "v(sign) i(vhold)" if level == MC_SIGN_VCP else "i(vhold)"
         # each transient starts from the operating point at its own vcp, since a held vcp that steps settles slowly
-        runs += f"""destroy all
-alterparam part={part}
-reset
-alter vhold dc={level}
+        runs += f"""alter vhold dc={level}
+let p0 = 0
+{corner_vectors(slots, 0)}{divider_corners(slots, 1)}
+delete all
+stop when v(clock) > {slots[0][4] * 1e9:.4f}
 tran 1p {stop_time(slots) * 1e9:.4f}n 0 {MC_STEP}
-write mc_{level_name(level)}.raw {saved}
+{steering(slots)}write mc_{level_name(level)}.raw i(vhold) v(refsrc) v(divsrc)
+destroy all
 """
-    control = f"""{pump_control(2)}* standing leakage at each held vcp
-alter vdsw dc=0
-{leakage}{runs}"""
-    return deck("pfdcp_mc static phase error and sign with mismatch", parts, control.rstrip("\n"))
+    return deck("pfdcp_mc static phase error with mismatch", parts, runs.rstrip("\n"))
 
 
-def level_crossing(time, current, slots, leakage):
-    """Zero-charge phase from the measured slots of one held vcp, taken in order of phase."""
-    points = sorted((slot for slot in slots if slot[0] in ("curve", "sign")), key=lambda slot: slot[2])
-    if len(points) < 2:
-        raise FigureError("fewer than two measured points")
-    charge = charges(time, current, points, leakage)
+def steered_points(vectors, slots, vdd):
+    """Phase and net charge of each slot: the phase from the two sources' falling edges, the charge less the
+    standing leakage at the operating point."""
+    time = vectors["time"]
+    falls = {name: measure.crossings(time, vectors[f"v({name}src)"], vdd / 2, "fall") for name in ("ref", "div")}
+    phases = []
+    for kind, edge, phase, start, stop in slots:
+        found = {name: values[(values >= start) & (values <= stop)] for name, values in falls.items()}
+        if any(values.size != 1 for values in found.values()):
+            raise FigureError(f"the slot from {start * 1e9:g} ns holds no single edge of each source")
+        phases.append(float(found["div"][0] - found["ref"][0]))
+    current = vectors["i(vhold)"]
+    charge = charges(time, current, slots, float(current[0]))
     if not np.all(np.isfinite(charge)):
         raise FigureError("the charge is not a number")
-    return zero_crossing([slot[2] for slot in points], charge)
+    return np.array(phases), charge
+
+
+def steered_zero(phases, charge, fit=MC_FIT, pair=MC_PAIR_S, outside=MC_OUTSIDE_S):
+    """Zero-charge phase on the line fitted to the last fit slots, which lie no wider apart than pair; a zero more
+    than outside beyond them is an error."""
+    phases, charge = np.asarray(phases, dtype=float), np.asarray(charge, dtype=float)
+    if len(phases) < fit or len(phases) != len(charge) or fit < 2:
+        raise FigureError(f"fewer than {fit} steered slots")
+    last, measured = phases[-fit:], charge[-fit:]
+    if np.ptp(last) > pair:
+        raise FigureError(f"the last {fit} slots span {np.ptp(last) * 1e12:.2f} ps")
+    if np.ptp(last) == 0:
+        raise FigureError(f"the last {fit} slots share one phase")
+    slope, intercept = np.polyfit(last, measured, 1)
+    if slope <= 0:
+        raise FigureError(f"the charge does not rise with phase over the last {fit} slots")
+    zero = -intercept / slope
+    if zero < last.min() - outside or zero > last.max() + outside:
+        raise FigureError(f"zero charge at {zero * 1e12:.2f} ps lies outside the last {fit} slots, from "
+                          f"{last.min() * 1e12:.2f} to {last.max() * 1e12:.2f} ps")
+    return zero
 
 
 def worst_crossing(crossings):
@@ -710,22 +873,17 @@ def worst_crossing(crossings):
 
 def mc_figures(folder, vdd):
     folder = Path(folder)
-    text = (folder / "pump.txt").read_text()
-    pump = pump_values(text, turn_on=False)
-    crossings, figures = {}, {}
+    slots = mc_schedule()
+    crossings, gaps = {}, {}
     for level in MC_VCP:
-        leakage = printed(text, f"off_a_{level_name(level)}")
-        vectors = read_raw(folder / f"mc_{level_name(level)}.raw")
-        slots = mc_schedule(level)
-        crossings[level] = level_crossing(vectors["time"], vectors["i(vhold)"], slots, leakage)
-        if level == MC_SIGN_VCP:
-            signs = [slot for slot in slots if slot[0] == "sign"]
-            figures["sign_missed_mc"] = sign_missed(vectors["time"], vectors["v(sign)"], signs, vdd)
+        phases, charge = steered_points(read_raw(folder / f"mc_{level_name(level)}.raw"), slots, vdd)
+        crossings[level] = steered_zero(phases, charge)
+        gaps[level] = np.ptp(phases[-MC_FIT:])
     level, worst = worst_crossing(crossings)
-    figures = {"static_error_ps": worst * 1e12, "static_error_vcp_v": level, **figures}
+    figures = {"static_error_ps": worst * 1e12, "static_error_vcp_v": level}
     for held, crossing in crossings.items():
         figures[f"zero_charge_{level_name(held)}_ps"] = crossing * 1e12
-    figures["icp_ua"] = pump["icp"] * 1e6
+    figures["steered_span_ps"] = max(gaps.values()) * 1e12
     return figures
 
 

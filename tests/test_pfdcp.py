@@ -286,102 +286,127 @@ def test_ramp_threshold_fails_on_a_reversed_sign_or_no_ramp():
         pfdcp.ramp_threshold(time[: time.size // 2], sign[: time.size // 2], slots, 1.2)
 
 
-def test_mc_schedules_hold_the_sign_steps_once():
-    middle = pfdcp.mc_schedule(0.575)
-    assert [slot[2] / PS for slot in middle if slot[0] == "sign"] == list(pfdcp.SIGN_PS)
-    assert [slot[0] for slot in middle].count("curve") == 0
-    for level in (0.30, 0.85):
-        slots = pfdcp.mc_schedule(level)
-        assert [slot[2] / PS for slot in slots if slot[0] == "curve"] == list(pfdcp.MC_END_PS)
-        assert [slot[0] for slot in slots].count("sign") == 0
-    with pytest.raises(pfdcp.FigureError):
-        pfdcp.mc_schedule(0.7)
-
-
-def test_committed_mc_deck_runs_one_transient_at_each_vcp():
+def test_mc_deck_steers_one_transient_at_each_vcp():
     text = pfdcp.mc_deck()
     for level in pfdcp.MC_VCP:
-        assert text.count(f"alter vhold dc={level}\n") == 2
-        assert f"off_a_{pfdcp.level_name(level)}" in text and f"write mc_{pfdcp.level_name(level)}.raw" in text
+        assert text.count(f"alter vhold dc={level}\n") == 1 and f"write mc_{pfdcp.level_name(level)}.raw" in text
     assert text.count("\ntran ") == 3
+    # a stop at the end of every slot but the last, and each followed by the next slot's edge
+    assert text.count("\nstop when v(clock) > ") == text.count("\nresume\n") == 3 * (pfdcp.MC_SLOTS - 1)
+    assert text.count("alter vdiv pwl") == 3 * pfdcp.MC_SLOTS
+    assert "xlf " not in text and "alterparam" not in text
 
 
-LEVEL_OFFSETS_PS = {0.30: -7.3, 0.575: 3.1, 0.85: 12.6}
-LEVEL_LEAKAGE_A = {0.30: 3e-6, 0.575: 1e-6, 0.85: -2e-6}
+def test_mc_slots_keep_the_period_and_the_inputs_high_between_edges():
+    slots = pfdcp.mc_schedule()
+    assert len(slots) == pfdcp.MC_SLOTS and slots[0][0] == "settle"
+    for before, after in zip(slots, slots[1:]):
+        assert after[1] - before[1] == pytest.approx(2.0e-9)
+        assert after[3] == pytest.approx(before[4])
+        # the mark lies after the stop and before the farthest early edge
+        assert after[3] < after[3] + pfdcp.MARK_S < after[1] - pfdcp.MC_REACH_S
+        assert after[1] - pfdcp.MC_REACH_S - (before[1] + pfdcp.MC_REACH_S + pfdcp.LOW_S + pfdcp.EDGE_S) >= 0.8e-9
+    assert slots[-1][4] - slots[-1][1] == pytest.approx(pfdcp.MC_TAIL_S)
 
 
-def mc_run(folder, offsets=LEVEL_OFFSETS_PS, leakages=LEVEL_LEAKAGE_A, icp=2e-4, vdd=1.2, drop=None):
-    """pump.txt and a raw file at each vcp whose slots carry icp times the phase less the level's offset, over its leakage."""
+STEERED_PS = {0.30: (0, 9.0, 11.5, 12.4, 14.9), 0.575: (0, -1.0, 2.0, 3.3, 0.8), 0.85: (0, -20.0, -13.0, -12.3, -9.8)}
+OFFSETS_PS = {0.30: 12.9, 0.575: 2.7, 0.85: -12.0}
+
+
+def steered_run(folder, offsets=OFFSETS_PS, steered=STEERED_PS, icp=2e-4, leakage=1e-6, vdd=1.2, swap=False):
+    """A raw file at each vcp: the sources' edges at the steered phases, and each slot's charge icp times the phase
+    less the level's offset, over a standing leakage."""
     from test_raw import write_raw
-    lines = [f"off_a = {leakages[0.575]}", f"up_a = {leakages[0.575] + icp}", f"dn_a = {leakages[0.575] - icp}"]
-    lines += [f"off_a_{pfdcp.level_name(level)} = {value}" for level, value in leakages.items() if level != drop]
-    (folder / "pump.txt").write_text("\n".join(lines) + "\n")
+    slots = pfdcp.mc_schedule()
+    time = np.arange(0, pfdcp.stop_time(slots) + 0.5 * PS, PS)
     for level in pfdcp.MC_VCP:
-        slots = pfdcp.mc_schedule(level)
-        time = np.arange(0, pfdcp.stop_time(slots) + 0.5 * PS, PS)
-        current = np.full_like(time, leakages[level])
-        sign = np.zeros_like(time)
-        for kind, edge, phase, start, stop in slots:
-            if kind in ("curve", "sign"):
-                pulse = (time >= edge) & (time < edge + 100 * PS)
-                current[pulse] += icp * (phase - offsets[level] * PS) / (100 * PS)
-            if kind == "sign":
-                sign[time >= edge + 300 * PS] = vdd if phase > 0 else 0.0
-        write_raw(folder / f"mc_{pfdcp.level_name(level)}.raw", ["time", "v(sign)", "i(vhold)"],
-                  np.column_stack([time, sign, current]))
+        current = np.full_like(time, leakage)
+        ref, div = np.full_like(time, vdd), np.full_like(time, vdd)
+        for (kind, edge, phase, start, stop), steer in zip(slots, steered[level]):
+            late = edge + steer * PS
+            for wave, fall in ((ref, edge), (div, late)):
+                wave -= vdd * np.clip((time - fall) / pfdcp.EDGE_S, 0, 1)
+                wave += vdd * np.clip((time - fall - pfdcp.LOW_S) / pfdcp.EDGE_S, 0, 1)
+            pulse = (time >= edge) & (time < edge + 100 * PS)
+            current[pulse] += icp * (steer - offsets[level]) * PS / (100 * PS)
+        if swap:
+            ref, div = div, ref
+        write_raw(folder / f"mc_{pfdcp.level_name(level)}.raw", ["time", "i(vhold)", "v(refsrc)", "v(divsrc)"],
+                  np.column_stack([time, current, ref, div]))
 
 
 def test_mc_figures_of_known_offsets(tmp_path):
-    mc_run(tmp_path)
+    steered_run(tmp_path)
     figures = pfdcp.mc_figures(tmp_path, 1.2)
-    assert figures["static_error_ps"] == pytest.approx(12.6, abs=0.05)
-    assert figures["static_error_vcp_v"] == 0.85
-    assert figures["zero_charge_300mv_ps"] == pytest.approx(-7.3, abs=0.05)
-    assert figures["zero_charge_575mv_ps"] == pytest.approx(3.1, abs=0.05)
-    assert figures["sign_missed_mc"] == 0
-    assert figures["icp_ua"] == pytest.approx(200)
+    assert figures["zero_charge_300mv_ps"] == pytest.approx(12.9, abs=0.02)
+    assert figures["zero_charge_575mv_ps"] == pytest.approx(2.7, abs=0.02)
+    assert figures["zero_charge_850mv_ps"] == pytest.approx(-12.0, abs=0.02)
+    assert figures["static_error_ps"] == pytest.approx(12.9, abs=0.02) and figures["static_error_vcp_v"] == 0.30
+    assert figures["steered_span_ps"] == pytest.approx(3.4, abs=0.01)
 
 
 def test_mc_figures_pick_the_worst_in_either_order(tmp_path):
-    mc_run(tmp_path, offsets={0.30: -14.7, 0.575: 3.1, 0.85: 12.6})
+    steered = dict(STEERED_PS)
+    steered[0.85] = (0, -20.0, -14.0, -13.6, -11.1)
+    steered_run(tmp_path, offsets={0.30: 12.9, 0.575: 2.7, 0.85: -13.2}, steered=steered)
     figures = pfdcp.mc_figures(tmp_path, 1.2)
-    assert figures["static_error_ps"] == pytest.approx(14.7, abs=0.05)
-    assert figures["static_error_vcp_v"] == 0.30
-    mc_run(tmp_path, offsets={0.30: -2.0, 0.575: -24.0, 0.85: 6.0})
-    figures = pfdcp.mc_figures(tmp_path, 1.2)
-    assert figures["static_error_ps"] == pytest.approx(24.0, abs=0.05)
-    assert figures["static_error_vcp_v"] == 0.575
+    assert figures["static_error_ps"] == pytest.approx(13.2, abs=0.02) and figures["static_error_vcp_v"] == 0.85
 
 
-def test_mc_figures_use_each_levels_leakage(tmp_path):
-    # 2 uA over a 2.5 ns slot is 25 ps of charge at 200 uA, so a leakage taken at the wrong level shows
-    mc_run(tmp_path, leakages={0.30: 0.0, 0.575: 0.0, 0.85: 0.0})
-    even = pfdcp.mc_figures(tmp_path, 1.2)
-    mc_run(tmp_path)
-    leaky = pfdcp.mc_figures(tmp_path, 1.2)
-    for level in pfdcp.MC_VCP:
-        name = f"zero_charge_{pfdcp.level_name(level)}_ps"
-        assert leaky[name] == pytest.approx(even[name], abs=0.05)
+def test_mc_figures_hold_under_twice_the_current_and_any_leakage(tmp_path):
+    steered_run(tmp_path, icp=4e-4, leakage=-3e-6, vdd=1.26)
+    figures = pfdcp.mc_figures(tmp_path, 1.26)
+    assert figures["zero_charge_575mv_ps"] == pytest.approx(2.7, abs=0.02)
+
+
+def test_mc_figures_refuse_swapped_sources(tmp_path):
+    steered_run(tmp_path, swap=True)
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.mc_figures(tmp_path, 1.2)
+
+
+def test_mc_figures_refuse_a_zero_outside_the_last_two_slots(tmp_path):
+    steered_run(tmp_path, offsets={0.30: 12.9, 0.575: 4.0, 0.85: -12.0})
+    with pytest.raises(pfdcp.FigureError, match="outside"):
+        pfdcp.mc_figures(tmp_path, 1.2)
+
+
+def test_mc_figures_refuse_a_wide_last_pair(tmp_path):
+    steered = dict(STEERED_PS)
+    steered[0.85] = (0, -20.0, -13.0, -15.0, -6.0)
+    steered_run(tmp_path, steered=steered)
+    with pytest.raises(pfdcp.FigureError, match="span"):
+        pfdcp.mc_figures(tmp_path, 1.2)
 
 
 def test_mc_figures_fail_on_missing_or_garbled_input(tmp_path):
     with pytest.raises(FileNotFoundError):
         pfdcp.mc_figures(tmp_path, 1.2)
-    mc_run(tmp_path, drop=0.85)
+    steered_run(tmp_path)
+    (tmp_path / "mc_850mv.raw").write_bytes(b"garbled")
+    with pytest.raises(Exception):
+        pfdcp.mc_figures(tmp_path, 1.2)
+    steered_run(tmp_path)
+    # a level from another supply puts no edge where one is due
     with pytest.raises(pfdcp.FigureError):
-        pfdcp.mc_figures(tmp_path, 1.2)
-    # an offset beyond the ends' grid leaves no crossing to find
-    mc_run(tmp_path, offsets={0.30: -7.3, 0.575: 3.1, 0.85: 90.0})
+        pfdcp.mc_figures(tmp_path, 3.3)
+
+
+def test_steered_zero():
+    phases = np.array([0, 3.0, 3.5, 4.0]) * PS
+    assert pfdcp.steered_zero(phases, 1e-4 * (phases - 3.6 * PS)) == pytest.approx(3.6 * PS)
+    # the line through the last three slots, however the first lies
+    assert pfdcp.steered_zero(phases, np.where(phases > 0, 1e-4 * (phases - 3.6 * PS), 5.0)) == pytest.approx(3.6 * PS)
+    # up to half a picosecond outside the slots, within the charge's ripple
+    assert pfdcp.steered_zero(phases, 1e-4 * (phases - 2.7 * PS)) == pytest.approx(2.7 * PS)
+    with pytest.raises(pfdcp.FigureError, match="outside"):
+        pfdcp.steered_zero(phases, 1e-4 * (phases - 2.4 * PS))
+    with pytest.raises(pfdcp.FigureError, match="rise"):
+        pfdcp.steered_zero(phases, -1e-4 * (phases - 3.6 * PS))
     with pytest.raises(pfdcp.FigureError):
-        pfdcp.mc_figures(tmp_path, 1.2)
-    mc_run(tmp_path)
-    (tmp_path / "pump.txt").write_text((tmp_path / "pump.txt").read_text().replace("off_a_300mv = 3e-06", "off_a_300mv = three"))
+        pfdcp.steered_zero(phases[-2:], 1e-4 * (phases[-2:] - 3.6 * PS))
     with pytest.raises(pfdcp.FigureError):
-        pfdcp.mc_figures(tmp_path, 1.2)
-    mc_run(tmp_path)
-    (tmp_path / "mc_850mv.raw").unlink()
-    with pytest.raises(FileNotFoundError):
-        pfdcp.mc_figures(tmp_path, 1.2)
+        pfdcp.steered_zero(np.full(3, 3.0 * PS), np.array([-1.0, 0.0, 1.0]))
 
 
 def test_worst_crossing():
@@ -391,19 +416,6 @@ def test_worst_crossing():
         pfdcp.worst_crossing({})
     with pytest.raises(pfdcp.FigureError):
         pfdcp.worst_crossing({0.3: float("nan"), 0.85: 1e-12})
-
-
-def test_mc_slots_are_short_and_leave_the_inputs_high_between_edges():
-    for level in pfdcp.MC_VCP:
-        slots = pfdcp.mc_schedule(level)
-        for kind, edge, phase, start, stop in slots:
-            assert stop - start == pytest.approx(2.0e-9)
-            assert edge - start == pytest.approx(0.5e-9)
-        for before, after in zip(slots, slots[1:]):
-            for moved in (False, True):
-                fall = before[1] + (before[2] if moved else 0.0)
-                again = after[1] + (after[2] if moved else 0.0)
-                assert again - (fall + pfdcp.LOW_S + pfdcp.EDGE_S) >= 0.8e-9
 
 
 def trim_text(per_code=33e-9, icp=2e-4, zero=0.02e-9, icp_at=None, per_code_at=None, skip=None, garble=None):
@@ -514,3 +526,64 @@ def test_charge_slope_at_the_zero_charge_point():
         pfdcp.charge_slope(phases, -charge)
     with pytest.raises(pfdcp.FigureError):
         pfdcp.charge_slope(phases, np.abs(charge) + 1e-15)
+
+
+def test_bench_schedules_split_the_curve_and_keep_every_point():
+    near, far, sweep, zero = pfdcp.bench_schedules()
+    measured = [slot[2] / PS for slot in near + far if slot[0] in ("curve", "ramp")]
+    expected = sorted(set(pfdcp.CURVE_PS) | set(pfdcp.RAMP_PS))
+    assert sorted(measured) == pytest.approx(expected)
+    assert all(slot[2] / PS >= pfdcp.FAR_PS for slot in far if slot[0] == "curve")
+    assert all(slot[2] / PS < pfdcp.FAR_PS for slot in near if slot[0] in ("curve", "ramp"))
+    # the near transient runs the full curve's slots up to the first far point, then that curve's last point, unread
+    full = pfdcp.schedule(sweep=(), ramp=pfdcp.RAMP_PS)
+    first = next(index for index, slot in enumerate(full) if slot[0] == "curve" and slot[2] / PS >= pfdcp.FAR_PS)
+    assert near[:first] == full[:first]
+    assert near[first][0] == "settle" and near[first][2] / PS == pytest.approx(max(pfdcp.CURVE_PS))
+    assert [slot[2] / PS for slot in near if slot[0] == "sign"] == list(pfdcp.SIGN_PS)
+
+
+def test_sweep_slots_hold_both_edges_and_leave_the_inputs_high_between():
+    slots = pfdcp.schedule(curve=(), sign=(), sweep=pfdcp.SWEEP_PS)
+    sweep = [slot for slot in slots if slot[0] == "sweep"]
+    assert [slot[2] / PS for slot in sweep] == pytest.approx(pfdcp.SWEEP_PS)
+    for kind, edge, phase, start, stop in sweep:
+        first, last = min(edge, edge + phase), max(edge, edge + phase)
+        assert first - start == pytest.approx(pfdcp.SWEEP_LEAD_S) and stop - last == pytest.approx(pfdcp.SWEEP_TAIL_S)
+    for before, after in zip(slots, slots[1:]):
+        for moved in (False, True):
+            fall = before[1] + (before[2] if moved else 0.0)
+            again = after[1] + (after[2] if moved else 0.0)
+            assert again - (fall + pfdcp.LOW_S + pfdcp.EDGE_S) >= 0.85e-9
+
+
+def curve_run(slots, offset_ps=4.2, onset_ps=150.0, icp=2e-4, vdd=1.2, ton=0.6):
+    """Vectors of one curve transient: each slot's charge icp times the phase less the offset, the lagging output's
+    peak falling through turn-on at onset_ps, the sign following each step."""
+    time = np.arange(0, pfdcp.stop_time(slots) + 0.5 * PS, PS)
+    current, up, dn, sign = (np.zeros_like(time) for _ in range(4))
+    for kind, edge, phase, start, stop in slots:
+        pulse = (time >= edge) & (time < edge + 100 * PS)
+        current[pulse] += icp * (phase - offset_ps * PS) / (100 * PS)
+        lagging = ton + 0.5 * (1 - abs(phase) / (onset_ps * PS))
+        leading = ton + 0.5
+        up[pulse] = leading if phase >= 0 else lagging
+        dn[pulse] = lagging if phase >= 0 else leading
+        sign[time >= edge + 300 * PS] = vdd if phase > 0 else 0.0
+    return {"time": time, "i(vhold)": current, "v(up)": up, "v(dn)": dn, "v(sign)": sign}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_curve_figures_join_the_near_and_far_transients(swap):
+    near, far, sweep, zero = pfdcp.bench_schedules()
+    pump = {"icp": 2e-4, "leakage": 0.0, "ton_up": 0.6, "ton_dn": 0.6}
+    runs = [(curve_run(near), near), (curve_run(far), far)]
+    figures, table = pfdcp.curve_figures(runs, pump, 1.2)
+    assert figures["zero_charge_ps"] == pytest.approx(4.2, abs=0.01)
+    assert figures["onset_ps"] == pytest.approx(150.0, abs=0.01)
+    assert figures["zero_jump_ps"] == pytest.approx(0.0, abs=0.01) and figures["dead_zone_ps"] == 0
+    assert figures["sign_missed"] == 0 and figures["sign_steps"] == 10
+    assert np.all(np.diff(table[:, 0]) > 0) and table.shape[0] == len(set(pfdcp.CURVE_PS) | set(pfdcp.RAMP_PS))
+    # the far transient alone has no zero-phase point or sign steps
+    with pytest.raises(pfdcp.FigureError):
+        pfdcp.curve_figures(runs[::-1] if not swap else [runs[1]], pump, 1.2)
