@@ -14,8 +14,8 @@ from polfrac.model import BANDS, PUMP_CODES, Blocks
 LOWEST_HZ, HIGHEST_HZ = 4.35e9, 4.56e9
 WINDOW_V = (0.30, 0.85)
 CHANNEL_STEP_HZ = 0.25e6
-# the reference spur's mismatch either way: static_phase_error's worst sample, pfdcp_mc bench at ss_hot, extracted
-MISMATCH_OFFSET_S = 19.8e-12
+# the reference spur's mismatch either way: static_phase_error's limit, since its worst sample misses it at tt
+MISMATCH_OFFSET_S = 25e-12
 # the sweep's window-end cases put the lock point before trim this far either side of the sign's threshold
 TRIM_OFFSET_S = 25e-12
 # the sweep's runs start with the regulator settled; the lock-time runs keep its measured start-up

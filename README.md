@@ -299,7 +299,7 @@ current, 1.32 at tt).
 | trim_residual_ps | the same runs: the mean phase error over the record less the sign's threshold; the worst run |
 | cal_time_us | the same runs: cycles from the end of the regulator's wait to cal_done, plus the wait at the register's reset value (taken from the lock runs); the worst run |
 | bw_mhz, pm_deg | the lowest and highest channel of every band, with the band and pump code that the logic chooses and the curve's gain over the in-lock errors; the lowest and highest bandwidth are both printed |
-| ref_spur_dbc | the charge curve's 150 MHz component at the lock point of the same channels, with the mismatch offset (19.8 ps, static_phase_error's worst at ss_hot) either way, through the filter and the oscillator gain |
+| ref_spur_dbc | the charge curve's 150 MHz component at the lock point of the same channels, with the mismatch offset (25 ps, static_phase_error's limit) either way, through the filter and the oscillator gain |
 
 The calibration figures of the model bench at each corner, from the sign-off run in CI named under Run
 time (detector and pump extracted, the trim cell and the other blocks schematics, the RTL in Icarus):
