@@ -14,7 +14,7 @@ from polfrac.model import BANDS, PUMP_CODES, Blocks
 LOWEST_HZ, HIGHEST_HZ = 4.35e9, 4.56e9
 WINDOW_V = (0.30, 0.85)
 CHANNEL_STEP_HZ = 0.25e6
-# the reference spur's mismatch either way: static_phase_error's limit, since its worst sample misses it at tt
+# the reference spur's mismatch either way, at static_phase_error's limit
 MISMATCH_OFFSET_S = 25e-12
 # the sweep's window-end cases put the lock point before trim this far either side of the sign's threshold
 TRIM_OFFSET_S = 25e-12
