@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -20,22 +21,33 @@ MODULUS_WINDOW_S = 1e-9
 DIVIDER_LATENCY = 1
 DIVIDER_A = 6.4e-3
 STEP_PS = 4.0
+# the 40th crossing came by 10.04 ns at ss_hot, the slowest corner; a later one fails the run
+VCO_STOP_S = 10.5e-9
 
 VCO_BANDS = (0, 5, 10, 15)
 VCO_VCTRL = (0.3, 0.45, 0.65, 0.85)
 TABLE_VCTRL = np.linspace(0.25, 0.9, 14)
 PUMP_VCTRL = (0.3, 0.45, 0.575, 0.7, 0.85)
-# the sign's threshold: a slow rising ramp in equal steps within the sweep, which holds every point of the
-# detector-and-pump bench's grid there
-THRESHOLD_PS = np.arange(-15, 15.25, 0.5)
-SWEEP_PS = np.concatenate([[value for value in pfdcp.CURVE_PS if value < THRESHOLD_PS[0] - 1], THRESHOLD_PS,
-                           [value for value in pfdcp.CURVE_PS if value > THRESHOLD_PS[-1] + 1]]).astype(float)
-RAMP_FIRST = int(np.flatnonzero(SWEEP_PS == THRESHOLD_PS[0])[0])
 # the curve keeps the detector bench's grid, which reaches past the hold's onset at every corner
 CURVE_PS = np.array(pfdcp.CURVE_PS, dtype=float)
+# Within 16 ps of zero each point of the curve follows one 0.5 ps below it, as the loop's slowly changing
+# errors in lock do: a point after a larger step finds more of the last pulse in the pump's inner nodes
+# (0.36 fC more at -12 ps after -20 ps than after -12.5 ps).
+INNER_PS = CURVE_PS[np.abs(CURVE_PS) < 16]
+SWEEP_PS = np.union1d(CURVE_PS, INNER_PS - 0.5)
 CURVE_SLOTS = np.flatnonzero(np.isin(SWEEP_PS, CURVE_PS))
+# the sign's threshold: those points read as a slow rising ramp, in 0.5 ps steps within 5.5 ps of zero and
+# steps of 0.5 to 3.5 ps out to 12 ps; beyond 12 ps either way the bench fails
+THRESHOLD_PS = SWEEP_PS[(SWEEP_PS >= INNER_PS[0] - 0.5) & (SWEEP_PS <= INNER_PS[-1])]
+RAMP_FIRST = int(np.flatnonzero(SWEEP_PS == THRESHOLD_PS[0])[0])
 # a settling cycle at zero phase ahead of the sweep, so the pump's inner nodes start from a pulse
 SETTLING_CYCLES = 2
+# The model bench's curve takes a 50 ps maximum step with trtol 1: the time step follows the pulses and
+# grows between them. Against a 5 ps step its points moved by no more than a change of the slots' timing
+# moves them (0.5 fC), and its edges read up to 1.2 ps off by linear interpolation, so the phase axis is the
+# applied phase plus the pulse cells' median skew.
+CHARGE_STEP_S = 50e-12
+CHARGE_TRTOL = 1
 CURVE_START_S = 1e-9
 # half a reference period a phase step: a pulse pair and its tails are over within 1.5 ns
 CURVE_PERIOD_S = PERIOD / 2
@@ -69,13 +81,20 @@ def environment():
         raise BenchError(f"{missing} is not set; run this bench through signoff") from None
 
 
+def child_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def ngspice(folder, name, text, minutes=10):
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
+    started = child_seconds()
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice ran out of time on {name}") from None
+    print(f"deck {name}: {child_seconds() - started:.1f} s of CPU", flush=True)
     (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^Error|simulation\(s\) aborted|run simulation\(s\) aborted", done.stdout + done.stderr):
         raise BenchError(f"ngspice failed on {name}; see {Path(folder) / (name + '.log')}")
@@ -117,7 +136,7 @@ cdividern tankn 0 3f
 cwiretankp tankp 0 40f
 cwiretankn tankn 0 40f
 .option method=trap
-.tran {STEP_PS}p 12n 0 {STEP_PS}p
+.tran {STEP_PS}p {VCO_STOP_S * 1e9:g}n 0 {STEP_PS}p
 .meas tran first when v(tankp)=v(tankn) rise=20
 .meas tran last when v(tankp)=v(tankn) rise=40
 .end
@@ -199,19 +218,9 @@ def trim_points(centre=TRIM_VCP):
     return points
 
 
-def trim_control(vdd, source, centre=TRIM_VCP):
-    """Operating points of the trim cell with vcp held by a source: code 0 and its neighbours at each vcp."""
-    lines = []
-    for vcp, code in trim_points(centre):
-        lines.append(f"alter {source} dc={vcp}")
-        lines += [f"alter vtrim{TRIM_BITS - 1 - index} dc={vdd * bit}" for index, bit in enumerate(trim_bits(code))]
-        lines += ["op", f"let x = i({source})", f'echo "{trim_name(vcp, code)} = $&x"']
-    lines += [f"alter vtrim{bit} dc=0" for bit in range(TRIM_BITS)]
-    return "\n".join(lines)
-
-
-def charge_deck(settings, phases, hold_v):
+def charge_deck(settings, phases, hold_v, step_s=5e-12, trtol=None):
     vdd = float(settings["vdd"])
+    options = "" if trtol is None else f" trtol={trtol}"
     reference, divided = curve_sources(vdd, phases)
     stop = CURVE_START_S + len(phases) * CURVE_PERIOD_S
     return f"""* detector and pump charge against phase, vcp held
@@ -234,10 +243,10 @@ xlf vcp vctrl 0 lf
 rhold vcp held 1
 vhold held 0 {hold_v}
 .ic v(up)=0 v(dn)=0
-.option method=trap
+.option method=trap{options}
 .control
 set filetype=binary
-tran 1p {stop:.6e} 0 5p
+tran 1p {stop:.6e} 0 {step_s * 1e12:g}p
 write charge.raw v(refp) v(divp) v(up) v(dn) v(sign) i(vhold)
 .endc
 .end
@@ -269,24 +278,73 @@ def charge_curve(vectors, phases, vdd, leakage):
     return np.array(charges), np.array(fundamentals), width, skew
 
 
-def pump_deck(settings):
-    """DC currents against vcp for up, down and neither, each pump code, the trim's codes at pump code 8, the hold
-    levels and the hold's output resistance."""
-    vdd = float(settings["vdd"])
+def sweep_points(low, high, step):
+    """Values of an ngspice dc sweep from low to high in equal steps."""
+    count = int(round((high - low) / step)) + 1
+    if count < 2 or abs(low + (count - 1) * step - high) > 1e-9:
+        raise ValueError(f"a sweep from {low} to {high} in steps of {step} does not end on its last point")
+    return [low + index * step for index in range(count)]
+
+
+def sweep_readings(values, wanted, reading, check):
+    """Echo lines that print reading at each wanted value of the last sweep, with the swept node's value beside it.
+
+    wanted maps a value to the printed name; the swept node is printed as name_at, which the reader checks."""
     lines = []
-    for vcp in PUMP_VCTRL:
-        lines.append(f"alter vvcp dc={vcp}")
-        for name, up, down in (("off", 0, 0), ("up", vdd, 0), ("dn", 0, vdd)):
-            lines += [f"alter vup dc={up}", f"alter vdn dc={down}", "op", f"let x = i(vvcp)", f'echo "{name}_{vcp:.3f} = $&x"']
-    lines += ["alter vvcp dc=0.575", "alter vdn dc=0"]
+    for value, name in wanted.items():
+        index = min(range(len(values)), key=lambda number: abs(values[number] - value))
+        if abs(values[index] - value) > 1e-9:
+            raise ValueError(f"{value} is not a point of the sweep")
+        lines += [f"let x = {reading}[{index}]", f'echo "{name} = $&x"', f"let x = {check}[{index}]", f'echo "{name}_at = $&x"']
+    return lines
+
+
+# the pump's vcp points lie on a sweep of 25 mV steps, the trim's on one of 137.5 mV
+PUMP_SWEEP = (PUMP_VCTRL[0], PUMP_VCTRL[-1], 0.025)
+TRIM_SWEEP = (TRIM_END_V[0], TRIM_END_V[-1], 0.1375)
+
+
+def pump_control(vdd, centre=TRIM_VCP):
+    """The pump deck's analyses: dc sweeps of vcp for each output state and trim code, and the pump codes.
+
+    Each operating point from scratch costs this pump about a second of source stepping, while a point of a
+    sweep starts from the last one; so the 28 points of vcp and trim take 8 sweeps. The hold pump has its own
+    reference and output, so its settings ride along the pump's sweeps.
+    """
+    lines = ["alter vup dc=0", "alter vdn dc=0"]
+    pump = sweep_points(*PUMP_SWEEP)
+    states = (("off", 0, 0, "hold_0", 0, 0), ("up", vdd, 0, "hold_1", 0, vdd), ("dn", 0, vdd, "hold_2", vdd, 0))
+    for name, up, down, hold, select1, select0 in states:
+        lines += [f"alter vup dc={up}", f"alter vdn dc={down}", f"alter vhsel1 dc={select1}", f"alter vhsel0 dc={select0}",
+                  f"dc vvcp {PUMP_SWEEP[0]} {PUMP_SWEEP[1]} {PUMP_SWEEP[2]}"]
+        lines += sweep_readings(pump, {vcp: f"{name}_{vcp:.3f}" for vcp in PUMP_VCTRL}, "i(vvcp)", "v(vcp)")
+        lines += ["let x = v(vhcp)[0]", f'echo "{hold} = $&x"']
+    lines += ["alter vhsel1 dc=0", "alter vhsel0 dc=0", "alter vup dc=0", "alter vdn dc=0", f"alter vvcp dc={centre}"]
+    # a sweep of two code bits falls back to source stepping at each point, so the codes stay single points
     for code in range(PUMP_CODES):
         lines += [f"alter vi{bit} dc={vdd * (code >> bit & 1)}" for bit in range(4)]
         lines += [f"alter vup dc={vdd}", "op", "let x = i(vvcp)", f'echo "code_up_{code} = $&x"']
         lines += ["alter vup dc=0", f"alter vdn dc={vdd}", "op", "let x = i(vvcp)", f'echo "code_dn_{code} = $&x"', "alter vdn dc=0"]
-    # the trim at pump code 8 with both outputs off
+    lines += ["alter vup dc=0", "alter vdn dc=0"]
+    # the trim at pump code 8 with both outputs off; the hold's loaded level rides along
     lines += [f"alter vi{bit} dc={vdd * (8 >> bit & 1)}" for bit in range(4)]
-    lines.append(trim_control(vdd, "vvcp"))
-    control = "\n".join(lines)
+    lines.append("alter itest dc=1u")
+    trim = sweep_points(*TRIM_SWEEP)
+    points = trim_points(centre)
+    for code in dict.fromkeys(code for _, code in points):
+        lines += [f"alter vtrim{TRIM_BITS - 1 - index} dc={vdd * bit}" for index, bit in enumerate(trim_bits(code))]
+        lines.append(f"dc vvcp {TRIM_SWEEP[0]} {TRIM_SWEEP[1]} {TRIM_SWEEP[2]}")
+        lines += sweep_readings(trim, {vcp: trim_name(vcp, each) for vcp, each in points if each == code}, "i(vvcp)", "v(vcp)")
+        if code == 0:
+            lines += ["let x = v(vhcp)[0]", 'echo "hold_loaded = $&x"']
+    lines += [f"alter vtrim{bit} dc=0" for bit in range(TRIM_BITS)] + ["alter itest dc=0"]
+    return "\n".join(lines)
+
+
+def pump_deck(settings):
+    """DC currents against vcp for up, down and neither, each pump code, the trim's codes at pump code 8, the hold
+    levels and the hold's output resistance."""
+    vdd = float(settings["vdd"])
     trim_sources = "\n".join(f"vtrim{bit} trim{bit} 0 0" for bit in range(TRIM_BITS - 1, -1, -1))
     trim_ports = " ".join(f"trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
     return f"""* pump DC currents and hold levels
@@ -309,32 +367,23 @@ vhsel0 hs0 0 0
 xhold 0 0 iref2 vdd 0 0 0 vdd hs1 hs0 vhcp vdd 0 cp
 xlf vhcp vhctrl 0 lf
 itest 0 vhcp 0
-* Every operating point here starts from scratch, and with the pump's replica loop direct Newton and
+* The first point of each sweep starts from scratch, and with the pump's replica loop direct Newton and
 * gmin stepping fail at the cold corner before source stepping succeeds; going straight to source
 * stepping gives the same points in a fifth of the time.
 .option gminsteps=0 noopiter
 .control
-{control}
-foreach setting 0 1 2
-  if $setting = 1
-    alter vhsel0 dc={vdd}
-  end
-  if $setting = 2
-    alter vhsel0 dc=0
-    alter vhsel1 dc={vdd}
-  end
-  op
-  let x = v(vhcp)
-  echo "hold_$setting = $&x"
-end
-alter vhsel1 dc=0
-alter itest dc=1u
-op
-let x = v(vhcp)
-echo "hold_loaded = $&x"
+{pump_control(vdd)}
 .endc
 .end
 """
+
+
+def sweep_check(output, names, values):
+    """The swept node's value beside each reading must be the point it names."""
+    for name, value in zip(names, values):
+        at = printed(output, f"{name}_at")
+        if abs(at - value) > 1e-6:
+            raise BenchError(f"{name} was read at {at:.6f} V, not {value:.6f} V")
 
 
 def measure_pump(settings, folder, extra=None):
@@ -342,6 +391,9 @@ def measure_pump(settings, folder, extra=None):
     if not has_cell(settings, TRIM_CELL):
         raise BenchError(f"the netlist has no {TRIM_CELL}, whose current a code the model needs")
     output = ngspice(folder, "pump", pump_deck(settings))
+    checked = [(f"{name}_{vcp:.3f}", vcp) for name in ("off", "up", "dn") for vcp in PUMP_VCTRL]
+    checked += [(trim_name(vcp, code), vcp) for vcp, code in trim_points()]
+    sweep_check(output, *zip(*checked))
     values = {}
     off = np.array([printed(output, f"off_{vcp:.3f}") for vcp in PUMP_VCTRL])
     up = np.array([printed(output, f"up_{vcp:.3f}") for vcp in PUMP_VCTRL]) - off
@@ -382,16 +434,35 @@ def sign_levels(vectors, phases, first):
     return np.interp(moments, time, vectors["v(sign)"])
 
 
-def sign_threshold(ramp_s, skew_s, levels, vdd):
-    """The sign's threshold on the curve's phase axis: the ramp's threshold moved by the pulse cells' mean skew error."""
-    ramp_s, skew_s = np.asarray(ramp_s, dtype=float), np.asarray(skew_s, dtype=float)
-    if ramp_s.shape != skew_s.shape:
-        raise BenchError(f"{ramp_s.size} ramp steps and {skew_s.size} measured skews")
-    try:
-        threshold = pfdcp.sign_threshold(ramp_s * 1e12, levels, vdd) * 1e-12
-    except pfdcp.FigureError as error:
-        raise BenchError(str(error)) from None
-    return threshold + float(np.mean(skew_s - ramp_s))
+def ramp_threshold(phases, levels, vdd):
+    """Phase at which the sign turns high on a rising ramp, midway between the steps about it, and that step.
+
+    The sign read after each step counts the steps below the threshold, so a step that a metastable decision
+    gets wrong moves the figure by one step, not to the ramp's end. Steps may be uneven."""
+    phases, levels = np.asarray(phases, dtype=float), np.asarray(levels, dtype=float)
+    if phases.ndim != 1 or phases.size < 3 or phases.shape != levels.shape:
+        raise BenchError(f"sign threshold: {phases.size} ramp steps and {levels.size} sign readings")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(levels))) or np.any(np.diff(phases) <= 0):
+        raise BenchError("sign threshold: the ramp's phases must rise and the readings be numbers")
+    high = levels > vdd / 2
+    if high[0] or not high[-1]:
+        raise BenchError(f"sign threshold: the ramp from {phases[0]:g} to {phases[-1]:g} does not cross the sign's threshold")
+    low = int(np.count_nonzero(~high))
+    return float((phases[low - 1] + phases[low]) / 2), float(phases[low] - phases[low - 1])
+
+
+def skew_offset(phases_s, skew_s):
+    """The pulse cells' skew less the applied phase, the median over the slots."""
+    phases_s, skew_s = np.asarray(phases_s, dtype=float), np.asarray(skew_s, dtype=float)
+    if phases_s.shape != skew_s.shape or phases_s.size == 0 or not np.all(np.isfinite(skew_s - phases_s)):
+        raise BenchError(f"{phases_s.size} applied phases and {skew_s.size} measured skews")
+    return float(np.median(skew_s - phases_s))
+
+
+def sign_threshold(ramp_s, levels, vdd, offset_s=0.0):
+    """The sign's threshold on the curve's phase axis and the ramp's step there, in seconds."""
+    threshold, step = ramp_threshold(np.asarray(ramp_s, dtype=float) * 1e12, levels, vdd)
+    return threshold * 1e-12 + offset_s, step * 1e-12
 
 
 def trim_step(output, centre=TRIM_VCP):
@@ -423,24 +494,26 @@ def has_cell(settings, name):
     return re.search(rf"(?mi)^\.subckt\s+{re.escape(name)}\s", text) is not None
 
 
-def measure_charge(settings, folder, hold_v, leakage):
+def measure_charge(settings, folder, hold_v, leakage, extra=None):
     vdd = float(settings["vdd"])
     phases = [0.0] * SETTLING_CYCLES + [float(value) * 1e-12 for value in SWEEP_PS]
-    ngspice(folder, "charge", charge_deck(settings, phases, hold_v), minutes=15)
+    deck = charge_deck(settings, phases, hold_v, CHARGE_STEP_S, CHARGE_TRTOL)
+    ngspice(folder, "charge", deck, minutes=15)
     vectors = read_raw(Path(folder) / "charge.raw")
     charges, fundamentals, width, skew = charge_curve(vectors, phases, vdd, leakage)
+    (Path(folder) / "charge.raw").unlink()
+    sweep = SETTLING_CYCLES + CURVE_SLOTS
+    applied = np.asarray(phases)[sweep]
+    # phase at the detector is the pulse cells' output skew, which their own mismatch moves a little
+    offset = skew_offset(applied, skew[sweep])
     ramp = slice(SETTLING_CYCLES + RAMP_FIRST, SETTLING_CYCLES + RAMP_FIRST + THRESHOLD_PS.size)
     levels = sign_levels(vectors, phases, ramp.start)[:THRESHOLD_PS.size]
-    threshold = sign_threshold(np.asarray(phases[ramp]), skew[ramp], levels, vdd)
-    (Path(folder) / "charge.raw").unlink()
-    # phase at the detector is the pulse cells' output skew, which their own mismatch moves a little
-    sweep = SETTLING_CYCLES + CURVE_SLOTS
-    order = np.argsort(skew[sweep])
-    values = {"charge_phase_s": skew[sweep][order], "charge_c": charges[sweep][order], "on_time_s": width,
+    threshold, step = sign_threshold(np.asarray(phases[ramp]), levels, vdd, offset)
+    values = {"charge_phase_s": applied + offset, "charge_c": charges[sweep], "on_time_s": width,
               "sign_threshold_s": threshold}
-    return values, {"charge_fundamental_c": fundamentals[sweep][order]}
-
-
+    if extra is not None:
+        extra |= {"charge_fundamental_c": fundamentals[sweep], "sign_threshold_step_s": step, "skew_offset_s": offset}
+    return values
 def dtc_deck(settings, codes):
     vdd = float(settings["vdd"])
     edge = 50e-12
@@ -600,9 +673,7 @@ def measure_all(settings, folder):
     values |= measure_filter(settings, folder)
     values |= measure_pump(settings, folder, extra)
     centre = PUMP_VCTRL.index(0.575)
-    curve, more = measure_charge(settings, folder, values["hold_mid_v"], values["leakage_a"][centre])
-    values |= curve
-    extra |= more
+    values |= measure_charge(settings, folder, values["hold_mid_v"], values["leakage_a"][centre], extra)
     dtc, more = measure_dtc(settings, folder)
     values |= dtc
     extra |= more

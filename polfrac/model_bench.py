@@ -364,6 +364,8 @@ def jitter(settings, blocks, middle, folder, problems):
 def print_detector(blocks, extra):
     """The sign's threshold and the trim's current a code, as the charge deck measured them."""
     say("sign_threshold_ps", blocks.sign_threshold_s * 1e12)
+    if "sign_threshold_step_s" in extra:
+        print(f"sign threshold read midway between ramp steps {extra['sign_threshold_step_s'] * 1e12:.2f} ps apart")
     say("trim_step_na", blocks.trim_step_a * 1e9)
     for label, value in zip(("plus", "minus"), extra["trim_singles_a"]):
         say(f"trim_single_{label}_na", value * 1e9)

@@ -83,10 +83,14 @@ def simulate(setting, name, body, minutes=5):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}\n.include {setting['header']}\n.include {setting['netlist']}\n{body}\n.end\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"noise: ngspice ran out of time on {name}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"deck noise/{name}: {used:.1f} s of CPU", flush=True)
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
     if done.returncode != 0 or ERRORS.search(output):
@@ -553,25 +557,32 @@ def pulse_width(vectors, node, level, after):
     return falls[0] - rises[0]
 
 
-def edges(setting, code=DTC_CODE, vctrl=0.575):
-    """Slopes along both paths and the detector's overlap (mean width of up and dn) with the edges aligned."""
+def edges(setting, code=DTC_CODE, vctrl=0.575, aligned=True):
+    """Slopes along both paths and the detector's overlap (mean width of up and dn) with the edges aligned.
+
+    Without aligned, the slopes come from the probe run and there is no overlap: the slopes of the two runs
+    differ by up to 2%, as much upstream of the detector as at its inputs, which is the slope reading's own
+    spread on another time grid."""
     level = float(setting["vdd"]) / 2
     guess = 1e-9 + 25e-12
     probe = edge_run(setting, "edges_probe", code, vctrl, guess)
     reference = follow(probe, REFERENCE_PATH, "refin", "rise", level, 0.6e-9)
     divided = follow(probe, DTC_PATH, "div", "fall", level)
-    # both detector inputs fall together when the divider's edge leads by the difference of the path delays
-    delay = guess + reference[-1][1] - divided[-1][1]
-    aligned = edge_run(setting, "edges", code, vctrl, delay)
-    reference = follow(aligned, REFERENCE_PATH, "refin", "rise", level, 0.6e-9)
-    divided = follow(aligned, DTC_PATH, "div", "fall", level)
+    if aligned:
+        # both detector inputs fall together when the divider's edge leads by the difference of the path delays
+        delay = guess + reference[-1][1] - divided[-1][1]
+        run = edge_run(setting, "edges", code, vctrl, delay)
+        reference = follow(run, REFERENCE_PATH, "refin", "rise", level, 0.6e-9)
+        divided = follow(run, DTC_PATH, "div", "fall", level)
     for path in (reference, divided):
         if path[-1][3] != "fall":
             raise SimulationError(f"noise: {path[-1][0]} rises where the detector needs a falling edge")
-    error = divided[-1][1] - reference[-1][1]
-    widths = [pulse_width(aligned, node, level, min(reference[-1][1], divided[-1][1]) - 50e-12) for node in ("up", "dn")]
-    return {"reference": reference, "dtc": divided, "phase_error_s": error, "on_time_s": float(np.mean(widths)),
-            "up_s": widths[0], "dn_s": widths[1]}
+    timing = {"reference": reference, "dtc": divided}
+    if aligned:
+        widths = [pulse_width(run, node, level, min(reference[-1][1], divided[-1][1]) - 50e-12) for node in ("up", "dn")]
+        timing |= {"phase_error_s": divided[-1][1] - reference[-1][1], "on_time_s": float(np.mean(widths)),
+                   "up_s": widths[0], "dn_s": widths[1]}
+    return timing
 
 
 def folded(known_hz, density, frequencies, aperture_s=0.0, rate=REFERENCE_HZ):
@@ -703,7 +714,8 @@ def measure_sources(setting, band, vctrl, kvco_hz_v=None, code=DTC_CODE, frequen
     is the detector's overlap in the aligned edge run unless one is given (the charge-curve bench has its own)."""
     frequencies = grid() if frequencies is None else np.asarray(frequencies, float)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    timing = edges(setting, code, vctrl)
+    # the aligned edge run only gives the overlap, which a given on-time replaces
+    timing = edges(setting, code, vctrl, aligned=on_time_s is None)
     pump_a2, duty = pump(setting, frequencies, vctrl, timing["on_time_s"] if on_time_s is None else on_time_s, pump_code)
     filter_v2 = loop_filter(setting, frequencies, vctrl)
     reference_s2, reference_bound, _ = edge_noise(setting, frequencies, REFERENCE_PATH,
@@ -712,9 +724,10 @@ def measure_sources(setting, band, vctrl, kvco_hz_v=None, code=DTC_CODE, frequen
                                       "dtc", code, vctrl)
     oscillator_rad2, notes = oscillator(setting, frequencies, band, vctrl, kvco_hz_v)
     notes = {key: value for key, value in notes.items() if key != "tuning_rad2"} | {
-        "pump_duty": duty, "overlap_s": timing["on_time_s"], "up_s": timing["up_s"], "dn_s": timing["dn_s"],
-        "reference_voltage_s2": reference_bound, "dtc_voltage_s2": dtc_bound,
+        "pump_duty": duty, "reference_voltage_s2": reference_bound, "dtc_voltage_s2": dtc_bound,
         "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started}
+    if "on_time_s" in timing:
+        notes |= {"overlap_s": timing["on_time_s"], "up_s": timing["up_s"], "dn_s": timing["dn_s"]}
     return Sources(setting["corner"], frequencies, pump_a2, filter_v2, reference_s2, dtc_s2, oscillator_rad2, notes)
 
 

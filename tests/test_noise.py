@@ -297,3 +297,47 @@ def test_settings_need_the_run_variables(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER")
     with pytest.raises(noise.SimulationError):
         noise.settings()
+
+
+def edge_vectors(slope_v_s, width_s, vdd=1.2):
+    """Each path node falls through mid-rail 20 ps after the last, refin and div start their paths, up and dn pulse."""
+    t = np.arange(0, 3.2e-9, 1e-12)
+    vectors = {"time": t}
+
+    def edge(at, rising):
+        wave = np.clip(vdd / 2 + slope_v_s * (t - at), 0, vdd)
+        return wave if rising else vdd - wave
+
+    vectors["v(refin)"] = edge(1e-9, True)
+    vectors["v(div)"] = edge(1.02e-9, False)
+    for start, path in ((1e-9, noise.REFERENCE_PATH), (1.02e-9, noise.DTC_PATH)):
+        for number, (node, _) in enumerate(path, start=1):
+            vectors[f"v({node})"] = edge(start + 20e-12 * number, False)
+    for node in ("up", "dn"):
+        vectors[f"v({node})"] = np.where((t > 1.5e-9) & (t < 1.5e-9 + width_s), vdd, 0.0)
+    return vectors
+
+
+def test_edges_without_alignment_take_the_probe_alone(monkeypatch):
+    calls = []
+
+    def run(setting, name, code, vctrl, delay):
+        calls.append(name)
+        return edge_vectors(30e9, 120e-12)
+
+    monkeypatch.setattr(noise, "edge_run", run)
+    timing = noise.edges({"vdd": "1.2"}, aligned=False)
+    assert calls == ["edges_probe"] and "on_time_s" not in timing
+    assert [slope for _, _, slope, _ in timing["dtc"]] == pytest.approx([30e9] * len(noise.DTC_PATH), rel=1e-6)
+    calls.clear()
+    timing = noise.edges({"vdd": "1.2"})
+    assert calls == ["edges_probe", "edges"]
+    assert timing["on_time_s"] == pytest.approx(120e-12, abs=2e-12)
+
+
+def test_edges_refuse_a_path_that_ends_rising(monkeypatch):
+    vectors = edge_vectors(30e9, 120e-12)
+    vectors["v(divp)"] = 1.2 - vectors["v(divp)"]
+    monkeypatch.setattr(noise, "edge_run", lambda *arguments: vectors)
+    with pytest.raises(noise.SimulationError):
+        noise.edges({"vdd": "1.2"}, aligned=False)
