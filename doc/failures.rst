@@ -745,3 +745,18 @@ Runs are of the logic bench, the RTL in Icarus around the model with the nominal
        then shrinks the sawtooth, the mean moves, and only the drift watch put the trim right, after
        cal_done.
      - The trim checks again when the fine gain step ends, and cal_done waits for it to stop.
+   * - The charge curve moved by up to 2.5 fC between -140 and -50 ps with slots of 2 ns in place of
+       3.33 ns (model bench's charge deck at tt, detector and pump extracted, 5 ps step), tried to
+       cut the deck's time.
+     - The pump's inner nodes have not recovered from one pulse when the next pair comes, so the
+       charge of a slot depends on the slot's length.
+     - Not taken: the slots stay half a reference period. The deck's time was cut by its step
+       instead (50 ps maximum with trtol 1, points within 0.6 fC of the 5 ps run) and by reading the
+       threshold on the curve's own points.
+   * - The pump's DC deck took 365 s of CPU at tt, six times longer than before, with the 16 pump
+       codes on one dc sweep whose code bits followed the swept voltage (model bench's pump deck).
+     - The sweep's 242 points took about 1.5 s each, more than an operating point from scratch: the
+       bits' changes between codes take the pump through half-switched states, where the last point
+       is a poor start (not examined further).
+     - The codes stay operating points, 32 at about 0.9 s each; only the vcp and trim points moved to
+       sweeps, which took the deck from 61 to 37 s.

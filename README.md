@@ -204,13 +204,17 @@ trajectories over the 130 cycles, as a percentage of the first error.
 ## Notes on the model bench
 
 The model bench (`python3 -m polfrac.model_bench`, bench `model`) measures every block at the corner
-through the sign-off netlist: the loop filter, the pump's DC currents, about 90 points of the charge
-curve, 19 DTC codes including each bit, 16 oscillator points fitted to all bands, and the regulator's
-start-up from its enable. Within 15 ps of zero the charge deck's phase steps form a rising ramp of
-0.5 ps, on which the error sign's threshold is read in the same transient; the curve itself keeps the
-detector bench's grid. In the pump's DC deck, operating points of the trim cell beside the pump at pump
-code 8 and trim codes 0, +-1 and +-63 give its current a code, with vcp held at 0.575, 0.30 and 0.85 V;
-the model takes the step from +-63 at 0.575 V. The model's sign is 1 when the phase error exceeds the measured threshold, the trim's current
+through the sign-off netlist: the loop filter, the pump's DC currents, 60 points of the charge curve,
+19 DTC codes including each bit, 16 oscillator points fitted to all bands, and the regulator's start-up
+from its enable. The charge curve keeps the detector bench's 53 points; within 16 ps of zero each follows
+a point 0.5 ps below it, and these 34 points form a rising ramp on which the error sign's threshold is
+read in the same transient: to 0.25 ps within 6 ps of zero, to 0.75 to 1.75 ps out to 12 ps, and beyond
+12 ps the bench fails. The charge deck takes a 50 ps maximum step with trtol 1, so the time step follows
+the pulses and grows between them; the phase axis is the applied phase plus the pulse cells' median
+skew. The pump's DC deck reads its vcp points and the trim's on dc sweeps, each point starting from the
+last, and the 32 pump-code points as operating points. In that deck the trim cell sits beside the pump
+at pump code 8, and trim codes 0, +-1 and +-63 give its current a code, with vcp held at 0.575, 0.30
+and 0.85 V; the model takes the step from +-63 at 0.575 V. The oscillator runs stop at 10.5 ns, after the 40th crossing at every corner (10.04 ns at ss_hot), and the noise estimate takes the edge slopes from the probe run alone, since the model gives the pump's on-time. Each deck prints its CPU seconds in the bench's log. The model's sign is 1 when the phase error exceeds the measured threshold, the trim's current
 scales with the pump code as the pump's does, and the logic runs carry the noise estimate's reference,
 DTC and oscillator noise. The pump code follows the logic's rule, aiming Icp times the oscillator gain at
 a reference divided by the detector's gain (the charge curve's slope within 10 ps of zero over the pump
