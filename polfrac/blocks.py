@@ -308,46 +308,38 @@ def pump_control(vdd, centre=TRIM_VCP):
     """The pump deck's analyses: dc sweeps of vcp for each output state and trim code, and the pump codes.
 
     Each operating point from scratch costs this pump about a second of source stepping, while a point of a
-    sweep starts from the last one; so the 28 points of vcp and trim take 8 sweeps. The hold pump has its own
-    reference and output, so its settings ride along the pump's sweeps.
+    sweep starts from the last one; so the 28 points of vcp and trim take 8 sweeps.
     """
     lines = ["alter vup dc=0", "alter vdn dc=0"]
     pump = sweep_points(*PUMP_SWEEP)
-    states = (("off", 0, 0, "hold_0", 0, 0), ("up", vdd, 0, "hold_1", 0, vdd), ("dn", 0, vdd, "hold_2", vdd, 0))
-    for name, up, down, hold, select1, select0 in states:
-        lines += [f"alter vup dc={up}", f"alter vdn dc={down}", f"alter vhsel1 dc={select1}", f"alter vhsel0 dc={select0}",
-                  f"dc vvcp {PUMP_SWEEP[0]} {PUMP_SWEEP[1]} {PUMP_SWEEP[2]}"]
+    for name, up, down in (("off", 0, 0), ("up", vdd, 0), ("dn", 0, vdd)):
+        lines += [f"alter vup dc={up}", f"alter vdn dc={down}", f"dc vvcp {PUMP_SWEEP[0]} {PUMP_SWEEP[1]} {PUMP_SWEEP[2]}"]
         lines += sweep_readings(pump, {vcp: f"{name}_{vcp:.3f}" for vcp in PUMP_VCTRL}, "i(vvcp)", "v(vcp)")
-        lines += ["let x = v(vhcp)[0]", f'echo "{hold} = $&x"']
-    lines += ["alter vhsel1 dc=0", "alter vhsel0 dc=0", "alter vup dc=0", "alter vdn dc=0", f"alter vvcp dc={centre}"]
+    lines += ["alter vup dc=0", "alter vdn dc=0", f"alter vvcp dc={centre}"]
     # a sweep of two code bits falls back to source stepping at each point, so the codes stay single points
     for code in range(PUMP_CODES):
         lines += [f"alter vi{bit} dc={vdd * (code >> bit & 1)}" for bit in range(4)]
         lines += [f"alter vup dc={vdd}", "op", "let x = i(vvcp)", f'echo "code_up_{code} = $&x"']
         lines += ["alter vup dc=0", f"alter vdn dc={vdd}", "op", "let x = i(vvcp)", f'echo "code_dn_{code} = $&x"', "alter vdn dc=0"]
     lines += ["alter vup dc=0", "alter vdn dc=0"]
-    # the trim at pump code 8 with both outputs off; the hold's loaded level rides along
+    # the trim at pump code 8 with both outputs off
     lines += [f"alter vi{bit} dc={vdd * (8 >> bit & 1)}" for bit in range(4)]
-    lines.append("alter itest dc=1u")
     trim = sweep_points(*TRIM_SWEEP)
     points = trim_points(centre)
     for code in dict.fromkeys(code for _, code in points):
         lines += [f"alter vtrim{TRIM_BITS - 1 - index} dc={vdd * bit}" for index, bit in enumerate(trim_bits(code))]
         lines.append(f"dc vvcp {TRIM_SWEEP[0]} {TRIM_SWEEP[1]} {TRIM_SWEEP[2]}")
         lines += sweep_readings(trim, {vcp: trim_name(vcp, each) for vcp, each in points if each == code}, "i(vvcp)", "v(vcp)")
-        if code == 0:
-            lines += ["let x = v(vhcp)[0]", 'echo "hold_loaded = $&x"']
-    lines += [f"alter vtrim{bit} dc=0" for bit in range(TRIM_BITS)] + ["alter itest dc=0"]
+    lines += [f"alter vtrim{bit} dc=0" for bit in range(TRIM_BITS)]
     return "\n".join(lines)
 
 
 def pump_deck(settings):
-    """DC currents against vcp for up, down and neither, each pump code, the trim's codes at pump code 8, the hold
-    levels and the hold's output resistance."""
+    """DC currents against vcp for up, down and neither, each pump code and the trim's codes at pump code 8."""
     vdd = float(settings["vdd"])
     trim_sources = "\n".join(f"vtrim{bit} trim{bit} 0 0" for bit in range(TRIM_BITS - 1, -1, -1))
     trim_ports = " ".join(f"trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
-    return f"""* pump DC currents and hold levels
+    return f"""* pump DC currents
 {includes(settings)}
 vsupply vdd 0 {vdd}
 iref 0 iref 20u
@@ -361,18 +353,50 @@ xcp up dn iref i3 i2 i1 i0 0 0 0 vcp vdd 0 cp
 {trim_sources}
 xtrim iref i3 i2 i1 i0 {trim_ports} vcp vdd 0 {TRIM_CELL}
 vvcp vcp 0 0.575
-iref2 0 iref2 20u
-vhsel1 hs1 0 0
-vhsel0 hs0 0 0
-xhold 0 0 iref2 vdd 0 0 0 vdd hs1 hs0 vhcp vdd 0 cp
-xlf vhcp vhctrl 0 lf
-itest 0 vhcp 0
 * The first point of each sweep starts from scratch, and with the pump's replica loop direct Newton and
 * gmin stepping fail at the cold corner before source stepping succeeds; going straight to source
 * stepping gives the same points in a fifth of the time.
 .option gminsteps=0 noopiter
 .control
 {pump_control(vdd)}
+.endc
+.end
+"""
+
+
+def hold_deck(settings):
+    """The hold levels of a second pump and the hold's output resistance, apart from the pump deck: its
+    devices would double the cost of each of that deck's iterations."""
+    vdd = float(settings["vdd"])
+    return f"""* pump hold levels
+{includes(settings)}
+vsupply vdd 0 {vdd}
+iref2 0 iref2 20u
+vhsel1 hs1 0 0
+vhsel0 hs0 0 0
+xhold 0 0 iref2 vdd 0 0 0 vdd hs1 hs0 vhcp vdd 0 cp
+xlf vhcp vhctrl 0 lf
+itest 0 vhcp 0
+* straight to source stepping, as in the pump deck
+.option gminsteps=0 noopiter
+.control
+foreach setting 0 1 2
+  if $setting = 1
+    alter vhsel0 dc={vdd}
+  end
+  if $setting = 2
+    alter vhsel0 dc=0
+    alter vhsel1 dc={vdd}
+  end
+  op
+  let x = v(vhcp)
+  echo "hold_$setting = $&x"
+end
+alter vhsel1 dc=0
+alter itest dc=1u
+op
+let x = v(vhcp)
+echo "hold_loaded = $&x"
 .endc
 .end
 """
@@ -407,8 +431,9 @@ def measure_pump(settings, folder, extra=None):
     scale = (codes_up + codes_dn) / (codes_up[8] + codes_dn[8])
     if np.any(np.diff(scale) <= 0):
         raise BenchError("the pump current does not rise with its code")
-    holds = [printed(output, f"hold_{setting}") for setting in range(3)]
-    loaded = printed(output, "hold_loaded")
+    held = ngspice(folder, "hold", hold_deck(settings))
+    holds = [printed(held, f"hold_{setting}") for setting in range(3)]
+    loaded = printed(held, "hold_loaded")
     values |= {
         "pump_vctrl_v": np.array(PUMP_VCTRL), "pump_up_a": up, "pump_dn_a": down, "leakage_a": off,
         "icp_up_a": float(up[centre]), "icp_dn_a": float(down[centre]), "pump_scale": scale,

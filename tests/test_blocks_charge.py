@@ -158,8 +158,11 @@ def test_pump_deck_reads_each_vcp_point_where_the_sweep_has_it():
         for name in ("off", "up", "dn"):
             assert f"let x = i(vvcp)[{index}]\necho \"{name}_{vcp:.3f} = $&x\"" in deck
     assert deck.count("op\n") == 2 * 16
-    for hold in ("hold_0", "hold_1", "hold_2", "hold_loaded"):
-        assert deck.count(f'echo "{hold} = $&x"') == 1
+    assert "xhold" not in deck
+    hold = blocks.hold_deck(SETTINGS)
+    assert "xhold 0 0 iref2 vdd 0 0 0 vdd hs1 hs0 vhcp vdd 0 cp" in hold and "xcp" not in hold
+    assert 'echo "hold_$setting = $&x"' in hold and hold.count('echo "hold_loaded = $&x"') == 1
+    assert hold.index("alter itest dc=1u") > hold.index("alter vhsel1 dc=0")
 
 
 def test_sweep_points_and_readings():
