@@ -42,12 +42,12 @@ THRESHOLD_PS = SWEEP_PS[(SWEEP_PS >= INNER_PS[0] - 0.5) & (SWEEP_PS <= INNER_PS[
 RAMP_FIRST = int(np.flatnonzero(SWEEP_PS == THRESHOLD_PS[0])[0])
 # a settling cycle at zero phase ahead of the sweep, so the pump's inner nodes start from a pulse
 SETTLING_CYCLES = 2
-# The model bench's curve takes a 50 ps maximum step with trtol 1: the time step follows the pulses and
-# grows between them. Against a 5 ps step its points moved by no more than a change of the slots' timing
-# moves them (0.5 fC), and its edges read up to 1.2 ps off by linear interpolation, so the phase axis is the
-# applied phase plus the pulse cells' median skew.
-CHARGE_STEP_S = 50e-12
-CHARGE_TRTOL = 1
+# The model bench's curve takes a 10 ps maximum step. Its points lay within 0.1 fC of a 5 ps run on the same
+# grid at ss_hot; a 50 ps step with trtol 1 moved them by up to 1.7 fC there and the detector's gain near
+# zero by 12%. Its edges read up to 0.14 ps off by linear interpolation, so the phase axis is the applied
+# phase plus the pulse cells' median skew.
+CHARGE_STEP_S = 10e-12
+CHARGE_TRTOL = None
 CURVE_START_S = 1e-9
 # half a reference period a phase step: a pulse pair and its tails are over within 1.5 ns
 CURVE_PERIOD_S = PERIOD / 2
