@@ -751,8 +751,7 @@ Runs are of the logic bench, the RTL in Icarus around the model with the nominal
      - The pump's inner nodes have not recovered from one pulse when the next pair comes, so the
        charge of a slot depends on the slot's length.
      - Not taken: the slots stay half a reference period. The deck's time was cut by its step
-       instead (50 ps maximum with trtol 1, points within 0.6 fC of the 5 ps run) and by reading the
-       threshold on the curve's own points.
+       instead (10 ps maximum) and by reading the threshold on the curve's own points.
    * - The pump's DC deck took 365 s of CPU at tt, six times longer than before, with the 16 pump
        codes on one dc sweep whose code bits followed the swept voltage (model bench's pump deck).
      - The sweep's 242 points took about 1.5 s each, more than an operating point from scratch: the
@@ -760,3 +759,11 @@ Runs are of the logic bench, the RTL in Icarus around the model with the nominal
        is a poor start (not examined further).
      - The codes stay operating points, 32 at about 0.9 s each; only the vcp and trim points moved to
        sweeps, which took the deck from 61 to 37 s.
+   * - Lowest bandwidth 0.815 MHz at ss_hot against 0.926 MHz from the earlier curve read with the same
+       code (model bench at ss_hot, detector and pump extracted), with the charge deck at a 50 ps
+       maximum step and trtol 1.
+     - The larger step moved the curve within 5 ps of zero by 0.25 to 0.45 fC and at 220 ps by 1.7 fC
+       against a 5 ps run on the same grid, which lowered the detector's gain at the threshold by 12%.
+       At tt the same step had kept the points within 0.6 fC, so the check at one corner missed it.
+     - A 10 ps maximum step with the default trtol: within 0.1 fC of the 5 ps run at ss_hot, the gain
+       within 1%, at about 60% of the 5 ps run's time.
