@@ -155,9 +155,14 @@ the block rows are from earlier runs of the schematic blocks, which this change 
 | pfdcp (extracted) | not printed; about 490 to 520 s a corner by wall clock in the loaded CI run | | |
 | pfdcp_mc (20 samples, three vcp values each) | not printed; about 60 to 70 s a sample by wall clock in the loaded CI run | | |
 | dead-zone deck of signoff/pfdcp.toml | about 30 s a corner by wall clock | | |
-| model | 778 | 776 | 729 |
+| model (measure, noise, logic) | 399 (208, 82, 108) | 380 (187, 90, 103) | 391 (197, 83, 111) |
 | loop (blocks, settling run, ten-cycle run) | 2058 (334, 900, 809) | 1893 (379, 873, 626) | 2393 (381, 918, 1077) |
 | logic, logic_reset (no corner) | 181 and 0.5 | | |
+
+The model row is from later single-corner runs of the model bench (`signoff sim`, detector and pump
+extracted), on a machine shared with other runs; in the CI run it took 778, 776 and 729 s (measure 537,
+502 and 483 s). Its decks at tt: charge 119 s, oscillator 39 s in 16 runs, DTC 27 s, pump 19 s and hold
+2 s; noise: DTC path 34 s, oscillator 21 s, edge probe 13 s, reference path 9 s.
 
 The pump's replica loop and the trim cell made the loop bench's settling and ten-cycle runs about 1.5 to
 2 times longer than on revision 8ec4eae (465 and 522 s at tt), and the model bench's charge deck, with
