@@ -216,7 +216,8 @@ a point 0.5 ps below it, and these 34 points form a rising ramp on which the err
 read in the same transient: to 0.25 ps within 6 ps of zero, to 0.75 to 1.75 ps out to 12 ps, and beyond
 12 ps the bench fails. The charge deck takes a 10 ps maximum step, whose points lay within 0.1 fC of a
 5 ps run at ss_hot; the phase axis is the applied phase plus the pulse cells' median skew. The pump's DC deck reads its vcp points and the trim's on dc sweeps, each point starting from the
-last, and the 32 pump-code points as operating points. In that deck the trim cell sits beside the pump
+last, and the 32 pump-code points as operating points; the hold levels come from a deck of their own,
+whose second pump would double the cost of each iteration. In the pump deck the trim cell sits beside the pump
 at pump code 8, and trim codes 0, +-1 and +-63 give its current a code, with vcp held at 0.575, 0.30
 and 0.85 V; the model takes the step from +-63 at 0.575 V. The oscillator runs stop at 10.5 ns, after the 40th crossing at every corner (10.04 ns at ss_hot), and the noise estimate takes the edge slopes from the probe run alone, since the model gives the pump's on-time. Each deck prints its CPU seconds in the bench's log. The model's sign is 1 when the phase error exceeds the measured threshold, the trim's current
 scales with the pump code as the pump's does, and the logic runs carry the noise estimate's reference,
