@@ -155,9 +155,14 @@ the block rows are from earlier runs of the schematic blocks, which this change 
 | pfdcp (extracted) | 385 against 465 for the deck before, side by side on the shared machine (441 before, unloaded) | 344, one run on the loaded machine | 370, one run on the loaded machine |
 | pfdcp_mc (20 samples, three vcp values each) | 23.6 a sample against 50.1 before (sample 1, one after the other) | 24.5 against 49.9 | 25.1 against 48.6 |
 | dead-zone deck of signoff/pfdcp.toml | about 30 s a corner by wall clock | | |
-| model | 778 | 776 | 729 |
+| model (measure, noise, logic) | 399 (208, 82, 108) | 380 (187, 90, 103) | 391 (197, 83, 111) |
 | loop (blocks, settling run, ten-cycle run) | 2058 (334, 900, 809) | 1893 (379, 873, 626) | 2393 (381, 918, 1077) |
 | logic, logic_reset (no corner) | 181 and 0.5 | | |
+
+The model row is from later single-corner runs of the model bench (`signoff sim`, detector and pump
+extracted), on a machine shared with other runs; in the CI run it took 778, 776 and 729 s (measure 537,
+502 and 483 s). Its decks at tt: charge 119 s, oscillator 39 s in 16 runs, DTC 27 s, pump 19 s and hold
+2 s; noise: DTC path 34 s, oscillator 21 s, edge probe 13 s, reference path 9 s.
 
 The pump's replica loop and the trim cell made the loop bench's settling and ten-cycle runs about 1.5 to
 2 times longer than on revision 8ec4eae (465 and 522 s at tt), and the model bench's charge deck, with
@@ -278,13 +283,17 @@ vcp's new draw set it. The runs are `signoff sim -j 1 signoff/polfrac.toml pfdcp
 ## Notes on the model bench
 
 The model bench (`python3 -m polfrac.model_bench`, bench `model`) measures every block at the corner
-through the sign-off netlist: the loop filter, the pump's DC currents, about 90 points of the charge
-curve, 19 DTC codes including each bit, 16 oscillator points fitted to all bands, and the regulator's
-start-up from its enable. Within 15 ps of zero the charge deck's phase steps form a rising ramp of
-0.5 ps, on which the error sign's threshold is read in the same transient; the curve itself keeps the
-detector bench's grid. In the pump's DC deck, operating points of the trim cell beside the pump at pump
-code 8 and trim codes 0, +-1 and +-63 give its current a code, with vcp held at 0.575, 0.30 and 0.85 V;
-the model takes the step from +-63 at 0.575 V. The model's sign is 1 when the phase error exceeds the measured threshold, the trim's current
+through the sign-off netlist: the loop filter, the pump's DC currents, 60 points of the charge curve,
+19 DTC codes including each bit, 16 oscillator points fitted to all bands, and the regulator's start-up
+from its enable. The charge curve keeps the detector bench's 53 points; within 16 ps of zero each follows
+a point 0.5 ps below it, and these 34 points form a rising ramp on which the error sign's threshold is
+read in the same transient: to 0.25 ps within 6 ps of zero, to 0.75 to 1.75 ps out to 12 ps, and beyond
+12 ps the bench fails. The charge deck takes a 10 ps maximum step, whose points lay within 0.1 fC of a
+5 ps run at ss_hot; the phase axis is the applied phase plus the pulse cells' median skew. The pump's DC deck reads its vcp points and the trim's on dc sweeps, each point starting from the
+last, and the 32 pump-code points as operating points; the hold levels come from a deck of their own,
+whose second pump would double the cost of each iteration. In the pump deck the trim cell sits beside the pump
+at pump code 8, and trim codes 0, +-1 and +-63 give its current a code, with vcp held at 0.575, 0.30
+and 0.85 V; the model takes the step from +-63 at 0.575 V. The oscillator runs stop at 10.5 ns, after the 40th crossing at every corner (10.04 ns at ss_hot), and the noise estimate takes the edge slopes from the probe run alone, since the model gives the pump's on-time. Each deck prints its CPU seconds in the bench's log. The model's sign is 1 when the phase error exceeds the measured threshold, the trim's current
 scales with the pump code as the pump's does, and the logic runs carry the noise estimate's reference,
 DTC and oscillator noise. The pump code follows the logic's rule, aiming Icp times the oscillator gain at
 a reference divided by the detector's gain (the charge curve's slope within 10 ps of zero over the pump
