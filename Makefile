@@ -38,16 +38,11 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/rppd_extblock.py
 layout_plot: layout
 	$(PYTHON_EXE) polfrac/layout_plot.py build/layout doc/layout.png $(drawn)
 
-rtl: build/rtl/loop_logic.vvp build/rtl/loop_settling.vvp build/rtl/polfrac_logic.vvp build/rtl/logic_reset.vvp
+rtl: build/rtl/loop_logic.vvp build/rtl/polfrac_logic.vvp build/rtl/logic_reset.vvp
 
 build/rtl/loop_logic.vvp: rtl/accum.sv benches/loop_logic.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s loop_logic -o $@ $^
-
-# the settling run's logic and behavioural divider
-build/rtl/loop_settling.vvp: rtl/accum.sv benches/loop_logic.sv benches/loop_divider.sv benches/loop_settling.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -s loop_settling -o $@ $^
 
 # the whole logic, as the logic bench compiles it, and its reset test
 build/rtl/polfrac_logic.vvp: $(wildcard rtl/*.sv)

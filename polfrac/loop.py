@@ -60,10 +60,15 @@ DIVIDER_HIGH_PERIODS = 3
 
 SETTLING_CYCLES = 130
 SETTLING_ERROR_PS = 150
-# the settling run's largest step: edges and the event queue set the rest
-SETTLING_STEP_PS = 100
+# the settling run's largest step: the transistor blocks' edges set the rest
+SETTLING_STEP_PS = 250
+# the behavioural divider's control segments, one a modulus, and its digital delays
+SEGMENT_V = 10
+TICK_S = 1e-12
 CYCLES = 10
 CYCLES_ERROR_PS = 30
+# no nodeset on these: KLU has no diagonal entry for a node that only a B-source or only kit resistors touch
+NODESET_SKIPPED = {"reset", "xtop.xoutbuf.top1"}
 # phase errors nearer than this to the zero-charge point or to zero are not judged for sign
 GUARD_S = 2e-12
 CHARGE_TANK_PERIODS = 8
@@ -79,6 +84,7 @@ STATIC = [*(f"band{bit}" for bit in range(3, -1, -1)), *(f"icp{bit}" for bit in 
           *(f"trim{bit}" for bit in range(6, -1, -1)), "en", "pre_en"]
 
 CPU = {}
+DECKS = {}
 REVERSALS = {}
 SETTLING_PATH = {}
 
@@ -111,7 +117,9 @@ def ngspice(folder, name, text, minutes, part="blocks"):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise LoopError(f"ngspice ran out of time on {name}") from None
-    CPU[part] = CPU.get(part, 0.0) + children_cpu() - started
+    spent = children_cpu() - started
+    CPU[part] = CPU.get(part, 0.0) + spent
+    DECKS[name] = DECKS.get(name, 0.0) + spent
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     # Icarus cannot step back when ngspice rejects an analog step after it has moved on; it takes the inputs
     # late by at most that step, which the divider's count tolerates and the oscillator-clocked flip-flop retimes
@@ -494,11 +502,6 @@ def logic_words(gain):
     return "\n".join(f"{word:06x}" for word in (INTEGER, FRACTION, gain)) + "\n"
 
 
-def divider_words(window_s, delay_s, count, modulus):
-    """Words that the behavioural divider reads at start: window and delay in ps, count and modulus."""
-    return "\n".join(f"{word:x}" for word in (round(window_s * 1e12), round(delay_s * 1e12), count, modulus)) + "\n"
-
-
 def register_bits(band):
     """Static register bits of the run: band, pump code, hold off, offset trim at 0, regulator on, count clock off."""
     bits = {f"band{bit}": band >> bit & 1 for bit in range(4)} | {f"icp{bit}": PUMP_CODE >> bit & 1 for bit in range(4)}
@@ -525,24 +528,19 @@ def reset_expression(vdd):
     return smooth_steps(vdd, [1, 0, 1], [RESET_S, RESET_S + 0.1e-9], 10e-12)
 
 
-def logic_lines(vdd, band, ties, settling=False):
-    """The logic in Icarus with kit buffers as its output drivers, and tie cells for the static bits in ties.
-
-    Icarus runs once a process, so the settling run's divider shares the logic's co-simulation."""
+def logic_lines(vdd, band, ties):
+    """The logic in Icarus with kit buffers as its output drivers, and tie cells for the static bits in ties."""
     controls = DYNAMIC + [name for name in STATIC if name in ties]
     digital = " ".join(f"d_{name}" for name in DYNAMIC)
     driven = " ".join(f"a_{name}" for name in DYNAMIC)
     buffers = "\n".join(f"xdrive_{name} {name} a_{name} vdd 0 sg13g2_buf_1" for name in DYNAMIC)
     tied = "\n".join(f"xtie_{name} {name} vdd 0 sg13g2_tie{'hi' if value else 'lo'}"
                      for name, value in register_bits(band).items() if name in ties)
-    inputs, outputs, program = "d_ref d_reset", digital, "loop_logic.vvp"
-    if settling:
-        inputs, outputs, program = "d_ref d_reset d_osc", f"{digital} d_armed", "loop_settling.vvp"
     return controls, f"""* XSPICE's default output delay of 1 ns moved p into the divider's window, so the logic's is 10 ps
 asample [ref reset] [d_ref d_reset] logic_in
 .model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
-alogic [{inputs}] [{outputs}] logic
-.model logic d_cosim simulation="ivlng" sim_args=["./{program}"] delay=10p
+alogic [d_ref d_reset] [{digital}] logic
+.model logic d_cosim simulation="ivlng" sim_args=["./loop_logic.vvp"] delay=10p
 adrive [{digital}] [{driven}] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=40p t_fall=40p
 {buffers}
@@ -563,19 +561,63 @@ rreference source refin 50
 breset reset 0 v = {reset_expression(vdd)}"""
 
 
-def settling_deck(settings, root, band, tank, fit, divider, first_s, stop_s, load_f, start):
+def divided_oscillator(vdd, fit, divider, count):
+    """Oscillator and divider as one oscillator at the fitted tank frequency over the modulus.
+
+    Its control is vctrl plus SEGMENT_V for each unit of p, and the table's segments hold the tank's frequency
+    over each modulus, so the phase it integrates is the tank's over the count. A count ends where that phase
+    wraps; the next count's modulus is latched there from p as held a modulus window before div's edge, as
+    the chain takes it. div is high for the count's last DIVIDER_HIGH_PERIODS tank periods at modulus 30.
+    count is the tank periods already counted at the start, of a first count of 30."""
+    vctrl, hz = fit
+    cntl = " ".join(f"{volts + SEGMENT_V * p:.5f}" for p in range(4) for volts in vctrl)
+    freq = " ".join(f"{value / (BASE_MODULUS + p):.9e}" for p in range(4) for value in hz)
+    # the old divider counted the fitted oscillator's rising edges, half a period after its phase 0
+    phase = (count + 0.5) / 30
+    high = DIVIDER_HIGH_PERIODS / 30
+    if not 0 <= phase < 1 - high:
+        raise LoopError(f"the divider cannot start {count} periods into its count")
+    # div's midpoint follows the count's end by the chain's delay, half a fall time into the bridge's ramp; the
+    # oscillator's own output delays do not act
+    lag = divider["delay_s"] - divider["fall_s"] / 2
+    while lag < TICK_S:
+        lag += 1 / channel_hz()
+    # the latch clocks a tick after the count's end
+    hold = divider["window_s"] - divider["delay_s"] + TICK_S
+    if hold < TICK_S:
+        raise LoopError(f"a modulus window of {divider['window_s'] * 1e12:.0f} ps is shorter than the chain's delay")
+    return f"""bcontrol control 0 v = v(vctrl) + {SEGMENT_V}*(2*v(m1) + v(m0))
+aosc control d_count oscillator
+.model oscillator d_osc cntl_array=[{cntl}]
++ freq_array=[{freq}]
++ duty_cycle={high:.6f} init_phase={360 * phase:.4f} rise_delay={TICK_S:.0e} fall_delay={TICK_S:.0e}
+* the count ends at d_count's fall
+adelay d_count d_div divider_delay
+.model divider_delay d_buffer rise_delay={lag:.4e} fall_delay={lag:.4e}
+adivout [d_div] [div] divider_out
+.model divider_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise={divider['fall_s']:.4e} t_fall={divider['fall_s']:.4e}
+* next modulus; it takes effect 3.5 ps after the count's end, which moves the next count's end by about 0.1 ps
+awrap d_count d_wrap wrap
+.model wrap d_inverter rise_delay={TICK_S:.0e} fall_delay={TICK_S:.0e}
+ahold1 d_p1 d_held1 hold
+ahold0 d_p0 d_held0 hold
+.model hold d_buffer rise_delay={hold:.4e} fall_delay={hold:.4e}
+alatch1 d_held1 d_wrap null null d_m1 null latch_high
+alatch0 d_held0 d_wrap null null d_m0 null latch_low
+* a flip-flop's output delay is its clock delay plus its rise or fall delay
+.model latch_high d_dff clk_delay={TICK_S:.0e} rise_delay={TICK_S:.0e} fall_delay={TICK_S:.0e} ic=1
+.model latch_low d_dff clk_delay={TICK_S:.0e} rise_delay={TICK_S:.0e} fall_delay={TICK_S:.0e} ic=0
+amodulus [d_m1 d_m0] [m1 m0] modulus
+.model modulus dac_bridge out_low=0 out_high=1 out_undef=0 t_rise={TICK_S:.0e} t_fall={TICK_S:.0e}"""
+
+
+def settling_deck(settings, root, band, tank, fit, divider, first_s, stop_s, load_f, start, count):
     vdd = float(settings["vdd"])
     ties = {"icp3", "icp2", "icp1", "icp0", "hold", "hsel1", "hsel0", "en", *(f"trim{bit}" for bit in range(7))}
-    controls, logic = logic_lines(vdd, band, ties, settling=True)
+    controls, logic = logic_lines(vdd, band, ties)
     pumps = " ".join(f"icp{bit}" for bit in range(3, -1, -1))
     trims = " ".join(f"trim{bit}" for bit in range(6, -1, -1))
     codes = " ".join(f"code{bit}" for bit in range(9, -1, -1))
-    vctrl, hz = fit
-    # the dac's ramp puts its midpoint half a fall time after the event
-    delay = divider["delay_s"] - divider["fall_s"] / 2
-    while delay < 1e-12:
-        delay += 1 / channel_hz()
-    step = f"{SETTLING_STEP_PS}p" if stop_s > 50e-9 else f"{STEP_PS}p"
     return f"""* settling run at {settings['corner']}: oscillator and divider behavioural, the rest on transistors
 {supplies_and_reference(settings, root, vdd, first_s, stop_s)}
 
@@ -592,25 +634,16 @@ cwirevctrl vctrl 0 20f
 * the oscillator's tuning input at 1 MHz
 cvcoload vctrl 0 {load_f:.4g}
 
-* oscillator: frequency against vctrl fitted to the transistor tank in band {band}
-aosc vctrl d_osc oscillator
-.model oscillator d_osc cntl_array=[{' '.join(f'{volts:.5f}' for volts in vctrl)}]
-+ freq_array=[{' '.join(f'{value:.6e}' for value in hz)}]
-+ duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13
-* divider: counts oscillator edges in the logic's co-simulation, with the chain's modulus window; a flip-flop on
-* the oscillator's edges gives the chain's delay, and the bridge its fall time
-aretime d_armed d_osc null null d_div null retime
-.model retime d_dff clk_delay={delay:.4e} rise_delay=1e-13 fall_delay=1e-13
-adivout [d_div] [div] divider_out
-.model divider_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise={divider['fall_s']:.4e} t_fall={divider['fall_s']:.4e}
+* oscillator and divider, fitted to the transistor tank in band {band} and to the chain's runs
+{divided_oscillator(vdd, fit, divider, count)}
 
 {logic}
 {initial_conditions(start)}
-* XSPICE cuts trtol to 1 where code models run; with SPICE's own 7 the behavioural divider lost oscillator edges
-.option method=trap
+* XSPICE cuts trtol to 1 where code models run; SPICE's own 7 moved the DTC's edges by 14 ps
+.option method=trap klu
 .control
 set filetype=binary
-tran {step} {stop_s:.6e}
+tran {SETTLING_STEP_PS}p {stop_s:.6e}
 write settling.raw v(xpfdcp.refp) v(xpfdcp.divp) v(vctrl) v(xpfdcp.vcp) v(xpfdcp.xlf.z) v(ref)
 .endc
 .end
@@ -623,10 +656,10 @@ def settling_start(settings, vctrl, tank, dtc):
             | {node: volts for node, volts in tank["nodes"].items() if node.startswith("xldo.")} | {"vreg": tank["vreg_v"]})
 
 
-def first_edges(vectors, vdd, after=0.0):
+def first_edges(vectors, vdd, after=0.0, top=""):
     t = vectors["time"]
-    reference = measure.crossings(t, vectors[next(name for name in vectors if name.endswith("refp)"))], vdd / 2, "fall")
-    divided = measure.crossings(t, vectors[next(name for name in vectors if name.endswith("divp)"))], vdd / 2, "fall")
+    reference = measure.crossings(t, vectors[f"v({top}xpfdcp.refp)"], vdd / 2, "fall")
+    divided = measure.crossings(t, vectors[f"v({top}xpfdcp.divp)"], vdd / 2, "fall")
     return reference[reference > after], divided[divided > after]
 
 
@@ -637,11 +670,10 @@ def settling_run(settings, root, folder, band, tank, fit, divider, load_f, vctrl
     # the count puts the divider's first falling edge near FIRST_EDGE_NS
     hz = float(np.interp(vctrl, *fit))
     count = max(0, 30 - round(FIRST_EDGE_NS * 1e-9 * hz))
-    (folder / "loop_divider.hex").write_text(divider_words(divider["window_s"], divider["delay_s"], count, 30))
     # the probe's first reference edge near the run's, so that the reference buffer's coupling has settled alike
     probe_first = FIRST_EDGE_NS * 1e-9 + 0.3e-9
     probe_stop = probe_first + 2e-9
-    ngspice(folder, "settling_probe", settling_deck(settings, root, band, tank, fit, divider, probe_first, probe_stop, load_f, start),
+    ngspice(folder, "settling_probe", settling_deck(settings, root, band, tank, fit, divider, probe_first, probe_stop, load_f, start, count),
             minutes=10, part="settling")
     reference, divided = first_edges(read_raw(folder / "settling.raw"), vdd)
     if reference.size == 0 or divided.size == 0:
@@ -652,13 +684,16 @@ def settling_run(settings, root, folder, band, tank, fit, divider, load_f, vctrl
     if first - PERIOD / 2 < RESET_S + 0.3e-9:
         raise LoopError(f"the divider's first edge at {divided[0] * 1e9:.2f} ns leaves no room for the reference's start")
     stop = first + (SETTLING_CYCLES + 0.5) * PERIOD
-    ngspice(folder, "settling", settling_deck(settings, root, band, tank, fit, divider, first, stop, load_f, start),
+    ngspice(folder, "settling", settling_deck(settings, root, band, tank, fit, divider, first, stop, load_f, start, count),
             minutes=30, part="settling")
     vectors = read_raw(folder / "settling.raw")
     reference, divided = first_edges(vectors, vdd, first - 1e-9)
     paired, error = measure.phase_errors(reference, divided, PERIOD)
     if paired.size < SETTLING_CYCLES - 2 or abs(paired[0] - reference[0]) > 1e-12:
         raise LoopError(f"the settling run paired {paired.size} of {reference.size} reference edges")
+    # beyond the table the oscillator's control would run into the next modulus's segment
+    if not fit[0][0] < np.min(vectors["v(vctrl)"]) <= np.max(vectors["v(vctrl)"]) < fit[0][-1]:
+        raise LoopError("vctrl left the oscillator's table in the settling run")
     # a lost or extra oscillator edge moves the error by a whole tank period from one cycle to the next
     slips = np.count_nonzero(np.abs(np.diff(error)) > 0.5 / channel_hz())
     if slips:
@@ -739,11 +774,16 @@ def model_errors(blocks, band, state, first_error, count, gain):
 
 # the ten-cycle run on transistors
 
-def cycles_deck(settings, root, band, start, first_s, stop_s):
+def cycles_deck(settings, root, band, start, first_s, stop_s, guess=None):
+    """The ten-cycle deck; with no guess, the probe, which writes every vector for the run's operating point, and with
+    one, the run, whose operating point starts from guess's node voltages."""
     vdd = float(settings["vdd"])
     controls, logic = logic_lines(vdd, band, set(STATIC))
     saved = ["v(xtop.xpfdcp.refp)", "v(xtop.xpfdcp.divp)", "v(xtop.vctrl)", "v(xtop.xpfdcp.vcp)", "v(xtop.xpfdcp.xlf.z)",
              "v(xtop.tankp)", "v(xtop.tankn)", "v(xtop.div)", "v(p1)", "v(p0)", "v(sign)", "i(vvddh)", "i(vvdd)"]
+    written = "all" if guess is None else " ".join(saved)
+    kept = "" if guess is None else f"save {' '.join(saved)}\n"
+    nodeset = "" if guess is None else "* the probe's operating point, which the run shares\n" + nodesets(guess)
     return f"""* ten-cycle run at {settings['corner']}: the whole transistor deck, started in lock
 {supplies_and_reference(settings, root, vdd, first_s, stop_s)}
 
@@ -754,14 +794,31 @@ cloadn outn 0 250f
 {logic}
 * divider state from its own run, oscillator and regulator from the settled tank, preset vctrl, idle detector
 {initial_conditions(start)}
+{nodeset}
 .option method=trap klu
 .control
 set filetype=binary
-tran {STEP_PS}p {stop_s:.6e} 0 {STEP_PS}p
-write cycles.raw {' '.join(saved)}
+{kept}tran {STEP_PS}p {stop_s:.6e} 0 {STEP_PS}p
+write cycles.raw {written}
 .endc
 .end
 """
+
+
+def operating_point(vectors, start):
+    """Node voltages at a run's first point, less the preset nodes, device-internal nodes and those in NODESET_SKIPPED."""
+    if "time" not in vectors or vectors["time"].size == 0 or vectors["time"][0] != 0:
+        raise LoopError("the probe's vectors do not start at its operating point")
+    preset = {node.lower() for node in start}
+    nodes = {name[2:-1]: float(values[0]) for name, values in vectors.items()
+             if name.startswith("v(") and "#" not in name and name[2:-1] not in preset | NODESET_SKIPPED}
+    if not nodes:
+        raise LoopError("the probe wrote no node voltages")
+    return nodes
+
+
+def nodesets(nodes):
+    return ".nodeset " + "\n+ ".join(f"v({node})={volts:.9g}" for node, volts in sorted(nodes.items()))
 
 
 def cycles_start(settings, vctrl, tank, divider, dtc):
@@ -779,21 +836,23 @@ def cycles_run(settings, root, folder, band, tank, divider, vctrl, path_s, dtc):
     start = cycles_start(settings, vctrl, tank, divider, dtc)
     probe_stop = (FIRST_EDGE_NS + 2) * 1e-9
     ngspice(folder, "cycles_probe", cycles_deck(settings, root, band, start, None, probe_stop), minutes=15, part="cycles")
-    _, divided = first_edges(read_raw(folder / "cycles.raw"), vdd, CHAIN_RUNNING_NS * 1e-9)
+    probe = read_raw(folder / "cycles.raw")
+    _, divided = first_edges(probe, vdd, CHAIN_RUNNING_NS * 1e-9, "xtop.")
+    guess = operating_point(probe, start)
+    del probe
     if divided.size == 0:
         raise LoopError("the transistor probe gave no divider edge at the detector")
     first = divided[0] - CYCLES_ERROR_PS * 1e-12 - path_s - EDGE_PS * 0.5e-12
     if first - PERIOD / 2 < RESET_S + 0.3e-9:
         raise LoopError(f"the divider's first edge at {divided[0] * 1e9:.2f} ns leaves no room for the reference's start")
     stop = first + CYCLES * PERIOD + 0.5e-9
-    ngspice(folder, "cycles", cycles_deck(settings, root, band, start, first, stop),
-            minutes=40, part="cycles")
+    ngspice(folder, "cycles", cycles_deck(settings, root, band, start, first, stop, guess), minutes=40, part="cycles")
     return read_raw(folder / "cycles.raw"), first
 
 
 def analyse_cycles(vectors, first, vdd, vddh, blocks, vctrl):
     t = vectors["time"]
-    reference, divided = first_edges(vectors, vdd, first - 1e-9)
+    reference, divided = first_edges(vectors, vdd, first - 1e-9, "xtop.")
     paired, error = measure.phase_errors(reference, divided, PERIOD)
     if paired.size < CYCLES or abs(paired[0] - reference[0]) > 1e-12:
         raise LoopError(f"the ten-cycle run paired {paired.size} reference edges, {CYCLES} needed from the first")
@@ -865,15 +924,16 @@ def main():
     folder = Path(settings["dir"])
     vdd, vddh = float(settings["vdd"]), float(settings["vddh"])
     target = channel_hz()
-    for name in ("loop_logic.vvp", "loop_settling.vvp"):
+    for name in ("loop_logic.vvp",):
         source = root / "build" / "rtl" / name
         if not source.exists():
             raise LoopError(f"build/rtl/{name} is missing; run make rtl")
         shutil.copy(source, folder / name)
 
     # oscillator: band, settled slow nodes, then a secant search with those nodes preset
-    band, guess, slope = calibrate_band(settings, root, folder, kick(settings, root, folder))
-    tank = settle_tank(settings, root, folder, band, guess, kick(settings, root, folder))
+    kicked = kick(settings, root, folder)
+    band, guess, slope = calibrate_band(settings, root, folder, kicked)
+    tank = settle_tank(settings, root, folder, band, guess, kicked)
     preset = tank["nodes"] | {KICK_NODE: tank["nodes"][KICK_NODE] + KICK_V}
     first = float(np.clip(guess + (target - tank["frequency_hz"]) / slope, *VCTRL_WINDOW))
     vctrl, points = secant(lambda volts: tank_frequency(settings, root, folder, band, volts, preset), target, first, first + 0.01)
@@ -889,7 +949,8 @@ def main():
     if not 0 < gain < 1024:
         raise LoopError(f"a DTC step of {step * 1e12:.3f} ps needs a gain of {gain}, outside ten bits")
     (folder / "loop_logic.hex").write_text(logic_words(gain))
-    cpu_blocks = sum(CPU.values())
+    # every child so far, the block decks that polfrac.blocks runs among them
+    cpu_blocks = children_cpu()
 
     dtc = dtc_state(settings, root, folder, divider)
     figures = {"start_error_mhz": start_error / 1e6}
@@ -934,11 +995,12 @@ def main():
         "modulus_window_ns": divider["window_s"] * 1e9, "dtc_gain": gain,
         "icarus_reversals": REVERSALS.get("settling", 0),
         "cpu_s_blocks": cpu_blocks, "cpu_s_settling": CPU.get("settling", 0.0), "cpu_s_cycles": CPU.get("cycles", 0.0),
-        "cpu_s": sum(CPU.values()) + resource.getrusage(resource.RUSAGE_SELF).ru_utime,
+        "cpu_s": children_cpu() + sum(resource.getrusage(resource.RUSAGE_SELF)[:2]),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"window leads (ns): {[round(lead * 1e9, 3) for lead in divider['leads']]}, taken {divider['taken']}")
+    print("deck cpu (s): " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in DECKS.items()))
     # a run that fails prints no figure for its rows, which then fail as not measured
     for problem in failures:
         print(f"loop: {problem}")

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -96,8 +97,66 @@ def test_smooth_steps_hold_the_levels():
     assert text.count("tanh") == 2 and "+1.2*" in text and "-1.2*" in text
 
 
-def test_divider_words():
-    assert loop.divider_words(1.2e-9, 80e-12, 6, 30).split() == ["4b0", "50", "6", "1e"]
+DIVIDER = {"delay_s": 144e-12, "fall_s": 50e-12, "window_s": 800e-12}
+FIT = (np.array([0.3, 0.5, 0.7]), np.array([4.40e9, 4.45e9, 4.50e9]))
+
+
+def oscillator_models(text):
+    return {name: dict(re.findall(r"(\w+)=([^\s\]]+)", body.replace("\n+", " ")))
+            for name, body in re.findall(r"(?m)^\.model (\w+) (.*(?:\n\+.*)*)", text)}
+
+
+def test_divided_oscillator_tables_the_tank_over_each_modulus():
+    text = loop.divided_oscillator(1.2, FIT, DIVIDER, 6)
+    cntl = np.array(re.search(r"cntl_array=\[([^\]]*)\]", text)[1].split(), dtype=float)
+    freq = np.array(re.search(r"freq_array=\[([^\]]*)\]", text)[1].split(), dtype=float)
+    # p = 0 to 3, each segment SEGMENT_V above the last, at the tank's frequency over 28 + p
+    assert cntl.size == freq.size == 12
+    assert cntl[6:9] == pytest.approx(FIT[0] + 2 * loop.SEGMENT_V)
+    assert freq[6:9] == pytest.approx(FIT[1] / 30)
+    assert freq[3:6] == pytest.approx(FIT[1] / 29)
+    assert np.all(np.diff(cntl) > 0)
+    assert "v(vctrl) + 10*(2*v(m1) + v(m0))" in text
+
+
+def test_divided_oscillator_timing():
+    models = oscillator_models(loop.divided_oscillator(1.2, FIT, DIVIDER, 6))
+    # the first count ends 23.5 tank periods in, as a count of 30 from 6.5 periods done
+    assert float(models["oscillator"]["init_phase"]) == pytest.approx(360 * 6.5 / 30)
+    # div is high for the count's last three periods at modulus 30
+    assert float(models["oscillator"]["duty_cycle"]) == pytest.approx(0.1)
+    # div's midpoint after the count's end is the chain's delay: the buffer, then half the bridge's fall
+    assert float(models["divider_delay"]["fall_delay"]) == pytest.approx(119e-12, rel=1e-3)
+    assert float(models["divider_out"]["t_fall"]) == pytest.approx(50e-12, rel=1e-3)
+    # p is read a window before div's edge: the latch clocks a tick after the count's end
+    assert float(models["hold"]["rise_delay"]) == pytest.approx(657e-12, rel=1e-3)
+    # the first count is at modulus 30, p = 2
+    assert models["latch_high"]["ic"] == "1" and models["latch_low"]["ic"] == "0"
+
+
+def test_divided_oscillator_refuses_impossible_starts():
+    with pytest.raises(loop.LoopError):
+        loop.divided_oscillator(1.2, FIT, DIVIDER, 27)
+    with pytest.raises(loop.LoopError):
+        loop.divided_oscillator(1.2, FIT, DIVIDER | {"window_s": 100e-12}, 6)
+
+
+def test_operating_point_keeps_outer_nodes_not_preset():
+    vectors = {"time": np.array([0.0, 1e-12]), "v(xtop.vctrl)": np.array([0.54, 0.55]), "v(xtop.a)": np.array([1.1, 1.0]),
+               "v(n.xtop.xm1.nsg13_lv_nmos#gp)": np.array([0.3, 0.3]), "v(reset)": np.array([1.2, 1.2]),
+               "i(vvdd)": np.array([-1e-3, -1e-3])}
+    guess = loop.operating_point(vectors, {"xtop.vctrl": 0.54})
+    assert guess == {"xtop.a": 1.1}
+    assert loop.nodesets(guess | {"b": 0.5}) == ".nodeset v(b)=0.5\n+ v(xtop.a)=1.1"
+
+
+def test_operating_point_needs_the_first_point():
+    with pytest.raises(loop.LoopError):
+        loop.operating_point({"time": np.array([1e-12]), "v(a)": np.array([1.0])}, {})
+    with pytest.raises(loop.LoopError):
+        loop.operating_point({"v(a)": np.array([1.0])}, {})
+    with pytest.raises(loop.LoopError):
+        loop.operating_point({"time": np.array([0.0]), "v(a)": np.array([1.0])}, {"a": 1.0})
 
 
 def test_chain_state_interpolates_and_leaves_plates_and_input_to_the_operating_point():

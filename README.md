@@ -177,17 +177,21 @@ secant search for the vctrl within 0.5 MHz of the channel N = 29.6875, the tunin
 the divider chain's delay, fall time and modulus window, and the filter, pump, a 37-point charge curve
 and the DTC curve, which set the model's blocks and the DTC gain.
 
-The settling run has a behavioural oscillator (XSPICE `d_osc` on the fitted curve of the band in use) and
-divider (a counter in the logic's Icarus co-simulation, retimed by a flip-flop clocked by the oscillator,
-with the chain's delay, fall time and modulus window). Every other block is on transistors: refbuf, both
-pulse cells, pfd, bbpd, cp, lf, dtc, and the regulator with its pump reference. The accumulator runs
-through `d_cosim`. The run starts at the found vctrl with the divider 150 ps late at the detector and runs
-130 reference cycles, with its time step set by the edges (a 100 ps ceiling). `residual_ps` is the largest
-phase error at the detector over its last 20 cycles.
+The settling run has a behavioural oscillator and divider in one XSPICE `d_osc` at the divided rate: its
+table holds the fitted curve of the band in use over each modulus, in segments of its control, which is
+vctrl plus 10 V for each unit of p. A count ends where its phase wraps; there a flip-flop latches the next
+modulus from p as held a modulus window before div's edge, and div follows by the chain's delay and fall
+time, high for the count's last three tank periods at modulus 30. Every other block is on transistors:
+refbuf, both pulse cells, pfd, bbpd, cp, lf, dtc, and the regulator with its pump reference. The
+accumulator runs through `d_cosim`. The run starts at the found vctrl with the divider 150 ps late at the
+detector and runs 130 reference cycles, with its time step set by the edges (a 250 ps ceiling).
+`residual_ps` is the largest phase error at the detector over its last 20 cycles.
 
 The ten-cycle run is the whole transistor deck for ten reference cycles, started at the same vctrl with
 the tank at its settled swing, the divider chain in the state of its own run at the matching crossing of
-its input, and the reference 30 ps ahead of the divider's first edge at the detector. `count_errors`
+its input, and the reference 30 ps ahead of the divider's first edge at the detector, which a probe of the
+same deck with the reference held high finds. The run's operating point starts from the probe's first
+point as nodesets, which spares it the probe's gmin stepping (38 s of one core at tt). `count_errors`
 counts periods whose count of tank cycles differs from 28 + p held at the period's first edge.
 `sign_errors` counts cycles whose net charge into the filter has the wrong sign against the corner's
 zero-charge point from its charge curve; the charge is read from the filter capacitors' voltages, each
