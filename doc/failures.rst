@@ -745,3 +745,49 @@ Runs are of the logic bench, the RTL in Icarus around the model with the nominal
        then shrinks the sawtooth, the mean moves, and only the drift watch put the trim right, after
        cal_done.
      - The trim checks again when the fine gain step ends, and cal_done waits for it to stop.
+
+Loop bench run time
+-------------------
+
+Runs are 20-cycle cuts of the loop bench's settling deck at tt (CI decks of revision 5e39dab, detector
+and pump extracted), one core, ngspice's rusage, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The settling run's oscillator at the divided rate, one XSPICE oscillator in place of the tank-rate
+       oscillator and the Icarus counter, cut no time points: 5175 accepted and 1670 rejected against
+       5184 and 1683 (100 ps ceiling).
+     - The transistor blocks' edges set the steps: about 250 points a cycle, 175 of them within 1.4 ns of
+       the detector's edge, and the oscillator's events fell where the solver stepped anyway. Device load
+       is 90% of the run.
+     - Kept, since Icarus no longer counts tank edges, with KLU (9% less time) and a 250 ps ceiling
+       (4777 points, errors within 1.2 ps of the 100 ps run): 599 s at tt for the whole settling run
+       (loop bench, 130 cycles), residual and agreement within 0.1 ps and 0.2 points of the CI run.
+   * - SPICE's own truncation tolerance (trtol 7, through xtrtol) halved the run's time (64 s) but
+       moved the divider's first edge at the detector 13.7 ps later and the errors by 2 to 22 ps.
+       trtol 2 and 3 cut 13% and 22% and still moved the errors by up to 6.2 and 8.5 ps.
+     - The DTC's edges follow the truncation tolerance.
+     - Not used: the settling run keeps XSPICE's trtol of 1.
+   * - Gear (second order) took more points than trap: 6806 accepted and 2499 rejected.
+     - Not looked into.
+     - Trap kept.
+   * - The ten-cycle run and its probe each spent 38 s of one core at tt on the transient's operating
+       point: 712 iterations of dynamic gmin stepping at about 53 ms each, ten times a transient
+       iteration. Source stepping alone (gminsteps=0 and noopiter) failed.
+     - Direct Newton fails from the presets alone, and an iteration of the operating point loaded the
+       devices in about 50 ms, against 5 ms in the transient.
+     - The run's operating point starts from the probe's first point as nodesets (the same circuit and
+       presets): 9.4 s. KLU refuses a nodeset on a node with no diagonal entry (the reset source's node
+       and the output buffer's top1 between kit resistors), so those two are left out. The ten-cycle
+       figures at tt and ff_cold are those of the CI run to the last digit given.
+   * - With a 4.4 ps ceiling in place of 4 ps for every oscillator run (50 steps a tank period at the
+       channel), the first tank run at tt stopped at 44 fs with a time step too small at the tuning
+       source's branch (loop bench at tt).
+     - The tank's start from its operating point is fragile to the first steps, a hundredth of the
+       ceiling.
+     - Not used: 4 ps kept.
