@@ -808,6 +808,22 @@ Runs are of the logic bench, the RTL in Icarus around the model with the nominal
        0.362% at tt (N = 29.9969), 0.204% at ss_hot (low_minus) and 0.257% at ff_cold (offset -50 kHz);
        frac_spur -46.90, -45.78 and -49.47 dBc. Model bench at ss_hot (detector and pump extracted,
        lead 28000): 0.204%, -45.16 dBc, trim_residual 0.50 ps, cal_time 147.8 us.
+   * - lms_gain_error of 0.581% at tt (offset +100 kHz, 485.25 at cal_done, 487.00 at the end against
+       484.19), with the background stepping on any majority and the step doubling after two epochs
+       in one direction once settled (model bench at tt, detector and pump extracted, lead 28000).
+     - Near the balance a bare majority follows the noise: the gain moved by a step in most epochs
+       after cal_done on every channel. At offset +100 kHz the votes stayed one way for five epochs
+       after cal_done, the doubled steps took the gain to 488.00, and it held 486.75 to 487.25 after.
+     - A step needs a majority of more than a quarter of the votes cast, and once settled the step
+       doubles only from the fifth epoch in one direction. Model sweep on the same blocks: 0.478% at
+       tt (offset +100 kHz, 486.50 at the end), 0.197% at ss_hot and 0.279% at ff_cold (high_minus);
+       at tt offset +100 kHz still rose to 487.25 mid-run, see the next entry.
+   * - lms_gain_error still 0.581% at tt (offset +100 kHz, 487.00 at the end) with a majority of three
+       in four needed to step (model sweep on the model bench's tt blocks).
+     - At offset +100 kHz the votes stay decisive up to about 487: the pairs' balance there lies
+       about 0.6% above the codes a period, not a wander. The same case has trim 5 against 7 on the
+       other channels and a mean error 1.15 ps above the sign's threshold. Not found in the time.
+     - Open; the five-in-eight rule is kept, whose 0.478% at tt rests on where the gain ends.
 
 Bench run time
 --------------

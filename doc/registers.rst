@@ -60,7 +60,7 @@ Step   Name                   Activity
 
 cal_done rises in the locked state once the trim has stopped and the background LMS has settled at its
 smallest stride (STEP sixteenths of a code): it has reversed its direction, or held its gain over an
-epoch that had votes to cast. With the trim or LMS disabled in CONTROL, that part counts as done.
+epoch that had pairs or edges to vote on. With the trim or LMS disabled in CONTROL, that part counts as done.
 cal_done then stays high while the background LMS and the trim's drift watch go on, until a loss of lock
 or a new channel.
 
@@ -117,12 +117,15 @@ Background LMS
 ~~~~~~~~~~~~~~
 
 The background LMS counts votes over an epoch and then steps the gain once, in the direction of the
-majority, or not at all on a tie. An epoch ends at the first residue wrap after its shortest length, or
+majority, where the majority exceeds a quarter of the votes cast (more than five in eight one way);
+otherwise the gain holds. Near the balance a bare majority follows the noise and the DTC's local
+slope, and the gain wandered by up to a code after cal_done. An epoch ends at the first residue wrap after its shortest length, or
 after 4096 cycles, so that on a channel near an integer it spans whole ramps of the residue and the
 gain does not follow the DTC's local slope along the ramp; on an integer channel it ends at its shortest
 length. The first epoch after the fine gain step casts no vote, while the loop settles from the
 foreground's shifts. The step is STEP sixteenths of a code; it doubles for every two epochs in one
-direction, up to 16 times, and falls back to STEP at a reversal.
+direction, up to 16 times, and falls back to STEP at a reversal or a held epoch. Once LMS has settled
+the step doubles only from the fifth epoch in one direction.
 
 =====================  ===============  ==============================================================
 Gain                   Shortest epoch   Votes
@@ -390,3 +393,6 @@ first step of 32 codes (213 ps at 6.7 ps a code); it stays in the bench as a lis
 27.0 us in every locked case. cal_done now waits for the background LMS to settle, so it rises later
 than with the wrap rule: up to 100.1 us on channels 20 and 50 kHz from an integer, whose residue ramps
 over 7500 and 3000 cycles. The bench took 188.7 s of CPU.
+
+With the background's five-in-eight majority the bench again passes every case but the listed miss,
+with cal_done at 7158 to 12009 cycles (11604 in offset_p20khz, down from 15008) and 177.1 s of CPU.

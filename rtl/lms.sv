@@ -73,6 +73,10 @@ module lms #(
     logic        neighbour_lower;
     logic        epoch_end;
     logic [12:0] votes;
+    logic [12:0] cast;
+    logic [12:0] margin;
+    logic        decisive;
+    logic [3:0]  ahead;
     logic        update;
     logic        lower;
     logic        last_lower;
@@ -116,12 +120,18 @@ module lms #(
     // one step an epoch, in the direction of the epoch's majority
     assign epoch_end = background && timer >= (wide ? NEIGHBOUR_EPOCH_CYCLES : PAIR_EPOCH_CYCLES)
                     && (wrap || !fractional || timer == LONGEST_EPOCH_CYCLES);
-    assign update = foreground ? pair_verdict : epoch_end && warm && votes != '0;
+    // A background step needs a majority of more than five in eight of the votes cast: near the
+    // balance a bare majority follows the noise and the DTC's local slope, and the gain wandered.
+    assign margin = votes[12] ? -votes : votes;
+    assign decisive = {margin, 2'b00} > {2'b00, cast};
+    assign update = foreground ? pair_verdict : epoch_end && warm && decisive;
     assign lower = foreground ? pair_lower : votes[12];
 
     // The background step doubles for every two epochs in one direction, up to 16 times, so that a
-    // drift is followed in time; a reversal takes the smallest step.
-    assign gear = (streak[3:1] > 3'd4) ? 3'd4 : streak[3:1];
+    // drift is followed in time; a reversal takes the smallest step. Once settled the step doubles
+    // only from the fifth epoch in one direction.
+    assign ahead = !settled ? streak : (streak > 4'd3) ? streak - 4'd3 : 4'd0;
+    assign gear = (ahead[3:1] > 3'd4) ? 3'd4 : ahead[3:1];
     assign used_gear = !background ? pair_gear : (moved && lower != last_lower) ? 3'd0 : gear;
     assign stride = (9 + FRACTION)'({5'b0, step} << used_gear);
     assign raised = {1'b0, gain} + (11 + FRACTION)'(stride);
@@ -145,6 +155,7 @@ module lms #(
             last_lower <= 1'b0;
             spacing <= '0;
             votes <= '0;
+            cast <= '0;
             settled <= 1'b0;
             moved <= 1'b0;
             sampled <= 1'b0;
@@ -212,6 +223,7 @@ module lms #(
                     // the first epoch only lets the loop settle from the foreground's shifts
                     timer <= '0;
                     votes <= '0;
+                    cast <= '0;
                     sampled <= 1'b0;
                     warm <= 1'b1;
                     // settled once the gain has crossed its balance, or held over an epoch with votes
@@ -231,6 +243,8 @@ module lms #(
                 end else begin
                     if (wide ? fractional : shifted)
                         sampled <= 1'b1;
+                    if (pair_verdict || neighbour_verdict)
+                        cast <= cast + 13'd1;
                     if (pair_verdict)
                         votes <= pair_lower ? votes - 13'd1 : votes + 13'd1;
                     else if (neighbour_verdict)
@@ -246,6 +260,7 @@ module lms #(
                 spacing <= '0;
                 timer <= '0;
                 votes <= '0;
+                cast <= '0;
                 settled <= 1'b0;
                 moved <= 1'b0;
                 sampled <= 1'b0;
