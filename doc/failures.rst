@@ -824,6 +824,13 @@ Runs are of the logic bench, the RTL in Icarus around the model with the nominal
        about 0.6% above the codes a period, not a wander. The same case has trim 5 against 7 on the
        other channels and a mean error 1.15 ps above the sign's threshold. Not found in the time.
      - Open; the five-in-eight rule is kept, whose 0.478% at tt rests on where the gain ends.
+   * - cal_done at cycle 27009 at tt (offset -50 kHz) against the sweep's lead of 28000 cycles, which had
+       kept 33% beyond the latest cal_done at ss_hot (model bench at tt).
+     - The lead was set from the ss_hot sweep alone; at tt this channel's LMS settles two residue ramps
+       later.
+     - The lead is 36000 cycles. Model sweep, five-in-eight rule: lms_gain_error 0.478, 0.197 and
+       0.279%, frac_spur -46.44, -45.40 and -49.17 dBc, trim_residual 1.16, 0.51 and 0.41 ps, cal_time
+       187.8, 127.8 and 67.8 us at tt, ss_hot and ff_cold.
 
 Bench run time
 --------------
