@@ -745,3 +745,56 @@ Runs are of the logic bench, the RTL in Icarus around the model with the nominal
        then shrinks the sawtooth, the mean moves, and only the drift watch put the trim right, after
        cal_done.
      - The trim checks again when the fine gain step ends, and cal_done waits for it to stop.
+
+Static phase error at the ends of vcp
+-------------------------------------
+
+Runs are of the pfdcp_mc bench (20 mismatch samples) and the pfdcp bench, the detector and pump
+extracted, the pulse cells, sign circuit, trim and filter from their schematics; or of sample runs of
+the mismatch deck at one held vcp on the extracted pump, with one group of devices' mismatch scaled to
+zero, or a group's devices repeated (a quick stand-in for wider devices, not drawn).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - Static phase error of 28.8 ps at tt and 26.5 ps at ff_cold (row at most 25 ps), both from
+       sample 17 at vcp 0.85 V (zero charge +0.9, +1.7 and -28.8 ps at 0.30, 0.575 and 0.85 V, tt);
+       22.7 ps at ss_hot.
+     - With no mismatch the zero charge moves +13.8, +4.7 and -7.6 ps over the three levels: the
+       switches turn on where their gates cross su or sd, which follow vcp, so the gate edges' time
+       shows as charge. Sample 17's excess came from the replica's sink (its mismatch alone moved the
+       zero from -28.8 to -14.6 ps), the sink array (6 ps) and about 1 ps from each other group.
+       The sources' standing difference flows into dump, and at 0.85 V only the dump buffer's nmos
+       half works, 20 uA with about 4.3 kohm out: dump started 32 mV above vcp, and su's charge
+       moved with it at each up pulse. The transient's operating point put pset 4 mV from that of
+       the pump-alone DC run, where dump lay 2 mV below vcp; the replica loop does not settle within
+       the bench's 15 ns.
+     - Not met; the attempt below was reverted. The row stays pending.
+   * - Attempt 1, switch drivers and dump buffer: zero step 2.17 ps at ff_cold (row at most 2 ps)
+       and error_sign 1 missed at ss_hot (sign threshold 0.75 ps), with the static phase error met:
+       18.1 ps at tt (sample 20, 0.30 V), 19.9 ps at ss_hot (sample 5, 0.575 V), 18.1 ps at ff_cold
+       (sample 9, 0.85 V).
+     - The output switches' drivers three times wider (up 12/6 and 24/18 um, dn 18/9 um), the dump
+       switches' drivers twice (12/6 um) and the dump buffer's nmos half at 80 uA. The steeper gate
+       edges centred the zero charge and narrowed its spread over vcp (sample runs: sample 17 at
+       0.85 V -19.1 ps, sample 20 at 0.30 V 12.3 ps), but they also steepened the charge curve
+       within 2 ps of zero, as the 16 um sink switches did. The wider stages moved the up nand
+       3.6 um out along up's track against 1 um for dn's, and au's track ran 8 um beside up (au to
+       up 1.20 fF against 0.76 fF): up's edge came 0.27 ps later against dn's at ss_hot.
+     - au's link moved clear of up's track (0.82 fF) and the dn nand 2.55 um further out: error_sign
+       0 missed at ss_hot, but zero step still 2.20 ps at ff_cold (1.59 ps at ss_hot). Reverted. It
+       taught that the output switches' drivers set the zero step, so a next attempt keeps them near
+       their first widths and takes the centring from the dump switches' drivers and the dump
+       buffer, with the zero step at ff_cold judged before the mismatch run.
+   * - Sample runs with other factors on the extracted pump, at tt (not drawn).
+     - The dump buffer four times wider alone: sample 17 at 0.85 V from -28.8 to -14.6 ps, but
+       sample 20 at 0.30 V from 21.8 to 23.9 ps; the buffer's offset at 0.30 V had been pulling that
+       end toward zero. All gating stages three times wider, first nand included, with that buffer:
+       21.9 ps (sample 20, 0.30 V), since the nominal zero at 0.30 V stayed at 13.9 ps. The dump
+       switches' drivers alone move the whole curve (two times: +7.7 and -13.7 ps nominal at the
+       ends), and so do the output switches' drivers (two times: +22.9 and +4.2 ps).
+     - Not drawn.

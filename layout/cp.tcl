@@ -253,7 +253,7 @@ put NSr 5 1 [alternate sd vss 5] [unit_gates [lreverse $half] $nsgate]
 put NSdr 5 1 {vss vss} {vss}
 # mirrors
 put N01 4 1 {pbias vss iref} {iref iref}
-put AN0 4 1 {tn vss tn vss tn} {iref iref iref iref}
+put AN0 4 1 {tn vss} {iref}
 # loop amplifier tail and the replica's sink
 put LN0 4 1 {ltn vss} {iref}
 put RN 5 1 {rd vss} {iref}
@@ -310,7 +310,7 @@ put TS1p 1 0.13 {t40 tsel t575} {hsel0b smidb}
 put TS2p 1 0.13 {t75 tsel ain vcp} {hsel1b holdb hold}
 put HP 4 0.13 {rt vdd} {holdb}
 put TOp 4 0.13 {dump vcp dump} {holdb holdb}
-put AN34 4 0.5 {xn vdd dump vdd xn vdd dump vdd xn} {xn xn xn xn xn xn xn xn}
+put AN34 4 0.5 {xn vdd dump} {xn xn}
 put AP12 2 0.5 {xp tp dump tp xp tp dump tp xp} {ain dump dump ain ain dump dump ain}
 # replica loop amplifier and the replica's up switch
 put LN34 4 0.5 {lxn vdd pset} {lxn lxn}
@@ -318,11 +318,10 @@ put LP12 2 0.5 {lxp ltp pset ltp lxp ltp pset ltp lxp} {rx vcp vcp rx rx vcp vcp
 put RPS 2 0.13 {rx rs} {vss}
 set r3right $cursor
 set r3tap [expr {$r3edge - 4.0 - 0.9}]
-# the right tie runs 1 um past the row, clear of the pbias stub that rises from BIAS below
-tapstrip n [expr {$lx - 1.5}] $r3tap [expr {$r3right + 1.5}] [expr {$r3tap + 0.36}]
-shape nwell [expr {$lx - 1.8}] [expr {$r3tap - 0.3}] [expr {$r3right + 1.8}] [expr {$r3edge + 0.5}]
+tapstrip n [expr {$lx - 1.5}] $r3tap [expr {$r3right + 0.5}] [expr {$r3tap + 0.36}]
+shape nwell [expr {$lx - 1.8}] [expr {$r3tap - 0.3}] [expr {$r3right + 0.8}] [expr {$r3edge + 0.5}]
 tap C2 vdd [expr {$lx - 1.2}] [expr {$r3tap + 0.18}]
-tap C2 vdd [expr {$r3right + 1.3}] [expr {$r3tap + 0.18}]
+tap C2 vdd [expr {$r3right + 0.3}] [expr {$r3tap + 0.18}]
 
 
 # the same, n row; n and p gates of one place mostly share a net, or the n row's track lies above
@@ -347,7 +346,7 @@ put MNen 0.3 0.13 {smidb vss} {smid}
 put TS1n 0.5 0.13 {t40 tsel t575} {hsel0 smid}
 put TS2n 0.5 0.13 {vcp ain tsel t75} {holdb hold hsel1}
 put TOn 4 0.13 {dump vcp} {hold}
-put AN12 4 0.5 {xn tn dump tn xn tn dump tn xn} {ain dump dump ain ain dump dump ain}
+put AN12 2 0.5 {xn tn dump tn xn} {ain dump dump ain}
 put AP34 2 0.5 {xp vss dump} {xp xp}
 put LN12 2 0.5 {lxn ltn pset ltn lxn} {rx vcp vcp rx}
 put LP34 2 0.5 {lxp vss pset} {lxp lxp}
@@ -366,17 +365,17 @@ set top [channel C5 $c5 {vdd vss cd bd ad dn up au bu holdb xu wu}]
 set c5top $top
 row nmos up $r5edge C4 C5 $lx
 put G1dcd 3 0.13 {ad yd vss yd ad} {dn holdb holdb dn} {yd}
-put G2dn 3 0.13 {bd vss bd vss} {ad ad ad}
+put G2dn 3 0.13 {bd vss} {ad}
 set r5n1 $cursor
 set cursor [expr {$cursor + 2.0}]
 set r5p0 $cursor
 put G1dab 3 0.13 {ad vdd ad vdd ad} {dn holdb holdb dn} {} pmos
-put G2dp 3 0.13 {bd vdd bd vdd bd vdd bd} {ad ad ad ad ad ad} {} pmos
-put G3dp 3 0.13 {cd vdd cd vdd cd} {bd bd bd bd} {} pmos
+put G2dp 3 0.13 {bd vdd bd} {ad ad} {} pmos
+put G3dp 3 0.13 {cd vdd cd} {bd bd} {} pmos
 set r5p1 $cursor
 set cursor [expr {$cursor + 1.2}]
 set r5n2 $cursor
-put G3dn 3 0.13 {cd vss cd} {bd bd}
+put G3dn 3 0.13 {cd vss} {bd}
 put NOND 4 0.13 {vcp sd dump sd vcp} {bd cd cd bd}
 set r5right $cursor
 set r5tap [expr {$r5edge - 4.0 - 0.9}]
@@ -396,16 +395,16 @@ set c6 [expr {$r6tap + 1.3}]
 set top [channel C6 $c6 {xu wu au bu vdd dump su vss vcp t40 t575 t75 rt}]
 row nmos down $r6edge C6 C5 $lx
 put G1ucd 3 0.13 {xu yu vss yu xu} {up holdb holdb up} {yu}
-put G2un 2 0.13 {wu vss wu vss} {xu xu xu}
-put G3un 3 0.13 {au vss au vss au vss au} {wu wu wu wu wu wu}
-put G4un 3 0.13 {bu vss bu} {au au}
+put G2un 2 0.13 {wu vss} {xu}
+put G3un 3 0.13 {au vss au} {wu wu}
+put G4un 3 0.13 {bu vss} {au}
 set r6n1 $cursor
 set cursor [expr {$cursor + 2.0}]
 set r6p0 $cursor
 put G1uab 3 0.13 {xu vdd xu vdd xu} {up holdb holdb up} {} pmos
-put G2up 4 0.13 {wu vdd wu vdd} {xu xu xu} {} pmos
-put G3up 4 0.13 {au vdd au vdd au vdd au} {wu wu wu wu wu wu} {} pmos
-put G4up 3 0.13 {bu vdd bu vdd bu} {au au au au} {} pmos
+put G2up 4 0.13 {wu vdd} {xu} {} pmos
+put G3up 4 0.13 {au vdd au} {wu wu} {} pmos
+put G4up 3 0.13 {bu vdd bu} {au au} {} pmos
 put POPD 4 0.13 {dump su vcp su dump su vcp su dump} {bu au au bu bu au au bu} {} pmos
 set r6p1 $cursor
 tapstrip p [expr {$lx - 1.5}] $r6tap [expr {$r6n1 - 0.2}] [expr {$r6tap + 0.36}]

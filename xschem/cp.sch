@@ -283,13 +283,13 @@ C {lab_pin.sym} 860 1570 0 0 {name=l201 lab=yu}
 C {lab_pin.sym} 820 1600 0 0 {name=l202 lab=holdb}
 C {lab_pin.sym} 860 1630 0 0 {name=l203 lab=vss}
 C {lab_pin.sym} 860 1600 0 0 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1600 0 0 {name=G2up l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1600 0 0 {name=G2up l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 1630 0 0 {name=l205 lab=wu}
 C {lab_pin.sym} 1140 1600 0 0 {name=l206 lab=xu}
 C {lab_pin.sym} 1180 1570 0 0 {name=l207 lab=vdd}
 C {lab_pin.sym} 1180 1600 0 0 {name=l208 lab=vdd}
-T {up inverter, first of three to the switches; three times the first drawn width with its next stage, which cut the switches' edge times and the zero charge's spread over vcp} 1200 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1600 0 0 {name=G2un l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {up inverter, first of three to the switches} 1200 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1600 0 0 {name=G2un l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 1570 0 0 {name=l209 lab=wu}
 C {lab_pin.sym} 1460 1600 0 0 {name=l210 lab=xu}
 C {lab_pin.sym} 1500 1630 0 0 {name=l211 lab=vss}
@@ -314,13 +314,13 @@ C {lab_pin.sym} 860 1770 0 0 {name=l225 lab=yd}
 C {lab_pin.sym} 820 1800 0 0 {name=l226 lab=holdb}
 C {lab_pin.sym} 860 1830 0 0 {name=l227 lab=vss}
 C {lab_pin.sym} 860 1800 0 0 {name=l228 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1800 0 0 {name=G2dp l=0.13u w=18u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1800 0 0 {name=G2dp l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 1830 0 0 {name=l229 lab=bd}
 C {lab_pin.sym} 1140 1800 0 0 {name=l230 lab=ad}
 C {lab_pin.sym} 1180 1770 0 0 {name=l231 lab=vdd}
 C {lab_pin.sym} 1180 1800 0 0 {name=l232 lab=vdd}
-T {dn inverter; 18 and 9 um, three times the widths that first set the dn charge equal to the up charge, as on the up side} 1200 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1800 0 0 {name=G2dn l=0.13u w=9u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dn inverter; 6 and 3 um set the dn charge equal to the up charge on the extracted detector} 1200 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1800 0 0 {name=G2dn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 1770 0 0 {name=l233 lab=bd}
 C {lab_pin.sym} 1460 1800 0 0 {name=l234 lab=ad}
 C {lab_pin.sym} 1500 1830 0 0 {name=l235 lab=vss}
@@ -349,28 +349,28 @@ C {lab_pin.sym} 820 2000 0 0 {name=l250 lab=cd}
 C {lab_pin.sym} 860 2030 0 0 {name=l251 lab=sd}
 C {lab_pin.sym} 860 2000 0 0 {name=l252 lab=vss}
 T {dn dump switch, one stage after the output switch as on the up side} 880 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2000 0 0 {name=AN0 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2000 0 0 {name=AN0 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1970 0 0 {name=l253 lab=tn}
 C {lab_pin.sym} 1140 2000 0 0 {name=l254 lab=iref}
 C {lab_pin.sym} 1180 2030 0 0 {name=l255 lab=vss}
 C {lab_pin.sym} 1180 2000 0 0 {name=l256 lab=vss}
-T {nmos pair for the upper range, 80 ua: four times the first tail, so that the pump's standing mismatch into dump moves it a quarter as far from vcp at 0.85 V} 1200 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 2000 0 0 {name=AN1 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {nmos pair for the upper range} 1200 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 2000 0 0 {name=AN1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 1970 0 0 {name=l257 lab=xn}
 C {lab_pin.sym} 1460 2000 0 0 {name=l258 lab=ain}
 C {lab_pin.sym} 1500 2030 0 0 {name=l259 lab=tn}
 C {lab_pin.sym} 1500 2000 0 0 {name=l260 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=AN2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=AN2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1970 0 0 {name=l261 lab=dump}
 C {lab_pin.sym} 1780 2000 0 0 {name=l262 lab=dump}
 C {lab_pin.sym} 1820 2030 0 0 {name=l263 lab=tn}
 C {lab_pin.sym} 1820 2000 0 0 {name=l264 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2200 0 0 {name=AN3 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2200 0 0 {name=AN3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2230 0 0 {name=l265 lab=xn}
 C {lab_pin.sym} 180 2200 0 0 {name=l266 lab=xn}
 C {lab_pin.sym} 220 2170 0 0 {name=l267 lab=vdd}
 C {lab_pin.sym} 220 2200 0 0 {name=l268 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2200 0 0 {name=AN4 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2200 0 0 {name=AN4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 2230 0 0 {name=l269 lab=dump}
 C {lab_pin.sym} 500 2200 0 0 {name=l270 lab=xn}
 C {lab_pin.sym} 540 2170 0 0 {name=l271 lab=vdd}
@@ -541,13 +541,13 @@ C {lab_pin.sym} 1500 3230 0 0 {name=l391 lab=dump}
 C {lab_pin.sym} 1460 3200 0 0 {name=l392 lab=holdb}
 C {lab_pin.sym} 1500 3170 0 0 {name=l393 lab=vcp}
 C {lab_pin.sym} 1500 3200 0 0 {name=l394 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 3400 0 0 {name=G3dp l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3400 0 0 {name=G3dp l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 3430 0 0 {name=l395 lab=cd}
 C {lab_pin.sym} 180 3400 0 0 {name=l396 lab=bd}
 C {lab_pin.sym} 220 3370 0 0 {name=l397 lab=vdd}
 C {lab_pin.sym} 220 3400 0 0 {name=l398 lab=vdd}
-T {delayed dump gate: the dn switch makes before it breaks, so sd's droop goes to dump, not vcp. twice the first width, which centres the zero charge between vcp 0.30 and 0.85 V} 240 3340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 3400 0 0 {name=G3dn l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {delayed dump gate: the dn switch makes before it breaks, so sd's droop goes to dump, not vcp} 240 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3400 0 0 {name=G3dn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 3370 0 0 {name=l399 lab=cd}
 C {lab_pin.sym} 500 3400 0 0 {name=l400 lab=bd}
 C {lab_pin.sym} 540 3430 0 0 {name=l401 lab=vss}
@@ -573,13 +573,13 @@ C {lab_pin.sym} 4340 1970 0 0 {name=l2004 lab=yd2}
 C {lab_pin.sym} 4300 2000 0 0 {name=l2005 lab=holdb}
 C {lab_pin.sym} 4340 2030 0 0 {name=l2006 lab=vss}
 C {lab_pin.sym} 4340 2000 0 0 {name=l2007 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4640 2000 0 0 {name=G3up l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4640 2000 0 0 {name=G3up l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4660 2030 0 0 {name=l2008 lab=au}
 C {lab_pin.sym} 4620 2000 0 0 {name=l2009 lab=wu}
 C {lab_pin.sym} 4660 1970 0 0 {name=l2010 lab=vdd}
 C {lab_pin.sym} 4660 2000 0 0 {name=l2011 lab=vdd}
-T {up output switch driver; the dump switch's driver follows it, so the up side makes before it breaks as the dn side does. three times the first width} 4680 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4960 2000 0 0 {name=G3un l=0.13u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {up output switch driver; the dump switch's driver follows it, so the up side makes before it breaks as the dn side does} 4680 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4960 2000 0 0 {name=G3un l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4980 1970 0 0 {name=l2012 lab=au}
 C {lab_pin.sym} 4940 2000 0 0 {name=l2013 lab=wu}
 C {lab_pin.sym} 4980 2030 0 0 {name=l2014 lab=vss}
@@ -664,13 +664,13 @@ C {sg13g2_pr/cap_cmim.sym} 4000 2800 0 0 {name=CC model=cap_cmim w=20u l=20u m=1
 C {lab_pin.sym} 4000 2770 0 0 {name=l2072 lab=rx}
 C {lab_pin.sym} 4000 2830 0 0 {name=l2073 lab=pset}
 T {0.6 pf across the replica source splits the poles of pset and rx; without it the loop rings. bottom plate on pset, the node that carries the larger capacitance} 4040 2740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 3200 0 0 {name=G4up l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 3200 0 0 {name=G4up l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 3230 0 0 {name=l2100 lab=bu}
 C {lab_pin.sym} 3980 3200 0 0 {name=l2101 lab=au}
 C {lab_pin.sym} 4020 3170 0 0 {name=l2102 lab=vdd}
 C {lab_pin.sym} 4020 3200 0 0 {name=l2103 lab=vdd}
-T {up dump switch driver, twice the first width as on the dn side} 4040 3140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4320 3200 0 0 {name=G4un l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {up dump switch driver} 4040 3140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4320 3200 0 0 {name=G4un l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4340 3170 0 0 {name=l2104 lab=bu}
 C {lab_pin.sym} 4300 3200 0 0 {name=l2105 lab=au}
 C {lab_pin.sym} 4340 3230 0 0 {name=l2106 lab=vss}
