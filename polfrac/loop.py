@@ -731,7 +731,8 @@ def model_blocks(settings, folder, band, fit, divider, load_f, wire_f=20e-15):
 def charge_curve(settings, folder, hold_v, leakage):
     """The detector-and-pump charge curve on a coarser grid than the model bench's, fine only within 5 ps of zero."""
     phases = [0.0] * block_benches.SETTLING_CYCLES + [value * 1e-12 for value in CURVE_PS]
-    ngspice(folder, "charge", block_benches.charge_deck(settings, phases, hold_v), minutes=15)
+    ngspice(folder, "charge", block_benches.charge_deck(settings, phases, hold_v, block_benches.CHARGE_STEP_S,
+                                                        block_benches.CHARGE_TRTOL), minutes=15)
     vectors = read_raw(folder / "charge.raw")
     (folder / "charge.raw").unlink()
     charges, _, width, skew = block_benches.charge_curve(vectors, phases, float(settings["vdd"]), leakage)
