@@ -147,12 +147,11 @@ drift after lock is followed without a loss of lock. LMS starts from GAIN_PRESET
 value for every corner (the document Logic and registers, section Calibration).
 
 From that preset, and with lock before trim 25 ps either side of the threshold at both ends of the
-tuning window, cal_done comes at most 6826 reference cycles from reset at ff_cold (53.2 us with the
-regulator wait at its reset value), and the worst fractional spur of the sweep is -40.11 dBc at ss_hot
-(model bench with the RTL, sign-off run in CI named in the README). The gain LMS holds is within 0.39%
-of the DTC's codes a period at tt and 0.26% at ff_cold, but 0.63% at ss_hot, against 0.5%: sign-sign
-LMS settles on the DTC's chord over one period, which the DTC's nonlinearity sets apart from the
-curve's best-fit slope.
+tuning window, cal_done comes at most 26968 reference cycles after the regulator's wait at tt (187.8 us
+from reset with the wait at its reset value), and the worst fractional spur of the sweep is -45.60 dBc at
+ss_hot (model bench with the RTL, sign-off run in CI named in the README). The gain LMS holds is within
+0.48% of the DTC's codes a period at tt and 0.19% at ss_hot, but at ff_cold cal_done rose in one run
+while the gain was 0.80% away (it ended within 0.08%), against 0.5%.
 
 Loop gain
 ---------
@@ -264,11 +263,11 @@ extracted. Rows not met stand in the pending list with their reasons.
      - pfdcp bench, extracted pfd and cp
    * - static_phase_error
      - at most 25 ps
-     - 28.8 ps (tt), unmet; 26.5 ps at ff_cold, 22.7 ps at ss_hot; worst of 20 samples at vcp 0.30, 0.575 and 0.85 V
+     - 28.65 ps (tt), unmet; 26.91 ps at ff_cold, unmet; 24.996 ps at ss_hot; worst of 20 samples at vcp 0.30, 0.575 and 0.85 V
      - pfdcp_mc bench, extracted pfd and cp
    * - reference_spur
      - at most -42 dBc
-     - -95.2 dBc (ss_hot)
+     - -93.9 dBc (ss_hot)
      - model bench, model, detector and pump extracted
    * - jitter
      - at most 1.5 ps rms
@@ -276,15 +275,15 @@ extracted. Rows not met stand in the pending list with their reasons.
      - model bench, model, detector and pump extracted
    * - fractional_spur
      - at most -40 dBc
-     - -40.11 dBc (ss_hot), from the reset preset with the trim acting
+     - -45.60 dBc (ss_hot), from the reset preset with the trim acting
      - model bench, model with the RTL's LMS
    * - lms_gain_error
      - at most 0.5%
-     - 0.625% (ss_hot), unmet; 0.390% at tt, 0.257% at ff_cold
+     - 0.799% (ff_cold, at cal_done), unmet; 0.478% at tt, 0.193% at ss_hot
      - model bench, model with the RTL
    * - trim_residual
      - at most 2 ps
-     - 0.783 ps (tt)
+     - 1.16 ps (tt)
      - model bench, model with the RTL, trim step measured on the pump
    * - lock_time
      - at most 30 us
@@ -292,19 +291,19 @@ extracted. Rows not met stand in the pending list with their reasons.
      - model bench, model with the RTL
    * - loop_bandwidth
      - 0.8 to 1.25 MHz
-     - 1.492 MHz (tt), unmet; 0.905 (ff_cold) to 1.139 MHz (ss_hot) at the other corners
+     - 0.903 (ss_hot) to 1.085 MHz (ff_cold); 0.917 to 1.051 MHz at tt
      - model bench, model, detector and pump extracted
    * - phase_margin
      - at least 50 deg
-     - 54.1 deg (tt)
+     - 55.6 deg (ss_hot)
      - model bench, model, detector and pump extracted
    * - lock_tt
      - at most 25 ps
-     - 4.51 ps
+     - 4.55 ps
      - loop bench at tt, settling run (behavioural oscillator and divider), detector and pump extracted
    * - lock
      - at most 25 ps
-     - 4.83 ps (ss_hot)
+     - 5.42 ps (ss_hot)
      - loop bench, settling run, detector and pump extracted
    * - lock_cycles_count
      - 0
@@ -316,7 +315,7 @@ extracted. Rows not met stand in the pending list with their reasons.
      - loop bench, ten-cycle run, detector and pump extracted
    * - model_agreement
      - at most 20%
-     - 7.9% (ss_hot)
+     - 7.6% (ss_hot)
      - loop bench, model against the settling run
    * - power
      - at most 90 mW

@@ -411,10 +411,11 @@ offsets of ±14.2 and ±19.8 ps, a trim step, out-of-range register writes).
        long-term balance, moves lock onto the sign's threshold. LMS starts from the register's reset
        preset, one value for every corner. New rows lms_gain_error and trim_residual.
      - Model bench at tt, ss_hot and ff_cold from the register's reset preset, with the RTL (clean-clone
-       CI run named in the README; detector and pump extracted): frac_spur_dbc -46.09, -40.11 and
-       -48.59 dBc (met); trim_residual_ps 0.78, 0.17 and 0.62 ps (met); lms_gain_error_pct 0.39, 0.63
-       and 0.26% (unmet at ss_hot, pending: the gain that sign-sign LMS holds is the DTC's chord over
-       one period, which its nonlinearity puts 0.3 to 0.5% from the best-fit slope the row judges).
+       CI run of bc70aeb named in the README; detector and pump extracted): frac_spur_dbc -46.44, -45.60
+       and -49.87 dBc (met); trim_residual_ps 1.16, 0.71 and 0.50 ps (met); lms_gain_error_pct 0.48,
+       0.19 and 0.80% (unmet at ff_cold, pending: background LMS on shifted pairs and neighbouring edges
+       now fits the best-fit slope, but at ff_cold cal_done rose in one run while the gain was still
+       moving).
    * - T2
      - The zero-charge point moved from -12.9 ps (ff_cold, vcp 0.30 V) to +38.4 ps (ss_hot, vcp
        0.85 V) with no mismatch, because the sources' up and down currents differed by 8 to 13% at the
@@ -424,8 +425,9 @@ offsets of ±14.2 and ±19.8 ps, a trim step, out-of-range register writes).
        whose middle node an amplifier holds at vcp, so up follows down at every vcp. The mismatch run
        holds vcp at 0.30, 0.575 and 0.85 V in one run a sample at every corner.
      - pfdcp_mc at tt, ss_hot and ff_cold with vcp at 0.30, 0.575 and 0.85 V in one run a sample
-       (clean-clone CI run named in the README, extracted): worst 28.8, 22.7 and 26.5 ps, one sample
-       each over 25 ps at tt and ff_cold, at 0.85 V (open, pending). Pump alone in DC (schematic):
+       (clean-clone CI run of bc70aeb named in the README, extracted): worst 28.65, 24.996 and 26.91 ps,
+       sample 17 over 25 ps at tt and ff_cold, at 0.85 V (open, pending; a pump with wider switch
+       drivers met the row but missed the zero step at ff_cold, see the design failures). Pump alone in DC (schematic):
        up within 1.3, 1.2 and 1.4% of dn over vcp and codes, against 9.6, 11.7 and 14.1% before.
    * - T3
      - The sign flipped at +4.85, +6.75 and +3.45 ps (tt, ss_hot, ff_cold) on a slow ramp: dn rose
@@ -552,8 +554,8 @@ Review of the calibration plan
      - high
      - A foreground gain step at loop close, coarse-to-fine gears in the trim and LMS, cal_done only
        once the trim has stopped and LMS is at its smallest stride.
-     - Model bench: cal_time_us 45.5, 50.8 and 53.2 us from reset at tt, ss_hot and ff_cold (the
-       latest cal_done at cycle 6826, ff_cold), lms_gain_error_pct as for T1; logic bench cases from
+     - Model bench (clean-clone CI run of bc70aeb): cal_time_us 187.8, 147.8 and 67.8 us from reset at
+       tt, ss_hot and ff_cold, with the background LMS's epochs, lms_gain_error_pct as for T1; logic bench cases from
        the reset preset at the slow and fast DTC steps: gain within 0.2% of codes_per_period.
    * - W4
      - A settling rule of "last 20 cycles within 2 ps of their mean" fires on the flat trough of an
@@ -566,8 +568,10 @@ Review of the calibration plan
      - high
      - Threshold and trim step from the model bench's existing charge deck; coarse gears; three vcp
        values in one mismatch run a sample; the trim's fault caught by the logic bench.
-     - Not met: the clean-clone .ci/run of revision 5e39dab printed 300.9 core-minutes against 200
-       (pending). The threshold and trim step come from the model bench's own decks and the mismatch
-       run holds three vcp values in one run a sample, but the pump's replica loop and the trim cell
-       made the loop bench's settling and ten-cycle runs 1.5 to 2 times longer (2058, 1893 and 2393 s
-       of one core at tt, ss_hot and ff_cold) and the model bench's charge deck about three times.
+     - Met: the clean-clone .ci/run of revision bc70aeb printed 189.1 core-minutes against 200, after
+       300.9 for revision 5e39dab, where the pump's replica loop and the trim cell had made the loop
+       bench 1.5 to 2 times longer. The loop bench's settling run now has one behavioural oscillator at
+       the divided rate (1396, 1321 and 1594 s of one core at tt, ss_hot and ff_cold, against 2058,
+       1893 and 2393), the model bench's charge deck runs on the curve's own grid at a 10 ps step (476,
+       480 and 475 s, against 778, 776 and 729), and the mismatch run steers onto each zero in five
+       slots (about 25 s a sample, against 60).

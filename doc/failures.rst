@@ -831,6 +831,15 @@ Runs are of the logic bench, the RTL in Icarus around the model with the nominal
      - The lead is 36000 cycles. Model sweep, five-in-eight rule: lms_gain_error 0.478, 0.197 and
        0.279%, frac_spur -46.44, -45.40 and -49.17 dBc, trim_residual 1.16, 0.51 and 0.41 ps, cal_time
        187.8, 127.8 and 67.8 us at tt, ss_hot and ff_cold.
+   * - lms_gain_error of 0.799% at ff_cold (high_plus: 775.00 at cal_done, 769.50 at the end, against
+       768.86 codes a period), 0.478% at tt and 0.193% at ss_hot (clean-clone model bench of bc70aeb,
+       detector and pump extracted, blocks measured in that run).
+     - cal_done rose at cycle 5529, while the gain was still moving: an epoch that had votes but no
+       majority beyond the dead band counts as held, and at ff_cold the neighbouring-edge votes of one
+       epoch are too few to decide either way. The sweep above ran on the earlier ff_cold blocks, where
+       the same case's first held epoch came later.
+     - Open: a held epoch should need enough votes cast to be a decision (a count, not a share), or
+       cal_done two held epochs in a row. Not built or run.
 
 Bench run time
 --------------

@@ -92,26 +92,26 @@ figures of the drawn cells stand side by side in `doc/layout.rst`.
 | error_sign | at most 0 | 0 at every corner (sign threshold 0.25 ps at each) | pfdcp bench, extracted |
 | detector_tail_margin | at least 50 mV | 537 mV (ss_hot) | pfdcp bench, extracted |
 | detector_overlap | at most 0.25 | 0.234 (ss_hot) | pfdcp bench, extracted |
-| static_phase_error | at most 25 ps | 28.6 ps (tt, sample 17 at 0.85 V), unmet; 26.9 ps at ff_cold, unmet; 24.996 ps at ss_hot; worst of 20 samples at vcp 0.30, 0.575 and 0.85 V, steered runs outside CI (see Notes on the mismatch run) | pfdcp_mc bench, extracted |
-| reference_spur | at most -42 dBc | -95.2 dBc (ss_hot) | model bench, model, detector and pump extracted |
+| static_phase_error | at most 25 ps | 28.65 ps (tt, sample 17 at 0.85 V), unmet; 26.91 ps at ff_cold, unmet; 24.996 ps at ss_hot; worst of 20 samples at vcp 0.30, 0.575 and 0.85 V, steered runs (see Notes on the mismatch run) | pfdcp_mc bench, extracted |
+| reference_spur | at most -42 dBc | -93.9 dBc (ss_hot) | model bench, model, detector and pump extracted |
 | jitter | at most 1.5 ps rms | 0.471 ps (ss_hot), an estimate | model bench, model, detector and pump extracted |
-| fractional_spur | at most -40 dBc | -40.11 dBc (ss_hot, N = 30.0031) | model bench, model with the RTL from the reset preset, trim acting |
-| lms_gain_error | at most 0.5% | 0.625% (ss_hot), unmet; 0.390% at tt, 0.257% at ff_cold | model bench, model with the RTL |
-| trim_residual | at most 2 ps | 0.783 ps (tt) | model bench, model with the RTL, trim step measured on the pump |
+| fractional_spur | at most -40 dBc | -45.60 dBc (ss_hot) | model bench, model with the RTL from the reset preset, trim acting |
+| lms_gain_error | at most 0.5% | 0.799% (ff_cold, high_plus, at cal_done), unmet; 0.478% at tt, 0.193% at ss_hot | model bench, model with the RTL |
+| trim_residual | at most 2 ps | 1.16 ps (tt) | model bench, model with the RTL, trim step measured on the pump |
 | lock_time | at most 30 us | 28.77 us (ss_hot) | model bench, model with the RTL |
-| loop_bandwidth | 0.8 to 1.25 MHz | 1.492 MHz (tt), unmet; 0.905 MHz (ff_cold) to 1.139 MHz (ss_hot) at the other corners | model bench, model, detector and pump extracted |
-| phase_margin | at least 50 deg | 54.1 deg (tt) | model bench, model, detector and pump extracted |
-| lock_tt | at most 25 ps | 4.51 ps | loop bench at tt, settling run (behavioural oscillator and divider), detector and pump extracted |
-| lock | at most 25 ps | 4.83 ps (ss_hot) | loop bench, settling run, detector and pump extracted |
+| loop_bandwidth | 0.8 to 1.25 MHz | 0.903 MHz (ss_hot) to 1.085 MHz (ff_cold); 0.917 to 1.051 MHz at tt | model bench, model, detector and pump extracted |
+| phase_margin | at least 50 deg | 55.6 deg (ss_hot) | model bench, model, detector and pump extracted |
+| lock_tt | at most 25 ps | 4.55 ps | loop bench at tt, settling run (behavioural oscillator and divider), detector and pump extracted |
+| lock | at most 25 ps | 5.42 ps (ss_hot) | loop bench, settling run, detector and pump extracted |
 | lock_cycles_count | 0 | 0 | loop bench, ten-cycle run, detector and pump extracted |
 | lock_cycles_sign | 0 | 0 | loop bench, ten-cycle run, detector and pump extracted |
-| model_agreement | at most 20% | 7.9% (ss_hot) | loop bench, model against the settling run |
+| model_agreement | at most 20% | 7.6% (ss_hot) | loop bench, model against the settling run |
 | power | at most 90 mW | 59.3 mW at tt (56.9 mW simulated, 2.4 mW logic budget) | loop bench at tt, ten-cycle run, detector and pump extracted |
 | logic_bench | 0 failures | 0 of 43 cases, and one listed miss (pump_offset, in the pending list) | logic bench, RTL in Icarus around the model |
 | logic_reset | 0 unknown outputs | 0 | reset test, RTL in Icarus |
 | flow rows | | not built | |
 
-Both stretch rows, which gate nothing, are met in the model: -95.2 dBc against -45 dBc and 0.471 ps
+Both stretch rows, which gate nothing, are met in the model: -93.9 dBc against -45 dBc and 0.471 ps
 against 1.1 ps. Rows not met, and parts not built, stand in
 `signoff/pending` with their figures and reasons; .ci/run prints that list.
 
@@ -120,9 +120,9 @@ The loop bench's figures at each corner, from the sign-off run in CI (detector a
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | start_error_mhz, from the secant search | 0.04 | -0.02 | 0.13 |
-| settling run: residual_ps | 4.51 | 4.83 | 3.63 |
-| agreement_pct, model against the settling run | 3.2 | 7.9 | 6.4 |
-| ten-cycle run: phase_cycle1_ps, phase_cycle10_ps | 29.2, 29.5 | 29.3, 57.1 | 29.0, 15.9 |
+| settling run: residual_ps | 4.55 | 5.42 | 4.00 |
+| agreement_pct, model against the settling run | 3.2 | 7.6 | 6.6 |
+| ten-cycle run: phase_cycle1_ps, phase_cycle10_ps | 29.7, 29.8 | 29.6, 57.3 | 29.1, 15.9 |
 | count_errors, sign_errors, bbpd_errors of 10 cycles | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 | power_mw, ten-cycle run with the logic's budget | 59.3 | 52.3 | 68.1 |
 
@@ -136,44 +136,37 @@ The loop bench's figures at each corner, from the sign-off run in CI (detector a
 
 ## Run time
 
-`.ci/run` in a clean clone of revision 5e39dab with an empty HOME took about 81 minutes on 8 cores and
-300.9 core-minutes, against 200, so it misses its budget (listed in `signoff/pending`).
-signoff/pfdcp.toml ended SIGNOFF PASS (DRC, LVS, extraction, the dead-zone row at three corners and the
-layout fault). In signoff/polfrac.toml every failing item stood in the pending list but loop_bandwidth at
-tt, which was added to the list after the run (so that run ended SIGNOFF FAIL on that item alone), and
-all four of its faults were caught. The figures above without another run named are from that run.
+`.ci/run` in a clean clone of revision bc70aeb with an empty HOME took about 56 minutes on 8 cores and
+189.1 core-minutes, within its budget of 200 (about 95 minutes on 2 cores). signoff/pfdcp.toml ended SIGNOFF PASS (DRC, LVS,
+extraction, the dead-zone row at three corners and the layout fault). signoff/polfrac.toml ended SIGNOFF
+FAIL on lms_gain_error alone (0.799% at ff_cold), which was met in the runs before and is now in the
+pending list, so the same revision with that list ends SIGNOFF OPEN; every other failing item stood in
+the list, and all four of its faults were caught. The figures above without another run named are from
+that run.
 
-CPU seconds of one core for each bench and corner, as the benches print them (`cpu_s`), from that run;
-the block rows are from earlier runs of the schematic blocks, which this change did not touch.
+CPU seconds of one core for each bench and corner, as the benches print them (`cpu_s`), or the wall time
+of the bench's run folder where the bench prints none, from that run:
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | vco | 19 | 19 | 20 |
-| div | 199, before the stretch stage | 110 | 301 |
+| div (wall) | 217 | 94 | 247 |
 | dtc | 6 | 7 | 6 |
 | ldo, ldo_ripple, outbuf | 8 | 9 | 10 |
-| pfdcp (extracted) | 385 against 465 for the deck before, side by side on the shared machine (441 before, unloaded) | 344, one run on the loaded machine | 370, one run on the loaded machine |
-| pfdcp_mc (20 samples, three vcp values each) | 23.6 a sample against 50.1 before (sample 1, one after the other) | 24.5 against 49.9 | 25.1 against 48.6 |
-| dead-zone deck of signoff/pfdcp.toml | about 30 s a corner by wall clock | | |
-| model (measure, noise, logic) | 399 (208, 82, 108) | 380 (187, 90, 103) | 391 (197, 83, 111) |
-| loop (blocks, settling run, ten-cycle run) | 2058 (334, 900, 809) | 1893 (379, 873, 626) | 2393 (381, 918, 1077) |
-| logic, logic_reset (no corner) | 181 and 0.5 | | |
+| pfdcp, extracted (wall) | 337 | 345 | 348 |
+| pfdcp_mc, 20 samples at three vcp values each (wall) | about 25 a sample | about 25 a sample | about 25 a sample |
+| model (measure, noise, logic) | 476 | 480 | 475 |
+| loop (blocks, settling run, ten-cycle run) | 1396 (246, 589, 546) | 1321 (256, 555, 494) | 1594 (269, 604, 706) |
+| logic, logic_reset (no corner) | 175 and 0.5 | | |
 
-The model row is from later single-corner runs of the model bench (`signoff sim`, detector and pump
-extracted), on a machine shared with other runs; in the CI run it took 778, 776 and 729 s (measure 537,
-502 and 483 s). Its decks at tt: charge 119 s, oscillator 39 s in 16 runs, DTC 27 s, pump 19 s and hold
-2 s; noise: DTC path 34 s, oscillator 21 s, edge probe 13 s, reference path 9 s.
-
-The pump's replica loop and the trim cell made the loop bench's settling and ten-cycle runs about 1.5 to
-2 times longer than on revision 8ec4eae (465 and 522 s at tt), and the model bench's charge deck, with
-its threshold ramp, about three times longer. These and the mismatch run at three vcp values put CI over
-its budget.
-
-The pfdcp and pfdcp_mc rows are user CPU seconds of `signoff sim -j 1` or of ngspice on the bench's run.sp,
-with up to eight other simulations sharing the machine, so a single figure moves by 10 to 20%; the pairs
-were run together or one after the other. The detector-and-pump bench keeps the single curve transient's
-slots up to 30 ps (Notes on the detector-and-pump bench), so it misses the aim of 300 s a corner; its near
-transient alone costs about 290 s at tt on the loaded machine.
+The previous clean-clone run (revision 5e39dab) took 300.9 core-minutes. The loop bench fell from 2058,
+1893 and 2393 s: its settling run has one behavioural oscillator at the divided rate in place of a
+tank-rate oscillator and a divider counting in the co-simulation, KLU and a 250 ps ceiling, and the
+ten-cycle run starts from its probe's operating point. The model bench fell from 778, 776 and 729 s: the
+charge deck runs on the curve's own grid at a 10 ps step with the sign's threshold read on its points,
+and the pump's vcp and trim points are dc sweeps. The mismatch run steers each vcp's last slots onto the
+zero in five slots (about 50 s a sample before), and the detector-and-pump bench runs its far points
+apart at 20 ps steps.
 
 The whole transistor deck costs about 29 s of one core a reference cycle at tt (a 400 ns run took 1766 s), so
 the loop bench settles on a behavioural oscillator and divider and runs the whole deck for ten cycles only.
@@ -321,17 +314,17 @@ time (detector and pump extracted, the trim cell and the other blocks schematics
 |---|---|---|---|
 | sign_threshold_ps | 0.23 | 0.23 | 0.24 |
 | trim_step_na, pump code 8, vcp 0.575 V | 33.07 | 30.85 | 36.51 |
-| frac_spur_dbc, worst run | -46.09 (offset +100 kHz) | -40.11 (N = 30.0031) | -48.59 (offset -50 kHz) |
-| lms_gain_error_pct, worst run | 0.390 (window's low end, lock 25 ps below) | 0.625 (offset -50 kHz), unmet | 0.257 (offset -50 kHz) |
-| trim_residual_ps, worst run | 0.783 (window's low end, lock 25 ps below) | 0.173 (N = 29.0031) | 0.619 (window's low end, lock 25 ps above) |
-| latest cal_done, cycles from reset | 5666 | 6466 | 6826 |
-| cal_time_us, worst run | 45.5 | 50.8 | 53.2 |
-| cpu_s | 778 | 776 | 729 |
+| frac_spur_dbc, worst run | -46.44 (offset +100 kHz) | -45.60 (offset +100 kHz) | -49.87 (N = 30.0031) |
+| lms_gain_error_pct, worst run | 0.478 (offset +100 kHz) | 0.193 (offset +100 kHz) | 0.799 (window's high end, lock 25 ps above, at cal_done), unmet |
+| trim_residual_ps, worst run | 1.164 (offset +100 kHz) | 0.706 (window's low end, lock 25 ps above) | 0.502 (window's low end, lock 25 ps above) |
+| latest cal_done, cycles from the end of the regulator's wait | 26968 | 20968 | 8967 |
+| cal_time_us, worst run | 187.8 | 147.8 | 67.8 |
+| cpu_s | 476 | 480 | 475 |
 
-From the register's reset preset, cal_done comes at most 6826 reference cycles from reset in the sweep's
-runs (ff_cold), whose regulator wait is shortened to 40 cycles; with the wait at its reset value that is
-53.2 us (cal_time_us). After it the worst fractional spur of the sweep is -40.11 dBc at ss_hot, which
-meets its row by 0.1 dB only.
+From the register's reset preset, cal_done comes at most 26968 reference cycles after the regulator's
+wait in the sweep's runs (tt, offset -50 kHz, whose residue ramps slowly), 187.8 us from reset with the
+wait at its reset value (cal_time_us): the background LMS votes once an epoch of 1024 cycles or more and
+cal_done waits for it to settle. The worst fractional spur of the sweep is -45.60 dBc at ss_hot.
 
 The drift case, `make drift` with tt's and ss_hot's blocks from runs on revision 89358f3 (the pump before
 its replica loop), ended at vctrl 0.840 V with drift_frac_spur_dbc -48.65, drift_lms_gain_error_pct 0.035 and
