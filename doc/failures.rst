@@ -781,7 +781,7 @@ Runs are of the logic bench, the RTL in Icarus around the model with the nominal
      - Pairs at every residue; an epoch counts as held only if it had votes to cast.
    * - lms_gain_error of 0.545% at ff_cold (low_plus, N = 29.4396, 789.25 at the end against 784.97),
        with shifted pairs at every gain and epochs aligned to wraps; 0.362% at tt (N = 29.9969) and
-       0.214% at ss_hot (N = 29.0031) (model sweep on the clean-clone run's blocks, lead 24000).
+       0.214% at ss_hot (N = 29.0031) (model sweep on the clean-clone run's blocks, run-in 24000).
      - At the fast corner a shifted edge fits ten bits only below a residue of about 0.3, so the pairs
        see the DTC only from codes 0 to 1.3 times the gain, and the partner edge's own nonlinearity
        adds to it: the balance lies 0.35 to 0.84% high on channels with fractions 0.25 to 0.7 (analysis
@@ -804,13 +804,13 @@ Runs are of the logic bench, the RTL in Icarus around the model with the nominal
      - The earlier entries: the wrap rule balances at the chord from code 0, shifted pairs at the fast
        corner see only low residues, per-pair steps follow the ramp.
      - Shifted pairs below 512 codes, neighbouring edges above, one step an epoch aligned to wraps, cal_done
-       once LMS has settled. Model sweep on the clean-clone run's blocks, lead 24000: lms_gain_error
+       once LMS has settled. Model sweep on the clean-clone run's blocks, run-in 24000: lms_gain_error
        0.362% at tt (N = 29.9969), 0.204% at ss_hot (low_minus) and 0.257% at ff_cold (offset -50 kHz);
        frac_spur -46.90, -45.78 and -49.47 dBc. Model bench at ss_hot (detector and pump extracted,
        lead 28000): 0.204%, -45.16 dBc, trim_residual 0.50 ps, cal_time 147.8 us.
    * - lms_gain_error of 0.581% at tt (offset +100 kHz, 485.25 at cal_done, 487.00 at the end against
        484.19), with the background stepping on any majority and the step doubling after two epochs
-       in one direction once settled (model bench at tt, detector and pump extracted, lead 28000).
+       in one direction once settled (model bench at tt, detector and pump extracted, run-in 28000).
      - Near the balance a bare majority follows the noise: the gain moved by a step in most epochs
        after cal_done on every channel. At offset +100 kHz the votes stayed one way for five epochs
        after cal_done, the doubled steps took the gain to 488.00, and it held 486.75 to 487.25 after.
@@ -824,11 +824,11 @@ Runs are of the logic bench, the RTL in Icarus around the model with the nominal
        about 0.6% above the codes a period, not a wander. The same case has trim 5 against 7 on the
        other channels and a mean error 1.15 ps above the sign's threshold. Not found in the time.
      - Open; the five-in-eight rule is kept, whose 0.478% at tt rests on where the gain ends.
-   * - cal_done at cycle 27009 at tt (offset -50 kHz) against the sweep's lead of 28000 cycles, which had
+   * - cal_done at cycle 27009 at tt (offset -50 kHz) against the sweep's run-in of 28000 cycles, which had
        kept 33% beyond the latest cal_done at ss_hot (model bench at tt).
-     - The lead was set from the ss_hot sweep alone; at tt this channel's LMS settles two residue ramps
+     - The run-in was set from the ss_hot sweep alone; at tt this channel's LMS settles two residue ramps
        later.
-     - The lead is 36000 cycles. Model sweep, five-in-eight rule: lms_gain_error 0.478, 0.197 and
+     - The run-in is 36000 cycles. Model sweep, five-in-eight rule: lms_gain_error 0.478, 0.197 and
        0.279%, frac_spur -46.44, -45.40 and -49.17 dBc, trim_residual 1.16, 0.51 and 0.41 ps, cal_time
        187.8, 127.8 and 67.8 us at tt, ss_hot and ff_cold.
    * - lms_gain_error of 0.799% at ff_cold (high_plus: 775.00 at cal_done, 769.50 at the end, against

@@ -439,7 +439,7 @@ def logic_runs(blocks, reference, folder, problems, lock_channels=LOCK_CHANNELS,
             # the sweep waits SWEEP_REGULATOR_CYCLES for the regulator; the lock runs give the reset value's wait
             wait = int(np.max(waits))
             print(f"calibration time, worst at {name}: {value:.0f} cycles from the end of the regulator's wait, "
-                  f"{wait} cycles of wait at the register's reset value; the sweep's lead is {SWEEP_LEAD_CYCLES} cycles")
+                  f"{wait} cycles of wait at the register's reset value; the sweep's run-in is {SWEEP_LEAD_CYCLES} cycles")
             say("cal_time_us", (wait + value + 1) * cosim.CYCLE_S * 1e6)
         else:
             problems.append("cal_time_us: the lock runs gave no regulator wait, or a sweep run no start")
