@@ -807,7 +807,7 @@ Runs are of the logic bench, the RTL in Icarus around the model with the nominal
        once LMS has settled. Model sweep on the clean-clone run's blocks, run-in 24000: lms_gain_error
        0.362% at tt (N = 29.9969), 0.204% at ss_hot (low_minus) and 0.257% at ff_cold (offset -50 kHz);
        frac_spur -46.90, -45.78 and -49.47 dBc. Model bench at ss_hot (detector and pump extracted,
-       lead 28000): 0.204%, -45.16 dBc, trim_residual 0.50 ps, cal_time 147.8 us.
+       run-in 28000): 0.204%, -45.16 dBc, trim_residual 0.50 ps, cal_time 147.8 us.
    * - lms_gain_error of 0.581% at tt (offset +100 kHz, 485.25 at cal_done, 487.00 at the end against
        484.19), with the background stepping on any majority and the step doubling after two epochs
        in one direction once settled (model bench at tt, detector and pump extracted, run-in 28000).
