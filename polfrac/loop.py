@@ -64,6 +64,8 @@ SETTLING_ERROR_PS = 150
 SETTLING_STEP_PS = 250
 # the behavioural divider's control segments, one a modulus, and its digital delays
 SEGMENT_V = 10
+# the settling run's first count, with p at 2 from the latches' initial state
+FIRST_MODULUS = 30
 TICK_S = 1e-12
 CYCLES = 10
 CYCLES_ERROR_PS = 30
@@ -567,14 +569,15 @@ def divided_oscillator(vdd, fit, divider, count):
     Its control is vctrl plus SEGMENT_V for each unit of p, and the table's segments hold the tank's frequency
     over each modulus, so the phase it integrates is the tank's over the count. A count ends where that phase
     wraps; the next count's modulus is latched there from p as held a modulus window before div's edge, as
-    the chain takes it. div is high for the count's last DIVIDER_HIGH_PERIODS tank periods at modulus 30.
-    count is the tank periods already counted at the start, of a first count of 30."""
+    the chain takes it. div is high for the count's last DIVIDER_HIGH_PERIODS tank periods at FIRST_MODULUS.
+    count is the tank periods already counted at the start, of a first count of FIRST_MODULUS."""
     vctrl, hz = fit
     cntl = " ".join(f"{volts + SEGMENT_V * p:.5f}" for p in range(4) for volts in vctrl)
     freq = " ".join(f"{value / (BASE_MODULUS + p):.9e}" for p in range(4) for value in hz)
     # the old divider counted the fitted oscillator's rising edges, half a period after its phase 0
-    phase = (count + 0.5) / 30
-    high = DIVIDER_HIGH_PERIODS / 30
+    phase = (count + 0.5) / FIRST_MODULUS
+    high = DIVIDER_HIGH_PERIODS / FIRST_MODULUS
+    first = FIRST_MODULUS - BASE_MODULUS
     if not 0 <= phase < 1 - high:
         raise LoopError(f"the divider cannot start {count} periods into its count")
     # div's midpoint follows the count's end by the chain's delay, half a fall time into the bridge's ramp; the
@@ -605,8 +608,8 @@ ahold0 d_p0 d_held0 hold
 alatch1 d_held1 d_wrap null null d_m1 null latch_high
 alatch0 d_held0 d_wrap null null d_m0 null latch_low
 * a flip-flop's output delay is its clock delay plus its rise or fall delay
-.model latch_high d_dff clk_delay={TICK_S:.0e} rise_delay={TICK_S:.0e} fall_delay={TICK_S:.0e} ic=1
-.model latch_low d_dff clk_delay={TICK_S:.0e} rise_delay={TICK_S:.0e} fall_delay={TICK_S:.0e} ic=0
+.model latch_high d_dff clk_delay={TICK_S:.0e} rise_delay={TICK_S:.0e} fall_delay={TICK_S:.0e} ic={first >> 1 & 1}
+.model latch_low d_dff clk_delay={TICK_S:.0e} rise_delay={TICK_S:.0e} fall_delay={TICK_S:.0e} ic={first & 1}
 amodulus [d_m1 d_m0] [m1 m0] modulus
 .model modulus dac_bridge out_low=0 out_high=1 out_undef=0 t_rise={TICK_S:.0e} t_fall={TICK_S:.0e}"""
 
@@ -669,7 +672,7 @@ def settling_run(settings, root, folder, band, tank, fit, divider, load_f, vctrl
     start = settling_start(settings, vctrl, tank, dtc)
     # the count puts the divider's first falling edge near FIRST_EDGE_NS
     hz = float(np.interp(vctrl, *fit))
-    count = max(0, 30 - round(FIRST_EDGE_NS * 1e-9 * hz))
+    count = max(0, FIRST_MODULUS - round(FIRST_EDGE_NS * 1e-9 * hz))
     # the probe's first reference edge near the run's, so that the reference buffer's coupling has settled alike
     probe_first = FIRST_EDGE_NS * 1e-9 + 0.3e-9
     probe_stop = probe_first + 2e-9
@@ -759,7 +762,7 @@ def model_errors(blocks, band, state, first_error, count, gain):
     synthesiser.enabled_at, synthesiser.running = 0.0, True
     # the first raw divider edge, so that after the DTC at code 0 it meets the reference's edge at first_error
     raw = synthesiser.period / 2 + first_error - blocks.dtc_delay(0)
-    synthesiser.modulus = 30
+    synthesiser.modulus = FIRST_MODULUS
     synthesiser.cycles = synthesiser.modulus - blocks.frequency(band, state[2]) * raw
     if not 0 <= synthesiser.cycles < synthesiser.modulus:
         raise LoopError("the model's divider cannot start at the settling run's first error")
@@ -925,11 +928,10 @@ def main():
     folder = Path(settings["dir"])
     vdd, vddh = float(settings["vdd"]), float(settings["vddh"])
     target = channel_hz()
-    for name in ("loop_logic.vvp",):
-        source = root / "build" / "rtl" / name
-        if not source.exists():
-            raise LoopError(f"build/rtl/{name} is missing; run make rtl")
-        shutil.copy(source, folder / name)
+    source = root / "build" / "rtl" / "loop_logic.vvp"
+    if not source.exists():
+        raise LoopError("build/rtl/loop_logic.vvp is missing; run make rtl")
+    shutil.copy(source, folder / source.name)
 
     # oscillator: band, settled slow nodes, then a secant search with those nodes preset
     kicked = kick(settings, root, folder)
