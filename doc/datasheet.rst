@@ -158,12 +158,13 @@ Loop gain
 
 The pump code is chosen after band search from two frequency counts at the pump's hold levels, so that
 Icp times the oscillator gain stays near its design value over bands and corners. The detector's charge
-per unit of phase is 1.11 to 1.41 times the pump's DC current over the corners (1.24 at tt; the
-extracted pfdcp bench's curve within 10 ps of zero, CI sign-off run), because its two outputs' widths
-differ by more than the phase error, so the reference that the code aims at is divided by that gain.
-The model bench gives a bandwidth of 0.828 to 1.195 MHz and at least 54.3 degrees of margin over the
-lowest and highest channel of every band at tt, ss_hot and ff_cold (model, detector and pump
-extracted, other blocks on schematics, CI sign-off run).
+per unit of phase is about 1.43 times the pump's DC current at tt (the model bench's charge curve within
+10 ps of zero, detector and pump extracted; a single-corner run of the model bench on the code of the
+sign-off run), because its two outputs' widths differ by more than the phase error, so the reference
+that the code aims at is divided by that gain. The model bench gives a bandwidth of 0.903 to 1.085 MHz
+and at least 55.6 degrees of margin over the lowest and highest channel of every band at tt, ss_hot and
+ff_cold (model, detector and pump extracted, other blocks on schematics, sign-off run in CI named in the
+README), with the gain read about the sign's threshold over no less than 2 ps.
 
 Results
 -------
