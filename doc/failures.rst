@@ -840,6 +840,21 @@ Runs are of the logic bench, the RTL in Icarus around the model with the nominal
        the same case's first held epoch came later.
      - Open: a held epoch should need enough votes cast to be a decision (a count, not a share), or
        cal_done two held epochs in a row. Not built or run.
+   * - With cal_done on two held epochs in a row: lms_gain_error 0.214% at ff_cold (high_minus) and
+       0.193% at ss_hot, but 0.632% at tt (offset +100 kHz: 487.25 at cal_done, 484.75 at the end,
+       against 484.19) (model sweep alone, the logic runs of the model bench, on the blocks of the
+       clean-clone run of bc70aeb).
+     - At offset +100 kHz the trim had stopped at code 5 with the sign high in 93 to 99% of cycles
+       and the mean error 1.4 ps above the threshold; one code more gave a share below one half, and
+       the probe went back. With the sign nearly always high, the pairs vote only on the noise's
+       tail, and their balance lay at 487.5. Once the drift watch took the trim to 7 (share 15%),
+       the gain walked back to 484.0 to 484.75. This was the cause of the 0.6% at this case in the
+       entries above.
+     - The trim stops on whichever of the last two codes had its share nearer one half. Same sweep:
+       lms_gain_error 0.310% at tt (N = 29.9969), 0.134% at ss_hot (N = 29.0031) and 0.214% at
+       ff_cold (high_minus); frac_spur -50.67, -45.93 and -49.87 dBc; trim residual at most 0.33,
+       0.42 and 0.26 ps; the latest cal_done at cycle 18009 (tt, offset -50 kHz). Logic bench: 43
+       cases, no failure, the listed miss pump_offset.
 
 Bench run time
 --------------

@@ -59,8 +59,9 @@ Step   Name                   Activity
 =====  =====================  ===================================================================
 
 cal_done rises in the locked state once the trim has stopped and the background LMS has settled at its
-smallest stride (STEP sixteenths of a code): it has reversed its direction, or held its gain over an
-epoch that had pairs or edges to vote on. With the trim or LMS disabled in CONTROL, that part counts as done.
+smallest stride (STEP sixteenths of a code): it has reversed its direction, or held its gain over two
+epochs in a row that had pairs or edges to vote on. One held epoch is not enough: at the fast corner the
+neighbouring edges of one epoch can fall short of a decision while the gain is still 0.8% off. With the trim or LMS disabled in CONTROL, that part counts as done.
 cal_done then stays high while the background LMS and the trim's drift watch go on, until a loss of lock
 or a new channel.
 
@@ -73,23 +74,26 @@ is mostly high (the divider late) steps the code up. One code moves lock by 0.55
 reaches at least 35 ps either way.
 
 The trim counts high signs over windows of 192 cycles: 64 cycles for the loop to settle after a step,
-then 128 counted. It starts from code 0 at lock with a binary search of 32, 16, 8, 4, 2 and 1 codes, which
-reaches -63 to 63. It then takes single steps in the sign's direction and stops at the first reversal, so
-that no limit cycle moves the lock point at the window rate. While stopped it keeps counting: a share
-outside 10 to 90% for two windows running (drift of the lock point after lock) resumes single steps,
-which stop again at the next reversal. The trim is frozen while a foreground gain step runs, because the
-step's alternation makes the sign's share meaningless. After the fine gain step it checks once more,
-since the search balanced the median of a sawtooth that the gain step has since shrunk: a share outside
-10 to 90% resumes single steps, and cal_done waits for them to stop. A loss of lock sets the code to 0, and the search
-starts again once the loop has relocked.
+then 128 counted. It starts from code 0 at lock with a binary search of 32, 16, 8, 4, 2 and 1 codes,
+which reaches -63 to 63. It then takes single steps in the sign's direction and stops at the first
+reversal, so that no limit cycle moves the lock point at the window rate, on whichever of the last two
+codes had its share nearer one half. Where a code moves lock by more than the sign's noise, the code
+after the reversal can leave the share at 99%, and the background LMS's pairs then balance on the noise's
+tail, up to 0.6% off the gain. While stopped it keeps counting: a share outside 10 to 90% for two windows
+running (drift of the lock point after lock) resumes single steps, which stop again at the next reversal.
+The trim is frozen while a foreground gain step runs, because the step's alternation makes the sign's
+share meaningless. After the fine gain step it checks once more, since the search balanced the median of
+a sawtooth that the gain step has since shrunk: a share outside 10 to 90% resumes single steps, and
+cal_done waits for them to stop. A loss of lock sets the code to 0, and the search starts again once the
+loop has relocked.
 
 The 10 to 90% band is a dead band only where the sign carries some noise. A noiseless sign is 0 or 100%
-at any code, so the stop code always looks like drift. A resume that reverses at its first step therefore
-counts as a probe that found no drift: the code goes back to the stop code, and the next resume waits for
-twice as many windows outside the band (2, 4, 8, up to 64 windows). A resume that keeps going is drift,
-and the wait falls back to two windows. With a noiseless sign the trim thus leaves its stop code for one
-window at ever longer intervals, at most once in 64 windows (82 us), and never settles into a limit
-cycle at the window rate.
+at any code, so the stop code always looks like drift. A resume that reverses at its first step, with the
+stop code's share the nearer one half, therefore counts as a probe that found no drift: the code goes
+back to the stop code, and the next resume waits for twice as many windows outside the band (2, 4, 8, up
+to 64 windows). A resume that keeps going is drift, and the wait falls back to two windows. With a
+noiseless sign the trim thus leaves its stop code for one window at ever longer intervals, at most once
+in 64 windows (82 us), and never settles into a limit cycle at the window rate.
 
 Foreground gain step
 ~~~~~~~~~~~~~~~~~~~~

@@ -83,6 +83,7 @@ module lms #(
     logic        settled;
     logic        moved;
     logic        sampled;
+    logic        held;
     logic        warm;
     logic [3:0]  streak;
     logic [2:0]  gear;
@@ -159,6 +160,7 @@ module lms #(
             settled <= 1'b0;
             moved <= 1'b0;
             sampled <= 1'b0;
+            held <= 1'b0;
             warm <= 1'b0;
         end else if (load) begin
             gain <= {preset, {FRACTION{1'b0}}};
@@ -226,8 +228,11 @@ module lms #(
                     cast <= '0;
                     sampled <= 1'b0;
                     warm <= 1'b1;
-                    // settled once the gain has crossed its balance, or held over an epoch with votes
-                    if (warm && !update && sampled) begin
+                    // Settled once the gain has crossed its balance, or held over two epochs in a row with
+                    // votes: at the fast corner one epoch's neighbouring votes can fall short of a decision
+                    // while the gain is still 0.8% off.
+                    held <= warm && !update && sampled;
+                    if (warm && !update && sampled && held) begin
                         streak <= '0;
                         settled <= 1'b1;
                     end else if (update) begin
@@ -264,6 +269,7 @@ module lms #(
                 settled <= 1'b0;
                 moved <= 1'b0;
                 sampled <= 1'b0;
+                held <= 1'b0;
                 warm <= 1'b0;
             end
         end

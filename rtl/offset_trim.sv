@@ -36,6 +36,9 @@ module offset_trim (
     logic [2:0] patience;
     logic       probe;
     logic [6:0] stop_code;
+    logic [6:0] last_code;
+    logic [8:0] last_distance;
+    logic [8:0] distance;
     logic       high;
     logic       outside;
     logic       up;
@@ -44,6 +47,7 @@ module offset_trim (
     assign total = ones + 9'(sign && timer >= 9'(SETTLE));
     assign high = total > HALF;
     assign outside = total < LOW_SHARE || total > HIGH_SHARE;
+    assign distance = high ? total - HALF : HALF - total;
     assign stopped = state == STOP && !frozen && !freeze;
 
     // A sign mostly high means the divider is late; a positive code sources current into vcp and
@@ -63,6 +67,8 @@ module offset_trim (
             patience <= '0;
             probe <= 1'b0;
             stop_code <= '0;
+            last_code <= '0;
+            last_distance <= '0;
             frozen <= 1'b0;
         end else if (clear) begin
             state <= WAIT;
@@ -104,6 +110,8 @@ module offset_trim (
             if (timer == 9'(WINDOW - 1)) begin
                 timer <= '0;
                 ones <= '0;
+                last_code <= trim;
+                last_distance <= distance;
                 case (state)
                     COARSE: begin
                         // binary search from code 0: 32, 16, 8, 4, 2 and 1, reaching -63 to 63
@@ -114,18 +122,23 @@ module offset_trim (
                             state <= FINE;
                     end
                     FINE: begin
-                        // stop at the first reversal, so that no limit cycle moves the lock point
+                        // Stop at the first reversal, so that no limit cycle moves the lock point, on
+                        // whichever of the two codes had its share nearer one half: when the step is
+                        // coarse against the sign's noise the code after the reversal can leave the
+                        // share at 99%, and the LMS pairs then balance on the noise's tail.
                         probe <= 1'b0;
                         if (up != last_up) begin
                             state <= STOP;
-                            // A resume that reverses at once found no drift: the code goes back and
-                            // the next resume waits twice as long. A noiseless sign is always 0 or
-                            // 100% at the stop code, so without this the trim would cycle.
-                            if (probe) begin
-                                trim <= stop_code;
+                            if (last_distance <= distance)
+                                trim <= last_code;
+                            // A resume that reverses at once, back to its stop code, found no drift: the
+                            // next resume waits twice as long. A noiseless sign is always 0 or 100% at
+                            // the stop code, so without this the trim would cycle.
+                            if (probe && last_distance <= distance) begin
                                 if (patience != 3'd5)
                                     patience <= patience + 3'd1;
-                            end
+                            end else if (probe)
+                                patience <= '0;
                         end else begin
                             if (probe)
                                 patience <= '0;
