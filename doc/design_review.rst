@@ -545,9 +545,10 @@ Review of the calibration plan
      - The trim resumes with single steps when the sign's share stays outside 10 to 90% for two
        windows, and stops again at the next reversal.
      - Logic bench, trim_drift: passes. ``make drift`` at tt (model with the RTL, tt's blocks
-       blended into ss_hot's over 1 ms with vctrl from 0.31 to 0.84 V): drift_frac_spur_dbc -48.65,
-       drift_lms_gain_error_pct 0.035, drift_trim_residual_ps 0.14, on revision 89358f3 with the
-       pump before its replica loop; not run again since.
+       blended into ss_hot's over 1 ms with vctrl from 0.31 to 0.84 V, blocks of the clean-clone run
+       of bc70aeb, revision 286d025): lock held, drift_frac_spur_dbc -51.96, drift_trim_residual_ps
+       0.65, drift_lms_gain_error_pct 0.610: the gain still lagged the DTC's 37% fall at the end,
+       since the background LMS takes one step an epoch and doubles it only slowly once settled.
    * - W3
      - From one reset preset the gain is 40 to 59% off at ff_cold and ss_hot, and LMS at its largest
        stride needs 93 us to 4.3 ms, while cal_done rose at about 27 us.

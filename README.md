@@ -326,9 +326,13 @@ wait in the sweep's runs (tt, offset -50 kHz, whose residue ramps slowly), 187.8
 wait at its reset value (cal_time_us): the background LMS votes once an epoch of 1024 cycles or more and
 cal_done waits for it to settle. The worst fractional spur of the sweep is -45.60 dBc at ss_hot.
 
-The drift case, `make drift` with tt's and ss_hot's blocks from runs on revision 89358f3 (the pump before
-its replica loop), ended at vctrl 0.840 V with drift_frac_spur_dbc -48.65, drift_lms_gain_error_pct 0.035 and
-drift_trim_residual_ps 0.14, in 96 s of one core.
+The drift case, `make drift` on revision 286d025 with tt's and ss_hot's blocks from the clean-clone run of
+bc70aeb (detector and pump extracted), ended at vctrl 0.840 V with drift_frac_spur_dbc -51.96,
+drift_lms_gain_error_pct 0.610 and drift_trim_residual_ps 0.65, in 130 s of one core. Lock held and the
+trim followed (7 to 13 and back to 7), but the gain lagged: the DTC's codes a period fall by 37% over the
+1 ms, 1.2 codes an epoch, and the background LMS, whose step once settled doubles only from the fifth
+epoch in one direction, was still stepping down at the end (311.75 against 309.86). The same case gave
+0.035% on revision 89358f3, when the background LMS stepped at every pair.
 
 `make drift` runs the drift case of the design review's W2 from the model bench's blocks at tt: lock and
 calibration at the low end of the middle channel's window, then 1 ms in which the blocks blend from tt's
