@@ -254,9 +254,9 @@ put NSdr 5 1 {vss vss} {vss}
 # mirrors
 put N01 4 1 {pbias vss iref} {iref iref}
 put AN0 4 1 {tn vss} {iref}
-# loop amplifier tail and the replica's sink, eight units
+# loop amplifier tail and the replica's sink
 put LN0 4 1 {ltn vss} {iref}
-put RN 5 1 [alternate rd vss 4] {iref iref iref iref}
+put RN 5 1 {rd vss} {iref}
 set r1right $cursor
 ring p [expr {$x0 - 1.5}] [expr {$r1edge - 5.0 - 0.9}] [expr {$r1right + 0.75}] [expr {$r1edge + 1.0}]
 tap C0 vss [expr {$x0 - 1.32}] [expr {$r1edge - 5.72}]
@@ -279,9 +279,9 @@ put PS0r 3.75 1 {su vdd} {gp0}
 put PSdr 5 1 {vdd vdd} {vdd}
 # mirrors: AP0 P1 P1 AP0 AP0 P1
 put BIAS 4 1 {tp vdd pbias vdd tp vdd pbias} {pbias pbias pbias pbias pbias pbias}
-# loop amplifier tail and the replica's source, eight units of 5 um fingers as in the array
+# loop amplifier tail and the replica's source, 5 um fingers as in the array
 put LP0 4 1 {ltp vdd ltp vdd} {pbias pbias pbias}
-put RP 5 1 [alternate rs vdd 12] [lrepeat 12 pset]
+put RP 5 1 {rs vdd rs vdd} {pset pset pset}
 set r2right $cursor
 ring n [expr {$x0 - 1.5}] [expr {$r2edge - 1.0}] [expr {$r2right + 0.75}] $r2top
 shape nwell [expr {$x0 - 1.8}] [expr {$r2edge - 1.3}] [expr {$r2right + 1.05}] [expr {$r2top + 0.3}]
@@ -315,7 +315,7 @@ put AP12 2 0.5 {xp tp dump tp xp tp dump tp xp} {ain dump dump ain ain dump dump
 # replica loop amplifier and the replica's up switch
 put LN34 4 0.5 {lxn vdd pset} {lxn lxn}
 put LP12 2 0.5 {lxp ltp pset ltp lxp ltp pset ltp lxp} {rx vcp vcp rx rx vcp vcp rx}
-put RPS 4 0.13 {rx rs rx} {vss vss}
+put RPS 2 0.13 {rx rs} {vss}
 set r3right $cursor
 set r3tap [expr {$r3edge - 4.0 - 0.9}]
 tapstrip n [expr {$lx - 1.5}] $r3tap [expr {$r3right + 0.5}] [expr {$r3tap + 0.36}]
@@ -350,7 +350,7 @@ put AN12 2 0.5 {xn tn dump tn xn} {ain dump dump ain}
 put AP34 2 0.5 {xp vss dump} {xp xp}
 put LN12 2 0.5 {lxn ltn pset ltn lxn} {rx vcp vcp rx}
 put LP34 2 0.5 {lxp vss pset} {lxp lxp}
-put RNS 2.6 0.13 {rx rd rx} {vdd vdd}
+put RNS 1.3 0.13 {rx rd} {vdd}
 set r4right $cursor
 tapstrip p [expr {$lx - 1.5}] $r4tap [expr {$r4right + 0.5}] [expr {$r4tap + 0.36}]
 

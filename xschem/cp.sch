@@ -584,30 +584,30 @@ C {lab_pin.sym} 4980 1970 0 0 {name=l2012 lab=au}
 C {lab_pin.sym} 4940 2000 0 0 {name=l2013 lab=wu}
 C {lab_pin.sym} 4980 2030 0 0 {name=l2014 lab=vss}
 C {lab_pin.sym} 4980 2000 0 0 {name=l2015 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5280 2000 0 0 {name=RP l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5280 2000 0 0 {name=RP l=1u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5300 2030 0 0 {name=l2016 lab=rs}
 C {lab_pin.sym} 5260 2000 0 0 {name=l2017 lab=pset}
 C {lab_pin.sym} 5300 1970 0 0 {name=l2018 lab=vdd}
 C {lab_pin.sym} 5300 2000 0 0 {name=l2019 lab=vdd}
-T {replica of eight units, an up and a dn always on: the amplifier holds rx at vcp by pset, so up equals dn at every vcp. chosen over a cascode, which leaves the sink no headroom at vcp 0.30 V nor the source at 0.85 V with vdd 1.14 V} 5320 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 2000 0 0 {name=RPS l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica of two units, an up and a dn always on: the amplifier holds rx at vcp by pset, so up equals dn at every vcp. chosen over a cascode, which leaves the sink no headroom at vcp 0.30 V nor the source at 0.85 V with vdd 1.14 V} 5320 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 2000 0 0 {name=RPS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 2030 0 0 {name=l2020 lab=rx}
 C {lab_pin.sym} 5580 2000 0 0 {name=l2021 lab=vss}
 C {lab_pin.sym} 5620 1970 0 0 {name=l2022 lab=rs}
 C {lab_pin.sym} 5620 2000 0 0 {name=l2023 lab=vdd}
-T {up switch at code 8's current a micron, four times the first replica's width as its sources} 5640 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 2200 0 0 {name=RNS l=0.13u w=5.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {up switch at code 8's current a micron} 5640 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 2200 0 0 {name=RNS l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 2170 0 0 {name=l2024 lab=rx}
 C {lab_pin.sym} 3980 2200 0 0 {name=l2025 lab=vdd}
 C {lab_pin.sym} 4020 2230 0 0 {name=l2026 lab=rd}
 C {lab_pin.sym} 4020 2200 0 0 {name=l2027 lab=vss}
-T {dn switch 5.2 um (1.3 um a replica pair of units), matched to the array's switch drop near code 5, which centres the error over codes 0 to 15} 4040 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4320 2200 0 0 {name=RN l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dn switch 1.3 um, matched to the array's switch drop near code 5, which centres the error over codes 0 to 15} 4040 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4320 2200 0 0 {name=RN l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4340 2170 0 0 {name=l2028 lab=rd}
 C {lab_pin.sym} 4300 2200 0 0 {name=l2029 lab=iref}
 C {lab_pin.sym} 4340 2230 0 0 {name=l2030 lab=vss}
 C {lab_pin.sym} 4340 2200 0 0 {name=l2031 lab=vss}
-T {eight sink units, 5 um fingers as in the array: four times the first replica's area at its current density, since its mismatch against the arrays set the static phase error (100 ua)} 4360 2140 0 0 0.2 0.2 {}
+T {two sink units, 5 um fingers as in the array} 4360 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4640 2200 0 0 {name=LN0 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4660 2170 0 0 {name=l2032 lab=ltn}
 C {lab_pin.sym} 4620 2200 0 0 {name=l2033 lab=iref}
