@@ -1039,8 +1039,9 @@ zero, or a group's devices repeated (a quick stand-in for wider devices, not dra
        0.30 V only from 5.90 to 5.72 ps, about a mean of +16 ps, and the new worst comes from the
        other groups. The first pump's replica loop rings through the whole charge-curve run (ff_cold,
        no mismatch, extracted): pset's mean over each 2.5 ns slot swings 0.83 mV and rx's 1.14 mV
-       peak to peak at about 67 MHz, and the curve ripples with it every 3 to 3.5 ps of phase; its
-       1.69 ps zero step at ff_cold was read on that ripple. With the larger replica both swing
+       peak to peak at about 67 MHz, and the curve ripples with it every 3 ps of phase (six 2.5 ns
+       slots); the clean-clone run's curves ripple so at every corner, about every 18, 24 and 15 ns
+       at tt, ss_hot and ff_cold. Its 1.69 ps zero step at ff_cold was read on that ripple. With the larger replica both swing
        0.05 mV or less, the curve is smooth at 1.58 Icp a ps, and 4 ps at that slope read as 2.31 ps.
      - Reverted. It taught that the replica's area takes most of the 0.85 V end's excess but not the
        0.30 V end, where the nominal zero has to come toward zero; and that the zero step at ff_cold is

@@ -46,7 +46,9 @@ Pump, 108.9 by 109.0 um:
   12 to 16% below dn.
 - The sources' gate, pset, comes from the replica loop: the replica's up and dn switches and the loop
   amplifier sit at the right-hand end of the two logic rows, laid out as the dump buffer is, with the
-  pairs interdigitated A B B A.
+  pairs interdigitated A B B A. Extracted, the loop does not settle: through the charge-curve run at
+  ff_cold pset's mean over each slot swings 0.83 mV peak to peak at about 67 MHz, and the charge
+  curve ripples with it (Design failures, section Static phase error at the ends of vcp).
 - up and dn enter on neighbouring tracks with nothing between them; the up gating row mirrors the dn
   gating row about those tracks, and two rail tracks below dn balance the two tracks of the up side's
   extra inverters above, so both inputs run 3.78 um of stub to their first gates, which are the same
