@@ -1031,8 +1031,8 @@ zero, or a group's devices repeated (a quick stand-in for wider devices, not dra
        extracted pump with the replica's devices repeated, which keeps every sample's draws and scales
        theirs by 1/sqrt(2) and 1/2: sample 17 at 0.85 V from -28.65 to -23.68 and -20.34 ps (tt), from
        -26.91 to -21.04 and -18.72 ps (ff_cold); sample 20 at 0.30 V 24.00, 23.80 and 23.77 ps (tt),
-       25.00, 24.80 and 24.78 ps (ss_hot); the nominal zero unmoved (+16.0, +4.8 and -5.9 ps at tt,
-       within 0.1 ps). The loop amplifier repeated four times alone moved those samples by 0.2 to
+       25.00, 24.80 and 24.78 ps (ss_hot); the nominal zero unmoved at every corner (+16.0, +4.8 and
+       -5.9 ps at tt, within 0.15 ps). The loop amplifier repeated four times alone moved those samples by 0.2 to
        0.6 ps, ss_hot sample 20 the wrong way (25.58 ps), and tt sample 20 then gave no figure. Drawn,
        the extraction numbers the devices afresh, so every sample draws new mismatch: the spread of the
        twenty samples at 0.85 V fell from 8.37 to 7.24 ps (tt) and from 6.92 to 5.70 ps (ff_cold), at
@@ -1047,4 +1047,8 @@ zero, or a group's devices repeated (a quick stand-in for wider devices, not dra
        0.30 V end, where the nominal zero has to come toward zero; and that the zero step at ff_cold is
        met today only on the replica loop's ringing: once that loop settles, the row needs the charge
        curve's slope at ff_cold within 1.5 Icp a ps, which the detector and the output switches'
-       drivers set.
+       drivers set. The replica's sink switch 1.5 and 2 times wider (sample runs, area four times, no
+       mismatch, tt) centres the nominal zero but widens its spread over vcp: +14.5, +2.7, -11.7 ps
+       and +13.5, +1.5, -15.7 ps. With this attempt's spreads (5.7 ps at 0.30 V, 7.2 ps at 0.85 V,
+       tt) and twenty samples' worst lying about 2.2 of them out, the row needs the nominal's spread
+       over vcp narrowed, not only centred.
