@@ -1029,21 +1029,23 @@ zero, or a group's devices repeated (a quick stand-in for wider devices, not dra
      - The replica's source and sink four times the area at the same current density (RP 60/1 um in
        twelve 5 um fingers, RN 20/1 um in four, its switches 8 and 5.2 um; 100 uA). Sample runs on the
        extracted pump with the replica's devices repeated, which keeps every sample's draws and scales
-       theirs by 1/sqrt(2) and 1/2: sample 17 at 0.85 V from -28.65 to -23.68 and -20.34 ps (tt), from
-       -26.91 to -21.04 and -18.72 ps (ff_cold); sample 20 at 0.30 V from 24.00 to 23.80 and 23.77 ps
-       (tt), from 25.00 to 24.80 and 24.78 ps (ss_hot); the nominal zero unmoved at every corner
-       (+16.0, +4.8 and -5.9 ps at tt, within 0.15 ps). The loop amplifier repeated four times alone
-       moved those samples by 0.2 to 0.6 ps, ss_hot sample 20 the wrong way (25.58 ps), and tt sample
-       20 then gave no figure. Drawn, the extraction numbers the devices afresh, so every sample draws
-       new mismatch: the spread of the twenty samples at 0.85 V fell from 8.37 to 7.24 ps (tt) and from
-       6.92 to 5.70 ps (ff_cold), at 0.30 V only from 5.90 to 5.72 ps, about a mean of +16 ps, and the
-       new worst comes from the other groups. The kept pump's replica loop rings through the whole
-       charge-curve run (ff_cold, no mismatch, extracted): pset's mean over each 2.5 ns slot swings
-       0.83 mV and rx's 1.14 mV peak to peak at about 67 MHz, and the curve ripples with it every 3 ps
-       of phase (six 2.5 ns slots); the clean-clone run's curves ripple so at every corner, about every
-       18, 24 and 15 ns at tt, ss_hot and ff_cold. Its 1.69 ps zero step at ff_cold was read on that
-       ripple. With the larger replica both swing 0.05 mV or less, the curve is smooth at 1.58 Icp a
-       ps, and 4 ps at that slope read as 2.31 ps.
+       theirs by 1/sqrt(2) and 1/2 (a group's mismatch switched off with mm_ok=0 is no such check: the
+       kit's agauss then skips its draw, and every later device's draw moves, as printed delvto values
+       show): sample 17 at 0.85 V from -28.65 to -23.68 and -20.34 ps (tt), from -26.91 to -21.04 and
+       -18.72 ps (ff_cold); sample 20 at 0.30 V from 24.00 to 23.80 and 23.77 ps (tt), from 25.00 to
+       24.80 and 24.78 ps (ss_hot); the nominal zero unmoved at every corner (+16.0, +4.8 and -5.9 ps
+       at tt, within 0.15 ps). The loop amplifier repeated four times alone moved those samples by 0.2
+       to 0.6 ps, ss_hot sample 20 the wrong way (25.58 ps), and tt sample 20 then gave no figure.
+       Drawn, the extraction numbers the devices afresh, so every sample draws new mismatch: the spread
+       of the twenty samples at 0.85 V fell from 8.37 to 7.24 ps (tt) and from 6.92 to 5.70 ps
+       (ff_cold), at 0.30 V only from 5.90 to 5.72 ps, about a mean of +16 ps, and the new worst comes
+       from the other groups. The kept pump's replica loop rings through the whole charge-curve run
+       (ff_cold, no mismatch, extracted): pset's mean over each 2.5 ns slot swings 0.83 mV and rx's
+       1.14 mV peak to peak at about 67 MHz, and the curve ripples with it every 3 ps of phase (six 2.5
+       ns slots); the clean-clone run's curves ripple so at every corner, about every 18, 24 and 15 ns
+       at tt, ss_hot and ff_cold. Its 1.69 ps zero step at ff_cold was read on that ripple. With the
+       larger replica both swing 0.05 mV or less, the curve is smooth at 1.58 Icp a ps, and 4 ps at
+       that slope read as 2.31 ps.
      - Reverted. It taught that the replica's area takes most of the 0.85 V end's excess but not the
        0.30 V end, where the nominal zero has to come toward zero; and that the zero step at ff_cold is
        met today only on the replica loop's ringing: once that loop settles, the row needs the charge
