@@ -520,6 +520,13 @@ Loop model
        0.93 to 1.09 MHz at ss_hot and 0.89 to 1.05 MHz at ff_cold, margin at least 55.4 degrees
        (deviations of 0, +-3 and +-6 ps). The codes still sit low in their range (0 to 2 at tt, 0 at
        ff_cold), so a higher oscillator gain has no code below to go to.
+   * - The entry above gave the curve's wiggle to the charge deck's time steps, and said no device
+       gives such a ripple.
+     - Wrong: the extracted pump's replica loop rings through the whole charge-curve run, pset's mean
+       over each 2.5 ns slot swinging 0.83 mV peak to peak at about 67 MHz (ff_cold, no mismatch), and
+       the curve ripples with it about every 3 ps of phase. A replica four times larger, which settles,
+       gave a smooth curve (Static phase error at the ends of vcp, attempt 3).
+     - The 2 ps floor on the spread stays; the ringing is open in the pending list.
 
 Detector and pump layout
 ------------------------

@@ -197,8 +197,8 @@ def bandwidth(blocks, target, deviations, spread_s):
     lock point, the sign's threshold, where the offset trim holds the loop."""
     phases, charges = charge_curve(blocks, target.vctrl, target.icp)
     centre = blocks.sign_threshold_s
-    # the measured curve wiggles by about 0.5 ps times Icp over 2 to 3 ps (the charge deck's time steps
-    # against the edges), so no slope is read over a narrower spread than the curve resolves
+    # the measured curve wiggles by about 0.5 ps times Icp over 2 to 3 ps (the pump's replica loop rings
+    # through the charge deck's slots), so no slope is read over a narrower spread than the curve resolves
     gain = figures.detector_gain(centre + np.asarray(deviations), phases, charges, max(spread_s, CURVE_RESOLUTION_S))
 
     def loop(f):
