@@ -1020,3 +1020,44 @@ zero, or a group's devices repeated (a quick stand-in for wider devices, not dra
        switches' drivers alone move the whole curve (two times: +7.7 and -13.7 ps nominal at the
        ends), and so do the output switches' drivers (two times: +22.9 and +4.2 ps).
      - Not drawn.
+   * - Attempt 4, dump path, first candidate (drawn, extracted): zero step 2.55 ps at ff_cold (row
+       at most 2 ps; 1.69 ps before) and 1.82 ps at ss_hot, error_sign 0 missed at both (pfdcp bench
+       at ff_cold and ss_hot). Sample runs at tt had met the static row: nominal zero +6.9, -0.7 and
+       -8.3 ps at 0.30, 0.575 and 0.85 V; sample 17 at 0.85 V -16.6 ps (-17.9 at ff_cold), sample 20
+       at 0.30 V 15.9 ps (15.4 at ss_hot); the mismatch bench was not run on it.
+     - The dump buffer's nmos half four times wider at 80 uA, its pmos half's load diode AP3 twice
+       its output AP4, the dump switches' drivers 1.5 times wider (up 9/4, dn 9/4 um). On the
+       dead-zone deck at ff_cold (zero step 2.05 ps before) the stiffer nmos half alone raised the
+       zero step to 2.47 ps (its tail alone to 2.28, its pair and mirror alone to 2.13), the
+       drivers alone to 2.25 ps, AP3 alone lowered it to 2.00 ps. The dump capacitor two or four
+       times larger and the buffer's offset at 0.575 V left it unchanged, so the stiffer buffer
+       steepens the curve at zero phase through its current, not through dump's time constant.
+     - Not kept. The dump switches' drivers stay at their first widths and the nmos half takes
+       twice its tail current alone, the most that the dead-zone deck put within reach of the row.
+   * - Sample runs for attempt 4 on the extracted pump (the device widths scaled in the extracted
+       netlist, not drawn), tt unless named.
+     - Nominal zero at 0.30, 0.575, 0.85 V before: +16.0, +4.8, -5.9 ps. The nmos half's tail alone
+       at 40, 60 and 80 uA with AP3 twice AP4: sample 17 at 0.85 V -21.2, -15.2 and -7.6 ps, zero
+       step on the dead-zone deck at ff_cold 2.12, 2.21 and 2.26 ps; nominal 0.85 V end -5.1, -1.4
+       and +4.5 ps, since the unscaled pmos mirror runs near triode there. AP4 at 0.75 or 0.6 of AP3
+       in the nmos half alone raised the nominal 0.85 V end by 2.6 and 6 ps but sample 17 only from
+       -28.6 to -27.1 and -24.5 ps; with the 40 uA tail, AP4 at 0.8 took sample 20 at 0.85 V, ss_hot,
+       from 16.3 to 23.4 ps. AP3 twice AP4 moves the 0.30 V end by -4 to -8 ps; three times adds
+       under 1 ps more.
+     - The drawn design takes the 40 uA tail and AP3 twice AP4.
+   * - Attempt 4, dump path, drawn (extracted): static phase error 26.15 ps at tt (sample 20, vcp
+       0.30 V; row at most 25 ps), and no figure at ff_cold, where sample 9's steered run ended with
+       its zero at 10.76 ps, outside its last three slots (7.62 to 10.12 ps); the other 19 samples'
+       worst there was 24.68 ps (sample 20, 0.30 V). The pfdcp bench's rows were met: zero step 1.73
+       ps at ff_cold and 1.61 ps at ss_hot, error_sign 0, overlap 0.231 and 0.234, Icp at code 8
+       222.2 and 207.1 uA, as before.
+     - The nmos half's tail twice as wide (40 uA) and AP3 twice AP4, the switch drivers unchanged.
+       Over the 20 samples at tt the zero charge spanned -4.6 to +26.1 ps at 0.30 V and -21.8 to
+       +14.7 ps at 0.85 V: sample 20 sits 10 to 20 ps high at every vcp, and samples 8 and 13 sit 20
+       ps low at 0.85 V. The drawn netlist's device order differs from the one the sample runs
+       scaled, so its sample 20 is another draw: the sample runs had given 17.7 ps at 0.30 V. A
+       spread of 48 ps at tt leaves no centring within the row; the dump path alone does not narrow
+       it enough at the zero step's limit, and what moves the whole curve of a sample is the
+       sources' and sinks' standing mismatch that the replica sets.
+     - Not met; reverted. It taught that the dump buffer's stiffness and the zero step trade one for
+       the other at ff_cold, so the remaining spread has to come from the replica's matching.

@@ -253,7 +253,7 @@ put NSr 5 1 [alternate sd vss 5] [unit_gates [lreverse $half] $nsgate]
 put NSdr 5 1 {vss vss} {vss}
 # mirrors
 put N01 4 1 {pbias vss iref} {iref iref}
-put AN0 4 1 {tn vss tn} {iref iref}
+put AN0 4 1 {tn vss} {iref}
 # loop amplifier tail and the replica's sink
 put LN0 4 1 {ltn vss} {iref}
 put RN 5 1 {rd vss} {iref}
@@ -347,11 +347,9 @@ put TS1n 0.5 0.13 {t40 tsel t575} {hsel0 smid}
 put TS2n 0.5 0.13 {vcp ain tsel t75} {holdb hold hsel1}
 put TOn 4 0.13 {dump vcp} {hold}
 put AN12 2 0.5 {xn tn dump tn xn} {ain dump dump ain}
-put AP34 2 0.5 {dump vss xp vss} {xp xp xp}
+put AP34 2 0.5 {xp vss dump} {xp xp}
 put LN12 2 0.5 {lxn ltn pset ltn lxn} {rx vcp vcp rx}
 put LP34 2 0.5 {lxp vss pset} {lxp lxp}
-# RNS set 0.8 um out, so that its gate stub down to vdd clears the rx stub rising from LP12
-set cursor [expr {$cursor + 0.8}]
 put RNS 1.3 0.13 {rx rd} {vdd}
 set r4right $cursor
 tapstrip p [expr {$lx - 1.5}] $r4tap [expr {$r4right + 0.5}] [expr {$r4tap + 0.36}]

@@ -349,12 +349,12 @@ C {lab_pin.sym} 820 2000 0 0 {name=l250 lab=cd}
 C {lab_pin.sym} 860 2030 0 0 {name=l251 lab=sd}
 C {lab_pin.sym} 860 2000 0 0 {name=l252 lab=vss}
 T {dn dump switch, one stage after the output switch as on the up side} 880 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2000 0 0 {name=AN0 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2000 0 0 {name=AN0 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1970 0 0 {name=l253 lab=tn}
 C {lab_pin.sym} 1140 2000 0 0 {name=l254 lab=iref}
 C {lab_pin.sym} 1180 2030 0 0 {name=l255 lab=vss}
 C {lab_pin.sym} 1180 2000 0 0 {name=l256 lab=vss}
-T {nmos pair for the upper range; tail 40 ua, twice the first, so that the sources' standing difference into dump moves it less far from vcp at 0.85 V. four times cut that further but raised the zero step at ff_cold past its row} 1200 1940 0 0 0.2 0.2 {}
+T {nmos pair for the upper range} 1200 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 2000 0 0 {name=AN1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 1970 0 0 {name=l257 lab=xn}
 C {lab_pin.sym} 1460 2000 0 0 {name=l258 lab=ain}
@@ -380,7 +380,7 @@ C {lab_pin.sym} 860 2230 0 0 {name=l273 lab=tp}
 C {lab_pin.sym} 820 2200 0 0 {name=l274 lab=pbias}
 C {lab_pin.sym} 860 2170 0 0 {name=l275 lab=vdd}
 C {lab_pin.sym} 860 2200 0 0 {name=l276 lab=vdd}
-T {pmos pair for the lower range; its load's diode AP3 twice the output AP4, so dump sits above vcp at 0.30 V and pulls that end's zero charge toward zero} 880 2140 0 0 0.2 0.2 {}
+T {pmos pair for the lower range} 880 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 2200 0 0 {name=AP1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 2230 0 0 {name=l277 lab=xp}
 C {lab_pin.sym} 1140 2200 0 0 {name=l278 lab=ain}
@@ -391,7 +391,7 @@ C {lab_pin.sym} 1500 2230 0 0 {name=l281 lab=dump}
 C {lab_pin.sym} 1460 2200 0 0 {name=l282 lab=dump}
 C {lab_pin.sym} 1500 2170 0 0 {name=l283 lab=tp}
 C {lab_pin.sym} 1500 2200 0 0 {name=l284 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2200 0 0 {name=AP3 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2200 0 0 {name=AP3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 2170 0 0 {name=l285 lab=xp}
 C {lab_pin.sym} 1780 2200 0 0 {name=l286 lab=xp}
 C {lab_pin.sym} 1820 2230 0 0 {name=l287 lab=vss}
