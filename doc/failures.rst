@@ -1048,9 +1048,10 @@ zero, or a group's devices repeated (a quick stand-in for wider devices, not dra
    * - Attempt 4, dump path, drawn (extracted): static phase error 26.15 ps at tt (sample 20, vcp
        0.30 V; row at most 25 ps), and no figure at ff_cold, where sample 9's steered run ended with
        its zero at 10.76 ps, outside its last three slots (7.62 to 10.12 ps); the other 19 samples'
-       worst there was 24.68 ps (sample 20, 0.30 V). The pfdcp bench's rows were met: zero step 1.73
-       ps at ff_cold and 1.61 ps at ss_hot, error_sign 0, overlap 0.231 and 0.234, Icp at code 8
-       222.2 and 207.1 uA, as before.
+       worst there was 24.68 ps (sample 20, 0.30 V); 25.07 ps at ss_hot (sample 20, 0.30 V). The
+       pfdcp bench's rows were met at all three corners: zero step 1.61, 1.61 and 1.73 ps at tt,
+       ss_hot and ff_cold, error_sign 0, dead zone 0, overlap 0.232, 0.234 and 0.231, Icp at code 8
+       214.5, 207.1 and 222.2 uA, as before.
      - The nmos half's tail twice as wide (40 uA) and AP3 twice AP4, the switch drivers unchanged.
        Over the 20 samples at tt the zero charge spanned -4.6 to +26.1 ps at 0.30 V and -21.8 to
        +14.7 ps at 0.85 V: sample 20 sits 10 to 20 ps high at every vcp, and samples 8 and 13 sit 20
