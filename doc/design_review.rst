@@ -426,8 +426,11 @@ offsets of ±14.2 and ±19.8 ps, a trim step, out-of-range register writes).
        holds vcp at 0.30, 0.575 and 0.85 V in one run a sample at every corner.
      - pfdcp_mc at tt, ss_hot and ff_cold with vcp at 0.30, 0.575 and 0.85 V in one run a sample
        (clean-clone CI run of bc70aeb named in the README, extracted): worst 28.65, 24.996 and 26.91 ps,
-       sample 17 over 25 ps at tt and ff_cold, at 0.85 V (open, pending; a pump with wider switch
-       drivers met the row but missed the zero step at ff_cold, see the design failures). Pump alone in DC (schematic):
+       sample 17 over 25 ps at tt and ff_cold, at 0.85 V (open, pending). Three more pumps were drawn
+       and judged, none kept (Design failures, Static phase error at the ends of vcp): wider switch
+       drivers met the row but missed the zero step at ff_cold; a replica four times larger gave 28.69
+       ps at tt and a 2.31 ps zero step at ff_cold; a stiffer dump buffer gave 26.15 ps at tt. Over
+       twenty samples the zero spreads about 48 ps at tt, so the replica's matching has to narrow it. Pump alone in DC (schematic):
        up within 1.3, 1.2 and 1.4% of dn over vcp and codes, against 9.6, 11.7 and 14.1% before.
    * - T3
      - The sign flipped at +4.85, +6.75 and +3.45 ps (tt, ss_hot, ff_cold) on a slow ramp: dn rose
