@@ -147,11 +147,11 @@ drift after lock is followed without a loss of lock. LMS starts from GAIN_PRESET
 value for every corner (the document Logic and registers, section Calibration).
 
 From that preset, and with lock before trim 25 ps either side of the threshold at both ends of the
-tuning window, cal_done comes at most 26968 reference cycles after the regulator's wait at tt (187.8 us
-from reset with the wait at its reset value), and the worst fractional spur of the sweep is -45.60 dBc at
+tuning window, cal_done comes at most 17968 reference cycles after the regulator's wait at tt (127.8 us
+from reset with the wait at its reset value), and the worst fractional spur of the sweep is -45.93 dBc at
 ss_hot (model bench with the RTL, sign-off run in CI named in the README). The gain LMS holds is within
-0.48% of the DTC's codes a period at tt and 0.19% at ss_hot, but at ff_cold cal_done rose in one run
-while the gain was 0.80% away (it ended within 0.08%), against 0.5%.
+0.31% of the DTC's codes a period at tt, 0.13% at ss_hot and 0.21% at ff_cold, and the mean phase error
+in lock within 0.42 ps of the sign's threshold.
 
 Loop gain
 ---------
@@ -244,7 +244,8 @@ extracted. Rows not met stand in the pending list with their reasons.
      - pfdcp bench, extracted pfd and cp
    * - detector_zero_step
      - at most 2 ps
-     - 1.69 ps (ff_cold)
+     - 1.69 ps (ff_cold), read on the ripple of the pump's replica loop, which rings through the
+       charge-curve run (open; a replica that settles gave 2.31 ps)
      - pfdcp bench, extracted pfd and cp
    * - detector_linear_range
      - at least 30 ps
@@ -276,15 +277,15 @@ extracted. Rows not met stand in the pending list with their reasons.
      - model bench, model, detector and pump extracted
    * - fractional_spur
      - at most -40 dBc
-     - -45.60 dBc (ss_hot), from the reset preset with the trim acting
+     - -45.93 dBc (ss_hot), from the reset preset with the trim acting
      - model bench, model with the RTL's LMS
    * - lms_gain_error
      - at most 0.5%
-     - 0.799% (ff_cold, at cal_done), unmet; 0.478% at tt, 0.193% at ss_hot
+     - 0.310% (tt); 0.134% at ss_hot, 0.214% at ff_cold
      - model bench, model with the RTL
    * - trim_residual
      - at most 2 ps
-     - 1.16 ps (tt)
+     - 0.42 ps (ss_hot)
      - model bench, model with the RTL, trim step measured on the pump
    * - lock_time
      - at most 30 us

@@ -411,11 +411,10 @@ offsets of ±14.2 and ±19.8 ps, a trim step, out-of-range register writes).
        long-term balance, moves lock onto the sign's threshold. LMS starts from the register's reset
        preset, one value for every corner. New rows lms_gain_error and trim_residual.
      - Model bench at tt, ss_hot and ff_cold from the register's reset preset, with the RTL (clean-clone
-       CI run of bc70aeb named in the README; detector and pump extracted): frac_spur_dbc -46.44, -45.60
-       and -49.87 dBc (met); trim_residual_ps 1.16, 0.71 and 0.50 ps (met); lms_gain_error_pct 0.48,
-       0.19 and 0.80% (unmet at ff_cold, pending: background LMS on shifted pairs and neighbouring edges
-       now fits the best-fit slope, but at ff_cold cal_done rose in one run while the gain was still
-       moving).
+       CI run of b2f3f57 named in the README; detector and pump extracted): frac_spur_dbc -50.67, -45.93
+       and -49.87 dBc (met); trim_residual_ps 0.33, 0.42 and 0.26 ps (met); lms_gain_error_pct 0.31,
+       0.13 and 0.21% (met), with the trim stopping on the code whose sign share is nearer one half and
+       cal_done on a reversal or two held epochs in a row.
    * - T2
      - The zero-charge point moved from -12.9 ps (ff_cold, vcp 0.30 V) to +38.4 ps (ss_hot, vcp
        0.85 V) with no mismatch, because the sources' up and down currents differed by 8 to 13% at the
@@ -558,7 +557,7 @@ Review of the calibration plan
      - high
      - A foreground gain step at loop close, coarse-to-fine gears in the trim and LMS, cal_done only
        once the trim has stopped and LMS is at its smallest stride.
-     - Model bench (clean-clone CI run of bc70aeb): cal_time_us 187.8, 147.8 and 67.8 us from reset at
+     - Model bench (clean-clone CI run of b2f3f57): cal_time_us 127.8, 89.5 and 87.8 us from reset at
        tt, ss_hot and ff_cold, with the background LMS's epochs, lms_gain_error_pct as for T1; logic bench cases from
        the reset preset at the slow and fast DTC steps: gain within 0.2% of codes_per_period.
    * - W4

@@ -943,6 +943,14 @@ named, except where the bench is the detector-and-pump bench.
        At tt the same step had kept the points within 0.6 fC, so the check at one corner missed it.
      - A 10 ps maximum step with the default trtol: within 0.1 fC of the 5 ps run at ss_hot, the gain
        within 1%, at about 60% of the 5 ps run's time.
+   * - .ci/run in a clean clone of b2f3f57 printed 202.5 core-minutes against 200 (189.1 on bc70aeb),
+       run while three other simulations shared the eight cores; each bench took about 5% more than
+       before (model bench 501, 501 and 497 s; loop bench up to 1675 s).
+     - The new trim and LMS rules left the sweep's run-in of 36000 cycles twice the latest cal_done
+       (18009 cycles), and the sweep runs in every model bench and again in its fault's three runs.
+     - The run-in is 24000 cycles, 33% beyond the latest cal_done as before: the sweep took 173 to
+       178 s in place of 231 to 253 s on the same blocks, every row still met. CI is run again with the
+       machine otherwise idle.
 
 Loop bench run time
 -------------------

@@ -87,7 +87,7 @@ figures of the drawn cells stand side by side in `doc/layout.rst`.
 | regulator_psrr | at least 30 dB | 31.1 dB (ss_hot) | ldo bench, schematic |
 | dtc_range | at least 276 ps | 296.3 ps (ff_cold) | dtc bench, schematic |
 | detector_dead_zone | at most 1 ps | 0 ps at every corner, also in the dead-zone deck of signoff/pfdcp.toml | pfdcp bench, extracted |
-| detector_zero_step | at most 2 ps | 1.69 ps (ff_cold) | pfdcp bench, extracted |
+| detector_zero_step | at most 2 ps | 1.69 ps (ff_cold), read on the ripple of the pump's replica loop, which rings through the charge-curve run (open in the pending list; a replica that settles gave 2.31 ps) | pfdcp bench, extracted |
 | detector_linear_range | at least 30 ps | 115 ps (ff_cold) | pfdcp bench, extracted |
 | error_sign | at most 0 | 0 at every corner (sign threshold 0.25 ps at each) | pfdcp bench, extracted |
 | detector_tail_margin | at least 50 mV | 537 mV (ss_hot) | pfdcp bench, extracted |
@@ -95,9 +95,9 @@ figures of the drawn cells stand side by side in `doc/layout.rst`.
 | static_phase_error | at most 25 ps | 28.65 ps (tt, sample 17 at 0.85 V), unmet; 26.91 ps at ff_cold, unmet; 24.996 ps at ss_hot; worst of 20 samples at vcp 0.30, 0.575 and 0.85 V, steered runs (see Notes on the mismatch run) | pfdcp_mc bench, extracted |
 | reference_spur | at most -42 dBc | -93.9 dBc (ss_hot) | model bench, model, detector and pump extracted |
 | jitter | at most 1.5 ps rms | 0.471 ps (ss_hot), an estimate | model bench, model, detector and pump extracted |
-| fractional_spur | at most -40 dBc | -45.60 dBc (ss_hot) | model bench, model with the RTL from the reset preset, trim acting |
-| lms_gain_error | at most 0.5% | 0.799% (ff_cold, high_plus, at cal_done), unmet; 0.478% at tt, 0.193% at ss_hot | model bench, model with the RTL |
-| trim_residual | at most 2 ps | 1.16 ps (tt) | model bench, model with the RTL, trim step measured on the pump |
+| fractional_spur | at most -40 dBc | -45.93 dBc (ss_hot) | model bench, model with the RTL from the reset preset, trim acting |
+| lms_gain_error | at most 0.5% | 0.310% (tt); 0.134% at ss_hot, 0.214% at ff_cold | model bench, model with the RTL |
+| trim_residual | at most 2 ps | 0.42 ps (ss_hot) | model bench, model with the RTL, trim step measured on the pump |
 | lock_time | at most 30 us | 28.77 us (ss_hot) | model bench, model with the RTL |
 | loop_bandwidth | 0.8 to 1.25 MHz | 0.903 MHz (ss_hot) to 1.085 MHz (ff_cold); 0.917 to 1.051 MHz at tt | model bench, model, detector and pump extracted |
 | phase_margin | at least 50 deg | 55.6 deg (ss_hot) | model bench, model, detector and pump extracted |
@@ -314,17 +314,19 @@ time (detector and pump extracted, the trim cell and the other blocks schematics
 |---|---|---|---|
 | sign_threshold_ps | 0.23 | 0.23 | 0.24 |
 | trim_step_na, pump code 8, vcp 0.575 V | 33.07 | 30.85 | 36.51 |
-| frac_spur_dbc, worst run | -46.44 (offset +100 kHz) | -45.60 (offset +100 kHz) | -49.87 (N = 30.0031) |
-| lms_gain_error_pct, worst run | 0.478 (offset +100 kHz) | 0.193 (offset +100 kHz) | 0.799 (window's high end, lock 25 ps above, at cal_done), unmet |
-| trim_residual_ps, worst run | 1.164 (offset +100 kHz) | 0.706 (window's low end, lock 25 ps above) | 0.502 (window's low end, lock 25 ps above) |
-| latest cal_done, cycles from the end of the regulator's wait | 26968 | 20968 | 8967 |
-| cal_time_us, worst run | 187.8 | 147.8 | 67.8 |
+| frac_spur_dbc, worst run | -50.67 (N = 29.0031) | -45.93 (offset +100 kHz) | -49.87 (N = 30.0031) |
+| lms_gain_error_pct, worst run | 0.310 (N = 29.9969) | 0.134 (N = 29.0031) | 0.214 (window's high end, lock 25 ps below) |
+| trim_residual_ps, worst run | 0.333 (window's low end, lock 25 ps above) | 0.415 (N = 29.9969) | 0.263 (N = 29.0031) |
+| latest cal_done, cycles from the end of the regulator's wait | 17968 | 12225 | 11967 |
+| cal_time_us, worst run | 127.8 | 89.5 | 87.8 |
 | cpu_s | 476 | 480 | 475 |
 
-From the register's reset preset, cal_done comes at most 26968 reference cycles after the regulator's
-wait in the sweep's runs (tt, offset -50 kHz, whose residue ramps slowly), 187.8 us from reset with the
+From the register's reset preset, cal_done comes at most 17968 reference cycles after the regulator's
+wait in the sweep's runs (tt, offset -50 kHz, whose residue ramps slowly), 127.8 us from reset with the
 wait at its reset value (cal_time_us): the background LMS votes once an epoch of 1024 cycles or more and
-cal_done waits for it to settle. The worst fractional spur of the sweep is -45.60 dBc at ss_hot.
+cal_done waits for it to settle (a reversal, or two held epochs in a row). The trim stops on whichever of
+its last two codes had the sign's share nearer one half. The worst fractional spur of the sweep is
+-45.93 dBc at ss_hot.
 
 The drift case, `make drift` on revision 286d025 with tt's and ss_hot's blocks from the clean-clone run of
 bc70aeb (detector and pump extracted), ended at vctrl 0.840 V with drift_frac_spur_dbc -51.96,
