@@ -571,7 +571,10 @@ Review of the calibration plan
      - high
      - Threshold and trim step from the model bench's existing charge deck; coarse gears; three vcp
        values in one mismatch run a sample; the trim's fault caught by the logic bench.
-     - Met: the clean-clone .ci/run of revision bc70aeb printed 189.1 core-minutes against 200, after
+     - Unmet (pending): the clean-clone .ci/run of b2f3f57 printed 202.5 core-minutes with other
+       simulations sharing the cores, and that of acdd405 225.2 on an idle machine, with the loop
+       bench's unchanged decks 20 to 30% slower than before. The clean-clone .ci/run of revision
+       bc70aeb printed 189.1 core-minutes against 200, after
        300.9 for revision 5e39dab, where the pump's replica loop and the trim cell had made the loop
        bench 1.5 to 2 times longer. The loop bench's settling run now has one behavioural oscillator at
        the divided rate (1396, 1321 and 1594 s of one core at tt, ss_hot and ff_cold, against 2058,

@@ -948,9 +948,15 @@ named, except where the bench is the detector-and-pump bench.
        before (model bench 501, 501 and 497 s; loop bench up to 1675 s).
      - The new trim and LMS rules left the sweep's run-in of 36000 cycles twice the latest cal_done
        (18009 cycles), and the sweep runs in every model bench and again in its fault's three runs.
-     - The run-in is 24000 cycles, 33% beyond the latest cal_done as before: the sweep took 173 to
-       178 s in place of 231 to 253 s on the same blocks, every row still met. CI is run again with the
-       machine otherwise idle.
+     - Tried: a run-in of 24000 cycles, 33% beyond the latest cal_done as before; the sweep took 173 to
+       178 s in place of 231 to 253 s on the same blocks, every row still met. The clean-clone .ci/run
+       of acdd405, with the machine otherwise idle, then failed its fault dtc_bit9_capacitors: with the
+       DTC's step at code 512, cal_done came at cycles 24007 and 30010 at ss_hot (offset +100 kHz and
+       -50 kHz), after the run-in, so that corner gave no spur figure (-16.4 and -18.8 dBc at tt and
+       ff_cold). The run-in is 36000 cycles again. The same run printed 225.2 core-minutes: on decks
+       unchanged since bc70aeb the loop bench took 1748, 1705 and 2016 s at tt, ss_hot and ff_cold
+       against 1396, 1321 and 1594 s, and the model bench's measurements 240 to 258 s against 207, so this machine's speed
+       varies by 20% or more between runs, more than the budget's margin. Open in the pending list.
 
 Loop bench run time
 -------------------

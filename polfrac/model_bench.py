@@ -23,9 +23,10 @@ SWEEP_REGULATOR_S = 0.2e-6
 SWEEP_REGULATOR_CYCLES = 40
 # cycles from reset to the spur record: cal_done waits for the background LMS to settle, which on a channel
 # 50 kHz from an integer takes a few residue ramps of 3000 cycles; over the sweep it rose by cycle 18009 at
-# tt (offset -50 kHz), from the reset preset with 40 cycles of regulator wait; the run-in keeps 33%
-# beyond the latest, and a later cal_done fails the run
-SWEEP_LEAD_CYCLES = 24000
+# tt (offset -50 kHz), from the reset preset with 40 cycles of regulator wait, and a later cal_done fails
+# the run. The run-in keeps twice that: with the DTC fault's step at code 512 cal_done came at 30010 at
+# ss_hot, and a run-in of 24000 left that corner without a spur figure, so the fault went uncaught.
+SWEEP_LEAD_CYCLES = 36000
 LOCK_CYCLES = 6000
 NEAR_INTEGER = (29.0031, 29.9969, 30.0031)
 # fractional offsets of 100 kHz and below, above and below an integer

@@ -136,16 +136,23 @@ The loop bench's figures at each corner, from the sign-off run in CI (detector a
 
 ## Run time
 
-`.ci/run` in a clean clone of revision bc70aeb with an empty HOME took about 56 minutes on 8 cores and
-189.1 core-minutes, within its budget of 200 (about 95 minutes on 2 cores). signoff/pfdcp.toml ended SIGNOFF PASS (DRC, LVS,
-extraction, the dead-zone row at three corners and the layout fault). signoff/polfrac.toml ended SIGNOFF
-FAIL on lms_gain_error alone (0.799% at ff_cold), which was met in the runs before and is now in the
-pending list, so the same revision with that list ends SIGNOFF OPEN; every other failing item stood in
-the list, and all four of its faults were caught. The figures above without another run named are from
-that run.
+`.ci/run` in a clean clone of revision b2f3f57 with an empty HOME took about 60 minutes on 8 cores and
+printed 202.5 core-minutes, over its budget of 200, with three other simulations sharing the cores.
+signoff/pfdcp.toml ended SIGNOFF PASS (DRC, LVS, extraction, the dead-zone row at three corners and the
+layout fault). signoff/polfrac.toml ended SIGNOFF OPEN: every failing item stood in the pending list, and
+all four of its faults were caught; the 294 unit tests passed. The revisions since change comments and
+documents only. The figures above without another run named are from that run, and the loop bench's,
+whose decks have not changed, equal those of the run of bc70aeb.
+
+A run of acdd405, whose sweep had a run-in of 24000 cycles, printed 225.2 core-minutes on an otherwise
+idle machine and failed the DTC fault (cal_done after the run-in at ss_hot, so no spur figure there); the
+run-in is 36000 cycles again (Design failures, section Bench run time). On unchanged decks its loop bench
+took 1748, 1705 and 2016 s against the 1396, 1321 and 1594 s below, so this machine's speed varies by 20%
+or more between runs, and the budget stands in the pending list until the benches are cut further.
 
 CPU seconds of one core for each bench and corner, as the benches print them (`cpu_s`), or the wall time
-of the bench's run folder where the bench prints none, from that run:
+of the bench's run folder where the bench prints none, from the run of bc70aeb (189.1 core-minutes; the model
+bench took 502, 501 and 497 s in the run of b2f3f57):
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -159,7 +166,7 @@ of the bench's run folder where the bench prints none, from that run:
 | loop (blocks, settling run, ten-cycle run) | 1396 (246, 589, 546) | 1321 (256, 555, 494) | 1594 (269, 604, 706) |
 | logic, logic_reset (no corner) | 175 and 0.5 | | |
 
-The previous clean-clone run (revision 5e39dab) took 300.9 core-minutes. The loop bench fell from 2058,
+The clean-clone run before bc70aeb (revision 5e39dab) took 300.9 core-minutes. The loop bench fell from 2058,
 1893 and 2393 s: its settling run has one behavioural oscillator at the divided rate in place of a
 tank-rate oscillator and a divider counting in the co-simulation, KLU and a 250 ps ceiling, and the
 ten-cycle run starts from its probe's operating point. The model bench fell from 778, 776 and 729 s: the
@@ -319,7 +326,7 @@ time (detector and pump extracted, the trim cell and the other blocks schematics
 | trim_residual_ps, worst run | 0.333 (window's low end, lock 25 ps above) | 0.415 (N = 29.9969) | 0.263 (N = 29.0031) |
 | latest cal_done, cycles from the end of the regulator's wait | 17968 | 12225 | 11967 |
 | cal_time_us, worst run | 127.8 | 89.5 | 87.8 |
-| cpu_s | 476 | 480 | 475 |
+| cpu_s | 502 | 501 | 497 |
 
 From the register's reset preset, cal_done comes at most 17968 reference cycles after the regulator's
 wait in the sweep's runs (tt, offset -50 kHz, whose residue ramps slowly), 127.8 us from reset with the
