@@ -84,6 +84,7 @@ module lms #(
     logic        moved;
     logic        sampled;
     logic        held;
+    logic        quiet;
     logic        warm;
     logic [3:0]  streak;
     logic [2:0]  gear;
@@ -127,6 +128,8 @@ module lms #(
     assign decisive = {margin, 2'b00} > {2'b00, cast};
     assign update = foreground ? pair_verdict : epoch_end && warm && decisive;
     assign lower = foreground ? pair_lower : votes[12];
+    // an epoch that had votes to cast and took no step
+    assign quiet = warm && !update && sampled;
 
     // The background step doubles for every two epochs in one direction, up to 16 times, so that a
     // drift is followed in time; a reversal takes the smallest step. Once settled the step doubles
@@ -231,8 +234,8 @@ module lms #(
                     // Settled once the gain has crossed its balance, or held over two epochs in a row with
                     // votes: at the fast corner one epoch's neighbouring votes can fall short of a decision
                     // while the gain is still 0.8% off.
-                    held <= warm && !update && sampled;
-                    if (warm && !update && sampled && held) begin
+                    held <= quiet;
+                    if (quiet && held) begin
                         streak <= '0;
                         settled <= 1'b1;
                     end else if (update) begin

@@ -35,7 +35,7 @@ module offset_trim (
     logic [6:0] outside_count;
     logic [2:0] patience;
     logic       probe;
-    logic [6:0] stop_code;
+    logic       nearer_last;
     logic [6:0] last_code;
     logic [8:0] last_distance;
     logic [8:0] distance;
@@ -44,6 +44,7 @@ module offset_trim (
     logic       up;
     logic signed [7:0] stepped;
 
+    assign nearer_last = last_distance <= distance;
     assign total = ones + 9'(sign && timer >= 9'(SETTLE));
     assign high = total > HALF;
     assign outside = total < LOW_SHARE || total > HIGH_SHARE;
@@ -66,7 +67,6 @@ module offset_trim (
             outside_count <= '0;
             patience <= '0;
             probe <= 1'b0;
-            stop_code <= '0;
             last_code <= '0;
             last_distance <= '0;
             frozen <= 1'b0;
@@ -129,12 +129,12 @@ module offset_trim (
                         probe <= 1'b0;
                         if (up != last_up) begin
                             state <= STOP;
-                            if (last_distance <= distance)
+                            if (nearer_last)
                                 trim <= last_code;
                             // A resume that reverses at once, back to its stop code, found no drift: the
                             // next resume waits twice as long. A noiseless sign is always 0 or 100% at
                             // the stop code, so without this the trim would cycle.
-                            if (probe && last_distance <= distance) begin
+                            if (probe && nearer_last) begin
                                 if (patience != 3'd5)
                                     patience <= patience + 3'd1;
                             end else if (probe)
@@ -154,7 +154,6 @@ module offset_trim (
                         if (!outside)
                             state <= STOP;
                         else if (stepped <= 8'sd63 && stepped >= -8'sd64) begin
-                            stop_code <= trim;
                             probe <= 1'b1;
                             last_up <= up;
                             trim <= stepped[6:0];
@@ -170,8 +169,7 @@ module offset_trim (
                             outside_count <= '0;
                             last_up <= up;
                             if (stepped <= 8'sd63 && stepped >= -8'sd64) begin
-                                stop_code <= trim;
-                                probe <= 1'b1;
+                                    probe <= 1'b1;
                                 trim <= stepped[6:0];
                                 state <= FINE;
                             end
