@@ -136,8 +136,9 @@ The loop bench's figures at each corner, from the sign-off run in CI (detector a
 
 ## Run time
 
-`.ci/run` in a clean clone of revision b2f3f57 with an empty HOME took about 60 minutes on 8 cores and
-printed 202.5 core-minutes, over its budget of 200, with three other simulations sharing the cores.
+`.ci/run` in a clean clone of revision a8b3d33 with an empty HOME took about 56 minutes on 8 cores and
+printed 204.3 core-minutes, over its budget of 200 (202.5 for b2f3f57, with three other simulations
+sharing the cores); the model bench's figures of both runs are the same.
 signoff/pfdcp.toml ended SIGNOFF PASS (DRC, LVS, extraction, the dead-zone row at three corners and the
 layout fault). signoff/polfrac.toml ended SIGNOFF OPEN: every failing item stood in the pending list, and
 all four of its faults were caught; the 294 unit tests passed. The revisions since change comments and
