@@ -7,7 +7,7 @@ PYTHON ?= python3
 cells := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(cells:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test signoff clean lock ripple plots stress noise dtc_curve crossings curve layout layout_plot drift trim_codes
+.PHONY: all netlist rtl test signoff clean lock ripple plots stress noise dtc_curve crossings curve layout layout_plot drift trim_codes flow
 
 all: netlist rtl layout
 
@@ -64,9 +64,13 @@ lock: all
 	signoff sim signoff/polfrac.toml loop --corner tt
 	cp build/signoff/polfrac.sim.loop/spec/loop/tt/lock.png doc/lock_tt.png
 
-# regulator rejection against ripple frequency
-ripple: all
-	signoff sim signoff/polfrac.toml ldo_ripple --corner tt
+# regulator rejection against ripple frequency at each corner, plotted and tabled in doc
+ripple: netlist
+	$(PYTHON) -m polfrac.ripple build/ripple doc
+
+# the logic through the stock flow at slow and fast; writes the logic's power that the loop bench adds
+flow: rtl
+	$(PYTHON) -m polfrac.flow commit
 
 # the drift case after lock, tt into ss_hot over 1 ms with vctrl across the window, from the model bench's
 # blocks at tt; ss_hot's own blocks where that run is to hand, else tt's perturbed

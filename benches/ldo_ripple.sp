@@ -24,5 +24,8 @@ let psrr_10m_db = -g10m
 let psrr_100m_db = -g100m
 let psrr_min_db = -gmax
 print psrr_10k_db psrr_100k_db psrr_1m_db psrr_10m_db psrr_100m_db psrr_min_db
+* the curve for make ripple, in the run folder
+let rejection_db = -vdb(vreg)
+wrdata ripple.txt rejection_db
 .endc
 .end

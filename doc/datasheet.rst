@@ -42,6 +42,40 @@ buffer. It has an sg13_hv_pmos pass device of 6 mm, a bandgap reference, a PI er
 735 pF of output capacitance, and it supplies the pump's 20 uA reference as the bandgap voltage across
 an rppd of the loop resistor's type.
 
+The blocks and their connections:
+
+::
+
+     refin ─► refbuf ─ref──────────────────────────► pulse ─► pfd ─up/dn─► cp ─► lf ─vctrl─► vco ─► outbuf ─► outp/outn
+                     │                                         ▲  └─up/dn, rst─► bbpd ─sign     │
+                     │ clk                                     │                                │
+                     ▼                                         │                                │
+     logic ──p1 p0──────────────────────► divider ─div─► dtc ─► pulse                           │
+      seq, band search, accum, LMS ─code[9:0]─────────────▲          ◄──────────────────────────┘
+     vddh 3.3 V ─► ldo ─vreg 2.5 V─► vco, CML divider cells, converters, outbuf; iref ─► cp
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+   * - vddh, the regulator's rail
+     - 3.135 to 3.465 V
+   * - vdd, CMOS blocks and logic
+     - 1.14 to 1.26 V
+   * - junction temperature
+     - -40 to 105 C
+   * - reference
+     - 150 MHz through 50 ohm, 50 ps edges
+   * - output
+     - 4.35 to 4.56 GHz, N = 29.0 to 30.4, CML into 250 fF a side
+   * - corners simulated
+     - tt (1.2 V, 3.3 V, 27 C), ss_hot (ss, 1.14 V, 3.135 V, 105 C, slow passives and HBT),
+       ff_cold (ff, 1.26 V, 3.465 V, -40 C, fast passives and HBT)
+
 Ports
 -----
 

@@ -863,6 +863,51 @@ Runs are of the logic bench, the RTL in Icarus around the model with the nominal
        0.42 and 0.26 ps; the latest cal_done at cycle 18009 (tt, offset -50 kHz). Logic bench: 43
        cases, no failure, the listed miss pump_offset.
 
+Logic timing
+------------
+
+Runs are of the stock flow on the logic (make flow, or its bench in a work folder), timed at the
+flow's slow corner (1.08 V, 125 C) and fast corner (1.32 V, -40 C) with a 5% derate, and of the logic
+bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - Setup slack of -2.62 ns at the slow corner after routing, with 77 endpoints failing and 2255
+       repair buffers in 9042 cells, with setup repair over every failing endpoint; -2.48 ns and 8794
+       cells with the repair bounded to the worst 5% of endpoints, as make flow now runs. Hold at both
+       corners, setup at the fast corner and routing were met.
+     - Three paths are longer than the 6.67 ns reference period at that corner: the DTC code's
+       product of the 24-bit residue and the 14-bit gain in the same cycle as the shift's fit test
+       and the modulus (8.4 ns from the gain register to p), the error sign from its port, 4.33 ns
+       after the clock, through the trim's share count and compare (5.5 ns), and band search's two
+       subtractions and compares in one state (0.6 ns over).
+     - Not met; the flow_setup_slow row stands in the pending list. Attempt 1 below closed the
+       timing but not the logic bench.
+   * - Attempt 1 (not kept): slow setup +0.59 ns, hold +0.25 ns, fast setup +1.67 ns and hold +0.11 ns,
+       no route violations, 7817 cells after placement. The logic bench then missed gain_rail, and
+       after band search's close was restored it missed offset_m50khz (no cal_done within the run).
+     - The product was formed in three stages from a residue four additions ahead (a carry-save tree
+       of the gain's rows, then the lower half's sum and the upper half's with its carry), so the
+       gain reached the code three cycles later and LMS blanked its pairs for nine cycles after a
+       step, not four. The sign was registered at the port with its pair marks, the LMS step was
+       taken a cycle after its decision, and band search registered its errors before comparing
+       them. The near-integer cases reach cal_done at cycle 15009 (offset_m50khz) and 15010
+       (offset_p20khz) of a 17000-cycle run with the present logic, after two background epochs of
+       up to 4096 cycles. Four copies of the present logic that delay only the gain, by one or two
+       cycles with BLANK raised to match (one of them with the registered sign and the step
+       register, one with the step register alone), each missed offset_p20khz in the whole logic
+       bench, and three of them offset_m50khz too. In offset_m50khz the fine run ended on the other
+       side of the balance (7724 against 7732), a first background step followed at cycle 12008, and
+       settling then needed a reversal or two held epochs more than the run holds.
+     - Reverted. The setup row needs the pipelined product, and that needs calibration to finish
+       near-integer channels with margin (a stated time bound, and near-integer channels settled
+       without waiting for wraps), which is the next change to the calibration logic.
+
 Bench run time
 --------------
 

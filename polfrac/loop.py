@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from polfrac import blocks as block_benches
+from polfrac import flow
 from polfrac import measure
 from polfrac.model import BANDS, BASE_MODULUS, Blocks, Drive, Synthesiser
 from polfrac.raw import read_raw
@@ -19,7 +20,6 @@ INTEGER = 29
 FRACTION = 0xB00000
 WORD_BITS = 24
 PUMP_CODE = 8
-LOGIC_SUPPLY_MW = 2.4
 
 # band 0 is the highest; the channel sits near the middle of band 7 at tt
 BAND_GUESS = 7
@@ -885,6 +885,8 @@ def analyse_cycles(vectors, first, vdd, vddh, blocks, vctrl):
     levels = np.interp(paired + 2.5e-9, t, vectors["v(sign)"])
     wrong_bbpd, bbpd_judged = measure.bbpd_errors(levels, error, vdd / 2, GUARD_S)
     window = (paired[0], t[-1])
+    # the logic runs in Icarus, so its power is the routed design's at typical from make flow
+    logic_power = flow.committed_power_mw()
     power = (measure.mean_power(t, vectors["i(vvddh)"], vddh, *window) + measure.mean_power(t, vectors["i(vvdd)"], vdd, *window))
     return {
         "phase_cycle1_ps": error[0] * 1e12,
@@ -896,7 +898,8 @@ def analyse_cycles(vectors, first, vdd, vddh, blocks, vctrl):
         "bbpd_errors": wrong_bbpd,
         "bbpd_judged": bbpd_judged,
         "analog_power_mw": power * 1e3,
-        "power_mw": power * 1e3 + LOGIC_SUPPLY_MW,
+        "logic_power_mw": logic_power,
+        "power_mw": power * 1e3 + logic_power,
     }, {"counts": counts.tolist(), "moduli": moduli.tolist(), "charges_fc": (charges * 1e15).round(2).tolist(),
         "errors_ps": (error * 1e12).round(2).tolist()}
 

@@ -32,7 +32,8 @@ review, the design failures and the crossed corners are in `doc/`.
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with its XSPICE code models and
 the Icarus co-simulation library, xschem, Icarus Verilog, Magic with the kit's Magic files (netgen and
-KLayout for signoff's DRC and LVS), Python 3 with numpy, scipy, matplotlib, pytest, cocotb 2.1 and the
+KLayout for signoff's DRC and LVS), the OpenROAD flow scripts under `FLOW_HOME` with OpenROAD and Yosys
+(its read_slang front end built in), Python 3 with numpy, scipy, matplotlib, pytest, cocotb 2.1 and the
 klayout module, and the sign-off command `signoff`. `signoff run signoff/polfrac.toml` judges every
 row of the specification; its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each row not met
@@ -56,7 +57,8 @@ or not built yet with its figure and reason. `.ci/run` builds everything, runs t
 | `make trim_codes` | the offset trim's current at every code, at each corner, pump codes 0, 8 and 15 and vcp 0.30, 0.575 and 0.85 V |
 | `make curve` | the detector-and-pump charge curve at tt, 0.5 ps steps within 30 ps and 5 ps to 200 ps |
 | `make dtc_curve` | the DTC's curve at tt from 54 codes and each bit, into `doc/dtc_curve_tt.csv` |
-| `make ripple` | the regulator's rejection against ripple frequency |
+| `make ripple` | the regulator's rejection of vddh ripple from 10 kHz to 100 MHz at each corner, into `doc/ripple.png` and `doc/ripple.rst` |
+| `make flow` | the logic through the stock OpenROAD flow, and its power at typical into `flow/logic_power.txt` |
 | `make crossings` | the block benches at corners outside the specification's three |
 | `make stress` | the divider and oscillator benches' VCE and LV MOS checks, written again from the netlists |
 | `make plots` | tuning curves from the last sign-off run |
