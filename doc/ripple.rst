@@ -4,7 +4,7 @@ Regulator ripple
 .. This file and ripple.png are written by make ripple (polfrac/ripple.py).
 
 Rejection of ripple on vddh at vreg, at full load (17 mA), from the ripple bench's ac sweep on the
-regulator's schematic at each corner (make ripple on revision e73cd92). The specification's limit
+regulator's schematic at each corner (make ripple on revision a3a0ba5). The specification's limit
 is 30 dB at 1 MHz. The least rejection is the worst point from 10 kHz to 100 MHz.
 
 .. image:: ripple.png
