@@ -200,175 +200,55 @@ and at least 55.6 degrees of margin over the lowest and highest channel of every
 ff_cold (model, detector and pump extracted, other blocks on schematics, sign-off run in CI named in the
 README), with the gain read about the sign's threshold over no less than 2 ps.
 
-Results
--------
+Logic implementation
+--------------------
 
-The detector and the pump are drawn and simulated from their extracted netlists; every other block,
-the trim cell among them, is a schematic with estimated wire loads. Every row is from the sign-off run in
-CI named in the README, the worst of tt, ss_hot and ff_cold with its corner. A model figure comes from
-the loop model with every block measured on transistors at the corner, the detector and pump
-extracted. Rows not met stand in the pending list with their reasons.
+The logic goes through the stock OpenROAD flow for ihp-sg13g2 with the kit's slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) standard-cell libraries and a 5% derate. The reference is a 150 MHz clock; p and the
+DTC code must leave 1 ns before the divider's edge, half a period after the clock edge, and the error
+sign and the reset event are given the same 1 ns after the detector's edge; the register port and the
+static controls take 20% of the period. The README, section Notes on the flow, lists every constraint.
 
 .. list-table::
    :header-rows: 1
 
-   * - row
-     - limit
-     - figure
-     - source
-   * - vco_low_edge
-     - at most 4.35 GHz
-     - 4.283 GHz (ff_cold)
-     - vco bench, schematic
-   * - vco_high_edge
-     - at least 4.56 GHz
-     - 4.644 GHz (ss_hot)
-     - vco bench, schematic
-   * - vco_band_overlap
-     - at least 25%
-     - 45.9% (ss_hot)
-     - vco bench, schematic
-   * - vco_hbt_vce
-     - at most 1.4 V
-     - 0.936 V (ff_cold)
-     - vco bench, schematic
-   * - vco_mos_stress
-     - at most 1.32 V
-     - 1.268 V (ff_cold)
-     - vco bench, schematic
-   * - divider_max_input
-     - at least 5.0 GHz
-     - 5.0 GHz (ss_hot)
-     - div bench, schematic
-   * - divider_hbt_vce
-     - at most 1.4 V
-     - 1.385 V (tt)
-     - div bench, schematic
-   * - divider_mos_stress
-     - at most 1.32 V
-     - 1.545 V (ff_cold), unmet; 1.479 V at tt, 1.344 V at ss_hot
-     - div bench, schematic
-   * - output_swing
-     - at least 800 mVppd
-     - 943 mVppd (ss_hot)
-     - outbuf bench, schematic
-   * - output_rise
-     - at most 45 ps
-     - 39.6 ps (ss_hot)
-     - outbuf bench, schematic
-   * - output_duty
-     - 47 to 53%
-     - 50.0%
-     - outbuf bench, schematic
-   * - output_hbt_vce
-     - at most 1.4 V
-     - 1.248 V (ff_cold)
-     - outbuf bench, schematic
-   * - regulator_psrr
-     - at least 30 dB
-     - 31.1 dB (ss_hot)
-     - ldo bench, schematic
-   * - dtc_range
-     - at least 276 ps
-     - 296.3 ps (ff_cold)
-     - dtc bench, schematic
-   * - detector_dead_zone
-     - at most 1 ps
-     - 0 ps at every corner
-     - pfdcp bench, extracted pfd and cp
-   * - detector_zero_step
-     - at most 2 ps
-     - 1.69 ps (ff_cold), read on the ripple of the pump's replica loop, which rings through the
-       charge-curve run (open; a replica that settles gave 2.31 ps)
-     - pfdcp bench, extracted pfd and cp
-   * - detector_linear_range
-     - at least 30 ps
-     - 115 ps (ff_cold)
-     - pfdcp bench, extracted pfd and cp
-   * - error_sign
-     - at most 0
-     - 0 at every corner (sign threshold 0.25 ps at each)
-     - pfdcp bench, extracted pfd and cp
-   * - detector_tail_margin
-     - at least 50 mV
-     - 537 mV (ss_hot)
-     - pfdcp bench, extracted pfd and cp
-   * - detector_overlap
-     - at most 0.25
-     - 0.234 (ss_hot)
-     - pfdcp bench, extracted pfd and cp
-   * - static_phase_error
-     - at most 25 ps
-     - 28.65 ps (tt), unmet; 26.91 ps at ff_cold, unmet; 24.996 ps at ss_hot; worst of 20 samples at vcp 0.30, 0.575 and 0.85 V
-     - pfdcp_mc bench, extracted pfd and cp
-   * - reference_spur
-     - at most -42 dBc
-     - -93.9 dBc (ss_hot)
-     - model bench, model, detector and pump extracted
-   * - jitter
-     - at most 1.5 ps rms
-     - 0.471 ps (ss_hot), an estimate
-     - model bench, model, detector and pump extracted
-   * - fractional_spur
-     - at most -40 dBc
-     - -45.93 dBc (ss_hot), from the reset preset with the trim acting
-     - model bench, model with the RTL's LMS
-   * - lms_gain_error
-     - at most 0.5%
-     - 0.310% (tt); 0.134% at ss_hot, 0.214% at ff_cold
-     - model bench, model with the RTL
-   * - trim_residual
-     - at most 2 ps
-     - 0.42 ps (ss_hot)
-     - model bench, model with the RTL, trim step measured on the pump
-   * - lock_time
-     - at most 30 us
-     - 28.77 us (ss_hot)
-     - model bench, model with the RTL
-   * - loop_bandwidth
-     - 0.8 to 1.25 MHz
-     - 0.903 (ss_hot) to 1.085 MHz (ff_cold); 0.917 to 1.051 MHz at tt
-     - model bench, model, detector and pump extracted
-   * - phase_margin
-     - at least 50 deg
-     - 55.6 deg (ss_hot)
-     - model bench, model, detector and pump extracted
-   * - lock_tt
-     - at most 25 ps
-     - 4.55 ps
-     - loop bench at tt, settling run (behavioural oscillator and divider), detector and pump extracted
-   * - lock
-     - at most 25 ps
-     - 5.42 ps (ss_hot)
-     - loop bench, settling run, detector and pump extracted
-   * - lock_cycles_count
+   * - figure
+     - value
+   * - route violations
      - 0
-     - 0
-     - loop bench, ten-cycle run, detector and pump extracted
-   * - lock_cycles_sign
-     - 0
-     - 0
-     - loop bench, ten-cycle run, detector and pump extracted
-   * - model_agreement
-     - at most 20%
-     - 7.6% (ss_hot)
-     - loop bench, model against the settling run
-   * - power
-     - at most 90 mW
-     - 59.3 mW at tt (56.9 mW simulated, 2.4 mW logic budget)
-     - loop bench at tt, ten-cycle run, detector and pump extracted
-   * - logic_bench
-     - 0 failures
-     - 0 of 43 cases, and one listed miss (pump_offset, in the pending list)
-     - logic bench, RTL in Icarus around the model
-   * - logic_reset
-     - 0 unknown outputs
-     - 0
-     - reset test, RTL in Icarus
-   * - flow rows
-     -
-     - not built
-     -
+   * - worst setup slack, slow corner
+     - -2.48 ns, unmet
+   * - worst hold slack, slow corner
+     - 0.259 ns
+   * - worst setup slack, fast corner
+     - 0.492 ns
+   * - worst hold slack, fast corner
+     - 0.110 ns
+   * - cells after routing, fill excluded
+     - 8794
+   * - power at typical (1.20 V, 25 C), vectorless
+     - 11.70 mW
+
+The figures are from the flow bench of the sign-off run named in the README (routed logic). The slow
+corner's setup slack is short because the DTC code's product of the residue and the gain shares one
+reference period with the shift's fit test, and the error sign's port feeds the trim's share count
+directly. A pipelined product closes the timing, but it delays the gain's reach to the code and with
+it the calibration of near-integer channels, which then no longer finish within the logic bench's runs.
+
+Results
+-------
+
+The detector and the pump are drawn and simulated from their extracted netlists; every other block,
+the trim cell among them, is a schematic with estimated wire loads. A model figure comes from the loop
+model with every block measured on transistors at the corner, the detector and pump extracted. Rows not
+met stand in the pending list with their reasons. The detector's zero step at ff_cold is read on the
+ripple of the pump's replica loop, which rings through the charge-curve run; a replica that settles gave
+2.31 ps. The static phase error is the worst of 20 mismatch samples at vcp 0.30, 0.575 and 0.85 V. The
+jitter is an estimate from .noise and the oscillator's sensitivity, not from a noiseless run.
+
+.. include:: results.rst
+
+.. image:: ripple.png
 
 .. image:: layout.png
 

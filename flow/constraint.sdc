@@ -10,8 +10,8 @@ create_clock -name count_clock -period 6.0 [get_ports count_clock]
 
 # the count crosses as a Gray code and the prescaler's state through two flip-flops
 set_clock_groups -asynchronous -group reference -group count_clock
-set_input_delay 0 -clock count_clock [get_ports prescaler*]
-set_false_path -from [get_ports prescaler*]
+set_input_delay 0 -clock count_clock [get_ports {prescaler[*]}]
+set_false_path -from [get_ports {prescaler[*]}]
 
 # derate
 set_timing_derate -early 0.95
@@ -26,7 +26,7 @@ set_output_delay $port_delay -clock reference [get_ports {band* icp* hold hsel* 
 # The divider takes p, and the DTC its code, 1 ns before the divider's edge, which lock places
 # half a period after the logic's clock edge.
 set edge_margin 1.0
-set_output_delay [expr $period / 2 + $edge_margin] -clock reference [get_ports {p* code*}]
+set_output_delay [expr $period / 2 + $edge_margin] -clock reference [get_ports {p[*] code[*]}]
 
 # The error sign and the detector's reset event change just after the detector's edges, half a
 # period after the clock edge; they are budgeted the same 1 ns to settle.

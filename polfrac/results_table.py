@@ -5,20 +5,20 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 LIMITS = Path("signoff/polfrac.limits.toml")
-# what each bench simulates, for the source column
+# what each bench simulates; pfd and cp have layout keys, so every bench that holds them runs their extraction
 SOURCES = {
-    "vco": "oscillator bench",
-    "div": "divider chain bench",
-    "outbuf": "output buffer bench",
-    "ldo": "regulator bench",
-    "dtc": "DTC bench",
-    "pfdcp": "detector-and-pump bench",
-    "pfdcp_mc": "mismatch run, 20 samples",
-    "model": "loop model with the blocks measured at the corner",
-    "loop": "closed-loop bench",
+    "vco": "oscillator bench, schematic",
+    "div": "divider chain bench, schematic",
+    "outbuf": "output buffer bench, schematic",
+    "ldo": "regulator bench, schematic",
+    "dtc": "DTC bench, schematic",
+    "pfdcp": "detector-and-pump bench, detector and pump extracted",
+    "pfdcp_mc": "mismatch run of 20 samples, detector and pump extracted",
+    "model": "model with the blocks measured at the corner, detector and pump extracted",
+    "loop": "closed-loop bench, detector and pump extracted",
     "logic": "logic bench, RTL in Icarus around the model",
     "logic_reset": "reset test, RTL in Icarus",
-    "flow": "stock flow, routed logic at its slow and fast corners",
+    "flow": "stock flow, routed logic at its own slow and fast corners",
 }
 
 
@@ -36,22 +36,23 @@ def read_values(path):
     values = {}
     with open(path, newline="") as stream:
         reader = csv.DictReader(stream)
-        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise ValueError(f"{path}: not a sign-off values table")
         for number, record in enumerate(reader, 2):
             try:
                 value = float(record["value"])
             except (TypeError, ValueError):
                 raise ValueError(f"{path}:{number}: unread value {record['value']!r}") from None
-            corner = record["where"].split("/")[0]
-            values.setdefault((record["row"], corner), []).append((value, record["netlist"]))
+            # a mismatch sample's place reads "tt sample 17"
+            corner = record["where"].split()[0] if record["where"] else ""
+            values.setdefault((record["row"], corner), []).append(value)
     return values
 
 
 def worst(row, found):
     """The worst of a corner's values against the row: the largest for a row with only a maximum, the smallest for
     one with only a minimum, and both ends for a window."""
-    numbers = [value for value, _ in found]
+    numbers = found
     if "min" in row and "max" in row:
         return min(numbers), max(numbers)
     return (max(numbers),) if "max" in row else (min(numbers),)
@@ -62,7 +63,7 @@ def met(row, ends):
 
 
 def number(value):
-    return f"{value:.4g}"
+    return f"{value:.5g}"
 
 
 def limit_text(row):
@@ -101,12 +102,9 @@ def table(values, revision, rows):
     lines.append("     - source")
     for row in rows:
         bench = row["figure"].split(".")[0]
-        netlists = sorted({netlist for corner in CORNERS for _, netlist in values.get((row["name"], corner), [])})
-        source = SOURCES.get(bench, bench)
-        if netlists:
-            source += f", {' and '.join(netlists)}"
-        if row.get("stretch"):
-            source += ", stretch row"
+        if bench not in SOURCES:
+            raise ValueError(f"row {row['name']}: no source for bench {bench}")
+        source = SOURCES[bench] + (", stretch row" if row.get("stretch") else "")
         lines.append(f"   * - {row['name']}")
         lines.append(f"     - {limit_text(row)}")
         lines += [f"     - {cell(row, corner, values)[0]}" for corner in CORNERS]

@@ -44,6 +44,12 @@ def test_a_row_at_tt_alone_leaves_the_other_corners_blank_and_a_missing_figure_i
     assert results_table.cell(ROWS[0], "tt", values) == ("no figure", False)
 
 
+def test_a_mismatch_sample_counts_at_its_corner(tmp_path):
+    values = results_table.read_values(write(tmp_path, ["jitter,tt sample 3,0.4,ps,schematic",
+                                                        "jitter,tt sample 17,1.2,ps,schematic"]))
+    assert results_table.cell(ROWS[0], "tt", values) == ("1.2", True)
+
+
 def test_the_table_has_a_line_for_every_row_and_corner(tmp_path):
     values = results_table.read_values(write(tmp_path, ["jitter,tt,0.4,ps,extracted", "power,tt,62.5,mW,extracted"]))
     text = results_table.table(values, "abc1234", ROWS)

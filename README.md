@@ -108,10 +108,14 @@ figures of the drawn cells stand side by side in `doc/layout.rst`.
 | lock_cycles_count | 0 | 0 | loop bench, ten-cycle run, detector and pump extracted |
 | lock_cycles_sign | 0 | 0 | loop bench, ten-cycle run, detector and pump extracted |
 | model_agreement | at most 20% | 7.6% (ss_hot) | loop bench, model against the settling run |
-| power | at most 90 mW | 59.3 mW at tt (56.9 mW simulated, 2.4 mW logic budget) | loop bench at tt, ten-cycle run, detector and pump extracted |
+| power | at most 90 mW | 68.6 mW at tt (56.9 mW simulated, 11.7 mW routed logic) | loop bench at tt, ten-cycle run, detector and pump extracted; logic from the flow at typical |
 | logic_bench | 0 failures | 0 of 43 cases, and one listed miss (pump_offset, in the pending list) | logic bench, RTL in Icarus around the model |
 | logic_reset | 0 unknown outputs | 0 | reset test, RTL in Icarus |
-| flow rows | | not built | |
+| flow_routing | 0 violations | 0 | flow bench, routed logic |
+| flow_setup_slow | at least 0 ns | -2.477 ns, unmet | flow bench, routed logic, slow corner |
+| flow_hold_slow | at least 0 ns | 0.259 ns | flow bench, routed logic, slow corner |
+| flow_setup_fast | at least 0 ns | 0.492 ns | flow bench, routed logic, fast corner |
+| flow_hold_fast | at least 0 ns | 0.110 ns | flow bench, routed logic, fast corner |
 
 Both stretch rows, which gate nothing, are met in the model: -93.9 dBc against -45 dBc and 0.471 ps
 against 1.1 ps. Rows not met, and parts not built, stand in
@@ -126,7 +130,7 @@ The loop bench's figures at each corner, from the sign-off run in CI (detector a
 | agreement_pct, model against the settling run | 3.2 | 7.6 | 6.6 |
 | ten-cycle run: phase_cycle1_ps, phase_cycle10_ps | 29.7, 29.8 | 29.6, 57.3 | 29.1, 15.9 |
 | count_errors, sign_errors, bbpd_errors of 10 cycles | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| power_mw, ten-cycle run with the logic's budget | 59.3 | 52.3 | 68.1 |
+| power_mw, ten-cycle run with the routed logic's 11.7 mW | 68.6 | 61.6 | 77.4 |
 
 ![the drawn detector (left) and pump (right)](doc/layout.png)
 
@@ -182,6 +186,46 @@ The whole transistor deck costs about 29 s of one core a reference cycle at tt (
 the loop bench settles on a behavioural oscillator and divider and runs the whole deck for ten cycles only.
 The three faults rerun their rows at every corner: the model bench, the ldo bench and the logic bench.
 
+## Notes on the flow
+
+The flow bench (`python3 -m polfrac.flow`, bench `flow`, also `make flow`) runs the stock OpenROAD flow
+scripts at `FLOW_HOME` on the logic for ihp-sg13g2, with `flow/config.mk` and `flow/constraint.sdc`:
+synthesis through Yosys's read_slang front end, floorplan, placement, clock tree, global and detailed
+routing and the final report. It repairs and times two corners, the kit's slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) standard-cell libraries, with setup and hold margins of 0.1 ns, setup repair over
+the worst 5% of endpoints, and two threads, so that it leaves the other cores to the benches that
+signoff runs beside it. The tracks are set on the cells' grid (0.48 um across, 0.42 um up) with a
+routing layer adjustment of 0.3, which cut pin access from 189 s to 49 s on this logic. After the
+final report, `flow/corners.tcl` writes each corner's worst setup and hold slack on its own. The bench
+prints those four slacks, the detailed router's violation count (its metric, which the DRC report's
+entries must match), the cell count and its CPU time, and fails where a report is missing or a line is
+not read, or where the two corners' worst setup slack differs from the stock report's.
+
+| ports | constraint | reason |
+|---|---|---|
+| reference | clock of 6.667 ns | the 150 MHz reference |
+| count_clock | clock of 6.0 ns, asynchronous to reference | the prescaler's output, the oscillator over 32 during a count, with margin over the divider's 5 GHz |
+| prescaler[2:0] | false path | read through two flip-flops in the reference domain |
+| rst_n, we, addr, wdata | input delay 1.33 ns | the register port, 20% of the period |
+| rdata, lock, lol, cal_done, cal_fail, band, icp, hold, hsel, en, pre_en, trim | output delay 1.33 ns | flags and static controls, 20% of the period |
+| p, code | output delay 4.33 ns | settled 1 ns before the divider's edge, which lock places half a period after the clock edge |
+| sign, reset_event | input delay 4.33 ns | they change just after the detector's edges, half a period after the clock edge, and are given the same 1 ns to settle |
+| every port | 5% derate, 0.15 ns input transition, 10 fF load | |
+
+The logic's power is that of the routed design at the typical library (1.20 V, 25 C), from OpenSTA's
+report_power on the final database with its extracted parasitics (`flow/power.tcl`). It is vectorless:
+the reference at 150 MHz, the count clock removed because the prescaler is gated off outside band search
+and the gain measurement, and the tool's default activity on the other inputs. `make flow` writes the
+figure into `flow/logic_power.txt`, and the loop bench adds it to the simulated power of both rails for
+`power_mw`, since the logic runs in Icarus there. The flow bench fails where the routed logic takes more
+than 2% over the committed figure, so a change to the logic that raises its power needs `make flow`.
+
+The slow corner's setup slack is not met: the DTC code's product of the residue and the gain shares
+one reference period with the shift's fit test and the modulus, and the error sign from its port runs
+through the trim's share count. Pipelining the product closes the timing but moves the calibration's
+timeline, and the logic bench's near-integer cases then miss their cal_done (Design failures, section
+Logic timing).
+
 ## Notes on the closed-loop bench
 
 The loop bench (`python3 -m polfrac.loop`, bench `loop`) makes two runs at each corner. Before them it
@@ -211,8 +255,8 @@ counts periods whose count of tank cycles differs from 28 + p held at the period
 zero-charge point from its charge curve; the charge is read from the filter capacitors' voltages, each
 averaged over eight tank periods, because the varactors couple about 10 mV of the tank onto vctrl.
 `bbpd_errors` reads the sign output 2.5 ns after each pair. `power_mw` is the simulated power of both
-rails in this run plus the logic's budget of 2.4 mW, since the logic's power is not simulated until the
-flow gives a figure.
+rails in this run plus the routed logic's power at typical from `flow/logic_power.txt` (Notes on the
+flow), since the logic runs in Icarus here.
 
 `agreement_pct` compares the model (`polfrac/model.py` with the blocks measured above) with the settling
 run on the same phase step: the model starts from the run's filter voltages and first phase error, with
