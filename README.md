@@ -140,38 +140,38 @@ The loop bench's figures at each corner, from the sign-off run in CI (detector a
 
 ![phase noise by source at tt, model estimate](doc/noise_tt.png)
 
+![regulator rejection of vddh ripple at each corner, schematic](doc/ripple.png)
+
 ## Run time
 
-`.ci/run` in a clean clone of revision a8b3d33 with an empty HOME took about 56 minutes on 8 cores and
-printed 204.3 core-minutes, over its budget of 200 (202.5 for b2f3f57, with three other simulations
-sharing the cores); the model bench's figures of both runs are the same.
+`.ci/run` in a clean clone of revision 8aafaf0 with an empty HOME took 58 minutes on 8 cores and
+printed 243.5 core-minutes, over its budget of 170 with the flow, which stands in the pending list.
 signoff/pfdcp.toml ended SIGNOFF PASS (DRC, LVS, extraction, the dead-zone row at three corners and the
-layout fault). signoff/polfrac.toml ended SIGNOFF OPEN: every failing item stood in the pending list, and
-all four of its faults were caught; the 294 unit tests passed. The revisions since change comments and
-documents only. The figures above without another run named are from that run, and the loop bench's,
-whose decks have not changed, equal those of the run of bc70aeb.
+layout fault). signoff/polfrac.toml ended SIGNOFF OPEN: its three failing rows (divider_mos_stress,
+static_phase_error and flow_setup_slow) stood in the pending list, and all four of its faults were
+caught; the 326 unit tests passed. The figures above without another run named are from that run; every
+bench but the flow and the loop bench's power has the same figures as in the run of a8b3d33 before it.
+An earlier clean-clone run of afbbfe2, whose flow constraints differed only in naming the p and code
+buses, printed 246.5 core-minutes in 68 minutes and the same figures.
 
-A run of acdd405, whose sweep had a run-in of 24000 cycles, printed 225.2 core-minutes on an otherwise
-idle machine and failed the DTC fault (cal_done after the run-in at ss_hot, so no spur figure there); the
-run-in is 36000 cycles again (Design failures, section Bench run time). On unchanged decks its loop bench
-took 1748, 1705 and 2016 s against the 1396, 1321 and 1594 s below, so this machine's speed varies by 20%
-or more between runs, and the budget stands in the pending list until the benches are cut further.
+The flow bench took 1665 s of CPU with two threads and 15 minutes of wall time, 1179 s of CPU of it in
+detailed routing. Synthesis gives 7499 cells, and 8794 stand after routing with the repair buffers and
+the clock tree, fill excluded.
 
 CPU seconds of one core for each bench and corner, as the benches print them (`cpu_s`), or the wall time
-of the bench's run folder where the bench prints none, from the run of bc70aeb (189.1 core-minutes; the model
-bench took 502, 501 and 497 s in the run of b2f3f57):
+of the bench's run folder where the bench prints none, from the run of 8aafaf0:
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco | 19 | 19 | 20 |
-| div (wall) | 217 | 94 | 247 |
-| dtc | 6 | 7 | 6 |
-| ldo, ldo_ripple, outbuf | 8 | 9 | 10 |
-| pfdcp, extracted (wall) | 337 | 345 | 348 |
+| vco (wall) | 19 | 20 | 21 |
+| div (wall) | 262 | 105 | 300 |
+| dtc (wall) | 6 | 6 | 6 |
+| ldo and outbuf (wall) | 3 and 4 | 2 and 4 | 3 and 4 |
+| pfdcp, extracted (wall) | 427 | 429 | 433 |
 | pfdcp_mc, 20 samples at three vcp values each (wall) | about 25 a sample | about 25 a sample | about 25 a sample |
-| model (measure, noise, logic) | 476 | 480 | 475 |
-| loop (blocks, settling run, ten-cycle run) | 1396 (246, 589, 546) | 1321 (256, 555, 494) | 1594 (269, 604, 706) |
-| logic, logic_reset (no corner) | 175 and 0.5 | | |
+| model (measure, noise, logic) | 523 | 541 | 522 |
+| loop (blocks, settling run, ten-cycle run) | 1571 (269, 714, 572) | 1495 (277, 671, 531) | 1845 (289, 745, 794) |
+| logic, logic_reset, flow (no corner) | 209, 0.6 and 1665 | | |
 
 The clean-clone run before bc70aeb (revision 5e39dab) took 300.9 core-minutes. The loop bench fell from 2058,
 1893 and 2393 s: its settling run has one behavioural oscillator at the divided rate in place of a
