@@ -97,7 +97,7 @@ def cell_count(logs):
 
 
 def run(work):
-    """The stock flow on the logic, then the typical power of the routed design; returns its log's text."""
+    """The stock flow on the logic, then the typical power of the routed design; returns the power report."""
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     flow_home = os.environ.get("FLOW_HOME")
