@@ -81,7 +81,7 @@ def total_power_w(text):
 
 
 def committed_power_mw(path=LOGIC_POWER):
-    """The logic's power that make flow committed, in mW; its last line is the figure."""
+    """The logic's power that make flow committed, in mW, its one line that is not a comment."""
     lines = [line for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
     if len(lines) != 1:
         raise FlowError(f"{path}: expected one figure")
@@ -141,8 +141,8 @@ def main(arguments):
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow"))
     try:
         values = figures(work, run(work))
-        values["cpu_s"] = round(resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-                                + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        values["cpu_s"] = round(children.ru_utime + children.ru_stime)
         if arguments[:1] == ["commit"]:
             LOGIC_POWER.write_text("# the logic's power at typical in mW, written by make flow (polfrac/flow.py)\n"
                                    f"{values['logic_power_mw']:.2f}\n")

@@ -3,7 +3,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ("tt", "ss_hot", "ff_cold")
+from polfrac.tuning import CORNERS
+
 LIMITS = Path("signoff/polfrac.limits.toml")
 # what each bench simulates; pfd and cp have layout keys, so every bench that holds them runs their extraction
 SOURCES = {

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-CORNERS = ("tt", "ss_hot", "ff_cold")
+from polfrac.tuning import COLOURS, CORNERS
+
 TABLE_HZ = (10e3, 100e3, 1e6, 10e6, 100e6)
 SWEEP_HZ = (10e3, 100e6)
 LIMIT_DB = 30.0
@@ -59,8 +60,7 @@ def plot(curves, output):
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=90)
     for corner, (frequency, rejection) in curves.items():
         inside = (frequency >= SWEEP_HZ[0]) & (frequency <= SWEEP_HZ[1])
-        axes.semilogx(frequency[inside], rejection[inside], label=corner,
-                      color={"tt": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}[corner])
+        axes.semilogx(frequency[inside], rejection[inside], label=corner, color=COLOURS[corner])
     axes.plot([LIMIT_HZ], [LIMIT_DB], "kv", label="limit at 1 MHz")
     axes.set_xlabel("ripple frequency on vddh (Hz)")
     axes.set_ylabel("rejection at vreg (dB)")

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
+COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
 
 
 def band_edges(log):
@@ -23,7 +24,7 @@ def main(folder, output):
     for offset, corner in zip((-0.2, 0.0, 0.2), CORNERS):
         bands, low, high = band_edges(Path(folder) / "vco" / corner / "run.log")
         axes.vlines([band + offset for band in bands], low, high, linewidth=3, label=corner,
-                    color={"tt": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}[corner])
+                    color=COLOURS[corner])
     axes.axhspan(4.35, 4.56, color="0.85", zorder=0)
     axes.set_xlabel("band")
     axes.set_ylabel("frequency (GHz), vctrl 0.30 to 0.85 V")
