@@ -7,7 +7,8 @@ module offset_trim (
     input  logic       freeze,
     input  logic       sign,
     output logic [6:0] trim,
-    output logic       stopped
+    output logic       stopped,
+    output logic       rail
 );
 
     // each window lets the loop settle after a step, then counts high signs
@@ -62,6 +63,7 @@ module offset_trim (
             timer <= '0;
             ones <= '0;
             trim <= '0;
+            rail <= 1'b0;
             stride <= 6'd32;
             last_up <= 1'b0;
             outside_count <= '0;
@@ -75,6 +77,7 @@ module offset_trim (
             timer <= '0;
             ones <= '0;
             trim <= '0;
+            rail <= 1'b0;
             stride <= 6'd32;
             outside_count <= '0;
             patience <= '0;
@@ -91,6 +94,7 @@ module offset_trim (
             ones <= '0;
             if (state != WAIT)
                 trim <= '0;
+            rail <= 1'b0;
             stride <= 6'd32;
             outside_count <= '0;
             patience <= '0;
@@ -129,8 +133,10 @@ module offset_trim (
                         probe <= 1'b0;
                         if (up != last_up) begin
                             state <= STOP;
-                            if (nearer_last)
+                            if (nearer_last) begin
                                 trim <= last_code;
+                                rail <= 1'b0;
+                            end
                             // A resume that reverses at once, back to its stop code, found no drift: the
                             // next resume waits twice as long. A noiseless sign is always 0 or 100% at
                             // the stop code, so without this the trim would cycle.
@@ -142,10 +148,14 @@ module offset_trim (
                         end else begin
                             if (probe)
                                 patience <= '0;
-                            if (stepped <= 8'sd63 && stepped >= -8'sd64)
+                            if (stepped <= 8'sd63 && stepped >= -8'sd64) begin
                                 trim <= stepped[6:0];
-                            else
+                                rail <= 1'b0;
+                            end else begin
+                                // a step beyond the range: the code stays at its end
                                 state <= STOP;
+                                rail <= 1'b1;
+                            end
                         end
                         last_up <= up;
                     end
@@ -157,9 +167,12 @@ module offset_trim (
                             probe <= 1'b1;
                             last_up <= up;
                             trim <= stepped[6:0];
+                            rail <= 1'b0;
                             state <= FINE;
-                        end else
+                        end else begin
                             state <= STOP;
+                            rail <= 1'b1;
+                        end
                     end
                     default: begin
                         // drift after lock: a share outside 10 to 90% for two windows running, or
@@ -171,8 +184,10 @@ module offset_trim (
                             if (stepped <= 8'sd63 && stepped >= -8'sd64) begin
                                     probe <= 1'b1;
                                 trim <= stepped[6:0];
+                                rail <= 1'b0;
                                 state <= FINE;
-                            end
+                            end else
+                                rail <= 1'b1;
                         end
                     end
                 endcase
