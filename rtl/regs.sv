@@ -31,6 +31,8 @@ module regs (
     input  logic        lol,
     input  logic        cal_done,
     input  logic        cal_fail,
+    input  logic        cal_incomplete,
+    input  logic        trim_rail,
     input  logic [2:0]  state,
     input  logic [3:0]  band,
     input  logic [3:0]  icp,
@@ -64,7 +66,7 @@ module regs (
 
     logic [23:0] frac_staged;
     logic        staged_bad;
-    logic        channel_error;
+    logic        write_error;
     logic        channel_valid;
     logic        fraction_valid;
     logic [15:0] control_word;
@@ -90,7 +92,7 @@ module regs (
             frac_staged <= '0;
             staged_bad <= 1'b0;
             channel_changed <= 1'b0;
-            channel_error <= 1'b0;
+            write_error <= 1'b0;
             lol_clear <= 1'b0;
             run <= 1'b0;
             regulator <= 1'b1;
@@ -122,7 +124,7 @@ module regs (
                             frac_word <= frac_staged;
                             channel_changed <= 1'b1;
                         end else
-                            channel_error <= 1'b1;
+                            write_error <= 1'b1;
                     end
                     FRACTION_HIGH: frac_staged[23:8] <= wdata;
                     FRACTION_LOW: begin
@@ -130,7 +132,7 @@ module regs (
                         if (fraction_valid)
                             frac_staged[7:0] <= wdata[7:0];
                         else
-                            channel_error <= 1'b1;
+                            write_error <= 1'b1;
                         staged_bad <= !fraction_valid;
                     end
                     CONTROL: begin
@@ -145,7 +147,13 @@ module regs (
                         band_forced <= wdata[3:0];
                         icp_forced <= wdata[7:4];
                     end
-                    GAIN_PRESET: gain_preset <= wdata[9:0];
+                    GAIN_PRESET: begin
+                        // a preset beyond ten bits is refused, so that no upper bit aliases onto a small gain
+                        if (wdata[15:10] == '0)
+                            gain_preset <= wdata[9:0];
+                        else
+                            write_error <= 1'b1;
+                    end
                     REGULATOR_WAIT: regulator_wait <= wdata;
                     SETTLE: settle <= wdata[9:0];
                     KVCO_REFERENCE: kvco_reference <= wdata[7:0];
@@ -161,7 +169,7 @@ module regs (
                         if (wdata[1])
                             lol_clear <= 1'b1;
                         if (wdata[4])
-                            channel_error <= 1'b0;
+                            write_error <= 1'b0;
                     end
                     default: ;
                 endcase
@@ -186,8 +194,8 @@ module regs (
                 REACH: rdata <= {8'b0, reach};
                 LOOP: rdata <= {3'b0, misses_for_loss, step, interval};
                 LOCK_TIMEOUT: rdata <= lock_timeout;
-                STATUS: rdata <= {icp, band, state, channel_error, cal_fail, cal_done, lol, lock};
-                GAIN: rdata <= {2'b0, gain};
+                STATUS: rdata <= {icp, band, state, write_error, cal_fail, cal_done, lol, lock};
+                GAIN: rdata <= {cal_incomplete, trim_rail, gain};
                 COUNT: rdata <= {4'b0, count};
                 TRIM: rdata <= {1'b0, kvco_difference, trim};
                 default: rdata <= '0;
