@@ -10,6 +10,7 @@ module lms #(
     input  logic                wrap,
     input  logic                rise,
     input  logic                fractional,
+    input  logic                integer_channel,
     input  logic [4:0]          interval,
     input  logic [3:0]          step,
     input  logic                start,
@@ -19,7 +20,8 @@ module lms #(
     output logic                rail,
     output logic                foreground,
     output logic                request,
-    output logic                fine
+    output logic                fine,
+    output logic                stuck
 );
 
     localparam logic [9+FRACTION:0] TOP = '1;
@@ -34,12 +36,14 @@ module lms #(
     endfunction
 
     // foreground gain step: a coarse run from loop close, before lock, and a fine run once the
-    // trim has stopped; then the background LMS, one step an epoch
+    // trim has stopped; then the background LMS, one step an epoch. An integer channel's code does
+    // not move, so it needs no gain: LMS holds the coarse run's gain there once the trim has stopped.
     localparam logic [2:0] CLOSING = 3'd0;
     localparam logic [2:0] COARSE = 3'd1;
     localparam logic [2:0] TRIMMING = 3'd2;
     localparam logic [2:0] FINE = 3'd3;
     localparam logic [2:0] BACKGROUND = 3'd4;
+    localparam logic [2:0] HOLDING = 3'd5;
     localparam logic [2:0] FIRST_GEAR = 3'd7;
     localparam logic [3:0] REVERSALS = 4'd4;
     // a gain change reaches the detector three cycles later, so pairs that straddle it are skipped
@@ -47,7 +51,12 @@ module lms #(
     // the coarse run ends 256 cycles before the lock detector's four windows can close
     localparam logic [11:0] COARSE_START = 12'd128;
     localparam logic [11:0] COARSE_END = 12'd768;
-    localparam logic [11:0] FINE_CYCLES = 12'd1023;
+    // The fine run ends after this many shifted edges, or four reversals at the finest stride. Where
+    // (r + 1) times the gain does not fit ten bits it waits for the residue to come low, so no cycle
+    // count ends it; 512 shifted edges take 1024 cycles where every residue fits.
+    localparam logic [9:0] FINE_PAIRS = 10'd512;
+    // a majority one way for eight epochs in a row with the gain unmoved: the gain cannot follow the sign
+    localparam logic [3:0] STUCK_EPOCHS = 4'd8;
     // An epoch ends at the first wrap after its shortest length, or at 4096 cycles, so that on a
     // channel near an integer it spans whole ramps of the residue; an integer channel has no wraps.
     // Shifted pairs come one in every interval, so their epochs are longer.
@@ -58,6 +67,9 @@ module lms #(
     logic [2:0]  phase;
     logic [2:0]  pair_gear;
     logic [3:0]  reversals;
+    logic [9:0]  pairs;
+    logic [3:0]  stuck_epochs;
+    logic [10+FRACTION:0] next;
     logic [11:0] timer;
     logic [2:0]  blank;
     logic        first_valid;
@@ -96,7 +108,8 @@ module lms #(
 
     assign foreground = phase == COARSE || phase == FINE;
     assign background = phase == BACKGROUND;
-    assign fine = background && gear == 3'd0 && settled;
+    assign fine = (background && gear == 3'd0 && settled) || phase == HOLDING;
+    assign stuck = stuck_epochs == STUCK_EPOCHS;
 
     // Shifted edges reach every residue only while twice the gain fits ten bits; at a gain of 512
     // codes or more (the fast corner) they fit only for low residues, and neighbouring edges serve.
@@ -140,6 +153,7 @@ module lms #(
     assign stride = (9 + FRACTION)'({5'b0, step} << used_gear);
     assign raised = {1'b0, gain} + (11 + FRACTION)'(stride);
     assign lowered = {1'b0, gain} - (11 + FRACTION)'(stride);
+    assign next = stepped(lower, lowered, raised);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -149,6 +163,8 @@ module lms #(
             phase <= CLOSING;
             pair_gear <= FIRST_GEAR;
             reversals <= '0;
+            pairs <= '0;
+            stuck_epochs <= '0;
             timer <= '0;
             blank <= '0;
             first_valid <= 1'b0;
@@ -171,6 +187,7 @@ module lms #(
             streak <= '0;
             timer <= '0;
             settled <= 1'b0;
+            stuck_epochs <= '0;
             phase <= CLOSING;
         end else if (!enable) begin
             // a loss of lock opens the loop, and the next close starts the foreground again
@@ -178,11 +195,14 @@ module lms #(
             streak <= '0;
             timer <= '0;
             settled <= 1'b0;
+            stuck_epochs <= '0;
             phase <= CLOSING;
-        end else if (phase == CLOSING || phase == TRIMMING) begin
+        end else if (phase == CLOSING || phase == TRIMMING || phase == HOLDING) begin
             first_valid <= 1'b0;
             pair_gear <= FIRST_GEAR;
             reversals <= '0;
+            pairs <= '0;
+            stuck_epochs <= '0;
             blank <= '0;
             pair_any <= 1'b0;
             if (phase == CLOSING) begin
@@ -192,7 +212,7 @@ module lms #(
             end else begin
                 timer <= '0;
                 if (start && locked)
-                    phase <= FINE;
+                    phase <= integer_channel ? HOLDING : FINE;
             end
         end else begin
             timer <= timer + 12'd1;
@@ -207,8 +227,11 @@ module lms #(
 
             if (update) begin
                 blank <= BLANK;
-                {rail, gain} <= stepped(lower, lowered, raised);
+                {rail, gain} <= next;
             end
+
+            if (phase == FINE && shifted && pairs != FINE_PAIRS)
+                pairs <= pairs + 10'd1;
 
             if (foreground && pair_verdict) begin
                 // coarse to fine: the stride halves at each reversal, then four reversals at the finest
@@ -235,6 +258,12 @@ module lms #(
                     // votes: at the fast corner one epoch's neighbouring votes can fall short of a decision
                     // while the gain is still 0.8% off.
                     held <= quiet;
+                    // the gain cannot follow the sign: a majority one way and no move
+                    if (warm && decisive && next[9+FRACTION:0] == gain) begin
+                        if (stuck_epochs != STUCK_EPOCHS)
+                            stuck_epochs <= stuck_epochs + 4'd1;
+                    end else
+                        stuck_epochs <= '0;
                     if (quiet && held) begin
                         streak <= '0;
                         settled <= 1'b1;
@@ -262,7 +291,7 @@ module lms #(
 
             if (phase == COARSE && timer == COARSE_END)
                 phase <= TRIMMING;
-            if (phase == FINE && (timer == FINE_CYCLES || reversals == REVERSALS)) begin
+            if (phase == FINE && (pairs == FINE_PAIRS || reversals == REVERSALS)) begin
                 phase <= BACKGROUND;
                 streak <= '0;
                 spacing <= '0;
@@ -274,6 +303,7 @@ module lms #(
                 sampled <= 1'b0;
                 held <= 1'b0;
                 warm <= 1'b0;
+                stuck_epochs <= '0;
             end
         end
     end

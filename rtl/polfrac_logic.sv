@@ -9,6 +9,7 @@ module polfrac_logic (
     output logic        lol,
     output logic        cal_done,
     output logic        cal_fail,
+    output logic        cal_incomplete,
 
     output logic [1:0]  p,
     output logic [9:0]  code,
@@ -54,6 +55,7 @@ module polfrac_logic (
     logic        locked, loss, rail;
     logic        calibrating, calibrated;
     logic        foreground, lms_fine, trim_stopped;
+    logic        lms_stuck, stuck, trim_rail, integer_channel;
 
     regs registers (
         .clk(reference), .rst_n(reset_sync),
@@ -65,13 +67,14 @@ module polfrac_logic (
         .regulator_wait(regulator_wait), .settle(settle), .kvco_reference(kvco_reference),
         .reach(reach), .interval(interval), .step(step), .misses_for_loss(misses_for_loss),
         .lock_timeout(lock_timeout),
-        .lock(lock), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail), .state(state),
+        .lock(lock), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail),
+        .cal_incomplete(cal_incomplete), .trim_rail(trim_rail), .state(state),
         .band(band), .icp(icp), .gain(gain), .count(count), .trim(trim),
         .kvco_difference(kvco_difference), .calibrating(calibrating), .lol_clear(lol_clear)
     );
 
-    // a channel write is refused from the start of a calibration until cal_done or cal_fail
-    assign calibrating = state != 3'd0 && state != 3'd7 && !cal_done;
+    // a channel write is refused from the start of a calibration until cal_done, cal_incomplete or cal_fail
+    assign calibrating = state != 3'd0 && state != 3'd7 && !cal_done && !cal_incomplete;
 
     // target count, N times 64 with four fraction bits
     logic [14:0] target;
@@ -124,10 +127,10 @@ module polfrac_logic (
         .search_band(search_band),
         .kvco_start(kvco_start), .kvco_done(kvco_done), .kvco_fail(kvco_fail),
         .count_start(seq_count_start), .count_done(count_done), .count(count),
-        .locked(locked), .loss(loss), .rail(rail), .calibrated(calibrated),
+        .locked(locked), .loss(loss), .rail(rail), .calibrated(calibrated), .stuck(stuck),
         .state(state), .band(seq_band), .en(en), .closed(closed),
         .gain_load(gain_load), .trim_clear(trim_clear),
-        .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail)
+        .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail), .cal_incomplete(cal_incomplete)
     );
 
     // accumulator
@@ -191,22 +194,31 @@ module polfrac_logic (
         end
     end
 
+    // A channel within 1 kHz of an integer (a fraction word below 112 or above 2^24 - 112) counts as
+    // integer: one pass of its residue takes a millisecond, and its gain no longer matters to the spur.
+    assign integer_channel = frac_word < 24'd112 || frac_word > 24'hFFFF90;
+
     // sign and reset_event settle after the detector's edges, half a period before they are sampled
     lms #(.FRACTION(GAIN_FRACTION)) gain_update (
         .clk(reference), .rst_n(reset_sync), .load(gain_load), .preset(gain_preset),
         .enable(closed && lms_enable), .sign(sign), .wrap(wrap), .rise(rise), .fractional(frac_word != '0),
+        .integer_channel(integer_channel),
         .interval(interval), .step(step), .start(trim_stopped || !trim_enable), .locked(locked),
         .shifted(shifted), .gain(gain), .rail(rail), .foreground(foreground), .request(shift_request),
-        .fine(lms_fine)
+        .fine(lms_fine), .stuck(lms_stuck)
     );
 
     offset_trim pump_trim (
         .clk(reference), .rst_n(reset_sync), .clear(trim_clear), .enable(closed && trim_enable),
-        .locked(locked), .freeze(foreground), .sign(sign), .trim(trim), .stopped(trim_stopped)
+        .locked(locked), .freeze(foreground), .sign(sign), .trim(trim), .stopped(trim_stopped),
+        .rail(trim_rail)
     );
 
     // cal_done waits for the trim to stop and LMS to settle at its smallest stride
     assign calibrated = (trim_stopped || !trim_enable) && (lms_fine || !lms_enable);
+
+    // the stuck-gain rule: a trim at its rail leaves the sign one-sided, and the bound covers it
+    assign stuck = lms_stuck && lms_enable && !trim_rail;
 
     lock_detect lock_detector (
         .clk(reference), .rst_n(reset_sync), .enable(closed), .reset_event(reset_event),

@@ -28,6 +28,7 @@ module seq (
     input  logic        loss,
     input  logic        rail,
     input  logic        calibrated,
+    input  logic        stuck,
 
     output logic [2:0]  state,
     output logic [3:0]  band,
@@ -37,7 +38,8 @@ module seq (
     output logic        trim_clear,
     output logic        lol,
     output logic        cal_done,
-    output logic        cal_fail
+    output logic        cal_fail,
+    output logic        cal_incomplete
 );
 
     localparam logic [2:0] IDLE = 3'd0;
@@ -48,10 +50,15 @@ module seq (
     localparam logic [2:0] LOCKED = 3'd5;
     localparam logic [2:0] RECOUNT = 3'd6;
     localparam logic [2:0] FAIL = 3'd7;
+    // Cycles from loop close by which cal_done rises on every channel (1.09 ms). The longest wait is
+    // at the fast corner on a channel just over 1 kHz from an integer, where the fine gain step waits
+    // up to 0.71 of a 1 ms residue pass for residues whose shifted code fits.
+    localparam logic [17:0] CALIBRATION_BOUND = 18'd163840;
 
     logic [15:0] regulator_timer;
     logic        regulator_ready;
     logic [15:0] timer;
+    logic [17:0] calibration_timer;
     logic [1:0]  failures;
     logic        counting;
     logic        starting;
@@ -90,6 +97,8 @@ module seq (
             lol <= 1'b0;
             cal_done <= 1'b0;
             cal_fail <= 1'b0;
+            cal_incomplete <= 1'b0;
+            calibration_timer <= '0;
         end else begin
             search_start <= 1'b0;
             kvco_start <= 1'b0;
@@ -104,12 +113,14 @@ module seq (
                 state <= IDLE;
                 cal_done <= 1'b0;
                 cal_fail <= 1'b0;
+                cal_incomplete <= 1'b0;
             end else begin
                 case (state)
                     IDLE: begin
                         failures <= '0;
                         cal_done <= 1'b0;
                         cal_fail <= 1'b0;
+                        cal_incomplete <= 1'b0;
                         gain_load <= 1'b1;
                         trim_clear <= 1'b1;
                         if (band_override) begin
@@ -140,12 +151,17 @@ module seq (
                     CENTRE: begin
                         timer <= timer + 16'd1;
                         if (timer >= {6'b0, settle}) begin
+                            // the calibration's bound counts from each loop close
                             timer <= '0;
+                            calibration_timer <= '0;
+                            cal_incomplete <= 1'b0;
                             state <= CLOSED;
                         end
                     end
                     CLOSED, LOCKED: begin
                         timer <= timer + 16'd1;
+                        if (calibration_timer != CALIBRATION_BOUND)
+                            calibration_timer <= calibration_timer + 18'd1;
                         if (rail)
                             state <= FAIL;
                         else if (state == CLOSED && locked) begin
@@ -153,11 +169,17 @@ module seq (
                             state <= LOCKED;
                         end else if (state == LOCKED && calibrated && !loss) begin
                             cal_done <= 1'b1;
+                            cal_incomplete <= 1'b0;
+                        end else if (state == LOCKED && !cal_done && !loss
+                                     && (calibration_timer == CALIBRATION_BOUND || stuck)) begin
+                            // locked, calibration incomplete: the loop stays closed and LMS and the trim go on
+                            cal_incomplete <= 1'b1;
                         end
                         if (!rail && !(state == CLOSED && locked) && ((state == CLOSED && timer >= lock_timeout) || loss)) begin
                             // the first failure steps one band, the second searches again
                             lol <= lol | loss;
                             cal_done <= 1'b0;
+                            cal_incomplete <= 1'b0;
                             timer <= '0;
                             counting <= 1'b0;
                             failures <= failures + 2'd1;
@@ -205,6 +227,7 @@ module seq (
                     end
                     FAIL: begin
                         cal_done <= 1'b0;
+                        cal_incomplete <= 1'b0;
                         cal_fail <= 1'b1;
                     end
                     default: state <= IDLE;
