@@ -40,6 +40,12 @@ DRIFT_STEPS = 40
 DRIFT_CYCLES = 12 * TRIM_WINDOW
 # trim step of the measured cell, in ps of lock point a code
 TRIM_STEP_S = 0.7e-12
+# cycles from loop close past which the sequencer raises cal_incomplete, as in the logic
+CALIBRATION_BOUND = 163840
+CLOSED_STATES = (4, 5)
+LOCKED_STATE = 5
+STATUS_ERROR = 0x10
+PRESET_RESET = 439
 
 
 def channel(frequency_hz, blocks):
@@ -170,6 +176,132 @@ def update_problems(trace, start=0, epoch=EPOCH_CYCLES):
     changes = np.flatnonzero(np.diff(np.asarray(trace["gain"][start:]))) + 1 + start
     close = [int(later) for earlier, later in zip(changes, changes[1:]) if later - earlier < epoch]
     return [f"{len(close)} gain updates within an epoch of the one before, the first at cycle {close[0]}"] if close else []
+
+
+def flag_problems(trace):
+    """cal_done and cal_incomplete never high together; cal_incomplete only in the locked state."""
+    done = np.asarray(trace["cal_done"]).astype(bool)
+    incomplete = np.asarray(trace["cal_incomplete"]).astype(bool)
+    problems = []
+    both = np.flatnonzero(done & incomplete)
+    if both.size:
+        problems.append(f"cal_done and cal_incomplete both high from cycle {int(both[0])}")
+    outside = np.flatnonzero(incomplete & (np.asarray(trace["state"]) != LOCKED_STATE))
+    if outside.size:
+        problems.append(f"cal_incomplete outside the locked state at cycle {int(outside[0])}")
+    return problems
+
+
+def bound_problems(trace, bound=CALIBRATION_BOUND):
+    """cal_done within the bound from loop close, and no cal_incomplete on the way."""
+    close = first_high(np.isin(np.asarray(trace["state"]), CLOSED_STATES))
+    if close is None:
+        return ["the loop never closed"]
+    done = first_high(trace["cal_done"])
+    if done is None:
+        return ["no cal_done"]
+    problems = []
+    if done - close > bound:
+        problems.append(f"cal_done {done - close} cycles after loop close, beyond the bound of {bound}")
+    if np.any(np.asarray(trace["cal_incomplete"])[:done]):
+        problems.append("cal_incomplete before cal_done on a channel that finishes")
+    return problems + flag_problems(trace)
+
+
+def check_integer(record, blocks, integer, fraction):
+    """cal_done within the bound, with the gain held where the coarse gain step left it."""
+    trace = record["trace"]
+    problems = check_channel(record, blocks, integer, fraction, judge_gain=False)
+    problems += bound_problems(trace)
+    coarse = calibration_end(trace)
+    if coarse is None:
+        return problems + ["no coarse gain step"]
+    gain = np.asarray(trace["gain"][coarse:])
+    if np.any(gain != gain[0]):
+        problems.append(f"gain moved after the coarse step, from {gain[0] / 16:.1f} to {gain[-1] / 16:.1f}")
+    return problems
+
+
+def check_finishes(record, blocks, integer, fraction):
+    """As check_channel, with cal_done within the bound and no cal_incomplete."""
+    return check_channel(record, blocks, integer, fraction) + bound_problems(record["trace"])
+
+
+def check_preset(record, blocks, integer, fraction, converge=True):
+    """Either cal_done with the gain judged as usual, or cal_incomplete by the bound in lock; never both.
+
+    converge=False demands cal_incomplete.
+    """
+    trace = record["trace"]
+    problems, lock = lock_problems(trace)
+    if lock is None:
+        return problems
+    problems += hold_problems(trace, lock) + flag_problems(trace)
+    done = first_high(trace["cal_done"])
+    if done is not None:
+        if not converge:
+            return problems + ["cal_done where the calibration cannot finish"]
+        return problems + gain_problems(trace, blocks, integer, fraction) + bound_problems(trace)
+    close = first_high(np.isin(np.asarray(trace["state"]), CLOSED_STATES))
+    raised = first_high(trace["cal_incomplete"])
+    if raised is None:
+        return problems + ["neither cal_done nor cal_incomplete"]
+    if raised - close > CALIBRATION_BOUND + 1:
+        problems.append(f"cal_incomplete {raised - close} cycles after loop close, beyond the bound")
+    if not np.all(trace["cal_incomplete"][raised:]):
+        problems.append("cal_incomplete fell with the channel unchanged")
+    return problems
+
+
+def check_incomplete_rewrite(record, blocks, integer, fraction, new_blocks, new_integer, new_fraction):
+    """cal_incomplete by the bound in lock; a channel write is then taken, the flag clears and the loop relocks."""
+    trace = record["trace"]
+    writes = [cycle for cycle, address, _ in record["writes"] if address == cosim.INTEGER]
+    if len(writes) != 2:
+        return [f"{len(writes)} channel writes, not 2"]
+    first = {name: values[:writes[1]] for name, values in trace.items()}
+    problems = check_preset({"trace": first}, blocks, integer, fraction, converge=False)
+    second = {name: values[writes[1] + REWRITE_DRAIN:] for name, values in trace.items()}
+    if not np.any(np.asarray(second["state"]) < CLOSED_STATES[0]):
+        problems.append("the channel write after cal_incomplete was not taken")
+    after = check_finishes({"trace": second}, new_blocks, new_integer, new_fraction)
+    problems += [f"after the accepted write: {problem}" for problem in after]
+    return problems
+
+
+def check_loss_clears(record, blocks, flag):
+    """flag high before the band's drift; at the loss of lock both flags clear and stay clear; then relock."""
+    trace = record["trace"]
+    problems = check_relock(record, blocks) + flag_problems(trace)
+    shift_at = record["shifts"][0][0]
+    if not trace[flag][shift_at - 1]:
+        problems.append(f"no {flag} before the drift")
+    lost = first_high(trace["lol"][shift_at:])
+    if lost is None:
+        return problems
+    lost += shift_at
+    for name in ("cal_done", "cal_incomplete"):
+        if np.any(trace[name][lost:]):
+            problems.append(f"{name} high after the loss of lock")
+    return problems
+
+
+def check_preset_writes(record, refused, kept, taken):
+    """Each preset write over ten bits sets the error bit and leaves the preset; a ten-bit one is taken."""
+    reads = record["read_back"]
+    if len(reads) != 2 * refused + 2:
+        return [f"{len(reads)} reads, not {2 * refused + 2}"]
+    problems = []
+    for index in range(refused):
+        (_, preset, _), (_, status, _) = reads[2 * index:2 * index + 2]
+        if preset != kept:
+            problems.append(f"preset {preset}, not {kept}, after refused write {index}")
+        if not status & STATUS_ERROR:
+            problems.append(f"no error bit after refused write {index}")
+    (_, preset, _), (_, status, _) = reads[-2:]
+    if preset != taken or status & STATUS_ERROR:
+        problems.append(f"the ten-bit write reads {preset} with status {status:#x}, not {taken} with no error bit")
+    return problems
 
 
 def check_bands(record, blocks, integer, fraction, bands):
@@ -514,6 +646,66 @@ def plan(blocks, folder):
               {"do": "read", "addr": [cosim.INTEGER, cosim.FRACTION_HIGH, cosim.FRACTION_LOW]}]
     cases.append(({"name": "refused_writes", "steps": steps},
                   lambda record, refused=len(bad): check_writes(record, blocks, 29, 0.7, refused)))
+
+    # Integer channels need no gain; a channel within 1 kHz of an integer counts as one. At the fast DTC
+    # no shifted code fits above a gain of 512 codes, so the background had nothing to settle on.
+    bounded = START_CYCLES + CALIBRATION_BOUND
+    for name, case_blocks, integer in (("fast_dtc_n29_000", fast, 29), ("fast_dtc_n30_000", fast, 30),
+                                       ("slow_dtc_n29_000", slow, 29)):
+        calibrated(name, integer, 0, case_blocks=case_blocks,
+                   check=lambda record, case_blocks=case_blocks, integer=integer:
+                   check_integer(record, case_blocks, integer, 0))
+        cases[-1][0]["steps"][-1]["cycles"] = bounded
+    # 15 kHz off an integer at the fast DTC: the fine gain step waits for residues whose shifted code fits
+    calibrated("fast_dtc_n29_0001", 29, 0.0001, case_blocks=fast,
+               check=lambda record: check_finishes(record, fast, 29, 0.0001))
+    cases[-1][0]["steps"][-1]["cycles"] = bounded
+
+    # A preset of 1023 near an integer: a shifted code fits only for residues below 1/1023. The nominal
+    # DTC's coarse step brings it down; the fast DTC's gets no pairs, and the bound raises cal_incomplete.
+    calibrated("preset_1023", 29, 0.0031, gain=1023,
+               check=lambda record: check_preset(record, blocks, 29, 0.0031))
+    cases[-1][0]["steps"][-1]["cycles"] = bounded + 2000
+    # then a new preset and channel are taken, the flag clears and the loop relocks
+    steps = start(29, 0.0031, gain=1023, case_blocks=fast)
+    steps += [{"do": "run", "cycles": bounded + 2000, "until": "cal_incomplete", "then": 300},
+              {"do": "write", "addr": cosim.GAIN_PRESET, "data": PRESET_RESET}, *cosim.channel_writes(29, 0.7),
+              {"do": "run", "cycles": REWRITE_DRAIN},
+              {"do": "run", "cycles": START_CYCLES + CAL_CYCLES, "until": "cal_done", "then": 300}]
+    cases.append(({"name": "preset_1023_fast", "steps": steps, "blocks": saved("preset_1023_fast", fast)},
+                  lambda record: check_incomplete_rewrite(record, fast, 29, 0.0031, fast, 29, 0.7)))
+
+    # GAIN_PRESET writes with each bit above bit 9 set (1036 among them), then a ten-bit write
+    steps = [{"do": "reset"}]
+    refused = [1 << bit | 12 for bit in range(10, 16)] + [1036, 0xFFFF]
+    for data in refused:
+        steps += [{"do": "write", "addr": cosim.GAIN_PRESET, "data": data}, {"do": "run", "cycles": 3},
+                  {"do": "read", "addr": [cosim.GAIN_PRESET, cosim.STATUS]},
+                  {"do": "write", "addr": cosim.STATUS, "data": STATUS_ERROR}, {"do": "run", "cycles": 3}]
+    steps += [{"do": "write", "addr": cosim.GAIN_PRESET, "data": 300}, {"do": "run", "cycles": 3},
+              {"do": "read", "addr": [cosim.GAIN_PRESET, cosim.STATUS]}]
+    cases.append(({"name": "preset_refused", "steps": steps},
+                  lambda record, count=len(refused): check_preset_writes(record, count, PRESET_RESET, 300)))
+
+    # LMS held off by a step of 0 from a preset 20% low: the stuck-gain rule raises cal_incomplete with
+    # the loop locked; then the band's curve drops, and the loss of lock clears the flag
+    loop_held = 4 << 9 | 0 << 5 | 7
+    steps = start(29, 0.7, gain=390)
+    steps.insert(-1, {"do": "write", "addr": cosim.LOOP, "data": loop_held})
+    steps += [{"do": "run", "cycles": START_CYCLES + CAL_CYCLES * 2, "until": "cal_incomplete", "then": 300},
+              {"do": "shift_band", "hz": -(top - bottom), "flat": True},
+              {"do": "run", "cycles": 2 * START_CYCLES, "until": "lol"},
+              {"do": "run", "cycles": START_CYCLES, "until": "lock", "then": 300}]
+    cases.append(({"name": "gain_held", "steps": steps},
+                  lambda record: check_loss_clears(record, blocks, "cal_incomplete")))
+    # a loss of lock after cal_done clears it
+    steps = start(29, 0.7)
+    steps += [{"do": "run", "cycles": START_CYCLES + CAL_CYCLES, "until": "cal_done", "then": 300},
+              {"do": "shift_band", "hz": -(top - bottom), "flat": True},
+              {"do": "run", "cycles": 2 * START_CYCLES, "until": "lol"},
+              {"do": "run", "cycles": START_CYCLES, "until": "lock", "then": 300}]
+    cases.append(({"name": "done_then_loss", "steps": steps},
+                  lambda record: check_loss_clears(record, blocks, "cal_done")))
 
     # a pump that leaks 1 uA, which five trim steps of 0.2 uA cancel
     leaking = dataclasses.replace(blocks, leakage_a=np.full(np.size(blocks.leakage_a), 1e-6), trim_step_a=0.2e-6)

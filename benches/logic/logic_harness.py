@@ -15,7 +15,8 @@ SAMPLE_PS = 100
 # count clock pulses sit at fixed places in their period; only their number matters to the counter
 COUNT_PLACES_PS = (600, 1800, 3000, 4200, 5400)
 COUNT_WIDTH_PS = 500
-OUTPUTS = ("p", "code", "band", "icp", "hold", "hsel", "en", "pre_en", "trim", "lock", "lol", "cal_done", "cal_fail")
+OUTPUTS = ("p", "code", "band", "icp", "hold", "hsel", "en", "pre_en", "trim", "lock", "lol", "cal_done", "cal_fail",
+           "cal_incomplete")
 
 
 def value(handle):
