@@ -44,8 +44,9 @@ TRIM_STEP_S = 0.7e-12
 CALIBRATION_BOUND = 163840
 CLOSED_STATES = (4, 5)
 LOCKED_STATE = 5
-STATUS_ERROR = 0x10
 PRESET_RESET = 439
+# the smallest fraction word that does not count as integer, 1.0 kHz from the integer
+SLOWEST_WORD = 112
 
 
 def channel(frequency_hz, blocks):
@@ -286,6 +287,18 @@ def check_loss_clears(record, blocks, flag):
     return problems
 
 
+def check_rewritten(record, blocks, integer, fraction):
+    """After the second channel write: as check_finishes, the bound counted from the new loop close."""
+    trace = record["trace"]
+    writes = [cycle for cycle, address, _ in record["writes"] if address == cosim.INTEGER]
+    if len(writes) != 2:
+        return [f"{len(writes)} channel writes, not 2"]
+    second = {name: values[writes[1] + REWRITE_DRAIN:] for name, values in trace.items()}
+    if not np.any(np.asarray(second["state"]) < CLOSED_STATES[0]):
+        return ["the channel write after cal_done was not taken"]
+    return check_finishes({"trace": second}, blocks, integer, fraction)
+
+
 def check_preset_writes(record, refused, kept, taken):
     """Each preset write over ten bits sets the error bit and leaves the preset; a ten-bit one is taken."""
     reads = record["read_back"]
@@ -296,10 +309,10 @@ def check_preset_writes(record, refused, kept, taken):
         (_, preset, _), (_, status, _) = reads[2 * index:2 * index + 2]
         if preset != kept:
             problems.append(f"preset {preset}, not {kept}, after refused write {index}")
-        if not status & STATUS_ERROR:
+        if not status & cosim.STATUS_ERROR:
             problems.append(f"no error bit after refused write {index}")
     (_, preset, _), (_, status, _) = reads[-2:]
-    if preset != taken or status & STATUS_ERROR:
+    if preset != taken or status & cosim.STATUS_ERROR:
         problems.append(f"the ten-bit write reads {preset} with status {status:#x}, not {taken} with no error bit")
     return problems
 
@@ -661,6 +674,15 @@ def plan(blocks, folder):
                check=lambda record: check_finishes(record, fast, 29, 0.0001))
     cases[-1][0]["steps"][-1]["cycles"] = bounded
 
+    # Just over 1 kHz from an integer at the fast DTC, written after cal_done on 29.5 so that the residue
+    # starts high: the fine gain step waits most of a 1 ms pass of the residue, inside the bound
+    steps = start(29, 0.5, case_blocks=fast)
+    steps += [{"do": "run", "cycles": START_CYCLES + CAL_CYCLES, "until": "cal_done", "then": 101},
+              *cosim.channel_writes(29, SLOWEST_WORD), {"do": "run", "cycles": REWRITE_DRAIN},
+              {"do": "run", "cycles": bounded, "until": "cal_done", "then": 300}]
+    cases.append(({"name": "fast_dtc_1khz", "steps": steps, "blocks": saved("fast_dtc_1khz", fast)},
+                  lambda record: check_rewritten(record, fast, 29, SLOWEST_WORD)))
+
     # A preset of 1023 near an integer: a shifted code fits only for residues below 1/1023. The nominal
     # DTC's coarse step brings it down; the fast DTC's gets no pairs, and the bound raises cal_incomplete.
     calibrated("preset_1023", 29, 0.0031, gain=1023,
@@ -681,7 +703,7 @@ def plan(blocks, folder):
     for data in refused:
         steps += [{"do": "write", "addr": cosim.GAIN_PRESET, "data": data}, {"do": "run", "cycles": 3},
                   {"do": "read", "addr": [cosim.GAIN_PRESET, cosim.STATUS]},
-                  {"do": "write", "addr": cosim.STATUS, "data": STATUS_ERROR}, {"do": "run", "cycles": 3}]
+                  {"do": "write", "addr": cosim.STATUS, "data": cosim.STATUS_ERROR}, {"do": "run", "cycles": 3}]
     steps += [{"do": "write", "addr": cosim.GAIN_PRESET, "data": 300}, {"do": "run", "cycles": 3},
               {"do": "read", "addr": [cosim.GAIN_PRESET, cosim.STATUS]}]
     cases.append(({"name": "preset_refused", "steps": steps},

@@ -326,3 +326,86 @@ def test_trim_check_catches_probes_at_a_steady_rate():
         record["trace"]["trim"][start:start + window] = 6
     problems = logic_bench.check_trim(record, blocks, 29, 0.7, steps_needed=5)
     assert any("limit cycle" in problem for problem in problems)
+
+
+def flag_trace(cycles=4000, close=50, lock=1100, done=None, incomplete=None, gain_factor=1.0):
+    record = trace(cycles, lock_at=lock)
+    record["state"] = np.full(cycles, 5)
+    record["state"][:lock] = 4
+    record["state"][:close] = 3
+    record["cal_done"] = np.zeros(cycles, dtype=int)
+    record["cal_incomplete"] = np.zeros(cycles, dtype=int)
+    if done is not None:
+        record["cal_done"][done:] = 1
+    if incomplete is not None:
+        record["cal_incomplete"][incomplete:] = 1
+    codes = cosim.codes_per_period(Blocks.nominal(), 29, 0.0031)
+    record["gain"] = np.full(cycles, round(16 * codes * gain_factor))
+    return record
+
+
+def test_flags_high_together_or_incomplete_out_of_lock_fail():
+    assert logic_bench.flag_problems(flag_trace(done=2000)) == []
+    both = logic_bench.flag_problems(flag_trace(done=2000, incomplete=3000))
+    assert both == ["cal_done and cal_incomplete both high from cycle 3000"]
+    record = flag_trace(incomplete=3000)
+    record["state"][3500] = 6
+    assert logic_bench.flag_problems(record) == ["cal_incomplete outside the locked state at cycle 3500"]
+    with pytest.raises(KeyError):
+        logic_bench.flag_problems({"cal_done": np.zeros(3), "state": np.zeros(3)})
+
+
+def test_cal_done_judged_against_the_bound_from_loop_close():
+    assert logic_bench.bound_problems(flag_trace(done=2000), bound=1950) == []
+    late = logic_bench.bound_problems(flag_trace(done=2000), bound=1949)
+    assert late == ["cal_done 1950 cycles after loop close, beyond the bound of 1949"]
+    assert logic_bench.bound_problems(flag_trace()) == ["no cal_done"]
+    record = flag_trace(done=2000)
+    record["cal_incomplete"][1500:2000] = 1
+    assert logic_bench.bound_problems(record) == ["cal_incomplete before cal_done on a channel that finishes"]
+    record["state"][:] = 3
+    assert logic_bench.bound_problems(record) == ["the loop never closed"]
+
+
+def test_preset_case_takes_a_converged_gain_or_the_flag_never_a_gain_off():
+    blocks = Blocks.nominal()
+    check = logic_bench.check_preset
+    assert check({"trace": flag_trace(done=2000)}, blocks, 29, 0.0031) == []
+    assert check({"trace": flag_trace(incomplete=3000)}, blocks, 29, 0.0031) == []
+    assert check({"trace": flag_trace(incomplete=3000)}, blocks, 29, 0.0031, converge=False) == []
+    # cal_done with the gain 1% high, either way of judging
+    off = check({"trace": flag_trace(done=2000, gain_factor=1.01)}, blocks, 29, 0.0031)
+    assert len(off) == 2 and all("+1.0" in problem for problem in off)
+    assert check({"trace": flag_trace(done=2000)}, blocks, 29, 0.0031, converge=False) == [
+        "cal_done where the calibration cannot finish"]
+    assert check({"trace": flag_trace()}, blocks, 29, 0.0031) == ["neither cal_done nor cal_incomplete"]
+    record = flag_trace(incomplete=3000)
+    record["cal_incomplete"][3500] = 0
+    assert check({"trace": record}, blocks, 29, 0.0031) == ["cal_incomplete fell with the channel unchanged"]
+
+
+def test_integer_check_catches_a_gain_that_moves_after_the_coarse_step():
+    record = flag_trace(done=2000)
+    record["foreground"] = np.zeros(4000, dtype=int)
+    record["foreground"][200:900] = 1
+    record["frequency_hz"] = np.full(4000, (29 + 0.0031) * 150e6)
+    record["gain"][1500:] += 16
+    problems = logic_bench.check_integer({"trace": record}, Blocks.nominal(), 29, 0.0031)
+    assert any(problem.startswith("gain moved after the coarse step") for problem in problems)
+    record["foreground"][:] = 0
+    problems = logic_bench.check_integer({"trace": record}, Blocks.nominal(), 29, 0.0031)
+    assert "no coarse gain step" in problems
+
+
+def test_preset_writes_refused_with_the_error_bit_and_the_ten_bit_one_taken():
+    def reads(presets, statuses):
+        return {"read_back": [item for pair in zip(presets, statuses)
+                              for item in ([cosim.GAIN_PRESET, pair[0], 0], [cosim.STATUS, pair[1], 0])]}
+
+    check = logic_bench.check_preset_writes
+    assert check(reads([439, 439, 300], [0x10, 0x10, 0]), 2, 439, 300) == []
+    assert check(reads([439, 12, 300], [0x10, 0x10, 0]), 2, 439, 300) == ["preset 12, not 439, after refused write 1"]
+    assert check(reads([439, 439, 300], [0x10, 0, 0]), 2, 439, 300) == ["no error bit after refused write 1"]
+    assert check(reads([439, 439, 300], [0x10, 0x10, 0x10]), 2, 439, 300) == [
+        "the ten-bit write reads 300 with status 0x10, not 300 with no error bit"]
+    assert check(reads([439, 300], [0x10, 0]), 2, 439, 300) == ["4 reads, not 6"]
