@@ -11,6 +11,7 @@ module lms #(
     input  logic                rise,
     input  logic                fractional,
     input  logic                integer_channel,
+    input  logic                slow_residue,
     input  logic [4:0]          interval,
     input  logic [3:0]          step,
     input  logic                start,
@@ -55,6 +56,10 @@ module lms #(
     // (r + 1) times the gain does not fit ten bits it waits for the residue to come low, so no cycle
     // count ends it; 512 shifted edges take 1024 cycles where every residue fits.
     localparam logic [9:0] FINE_PAIRS = 10'd512;
+    // Away from an integer the residue passes its whole range every few cycles, so a run of wraps with
+    // no shifted edge means that none fits at this gain; the background's neighbouring edges take over.
+    // Within 1/16 of an integer the fine run waits, because neighbouring edges hardly differ there.
+    localparam logic [4:0] DRY_WRAPS = 5'd16;
     // a majority one way for eight epochs in a row with the gain unmoved: the gain cannot follow the sign
     localparam logic [3:0] STUCK_EPOCHS = 4'd8;
     // An epoch ends at the first wrap after its shortest length, or at 4096 cycles, so that on a
@@ -68,6 +73,7 @@ module lms #(
     logic [2:0]  pair_gear;
     logic [3:0]  reversals;
     logic [9:0]  pairs;
+    logic [4:0]  dry_wraps;
     logic [3:0]  stuck_epochs;
     logic [10+FRACTION:0] next;
     logic [11:0] timer;
@@ -164,6 +170,7 @@ module lms #(
             pair_gear <= FIRST_GEAR;
             reversals <= '0;
             pairs <= '0;
+            dry_wraps <= '0;
             stuck_epochs <= '0;
             timer <= '0;
             blank <= '0;
@@ -202,6 +209,7 @@ module lms #(
             pair_gear <= FIRST_GEAR;
             reversals <= '0;
             pairs <= '0;
+            dry_wraps <= '0;
             stuck_epochs <= '0;
             blank <= '0;
             pair_any <= 1'b0;
@@ -232,6 +240,12 @@ module lms #(
 
             if (phase == FINE && shifted && pairs != FINE_PAIRS)
                 pairs <= pairs + 10'd1;
+            if (phase == FINE) begin
+                if (shifted)
+                    dry_wraps <= '0;
+                else if (wrap && dry_wraps != DRY_WRAPS)
+                    dry_wraps <= dry_wraps + 5'd1;
+            end
 
             if (foreground && pair_verdict) begin
                 // coarse to fine: the stride halves at each reversal, then four reversals at the finest
@@ -291,7 +305,8 @@ module lms #(
 
             if (phase == COARSE && timer == COARSE_END)
                 phase <= TRIMMING;
-            if (phase == FINE && (pairs == FINE_PAIRS || reversals == REVERSALS)) begin
+            if (phase == FINE && (pairs == FINE_PAIRS || reversals == REVERSALS
+                                  || (!slow_residue && dry_wraps == DRY_WRAPS))) begin
                 phase <= BACKGROUND;
                 streak <= '0;
                 spacing <= '0;

@@ -55,7 +55,7 @@ module polfrac_logic (
     logic        locked, loss, rail;
     logic        calibrating, calibrated;
     logic        foreground, lms_fine, trim_stopped;
-    logic        lms_stuck, stuck, trim_rail, integer_channel;
+    logic        lms_stuck, stuck, trim_rail, integer_channel, slow_residue;
 
     regs registers (
         .clk(reference), .rst_n(reset_sync),
@@ -197,12 +197,14 @@ module polfrac_logic (
     // A channel within 1 kHz of an integer (a fraction word below 112 or above 2^24 - 112) counts as
     // integer: one pass of its residue takes a millisecond, and its gain no longer matters to the spur.
     assign integer_channel = frac_word < 24'd112 || frac_word > 24'hFFFF90;
+    // within 1/16 of an integer a pass of the residue takes 16 cycles or more
+    assign slow_residue = frac_word[23:20] == 4'h0 || frac_word[23:20] == 4'hF;
 
     // sign and reset_event settle after the detector's edges, half a period before they are sampled
     lms #(.FRACTION(GAIN_FRACTION)) gain_update (
         .clk(reference), .rst_n(reset_sync), .load(gain_load), .preset(gain_preset),
         .enable(closed && lms_enable), .sign(sign), .wrap(wrap), .rise(rise), .fractional(frac_word != '0),
-        .integer_channel(integer_channel),
+        .integer_channel(integer_channel), .slow_residue(slow_residue),
         .interval(interval), .step(step), .start(trim_stopped || !trim_enable), .locked(locked),
         .shifted(shifted), .gain(gain), .rail(rail), .foreground(foreground), .request(shift_request),
         .fine(lms_fine), .stuck(lms_stuck)
