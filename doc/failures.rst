@@ -862,6 +862,33 @@ Runs are of the logic bench, the RTL in Icarus around the model with the nominal
        ff_cold (high_minus); frac_spur -50.67, -45.93 and -49.87 dBc; trim residual at most 0.33,
        0.42 and 0.26 ps; the latest cal_done at cycle 18009 (tt, offset -50 kHz). Logic bench: 43
        cases, no failure, the listed miss pump_offset.
+   * - No cal_done on integer channels at the fast DTC (logic bench on 6a8e8e1, fast DTC step of
+       0.290 ps at N = 29.0 and 30.0, model with the RTL): lock at cycle 4048, then 20000 cycles
+       without cal_done, so that calibrating stayed high, which refuses every channel write.
+     - Above 512 codes the background LMS votes only with neighbouring edges, which need a fractional
+       word, and an epoch counts as sampled only with one; no epoch settled, and nothing bounded the
+       wait.
+     - A channel within 1 kHz of an integer counts as integer: LMS keeps the coarse step's gain and
+       counts as settled once the trim has stopped. A bound of 163840 cycles from loop close raises
+       cal_incomplete, which keeps the loop locked and takes channel writes again. Both cases reach
+       cal_done at cycle 5589 (logic bench on 13dde33).
+   * - cal_done with the gain stuck at a preset of 1023 near an integer (logic bench on 6a8e8e1,
+       preset_1023_fast, N = 29.0031 at the fast DTC): cal_done at cycle 7750 with the gain at 1023.0
+       against 794 codes a period, 28.9% high. A GAIN_PRESET write of 1036 kept 12 with no error bit.
+     - A shifted code fits only for residues below 1024 / 1023 - 1, so the fine step's fixed 1023
+       cycles ended with no pairs; the neighbouring edges' votes balanced near the integer, and two
+       held epochs settled LMS. The register took the low ten bits of any write.
+     - The fine step ends on 512 shifted edges or four reversals at the finest stride, and within
+       1/16 of an integer on nothing else, so the preset withholds cal_done and the bound raises
+       cal_incomplete 163841 cycles after loop close with the loop locked; a preset written beyond
+       ten bits is refused with the error bit (logic bench on 13dde33).
+   * - No cal_fail in gain_rail (a DTC of 0.2 ps a code at N = 29.7) once the fine step waited for
+       pairs: the gain stayed at 951 in the fine step (logic bench, during the change above).
+     - At 951 codes a shifted code fits only for residues below 0.077, which N = 29.7 never visits,
+       so the fine step would wait for the bound and raise cal_incomplete instead of cal_fail.
+     - Beyond 1/16 of an integer the fine step hands over to the background after 16 wraps with no
+       shifted edge; the neighbouring edges take the gain to its rail, and the case ends in cal_fail
+       again.
 
 Logic timing
 ------------

@@ -34,7 +34,8 @@ Lock is declared when the detector's reset event has been seen in every cycle of
 A missing event starts the windows again. Once locked, MISSES events missing without 256 clean cycles between
 them are a loss of lock, which sets lol. The first loss or lock timeout counts at the window centre, steps one
 band toward the channel and closes again. A second one starts a full search, and a third ends in cal_fail.
-A loss of lock also clears cal_done, and the calibration below starts again once the loop has closed.
+A loss of lock also clears cal_done and cal_incomplete, and the calibration below starts again once the loop
+has closed.
 
 Calibration
 -----------
@@ -51,19 +52,56 @@ Step   Name                   Activity
                               32 codes, halving at each reversal
 2      trim search            from lock: binary search over six windows, then single steps until
                               the first reversal
-3      fine gain step         once the trim has stopped: foreground pairs from 32 codes again,
-                              until four reversals at the finest stride or 1024 cycles
+3      fine gain step         once the trim has stopped, on a channel that is not integer:
+                              foreground pairs from 32 codes again, until 512 shifted edges or
+                              four reversals at the finest stride; beyond 1/16 of an integer
+                              also 16 wraps with no shifted edge
 4      trim check             single steps again if the sign's share lies outside 10 to 90%
 5      background LMS         one step an epoch from sparse pairs, or from neighbouring edges
                               at 512 codes and above; the trim watches for drift
 =====  =====================  ===================================================================
 
-cal_done rises in the locked state once the trim has stopped and the background LMS has settled at its
-smallest stride (STEP sixteenths of a code): it has reversed its direction, or held its gain over two
-epochs in a row that had pairs or edges to vote on. One held epoch is not enough: at the fast corner the
-neighbouring edges of one epoch can fall short of a decision while the gain is still 0.8% off. With the trim or LMS disabled in CONTROL, that part counts as done.
-cal_done then stays high while the background LMS and the trim's drift watch go on, until a loss of lock
-or a new channel.
+A channel whose fractional word lies within 1 kHz of an integer (below 112 or above 2^24 - 112) counts
+as integer. There the code does not move, or one pass of the residue takes a millisecond or more, so the
+gain does not matter to the spur: LMS keeps the gain where the coarse step left it, skips steps 3 and 5
+and counts as settled once the trim has stopped.
+
+cal_done rises in the locked state once the trim has stopped and LMS has settled: on an integer channel
+at once, on any other once the background LMS has settled at its smallest stride (STEP sixteenths of a
+code), that is, it has reversed its direction or held its gain over two epochs in a row that had pairs or
+edges to vote on. One held epoch is not enough: at the fast corner the neighbouring edges of one epoch
+can fall short of a decision while the gain is still 0.8% off. With the trim or LMS disabled in CONTROL,
+that part counts as done. cal_done then stays high while the background LMS and the trim's drift watch
+go on, until a loss of lock or a new channel.
+
+Time bound and stuck gain
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sequencer counts cycles from each loop close (entry to the closed state). cal_done rises on every
+channel within 163840 cycles (1.09 ms) of loop close at every corner. The longest legitimate wait is at
+the fast corner on a channel just over 1 kHz from an integer: a shifted code fits ten bits there only
+for residues below 0.29, and the fine step may wait 0.71 of a residue pass (106000 cycles) for them,
+then 1024 cycles of pairs and three background epochs of 4096 cycles; about 123000 cycles in all with
+lock and the trim. If cal_done has not risen by the bound, the flag cal_incomplete rises (GAIN[15] and
+the port of that name): the loop stays closed and locked, channel writes are taken again, and LMS and
+the trim go on. If cal_done rises later, cal_incomplete clears. Both clear at a loss of lock, a new
+channel and each loop close; they never read 1 together. cal_fail keeps its meaning, the fail state
+with the loop held at the window centre.
+
+The stuck-gain rule raises cal_incomplete before the bound: the background LMS's votes keep a majority of
+more than five in eight one way for eight epochs in a row while its steps leave the gain where it is
+(a STEP of 0, for example). The rule does not act on an integer channel, which has no background, nor
+while the trim sits at its rail (GAIN[14]), where the sign is one-sided; there the bound serves.
+
+=========================  ====  ========  ==============  ========  =========================================
+Condition                  lock  cal_done  cal_incomplete  cal_fail  Channel writes
+=========================  ====  ========  ==============  ========  =========================================
+idle                       0     0         0               0         taken
+calibrating                0/1   0         0               0         refused with the error bit
+done                       1     1         0               0         taken
+locked, incomplete         1     0         1               0         taken
+fail                       0     0         0               1         taken
+=========================  ====  ========  ==============  ========  =========================================
 
 Offset trim
 ~~~~~~~~~~~
@@ -113,9 +151,24 @@ shift is skipped where the accumulator carries.
 The coarse run at loop close takes the gain from its preset to within about the lock point's offset from
 the threshold, so that the trim search sees a small sawtooth. It ends 256 cycles before the lock detector
 can declare lock, so that lock is declared on the smaller sawtooth. The fine run after the trim has
-stopped converges to within about the trim's residual. On a channel near an integer the residue hardly
-moves during the fine run, so its pairs measure the DTC at one place; the background LMS then averages
-over the residues in use.
+stopped converges to within about the trim's residual. It ends after 512 shifted edges (1024 cycles where
+every residue fits), or four reversals at the finest stride, and no cycle count ends it: above 512 codes
+it waits for the residue to come low enough for (r + 1) times the gain to fit. Within 1/16 of an integer
+(fraction word bits 23 to 20 all 0 or all 1) it waits however long that takes, since neighbouring edges
+hardly differ there and the background could not correct the gain. Further from an integer the residue
+passes its whole range every few cycles, so 16 wraps in a row with no shifted edge mean that none fits at
+this gain; the fine run then hands over to the background, whose neighbouring edges serve there (a DTC
+too short for a period thus drives the gain to its rail and cal_fail, as before). On a channel near an
+integer the residue hardly moves during the fine run, so its pairs measure the DTC at one place; the
+background LMS then averages over the residues in use. The trim stays frozen while the fine run waits.
+
+GAIN_PRESET's usable range follows from the same fit. A preset up to 511 fits the shifted code for every
+residue. Above it only residues below 1024 / preset - 1 give pairs, and a preset near 1023 gives almost
+none (residues below 0.001). Within 1/16 of an integer a preset that leaves the foreground too few pairs
+withholds cal_done, since the fine run's count is not reached, and the bound then raises cal_incomplete;
+the gain is never reported done while stuck at such a preset. Further from an integer the background's
+neighbouring edges take the gain from such a preset to the channel's codes a period. A write with any bit above bit 9 set is refused with the error bit and
+leaves the preset.
 
 Background LMS
 ~~~~~~~~~~~~~~
@@ -176,10 +229,11 @@ Refused writes
 Every bit of a written channel word is checked. An INTEGER write is taken only if the whole 16-bit word is
 29, or 30 with a staged fraction of at most 0x666666 (30.4). A FRACTION_LOW write with any of bits 15 to 8
 set is refused and spoils the stage, so that the next INTEGER write is refused too until a valid
-FRACTION_LOW write. A channel write from the start of a calibration until cal_done or cal_fail is refused
-as well, so that a calibration is never disturbed half-way; the host writes a new channel after cal_done,
-or clears CONTROL.run first to abandon the calibration.
-A refused write leaves the old channel and sets STATUS.error. An accepted channel write restarts the
+FRACTION_LOW write. A channel write from the start of a calibration until cal_done, cal_incomplete or
+cal_fail is refused as well, so that a calibration is never disturbed half-way; the host writes a new
+channel after one of them, or clears CONTROL.run first to abandon the calibration. A GAIN_PRESET write
+with any of bits 15 to 10 set is refused and leaves the preset.
+A refused write leaves the old channel or preset and sets STATUS.error. An accepted channel write restarts the
 calibration from band search, and the count, band search and oscillator gain state machines are held idle
 while the sequencer is idle or failed, so that a restart never picks up a count of the old calibration.
 
@@ -197,6 +251,8 @@ rdata[15:0]        out        read data of the address set in the previous cycle
 lock, lol          out        lock and sticky loss of lock
 cal_done           out        calibration finished and loop closed
 cal_fail           out        calibration cannot succeed; the loop is held at the window centre
+cal_incomplete     out        locked, calibration incomplete: the bound from loop close passed or the gain
+                              is stuck; the loop stays closed
 p[1:0]             out        divider modulus less 28
 code[9:0]          out        DTC code
 band[3:0]          out        oscillator band, 0 the highest
@@ -236,7 +292,8 @@ Address  Name            Reset   Fields           Description
 0x4      OVERRIDE        0x0088  [3:0] band       forced band
                                  [7:4] icp        forced pump code
 0x5      GAIN_PRESET     0x01B7  [9:0] gain       DTC gain loaded at each calibration, codes per
-                                                  oscillator period
+                                                  oscillator period; a write with bits 15 to 10 set
+                                                  is refused
 0x6      REGULATOR_WAIT  0x04B0  [15:0] cycles    reference cycles from en to band search
 0x7      SETTLE          0x0040  [9:0] cycles     hold settling before each oscillator gain count and
                                                   before the loop closes
@@ -253,11 +310,14 @@ Address  Name            Reset   Fields           Description
                                  [1] lol          loss of lock, write 1 to clear
                                  [2] cal_done     calibration done
                                  [3] cal_fail     calibration failed
-                                 [4] error        refused channel write, write 1 to clear
+                                 [4] error        refused channel or preset write, write 1 to
+                                                  clear
                                  [7:5] state      sequencer state
                                  [11:8] band      band in use
                                  [15:12] icp      pump code in use
 0xD      GAIN            0x0000  [13:0] gain      DTC gain in use, in sixteenths of a code
+                                 [14] trim_rail   trim at an end of its range after a step beyond it
+                                 [15] incomplete  cal_incomplete
 0xE      COUNT           0x0000  [11:0] count     last count, f/4 edges in 256 cycles
 0xF      TRIM            0x0000  [6:0] trim       pump-offset trim, two's complement
                                  [14:7] kvco      count difference of the last oscillator gain measurement
@@ -292,8 +352,8 @@ State  Name      Activity
 1      search    band search
 2      kvco      oscillator gain counts at the hold levels
 3      centre    hold at the window centre before the loop closes
-4      closed    loop closed, waiting for lock
-5      locked    lock
+4      closed    loop closed, waiting for lock; the calibration's bound counts from entry
+5      locked    lock; cal_done, or cal_incomplete past the bound or on a stuck gain
 6      recount   count at the window centre after a loss of lock
 7      fail      cal_fail, loop held at the window centre
 =====  ========  ===================================================================
@@ -346,13 +406,34 @@ refused_writes      after cal_done: INTEGER with each of bits 5 to 15 set on 29,
 pump_offset         a leakage of 1 uA with a trim of 0.2 uA (6.7 ps) a code: the trim settles near
                     -5 as above; a listed miss, as the search's first step of 32 codes moves lock
                     by 213 ps
+fast_dtc_n29_000,   integer channels at the fast DTC (N = 29.0 and 30.0) and the slow DTC (N = 29.0):
+fast_dtc_n30_000,   as lowest, but the gain is not judged against the codes a period; it must stay
+slow_dtc_n29_000    where the coarse gain step left it, and cal_done must rise within the bound from
+                    loop close with no cal_incomplete
+fast_dtc_n29_0001   N = 29.0001 at the fast DTC, whose shifted code fits only for residues below 0.29:
+                    as middle, with cal_done within the bound
+fast_dtc_1khz       cal_done at N = 29.5 at the fast DTC, then a fraction word of 112 (1.0 kHz) written,
+                    with the residue left high: as fast_dtc_n29_0001 after the write
+preset_1023         a host's preset of 1023 at N = 29.0031: cal_done with the gain within 0.5% as
+                    middle, or cal_incomplete by the bound in lock; never cal_done with the gain off
+preset_1023_fast    the same at the fast DTC, which cannot finish: cal_incomplete by the bound with the
+                    loop locked and no cal_done; then a preset of 439 and N = 29.7 written are taken,
+                    the flag clears, and the loop relocks and finishes as fast_dtc_n29_0001
+preset_refused      GAIN_PRESET written with each of bits 10 to 15 set, 1036 and 0xFFFF: each refused
+                    with the error bit and the preset unchanged; a write of 300 then taken
+gain_held           LOOP.step written 0, preset 390 at N = 29.7: the stuck-gain rule raises
+                    cal_incomplete before the bound in lock; then the relock case's drift: at the loss
+                    of lock cal_incomplete and cal_done read 0 until the end
+done_then_loss      N = 29.7 to cal_done, then the relock case's drift: cal_done clears at the loss of
+                    lock and both flags stay 0, relock on the next higher band
 unreachable         an oscillator 500 MHz slow: cal_fail with the loop held at the window centre
 gain_rail           a DTC of 0.2 ps a code: the gain reaches its top rail and ends in cal_fail with
                     the loop held at the window centre
 ==================  ===============================================================================
 
 Every locked case must also end with the oscillator within 0.1 MHz of its channel, and its background
-gain updates must lie 256 cycles or more apart. The model's vctrl has no rail, so the relock
+gain updates must lie 256 cycles or more apart. The cases fast_dtc_n29_000 to done_then_loss, but preset_refused, also require
+that cal_done and cal_incomplete never read 1 together, and cal_incomplete only in the locked state. The model's vctrl has no rail, so the relock
 case takes the band's tuning range away instead of moving the band beyond it. The model's sign has no
 noise, so the trim cases show the drift watch's probes.
 
@@ -400,3 +481,34 @@ over 7500 and 3000 cycles. The bench took 188.7 s of CPU.
 
 With the background's five-in-eight majority the bench again passes every case but the listed miss,
 with cal_done at 7158 to 12009 cycles (11604 in offset_p20khz, down from 15008) and 177.1 s of CPU.
+
+With integer channels, the fine step's count of shifted edges, the bound and cal_incomplete, the bench
+(commit 13dde33, model with the RTL, 53 cases) passes every case but the listed miss, in 399.7 s of
+CPU. cal_done cycles from reset against the same bench on 6a8e8e1; the cases new here ran on 6a8e8e1
+with the same steps for 20000 cycles. Cases not listed rose at the same cycle on both.
+
+==================  ============  ============  ==========  ==========  ==============================
+Case                6a8e8e1       13dde33       From loop   Gain at     Note
+                                                close       cal_done
+==================  ============  ============  ==========  ==========  ==============================
+lowest              9685          5589          2564        500.00      integer: coarse step's gain
+n30_000             13781         5589          2564        484.00      integer
+highest             9689          9944          6919        477.00
+fast_dtc_n29_001    9009          10009         6984        793.75
+trim_plus           9688          13792         10767       487.50
+fast_dtc_n29_000    none          5589          2564        793.50      integer
+fast_dtc_n30_000    none          5589          2564        767.75      integer
+slow_dtc_n29_000    11733         5589          2564        314.00      integer
+fast_dtc_n29_0001   18199         20005         16980       793.50      waits for low residues
+fast_dtc_1khz       -             95957         86389       795.00      after the write of 29 + 112
+preset_1023         9686          9686          6661        499.75      converges
+preset_1023_fast    7750          none          -           -           cal_incomplete at 166866,
+                    (1023.0)                                            163841 after close; then
+                                                                        cal_done at 172933 on 29.7
+gain_held           -             none          -           -           cal_incomplete at 15648,
+                                                                        12623 after close
+==================  ============  ============  ==========  ==========  ==============================
+
+On 6a8e8e1 preset_1023_fast rose cal_done with the gain at its preset, 28.9% high. fast_dtc_1khz's
+fine step waited 70500 cycles for low residues (from a residue of 0.53); a channel of the same word whose residue starts at 0.29
+would wait about 106000, which the bound of 163840 covers.
