@@ -392,6 +392,9 @@ slow_dtc_trim_plus  the same at the slow DTC step and N = 29.3
 trim_drift          as trim_plus with up and down currents that part with vcp (70 ps/V of lock
                     point); after cal_done the band's curve drifts down by 20 MHz over 2560 cycles:
                     the trim follows and the mean phase error ends within 2 ps of the threshold
+gain_flags          trim_drift's steps, then GAIN read: the gain as traced, bit 15 as the cal_incomplete
+                    port, and bit 14 set where the trim ends at an end of its range (63 here, the
+                    sign still high)
 bands_00 to 16      17 channels from band 7's centre to band 6's in steps of 1/16 band: lock on one
                     of the two bands with vctrl inside 0.30 to 0.85 V
 relock              the locked band's curve drops one band step and loses its tuning: loss of lock,

@@ -299,6 +299,28 @@ def check_rewritten(record, blocks, integer, fraction):
     return check_finishes({"trace": second}, blocks, integer, fraction)
 
 
+def check_gain_flags(record):
+    """GAIN reads the gain, cal_incomplete, and the trim's rail where the trim ends at an end of its range.
+
+    In the drift case the sign stays high at the top code, so each window asks for a step beyond it.
+    """
+    trace = record["trace"]
+    reads = [data for address, data, _ in record["read_back"] if address == cosim.GAIN]
+    if len(reads) != 1:
+        return [f"{len(reads)} reads of GAIN, not 1"]
+    data = reads[0]
+    problems = []
+    trim = signed_trim(trace["trim"][-1])
+    if bool(data & cosim.GAIN_TRIM_RAIL) != (trim in (63, -64)):
+        problems.append(f"GAIN's trim rail bit {bool(data & cosim.GAIN_TRIM_RAIL)} with the trim at {trim}")
+    if bool(data & cosim.GAIN_CAL_INCOMPLETE) != bool(trace["cal_incomplete"][-1]):
+        problems.append(f"GAIN's cal_incomplete bit {bool(data & cosim.GAIN_CAL_INCOMPLETE)}, the port "
+                        f"{bool(trace['cal_incomplete'][-1])}")
+    if data & 0x3FFF != trace["gain"][-1]:
+        problems.append(f"GAIN reads a gain of {data & 0x3FFF}, not {trace['gain'][-1]}")
+    return problems
+
+
 def check_preset_writes(record, refused, kept, taken):
     """Each preset write over ten bits sets the error bit and leaves the preset; a ten-bit one is taken."""
     reads = record["read_back"]
@@ -597,6 +619,10 @@ def plan(blocks, folder):
     steps.append({"do": "run", "cycles": DRIFT_CYCLES})
     cases.append(({"name": "trim_drift", "steps": steps, "blocks": saved("trim_drift", drifting)},
                   lambda record: check_drift(record, drifting, 29, 0.7, threshold)))
+    # the same drift, which takes the trim to its top code, and GAIN read at the end
+    steps = [*steps, {"do": "read", "addr": [cosim.GAIN]}]
+    cases.append(({"name": "gain_flags", "steps": steps, "blocks": saved("gain_flags", drifting)},
+                  check_gain_flags))
 
     # words across two adjacent bands in steps of 1/16 band, at the window centre
     upper, lower = 6, 7

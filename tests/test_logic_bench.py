@@ -409,3 +409,19 @@ def test_preset_writes_refused_with_the_error_bit_and_the_ten_bit_one_taken():
     assert check(reads([439, 439, 300], [0x10, 0x10, 0x10]), 2, 439, 300) == [
         "the ten-bit write reads 300 with status 0x10, not 300 with no error bit"]
     assert check(reads([439, 300], [0x10, 0]), 2, 439, 300) == ["4 reads, not 6"]
+
+
+def test_gain_read_judged_against_the_trim_the_flag_and_the_gain():
+    def record(data, trim_bits=63, incomplete=0, gain=7808):
+        return {"read_back": [[cosim.GAIN, data, 10]],
+                "trace": {"trim": np.array([0, trim_bits]), "cal_incomplete": np.array([0, incomplete]),
+                          "gain": np.array([0, gain])}}
+
+    check = logic_bench.check_gain_flags
+    assert check(record(1 << 14 | 7808)) == []
+    assert check(record(7808, trim_bits=62)) == []
+    assert check(record(1 << 15 | 7808, trim_bits=64, incomplete=1)) == ["GAIN's trim rail bit False with the trim at -64"]
+    assert check(record(1 << 14 | 7808, trim_bits=62)) == ["GAIN's trim rail bit True with the trim at 62"]
+    assert check(record(1 << 14 | 7808, incomplete=1)) == ["GAIN's cal_incomplete bit False, the port True"]
+    assert check(record(1 << 14 | 7807)) == ["GAIN reads a gain of 7807, not 7808"]
+    assert check({"read_back": [], "trace": {}}) == ["0 reads of GAIN, not 1"]
