@@ -871,7 +871,7 @@ Runs are of the logic bench, the RTL in Icarus around the model with the nominal
      - A channel within 1 kHz of an integer counts as integer: LMS keeps the coarse step's gain and
        counts as settled once the trim has stopped. A bound of 163840 cycles from loop close raises
        cal_incomplete, which keeps the loop locked and takes channel writes again. Both cases reach
-       cal_done at cycle 5589 (logic bench on 13dde33).
+       cal_done at cycle 5589 (logic bench on aabedf8).
    * - cal_done with the gain stuck at a preset of 1023 near an integer (logic bench on 6a8e8e1,
        preset_1023_fast, N = 29.0031 at the fast DTC): cal_done at cycle 7750 with the gain at 1023.0
        against 794 codes a period, 28.9% high. A GAIN_PRESET write of 1036 kept 12 with no error bit.
@@ -881,7 +881,7 @@ Runs are of the logic bench, the RTL in Icarus around the model with the nominal
      - The fine step ends on 512 shifted edges or four reversals at the finest stride, and within
        1/16 of an integer on nothing else, so the preset withholds cal_done and the bound raises
        cal_incomplete 163841 cycles after loop close with the loop locked; a preset written beyond
-       ten bits is refused with the error bit (logic bench on 13dde33).
+       ten bits is refused with the error bit (logic bench on aabedf8).
    * - No cal_fail in gain_rail (a DTC of 0.2 ps a code at N = 29.7) once the fine step waited for
        pairs: the gain stayed at 951 in the fine step (logic bench, during the change above).
      - At 951 codes a shifted code fits only for residues below 0.077, which N = 29.7 never visits,

@@ -486,12 +486,12 @@ With the background's five-in-eight majority the bench again passes every case b
 with cal_done at 7158 to 12009 cycles (11604 in offset_p20khz, down from 15008) and 177.1 s of CPU.
 
 With integer channels, the fine step's count of shifted edges, the bound and cal_incomplete, the bench
-(commit 13dde33, model with the RTL, 53 cases) passes every case but the listed miss, in 399.7 s of
-CPU. cal_done cycles from reset against the same bench on 6a8e8e1; the cases new here ran on 6a8e8e1
+(commit aabedf8, model with the RTL, 54 cases) passes every case but the listed miss, in 453.3 s of
+CPU; 13dde33, without gain_flags, gave the same cycles. cal_done cycles from reset against the same bench on 6a8e8e1; the cases added here ran on 6a8e8e1
 with the same steps for 20000 cycles. Cases not listed rose at the same cycle on both.
 
 ==================  ============  ============  ==========  ==========  ==============================
-Case                6a8e8e1       13dde33       From loop   Gain at     Note
+Case                6a8e8e1       aabedf8       From loop   Gain at     Note
                                                 close       cal_done
 ==================  ============  ============  ==========  ==========  ==============================
 lowest              9685          5589          2564        500.00      integer: coarse step's gain
