@@ -487,8 +487,8 @@ with cal_done at 7158 to 12009 cycles (11604 in offset_p20khz, down from 15008) 
 
 With integer channels, the fine step's count of shifted edges, the bound and cal_incomplete, the bench
 (commit aabedf8, model with the RTL, 54 cases) passes every case but the listed miss, in 453.3 s of
-CPU; 13dde33, without gain_flags, gave the same cycles. cal_done cycles from reset against the same bench on 6a8e8e1; the cases added here ran on 6a8e8e1
-with the same steps for 20000 cycles. Cases not listed rose at the same cycle on both.
+CPU; 13dde33, without gain_flags, gave the same cycles. cal_done cycles from reset against the same
+bench on 6a8e8e1; the cases added here ran on 6a8e8e1 with the same steps for 20000 cycles. Cases not listed rose at the same cycle on both.
 
 ==================  ============  ============  ==========  ==========  ==============================
 Case                6a8e8e1       aabedf8       From loop   Gain at     Note
