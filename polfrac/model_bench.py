@@ -21,11 +21,14 @@ TRIM_OFFSET_S = 25e-12
 # the sweep's runs start with the regulator settled; the lock-time runs keep its measured start-up
 SWEEP_REGULATOR_S = 0.2e-6
 SWEEP_REGULATOR_CYCLES = 40
-# cycles from reset to the spur record: cal_done waits for the background LMS to settle, which on a channel
-# 50 kHz from an integer takes a few residue ramps of 3000 cycles; over the sweep it rose by cycle 18009 at
-# tt (offset -50 kHz), from the reset preset with 40 cycles of regulator wait, and a later cal_done fails
-# the run. The run-in keeps twice that: with the DTC fault's step at code 512 cal_done came at 30010 at
-# ss_hot, and a run-in of 24000 left that corner without a spur figure, so the fault went uncaught.
+# A sweep run's lead ends when the first of these outputs rises, and its spur record follows at once; a
+# lead that ends on another output than cal_done fails the run.
+SWEEP_STOP = ("cal_done",)
+# cap of the lead from reset: cal_done waits for the background LMS to settle, which on a channel 50 kHz
+# from an integer takes a few residue ramps of 3000 cycles; over the sweep it rose by cycle 18009 at tt
+# (offset -50 kHz), from the reset preset with 40 cycles of regulator wait. The cap keeps twice that: with
+# the DTC fault's step at code 512 cal_done came at 30010 at ss_hot, and a cap of 24000 left that corner
+# without a spur figure, so the fault went uncaught. A run whose cal_done has not risen by the cap fails.
 SWEEP_LEAD_CYCLES = 36000
 LOCK_CYCLES = 6000
 NEAR_INTEGER = (29.0031, 29.9969, 30.0031)
@@ -34,6 +37,8 @@ SMALL_OFFSETS_HZ = ((30, 100e3), (30, -50e3))
 WINDOW_END_V = (0.31, 0.84)
 # a drift of one millisecond from tt to ss_hot after lock, across the window; its spur record follows
 DRIFT_S = 1e-3
+# the drift case reads the gain at the drift's end, in LMS's tracking lag, and again this long after it
+DRIFT_SETTLE_S = 100e-6
 # the perturbation of tt for ss_hot where ss_hot's blocks are not to hand: the charge curve's zero moves
 # 35 ps a volt of vctrl (design review W2), the DTC's step by the dtc bench's range at ss_hot over tt
 # (751.1 and 471.4 ps, schematic)
@@ -212,8 +217,10 @@ def bandwidth(blocks, target, deviations, spread_s):
 
 # runs of the logic in Icarus
 
-def sweep_steps(blocks, division, reference, band=None, cycles=SWEEP_LEAD_CYCLES):
-    """Reset, the channel and a short regulator wait; the gain preset stays at the register's reset value."""
+def sweep_steps(blocks, division, reference, band=None, cycles=SWEEP_LEAD_CYCLES, record=0, stop=SWEEP_STOP):
+    """Reset, the channel and a short regulator wait, then a lead of up to cycles that the first of the stop
+    outputs to rise ends, and the record; with no stop outputs the lead runs whole. The gain preset stays at
+    the register's reset value."""
     integer, fraction = words(division)
     registers = [(cosim.REGULATOR_WAIT, SWEEP_REGULATOR_CYCLES)]
     steps = cosim.start_steps(blocks, integer, fraction, registers=registers, reference=reference)
@@ -221,7 +228,10 @@ def sweep_steps(blocks, division, reference, band=None, cycles=SWEEP_LEAD_CYCLES
         # the control word goes last in start_steps; the band is forced before it
         steps[-1:-1] = [{"do": "write", "addr": cosim.OVERRIDE, "data": band}]
         steps[-1]["data"] = cosim.CONTROL_RUN | CONTROL_BAND_OVERRIDE
-    steps.append({"do": "run", "cycles": cycles})
+    if stop:
+        steps.append({"do": "run", "cycles": cycles, "until": list(stop), "then": record})
+    else:
+        steps.append({"do": "run", "cycles": cycles + record})
     return steps
 
 
@@ -250,7 +260,7 @@ def sweep_cases(blocks, reference, folder, levels=None):
         sweep.append({"name": name, "division": division, "record": count, "band": band, "blocks": variant,
                       "placed_at": placed_at,
                       "case": {"name": name, "blocks": str(path),
-                               "steps": sweep_steps(variant, division, reference, band, SWEEP_LEAD_CYCLES + count)}})
+                               "steps": sweep_steps(variant, division, reference, band, SWEEP_LEAD_CYCLES, count)}})
 
     for division in NEAR_INTEGER:
         add(f"n{division:.4f}", division, quiet)
@@ -281,6 +291,21 @@ def gain_error_pct(gain_codes, codes):
     if not codes > 0:
         raise BenchError(f"codes per period {codes} is not positive")
     return 100 * abs(gain_codes - codes) / codes
+
+
+def lead_end(record, item):
+    """The cycle at which cal_done ended a sweep run's lead; a lead that ran to its cap, or that another stop
+    output ended, fails the run."""
+    if record["error"]:
+        raise BenchError(f"{item['name']}: {record['error']}")
+    marks = record.get("marks", {})
+    if "cal_done" in marks:
+        return int(marks["cal_done"])
+    others = {name: marks[name] for name in SWEEP_STOP if name in marks}
+    if others:
+        raise BenchError(f"{item['name']}: the lead ended on " + ", ".join(f"{name} at cycle {cycle}" for name, cycle in others.items())
+                         + ", not cal_done")
+    raise BenchError(f"{item['name']}: cal_done never rose in the lead of {SWEEP_LEAD_CYCLES} cycles")
 
 
 def calibration_of(record, item):
@@ -405,8 +430,11 @@ def logic_runs(blocks, reference, folder, problems, lock_channels=LOCK_CHANNELS,
     for record, item in zip(records[len(lock_channels):], sweep):
         name = item["name"]
         try:
+            stopped = lead_end(record, item)
             level, offset, errors, state = spur_of(record, item, blocks)
             calibration = calibration_of(record, item)
+            if calibration["cal_done"] != stopped:
+                raise BenchError(f"{name}: cal_done first rose at cycle {calibration['cal_done']}, the lead ended at {stopped}")
         except (BenchError, ValueError) as error:
             problems.append(f"fractional sweep: {error}")
             continue
@@ -440,7 +468,8 @@ def logic_runs(blocks, reference, folder, problems, lock_channels=LOCK_CHANNELS,
             # the sweep waits SWEEP_REGULATOR_CYCLES for the regulator; the lock runs give the reset value's wait
             wait = int(np.max(waits))
             print(f"calibration time, worst at {name}: {value:.0f} cycles from the end of the regulator's wait, "
-                  f"{wait} cycles of wait at the register's reset value; the sweep's run-in is {SWEEP_LEAD_CYCLES} cycles")
+                  f"{wait} cycles of wait at the register's reset value; the sweep's lead ends at cal_done, "
+                  f"capped at {SWEEP_LEAD_CYCLES} cycles")
             say("cal_time_us", (wait + value + 1) * cosim.CYCLE_S * 1e6)
         else:
             problems.append("cal_time_us: the lock runs gave no regulator wait, or a sweep run no start")
@@ -520,13 +549,32 @@ def drift_case(start, end, reference, folder, levels):
                                                  "vco_shift_hz": shift})
     fraction = division - int(division)
     count = record_length(min(fraction, 1 - fraction) * start.reference_hz, start.reference_hz)
-    cycles = lead + round(DRIFT_S / cosim.CYCLE_S) + count
+    drift_end = lead + round(DRIFT_S / cosim.CYCLE_S)
+    settle = round(DRIFT_SETTLE_S / cosim.CYCLE_S)
     path = Path(folder).resolve() / "blocks_drift.json"
     drifting.save(path)
     final = dataclasses.replace(end, vco_hz=np.asarray(end.vco_hz) + shift)
+    # the drift starts at a fixed cycle, so this lead runs whole
+    steps = sweep_steps(drifting, division, reference, band, drift_end, max(count, settle), stop=())
     return {"name": "drift", "division": division, "record": count, "band": band, "blocks": final, "placed_at": None,
             "start_vctrl": start.vctrl_for(band, hz), "end_vctrl": final.vctrl_for(band, hz),
-            "case": {"name": "drift", "blocks": str(path), "steps": sweep_steps(drifting, division, reference, band, cycles)}}
+            "drift_end": drift_end, "settle": settle, "cycles": drift_end + max(count, settle),
+            "case": {"name": "drift", "blocks": str(path), "steps": steps}}
+
+
+def drift_gains(record, item):
+    """The gain that LMS holds in the drift case's last cycle of the drift and its settle time later, the
+    record's part of the run that follows the drift (spur and residual), and a run of another length fails."""
+    if record["error"]:
+        raise BenchError(f"{item['name']}: {record['error']}")
+    trace = record["trace"]
+    cycles = len(trace["gain"])
+    if cycles != item["cycles"]:
+        raise BenchError(f"{item['name']}: the run gave {cycles} cycles, not {item['cycles']}")
+    end, settled = item["drift_end"], item["drift_end"] + item["settle"]
+    gain = np.asarray(trace["gain"], float) / (1 << GAIN_FRACTION_BITS)
+    head = {"error": None, "trace": {name: values[:end + item["record"]] for name, values in trace.items()}}
+    return float(gain[end - 1]), float(gain[settled - 1]), head
 
 
 def drift(arguments):
@@ -552,12 +600,17 @@ def drift(arguments):
           f"({arguments[0]}), then {DRIFT_S * 1e3:g} ms of blend into {source}; vctrl from {item['start_vctrl']:.3f} "
           f"to {item['end_vctrl']:.3f} V")
     records, _ = cosim.run([item["case"]], folder / "cosim", blocks=start)
-    level, offset, errors, state = spur_of(records[0], item, start)
-    calibration = calibration_of(records[0], item)
-    print(f"drift end: vctrl {state['vctrl']:.3f} V, gain {calibration['gain_end']:.2f} against {calibration['codes']:.2f} "
-          f"codes a period, trim {state['trim']}, mean error {np.mean(errors) * 1e12:.2f} ps, spur at {offset / 1e3:.1f} kHz")
+    at_end, settled, head = drift_gains(records[0], item)
+    level, offset, errors, state = spur_of(head, item, start)
+    calibration = calibration_of(head, item)
+    codes = calibration["codes"]
+    print(f"drift end: vctrl {state['vctrl']:.3f} V, trim {state['trim']}; over the {item['record']} cycles after it "
+          f"mean error {np.mean(errors) * 1e12:.2f} ps, spur at {offset / 1e3:.1f} kHz")
+    print(f"gain {at_end:.2f} at the drift's end and {settled:.2f} {DRIFT_SETTLE_S * 1e6:g} us later, against "
+          f"{codes:.2f} codes a period")
     say("drift_frac_spur_dbc", level)
-    say("drift_lms_gain_error_pct", gain_error_pct(calibration["gain_end"], calibration["codes"]))
+    say("drift_lms_gain_error_pct", gain_error_pct(at_end, codes))
+    say("drift_lms_gain_error_settled_pct", gain_error_pct(settled, codes))
     say("drift_trim_residual_ps", abs(calibration["residual_s"]) * 1e12)
     say("drift_cpu_s", cpu_seconds() - started)
     return 0

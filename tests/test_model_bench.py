@@ -239,4 +239,58 @@ def test_drift_case_crosses_the_window(blocks, tmp_path):
     assert item["end_vctrl"] == pytest.approx(bench.WINDOW_END_V[1], abs=0.01)
     loaded = Blocks.load(item["case"]["blocks"])
     assert loaded.drift["span_s"] == bench.DRIFT_S
-    assert item["case"]["steps"][-1]["cycles"] == bench.SWEEP_LEAD_CYCLES + round(bench.DRIFT_S * 150e6) + item["record"]
+    drift_end = bench.SWEEP_LEAD_CYCLES + round(bench.DRIFT_S * 150e6)
+    settle = round(bench.DRIFT_SETTLE_S * 150e6)
+    assert item["drift_end"] == drift_end and item["settle"] == settle and settle > item["record"]
+    # the drift starts at a fixed cycle, so no output ends its lead
+    assert item["case"]["steps"][-1] == {"do": "run", "cycles": drift_end + settle}
+
+
+def drift_record(item, gains, cycles=None):
+    cycles = item["cycles"] if cycles is None else cycles
+    gain = np.full(cycles, gains[0] * 16.0)
+    gain[item["drift_end"] - 1] = gains[1] * 16
+    gain[item["drift_end"]:] = gains[2] * 16
+    gain[item["drift_end"] + item["settle"] - 1:] = gains[3] * 16
+    return {"error": None, "trace": {"gain": gain, "lock": np.ones(cycles, int)}}
+
+
+def test_drift_gains_at_the_drift_end_and_after_the_settle_time():
+    item = {"name": "drift", "drift_end": 5000, "settle": 3000, "record": 1000, "cycles": 8000}
+    at_end, settled, head = bench.drift_gains(drift_record(item, (300.0, 310.5, 305.0, 309.25)), item)
+    assert (at_end, settled) == (310.5, 309.25)
+    # the record follows the drift's end
+    assert len(head["trace"]["gain"]) == 6000 and head["trace"]["gain"][-1] == 305.0 * 16
+    at_end, settled, _ = bench.drift_gains(drift_record(item, (300.0, 309.25, 305.0, 310.5)), item)
+    assert (at_end, settled) == (309.25, 310.5)
+
+
+@pytest.mark.parametrize("garble", ["short", "long", "error"])
+def test_drift_gains_refuse_a_run_of_another_length_or_a_failed_one(garble):
+    item = {"name": "drift", "drift_end": 5000, "settle": 3000, "record": 1000, "cycles": 8000}
+    record = drift_record(item, (300.0, 310.0, 305.0, 309.0), {"short": 7999, "long": 8001}.get(garble))
+    if garble == "error":
+        record["error"] = "RuntimeError: stopped"
+    with pytest.raises(bench.BenchError):
+        bench.drift_gains(record, item)
+
+
+def test_sweep_lead_ends_at_cal_done_with_its_cap(blocks):
+    steps = bench.sweep_steps(blocks, 29.3, 20, None, bench.SWEEP_LEAD_CYCLES, 4096)
+    assert steps[-1] == {"do": "run", "cycles": bench.SWEEP_LEAD_CYCLES, "until": ["cal_done"], "then": 4096}
+    assert bench.SWEEP_LEAD_CYCLES == 36000
+    whole = bench.sweep_steps(blocks, 29.3, 20, None, 1000, 4096, stop=())
+    assert whole[-1] == {"do": "run", "cycles": 5096}
+
+
+def test_lead_end_needs_cal_done(monkeypatch):
+    item = {"name": "case"}
+    assert bench.lead_end({"error": None, "marks": {"cal_done": 17968}}, item) == 17968
+    for record in ({"error": None, "marks": {}}, {"error": None}, {"error": "RuntimeError: stopped", "marks": {"cal_done": 10}}):
+        with pytest.raises(bench.BenchError):
+            bench.lead_end(record, item)
+    # an output that ends the lead without cal_done fails the run, and is named
+    monkeypatch.setattr(bench, "SWEEP_STOP", ("cal_done", "cal_incomplete"))
+    with pytest.raises(bench.BenchError, match="cal_incomplete at cycle 9000"):
+        bench.lead_end({"error": None, "marks": {"cal_incomplete": 9000}}, item)
+

@@ -131,11 +131,14 @@ class Bench:
         return outputs
 
     async def run(self, cycles, until=None, then=0):
-        """Run up to cycles periods, or until an output goes high and then some more."""
+        """Run up to cycles periods, or until an output goes high (one name or a list, the first to rise) and then some more."""
+        names = [until] if isinstance(until, str) else list(until or ())
         for index in range(cycles):
             outputs = await self.cycle()
-            if until and outputs[until]:
-                self.marks.setdefault(until, self.cycle_index - 1)
+            risen = [name for name in names if outputs[name]]
+            if risen:
+                for name in risen:
+                    self.marks.setdefault(name, self.cycle_index - 1)
                 for _ in range(then):
                     await self.cycle()
                 return True
