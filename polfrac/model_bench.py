@@ -381,6 +381,11 @@ def jitter(settings, blocks, middle, folder, problems):
     for name, value in estimate.jitter_ps.items():
         if name != "total":
             say(f"jitter_{name}_ps", value)
+    largest = (1 << measured.TRIM_BITS - 1) - 1
+    print(f"trim noise ungated, at codes +-{largest}, pump code {middle.icp} and vcp {middle.vctrl:.3f} V, where it "
+          f"carries {sources.notes['trim_plus_a'] * 1e6:.3f} and {sources.notes['trim_minus_a'] * 1e6:.3f} uA into vcp; "
+          "its share is of the jitter's variance")
+    say("jitter_trim_share_pct", 100 * (estimate.jitter_ps["trim"] / estimate.jitter_ps["total"]) ** 2)
     print(f"jitter at {middle.label()}: an estimate from .noise and the oscillator's impulse sensitivity, "
           "integrated 10 kHz to 75 MHz through the closed loop; ngspice's devices are silent in transient")
     say("jitter_ps", estimate.jitter_ps["total"])

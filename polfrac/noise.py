@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from polfrac import blocks as cells
 from polfrac import measure
 
 BAND_HZ = (10e3, 75e6)
@@ -21,6 +22,8 @@ REGULATOR_LOAD_A = 16.5e-3
 # noise sweeps run beyond the band, so that the grid is interpolated and never extrapolated
 SWEEP_HZ = (5e3, 1e8)
 SWEEP_PER_DECADE = 10
+# the trim's ends: its largest code either way
+TRIM_ENDS = {"plus": 1, "minus": -1}
 # edge noise is folded from the sweep and a power-law tail beyond it
 EDGE_SWEEP_HZ = (5e3, 1e11)
 
@@ -52,12 +55,13 @@ class SimulationError(RuntimeError):
 @dataclass
 class Sources:
     """Noise sources at one corner, each a one-sided density on frequency_hz, referred to where it enters the loop:
-    the pump's output current, the filter's open-circuit voltage at vctrl, the sampled edge times of the reference
+    the pump's and the offset trim's output currents, the filter's open-circuit voltage at vctrl, the sampled edge times of the reference
     path and of the DTC path at the detector, and the free-running oscillator's phase. ngspice's devices are silent
     in transient, so these are estimates from .noise and simulated sensitivities, not noise seen in a run."""
     corner: str
     frequency_hz: np.ndarray
     pump_a2: np.ndarray
+    trim_a2: np.ndarray
     filter_v2: np.ndarray
     reference_s2: np.ndarray
     dtc_s2: np.ndarray
@@ -222,6 +226,81 @@ write pump_off.raw
     on = spectrum(folder / "pump_on.raw", frequencies)
     off = spectrum(folder / "pump_off.raw", frequencies)
     return duty * on + (1 - duty) * off, duty
+
+
+# offset trim
+
+def trim_ports(setting, bits=None):
+    """The trim cell's nodes in the order of its ports as the netlist declares them, vss on ground; its code
+    bits must be trim{bits - 1} to trim0, bits being the logic's trim width."""
+    bits = cells.TRIM_BITS if bits is None else bits
+    try:
+        text = Path(setting["netlist"]).read_text()
+    except OSError:
+        raise SimulationError(f"noise: the netlist {setting['netlist']} is missing") from None
+    found = re.search(rf"(?mi)^\.subckt\s+{re.escape(cells.TRIM_CELL)}\s([^\n]*(?:\n\+[^\n]*)*)", text)
+    if found is None:
+        raise SimulationError(f"noise: the netlist has no {cells.TRIM_CELL}")
+    ports = [port.lower() for port in found.group(1).replace("\n+", " ").split() if "=" not in port]
+    code = [f"trim{bit}" for bit in range(bits - 1, -1, -1)]
+    known = {"iref", "vcp", "vdd", "vss", *(f"icp{bit}" for bit in range(4)), *code}
+    if len(set(ports)) != len(ports) or set(ports) != known:
+        raise SimulationError(f"noise: {cells.TRIM_CELL} has ports {' '.join(ports)}, not iref, icp3 to icp0, "
+                              f"trim{bits - 1} to trim0, vcp, vdd and vss")
+    return ["0" if port == "vss" else port for port in ports]
+
+
+def trim(setting, frequencies, vctrl, code=PUMP_CODE, bits=None):
+    """Output current noise of the offset trim into the filter in A^2/Hz, and its current at each end of its range.
+
+    The trim's current flows all the time, so its density enters ungated, unlike the pump's. Each end of the
+    range (the largest code either way) is a .noise run at its operating point with vcp held at vctrl and its
+    current read by a 1 ohm transresistance, as the pump's is; the pump sits beside it with both outputs off,
+    since the pump's diode sets iref for both, and the regulator's reference current and its noise are
+    included. The larger density of the two ends is taken at each frequency."""
+    bits = cells.TRIM_BITS if bits is None else bits
+    nodes = trim_ports(setting, bits)
+    largest = (1 << bits - 1) - 1
+    vdd = float(setting["vdd"])
+    codes = "\n".join(f"vicp{bit} icp{bit} 0 {vdd * (code >> bit & 1)}" for bit in range(3, -1, -1))
+    levels = "\n".join(f"vtrim{bit} trim{bit} 0 0" for bit in range(bits - 1, -1, -1))
+    runs = []
+    for name, value in TRIM_ENDS.items():
+        word = value * largest & (1 << bits) - 1
+        runs += [f"alter vtrim{bit} dc={vdd * (word >> bit & 1)}" for bit in range(bits - 1, -1, -1)]
+        runs += ["op", f"let trim_{name}_a = i(vout)", f"print trim_{name}_a", f"noise v(sense) vup {sweep()}",
+                 "setplot previous", f"write trim_{name}.raw"]
+    # the default solver: KLU breaks .noise
+    body = f"""{supplies(setting)}
+{regulator()}
+vup up 0 dc 0 ac 1
+vdn dn 0 0
+{codes}
+vhold hold 0 0
+vhsel1 hsel1 0 0
+vhsel0 hsel0 0 0
+xcp up dn iref icp3 icp2 icp1 icp0 hold hsel1 hsel0 pumpout vdd 0 cp
+vpump pumpout 0 {vctrl}
+{levels}
+xtrim {' '.join(nodes)} {cells.TRIM_CELL}
+vout vcp 0 {vctrl}
+hsense sense 0 vout 1
+.control
+set num_threads=1
+set filetype=binary
+{chr(10).join(runs)}
+.endc
+"""
+    folder = Path(setting["dir"]) / "noise"
+    for name in TRIM_ENDS:
+        (folder / f"trim_{name}.raw").unlink(missing_ok=True)
+    output = simulate(setting, "trim", body)
+    currents = {name: printed(output, f"trim_{name}_a") for name in TRIM_ENDS}
+    if not currents["plus"] > currents["minus"]:
+        raise SimulationError(f"noise: the trim gives {currents['plus'] * 1e6:.3f} uA at code {largest} and "
+                              f"{currents['minus'] * 1e6:.3f} uA at {-largest}: a positive code must source into vcp")
+    densities = [spectrum(folder / f"trim_{name}.raw", frequencies) for name in TRIM_ENDS]
+    return np.maximum(*densities), currents
 
 
 # loop filter
@@ -717,6 +796,7 @@ def measure_sources(setting, band, vctrl, kvco_hz_v=None, code=DTC_CODE, frequen
     # the aligned edge run only gives the overlap, which a given on-time replaces
     timing = edges(setting, code, vctrl, aligned=on_time_s is None)
     pump_a2, duty = pump(setting, frequencies, vctrl, timing["on_time_s"] if on_time_s is None else on_time_s, pump_code)
+    trim_a2, trim_currents = trim(setting, frequencies, vctrl, pump_code)
     filter_v2 = loop_filter(setting, frequencies, vctrl)
     reference_s2, reference_bound, _ = edge_noise(setting, frequencies, REFERENCE_PATH,
                                                   {node: slope for node, _, slope, _ in timing["reference"]}, "reference", code, vctrl)
@@ -724,11 +804,12 @@ def measure_sources(setting, band, vctrl, kvco_hz_v=None, code=DTC_CODE, frequen
                                       "dtc", code, vctrl)
     oscillator_rad2, notes = oscillator(setting, frequencies, band, vctrl, kvco_hz_v)
     notes = {key: value for key, value in notes.items() if key != "tuning_rad2"} | {
-        "pump_duty": duty, "reference_voltage_s2": reference_bound, "dtc_voltage_s2": dtc_bound,
+        "pump_duty": duty, "trim_plus_a": trim_currents["plus"], "trim_minus_a": trim_currents["minus"],
+        "reference_voltage_s2": reference_bound, "dtc_voltage_s2": dtc_bound,
         "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started}
     if "on_time_s" in timing:
         notes |= {"overlap_s": timing["on_time_s"], "up_s": timing["up_s"], "dn_s": timing["dn_s"]}
-    return Sources(setting["corner"], frequencies, pump_a2, filter_v2, reference_s2, dtc_s2, oscillator_rad2, notes)
+    return Sources(setting["corner"], frequencies, pump_a2, trim_a2, filter_v2, reference_s2, dtc_s2, oscillator_rad2, notes)
 
 
 def dtc_code_for(blocks, output_hz):
@@ -770,7 +851,7 @@ def time_domain(sources, offset_hz=10e6):
 
 # closed loop
 
-SOURCES = ("reference", "dtc", "pump", "filter", "oscillator")
+SOURCES = ("reference", "dtc", "pump", "trim", "filter", "oscillator")
 
 
 @dataclass
@@ -842,6 +923,7 @@ def integrate(sources, pump_a, r_ohm, c1_f, c2_f, kvco_hz_v, division, reference
         "reference": (2 * np.pi * output) ** 2 * tracking * sources.reference_s2,
         "dtc": (2 * np.pi * output) ** 2 * tracking * sources.dtc_s2,
         "pump": (2 * np.pi * division / pump_a) ** 2 * tracking * sources.pump_a2,
+        "trim": (2 * np.pi * division / pump_a) ** 2 * tracking * sources.trim_a2,
         "filter": (kvco_hz_v / f) ** 2 * rejection * sources.filter_v2,
         "oscillator": rejection * sources.oscillator_rad2,
     }

@@ -1,5 +1,6 @@
 import os
 import stat
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -13,7 +14,8 @@ OUTPUT_HZ = 29.6875 * 150e6
 def sources(**densities):
     f = noise.grid()
     zero = np.zeros_like(f)
-    values = {name: densities.get(name, zero) for name in ("pump_a2", "filter_v2", "reference_s2", "dtc_s2", "oscillator_rad2")}
+    values = {name: densities.get(name, zero) for name in ("pump_a2", "trim_a2", "filter_v2", "reference_s2", "dtc_s2",
+                                                            "oscillator_rad2")}
     return noise.Sources("test", f, **values, notes={"carrier_hz": OUTPUT_HZ})
 
 
@@ -90,6 +92,19 @@ def test_pump_noise_in_band_and_filter_noise_beyond():
     # the loop removes the filter's noise in band, and the pump's beyond it
     assert estimate.phase_rad2["filter"][0] < 0.01 * (160e6 / f[0]) ** 2 * voltage
     assert estimate.phase_rad2["pump"][-1] < 0.01 * (2 * np.pi * 29.6875 / 200e-6) ** 2 * current
+
+
+def test_trim_noise_enters_as_the_pump_current_does():
+    current = 4e-25
+    estimate = noise.integrate(sources(trim_a2=np.full(161, current)), **loop())
+    assert estimate.phase_rad2["trim"][0] == pytest.approx((2 * np.pi * 29.6875 / 200e-6) ** 2 * current, rel=0.01)
+    assert estimate.jitter_ps["pump"] == 0 and estimate.jitter_ps["total"] == pytest.approx(estimate.jitter_ps["trim"])
+    doubled = noise.integrate(sources(trim_a2=np.full(161, 2 * current)), **loop())
+    assert doubled.jitter_ps["trim"] / estimate.jitter_ps["trim"] == pytest.approx(np.sqrt(2), rel=1e-9)
+    as_pump = noise.integrate(sources(pump_a2=np.full(161, current)), **loop())
+    assert estimate.jitter_ps["trim"] == pytest.approx(as_pump.jitter_ps["pump"], rel=1e-12)
+    both = noise.integrate(sources(trim_a2=np.full(161, current), pump_a2=np.full(161, current)), **loop())
+    assert both.jitter_ps["total"] == pytest.approx(np.sqrt(2) * estimate.jitter_ps["trim"], rel=1e-9)
 
 
 def test_loop_from_blocks_matches_the_same_loop_by_hand():
@@ -341,3 +356,97 @@ def test_edges_refuse_a_path_that_ends_rising(monkeypatch):
     monkeypatch.setattr(noise, "edge_run", lambda *arguments: vectors)
     with pytest.raises(noise.SimulationError):
         noise.edges({"vdd": "1.2"}, aligned=False)
+
+
+# offset trim
+
+def trim_netlist(path, bits, name="cp_trim"):
+    ports = " ".join(["iref", "icp3", "icp2", "icp1", "icp0", *(f"trim{bit}" for bit in range(bits - 1, -1, -1)),
+                      "vcp", "vdd", "vss"])
+    path.write_text(f"* cells\n.subckt cp up dn iref vcp vdd vss\n.ends\n.subckt {name} {ports}\n.ends\n")
+    return {"dir": str(path.parent), "netlist": str(path), "vdd": "1.2", "vddh": "3.3", "header": "h.spice"}
+
+
+@pytest.mark.parametrize("bits", [7, 8])
+def test_trim_ports_follow_the_netlist(tmp_path, bits):
+    setting = trim_netlist(tmp_path / "cells.spice", bits)
+    nodes = noise.trim_ports(setting, bits)
+    assert nodes[:5] == ["iref", "icp3", "icp2", "icp1", "icp0"] and nodes[-3:] == ["vcp", "vdd", "0"]
+    assert nodes[5:-3] == [f"trim{bit}" for bit in range(bits - 1, -1, -1)]
+
+
+@pytest.mark.parametrize("case", ["wider", "narrower", "absent", "no file"])
+def test_trim_ports_refuse_another_cell(tmp_path, case):
+    setting = trim_netlist(tmp_path / "cells.spice", {"wider": 8, "narrower": 6}.get(case, 7),
+                           "cp_other" if case == "absent" else "cp_trim")
+    if case == "no file":
+        setting["netlist"] = str(tmp_path / "none.spice")
+    with pytest.raises(noise.SimulationError):
+        noise.trim_ports(setting, 7)
+
+
+def fake_trim(monkeypatch, tmp_path, densities, currents=(1.5e-6, -2.0e-6), garble=None):
+    """A trim deck whose ends give the densities (A^2/Hz, flat) and currents; garble spoils one output."""
+    decks = []
+
+    def simulate(setting, name, body, minutes=5):
+        decks.append(body)
+        folder = Path(setting["dir"]) / "noise"
+        folder.mkdir(exist_ok=True)
+        f = np.geomspace(*noise.SWEEP_HZ, 45)
+        for end, density in zip(("plus", "minus"), densities):
+            if garble == "missing" and end == "minus":
+                continue
+            table = np.column_stack([f, np.full(f.size, np.sqrt(density))])
+            write_raw(folder / f"trim_{end}.raw", ["frequency", "onoise_spectrum"], table)
+            if garble == "short" and end == "plus":
+                path = folder / "trim_plus.raw"
+                path.write_bytes(path.read_bytes()[:-16])
+        printed = [f"trim_{end}_a = {value:.6e}" for end, value in zip(("plus", "minus"), currents)]
+        return "\n".join(printed[:1] if garble == "unprinted" else printed)
+
+    monkeypatch.setattr(noise, "simulate", simulate)
+    return decks
+
+
+@pytest.mark.parametrize("densities", [(3e-25, 1e-25), (1e-25, 3e-25)])
+def test_trim_density_is_the_larger_end_and_ungated(tmp_path, monkeypatch, densities):
+    setting = trim_netlist(tmp_path / "cells.spice", 7)
+    decks = fake_trim(monkeypatch, tmp_path, densities)
+    density, currents = noise.trim(setting, noise.grid(), 0.6, code=12, bits=7)
+    assert density == pytest.approx(np.full(161, 3e-25), rel=1e-9)
+    assert currents == {"plus": pytest.approx(1.5e-6), "minus": pytest.approx(-2.0e-6)}
+    deck = decks[0].lower()
+    assert "klu" not in deck and "vout vcp 0 0.6" in deck
+    # the largest code each way, +63 (0111111) then -63 (1000001), and pump code 12
+    plus, minus = deck.split("write trim_plus.raw")
+    assert "alter vtrim6 dc=0.0" in plus and "alter vtrim0 dc=1.2" in plus and "alter vtrim5 dc=1.2" in plus
+    assert "alter vtrim6 dc=1.2" in minus and "alter vtrim5 dc=0.0" in minus and "alter vtrim0 dc=1.2" in minus
+    assert "vicp3 icp3 0 1.2" in deck and "vicp2 icp2 0 1.2" in deck and "vicp0 icp0 0 0.0" in deck
+
+
+def test_trim_of_eight_bits_drives_its_largest_code(tmp_path, monkeypatch):
+    setting = trim_netlist(tmp_path / "cells.spice", 8)
+    decks = fake_trim(monkeypatch, tmp_path, (1e-25, 1e-25))
+    noise.trim(setting, noise.grid(), 0.6, bits=8)
+    plus, minus = decks[0].split("write trim_plus.raw")
+    assert "alter vtrim7 dc=0.0" in plus and "alter vtrim6 dc=1.2" in plus
+    assert "alter vtrim7 dc=1.2" in minus and "alter vtrim6 dc=0.0" in minus and "alter vtrim0 dc=1.2" in minus
+
+
+@pytest.mark.parametrize("garble", ["missing", "short", "unprinted", "sign"])
+def test_a_missing_or_garbled_trim_output_fails(tmp_path, monkeypatch, garble):
+    setting = trim_netlist(tmp_path / "cells.spice", 7)
+    currents = (-1.5e-6, 2.0e-6) if garble == "sign" else (1.5e-6, -2.0e-6)
+    fake_trim(monkeypatch, tmp_path, (1e-25, 1e-25), currents, garble)
+    with pytest.raises(noise.SimulationError):
+        noise.trim(setting, noise.grid(), 0.6, bits=7)
+
+
+def test_a_trim_output_left_from_an_earlier_run_is_not_read(tmp_path, monkeypatch):
+    setting = trim_netlist(tmp_path / "cells.spice", 7)
+    fake_trim(monkeypatch, tmp_path, (1e-25, 1e-25))
+    noise.trim(setting, noise.grid(), 0.6, bits=7)
+    fake_trim(monkeypatch, tmp_path, (1e-25, 1e-25), garble="missing")
+    with pytest.raises(noise.SimulationError):
+        noise.trim(setting, noise.grid(), 0.6, bits=7)
