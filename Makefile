@@ -73,7 +73,8 @@ flow: rtl
 	$(PYTHON) -m polfrac.flow commit
 
 # the drift case after lock, tt into ss_hot over 1 ms with vctrl across the window, from the model bench's
-# blocks at tt; ss_hot's own blocks where that run is to hand, else tt's perturbed
+# blocks at tt; ss_hot's own blocks where that run is to hand, else tt's perturbed; the gain error is read
+# at the drift's end and again 100 us later
 DRIFT_START ?= build/model_tt/spec/model/tt/blocks.json
 DRIFT_END ?= $(wildcard build/model_ss_hot/spec/model/ss_hot/blocks.json)
 drift: rtl

@@ -180,12 +180,19 @@ The trim resumes with single steps when the sign's share stays outside 10 to 90%
 drift after lock is followed without a loss of lock. LMS starts from GAIN_PRESET's reset value, 439, one
 value for every corner (the document Logic and registers, section Calibration).
 
+In the drift case, tt's blocks blended over 1 ms into ss_hot's (tt perturbed) while vctrl crosses the
+tuning window, the gain LMS holds is 1.62% off the DTC's codes a period at the drift's end, while LMS still
+lags, and 0.075% off 100 us later; the fractional spur after the drift is -56.30 dBc (make drift on
+revision 47ae703, model, detector and pump extracted).
+
 From that preset, and with lock before trim 25 ps either side of the threshold at both ends of the
 tuning window, cal_done comes at most 17968 reference cycles after the regulator's wait at tt (127.8 us
 from reset with the wait at its reset value), and the worst fractional spur of the sweep is -45.93 dBc at
 ss_hot (model bench with the RTL, sign-off run in CI named in the README). The gain LMS holds is within
 0.31% of the DTC's codes a period at tt, 0.13% at ss_hot and 0.21% at ff_cold, and the mean phase error
-in lock within 0.42 ps of the sign's threshold.
+in lock within 0.42 ps of the sign's threshold. Those runs read their spur record after a fixed lead of
+36000 cycles; each run's record now follows its cal_done, and at tt (model bench alone on revision
+47ae703) the figures are -51.88 dBc, 0.29% and 0.45 ps, from the same cal_done cycles.
 
 Loop gain
 ---------
@@ -244,7 +251,10 @@ model with every block measured on transistors at the corner, the detector and p
 met stand in the pending list with their reasons. The detector's zero step at ff_cold is read on the
 ripple of the pump's replica loop, which rings through the charge-curve run; a replica that settles gave
 2.31 ps. The static phase error is the worst of 20 mismatch samples at vcp 0.30, 0.575 and 0.85 V. The
-jitter is an estimate from .noise and the oscillator's sensitivity, not from a noiseless run.
+jitter is an estimate from .noise and the oscillator's sensitivity, not from a noiseless run. Its sources
+include the offset trim, whose current flows all the time and so enters the filter ungated: at tt 0.123 ps
+of 0.435 ps, 8.0% of the variance (model bench at tt alone on revision 47ae703, detector and pump
+extracted, the trim cell a schematic); the results table's jitter row comes from the run before this source.
 
 .. include:: results.rst
 

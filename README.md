@@ -53,7 +53,7 @@ or not built yet with its figure and reason. `.ci/run` builds everything, runs t
 | `make layout_plot` | the layout picture `doc/layout.png`, from the GDS |
 | `make signoff` | the whole sign-off of `signoff/polfrac.toml` |
 | `make noise` | the model bench at tt, with its plot of phase noise by source (`doc/noise_tt.png`) |
-| `make drift` | the drift case after lock: tt blended into ss_hot over 1 ms with vctrl across the window, from the model bench's blocks; prints its spur, gain error and trim residual |
+| `make drift` | the drift case after lock: tt blended into ss_hot over 1 ms with vctrl across the window, from the model bench's blocks; prints its spur and trim residual after the drift, and its gain error at the drift's end and 100 us later |
 | `make trim_codes` | the offset trim's current at every code, at each corner, pump codes 0, 8 and 15 and vcp 0.30, 0.575 and 0.85 V |
 | `make curve` | the detector-and-pump charge curve at tt, 0.5 ps steps within 30 ps and 5 ps to 200 ps |
 | `make dtc_curve` | the DTC's curve at tt from 54 codes and each bit, into `doc/dtc_curve_tt.csv` |
@@ -138,7 +138,7 @@ The loop bench's figures at each corner, from the sign-off run in CI (detector a
 
 ![tuning curves](doc/tuning.png)
 
-![phase noise by source at tt, model estimate](doc/noise_tt.png)
+![phase noise by source at tt, model estimate, detector and pump extracted, model bench at tt on 47ae703](doc/noise_tt.png)
 
 ![regulator rejection of vddh ripple at each corner, schematic](doc/ripple.png)
 
@@ -181,6 +181,11 @@ charge deck runs on the curve's own grid at a 10 ps step with the sign's thresho
 and the pump's vcp and trim points are dc sweeps. The mismatch run steers each vcp's last slots onto the
 zero in five slots (about 50 s a sample before), and the detector-and-pump bench runs its far points
 apart at 20 ps steps.
+
+Since that run each sweep run of the model bench ends its lead when cal_done rises (Notes on the model
+bench). The bench at tt alone, on a machine shared with other runs, took 642 s of one core before (measure
+258, noise 108, logic 276) and 506 s after (286, 109, 110): the logic runs fell by 166 s. The other corners,
+whose latest cal_done came sooner, and the DTC fault's reruns were not run with the change.
 
 The whole transistor deck costs about 29 s of one core a reference cycle at tt (a 400 ns run took 1766 s), so
 the loop bench settles on a behavioural oscillator and divider and runs the whole deck for ten cycles only.
@@ -350,11 +355,46 @@ DTC and oscillator noise. The pump code follows the logic's rule, aiming Icp tim
 a reference divided by the detector's gain (the charge curve's slope within 10 ps of zero over the pump
 current, 1.32 at tt).
 
+The offset trim's current flows all the time, not only in the pump's on-time, so its noise enters the
+filter ungated. The noise estimate takes it from a .noise run of cp_trim at its largest code either way
+(+-63), at the channel's pump code with its output held at the channel's vctrl, and the pump beside it with
+both outputs off, since the pump's diode sets iref for both; the larger density of the two ends counts at
+each offset. The run keeps ngspice's default solver, since KLU breaks .noise. The regulator's reference
+current noise reaches the pump's run and the trim's alike and is added as if the two were independent. The
+bench prints the trim's current at each end, jitter_trim_ps and the trim's share of the jitter's variance
+(jitter_trim_share_pct). At tt the trim carries 1.18 and -1.20 uA at pump code 1 and 0.510 V, lies near
+-111 dBc/Hz in band (`doc/noise_tt.png`), and gives 0.123 ps, 8.0% of the variance; the estimate rose from
+0.417 to 0.435 ps. These are from the model bench at tt alone on revision 47ae703 (model, detector and pump
+extracted, the trim cell a schematic); the jitter row above is from the CI run before the trim source.
+
+Each sweep run's lead ends in the cycle that cal_done rises, and its record follows at once; a run whose
+cal_done has not risen 36000 cycles after reset fails, as with the fixed lead of 36000 cycles before. The
+logic harness's `until` takes a list of outputs, and the first to rise ends the lead (`SWEEP_STOP`, cal_done
+alone for now); a lead that another output ends fails the run. Up to cal_done a run is the same, seed for
+seed, as with the fixed lead. The model bench at tt alone, on revision 6a8e8e1 (fixed lead) and on 47ae703
+(lead to cal_done), model, detector and pump extracted:
+
+| figure | fixed lead | lead to cal_done | the fixed-lead run over eight records from cal_done to its end |
+|---|---|---|---|
+| cal_done cycle of each run | 8395 to 18009 | the same, run by run | |
+| frac_spur_dbc, worst run | -50.67 (N = 29.0031) | -51.88 (offset +100 kHz) | each run's spur spans 1.2 to 8.8 dB |
+| lms_gain_error_pct, worst run | 0.310 (N = 29.9969) | 0.289 (window's low end, lock 25 ps above) | N = 29.9969: the gain steps between 485.0 and 485.75 against 484.25 codes, 0.15 to 0.31% |
+| trim_residual_ps, worst run | 0.333 (window's low end, lock 25 ps above) | 0.448 (N = 29.9969) | N = 29.9969: -0.45 to +0.13 ps |
+| logic_cpu_s | 275.7 | 110.1 | |
+| cpu_s (measure, noise, logic) | 642.4 (257.9, 108.1, 275.7) | 506.2 (286.2, 109.3, 110.1) | |
+
+Every figure of the lead to cal_done equals the one read from the fixed-lead run's trace over the record
+that starts after its cal_done, so the two differ only in where the record sits, by the record's own
+noise. At N = 29.9969 the fixed lead read its gain at the end, after the background LMS had stepped up by
+half a code, and its residual after the trim's drift watch had moved from code 7 to 6, 10800 cycles after
+cal_done; the record that follows cal_done reads the stop code's residual, -0.45 ps. The measurement's
+CPU rose with the machine's load, its decks unchanged; the noise estimate gained the trim's deck (8.3 s).
+
 | figure | run |
 |---|---|
-| jitter_ps | the noise estimate at N = 29.6875 (pump, resistor, reference path and DTC from .noise, the oscillator from its impulse sensitivity), through the closed loop with the pump code that the logic sets; an estimate, not noise seen in a run |
+| jitter_ps | the noise estimate at N = 29.6875 (pump, offset trim, resistor, reference path and DTC from .noise, the oscillator from its impulse sensitivity), through the closed loop with the pump code that the logic sets; an estimate, not noise seen in a run |
 | lock_time_us | the RTL in Icarus around the model from reset on N = 29.0, 29.6875 and 30.4, regulator start-up, band search and gain measurement included; the worst |
-| frac_spur_dbc | nine channels in one Icarus run, each from reset with LMS from the gain preset's reset value: N = 29.0031, 29.9969 and 30.0031, offsets of +100 kHz and -50 kHz from N = 30, and the middle channel's band forced to 0.31 and 0.84 V with the charge curve shifted so that lock before trim sits 25 ps either side of the sign's threshold; after a lead of 14000 cycles (calibration, trim and LMS in the RTL), the largest tone in the output phase over 4096 to 16384 periods |
+| frac_spur_dbc | nine channels in one Icarus run, each from reset with LMS from the gain preset's reset value: N = 29.0031, 29.9969 and 30.0031, offsets of +100 kHz and -50 kHz from N = 30, and the middle channel's band forced to 0.31 and 0.84 V with the charge curve shifted so that lock before trim sits 25 ps either side of the sign's threshold; each run's lead ends in the cycle that cal_done rises (calibration, trim and LMS in the RTL), and a run whose cal_done has not risen 36000 cycles after reset fails; the largest tone in the output phase over the 4096 to 16384 periods that follow |
 | lms_gain_error_pct | the same runs: the gap between the gain that LMS holds and the DTC curve's codes per oscillator period at the channel, read when cal_done rises and at the run's end, the worse of the two; the worst run |
 | trim_residual_ps | the same runs: the mean phase error over the record less the sign's threshold; the worst run |
 | cal_time_us | the same runs: cycles from the end of the regulator's wait to cal_done, plus the wait at the register's reset value (taken from the lock runs); the worst run |
@@ -375,6 +415,9 @@ time (detector and pump extracted, the trim cell and the other blocks schematics
 | cal_time_us, worst run | 127.8 | 89.5 | 87.8 |
 | cpu_s | 502 | 501 | 497 |
 
+These are from the fixed lead of 36000 cycles; the lead that ends at cal_done reads its record right after
+cal_done (the table above gives both at tt).
+
 From the register's reset preset, cal_done comes at most 17968 reference cycles after the regulator's
 wait in the sweep's runs (tt, offset -50 kHz, whose residue ramps slowly), 127.8 us from reset with the
 wait at its reset value (cal_time_us): the background LMS votes once an epoch of 1024 cycles or more and
@@ -384,18 +427,29 @@ its last two codes had the sign's share nearer one half. The worst fractional sp
 
 The drift case, `make drift` on revision 286d025 with tt's and ss_hot's blocks from the clean-clone run of
 bc70aeb (detector and pump extracted), ended at vctrl 0.840 V with drift_frac_spur_dbc -51.96,
-drift_lms_gain_error_pct 0.610 and drift_trim_residual_ps 0.65, in 130 s of one core. Lock held and the
-trim followed (7 to 13 and back to 7), but the gain lagged: the DTC's codes a period fall by 37% over the
-1 ms, 1.2 codes an epoch, and the background LMS, whose step once settled doubles only from the fifth
-epoch in one direction, was still stepping down at the end (311.75 against 309.86). The same case gave
-0.035% on revision 89358f3, when the background LMS stepped at every pair.
+drift_lms_gain_error_pct 0.610, read then 4096 cycles after the drift's end, and drift_trim_residual_ps
+0.65, in 130 s of one core. Lock held and the trim followed (7 to 13 and back to 7), but the gain lagged:
+the DTC's codes a period fall by 37% over the 1 ms, 1.2 codes an epoch, and the background LMS, whose step
+once settled doubles only from the fifth epoch in one direction, was still stepping down at the end
+(311.75 against 309.86). The same case gave 0.035% on revision 89358f3, when the background LMS stepped at
+every pair.
+
+`make drift` on revision 47ae703, with tt's blocks from the model bench at tt alone on that revision and
+ss_hot as tt perturbed (no ss_hot run was to hand), model, detector and pump extracted, ended at vctrl
+0.840 V with the trim at code 20. The gain was 315.00 against 309.98 codes a period at the drift's end
+(drift_lms_gain_error_pct 1.62, LMS's tracking lag) and 309.75 100 us later
+(drift_lms_gain_error_settled_pct 0.075); over the 4096 cycles after the drift drift_frac_spur_dbc was
+-56.30 and drift_trim_residual_ps 0.03, in 119 s of one core.
 
 `make drift` runs the drift case of the design review's W2 from the model bench's blocks at tt: lock and
 calibration at the low end of the middle channel's window, then 1 ms in which the blocks blend from tt's
 into ss_hot's (the model's drift option) while the oscillator moves so that vctrl crosses to 0.84 V.
 Where no ss_hot run is to hand, ss_hot is tt perturbed: the charge curve's zero moved by 35 ps a volt of
 vcp from the hold centre, and the DTC's step times 1.593, the dtc bench's range at ss_hot over tt. It
-prints drift_frac_spur_dbc, drift_lms_gain_error_pct and drift_trim_residual_ps at the drift's end.
+prints drift_frac_spur_dbc and drift_trim_residual_ps over the record that follows the drift (4096 to 16384
+cycles), and the gain error twice: drift_lms_gain_error_pct in the drift's last cycle, while LMS still lags
+the drift, and drift_lms_gain_error_settled_pct 100 us (15000 cycles) after the drift's end, once LMS has
+caught up.
 The circuit fault that moves a model row (`dtc_bit9_capacitors`) draws the eight bit-9 unit capacitors at
 the DTC's first tap 2.3 um long instead of 1.15 um, so the DTC steps by 32.3 ps from code 511 to 512 at tt
 instead of 1.0 ps, which the fractional spur row must catch.
