@@ -20,7 +20,7 @@ set_timing_derate -late 1.05
 # register port, lock and calibration flags, and static controls of the analog blocks
 set port_delay [expr 0.2 * $period]
 set_input_delay $port_delay -clock reference [get_ports {rst_n we addr* wdata*}]
-set_output_delay $port_delay -clock reference [get_ports {rdata* lock lol cal_done cal_fail}]
+set_output_delay $port_delay -clock reference [get_ports {rdata* lock lol cal_done cal_fail cal_incomplete}]
 set_output_delay $port_delay -clock reference [get_ports {band* icp* hold hsel* en pre_en trim*}]
 
 # The divider takes p, and the DTC its code, 1 ns before the divider's edge, which lock places

@@ -22,8 +22,8 @@ TRIM_OFFSET_S = 25e-12
 SWEEP_REGULATOR_S = 0.2e-6
 SWEEP_REGULATOR_CYCLES = 40
 # A sweep run's lead ends when the first of these outputs rises, and its spur record follows at once; a
-# lead that ends on another output than cal_done fails the run.
-SWEEP_STOP = ("cal_done",)
+# lead that ends on another output than cal_done (locked, calibration incomplete) fails the run.
+SWEEP_STOP = ("cal_done", "cal_incomplete")
 # cap of the lead from reset: cal_done waits for the background LMS to settle, which on a channel 50 kHz
 # from an integer takes a few residue ramps of 3000 cycles; over the sweep it rose by cycle 18009 at tt
 # (offset -50 kHz), from the reset preset with 40 cycles of regulator wait. The cap keeps twice that: with
