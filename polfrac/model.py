@@ -1,3 +1,4 @@
+import bisect
 import json
 import math
 from dataclasses import asdict, dataclass, field, fields, replace
@@ -14,6 +15,10 @@ CELL2_EDGES = 7
 PRESCALER_STATES = 8
 # a drifting run renews its blocks at each 1/512 of the drift's span
 DRIFT_SHARE = 1 / 512
+# normal draws made ahead, one block at a time
+NORMAL_BLOCK = 1024
+# block fields that the per-cycle path reads as plain floats
+LIVE_TABLES = ("pump_scale", "pump_vctrl_v", "pump_up_a", "pump_dn_a", "leakage_a", "charge_phase_s", "charge_c")
 
 
 @dataclass
@@ -73,6 +78,27 @@ class Blocks:
         self._fits = [np.polyfit(self.vco_vctrl, row, min(3, self.vco_vctrl.size - 1)) for row in self.vco_hz]
         self._slopes = [np.polyder(fit) for fit in self._fits]
         self._dtc_table = np.interp(np.arange(DTC_CODES), self.dtc_code, self.dtc_delay_s)
+        # plain floats for the per-cycle path, which gives the same results as the arrays
+        self._fit_lists = [fit.tolist() for fit in self._fits]
+        self._slope_lists = [slope.tolist() for slope in self._slopes]
+        self._vctrl_range = (float(self.vco_vctrl[0]), float(self.vco_vctrl[-1]))
+        self._dtc_list = self._dtc_table.tolist()
+        self._plain_tables()
+
+    def __setattr__(self, name, value):
+        super().__setattr__(name, value)
+        # the curves that are read live follow a field set after construction
+        if name in LIVE_TABLES and "_charge_lists" in self.__dict__:
+            self._plain_tables()
+
+    def _plain_tables(self):
+        def plain(name):
+            return np.asarray(getattr(self, name), dtype=float).tolist()
+
+        self._scale_list = plain("pump_scale")
+        self._pump_lists = tuple(plain(name) for name in ("pump_vctrl_v", "pump_up_a", "pump_dn_a", "leakage_a"))
+        self._pump_rising = all(low < high for low, high in zip(self._pump_lists[0], self._pump_lists[0][1:]))
+        self._charge_lists = (plain("charge_phase_s"), plain("charge_c"))
 
     def check(self):
         problems = []
@@ -165,14 +191,15 @@ class Blocks:
         A cubic fit run far past its points can give any frequency, and a loop that has lost lock
         drives vctrl there, so the curve is held flat outside the table, as a varactor saturates.
         """
-        low, high = self.vco_vctrl[0], self.vco_vctrl[-1]
-        return float(np.polyval(self._fits[band], min(max(vctrl, low), high)))
+        low, high = self._vctrl_range
+        return _polyval(self._fit_lists[band], min(max(vctrl, low), high))
 
     def kvco(self, band, vctrl):
         """Oscillator gain in Hz/V, zero beyond the measured vctrl range."""
-        if not self.vco_vctrl[0] <= vctrl <= self.vco_vctrl[-1]:
+        low, high = self._vctrl_range
+        if not low <= vctrl <= high:
             return 0.0
-        return float(np.polyval(self._slopes[band], vctrl))
+        return _polyval(self._slope_lists[band], vctrl)
 
     def vctrl_for(self, band, hz):
         """The vctrl at which a band runs at hz, by Newton's method on the fitted curve."""
@@ -188,26 +215,31 @@ class Blocks:
         raise ValueError(f"band {band} does not reach {hz / 1e9:.4f} GHz")
 
     def dtc_delay(self, code):
-        return float(self._dtc_table[int(code)])
+        return self._dtc_list[int(code)]
 
     def pump_currents(self, vctrl):
         """Up and down DC currents at code 8 and the leakage, at a vcp."""
-        return tuple(float(np.interp(vctrl, self.pump_vctrl_v, values)) for values in (self.pump_up_a, self.pump_dn_a, self.leakage_a))
+        if not self._pump_rising:
+            return tuple(float(np.interp(vctrl, self.pump_vctrl_v, values))
+                         for values in (self.pump_up_a, self.pump_dn_a, self.leakage_a))
+        points, up, down, leakage = self._pump_lists
+        return _interp(vctrl, points, up), _interp(vctrl, points, down), _interp(vctrl, points, leakage)
 
     def charge(self, phase, vctrl=None, icp=8):
         """Net charge of one detector pulse pair at a phase error, at a vcp, scaled to a pump code.
 
         Beyond the measured range the leading output's current runs on for the extra time.
         """
-        scale = self.pump_scale[icp] / self.pump_scale[8]
-        low, high = self.charge_phase_s[0], self.charge_phase_s[-1]
+        scale = self._scale_list[icp] / self._scale_list[8]
+        phases, charges = self._charge_lists
+        low, high = phases[0], phases[-1]
         up, down, _ = self.pump_currents(self.hold_mid_v if vctrl is None else vctrl)
         if phase > high:
-            value = self.charge_c[-1] + up * (phase - high)
+            value = charges[-1] + up * (phase - high)
         elif phase < low:
-            value = self.charge_c[0] + down * (phase - low)
+            value = charges[0] + down * (phase - low)
         else:
-            value = float(np.interp(phase, self.charge_phase_s, self.charge_c))
+            value = _interp(phase, phases, charges)
         if vctrl is not None:
             # the curve was taken at the hold centre; both outputs conduct for on_time_s near zero
             up_mid, down_mid, _ = self.pump_currents(self.hold_mid_v)
@@ -227,6 +259,32 @@ class Blocks:
         index = crossing[np.argmin(np.abs(grid[crossing]))]
         share = values[index] / (values[index] - values[index + 1])
         return float(grid[index] + share * (grid[index + 1] - grid[index]))
+
+
+def _polyval(coefficients, x):
+    """np.polyval at one point, by the same Horner steps."""
+    value = 0.0
+    for coefficient in coefficients:
+        value = value * x + coefficient
+    return float(value)
+
+
+def _interp(x, points, values):
+    """np.interp at one point on rising points, in the same arithmetic."""
+    if x > points[-1]:
+        return values[-1]
+    if x < points[0]:
+        return values[0]
+    if x != x:
+        return float(np.interp(x, points, values))
+    index = bisect.bisect_right(points, x) - 1
+    if index == len(points) - 1 or points[index] == x:
+        return values[index]
+    slope = (values[index + 1] - values[index]) / (points[index + 1] - points[index])
+    result = slope * (x - points[index]) + values[index]
+    if result != result:
+        return float(np.interp(x, points, values))
+    return result
 
 
 def blend(first, second, share):
@@ -277,6 +335,10 @@ class Filter:
         held[1, 1] -= 1 / (blocks.hold_r_ohm * c2)
         self.drive = np.array([0.0, 1 / (blocks.hold_r_ohm * c2), 0.0])
         self.modes = [self._modes(matrix), self._modes(held)]
+        # the forcing has only a vcp term, so its modal form is the inverse's vcp column times it
+        self.plain = [(rates.tolist(), inverse[:, 1].tolist(), vectors[2].tolist()) for rates, vectors, inverse in self.modes]
+        self.pump_vcp = float(self.pump[1])
+        self.drive_vcp = float(self.drive[1])
 
     @staticmethod
     def _modes(matrix):
@@ -342,6 +404,7 @@ class Synthesiser:
     def __init__(self, blocks, seed=1):
         self.blocks = blocks
         self.random = np.random.default_rng(seed)
+        self.normals, self.normal_index = [], 0
         self.drift = None
         if blocks.drift:
             target = dict(blocks.drift["blocks"], drift={})
@@ -371,33 +434,64 @@ class Synthesiser:
         self.sign = 0
         self.drive = Drive()
 
+    def _normal(self):
+        """The generator's next standard normal; a block drawn at once gives the same sequence."""
+        if self.normal_index == len(self.normals):
+            self.normals, self.normal_index = self.random.standard_normal(NORMAL_BLOCK).tolist(), 0
+        self.normal_index += 1
+        return self.normals[self.normal_index - 1]
+
     @property
     def vctrl(self):
         return float(self.state[2])
 
     def _inputs(self):
         """Forcing of the filter in the present detector and hold state."""
-        drive, blocks = self.drive, self.blocks
         if self.mode == 1:
-            level = (blocks.hold_mid_v, blocks.hold_low_v, blocks.hold_high_v, blocks.hold_mid_v)[drive.hsel]
-            return self.filter.drive * level
+            return self.filter.drive * self._level()
+        return self.filter.pump * self._current()
+
+    def _level(self):
+        blocks = self.blocks
+        return (blocks.hold_mid_v, blocks.hold_low_v, blocks.hold_high_v, blocks.hold_mid_v)[self.drive.hsel]
+
+    def _current(self):
+        drive, blocks = self.drive, self.blocks
         up, down, leakage = blocks.pump_currents(float(self.state[1]))
-        scale = blocks.pump_scale[drive.icp] / blocks.pump_scale[8]
+        scales = blocks._scale_list
+        scale = scales[drive.icp] / scales[8]
         current = (leakage + drive.trim * blocks.trim_step_a * scale) * self.powered
         current += self.detector * (up if self.detector > 0 else down) * scale * self.powered
-        return self.filter.pump * current
+        return current
+
+    def _forcing(self):
+        """The vcp term of _inputs, the only one that is not zero."""
+        if self.mode == 1:
+            return self.filter.drive_vcp * self._level()
+        return self.filter.pump_vcp * self._current()
 
     def _advance(self, span, forcing):
-        """State and the integral of vctrl after span seconds."""
-        rates, vectors, inverse = self.filter.modes[self.mode]
-        modal = inverse @ self.state
-        push = inverse @ forcing
-        ends, areas = np.empty(3), np.empty(3)
+        """State and the integral of vctrl after span seconds; forcing is the vcp term of _inputs."""
+        if not math.isfinite(forcing):
+            rates, vectors, inverse = self.filter.modes[self.mode]
+            vector = np.array([0.0, 1.0, 0.0]) * forcing
+            return self._advance_modal(span, (inverse @ self.state).tolist(), (inverse @ vector).tolist())
+        rates, column, _ = self.filter.plain[self.mode]
+        push = [item * forcing for item in column]
+        return self._advance_modal(span, (self.filter.modes[self.mode][2] @ self.state).tolist(), push)
+
+    def _advance_modal(self, span, modal, push):
+        rates, _, row = self.filter.plain[self.mode]
+        vectors = self.filter.modes[self.mode][1]
+        ends, areas = [], []
         for index in range(3):
-            first, second = _phi(rates[index], span)
-            ends[index] = modal[index] * (1 + rates[index] * first) + push[index] * first
-            areas[index] = modal[index] * first + push[index] * second
-        return vectors @ ends, float(vectors[2] @ areas)
+            rate = rates[index]
+            first, second = _phi(rate, span)
+            ends.append(modal[index] * (1 + rate * first) + push[index] * first)
+            areas.append(modal[index] * first + push[index] * second)
+        # the same sums, in the same order, as vectors[2] @ areas
+        area = row[0] * areas[0] + row[1] * areas[1] + row[2] * areas[2]
+        return vectors @ np.array(ends), float(area)
 
     def _cycles_over(self, span, forcing):
         if not self.running:
@@ -468,7 +562,7 @@ class Synthesiser:
         phase = (moment - self.held_since) * (1 if which < 0 else -1)
         blocks = self.blocks
         up, down, _ = blocks.pump_currents(float(self.state[1]))
-        scale = blocks.pump_scale[self.drive.icp] / blocks.pump_scale[8]
+        scale = blocks._scale_list[self.drive.icp] / blocks._scale_list[8]
         flowed = (up if phase > 0 else -down) * abs(phase) * scale
         rest = blocks.charge(phase, float(self.state[1]), self.drive.icp) - flowed
         if self.mode == 0 and self.powered:
@@ -476,7 +570,7 @@ class Synthesiser:
         self.detector = 0
         decided = phase
         if blocks.sign_noise_s:
-            decided += blocks.sign_noise_s * self.random.standard_normal()
+            decided += blocks.sign_noise_s * self._normal()
         self.sign = 1 if decided > blocks.sign_threshold_s else 0
         self.completed.append(phase)
 
@@ -518,7 +612,7 @@ class Synthesiser:
 
         reference = start + self.period / 2
         if blocks.input_jitter_s:
-            reference += blocks.input_jitter_s * self.random.standard_normal()
+            reference += blocks.input_jitter_s * self._normal()
         reference_done = False
         while True:
             if ready is not None and not self.running and self.time >= ready:
@@ -529,7 +623,7 @@ class Synthesiser:
             if ready is not None and not self.running and ready < stop:
                 marks.append(max(ready, self.time))
             target = min(marks)
-            reached, event = self._step_to(target, self._inputs())
+            reached, event = self._step_to(target, self._forcing())
             if event == "output":
                 self._divider_edge(start)
                 continue
@@ -548,7 +642,7 @@ class Synthesiser:
 
         if self.running and blocks.vco_jitter_c_s:
             frequency = blocks.frequency(drive.band, self.vctrl)
-            self.cycles += math.sqrt(blocks.vco_jitter_c_s * self.period) * frequency * self.random.standard_normal()
+            self.cycles += math.sqrt(blocks.vco_jitter_c_s * self.period) * frequency * self._normal()
         self.time = stop
         return Observation(
             sign=self.sign,
