@@ -16,10 +16,26 @@ SAMPLE_PS = 100
 COUNT_PLACES_PS = (600, 1800, 3000, 4200, 5400)
 COUNT_WIDTH_PS = 500
 OUTPUTS = ("p", "code", "band", "icp", "hold", "hsel", "en", "pre_en", "trim", "lock", "lol", "cal_done", "cal_fail")
+INTERNAL = ("gain", "state", "shifted", "foreground")
 
 
 def value(handle):
     return int(handle.value)
+
+
+def reader(handle):
+    """A bus's value as an integer, read from the simulator as one bit string.
+
+    This goes past cocotb's value objects, which cost more than the loop model each cycle; it uses
+    cocotb 2.1's handle underneath, so a new cocotb must be checked here. An unknown bit fails as
+    int(handle.value) does.
+    """
+    raw = handle._handle
+
+    def read():
+        return int(raw.get_signal_val_binstr(), 2)
+
+    return read
 
 
 def trim_value(bits):
@@ -42,49 +58,59 @@ class Bench:
         self.read_back = []
         self.marks = {}
         self.trim_field = "trim" in {item.name for item in dataclasses.fields(model.Drive)}
+        self.readers = [(name, reader(getattr(dut, name))) for name in OUTPUTS + INTERNAL]
+        self.inputs = {}
+        self.timers = {}
+
+    def put(self, name, data):
+        """Write an input only where it changes; a write of the same value would move nothing."""
+        if self.inputs.get(name) != data:
+            getattr(self.dut, name).value = data
+            self.inputs[name] = data
+
+    def wait(self, ps):
+        timer = self.timers.get(ps)
+        if timer is None:
+            timer = self.timers[ps] = Timer(ps, unit="ps")
+        return timer
 
     def idle_inputs(self):
-        dut = self.dut
-        dut.we.value = 0
-        dut.addr.value = 0
-        dut.wdata.value = 0
-        dut.sign.value = 0
-        dut.reset_event.value = 0
-        dut.count_clock.value = 0
-        dut.prescaler.value = 0
+        for name in ("we", "addr", "wdata", "sign", "reset_event", "count_clock", "prescaler"):
+            self.put(name, 0)
 
     async def reset(self, cycles=4):
-        dut = self.dut
+        put, wait = self.put, self.wait
         self.idle_inputs()
-        dut.rst_n.value = 0
-        dut.reference.value = 0
-        await Timer(HALF_PS, unit="ps")
+        put("rst_n", 0)
+        put("reference", 0)
+        await wait(HALF_PS)
         for _ in range(cycles):
-            dut.reference.value = 1
-            await Timer(HALF_PS, unit="ps")
-            dut.reference.value = 0
-            await Timer(PERIOD_PS - HALF_PS, unit="ps")
+            put("reference", 1)
+            await wait(HALF_PS)
+            put("reference", 0)
+            await wait(PERIOD_PS - HALF_PS)
         # released just after a rising edge, so synchronously to ref
-        dut.reference.value = 1
-        await Timer(SAMPLE_PS, unit="ps")
-        dut.rst_n.value = 1
-        await Timer(HALF_PS - SAMPLE_PS, unit="ps")
-        dut.reference.value = 0
-        await Timer(PERIOD_PS - HALF_PS, unit="ps")
+        put("reference", 1)
+        await wait(SAMPLE_PS)
+        put("rst_n", 1)
+        await wait(HALF_PS - SAMPLE_PS)
+        put("reference", 0)
+        await wait(PERIOD_PS - HALF_PS)
         self.cycle_index = 0
 
     async def cycle(self):
-        dut = self.dut
-        dut.reference.value = 1
-        await Timer(SAMPLE_PS, unit="ps")
-        outputs = {name: value(getattr(dut, name)) for name in OUTPUTS}
-        internal = {"gain": value(dut.gain), "state": value(dut.state), "shifted": value(dut.shifted),
-                    "foreground": value(dut.foreground)}
+        put, wait = self.put, self.wait
+        put("reference", 1)
+        await wait(SAMPLE_PS)
+        read = {name: item() for name, item in self.readers}
+        outputs = {name: read[name] for name in OUTPUTS}
         if self.writes:
             address, data = self.writes.pop(0)
-            dut.we.value, dut.addr.value, dut.wdata.value = 1, address, data
+            put("we", 1)
+            put("addr", address)
+            put("wdata", data)
         else:
-            dut.we.value = 0
+            put("we", 0)
         drive = dict(p=outputs["p"], code=outputs["code"], band=outputs["band"], icp=outputs["icp"],
                      hold=bool(outputs["hold"]), hsel=outputs["hsel"], en=bool(outputs["en"]),
                      pre_en=bool(outputs["pre_en"]))
@@ -99,19 +125,19 @@ class Bench:
             raise RuntimeError(f"{edges} count edges in one period")
         now = SAMPLE_PS
         for place in COUNT_PLACES_PS[:edges]:
-            await Timer(place - now, unit="ps")
-            dut.count_clock.value = 1
-            await Timer(COUNT_WIDTH_PS, unit="ps")
-            dut.count_clock.value = 0
+            await wait(place - now)
+            put("count_clock", 1)
+            await wait(COUNT_WIDTH_PS)
+            put("count_clock", 0)
             now = place + COUNT_WIDTH_PS
         if now < HALF_PS:
-            await Timer(HALF_PS - now, unit="ps")
+            await wait(HALF_PS - now)
             now = HALF_PS
-        dut.reference.value = 0
-        dut.sign.value = int(observation.sign)
-        dut.reset_event.value = int(event)
-        dut.prescaler.value = int(observation.prescaler_bits)
-        await Timer(PERIOD_PS - now, unit="ps")
+        put("reference", 0)
+        put("sign", int(observation.sign))
+        put("reset_event", int(event))
+        put("prescaler", int(observation.prescaler_bits))
+        await wait(PERIOD_PS - now)
 
         trace = self.trace
         for name in OUTPUTS:
@@ -123,10 +149,8 @@ class Bench:
         trace["frequency_hz"].append(float(observation.frequency_hz))
         trace["output_cycles"].append(float(getattr(observation, "output_cycles", np.nan)))
         trace["edges"].append(edges)
-        trace["gain"].append(internal["gain"])
-        trace["state"].append(internal["state"])
-        trace["shifted"].append(internal["shifted"])
-        trace["foreground"].append(internal["foreground"])
+        for name in INTERNAL:
+            trace[name].append(read[name])
         self.cycle_index += 1
         return outputs
 
@@ -181,7 +205,7 @@ async def read_addresses(bench, addresses):
     # rdata is registered, so it follows the address one period later
     dut = bench.dut
     for address in addresses:
-        dut.addr.value = address
+        bench.put("addr", address)
         await bench.cycle()
         await bench.cycle()
         bench.read_back.append([address, value(dut.rdata), bench.cycle_index])
