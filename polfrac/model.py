@@ -472,25 +472,26 @@ class Synthesiser:
 
     def _advance(self, span, forcing):
         """State and the integral of vctrl after span seconds; forcing is the vcp term of _inputs."""
-        if not math.isfinite(forcing):
-            rates, vectors, inverse = self.filter.modes[self.mode]
-            vector = np.array([0.0, 1.0, 0.0]) * forcing
-            return self._advance_modal(span, (inverse @ self.state).tolist(), (inverse @ vector).tolist())
-        rates, column, _ = self.filter.plain[self.mode]
-        push = [item * forcing for item in column]
-        return self._advance_modal(span, (self.filter.modes[self.mode][2] @ self.state).tolist(), push)
-
-    def _advance_modal(self, span, modal, push):
-        rates, _, row = self.filter.plain[self.mode]
-        vectors = self.filter.modes[self.mode][1]
-        ends, areas = [], []
+        rates, column, row = self.filter.plain[self.mode]
+        _, vectors, inverse = self.filter.modes[self.mode]
+        if math.isfinite(forcing):
+            push = [item * forcing for item in column]
+        else:
+            push = (inverse @ (np.array([0.0, 1.0, 0.0]) * forcing)).tolist()
+        modal = (inverse @ self.state).tolist()
+        ends, area = [0.0, 0.0, 0.0], 0.0
         for index in range(3):
+            # _phi written out
             rate = rates[index]
-            first, second = _phi(rate, span)
-            ends.append(modal[index] * (1 + rate * first) + push[index] * first)
-            areas.append(modal[index] * first + push[index] * second)
-        # the same sums, in the same order, as vectors[2] @ areas
-        area = row[0] * areas[0] + row[1] * areas[1] + row[2] * areas[2]
+            x = rate * span
+            if abs(x) < 1e-6:
+                first, second = span * (1 + x / 2), span * span * (0.5 + x / 6)
+            else:
+                growth = math.expm1(x)
+                first, second = growth / rate, (growth - x) / (rate * rate)
+            ends[index] = modal[index] * (1 + rate * first) + push[index] * first
+            # the same sum, in the same order, as vectors[2] @ areas
+            area += row[index] * (modal[index] * first + push[index] * second)
         return vectors @ np.array(ends), float(area)
 
     def _cycles_over(self, span, forcing):
