@@ -12,8 +12,11 @@ from polfrac.model import Blocks
 LOCK_LIMIT_US = 30.0
 LOCK_CYCLES = 4 * 256
 HOLD_CYCLES = 1000
-# the background LMS steps at most once an epoch, 256 cycles where no shifted edge fits
-EPOCH_CYCLES = 256
+# The background LMS steps at most once an epoch: 1024 cycles of sparse pairs below a gain of 512
+# codes, 256 cycles of neighbouring edges at 512 codes and above (gain in sixteenths of a code).
+PAIR_EPOCH_CYCLES = 1024
+NEIGHBOUR_EPOCH_CYCLES = 256
+NEIGHBOUR_GAIN = 512 * 16
 START_CYCLES = 5000
 # a lock flag over a larger phase error than this is not lock
 LOCKED_PHASE_S = 100e-12
@@ -165,11 +168,23 @@ def check_channel(record, blocks, integer, fraction, judge_gain=True):
     return problems
 
 
-def update_problems(trace, start=0, epoch=EPOCH_CYCLES):
-    """Gain changes after start at least an epoch apart."""
-    changes = np.flatnonzero(np.diff(np.asarray(trace["gain"][start:]))) + 1 + start
-    close = [int(later) for earlier, later in zip(changes, changes[1:]) if later - earlier < epoch]
-    return [f"{len(close)} gain updates within an epoch of the one before, the first at cycle {close[0]}"] if close else []
+def epoch_cycles(gain):
+    """The shortest background epoch at a gain in sixteenths of a code."""
+    return NEIGHBOUR_EPOCH_CYCLES if gain >= NEIGHBOUR_GAIN else PAIR_EPOCH_CYCLES
+
+
+def update_problems(trace, start=0):
+    """Gain changes after start at least an epoch apart, the epoch set by the gain held before each change."""
+    gain = np.asarray(trace["gain"])
+    changes = np.flatnonzero(np.diff(gain[start:])) + 1 + start
+    # the gain held through an epoch, which sets its length, is the one before the change that ends it
+    close = [(int(later), int(later - earlier), int(gain[later - 1])) for earlier, later in zip(changes, changes[1:])
+             if later - earlier < epoch_cycles(gain[later - 1])]
+    if not close:
+        return []
+    cycle, gap, held = close[0]
+    return [f"{len(close)} gain updates within an epoch of the one before, the first at cycle {cycle}: {gap} cycles "
+            f"at a gain of {held / 16:.1f} codes, whose epoch is {epoch_cycles(held)}"]
 
 
 def check_bands(record, blocks, integer, fraction, bands):

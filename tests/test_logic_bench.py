@@ -77,19 +77,44 @@ def test_hold_catches_a_dropped_lock_and_flags():
     assert any("10 cycles" in problem for problem in problems) and "cal_fail" in problems
 
 
-def test_background_gain_updates_must_be_an_epoch_apart():
-    gain = np.full(2000, 7800)
-    gain[1000:] += 4
-    gain[1256:] -= 4
-    gain[1600:] -= 8
-    assert logic_bench.update_problems({"gain": gain}) == []
-    gain[1700:] += 4
-    problems = logic_bench.update_problems({"gain": gain})
-    assert problems and "at cycle 1700" in problems[0] and problems[0].startswith("1 ")
-    gain = np.full(2000, 7800)
-    gain[1000:] += 4
-    gain[1255:] += 4
-    assert "at cycle 1255" in logic_bench.update_problems({"gain": gain})[0]
+def updates(held, gaps, step=4):
+    """A gain trace that holds a gain and then steps away from it and back, gaps apart."""
+    gain = np.full(1000 + sum(gaps) + 10, held)
+    cycle = 1000
+    for index, gap in enumerate(gaps):
+        gain[cycle:] += step if index % 2 == 0 else -step
+        cycle += gap
+    gain[cycle:] += step if len(gaps) % 2 == 0 else -step
+    return gain
+
+
+def test_pair_epochs_below_512_codes_are_1024_cycles():
+    # 487.5 codes, the nominal gain; the step back lands on the same gain, so every epoch is a pair epoch
+    assert logic_bench.update_problems({"gain": updates(7800, [1024, 1030])}) == []
+    problems = logic_bench.update_problems({"gain": updates(7800, [1024, 1023])})
+    assert len(problems) == 1 and problems[0].startswith("1 ") and "at cycle 3047" in problems[0]
+    assert "1023 cycles" in problems[0] and "epoch is 1024" in problems[0]
+    # a neighbour epoch's 256 cycles is far too short here
+    assert logic_bench.update_problems({"gain": updates(7800, [256])})
+    assert logic_bench.update_problems({"gain": updates(8180, [1023])})
+
+
+def test_neighbour_epochs_at_512_codes_and_above_are_256_cycles():
+    # 775 codes, the fast corner's gain
+    assert logic_bench.update_problems({"gain": updates(12400, [256, 300])}) == []
+    problems = logic_bench.update_problems({"gain": updates(12400, [256, 255])})
+    assert len(problems) == 1 and "at cycle 1511" in problems[0] and "epoch is 256" in problems[0]
+    # a gain of 512 codes exactly takes neighbour epochs, a sixteenth below takes pair epochs
+    assert logic_bench.update_problems({"gain": updates(8188, [256], step=4)}) == []
+    assert logic_bench.update_problems({"gain": updates(8187, [256], step=4)})
+
+
+def test_epoch_follows_the_gain_held_before_each_update():
+    # up across 512 codes: the epoch after the first step runs at the wide gain, so 256 cycles pass
+    assert logic_bench.update_problems({"gain": updates(8180, [256], step=16)}) == []
+    # down across it: the epoch runs below 512 codes and needs 1024 cycles
+    problems = logic_bench.update_problems({"gain": updates(8196, [256], step=-8)})
+    assert problems and "epoch is 1024" in problems[0]
 
 
 def test_gain_change_before_the_start_is_ignored():
