@@ -7,7 +7,7 @@ PYTHON ?= python3
 cells := $(basename $(notdir $(wildcard xschem/*.sch)))
 netlists := $(cells:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test signoff clean lock ripple plots stress noise dtc_curve crossings curve layout layout_plot drift trim_codes flow
+.PHONY: all netlist rtl test signoff clean lock ripple plots stress noise dtc_curve crossings curve layout layout_plot drift trim_codes flow holds
 
 all: netlist rtl layout
 
@@ -78,6 +78,11 @@ DRIFT_START ?= build/model_tt/spec/model/tt/blocks.json
 DRIFT_END ?= $(wildcard build/model_ss_hot/spec/model/ss_hot/blocks.json)
 drift: rtl
 	$(PYTHON) -m polfrac.model_bench drift $(DRIFT_START) $(DRIFT_END)
+
+# N = 29.001 and 29.005 at the DTC steps of ss_hot and ff_cold on the logic bench's model, each from reset
+# to cal_done and then held 1 ms, one case at a time; not in CI
+holds: rtl
+	$(PYTHON) -m polfrac.logic_holds build/logic_holds
 
 # phase noise by source at tt, from the model bench's jitter estimate
 noise: all
