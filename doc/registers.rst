@@ -305,10 +305,7 @@ The logic bench (``python3 -m polfrac.logic_bench``) runs the RTL in Icarus unde
 model, one reference period a call, and checks every case itself. Its blocks are the model's nominal ones
 with a trim of 0.7 ps a code, and LMS starts from GAIN_PRESET's reset in every case but lms_middle. The
 gain is judged against the channel's codes per oscillator period from the DTC curve's least-squares slope,
-which serves only for judging. A case that misses stays in the bench and is printed as a miss. The reset
-test (``python3 -m polfrac.logic_reset``) holds every input unknown or toggling through reset, then starts
-a calibration with the analog inputs toggling, and counts the output bits that are ever unknown after
-release.
+which serves only for judging. A case that misses stays in the bench and is printed as a miss.
 
 ==================  ===============================================================================
 Case                Checks
@@ -352,9 +349,55 @@ gain_rail           a DTC of 0.2 ps a code: the gain reaches its top rail and en
 ==================  ===============================================================================
 
 Every locked case must also end with the oscillator within 0.1 MHz of its channel, and its background
-gain updates must lie 256 cycles or more apart. The model's vctrl has no rail, so the relock
+gain updates must lie an epoch apart, the epoch taken from the gain held before each update as the LMS
+takes it: 1024 cycles below a gain of 512 codes, where pairs vote, and 256 cycles at 512 codes and above,
+where neighbouring edges vote. The model's vctrl has no rail, so the relock
 case takes the band's tuning range away instead of moving the band beyond it. The model's sign has no
 noise, so the trim cases show the drift watch's probes.
+
+Reset test
+~~~~~~~~~~
+
+The reset test (``python3 -m polfrac.logic_reset``) runs the RTL alone in Icarus. Through reset every
+input is unknown or toggling. After release it reads every register before any write and compares each
+value with the Reset column of the register map above, read from this document; a table that cannot be
+read, a register missing from it and a value that differs each fail and are printed. It then writes
+CONTROL with run set and drives the loop to lock: a reset event every cycle, a random sign, and a count
+clock from a behavioural oscillator seen through a three-bit prescaler that counts only while pre_en is
+high. Band 10 sits on N = 29.0 at the window centre, bands lie 42 MHz apart and the hold levels 49 MHz
+apart (21 counts, KVCO_REFERENCE's reset), so band search and the oscillator gain count finish. Over 8000
+cycles after release it counts the output bits that are ever unknown, prints the sequencer states reached,
+and fails unless the locked state is among them.
+
+At commit 5487a47 the test reached idle, search, kvco, centre, closed and locked, the locked state 4051
+cycles after release; all 16 registers read their reset values before any write, and no output bit was
+unknown after release.
+
+Long holds
+~~~~~~~~~~
+
+``make holds`` runs N = 29.001 and 29.005 on the logic bench's model with the DTC steps of ss_hot and
+ff_cold as slow_dtc and fast_dtc take them (linear, 0.734 and 0.290 ps a code), each from reset to cal_done and then 1 ms (150000 cycles), one case
+to an Icarus run. It prints lock, cal_done, the gain error at cal_done and at the end, and the trim, and
+judges each case as the logic bench judges a channel. It is not part of CI.
+
+Model with the RTL, commit f90b5fd, nominal blocks with a trim of 0.7 ps a code and the DTC step of the
+corner, LMS from GAIN_PRESET's reset. The worst phase error is taken from lock to the end.
+
+==================  =======  ========  ========  ========  ====  ===========  =======
+Case                Lock us  cal_done  Gain at   Gain at   Trim  Worst phase  Verdict
+                             cycles    cal_done  end             error ps
+==================  =======  ========  ========  ========  ====  ===========  =======
+slow_dtc_n29_001    27.0     12009     -0.03%    -0.03%    0     37.0         pass
+slow_dtc_n29_005    27.0     9409      -0.01%    -0.01%    0     45.7         pass
+fast_dtc_n29_001    27.0     9009      +0.15%    +0.15%    0     27.1         pass
+fast_dtc_n29_005    27.0     8009      +0.04%    +0.04%    0     27.3         pass
+==================  =======  ========  ========  ========  ====  ===========  =======
+
+All four hold lock for the whole millisecond with no loss of lock and no cal_fail, and the background
+LMS takes no step after cal_done in any of them. The four runs took 142 s of CPU. Only the DTC's step
+follows the corner; the oscillator, pump and detector are the nominal blocks, so these are model runs of
+the logic, not corner runs of the loop.
 
 Results
 -------
