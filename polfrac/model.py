@@ -478,6 +478,8 @@ class Synthesiser:
             push = [item * forcing for item in column]
         else:
             push = (inverse @ (np.array([0.0, 1.0, 0.0]) * forcing)).tolist()
+        # The matrix products stay in numpy: its BLAS rounds them with fused multiply-adds, and a sum
+        # in Python would move the last bit of every figure.
         modal = (inverse @ self.state).tolist()
         ends, area = [0.0, 0.0, 0.0], 0.0
         for index in range(3):

@@ -265,3 +265,34 @@ def test_drift_moves_the_blocks_over_its_span(tmp_path):
     assert synthesiser.blocks.frequency(6, 0.5) == pytest.approx(first.frequency(6, 0.5) - 10e6, abs=1e3)
     with pytest.raises(ValueError):
         Blocks(**{**asdict(first), "drift": {"blocks": second.record(), "start_s": 0.0}})
+
+
+def test_plain_interpolation_and_fit_match_numpy_bit_for_bit():
+    from polfrac.model import _interp, _polyval
+
+    generator = np.random.default_rng(4)
+    points = np.sort(generator.uniform(0.2, 1.0, 9))
+    values = generator.normal(size=9) * 1e-4
+    probes = np.concatenate([generator.uniform(0.0, 1.2, 500), points, [points[0] - 1e-9, points[-1] + 1e-9]])
+    for x in probes.tolist():
+        assert _interp(x, points.tolist(), values.tolist()) == float(np.interp(x, points, values))
+    fit = np.polyfit(points, values, 3)
+    for x in probes.tolist():
+        assert _polyval(fit.tolist(), x) == float(np.polyval(fit, x))
+    assert np.isnan(_interp(float("nan"), points.tolist(), values.tolist()))
+
+
+def test_blocks_follow_a_curve_set_after_construction():
+    blocks = Blocks.nominal()
+    before = blocks.pump_currents(0.3)
+    blocks.pump_up_a = np.array([220e-6, 200e-6, 180e-6])
+    assert blocks.pump_currents(0.3)[0] == pytest.approx(220e-6) and before[0] == pytest.approx(200e-6)
+
+
+def test_noise_draws_in_blocks_keep_the_generator_sequence():
+    synthesiser = Synthesiser(Blocks.nominal(), seed=5)
+    generator = np.random.default_rng(5)
+    generator.integers(0, 28)
+    drawn = [synthesiser._normal() for _ in range(2500)]
+    assert drawn == [generator.standard_normal() for _ in range(2500)]
+
