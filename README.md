@@ -54,6 +54,7 @@ or not built yet with its figure and reason. `.ci/run` builds everything, runs t
 | `make signoff` | the whole sign-off of `signoff/polfrac.toml` |
 | `make noise` | the model bench at tt, with its plot of phase noise by source (`doc/noise_tt.png`) |
 | `make drift` | the drift case after lock: tt blended into ss_hot over 1 ms with vctrl across the window, from the model bench's blocks; prints its spur, gain error and trim residual |
+| `make holds` | N = 29.001 and 29.005 at the DTC steps of ss_hot and ff_cold on the logic bench's model, each held 1 ms after cal_done; prints lock, cal_done, the gain error at cal_done and at the end, and the trim (not in CI) |
 | `make trim_codes` | the offset trim's current at every code, at each corner, pump codes 0, 8 and 15 and vcp 0.30, 0.575 and 0.85 V |
 | `make curve` | the detector-and-pump charge curve at tt, 0.5 ps steps within 30 ps and 5 ps to 200 ps |
 | `make dtc_curve` | the DTC's curve at tt from 54 codes and each bit, into `doc/dtc_curve_tt.csv` |
