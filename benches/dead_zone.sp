@@ -57,7 +57,7 @@ xbb up dn rst sign vdd 0 bbpd
 * sign drives one flip-flop input of the logic
 csign sign 0 5f
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
-xtr iref vdd 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
+xtr iref vdd 0 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
 xlf vcp vctrl 0 lf
 vhold vcp 0 0.575
 .ic v(up)=0 v(dn)=0
@@ -68,11 +68,12 @@ vhold vcp 0 0.575
 iref 0 iref 20u
 xcp usw dsw iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
 * the trim's own current passes vtr
-xtr iref vdd 0 0 0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trimout vdd 0 cp_trim
+xtr iref vdd 0 0 0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trimout vdd 0 cp_trim
 vtr vcp trimout 0
 vhold vcp 0 0.575
 vusw usw 0 0
 vdsw dsw 0 0
+vtrim7 trim7 0 0
 vtrim6 trim6 0 0
 vtrim5 trim5 0 0
 vtrim4 trim4 0 0

@@ -163,7 +163,7 @@ xbb up dn rst sign vdd 0 bbpd
 * sign drives one flip-flop input of the logic
 csign sign 0 5f
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
-xtr iref vdd 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
+xtr iref vdd 0 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
 xlf vcp vctrl 0 lf
 vhold vcp 0 0.575
 .ic v(up)=0 v(dn)=0
@@ -219,7 +219,7 @@ xbb up dn rst sign vdd 0 bbpd
 * sign drives one flip-flop input of the logic
 csign sign 0 5f
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
-xtr iref vdd 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
+xtr iref vdd 0 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
 xlf vcp vctrl 0 lf
 vhold vcp 0 0.575
 .ic v(up)=0 v(dn)=0
@@ -351,7 +351,7 @@ xbb up dn rst sign vdd 0 bbpd
 * sign drives one flip-flop input of the logic
 csign sign 0 5f
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
-xtr iref vdd 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
+xtr iref vdd 0 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
 xlf vcp vctrl 0 lf
 vhold vcp 0 0.575
 .ic v(up)=0 v(dn)=0
@@ -378,7 +378,7 @@ xpd divin divp vdd 0 pulse
 iref 0 iref 20u
 xff refp divp up dn vdd 0 pfd_ffand
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
-xtr iref vdd 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
+xtr iref vdd 0 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
 vhold vcp 0 0.575
 .ic v(up)=0 v(dn)=0
 .endif
@@ -388,11 +388,12 @@ vhold vcp 0 0.575
 iref 0 iref 20u
 xcp usw dsw iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
 * the trim's own current passes vtr
-xtr iref vdd 0 0 0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trimout vdd 0 cp_trim
+xtr iref vdd 0 0 0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trimout vdd 0 cp_trim
 vtr vcp trimout 0
 vhold vcp 0 0.575
 vusw usw 0 0
 vdsw dsw 0 0
+vtrim7 trim7 0 0
 vtrim6 trim6 0 0
 vtrim5 trim5 0 0
 vtrim4 trim4 0 0
@@ -468,28 +469,30 @@ alter vtrim2 dc=$vds
 alter vtrim3 dc=$vds
 alter vtrim4 dc=$vds
 alter vtrim5 dc=$vds
-alter vtrim6 dc=0
+alter vtrim6 dc=$vds
+alter vtrim7 dc=0
 dc vhold 0.3 0.85275 0.275
 let x = -i(vtr)[0]
-echo "trim_300mv_p63_a = $&x" >> trim.txt
+echo "trim_300mv_p127_a = $&x" >> trim.txt
 let x = -i(vtr)[1]
-echo "trim_575mv_p63_a = $&x" >> trim.txt
+echo "trim_575mv_p127_a = $&x" >> trim.txt
 let x = -i(vtr)[2]
-echo "trim_850mv_p63_a = $&x" >> trim.txt
+echo "trim_850mv_p127_a = $&x" >> trim.txt
 alter vtrim0 dc=0
 alter vtrim1 dc=0
 alter vtrim2 dc=0
 alter vtrim3 dc=0
 alter vtrim4 dc=0
 alter vtrim5 dc=0
-alter vtrim6 dc=$vds
+alter vtrim6 dc=0
+alter vtrim7 dc=$vds
 dc vhold 0.3 0.85275 0.275
 let x = -i(vtr)[0]
-echo "trim_300mv_m64_a = $&x" >> trim.txt
+echo "trim_300mv_m128_a = $&x" >> trim.txt
 let x = -i(vtr)[1]
-echo "trim_575mv_m64_a = $&x" >> trim.txt
+echo "trim_575mv_m128_a = $&x" >> trim.txt
 let x = -i(vtr)[2]
-echo "trim_850mv_m64_a = $&x" >> trim.txt
+echo "trim_850mv_m128_a = $&x" >> trim.txt
 alter vtrim0 dc=$vds
 alter vtrim1 dc=0
 alter vtrim2 dc=0
@@ -497,6 +500,7 @@ alter vtrim3 dc=0
 alter vtrim4 dc=0
 alter vtrim5 dc=0
 alter vtrim6 dc=0
+alter vtrim7 dc=0
 dc vhold 0.3 0.85275 0.275
 let x = -i(vtr)[0]
 echo "trim_300mv_p1_a = $&x" >> trim.txt
@@ -511,6 +515,7 @@ alter vtrim3 dc=$vds
 alter vtrim4 dc=$vds
 alter vtrim5 dc=$vds
 alter vtrim6 dc=$vds
+alter vtrim7 dc=$vds
 dc vhold 0.3 0.85275 0.275
 let x = -i(vtr)[0]
 echo "trim_300mv_m1_a = $&x" >> trim.txt
@@ -525,6 +530,7 @@ alter vtrim3 dc=0
 alter vtrim4 dc=0
 alter vtrim5 dc=0
 alter vtrim6 dc=0
+alter vtrim7 dc=0
 alter vhold dc=0.575
 alter vdsw dc=0
 dc vusw 0 $vds 0.002

@@ -33,7 +33,7 @@ xbb up dn rst sign vdd 0 bbpd
 * sign drives one flip-flop input of the logic
 csign sign 0 5f
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
-xtr iref vdd 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
+xtr iref vdd 0 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
 vhold vcp 0 0.575
 .ic v(up)=0 v(dn)=0
 vclock clock 0 pwl(0 0 9.7000n 9.7000)

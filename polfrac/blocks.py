@@ -57,9 +57,10 @@ SIGN_READ_S = 0.2e-9
 # range's ends at the pump's output ends. In the charge deck its many units doubled the transient's time
 # and stopped it with a time step too small.
 TRIM_CELL = "cp_trim"
-TRIM_BITS = 7
-TRIM_STEP_CODES = (1, -1, 63, -63)
-TRIM_END_CODES = (63, -63)
+TRIM_BITS = pfdcp.TRIM_BITS
+TRIM_TOP = pfdcp.TRIM_TOP
+TRIM_STEP_CODES = (1, -1, TRIM_TOP, -TRIM_TOP)
+TRIM_END_CODES = (TRIM_TOP, -TRIM_TOP)
 TRIM_END_V = (0.30, 0.85)
 TRIM_VCP = 0.575
 # rising order, as the residue ramps in the loop: the switched plates keep a little of the last code
@@ -198,7 +199,7 @@ def curve_sources(vdd, phases):
 
 
 def trim_bits(code):
-    """The trim word's bits, trim6 first, as two's complement."""
+    """The trim word's bits, the sign bit first, as two's complement."""
     if not -(1 << TRIM_BITS - 1) <= code < 1 << TRIM_BITS - 1:
         raise ValueError(f"trim code {code} does not fit {TRIM_BITS} bits")
     word = code & ((1 << TRIM_BITS) - 1)
@@ -491,14 +492,14 @@ def sign_threshold(ramp_s, levels, vdd, offset_s=0.0):
 
 
 def trim_step(output, centre=TRIM_VCP):
-    """Trim current a code at the held vcp from codes +-63, and the checks of its single steps and sign.
+    """Trim current a code at the held vcp from codes +-TRIM_TOP, and the checks of its single steps and sign.
 
     Returns the step in amperes at the centre vcp (positive when a positive code sources into vcp), the
-    single steps at +1 and -1 there, and the step at each end vcp from its +-63 codes.
+    single steps at +1 and -1 there, and the step at each end vcp from its +-TRIM_TOP codes.
     """
     values = {(vcp, code): printed(output, trim_name(vcp, code)) for vcp, code in trim_points(centre)}
     zero = values[(centre, 0)]
-    step = (values[(centre, 63)] - values[(centre, -63)]) / 126
+    step = (values[(centre, TRIM_TOP)] - values[(centre, -TRIM_TOP)]) / (2 * TRIM_TOP)
     singles = (values[(centre, 1)] - zero, zero - values[(centre, -1)])
     if not step > 0:
         raise BenchError(f"the trim's current a code is {step * 1e9:.2f} nA: a positive code must source into vcp")
@@ -507,7 +508,7 @@ def trim_step(output, centre=TRIM_VCP):
             raise BenchError(f"a single trim step of {single * 1e9:.2f} nA against {step * 1e9:.2f} nA a code over the range")
     ends = {}
     for vcp in sorted({vcp for vcp, _ in values if vcp != centre}):
-        ends[vcp] = (values[(vcp, 63)] - values[(vcp, -63)]) / 126
+        ends[vcp] = (values[(vcp, TRIM_TOP)] - values[(vcp, -TRIM_TOP)]) / (2 * TRIM_TOP)
         if not ends[vcp] > 0:
             raise BenchError(f"the trim's current a code at vcp {vcp:.3f} V is {ends[vcp] * 1e9:.2f} nA")
     return step, singles, ends

@@ -83,7 +83,7 @@ IDLE_HIGH = ["xpfdcp.xpfd.xub", "xpfdcp.xpfd.xdb"]
 
 DYNAMIC = ["p1", "p0", *(f"code{bit}" for bit in range(9, -1, -1))]
 STATIC = [*(f"band{bit}" for bit in range(3, -1, -1)), *(f"icp{bit}" for bit in range(3, -1, -1)), "hold", "hsel1", "hsel0",
-          *(f"trim{bit}" for bit in range(6, -1, -1)), "en", "pre_en"]
+          *(f"trim{bit}" for bit in range(block_benches.TRIM_BITS - 1, -1, -1)), "en", "pre_en"]
 
 CPU = {}
 DECKS = {}
@@ -507,7 +507,7 @@ def logic_words(gain):
 def register_bits(band):
     """Static register bits of the run: band, pump code, hold off, offset trim at 0, regulator on, count clock off."""
     bits = {f"band{bit}": band >> bit & 1 for bit in range(4)} | {f"icp{bit}": PUMP_CODE >> bit & 1 for bit in range(4)}
-    return bits | {"hold": 0, "hsel1": 0, "hsel0": 0} | {f"trim{bit}": 0 for bit in range(7)} | {"en": 1, "pre_en": 0}
+    return bits | {"hold": 0, "hsel1": 0, "hsel0": 0} | {f"trim{bit}": 0 for bit in range(block_benches.TRIM_BITS)} | {"en": 1, "pre_en": 0}
 
 
 def reference_points(vdd, first_s, stop_s):
@@ -616,10 +616,10 @@ amodulus [d_m1 d_m0] [m1 m0] modulus
 
 def settling_deck(settings, root, band, tank, fit, divider, first_s, stop_s, load_f, start, count):
     vdd = float(settings["vdd"])
-    ties = {"icp3", "icp2", "icp1", "icp0", "hold", "hsel1", "hsel0", "en", *(f"trim{bit}" for bit in range(7))}
+    ties = {"icp3", "icp2", "icp1", "icp0", "hold", "hsel1", "hsel0", "en", *(f"trim{bit}" for bit in range(block_benches.TRIM_BITS))}
     controls, logic = logic_lines(vdd, band, ties)
     pumps = " ".join(f"icp{bit}" for bit in range(3, -1, -1))
-    trims = " ".join(f"trim{bit}" for bit in range(6, -1, -1))
+    trims = " ".join(f"trim{bit}" for bit in range(block_benches.TRIM_BITS - 1, -1, -1))
     codes = " ".join(f"code{bit}" for bit in range(9, -1, -1))
     return f"""* settling run at {settings['corner']}: oscillator and divider behavioural, the rest on transistors
 {supplies_and_reference(settings, root, vdd, first_s, stop_s)}

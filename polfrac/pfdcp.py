@@ -16,6 +16,11 @@ SLOT_S = 2.5e-9
 # inputs low this long after each falling edge, so that a full-period step still leaves them high between edges
 LOW_S = 1e-9
 SETTLING = (0.0, 0.0)
+# the trim word, two's complement with trim7 its sign bit; tied to 0 where the trim only loads vcp
+TRIM_BITS = 8
+TRIM_TOP = (1 << TRIM_BITS - 1) - 1
+TRIM_PORTS = tuple(f"trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
+TRIM_IDLE = " ".join("0" * TRIM_BITS)
 # the onset lies between 100 and 250 ps over the corners, so the grid is denser there
 CURVE_PS = (-300, -250, -220, -200, -180, -160, -140, -120, -100, -70, -50, -30, -20, -12, -8, -6,
             *np.arange(-5, 5.25, 0.5).tolist(),
@@ -338,25 +343,25 @@ DEVICES = """xpr refin refp vdd 0 pulse
 xpd divin divp vdd 0 pulse
 iref 0 iref 20u"""
 
-UNDER_TEST = """xpfd refp divp up dn rst vdd 0 pfd
+UNDER_TEST = f"""xpfd refp divp up dn rst vdd 0 pfd
 xbb up dn rst sign vdd 0 bbpd
 * sign drives one flip-flop input of the logic
 csign sign 0 5f
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
-xtr iref vdd 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
+xtr iref vdd 0 0 0 {TRIM_IDLE} vcp vdd 0 cp_trim
 xlf vcp vctrl 0 lf
 vhold vcp 0 0.575
 .ic v(up)=0 v(dn)=0"""
 
-PUMP_ALONE = """iref 0 iref 20u
+PUMP_ALONE = f"""iref 0 iref 20u
 xcp usw dsw iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
 * the trim's own current passes vtr
-xtr iref vdd 0 0 0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trimout vdd 0 cp_trim
+xtr iref vdd 0 0 0 {' '.join(TRIM_PORTS)} trimout vdd 0 cp_trim
 vtr vcp trimout 0
 vhold vcp 0 0.575
 vusw usw 0 0
 vdsw dsw 0 0
-""" + "\n".join(f"vtrim{bit} trim{bit} 0 0" for bit in range(6, -1, -1))
+""" + "\n".join(f"vtrim{bit} trim{bit} 0 0" for bit in range(TRIM_BITS - 1, -1, -1))
 
 
 def deck(title, parts, control):
@@ -395,11 +400,18 @@ echo "dn_a = $&x" >> pump.txt
 
 # the trim's DC run: the range's ends and either side of zero, at both ends and the middle of the pump's range
 TRIM_VCP = (0.30, 0.575, 0.85)
-TRIM_CODES = (63, -64, 1, -1, 0)
+TRIM_CODES = (TRIM_TOP, -TRIM_TOP - 1, 1, -1, 0)
 # the charge curve is measured at this vcp alone
 CURVE_VCP = 0.575
 # the curve's slope is fitted over its points this near the zero-charge point
 SLOPE_SPAN_S = 5e-12
+
+
+def trim_word(code):
+    """A trim code's word as the cell's bits read it."""
+    if not -TRIM_TOP - 1 <= code <= TRIM_TOP:
+        raise ValueError(f"trim code {code} does not fit {TRIM_BITS} bits")
+    return code & ((1 << TRIM_BITS) - 1)
 
 
 def trim_name(vcp, code):
@@ -422,7 +434,7 @@ def trim_control(vcp=TRIM_VCP, codes=TRIM_CODES, part=3):
         raise ValueError("the trim's codes must hold 0, which is also the pump's off state")
     lines = [f"alterparam part={part}", "reset", 'echo "* offset trim" > trim.txt']
     for code in order:
-        lines += [f"alter vtrim{bit} dc={'$vds' if (code & 127) >> bit & 1 else 0}" for bit in range(7)] if code else []
+        lines += [f"alter vtrim{bit} dc={'$vds' if trim_word(code) >> bit & 1 else 0}" for bit in range(TRIM_BITS)] if code else []
         lines.append(sweep)
         if code == 0:
             lines += ["let vd = v(vdd)[0]", 'set vds = "$&vd"', f"let x = i(vhold)[{centre}]", 'echo "off_a = $&x" > pump.txt']
@@ -434,7 +446,7 @@ def trim_control(vcp=TRIM_VCP, codes=TRIM_CODES, part=3):
                 for index, volts in enumerate(vcp):
                     lines += [f"let x = i(vhold)[{index}]", f'echo "{name}_{round(volts * 1000)}mv_a = $&x" >> trim.txt']
                 lines += [f"let x = i(vhold)[{centre}]", f'echo "{name}_a = $&x" >> pump.txt', f"alter {switch} dc=0"]
-    lines += [f"alter vtrim{bit} dc=0" for bit in range(7)] + [f"alter vhold dc={CURVE_VCP}"]
+    lines += [f"alter vtrim{bit} dc=0" for bit in range(TRIM_BITS)] + [f"alter vhold dc={CURVE_VCP}"]
     return "\n".join(lines) + "\n"
 
 
@@ -528,10 +540,10 @@ cbuf refbuf 0 40f"""
         parts += [
             ("the curve's far points", clocked(far) + "\n" + UNDER_TEST),
             ("a full period of phase error, a clearing slot ahead of each point", clocked(sweep) + "\n" + UNDER_TEST),
-            ("the flip-flop-and-and detector on the same pump, at zero phase", clocked(zero) + """
+            ("the flip-flop-and-and detector on the same pump, at zero phase", clocked(zero) + f"""
 xff refp divp up dn vdd 0 pfd_ffand
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
-xtr iref vdd 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
+xtr iref vdd 0 0 0 {TRIM_IDLE} vcp vdd 0 cp_trim
 vhold vcp 0 0.575
 .ic v(up)=0 v(dn)=0""")]
     parts.append(("pump alone, up and dn driven in dc", PUMP_ALONE))

@@ -6,12 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
+from polfrac.pfdcp import TRIM_BITS, TRIM_PORTS
+
 ROOT = Path(__file__).resolve().parents[1]
 PUMP_CODES = (0, 8, 15)
 VCP = (0.30, 0.575, 0.85)
 # the swept code sits a quarter above each integer, so that no bit's floor() lands on its edge
 CODE_OFFSET = 0.25
-CODES = 128
+CODES = 1 << TRIM_BITS
 
 
 class TrimError(RuntimeError):
@@ -43,14 +45,14 @@ def deck(corner, pump_codes=PUMP_CODES, vcp=VCP):
              f"vsupply vdd 0 {vdd}",
              "iref 0 iref 20u",
              "xcp 0 0 iref icp3 icp2 icp1 icp0 0 0 0 vcp vdd 0 cp",
-             "xtr iref icp3 icp2 icp1 icp0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trimout vdd 0 cp_trim",
+             f"xtr iref icp3 icp2 icp1 icp0 {' '.join(TRIM_PORTS)} trimout vdd 0 cp_trim",
              "vtr vcp trimout 0",
              "vhold vcp 0 0.575",
              *(f"vicp{bit} icp{bit} 0 0" for bit in range(4)),
              "* each bit of the swept code",
              "vcode code 0 0",
              *(f"btrim{bit} trim{bit} 0 v = {vdd} * (floor(v(code) / {2 ** bit}) - 2 * floor(v(code) / {2 ** (bit + 1)}))"
-               for bit in range(7)),
+               for bit in range(TRIM_BITS)),
              ".control", "set num_threads=1"]
     step = vcp[1] - vcp[0]
     if len(vcp) > 1 and not np.allclose(np.diff(vcp), step):
@@ -64,7 +66,7 @@ def deck(corner, pump_codes=PUMP_CODES, vcp=VCP):
 
 
 def sweeps(text, vcp=VCP):
-    """The trim's current at each vcp, unsigned codes 0 to 127 in order, from a wrdata file."""
+    """The trim's current at each vcp, unsigned codes 0 to CODES - 1 in order, from a wrdata file."""
     if not text.strip():
         raise TrimError("an empty sweep")
     try:
@@ -75,19 +77,19 @@ def sweeps(text, vcp=VCP):
         raise TrimError(f"{table.shape[0]} sweep points, {CODES * len(vcp)} expected")
     codes = np.tile(np.arange(CODES) + CODE_OFFSET, len(vcp))
     if not np.allclose(table[:, 0], codes) or not np.all(np.isfinite(table[:, 1])):
-        raise TrimError("the sweep's codes are not 0 to 127 at each vcp")
+        raise TrimError(f"the sweep's codes are not 0 to {CODES - 1} at each vcp")
     return table[:, 1].reshape(len(vcp), CODES)
 
 
 def code_figures(currents):
-    """Current a code, code 0's current and each step in codes, from the 128 currents in unsigned order."""
+    """Current a code, code 0's current and each step in codes, from the CODES currents in unsigned order."""
     currents = np.asarray(currents, dtype=float)
     if currents.shape != (CODES,) or not np.all(np.isfinite(currents)):
-        raise TrimError("a sweep needs 128 currents")
+        raise TrimError(f"a sweep needs {CODES} currents")
     signed = np.concatenate([currents[CODES // 2:], currents[:CODES // 2]])
     per_code = (signed[-1] - signed[0]) / (CODES - 1)
     if per_code <= 0:
-        raise TrimError("the trim's current falls from code -64 to 63")
+        raise TrimError(f"the trim's current falls from code {-CODES // 2} to {CODES // 2 - 1}")
     steps = np.diff(signed) / per_code
     return {"code_na": per_code * 1e9, "zero_na": currents[0] * 1e9, "step_min": float(steps.min()),
             "step_max": float(steps.max()), "worst_code": int(np.argmin(steps)) - CODES // 2}

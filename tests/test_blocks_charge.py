@@ -123,13 +123,14 @@ def test_sign_levels_refuse_missing_edges_and_a_missing_sign():
 
 
 def test_trim_bits_are_twos_complement():
-    assert blocks.trim_bits(0) == [0] * 7
-    assert blocks.trim_bits(1) == [0, 0, 0, 0, 0, 0, 1]
-    assert blocks.trim_bits(-1) == [1] * 7
-    assert blocks.trim_bits(63) == [0, 1, 1, 1, 1, 1, 1]
-    assert blocks.trim_bits(-63) == [1, 0, 0, 0, 0, 0, 1]
-    assert blocks.trim_bits(-64) == [1, 0, 0, 0, 0, 0, 0]
-    for code in (64, -65):
+    assert blocks.trim_bits(0) == [0] * 8
+    assert blocks.trim_bits(1) == [0, 0, 0, 0, 0, 0, 0, 1]
+    assert blocks.trim_bits(-1) == [1] * 8
+    assert blocks.trim_bits(127) == [0, 1, 1, 1, 1, 1, 1, 1]
+    assert blocks.trim_bits(-127) == [1, 0, 0, 0, 0, 0, 0, 1]
+    assert blocks.trim_bits(-128) == [1, 0, 0, 0, 0, 0, 0, 0]
+    assert blocks.trim_bits(64) == [0, 1, 0, 0, 0, 0, 0, 0]
+    for code in (128, -129):
         with pytest.raises(ValueError):
             blocks.trim_bits(code)
 
@@ -139,7 +140,7 @@ SETTINGS = {"vdd": "1.2", "header": "header.spice", "netlist": "cells.spice"}
 
 def test_pump_deck_places_the_trim_cell_beside_the_pump_and_steps_it_at_code_8():
     deck = blocks.pump_deck(SETTINGS)
-    assert "xtrim iref i3 i2 i1 i0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcp vdd 0 cp_trim" in deck
+    assert "xtrim iref i3 i2 i1 i0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vcp vdd 0 cp_trim" in deck
     trim = deck[deck.index('echo "code_dn_15'):deck.index(".endc")]
     # pump code 8 again before the trim's points, one sweep a trim code, and every point once
     assert trim.index("alter vi3 dc=1.2") < trim.index('echo "trim_575mv_p0')
@@ -216,7 +217,7 @@ def test_trim_step_refuses_a_swapped_sign_a_bad_single_step_and_missing_lines():
     with pytest.raises(blocks.BenchError):
         blocks.trim_step(trim_output(40e-9, ends={0.85: -40e-9}))
     with pytest.raises(blocks.BenchError):
-        blocks.trim_step(trim_output(40e-9, drop="trim_575mv_m63"))
+        blocks.trim_step(trim_output(40e-9, drop="trim_575mv_m127"))
     with pytest.raises(blocks.BenchError):
         blocks.trim_step(trim_output(40e-9).replace("trim_300mv_p0 = 3", "trim_300mv_p0 = x3"))
 

@@ -446,11 +446,12 @@ def test_trim_control_writes_what_trim_values_reads():
     needed = [f"{side}_{round(volts * 1000)}mv_a" for volts in pfdcp.TRIM_VCP for side in ("up", "dn")]
     needed += [pfdcp.trim_name(volts, code) for volts in pfdcp.TRIM_VCP for code in pfdcp.TRIM_CODES]
     assert sorted(written) == sorted(needed)
-    # code -64 sets the sign bit alone, -1 every bit
+    # code -128 sets the sign bit alone, -1 every bit
     def bits(after, code):
         block = control[control.index(pfdcp.trim_name(0.3, after)):control.index(pfdcp.trim_name(0.3, code))]
-        return [bit for bit in range(7) if f"alter vtrim{bit} dc=$vds" in block]
-    assert bits(63, -64) == [6] and bits(1, -1) == list(range(7)) and bits(-64, 1) == [0]
+        return [bit for bit in range(8) if f"alter vtrim{bit} dc=$vds" in block]
+    assert pfdcp.TRIM_CODES[:2] == (127, -128)
+    assert bits(127, -128) == [7] and bits(1, -1) == list(range(8)) and bits(-128, 1) == [0]
     assert control.rstrip().endswith(f"alter vhold dc={pfdcp.CURVE_VCP}")
 
 
@@ -459,7 +460,7 @@ def test_trim_figures_of_a_linear_trim():
     figures = pfdcp.trim_figures(trim_text(), phases, charge)
     step = 33e-9 * pfdcp.PERIOD / (1.32 * 2e-4)
     assert figures["trim_step_ps"] == pytest.approx(step / PS, rel=1e-3)
-    assert figures["trim_range_ps"] == pytest.approx(63 * step / PS, rel=1e-3)
+    assert figures["trim_range_ps"] == pytest.approx(127 * step / PS, rel=1e-3)
     assert figures["trim_step_na"] == pytest.approx(33, rel=1e-3)
     assert figures["trim_zero_na"] == pytest.approx(0.02, rel=1e-3)
     assert figures["charge_slope_icp"] == pytest.approx(1.32, rel=1e-3)
@@ -495,7 +496,7 @@ def test_trim_range_takes_the_weaker_side(weak):
     figures = pfdcp.trim_figures(text, phases, charge)
     step = 33e-9 * pfdcp.PERIOD / (1.32 * 2e-4) / PS
     assert figures["trim_step_ps"] == pytest.approx(step, rel=1e-3)
-    assert figures["trim_range_ps"] == pytest.approx((31.5 if weak == "source" else 32) * step, rel=1e-3)
+    assert figures["trim_range_ps"] == pytest.approx((63.5 if weak == "source" else 64) * step, rel=1e-3)
 
 
 def test_trim_step_takes_the_largest_code():
@@ -508,8 +509,8 @@ def test_trim_step_takes_the_largest_code():
 
 def test_trim_figures_refuse_missing_garbled_and_backward_values():
     phases, charge = linear_curve()
-    for text in (trim_text(skip=pfdcp.trim_name(0.85, -64)), trim_text(skip="up_575mv_a"),
-                 trim_text(garble=f"{pfdcp.trim_name(0.3, 63)} = "), trim_text() + f"{pfdcp.trim_name(0.3, 0)} = 0\n",
+    for text in (trim_text(skip=pfdcp.trim_name(0.85, -128)), trim_text(skip="up_575mv_a"),
+                 trim_text(garble=f"{pfdcp.trim_name(0.3, 127)} = "), trim_text() + f"{pfdcp.trim_name(0.3, 0)} = 0\n",
                  trim_text(per_code=-33e-9), ""):
         with pytest.raises(pfdcp.FigureError):
             pfdcp.trim_figures(text, phases, charge)

@@ -1,7 +1,7 @@
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-TRIM = [f"trim{bit}" for bit in range(6, -1, -1)]
+TRIM = [f"trim{bit}" for bit in range(7, -1, -1)]
 
 
 def lines_of(path):
@@ -31,7 +31,7 @@ def test_cell_ports_are_the_shared_order():
 
 def test_pfdcp_passes_the_trim_to_the_cell_beside_the_pump():
     ports = subckt_ports("spice/pfdcp.spice", "pfdcp")
-    assert ports[ports.index("hsel0") + 1:ports.index("hsel0") + 8] == TRIM
+    assert ports[ports.index("hsel0") + 1:ports.index("hsel0") + 9] == TRIM
     nodes, cell = instance("spice/pfdcp.spice", "xtr")
     pump, _ = instance("spice/pfdcp.spice", "xcp")
     assert cell == "cp_trim"
@@ -40,7 +40,7 @@ def test_pfdcp_passes_the_trim_to_the_cell_beside_the_pump():
 
 def test_top_passes_the_trim_to_pfdcp():
     ports = subckt_ports("spice/polfrac.spice", "polfrac")
-    assert ports[ports.index("hsel0") + 1:ports.index("hsel0") + 8] == TRIM
+    assert ports[ports.index("hsel0") + 1:ports.index("hsel0") + 9] == TRIM
     nodes, cell = instance("spice/polfrac.spice", "xpfdcp")
     assert cell == "pfdcp" and len(nodes) == len(subckt_ports("spice/pfdcp.spice", "pfdcp"))
-    assert nodes[nodes.index("hsel0") + 1:nodes.index("hsel0") + 8] == TRIM
+    assert nodes[nodes.index("hsel0") + 1:nodes.index("hsel0") + 9] == TRIM
