@@ -21,7 +21,7 @@ module logic_reset;
     logic        hold;
     logic [1:0]  hsel;
     logic        en, pre_en;
-    logic [6:0]  trim;
+    logic [7:0]  trim;
 
     polfrac_logic dut (
         .reference(reference), .rst_n(rst_n), .we(we), .addr(addr), .wdata(wdata), .rdata(rdata),
@@ -34,8 +34,8 @@ module logic_reset;
 
     // every output bit, in port order
     logic [63:0] outputs;
-    assign outputs = {rdata, lock, lol, cal_done, cal_fail, p, code, band, icp, hold, hsel, en, pre_en, trim, 2'b0};
-    localparam int OUTPUT_BITS = 62;
+    assign outputs = {rdata, lock, lol, cal_done, cal_fail, p, code, band, icp, hold, hsel, en, pre_en, trim, 1'b0};
+    localparam int OUTPUT_BITS = 63;
 
     logic [63:0] unknown = '0;
     integer seed = 7;

@@ -6,8 +6,9 @@ module offset_trim (
     input  logic       locked,
     input  logic       freeze,
     input  logic       sign,
-    output logic [6:0] trim,
-    output logic       stopped
+    output logic [7:0] trim,
+    output logic       stopped,
+    output logic       rail
 );
 
     // each window lets the loop settle after a step, then counts high signs
@@ -15,9 +16,17 @@ module offset_trim (
     localparam int COUNT = 128;
     localparam int WINDOW = SETTLE + COUNT;
     localparam logic [8:0] HALF = 9'd64;
+    localparam logic [8:0] FULL = 9'(COUNT);
     // the sign's share outside 10 to 90% of the count
     localparam logic [8:0] LOW_SHARE = 9'd13;
     localparam logic [8:0] HIGH_SHARE = 9'd115;
+    // Drift watch: the stop code's share moved 32 counts (25%) from its share at the stop, or past one
+    // half by 16 counts (12.5%). The count's noise is at most 5.7 counts rms, so two windows running
+    // that show such a move are drift, not noise.
+    localparam logic [8:0] MARGIN = 9'd32;
+    localparam logic [8:0] HYSTERESIS = 9'd16;
+    // a share held at 0 or 100% shows no drift away from the threshold, so it is probed this rarely
+    localparam logic [5:0] PROBE_WINDOWS = 6'd63;
 
     localparam logic [2:0] WAIT = 3'd0;
     localparam logic [2:0] COARSE = 3'd1;
@@ -30,31 +39,41 @@ module offset_trim (
     logic [8:0] timer;
     logic [8:0] ones;
     logic [8:0] total;
-    logic [5:0] stride;
+    logic [6:0] stride;
     logic       last_up;
-    logic [6:0] outside_count;
-    logic [2:0] patience;
-    logic       probe;
-    logic       nearer_last;
-    logic [6:0] last_code;
-    logic [8:0] last_distance;
-    logic [8:0] distance;
+    logic [7:0] last_code;
+    logic [8:0] last_share;
+    logic [8:0] stop_share;
+    logic       moved_before;
+    logic [5:0] saturated_windows;
     logic       high;
     logic       outside;
+    logic       nearer_last;
+    logic       crossed;
+    logic       moved;
+    logic       saturated;
     logic       up;
-    logic signed [7:0] stepped;
+    logic       fits;
+    logic signed [8:0] stepped;
 
-    assign nearer_last = last_distance <= distance;
+    function automatic logic [8:0] distance(input logic [8:0] share);
+        distance = share > HALF ? share - HALF : HALF - share;
+    endfunction
+
     assign total = ones + 9'(sign && timer >= 9'(SETTLE));
     assign high = total > HALF;
     assign outside = total < LOW_SHARE || total > HIGH_SHARE;
-    assign distance = high ? total - HALF : HALF - total;
+    assign nearer_last = distance(last_share) <= distance(total);
+    assign crossed = stop_share > HALF ? total + HYSTERESIS < HALF : total > HALF + HYSTERESIS;
+    assign moved = crossed || total >= stop_share + MARGIN || stop_share >= total + MARGIN;
+    assign saturated = total == '0 || total == FULL;
     assign stopped = state == STOP && !frozen && !freeze;
 
     // A sign mostly high means the divider is late; a positive code sources current into vcp and
     // moves lock toward negative phase, so a high share steps the code up.
     assign up = high;
-    assign stepped = up ? $signed({trim[6], trim}) + 8'sd1 : $signed({trim[6], trim}) - 8'sd1;
+    assign stepped = up ? $signed({trim[7], trim}) + 9'sd1 : $signed({trim[7], trim}) - 9'sd1;
+    assign fits = stepped <= 9'sd127 && stepped >= -9'sd128;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -62,39 +81,42 @@ module offset_trim (
             timer <= '0;
             ones <= '0;
             trim <= '0;
-            stride <= 6'd32;
+            stride <= 7'd64;
             last_up <= 1'b0;
-            outside_count <= '0;
-            patience <= '0;
-            probe <= 1'b0;
             last_code <= '0;
-            last_distance <= '0;
+            last_share <= '0;
+            stop_share <= '0;
+            moved_before <= 1'b0;
+            saturated_windows <= '0;
             frozen <= 1'b0;
+            rail <= 1'b0;
         end else if (clear) begin
             state <= WAIT;
             timer <= '0;
             ones <= '0;
             trim <= '0;
-            stride <= 6'd32;
-            outside_count <= '0;
-            patience <= '0;
-            probe <= 1'b0;
+            stride <= 7'd64;
+            moved_before <= 1'b0;
+            saturated_windows <= '0;
+            rail <= 1'b0;
         end else if (!enable || freeze) begin
             timer <= '0;
             ones <= '0;
-            outside_count <= '0;
+            moved_before <= 1'b0;
+            saturated_windows <= '0;
             frozen <= freeze;
         end else if (!locked) begin
             // a loss of lock starts the search again once the loop has relocked
             state <= WAIT;
             timer <= '0;
             ones <= '0;
-            if (state != WAIT)
+            if (state != WAIT) begin
                 trim <= '0;
-            stride <= 6'd32;
-            outside_count <= '0;
-            patience <= '0;
-            probe <= 1'b0;
+                rail <= 1'b0;
+            end
+            stride <= 7'd64;
+            moved_before <= 1'b0;
+            saturated_windows <= '0;
         end else if (state == WAIT) begin
             state <= COARSE;
             timer <= '0;
@@ -111,14 +133,14 @@ module offset_trim (
                 timer <= '0;
                 ones <= '0;
                 last_code <= trim;
-                last_distance <= distance;
+                last_share <= total;
                 case (state)
                     COARSE: begin
-                        // binary search from code 0: 32, 16, 8, 4, 2 and 1, reaching -63 to 63
-                        trim <= up ? trim + 7'(stride) : trim - 7'(stride);
+                        // binary search from code 0: 64, 32, 16, 8, 4, 2 and 1, reaching -127 to 127
+                        trim <= up ? trim + 8'(stride) : trim - 8'(stride);
                         last_up <= up;
                         stride <= stride >> 1;
-                        if (stride == 6'd1)
+                        if (stride == 7'd1)
                             state <= FINE;
                     end
                     FINE: begin
@@ -126,52 +148,62 @@ module offset_trim (
                         // whichever of the two codes had its share nearer one half: when the step is
                         // coarse against the sign's noise the code after the reversal can leave the
                         // share at 99%, and the LMS pairs then balance on the noise's tail.
-                        probe <= 1'b0;
+                        last_up <= up;
                         if (up != last_up) begin
                             state <= STOP;
-                            if (nearer_last)
+                            moved_before <= 1'b0;
+                            saturated_windows <= '0;
+                            if (nearer_last) begin
                                 trim <= last_code;
-                            // A resume that reverses at once, back to its stop code, found no drift: the
-                            // next resume waits twice as long. A noiseless sign is always 0 or 100% at
-                            // the stop code, so without this the trim would cycle.
-                            if (probe && nearer_last) begin
-                                if (patience != 3'd5)
-                                    patience <= patience + 3'd1;
-                            end else if (probe)
-                                patience <= '0;
+                                stop_share <= last_share;
+                            end else
+                                stop_share <= total;
+                        end else if (fits) begin
+                            trim <= stepped[7:0];
+                            rail <= 1'b0;
                         end else begin
-                            if (probe)
-                                patience <= '0;
-                            if (stepped <= 8'sd63 && stepped >= -8'sd64)
-                                trim <= stepped[6:0];
-                            else
-                                state <= STOP;
+                            state <= STOP;
+                            rail <= 1'b1;
+                            stop_share <= total;
+                            moved_before <= 1'b0;
+                            saturated_windows <= '0;
                         end
-                        last_up <= up;
                     end
                     RECHECK: begin
-                        // a share inside 10 to 90% needs no step; else a probe, as for drift
-                        if (!outside)
+                        // a share inside 10 to 90% needs no step; else single steps, as for drift
+                        moved_before <= 1'b0;
+                        saturated_windows <= '0;
+                        if (!outside) begin
                             state <= STOP;
-                        else if (stepped <= 8'sd63 && stepped >= -8'sd64) begin
-                            probe <= 1'b1;
+                            stop_share <= total;
+                        end else if (fits) begin
                             last_up <= up;
-                            trim <= stepped[6:0];
+                            trim <= stepped[7:0];
+                            rail <= 1'b0;
                             state <= FINE;
-                        end else
+                        end else begin
                             state <= STOP;
+                            rail <= 1'b1;
+                            stop_share <= total;
+                        end
                     end
                     default: begin
-                        // drift after lock: a share outside 10 to 90% for two windows running, or
-                        // for 4 to 64 after resumes that found no drift, resumes single steps
-                        outside_count <= outside ? outside_count + 7'd1 : 7'd0;
-                        if (outside && outside_count + 7'd1 >= 7'd2 << patience) begin
-                            outside_count <= '0;
+                        // Drift after lock: the stop code's share moved in two windows running, or held
+                        // at 0 or 100% for 64 windows, resumes single steps. Beyond the range the code
+                        // stays and rail rises; the share there becomes the one to watch.
+                        moved_before <= moved;
+                        saturated_windows <= saturated && !moved ? saturated_windows + 6'd1 : '0;
+                        if ((moved && moved_before) || (saturated && !moved && saturated_windows == PROBE_WINDOWS)) begin
+                            moved_before <= 1'b0;
+                            saturated_windows <= '0;
                             last_up <= up;
-                            if (stepped <= 8'sd63 && stepped >= -8'sd64) begin
-                                    probe <= 1'b1;
-                                trim <= stepped[6:0];
+                            if (fits) begin
+                                trim <= stepped[7:0];
+                                rail <= 1'b0;
                                 state <= FINE;
+                            end else begin
+                                rail <= 1'b1;
+                                stop_share <= total;
                             end
                         end
                     end

@@ -18,7 +18,7 @@ module polfrac_logic (
     output logic [1:0]  hsel,
     output logic        en,
     output logic        pre_en,
-    output logic [6:0]  trim,
+    output logic [7:0]  trim,
 
     input  logic        sign,
     input  logic        reset_event,
@@ -53,7 +53,7 @@ module polfrac_logic (
     logic [7:0]  kvco_difference;
     logic        locked, loss, rail;
     logic        calibrating, calibrated;
-    logic        foreground, lms_fine, trim_stopped;
+    logic        foreground, lms_fine, trim_stopped, trim_rail;
 
     regs registers (
         .clk(reference), .rst_n(reset_sync),
@@ -202,7 +202,8 @@ module polfrac_logic (
 
     offset_trim pump_trim (
         .clk(reference), .rst_n(reset_sync), .clear(trim_clear), .enable(closed && trim_enable),
-        .locked(locked), .freeze(foreground), .sign(sign), .trim(trim), .stopped(trim_stopped)
+        .locked(locked), .freeze(foreground), .sign(sign), .trim(trim), .stopped(trim_stopped),
+        .rail(trim_rail)
     );
 
     // cal_done waits for the trim to stop and LMS to settle at its smallest stride

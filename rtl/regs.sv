@@ -36,7 +36,7 @@ module regs (
     input  logic [3:0]  icp,
     input  logic [13:0] gain,
     input  logic [11:0] count,
-    input  logic [6:0]  trim,
+    input  logic [7:0]  trim,
     input  logic [7:0]  kvco_difference,
     input  logic        calibrating,
     output logic        lol_clear
@@ -189,7 +189,7 @@ module regs (
                 STATUS: rdata <= {icp, band, state, channel_error, cal_fail, cal_done, lol, lock};
                 GAIN: rdata <= {2'b0, gain};
                 COUNT: rdata <= {4'b0, count};
-                TRIM: rdata <= {1'b0, kvco_difference, trim};
+                TRIM: rdata <= {kvco_difference, trim};
                 default: rdata <= '0;
             endcase
         end

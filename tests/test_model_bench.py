@@ -187,7 +187,7 @@ def test_gain_error_and_signed_trim():
     assert bench.gain_error_pct(510.0, 500.0) == pytest.approx(2.0)
     with pytest.raises(bench.BenchError):
         bench.gain_error_pct(500.0, 0.0)
-    assert [bench.signed_trim(raw) for raw in (0, 1, 63, 64, 127)] == [0, 1, 63, -64, -1]
+    assert [bench.signed_trim(raw) for raw in (0, 1, 63, 64, 127, 128, 255)] == [0, 1, 63, 64, 127, -128, -1]
 
 
 def test_sweep_starts_from_the_reset_preset_and_places_the_window_ends(blocks, tmp_path):

@@ -23,8 +23,8 @@ def value(handle):
 
 
 def trim_value(bits):
-    """The trim port's seven bits as two's complement, -64 to 63."""
-    return bits - 128 if bits >= 64 else bits
+    """The trim port's eight bits as two's complement, -128 to 127."""
+    return bits - 256 if bits >= 128 else bits
 
 
 class Bench:
@@ -38,7 +38,7 @@ class Bench:
         self.drop = 0
         self.trace = {name: [] for name in OUTPUTS + ("sign", "reset_event", "phase_error_s", "vctrl_v", "frequency_hz",
                                                         "gain", "state", "shifted", "foreground", "edges",
-                                                        "output_cycles")}
+                                                        "output_cycles", "trim_rail")}
         self.read_back = []
         self.marks = {}
         self.trim_field = "trim" in {item.name for item in dataclasses.fields(model.Drive)}
@@ -79,7 +79,7 @@ class Bench:
         await Timer(SAMPLE_PS, unit="ps")
         outputs = {name: value(getattr(dut, name)) for name in OUTPUTS}
         internal = {"gain": value(dut.gain), "state": value(dut.state), "shifted": value(dut.shifted),
-                    "foreground": value(dut.foreground)}
+                    "foreground": value(dut.foreground), "trim_rail": value(dut.pump_trim.rail)}
         if self.writes:
             address, data = self.writes.pop(0)
             dut.we.value, dut.addr.value, dut.wdata.value = 1, address, data
@@ -127,6 +127,7 @@ class Bench:
         trace["state"].append(internal["state"])
         trace["shifted"].append(internal["shifted"])
         trace["foreground"].append(internal["foreground"])
+        trace["trim_rail"].append(internal["trim_rail"])
         self.cycle_index += 1
         return outputs
 
