@@ -38,8 +38,27 @@ DRIFT_PS_PER_V = 70.0
 DRIFT_HZ = -20e6
 DRIFT_STEPS = 40
 DRIFT_CYCLES = 12 * TRIM_WINDOW
-# trim step of the measured cell, in ps of lock point a code
+# trim step of the measured cell, in ps of lock point a code, and the code's top
 TRIM_STEP_S = 0.7e-12
+TRIM_TOP = 127
+# The quiet cases hold the stopped trim this long: a limit cycle steps every few windows, while a share
+# held at 0 or 100% is probed once in 65 windows. Moves of the code less than this apart are a limit cycle.
+QUIET_HOLD = 100 * TRIM_WINDOW
+QUIET_SPACING = 32 * TRIM_WINDOW
+# the hold starts this long after cal_done, once the checks after the gain step are over
+QUIET_SETTLE = 4 * TRIM_WINDOW
+# the sign's noise of the noisy cases, about a third of a trim step, and its seed
+SIGN_NOISE_S = 0.3e-12
+SIGN_SEED = 11
+# the share band that a sign with noise must end in
+SHARE_LOW, SHARE_HIGH = 0.1, 0.9
+# Drift to follow: 70 ps/V of lock point and a band 40 MHz lower, about 14 ps (20 codes) past a search
+# that stopped near +47 codes; beyond the reach: 300 ps/V, about 60 ps more, so that +133 codes are needed.
+FOLLOW_HZ = -40e6
+BEYOND_PS_PER_V = 300.0
+FOLLOW_CYCLES = 30 * TRIM_WINDOW
+# the trim follows one code a window, so the code reaches its end about 70 windows after the drift starts
+BEYOND_CYCLES = 72 * TRIM_WINDOW
 
 
 def channel(frequency_hz, blocks):
@@ -55,11 +74,11 @@ def gain_error(gain, blocks, integer, fraction):
 
 
 def signed_trim(bits):
-    """The trim port's seven bits as two's complement."""
+    """The trim port's eight bits as two's complement."""
     bits = int(bits)
-    if not 0 <= bits < 128:
-        raise ValueError(f"trim bits {bits} do not fit seven bits")
-    return bits - 128 if bits >= 64 else bits
+    if not 0 <= bits < 256:
+        raise ValueError(f"trim bits {bits} do not fit eight bits")
+    return bits - 256 if bits >= 128 else bits
 
 
 def first_high(values):
@@ -311,7 +330,7 @@ def check_trim(record, blocks, integer, fraction, threshold_s=0.0, steps_needed=
     # the residual below is the tight check
     if steps_needed is not None and abs(trim[-1] - steps_needed) > 2 + 0.1 * abs(steps_needed):
         problems.append(f"trim {trim[-1]}, not near {steps_needed}")
-    if abs(trim[-1]) >= 63:
+    if trim[-1] >= TRIM_TOP or trim[-1] <= -TRIM_TOP:
         problems.append(f"trim at its rail ({trim[-1]})")
     probes, steps = trim_moves(trim, done)
     if len(steps) > 2:
@@ -371,6 +390,109 @@ def check_drift(record, blocks, integer, fraction, threshold_s):
     if trim[-1] == trim[shift_at]:
         problems.append(f"trim stayed at {trim[-1]} after the drift")
     return problems + residual_problems(trace, threshold_s, "after the drift")
+
+
+def with_sign_noise(blocks, noise_s=SIGN_NOISE_S):
+    """The blocks with noise_s rms on the sign's decision; the case's seed makes it repeatable."""
+    return dataclasses.replace(blocks, sign_noise_s=noise_s)
+
+
+def window_shares(sign, start, stop, window=TRIM_WINDOW):
+    """The sign's high share in each whole window of cycles from start to stop."""
+    sign = np.asarray(sign[start:stop], dtype=float)
+    count = sign.size // window
+    if count == 0:
+        raise ValueError(f"no whole window of {window} cycles from cycle {start} to {stop}")
+    return sign[:count * window].reshape(count, window).mean(axis=1)
+
+
+def trim_codes_of(trace):
+    return np.array([signed_trim(bits) for bits in trace["trim"]])
+
+
+def rail_of(trace):
+    """The trim's rail output over the run; a trace without it cannot be judged."""
+    if "trim_rail" not in trace:
+        raise KeyError("the trace has no trim_rail")
+    return np.asarray(trace["trim_rail"]).astype(bool)
+
+
+def quiet_figures(trace, start):
+    """Moves of the trim code from start, the shortest gap between two probes or steps, and the share per window."""
+    trim = trim_codes_of(trace)
+    probes, steps = trim_moves(trim, start)
+    events = sorted(probes + steps)
+    gap = int(np.min(np.diff(events))) if len(events) > 1 else None
+    return {"moves": int(np.count_nonzero(np.diff(trim[start:]))), "probes": len(probes), "steps": len(steps),
+            "gap": gap, "shares": window_shares(trace["sign"], start, len(trim)), "first": events[0] if events else None}
+
+
+def check_quiet(record, blocks, integer, fraction, threshold_s=0.0, noisy=False):
+    """The stopped trim runs no limit cycle: its probes and steps come no closer than QUIET_SPACING apart over the
+    hold, and its rail stays low; with a noisy sign the share over the hold lies within 10 to 90%, else the mean
+    error at the end within a step of the threshold."""
+    trace = record["trace"]
+    problems = check_channel(record, blocks, integer, fraction)
+    done = first_high(trace["cal_done"])
+    if done is None:
+        return problems
+    start = done + QUIET_SETTLE
+    if len(trace["trim"]) - start < QUIET_HOLD - QUIET_SETTLE:
+        return problems + [f"held {len(trace['trim']) - start} cycles after cal_done, not {QUIET_HOLD - QUIET_SETTLE}"]
+    figures = quiet_figures(trace, start)
+    if figures["gap"] is not None and figures["gap"] < QUIET_SPACING:
+        problems.append(f"trim took {figures['probes']} probes and {figures['steps']} steps in the hold, two of them "
+                        f"{figures['gap']} cycles apart, the first at cycle {figures['first']}: a limit cycle")
+    if np.any(rail_of(trace)[start:]):
+        problems.append("trim rail raised in the hold")
+    share = float(np.mean(figures["shares"]))
+    if noisy and not SHARE_LOW <= share <= SHARE_HIGH:
+        problems.append(f"sign high {share:.0%} of the hold, outside 10 to 90%")
+    return problems + ([] if noisy else end_error_problems(trace, threshold_s))
+
+
+def end_error_problems(trace, threshold_s, step_s=TRIM_STEP_S):
+    """The mean phase error over the last two trim windows within one trim step of the sign's threshold."""
+    tail = slice(len(trace["sign"]) - 2 * TRIM_WINDOW, None)
+    mean = float(np.nanmean(trace["phase_error_s"][tail])) - threshold_s
+    return [] if abs(mean) <= step_s else [f"mean phase error {mean * 1e12:+.2f} ps from the sign's threshold at the end"]
+
+
+def check_follow(record, blocks, integer, fraction, threshold_s=0.0, noisy=True):
+    """After a drift within the reach the trim follows it: the code moves, the rail stays low, and the sign's
+    share over the last two windows lies within 10 to 90% (noisy sign) or the mean error within a step."""
+    trace = record["trace"]
+    problems = check_channel(record, blocks, integer, fraction)
+    shift_at = record["shifts"][0][0]
+    trim = trim_codes_of(trace)
+    if trim[-1] == trim[shift_at]:
+        problems.append(f"trim stayed at {trim[-1]} after the drift")
+    if np.any(rail_of(trace)):
+        problems.append(f"trim rail raised at cycle {int(np.argmax(rail_of(trace)))}")
+    if trim[-1] >= TRIM_TOP or trim[-1] <= -TRIM_TOP:
+        problems.append(f"trim at its end ({trim[-1]})")
+    if noisy:
+        share = float(np.mean(trace["sign"][-2 * TRIM_WINDOW:]))
+        if not SHARE_LOW <= share <= SHARE_HIGH:
+            problems.append(f"sign high {share:.0%} over the last two windows, outside 10 to 90%")
+        return problems
+    return problems + end_error_problems(trace, threshold_s)
+
+
+def check_beyond(record, blocks, integer, fraction):
+    """A drift beyond the reach takes the code to its end and raises the trim's rail, which stays high."""
+    trace = record["trace"]
+    problems = check_channel(record, blocks, integer, fraction, judge_gain=False)
+    trim = trim_codes_of(trace)
+    rail = rail_of(trace)
+    if not rail[-1]:
+        problems.append(f"trim rail low at the end, code {trim[-1]}")
+    elif trim[-1] not in (TRIM_TOP, -TRIM_TOP - 1):
+        problems.append(f"trim rail high at code {trim[-1]}, not at an end")
+    raised = first_high(rail)
+    if raised is not None and not np.all(rail[raised:]):
+        problems.append(f"trim rail fell {int(np.sum(~rail[raised:]))} cycles after it rose, with the drift still beyond")
+    return problems
 
 
 def plan(blocks, folder):
@@ -452,6 +574,38 @@ def plan(blocks, folder):
     steps.append({"do": "run", "cycles": DRIFT_CYCLES})
     cases.append(({"name": "trim_drift", "steps": steps, "blocks": saved("trim_drift", drifting)},
                   lambda record: check_drift(record, drifting, 29, 0.7, threshold)))
+
+    # The stopped trim held for 100 windows: a noiseless sign reads 0 or 100% at every code, so a watch that
+    # resumes on a share outside 10 to 90% cycles c, c, c+1; with 0.3 ps of noise the share sits between.
+    quiet = with_offset(blocks, 8e-12, 25e-12)
+    for name, case_blocks, seed in (("trim_quiet", quiet, None), ("trim_quiet_noise", with_sign_noise(quiet), SIGN_SEED)):
+        steps = start(29, 0.7, case_blocks=case_blocks)
+        steps.append({"do": "run", "cycles": START_CYCLES + CAL_CYCLES, "until": "cal_done", "then": QUIET_HOLD})
+        case = {"name": name, "steps": steps, "blocks": saved(name, case_blocks)}
+        if seed is not None:
+            case["seed"] = seed
+        cases.append((case, lambda record, case_blocks=case_blocks, noisy=seed is not None:
+                      check_quiet(record, case_blocks, 29, 0.7, threshold, noisy)))
+
+    # a drift within the reach, with 0.3 ps of sign noise: 70 ps/V and a band 40 MHz lower, to +67 codes
+    following = with_sign_noise(with_offset(with_vcp_mismatch(blocks, DRIFT_PS_PER_V), 8e-12, 25e-12))
+    steps = start(29, 0.7, case_blocks=following)
+    steps.append({"do": "run", "cycles": START_CYCLES + CAL_CYCLES, "until": "cal_done", "then": 2 * TRIM_WINDOW})
+    for _ in range(DRIFT_STEPS):
+        steps += [{"do": "shift_band", "hz": FOLLOW_HZ / DRIFT_STEPS}, {"do": "run", "cycles": 64}]
+    steps.append({"do": "run", "cycles": FOLLOW_CYCLES})
+    cases.append(({"name": "trim_follow", "steps": steps, "blocks": saved("trim_follow", following), "seed": SIGN_SEED},
+                  lambda record: check_follow(record, following, 29, 0.7, threshold)))
+
+    # a drift beyond the reach: 300 ps/V and the same band drift, about +133 codes needed
+    beyond = with_sign_noise(with_offset(with_vcp_mismatch(blocks, BEYOND_PS_PER_V), 8e-12, 25e-12))
+    steps = start(29, 0.7, case_blocks=beyond)
+    steps.append({"do": "run", "cycles": START_CYCLES + CAL_CYCLES, "until": "cal_done", "then": 2 * TRIM_WINDOW})
+    for _ in range(DRIFT_STEPS):
+        steps += [{"do": "shift_band", "hz": FOLLOW_HZ / DRIFT_STEPS}, {"do": "run", "cycles": 64}]
+    steps.append({"do": "run", "cycles": BEYOND_CYCLES})
+    cases.append(({"name": "trim_beyond", "steps": steps, "blocks": saved("trim_beyond", beyond), "seed": SIGN_SEED},
+                  lambda record: check_beyond(record, beyond, 29, 0.7)))
 
     # words across two adjacent bands in steps of 1/16 band, at the window centre
     upper, lower = 6, 7

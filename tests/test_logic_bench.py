@@ -146,12 +146,13 @@ def test_gain_judged_at_cal_done_and_at_the_end():
 
 def test_trim_bits_are_twos_complement():
     assert logic_bench.signed_trim(0) == 0
-    assert logic_bench.signed_trim(63) == 63
-    assert logic_bench.signed_trim(64) == -64
-    assert logic_bench.signed_trim(127) == -1
-    assert logic_bench.signed_trim(0b1010011) == -45
+    assert logic_bench.signed_trim(64) == 64
+    assert logic_bench.signed_trim(127) == 127
+    assert logic_bench.signed_trim(128) == -128
+    assert logic_bench.signed_trim(255) == -1
+    assert logic_bench.signed_trim(0b10100110) == -90
     with pytest.raises(ValueError):
-        logic_bench.signed_trim(128)
+        logic_bench.signed_trim(256)
     with pytest.raises(ValueError):
         logic_bench.signed_trim(-1)
 
@@ -213,8 +214,8 @@ def test_trim_check_catches_a_limit_cycle_an_offset_and_a_wrong_code():
     # measured from the threshold, not from zero
     record = trim_record(phase_s=2.5e-12)
     assert logic_bench.check_trim(record, blocks, 29, 0.7, threshold_s=2e-12) == []
-    # code -5 (bits 123) where +5 is needed
-    record = trim_record(trim_bits=123)
+    # code -5 (bits 251) where +5 is needed
+    record = trim_record(trim_bits=251)
     assert any("trim -5, not near 5" in problem for problem in logic_bench.check_trim(record, blocks, 29, 0.7, steps_needed=5))
 
 
@@ -326,3 +327,112 @@ def test_trim_check_catches_probes_at_a_steady_rate():
         record["trace"]["trim"][start:start + window] = 6
     problems = logic_bench.check_trim(record, blocks, 29, 0.7, steps_needed=5)
     assert any("limit cycle" in problem for problem in problems)
+
+
+def test_window_shares_known_answer():
+    sign = np.zeros(1000, dtype=int)
+    sign[192:384] = 1
+    sign[384:384 + 48] = 1
+    assert logic_bench.window_shares(sign, 0, 1000) == pytest.approx([0.0, 1.0, 0.25, 0.0, 0.0])
+    # from a later start, and a partial window at the end left out
+    assert logic_bench.window_shares(sign, 192, 700) == pytest.approx([1.0, 0.25])
+    with pytest.raises(ValueError):
+        logic_bench.window_shares(sign, 900, 1000)
+
+
+def quiet_record(sign_share=1.0, phase_s=0.3e-12, rail=False):
+    """A trim stopped at code 50 from cal_done at cycle 1500, held for the quiet cases' hold."""
+    record = trim_record(cycles=1500 + logic_bench.QUIET_HOLD + 200, trim_bits=50, phase_s=phase_s)
+    trace = record["trace"]
+    cycles = len(trace["trim"])
+    trace["sign"] = (np.arange(cycles) % 100 < round(100 * sign_share)).astype(int)
+    trace["trim_rail"] = np.full(cycles, int(rail))
+    return record
+
+
+def test_quiet_check_passes_a_held_trim_and_rare_probes():
+    blocks = Blocks.nominal()
+    assert logic_bench.check_quiet(quiet_record(), blocks, 29, 0.7) == []
+    assert logic_bench.check_quiet(quiet_record(sign_share=0.5), blocks, 29, 0.7, noisy=True) == []
+    # a probe of one window every 65 windows
+    record = quiet_record()
+    for start in range(3000, len(record["trace"]["trim"]), 65 * 192):
+        record["trace"]["trim"][start:start + 192] = 51
+    assert logic_bench.check_quiet(record, blocks, 29, 0.7) == []
+
+
+def test_quiet_check_catches_the_limit_cycle_a_rail_and_a_saturated_share():
+    blocks = Blocks.nominal()
+    # c, c, c+1 every 576 cycles, as a watch on the 10 to 90% band runs with a noiseless sign
+    record = quiet_record()
+    for start in range(2000, len(record["trace"]["trim"]), 576):
+        record["trace"]["trim"][start + 384:start + 576] = 51
+    assert any("limit cycle" in problem for problem in logic_bench.check_quiet(record, blocks, 29, 0.7))
+    # probes that come back after 16 windows are too close as well
+    record = quiet_record()
+    for start in (3000, 3000 + 16 * 192):
+        record["trace"]["trim"][start:start + 192] = 51
+    assert any("limit cycle" in problem for problem in logic_bench.check_quiet(record, blocks, 29, 0.7))
+    assert any("rail" in problem for problem in logic_bench.check_quiet(quiet_record(rail=True), blocks, 29, 0.7))
+    for share in (0.95, 0.05):
+        problems = logic_bench.check_quiet(quiet_record(sign_share=share), blocks, 29, 0.7, noisy=True)
+        assert any("outside 10 to 90%" in problem for problem in problems)
+    # without noise the mean error must lie within a step of the threshold
+    problems = logic_bench.check_quiet(quiet_record(phase_s=0.9e-12), blocks, 29, 0.7)
+    assert any("+0.90 ps" in problem for problem in problems)
+
+
+def test_quiet_check_refuses_a_short_hold_and_a_trace_without_the_rail():
+    blocks = Blocks.nominal()
+    record = quiet_record()
+    record["trace"] = {name: values[:6000] for name, values in record["trace"].items()}
+    assert any("held" in problem for problem in logic_bench.check_quiet(record, blocks, 29, 0.7))
+    record = quiet_record()
+    del record["trace"]["trim_rail"]
+    with pytest.raises(KeyError):
+        logic_bench.check_quiet(record, blocks, 29, 0.7)
+
+
+def follow_record(final=70, sign_share=0.5, rail=None, phase_s=0.3e-12):
+    """A trim at 50 that steps to final from cycle 3000, one code every 64 cycles, after a drift at cycle 2000."""
+    record = quiet_record(sign_share=sign_share, phase_s=phase_s)
+    trace = record["trace"]
+    for index, code in enumerate(range(51, final + 1) if final > 50 else range(49, final - 1, -1)):
+        trace["trim"][3000 + 64 * index:] = code & 0xFF
+    if rail is not None:
+        trace["trim_rail"][rail:] = 1
+    record["shifts"] = [[2000, 7, -1e6]]
+    return record
+
+
+def test_follow_check_passes_a_followed_drift_and_catches_each_fault():
+    blocks = Blocks.nominal()
+    assert logic_bench.check_follow(follow_record(), blocks, 29, 0.7) == []
+    assert logic_bench.check_follow(follow_record(final=-20), blocks, 29, 0.7) == []
+    assert any("stayed at 50" in problem for problem in logic_bench.check_follow(follow_record(final=50), blocks, 29, 0.7))
+    assert any("rail raised" in problem for problem in logic_bench.check_follow(follow_record(rail=9000), blocks, 29, 0.7))
+    for final in (127, -128):
+        assert any("at its end" in problem for problem in logic_bench.check_follow(follow_record(final=final), blocks, 29, 0.7))
+    for share in (1.0, 0.0):
+        problems = logic_bench.check_follow(follow_record(sign_share=share), blocks, 29, 0.7)
+        assert any("outside 10 to 90%" in problem for problem in problems)
+    # a noiseless sign is judged on the mean error instead
+    assert logic_bench.check_follow(follow_record(sign_share=1.0), blocks, 29, 0.7, noisy=False) == []
+    problems = logic_bench.check_follow(follow_record(sign_share=1.0, phase_s=-1.2e-12), blocks, 29, 0.7, noisy=False)
+    assert any("-1.20 ps" in problem for problem in problems)
+
+
+def test_beyond_check_needs_the_rail_at_an_end_and_held():
+    blocks = Blocks.nominal()
+    record = follow_record(final=127, sign_share=1.0, rail=3000 + 64 * 77)
+    assert logic_bench.check_beyond(record, blocks, 29, 0.7) == []
+    assert logic_bench.check_beyond(follow_record(final=-128, sign_share=0.0, rail=20000), blocks, 29, 0.7) == []
+    # no rail where the code sits at its end
+    problems = logic_bench.check_beyond(follow_record(final=127, sign_share=1.0), blocks, 29, 0.7)
+    assert any("rail low at the end, code 127" in problem for problem in problems)
+    # a rail away from the ends
+    problems = logic_bench.check_beyond(follow_record(final=100, sign_share=1.0, rail=20000), blocks, 29, 0.7)
+    assert any("not at an end" in problem for problem in problems)
+    record = follow_record(final=127, sign_share=1.0, rail=20000)
+    record["trace"]["trim_rail"][20500:20600] = 0
+    assert any("rail fell 100 cycles" in problem for problem in logic_bench.check_beyond(record, blocks, 29, 0.7))
