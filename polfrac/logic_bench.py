@@ -693,7 +693,7 @@ def plan(blocks, folder):
 # cases that fail on this logic, kept in and printed, and counted apart from the failures
 LISTED_MISSES = {
     "pump_offset": "a trim step of 0.2 uA (6.7 ps of lock a code) against the cell's 0.55 to 1 ps: the search's first "
-                   "step of 32 codes moves lock by about 213 ps",
+                   "step of 64 codes moves lock by about 427 ps",
 }
 
 
