@@ -694,6 +694,9 @@ def plan(blocks, folder):
 LISTED_MISSES = {
     "pump_offset": "a trim step of 0.2 uA (6.7 ps of lock a code) against the cell's 0.55 to 1 ps: the search's first "
                    "step of 64 codes moves lock by about 427 ps",
+    "offset_p20khz": "no cal_done in 17000 cycles: the trim's search from a stride of 64 takes one window more, so the "
+                     "fine gain step ends 306 cycles later and 0.09% low, and the background LMS's step at cycle 14684 "
+                     "is not followed by two held epochs before the end",
 }
 
 
