@@ -52,8 +52,8 @@ SIGN_NOISE_S = 0.3e-12
 SIGN_SEED = 11
 # the share band that a sign with noise must end in
 SHARE_LOW, SHARE_HIGH = 0.1, 0.9
-# Drift to follow: 70 ps/V of lock point and a band 40 MHz lower, about 14 ps (20 codes) past a search
-# that stopped near +47 codes; beyond the reach: 300 ps/V, about 60 ps more, so that +133 codes are needed.
+# Drift to follow: 70 ps/V of lock point and a band 40 MHz lower (vctrl up by 0.28 V), about 19 ps (26 codes)
+# past a search that stops near +51; beyond the reach: 300 ps/V, about 83 ps, some 170 codes in all.
 FOLLOW_HZ = -40e6
 BEYOND_PS_PER_V = 300.0
 FOLLOW_CYCLES = 30 * TRIM_WINDOW
@@ -587,7 +587,7 @@ def plan(blocks, folder):
         cases.append((case, lambda record, case_blocks=case_blocks, noisy=seed is not None:
                       check_quiet(record, case_blocks, 29, 0.7, threshold, noisy)))
 
-    # a drift within the reach, with 0.3 ps of sign noise: 70 ps/V and a band 40 MHz lower, to +67 codes
+    # a drift within the reach, with 0.3 ps of sign noise: 70 ps/V and a band 40 MHz lower, to about +77
     following = with_sign_noise(with_offset(with_vcp_mismatch(blocks, DRIFT_PS_PER_V), 8e-12, 25e-12))
     steps = start(29, 0.7, case_blocks=following)
     steps.append({"do": "run", "cycles": START_CYCLES + CAL_CYCLES, "until": "cal_done", "then": 2 * TRIM_WINDOW})
@@ -597,7 +597,7 @@ def plan(blocks, folder):
     cases.append(({"name": "trim_follow", "steps": steps, "blocks": saved("trim_follow", following), "seed": SIGN_SEED},
                   lambda record: check_follow(record, following, 29, 0.7, threshold)))
 
-    # a drift beyond the reach: 300 ps/V and the same band drift, about +133 codes needed
+    # a drift beyond the reach: 300 ps/V and the same band drift
     beyond = with_sign_noise(with_offset(with_vcp_mismatch(blocks, BEYOND_PS_PER_V), 8e-12, 25e-12))
     steps = start(29, 0.7, case_blocks=beyond)
     steps.append({"do": "run", "cycles": START_CYCLES + CAL_CYCLES, "until": "cal_done", "then": 2 * TRIM_WINDOW})
