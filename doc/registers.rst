@@ -49,7 +49,7 @@ Step   Name                   Activity
 =====  =====================  ===================================================================
 1      coarse gain step       128 to 768 cycles after close, before lock: foreground pairs, stride
                               32 codes, halving at each reversal
-2      trim search            from lock: binary search over six windows, then single steps until
+2      trim search            from lock: binary search over seven windows, then single steps until
                               the first reversal
 3      fine gain step         once the trim has stopped: foreground pairs from 32 codes again,
                               until four reversals at the finest stride or 1024 cycles
@@ -68,32 +68,134 @@ or a new channel.
 Offset trim
 ~~~~~~~~~~~
 
-The trim is a seven-bit two's complement code, -64 to 63, on the pump trim cell. Code 0 adds no current,
-and a positive code sources current into vcp. That moves lock toward negative phase error, so a sign that
-is mostly high (the divider late) steps the code up. One code moves lock by 0.55 to 1 ps, and the range
-reaches at least 35 ps either way.
+The trim is an eight-bit two's complement code, -128 to 127, on the pump trim cell cp_trim. Code 0 adds no
+current, and a positive code sources current into vcp. That moves lock toward negative phase error, so a
+sign that is mostly high (the divider late) steps the code up. One code moves lock by at most 1 ps at
+every corner, and the range reaches the static row's 25 ps plus the lock point's drift over vcp 0.30 to
+0.85 V and -40 to 105 C, about 60 ps, either way; the nominal zero alone moves by +14.4 to -8.0 ps over
+vcp at tt (Design review of the architecture plan, Review of the calibration on the circuit, C3). Its
+figures are under Trim step and reach below.
 
 The trim counts high signs over windows of 192 cycles: 64 cycles for the loop to settle after a step,
-then 128 counted. It starts from code 0 at lock with a binary search of 32, 16, 8, 4, 2 and 1 codes,
-which reaches -63 to 63. It then takes single steps in the sign's direction and stops at the first
-reversal, so that no limit cycle moves the lock point at the window rate, on whichever of the last two
-codes had its share nearer one half. Where a code moves lock by more than the sign's noise, the code
-after the reversal can leave the share at 99%, and the background LMS's pairs then balance on the noise's
-tail, up to 0.6% off the gain. While stopped it keeps counting: a share outside 10 to 90% for two windows
-running (drift of the lock point after lock) resumes single steps, which stop again at the next reversal.
+then 128 counted. It starts from code 0 at lock with a binary search of 64, 32, 16, 8, 4, 2 and 1 codes
+over seven windows, which reaches -127 to 127. It then takes single steps in the sign's direction and
+stops at the first reversal, so that no limit cycle moves the lock point at the window rate, on whichever
+of the last two codes had its share nearer one half. Where a code moves lock by more than the sign's
+noise, the code after the reversal can leave the share at 99%, and the background LMS's pairs then
+balance on the noise's tail, up to 0.6% off the gain. The share of the code it stops on is kept.
+
 The trim is frozen while a foreground gain step runs, because the step's alternation makes the sign's
 share meaningless. After the fine gain step it checks once more, since the search balanced the median of
 a sawtooth that the gain step has since shrunk: a share outside 10 to 90% resumes single steps, and
-cal_done waits for them to stop. A loss of lock sets the code to 0, and the search starts again once the
-loop has relocked.
+cal_done waits for them to stop; otherwise that window's share is kept as the stop code's. A loss of lock
+sets the code to 0 and lowers rail, and the search starts again once the loop has relocked.
 
-The 10 to 90% band is a dead band only where the sign carries some noise. A noiseless sign is 0 or 100%
-at any code, so the stop code always looks like drift. A resume that reverses at its first step, with the
-stop code's share the nearer one half, therefore counts as a probe that found no drift: the code goes
-back to the stop code, and the next resume waits for twice as many windows outside the band (2, 4, 8, up
-to 64 windows). A resume that keeps going is drift, and the wait falls back to two windows. With a
-noiseless sign the trim thus leaves its stop code for one window at ever longer intervals, at most once
-in 64 windows (82 us), and never settles into a limit cycle at the window rate.
+While stopped the trim keeps counting, and watches the stop code's own share against the one kept:
+
+========================================  =====================================================================
+Share of the stop code                    Action
+========================================  =====================================================================
+32 counts (25%) or more from the kept     in the second window running: single steps resume in the sign's
+share, or past one half by more than 16   direction and stop again at the next reversal
+counts (12.5%) on the side away from it
+0 or 100% for 64 windows running          a probe: one step toward the threshold, which goes back to the stop
+                                          code at the reversal unless the lock point has moved past the
+                                          next code
+a step beyond -128 or 127                 the code stays, rail rises, and that window's share is kept
+========================================  =====================================================================
+
+A drift is thus followed within two windows of the share moving: single steps start at the end of the
+second window that shows the move, 384 cycles (2.56 us) after the first such window began and at most
+576 cycles (3.84 us) after the drift, and then take one code a window. The count's noise is at most 5.7
+counts rms (a share of one half over 128 counts), so the margin is 5.6 and the hysteresis 2.8 standard
+deviations, and two windows running make a resume from the count's noise alone rarer than once in 10^5
+windows. The watch needs no band of shares: with the sign's noise at about a third of a step or below,
+both codes beside the threshold read outside 10 to 90% (always with a noiseless sign), but the stop
+code's share stays where it was kept, so the trim does not leave it. A watch on the band instead would
+cycle c, c, c+1 at one third duty every 576 cycles, a 260 kHz tone at -45 to -42 dBc (Design review of
+the architecture plan, Review of the changed calibration plan, X2).
+
+A share at 0 or 100% shows no drift away from the threshold, only across it, so it is probed once in 65
+windows (12480 cycles, 83 us). The probe holds the next code for one window; the fundamental of a one-code
+pulse at 1/65 duty is 25 dB below that of the one-third duty cycle above, so its tone at 12.0 kHz is near
+-70 dBc, an estimate from the limit cycle's figure that no run has measured.
+
+rail is high while the code sits at -128 or 127 and the last step asked to go beyond it, and falls once a
+step moves the code inward. A drift beyond the trim's reach raises it.
+
+Trim step and reach
+^^^^^^^^^^^^^^^^^^^
+
+The pfdcp bench gives the lock point's move a code (trim_step_ps, the largest over vcp) and the smaller
+reach of the two sides (trim_range_ps, the smallest over vcp) from the trim cell's currents at codes 0, +-1,
+127 and -128 beside the pump at code 8, over the charge curve's slope at the lock point. Detector and pump
+extracted, cp_trim a schematic; tt on commit 536253b, ss_hot and ff_cold on 03753a6 with the same cell and
+decks. The seven-bit columns at tt are the same bench on commit 6a8e8e1.
+
+=======  =====  =======  ========  ===================  ===================
+Corner   vcp V  Step ps  Reach ps  Step ps, seven bits  Reach ps, seven bits
+=======  =====  =======  ========  ===================  ===================
+tt       0.30   0.779    98.1      0.780                48.7
+tt       0.575  0.723    90.5      0.723                44.9
+tt       0.85   0.714    88.5      0.715                43.9
+ss_hot   0.30   0.822    103.1
+ss_hot   0.575  0.777    96.8
+ss_hot   0.85   0.772    95.2
+ff_cold  0.30   0.758    95.3
+ff_cold  0.575  0.689    86.3
+ff_cold  0.85   0.673    83.3
+=======  =====  =======  ========  ===================  ===================
+
+trim_step_ps is 0.779, 0.822 and 0.758 ps and trim_range_ps 88.5, 95.2 and 83.3 ps at tt, ss_hot and
+ff_cold, against 43.9, 47.3 and 41.3 ps with seven bits (Design review of the architecture plan, W1). The
+bench's other figures at tt are those of the seven-bit run to the digits printed. The current a code at pump
+code 8 and vcp 0.575 V is 33.05, 30.83 and 36.49 nA at tt, ss_hot and ff_cold; code 0 leaves at most 0.9,
+38 and 2.1 pA. Every corner's step is below 1 ps and its reach above 83 ps, beyond the 60 ps or so that the
+static row and the drift take.
+
+Trim cases
+^^^^^^^^^^
+
+The logic bench (under Verification) runs on the model with a trim of 0.7 ps a code. Four of its cases test
+the drift watch and the rail, each with the sign's noise it needs and a fixed seed:
+
+==================  ===============================================================================
+Case                Checks
+==================  ===============================================================================
+trim_quiet,         as trim_plus, held 100 windows after cal_done with a noiseless sign and with 0.3
+trim_quiet_noise    ps rms of sign noise (seed 11): the trim's probes and steps in the hold lie at
+                    least 32 windows apart, rail stays low, and the mean error ends within one step of
+                    the threshold (noiseless) or the share over the hold lies within 10 to 90% (noise)
+trim_follow         as trim_drift with 0.3 ps of sign noise and a band 40 MHz lower, which moves lock
+                    about 19 ps beyond a search that stops near +51, past the seven-bit reach: the
+                    trim follows, rail stays low, the code ends inside its range, and the share over
+                    the last two windows lies within 10 to 90%
+trim_beyond         as trim_follow with 300 ps/V of lock point against vcp, about 83 ps of drift: the
+                    code ends at 127 with rail high, and rail stays high once it has risen
+==================  ===============================================================================
+
+Logic bench, commit 1c998e8, on the model with the RTL at nominal blocks. Shares are per window of 192
+cycles over the hold or the last two windows; the residual is the mean phase error over the last two
+windows.
+
+==================  ========  =====  ===================  =========================  ==========  ========
+Case                cal_done  Trim   Moves in the hold    Share                      Rail        Residual
+                    cycles                                                                       ps
+==================  ========  =====  ===================  =========================  ==========  ========
+trim_quiet          9882      50     1 (49 to 50)         0 or 100% a window         low         -0.33
+trim_quiet_noise    9432      49     0                    81 to 93%, 87% mean        low         +0.37
+trim_follow         9648      77     25 steps, one a      52%, last two windows      low         +0.02
+                                     window
+trim_beyond         10232     127    70 steps             100%                       from 24561  +28.27
+==================  ========  =====  ===================  =========================  ==========  ========
+
+The search from 64 codes changes the trim cases' figures against the seven-bit search of commit 6a8e8e1:
+trim_plus stops at 49 (50), trim_minus at -49 (-49), slow_dtc_trim_plus at 47 (47), and trim_drift ends at
+64 where it railed at 63; cal_done comes one window or more later, at 9882, 10268, 10712 and 10682 cycles
+(9688, 10072, 9498 and 9892). pump_offset's first step of 64 codes moves lock by 410 ps in lock (155 ps).
+offset_p20khz has no cal_done within its 17000 cycles and is a listed miss: the fine gain step ends 306
+cycles later and 0.09% low, and the background LMS's step at cycle 14684 leaves no room for two held
+epochs. The bench ran 47 cases in 315.7 s of CPU with that and pump_offset its listed misses.
 
 Foreground gain step
 ~~~~~~~~~~~~~~~~~~~~
@@ -204,7 +306,7 @@ icp[3:0]           out        pump current code
 hold, hsel[1:0]    out        pump hold and hold level (0 centre, 1 low, 2 high)
 en                 out        regulator enable
 pre_en             out        prescaler and count window enable
-trim[6:0]          out        pump-offset trim, two's complement; positive sources current into vcp
+trim[7:0]          out        pump-offset trim, two's complement; positive sources current into vcp
 sign               in         error sign, high when the reference led, valid at the rising edge
 reset_event        in         high when the detector's reset fired in the last period, valid at the rising edge
 count_clock        in         prescaler output
@@ -259,8 +361,8 @@ Address  Name            Reset   Fields           Description
                                  [15:12] icp      pump code in use
 0xD      GAIN            0x0000  [13:0] gain      DTC gain in use, in sixteenths of a code
 0xE      COUNT           0x0000  [11:0] count     last count, f/4 edges in 256 cycles
-0xF      TRIM            0x0000  [6:0] trim       pump-offset trim, two's complement
-                                 [14:7] kvco      count difference of the last oscillator gain measurement
+0xF      TRIM            0x0000  [7:0] trim       pump-offset trim, two's complement
+                                 [15:8] kvco      count difference of the last oscillator gain measurement
 =======  ==============  ======  ===============  =======================================================
 
 The reset of REGULATOR_WAIT is 8 us. The regulator started in 5.1 us at tt in its first cut, and the wait
