@@ -174,7 +174,7 @@ trim_beyond         as trim_follow with 300 ps/V of lock point against vcp, abou
                     code ends at 127 with rail high, and rail stays high once it has risen
 ==================  ===============================================================================
 
-Logic bench, commit 1c998e8, on the model with the RTL at nominal blocks. Shares are per window of 192
+Logic bench, commit 08af617, on the model with the RTL at nominal blocks. Shares are per window of 192
 cycles over the hold or the last two windows; the residual is the mean phase error over the last two
 windows.
 
@@ -195,7 +195,8 @@ trim_plus stops at 49 (50), trim_minus at -49 (-49), slow_dtc_trim_plus at 47 (4
 (9688, 10072, 9498 and 9892). pump_offset's first step of 64 codes moves lock by 410 ps in lock (155 ps).
 offset_p20khz has no cal_done within its 17000 cycles and is a listed miss: the fine gain step ends 306
 cycles later and 0.09% low, and the background LMS's step at cycle 14684 leaves no room for two held
-epochs. The bench ran 47 cases in 315.7 s of CPU with that and pump_offset its listed misses.
+epochs. The bench ran 47 cases in 315.7 s of CPU: no failure, and offset_p20khz and pump_offset its listed
+misses. The reset test (logic_reset) found no unknown output bit.
 
 Foreground gain step
 ~~~~~~~~~~~~~~~~~~~~
