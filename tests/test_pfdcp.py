@@ -455,6 +455,13 @@ def test_trim_control_writes_what_trim_values_reads():
     assert control.rstrip().endswith(f"alter vhold dc={pfdcp.CURVE_VCP}")
 
 
+def test_trim_word_is_twos_complement_of_eight_bits():
+    assert [pfdcp.trim_word(code) for code in (0, 1, 127, -1, -128, -127)] == [0, 1, 127, 255, 128, 129]
+    for code in (128, -129):
+        with pytest.raises(ValueError):
+            pfdcp.trim_word(code)
+
+
 def test_trim_figures_of_a_linear_trim():
     phases, charge = linear_curve()
     figures = pfdcp.trim_figures(trim_text(), phases, charge)
