@@ -22,18 +22,18 @@ module logic_reset;
     logic [2:0]  prescaler;
 
     logic [15:0] rdata;
-    logic        lock, lol, cal_done, cal_fail;
+    logic        lock, lol, cal_done, cal_fail, cal_incomplete;
     logic [1:0]  p;
     logic [9:0]  code;
     logic [3:0]  band, icp;
     logic        hold;
     logic [1:0]  hsel;
     logic        en, pre_en;
-    logic [6:0]  trim;
+    logic [7:0]  trim;
 
     polfrac_logic dut (
         .reference(reference), .rst_n(rst_n), .we(we), .addr(addr), .wdata(wdata), .rdata(rdata),
-        .lock(lock), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail),
+        .lock(lock), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail), .cal_incomplete(cal_incomplete),
         .p(p), .code(code), .band(band), .icp(icp), .hold(hold), .hsel(hsel), .en(en), .pre_en(pre_en),
         .trim(trim), .sign(sign), .reset_event(reset_event), .count_clock(count_clock), .prescaler(prescaler)
     );
@@ -41,11 +41,12 @@ module logic_reset;
     always #HALF_PS reference = ~reference;
 
     // every output bit, in port order
-    logic [63:0] outputs;
-    assign outputs = {rdata, lock, lol, cal_done, cal_fail, p, code, band, icp, hold, hsel, en, pre_en, trim, 2'b0};
-    localparam int OUTPUT_BITS = 62;
+    localparam int OUTPUT_BITS = 54;
+    logic [OUTPUT_BITS-1:0] outputs;
+    assign outputs = {rdata, lock, lol, cal_done, cal_fail, cal_incomplete, p, code, band, icp, hold, hsel, en, pre_en,
+                      trim};
 
-    logic [63:0] unknown = '0;
+    logic [OUTPUT_BITS-1:0] unknown = '0;
     logic [7:0]  states = '0;
     logic        released = 1'b0;
     integer seed = 7;
@@ -163,12 +164,12 @@ module logic_reset;
                 wdata = 16'h000f;
             end
             for (bit_index = 0; bit_index < OUTPUT_BITS; bit_index++)
-                if (outputs[63 - bit_index] !== 1'b0 && outputs[63 - bit_index] !== 1'b1)
-                    unknown[63 - bit_index] = 1'b1;
+                if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
+                    unknown[bit_index] = 1'b1;
         end
 
         count = 0;
-        for (bit_index = 0; bit_index < 64; bit_index++)
+        for (bit_index = 0; bit_index < OUTPUT_BITS; bit_index++)
             count += unknown[bit_index];
         $write("states_reached =");
         for (bit_index = 0; bit_index < 8; bit_index++)

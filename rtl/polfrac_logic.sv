@@ -19,7 +19,7 @@ module polfrac_logic (
     output logic [1:0]  hsel,
     output logic        en,
     output logic        pre_en,
-    output logic [6:0]  trim,
+    output logic [7:0]  trim,
 
     input  logic        sign,
     input  logic        reset_event,

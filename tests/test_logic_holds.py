@@ -5,7 +5,7 @@ from polfrac import cosim, logic_bench, logic_holds
 from polfrac.model import Blocks
 
 
-def held_trace(blocks, fraction, done_gain, end_gain, cycles=12000, lock_at=4049, done_at=9000, trim_bits=0x7E):
+def held_trace(blocks, fraction, done_gain, end_gain, cycles=12000, lock_at=4049, done_at=9000, trim_bits=0xFE):
     codes = cosim.codes_per_period(blocks, 29, fraction)
     hz = (29 + cosim.fraction_word(fraction) / logic_bench.FRACTION_ONE) * blocks.reference_hz
     gain = np.full(cycles, round(codes * 16))

@@ -17,7 +17,9 @@ COUNT_PLACES_PS = (600, 1800, 3000, 4200, 5400)
 COUNT_WIDTH_PS = 500
 OUTPUTS = ("p", "code", "band", "icp", "hold", "hsel", "en", "pre_en", "trim", "lock", "lol", "cal_done", "cal_fail",
            "cal_incomplete")
-INTERNAL = ("gain", "state", "shifted", "foreground")
+# inner signals traced, each with its path below the logic's top
+INTERNAL = {"gain": "gain", "state": "state", "shifted": "shifted", "foreground": "foreground",
+            "trim_rail": "pump_trim.rail"}
 
 
 def value(handle):
@@ -40,8 +42,8 @@ def reader(handle):
 
 
 def trim_value(bits):
-    """The trim port's seven bits as two's complement, -64 to 63."""
-    return bits - 128 if bits >= 64 else bits
+    """The trim port's eight bits as two's complement, -128 to 127."""
+    return bits - 256 if bits >= 128 else bits
 
 
 class Bench:
@@ -55,11 +57,16 @@ class Bench:
         self.drop = 0
         self.trace = {name: [] for name in OUTPUTS + ("sign", "reset_event", "phase_error_s", "vctrl_v", "frequency_hz",
                                                         "gain", "state", "shifted", "foreground", "edges",
-                                                        "output_cycles")}
+                                                        "output_cycles", "trim_rail")}
         self.read_back = []
         self.marks = {}
         self.trim_field = "trim" in {item.name for item in dataclasses.fields(model.Drive)}
-        self.readers = [(name, reader(getattr(dut, name))) for name in OUTPUTS + INTERNAL]
+        self.readers = [(name, reader(getattr(dut, name))) for name in OUTPUTS]
+        for name, path in INTERNAL.items():
+            handle = dut
+            for part in path.split("."):
+                handle = getattr(handle, part)
+            self.readers.append((name, reader(handle)))
         self.inputs = {}
         self.timers = {}
 
