@@ -21,10 +21,6 @@ export TNS_END_PERCENT = 5
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
 
-# The supply rails' via stacks at the left and right rings crowd Metal3 pins there, which the
-# router takes a dozen iterations to clear; the pins go on the top and bottom edges on Metal2.
-export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
-
 # the liberty fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
