@@ -20,6 +20,9 @@ export TNS_END_PERCENT = 5
 # floorplan
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
+# a free site beside each cell spreads the pins' vias on Metal2
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # the liberty fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
