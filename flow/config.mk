@@ -20,9 +20,6 @@ export TNS_END_PERCENT = 5
 # floorplan
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
-# A free site beside each cell in detailed placement spreads the pins' vias on Metal2. Global
-# placement keeps no padding: with it the slow setup slack fell to -2.546 ns and the power rose 4%.
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # the liberty fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
