@@ -156,7 +156,9 @@ buses, printed 246.5 core-minutes in 68 minutes and the same figures.
 
 The flow bench took 1665 s of CPU with two threads and 15 minutes of wall time, 1179 s of CPU of it in
 detailed routing. Synthesis gives 7499 cells, and 8794 stand after routing with the repair buffers and
-the clock tree, fill excluded.
+the clock tree, fill excluded. With the Metal2 adjustment of 18b277f (Notes on the flow), the flow
+bench alone on 18b277f took 1278 s of CPU and 12 minutes of wall time, 800 s of it in detailed
+routing, with 8790 cells after routing; the CI total and the table below are still those of 8aafaf0.
 
 CPU seconds of one core for each bench and corner, as the benches print them (`cpu_s`), or the wall time
 of the bench's run folder where the bench prints none, from the run of 8aafaf0:
@@ -195,11 +197,14 @@ routing and the final report. It repairs and times two corners, the kit's slow (
 fast (1.32 V, -40 C) standard-cell libraries, with setup and hold margins of 0.1 ns, setup repair over
 the worst 5% of endpoints, and two threads, so that it leaves the other cores to the benches that
 signoff runs beside it. The tracks are set on the cells' grid (0.48 um across, 0.42 um up) with a
-routing layer adjustment of 0.3, which cut pin access from 189 s to 49 s on this logic. After the
-final report, `flow/corners.tcl` writes each corner's worst setup and hold slack on its own. The bench
-prints those four slacks, the detailed router's violation count (its metric, which the DRC report's
-entries must match), the cell count and its CPU time, and fails where a report is missing or a line is
-not read, or where the two corners' worst setup slack differs from the stock report's.
+routing layer adjustment of 0.3, which cut pin access from 189 s to 49 s on this logic. Metal2, which
+carries the pins' vias, has an adjustment of 0.7 (`flow/fastroute.tcl`): the global router then moves
+vertical wires up to Metal4, and the detailed router's first pass leaves about 1450 violations in place
+of 2542. After the final report, `flow/corners.tcl` writes each corner's worst setup and hold slack on
+its own. The bench prints those four slacks, the detailed router's violation count (its metric, which
+the DRC report's entries must match), the cell count and its CPU time, and fails where a report is
+missing or a line is not read, or where the two corners' worst setup slack differs from the stock
+report's.
 
 | ports | constraint | reason |
 |---|---|---|
@@ -225,6 +230,31 @@ one reference period with the shift's fit test and the modulus, and the error si
 through the trim's share count. Pipelining the product closes the timing but moves the calibration's
 timeline, and the logic bench's near-integer cases then miss their cal_done (Design failures, section
 Logic timing).
+
+Five runs of the flow bench tried settings against its CPU time, each with two threads and one at a
+time. A setting stays only where the four slacks stay at least as good as with the settings of 8aafaf0,
+to three digits, and the power within 2%; the Metal2 adjustment alone did. CPU is the sum of the stages'
+user and system time from their logs; the first row is the `make flow` run that wrote
+`flow/logic_power.txt` in 8aafaf0.
+
+| run | settings beyond 8aafaf0's | CPU (s) | detailed routing (s) | first pass violations | router passes | slow setup (ns) | slow hold (ns) | fast setup (ns) | fast hold (ns) | power (mW) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 8aafaf0 | none | 1593 | 1200 | 2542 | 14 | -2.477 | 0.2587 | 0.4915 | 0.1099 | 11.70 |
+| 6a8e8e1, uncommitted | Metal2 adjustment 0.6 | 1480 | 995 | 1558 | 13 | -2.416 | 0.2595 | 0.5046 | 0.1101 | 11.60 |
+| 36f41e5 | Metal2 0.7, pins on the top and bottom edges only | 1195 | 676 | 1490 | 5 | -2.658 | 0.2698 | 0.4778 | 0.1142 | 10.70 |
+| 18b277f | Metal2 0.7 | 1241 | 800 | 1445 | 10 | -2.386 | 0.2595 | 0.5123 | 0.1097 | 11.60 |
+| 59796d1 | Metal2 0.7, one site of padding in global and detailed placement | 918 | 541 | 1390 | 10 | -2.546 | 0.2590 | 0.5410 | 0.1115 | 12.20 |
+| 68d8a89 | Metal2 0.7, one site of padding in detailed placement | 1128 | 792 | 1354 | 13 | -2.746 | 0.2691 | 0.3297 | 0.1113 | 10.80 |
+
+The flow keeps the settings of 18b277f. Its fast hold slack is 0.2 ps under that of 8aafaf0, both 0.110
+ns to three digits and over the 0.1 ns margin. In every run with pins on the left edge, the router's
+passes after the fourth chased one violation for 110 to 160 s: the count clock's pin on Metal3 beside the
+via stacks that join the supply rails to the ring there. With the pins on the top and bottom edges only,
+that violation and those passes went, but the slow setup slack fell by 0.18 ns. One free site beside each
+cell cut each pin access (before global routing and in the detailed router) from about 100 s to under 20
+s, but spread the logic: the slow setup slack fell, and the power moved by more than 2%. The CPU time
+moves with the machine's load: pin access before global routing did the same work in the first two runs
+(the same placement) and took 85 s and 136 s.
 
 ## Notes on the closed-loop bench
 
