@@ -23,7 +23,6 @@ LOCKED_PHASE_S = 100e-12
 FRACTION_ONE = 1 << cosim.FRACTION_BITS
 FREQUENCY_TOLERANCE_HZ = 0.1e6
 TRIM_WINDOW = 192
-TRIM_RESIDUE_S = 2e-12
 # cycles after cal_done in the trim cases: long enough for three resumes of the drift watch
 TRIM_HOLD = 20 * TRIM_WINDOW
 # the gain that LMS holds, against the corner's codes per oscillator period
@@ -495,10 +494,10 @@ def trim_moves(trim, start):
 
 
 def residual_problems(trace, threshold_s, when):
-    """The mean phase error over the last two trim windows against the sign's threshold."""
+    """The mean phase error over the last two trim windows against the sign's threshold, within one trim step."""
     tail = slice(len(trace["sign"]) - 2 * TRIM_WINDOW, None)
     mean = float(np.nanmean(trace["phase_error_s"][tail])) - threshold_s
-    if abs(mean) > TRIM_RESIDUE_S:
+    if abs(mean) > TRIM_STEP_S:
         return [f"mean phase error {mean * 1e12:+.2f} ps from the sign's threshold {when}"]
     return []
 
@@ -520,8 +519,10 @@ def check_trim(record, blocks, integer, fraction, threshold_s=0.0, steps_needed=
     probes, steps = trim_moves(trim, done)
     if len(steps) > 2:
         problems.append(f"trim stepped {len(steps)} times after cal_done, the first at cycle {steps[0]}")
-    if np.any(np.diff(np.diff(probes)) <= 0):
-        problems.append(f"trim probes after cal_done at cycles {probes}, not ever further apart: a limit cycle")
+    # the drift watch probes a saturated share once in 65 windows; closer probes are a limit cycle
+    if np.any(np.diff(probes) < QUIET_SPACING):
+        problems.append(f"trim probes after cal_done at cycles {probes}, closer than {QUIET_SPACING // TRIM_WINDOW} "
+                        "windows: a limit cycle")
     return problems + residual_problems(trace, threshold_s, "after trim")
 
 

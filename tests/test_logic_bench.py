@@ -239,6 +239,11 @@ def test_trim_check_catches_a_limit_cycle_an_offset_and_a_wrong_code():
     # measured from the threshold, not from zero
     record = trim_record(phase_s=2.5e-12)
     assert logic_bench.check_trim(record, blocks, 29, 0.7, threshold_s=2e-12) == []
+    # within one trim step of the threshold, not the old 2 ps
+    record = trim_record(phase_s=1.0e-12)
+    assert any("+1.00 ps" in problem for problem in logic_bench.check_trim(record, blocks, 29, 0.7))
+    record = trim_record(phase_s=-0.6e-12)
+    assert logic_bench.check_trim(record, blocks, 29, 0.7) == []
     # code -5 (bits 251) where +5 is needed
     record = trim_record(trim_bits=251)
     assert any("trim -5, not near 5" in problem for problem in logic_bench.check_trim(record, blocks, 29, 0.7, steps_needed=5))
@@ -342,12 +347,12 @@ def test_trim_moves_tell_probes_from_steps():
 def test_trim_check_catches_probes_at_a_steady_rate():
     blocks = Blocks.nominal()
     window = logic_bench.TRIM_WINDOW
-    record = trim_record(cycles=1500 + 20 * window)
-    # probes two, four and eight windows apart pass; every three windows is a limit cycle
-    for start in (1500 + 2 * window, 1500 + 6 * window, 1500 + 14 * window):
+    record = trim_record(cycles=1500 + 100 * window)
+    # probes 40 windows apart pass; every three windows is a limit cycle
+    for start in (1500 + 2 * window, 1500 + 42 * window):
         record["trace"]["trim"][start:start + window] = 6
     assert logic_bench.check_trim(record, blocks, 29, 0.7, steps_needed=5) == []
-    record = trim_record(cycles=1500 + 20 * window)
+    record = trim_record(cycles=1500 + 100 * window)
     for start in range(1500 + 2 * window, 1500 + 18 * window, 3 * window):
         record["trace"]["trim"][start:start + window] = 6
     problems = logic_bench.check_trim(record, blocks, 29, 0.7, steps_needed=5)
