@@ -13,10 +13,38 @@ module accum #(
     output logic                     shift_fits
 );
 
-    logic [24:0]               sum;
-    logic [4:0]                modulus;
-    logic [33+GAIN_FRACTION:0] product;
-    logic [34+GAIN_FRACTION:0] shifted;
+    localparam int GAIN_BITS = 10 + GAIN_FRACTION;
+    localparam int PRODUCT_BITS = 24 + GAIN_BITS;
+
+    // rows left after a number of levels of three-to-two compression
+    function automatic int rows_after(input int levels);
+        int rows;
+        rows = GAIN_BITS;
+        for (int level = 0; level < levels; level++)
+            rows = 2 * (rows / 3) + rows % 3;
+        return rows;
+    endfunction
+
+    function automatic int levels_to_two();
+        int levels;
+        levels = 0;
+        while (rows_after(levels) > 2)
+            levels++;
+        return levels;
+    endfunction
+
+    localparam int LEVELS = levels_to_two();
+
+    logic [24:0]             sum;
+    logic [4:0]              modulus;
+    logic [23:0]             lead;
+    logic [23:0]             multiplied;
+    logic                    started;
+    logic [LEVELS:0][GAIN_BITS-1:0][PRODUCT_BITS-1:0] tree;
+    logic [PRODUCT_BITS-1:0] saved_sum, saved_carry;
+    logic [GAIN_BITS-1:0]    saved_gain;
+    logic [PRODUCT_BITS:0]   product, shift_sum, shift_carry, shift_row;
+    logic [PRODUCT_BITS+1:0] shifted;
 
     // p3 and p2 are tied high in the divider, so p is the modulus less 28 for moduli 28 to 31
 
@@ -26,26 +54,73 @@ module accum #(
     // The divider takes a new modulus for the period after the next div edge, while
     // the DTC code acts on that next edge. So the code is the residue before this
     // addition and the modulus is this addition's carry: both belong to one edge.
-    assign product = residue * gain;
 
-    // the same edge one oscillator period earlier: residue plus one, for the foreground gain step
-    assign shifted = {1'b0, product} + {1'b0, gain, 24'b0};
+    // The product of the residue and the gain takes two cycles: a tree of carry-save adders on the
+    // residue two additions ahead, registered, then one carry-propagate adder, so a new gain reaches
+    // the code a cycle late. In the first cycle after reset the residue ahead is the fraction itself.
+    assign multiplied = started ? lead : frac_word;
 
-    // Shifting an edge lowers the modulus before it and raises the one after it, so the code
-    // must fit 10 bits and the modulus after the edge must stay below 32.
-    assign shift_fits = !shifted[34+GAIN_FRACTION] && modulus <= 5'd30;
+    for (genvar row = 0; row < GAIN_BITS; row++) begin : partial
+        assign tree[0][row] = gain[row] ? PRODUCT_BITS'(multiplied) << row : '0;
+    end
+
+    for (genvar level = 0; level < LEVELS; level++) begin : compress
+        localparam int ROWS = rows_after(level);
+        localparam int GROUPS = ROWS / 3;
+        for (genvar group = 0; group < GROUPS; group++) begin : adder
+            logic [PRODUCT_BITS-1:0] first, second, third;
+            assign first = tree[level][3 * group];
+            assign second = tree[level][3 * group + 1];
+            assign third = tree[level][3 * group + 2];
+            assign tree[level + 1][2 * group] = first ^ second ^ third;
+            assign tree[level + 1][2 * group + 1] = ((first & second) | (first & third) | (second & third)) << 1;
+        end
+        for (genvar rest = 2 * GROUPS; rest < GAIN_BITS; rest++) begin : passed
+            if (rest < 2 * GROUPS + ROWS % 3)
+                assign tree[level + 1][rest] = tree[level][rest + GROUPS];
+            else
+                assign tree[level + 1][rest] = '0;
+        end
+    end
+
+    prefix_adder #(.WIDTH(PRODUCT_BITS)) product_adder (.a(saved_sum), .b(saved_carry), .sum(product));
+
+    // The same edge one oscillator period earlier is the residue plus one, for the foreground gain
+    // step: the gain at bit 24 is one more carry-save row. The saved pair can sum to the product plus
+    // 2^PRODUCT_BITS, which the product adder's carry shows, so that carry flips the overflow bit.
+    // Shifting an edge lowers the modulus before it and raises the one after it, so the code must
+    // fit 10 bits and the modulus after the edge must stay below 32.
+    assign shift_row = (PRODUCT_BITS + 1)'(saved_gain) << 24;
+    assign shift_sum = {1'b0, saved_sum} ^ {1'b0, saved_carry} ^ shift_row;
+    assign shift_carry = (({1'b0, saved_sum} & {1'b0, saved_carry}) | ({1'b0, saved_sum} & shift_row)
+                          | ({1'b0, saved_carry} & shift_row)) << 1;
+    prefix_adder #(.WIDTH(PRODUCT_BITS + 1)) shift_adder (.a(shift_sum), .b(shift_carry), .sum(shifted));
+
+    assign shift_fits = !(shifted[PRODUCT_BITS] ^ product[PRODUCT_BITS]) && modulus <= 5'd30;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             residue <= '0;
+            lead <= '0;
+            started <= 1'b0;
+            saved_sum <= '0;
+            saved_carry <= '0;
+            saved_gain <= '0;
             p <= 2'd0;
             code <= '0;
             code_shift <= '0;
         end else begin
             residue <= sum[23:0];
             p <= modulus[1:0];
-            code <= product[33+GAIN_FRACTION:24+GAIN_FRACTION];
-            code_shift <= shifted[33+GAIN_FRACTION:24+GAIN_FRACTION];
+
+            started <= 1'b1;
+            lead <= residue + {frac_word[22:0], 1'b0};
+            saved_sum <= tree[LEVELS][0];
+            saved_carry <= tree[LEVELS][1];
+            saved_gain <= gain;
+
+            code <= product[PRODUCT_BITS-1:PRODUCT_BITS-10];
+            code_shift <= shifted[PRODUCT_BITS-1:PRODUCT_BITS-10];
         end
     end
 

@@ -14,7 +14,7 @@ module band_search (
 );
 
     // counts and target carry four fraction bits: N times 1024 is the count of 256 cycles times 16
-    typedef enum logic [2:0] {IDLE, MEASURE, WAIT, ZERO, ZERO_WAIT, DECIDE} state_t;
+    typedef enum logic [2:0] {IDLE, MEASURE, WAIT, ZERO, ZERO_WAIT, COMPARE, DECIDE} state_t;
     state_t      state;
     logic [3:0]  kept;
     logic [3:0]  trial_bit;
@@ -28,9 +28,6 @@ module band_search (
 
     // band 0 is the highest: a pass means the trial band still reaches the target
     always_comb begin
-        pass_error = (pass_count >= {1'b0, target}) ? pass_count - {1'b0, target}
-                                                    : {1'b0, target} - pass_count;
-        fail_error = {1'b0, target} - fail_count;
         pick_fail = have_fail && (fail_error < pass_error);
         chosen_error = pick_fail ? fail_error : pass_error;
     end
@@ -48,6 +45,8 @@ module band_search (
             count_start <= 1'b0;
             done <= 1'b0;
             fail <= 1'b0;
+            pass_error <= '0;
+            fail_error <= '0;
         end else if (abort) begin
             state <= IDLE;
             count_start <= 1'b0;
@@ -55,6 +54,11 @@ module band_search (
         end else begin
             count_start <= 1'b0;
             done <= 1'b0;
+            // The errors are registered a cycle ahead of the decision, which compares them. A count
+            // taken in ZERO_WAIT reaches them through one more state.
+            pass_error <= (pass_count >= {1'b0, target}) ? pass_count - {1'b0, target}
+                                                         : {1'b0, target} - pass_count;
+            fail_error <= {1'b0, target} - fail_count;
             case (state)
                 IDLE: begin
                     if (start) begin
@@ -104,9 +108,10 @@ module band_search (
                     if (count_done) begin
                         have_pass <= 1'b1;
                         pass_count <= scaled;
-                        state <= DECIDE;
+                        state <= COMPARE;
                     end
                 end
+                COMPARE: state <= DECIDE;
                 DECIDE: begin
                     band <= pick_fail ? kept + 4'd1 : kept;
                     fail <= chosen_error > {4'b0000, reach, 4'b0000};
