@@ -40,7 +40,7 @@ module accum #(
     logic [23:0]             lead;
     logic [23:0]             multiplied;
     logic                    started;
-    logic [LEVELS:0][GAIN_BITS-1:0][PRODUCT_BITS-1:0] tree;
+    logic [PRODUCT_BITS-1:0] tree [LEVELS+1][GAIN_BITS];
     logic [PRODUCT_BITS-1:0] saved_sum, saved_carry;
     logic [GAIN_BITS-1:0]    saved_gain;
     logic [PRODUCT_BITS:0]   product, shift_sum, shift_carry, shift_row;
@@ -60,26 +60,24 @@ module accum #(
     // the code a cycle late. In the first cycle after reset the residue ahead is the fraction itself.
     assign multiplied = started ? lead : frac_word;
 
-    for (genvar row = 0; row < GAIN_BITS; row++) begin : partial
-        assign tree[0][row] = gain[row] ? PRODUCT_BITS'(multiplied) << row : '0;
-    end
-
-    for (genvar level = 0; level < LEVELS; level++) begin : compress
-        localparam int ROWS = rows_after(level);
-        localparam int GROUPS = ROWS / 3;
-        for (genvar group = 0; group < GROUPS; group++) begin : adder
-            logic [PRODUCT_BITS-1:0] first, second, third;
-            assign first = tree[level][3 * group];
-            assign second = tree[level][3 * group + 1];
-            assign third = tree[level][3 * group + 2];
-            assign tree[level + 1][2 * group] = first ^ second ^ third;
-            assign tree[level + 1][2 * group + 1] = ((first & second) | (first & third) | (second & third)) << 1;
-        end
-        for (genvar rest = 2 * GROUPS; rest < GAIN_BITS; rest++) begin : passed
-            if (rest < 2 * GROUPS + ROWS % 3)
-                assign tree[level + 1][rest] = tree[level][rest + GROUPS];
-            else
-                assign tree[level + 1][rest] = '0;
+    // partial products, then levels of three-to-two compression until two rows are left
+    always_comb begin
+        for (int row = 0; row < GAIN_BITS; row++)
+            tree[0][row] = gain[row] ? PRODUCT_BITS'(multiplied) << row : '0;
+        for (int level = 0; level < LEVELS; level++) begin
+            for (int row = 0; row < GAIN_BITS; row++)
+                tree[level + 1][row] = '0;
+            for (int group = 0; group < GAIN_BITS / 3; group++)
+                if (group < rows_after(level) / 3) begin
+                    tree[level + 1][2 * group] = tree[level][3 * group] ^ tree[level][3 * group + 1]
+                                                 ^ tree[level][3 * group + 2];
+                    tree[level + 1][2 * group + 1] = ((tree[level][3 * group] & tree[level][3 * group + 1])
+                                                      | (tree[level][3 * group] & tree[level][3 * group + 2])
+                                                      | (tree[level][3 * group + 1] & tree[level][3 * group + 2])) << 1;
+                end
+            for (int rest = 0; rest < 2; rest++)
+                if (rest < rows_after(level) % 3)
+                    tree[level + 1][2 * (rows_after(level) / 3) + rest] = tree[level][3 * (rows_after(level) / 3) + rest];
         end
     end
 

@@ -47,8 +47,9 @@ module lms #(
     localparam logic [2:0] HOLDING = 3'd5;
     localparam logic [2:0] FIRST_GEAR = 3'd7;
     localparam logic [3:0] REVERSALS = 4'd4;
-    // a gain change reaches the detector three cycles later, so pairs that straddle it are skipped
-    localparam logic [2:0] BLANK = 3'd4;
+    // a gain change reaches the detector four cycles later (the product takes two), so pairs that
+    // straddle it are skipped
+    localparam logic [2:0] BLANK = 3'd5;
     // the coarse run ends 256 cycles before the lock detector's four windows can close
     localparam logic [11:0] COARSE_START = 12'd128;
     localparam logic [11:0] COARSE_END = 12'd768;

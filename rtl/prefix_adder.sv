@@ -9,27 +9,19 @@ module prefix_adder #(
     // Kogge-Stone carries: a ripple adder of the product's width is too slow at the slow corner
     localparam int LEVELS = $clog2(WIDTH);
 
-    logic [LEVELS:0][WIDTH-1:0] generate_bits, propagate_bits;
+    logic [WIDTH-1:0] generated, propagated;
 
-    assign generate_bits[0] = a & b;
-    assign propagate_bits[0] = a ^ b;
-
-    for (genvar level = 0; level < LEVELS; level++) begin : prefix
-        localparam int SPAN = 1 << level;
-        for (genvar bit_index = 0; bit_index < WIDTH; bit_index++) begin : node
-            if (bit_index < SPAN) begin : passed
-                assign generate_bits[level + 1][bit_index] = generate_bits[level][bit_index];
-                assign propagate_bits[level + 1][bit_index] = propagate_bits[level][bit_index];
-            end else begin : merged
-                assign generate_bits[level + 1][bit_index] = generate_bits[level][bit_index]
-                    | (propagate_bits[level][bit_index] & generate_bits[level][bit_index - SPAN]);
-                assign propagate_bits[level + 1][bit_index] = propagate_bits[level][bit_index]
-                    & propagate_bits[level][bit_index - SPAN];
-            end
+    // Each level merges groups twice as long. Group propagates that would reach below bit 0 read zero,
+    // which no later level uses.
+    always_comb begin
+        generated = a & b;
+        propagated = a ^ b;
+        for (int level = 0; level < LEVELS; level++) begin
+            generated = generated | (propagated & (generated << (1 << level)));
+            propagated = propagated & (propagated << (1 << level));
         end
     end
 
-    assign sum = {generate_bits[LEVELS][WIDTH-1],
-                  propagate_bits[0] ^ {generate_bits[LEVELS][WIDTH-2:0], 1'b0}};
+    assign sum = {generated[WIDTH-1], a ^ b ^ {generated[WIDTH-2:0], 1'b0}};
 
 endmodule

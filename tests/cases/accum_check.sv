@@ -29,7 +29,7 @@ module accum_check;
 
     initial begin
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
-        if (!$value$plusargs("cycles=%d", cycles)) cycles = 300;
+        if (!$value$plusargs("cycles=%d", cycles)) cycles = 2000;
         if (!$value$plusargs("changes=%d", changes)) changes = 1;
         // the seeded call only starts the sequence; its own value is small
         frac_word = $urandom(seed);
