@@ -55,12 +55,21 @@ module offset_trim (
     logic       up;
     logic       fits;
     logic signed [8:0] stepped;
+    logic       sign_held;
 
     function automatic logic [8:0] distance(input logic [8:0] share);
         distance = share > HALF ? share - HALF : HALF - share;
     endfunction
 
-    assign total = ones + 9'(sign && timer >= 9'(SETTLE));
+    // The sign arrives half a period before this edge, too late for the window's sums, so it is
+    // counted a cycle later; a window's count is shifted by that cycle.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            sign_held <= 1'b0;
+        else
+            sign_held <= sign;
+
+    assign total = ones + 9'(sign_held && timer >= 9'(SETTLE));
     assign high = total > HALF;
     assign outside = total < LOW_SHARE || total > HIGH_SHARE;
     assign nearer_last = distance(last_share) <= distance(total);
