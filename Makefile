@@ -40,7 +40,7 @@ layout_plot: layout
 
 rtl: build/rtl/loop_logic.vvp build/rtl/polfrac_logic.vvp build/rtl/logic_reset.vvp
 
-build/rtl/loop_logic.vvp: rtl/accum.sv rtl/prefix_adder.sv benches/loop_logic.sv
+build/rtl/loop_logic.vvp: rtl/accum.sv benches/loop_logic.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s loop_logic -o $@ $^
 

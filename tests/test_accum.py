@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "rtl" / "accum.sv", ROOT / "rtl" / "prefix_adder.sv", ROOT / "tests" / "cases" / "accum_check.sv"]
+SOURCES = [ROOT / "rtl" / "accum.sv", ROOT / "tests" / "cases" / "accum_check.sv"]
 
 
 def errors(output):
