@@ -15,12 +15,15 @@ module accum #(
 
     localparam int GAIN_BITS = 10 + GAIN_FRACTION;
     localparam int PRODUCT_BITS = 24 + GAIN_BITS;
+    localparam int LOW_BITS = GAIN_BITS / 2;
 
     logic [24:0]             sum;
     logic [4:0]              modulus;
     logic [23:0]             lead;
     logic [23:0]             multiplied;
     logic                    started;
+    logic [23+LOW_BITS:0]    low_product;
+    logic [23+GAIN_BITS-LOW_BITS:0] high_product;
     logic [PRODUCT_BITS-1:0] product;
     logic [GAIN_BITS-1:0]    saved_gain;
     logic [PRODUCT_BITS:0]   shifted;
@@ -34,10 +37,12 @@ module accum #(
     // the DTC code acts on that next edge. So the code is the residue before this
     // addition and the modulus is this addition's carry: both belong to one edge.
 
-    // The product of the residue and the gain takes a cycle of its own: it is formed on the residue
-    // two additions ahead and registered, so a new gain reaches the code a cycle late. In the first
-    // cycle after reset the residue ahead is the fraction itself.
+    // The product of the residue and the gain takes two cycles: the products with the gain's lower and
+    // upper halves are formed on the residue two additions ahead and registered, then added, so a new
+    // gain reaches the code a cycle late. In the first cycle after reset the residue ahead is the
+    // fraction itself.
     assign multiplied = started ? lead : frac_word;
+    assign product = PRODUCT_BITS'(low_product) + (PRODUCT_BITS'(high_product) << LOW_BITS);
 
     // The same edge one oscillator period earlier is the residue plus one, for the foreground gain
     // step. Shifting an edge lowers the modulus before it and raises the one after it, so the code
@@ -50,7 +55,8 @@ module accum #(
             residue <= '0;
             lead <= '0;
             started <= 1'b0;
-            product <= '0;
+            low_product <= '0;
+            high_product <= '0;
             saved_gain <= '0;
             p <= 2'd0;
             code <= '0;
@@ -61,7 +67,8 @@ module accum #(
 
             started <= 1'b1;
             lead <= residue + {frac_word[22:0], 1'b0};
-            product <= multiplied * gain;
+            low_product <= multiplied * gain[LOW_BITS-1:0];
+            high_product <= multiplied * gain[GAIN_BITS-1:LOW_BITS];
             saved_gain <= gain;
 
             code <= product[PRODUCT_BITS-1:PRODUCT_BITS-10];
