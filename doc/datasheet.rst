@@ -30,11 +30,11 @@ holds at vcp, so the up current follows the down current over vcp 0.30 to 0.85 V
 at every corner and code, pump alone in DC, schematic). Its up and dn inputs carry equal gates, so
 both detector outputs rise alike for the error sign. A hold input drives its output to about 0.575 V,
 0.41 V or 0.74 V for calibration. An offset trim beside the pump adds a static current into vcp of about 1/6400 of
-the pump current a code (33 nA at pump code 8 and tt), over codes -64 to 63 in two's complement, a
+the pump current a code (33 nA at pump code 8 and tt), over codes -128 to 127 in two's complement, a
 positive code sourcing. Its binary source units and cascoded sink units are steered between vcp and a
 return and never switched off, so code 0 gives at most 0.033 nA at every corner. One code moves the lock
-point by 0.79 to 0.81 ps over the corners, and the range reaches at least 47 ps either way (pfdcp bench,
-detector and pump extracted). The loop filter is rppd and cap_cmim: 6.3 kOhm with 95 pF, 7.3 pF, and a third
+point by 0.76 to 0.82 ps over the corners, and the range reaches 83 to 95 ps either way (pfdcp bench,
+detector and pump extracted, revisions 536253b and 03753a6). The loop filter is rppd and cap_cmim: 6.3 kOhm with 95 pF, 7.3 pF, and a third
 pole of 3 kOhm and 1 pF.
 
 The regulator takes the 3.3 V rail to 2.5 V for the oscillator, CML cells, converters and output
@@ -115,7 +115,7 @@ Ports
    * - hold, hsel1, hsel0
      - in
      - pump output held at 0.575 V (00), 0.43 V (01) or 0.73 V (10)
-   * - trim6 to trim0
+   * - trim7 to trim0
      - in
      - pump offset trim, two's complement; a positive code sources current into the pump's output
    * - en, pre_en
@@ -170,14 +170,17 @@ Calibration
 
 After each loop close the logic first runs a coarse foreground step of the DTC gain, in which every other
 divider edge is sent one oscillator period early, so that each pair of edges shows the gain's error in
-the error sign. Once lock is declared the offset trim searches in binary steps of 32 to 1 codes, one
+the error sign. Once lock is declared the offset trim searches in binary steps of 64 to 1 codes, one
 window of the sign's share each, then takes single steps and stops at the first reversal, which puts the
 lock point on the sign's threshold. A fine foreground step follows, then background sign-sign LMS on
 one such pair in every seven edges (on neighbouring edges at the fast corner), one step an epoch of
 1024 cycles or more. cal_done rises once the trim has stopped and LMS has settled at its smallest
 stride.
-The trim resumes with single steps when the sign's share stays outside 10 to 90% for two windows, so
-drift after lock is followed without a loss of lock. LMS starts from GAIN_PRESET's reset value, 439, one
+The trim resumes with single steps when the stop code's own share moves 25% from its share at the stop,
+or crosses one half, for two windows running, so drift after lock is followed without a loss of lock and
+without a limit cycle; a share held at 0 or 100% is probed once in 65 windows. Where calibration cannot
+finish within 163840 cycles of loop close, or the gain is stuck, cal_incomplete rises with the loop kept
+locked. LMS starts from GAIN_PRESET's reset value, 439, one
 value for every corner (the document Logic and registers, section Calibration).
 
 In the drift case, tt's blocks blended over 1 ms into ss_hot's (tt perturbed) while vctrl crosses the

@@ -84,7 +84,10 @@ First review
        not cross one half.
      - Logic bench with the model on integer and near-integer channels (tt); model bench at every
        corner: lock from reset on N = 29.0 with cal_done and no cal_fail, and lock held without
-       cal_fail over the record of every near-integer channel of the sweep.
+       cal_fail over the record of every near-integer channel of the sweep. make holds (revision
+       f90b5fd): N = 29.001 and 29.005 held 1 ms after cal_done on the logic bench's model with the
+       linear DTC steps of ss_hot and ff_cold, all four locked with no loss and the gain within 0.15%;
+       the corners' measured DTC curves are not run (pending).
    * - R8
      - A CML latch with its data pair driven from a follower puts two VBE across the off transistor
        (1.71 V at tt, 1.88 V at ff_cold), an npn input in cmos2cml sees 2.26 V, and p0 and p1 had no
@@ -581,3 +584,158 @@ Review of the calibration plan
        1893 and 2393), the model bench's charge deck runs on the curve's own grid at a 10 ps step (476,
        480 and 475 s, against 778, 776 and 729), and the mismatch run steers onto each zero in five
        slots (about 25 s a sample, against 60).
+
+Review of the calibration on the circuit
+----------------------------------------
+
+The fourth review read the calibration logic and ran held-out cases on the blocks that a clean-clone sign-off measured at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - C1
+     - On integer channels with the fast DTC (about 794 codes a period), N = 29.0 and 30.0, cal_done never
+       rose: background pairs need a gain below 512 codes and neighbour votes a non-zero fraction, so no
+       epoch settled, and channel writes stayed refused.
+     - high
+     - Channels within 1 kHz of an integer count as integer: LMS keeps the coarse step's gain and cal_done
+       rises once the trim has stopped. A bound of 163840 cycles from loop close raises cal_incomplete,
+       which keeps the loop locked and lets writes in.
+     - Logic bench on 4105cb5: fast_dtc_n29_000, fast_dtc_n30_000 and slow_dtc_n29_000 reach cal_done at
+       cycle 5781; gain_held raises cal_incomplete by the stuck-gain rule with the loop locked.
+   * - C2
+     - GAIN_PRESET = 1023 near an integer channel gave almost no shifted pairs; the epochs counted as
+       settled and cal_done rose with the gain stuck 28 to 225% off. A write of 1036 kept 12 with no error
+       bit.
+     - high
+     - A preset write beyond ten bits is refused with the error bit; the usable range is stated in Logic
+       and registers; the fine gain step ends on 512 shifted edges or four reversals, never on a cycle
+       count, so too few pairs withhold cal_done and the bound raises cal_incomplete.
+     - Logic bench on 4105cb5: preset_refused (bits 10 to 15, 1036 and 0xFFFF refused, 300 taken);
+       preset_1023 at the nominal DTC converges (gain 499.8 at cal_done); preset_1023_fast gives no
+       cal_done with the gain stuck, raises cal_incomplete at the bound, then a new preset and channel are
+       taken and calibrate.
+   * - C3
+     - The trim's reach was spent by drift: the search stopped at 34 to 37 codes for a +25 ps lock point
+       and trim_drift walked to the rail at 63 with the sign high all the time, and its check had no rail
+       or share test.
+     - high
+     - Eight bits, -128 to 127, with the step unchanged; the search starts at 64 codes; a rail bit in
+       GAIN[14].
+     - pfdcp bench (pump and detector extracted, cp_trim schematic): trim_step_ps 0.779, 0.822 and 0.758
+       and trim_range_ps 88.5, 95.2 and 83.3 ps at tt, ss_hot and ff_cold (revisions 536253b and 03753a6).
+       Logic bench on 4105cb5: trim_follow follows a drift from code 51 to 77 without the rail; trim_beyond
+       reaches 127 with the rail raised; gain_flags reads the rail in GAIN.
+   * - C4
+     - The drift watch doubled its wait after each probe that found no drift, up to 64 windows (82 us) with
+       the sign stuck, and the bench's sign had no noise.
+     - medium
+     - The watch compares the stop code's own share with its share at the stop: a move of 25% or a crossing
+       of one half by 16 counts, two windows running, resumes single steps within 384 to 576 cycles; a
+       share held at 0 or 100% is probed once in 65 windows; the doubling is gone.
+     - Logic bench on 4105cb5: trim_quiet (noiseless sign, one probe in 100 windows) and trim_quiet_noise
+       (0.3 ps rms, seed 11: no step in 100 windows, share 81 to 93%); trim_follow.
+   * - C5
+     - Checks that could not fail: the probe spacing check was empty with fewer than three probes; the
+       epoch limit was 256 cycles where a pair epoch is at least 1024; a 2 ps residue passed trims whose
+       share was 0%; the reset test reached only idle, search and fail and compared no reset value.
+     - medium
+     - The quiet cases hold the stopped trim for 100 windows and judge its probes and share; the epoch
+       limit follows the gain (1024 cycles below 512 codes, 256 above); the trim cases end within one trim
+       step of the threshold; the reset test drives the loop to lock and reads every register against the
+       register map.
+     - Logic bench on 4105cb5; reset test: states idle to locked reached, 16 registers read at their reset
+       values, 0 unknown outputs.
+   * - C6
+     - At ss a lock at -40 C heated to 105 C moved vctrl to 0.77 to 0.85 V and the bandwidth from 0.95 MHz
+       to 0.39 to 0.67 MHz, with no flag.
+     - high
+     - A band held by the varactor's bias tracking temperature, or a window monitor with a flagged relock;
+       ramps at every process.
+     - Not built (pending).
+   * - C7
+     - The bandwidth rows take band and pump code from the bench's own estimate, not from the logic.
+     - medium
+     - Band and code from the logic's own runs.
+     - Not built (pending).
+   * - C8
+     - Static phase error: the pump's up/dn difference reaches vcp through the dump path (2.2 to 4.8 ps of
+       zero a percent of mismatch), and the nominal zero follows vcp.
+     - high
+     - The difference nulled at the pump's output, switching that does not follow vcp, a replica loop that
+       settles.
+     - Not built (pending).
+   * - C9
+     - The pump's benches judge code 8 where the loop locks at codes 0 to 3.
+     - medium
+     - The pump's rows at the lock code, with its end codes printed.
+     - Not built (pending).
+   * - C10
+     - The trim's continuous current noise is not cut by the pump's on-time and was in no budget.
+     - medium
+     - The trim's noise from a .noise run of cp_trim at its largest code either way, ungated, among the
+       model's sources.
+     - Model bench at tt (revision 47ae703, model estimate): 1.18 uA at pump code 1, about -111 dBc/Hz in
+       band, 0.123 ps rms, 8.0% of the jitter's variance; jitter 0.435 ps against 0.417 ps without it.
+   * - C11
+     - The drift case read its gain error during LMS's tracking lag.
+     - low
+     - The gain error read at the drift's end and again 100 us later.
+     - make drift on revision 47ae703 (tt's blocks, ss_hot's as tt perturbed, model): 1.62% at the drift's
+       end, 0.075% 100 us later; spur -56.30 dBc, trim residual 0.03 ps.
+
+Review of the changed calibration plan
+--------------------------------------
+
+A reviewer read the plan as changed for C1 to C11 for faults that the changes could bring in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - X1
+     - A servo of pset or of the sink's gate fights the replica loop; in lock it also nulls the trim's
+       current.
+     - high
+     - The correction in the main array alone, or a dump buffer near 200 ohm.
+     - Not built (pending).
+   * - X2
+     - Resuming two windows after a share outside 10 to 90% brings back the trim's limit cycle where the
+       sign's noise is below a third of a step.
+     - high
+     - Resume on the stop code's own share moving or crossing one half; re-probe a saturated share only
+       rarely.
+     - Logic bench on 4105cb5: trim_quiet and trim_quiet_noise, as for C4.
+   * - X3
+     - cal_fail existed only in the fail state, which opens the loop, and a stuck-gain rule would fire on
+       integer channels and at the trim's rail.
+     - high
+     - A separate flag, cal_incomplete, that keeps the loop closed and locked, takes channel writes, clears
+       at each loop close and loss of lock, and never reads 1 with cal_done; the stuck-gain rule skips
+       integer channels and the trim's rail.
+     - Logic bench on 4105cb5: preset_1023_fast (bound, then a channel write taken and relock), gain_held
+       (stuck gain), done_then_loss (both flags clear at a loss of lock).
+   * - X4
+     - Near-integer channels at ff_cold could not finish: shifted edges fit only for low residues and the
+       fine step lasted a fixed 1023 cycles.
+     - high
+     - The fine step runs until 512 shifted edges; channels within 1 kHz count as integer.
+     - Logic bench on 4105cb5: fast_dtc_n29_0001 (cal_done at cycle 20005) and fast_dtc_1khz (a channel
+       just over 1 kHz from an integer entered after 29.5).
+   * - X5
+     - CI was over budget before the flow, the pump's end codes and the temperature ramps were added.
+     - high
+     - Budget 170 core-minutes with the flow; the flow on two threads; the model bench's sweep runs stop at
+       their calibration; a faster co-simulation.
+     - Unmet (pending): see the README's Run time.

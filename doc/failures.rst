@@ -913,8 +913,7 @@ bench.
        and the modulus (8.4 ns from the gain register to p), the error sign from its port, 4.33 ns
        after the clock, through the trim's share count and compare (5.5 ns), and band search's two
        subtractions and compares in one state (0.6 ns over).
-     - Not met; the flow_setup_slow row stands in the pending list. Attempt 1 below closed the
-       timing but not the logic bench.
+     - Met by attempt 2 below. Attempt 1 closed the timing but not the logic bench.
    * - Attempt 1 (not kept): slow setup +0.59 ns, hold +0.25 ns, fast setup +1.67 ns and hold +0.11 ns,
        no route violations, 7817 cells after placement. The logic bench then missed gain_rail, and
        after band search's close was restored it missed offset_m50khz (no cal_done within the run).
@@ -934,6 +933,20 @@ bench.
      - Reverted. The setup row needs the pipelined product, and that needs calibration to finish
        near-integer channels with margin (a stated time bound, and near-integer channels settled
        without waiting for wraps), which is the next change to the calibration logic.
+   * - Attempt 2, on the calibration that finishes or flags on every channel (cal_incomplete and its
+       bound): the product in two stages from a residue two additions ahead, one cycle more of gain
+       latency, pairs blanked for five cycles, band search's errors registered a cycle before the
+       compare, and the sign registered in the trim before its window's sums. As a carry-save tree with
+       a Kogge-Stone adder written bit by bit, Icarus ran the accumulator about 30 times slower and the
+       whole co-simulation about 2.5 times slower; as whole-row nets still 1.8 times slower. Written as
+       one product in the flow's default synthesis it missed the slow corner by 0.99 ns.
+     - The carry-save form that met timing (+0.40 ns) costs the benches' co-simulation too much CPU,
+       and one product in one cycle is too deep for the default synthesis. The operator-wrapping
+       synthesis of the flow was tried as well and stopped: it ran over ten minutes in Yosys alone.
+     - Kept: the product of the residue with the gain's lower half and with its upper half, each
+       registered, added in the next cycle. Flow bench on revision 464d13c: slow setup +0.27 ns, slow hold
+       0.26 ns, fast setup 1.57 ns, fast hold 0.105 ns, no route violations, 9327 cells; the logic
+       bench passes every case but its two listed misses, and its co-simulation runs as fast as before.
 
 Bench run time
 --------------

@@ -28,7 +28,11 @@ loop then settles at the window centre and closes.
 The accumulator adds the fractional word to its 24-bit residue every cycle. The carry sets the modulus (p is
 the modulus less 28), and the DTC code is the residue before the addition times the gain, so both belong to
 the same divider edge. p and the code are registered outputs and change on the rising edge of the reference,
-3.33 ns before the detector's edges, while the divider reads p 1 ns before its own edge.
+3.33 ns before the detector's edges, while the divider reads p 1 ns before its own edge. The product takes
+two cycles: the residue two additions ahead is multiplied by the gain's lower and upper halves, each product
+is registered, and their sum forms the code in the next cycle. The code thus belongs to its own residue, but
+a new gain reaches it a cycle late, one cycle more than the product in a single cycle; at the flow's slow
+corner that single cycle was 8.4 ns against the 6.67 ns period.
 
 Lock is declared when the detector's reset event has been seen in every cycle of four windows of 256 cycles.
 A missing event starts the windows again. Once locked, MISSES events missing without 256 clean cycles between
@@ -115,7 +119,8 @@ vcp at tt (Design review of the architecture plan, Review of the calibration on 
 figures are under Trim step and reach below.
 
 The trim counts high signs over windows of 192 cycles: 64 cycles for the loop to settle after a step,
-then 128 counted. It starts from code 0 at lock with a binary search of 64, 32, 16, 8, 4, 2 and 1 codes
+then 128 counted. The sign is counted a cycle after it arrives, since it settles only half a period before
+the clock edge, too late for the window's sums. It starts from code 0 at lock with a binary search of 64, 32, 16, 8, 4, 2 and 1 codes
 over seven windows, which reaches -127 to 127. It then takes single steps in the sign's direction and
 stops at the first reversal, so that no limit cycle moves the lock point at the window rate, on whichever
 of the last two codes had its share nearer one half. Where a code moves lock by more than the sign's
@@ -244,7 +249,7 @@ after it one higher, and its DTC code is that of the residue plus one. If the ga
 reaches the detector at the same time. Its error and the next, unshifted edge's error differ by the gain's
 error times the DTC step, times a factor between 0 and 2 that is positive on every channel. So where the
 two signs differ, the shifted edge's sign gives the gain's error: high means the gain is too large. Each
-such pair moves the gain by the stride, and pairs that straddle a gain change (four cycles) are skipped.
+such pair moves the gain by the stride, and pairs that straddle a gain change (five cycles) are skipped.
 
 An edge is shifted only where its code still fits ten bits and the modulus after it stays at 31 or below.
 At the fast corner 1023 codes span about 1.3 periods, so (r + 1) times the gain fits only for residues r

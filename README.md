@@ -379,8 +379,8 @@ read in the same transient: to 0.25 ps within 6 ps of zero, to 0.75 to 1.75 ps o
 5 ps run at ss_hot; the phase axis is the applied phase plus the pulse cells' median skew. The pump's DC deck reads its vcp points and the trim's on dc sweeps, each point starting from the
 last, and the 32 pump-code points as operating points; the hold levels come from a deck of their own,
 whose second pump would double the cost of each iteration. In the pump deck the trim cell sits beside the pump
-at pump code 8, and trim codes 0, +-1 and +-63 give its current a code, with vcp held at 0.575, 0.30
-and 0.85 V; the model takes the step from +-63 at 0.575 V. The oscillator runs stop at 10.5 ns, after the 40th crossing at every corner (10.04 ns at ss_hot), and the noise estimate takes the edge slopes from the probe run alone, since the model gives the pump's on-time. Each deck prints its CPU seconds in the bench's log. The model's sign is 1 when the phase error exceeds the measured threshold, the trim's current
+at pump code 8, and trim codes 0, +-1, 127 and -128 give its current a code, with vcp held at 0.575, 0.30
+and 0.85 V; the model takes the step from 127 and -128 at 0.575 V. The oscillator runs stop at 10.5 ns, after the 40th crossing at every corner (10.04 ns at ss_hot), and the noise estimate takes the edge slopes from the probe run alone, since the model gives the pump's on-time. Each deck prints its CPU seconds in the bench's log. The model's sign is 1 when the phase error exceeds the measured threshold, the trim's current
 scales with the pump code as the pump's does, and the logic runs carry the noise estimate's reference,
 DTC and oscillator noise. The pump code follows the logic's rule, aiming Icp times the oscillator gain at
 a reference divided by the detector's gain (the charge curve's slope within 10 ps of zero over the pump
@@ -388,7 +388,7 @@ current, 1.32 at tt).
 
 The offset trim's current flows all the time, not only in the pump's on-time, so its noise enters the
 filter ungated. The noise estimate takes it from a .noise run of cp_trim at its largest code either way
-(+-63), at the channel's pump code with its output held at the channel's vctrl, and the pump beside it with
+(127 and -128), at the channel's pump code with its output held at the channel's vctrl, and the pump beside it with
 both outputs off, since the pump's diode sets iref for both; the larger density of the two ends counts at
 each offset. The run keeps ngspice's default solver, since KLU breaks .noise. The regulator's reference
 current noise reaches the pump's run and the trim's alike and is added as if the two were independent. The
