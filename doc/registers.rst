@@ -667,3 +667,56 @@ gain_held           -             none          -           -           cal_inco
 On 6a8e8e1 preset_1023_fast rose cal_done with the gain at its preset, 28.9% high. fast_dtc_1khz's
 fine step waited 70500 cycles for low residues (from a residue of 0.53); a channel of the same word whose residue starts at 0.29
 would wait about 106000, which the bound of 163840 covers.
+
+With the eight-bit trim and its drift watch, the sign registered in the trim, the product in two stages
+(the gain a cycle later at the code, pairs blanked for five cycles) and the checks above (trim cases
+within one trim step of the threshold, probes no closer than 32 windows), the bench on commit 4105cb5 ran
+58 cases in 195.3 s of CPU with no failure; offset_p20khz and pump_offset are its listed misses. The 17
+band cases (bands_00 to bands_16) lock on band 6 or 7 and are not listed below.
+
+==================  =======  ========  =====  =======  ===========
+Case                Lock us  cal_done  Trim   Gain     Verdict
+                             cycles           codes
+==================  =======  ========  =====  =======  ===========
+lowest              27.0     5781      -1     500.0    pass
+middle              27.0     11258     +0     488.0    pass
+highest             27.0     9346      +0     477.0    pass
+n29_001             27.0     12009     +0     500.0    pass
+n29_005             27.0     11009     +0     499.8    pass
+n29_999             27.0     12009     +0     483.0    pass
+n30_000             27.0     5781      +1     483.8    pass
+n30_001             27.0     14009     +0     483.0    pass
+offset_p100khz      27.0     10508     +0     499.8    pass
+offset_p20khz       27.0     -         +0     499.8    listed miss
+offset_m50khz       27.0     15010     +0     483.2    pass
+lms_middle          27.0     11368     +0     488.0    pass
+slow_dtc_middle     27.0     10302     +0     305.8    pass
+slow_dtc_highest    27.0     10396     +0     299.0    pass
+fast_dtc_middle     27.0     7522      +0     775.0    pass
+fast_dtc_n29_001    27.0     10009     +0     793.8    pass
+trim_plus           27.0     9882      +49    488.0    pass
+trim_minus          27.0     10268     -49    488.0    pass
+slow_dtc_trim_plus  27.0     12768     +47    310.0    pass
+trim_drift          27.0     11742     +64    488.2    pass
+trim_quiet          27.0     9882      +49    488.0    pass
+trim_quiet_noise    27.0     10522     +49    488.0    pass
+trim_follow         27.0     10248     +77    488.0    pass
+trim_beyond         27.0     9218      +127   488.0    pass
+gain_flags          27.0     9218      +127   488.0    pass
+relock              27.0     -         +64    487.0    pass
+rewrite             27.0     5781      +64    479.0    pass
+refused_writes      27.0     11258     +0     488.0    pass
+fast_dtc_n29_000    27.0     5781      -1     794.0    pass
+fast_dtc_n30_000    27.0     5781      -1     767.8    pass
+slow_dtc_n29_000    27.0     5781      +1     313.8    pass
+fast_dtc_n29_0001   27.0     20005     +0     793.5    pass
+fast_dtc_1khz       27.0     7864      +0     795.0    pass
+preset_1023         27.0     11299     +0     499.8    pass
+preset_1023_fast    27.0     173563    +0     775.0    pass
+preset_refused      -        -         +0     0.0      pass
+gain_held           27.0     -         +64    390.0    pass
+done_then_loss      27.0     11258     -64    488.0    pass
+pump_offset         27.0     9692      -5     487.0    listed miss
+unreachable         -        -         +0     439.0    pass
+gain_rail           27.0     -         -2     1023.9   pass
+==================  =======  ========  =====  =======  ===========
