@@ -774,22 +774,22 @@ def plan(blocks, folder):
                       check_quiet(record, case_blocks, 29, 0.7, threshold, noisy)))
 
     # a drift within the reach, with 0.3 ps of sign noise: 70 ps/V and a band 40 MHz lower, to about +77
+    def drifted(case_blocks, cycles):
+        """Calibrate at N = 29.7, drift the band down by FOLLOW_HZ, then hold for cycles."""
+        steps = start(29, 0.7, case_blocks=case_blocks)
+        steps.append({"do": "run", "cycles": START_CYCLES + CAL_CYCLES, "until": "cal_done", "then": 2 * TRIM_WINDOW})
+        for _ in range(DRIFT_STEPS):
+            steps += [{"do": "shift_band", "hz": FOLLOW_HZ / DRIFT_STEPS}, {"do": "run", "cycles": 64}]
+        return [*steps, {"do": "run", "cycles": cycles}]
+
     following = with_sign_noise(with_offset(with_vcp_mismatch(blocks, DRIFT_PS_PER_V), 8e-12, 25e-12))
-    steps = start(29, 0.7, case_blocks=following)
-    steps.append({"do": "run", "cycles": START_CYCLES + CAL_CYCLES, "until": "cal_done", "then": 2 * TRIM_WINDOW})
-    for _ in range(DRIFT_STEPS):
-        steps += [{"do": "shift_band", "hz": FOLLOW_HZ / DRIFT_STEPS}, {"do": "run", "cycles": 64}]
-    steps.append({"do": "run", "cycles": FOLLOW_CYCLES})
+    steps = drifted(following, FOLLOW_CYCLES)
     cases.append(({"name": "trim_follow", "steps": steps, "blocks": saved("trim_follow", following), "seed": SIGN_SEED},
                   lambda record: check_follow(record, following, 29, 0.7, threshold)))
 
     # a drift beyond the reach: 300 ps/V and the same band drift
     beyond = with_sign_noise(with_offset(with_vcp_mismatch(blocks, BEYOND_PS_PER_V), 8e-12, 25e-12))
-    steps = start(29, 0.7, case_blocks=beyond)
-    steps.append({"do": "run", "cycles": START_CYCLES + CAL_CYCLES, "until": "cal_done", "then": 2 * TRIM_WINDOW})
-    for _ in range(DRIFT_STEPS):
-        steps += [{"do": "shift_band", "hz": FOLLOW_HZ / DRIFT_STEPS}, {"do": "run", "cycles": 64}]
-    steps.append({"do": "run", "cycles": BEYOND_CYCLES})
+    steps = drifted(beyond, BEYOND_CYCLES)
     cases.append(({"name": "trim_beyond", "steps": steps, "blocks": saved("trim_beyond", beyond), "seed": SIGN_SEED},
                   lambda record: check_beyond(record, beyond, 29, 0.7)))
     # the same drift beyond the reach, which takes the trim to its top code, and GAIN read at the end
