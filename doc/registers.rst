@@ -153,6 +153,12 @@ code 8 and vcp 0.575 V is 33.05, 30.83 and 36.49 nA at tt, ss_hot and ff_cold; c
 38 and 2.1 pA. Every corner's step is below 1 ps and its reach above 83 ps, beyond the 60 ps or so that the
 static row and the drift take.
 
+make trim_codes on commit 60e6241 swept all 256 codes at tt, ss_hot and ff_cold, pump codes 0, 8 and 15 and
+vcp 0.30, 0.575 and 0.85 V (schematic): every sweep is monotonic, each step 0.846 to 1.023 codes, the
+smallest at the carry from 63 to 64 (or -65 to -64) into the 64 units of trim6. The model bench at tt on
+the same commit, with the eight-bit cell measured beside the pump and the RTL acting, gave trim_residual_ps
+0.324, frac_spur_dbc -50.5, lms_gain_error_pct 0.319 and cal_time_us 97.8.
+
 Trim cases
 ^^^^^^^^^^
 
