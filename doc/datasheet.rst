@@ -227,23 +227,21 @@ static controls take 20% of the period. The README, section Notes on the flow, l
    * - route violations
      - 0
    * - worst setup slack, slow corner
-     - -2.48 ns, unmet
+     - 0.268 ns
    * - worst hold slack, slow corner
-     - 0.259 ns
+     - 0.255 ns
    * - worst setup slack, fast corner
-     - 0.492 ns
+     - 1.572 ns
    * - worst hold slack, fast corner
-     - 0.110 ns
+     - 0.105 ns
    * - cells after routing, fill excluded
-     - 8794
+     - 9327
    * - power at typical (1.20 V, 25 C), vectorless
-     - 11.70 mW
+     - 15.90 mW
 
-The figures are from the flow bench of the sign-off run named in the README (routed logic). The slow
-corner's setup slack is short because the DTC code's product of the residue and the gain shares one
-reference period with the shift's fit test, and the error sign's port feeds the trim's share count
-directly. A pipelined product closes the timing, but it delays the gain's reach to the code and with
-it the calibration of near-integer channels, which then no longer finish within the logic bench's runs.
+The figures are from the flow bench of the sign-off run named in the README (routed logic). The DTC
+code's product takes two cycles, so a new gain reaches the code a cycle late, and the trim counts the
+error sign a cycle after it arrives.
 
 Results
 -------

@@ -1,6 +1,6 @@
 .. This table is written by polfrac/results_table.py from the values of a sign-off run.
 
-Figures of the sign-off run of revision 8aafaf0, the worst at each corner. A row judged at tt
+Figures of the sign-off run of revision 89486e6, the worst at each corner. A row judged at tt
 alone leaves the other corners blank.
 
 .. list-table::
@@ -152,63 +152,63 @@ alone leaves the other corners blank.
      - model with the blocks measured at the corner, detector and pump extracted, stretch row
    * - jitter
      - at most 1.5 ps rms
-     - 0.41723
-     - 0.47076
-     - 0.37905
+     - 0.46514
+     - 0.50371
+     - 0.4478
      - model with the blocks measured at the corner, detector and pump extracted
    * - jitter_stretch
      - at most 1.1 ps rms
-     - 0.41723
-     - 0.47076
-     - 0.37905
+     - 0.46514
+     - 0.50371
+     - 0.4478
      - model with the blocks measured at the corner, detector and pump extracted, stretch row
    * - fractional_spur
      - at most -40 dBc
-     - -50.673
-     - -45.929
-     - -49.869
+     - -50.515
+     - -46.868
+     - -49.461
      - model with the blocks measured at the corner, detector and pump extracted
    * - lms_gain_error
      - at most 0.5 %
-     - 0.31008
-     - 0.1344
-     - 0.21351
+     - 0.32888
+     - 0.16919
+     - 0.25949
      - model with the blocks measured at the corner, detector and pump extracted
    * - trim_residual
      - at most 2 ps
-     - 0.3325
-     - 0.41529
-     - 0.26321
+     - 0.32268
+     - 0.71723
+     - 0.3248
      - model with the blocks measured at the corner, detector and pump extracted
    * - lock_time
      - at most 30 us
      - 26.993
-     - 28.773
+     - 28.78
      - 26.993
      - model with the blocks measured at the corner, detector and pump extracted
    * - loop_bandwidth
      - 0.8 to 1.25 MHz
-     - 0.91682 to 1.051
-     - 0.90309 to 1.0617
-     - 0.90552 to 1.0846
+     - 0.91685 to 1.051
+     - 0.90313 to 1.0617
+     - 0.90146 to 1.0846
      - model with the blocks measured at the corner, detector and pump extracted
    * - phase_margin
      - at least 50 deg
      - 57.059
      - 55.616
-     - 56.685
+     - 56.659
      - model with the blocks measured at the corner, detector and pump extracted
    * - lock_tt
      - at most 25 ps
-     - 4.5524
+     - 4.4313
      - 
      - 
      - closed-loop bench, detector and pump extracted
    * - lock
      - at most 25 ps
-     - 4.5524
-     - 5.4179
-     - 4.0043
+     - 4.4313
+     - 5.8624
+     - 3.1568
      - closed-loop bench, detector and pump extracted
    * - lock_cycles_count
      - at most 0
@@ -224,13 +224,13 @@ alone leaves the other corners blank.
      - closed-loop bench, detector and pump extracted
    * - model_agreement
      - at most 20 %
-     - 3.2472
-     - 7.5937
-     - 6.5949
+     - 3.2624
+     - 7.6433
+     - 6.6104
      - closed-loop bench, detector and pump extracted
    * - power
      - at most 90 mW
-     - 68.576
+     - 72.781
      - 
      - 
      - closed-loop bench, detector and pump extracted
@@ -254,25 +254,25 @@ alone leaves the other corners blank.
      - stock flow, routed logic at its own slow and fast corners
    * - flow_setup_slow
      - at least 0 ns
-     - -2.477, unmet
+     - 0.2675
      - 
      - 
      - stock flow, routed logic at its own slow and fast corners
    * - flow_hold_slow
      - at least 0 ns
-     - 0.2587
+     - 0.255
      - 
      - 
      - stock flow, routed logic at its own slow and fast corners
    * - flow_setup_fast
      - at least 0 ns
-     - 0.4915
+     - 1.572
      - 
      - 
      - stock flow, routed logic at its own slow and fast corners
    * - flow_hold_fast
      - at least 0 ns
-     - 0.1099
+     - 0.1052
      - 
      - 
      - stock flow, routed logic at its own slow and fast corners

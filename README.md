@@ -97,28 +97,28 @@ figures of the drawn cells stand side by side in `doc/layout.rst`.
 | detector_overlap | at most 0.25 | 0.234 (ss_hot) | pfdcp bench, extracted |
 | static_phase_error | at most 25 ps | 28.65 ps (tt, sample 17 at 0.85 V), unmet; 26.91 ps at ff_cold, unmet; 24.996 ps at ss_hot; worst of 20 samples at vcp 0.30, 0.575 and 0.85 V, steered runs (see Notes on the mismatch run) | pfdcp_mc bench, extracted |
 | reference_spur | at most -42 dBc | -93.9 dBc (ss_hot) | model bench, model, detector and pump extracted |
-| jitter | at most 1.5 ps rms | 0.471 ps (ss_hot), an estimate | model bench, model, detector and pump extracted |
-| fractional_spur | at most -40 dBc | -45.93 dBc (ss_hot) | model bench, model with the RTL from the reset preset, trim acting |
-| lms_gain_error | at most 0.5% | 0.310% (tt); 0.134% at ss_hot, 0.214% at ff_cold | model bench, model with the RTL |
-| trim_residual | at most 2 ps | 0.42 ps (ss_hot) | model bench, model with the RTL, trim step measured on the pump |
-| lock_time | at most 30 us | 28.77 us (ss_hot) | model bench, model with the RTL |
-| loop_bandwidth | 0.8 to 1.25 MHz | 0.903 MHz (ss_hot) to 1.085 MHz (ff_cold); 0.917 to 1.051 MHz at tt | model bench, model, detector and pump extracted |
+| jitter | at most 1.5 ps rms | 0.504 ps (ss_hot), an estimate, with the trim's noise | model bench, model, detector and pump extracted |
+| fractional_spur | at most -40 dBc | -46.87 dBc (ss_hot) | model bench, model with the RTL from the reset preset, trim acting |
+| lms_gain_error | at most 0.5% | 0.329% (tt); 0.169% at ss_hot, 0.259% at ff_cold | model bench, model with the RTL |
+| trim_residual | at most 2 ps | 0.72 ps (ss_hot) | model bench, model with the RTL, trim step measured on the pump |
+| lock_time | at most 30 us | 28.78 us (ss_hot) | model bench, model with the RTL |
+| loop_bandwidth | 0.8 to 1.25 MHz | 0.901 MHz (ff_cold) to 1.085 MHz (ff_cold); 0.917 to 1.051 MHz at tt | model bench, model, detector and pump extracted |
 | phase_margin | at least 50 deg | 55.6 deg (ss_hot) | model bench, model, detector and pump extracted |
-| lock_tt | at most 25 ps | 4.55 ps | loop bench at tt, settling run (behavioural oscillator and divider), detector and pump extracted |
-| lock | at most 25 ps | 5.42 ps (ss_hot) | loop bench, settling run, detector and pump extracted |
+| lock_tt | at most 25 ps | 4.43 ps | loop bench at tt, settling run (behavioural oscillator and divider), detector and pump extracted |
+| lock | at most 25 ps | 5.86 ps (ss_hot) | loop bench, settling run, detector and pump extracted |
 | lock_cycles_count | 0 | 0 | loop bench, ten-cycle run, detector and pump extracted |
 | lock_cycles_sign | 0 | 0 | loop bench, ten-cycle run, detector and pump extracted |
 | model_agreement | at most 20% | 7.6% (ss_hot) | loop bench, model against the settling run |
-| power | at most 90 mW | 68.6 mW at tt (56.9 mW simulated, 11.7 mW routed logic) | loop bench at tt, ten-cycle run, detector and pump extracted; logic from the flow at typical |
-| logic_bench | 0 failures | 0 of 43 cases, and one listed miss (pump_offset, in the pending list) | logic bench, RTL in Icarus around the model |
+| power | at most 90 mW | 72.8 mW at tt (56.9 mW simulated, 15.9 mW routed logic) | loop bench at tt, ten-cycle run, detector and pump extracted; logic from the flow at typical |
+| logic_bench | 0 failures | 0 of 58 cases, and two listed misses (pump_offset and offset_p20khz, in the pending list) | logic bench, RTL in Icarus around the model |
 | logic_reset | 0 unknown outputs | 0 | reset test, RTL in Icarus |
 | flow_routing | 0 violations | 0 | flow bench, routed logic |
-| flow_setup_slow | at least 0 ns | -2.477 ns, unmet | flow bench, routed logic, slow corner |
-| flow_hold_slow | at least 0 ns | 0.259 ns | flow bench, routed logic, slow corner |
-| flow_setup_fast | at least 0 ns | 0.492 ns | flow bench, routed logic, fast corner |
-| flow_hold_fast | at least 0 ns | 0.110 ns | flow bench, routed logic, fast corner |
+| flow_setup_slow | at least 0 ns | 0.268 ns | flow bench, routed logic, slow corner |
+| flow_hold_slow | at least 0 ns | 0.255 ns | flow bench, routed logic, slow corner |
+| flow_setup_fast | at least 0 ns | 1.572 ns | flow bench, routed logic, fast corner |
+| flow_hold_fast | at least 0 ns | 0.105 ns | flow bench, routed logic, fast corner |
 
-Both stretch rows, which gate nothing, are met in the model: -93.9 dBc against -45 dBc and 0.471 ps
+Both stretch rows, which gate nothing, are met in the model: -93.9 dBc against -45 dBc and 0.504 ps
 against 1.1 ps. Rows not met, and parts not built, stand in
 `signoff/pending` with their figures and reasons; .ci/run prints that list.
 
@@ -127,11 +127,11 @@ The loop bench's figures at each corner, from the sign-off run in CI (detector a
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | start_error_mhz, from the secant search | 0.04 | -0.02 | 0.13 |
-| settling run: residual_ps | 4.55 | 5.42 | 4.00 |
+| settling run: residual_ps | 4.43 | 5.86 | 3.16 |
 | agreement_pct, model against the settling run | 3.2 | 7.6 | 6.6 |
-| ten-cycle run: phase_cycle1_ps, phase_cycle10_ps | 29.7, 29.8 | 29.6, 57.3 | 29.1, 15.9 |
+| ten-cycle run: phase_cycle1_ps, phase_cycle10_ps | 29.7, 29.9 | 30.0, 57.7 | 29.2, 16.0 |
 | count_errors, sign_errors, bbpd_errors of 10 cycles | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| power_mw, ten-cycle run with the routed logic's 11.7 mW | 68.6 | 61.6 | 77.4 |
+| power_mw, ten-cycle run with the routed logic's 15.9 mW | 72.8 | 65.8 | 81.6 |
 
 ![the drawn detector (left) and pump (right)](doc/layout.png)
 
@@ -145,36 +145,40 @@ The loop bench's figures at each corner, from the sign-off run in CI (detector a
 
 ## Run time
 
-`.ci/run` in a clean clone of revision 8aafaf0 with an empty HOME took 58 minutes on 8 cores and
-printed 243.5 core-minutes, over its budget of 170 with the flow, which stands in the pending list.
+`.ci/run` in a clean clone of revision 89486e6 with an empty HOME took 52 minutes on 8 cores and
+printed 209.5 core-minutes, over its budget of 170 with the flow, which stands in the pending list.
 signoff/pfdcp.toml ended SIGNOFF PASS (DRC, LVS, extraction, the dead-zone row at three corners and the
-layout fault). signoff/polfrac.toml ended SIGNOFF OPEN: its three failing rows (divider_mos_stress,
-static_phase_error and flow_setup_slow) stood in the pending list, and all four of its faults were
-caught; the 326 unit tests passed. The figures above without another run named are from that run; every
-bench but the flow and the loop bench's power has the same figures as in the run of a8b3d33 before it.
-An earlier clean-clone run of afbbfe2, whose flow constraints differed only in naming the p and code
-buses, printed 246.5 core-minutes in 68 minutes and the same figures.
+layout fault). signoff/polfrac.toml ended SIGNOFF OPEN: 40 of its 42 rows passed, the two failing rows
+(divider_mos_stress and static_phase_error) stood in the pending list, and all four of its faults were
+caught; the 394 unit tests passed. The figures above without another run named are from that run. The
+clean-clone run of 8aafaf0 before it printed 243.5 core-minutes in 58 minutes.
 
-The flow bench took 1665 s of CPU with two threads and 15 minutes of wall time, 1179 s of CPU of it in
-detailed routing. Synthesis gives 7499 cells, and 8794 stand after routing with the repair buffers and
-the clock tree, fill excluded. With the Metal2 adjustment of 18b277f (Notes on the flow), the flow
-bench alone on 18b277f took 1278 s of CPU and 12 minutes of wall time, 800 s of it in detailed
-routing, with 8790 cells after routing; the CI total and the table below are still those of 8aafaf0.
+The flow bench took 1358 s of CPU with two threads; synthesis gives 8702 cells, and 9327 stand after
+routing with the repair buffers and the clock tree, fill excluded.
 
 CPU seconds of one core for each bench and corner, as the benches print them (`cpu_s`), or the wall time
-of the bench's run folder where the bench prints none, from the run of 8aafaf0:
+of the bench's run folder where the bench prints none, from the run of 89486e6:
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco (wall) | 19 | 20 | 21 |
-| div (wall) | 262 | 105 | 300 |
-| dtc (wall) | 6 | 6 | 6 |
-| ldo and outbuf (wall) | 3 and 4 | 2 and 4 | 3 and 4 |
-| pfdcp, extracted (wall) | 427 | 429 | 433 |
+| vco (wall) | 23 | 22 | 22 |
+| div (wall) | 240 | 114 | 267 |
+| dtc (wall) | 6 | 7 | 7 |
+| ldo and outbuf (wall) | 3 and 5 | 3 and 5 | 4 and 4 |
+| pfdcp, extracted (wall) | 383 | 377 | 384 |
 | pfdcp_mc, 20 samples at three vcp values each (wall) | about 25 a sample | about 25 a sample | about 25 a sample |
-| model (measure, noise, logic) | 523 | 541 | 522 |
-| loop (blocks, settling run, ten-cycle run) | 1571 (269, 714, 572) | 1495 (277, 671, 531) | 1845 (289, 745, 794) |
-| logic, logic_reset, flow (no corner) | 209, 0.6 and 1665 | | |
+| model (measure, noise, logic) | 328 (197, 88, 42) | 332 (191, 99, 42) | 321 (193, 89, 38) |
+| loop (blocks, settling run, ten-cycle run) | 1519 (252, 631, 621) | 1425 (260, 593, 557) | 1723 (273, 658, 777) |
+| logic, logic_reset, flow (no corner) | 170, 0.6 and 1358 | | |
+
+Against the run of 8aafaf0 the model bench fell from 523 to 541 s a corner: each sweep run ends its lead
+when cal_done rises, and the co-simulation runs about 2.5 times faster (plain floats in the loop model's
+per-cycle path, buses read once a cycle), with the same traces bit for bit. The logic bench fell from 209
+to 170 s while its cases grew from 43 to 58. The DTC fault reruns the model bench at each corner, and the
+two logic faults the logic bench. The loop bench is now the largest part, about 78 core-minutes; a
+settling run stopped by its settling rule from 30 ps was tried and did not shorten it (160 to 205 cycles
+against the 130 run now, since the step's tail returns slowly through the filter's zero), so it is not
+in the bench.
 
 The clean-clone run before bc70aeb (revision 5e39dab) took 300.9 core-minutes. The loop bench fell from 2058,
 1893 and 2393 s: its settling run has one behavioural oscillator at the divided rate in place of a
@@ -185,14 +189,9 @@ and the pump's vcp and trim points are dc sweeps. The mismatch run steers each v
 zero in five slots (about 50 s a sample before), and the detector-and-pump bench runs its far points
 apart at 20 ps steps.
 
-Since that run each sweep run of the model bench ends its lead when cal_done rises (Notes on the model
-bench). The bench at tt alone, on a machine shared with other runs, took 642 s of one core before (measure
-258, noise 108, logic 276) and 506 s after (286, 109, 110): the logic runs fell by 166 s. The other corners,
-whose latest cal_done came sooner, and the DTC fault's reruns were not run with the change.
-
 The whole transistor deck costs about 29 s of one core a reference cycle at tt (a 400 ns run took 1766 s), so
 the loop bench settles on a behavioural oscillator and divider and runs the whole deck for ten cycles only.
-The three faults rerun their rows at every corner: the model bench, the ldo bench and the logic bench.
+The four faults rerun their rows at every corner: the model bench, the ldo bench and the logic bench twice.
 
 ## Notes on the flow
 
@@ -218,7 +217,7 @@ report's.
 | count_clock | clock of 6.0 ns, asynchronous to reference | the prescaler's output, the oscillator over 32 during a count, with margin over the divider's 5 GHz |
 | prescaler[2:0] | false path | read through two flip-flops in the reference domain |
 | rst_n, we, addr, wdata | input delay 1.33 ns | the register port, 20% of the period |
-| rdata, lock, lol, cal_done, cal_fail, band, icp, hold, hsel, en, pre_en, trim | output delay 1.33 ns | flags and static controls, 20% of the period |
+| rdata, lock, lol, cal_done, cal_fail, cal_incomplete, band, icp, hold, hsel, en, pre_en, trim | output delay 1.33 ns | flags and static controls, 20% of the period |
 | p, code | output delay 4.33 ns | settled 1 ns before the divider's edge, which lock places half a period after the clock edge |
 | sign, reset_event | input delay 4.33 ns | they change just after the detector's edges, half a period after the clock edge, and are given the same 1 ns to settle |
 | every port | 5% derate, 0.15 ns input transition, 10 fF load | |
@@ -231,11 +230,11 @@ figure into `flow/logic_power.txt`, and the loop bench adds it to the simulated 
 `power_mw`, since the logic runs in Icarus there. The flow bench fails where the routed logic takes more
 than 2% over the committed figure, so a change to the logic that raises its power needs `make flow`.
 
-The slow corner's setup slack is not met: the DTC code's product of the residue and the gain shares
-one reference period with the shift's fit test and the modulus, and the error sign from its port runs
-through the trim's share count. Pipelining the product closes the timing but moves the calibration's
-timeline, and the logic bench's near-integer cases then miss their cal_done (Design failures, section
-Logic timing).
+The slow corner's setup slack is met (0.268 ns in the run of 89486e6): the DTC code's product is
+formed in two cycles, the residue two additions ahead times the gain's lower and upper halves, each
+registered and added in the next cycle, so that a new gain reaches the code a cycle late; band search
+registers its errors before it compares them, and the trim counts the error sign a cycle after it
+arrives (Design failures, section Logic timing, attempt 2).
 
 Five runs of the flow bench tried settings against its CPU time, each with two threads and one at a
 time. A setting stays only where the four slacks stay at least as good as with the settings of 8aafaf0,
