@@ -400,7 +400,7 @@ extracted, the trim cell a schematic); the jitter row above is from the CI run b
 Each sweep run's lead ends in the cycle that cal_done rises, and its record follows at once; a run whose
 cal_done has not risen 36000 cycles after reset fails, as with the fixed lead of 36000 cycles before. The
 logic harness's `until` takes a list of outputs, and the first to rise ends the lead (`SWEEP_STOP`, cal_done
-alone for now); a lead that another output ends fails the run. Up to cal_done a run is the same, seed for
+and cal_incomplete); a lead that cal_incomplete ends fails the run. Up to cal_done a run is the same, seed for
 seed, as with the fixed lead. The model bench at tt alone, on revision 6a8e8e1 (fixed lead) and on 47ae703
 (lead to cal_done), model, detector and pump extracted:
 
