@@ -445,12 +445,6 @@ class Synthesiser:
     def vctrl(self):
         return float(self.state[2])
 
-    def _inputs(self):
-        """Forcing of the filter in the present detector and hold state."""
-        if self.mode == 1:
-            return self.filter.drive * self._level()
-        return self.filter.pump * self._current()
-
     def _level(self):
         blocks = self.blocks
         return (blocks.hold_mid_v, blocks.hold_low_v, blocks.hold_high_v, blocks.hold_mid_v)[self.drive.hsel]
@@ -465,13 +459,13 @@ class Synthesiser:
         return current
 
     def _forcing(self):
-        """The vcp term of _inputs, the only one that is not zero."""
+        """Forcing of the filter in the present detector and hold state: its vcp term, the only one that is not zero."""
         if self.mode == 1:
             return self.filter.drive_vcp * self._level()
         return self.filter.pump_vcp * self._current()
 
     def _advance(self, span, forcing):
-        """State and the integral of vctrl after span seconds; forcing is the vcp term of _inputs."""
+        """State and the integral of vctrl after span seconds; forcing is the vcp term from _forcing."""
         rates, column, row = self.filter.plain[self.mode]
         _, vectors, inverse = self.filter.modes[self.mode]
         if math.isfinite(forcing):

@@ -210,8 +210,7 @@ def test_trim_current_scales_with_the_pump_code_and_sources_into_vcp():
             synthesiser.drive = Drive(icp=icp, trim=trim)
             synthesiser.powered = 1.0
             synthesiser.detector = 0
-            forcing = synthesiser._inputs()
-            expected[(icp, trim)] = forcing[1] * blocks.c2_f
+            expected[(icp, trim)] = synthesiser._forcing() * blocks.c2_f
     assert expected[(8, 10)] == pytest.approx(400e-9)
     assert expected[(8, -10)] == pytest.approx(-400e-9)
     assert expected[(0, 10)] == pytest.approx(400e-9 * 8 / 16)
