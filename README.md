@@ -151,7 +151,11 @@ signoff/pfdcp.toml ended SIGNOFF PASS (DRC, LVS, extraction, the dead-zone row a
 layout fault). signoff/polfrac.toml ended SIGNOFF OPEN: 40 of its 42 rows passed, the two failing rows
 (divider_mos_stress and static_phase_error) stood in the pending list, and all four of its faults were
 caught; the 394 unit tests passed. The figures above without another run named are from that run. The
-clean-clone run of 8aafaf0 before it printed 243.5 core-minutes in 58 minutes.
+clean-clone run of 8aafaf0 before it printed 243.5 core-minutes in 58 minutes. A second clean-clone run, of f4848ea
+(which only drops a loop-model method that nothing but a test called), gave the same figures in every
+row but printed 258.3 core-minutes in 66 minutes: every bench took 18 to 31% more CPU than in the run of
+89486e6 (the loop bench 1867 to 2315 s a corner, the model bench 387 to 410, the flow 1642, the logic
+bench 202), on a machine otherwise idle, so the host's speed varies that much between runs.
 
 The flow bench took 1358 s of CPU with two threads; synthesis gives 8702 cells, and 9327 stand after
 routing with the repair buffers and the clock tree, fill excluded.
