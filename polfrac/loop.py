@@ -10,7 +10,7 @@ import numpy as np
 
 from polfrac import blocks as block_benches
 from polfrac import flow
-from polfrac import measure
+from polfrac import measure, wiring
 from polfrac.model import BANDS, BASE_MODULUS, Blocks, Drive, Synthesiser
 from polfrac.raw import read_raw
 
@@ -928,6 +928,7 @@ def plot(path, run, model, corner):
 def main():
     settings = environment()
     root = Path.cwd()
+    unwired = wiring.unwired_inputs(root / "rtl" / "polfrac_logic.sv", root / "spice" / "polfrac.spice")
     folder = Path(settings["dir"])
     vdd, vddh = float(settings["vdd"]), float(settings["vddh"])
     target = channel_hz()
@@ -959,7 +960,7 @@ def main():
     cpu_blocks = children_cpu()
 
     dtc = dtc_state(settings, root, folder, divider)
-    figures = {"start_error_mhz": start_error / 1e6}
+    figures = {"start_error_mhz": start_error / 1e6, "unwired_logic_inputs": len(unwired)}
     failures = []
     path_s = None
     try:
@@ -1005,6 +1006,7 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"logic inputs with no port on the top: {', '.join(unwired) or 'none'}")
     print(f"window leads (ns): {[round(lead * 1e9, 3) for lead in divider['leads']]}, taken {divider['taken']}")
     print("deck cpu (s): " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in DECKS.items()))
     # a run that fails prints no figure for its rows, which then fail as not measured

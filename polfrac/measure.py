@@ -159,3 +159,21 @@ def modulus_window(leads, taken):
     if np.any(leads[~taken] >= hit):
         raise ValueError("a change missed with a longer lead than one that acted")
     return hit
+
+
+def event_misses(pairs, rises, t, level, threshold, period):
+    """Detector pairs whose event level, read at the first rising clock edge after the pair, is below threshold.
+
+    That edge must come within one period of its pair."""
+    pairs, rises = np.asarray(pairs, dtype=float), np.asarray(rises, dtype=float)
+    t, level = _checked(t, level)
+    if pairs.size == 0 or not (np.all(np.isfinite(pairs)) and np.all(np.isfinite(rises))) or np.any(np.diff(rises) <= 0):
+        raise ValueError("finite pair times and rising clock edges in order")
+    after = np.searchsorted(rises, pairs, side="right")
+    if np.any(after >= rises.size) or np.any(rises[np.minimum(after, rises.size - 1)] - pairs > period):
+        raise ValueError("a pair has no rising clock edge within a period after it")
+    reads = rises[after]
+    if np.any(reads > t[-1]):
+        raise ValueError("a clock edge lies beyond the waveform")
+    return int(np.count_nonzero(np.interp(reads, t, level) < threshold))
+

@@ -190,3 +190,45 @@ def test_printed_values_reads_each_line_in_order():
     text = "run\nicp_a = 2.1e-4\n  icp_a=-3\nicp_ab = 7\nicp_a = garbled\n"
     assert measure.printed_values(text, "icp_a") == [2.1e-4, -3.0]
     assert measure.printed_values(text, "ton") == []
+
+
+def event_waveform(highs, period=6.667e-9, step=1e-12):
+    """A level high from 0.4 to 1.2 periods after each pair at (k + 0.5) periods where highs[k], else low."""
+    t = np.arange(0, (len(highs) + 1) * period, step)
+    v = np.zeros_like(t)
+    for index, high in enumerate(highs):
+        if high:
+            start = (index + 0.5) * period + 0.4e-9
+            v[(t >= start) & (t < start + 0.75 * period)] = 1.2
+    pairs = (np.arange(len(highs)) + 0.5) * period
+    rises = np.arange(1, len(highs) + 1) * period
+    return pairs, rises, t, v
+
+
+def test_event_misses_counts_low_reads():
+    pairs, rises, t, v = event_waveform([1, 1, 0, 1, 0])
+    assert measure.event_misses(pairs, rises, t, v, 0.6, 6.667e-9) == 2
+    pairs, rises, t, v = event_waveform([1] * 5)
+    assert measure.event_misses(pairs, rises, t, v, 0.6, 6.667e-9) == 0
+
+
+def test_event_misses_reads_at_the_next_rise_not_the_pair():
+    pairs, rises, t, v = event_waveform([1, 1, 1])
+    # read at the pair itself, before the latch sets, every cycle would miss
+    assert measure.event_misses(pairs, pairs + 0.1e-9, t, v, 0.6, 6.667e-9) == 3
+
+
+@pytest.mark.parametrize("change", ["no_rise", "late_rise", "beyond", "empty"])
+def test_event_misses_refuse_a_pair_without_its_edge(change):
+    pairs, rises, t, v = event_waveform([1, 1, 1])
+    if change == "no_rise":
+        rises = rises[:-1]
+    elif change == "late_rise":
+        rises = np.append(rises[:1], rises[2:] + 3e-9)
+    elif change == "beyond":
+        t, v = t[t < rises[-1] - 1e-9], v[t < rises[-1] - 1e-9]
+    else:
+        pairs = np.array([])
+    with pytest.raises(ValueError):
+        measure.event_misses(pairs, rises, t, v, 0.6, 6.667e-9)
+
