@@ -32,6 +32,8 @@ xpfd refp divp up dn rst vdd 0 pfd
 xbb up dn rst sign vdd 0 bbpd
 * sign drives one flip-flop input of the logic
 csign sign 0 5f
+* The reset event's latch is left off rst: on its own 50 ohm from the source, it moved no sample's zero-charge
+* phase by more than 0.011 ps (pfdcp_mc, tt, samples 1 and 2), and it makes a charge run at tt 30% longer.
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
 xtr iref vdd 0 0 0 0 0 0 0 0 0 0 0 vcp vdd 0 cp_trim
 vhold vcp 0 0.575

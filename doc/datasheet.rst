@@ -10,7 +10,8 @@ bank, tuned within a band by MOS varactors on vctrl. The oscillator drives a two
 buffer and a divider chain of four 2/3 cells (two HBT CML cells, then two static CMOS cells), which counts
 29, 30 or 31. The chain's output rises with the third cell's mod-out, three or more oscillator periods early,
 and falls with the first cell's, so that its falling edge keeps the first cell's timing and the DTC passes
-it at every code. A first-order accumulator, clocked by the 150 MHz reference, sets the modulus and
+it at every code. A prescaler divides the second cell's output by 8 for the frequency count, and its three
+flip-flops' state (q2b, q1 and q0) is brought out, so that the logic counts single edges. A first-order accumulator, clocked by the 150 MHz reference, sets the modulus and
 a 10-bit DTC code each reference cycle. The DTC is an inverter chain with switched MIM loads; it delays
 the divider's edge by the accumulator's residue times a gain that LMS calibrates against the error sign.
 
@@ -23,7 +24,12 @@ the other side has set, only blocks the later latch from setting; it never clear
 linear range ends at the hold's own delay (117 to 235 ps over the corners, pfdcp bench, extracted). A
 latch that stays set across a cycle slip gives frequency detection. The error-sign flip-flop latches a
 request from each output, lets a mutex decide which rose first, and holds that decision in a sign latch
-until the next one; the requests clear at a delayed copy of the detector's reset. The pump steers a current of
+until the next one; the requests clear at a delayed copy of the detector's reset. A latch beside the detector
+holds that reset for the logic as reset_event. The reset sets it, and it is cleared from 1.0 to 2.0 ns after
+each rising edge of ref (ff_cold to ss_hot, schematic) until ref falls, so the logic's clock tree has sampled it
+first and the next reset, which follows ref's fall, finds it cleared. Since the reset fires only where both
+input pulses overlap, reset_event is high only for phase errors within about 376 ps either way at ff_cold,
+475 ps at tt and 676 ps at ss_hot (model bench's window run, detector extracted). The pump steers a current of
 12.5 uA times (8 + code) with a replica amplifier that holds the dump node at vcp. Its source array is
 biased by a replica loop, an always-on copy of one up and one down unit whose middle node an amplifier
 holds at vcp, so the up current follows the down current over vcp 0.30 to 0.85 V (within 1.5% of Icp
@@ -47,11 +53,13 @@ The blocks and their connections:
 ::
 
      refin ─► refbuf ─ref──────────────────────────► pulse ─► pfd ─up/dn─► cp ─► lf ─vctrl─► vco ─► outbuf ─► outp/outn
-                     │                                         ▲  └─up/dn, rst─► bbpd ─sign     │
-                     │ clk                                     │                                │
-                     ▼                                         │                                │
+                     │                                         ▲  ├─up/dn, rst─► bbpd ─sign     │
+                     │ clk                                     │  └─rst, ref─► event_latch      │
+                     ▼                                         │                ─reset_event    │
      logic ──p1 p0──────────────────────► divider ─div─► dtc ─► pulse                           │
       seq, band search, accum, LMS ─code[9:0]─────────────▲          ◄──────────────────────────┘
+           ◄─pre, prescaler2..0─── divider (prescaler)
+           ◄─sign, reset_event──── detector
      vddh 3.3 V ─► ldo ─vreg 2.5 V─► vco, CML divider cells, converters, outbuf; iref ─► cp
 
 Operating conditions
@@ -97,9 +105,16 @@ Ports
    * - pre
      - out
      - count clock, the oscillator divided by 32 at modulus 28
+   * - prescaler2 to prescaler0
+     - out
+     - prescaler state, which rises by one for each counted edge while pre_en is high and holds while it is
+       low; pre rises as it passes from 3 to 4
    * - sign
      - out
      - error sign, high when the reference leads
+   * - reset_event
+     - out
+     - high from the detector's reset in a period until the clear after the next rising edge of ref
    * - p1, p0
      - in
      - modulus bits: the divider counts 28 + 2 p1 + p0

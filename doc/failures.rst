@@ -1218,3 +1218,30 @@ zero, or a group's devices repeated (a quick stand-in for wider devices, not dra
        sources' and sinks' standing mismatch that the replica sets.
      - Not met; reverted. It taught that the dump buffer's stiffness and the zero step trade one for
        the other at ff_cold, so the remaining spread has to come from the replica's matching.
+
+Connections to the logic
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The logic's reset_event and prescaler[2:0] had no source on the chip. The detector's reset ended on
+       an inner net of the top and the prescaler had no state port, so both inputs read low: lock never
+       rose, calibration ended in cal_fail, and counts lost their three low bits (18.75 MHz steps).
+     - The loop model and the logic bench made both inputs inside the model, and the loop bench's
+       transistor runs drove only the accumulator, so no run took them from the circuit, and no check
+       compared the top's ports with the logic's inputs.
+     - An event latch beside the detector, set by its reset and cleared after the next rising edge of ref,
+       and the prescaler's state (q2b, q1, q0) brought out, both carried to the top's ports. The loop bench
+       counts the logic's inputs with no port and the ten-cycle run's cycles without a reset event; the
+       model's event follows the latch's window measured on transistors, and the div bench checks the
+       state ports' count.
+   * - The event latch's first version, four long-channel inverters on ref, moved the mismatch run's
+       zero-charge phase by 0.6 to 1.2 ps (pfdcp_mc, tt, samples 1 and 2).
+     - Its 15 fF on ref, driven through the bench's 50 ohm, delayed the detector's reference edge.
+     - ref enters the latch through two small inverters (about 2 fF); the detector benches leave the latch
+       off rst, where on its own 50 ohm it moved no zero by more than 0.011 ps.

@@ -35,7 +35,10 @@ a new gain reaches it a cycle late, one cycle more than the product in a single 
 corner that single cycle was 8.4 ns against the 6.67 ns period.
 
 Lock is declared when the detector's reset event has been seen in every cycle of four windows of 256 cycles.
-A missing event starts the windows again. Once locked, MISSES events missing without 256 clean cycles between
+A missing event starts the windows again. The detector resets only where its two input pulses overlap, so the
+event is seen only for phase errors within a window about zero (about 376 ps either way at ff_cold to 676 ps at
+ss_hot). A latch beside the detector holds the event from the reset to a clear 1.0 to 2.0 ns after the next
+rising edge of the reference, which the port's hold constraint of 0.9 ns follows. Once locked, MISSES events missing without 256 clean cycles between
 them are a loss of lock, which sets lol. The first loss or lock timeout counts at the window centre, steps one
 band toward the channel and closes again. A second one starts a full search, and a third ends in cal_fail.
 A loss of lock also clears cal_done and cal_incomplete, and the calibration below starts again once the loop
@@ -376,9 +379,11 @@ en                 out        regulator enable
 pre_en             out        prescaler and count window enable
 trim[7:0]          out        pump-offset trim, two's complement; positive sources current into vcp
 sign               in         error sign, high when the reference led, valid at the rising edge
-reset_event        in         high when the detector's reset fired in the last period, valid at the rising edge
-count_clock        in         prescaler output
-prescaler[2:0]     in         prescaler state, read after the count window closes
+reset_event        in         high when the detector's reset fired in the last period, valid at the rising edge;
+                              polfrac's reset_event
+count_clock        in         prescaler output, polfrac's pre
+prescaler[2:0]     in         prescaler state, read after the count window closes; polfrac's prescaler2 to
+                              prescaler0
 =================  =========  ================================================================================
 
 Register map

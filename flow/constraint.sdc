@@ -31,6 +31,9 @@ set_output_delay [expr $period / 2 + $edge_margin] -clock reference [get_ports {
 # The error sign and the detector's reset event change just after the detector's edges, half a
 # period after the clock edge; they are budgeted the same 1 ns to settle.
 set_input_delay [expr $period / 2 + $edge_margin] -clock reference [get_ports {sign reset_event}]
+# The reset event's latch clears it after the clock edge, 1.02 ns at the earliest (ff_cold, schematic), so its
+# hold is checked from 0.9 ns.
+set_input_delay -min 0.9 -clock reference [get_ports reset_event]
 
 # drive and load
 set_input_transition 0.15 [all_inputs]

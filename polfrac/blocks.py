@@ -69,6 +69,20 @@ DTC_PERIOD_S = 3.2e-9
 # high time as in the dtc bench; a high time of one oscillator period, as div has, loses the edge at long codes
 DTC_HIGH_S = 1.2e-9
 FILTER_HZ = (1e3, 1e5, 1e6, 1e7, 1e8)
+# The reset event's window: one slot a reference period, ref rising at its start and falling half a period
+# in, the divider falling the phase after that. Each side runs from inside outward after two slots at zero,
+# since beyond the window the leading latch is never reset and stays set until a pair at zero clears it.
+EVENT_CELL = "event_latch"
+EVENT_PS = np.arange(250, 1001, 50, dtype=float)
+EVENT_SETTLING = 2
+EVENT_START_S = 1e-9
+EVENT_STEP_S = 50e-12
+# the logic's input buffer and its wire, as make flow's routed design gives them
+EVENT_LOAD_F = 10e-15
+# a slot whose pulse cells' skew lies further than this from its applied phase is a garbled run
+EVENT_SKEW_S = 100e-12
+# the latch's output is read as decided outside this share of vdd about the middle
+EVENT_UNDECIDED = (0.2, 0.8)
 
 
 class BenchError(RuntimeError):
@@ -237,6 +251,8 @@ iref 0 iref 20u
 xpfd refp divp up dn rst vdd 0 pfd
 xbb up dn rst sign vdd 0 bbpd
 csign sign 0 5f
+* The reset event's latch is left off rst: beside it on its own 50 ohm from the source, a run at tt gave the
+* same sign threshold and charge at zero within 0.001 ps and 0.001 fC, in 30% more time.
 xcp up dn iref vdd 0 0 0 0 0 0 vcp vdd 0 cp
 xlf vcp vctrl 0 lf
 * an ohm between vcp and its source: with none the run stopped with a time step too small at 191 ns at
@@ -540,6 +556,138 @@ def measure_charge(settings, folder, hold_v, leakage, extra=None):
     if extra is not None:
         extra |= {"charge_fundamental_c": fundamentals[sweep], "sign_threshold_step_s": step, "skew_offset_s": offset}
     return values
+
+
+def event_phases():
+    """Applied phases of the window deck's slots: two at zero, the negative side outward, two at zero, the positive."""
+    side = EVENT_PS * 1e-12
+    zeros = [0.0] * EVENT_SETTLING
+    return zeros + [-phase for phase in side] + zeros + [float(phase) for phase in side]
+
+
+def event_sources(vdd, phases):
+    """Reference and divider through 50 ohm, 50 ps edges: ref rises at each slot's start and falls half a period
+    in, the divider falls the phase after that and rises a quarter period later."""
+    edge = 50e-12
+    reference, divided = [f"0 {vdd}"], [f"0 {vdd}"]
+    for index, phase in enumerate(phases):
+        fall = EVENT_START_S + index * PERIOD + PERIOD / 2
+        rise = EVENT_START_S + (index + 1) * PERIOD
+        reference.append(f"{fall:.6e} {vdd} {fall + edge:.6e} 0 {rise:.6e} 0 {rise + edge:.6e} {vdd}")
+        fall += phase
+        rise = fall + PERIOD / 4
+        divided.append(f"{fall:.6e} {vdd} {fall + edge:.6e} 0 {rise:.6e} 0 {rise + edge:.6e} {vdd}")
+    return reference, divided
+
+
+def event_deck(settings, phases):
+    """The detector's reset through the reset event's latch, read at each next rising edge of ref."""
+    vdd = float(settings["vdd"])
+    reference, divided = event_sources(vdd, phases)
+    stop = EVENT_START_S + len(phases) * PERIOD + 1e-9
+    return f"""* reset event window: the detector's reset against phase, through the event latch
+{includes(settings)}
+vsupply vdd 0 {vdd}
+vref refsrc 0 pwl({' '.join(reference)})
+vdiv divsrc 0 pwl({' '.join(divided)})
+rref refsrc refin 50
+rdiv divsrc divin 50
+xpr refin refp vdd 0 pulse
+xpd divin divp vdd 0 pulse
+xpfd refp divp up dn rst vdd 0 pfd
+xbb up dn rst sign vdd 0 bbpd
+csign sign 0 5f
+* the pump's inputs as capacitors: the pump and filter in their place gave the same window at tt, schematic
+cup up 0 20f
+cdn dn 0 20f
+xev rst refin event vdd 0 {EVENT_CELL}
+cevent event 0 {EVENT_LOAD_F * 1e15:g}f
+.ic v(up)=0 v(dn)=0
+.option method=trap
+.control
+set filetype=binary
+tran 1p {stop:.6e} 0 {EVENT_STEP_S * 1e12:g}p
+write event.raw v(refin) v(refp) v(divp) v(event)
+.endc
+.end
+"""
+
+
+def event_reads(vectors, phases, vdd):
+    """Each slot's phase at the detector, the pulse cells' skew divp - refp, and its event level at the next rising
+    edge of ref."""
+    time = vectors["time"]
+    reference = measure.crossings(time, vectors["v(refp)"], vdd / 2, "fall")
+    divided = measure.crossings(time, vectors["v(divp)"], vdd / 2, "fall")
+    rises = measure.crossings(time, vectors["v(refin)"], vdd / 2, "rise")
+    count = len(phases)
+    if reference.size != count or divided.size != count:
+        raise BenchError(f"{reference.size} reference and {divided.size} divider edges at the detector, {count} expected")
+    skew = divided - reference
+    off = np.abs(skew - np.asarray(phases, dtype=float))
+    if np.any(off > EVENT_SKEW_S):
+        raise BenchError(f"a slot's skew lies {np.max(off) * 1e12:.0f} ps from its applied phase")
+    after = np.searchsorted(rises, reference, side="right")
+    if np.any(after >= rises.size):
+        raise BenchError("a slot has no rising edge of ref after its pair")
+    reads = rises[after]
+    if np.any(reads - reference > PERIOD) or reads[-1] > time[-1]:
+        raise BenchError("a slot's rising edge of ref lies beyond a period after its pair or past the run")
+    levels = np.interp(reads, time, vectors["v(event)"])
+    low, high = EVENT_UNDECIDED
+    undecided = (levels > low * vdd) & (levels < high * vdd)
+    if not np.all(np.isfinite(levels)) or np.any(undecided):
+        raise BenchError(f"the event latch reads undecided levels in {int(np.count_nonzero(undecided))} slots")
+    return skew, levels
+
+
+def event_window(phases_s, hits):
+    """Low and high ends of the reset event's window from slots swept outward on each side of zero.
+
+    Each end lies midway between its side's outermost hit and innermost miss. A side must open with a hit and
+    reach a miss, with no hit beyond its first miss."""
+    phases_s, hits = np.asarray(phases_s, dtype=float), np.asarray(hits)
+    if phases_s.ndim != 1 or phases_s.shape != hits.shape or not np.all(np.isfinite(phases_s)):
+        raise BenchError(f"event window: {phases_s.size} phases and {hits.size} readings")
+    if hits.dtype != bool or np.any(phases_s == 0):
+        raise BenchError("event window: readings are hits or misses, and no phase lies on zero")
+    ends = []
+    for side in (-1, 1):
+        inside = np.flatnonzero(np.sign(phases_s) == side)
+        order = inside[np.argsort(np.abs(phases_s[inside]))]
+        magnitudes, found = np.abs(phases_s[order]), hits[order]
+        name = "negative" if side < 0 else "positive"
+        if np.any(np.diff(magnitudes) <= 0):
+            raise BenchError(f"event window: the {name} side repeats a phase")
+        if order.size == 0 or not found[0]:
+            raise BenchError(f"event window: the {name} side's first phase already misses, or there is none")
+        misses = np.flatnonzero(~found)
+        if misses.size == 0:
+            raise BenchError(f"event window: the {name} side hits out to {magnitudes[-1] * 1e12:.0f} ps, with no miss")
+        first = int(misses[0])
+        if np.any(found[first:]):
+            raise BenchError(f"event window: the {name} side hits again beyond its miss at {magnitudes[first] * 1e12:.0f} ps")
+        ends.append(side * (magnitudes[first - 1] + magnitudes[first]) / 2)
+    return float(ends[0]), float(ends[1])
+
+
+def measure_event_window(settings, folder, extra=None):
+    """The reset event's window on the charge curve's phase axis, from one transient of the detector and the latch."""
+    if not has_cell(settings, EVENT_CELL):
+        raise BenchError(f"the netlist has no {EVENT_CELL}, whose window the model's lock detection needs")
+    vdd = float(settings["vdd"])
+    phases = event_phases()
+    ngspice(folder, "event_window", event_deck(settings, phases), minutes=10)
+    vectors = read_raw(Path(folder) / "event.raw")
+    skew, levels = event_reads(vectors, phases, vdd)
+    (Path(folder) / "event.raw").unlink()
+    swept = np.asarray(phases) != 0
+    low, high = event_window(skew[swept], levels[swept] > vdd / 2)
+    if extra is not None:
+        extra |= {"event_skew_s": skew[swept], "event_hits": levels[swept] > vdd / 2}
+    return {"event_window_s": np.array([low, high])}
+
+
 def dtc_deck(settings, codes):
     vdd = float(settings["vdd"])
     edge = 50e-12
@@ -700,6 +848,7 @@ def measure_all(settings, folder):
     values |= measure_pump(settings, folder, extra)
     centre = PUMP_VCTRL.index(0.575)
     values |= measure_charge(settings, folder, values["hold_mid_v"], values["leakage_a"][centre], extra)
+    values |= measure_event_window(settings, folder, extra)
     dtc, more = measure_dtc(settings, folder)
     values |= dtc
     extra |= more

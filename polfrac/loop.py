@@ -69,6 +69,7 @@ FIRST_MODULUS = 30
 TICK_S = 1e-12
 CYCLES = 10
 CYCLES_ERROR_PS = 30
+LOGIC_INPUT_F = 10e-15
 # no nodeset on these: KLU has no diagonal entry for a node that only a B-source or only kit resistors touch
 NODESET_SKIPPED = {"reset", "xtop.xoutbuf.top1"}
 # phase errors nearer than this to the zero-charge point or to zero are not judged for sign
@@ -317,6 +318,12 @@ def oscillator_table(points, centre):
     return vctrl, hz, misfit
 
 
+def logic_loads(ports):
+    """The logic's load on each of its inputs: make flow's routed design gives each an input buffer
+    (sg13g2_buf_1) and its wire, 0.01 pF in all."""
+    return "\n".join(f"cload_{port} {port} 0 {LOGIC_INPUT_F * 1e15:g}f" for port in ports)
+
+
 # divider chain
 
 def smooth_steps(vdd, levels, times, edge_s=23e-12):
@@ -345,8 +352,9 @@ bp1 p1s 0 v = {smooth_steps(vdd, p1, p_times)}
 bp0 p0s 0 v = {smooth_steps(vdd, p0, p_times)}
 rp1 p1s p1 50
 rp0 p0s p0 50
-xdivider inp inn p1 p0 0 div pre vreg vdd 0 divider
+xdivider inp inn p1 p0 0 div pre prescaler2 prescaler1 prescaler0 vreg vdd 0 divider
 cdiv div 0 15f
+{logic_loads(["prescaler2", "prescaler1", "prescaler0"])}
 .option method=trap
 .control
 set filetype=binary
@@ -629,7 +637,8 @@ xldo en iref vreg vddh 0 ldo
 rload vreg 0 {tank['vreg_v'] / tank['load_a']:.2f}
 * DTC, detector and pump on transistors, with the top's wires
 xdtc div {codes} delayed vdd 0 dtc
-xpfdcp refin delayed iref {pumps} hold hsel1 hsel0 {trims} ref up dn rst sign vctrl vdd 0 pfdcp
+xpfdcp refin delayed iref {pumps} hold hsel1 hsel0 {trims} ref up dn rst sign reset_event vctrl vdd 0 pfdcp
+{logic_loads(["reset_event"])}
 cwirediv div 0 5f
 cwiredelayed delayed 0 5f
 cwireref ref 0 10f
@@ -723,6 +732,7 @@ def model_blocks(settings, folder, band, fit, divider, load_f, wire_f=20e-15):
     values |= block_benches.measure_pump(settings, folder)
     centre = block_benches.PUMP_VCTRL.index(0.575)
     values |= charge_curve(settings, folder, values["hold_mid_v"], values["leakage_a"][centre])
+    values |= block_benches.measure_event_window(settings, folder)
     dtc, _ = block_benches.measure_dtc(settings, folder)
     values |= dtc
     vctrl, hz = fit
@@ -784,16 +794,18 @@ def cycles_deck(settings, root, band, start, first_s, stop_s, guess=None):
     vdd = float(settings["vdd"])
     controls, logic = logic_lines(vdd, band, set(STATIC))
     saved = ["v(xtop.xpfdcp.refp)", "v(xtop.xpfdcp.divp)", "v(xtop.vctrl)", "v(xtop.xpfdcp.vcp)", "v(xtop.xpfdcp.xlf.z)",
-             "v(xtop.tankp)", "v(xtop.tankn)", "v(xtop.div)", "v(p1)", "v(p0)", "v(sign)", "i(vvddh)", "i(vvdd)"]
+             "v(xtop.tankp)", "v(xtop.tankn)", "v(xtop.div)", "v(p1)", "v(p0)", "v(sign)", "v(ref)", "v(reset_event)",
+             "v(xtop.xpfdcp.xev.clrb)", "i(vvddh)", "i(vvdd)"]
     written = "all" if guess is None else " ".join(saved)
     kept = "" if guess is None else f"save {' '.join(saved)}\n"
     nodeset = "" if guess is None else "* the probe's operating point, which the run shares\n" + nodesets(guess)
     return f"""* ten-cycle run at {settings['corner']}: the whole transistor deck, started in lock
 {supplies_and_reference(settings, root, vdd, first_s, stop_s)}
 
-xtop refin outp outn ref pre sign {' '.join(controls)} vddh vdd 0 polfrac
+xtop refin outp outn ref pre prescaler2 prescaler1 prescaler0 sign reset_event {' '.join(controls)} vddh vdd 0 polfrac
 cloadp outp 0 250f
 cloadn outn 0 250f
+{logic_loads(["prescaler2", "prescaler1", "prescaler0", "reset_event"])}
 
 {logic}
 * divider state from its own run, oscillator and regulator from the settled tank, preset vctrl, idle detector
@@ -884,6 +896,12 @@ def analyse_cycles(vectors, first, vdd, vddh, blocks, vctrl):
     # the sign flip-flop after each pair's delayed reset
     levels = np.interp(paired + 2.5e-9, t, vectors["v(sign)"])
     wrong_bbpd, bbpd_judged = measure.bbpd_errors(levels, error, vdd / 2, GUARD_S)
+    # every cycle of the run is in lock, so the logic must see the reset event at each rising edge of ref
+    rises = measure.crossings(t, vectors["v(ref)"], vdd / 2, "rise")
+    event_misses = measure.event_misses(paired, rises, t, vectors["v(reset_event)"], vdd / 2, PERIOD)
+    # the latch's clear after each rising edge of ref, which the logic's hold must come before
+    clears = measure.crossings(t, vectors["v(xtop.xpfdcp.xev.clrb)"], vdd / 2, "fall")
+    clear_delay = float(np.min(measure.following_delays(rises, clears, PERIOD)))
     window = (paired[0], t[-1])
     # the logic runs in Icarus, so its power is the routed design's at typical from make flow
     logic_power = flow.committed_power_mw()
@@ -897,6 +915,8 @@ def analyse_cycles(vectors, first, vdd, vddh, blocks, vctrl):
         "zero_charge_ps": zero * 1e12,
         "bbpd_errors": wrong_bbpd,
         "bbpd_judged": bbpd_judged,
+        "reset_event_misses": event_misses,
+        "event_clear_ns": clear_delay * 1e9,
         "analog_power_mw": power * 1e3,
         "logic_power_mw": logic_power,
         "power_mw": power * 1e3 + logic_power,

@@ -177,3 +177,16 @@ def event_misses(pairs, rises, t, level, threshold, period):
         raise ValueError("a clock edge lies beyond the waveform")
     return int(np.count_nonzero(np.interp(reads, t, level) < threshold))
 
+
+def following_delays(starts, ends, period):
+    """Delay from each start to the first end after it, for the starts with an end within a period."""
+    starts, ends = np.asarray(starts, dtype=float), np.asarray(ends, dtype=float)
+    if not (np.all(np.isfinite(starts)) and np.all(np.isfinite(ends))) or np.any(np.diff(ends) <= 0):
+        raise ValueError("finite edge times, the ends in order")
+    place = np.searchsorted(ends, starts, side="right")
+    inside = place < ends.size
+    delays = ends[place[inside]] - starts[inside]
+    delays = delays[delays < period]
+    if delays.size == 0:
+        raise ValueError("no start has an end within a period after it")
+    return delays

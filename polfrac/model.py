@@ -18,7 +18,8 @@ DRIFT_SHARE = 1 / 512
 # normal draws made ahead, one block at a time
 NORMAL_BLOCK = 1024
 # block fields that the per-cycle path reads as plain floats
-LIVE_TABLES = ("pump_scale", "pump_vctrl_v", "pump_up_a", "pump_dn_a", "leakage_a", "charge_phase_s", "charge_c")
+LIVE_TABLES = ("pump_scale", "pump_vctrl_v", "pump_up_a", "pump_dn_a", "leakage_a", "charge_phase_s", "charge_c",
+               "event_window_s")
 
 
 @dataclass
@@ -32,7 +33,9 @@ class Blocks:
     into an offset of the curve. leakage_a is the pump's net current with both outputs off.
     trim_step_a is the offset trim's current a code at pump code 8, positive into vcp for a positive
     code. The error sign is 1 when the phase error exceeds sign_threshold_s, with sign_noise_s rms
-    of decision noise. drift, when set, blends these blocks into others over time, as the Synthesiser runs.
+    of decision noise. event_window_s is the low and high phase error, on the charge curve's axis, between
+    which the detector's reset fires and sets the reset event's latch. drift, when set, blends these blocks
+    into others over time, as the Synthesiser runs.
     """
 
     corner: str
@@ -68,12 +71,16 @@ class Blocks:
     sign_noise_s: float = 0.0
     input_jitter_s: float = 0.0
     vco_jitter_c_s: float = 0.0
+    # None where no window was measured, which fails the check
+    event_window_s: np.ndarray = None
     drift: dict = field(default_factory=dict)
 
     def __post_init__(self):
         for name in ("vco_vctrl", "vco_hz", "charge_phase_s", "charge_c", "pump_scale", "dtc_code", "dtc_delay_s",
                      "pump_vctrl_v", "pump_up_a", "pump_dn_a", "leakage_a"):
             setattr(self, name, np.asarray(getattr(self, name), dtype=float))
+        if self.event_window_s is not None:
+            self.event_window_s = np.asarray(self.event_window_s, dtype=float)
         self.check()
         self._fits = [np.polyfit(self.vco_vctrl, row, min(3, self.vco_vctrl.size - 1)) for row in self.vco_hz]
         self._slopes = [np.polyder(fit) for fit in self._fits]
@@ -99,6 +106,7 @@ class Blocks:
         self._pump_lists = tuple(plain(name) for name in ("pump_vctrl_v", "pump_up_a", "pump_dn_a", "leakage_a"))
         self._pump_rising = all(low < high for low, high in zip(self._pump_lists[0], self._pump_lists[0][1:]))
         self._charge_lists = (plain("charge_phase_s"), plain("charge_c"))
+        self._event_window = tuple(plain("event_window_s"))
 
     def check(self):
         problems = []
@@ -121,6 +129,13 @@ class Blocks:
             problems.append("the third pole needs both r3_ohm and c3_f")
         if self.divider_latency < 1:
             problems.append("divider_latency is at least one period")
+        window = self.event_window_s
+        if window is None:
+            problems.append("event_window_s is missing")
+        elif window.shape != (2,) or not np.all(np.isfinite(window)):
+            problems.append(f"event_window_s needs a low and a high phase error, not {window.tolist()}")
+        elif not window[0] < 0 < window[1]:
+            problems.append(f"event_window_s must hold zero phase, low below it and high above, not {window.tolist()}")
         values = [value for value in asdict(self).values() if isinstance(value, (float, np.ndarray))]
         if not all(np.all(np.isfinite(value)) for value in values):
             problems.append("a value is not a number")
@@ -159,6 +174,8 @@ class Blocks:
             hold_mid_v=0.575, hold_low_v=0.4, hold_high_v=0.75, regulator_start_s=5.1e-6,
             pump_vctrl_v=np.array([0.3, 0.575, 0.85]), pump_up_a=np.full(3, icp), pump_dn_a=np.full(3, icp),
             leakage_a=np.zeros(3), on_time_s=reset,
+            # the reset event's window as the model bench at tt measures it, detector extracted
+            event_window_s=np.array([-475.4e-12, 475.0e-12]),
         )
 
     def record(self):
@@ -259,6 +276,12 @@ class Blocks:
         index = crossing[np.argmin(np.abs(grid[crossing]))]
         share = values[index] / (values[index] - values[index + 1])
         return float(grid[index] + share * (grid[index + 1] - grid[index]))
+
+
+def prescaler_bits(state):
+    """The prescaler cell's state ports {q2b, q1, q0} from its flip-flops' count q: q XOR 4."""
+    q2, q1, q0 = state >> 2 & 1, state >> 1 & 1, state & 1
+    return (1 - q2) << 2 | q1 << 1 | q0
 
 
 def _polyval(coefficients, x):
@@ -391,10 +414,16 @@ class Synthesiser:
     earlier than that window after the logic's clock keeps the old p. The DTC delays each raw edge by
     its curve at the code held then. The detector is a three-state machine whose latch stays set across
     a cycle slip; its pump current flows while the leading output is held, and the completed pair adds
-    the rest of the measured charge curve at its phase error. The prescaler counts cell 2's rising
-    edges (seven a divider period, the last one p input cycles late) while pre_en is high, holds its
-    state while pre_en is low, and its output rises on the count from 3 to 4. phase_error_s is the
-    pair completed in the period, or nan; sign holds its last value when no pair completes.
+    the rest of the measured charge curve at its phase error. reset_event is what the event latch holds
+    at the period's end, where the logic samples it: a pair completed in the period with its phase error
+    within event_window_s, ends included. A pair beyond the window completes in this model but sets no
+    event, since the detector's reset fires only where both inputs' pulses overlap. The prescaler is its
+    three toggle flip-flops: their count q, which starts at 4, steps on each of cell 2's rising edges
+    (seven a divider period, the last one p input cycles late) while pre_en is high and holds while
+    pre_en is low; its output q2b, the count clock, rises as q passes 7 to 0. prescaler_bits are the
+    cell's state ports {q2b, q1, q0}, q XOR 4, which start at 0, rise by one a counted edge and pass 3
+    to 4 as the count clock rises. phase_error_s is the pair completed in the period, or nan; sign holds
+    its last value when no pair completes.
     output_cycles counts the oscillator's cycles from the start, so its output phase is 2 pi times
     output_cycles less the channel frequency times the time. The sign is 1 when the pair's phase error
     exceeds sign_threshold_s. With the blocks' drift set, the blocks blend toward the drift's target from
@@ -428,7 +457,8 @@ class Synthesiser:
         self.changed_at = 0.0
         self.edge_index = 0
         self.pending = []
-        self.prescaler = 0
+        # the flip-flops' count q; at 4 the state ports read 0
+        self.prescaler = PRESCALER_STATES // 2
         self.detector = 0
         self.held_since = 0.0
         self.sign = 0
@@ -546,7 +576,8 @@ class Synthesiser:
         if not self.drive.pre_en:
             return
         self.prescaler = (self.prescaler + 1) % PRESCALER_STATES
-        if self.prescaler == PRESCALER_STATES // 2:
+        # q2b, the count clock, rises as q passes 7 to 0
+        if self.prescaler == 0:
             self.counts.append(self.time - start)
 
     def _detector_edge(self, which, moment):
@@ -641,11 +672,12 @@ class Synthesiser:
             frequency = blocks.frequency(drive.band, self.vctrl)
             self.cycles += math.sqrt(blocks.vco_jitter_c_s * self.period) * frequency * self._normal()
         self.time = stop
+        low, high = blocks._event_window
         return Observation(
             sign=self.sign,
-            reset_event=bool(self.completed),
+            reset_event=any(low <= phase <= high for phase in self.completed),
             count_edges_s=self.counts,
-            prescaler_bits=self.prescaler,
+            prescaler_bits=prescaler_bits(self.prescaler),
             vctrl_v=self.vctrl,
             phase_error_s=self.completed[-1] if self.completed else float("nan"),
             frequency_hz=blocks.frequency(drive.band, self.vctrl) if self.running else 0.0,

@@ -394,7 +394,8 @@ def jitter(settings, blocks, middle, folder, problems):
 
 
 def print_detector(blocks, extra):
-    """The sign's threshold and the trim's current a code, as the charge deck measured them."""
+    """The sign's threshold and the trim's current a code, as the charge and pump decks measured them, and the reset
+    event's window."""
     say("sign_threshold_ps", blocks.sign_threshold_s * 1e12)
     if "sign_threshold_step_s" in extra:
         print(f"sign threshold read midway between ramp steps {extra['sign_threshold_step_s'] * 1e12:.2f} ps apart")
@@ -403,6 +404,12 @@ def print_detector(blocks, extra):
         say(f"trim_single_{label}_na", value * 1e9)
     for vcp, value in extra["trim_ends_a"].items():
         say(f"trim_step_{vcp * 1000:.0f}mv_na", value * 1e9)
+    low, high = blocks.event_window_s
+    say("event_window_low_ps", low * 1e12)
+    say("event_window_high_ps", high * 1e12)
+    if "event_skew_s" in extra:
+        reads = " ".join(f"{skew * 1e12:+.0f}:{int(hit)}" for skew, hit in zip(extra["event_skew_s"], extra["event_hits"]))
+        print(f"reset event at the next rising edge of ref, phase (ps) and hit of each slot: {reads}")
 
 
 def logic_runs(blocks, reference, folder, problems, lock_channels=LOCK_CHANNELS, levels=None):

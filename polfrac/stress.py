@@ -66,7 +66,8 @@ def rewrite(deck, lines):
 
 # the block under test in each bench: subcircuit, instance and the nodes it is connected to
 BENCHES = {
-    "div": ("divider", "xdiv", ["inp", "inn", "p1", "p0", "en", "div", "pre", "vreg", "vdd", "0"]),
+    "div": ("divider", "xdiv", ["inp", "inn", "p1", "p0", "en", "div", "pre", "prescaler2", "prescaler1", "prescaler0",
+                                "vreg", "vdd", "0"]),
     "vco": ("vco", "xvco", ["vctrl", "band3", "band2", "band1", "band0", "outp", "outn", "vreg", "0"]),
 }
 

@@ -1,6 +1,6 @@
 * a change of p1 or p0 applies to the output period that starts at the next falling edge of div;
 * cells 1 and 2 read p in the last few input periods before that edge, so p must settle 1 ns ahead of it
-.subckt divider inp inn p1 p0 pre_en div pre vreg vdd vss
+.subckt divider inp inn p1 p0 pre_en div pre prescaler2 prescaler1 prescaler0 vreg vdd vss
 * input ac coupling, 74 ff a side; the tank sees about 3 ff and 7 kohm a side at 4.5 ghz
 xcinp inp ckp cap_cmim w=7u l=7u m=1
 xcinn inn ckn cap_cmim w=7u l=7u m=1
@@ -28,5 +28,5 @@ xk1 divp divn narrow vreg vdd vss cml2cmos
 * the dtc swallows a pulse one input period wide at long codes, so div rises with cell 3's mod-out,
 * about four input periods early and after the code has changed, and falls with narrow
 xs narrow m3 div vdd vss stretch
-xpre c3 pre_en pre vdd vss prescaler
+xpre c3 pre_en pre prescaler2 prescaler1 prescaler0 vdd vss prescaler
 .ends

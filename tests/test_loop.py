@@ -37,7 +37,7 @@ def test_register_bits_follow_band_and_pump_code():
 def test_cycles_deck_controls_follow_the_top_ports():
     top = (ROOT / "spice" / "polfrac.spice").read_text().replace("\n+", " ").split("\n")[0].split()
     controls, logic = loop.logic_lines(1.2, 6, set(loop.STATIC))
-    assert top[top.index("sign") + 1:top.index("vddh")] == controls
+    assert top[top.index("reset_event") + 1:top.index("vddh")] == controls
     assert "xtie_trim0 trim0 vdd 0 sg13g2_tielo" in logic
 
 
@@ -192,3 +192,14 @@ def test_tank_start_refuses_missing_or_still_coils():
         loop.tank_start(np.full(5, 2.4), np.full(5, 2.4))
     with pytest.raises(loop.LoopError):
         loop.tank_start([2.4, np.nan], [2.4, 2.5])
+
+
+def test_cycles_deck_connects_every_top_port():
+    top = (ROOT / "spice" / "polfrac.spice").read_text().replace("\n+", " ").split("\n")[0].split()[2:]
+    settings = {"corner": "tt", "vdd": "1.2", "vddh": "3.3", "header": "header.spice", "netlist": "cells.spice"}
+    deck = loop.cycles_deck(settings, ROOT, 6, {"vctrl": 0.5}, None, 1e-9)
+    line = next(line for line in deck.split("\n") if line.startswith("xtop "))
+    nodes = line.split()[1:-1]
+    assert nodes == [("0" if port == "vss" else port) for port in top]
+    for port in ("prescaler2", "prescaler1", "prescaler0", "reset_event"):
+        assert f"cload_{port} {port} 0 10f" in deck

@@ -232,3 +232,16 @@ def test_event_misses_refuse_a_pair_without_its_edge(change):
     with pytest.raises(ValueError):
         measure.event_misses(pairs, rises, t, v, 0.6, 6.667e-9)
 
+
+def test_following_delays_take_the_next_end():
+    starts = np.array([0.0, 10.0, 20.0])
+    ends = np.array([1.5, 11.0, 12.0, 22.5])
+    assert measure.following_delays(starts, ends, 5.0) == pytest.approx([1.5, 1.0, 2.5])
+    # an end beyond a period is not its start's
+    assert measure.following_delays(starts, np.array([1.5, 17.0]), 5.0) == pytest.approx([1.5])
+
+
+@pytest.mark.parametrize("starts, ends", [([0.0], []), ([5.0], [1.0]), ([0.0], [9.0]), ([0.0], [2.0, 1.0]), ([np.nan], [1.0])])
+def test_following_delays_refuse_no_pairs_or_garbled_input(starts, ends):
+    with pytest.raises(ValueError):
+        measure.following_delays(starts, ends, 5.0)

@@ -1,14 +1,20 @@
+import json
 import math
 from dataclasses import asdict
 
 import numpy as np
 import pytest
 
-from polfrac.model import Blocks, Drive, Synthesiser, blend
+from polfrac.model import Blocks, Drive, Synthesiser, blend, prescaler_bits
 
 
 def run(synthesiser, drive, cycles):
     return [synthesiser.cycle(drive) for _ in range(cycles)]
+
+
+def paired(observation):
+    """A pair completed in the period, inside the reset event's window or not."""
+    return not math.isnan(observation.phase_error_s)
 
 
 def accumulate(blocks, integer, fraction, gain, cycles, band, seed=1):
@@ -45,7 +51,7 @@ def test_slow_oscillator_gives_sign_one_and_raises_vctrl():
     synthesiser = Synthesiser(blocks)
     # band 6 at mid-rail is below 30 times the reference
     observed = run(synthesiser, Drive(p=2, band=6), 800)
-    ahead = [item for item in observed if item.reset_event][3:20]
+    ahead = [item for item in observed if paired(item)][3:20]
     assert ahead and all(item.sign == 1 and item.phase_error_s > 0 for item in ahead)
     assert observed[-1].vctrl_v > blocks.hold_mid_v
 
@@ -53,7 +59,7 @@ def test_slow_oscillator_gives_sign_one_and_raises_vctrl():
 def test_fast_oscillator_gives_sign_zero_and_lowers_vctrl():
     blocks = Blocks.nominal()
     observed = run(Synthesiser(blocks), Drive(p=1, band=6), 800)
-    late = [item for item in observed if item.reset_event][3:20]
+    late = [item for item in observed if paired(item)][3:20]
     assert late and all(item.sign == 0 and item.phase_error_s < 0 for item in late)
     assert observed[-1].vctrl_v < blocks.hold_mid_v
 
@@ -74,7 +80,7 @@ def test_oscillator_waits_for_the_regulator():
     start = math.ceil(blocks.regulator_start_s * blocks.reference_hz)
     observed = run(synthesiser, Drive(p=0, band=6, pre_en=True), start + 20)
     assert all(item.frequency_hz == 0 and not item.count_edges_s for item in observed[:start - 1])
-    assert observed[-1].frequency_hz > 4e9 and observed[-1].reset_event
+    assert observed[-1].frequency_hz > 4e9 and paired(observed[-1])
 
 
 def test_prescaler_counts_a_thirty_second_of_the_output():
@@ -88,6 +94,31 @@ def test_prescaler_counts_a_thirty_second_of_the_output():
     assert all(0 <= time < 1 / blocks.reference_hz for item in observed for time in item.count_edges_s)
     frozen = run(synthesiser, Drive(p=0, band=6, hold=True, pre_en=False), 10)
     assert len({item.prescaler_bits for item in frozen}) == 1 and not any(item.count_edges_s for item in frozen)
+    assert frozen[-1].prescaler_bits == prescaler_bits(synthesiser.prescaler)
+
+
+def test_prescaler_ports_are_q2b_q1_q0():
+    assert [prescaler_bits(q) for q in range(8)] == [4, 5, 6, 7, 0, 1, 2, 3]
+
+
+def test_prescaler_flip_flops_start_at_4_and_the_count_clock_rises_from_7_to_0():
+    synthesiser = Synthesiser(Blocks.nominal())
+    assert synthesiser.prescaler == 4 and prescaler_bits(synthesiser.prescaler) == 0
+    synthesiser.drive, synthesiser.counts = Drive(pre_en=True), []
+    states, ports, counted = [], [], []
+    for edge in range(10):
+        synthesiser.time = edge * 1e-9
+        synthesiser._cell2(0.0)
+        states.append(synthesiser.prescaler)
+        ports.append(prescaler_bits(synthesiser.prescaler))
+        counted.append(len(synthesiser.counts))
+    assert states == [5, 6, 7, 0, 1, 2, 3, 4, 5, 6]
+    # the ports rise by one a counted edge and the count clock rises as they pass 3 to 4
+    assert ports == [1, 2, 3, 4, 5, 6, 7, 0, 1, 2]
+    assert counted == [0, 0, 0, 1, 1, 1, 1, 1, 1, 1] and synthesiser.counts == [pytest.approx(3e-9)]
+    synthesiser.drive = Drive(pre_en=False)
+    synthesiser._cell2(0.0)
+    assert synthesiser.prescaler == 6
 
 
 def test_hold_drives_vctrl_to_the_selected_level():
@@ -128,11 +159,14 @@ def test_same_seed_same_run_and_noise_is_seeded():
 def test_save_and_load_keep_every_value(tmp_path):
     blocks = Blocks.nominal("tt")
     blocks.leakage_a = np.array([1e-9, 2e-9, 3e-9])
+    blocks.event_window_s = np.array([-375e-12, 410e-12])
     blocks.save(tmp_path / "blocks.json")
     loaded = Blocks.load(tmp_path / "blocks.json")
     assert loaded.corner == "tt"
     assert np.array_equal(loaded.vco_hz, blocks.vco_hz)
     assert np.array_equal(loaded.leakage_a, blocks.leakage_a)
+    assert np.array_equal(loaded.event_window_s, [-375e-12, 410e-12])
+    assert pair_at(loaded, 400e-12).reset_event and not pair_at(loaded, -400e-12).reset_event
     assert loaded.charge(3e-12) == blocks.charge(3e-12)
 
 
@@ -152,6 +186,59 @@ def test_garbled_blocks_fail(tmp_path):
         Synthesiser(blocks).cycle(Drive(p=4))
 
 
+@pytest.mark.parametrize("window", [None, [np.nan, 500e-12], [-500e-12, np.inf], [0.0, 500e-12], [1e-12, 500e-12],
+                                    [-500e-12, 0.0], [-500e-12, -1e-12], [500e-12, -500e-12], [-500e-12],
+                                    [-500e-12, 0.0, 500e-12]])
+def test_a_missing_or_garbled_event_window_fails(window):
+    with pytest.raises(ValueError):
+        Blocks(**{**asdict(Blocks.nominal()), "event_window_s": window})
+
+
+def test_blocks_saved_without_an_event_window_fail_to_load(tmp_path):
+    record = Blocks.nominal().record()
+    del record["event_window_s"]
+    (tmp_path / "blocks.json").write_text(json.dumps(record))
+    with pytest.raises(ValueError, match="event_window_s"):
+        Blocks.load(tmp_path / "blocks.json")
+
+
+def pair_at(blocks, phase):
+    """The observation of one period whose only pair has the divider's edge phase after the reference's."""
+    synthesiser = Synthesiser(blocks)
+    synthesiser.pending = [synthesiser.period / 2 + phase]
+    return synthesiser.cycle(Drive(en=False))
+
+
+@pytest.mark.parametrize("low, high", [(-400e-12, 300e-12), (-300e-12, 400e-12)])
+def test_reset_event_needs_the_pair_inside_the_window(low, high):
+    blocks = Blocks(**{**asdict(Blocks.nominal()), "event_window_s": [low, high]})
+    for edge, inward in ((low, 1), (high, -1)):
+        inside, outside = pair_at(blocks, edge + inward * 1e-12), pair_at(blocks, edge - inward * 1e-12)
+        assert inside.reset_event and not outside.reset_event
+        # the pair beyond the window still completes in the model
+        assert outside.phase_error_s == pytest.approx(edge - inward * 1e-12, abs=1e-18)
+    # each edge is its own side's: the other side's magnitude, or half or twice its own, is not
+    assert pair_at(blocks, -350e-12).reset_event == (low < -350e-12)
+    assert pair_at(blocks, 350e-12).reset_event == (high > 350e-12)
+    assert pair_at(blocks, low / 2).reset_event and not pair_at(blocks, 2 * low).reset_event
+    assert pair_at(blocks, high / 2).reset_event and not pair_at(blocks, 2 * high).reset_event
+
+
+def test_reset_event_window_holds_its_ends():
+    wide = Blocks(**{**asdict(Blocks.nominal()), "event_window_s": [-1e-9, 1e-9]})
+    for target in (-300e-12, 300e-12):
+        phase = pair_at(wide, target).phase_error_s
+        ends = [phase, 1e-9] if phase < 0 else [-1e-9, phase]
+        assert pair_at(Blocks(**{**asdict(wide), "event_window_s": ends}), target).reset_event
+        narrower = [np.nextafter(phase, 0), 1e-9] if phase < 0 else [-1e-9, np.nextafter(phase, 0)]
+        assert not pair_at(Blocks(**{**asdict(wide), "event_window_s": narrower}), target).reset_event
+
+
+def test_no_pair_no_reset_event():
+    observed = Synthesiser(Blocks.nominal()).cycle(Drive(en=False))
+    assert math.isnan(observed.phase_error_s) and not observed.reset_event
+
+
 def test_charge_follows_the_pump_currents_at_the_channel():
     blocks = Blocks.nominal()
     assert blocks.charge(10e-12) == pytest.approx(2e-15)
@@ -168,7 +255,7 @@ def test_charge_follows_the_pump_currents_at_the_channel():
 
 def signs_about(blocks, p, cycles=800):
     observed = run(Synthesiser(blocks), Drive(p=p, band=6), cycles)
-    return [(item.phase_error_s, item.sign) for item in observed if item.reset_event][3:20]
+    return [(item.phase_error_s, item.sign) for item in observed if paired(item)][3:20]
 
 
 def test_sign_follows_the_measured_threshold():
@@ -233,9 +320,10 @@ def test_positive_trim_moves_lock_toward_negative_phase():
 def test_blend_takes_each_value_a_share_of_the_way():
     first = Blocks.nominal("tt")
     second = Blocks(**{**asdict(first), "corner": "ss_hot", "dtc_delay_s": first.dtc_delay_s * 1.5, "r_ohm": 2 * first.r_ohm,
-                       "charge_c": first.charge_c + 1e-15})
+                       "charge_c": first.charge_c + 1e-15, "event_window_s": [-725e-12, 700e-12]})
     half = blend(first, second, 0.5)
     assert half.corner == "tt"
+    assert half.event_window_s == pytest.approx((first.event_window_s + [-725e-12, 700e-12]) / 2)
     assert half.dtc_delay(1000) == pytest.approx(1.25 * first.dtc_delay(1000))
     assert half.r_ohm == pytest.approx(1.5 * first.r_ohm)
     assert half.charge(0.0) == pytest.approx(first.charge(0.0) + 0.5e-15)

@@ -64,3 +64,6 @@ def test_no_top_subcircuit_fails():
     with pytest.raises(ValueError):
         wiring.top_ports(TOP.replace("polfrac", "divider"))
 
+
+def test_the_project_wires_every_input():
+    assert wiring.unwired_inputs() == []

@@ -7,6 +7,9 @@ E {}
 C {ipin.sym} -200 -360 0 0 {name=p1 lab=in}
 C {ipin.sym} -200 -320 0 0 {name=p2 lab=en}
 C {opin.sym} -200 -280 0 0 {name=p3 lab=out}
+C {opin.sym} -200 -520 0 0 {name=p6 lab=state2}
+C {opin.sym} -200 -480 0 0 {name=p7 lab=state1}
+C {opin.sym} -200 -440 0 0 {name=p8 lab=state0}
 C {iopin.sym} -200 -240 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 -200 0 0 {name=p5 lab=vss}
 T {g = not (in and en): en low stops the count clock; en at the foot, so the stack node is held while counting} 230 -460 0 0 0.2 0.2 {}
@@ -304,3 +307,34 @@ C {lab_pin.sym} 2020 370 0 0 {name=l229 lab=out}
 C {lab_pin.sym} 1980 400 0 0 {name=l230 lab=o1}
 C {lab_pin.sym} 2020 430 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 2020 400 0 0 {name=l232 lab=vss}
+T {state for the count logic: q2b, q1 and q0, so out rises as the state passes from 3 to 4} 230 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=Ms2p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 630 0 0 {name=l233 lab=state2}
+C {lab_pin.sym} 180 600 0 0 {name=l234 lab=o1}
+C {lab_pin.sym} 220 570 0 0 {name=l235 lab=vdd}
+C {lab_pin.sym} 220 600 0 0 {name=l236 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=Ms2n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 0 {name=l237 lab=state2}
+C {lab_pin.sym} 380 600 0 0 {name=l238 lab=o1}
+C {lab_pin.sym} 420 630 0 0 {name=l239 lab=vss}
+C {lab_pin.sym} 420 600 0 0 {name=l240 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=Ms1p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 630 0 0 {name=l241 lab=state1}
+C {lab_pin.sym} 580 600 0 0 {name=l242 lab=q1b}
+C {lab_pin.sym} 620 570 0 0 {name=l243 lab=vdd}
+C {lab_pin.sym} 620 600 0 0 {name=l244 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=Ms1n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 570 0 0 {name=l245 lab=state1}
+C {lab_pin.sym} 780 600 0 0 {name=l246 lab=q1b}
+C {lab_pin.sym} 820 630 0 0 {name=l247 lab=vss}
+C {lab_pin.sym} 820 600 0 0 {name=l248 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=Ms0p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 630 0 0 {name=l249 lab=state0}
+C {lab_pin.sym} 980 600 0 0 {name=l250 lab=q0b}
+C {lab_pin.sym} 1020 570 0 0 {name=l251 lab=vdd}
+C {lab_pin.sym} 1020 600 0 0 {name=l252 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=Ms0n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 0 {name=l253 lab=state0}
+C {lab_pin.sym} 1180 600 0 0 {name=l254 lab=q0b}
+C {lab_pin.sym} 1220 630 0 0 {name=l255 lab=vss}
+C {lab_pin.sym} 1220 600 0 0 {name=l256 lab=vss}

@@ -12,11 +12,13 @@ from an on-chip regulator fed by the 3.3 V rail; the CMOS blocks and the logic r
 
 ```
  refin ─► refbuf ─ref──────────────────────────► pulse ─► pfd ─up/dn─► cp ─► lf ─vctrl─► vco ─► outbuf ─► outp/outn
-                 │                                         ▲  └─up/dn, rst─► bbpd ─sign     │
-                 │ clk                                     │                                │
-                 ▼                                         │                                │
+                 │                                         ▲  ├─up/dn, rst─► bbpd ─sign     │
+                 │ clk                                     │  └─rst, ref─► event_latch      │
+                 ▼                                         │                ─reset_event    │
  logic ──p1 p0──────────────────────► divider ─div─► dtc ─► pulse                           │
   seq, band search, accum, LMS ─code[9:0]─────────────▲          ◄──────────────────────────┘
+       ◄─pre, prescaler2..0─── divider (prescaler)
+       ◄─sign, reset_event──── detector
  vddh 3.3 V ─► ldo ─vreg 2.5 V─► vco, CML divider cells, converters, outbuf; iref ─► cp
 ```
 
@@ -224,6 +226,7 @@ report's.
 | rdata, lock, lol, cal_done, cal_fail, cal_incomplete, band, icp, hold, hsel, en, pre_en, trim | output delay 1.33 ns | flags and static controls, 20% of the period |
 | p, code | output delay 4.33 ns | settled 1 ns before the divider's edge, which lock places half a period after the clock edge |
 | sign, reset_event | input delay 4.33 ns | they change just after the detector's edges, half a period after the clock edge, and are given the same 1 ns to settle |
+| reset_event | least input delay 0.9 ns | the reset event's latch clears it 1.0 ns after the clock edge at the earliest (ff_cold, schematic), after the logic has sampled it |
 | every port | 5% derate, 0.15 ns input transition, 10 fF load | |
 
 The logic's power is that of the routed design at the typical library (1.20 V, 25 C), from OpenSTA's
@@ -375,7 +378,7 @@ vcp's new draw set it. The runs are `signoff sim -j 1 signoff/polfrac.toml pfdcp
 The model bench (`python3 -m polfrac.model_bench`, bench `model`) measures every block at the corner
 through the sign-off netlist: the loop filter, the pump's DC currents, 60 points of the charge curve,
 19 DTC codes including each bit, 16 oscillator points fitted to all bands, and the regulator's start-up
-from its enable. The charge curve keeps the detector bench's 53 points; within 16 ps of zero each follows
+from its enable, and the reset event's window. The charge curve keeps the detector bench's 53 points; within 16 ps of zero each follows
 a point 0.5 ps below it, and these 34 points form a rising ramp on which the error sign's threshold is
 read in the same transient: to 0.25 ps within 6 ps of zero, to 0.75 to 1.75 ps out to 12 ps, and beyond
 12 ps the bench fails. The charge deck takes a 10 ps maximum step, whose points lay within 0.1 fC of a
@@ -388,6 +391,15 @@ scales with the pump code as the pump's does, and the logic runs carry the noise
 DTC and oscillator noise. The pump code follows the logic's rule, aiming Icp times the oscillator gain at
 a reference divided by the detector's gain (the charge curve's slope within 10 ps of zero over the pump
 current, 1.32 at tt).
+
+The window deck runs the detector with its pulse cells, the error-sign flip-flop and the reset event's latch
+in one transient of 36 reference periods at a 50 ps maximum step: ref rises at each period's start and falls
+half a period in, and the divider falls the phase after it. Each side is swept outward from 250 to 1000 ps in
+50 ps steps after two periods at zero, since beyond the window the leading latch stays set until a pair at zero
+clears it. The event is read at the next rising edge of ref, and each end of the window lies midway between
+the side's outermost hit and innermost miss. A side that never misses, a first slot that misses or a hit
+beyond a miss fails the bench. The model's reset_event is a pair completed in the period with its phase
+error inside the window; the loop bench measures the window too, since its model blocks need it.
 
 The offset trim's current flows all the time, not only in the pump's on-time, so its noise enters the
 filter ungated. The noise estimate takes it from a .noise run of cp_trim at its largest code either way
