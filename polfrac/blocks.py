@@ -233,20 +233,25 @@ def trim_points(centre=TRIM_VCP):
     return points
 
 
-def charge_deck(settings, phases, hold_v, step_s=5e-12, trtol=None):
-    vdd = float(settings["vdd"])
-    options = "" if trtol is None else f" trtol={trtol}"
-    reference, divided = curve_sources(vdd, phases)
-    stop = CURVE_START_S + len(phases) * CURVE_PERIOD_S
-    return f"""* detector and pump charge against phase, vcp held
-{includes(settings)}
+def detector_inputs(settings, vdd, reference, divided):
+    """Models and cells, the supply, and the reference and divider through 50 ohm into the pulse cells."""
+    return f"""{includes(settings)}
 vsupply vdd 0 {vdd}
 vref refsrc 0 pwl({' '.join(reference)})
 vdiv divsrc 0 pwl({' '.join(divided)})
 rref refsrc refin 50
 rdiv divsrc divin 50
 xpr refin refp vdd 0 pulse
-xpd divin divp vdd 0 pulse
+xpd divin divp vdd 0 pulse"""
+
+
+def charge_deck(settings, phases, hold_v, step_s=5e-12, trtol=None):
+    vdd = float(settings["vdd"])
+    options = "" if trtol is None else f" trtol={trtol}"
+    reference, divided = curve_sources(vdd, phases)
+    stop = CURVE_START_S + len(phases) * CURVE_PERIOD_S
+    return f"""* detector and pump charge against phase, vcp held
+{detector_inputs(settings, vdd, reference, divided)}
 iref 0 iref 20u
 xpfd refp divp up dn rst vdd 0 pfd
 xbb up dn rst sign vdd 0 bbpd
@@ -586,14 +591,7 @@ def event_deck(settings, phases):
     reference, divided = event_sources(vdd, phases)
     stop = EVENT_START_S + len(phases) * PERIOD + 1e-9
     return f"""* reset event window: the detector's reset against phase, through the event latch
-{includes(settings)}
-vsupply vdd 0 {vdd}
-vref refsrc 0 pwl({' '.join(reference)})
-vdiv divsrc 0 pwl({' '.join(divided)})
-rref refsrc refin 50
-rdiv divsrc divin 50
-xpr refin refp vdd 0 pulse
-xpd divin divp vdd 0 pulse
+{detector_inputs(settings, vdd, reference, divided)}
 xpfd refp divp up dn rst vdd 0 pfd
 xbb up dn rst sign vdd 0 bbpd
 csign sign 0 5f
