@@ -1245,3 +1245,11 @@ Connections to the logic
      - Its 15 fF on ref, driven through the bench's 50 ohm, delayed the detector's reference edge.
      - ref enters the latch through two small inverters (about 2 fF); the detector benches leave the latch
        off rst, where on its own 50 ohm it moved no zero by more than 0.011 ps.
+   * - With the reset event's window in the model, the model bench at tt missed lms_gain_error: 0.581% at
+       offset +100 kHz, the trim stopped at code 5 with a residual of +1.18 ps (clean-clone run of
+       dca269a).
+     - Lock came about 150 cycles later, so the trim's search ran against another phase of the coarse
+       gain's sawtooth and stopped a code from the threshold; its check after the fine gain step read a
+       share of 114 of 128, inside 10 to 90%, and the drift watch kept that share.
+     - The check after the gain step steps where the share lies outside 25 to 75%: code 6, residual
+       +0.11 ps, gain error 0.323% (model bench at tt on the change); the logic bench has no failure.

@@ -63,7 +63,7 @@ Step   Name                   Activity
                               foreground pairs from 32 codes again, until 512 shifted edges or
                               four reversals at the finest stride; beyond 1/16 of an integer
                               also 16 wraps with no shifted edge
-4      trim check             single steps again if the sign's share lies outside 10 to 90%
+4      trim check             single steps again if the sign's share lies outside 25 to 75%
 5      background LMS         one step an epoch from sparse pairs, or from neighbouring edges
                               at 512 codes and above; the trim watches for drift
 =====  =====================  ===================================================================
@@ -132,8 +132,10 @@ balance on the noise's tail, up to 0.6% off the gain. The share of the code it s
 
 The trim is frozen while a foreground gain step runs, because the step's alternation makes the sign's
 share meaningless. After the fine gain step it checks once more, since the search balanced the median of
-a sawtooth that the gain step has since shrunk: a share outside 10 to 90% resumes single steps, and
-cal_done waits for them to stop; otherwise that window's share is kept as the stop code's. A loss of lock
+a sawtooth that the gain step has since shrunk: a share outside 25 to 75% resumes single steps, and
+cal_done waits for them to stop; otherwise that window's share is kept as the stop code's. A search run
+under the coarse gain can stop a code from the threshold with a share near 90%, which the watch below
+would keep. A loss of lock
 sets the code to 0 and lowers rail, and the search starts again once the loop has relocked.
 
 While stopped the trim keeps counting, and watches the stop code's own share against the one kept:

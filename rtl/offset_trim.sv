@@ -17,9 +17,11 @@ module offset_trim (
     localparam int WINDOW = SETTLE + COUNT;
     localparam logic [8:0] HALF = 9'd64;
     localparam logic [8:0] FULL = 9'(COUNT);
-    // the sign's share outside 10 to 90% of the count
-    localparam logic [8:0] LOW_SHARE = 9'd13;
-    localparam logic [8:0] HIGH_SHARE = 9'd115;
+    // After a gain step the trim rechecks its code and steps where the sign's share lies outside 25 to
+    // 75%. The search runs under the coarse gain's sawtooth and can stop a code away from the threshold,
+    // at 89% (1.2 ps off at tt, +100 kHz), where the drift watch never moves it.
+    localparam logic [8:0] LOW_SHARE = 9'd32;
+    localparam logic [8:0] HIGH_SHARE = 9'd96;
     // Drift watch: the stop code's share moved 32 counts (25%) from its share at the stop, or past one
     // half by 16 counts (12.5%). The count's noise is at most 5.7 counts rms, so two windows running
     // that show such a move are drift, not noise.
@@ -179,7 +181,7 @@ module offset_trim (
                         end
                     end
                     RECHECK: begin
-                        // a share inside 10 to 90% needs no step; else single steps, as for drift
+                        // a share inside 25 to 75% needs no step; else single steps, as for drift
                         moved_before <= 1'b0;
                         saturated_windows <= '0;
                         if (!outside) begin
