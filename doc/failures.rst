@@ -947,6 +947,16 @@ bench.
        registered, added in the next cycle. Flow bench on revision 464d13c: slow setup +0.27 ns, slow hold
        0.26 ns, fast setup 1.57 ns, fast hold 0.105 ns, no route violations, 9327 cells; the logic
        bench passes every case but its two listed misses, and its co-simulation runs as fast as before.
+   * - Slow setup slack of -0.97 ns and 17.50 mW at typical, against +0.27 ns and 15.90 mW before, after
+       two constants of the offset trim's recheck changed (flow bench of c9e38ad). Settings tried on that
+       logic, one at a time: setup repair over every endpoint, a setup margin of 0.3 ns, a placement
+       density of 0.5 and a core utilisation of 30% each left -1.5 to -1.75 ns after global routing.
+     - The flattened synthesis reshapes the whole netlist on any change, and its mapping of the DTC
+       code's product came out deeper: an unrelated edit moved the path that sets the slow corner's slack.
+     - Each module synthesised on its own (SYNTH_HIERARCHICAL): slow setup +0.024 ns, slow hold 0.257 ns,
+       fast setup 1.627 ns, fast hold 0.106 ns, no route violations, 9964 cells, 14.50 mW (make flow on
+       the logic of c9e38ad). The slow setup margin is thin; with setup repair over every endpoint as
+       well it was -0.018 ns.
 
 Bench run time
 --------------

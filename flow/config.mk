@@ -6,6 +6,10 @@ export DESIGN_NICKNAME = polfrac_logic
 export PLATFORM = ihp-sg13g2
 
 export SYNTH_HDL_FRONTEND = slang
+# Each module is synthesised on its own, so that a change elsewhere does not reshape the accumulator's
+# product, whose path sets the slow corner's setup slack: a change of two constants in the offset trim took
+# the flattened design from +0.27 to -0.97 ns there.
+export SYNTH_HIERARCHICAL = 1
 export VERILOG_FILES = $(sort $(wildcard $(rtl_dir)/*.sv))
 export SDC_FILE = $(flow_dir)/constraint.sdc
 

@@ -203,7 +203,7 @@ The four faults rerun their rows at every corner: the model bench, the ldo bench
 
 The flow bench (`python3 -m polfrac.flow`, bench `flow`, also `make flow`) runs the stock OpenROAD flow
 scripts at `FLOW_HOME` on the logic for ihp-sg13g2, with `flow/config.mk` and `flow/constraint.sdc`:
-synthesis through Yosys's read_slang front end, floorplan, placement, clock tree, global and detailed
+synthesis module by module through Yosys's read_slang front end, floorplan, placement, clock tree, global and detailed
 routing and the final report. It repairs and times two corners, the kit's slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) standard-cell libraries, with setup and hold margins of 0.1 ns, setup repair over
 the worst 5% of endpoints, and two threads, so that it leaves the other cores to the benches that
@@ -237,11 +237,13 @@ figure into `flow/logic_power.txt`, and the loop bench adds it to the simulated 
 `power_mw`, since the logic runs in Icarus there. The flow bench fails where the routed logic takes more
 than 2% over the committed figure, so a change to the logic that raises its power needs `make flow`.
 
-The slow corner's setup slack is met (0.268 ns in the run of 89486e6): the DTC code's product is
-formed in two cycles, the residue two additions ahead times the gain's lower and upper halves, each
-registered and added in the next cycle, so that a new gain reaches the code a cycle late; band search
-registers its errors before it compares them, and the trim counts the error sign a cycle after it
-arrives (Design failures, section Logic timing, attempt 2).
+The slow corner's setup slack is met, by a thin margin (0.024 ns in the `make flow` run that wrote
+`flow/logic_power.txt`): the DTC code's product is formed in two cycles, the residue two additions
+ahead times the gain's lower and upper halves, each registered and added in the next cycle, so that a
+new gain reaches the code a cycle late; band search registers its errors before it compares them, and
+the trim counts the error sign a cycle after it arrives (Design failures, section Logic timing, attempt
+2). Each module is synthesised on its own: flattened, a change of two constants in the offset trim
+moved the slow setup slack from +0.27 to -0.97 ns (same section).
 
 Five runs of the flow bench tried settings against its CPU time, each with two threads and one at a
 time. A setting stays only where the four slacks stay at least as good as with the settings of 8aafaf0,
