@@ -242,17 +242,17 @@ static controls take 20% of the period. The README, section Notes on the flow, l
    * - route violations
      - 0
    * - worst setup slack, slow corner
-     - 0.268 ns
+     - 0.024 ns
    * - worst hold slack, slow corner
-     - 0.255 ns
+     - 0.257 ns
    * - worst setup slack, fast corner
-     - 1.572 ns
+     - 1.627 ns
    * - worst hold slack, fast corner
-     - 0.105 ns
+     - 0.106 ns
    * - cells after routing, fill excluded
-     - 9327
+     - 9964
    * - power at typical (1.20 V, 25 C), vectorless
-     - 15.90 mW
+     - 14.50 mW
 
 The figures are from the flow bench of the sign-off run named in the README (routed logic). The DTC
 code's product takes two cycles, so a new gain reaches the code a cycle late, and the trim counts the
@@ -268,9 +268,9 @@ met stand in the pending list with their reasons. The detector's zero step at ff
 ripple of the pump's replica loop, which rings through the charge-curve run; a replica that settles gave
 2.31 ps. The static phase error is the worst of 20 mismatch samples at vcp 0.30, 0.575 and 0.85 V. The
 jitter is an estimate from .noise and the oscillator's sensitivity, not from a noiseless run. Its sources
-include the offset trim, whose current flows all the time and so enters the filter ungated: at tt 0.123 ps
-of 0.435 ps, 8.0% of the variance (model bench at tt alone on revision 47ae703, detector and pump
-extracted, the trim cell a schematic); the results table's jitter row comes from the run before this source.
+include the offset trim, whose current flows all the time and so enters the filter ungated: at tt 0.206 ps
+of 0.465 ps, 19.5% of the variance, in the run of the results table (detector and pump extracted, the trim
+cell a schematic).
 
 .. include:: results.rst
 

@@ -738,8 +738,9 @@ A reviewer read the plan as changed for C1 to C11 for faults that the changes co
      - high
      - Budget 170 core-minutes with the flow; the flow on two threads; the model bench's sweep runs stop at
        their calibration; a faster co-simulation.
-     - Unmet (pending): the clean-clone .ci/run of 89486e6 printed 209.5 core-minutes (243.5 on 8aafaf0);
-       the model bench fell from 523 to 541 s a corner to 321 to 332 s. See the README's Run time.
+     - Unmet (pending): the clean-clone .ci/run of 55752a6 printed 266.0 core-minutes (209.5 on 89486e6,
+       243.5 on 8aafaf0); the model bench fell from 523 to 541 s a corner to 321 to 332 s (89486e6). See
+       the README's Run time.
    * - X6
      - The logic's reset_event and prescaler[2:0] had no source on the chip, so lock never rose and counts
        lost three bits.

@@ -1,6 +1,6 @@
 .. This table is written by polfrac/results_table.py from the values of a sign-off run.
 
-Figures of the sign-off run of revision 89486e6, the worst at each corner. A row judged at tt
+Figures of the sign-off run of revision 55752a6, the worst at each corner. A row judged at tt
 alone leaves the other corners blank.
 
 .. list-table::
@@ -164,51 +164,51 @@ alone leaves the other corners blank.
      - model with the blocks measured at the corner, detector and pump extracted, stretch row
    * - fractional_spur
      - at most -40 dBc
-     - -50.515
-     - -46.868
+     - -50.914
+     - -46.614
      - -49.461
      - model with the blocks measured at the corner, detector and pump extracted
    * - lms_gain_error
      - at most 0.5 %
-     - 0.32888
-     - 0.16919
+     - 0.32267
+     - 0.12349
      - 0.25949
      - model with the blocks measured at the corner, detector and pump extracted
    * - trim_residual
      - at most 2 ps
-     - 0.32268
-     - 0.71723
-     - 0.3248
+     - 0.32708
+     - 0.4101
+     - 0.28126
      - model with the blocks measured at the corner, detector and pump extracted
    * - lock_time
      - at most 30 us
-     - 26.993
-     - 28.78
-     - 26.993
+     - 28.213
+     - 29
+     - 28.44
      - model with the blocks measured at the corner, detector and pump extracted
    * - loop_bandwidth
      - 0.8 to 1.25 MHz
-     - 0.91685 to 1.051
-     - 0.90313 to 1.0617
-     - 0.90146 to 1.0846
+     - 0.91681 to 1.051
+     - 0.90325 to 1.0617
+     - 0.90458 to 1.0846
      - model with the blocks measured at the corner, detector and pump extracted
    * - phase_margin
      - at least 50 deg
      - 57.059
      - 55.616
-     - 56.659
+     - 56.679
      - model with the blocks measured at the corner, detector and pump extracted
    * - lock_tt
      - at most 25 ps
-     - 4.4313
+     - 4.1718
      - 
      - 
      - closed-loop bench, detector and pump extracted
    * - lock
      - at most 25 ps
-     - 4.4313
-     - 5.8624
-     - 3.1568
+     - 4.1718
+     - 5.08
+     - 3.431
      - closed-loop bench, detector and pump extracted
    * - lock_cycles_count
      - at most 0
@@ -224,13 +224,13 @@ alone leaves the other corners blank.
      - closed-loop bench, detector and pump extracted
    * - model_agreement
      - at most 20 %
-     - 3.2624
-     - 7.6433
-     - 6.6104
+     - 3.5472
+     - 6.9466
+     - 6.5429
      - closed-loop bench, detector and pump extracted
    * - power
      - at most 90 mW
-     - 72.781
+     - 71.406
      - 
      - 
      - closed-loop bench, detector and pump extracted
@@ -254,25 +254,25 @@ alone leaves the other corners blank.
      - stock flow, routed logic at its own slow and fast corners
    * - flow_setup_slow
      - at least 0 ns
-     - 0.2675
+     - 0.0237
      - 
      - 
      - stock flow, routed logic at its own slow and fast corners
    * - flow_hold_slow
      - at least 0 ns
-     - 0.255
+     - 0.2567
      - 
      - 
      - stock flow, routed logic at its own slow and fast corners
    * - flow_setup_fast
      - at least 0 ns
-     - 1.572
+     - 1.627
      - 
      - 
      - stock flow, routed logic at its own slow and fast corners
    * - flow_hold_fast
      - at least 0 ns
-     - 0.1052
+     - 0.106
      - 
      - 
      - stock flow, routed logic at its own slow and fast corners

@@ -100,25 +100,28 @@ figures of the drawn cells stand side by side in `doc/layout.rst`.
 | static_phase_error | at most 25 ps | 28.65 ps (tt, sample 17 at 0.85 V), unmet; 26.91 ps at ff_cold, unmet; 24.996 ps at ss_hot; worst of 20 samples at vcp 0.30, 0.575 and 0.85 V, steered runs (see Notes on the mismatch run) | pfdcp_mc bench, extracted |
 | reference_spur | at most -42 dBc | -93.9 dBc (ss_hot) | model bench, model, detector and pump extracted |
 | jitter | at most 1.5 ps rms | 0.504 ps (ss_hot), an estimate, with the trim's noise | model bench, model, detector and pump extracted |
-| fractional_spur | at most -40 dBc | -46.87 dBc (ss_hot) | model bench, model with the RTL from the reset preset, trim acting |
-| lms_gain_error | at most 0.5% | 0.329% (tt); 0.169% at ss_hot, 0.259% at ff_cold | model bench, model with the RTL |
-| trim_residual | at most 2 ps | 0.72 ps (ss_hot) | model bench, model with the RTL, trim step measured on the pump |
-| lock_time | at most 30 us | 28.78 us (ss_hot) | model bench, model with the RTL |
-| loop_bandwidth | 0.8 to 1.25 MHz | 0.901 MHz (ff_cold) to 1.085 MHz (ff_cold); 0.917 to 1.051 MHz at tt | model bench, model, detector and pump extracted |
+| fractional_spur | at most -40 dBc | -46.61 dBc (ss_hot) | model bench, model with the RTL from the reset preset, trim acting |
+| lms_gain_error | at most 0.5% | 0.323% (tt); 0.123% at ss_hot, 0.259% at ff_cold | model bench, model with the RTL |
+| trim_residual | at most 2 ps | 0.41 ps (ss_hot) | model bench, model with the RTL, trim step measured on the pump |
+| lock_time | at most 30 us | 29.00 us (ss_hot) | model bench, model with the RTL |
+| loop_bandwidth | 0.8 to 1.25 MHz | 0.903 MHz (ss_hot) to 1.085 MHz (ff_cold); 0.917 to 1.051 MHz at tt | model bench, model, detector and pump extracted |
 | phase_margin | at least 50 deg | 55.6 deg (ss_hot) | model bench, model, detector and pump extracted |
-| lock_tt | at most 25 ps | 4.43 ps | loop bench at tt, settling run (behavioural oscillator and divider), detector and pump extracted |
-| lock | at most 25 ps | 5.86 ps (ss_hot) | loop bench, settling run, detector and pump extracted |
+| lock_tt | at most 25 ps | 4.17 ps | loop bench at tt, settling run (behavioural oscillator and divider), detector and pump extracted |
+| lock | at most 25 ps | 5.08 ps (ss_hot) | loop bench, settling run, detector and pump extracted |
 | lock_cycles_count | 0 | 0 | loop bench, ten-cycle run, detector and pump extracted |
 | lock_cycles_sign | 0 | 0 | loop bench, ten-cycle run, detector and pump extracted |
-| model_agreement | at most 20% | 7.6% (ss_hot) | loop bench, model against the settling run |
-| power | at most 90 mW | 72.8 mW at tt (56.9 mW simulated, 15.9 mW routed logic) | loop bench at tt, ten-cycle run, detector and pump extracted; logic from the flow at typical |
+| model_agreement | at most 20% | 6.9% (ss_hot) | loop bench, model against the settling run |
+| power | at most 90 mW | 71.4 mW at tt (56.9 mW simulated, 14.5 mW routed logic) | loop bench at tt, ten-cycle run, detector and pump extracted; logic from the flow at typical |
 | logic_bench | 0 failures | 0 of 58 cases, and two listed misses (pump_offset and offset_p20khz, in the pending list) | logic bench, RTL in Icarus around the model |
 | logic_reset | 0 unknown outputs | 0 | reset test, RTL in Icarus |
 | flow_routing | 0 violations | 0 | flow bench, routed logic |
-| flow_setup_slow | at least 0 ns | 0.268 ns | flow bench, routed logic, slow corner |
-| flow_hold_slow | at least 0 ns | 0.255 ns | flow bench, routed logic, slow corner |
-| flow_setup_fast | at least 0 ns | 1.572 ns | flow bench, routed logic, fast corner |
-| flow_hold_fast | at least 0 ns | 0.105 ns | flow bench, routed logic, fast corner |
+| flow_setup_slow | at least 0 ns | 0.024 ns | flow bench, routed logic, slow corner |
+| flow_hold_slow | at least 0 ns | 0.257 ns | flow bench, routed logic, slow corner |
+| flow_setup_fast | at least 0 ns | 1.627 ns | flow bench, routed logic, fast corner |
+| flow_hold_fast | at least 0 ns | 0.106 ns | flow bench, routed logic, fast corner |
+| logic_inputs_wired | 0 | 0 at every corner | loop bench, the logic's inputs against the top's ports |
+| lock_reset_event | 0 | 0 at every corner (the latch clears 1.39, 1.95 and 1.02 ns after ref rises at tt, ss_hot and ff_cold) | loop bench, ten-cycle run, detector and pump extracted |
+| prescaler_state | 0 | 0 at every corner | div bench, schematic |
 
 Both stretch rows, which gate nothing, are met in the model: -93.9 dBc against -45 dBc and 0.504 ps
 against 1.1 ps. Rows not met, and parts not built, stand in
@@ -129,11 +132,11 @@ The loop bench's figures at each corner, from the sign-off run in CI (detector a
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | start_error_mhz, from the secant search | 0.04 | -0.02 | 0.13 |
-| settling run: residual_ps | 4.43 | 5.86 | 3.16 |
-| agreement_pct, model against the settling run | 3.2 | 7.6 | 6.6 |
-| ten-cycle run: phase_cycle1_ps, phase_cycle10_ps | 29.7, 29.9 | 30.0, 57.7 | 29.2, 16.0 |
+| settling run: residual_ps | 4.17 | 5.08 | 3.43 |
+| agreement_pct, model against the settling run | 3.5 | 6.9 | 6.5 |
+| ten-cycle run: phase_cycle1_ps, phase_cycle10_ps | 29.7, 29.8 | 30.0, 57.6 | 29.3, 16.1 |
 | count_errors, sign_errors, bbpd_errors of 10 cycles | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| power_mw, ten-cycle run with the routed logic's 15.9 mW | 72.8 | 65.8 | 81.6 |
+| power_mw, ten-cycle run with the routed logic's 14.5 mW | 71.4 | 64.4 | 80.2 |
 
 ![the drawn detector (left) and pump (right)](doc/layout.png)
 
@@ -147,41 +150,44 @@ The loop bench's figures at each corner, from the sign-off run in CI (detector a
 
 ## Run time
 
-`.ci/run` in a clean clone of revision 89486e6 with an empty HOME took 52 minutes on 8 cores and
-printed 209.5 core-minutes, over its budget of 170 with the flow, which stands in the pending list.
+`.ci/run` in a clean clone of revision 55752a6 with an empty HOME took 65 minutes on 8 cores and
+printed 266.0 core-minutes, over its budget of 170 with the flow, which stands in the pending list.
 signoff/pfdcp.toml ended SIGNOFF PASS (DRC, LVS, extraction, the dead-zone row at three corners and the
-layout fault). signoff/polfrac.toml ended SIGNOFF OPEN: 40 of its 42 rows passed, the two failing rows
+layout fault). signoff/polfrac.toml ended SIGNOFF OPEN: 43 of its 45 rows passed, the two failing rows
 (divider_mos_stress and static_phase_error) stood in the pending list, and all four of its faults were
-caught; the 394 unit tests passed. The figures above without another run named are from that run. The
-clean-clone run of 8aafaf0 before it printed 243.5 core-minutes in 58 minutes. A second clean-clone run, of f4848ea
-(which only drops a loop-model method that nothing but a test called), gave the same figures in every
-row but printed 258.3 core-minutes in 66 minutes: every bench took 18 to 31% more CPU than in the run of
-89486e6 (the loop bench 1867 to 2315 s a corner, the model bench 387 to 410, the flow 1642, the logic
-bench 202), on a machine otherwise idle, so the host's speed varies that much between runs.
+caught; the 477 unit tests passed. The figures above without another run named are from that run.
 
-The flow bench took 1358 s of CPU with two threads; synthesis gives 8702 cells, and 9327 stand after
-routing with the repair buffers and the clock tree, fill excluded.
+Earlier clean-clone runs: 89486e6 printed 209.5 core-minutes in 52 minutes, 8aafaf0 243.5 in 58, and
+f4848ea (which only drops a loop-model method that nothing but a test called) gave the figures of
+89486e6 in every row but printed 258.3 core-minutes in 66 minutes, every bench taking 18 to 31% more
+CPU on a machine otherwise idle, so the host's speed varies that much between runs. Against 89486e6 the
+run of 55752a6 also carries the reset event's latch and window decks in the model and loop benches.
+
+The flow bench took 1750 s of CPU with two threads; synthesis, module by module, gives 9127 cells, and
+9964 stand after routing with the repair buffers and the clock tree, fill excluded (`make flow` on the
+same logic).
 
 CPU seconds of one core for each bench and corner, as the benches print them (`cpu_s`), or the wall time
-of the bench's run folder where the bench prints none, from the run of 89486e6:
+of the bench's run folder where the bench prints none, from the run of 55752a6:
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco (wall) | 23 | 22 | 22 |
-| div (wall) | 240 | 114 | 267 |
-| dtc (wall) | 6 | 7 | 7 |
-| ldo and outbuf (wall) | 3 and 5 | 3 and 5 | 4 and 4 |
-| pfdcp, extracted (wall) | 383 | 377 | 384 |
-| pfdcp_mc, 20 samples at three vcp values each (wall) | about 25 a sample | about 25 a sample | about 25 a sample |
-| model (measure, noise, logic) | 328 (197, 88, 42) | 332 (191, 99, 42) | 321 (193, 89, 38) |
-| loop (blocks, settling run, ten-cycle run) | 1519 (252, 631, 621) | 1425 (260, 593, 557) | 1723 (273, 658, 777) |
-| logic, logic_reset, flow (no corner) | 170, 0.6 and 1358 | | |
+| vco (wall) | 20 | 21 | 22 |
+| div (wall) | 280 | 123 | 321 |
+| dtc (wall) | 6 | 7 | 6 |
+| ldo and outbuf (wall) | 3 and 4 | 3 and 5 | 3 and 5 |
+| pfdcp, extracted (wall) | 463 | 478 | 463 |
+| pfdcp_mc, 20 samples at three vcp values each (wall) | 31 to 36 a sample | 31 to 39 a sample | 30 to 36 a sample |
+| model (measure, noise, logic) | 408 (249, 104, 55) | 416 (245, 117, 54) | 403 (249, 108, 45) |
+| loop (blocks, settling run, ten-cycle run) | 2077 (319, 955, 786) | 1864 (340, 823, 683) | 2375 (347, 963, 1048) |
+| logic, logic_reset, flow (no corner) | 207, 0.8 and 1750 | | |
 
+In the run of 89486e6 the model bench took 321 to 332 s a corner and the loop bench 1425 to 1723 s.
 Against the run of 8aafaf0 the model bench fell from 523 to 541 s a corner: each sweep run ends its lead
 when cal_done rises, and the co-simulation runs about 2.5 times faster (plain floats in the loop model's
 per-cycle path, buses read once a cycle), with the same traces bit for bit. The logic bench fell from 209
 to 170 s while its cases grew from 43 to 58. The DTC fault reruns the model bench at each corner, and the
-two logic faults the logic bench. The loop bench is now the largest part, about 78 core-minutes; a
+two logic faults the logic bench. The loop bench is the largest part, about 105 core-minutes; a
 settling run stopped by its settling rule from 30 ps was tried and did not shorten it (160 to 205 cycles
 against the 130 run now, since the step's tail returns slowly through the filter's zero), so it is not
 in the bench.
@@ -455,23 +461,22 @@ time (detector and pump extracted, the trim cell and the other blocks schematics
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | sign_threshold_ps | 0.23 | 0.23 | 0.24 |
-| trim_step_na, pump code 8, vcp 0.575 V | 33.07 | 30.85 | 36.51 |
-| frac_spur_dbc, worst run | -50.67 (N = 29.0031) | -45.93 (offset +100 kHz) | -49.87 (N = 30.0031) |
-| lms_gain_error_pct, worst run | 0.310 (N = 29.9969) | 0.134 (N = 29.0031) | 0.214 (window's high end, lock 25 ps below) |
-| trim_residual_ps, worst run | 0.333 (window's low end, lock 25 ps above) | 0.415 (N = 29.9969) | 0.263 (N = 29.0031) |
-| latest cal_done, cycles from the end of the regulator's wait | 17968 | 12225 | 11967 |
-| cal_time_us, worst run | 127.8 | 89.5 | 87.8 |
-| cpu_s | 502 | 501 | 497 |
+| trim_step_na, pump code 8, vcp 0.575 V | 33.05 | 30.83 | 36.49 |
+| frac_spur_dbc, worst run | -50.91 (offset +100 kHz) | -46.61 (offset +100 kHz) | -49.46 (offset -50 kHz) |
+| lms_gain_error_pct, worst run | 0.323 (offset +100 kHz) | 0.123 (window's low end, lock 25 ps above) | 0.259 (N = 29.0031) |
+| trim_residual_ps, worst run | 0.327 (window's low end, lock 25 ps above) | 0.410 (N = 29.9969) | 0.281 (N = 29.0031) |
+| latest cal_done, cycles from the end of the regulator's wait | 26968 | 23968 | 11967 |
+| cal_time_us, worst run | 187.8 | 167.8 | 87.8 |
+| cpu_s | 408 | 416 | 403 |
 
-These are from the fixed lead of 36000 cycles; the lead that ends at cal_done reads its record right after
-cal_done (the table above gives both at tt).
+Each sweep run's lead ends at its cal_done, and its record follows at once.
 
-From the register's reset preset, cal_done comes at most 17968 reference cycles after the regulator's
-wait in the sweep's runs (tt, offset -50 kHz, whose residue ramps slowly), 127.8 us from reset with the
+From the register's reset preset, cal_done comes at most 26968 reference cycles after the regulator's
+wait in the sweep's runs (tt, offset -50 kHz, whose residue ramps slowly), 187.8 us from reset with the
 wait at its reset value (cal_time_us): the background LMS votes once an epoch of 1024 cycles or more and
 cal_done waits for it to settle (a reversal, or two held epochs in a row). The trim stops on whichever of
 its last two codes had the sign's share nearer one half. The worst fractional spur of the sweep is
--45.93 dBc at ss_hot.
+-46.61 dBc at ss_hot.
 
 The drift case, `make drift` on revision 286d025 with tt's and ss_hot's blocks from the clean-clone run of
 bc70aeb (detector and pump extracted), ended at vctrl 0.840 V with drift_frac_spur_dbc -51.96,
