@@ -138,15 +138,16 @@ def kvco_reference(blocks, settle=SETTLE_CYCLES):
 
 
 def start_steps(blocks, integer, fraction, gain=None, registers=(), reference=None):
-    """Reset, the channel and the oscillator gain reference for the blocks, then run.
+    """Reset, the channel and, where given, the oscillator gain reference, then run.
 
-    LMS starts from the gain preset register's reset value unless a gain is given.
+    LMS starts from the gain preset register's reset value unless a gain is given, and the gain
+    measurement from KVCO_REFERENCE's reset value unless a reference is given.
     """
     steps = [{"do": "reset"}, *channel_writes(integer, fraction)]
     if gain is not None:
         steps.append({"do": "write", "addr": GAIN_PRESET, "data": int(gain)})
-    reference = kvco_reference(blocks) if reference is None else int(reference)
-    steps.append({"do": "write", "addr": KVCO_REFERENCE, "data": reference})
+    if reference is not None:
+        steps.append({"do": "write", "addr": KVCO_REFERENCE, "data": int(reference)})
     for address, data in registers:
         steps.append({"do": "write", "addr": address, "data": data})
     steps.append({"do": "write", "addr": CONTROL, "data": CONTROL_RUN})
@@ -198,7 +199,7 @@ def lock_cycle(trace):
 
 def cold_start(blocks, integer, fraction, folder, seed=1, cycles=6000, gain=None):
     """From reset to lock on one channel: lock time, flags, band and the phase error of each cycle."""
-    steps = start_steps(blocks, integer, fraction, gain)
+    steps = start_steps(blocks, integer, fraction, gain, reference=kvco_reference(blocks))
     steps.append({"do": "run", "cycles": cycles, "until": "lock"})
     records, cpu_s = run([{"name": "cold_start", "steps": steps}], folder, blocks=blocks, seed=seed)
     record = records[0]

@@ -361,8 +361,9 @@ def spur_of(record, item, blocks):
                                    "gain_span": float(np.ptp(gain)), "trim": signed_trim(trace["trim"][-1])}
 
 
-def lock_case(blocks, integer, fraction, reference):
-    steps = cosim.start_steps(blocks, integer, fraction, reference=reference)
+def lock_case(blocks, integer, fraction):
+    """From reset with only the channel written, to lock."""
+    steps = cosim.start_steps(blocks, integer, fraction)
     steps.append({"do": "run", "cycles": LOCK_CYCLES, "until": "lock"})
     return {"name": f"lock_{integer}_{fraction:.4f}", "steps": steps}
 
@@ -414,13 +415,14 @@ def print_detector(blocks, extra):
 
 def logic_runs(blocks, reference, folder, problems, lock_channels=LOCK_CHANNELS, levels=None):
     """Lock from reset and the fractional sweep in Icarus; prints lock_time_us, frac_spur_dbc, lms_gain_error_pct,
-    trim_residual_ps and cal_time_us, returns the in-lock errors of each sweep run about their mean."""
+    trim_residual_ps and cal_time_us. Returns the in-lock errors of each sweep run about their mean, and the
+    channel of each lock run with the band and pump code that the logic chose."""
     sweep = sweep_cases(blocks, reference, folder, levels)
-    cases = [lock_case(blocks, integer, fraction, reference) for integer, fraction in lock_channels]
+    cases = [lock_case(blocks, integer, fraction) for integer, fraction in lock_channels]
     cases += [item["case"] for item in sweep]
     records, _ = cosim.run(cases, folder / "cosim", blocks=blocks)
 
-    times, waits = {}, []
+    times, waits, locked = {}, [], {}
     for record, (integer, fraction) in zip(records[:len(lock_channels)], lock_channels):
         trace = record["trace"]
         index = cosim.lock_cycle(trace)
@@ -432,7 +434,10 @@ def logic_runs(blocks, reference, folder, problems, lock_channels=LOCK_CHANNELS,
         active = first_high(np.asarray(trace["state"]) != IDLE_STATE)
         if active is not None:
             waits.append(active)
-        print(f"lock from reset at {name}: {times[name]:.2f} us, band {int(trace['band'][index])}, icp {int(trace['icp'][index])}")
+        band, icp = int(trace["band"][index]), int(trace["icp"][index])
+        hz = (integer + fraction) * blocks.reference_hz
+        locked[name] = Channel(hz, band, blocks.vctrl_for(band, hz), icp)
+        print(f"lock from reset at {name}: {times[name]:.2f} us, band {band}, icp {icp}")
     if len(times) == len(lock_channels):
         name, value = figures.worst(times)
         print(f"lock time, worst at {name}, regulator start-up of {blocks.regulator_start_s * 1e6:.1f} us in the model")
@@ -485,7 +490,40 @@ def logic_runs(blocks, reference, folder, problems, lock_channels=LOCK_CHANNELS,
             say("cal_time_us", (wait + value + 1) * cosim.CYCLE_S * 1e6)
         else:
             problems.append("cal_time_us: the lock runs gave no regulator wait, or a sweep run no start")
-    return deviations
+    return deviations, locked
+
+
+def reset_loops(blocks, locked, runs, deviations, spread, problems):
+    """Bandwidth and margin at the channel of each lock run from reset, with the band and pump code that the
+    logic chose there; prints reset_bw_mhz, lowest and highest, and reset_pm_deg, once every one of the runs
+    has a figure."""
+    low_bw, high_bw, margins = {}, {}, {}
+    if spread is None:
+        problems.append("bandwidth from reset needs the jitter estimate's spread")
+        return
+    for name, target in locked.items():
+        try:
+            found = [bandwidth(blocks, target, errors, spread) for errors in deviations.values()]
+        except (BenchError, ValueError) as error:
+            problems.append(f"loop from reset at {name}: {error}")
+            continue
+        low_bw[name] = min(item[0] for item in found) / 1e6
+        high_bw[name] = max(item[0] for item in found) / 1e6
+        margins[name] = min(item[1] for item in found)
+        print(f"loop from reset at {name}, {target.label()}: {low_bw[name]:.3f} to {high_bw[name]:.3f} MHz, "
+              f"margin {margins[name]:.1f} deg")
+    if len(margins) != runs:
+        problems.append(f"bandwidth from reset: {len(margins)} of {runs} lock runs gave a figure")
+        return
+    name, value = figures.worst(low_bw, larger=False)
+    print(f"lowest bandwidth from reset at {name}")
+    say("reset_bw_mhz", value)
+    name, value = figures.worst(high_bw)
+    print(f"highest bandwidth from reset at {name}")
+    say("reset_bw_mhz", value)
+    name, value = figures.worst(margins, larger=False)
+    print(f"least margin from reset at {name}")
+    say("reset_pm_deg", value)
 
 
 def loop_figures(blocks, extra, levels, reference, deviations, spread, problems, spurs=True):
@@ -654,9 +692,10 @@ def main():
               f"{blocks.vco_jitter_c_s:.3g} s of variance a second; the sign adds no noise of its own (no figure)")
 
     mark = cpu_seconds()
-    deviations = logic_runs(blocks, reference, folder, problems, levels=levels)
+    deviations, locked = logic_runs(blocks, reference, folder, problems, levels=levels)
     say("logic_cpu_s", cpu_seconds() - mark)
 
+    reset_loops(blocks, locked, len(LOCK_CHANNELS), deviations, spread, problems)
     loop_figures(blocks, extra, levels, reference, deviations, spread, problems)
     say("cpu_s", cpu_seconds() - started)
     for problem in problems:

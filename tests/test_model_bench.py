@@ -216,6 +216,46 @@ def test_start_steps_write_a_preset_only_when_given(blocks):
     assert {"do": "write", "addr": bench.cosim.GAIN_PRESET, "data": 400} in given
 
 
+def test_lock_runs_write_only_the_channel(blocks):
+    steps = bench.lock_case(blocks, 29, 0.6875)["steps"]
+    written = {step["addr"] for step in steps if step["do"] == "write"}
+    assert written == {bench.cosim.INTEGER, bench.cosim.FRACTION_HIGH, bench.cosim.FRACTION_LOW, bench.cosim.CONTROL}
+    given = bench.cosim.start_steps(blocks, 29, 0.5, reference=15)
+    assert {"do": "write", "addr": bench.cosim.KVCO_REFERENCE, "data": 15} in given
+
+
+def reset_channel(blocks, icp):
+    hz = 29.6875 * blocks.reference_hz
+    return bench.Channel(hz, 7, blocks.vctrl_for(7, hz), icp)
+
+
+def said(output, name):
+    return [float(line.split("=")[1]) for line in output.splitlines() if line.startswith(f"{name} =")]
+
+
+@pytest.mark.parametrize("order", [(4, 12), (12, 4)])
+def test_reset_loops_give_the_lowest_and_highest_bandwidth_and_least_margin(blocks, capsys, order):
+    deviations = {"integer": np.zeros(1)}
+    single = {icp: bench.bandwidth(blocks, reset_channel(blocks, icp), [0.0], 2e-12) for icp in order}
+    locked = {f"N {index}": reset_channel(blocks, icp) for index, icp in enumerate(order)}
+    problems = []
+    bench.reset_loops(blocks, locked, 2, deviations, 2e-12, problems)
+    output = capsys.readouterr().out
+    assert problems == []
+    assert single[12][0] > 1.3 * single[4][0]
+    assert said(output, "reset_bw_mhz") == pytest.approx([single[4][0] / 1e6, single[12][0] / 1e6], rel=1e-5)
+    assert said(output, "reset_pm_deg") == pytest.approx([min(single[4][1], single[12][1])], rel=1e-5)
+
+
+def test_reset_loops_print_nothing_when_a_lock_run_is_missing_or_no_spread(blocks, capsys):
+    locked = {"N 0": reset_channel(blocks, 8)}
+    problems = []
+    bench.reset_loops(blocks, locked, 2, {"integer": np.zeros(1)}, 2e-12, problems)
+    bench.reset_loops(blocks, locked, 1, {"integer": np.zeros(1)}, None, problems)
+    assert "reset_bw_mhz" not in capsys.readouterr().out
+    assert len(problems) == 2 and "1 of 2" in problems[0]
+
+
 def test_perturbation_moves_lock_35_ps_a_volt_and_scales_the_dtc(blocks):
     curved = steep(blocks)
     moved = bench.perturbed(curved, 35e-12, 1.25)
