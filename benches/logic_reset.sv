@@ -7,7 +7,7 @@ module logic_reset;
     localparam int REGISTERS = 16;
 
     // oscillator seen through the prescaler: band 10 sits on N = 29.0 at the window centre, bands
-    // 42 MHz apart, and the hold levels 49 MHz apart (21 counts, the reference's reset)
+    // 42 MHz apart, and the hold levels 49 MHz apart (21 counts)
     localparam real CHANNEL_HZ = 4.35e9;
     localparam real BAND_STEP_HZ = 42e6;
     localparam real HOLD_STEP_HZ = 24.6e6;

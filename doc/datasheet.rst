@@ -46,7 +46,8 @@ pole of 3 kOhm and 1 pF.
 The regulator takes the 3.3 V rail to 2.5 V for the oscillator, CML cells, converters and output
 buffer. It has an sg13_hv_pmos pass device of 6 mm, a bandgap reference, a PI error amplifier and
 735 pF of output capacitance, and it supplies the pump's 20 uA reference as the bandgap voltage across
-an rppd of the loop resistor's type.
+an rppd of the loop resistor's type: 18.10, 20.13 and 22.53 uA at ss_hot, tt and ff_cold into the pump's
+input device (model bench, schematic).
 
 The blocks and their connections:
 
@@ -175,7 +176,8 @@ registers are listed in the document Logic and registers, section Registers. The
      - DTC gain loaded at each calibration, codes per oscillator period
    * - KVCO_REFERENCE
      - 0x8
-     - count difference between the hold levels that takes pump code 8
+     - count difference between the hold levels that takes pump code 8; its reset, 12, is one value for
+       every corner, and a host need not write it
    * - STATUS
      - 0xC
      - lock, loss of lock, cal_done, cal_fail, refused write, sequencer state, band and pump code in use
@@ -220,10 +222,15 @@ Icp times the oscillator gain stays near its design value over bands and corners
 per unit of phase is about 1.43 times the pump's DC current at tt (the model bench's charge curve within
 10 ps of zero, detector and pump extracted; a single-corner run of the model bench on the code of the
 sign-off run), because its two outputs' widths differ by more than the phase error, so the reference
-that the code aims at is divided by that gain. The model bench gives a bandwidth of 0.903 to 1.085 MHz
-and at least 55.6 degrees of margin over the lowest and highest channel of every band at tt, ss_hot and
-ff_cold (model, detector and pump extracted, other blocks on schematics, sign-off run in CI named in the
-README), with the gain read about the sign's threshold over no less than 2 ps.
+that the code aims at is divided by that gain. One reference serves every corner: KVCO_REFERENCE's reset
+of 12, the nearest integer to the mean of the three corners' figures (Logic and registers, section
+Registers). The pump runs from the regulator's reference current, which moves the bandwidth with it. The
+model bench gives a bandwidth of 0.904 to 1.186 MHz and at least 55.5 degrees of margin over the lowest
+and highest channel of every band at tt, ss_hot and ff_cold, and 0.963 to 1.166 MHz and at least 54.7
+degrees at the channels of its lock runs from reset, with the band and pump code that the logic chose
+there (model bench at each corner alone, on the logic with this reset; model, detector and pump
+extracted, other blocks on schematics), with the gain read about the sign's threshold over no less than 2
+ps. At ff_cold the logic chooses pump code 0, the lowest, on every band.
 
 Logic implementation
 --------------------
@@ -242,19 +249,19 @@ static controls take 20% of the period. The README, section Notes on the flow, l
    * - route violations
      - 0
    * - worst setup slack, slow corner
-     - 0.024 ns
+     - 0.253 ns
    * - worst hold slack, slow corner
-     - 0.257 ns
+     - 0.256 ns
    * - worst setup slack, fast corner
-     - 1.627 ns
+     - 1.584 ns
    * - worst hold slack, fast corner
-     - 0.106 ns
+     - 0.105 ns
    * - cells after routing, fill excluded
-     - 9964
+     - 9860
    * - power at typical (1.20 V, 25 C), vectorless
-     - 14.50 mW
+     - 14.80 mW
 
-The figures are from the flow bench of the sign-off run named in the README (routed logic). The DTC
+The figures are from `make flow` on this logic (routed logic). The DTC
 code's product takes two cycles, so a new gain reaches the code a cycle late, and the trim counts the
 error sign a cycle after it arrives.
 

@@ -510,7 +510,8 @@ offsets of ±14.2 and ±19.8 ps, a trim step, out-of-range register writes).
      - high
      - The tuning load, the measured reference current, one reference for every corner, the code
        aimed at the lock point and the code range centred.
-     - Not built (pending).
+     - Part: the measured reference current and one reference for every corner (KVCO_REFERENCE's
+       reset of 12) are built; the rest is not.
    * - T13
      - The ten-cycle run's charge measure treated the tuning input as a linear capacitor and reported
        a wrong sign; the tank drifted apart from the loop; the sign was judged against 0 ps; one fit

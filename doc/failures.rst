@@ -957,6 +957,15 @@ bench.
        fast setup 1.627 ns, fast hold 0.106 ns, no route violations, 9964 cells, 14.50 mW (make flow on
        the logic of c9e38ad). The slow setup margin is thin; with setup repair over every endpoint as
        well it was -0.018 ns.
+   * - Slow setup slack of -0.037 ns after KVCO_REFERENCE's reset changed from 21 to 12 (make flow), the
+       worst path from the accumulator's started flop through the select of the product's operand.
+     - started selects the fraction word as the operand in the first cycle after reset and the lead
+       register after it; timed as a path that toggles each cycle, its select and fan-out buffers take
+       0.8 ns ahead of the multiplier.
+     - A false path from started: it rises once, at the first edge after reset, while the fraction word
+       and the lead register still hold zero, so the operand does not change with it. Slow setup +0.253
+       ns (worst path from the fraction word into the product), slow hold 0.256 ns, fast setup 1.584 ns,
+       fast hold 0.105 ns, 9860 cells, 14.80 mW (make flow).
 
 Bench run time
 --------------
@@ -1263,3 +1272,35 @@ Connections to the logic
        share of 114 of 128, inside 10 to 90%, and the drift watch kept that share.
      - The check after the gain step steps where the share lies outside 25 to 75%: code 6, residual
        +0.11 ps, gain error 0.323% (model bench at tt on the change); the logic bench has no failure.
+
+Oscillator gain reference
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - From KVCO_REFERENCE's reset of 21 the logic chose pump codes 10 to 13 at ss_hot: 1.820 to 1.851
+       MHz and 46.6 degrees at the channels of the lock runs from reset (model bench at ss_hot alone,
+       9c841b0).
+     - 21 is the count difference for a detector whose charge slope equals the pump current, with the
+       first cut's hold levels. The measured detector's slope is 1.27 to 1.60 times Icp, and the count
+       windows' mean levels lie closer than the hold levels. The benches wrote each corner's own
+       reference, from an ideal 20 uA pump reference, so the reset never ran.
+     - Reset 12, the integer nearest the mean of the three corners' 12.04, 11.11 and 12.46 counts, with
+       the pump driven from the regulator's reference current (18.10 to 22.53 uA). From reset: 0.963 to
+       1.166 MHz and at least 54.7 degrees over the three corners' lock runs (model bench at each corner
+       alone, on the change).
+   * - The logic bench run from the new reset on its first cut's model missed eight cases: the pump code
+       fell to 1 or 2, the trim cases ended near code 75 where 47 was needed, and trim_drift, trim_beyond,
+       gain_flags, preset_1023 and offset_m50khz failed.
+     - The model's detector had a charge slope equal to Icp and a hold of 2 kOhm, so the reset set a loop
+       at about 0.57 of its gain; the trim cases' leaks were set at pump code 8, and a leak's offset grows
+       as the pump code falls while the trim's step does not.
+     - The logic bench's detector gain and hold resistance are tt's from the model bench (1.427 and 4526
+       ohm), and the trim checks take the needed code at the pump code in use. offset_m50khz and gain_rail
+       then end after the bench's 17000 cycles (cal_done at 18010, cal_fail at 21872, in runs of 29000
+       cycles) and stand as listed misses.

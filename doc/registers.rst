@@ -418,7 +418,7 @@ Address  Name            Reset   Fields           Description
 0x6      REGULATOR_WAIT  0x04B0  [15:0] cycles    reference cycles from en to band search
 0x7      SETTLE          0x0040  [9:0] cycles     hold settling before each oscillator gain count and
                                                   before the loop closes
-0x8      KVCO_REFERENCE  0x0015  [7:0] counts     count difference between the hold levels that takes
+0x8      KVCO_REFERENCE  0x000C  [7:0] counts     count difference between the hold levels that takes
                                                   pump code 8
 0x9      REACH           0x0014  [7:0] counts     largest count error of the chosen band at the window
                                                   centre
@@ -455,13 +455,26 @@ which gives the smallest worst relative error and so the smallest worst phase er
 residue, so the coarse gain step shifts every other edge from the start at every corner. A host need not
 write the preset.
 
-KVCO_REFERENCE's reset is the count difference at 152 MHz/V with the first cut's hold levels (0.40 and
-0.75 V). The hold levels are not reached within SETTLE cycles, so the difference is taken from the mean
-vctrl of each count window, and the reference must be written again when the hold levels change. The
-reset assumes a detector whose charge per unit of phase equals the pump current. The schematic detector's is
-1.32 times the pump current at tt, so the reference is divided by that gain. The co-simulation writes the
-reference from the blocks of its corner, the gain taken from the corner's charge curve within 10 ps of
-zero; it leaves GAIN_PRESET at its reset.
+KVCO_REFERENCE's reset, 12, is one value for every corner, and a host need not write it. The reference
+is the count difference between the hold levels at 152 MHz/V divided by the detector's gain, the slope of
+its charge curve within 10 ps of zero over the pump current. The hold levels are not reached within
+SETTLE cycles, so the difference is taken from the mean vctrl of each count window. The model bench
+gives these figures at each corner, with the pump driven from the regulator's own reference current
+(model bench at each corner alone, on the logic with this reset; model, detector and pump extracted):
+
+======== ============== =================== ============= ===============
+corner   pump reference count windows' mean detector gain reference
+======== ============== =================== ============= ===============
+tt       20.13 uA       0.431 and 0.695 V   1.427         12.04 counts
+ss_hot   18.10 uA       0.421 and 0.639 V   1.269         11.11 counts
+ff_cold  22.53 uA       0.443 and 0.750 V   1.600         12.46 counts
+======== ============== =================== ============= ===============
+
+12 is the integer nearest their mean. The pump code follows the oscillator's measured gain, not the
+reference current, so the bandwidth moves with that current: from reset the model bench's lock runs give
+0.963 to 1.063 MHz at tt, 1.098 to 1.159 MHz at ss_hot and 1.110 to 1.166 MHz at ff_cold. At ff_cold the
+logic chooses pump code 0, the lowest, on every band, and the code cannot go lower. The co-simulation
+leaves KVCO_REFERENCE and GAIN_PRESET at their resets.
 
 Sequencer states
 ----------------
@@ -571,7 +584,7 @@ read, a register missing from it and a value that differs each fail and are prin
 CONTROL with run set and drives the loop to lock: a reset event every cycle, a random sign, and a count
 clock from a behavioural oscillator seen through a three-bit prescaler that counts only while pre_en is
 high. Band 10 sits on N = 29.0 at the window centre, bands lie 42 MHz apart and the hold levels 49 MHz
-apart (21 counts, KVCO_REFERENCE's reset), so band search and the oscillator gain count finish. Over 8000
+apart (21 counts), so band search and the oscillator gain count finish. Over 8000
 cycles after release it counts the output bits that are ever unknown, prints the sequencer states reached,
 and fails unless the locked state is among them.
 

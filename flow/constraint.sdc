@@ -13,6 +13,10 @@ set_clock_groups -asynchronous -group reference -group count_clock
 set_input_delay 0 -clock count_clock [get_ports {prescaler[*]}]
 set_false_path -from [get_ports {prescaler[*]}]
 
+# The accumulator's started flop rises once, at the first edge after reset, while the fraction word and the
+# lead register still hold their resets of zero, so its choice of the multiplier's operand changes no value.
+set_false_path -from [get_cells accumulator/started*]
+
 # derate
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

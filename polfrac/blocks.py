@@ -15,6 +15,8 @@ PERIOD = 1 / REFERENCE_HZ
 # full regulator load: oscillator, CML cells and converters, output buffer
 REGULATOR_LOAD_A = 16.5e-3
 REGULATOR_ENABLE_S = 0.2e-6
+# the pump's reference where the regulator's own is not measured
+PUMP_REFERENCE_A = 20e-6
 REGULATOR_STOP_S = 20e-6
 # cells 1 and 2 read p in the last input periods before the divider's edge (divider subcircuit)
 MODULUS_WINDOW_S = 1e-9
@@ -245,14 +247,14 @@ xpr refin refp vdd 0 pulse
 xpd divin divp vdd 0 pulse"""
 
 
-def charge_deck(settings, phases, hold_v, step_s=5e-12, trtol=None):
+def charge_deck(settings, phases, hold_v, step_s=5e-12, trtol=None, reference_a=PUMP_REFERENCE_A):
     vdd = float(settings["vdd"])
     options = "" if trtol is None else f" trtol={trtol}"
     reference, divided = curve_sources(vdd, phases)
     stop = CURVE_START_S + len(phases) * CURVE_PERIOD_S
     return f"""* detector and pump charge against phase, vcp held
 {detector_inputs(settings, vdd, reference, divided)}
-iref 0 iref 20u
+iref 0 iref {reference_a:.6e}
 xpfd refp divp up dn rst vdd 0 pfd
 xbb up dn rst sign vdd 0 bbpd
 csign sign 0 5f
@@ -356,7 +358,7 @@ def pump_control(vdd, centre=TRIM_VCP):
     return "\n".join(lines)
 
 
-def pump_deck(settings):
+def pump_deck(settings, reference_a=PUMP_REFERENCE_A):
     """DC currents against vcp for up, down and neither, each pump code and the trim's codes at pump code 8."""
     vdd = float(settings["vdd"])
     trim_sources = "\n".join(f"vtrim{bit} trim{bit} 0 0" for bit in range(TRIM_BITS - 1, -1, -1))
@@ -364,7 +366,7 @@ def pump_deck(settings):
     return f"""* pump DC currents
 {includes(settings)}
 vsupply vdd 0 {vdd}
-iref 0 iref 20u
+iref 0 iref {reference_a:.6e}
 vup up 0 0
 vdn dn 0 0
 vi3 i3 0 {vdd}
@@ -386,14 +388,14 @@ vvcp vcp 0 0.575
 """
 
 
-def hold_deck(settings):
+def hold_deck(settings, reference_a=PUMP_REFERENCE_A):
     """The hold levels of a second pump and the hold's output resistance, apart from the pump deck: its
     devices would double the cost of each of that deck's iterations."""
     vdd = float(settings["vdd"])
     return f"""* pump hold levels
 {includes(settings)}
 vsupply vdd 0 {vdd}
-iref2 0 iref2 20u
+iref2 0 iref2 {reference_a:.6e}
 vhsel1 hs1 0 0
 vhsel0 hs0 0 0
 xhold 0 0 iref2 vdd 0 0 0 vdd hs1 hs0 vhcp vdd 0 cp
@@ -432,11 +434,11 @@ def sweep_check(output, names, values):
             raise BenchError(f"{name} was read at {at:.6f} V, not {value:.6f} V")
 
 
-def measure_pump(settings, folder, extra=None):
+def measure_pump(settings, folder, extra=None, reference_a=PUMP_REFERENCE_A):
     """The pump's and trim's figures as Blocks fields; the trim's single steps and ends go into extra where given."""
     if not has_cell(settings, TRIM_CELL):
         raise BenchError(f"the netlist has no {TRIM_CELL}, whose current a code the model needs")
-    output = ngspice(folder, "pump", pump_deck(settings))
+    output = ngspice(folder, "pump", pump_deck(settings, reference_a))
     checked = [(f"{name}_{vcp:.3f}", vcp) for name in ("off", "up", "dn") for vcp in PUMP_VCTRL]
     checked += [(trim_name(vcp, code), vcp) for vcp, code in trim_points()]
     sweep_check(output, *zip(*checked))
@@ -453,7 +455,7 @@ def measure_pump(settings, folder, extra=None):
     scale = (codes_up + codes_dn) / (codes_up[8] + codes_dn[8])
     if np.any(np.diff(scale) <= 0):
         raise BenchError("the pump current does not rise with its code")
-    held = ngspice(folder, "hold", hold_deck(settings))
+    held = ngspice(folder, "hold", hold_deck(settings, reference_a))
     holds = [printed(held, f"hold_{setting}") for setting in range(3)]
     loaded = printed(held, "hold_loaded")
     values |= {
@@ -541,10 +543,10 @@ def has_cell(settings, name):
     return re.search(rf"(?mi)^\.subckt\s+{re.escape(name)}\s", text) is not None
 
 
-def measure_charge(settings, folder, hold_v, leakage, extra=None):
+def measure_charge(settings, folder, hold_v, leakage, extra=None, reference_a=PUMP_REFERENCE_A):
     vdd = float(settings["vdd"])
     phases = [0.0] * SETTLING_CYCLES + [float(value) * 1e-12 for value in SWEEP_PS]
-    deck = charge_deck(settings, phases, hold_v, CHARGE_STEP_S, CHARGE_TRTOL)
+    deck = charge_deck(settings, phases, hold_v, CHARGE_STEP_S, CHARGE_TRTOL, reference_a)
     ngspice(folder, "charge", deck, minutes=15)
     vectors = read_raw(Path(folder) / "charge.raw")
     charges, fundamentals, width, skew = charge_curve(vectors, phases, vdd, leakage)
@@ -807,32 +809,43 @@ def measure_filter(settings, folder):
 
 
 def regulator_deck(settings):
-    """The regulator from its enable, the rail already up, at full load and with the pump's reference input."""
+    """The regulator from its enable, the rail already up, at full load and with the pump's reference input, whose
+    current is read at the end."""
     vdd = float(settings["vdd"])
     return f"""* regulator start-up from its enable
 {includes(settings)}
 vvddh vddh 0 {settings['vddh']}
 ven en 0 pwl(0 0 {REGULATOR_ENABLE_S:.6e} 0 {REGULATOR_ENABLE_S + 50e-12:.6e} {vdd})
 xldo en iref vreg vddh 0 ldo
-xreference iref iref 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+vreference iref reference 0
+xreference reference reference 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 rload vreg 0 {2.5 / REGULATOR_LOAD_A:.2f}
 .option method=trap
 .control
 tran 5n {REGULATOR_STOP_S:.6e} 0 5n
 let final = v(vreg)[length(v(vreg)) - 1]
 echo "final = $&final"
+let current = i(vreference)[length(v(vreg)) - 1]
+echo "reference = $&current"
 meas tran ready when v(vreg)=0.99*final rise=1
 .endc
 .end
 """
 
 
-def measure_regulator(settings, folder):
-    """Start-up of the regulator: from its enable to 99% of vreg's final value."""
+def measure_regulator(settings, folder, extra=None):
+    """Start-up of the regulator: from its enable to 99% of vreg's final value; the pump's reference current at
+    the end goes into extra where given."""
     output = ngspice(folder, "regulator", regulator_deck(settings))
     final, ready = printed(output, "final"), printed(output, "ready")
     if not 2.0 < final < 3.0 or not REGULATOR_ENABLE_S < ready < REGULATOR_STOP_S:
         raise BenchError(f"the regulator reached {final:.3f} V, 99% of it at {ready * 1e6:.2f} us")
+    # the source's current flows into its positive node, so the current out of the regulator reads positive
+    current = printed(output, "reference")
+    if not 0.5 * PUMP_REFERENCE_A < current < 2 * PUMP_REFERENCE_A:
+        raise BenchError(f"the regulator's pump reference gives {current * 1e6:.2f} uA")
+    if extra is not None:
+        extra["pump_reference_a"] = current
     return {"regulator_start_s": ready - REGULATOR_ENABLE_S}
 
 
@@ -841,11 +854,13 @@ def measure_all(settings, folder):
     values = {"corner": settings["corner"], "reference_hz": REFERENCE_HZ, "divider_latency": DIVIDER_LATENCY,
               "modulus_window_s": MODULUS_WINDOW_S}
     extra = {}
-    values |= measure_regulator(settings, folder)
+    # the pump runs from the regulator's reference current, which sets the loop's bandwidth
+    values |= measure_regulator(settings, folder, extra)
+    reference = extra["pump_reference_a"]
     values |= measure_filter(settings, folder)
-    values |= measure_pump(settings, folder, extra)
+    values |= measure_pump(settings, folder, extra, reference)
     centre = PUMP_VCTRL.index(0.575)
-    values |= measure_charge(settings, folder, values["hold_mid_v"], values["leakage_a"][centre], extra)
+    values |= measure_charge(settings, folder, values["hold_mid_v"], values["leakage_a"][centre], extra, reference)
     values |= measure_event_window(settings, folder, extra)
     dtc, more = measure_dtc(settings, folder)
     values |= dtc

@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -33,6 +34,7 @@ WINDOW_CYCLES = 256
 REFERENCE_KVCO_HZ_PER_V = 152e6
 # span of the charge curve about zero phase that sets the detector's gain, inside its linear range
 GAIN_SPAN_S = 10e-12
+REGISTERS_RTL = ROOT / "rtl" / "regs.sv"
 
 
 def runner():
@@ -129,12 +131,21 @@ def hold_levels(blocks, settle=SETTLE_CYCLES):
     return low, high
 
 
-def kvco_reference(blocks, settle=SETTLE_CYCLES):
-    """Count difference that the oscillator gain measurement gives at the reference gain."""
+def reference_counts(blocks, settle=SETTLE_CYCLES):
+    """Count difference that the oscillator gain measurement gives at the reference gain, over the detector's gain,
+    for the blocks of one corner."""
     low, high = hold_levels(blocks, settle)
     count_hz = 4 * blocks.reference_hz / WINDOW_CYCLES
     # the detector's charge per unit of phase exceeds Icp by its measured gain, so the pump code aims lower
-    return int(min(max(round(REFERENCE_KVCO_HZ_PER_V * (high - low) / count_hz / detector_gain(blocks)), 1), 255))
+    return REFERENCE_KVCO_HZ_PER_V * (high - low) / count_hz / detector_gain(blocks)
+
+
+def reset_reference(path=REGISTERS_RTL):
+    """KVCO_REFERENCE's reset value, read from the register file's RTL."""
+    found = re.findall(r"(?m)^\s*localparam logic \[7:0\] KVCO_REFERENCE_RESET = 8'd(\d+);", Path(path).read_text())
+    if len(found) != 1:
+        raise ValueError(f"{path}: {len(found)} values of KVCO_REFERENCE_RESET, one expected")
+    return int(found[0])
 
 
 def start_steps(blocks, integer, fraction, gain=None, registers=(), reference=None):
@@ -199,7 +210,7 @@ def lock_cycle(trace):
 
 def cold_start(blocks, integer, fraction, folder, seed=1, cycles=6000, gain=None):
     """From reset to lock on one channel: lock time, flags, band and the phase error of each cycle."""
-    steps = start_steps(blocks, integer, fraction, gain, reference=kvco_reference(blocks))
+    steps = start_steps(blocks, integer, fraction, gain)
     steps.append({"do": "run", "cycles": cycles, "until": "lock"})
     records, cpu_s = run([{"name": "cold_start", "steps": steps}], folder, blocks=blocks, seed=seed)
     record = records[0]

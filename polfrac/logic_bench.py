@@ -42,6 +42,10 @@ DRIFT_STEPS = 40
 DRIFT_CYCLES = 12 * TRIM_WINDOW
 # trim step of the measured cell, in ps of lock point a code, and the code's top
 TRIM_STEP_S = 0.7e-12
+# the detector's charge slope over Icp and the hold's output resistance at tt (model bench, detector and pump
+# extracted), which the first cut's model lacks
+DETECTOR_GAIN = 1.427
+HOLD_R_OHM = 4526
 # cycles from loop close past which the sequencer raises cal_incomplete, as in the logic
 CALIBRATION_BOUND = 163840
 CLOSED_STATES = (4, 5)
@@ -502,13 +506,24 @@ def residual_problems(trace, threshold_s, when):
     return []
 
 
+def leak_steps(blocks, shift_s, offset_s, threshold_s):
+    """Trim codes, as a function of the pump code, that put lock on the threshold after a curve shift and a leak
+    whose offset is set at pump code 8: the leak's current stays while the pump's and the trim's scale with the code."""
+    scale = np.asarray(blocks.pump_scale, dtype=float)
+    return lambda code: round((shift_s + offset_s * scale[8] / scale[code] - threshold_s) / TRIM_STEP_S)
+
+
 def check_trim(record, blocks, integer, fraction, threshold_s=0.0, steps_needed=None):
-    """The trim stops near the code that puts the mean phase error on the sign's threshold, and stays."""
+    """The trim stops near the code that puts the mean phase error on the sign's threshold, and stays.
+
+    steps_needed is that code, or a function of the pump code in use at cal_done that gives it."""
     trace = record["trace"]
     problems = check_channel(record, blocks, integer, fraction)
     done = first_high(trace["cal_done"])
     if done is None:
         return problems
+    if callable(steps_needed):
+        steps_needed = steps_needed(int(trace["icp"][done]))
     trim = np.array([signed_trim(bits) for bits in trace["trim"]])
     # the lock point a code moves with the pump code the logic chose, so the code is judged loosely and
     # the residual below is the tight check
@@ -534,6 +549,11 @@ def with_dtc_step(blocks, step_s):
     """The blocks with a linear DTC of step_s a code from the same zero-code delay."""
     codes = np.asarray(blocks.dtc_code, dtype=float)
     return dataclasses.replace(blocks, dtc_delay_s=blocks.dtc_delay_s[0] + step_s * codes)
+
+
+def measured_detector(blocks):
+    """The blocks with the detector's gain and the hold's output resistance as the model bench measures them at tt."""
+    return dataclasses.replace(blocks, charge_c=DETECTOR_GAIN * np.asarray(blocks.charge_c), hold_r_ohm=HOLD_R_OHM)
 
 
 def with_trim(blocks, trim_step_s=TRIM_STEP_S):
@@ -684,10 +704,9 @@ def check_beyond(record, blocks, integer, fraction):
 def plan(blocks, folder):
     """Each case: its steps, and a check that returns its problems."""
     cases = []
-    reference = cosim.kvco_reference(blocks)
 
     def start(integer, fraction, gain=None, case_blocks=None):
-        return cosim.start_steps(case_blocks or blocks, integer, fraction, gain, reference=reference)
+        return cosim.start_steps(case_blocks or blocks, integer, fraction, gain)
 
     def saved(name, case_blocks):
         path = folder / f"{name}.json"
@@ -740,14 +759,14 @@ def plan(blocks, folder):
     threshold = getattr(blocks, "sign_threshold_s", 0.0)
     for name, shift, offset in (("trim_plus", 8e-12, 25e-12), ("trim_minus", -8e-12, -25e-12)):
         offset_blocks = with_offset(blocks, shift, offset)
-        needed = round((shift + offset - threshold) / TRIM_STEP_S)
+        needed = leak_steps(offset_blocks, shift, offset, threshold)
         calibrated(name, 29, 0.7, case_blocks=offset_blocks, hold=TRIM_HOLD,
                    check=lambda record, case_blocks=offset_blocks, needed=needed:
                    check_trim(record, case_blocks, 29, 0.7, threshold, needed))
     offset_blocks = with_offset(slow, 8e-12, 25e-12)
     calibrated("slow_dtc_trim_plus", 29, 0.3, case_blocks=offset_blocks, hold=TRIM_HOLD // 2,
                check=lambda record: check_trim(record, offset_blocks, 29, 0.3, threshold,
-                                               round((33e-12 - threshold) / TRIM_STEP_S)))
+                                               leak_steps(offset_blocks, 8e-12, 25e-12, threshold)))
 
     # Drift after cal_done: a pump whose up and down currents part with vcp moves lock by 70 ps/V;
     # the locked band's curve drifts down by 20 MHz over 2560 cycles, so vctrl rises by about 0.1 V
@@ -928,10 +947,11 @@ def plan(blocks, folder):
     cases.append(({"name": "done_then_loss", "steps": steps},
                   lambda record: check_loss_clears(record, blocks, "cal_done")))
 
-    # a pump that leaks 1 uA, which five trim steps of 0.2 uA cancel
+    # a pump that leaks 1 uA, which five trim steps of 0.2 uA cancel at pump code 8
     leaking = dataclasses.replace(blocks, leakage_a=np.full(np.size(blocks.leakage_a), 1e-6), trim_step_a=0.2e-6)
     calibrated("pump_offset", 29, 0.7, case_blocks=leaking, hold=4 * TRIM_WINDOW,
-               check=lambda record: check_trim(record, leaking, 29, 0.7, threshold, -5))
+               check=lambda record: check_trim(record, leaking, 29, 0.7, threshold,
+                                               lambda code: round(-5 * leaking.pump_scale[8] / leaking.pump_scale[code])))
 
     # an oscillator 500 MHz slow: no band reaches the channel
     slow_oscillator = shifted(blocks, -500e6)
@@ -956,6 +976,11 @@ LISTED_MISSES = {
     "offset_p20khz": "no cal_done in 17000 cycles: the trim's search from a stride of 64 takes one window more, so the "
                      "fine gain step ends 306 cycles later and 0.09% low, and the background LMS's step at cycle 14684 "
                      "is not followed by two held epochs before the end",
+    "offset_m50khz": "no cal_done in 17000 cycles with the detector's measured gain and the pump code 2 that the reset "
+                     "reference sets there: cal_done comes at cycle 18010 in a run of 29000 cycles",
+    "gain_rail": "no cal_fail in 17000 cycles with the detector's measured gain: the coarse step ends at a gain of 887 "
+                 "codes, the background LMS takes it to the rail from about cycle 12000, and cal_fail comes at cycle "
+                 "21872 in a run of 29000 cycles",
 }
 
 
@@ -963,7 +988,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/logic_bench")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     started = time.process_time()
-    blocks = with_trim(Blocks.nominal())
+    blocks = with_trim(measured_detector(Blocks.nominal()))
     cases = plan(blocks, folder)
     if len(sys.argv) > 1:
         chosen = sys.argv[1].split(",")

@@ -15,11 +15,11 @@ CASES = (("slow_dtc_n29_001", logic_bench.SLOW_DTC_STEP_S, 0.001),
 INTEGER = 29
 
 
-def hold_case(name, blocks, case_blocks, fraction, folder, reference, hold=HOLD_CYCLES):
+def hold_case(name, blocks, case_blocks, fraction, folder, hold=HOLD_CYCLES):
     """One channel from reset to cal_done and then hold cycles, in its own simulation; its record."""
     path = folder / f"{name}.json"
     case_blocks.save(path)
-    steps = cosim.start_steps(case_blocks, INTEGER, fraction, reference=reference)
+    steps = cosim.start_steps(case_blocks, INTEGER, fraction)
     steps.append({"do": "run", "cycles": logic_bench.START_CYCLES + logic_bench.CAL_CYCLES, "until": "cal_done",
                   "then": hold})
     records, cpu_s = cosim.run([{"name": name, "steps": steps, "blocks": str(path)}], folder / name, blocks=blocks)
@@ -65,15 +65,14 @@ def main(argv):
     if unknown:
         raise ValueError(f"no cases {unknown}; the cases are {names}")
     started = time.process_time()
-    blocks = logic_bench.with_trim(Blocks.nominal())
-    reference = cosim.kvco_reference(blocks)
+    blocks = logic_bench.with_trim(logic_bench.measured_detector(Blocks.nominal()))
     failures = 0
     simulation_cpu_s = 0.0
     for name, step_s, fraction in CASES:
         if name not in chosen:
             continue
         case_blocks = logic_bench.with_dtc_step(blocks, step_s)
-        record, cpu_s = hold_case(name, blocks, case_blocks, fraction, folder, reference)
+        record, cpu_s = hold_case(name, blocks, case_blocks, fraction, folder)
         simulation_cpu_s += cpu_s
         result = summary(record, case_blocks, fraction)
         failures += bool(result["problems"])

@@ -217,13 +217,13 @@ def bandwidth(blocks, target, deviations, spread_s):
 
 # runs of the logic in Icarus
 
-def sweep_steps(blocks, division, reference, band=None, cycles=SWEEP_LEAD_CYCLES, record=0, stop=SWEEP_STOP):
+def sweep_steps(blocks, division, band=None, cycles=SWEEP_LEAD_CYCLES, record=0, stop=SWEEP_STOP):
     """Reset, the channel and a short regulator wait, then a lead of up to cycles that the first of the stop
-    outputs to rise ends, and the record; with no stop outputs the lead runs whole. The gain preset stays at
-    the register's reset value."""
+    outputs to rise ends, and the record; with no stop outputs the lead runs whole. The gain preset and the
+    oscillator gain reference stay at the registers' reset values."""
     integer, fraction = words(division)
     registers = [(cosim.REGULATOR_WAIT, SWEEP_REGULATOR_CYCLES)]
-    steps = cosim.start_steps(blocks, integer, fraction, registers=registers, reference=reference)
+    steps = cosim.start_steps(blocks, integer, fraction, registers=registers)
     if band is not None:
         # the control word goes last in start_steps; the band is forced before it
         steps[-1:-1] = [{"do": "write", "addr": cosim.OVERRIDE, "data": band}]
@@ -260,7 +260,7 @@ def sweep_cases(blocks, reference, folder, levels=None):
         sweep.append({"name": name, "division": division, "record": count, "band": band, "blocks": variant,
                       "placed_at": placed_at,
                       "case": {"name": name, "blocks": str(path),
-                               "steps": sweep_steps(variant, division, reference, band, SWEEP_LEAD_CYCLES, count)}})
+                               "steps": sweep_steps(variant, division, band, SWEEP_LEAD_CYCLES, count)}})
 
     for division in NEAR_INTEGER:
         add(f"n{division:.4f}", division, quiet)
@@ -395,8 +395,9 @@ def jitter(settings, blocks, middle, folder, problems):
 
 
 def print_detector(blocks, extra):
-    """The sign's threshold and the trim's current a code, as the charge and pump decks measured them, and the reset
-    event's window."""
+    """The pump's reference current from the regulator, the sign's threshold and the trim's current a code, as the
+    charge and pump decks measured them, and the reset event's window."""
+    say("pump_reference_ua", extra["pump_reference_a"] * 1e6)
     say("sign_threshold_ps", blocks.sign_threshold_s * 1e12)
     if "sign_threshold_step_s" in extra:
         print(f"sign threshold read midway between ramp steps {extra['sign_threshold_step_s'] * 1e12:.2f} ps apart")
@@ -503,27 +504,31 @@ def reset_loops(blocks, locked, runs, deviations, spread, problems):
         return
     for name, target in locked.items():
         try:
-            found = [bandwidth(blocks, target, errors, spread) for errors in deviations.values()]
+            low_bw[name], high_bw[name], margins[name] = loop_span(blocks, target, deviations, spread)
         except (BenchError, ValueError) as error:
             problems.append(f"loop from reset at {name}: {error}")
             continue
-        low_bw[name] = min(item[0] for item in found) / 1e6
-        high_bw[name] = max(item[0] for item in found) / 1e6
-        margins[name] = min(item[1] for item in found)
         print(f"loop from reset at {name}, {target.label()}: {low_bw[name]:.3f} to {high_bw[name]:.3f} MHz, "
               f"margin {margins[name]:.1f} deg")
     if len(margins) != runs:
         problems.append(f"bandwidth from reset: {len(margins)} of {runs} lock runs gave a figure")
         return
-    name, value = figures.worst(low_bw, larger=False)
-    print(f"lowest bandwidth from reset at {name}")
-    say("reset_bw_mhz", value)
-    name, value = figures.worst(high_bw)
-    print(f"highest bandwidth from reset at {name}")
-    say("reset_bw_mhz", value)
-    name, value = figures.worst(margins, larger=False)
-    print(f"least margin from reset at {name}")
-    say("reset_pm_deg", value)
+    say_loops(low_bw, high_bw, margins, ("reset_bw_mhz", "reset_pm_deg"), " from reset")
+
+
+def loop_span(blocks, target, deviations, spread):
+    """Lowest and highest unity-gain frequency in MHz and least margin at a channel, over each run's in-lock errors."""
+    found = [bandwidth(blocks, target, errors, spread) for errors in deviations.values()]
+    return min(item[0] for item in found) / 1e6, max(item[0] for item in found) / 1e6, min(item[1] for item in found)
+
+
+def say_loops(low_bw, high_bw, margins, names, label=""):
+    """Prints the lowest and highest bandwidth as names[0] and the least margin as names[1], with where each is."""
+    for values, larger, what, name in ((low_bw, False, "lowest bandwidth", names[0]), (high_bw, True, "highest bandwidth", names[0]),
+                                       (margins, False, "least margin", names[1])):
+        where, value = figures.worst(values, larger=larger)
+        print(f"{what}{label} at {where}")
+        say(name, value)
 
 
 def loop_figures(blocks, extra, levels, reference, deviations, spread, problems, spurs=True):
@@ -536,10 +541,7 @@ def loop_figures(blocks, extra, levels, reference, deviations, spread, problems,
         name = target.label()
         try:
             if spread is not None:
-                found = [bandwidth(blocks, target, errors, spread) for errors in deviations.values()]
-                low_bw[name] = min(item[0] for item in found) / 1e6
-                high_bw[name] = max(item[0] for item in found) / 1e6
-                margins[name] = min(item[1] for item in found)
+                low_bw[name], high_bw[name], margins[name] = loop_span(blocks, target, deviations, spread)
             if spurs and fundamentals is None:
                 raise BenchError("the charge curve has no fundamental at the reference")
             if spurs:
@@ -553,15 +555,7 @@ def loop_figures(blocks, extra, levels, reference, deviations, spread, problems,
     if spread is None:
         problems.append("bandwidth and margin need the jitter estimate's spread")
     elif edges and len(margins) == len(edges):
-        name, value = figures.worst(low_bw, larger=False)
-        print(f"lowest bandwidth at {name}")
-        say("bw_mhz", value)
-        name, value = figures.worst(high_bw)
-        print(f"highest bandwidth at {name}")
-        say("bw_mhz", value)
-        name, value = figures.worst(margins, larger=False)
-        print(f"least margin at {name}")
-        say("pm_deg", value)
+        say_loops(low_bw, high_bw, margins, ("bw_mhz", "pm_deg"))
     if spurs and edges and len(references) == len(edges):
         name, value = figures.worst(references)
         print(f"reference spur, worst at {name}, with the mismatch run's offset either way")
@@ -605,7 +599,7 @@ def drift_case(start, end, reference, folder, levels):
     drifting.save(path)
     final = dataclasses.replace(end, vco_hz=np.asarray(end.vco_hz) + shift)
     # the drift starts at a fixed cycle, so this lead runs whole
-    steps = sweep_steps(drifting, division, reference, band, drift_end, max(count, settle), stop=())
+    steps = sweep_steps(drifting, division, band, drift_end, max(count, settle), stop=())
     return {"name": "drift", "division": division, "record": count, "band": band, "blocks": final, "placed_at": None,
             "start_vctrl": start.vctrl_for(band, hz), "end_vctrl": final.vctrl_for(band, hz),
             "drift_end": drift_end, "settle": settle, "cycles": drift_end + max(count, settle),
@@ -644,7 +638,7 @@ def drift(arguments):
     folder = (Path("build") / "drift").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     levels = cosim.hold_levels(start)
-    reference = cosim.kvco_reference(start)
+    reference = cosim.reset_reference()
     item = drift_case(start, end, reference, folder, levels)
     print(f"drift at N {item['division']:.6f}, band {item['band']}: lock and calibration on {start.corner} "
           f"({arguments[0]}), then {DRIFT_S * 1e3:g} ms of blend into {source}; vctrl from {item['start_vctrl']:.3f} "
@@ -678,7 +672,10 @@ def main():
     say("measure_cpu_s", cpu_seconds() - started)
     print_detector(blocks, extra)
     levels = cosim.hold_levels(blocks)
-    reference = cosim.kvco_reference(blocks)
+    # the logic measures the oscillator's gain against the register's reset, one value for every corner
+    reference = cosim.reset_reference()
+    print(f"KVCO_REFERENCE {reference}, its reset; this corner's hold levels {levels[0]:.3f} and {levels[1]:.3f} V "
+          f"and detector gain {cosim.detector_gain(blocks):.3f} give {cosim.reference_counts(blocks):.2f} counts")
     middle = channel(blocks, MIDDLE_N * blocks.reference_hz, levels, reference)
 
     mark = cpu_seconds()

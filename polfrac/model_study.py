@@ -42,7 +42,7 @@ def main(arguments):
           "detector linear through zero with its onset at 30 ps")
     problems = []
     levels = cosim.hold_levels(blocks)
-    reference = cosim.kvco_reference(blocks)
+    reference = cosim.reset_reference()
     deviations, _ = bench.logic_runs(blocks, reference, folder, problems, ((29, bench.MIDDLE_N - 29),))
     # the target curve has no measured waveform, so the study gives no reference spur
     bench.loop_figures(blocks, {}, levels, reference, deviations, SPREAD_S, problems, spurs=False)

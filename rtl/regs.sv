@@ -78,6 +78,10 @@ module regs (
     // gain starts 43% off at both, which bounds the phase error before calibration to about 97 ps.
     localparam logic [9:0] GAIN_PRESET_RESET = 10'd439;
 
+    // The hold levels' count difference at 152 MHz/V over the detector's gain is 12.04, 11.11 and 12.46
+    // counts at tt, ss_hot and ff_cold (model bench); 12 is the nearest to their mean.
+    localparam logic [7:0] KVCO_REFERENCE_RESET = 8'd12;
+
     // every bit of the written word is compared, so that no upper bit aliases onto 29 or 30
     assign channel_valid = !calibrating && !staged_bad
                         && (wdata == 16'd29 || (wdata == 16'd30 && frac_staged <= FRACTION_LIMIT));
@@ -105,7 +109,7 @@ module regs (
             gain_preset <= GAIN_PRESET_RESET;
             regulator_wait <= REGULATOR_WAIT_RESET;
             settle <= 10'd64;
-            kvco_reference <= 8'd21;
+            kvco_reference <= KVCO_REFERENCE_RESET;
             reach <= 8'd20;
             interval <= 5'd7;
             step <= 4'd4;

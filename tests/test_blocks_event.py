@@ -29,26 +29,15 @@ def test_event_window_reads_both_sides_in_any_order():
 
 
 @pytest.mark.parametrize("side", [-1, 1])
-def test_event_window_refuses_a_side_with_no_miss(side):
+@pytest.mark.parametrize("spoil, message", [("all hit", "no miss"), ("first misses", "first phase"),
+                                            ("hit after a miss", "hits again")])
+def test_event_window_refuses_a_side_with_no_miss_a_first_miss_or_a_hit_after_a_miss(side, spoil, message):
     phases, hits = sweep(-500e-12, 500e-12)
-    hits[np.sign(phases) == side] = True
-    with pytest.raises(blocks.BenchError, match="no miss"):
-        blocks.event_window(phases, hits)
-
-
-@pytest.mark.parametrize("side", [-1, 1])
-def test_event_window_refuses_a_side_whose_first_point_misses(side):
-    phases, hits = sweep(-500e-12, 500e-12)
-    hits[np.sign(phases) == side] = False
-    with pytest.raises(blocks.BenchError, match="first phase"):
-        blocks.event_window(phases, hits)
-
-
-@pytest.mark.parametrize("side", [-1, 1])
-def test_event_window_refuses_a_hit_after_a_miss(side):
-    phases, hits = sweep(-500e-12, 500e-12)
-    hits[phases == side * 800e-12] = True
-    with pytest.raises(blocks.BenchError, match="hits again"):
+    if spoil == "hit after a miss":
+        hits[phases == side * 800e-12] = True
+    else:
+        hits[np.sign(phases) == side] = spoil == "all hit"
+    with pytest.raises(blocks.BenchError, match=message):
         blocks.event_window(phases, hits)
 
 

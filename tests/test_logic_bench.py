@@ -249,6 +249,26 @@ def test_trim_check_catches_a_limit_cycle_an_offset_and_a_wrong_code():
     assert any("trim -5, not near 5" in problem for problem in logic_bench.check_trim(record, blocks, 29, 0.7, steps_needed=5))
 
 
+def test_leak_steps_grow_as_the_pump_code_falls():
+    blocks = Blocks.nominal()
+    steps = logic_bench.leak_steps(blocks, 8e-12, 25e-12, 0.0)
+    assert steps(8) == round(33 / 0.7)
+    # at code 0 the pump carries half its code-8 current, so the leak moves lock twice as far
+    assert steps(0) == round(58 / 0.7)
+    assert steps(15) == round((8 + 25 * 16 / 23) / 0.7)
+    assert logic_bench.leak_steps(blocks, 8e-12, 25e-12, 2e-12)(8) == round(31 / 0.7)
+
+
+def test_trim_check_takes_the_needed_code_at_the_pump_code_in_use():
+    blocks = Blocks.nominal()
+    needed = logic_bench.leak_steps(blocks, 0.0, 1.75e-12, 0.0)
+    for code, bits, good in ((8, 2, True), (0, 5, True), (8, 5, False), (0, 2, False)):
+        record = trim_record(trim_bits=bits)
+        record["trace"]["icp"] = np.full(4000, code)
+        problems = logic_bench.check_trim(record, blocks, 29, 0.7, steps_needed=needed)
+        assert (problems == []) == good, (code, bits, problems)
+
+
 def test_fraction_word_from_fraction_or_word():
     assert cosim.fraction_word(0.5) == 1 << 23
     assert cosim.fraction_word(0x666666) == 0x666666
@@ -277,15 +297,27 @@ def test_failure_case_may_lock_first_only_where_allowed():
     assert logic_bench.check_failure(record, None)
 
 
-def test_kvco_reference_follows_the_hold_span():
+def test_reset_reference_is_read_from_the_register_file(tmp_path):
+    assert cosim.reset_reference() == 12
+    path = tmp_path / "regs.sv"
+    path.write_text("    localparam logic [7:0] KVCO_REFERENCE_RESET = 8'd15;\n")
+    assert cosim.reset_reference(path) == 15
+    for text in ("", "    localparam logic [7:0] KVCO_REFERENCE_RESET = 8'd15;\n" * 2,
+                 "    localparam logic [7:0] KVCO_REFERENCE_RESET = 8'hf;\n"):
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            cosim.reset_reference(path)
+
+
+def test_reference_counts_follow_the_hold_span():
     blocks = Blocks.nominal()
-    nominal = cosim.kvco_reference(blocks)
+    nominal = cosim.reference_counts(blocks)
     # 152 MHz/V over the settled part of the 0.35 V span, in 2.34 MHz counts
-    assert nominal == 21
-    wide = cosim.kvco_reference(dataclasses.replace(blocks, hold_low_v=0.2, hold_high_v=0.95))
+    assert nominal == pytest.approx(20.81, abs=0.01)
+    wide = cosim.reference_counts(dataclasses.replace(blocks, hold_low_v=0.2, hold_high_v=0.95))
     assert 2.0 < wide / nominal < 2.3
-    swapped = cosim.kvco_reference(dataclasses.replace(blocks, hold_low_v=0.75, hold_high_v=0.4))
-    assert swapped == 1
+    swapped = cosim.reference_counts(dataclasses.replace(blocks, hold_low_v=0.75, hold_high_v=0.4))
+    assert swapped == pytest.approx(-nominal, rel=0.01)
 
 
 def test_detector_gain_is_the_curve_slope_over_the_pump_current():
@@ -293,7 +325,7 @@ def test_detector_gain_is_the_curve_slope_over_the_pump_current():
     assert cosim.detector_gain(blocks) == pytest.approx(1.0, rel=1e-6)
     steep = dataclasses.replace(blocks, charge_c=1.3 * np.asarray(blocks.charge_c))
     assert cosim.detector_gain(steep) == pytest.approx(1.3, rel=1e-6)
-    assert cosim.kvco_reference(steep) == round(cosim.kvco_reference(blocks) / 1.3)
+    assert cosim.reference_counts(steep) == pytest.approx(cosim.reference_counts(blocks) / 1.3, rel=1e-6)
     weak_up = dataclasses.replace(blocks, icp_up_a=2 * blocks.icp_up_a)
     assert cosim.detector_gain(weak_up) == pytest.approx(2 / 3, rel=1e-6)
 

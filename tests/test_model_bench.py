@@ -195,7 +195,8 @@ def test_sweep_starts_from_the_reset_preset_and_places_the_window_ends(blocks, t
     levels = (0.45, 0.70)
     sweep = bench.sweep_cases(curved, 20, tmp_path, levels)
     for item in sweep:
-        assert not any(step.get("addr") == bench.cosim.GAIN_PRESET for step in item["case"]["steps"] if step["do"] == "write")
+        written = {step["addr"] for step in item["case"]["steps"] if step["do"] == "write"}
+        assert not written & {bench.cosim.GAIN_PRESET, bench.cosim.KVCO_REFERENCE}
     ends = {item["name"]: item for item in sweep if item["placed_at"] is not None}
     assert sorted(ends) == ["high_minus", "high_plus", "low_minus", "low_plus"]
     for name, item in ends.items():
@@ -316,10 +317,10 @@ def test_drift_gains_refuse_a_run_of_another_length_or_a_failed_one(garble):
 
 
 def test_sweep_lead_ends_at_cal_done_with_its_cap(blocks):
-    steps = bench.sweep_steps(blocks, 29.3, 20, None, bench.SWEEP_LEAD_CYCLES, 4096)
+    steps = bench.sweep_steps(blocks, 29.3, None, bench.SWEEP_LEAD_CYCLES, 4096)
     assert steps[-1] == {"do": "run", "cycles": bench.SWEEP_LEAD_CYCLES, "until": ["cal_done", "cal_incomplete"], "then": 4096}
     assert bench.SWEEP_LEAD_CYCLES == 36000
-    whole = bench.sweep_steps(blocks, 29.3, 20, None, 1000, 4096, stop=())
+    whole = bench.sweep_steps(blocks, 29.3, None, 1000, 4096, stop=())
     assert whole[-1] == {"do": "run", "cycles": 5096}
 
 

@@ -104,15 +104,15 @@ figures of the drawn cells stand side by side in `doc/layout.rst`.
 | lms_gain_error | at most 0.5% | 0.323% (tt); 0.123% at ss_hot, 0.259% at ff_cold | model bench, model with the RTL |
 | trim_residual | at most 2 ps | 0.41 ps (ss_hot) | model bench, model with the RTL, trim step measured on the pump |
 | lock_time | at most 30 us | 29.00 us (ss_hot) | model bench, model with the RTL |
-| loop_bandwidth | 0.8 to 1.25 MHz | 0.903 MHz (ss_hot) to 1.085 MHz (ff_cold); 0.917 to 1.051 MHz at tt | model bench, model, detector and pump extracted |
-| phase_margin | at least 50 deg | 55.6 deg (ss_hot) | model bench, model, detector and pump extracted |
+| loop_bandwidth | 0.8 to 1.25 MHz | 0.904 MHz (ss_hot) to 1.186 MHz (ff_cold); 0.921 to 1.056 MHz at tt | model bench at each corner alone on the logic with KVCO_REFERENCE's reset of 12 and the pump on the regulator's reference current, model, detector and pump extracted |
+| phase_margin | at least 50 deg | 55.5 deg (ss_hot) | the same runs |
 | lock_tt | at most 25 ps | 4.17 ps | loop bench at tt, settling run (behavioural oscillator and divider), detector and pump extracted |
 | lock | at most 25 ps | 5.08 ps (ss_hot) | loop bench, settling run, detector and pump extracted |
 | lock_cycles_count | 0 | 0 | loop bench, ten-cycle run, detector and pump extracted |
 | lock_cycles_sign | 0 | 0 | loop bench, ten-cycle run, detector and pump extracted |
 | model_agreement | at most 20% | 6.9% (ss_hot) | loop bench, model against the settling run |
 | power | at most 90 mW | 71.4 mW at tt (56.9 mW simulated, 14.5 mW routed logic) | loop bench at tt, ten-cycle run, detector and pump extracted; logic from the flow at typical |
-| logic_bench | 0 failures | 0 of 58 cases, and two listed misses (pump_offset and offset_p20khz, in the pending list) | logic bench, RTL in Icarus around the model |
+| logic_bench | 0 failures | 0 of 58 cases, and four listed misses (pump_offset, offset_p20khz, offset_m50khz and gain_rail, in the pending list) | logic bench run alone on the logic with KVCO_REFERENCE's reset of 12, RTL in Icarus around the model with tt's detector gain and hold resistance |
 | logic_reset | 0 unknown outputs | 0 | reset test, RTL in Icarus |
 | flow_routing | 0 violations | 0 | flow bench, routed logic |
 | flow_setup_slow | at least 0 ns | 0.024 ns | flow bench, routed logic, slow corner |
@@ -122,6 +122,8 @@ figures of the drawn cells stand side by side in `doc/layout.rst`.
 | logic_inputs_wired | 0 | 0 at every corner | loop bench, the logic's inputs against the top's ports |
 | lock_reset_event | 0 | 0 at every corner (the latch clears 1.39, 1.95 and 1.02 ns after ref rises at tt, ss_hot and ff_cold) | loop bench, ten-cycle run, detector and pump extracted |
 | prescaler_state | 0 | 0 at every corner | div bench, schematic |
+| reset_loop_bandwidth | 0.8 to 1.25 MHz | 0.963 MHz (tt) to 1.166 MHz (ff_cold); 1.098 to 1.159 MHz at ss_hot | model bench, lock runs from reset with only the channel written, at each corner alone on the logic with KVCO_REFERENCE's reset of 12, model, detector and pump extracted |
+| reset_phase_margin | at least 50 deg | 54.7 deg (ss_hot) | the same runs |
 
 Both stretch rows, which gate nothing, are met in the model: -93.9 dBc against -45 dBc and 0.504 ps
 against 1.1 ps. Rows not met, and parts not built, stand in
@@ -228,6 +230,7 @@ report's.
 | reference | clock of 6.667 ns | the 150 MHz reference |
 | count_clock | clock of 6.0 ns, asynchronous to reference | the prescaler's output, the oscillator over 32 during a count, with margin over the divider's 5 GHz |
 | prescaler[2:0] | false path | read through two flip-flops in the reference domain |
+| from the accumulator's started flop | false path | it rises once, at the first edge after reset, while the fraction word and the lead register still hold zero, so its select of the product's operand changes no value |
 | rst_n, we, addr, wdata | input delay 1.33 ns | the register port, 20% of the period |
 | rdata, lock, lol, cal_done, cal_fail, cal_incomplete, band, icp, hold, hsel, en, pre_en, trim | output delay 1.33 ns | flags and static controls, 20% of the period |
 | p, code | output delay 4.33 ns | settled 1 ns before the divider's edge, which lock places half a period after the clock edge |
@@ -243,13 +246,14 @@ figure into `flow/logic_power.txt`, and the loop bench adds it to the simulated 
 `power_mw`, since the logic runs in Icarus there. The flow bench fails where the routed logic takes more
 than 2% over the committed figure, so a change to the logic that raises its power needs `make flow`.
 
-The slow corner's setup slack is met, by a thin margin (0.024 ns in the `make flow` run that wrote
-`flow/logic_power.txt`): the DTC code's product is formed in two cycles, the residue two additions
+The slow corner's setup slack is met (0.253 ns in the `make flow` run that wrote `flow/logic_power.txt`,
+the worst path from the fraction word into the product): the DTC code's product is formed in two cycles, the residue two additions
 ahead times the gain's lower and upper halves, each registered and added in the next cycle, so that a
 new gain reaches the code a cycle late; band search registers its errors before it compares them, and
 the trim counts the error sign a cycle after it arrives (Design failures, section Logic timing, attempt
 2). Each module is synthesised on its own: flattened, a change of two constants in the offset trim
-moved the slow setup slack from +0.27 to -0.97 ns (same section).
+moved the slow setup slack from +0.27 to -0.97 ns, and the accumulator's started flop, which selects the
+product's operand, set the worst path until it was made a false path (same section).
 
 Five runs of the flow bench tried settings against its CPU time, each with two threads and one at a
 time. A setting stays only where the four slacks stay at least as good as with the settings of 8aafaf0,
@@ -386,7 +390,8 @@ vcp's new draw set it. The runs are `signoff sim -j 1 signoff/polfrac.toml pfdcp
 The model bench (`python3 -m polfrac.model_bench`, bench `model`) measures every block at the corner
 through the sign-off netlist: the loop filter, the pump's DC currents, 60 points of the charge curve,
 19 DTC codes including each bit, 16 oscillator points fitted to all bands, and the regulator's start-up
-from its enable, and the reset event's window. The charge curve keeps the detector bench's 53 points; within 16 ps of zero each follows
+from its enable with the pump's reference current that it then gives, and the reset event's window. The
+pump, hold and charge decks run from that current, since the bandwidth follows it. The charge curve keeps the detector bench's 53 points; within 16 ps of zero each follows
 a point 0.5 ps below it, and these 34 points form a rising ramp on which the error sign's threshold is
 read in the same transient: to 0.25 ps within 6 ps of zero, to 0.75 to 1.75 ps out to 12 ps, and beyond
 12 ps the bench fails. The charge deck takes a 10 ps maximum step, whose points lay within 0.1 fC of a
@@ -396,9 +401,12 @@ whose second pump would double the cost of each iteration. In the pump deck the 
 at pump code 8, and trim codes 0, +-1, 127 and -128 give its current a code, with vcp held at 0.575, 0.30
 and 0.85 V; the model takes the step from 127 and -128 at 0.575 V. The oscillator runs stop at 10.5 ns, after the 40th crossing at every corner (10.04 ns at ss_hot), and the noise estimate takes the edge slopes from the probe run alone, since the model gives the pump's on-time. Each deck prints its CPU seconds in the bench's log. The model's sign is 1 when the phase error exceeds the measured threshold, the trim's current
 scales with the pump code as the pump's does, and the logic runs carry the noise estimate's reference,
-DTC and oscillator noise. The pump code follows the logic's rule, aiming Icp times the oscillator gain at
-a reference divided by the detector's gain (the charge curve's slope within 10 ps of zero over the pump
-current, 1.32 at tt).
+DTC and oscillator noise. The logic runs write only the channel (and the sweep's short regulator wait), so
+the gain measurement runs from KVCO_REFERENCE's reset, read from the register file's RTL, which the
+bench's own band-edge channels also take. It prints each corner's own figure, the hold levels' count
+difference at 152 MHz/V over the detector's gain (the charge curve's slope within 10 ps of zero over the
+pump current), beside the reset. The lock runs from reset give reset_bw_mhz and reset_pm_deg at their
+channels, with the band and pump code that the logic chose there.
 
 The window deck runs the detector with its pulse cells, the error-sign flip-flop and the reset event's latch
 in one transient of 36 reference periods at a 50 ps maximum step: ref rises at each period's start and falls
@@ -453,6 +461,7 @@ CPU rose with the machine's load, its decks unchanged; the noise estimate gained
 | trim_residual_ps | the same runs: the mean phase error over the record less the sign's threshold; the worst run |
 | cal_time_us | the same runs: cycles from the end of the regulator's wait to cal_done, plus the wait at the register's reset value (taken from the lock runs); the worst run |
 | bw_mhz, pm_deg | the lowest and highest channel of every band, with the band and pump code that the logic chooses and the curve's gain over the in-lock errors; the lowest and highest bandwidth are both printed |
+| reset_bw_mhz, reset_pm_deg | the channels of the three lock runs from reset, with the band and pump code that the logic chose at lock and the curve's gain over the sweep's in-lock errors; the lowest and highest bandwidth are both printed |
 | ref_spur_dbc | the charge curve's 150 MHz component at the lock point of the same channels, with the mismatch offset (25 ps, static_phase_error's limit) either way, through the filter and the oscillator gain |
 
 The calibration figures of the model bench at each corner, from the sign-off run in CI named under Run
