@@ -1304,3 +1304,11 @@ Oscillator gain reference
        ohm), and the trim checks take the needed code at the pump code in use. offset_m50khz and gain_rail
        then end after the bench's 17000 cycles (cal_done at 18010, cal_fail at 21872, in runs of 29000
        cycles) and stand as listed misses.
+   * - The clean-clone .ci/run of the change above failed its fault dtc_bit9_capacitors: at ss_hot the
+       sweep's offset -50 kHz run had no cal_done within the lead's cap of 36000 cycles, so that corner
+       gave no spur figure (-16.4 and -18.7 dBc at tt and ff_cold).
+     - With the pump codes that the reset sets at ss_hot (2 to 4, against 1 to 3), cal_done under the
+       fault came at cycle 36010; the latest cal_done without the fault is 24009 (tt), so the cap was
+       no longer twice it.
+     - A cap of 48000 cycles, twice the latest cal_done again; the runs without the fault end at cal_done
+       as before.

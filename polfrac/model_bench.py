@@ -25,11 +25,11 @@ SWEEP_REGULATOR_CYCLES = 40
 # lead that ends on another output than cal_done (locked, calibration incomplete) fails the run.
 SWEEP_STOP = ("cal_done", "cal_incomplete")
 # cap of the lead from reset: cal_done waits for the background LMS to settle, which on a channel 50 kHz
-# from an integer takes a few residue ramps of 3000 cycles; over the sweep it rose by cycle 18009 at tt
+# from an integer takes a few residue ramps of 3000 cycles; over the sweep it rose by cycle 24009 at tt
 # (offset -50 kHz), from the reset preset with 40 cycles of regulator wait. The cap keeps twice that: with
-# the DTC fault's step at code 512 cal_done came at 30010 at ss_hot, and a cap of 24000 left that corner
+# the DTC fault's step at code 512 cal_done came at 36010 at ss_hot, and a cap of 36000 left that corner
 # without a spur figure, so the fault went uncaught. A run whose cal_done has not risen by the cap fails.
-SWEEP_LEAD_CYCLES = 36000
+SWEEP_LEAD_CYCLES = 48000
 LOCK_CYCLES = 6000
 NEAR_INTEGER = (29.0031, 29.9969, 30.0031)
 # fractional offsets of 100 kHz and below, above and below an integer

@@ -319,7 +319,7 @@ def test_drift_gains_refuse_a_run_of_another_length_or_a_failed_one(garble):
 def test_sweep_lead_ends_at_cal_done_with_its_cap(blocks):
     steps = bench.sweep_steps(blocks, 29.3, None, bench.SWEEP_LEAD_CYCLES, 4096)
     assert steps[-1] == {"do": "run", "cycles": bench.SWEEP_LEAD_CYCLES, "until": ["cal_done", "cal_incomplete"], "then": 4096}
-    assert bench.SWEEP_LEAD_CYCLES == 36000
+    assert bench.SWEEP_LEAD_CYCLES == 48000
     whole = bench.sweep_steps(blocks, 29.3, None, 1000, 4096, stop=())
     assert whole[-1] == {"do": "run", "cycles": 5096}
 

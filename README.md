@@ -430,7 +430,7 @@ bench prints the trim's current at each end, jitter_trim_ps and the trim's share
 extracted, the trim cell a schematic); the jitter row above is from the CI run before the trim source.
 
 Each sweep run's lead ends in the cycle that cal_done rises, and its record follows at once; a run whose
-cal_done has not risen 36000 cycles after reset fails, as with the fixed lead of 36000 cycles before. The
+cal_done has not risen 48000 cycles after reset fails (the fixed lead was 36000 cycles). The
 logic harness's `until` takes a list of outputs, and the first to rise ends the lead (`SWEEP_STOP`, cal_done
 and cal_incomplete); a lead that cal_incomplete ends fails the run. Up to cal_done a run is the same, seed for
 seed, as with the fixed lead. The model bench at tt alone, on revision 6a8e8e1 (fixed lead) and on 47ae703
@@ -456,7 +456,7 @@ CPU rose with the machine's load, its decks unchanged; the noise estimate gained
 |---|---|
 | jitter_ps | the noise estimate at N = 29.6875 (pump, offset trim, resistor, reference path and DTC from .noise, the oscillator from its impulse sensitivity), through the closed loop with the pump code that the logic sets; an estimate, not noise seen in a run |
 | lock_time_us | the RTL in Icarus around the model from reset on N = 29.0, 29.6875 and 30.4, regulator start-up, band search and gain measurement included; the worst |
-| frac_spur_dbc | nine channels in one Icarus run, each from reset with LMS from the gain preset's reset value: N = 29.0031, 29.9969 and 30.0031, offsets of +100 kHz and -50 kHz from N = 30, and the middle channel's band forced to 0.31 and 0.84 V with the charge curve shifted so that lock before trim sits 25 ps either side of the sign's threshold; each run's lead ends in the cycle that cal_done rises (calibration, trim and LMS in the RTL), and a run whose cal_done has not risen 36000 cycles after reset fails; the largest tone in the output phase over the 4096 to 16384 periods that follow |
+| frac_spur_dbc | nine channels in one Icarus run, each from reset with LMS from the gain preset's reset value: N = 29.0031, 29.9969 and 30.0031, offsets of +100 kHz and -50 kHz from N = 30, and the middle channel's band forced to 0.31 and 0.84 V with the charge curve shifted so that lock before trim sits 25 ps either side of the sign's threshold; each run's lead ends in the cycle that cal_done rises (calibration, trim and LMS in the RTL), and a run whose cal_done has not risen 48000 cycles after reset fails; the largest tone in the output phase over the 4096 to 16384 periods that follow |
 | lms_gain_error_pct | the same runs: the gap between the gain that LMS holds and the DTC curve's codes per oscillator period at the channel, read when cal_done rises and at the run's end, the worse of the two; the worst run |
 | trim_residual_ps | the same runs: the mean phase error over the record less the sign's threshold; the worst run |
 | cal_time_us | the same runs: cycles from the end of the regulator's wait to cal_done, plus the wait at the register's reset value (taken from the lock runs); the worst run |
