@@ -206,13 +206,11 @@ lags, and 0.075% off 100 us later; the fractional spur after the drift is -56.30
 revision 47ae703, model, detector and pump extracted).
 
 From that preset, and with lock before trim 25 ps either side of the threshold at both ends of the
-tuning window, cal_done comes at most 17968 reference cycles after the regulator's wait at tt (127.8 us
-from reset with the wait at its reset value), and the worst fractional spur of the sweep is -45.93 dBc at
+tuning window, cal_done comes at most 23968 reference cycles after the regulator's wait at tt (167.8 us
+from reset with the wait at its reset value), and the worst fractional spur of the sweep is -46.25 dBc at
 ss_hot (model bench with the RTL, sign-off run in CI named in the README). The gain LMS holds is within
-0.31% of the DTC's codes a period at tt, 0.13% at ss_hot and 0.21% at ff_cold, and the mean phase error
-in lock within 0.42 ps of the sign's threshold. Those runs read their spur record after a fixed lead of
-36000 cycles; each run's record now follows its cal_done, and at tt (model bench alone on revision
-47ae703) the figures are -51.88 dBc, 0.29% and 0.45 ps, from the same cal_done cycles.
+0.33% of the DTC's codes a period at tt, 0.20% at ss_hot and 0.30% at ff_cold, and the mean phase error
+in lock within 0.44 ps of the sign's threshold. Each run's record follows its cal_done.
 
 Loop gain
 ---------
@@ -228,8 +226,8 @@ Registers). The pump runs from the regulator's reference current, which moves th
 model bench gives a bandwidth of 0.904 to 1.186 MHz and at least 55.5 degrees of margin over the lowest
 and highest channel of every band at tt, ss_hot and ff_cold, and 0.963 to 1.166 MHz and at least 54.7
 degrees at the channels of its lock runs from reset, with the band and pump code that the logic chose
-there (model bench at each corner alone, on the logic with this reset; model, detector and pump
-extracted, other blocks on schematics), with the gain read about the sign's threshold over no less than 2
+there (model, detector and pump extracted, other blocks on schematics, sign-off run in CI named in the
+README), with the gain read about the sign's threshold over no less than 2
 ps. At ff_cold the logic chooses pump code 0, the lowest, on every band.
 
 Logic implementation
@@ -275,8 +273,8 @@ met stand in the pending list with their reasons. The detector's zero step at ff
 ripple of the pump's replica loop, which rings through the charge-curve run; a replica that settles gave
 2.31 ps. The static phase error is the worst of 20 mismatch samples at vcp 0.30, 0.575 and 0.85 V. The
 jitter is an estimate from .noise and the oscillator's sensitivity, not from a noiseless run. Its sources
-include the offset trim, whose current flows all the time and so enters the filter ungated: at tt 0.206 ps
-of 0.465 ps, 19.5% of the variance, in the run of the results table (detector and pump extracted, the trim
+include the offset trim, whose current flows all the time and so enters the filter ungated: at tt 0.204 ps
+of 0.463 ps, 19.5% of the variance, in the run of the results table (detector and pump extracted, the trim
 cell a schematic).
 
 .. include:: results.rst

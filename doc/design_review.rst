@@ -739,8 +739,8 @@ A reviewer read the plan as changed for C1 to C11 for faults that the changes co
      - high
      - Budget 170 core-minutes with the flow; the flow on two threads; the model bench's sweep runs stop at
        their calibration; a faster co-simulation.
-     - Unmet (pending): the clean-clone .ci/run of 55752a6 printed 266.0 core-minutes (209.5 on 89486e6,
-       243.5 on 8aafaf0); the model bench fell from 523 to 541 s a corner to 321 to 332 s (89486e6). See
+     - Unmet (pending): the clean-clone .ci/run of bb28eb6 printed 268.1 core-minutes (266.0 on 55752a6,
+       209.5 on 89486e6, 243.5 on 8aafaf0); the model bench fell from 523 to 541 s a corner to 321 to 332 s (89486e6). See
        the README's Run time.
    * - X6
      - The logic's reset_event and prescaler[2:0] had no source on the chip, so lock never rose and counts

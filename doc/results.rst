@@ -1,6 +1,6 @@
 .. This table is written by polfrac/results_table.py from the values of a sign-off run.
 
-Figures of the sign-off run of revision 55752a6, the worst at each corner. A row judged at tt
+Figures of the sign-off run of revision bb28eb6, the worst at each corner. A row judged at tt
 alone leaves the other corners blank.
 
 .. list-table::
@@ -140,63 +140,63 @@ alone leaves the other corners blank.
      - mismatch run of 20 samples, detector and pump extracted
    * - reference_spur
      - at most -42 dBc
-     - -95.526
-     - -93.933
-     - -96.29
+     - -95.485
+     - -93.742
+     - -95.564
      - model with the blocks measured at the corner, detector and pump extracted
    * - reference_spur_stretch
      - at most -45 dBc
-     - -95.526
-     - -93.933
-     - -96.29
+     - -95.485
+     - -93.742
+     - -95.564
      - model with the blocks measured at the corner, detector and pump extracted, stretch row
    * - jitter
      - at most 1.5 ps rms
-     - 0.46514
-     - 0.50371
-     - 0.4478
+     - 0.46326
+     - 0.52585
+     - 0.41492
      - model with the blocks measured at the corner, detector and pump extracted
    * - jitter_stretch
      - at most 1.1 ps rms
-     - 0.46514
-     - 0.50371
-     - 0.4478
+     - 0.46326
+     - 0.52585
+     - 0.41492
      - model with the blocks measured at the corner, detector and pump extracted, stretch row
    * - fractional_spur
      - at most -40 dBc
-     - -50.914
-     - -46.614
-     - -49.461
+     - -50.448
+     - -46.249
+     - -48.885
      - model with the blocks measured at the corner, detector and pump extracted
    * - lms_gain_error
      - at most 0.5 %
      - 0.32267
-     - 0.12349
-     - 0.25949
+     - 0.19674
+     - 0.29087
      - model with the blocks measured at the corner, detector and pump extracted
    * - trim_residual
      - at most 2 ps
-     - 0.32708
-     - 0.4101
-     - 0.28126
+     - 0.33789
+     - 0.44017
+     - 0.25027
      - model with the blocks measured at the corner, detector and pump extracted
    * - lock_time
      - at most 30 us
      - 28.213
-     - 29
-     - 28.44
+     - 28.98
+     - 28.36
      - model with the blocks measured at the corner, detector and pump extracted
    * - loop_bandwidth
      - 0.8 to 1.25 MHz
-     - 0.91681 to 1.051
-     - 0.90325 to 1.0617
-     - 0.90458 to 1.0846
+     - 0.92134 to 1.0561
+     - 0.904 to 1.0696
+     - 0.98976 to 1.1856
      - model with the blocks measured at the corner, detector and pump extracted
    * - phase_margin
      - at least 50 deg
-     - 57.059
-     - 55.616
-     - 56.679
+     - 57.04
+     - 55.544
+     - 57.101
      - model with the blocks measured at the corner, detector and pump extracted
    * - lock_tt
      - at most 25 ps
@@ -230,7 +230,7 @@ alone leaves the other corners blank.
      - closed-loop bench, detector and pump extracted
    * - power
      - at most 90 mW
-     - 71.406
+     - 71.706
      - 
      - 
      - closed-loop bench, detector and pump extracted
@@ -254,25 +254,25 @@ alone leaves the other corners blank.
      - stock flow, routed logic at its own slow and fast corners
    * - flow_setup_slow
      - at least 0 ns
-     - 0.0237
+     - 0.2526
      - 
      - 
      - stock flow, routed logic at its own slow and fast corners
    * - flow_hold_slow
      - at least 0 ns
-     - 0.2567
+     - 0.256
      - 
      - 
      - stock flow, routed logic at its own slow and fast corners
    * - flow_setup_fast
      - at least 0 ns
-     - 1.627
+     - 1.584
      - 
      - 
      - stock flow, routed logic at its own slow and fast corners
    * - flow_hold_fast
      - at least 0 ns
-     - 0.106
+     - 0.105
      - 
      - 
      - stock flow, routed logic at its own slow and fast corners

@@ -98,34 +98,34 @@ figures of the drawn cells stand side by side in `doc/layout.rst`.
 | detector_tail_margin | at least 50 mV | 537 mV (ss_hot) | pfdcp bench, extracted |
 | detector_overlap | at most 0.25 | 0.234 (ss_hot) | pfdcp bench, extracted |
 | static_phase_error | at most 25 ps | 28.65 ps (tt, sample 17 at 0.85 V), unmet; 26.91 ps at ff_cold, unmet; 24.996 ps at ss_hot; worst of 20 samples at vcp 0.30, 0.575 and 0.85 V, steered runs (see Notes on the mismatch run) | pfdcp_mc bench, extracted |
-| reference_spur | at most -42 dBc | -93.9 dBc (ss_hot) | model bench, model, detector and pump extracted |
-| jitter | at most 1.5 ps rms | 0.504 ps (ss_hot), an estimate, with the trim's noise | model bench, model, detector and pump extracted |
-| fractional_spur | at most -40 dBc | -46.61 dBc (ss_hot) | model bench, model with the RTL from the reset preset, trim acting |
-| lms_gain_error | at most 0.5% | 0.323% (tt); 0.123% at ss_hot, 0.259% at ff_cold | model bench, model with the RTL |
-| trim_residual | at most 2 ps | 0.41 ps (ss_hot) | model bench, model with the RTL, trim step measured on the pump |
-| lock_time | at most 30 us | 29.00 us (ss_hot) | model bench, model with the RTL |
-| loop_bandwidth | 0.8 to 1.25 MHz | 0.904 MHz (ss_hot) to 1.186 MHz (ff_cold); 0.921 to 1.056 MHz at tt | model bench at each corner alone on the logic with KVCO_REFERENCE's reset of 12 and the pump on the regulator's reference current, model, detector and pump extracted |
-| phase_margin | at least 50 deg | 55.5 deg (ss_hot) | the same runs |
+| reference_spur | at most -42 dBc | -93.7 dBc (ss_hot) | model bench, model, detector and pump extracted |
+| jitter | at most 1.5 ps rms | 0.526 ps (ss_hot), an estimate, with the trim's noise | model bench, model, detector and pump extracted |
+| fractional_spur | at most -40 dBc | -46.25 dBc (ss_hot) | model bench, model with the RTL from the reset preset, trim acting |
+| lms_gain_error | at most 0.5% | 0.323% (tt); 0.197% at ss_hot, 0.291% at ff_cold | model bench, model with the RTL |
+| trim_residual | at most 2 ps | 0.44 ps (ss_hot) | model bench, model with the RTL, trim step measured on the pump |
+| lock_time | at most 30 us | 28.98 us (ss_hot) | model bench, model with the RTL |
+| loop_bandwidth | 0.8 to 1.25 MHz | 0.904 MHz (ss_hot) to 1.186 MHz (ff_cold); 0.921 to 1.056 MHz at tt | model bench, model, detector and pump extracted, the pump on the regulator's reference current |
+| phase_margin | at least 50 deg | 55.5 deg (ss_hot) | model bench, model, detector and pump extracted |
 | lock_tt | at most 25 ps | 4.17 ps | loop bench at tt, settling run (behavioural oscillator and divider), detector and pump extracted |
 | lock | at most 25 ps | 5.08 ps (ss_hot) | loop bench, settling run, detector and pump extracted |
 | lock_cycles_count | 0 | 0 | loop bench, ten-cycle run, detector and pump extracted |
 | lock_cycles_sign | 0 | 0 | loop bench, ten-cycle run, detector and pump extracted |
 | model_agreement | at most 20% | 6.9% (ss_hot) | loop bench, model against the settling run |
-| power | at most 90 mW | 71.4 mW at tt (56.9 mW simulated, 14.5 mW routed logic) | loop bench at tt, ten-cycle run, detector and pump extracted; logic from the flow at typical |
-| logic_bench | 0 failures | 0 of 58 cases, and four listed misses (pump_offset, offset_p20khz, offset_m50khz and gain_rail, in the pending list) | logic bench run alone on the logic with KVCO_REFERENCE's reset of 12, RTL in Icarus around the model with tt's detector gain and hold resistance |
+| power | at most 90 mW | 71.7 mW at tt (56.9 mW simulated, 14.8 mW routed logic) | loop bench at tt, ten-cycle run, detector and pump extracted; logic from the flow at typical |
+| logic_bench | 0 failures | 0 of 58 cases, and four listed misses (pump_offset, offset_p20khz, offset_m50khz and gain_rail, in the pending list) | logic bench, RTL in Icarus around the model with tt's detector gain and hold resistance |
 | logic_reset | 0 unknown outputs | 0 | reset test, RTL in Icarus |
 | flow_routing | 0 violations | 0 | flow bench, routed logic |
-| flow_setup_slow | at least 0 ns | 0.024 ns | flow bench, routed logic, slow corner |
-| flow_hold_slow | at least 0 ns | 0.257 ns | flow bench, routed logic, slow corner |
-| flow_setup_fast | at least 0 ns | 1.627 ns | flow bench, routed logic, fast corner |
-| flow_hold_fast | at least 0 ns | 0.106 ns | flow bench, routed logic, fast corner |
+| flow_setup_slow | at least 0 ns | 0.253 ns | flow bench, routed logic, slow corner |
+| flow_hold_slow | at least 0 ns | 0.256 ns | flow bench, routed logic, slow corner |
+| flow_setup_fast | at least 0 ns | 1.584 ns | flow bench, routed logic, fast corner |
+| flow_hold_fast | at least 0 ns | 0.105 ns | flow bench, routed logic, fast corner |
 | logic_inputs_wired | 0 | 0 at every corner | loop bench, the logic's inputs against the top's ports |
 | lock_reset_event | 0 | 0 at every corner (the latch clears 1.39, 1.95 and 1.02 ns after ref rises at tt, ss_hot and ff_cold) | loop bench, ten-cycle run, detector and pump extracted |
 | prescaler_state | 0 | 0 at every corner | div bench, schematic |
-| reset_loop_bandwidth | 0.8 to 1.25 MHz | 0.963 MHz (tt) to 1.166 MHz (ff_cold); 1.098 to 1.159 MHz at ss_hot | model bench, lock runs from reset with only the channel written, at each corner alone on the logic with KVCO_REFERENCE's reset of 12, model, detector and pump extracted |
-| reset_phase_margin | at least 50 deg | 54.7 deg (ss_hot) | the same runs |
+| reset_loop_bandwidth | 0.8 to 1.25 MHz | 0.963 MHz (tt) to 1.166 MHz (ff_cold); 1.098 to 1.159 MHz at ss_hot | model bench, lock runs from reset with only the channel written, model, detector and pump extracted |
+| reset_phase_margin | at least 50 deg | 54.7 deg (ss_hot) | model bench, the same lock runs |
 
-Both stretch rows, which gate nothing, are met in the model: -93.9 dBc against -45 dBc and 0.504 ps
+Both stretch rows, which gate nothing, are met in the model: -93.7 dBc against -45 dBc and 0.526 ps
 against 1.1 ps. Rows not met, and parts not built, stand in
 `signoff/pending` with their figures and reasons; .ci/run prints that list.
 
@@ -138,7 +138,7 @@ The loop bench's figures at each corner, from the sign-off run in CI (detector a
 | agreement_pct, model against the settling run | 3.5 | 6.9 | 6.5 |
 | ten-cycle run: phase_cycle1_ps, phase_cycle10_ps | 29.7, 29.8 | 30.0, 57.6 | 29.3, 16.1 |
 | count_errors, sign_errors, bbpd_errors of 10 cycles | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| power_mw, ten-cycle run with the routed logic's 14.5 mW | 71.4 | 64.4 | 80.2 |
+| power_mw, ten-cycle run with the routed logic's 14.8 mW | 71.7 | 64.7 | 80.5 |
 
 ![the drawn detector (left) and pump (right)](doc/layout.png)
 
@@ -152,44 +152,45 @@ The loop bench's figures at each corner, from the sign-off run in CI (detector a
 
 ## Run time
 
-`.ci/run` in a clean clone of revision 55752a6 with an empty HOME took 65 minutes on 8 cores and
-printed 266.0 core-minutes, over its budget of 170 with the flow, which stands in the pending list.
+`.ci/run` in a clean clone of revision bb28eb6 with an empty HOME took 65 minutes on 8 cores and
+printed 268.1 core-minutes, over its budget of 170 with the flow, which stands in the pending list.
 signoff/pfdcp.toml ended SIGNOFF PASS (DRC, LVS, extraction, the dead-zone row at three corners and the
-layout fault). signoff/polfrac.toml ended SIGNOFF OPEN: 43 of its 45 rows passed, the two failing rows
+layout fault). signoff/polfrac.toml ended SIGNOFF OPEN: 45 of its 47 rows passed, the two failing rows
 (divider_mos_stress and static_phase_error) stood in the pending list, and all four of its faults were
-caught; the 477 unit tests passed. The figures above without another run named are from that run.
+caught; the 491 unit tests passed. The figures above without another run named are from that run.
 
-Earlier clean-clone runs: 89486e6 printed 209.5 core-minutes in 52 minutes, 8aafaf0 243.5 in 58, and
+Earlier clean-clone runs: 9967ecc (the change of the oscillator gain reference before the sweep's cap
+rose to 48000 cycles) gave the same figures but missed its fault dtc_bit9_capacitors and printed 336.8
+core-minutes in 81 minutes; 55752a6 printed 266.0 in 65 minutes, 89486e6 209.5 in 52, 8aafaf0 243.5 in 58, and
 f4848ea (which only drops a loop-model method that nothing but a test called) gave the figures of
 89486e6 in every row but printed 258.3 core-minutes in 66 minutes, every bench taking 18 to 31% more
 CPU on a machine otherwise idle, so the host's speed varies that much between runs. Against 89486e6 the
 run of 55752a6 also carries the reset event's latch and window decks in the model and loop benches.
 
-The flow bench took 1750 s of CPU with two threads; synthesis, module by module, gives 9127 cells, and
-9964 stand after routing with the repair buffers and the clock tree, fill excluded (`make flow` on the
-same logic).
+The flow bench took 1537 s of CPU with two threads; synthesis, module by module, gives 9135 cells, and
+9860 stand after routing with the repair buffers and the clock tree, fill excluded.
 
 CPU seconds of one core for each bench and corner, as the benches print them (`cpu_s`), or the wall time
-of the bench's run folder where the bench prints none, from the run of 55752a6:
+of the bench's run folder where the bench prints none, from the run of bb28eb6:
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco (wall) | 20 | 21 | 22 |
-| div (wall) | 280 | 123 | 321 |
-| dtc (wall) | 6 | 7 | 6 |
+| vco (wall) | 20 | 21 | 23 |
+| div (wall) | 315 | 137 | 357 |
+| dtc (wall) | 6 | 7 | 7 |
 | ldo and outbuf (wall) | 3 and 4 | 3 and 5 | 3 and 5 |
-| pfdcp, extracted (wall) | 463 | 478 | 463 |
-| pfdcp_mc, 20 samples at three vcp values each (wall) | 31 to 36 a sample | 31 to 39 a sample | 30 to 36 a sample |
-| model (measure, noise, logic) | 408 (249, 104, 55) | 416 (245, 117, 54) | 403 (249, 108, 45) |
-| loop (blocks, settling run, ten-cycle run) | 2077 (319, 955, 786) | 1864 (340, 823, 683) | 2375 (347, 963, 1048) |
-| logic, logic_reset, flow (no corner) | 207, 0.8 and 1750 | | |
+| pfdcp, extracted (wall) | 514 | 530 | 526 |
+| pfdcp_mc, 20 samples at three vcp values each (wall) | 36 to 42 a sample | 31 to 40 a sample | 38 to 44 a sample |
+| model (measure, noise, logic) | 436 (284, 100, 51) | 440 (277, 112, 51) | 420 (277, 101, 41) |
+| loop (blocks, settling run, ten-cycle run) | 1940 (346, 798, 780) | 1769 (357, 691, 705) | 2226 (368, 814, 1029) |
+| logic, logic_reset, flow (no corner) | 223, 0.9 and 1537 | | |
 
 In the run of 89486e6 the model bench took 321 to 332 s a corner and the loop bench 1425 to 1723 s.
 Against the run of 8aafaf0 the model bench fell from 523 to 541 s a corner: each sweep run ends its lead
 when cal_done rises, and the co-simulation runs about 2.5 times faster (plain floats in the loop model's
 per-cycle path, buses read once a cycle), with the same traces bit for bit. The logic bench fell from 209
 to 170 s while its cases grew from 43 to 58. The DTC fault reruns the model bench at each corner, and the
-two logic faults the logic bench. The loop bench is the largest part, about 105 core-minutes; a
+two logic faults the logic bench. The loop bench is the largest part, about 99 core-minutes; a
 settling run stopped by its settling rule from 30 ps was tried and did not shorten it (160 to 205 cycles
 against the 130 run now, since the step's tail returns slowly through the filter's zero), so it is not
 in the bench.
@@ -427,7 +428,8 @@ bench prints the trim's current at each end, jitter_trim_ps and the trim's share
 (jitter_trim_share_pct). At tt the trim carries 1.18 and -1.20 uA at pump code 1 and 0.510 V, lies near
 -111 dBc/Hz in band (`doc/noise_tt.png`), and gives 0.123 ps, 8.0% of the variance; the estimate rose from
 0.417 to 0.435 ps. These are from the model bench at tt alone on revision 47ae703 (model, detector and pump
-extracted, the trim cell a schematic); the jitter row above is from the CI run before the trim source.
+extracted, the trim cell a schematic). In the sign-off run named under Run time the trim gives 0.204 ps
+of 0.463 ps at tt, 19.5% of the variance, and the jitter row above includes it.
 
 Each sweep run's lead ends in the cycle that cal_done rises, and its record follows at once; a run whose
 cal_done has not risen 48000 cycles after reset fails (the fixed lead was 36000 cycles). The
@@ -470,22 +472,22 @@ time (detector and pump extracted, the trim cell and the other blocks schematics
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | sign_threshold_ps | 0.23 | 0.23 | 0.24 |
-| trim_step_na, pump code 8, vcp 0.575 V | 33.05 | 30.83 | 36.49 |
-| frac_spur_dbc, worst run | -50.91 (offset +100 kHz) | -46.61 (offset +100 kHz) | -49.46 (offset -50 kHz) |
-| lms_gain_error_pct, worst run | 0.323 (offset +100 kHz) | 0.123 (window's low end, lock 25 ps above) | 0.259 (N = 29.0031) |
-| trim_residual_ps, worst run | 0.327 (window's low end, lock 25 ps above) | 0.410 (N = 29.9969) | 0.281 (N = 29.0031) |
-| latest cal_done, cycles from the end of the regulator's wait | 26968 | 23968 | 11967 |
-| cal_time_us, worst run | 187.8 | 167.8 | 87.8 |
-| cpu_s | 408 | 416 | 403 |
+| trim_step_na, pump code 8, vcp 0.575 V | 33.22 | 28.48 | 40.00 |
+| frac_spur_dbc, worst run | -50.45 (offset +100 kHz) | -46.25 (offset +100 kHz) | -48.88 (offset +100 kHz) |
+| lms_gain_error_pct, worst run | 0.323 (offset +100 kHz) | 0.197 (offset -50 kHz) | 0.291 (N = 29.0031) |
+| trim_residual_ps, worst run | 0.338 (window's high end, lock 25 ps above) | 0.440 (N = 29.0031) | 0.250 (window's high end, lock 25 ps above) |
+| latest cal_done, cycles from the end of the regulator's wait | 23968 | 20968 | 11967 |
+| cal_time_us, worst run | 167.8 | 147.8 | 87.8 |
+| cpu_s | 436 | 440 | 420 |
 
 Each sweep run's lead ends at its cal_done, and its record follows at once.
 
-From the register's reset preset, cal_done comes at most 26968 reference cycles after the regulator's
-wait in the sweep's runs (tt, offset -50 kHz, whose residue ramps slowly), 187.8 us from reset with the
+From the register's reset preset, cal_done comes at most 23968 reference cycles after the regulator's
+wait in the sweep's runs (tt, offset -50 kHz, whose residue ramps slowly), 167.8 us from reset with the
 wait at its reset value (cal_time_us): the background LMS votes once an epoch of 1024 cycles or more and
 cal_done waits for it to settle (a reversal, or two held epochs in a row). The trim stops on whichever of
 its last two codes had the sign's share nearer one half. The worst fractional spur of the sweep is
--46.61 dBc at ss_hot.
+-46.25 dBc at ss_hot.
 
 The drift case, `make drift` on revision 286d025 with tt's and ss_hot's blocks from the clean-clone run of
 bc70aeb (detector and pump extracted), ended at vctrl 0.840 V with drift_frac_spur_dbc -51.96,
