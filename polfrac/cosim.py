@@ -131,10 +131,10 @@ def hold_levels(blocks, settle=SETTLE_CYCLES):
     return low, high
 
 
-def reference_counts(blocks, settle=SETTLE_CYCLES):
+def reference_counts(blocks, levels=None, settle=SETTLE_CYCLES):
     """Count difference that the oscillator gain measurement gives at the reference gain, over the detector's gain,
-    for the blocks of one corner."""
-    low, high = hold_levels(blocks, settle)
+    for the blocks of one corner; the hold levels are run here unless given."""
+    low, high = hold_levels(blocks, settle) if levels is None else levels
     count_hz = 4 * blocks.reference_hz / WINDOW_CYCLES
     # the detector's charge per unit of phase exceeds Icp by its measured gain, so the pump code aims lower
     return REFERENCE_KVCO_HZ_PER_V * (high - low) / count_hz / detector_gain(blocks)

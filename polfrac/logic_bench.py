@@ -951,7 +951,7 @@ def plan(blocks, folder):
     leaking = dataclasses.replace(blocks, leakage_a=np.full(np.size(blocks.leakage_a), 1e-6), trim_step_a=0.2e-6)
     calibrated("pump_offset", 29, 0.7, case_blocks=leaking, hold=4 * TRIM_WINDOW,
                check=lambda record: check_trim(record, leaking, 29, 0.7, threshold,
-                                               lambda code: round(-5 * leaking.pump_scale[8] / leaking.pump_scale[code])))
+                                               leak_steps(leaking, 0.0, -5 * TRIM_STEP_S, 0.0)))
 
     # an oscillator 500 MHz slow: no band reaches the channel
     slow_oscillator = shifted(blocks, -500e6)

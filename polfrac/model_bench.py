@@ -675,7 +675,7 @@ def main():
     # the logic measures the oscillator's gain against the register's reset, one value for every corner
     reference = cosim.reset_reference()
     print(f"KVCO_REFERENCE {reference}, its reset; this corner's hold levels {levels[0]:.3f} and {levels[1]:.3f} V "
-          f"and detector gain {cosim.detector_gain(blocks):.3f} give {cosim.reference_counts(blocks):.2f} counts")
+          f"and detector gain {cosim.detector_gain(blocks):.3f} give {cosim.reference_counts(blocks, levels):.2f} counts")
     middle = channel(blocks, MIDDLE_N * blocks.reference_hz, levels, reference)
 
     mark = cpu_seconds()

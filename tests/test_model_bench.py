@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from polfrac import model_bench as bench
+from polfrac.measure import printed_values
 from polfrac.model import Blocks
 
 
@@ -230,10 +231,6 @@ def reset_channel(blocks, icp):
     return bench.Channel(hz, 7, blocks.vctrl_for(7, hz), icp)
 
 
-def said(output, name):
-    return [float(line.split("=")[1]) for line in output.splitlines() if line.startswith(f"{name} =")]
-
-
 @pytest.mark.parametrize("order", [(4, 12), (12, 4)])
 def test_reset_loops_give_the_lowest_and_highest_bandwidth_and_least_margin(blocks, capsys, order):
     deviations = {"integer": np.zeros(1)}
@@ -244,8 +241,8 @@ def test_reset_loops_give_the_lowest_and_highest_bandwidth_and_least_margin(bloc
     output = capsys.readouterr().out
     assert problems == []
     assert single[12][0] > 1.3 * single[4][0]
-    assert said(output, "reset_bw_mhz") == pytest.approx([single[4][0] / 1e6, single[12][0] / 1e6], rel=1e-5)
-    assert said(output, "reset_pm_deg") == pytest.approx([min(single[4][1], single[12][1])], rel=1e-5)
+    assert printed_values(output, "reset_bw_mhz") == pytest.approx([single[4][0] / 1e6, single[12][0] / 1e6], rel=1e-5)
+    assert printed_values(output, "reset_pm_deg") == pytest.approx([min(single[4][1], single[12][1])], rel=1e-5)
 
 
 def test_reset_loops_print_nothing_when_a_lock_run_is_missing_or_no_spread(blocks, capsys):
