@@ -158,6 +158,8 @@ signoff/pfdcp.toml ended SIGNOFF PASS (DRC, LVS, extraction, the dead-zone row a
 layout fault). signoff/polfrac.toml ended SIGNOFF OPEN: 45 of its 47 rows passed, the two failing rows
 (divider_mos_stress and static_phase_error) stood in the pending list, and all four of its faults were
 caught; the 491 unit tests passed. The figures above without another run named are from that run.
+A second clean-clone run, of 996dfce (two benches call shared helpers, and the hold levels are read
+once), gave the same figures in every row and printed 256.4 core-minutes in 68 minutes.
 
 Earlier clean-clone runs: 9967ecc (the change of the oscillator gain reference before the sweep's cap
 rose to 48000 cycles) gave the same figures but missed its fault dtc_bit9_capacitors and printed 336.8
