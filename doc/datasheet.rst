@@ -208,7 +208,7 @@ revision 47ae703, model, detector and pump extracted).
 From that preset, and with lock before trim 25 ps either side of the threshold at both ends of the
 tuning window, cal_done comes at most 23968 reference cycles after the regulator's wait at tt (167.8 us
 from reset with the wait at its reset value), and the worst fractional spur of the sweep is -46.25 dBc at
-ss_hot (model bench with the RTL, sign-off run in CI named in the README). The gain LMS holds is within
+ss_hot (model bench with the RTL, clean-clone sign-off run of bb28eb6). The gain LMS holds is within
 0.33% of the DTC's codes a period at tt, 0.20% at ss_hot and 0.30% at ff_cold, and the mean phase error
 in lock within 0.44 ps of the sign's threshold. Each run's record follows its cal_done.
 
@@ -226,8 +226,8 @@ Registers). The pump runs from the regulator's reference current, which moves th
 model bench gives a bandwidth of 0.904 to 1.186 MHz and at least 55.5 degrees of margin over the lowest
 and highest channel of every band at tt, ss_hot and ff_cold, and 0.963 to 1.166 MHz and at least 54.7
 degrees at the channels of its lock runs from reset, with the band and pump code that the logic chose
-there (model, detector and pump extracted, other blocks on schematics, sign-off run in CI named in the
-README), with the gain read about the sign's threshold over no less than 2
+there (model, detector and pump extracted, other blocks on schematics, clean-clone sign-off run of
+bb28eb6), with the gain read about the sign's threshold over no less than 2
 ps. At ff_cold the logic chooses pump code 0, the lowest, on every band.
 
 Logic implementation

@@ -460,7 +460,7 @@ is the count difference between the hold levels at 152 MHz/V divided by the dete
 its charge curve within 10 ps of zero over the pump current. The hold levels are not reached within
 SETTLE cycles, so the difference is taken from the mean vctrl of each count window. The model bench
 gives these figures at each corner, with the pump driven from the regulator's own reference current
-(model, detector and pump extracted, sign-off run in CI named in the README):
+(model, detector and pump extracted, clean-clone sign-off run of bb28eb6):
 
 ======== ============== =================== ============= ===============
 corner   pump reference count windows' mean detector gain reference
