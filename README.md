@@ -159,7 +159,8 @@ layout fault). signoff/polfrac.toml ended SIGNOFF OPEN: 45 of its 47 rows passed
 (divider_mos_stress and static_phase_error) stood in the pending list, and all four of its faults were
 caught; the 491 unit tests passed. The figures above without another run named are from that run.
 A second clean-clone run, of 996dfce (two benches call shared helpers, and the hold levels are read
-once), gave the same figures in every row and printed 256.4 core-minutes in 68 minutes.
+once), gave the same figures in every row and printed 256.4 core-minutes in 68 minutes, and a third, of
+cd5debe (documents only since 996dfce), the same figures again with 277.7 core-minutes in 70 minutes.
 
 Earlier clean-clone runs: 9967ecc (the change of the oscillator gain reference before the sweep's cap
 rose to 48000 cycles) gave the same figures but missed its fault dtc_bit9_capacitors and printed 336.8
